@@ -1,0 +1,215 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# lane.sh: whole transistor lane, PRBS7 through pads and channel
+# ----------------------------------------------------------------------------
+set -euo pipefail
+
+root=$(pwd)
+channel=${LANE_CHANNEL:-long}
+bits=${LANE_BITS:-256}
+bin=$root/build/bin
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+for tool in prbs_words lanecheck edgemargin setuphold; do
+    [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing, run make cpp" >&2; exit 1; }
+done
+preset=$root/channel/preset_$channel.txt
+[ -f "$preset" ] || { echo "lane: $preset is missing" >&2; exit 1; }
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_VCC:?}"
+
+cd "$SIGNOFF_DIR"
+cat > .spiceinit <<INIT
+set num_threads=1
+set ngbehavior=hsa
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+INIT
+
+# The bus changes halfway between clk312 rising edges, where the launch
+# flip-flops cannot see it.
+beat=3.2e-9
+t0=1.6e-9
+mkdir -p prbs
+"$bin/prbs_words" --bits "$bits" --ui 100e-12 --t0 $t0 --edge 40e-12 --vdd "$SIGNOFF_VDD" --out prbs >/dev/null
+beats=$(( (bits + 31) / 32 ))
+
+# ----------------------------------------------------------------------------
+# Preset and trims
+# ----------------------------------------------------------------------------
+
+declare -A signs mags
+while read -r name sign mag _; do
+    case $name in
+        eye_height_mv) continue ;;
+        pre)   tap=0 ;;
+        main)  tap=1 ;;
+        post1) tap=2 ;;
+        post2) tap=3 ;;
+        post3) tap=4 ;;
+        post4) tap=5 ;;
+        ''|\#*) continue ;;
+        *) echo "lane: unknown tap '$name' in $preset" >&2; exit 1 ;;
+    esac
+    signs[$tap]=$sign
+    mags[$tap]=$mag
+done < "$preset"
+[ ${#signs[@]} -eq 6 ] || { echo "lane: $preset does not hold six taps" >&2; exit 1; }
+
+level() { if [ "$1" -ne 0 ]; then echo hi; else echo 0; fi; }
+sign_nodes=""
+mag_nodes=""
+for tap in 0 1 2 3 4 5; do
+    sign_nodes+=" $(level "${signs[$tap]}")"
+    for b in 0 1 2 3 4; do
+        mag_nodes+=" $(level $(( (mags[$tap] >> b) & 1 )))"
+    done
+done
+
+# mid-scale trims until the model finds the codes
+dcc_code=${LANE_DCC_CODE:-64}
+ofs_code=${LANE_OFS_CODE:-32}
+dcc_nodes=""
+for b in 6 5 4 3 2 1 0; do dcc_nodes+=" $(level $(( (dcc_code >> b) & 1 )))"; done
+ofs_nodes=""
+for b in 5 4 3 2 1 0; do ofs_nodes+=" $(level $(( (ofs_code >> b) & 1 )))"; done
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# Bit 0 is launched on the second clk312 edge and reaches the far end about
+# 5 ns later; the window skips 16 bits of pipeline fill and channel settling.
+first=$(awk -v t="$beat" 'BEGIN { printf "%.6g", t + 5.0e-9 }')
+from=$(awk -v f="$first" 'BEGIN { printf "%.6g", f + 1.6e-9 }')
+to=$(awk -v f="$first" -v b="$bits" 'BEGIN { printf "%.6g", f + (b - 8) * 100e-12 }')
+tstop=$(awk -v t="$to" 'BEGIN { printf "%.6g", t + 0.4e-9 }')
+{
+    echo "glowtap lane, $channel channel, corner ${SIGNOFF_CORNER:-unknown}"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    for f in ser_cmos tree_cml clocks chain_taps tx_lane; do
+        echo ".include $root/spice/lane/$f.sp"
+    done
+    echo ".include $root/channel/channel_$channel.sp"
+    cat <<DECK
+
+* Supplies ramp up in 0.5 ns and the run starts from power-up, because the
+* HBT self-heating models stop every operating-point method of ngspice on
+* this deck. The bias block's start-up settles nbias within 5 ns, well before
+* the first bits reach the CML tree. The receiver termination has its own
+* source at vcc.
+vvcc vcc 0 pwl(0 0 0.5n {vcc})
+vvdd vdd 0 pwl(0 0 0.5n {vdd})
+vrx  vrx 0 pwl(0 0 0.5n {vcc})
+vreg vreg 0 pwl(0 0 0.5n {vdd})
+vhi  hi  0 pwl(0 0 0.5n {vdd})
+iref vreg iref 100u
+
+* CMOS clocks through 50 ohm, 40 ps edges, rising at t = 0
+vc312 c312s 0 pulse(0 {vdd} 0 40p 40p 1.56n 3.2n)
+rc312 c312s clk312 50
+vc625 c625s 0 pulse(0 {vdd} 0 40p 40p 0.76n 1.6n)
+rc625 c625s clk625 50
+vcreg cregs 0 pulse(0 {vdd} 0 40p 40p 1.56n 3.2n)
+rcreg cregs clkreg 50
+
+* CML clocks through 50 ohm, 0.4 V below vcc, 20 ps edges, crossing with the CMOS ones
+vk1p k1ps 0 pulse({vcc-0.4} {vcc} 10p 20p 20p 380p 800p)
+vk1n k1ns 0 pulse({vcc} {vcc-0.4} 10p 20p 20p 380p 800p)
+vk2p k2ps 0 pulse({vcc-0.4} {vcc} 10p 20p 20p 180p 400p)
+vk2n k2ns 0 pulse({vcc} {vcc-0.4} 10p 20p 20p 180p 400p)
+vk5p k5ps 0 pulse({vcc-0.4} {vcc} 10p 20p 20p 80p 200p)
+vk5n k5ns 0 pulse({vcc} {vcc-0.4} 10p 20p 20p 80p 200p)
+rk1p k1ps ck1g25p 50
+rk1n k1ns ck1g25n 50
+rk2p k2ps ck2g5p 50
+rk2n k2ns ck2g5n 50
+rk5p k5ps ck5gp 50
+rk5n k5ns ck5gn 50
+
+DECK
+    echo "* launch register, kit flip-flops at 312.5 MHz"
+    for j in $(seq 0 31); do
+        echo "vd$j ds$j 0 pwl("
+        sed 's/^/+ /' "prbs/d32_$j.pwl"
+        echo "+ )"
+        echo "rd$j ds$j dd$j 50"
+        echo "xff$j d$j clkreg dd$j hi vreg 0 sg13g2_dfrbpq_1"
+    done
+    echo
+    echo "* lane"
+    echo "xlane $(for j in $(seq 0 31); do printf 'd%d ' "$j"; done)"
+    echo "+ clk312 clk625 ck1g25p ck1g25n ck2g5p ck2g5n ck5gp ck5gn"
+    echo "+$sign_nodes"
+    echo "+$mag_nodes"
+    echo "+$dcc_nodes$ofs_nodes"
+    echo "+ iref txp txn vcc vdd 0 tx_lane"
+    cat <<DECK
+
+* channel and far-end receiver load
+xch txp txn rxp rxn 0 channel_$channel
+rrxp rxp vrx 50
+rrxn rxn vrx 50
+crxp rxp 0 200f
+crxn rxn 0 200f
+
+.option klu
+.control
+save v(rxp) v(rxn) i(vvcc) i(vvdd) i(vrx) v(xlane.selp) v(xlane.seln)
+save v(xlane.chp) v(xlane.chn) v(xlane.ep) v(xlane.en) v(xlane.op) v(xlane.on)
+DECK
+    for k in 0 1 2 3 4 5; do
+        echo "save v(xlane.xtaps.e${k}p) v(xlane.xtaps.e${k}n) v(xlane.xtaps.o${k}p) v(xlane.xtaps.o${k}n)"
+    done
+    cat <<DECK
+tran 1p $tstop 0 4p uic
+wrdata far.txt v(rxp)-v(rxn)
+wrdata sel.txt v(xlane.selp)-v(xlane.seln)
+wrdata chain.txt v(xlane.chp)-v(xlane.chn)
+wrdata even.txt v(xlane.ep)-v(xlane.en)
+wrdata odd.txt v(xlane.op)-v(xlane.on)
+DECK
+    for k in 0 1 2 3 4 5; do
+        echo "wrdata e$k.txt v(xlane.xtaps.e${k}p)-v(xlane.xtaps.e${k}n)"
+        echo "wrdata o$k.txt v(xlane.xtaps.o${k}p)-v(xlane.xtaps.o${k}n)"
+    done
+    cat <<DECK
+meas tran icc avg i(vvcc) from=$from to=$to
+meas tran idd avg i(vvdd) from=$from to=$to
+meas tran irx avg i(vrx) from=$from to=$to
+echo "supply_currents = \$&icc \$&idd \$&irx"
+quit
+.endc
+.end
+DECK
+} > lane.sp
+
+# ----------------------------------------------------------------------------
+# Run and measure
+# ----------------------------------------------------------------------------
+
+ngspice -b lane.sp > lane.log 2>&1 || { tail -20 lane.log >&2; echo "lane: ngspice failed" >&2; exit 1; }
+grep -q '^supply_currents' lane.log || { tail -20 lane.log >&2; echo "lane: no supply measure" >&2; exit 1; }
+[ -s far.txt ] || { echo "lane: no far-end waveform" >&2; exit 1; }
+cpu=$(awk '/^Total analysis time/ { print $NF }' lane.log | tail -1)
+
+"$bin/lanecheck" --wave far.txt --bits prbs/sent_bits.txt --ui 100e-12 --from "$from" --to "$to" --max-latency 300
+edge_args=""
+for k in 0 1 2 3 4 5; do edge_args+=" --data e$k.txt --data o$k.txt"; done
+"$bin/edgemargin" --clock sel.txt $edge_args --from "$from" --to "$to"
+"$bin/setuphold" --clock chain.txt --data even.txt --data odd.txt --edge fall --from "$from" --to "$to"
+
+# The lane's power is both supplies plus the driver current that returns
+# through the receiver termination at vcc.
+awk -v vcc="$SIGNOFF_VCC" -v vdd="$SIGNOFF_VDD" '/^supply_currents/ {
+    power = -(vcc * $3 + vdd * $4 + vcc * $5)
+    printf "power_mw = %.2f\n", power * 1e3
+    printf "energy_pj_bit = %.3f\n", power * 100e-12 * 1e12
+}' lane.log
+echo "simulated_ns = $(awk -v t="$tstop" 'BEGIN { printf "%.2f", t * 1e9 }')"
+echo "cpu_s = $cpu"

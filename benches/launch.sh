@@ -1,0 +1,257 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# launch.sh: launch swing and HBT VCE, FFE off
+# ----------------------------------------------------------------------------
+set -euo pipefail
+
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
+: "${PDK_ROOT:?}"
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+    [ -f "$file" ] || { echo "launch: $file is missing" >&2; exit 1; }
+done
+header=$(realpath "$SIGNOFF_HEADER")
+netlist=$(realpath "$SIGNOFF_NETLIST")
+
+cd "$SIGNOFF_DIR"
+cat > .spiceinit <<INIT
+set num_threads=1
+set ngbehavior=hsa
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+INIT
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# The main tap carries runs of 8 ones and 8 zeros at 10 Gb/s from t = 0.2 ns,
+# so txp is high over [0.2 + 1.6k, 1.0 + 1.6k] ns. The first run is left to
+# settle, and the swing is the mean of the last bit of the five runs after it.
+cat > launch_circuit.sp <<DECK
+* launch bench circuit
+.include $header
+.include $netlist
+
+* supplies and bias
+vvcc  vcc 0 {vcc}
+vvdd  vdd 0 {vdd}
+iiref 0 iref 100u
+xbias iref nbias vdd 0  bias
+
+* main tap data through 50 ohm
+vs1p  s1p 0 pulse({vcc-0.3} {vcc} 0.2n 20p 20p 0.78n 1.6n)
+vs1n  s1n 0 pulse({vcc} {vcc-0.3} 0.2n 20p 20p 0.78n 1.6n)
+rs1p  s1p i1p 50
+rs1n  s1n i1n 50
+
+* other taps, static through 50 ohm
+vsh   sh 0 {vcc}
+vsl   sl 0 {vcc-0.3}
+rs0p  sh i0p 50
+rs0n  sl i0n 50
+rs2p  sh i2p 50
+rs2n  sl i2n 50
+rs3p  sh i3p 50
+rs3n  sl i3n 50
+rs4p  sh i4p 50
+rs4n  sl i4n 50
+rs5p  sh i5p 50
+rs5n  sl i5n 50
+
+* signs and codes: main tap 31, sign 0, every other tap 0, offset 32
+vzero lo 0 0
+vm1_0 m1_0 0 {vdd}
+vm1_1 m1_1 0 {vdd}
+vm1_2 m1_2 0 {vdd}
+vm1_3 m1_3 0 {vdd}
+vm1_4 m1_4 0 {vdd}
+vc5   c5 0 {vdd}
+
+* predrivers
+xpd0 i0p i0n lo d0p d0n vcc vdd 0 nbias  predriver
+xpd1 i1p i1n lo d1p d1n vcc vdd 0 nbias  predriver
+xpd2 i2p i2n lo d2p d2n vcc vdd 0 nbias  predriver
+xpd3 i3p i3n lo d3p d3n vcc vdd 0 nbias  predriver
+xpd4 i4p i4n lo d4p d4n vcc vdd 0 nbias  predriver
+xpd5 i5p i5n lo d5p d5n vcc vdd 0 nbias  predriver
+
+* driver, offset trim and pads
+xdrv d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n
++    lo lo lo lo lo  m1_0 m1_1 m1_2 m1_3 m1_4  lo lo lo lo lo
++    lo lo lo lo lo  lo lo lo lo lo  lo lo lo lo lo
++    txp txn vcc vdd 0 nbias  tx_driver
+xdac txp txn c5 lo lo lo lo lo vcc vdd 0 nbias  offset_dac
+xpadp txp vcc 0  tx_pad
+xpadn txn vcc 0  tx_pad
+
+* far-end load
+rfp   txp vcc 50
+rfn   txn vcc 50
+cfp   txp 0 200f
+cfn   txn 0 200f
+DECK
+
+# ----------------------------------------------------------------------------
+# HBT probes
+# ----------------------------------------------------------------------------
+
+# Every npn13G2 of the predrivers and the driver is probed at the collector
+# and emitter nets of its own subcircuit, mapped through the instance ports.
+python3 - "$netlist" launch_circuit.sp > launch_probes.txt <<'PY'
+import sys
+
+def lines(path):
+    joined = []
+    for raw in open(path):
+        text = raw.split('$')[0].rstrip()
+        if text.startswith('+') and joined:
+            joined[-1] += ' ' + text[1:]
+        elif text and not text.startswith('*'):
+            joined.append(text)
+    return joined
+
+subckts = {}
+current = None
+for text in lines(sys.argv[1]):
+    words = text.split()
+    head = words[0].lower()
+    if head == '.subckt':
+        current = words[1].lower()
+        subckts[current] = {'ports': [w for w in words[2:] if '=' not in w], 'hbts': []}
+    elif head == '.ends':
+        current = None
+    elif current and head.startswith('x') and 'npn13g2' in [w.lower() for w in words]:
+        subckts[current]['hbts'].append((words[0], words[1], words[3]))
+
+count = 0
+for text in lines(sys.argv[2]):
+    words = text.split()
+    if not words[0].lower().startswith('x'):
+        continue
+    nets = [w for w in words[1:] if '=' not in w]
+    cell = nets.pop().lower()
+    if cell not in ('predriver', 'tx_driver'):
+        continue
+    if cell not in subckts or not subckts[cell]['hbts']:
+        sys.exit(f"launch: no HBT found in subcircuit {cell}")
+    ports = dict(zip([p.lower() for p in subckts[cell]['ports']], nets))
+    def node(net):
+        top = ports.get(net.lower(), f"{words[0]}.{net}")
+        return '0' if top in ('0', 'gnd') else f"v({top})"
+    for name, collector, emitter in subckts[cell]['hbts']:
+        print(f"{words[0]}.{name} {node(collector)} {node(emitter)}")
+        count += 1
+if count == 0:
+    sys.exit("launch: no HBT probes")
+PY
+
+# ----------------------------------------------------------------------------
+# Control
+# ----------------------------------------------------------------------------
+
+{
+    echo "* launch bench"
+    echo ".include launch_circuit.sp"
+    echo ".control"
+    echo "tran 10p 5n"
+    echo "let vdiff = v(txp) - v(txn)"
+    echo "meas tran hi1 avg vdiff from=2.5n to=2.6n"
+    echo "meas tran hi2 avg vdiff from=4.1n to=4.2n"
+    echo "meas tran lo1 avg vdiff from=1.7n to=1.8n"
+    echo "meas tran lo2 avg vdiff from=3.3n to=3.4n"
+    echo "meas tran lo3 avg vdiff from=4.9n to=5.0n"
+    echo "meas tran icc avg i(vvcc) from=1.0n to=5.0n"
+    echo "meas tran idd avg i(vvdd) from=1.0n to=5.0n"
+    echo "let swing = (hi1 + hi2)/2 - (lo1 + lo2 + lo3)/3"
+    echo "let level20 = (lo1 + lo2 + lo3)/3 + 0.2 * swing"
+    echo "let level80 = (lo1 + lo2 + lo3)/3 + 0.8 * swing"
+    echo "set level20 = \$&level20"
+    echo "set level80 = \$&level80"
+    echo "meas tran rise trig vdiff val=\$level20 rise=2 targ vdiff val=\$level80 rise=2"
+    echo "meas tran fall trig vdiff val=\$level80 fall=2 targ vdiff val=\$level20 fall=2"
+    echo "echo LAUNCH rise \$&rise"
+    echo "echo LAUNCH fall \$&fall"
+    echo "echo LAUNCH swing \$&swing"
+    echo "echo LAUNCH icc \$&icc"
+    echo "echo LAUNCH idd \$&idd"
+    index=0
+    while read -r name collector emitter; do
+        echo "let vce$index = $collector - $emitter"
+        echo "let top$index = vecmax(vce$index)"
+        echo "let bot$index = vecmin(vce$index)"
+        echo "echo TRAN $name \$&top$index \$&bot$index"
+        index=$((index + 1))
+    done < launch_probes.txt
+    echo "alter vm1_0 dc=0"
+    echo "alter vm1_1 dc=0"
+    echo "alter vm1_2 dc=0"
+    echo "alter vm1_3 dc=0"
+    echo "alter vm1_4 dc=0"
+    echo "op"
+    echo "let iccoff = vvcc#branch"
+    echo "echo LAUNCH icc_off \$&iccoff"
+    index=0
+    while read -r name collector emitter; do
+        echo "let vce$index = $collector - $emitter"
+        echo "echo OFF $name \$&vce$index"
+        index=$((index + 1))
+    done < launch_probes.txt
+    echo ".endc"
+    echo ".end"
+} > launch.sp
+
+# ----------------------------------------------------------------------------
+# Run and figures
+# ----------------------------------------------------------------------------
+
+# The figures are echoed to stdout alone, because ngspice's notes on
+# stderr would otherwise break the echoed lines.
+if ! ngspice -b launch.sp > launch.log 2> launch.err; then
+    echo "launch: ngspice failed, see $SIGNOFF_DIR/launch.err" >&2
+    exit 1
+fi
+
+python3 - launch.log launch_probes.txt <<'PY'
+import math, sys
+
+probes = [line.split()[0] for line in open(sys.argv[2]) if line.strip()]
+figures, tran, off = {}, {}, {}
+for line in open(sys.argv[1]):
+    words = line.split()
+    try:
+        if len(words) == 3 and words[0] == 'LAUNCH':
+            figures[words[1]] = float(words[2])
+        elif len(words) == 4 and words[0] == 'TRAN':
+            tran[words[1]] = (float(words[2]), float(words[3]))
+        elif len(words) == 3 and words[0] == 'OFF':
+            off[words[1]] = float(words[2])
+    except ValueError:
+        sys.exit(f"launch: unparsed figure line: {line.strip()}")
+
+missing = [n for n in ('swing', 'rise', 'fall', 'icc', 'idd', 'icc_off') if n not in figures]
+missing += [p for p in probes if p not in tran or p not in off]
+if missing:
+    sys.exit(f"launch: missing figures: {' '.join(missing[:8])}")
+values = list(figures.values()) + [v for pair in tran.values() for v in pair] + list(off.values())
+if not all(math.isfinite(v) for v in values):
+    sys.exit("launch: a figure is not a number")
+
+worst_tran = max(tran, key=lambda n: tran[n][0])
+worst_off = max(off, key=lambda n: off[n])
+with open('launch_vce.txt', 'w') as report:
+    for name in probes:
+        report.write(f"{name} {tran[name][0]:.4f} {tran[name][1]:.4f} {off[name]:.4f}\n")
+    report.write(f"worst transient {worst_tran}, worst all-off {worst_off}\n")
+
+print(f"swing_mvppd = {figures['swing'] * 1e3:.1f}")
+print(f"hbt_vce_max_v = {max(tran[worst_tran][0], off[worst_off]):.4f}")
+print(f"hbt_vce_max_ffe_off_v = {tran[worst_tran][0]:.4f}")
+print(f"hbt_vce_max_all_off_v = {off[worst_off]:.4f}")
+print(f"hbt_count = {len(probes)}")
+print(f"rise_20_80_ps = {figures['rise'] * 1e12:.1f}")
+print(f"fall_80_20_ps = {figures['fall'] * 1e12:.1f}")
+print(f"icc_ma = {-figures['icc'] * 1e3:.2f}")
+print(f"idd_ma = {-figures['idd'] * 1e3:.3f}")
+print(f"icc_all_off_ma = {-figures['icc_off'] * 1e3:.2f}")
+PY

@@ -1,0 +1,521 @@
+// ============================================================================
+// measure_test.cpp
+// Known-answer tests of the measurement library
+// ============================================================================
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "../measure/edges.hpp"
+#include "../measure/eye.hpp"
+#include "../measure/prbs.hpp"
+#include "../measure/waveform.hpp"
+
+using measure::Waveform;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Runner
+// ----------------------------------------------------------------------------
+
+int passed = 0;
+int failed = 0;
+
+void report(const std::string& name, bool ok, const std::string& detail)
+{
+    std::printf("%s  %s  %s\n", ok ? "pass" : "FAIL", name.c_str(), detail.c_str());
+    (ok ? passed : failed)++;
+}
+
+std::string format(const char* pattern, double a, double b = 0.0)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, pattern, a, b);
+    return text;
+}
+
+void near(const std::string& name, double value, double expected, double tolerance)
+{
+    report(name, std::fabs(value - expected) <= tolerance,
+           format("got %.6g, expected %.6g", value, expected));
+}
+
+void equal(const std::string& name, long value, long expected)
+{
+    report(name, value == expected, format("got %.0f, expected %.0f", value, expected));
+}
+
+void case_body(const std::string& name, const std::function<void()>& body)
+{
+    try {
+        body();
+    } catch (const std::exception& error) {
+        report(name, false, std::string("unexpected error: ") + error.what());
+    }
+}
+
+void fails(const std::string& name, const std::function<void()>& body)
+{
+    try {
+        body();
+        report(name, false, "no error raised");
+    } catch (const measure::MeasureError& error) {
+        report(name, true, std::string("error: ") + error.what());
+    } catch (const std::exception& error) {
+        report(name, false, std::string("wrong error type: ") + error.what());
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Synthetic signals
+// ----------------------------------------------------------------------------
+
+constexpr double ui = 100e-12;
+
+// Sampled on a repeating 0.7, 1.3, 1.9 ps grid so that steps are not uniform.
+Waveform sample(const std::function<double(double)>& signal, double end)
+{
+    const double steps[] = {0.7e-12, 1.3e-12, 1.9e-12};
+    Waveform     wave;
+    double       t = 0.0;
+    for (int i = 0; t < end; ++i) {
+        wave.time.push_back(t);
+        wave.value.push_back(signal(t));
+        t += steps[i % 3];
+    }
+    wave.time.push_back(end);
+    wave.value.push_back(signal(end));
+    return wave;
+}
+
+struct Nrz {
+    double              delay     = 0.0;     // start of stream bit 0
+    double              amplitude = 0.2;     // main cursor (V)
+    double              post      = 0.08;    // first post-cursor (V)
+    double              rise      = 40e-12;  // 0 to 100 % edge, centred on the boundary
+    std::vector<double> scale;               // main cursor scale per bit
+};
+
+// Level of UI n is amplitude * s(n) + post * s(n - 1), with s = +1 or -1.
+Waveform nrz(const std::vector<int>& bits, const Nrz& shape, double end)
+{
+    long count = static_cast<long>(bits.size());
+    auto level = [&](long n) {
+        if (n < 0)
+            return -(shape.amplitude + shape.post);
+        if (n >= count)
+            n = count - 1;
+        double main  = shape.scale.empty() ? 1.0 : shape.scale[n];
+        double now   = bits[n] ? 1.0 : -1.0;
+        double prior = n > 0 ? (bits[n - 1] ? 1.0 : -1.0) : -1.0;
+        return main * shape.amplitude * now + shape.post * prior;
+    };
+    auto signal = [&](double t) {
+        double position = (t - shape.delay) / ui;
+        long   boundary = std::lround(position);
+        double offset   = (position - boundary) * ui;
+        if (std::fabs(offset) < shape.rise / 2) {
+            double fraction = (offset + shape.rise / 2) / shape.rise;
+            return level(boundary - 1) + fraction * (level(boundary) - level(boundary - 1));
+        }
+        return level(static_cast<long>(std::floor(position)));
+    };
+    return sample(signal, end);
+}
+
+// Piecewise-linear square wave with exact zero crossings at the given times.
+Waveform edges_at(const std::vector<double>& times, bool start_high, double edge, double end)
+{
+    const double swing = 0.2;
+    Waveform     wave;
+    double       level = start_high ? swing : -swing;
+    wave.time.push_back(0.0);
+    wave.value.push_back(level);
+    for (double t : times) {
+        wave.time.push_back(t - edge / 2);
+        wave.value.push_back(level);
+        level = -level;
+        wave.time.push_back(t + edge / 2);
+        wave.value.push_back(level);
+    }
+    wave.time.push_back(end);
+    wave.value.push_back(level);
+    return wave;
+}
+
+// Clock crossings every 100 ps from 1 ns, the first one rising.
+Waveform select_clock()
+{
+    std::vector<double> times;
+    for (int k = 0; k <= 40; ++k)
+        times.push_back(1e-9 + k * 100e-12);
+    return edges_at(times, false, 20e-12, 6e-9);
+}
+
+measure::LaneSettings lane_settings(double end)
+{
+    measure::LaneSettings settings;
+    settings.ui   = ui;
+    settings.from = 1e-9;
+    settings.to   = end - 1e-9;
+    return settings;
+}
+
+// ----------------------------------------------------------------------------
+// Eye and bit check
+// ----------------------------------------------------------------------------
+
+// Levels are 0.2 s(n) + 0.08 s(n-1), so a 1 sits at 0.12 or 0.28 V and a 0 at
+// -0.12 or -0.28 V. In the flat part of the UI the opening is 0.12 + 0.12 =
+// 240 mV. Edges are 40 ps ramps centred on the boundaries. A 0-to-1 ramp from
+// -0.28 to 0.12 V (bits 0, 0, 1) crosses zero 0.28 / 0.40 * 40 - 20 = 8 ps
+// after the boundary, and its mirror (1, 1, 0) crosses at the same time, so the
+// opening opens 8 ps into the UI. A 1-to-0 ramp from 0.12 to -0.12 V (0, 1, 0)
+// crosses at the next boundary, where its mirror meets it. The eye is open
+// from 8 to 100 ps: width 0.92 UI, centre 54 ps, height 240 mV.
+void test_eye()
+{
+    std::vector<int> bits = measure::prbs7(300);
+    const double     end  = 33e-9;
+
+    case_body("eye of a known NRZ signal, latency 7", [&] {
+        Nrz shape;
+        shape.delay = 730e-12;
+        measure::LaneResult lane = measure::check_lane(nrz(bits, shape, end), bits,
+                                                       lane_settings(end));
+        near("eye height 240 mV", lane.eye.height, 0.240, 0.5e-3);
+        near("eye width 0.92 UI", lane.eye.width_ui, 0.92, 0.003);
+        near("eye centre 84 ps into the UI", lane.check.phase, 84e-12, 0.5e-12);
+        equal("latency 7 UI", lane.check.latency, 7);
+        equal("no bit errors", lane.check.errors, 0);
+        report("bits checked cover the window", lane.check.checked >= 270,
+               format("checked %.0f", lane.check.checked));
+    });
+
+    // Centre at 770 + 54 = 824 ps lands 24 ps into slot 8.
+    case_body("eye centre across the UI boundary, latency 8", [&] {
+        Nrz shape;
+        shape.delay = 770e-12;
+        measure::LaneResult lane = measure::check_lane(nrz(bits, shape, end), bits,
+                                                       lane_settings(end));
+        near("wrapped eye height 240 mV", lane.eye.height, 0.240, 0.5e-3);
+        near("wrapped eye width 0.92 UI", lane.eye.width_ui, 0.92, 0.003);
+        near("wrapped eye centre 24 ps", lane.check.phase, 24e-12, 0.5e-12);
+        equal("wrapped latency 8 UI", lane.check.latency, 8);
+        equal("wrapped no bit errors", lane.check.errors, 0);
+    });
+
+    // Twice the amplitude and post-cursor give twice the opening, same width.
+    case_body("eye scales with amplitude", [&] {
+        Nrz shape;
+        shape.delay     = 730e-12;
+        shape.amplitude = 0.4;
+        shape.post      = 0.16;
+        measure::LaneResult lane = measure::check_lane(nrz(bits, shape, end), bits,
+                                                       lane_settings(end));
+        near("doubled eye height 480 mV", lane.eye.height, 0.480, 1e-3);
+        near("doubled eye width 0.92 UI", lane.eye.width_ui, 0.92, 0.003);
+    });
+
+    // Without ISI every edge crosses zero on the boundary itself, so the
+    // opening is 400 mV in the flat part and closes only at the boundary.
+    case_body("eye without ISI", [&] {
+        Nrz shape;
+        shape.delay = 730e-12;
+        shape.post  = 0.0;
+        shape.rise  = 20e-12;
+        measure::LaneResult lane = measure::check_lane(nrz(bits, shape, end), bits,
+                                                       lane_settings(end));
+        near("clean eye height 400 mV", lane.eye.height, 0.400, 0.5e-3);
+        near("clean eye width 1.0 UI", lane.eye.width_ui, 1.0, 0.003);
+    });
+
+    // Polarity swapped at the receiver. A sample in the flat part of the UI
+    // leaves about half the bits wrong at any latency. The alignment does
+    // better mid-edge, where the sign is the inverted majority of three bits,
+    // which the PRBS7 recurrence matches at some shift for 3 bits in 4, so a
+    // quarter of the bits stay wrong at best.
+    case_body("inverted waveform", [&] {
+        Nrz shape;
+        shape.delay = 730e-12;
+        measure::LaneResult lane = measure::check_lane(measure::inverted(nrz(bits, shape, end)),
+                                                       bits, lane_settings(end));
+        report("inverted waveform gives bit errors", 5 * lane.check.errors >= lane.check.checked,
+               format("errors %.0f of %.0f", lane.check.errors, lane.check.checked));
+        report("inverted waveform gives a closed eye", lane.eye.height < 0 && lane.eye.width_ui == 0,
+               format("height %.4g V, width %.4g UI", lane.eye.height, lane.eye.width_ui));
+    });
+
+    // One weak bit with its main cursor at 0.75: a 1 after a 0 drops from
+    // 0.12 to 0.15 - 0.08 = 0.07 V, a 0 after a 1 rises to -0.07 V, so the
+    // flat-top opening is 0.07 + 0.12 = 190 mV wherever the weak bit sits.
+    auto weak_bit = [&](bool one, bool late) {
+        long index = -1;
+        if (late) {
+            for (long n = 280; n > 20 && index < 0; --n)
+                if (bits[n] == (one ? 1 : 0) && bits[n - 1] != bits[n])
+                    index = n;
+        } else {
+            for (long n = 20; n < 280 && index < 0; ++n)
+                if (bits[n] == (one ? 1 : 0) && bits[n - 1] != bits[n])
+                    index = n;
+        }
+        Nrz shape;
+        shape.delay = 730e-12;
+        shape.scale.assign(bits.size(), 1.0);
+        shape.scale[index] = 0.75;
+        return measure::check_lane(nrz(bits, shape, end), bits, lane_settings(end)).eye.height;
+    };
+    case_body("weak bit in either order", [&] {
+        near("weak 1 early gives 190 mV", weak_bit(true, false), 0.190, 0.5e-3);
+        near("weak 1 late gives 190 mV", weak_bit(true, true), 0.190, 0.5e-3);
+        near("weak 0 early gives 190 mV", weak_bit(false, false), 0.190, 0.5e-3);
+        near("weak 0 late gives 190 mV", weak_bit(false, true), 0.190, 0.5e-3);
+    });
+
+    // Sign decisions 30 ps into each UI of a signal delayed by 1230 ps.
+    case_body("alignment at a known latency", [&] {
+        Nrz shape;
+        shape.delay = 1230e-12;
+        Waveform             wave      = nrz(bits, shape, end);
+        measure::Alignment   alignment = measure::align_at_phase(wave, bits, lane_settings(end),
+                                                                 80e-12);
+        equal("latency 12 UI at an 80 ps phase", alignment.latency, 12);
+        equal("no errors at the known latency", alignment.errors, 0);
+        double opening = measure::opening_at(wave, bits, ui, 1e-9, end - 1e-9, 12, 80e-12);
+        near("opening at 80 ps phase 240 mV", opening, 0.240, 0.5e-3);
+    });
+
+    fails("latency beyond the search range", [&] {
+        Nrz shape;
+        shape.delay                    = 1230e-12;
+        measure::LaneSettings settings = lane_settings(end);
+        settings.max_latency           = 5;
+        measure::LaneResult lane = measure::check_lane(nrz(bits, shape, end), bits, settings);
+        if (lane.check.errors > 0)
+            throw measure::MeasureError("alignment outside the range leaves bit errors");
+    });
+
+    fails("eye over an empty window", [&] {
+        Nrz shape;
+        measure::LaneSettings settings = lane_settings(end);
+        settings.to                    = settings.from;
+        measure::check_lane(nrz(bits, shape, end), bits, settings);
+    });
+
+    fails("eye window beyond the waveform", [&] {
+        Nrz shape;
+        measure::LaneSettings settings = lane_settings(end);
+        settings.to                    = end + 1e-9;
+        measure::check_lane(nrz(bits, shape, end), bits, settings);
+    });
+}
+
+// ----------------------------------------------------------------------------
+// Edge margin and duty
+// ----------------------------------------------------------------------------
+
+void test_edges()
+{
+    Waveform clock = select_clock();
+
+    // Clock crossings sit at 1000 + 100k ps; data edges are placed by hand.
+    auto data = [](std::vector<double> picoseconds) {
+        std::vector<double> times;
+        for (double ps : picoseconds)
+            times.push_back(ps * 1e-12);
+        return edges_at(times, false, 30e-12, 6e-9);
+    };
+
+    case_body("edge margin 30 ps after an edge", [&] {
+        near("margin 30 ps", measure::edge_margin({data({1530, 1650, 2150})}, clock, 1.2e-9,
+                                                  4e-9).margin,
+             30e-12, 0.01e-12);
+    });
+    case_body("edge margin 30 ps before an edge", [&] {
+        near("margin 30 ps before", measure::edge_margin({data({1570, 1650, 2150})}, clock,
+                                                         1.2e-9, 4e-9).margin,
+             30e-12, 0.01e-12);
+    });
+    case_body("edge margins 30 then 50 ps", [&] {
+        near("30 then 50 gives 30", measure::edge_margin({data({1530, 2050})}, clock, 1.2e-9,
+                                                         4e-9).margin,
+             30e-12, 0.01e-12);
+    });
+    case_body("edge margins 50 then 30 ps", [&] {
+        near("50 then 30 gives 30", measure::edge_margin({data({1550, 2030})}, clock, 1.2e-9,
+                                                         4e-9).margin,
+             30e-12, 0.01e-12);
+    });
+    case_body("two data inputs in either order", [&] {
+        Waveform thirty = data({1530, 1730});
+        Waveform fifty  = data({1550, 1750});
+        near("inputs 30, 50 give 30",
+             measure::edge_margin({thirty, fifty}, clock, 1.2e-9, 4e-9).margin, 30e-12, 0.01e-12);
+        near("inputs 50, 30 give 30",
+             measure::edge_margin({fifty, thirty}, clock, 1.2e-9, 4e-9).margin, 30e-12, 0.01e-12);
+    });
+    case_body("data edge outside the window is ignored", [&] {
+        near("edge at 1010 ps outside the window",
+             measure::edge_margin({data({1010, 1550})}, clock, 1.2e-9, 4e-9).margin, 50e-12,
+             0.01e-12);
+    });
+    fails("edge margin with no data crossing", [&] {
+        measure::edge_margin({data({})}, clock, 1.2e-9, 4e-9);
+    });
+    fails("edge margin with one of two inputs not changing", [&] {
+        measure::edge_margin({data({1550}), data({})}, clock, 1.2e-9, 4e-9);
+    });
+    fails("edge margin with no clock crossing", [&] {
+        measure::edge_margin({data({1550})}, edges_at({}, false, 20e-12, 6e-9), 1.2e-9, 4e-9);
+    });
+    fails("edge margin over an empty window", [&] {
+        measure::edge_margin({data({1550})}, clock, 4e-9, 4e-9);
+    });
+
+    // Falling select-clock crossings sit at 1100 + 200k ps, rising ones at 1000 + 200k ps.
+    case_body("setup 70 ps and hold 80 ps at a falling edge", [&] {
+        measure::SetupHold timing =
+            measure::setup_hold({data({1030, 1180})}, clock, true, 1.05e-9, 1.15e-9);
+        near("setup 70 ps", timing.setup, 70e-12, 0.01e-12);
+        near("hold 80 ps", timing.hold, 80e-12, 0.01e-12);
+    });
+    case_body("rising edge gives other figures", [&] {
+        measure::SetupHold timing =
+            measure::setup_hold({data({1030, 1180, 1260})}, clock, false, 1.15e-9, 1.25e-9);
+        near("setup 20 ps before 1200", timing.setup, 20e-12, 0.01e-12);
+        near("hold 60 ps after 1200", timing.hold, 60e-12, 0.01e-12);
+    });
+    case_body("worst of two inputs in either order", [&] {
+        Waveform first  = data({1030, 1180});
+        Waveform second = data({1040, 1170});
+        measure::SetupHold one = measure::setup_hold({first, second}, clock, true, 1.05e-9, 1.15e-9);
+        measure::SetupHold two = measure::setup_hold({second, first}, clock, true, 1.05e-9, 1.15e-9);
+        near("setup 60 ps", one.setup, 60e-12, 0.01e-12);
+        near("hold 70 ps", one.hold, 70e-12, 0.01e-12);
+        near("setup 60 ps, swapped", two.setup, 60e-12, 0.01e-12);
+        near("hold 70 ps, swapped", two.hold, 70e-12, 0.01e-12);
+    });
+    fails("setup and hold with no data change after the edge", [&] {
+        measure::setup_hold({data({1030})}, clock, true, 1.05e-9, 1.15e-9);
+    });
+    fails("setup and hold with no sampling edge in the window", [&] {
+        measure::setup_hold({data({1030, 1180})}, clock, true, 1.12e-9, 1.18e-9);
+    });
+
+    // 5 GHz clock, 110 ps high and 90 ps low: high minus low is +20 ps.
+    std::vector<double> times;
+    for (int k = 0; k < 20; ++k) {
+        times.push_back(1000e-12 + k * 200e-12);
+        times.push_back(1110e-12 + k * 200e-12);
+    }
+    Waveform ck5g = edges_at(times, false, 20e-12, 6e-9);
+
+    case_body("clock duty 55 %", [&] {
+        measure::Duty duty = measure::measure_duty(ck5g, 0.95e-9, 4.95e-9);
+        near("high minus low +20 ps", duty.high_minus_low, 20e-12, 0.01e-12);
+        near("mean high 110 ps", duty.mean_high, 110e-12, 0.01e-12);
+    });
+    case_body("inverted clock duty", [&] {
+        measure::Duty duty = measure::measure_duty(measure::inverted(ck5g), 0.95e-9, 4.95e-9);
+        near("high minus low -20 ps", duty.high_minus_low, -20e-12, 0.01e-12);
+    });
+    fails("duty with a single crossing", [&] {
+        measure::measure_duty(ck5g, 0.95e-9, 1.05e-9);
+    });
+}
+
+// ----------------------------------------------------------------------------
+// Files
+// ----------------------------------------------------------------------------
+
+void test_files(const std::string& cases)
+{
+    case_body("two-column wrdata", [&] {
+        Waveform wave = measure::read_differential(cases + "/wave_two_column.txt");
+        equal("two-column points", static_cast<long>(wave.time.size()), 4);
+        near("interpolated value at 20 ps", wave.at(20e-12), 0.1666667, 1e-6);
+
+        // -0.1 V at 10 ps to 0.3 V at 25 ps crosses at 10 + 15 * 0.1 / 0.4 ps
+
+        std::vector<measure::Crossing> edges = measure::crossings(wave, 0.0, 30e-12);
+        report("one rising crossing at 13.75 ps",
+               edges.size() == 1 && edges[0].rising && std::fabs(edges[0].time - 13.75e-12) < 1e-18,
+               format("%.0f crossings", static_cast<double>(edges.size())));
+    });
+    case_body("four-column wrdata", [&] {
+        Waveform wave = measure::read_differential(cases + "/wave_four_column.txt");
+        near("vp - vn at 0 ps", wave.at(0.0), -0.2, 1e-9);
+        near("vp - vn at 20 ps", wave.at(20e-12), 0.2, 1e-9);
+    });
+    case_body("bits on one line and one a line", [&] {
+        std::vector<int> line  = measure::read_bits(cases + "/bits_one_line.txt");
+        std::vector<int> lines = measure::read_bits(cases + "/bits_per_line.txt");
+        equal("ten bits on one line", static_cast<long>(line.size()), 10);
+        report("one a line matches the first five",
+               lines == std::vector<int>(line.begin(), line.begin() + 5), "01101");
+    });
+
+    fails("missing waveform file", [&] { measure::read_wrdata(cases + "/no_such_wave.txt"); });
+    fails("missing bit file", [&] { measure::read_bits(cases + "/no_such_bits.txt"); });
+    fails("waveform line with text", [&] { measure::read_wrdata(cases + "/wave_text_line.txt"); });
+    fails("truncated waveform line", [&] { measure::read_wrdata(cases + "/wave_truncated.txt"); });
+    fails("NaN in a waveform", [&] { measure::read_wrdata(cases + "/wave_nan.txt"); });
+    fails("time going back", [&] { measure::read_wrdata(cases + "/wave_time_back.txt"); });
+    fails("odd column count", [&] { measure::read_wrdata(cases + "/wave_three_column.txt"); });
+    fails("empty waveform file", [&] { measure::read_wrdata(cases + "/wave_empty.txt"); });
+    fails("bit file with a stray character", [&] { measure::read_bits(cases + "/bits_bad.txt"); });
+    fails("interpolation outside the waveform", [&] {
+        measure::read_differential(cases + "/wave_two_column.txt").at(31e-12);
+    });
+}
+
+// ----------------------------------------------------------------------------
+// PRBS7 and bit order
+// ----------------------------------------------------------------------------
+
+void test_prbs()
+{
+    std::vector<int> bits = measure::prbs7(512);
+
+    std::string head;
+    for (int i = 0; i < 7; ++i)
+        head += bits[i] ? '1' : '0';
+    report("PRBS7 from 1111111 starts 0000001", head == "0000001", head);
+
+    bool periodic = true;
+    int  ones     = 0;
+    for (int i = 0; i < 127; ++i)
+        ones += bits[i];
+    for (int i = 127; i < 512; ++i)
+        periodic = periodic && bits[i] == bits[i - 127];
+    report("PRBS7 repeats every 127 bits", periodic, "");
+    equal("PRBS7 holds 64 ones a period", ones, 64);
+
+    std::vector<uint32_t> beats = measure::split_beats(measure::pack_words(bits));
+    bool                  order = beats.size() == 16;
+    for (size_t k = 0; order && k < beats.size(); ++k)
+        for (int j = 0; j < 32; ++j)
+            order = order && static_cast<int>((beats[k] >> j) & 1u) == bits[32 * k + j];
+    report("stream bit 32k + j is on d32[j] in beat k", order, "");
+
+    fails("packing a partial word", [&] { measure::pack_words(measure::prbs7(100)); });
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::string cases = argc > 1 ? argv[1] : "tests/cases";
+
+    test_eye();
+    test_edges();
+    test_files(cases);
+    test_prbs();
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

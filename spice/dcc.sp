@@ -1,0 +1,146 @@
+* ============================================================================
+* dcc.sp
+* 5 GHz CML duty-cycle corrector, 7-bit code
+* ============================================================================
+
+.subckt dcc inp inn outp outn k6 k5 k4 k3 k2 k1 k0 vcc vdd gnd nbias
+
+* The correction is a differential current into the shaping loads, set
+* against the shaping tail as a ratio of mirror currents. The crossing shift
+* is that ratio times the load time constant, which is rppd and cap_cmim
+* (170 and 4 ppm/K) rather than rsil, so that a code found at reset holds
+* over temperature. The pair's switching window widens with VT as the tail
+* (two VBE under the input) gains current through its VDS, and the two
+* nearly cancel.
+
+* ----------------------------------------------------------------------------
+* Shaping stage
+* ----------------------------------------------------------------------------
+xr1p vcc s1p gnd  rppd w=4u l=2.8u                $ 200 ohm, 0.2 V swing at 1 mA holds the pair VCE over 0.4 V
+xr1n vcc s1n gnd  rppd w=4u l=2.8u                $ as xr1p
+xc1p s1p vcc  cap_cmim w=9.9u l=9.9u              $ 147 fF, about 35 ps with rppd and the parasitics
+xc1n s1n vcc  cap_cmim w=9.9u l=9.9u              $ as xc1p
+
+xq1  s1n inp e1 gnd  npn13G2 Nx=1                 $ 367 GHz at 1 mA (npn13g2_ft.txt), smallest device
+xq2  s1p inn e1 gnd  npn13G2 Nx=1                 $ as xq1
+xq3  e1 e1 t1 gnd  npn13G2 Nx=1                   $ diode drop holds the sink's VDS at 0.4 to 0.8 V
+xmt1 t1 nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=10
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror unit (gm/ID 10 at 100 uA, lv_gmid.txt), 1 mA shaping tail
+
+* ----------------------------------------------------------------------------
+* Correction injectors
+* ----------------------------------------------------------------------------
+xrbt vcc vb gnd  rppd w=0.5u l=15u                $ 8 kohm over 42 kohm puts vb 0.4 V under vcc
+xrbb vb gnd gnd  rppd w=0.5u l=80u                $ 42 kohm, divider foot
+xcb  vb vcc  cap_cmim w=7u l=7u                   $ 74 fF, holds vb against collector feedthrough
+
+xq8  s1p vb sp gnd  npn13G2 Nx=1                  $ smallest device, 9 to 410 uA of static current
+xq9  s1n vb sn gnd  npn13G2 Nx=1                  $ as xq8
+
+* ----------------------------------------------------------------------------
+* LSB reference
+* ----------------------------------------------------------------------------
+* One 100 uA unit is mirrored into 32 parallel units, so one DAC unit
+* carries 3.125 uA and the code current stays a ratio of the shaping tail.
+* The DAC devices are 4 um long because a 0.5 um unit in weak inversion
+* moved the ratio by 13 % over temperature through its drain voltage.
+xmr1 pr nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror unit, 100 uA
+xmp1 pr pr vdd vdd  sg13_lv_pmos w=10u l=0.5u m=2
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 100 uA at a low overdrive, drain level close to xmp2
+xmp2 nl pr vdd vdd  sg13_lv_pmos w=10u l=0.5u m=2
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ copy of xmp1
+xmr2 nl nl gnd gnd  sg13_lv_nmos w=1u l=4u m=32
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ 32 DAC units, one unit is 1/32 of 100 uA
+xcnl nl gnd  cap_cmim w=10u l=10u                 $ 150 fF, filters the DAC gate line
+
+* ----------------------------------------------------------------------------
+* Code DAC
+* ----------------------------------------------------------------------------
+* Bit k steers 2^k units to sn when set and to sp when clear. One more unit
+* always on sp makes code 64 exactly zero. Every unit has its own 1u hv
+* switch, so all unit drains sit at the same voltage.
+
+* bit inverters
+xip0 kb0 k0 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static gate load only
+xin0 kb0 k0 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xip0
+xip1 kb1 k1 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin1 kb1 k1 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xip2 kb2 k2 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin2 kb2 k2 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xip3 kb3 k3 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin3 kb3 k3 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xip4 kb4 k4 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin4 kb4 k4 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xip5 kb5 k5 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin5 kb5 k5 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xip6 kb6 k6 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin6 kb6 k6 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+
+* unit sources
+xmu0 d0 nl gnd gnd  sg13_lv_nmos w=1u l=4u m=1
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ DAC unit, 3.125 uA, 2^k units for bit k
+xmu1 d1 nl gnd gnd  sg13_lv_nmos w=1u l=4u m=2
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ 2^k DAC units
+xmu2 d2 nl gnd gnd  sg13_lv_nmos w=1u l=4u m=4
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ 2^k DAC units
+xmu3 d3 nl gnd gnd  sg13_lv_nmos w=1u l=4u m=8
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ 2^k DAC units
+xmu4 d4 nl gnd gnd  sg13_lv_nmos w=1u l=4u m=16
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ 2^k DAC units
+xmu5 d5 nl gnd gnd  sg13_lv_nmos w=1u l=4u m=32
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ 2^k DAC units
+xmu6 d6 nl gnd gnd  sg13_lv_nmos w=1u l=4u m=64
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ 2^k DAC units
+xmux dx nl gnd gnd  sg13_lv_nmos w=1u l=4u m=1
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ zero-code unit
+xmub db nl gnd gnd  sg13_lv_nmos w=1u l=4u m=4
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ bleed, keeps both injectors on at the end codes
+
+* steering switches
+* hv devices because an off switch holds the injector emitter (up to 1.4 V)
+xsn0 sn k0  d0 gnd  sg13_hv_nmos w=1u l=0.45u m=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsp0 sp kb0 d0 gnd  sg13_hv_nmos w=1u l=0.45u m=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn1 sn k1  d1 gnd  sg13_hv_nmos w=1u l=0.45u m=2  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsp1 sp kb1 d1 gnd  sg13_hv_nmos w=1u l=0.45u m=2  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn2 sn k2  d2 gnd  sg13_hv_nmos w=1u l=0.45u m=4  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsp2 sp kb2 d2 gnd  sg13_hv_nmos w=1u l=0.45u m=4  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn3 sn k3  d3 gnd  sg13_hv_nmos w=1u l=0.45u m=8  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsp3 sp kb3 d3 gnd  sg13_hv_nmos w=1u l=0.45u m=8  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn4 sn k4  d4 gnd  sg13_hv_nmos w=1u l=0.45u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsp4 sp kb4 d4 gnd  sg13_hv_nmos w=1u l=0.45u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn5 sn k5  d5 gnd  sg13_hv_nmos w=1u l=0.45u m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsp5 sp kb5 d5 gnd  sg13_hv_nmos w=1u l=0.45u m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn6 sn k6  d6 gnd  sg13_hv_nmos w=1u l=0.45u m=64 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsp6 sp kb6 d6 gnd  sg13_hv_nmos w=1u l=0.45u m=64 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xspx sp vdd dx gnd  sg13_hv_nmos w=1u l=0.45u m=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ always on, as a switch
+xsbp sp vdd db gnd  sg13_hv_nmos w=1u l=0.45u m=2  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ bleed path, as a switch
+xsbn sn vdd db gnd  sg13_hv_nmos w=1u l=0.45u m=2  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ bleed path, as a switch
+
+* ----------------------------------------------------------------------------
+* Output stage
+* ----------------------------------------------------------------------------
+xr2p vcc outp gnd  rppd w=4u l=2.8u               $ 200 ohm, 0.3 V swing at 1.5 mA, 3.7 ps delay (cml_delay.txt)
+xr2n vcc outn gnd  rppd w=4u l=2.8u               $ as xr2p
+
+xq5  outn s1p e2 gnd  npn13G2 Nx=1                $ 397 GHz at 1.5 mA (npn13g2_ft.txt), smallest device
+xq6  outp s1n e2 gnd  npn13G2 Nx=1                $ as xq5
+xq7  e2 e2 t2 gnd  npn13G2 Nx=1                   $ diode drop holds the sink's VDS at 0.4 to 0.8 V
+xmt2 t2 nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=15
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror unit, 1.5 mA output tail
+
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+cws1p s1p  gnd  3f                                $ wire estimate, shaping node
+cws1n s1n  gnd  3f                                $ wire estimate, shaping node
+cwop  outp gnd  5f                                $ wire estimate, output to the next buffer
+cwon  outn gnd  5f                                $ wire estimate, output to the next buffer
+cwsp  sp   gnd  10f                               $ wire estimate, DAC summing line
+cwsn  sn   gnd  10f                               $ wire estimate, DAC summing line
+cwe1  e1   gnd  1f                                $ wire estimate
+cwe2  e2   gnd  1f                                $ wire estimate
+cwvb  vb   gnd  2f                                $ wire estimate
+cwnl  nl   gnd  10f                               $ wire estimate, DAC gate line
+
+.ends dcc

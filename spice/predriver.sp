@@ -1,0 +1,71 @@
+* ============================================================================
+* predriver.sp
+* Tap sign selector and level shift into the driver
+* ============================================================================
+
+.subckt predriver inp inn sign outp outn vcc vdd gnd nbias itail=6m
+.param ipair = {itail*2/3}
+.param ifollow = {itail/6}
+
+* sign decode
+xmsp signb sign vdd vdd  sg13_lv_pmos w=2u l=0.13u
++    ad=0.68p as=0.68p pd=4.68u ps=4.68u            $ static inverter, drives two switch gates
+xmsn signb sign gnd gnd  sg13_lv_nmos w=1u l=0.13u
++    ad=0.34p as=0.34p pd=2.68u ps=2.68u            $ static inverter
+cwsg signb gnd 2f                                   $ wire estimate
+
+* input followers
+cwip inp gnd 5f                                     $ wire estimate, route from the tap mux
+cwin inn gnd 5f                                     $ wire estimate, route from the tap mux
+xqfp vcc inp efp gnd  npn13G2 Nx=1                  $ 1 mA, fT 367 GHz (npn13g2_ft.txt), VCE = VBE
+xqfn vcc inn efn gnd  npn13G2 Nx=1                  $ 1 mA, as xqfp
+xrxp efp bp gnd  rppd w=2u l=0.5u                   $ 100 ohm, extra 0.1 V shift gives the pair and cascode VCE room
+xrxn efn bn gnd  rppd w=2u l=0.5u                   $ 100 ohm, as xrxp
+xrep bp tfp gnd  rppd w=2u l={(0.8/ifollow-35)*2.006u/260}
++                                                   $ 800 ohm, mirror drain near 0.65 V, under 1.2 V at every corner
+xren bn tfn gnd  rppd w=2u l={(0.8/ifollow-35)*2.006u/260}
++                                                   $ 800 ohm, as xrep
+xmfp tfp nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={ifollow/100u}
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ follower tail, bias unit per 100 uA
+xmfn tfn nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={ifollow/100u}
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ follower tail, bias unit per 100 uA
+cwbp bp gnd 3f                                      $ wire estimate
+cwbn bn gnd 3f                                      $ wire estimate
+
+* selector pairs, direct (sign = 0) and crossed (sign = 1)
+xqa1 cen bp ea gnd  npn13G2 Nx=2                    $ 4 mA, 2 mA per Nx near the 2.28 mA peak (npn13g2_peak.txt)
+xqa2 cep bn ea gnd  npn13G2 Nx=2                    $ as xqa1
+xqb1 cep bp eb gnd  npn13G2 Nx=2                    $ as xqa1
+xqb2 cen bn eb gnd  npn13G2 Nx=2                    $ as xqa1
+cwea ea gnd 2f                                      $ wire estimate
+cweb eb gnd 2f                                      $ wire estimate
+
+* tail and sign switches
+xmsa ea signb tail gnd  sg13_lv_nmos w=100u l=0.13u
++    ad=34p as=34p pd=200.68u ps=200.68u            $ about 80 mV at 4 mA
+xmsb eb sign tail gnd  sg13_lv_nmos w=100u l=0.13u
++    ad=34p as=34p pd=200.68u ps=200.68u            $ as xmsa
+xmt  tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={ipair/100u}
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ selector tail, bias unit per 100 uA
+cwtl tail gnd 3f                                    $ wire estimate
+
+* cascodes
+xqcp outp cb cep gnd  npn13G2 Nx=2                  $ 4 mA as the selector pairs, takes half their VCE
+xqcn outn cb cen gnd  npn13G2 Nx=2                  $ as xqcp
+cwcp cep gnd 3f                                     $ wire estimate
+cwcn cen gnd 3f                                     $ wire estimate
+
+* loads and level shift
+xrs1 vcc cb gnd  rppd w=10u l={(0.25/ipair-7)*10.006u/260}
++                                                   $ 62.5 ohm, cascode bases 0.25 V below vcc
+xrs2 cb top gnd  rppd w=10u l={(0.15/ipair-7)*10.006u/260}
++                                                   $ 37.5 ohm, high level 0.4 V below vcc
+xrlp top outp gnd  rppd w=6u l={(0.3/ipair-70/6)*6.006u/260}
++                                                   $ 75 ohm, 0.3 V swing
+xrln top outn gnd  rppd w=6u l={(0.3/ipair-70/6)*6.006u/260}
++                                                   $ 75 ohm, as xrlp
+cwtp top gnd 5f                                     $ wire estimate
+cwop outp gnd 15f                                   $ wire estimate, five bases along the tap
+cwon outn gnd 15f                                   $ wire estimate, five bases along the tap
+
+.ends predriver
