@@ -29,10 +29,15 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 INIT
 
-# The bus changes halfway between clk312 rising edges, where the launch
-# flip-flops cannot see it.
+# Clocks hold still for the first 16 ns after power-up, the time the
+# driver's tail references need to settle, so that the settling costs few
+# time steps. The bus changes halfway between clk312 rising edges, where the
+# launch flip-flops cannot see it, and its first word is in place for the
+# first edge.
 beat=3.2e-9
-t0=1.6e-9
+settle=16e-9
+t0=$(awk -v s="$settle" -v b="$beat" 'BEGIN { printf "%.6g", s - b / 2 }')
+settle_cml=$(awk -v s="$settle" 'BEGIN { printf "%.6g", s + 10e-12 }')
 mkdir -p prbs
 "$bin/prbs_words" --bits "$bits" --ui 100e-12 --t0 $t0 --edge 40e-12 --vdd "$SIGNOFF_VDD" --out prbs >/dev/null
 beats=$(( (bits + 31) / 32 ))
@@ -81,9 +86,9 @@ for b in 5 4 3 2 1 0; do ofs_nodes+=" $(level $(( (ofs_code >> b) & 1 )))"; done
 # Deck
 # ----------------------------------------------------------------------------
 
-# Bit 0 is launched on the second clk312 edge and reaches the far end about
+# Bit 0 is launched on the first clk312 edge and reaches the far end about
 # 5 ns later; the window skips 16 bits of pipeline fill and channel settling.
-first=$(awk -v t="$beat" 'BEGIN { printf "%.6g", t + 5.0e-9 }')
+first=$(awk -v s="$settle" 'BEGIN { printf "%.6g", s + 5.0e-9 }')
 from=$(awk -v f="$first" 'BEGIN { printf "%.6g", f + 1.6e-9 }')
 to=$(awk -v f="$first" -v b="$bits" 'BEGIN { printf "%.6g", f + (b - 8) * 100e-12 }')
 tstop=$(awk -v t="$to" 'BEGIN { printf "%.6g", t + 0.4e-9 }')
@@ -110,21 +115,21 @@ vreg vreg 0 pwl(0 0 0.5n {vdd})
 vhi  hi  0 pwl(0 0 0.5n {vdd})
 iref vreg iref 100u
 
-* CMOS clocks through 50 ohm, 40 ps edges, rising at t = 0
-vc312 c312s 0 pulse(0 {vdd} 0 40p 40p 1.56n 3.2n)
+* CMOS clocks through 50 ohm, 40 ps edges, first rising edge at the end of settling
+vc312 c312s 0 pulse(0 {vdd} $settle 40p 40p 1.56n 3.2n)
 rc312 c312s clk312 50
-vc625 c625s 0 pulse(0 {vdd} 0 40p 40p 0.76n 1.6n)
+vc625 c625s 0 pulse(0 {vdd} $settle 40p 40p 0.76n 1.6n)
 rc625 c625s clk625 50
-vcreg cregs 0 pulse(0 {vdd} 0 40p 40p 1.56n 3.2n)
+vcreg cregs 0 pulse(0 {vdd} $settle 40p 40p 1.56n 3.2n)
 rcreg cregs clkreg 50
 
 * CML clocks through 50 ohm, 0.4 V below vcc, 20 ps edges, crossing with the CMOS ones
-vk1p k1ps 0 pulse({vcc-0.4} {vcc} 10p 20p 20p 380p 800p)
-vk1n k1ns 0 pulse({vcc} {vcc-0.4} 10p 20p 20p 380p 800p)
-vk2p k2ps 0 pulse({vcc-0.4} {vcc} 10p 20p 20p 180p 400p)
-vk2n k2ns 0 pulse({vcc} {vcc-0.4} 10p 20p 20p 180p 400p)
-vk5p k5ps 0 pulse({vcc-0.4} {vcc} 10p 20p 20p 80p 200p)
-vk5n k5ns 0 pulse({vcc} {vcc-0.4} 10p 20p 20p 80p 200p)
+vk1p k1ps 0 pulse({vcc-0.4} {vcc} $settle_cml 20p 20p 380p 800p)
+vk1n k1ns 0 pulse({vcc} {vcc-0.4} $settle_cml 20p 20p 380p 800p)
+vk2p k2ps 0 pulse({vcc-0.4} {vcc} $settle_cml 20p 20p 180p 400p)
+vk2n k2ns 0 pulse({vcc} {vcc-0.4} $settle_cml 20p 20p 180p 400p)
+vk5p k5ps 0 pulse({vcc-0.4} {vcc} $settle_cml 20p 20p 80p 200p)
+vk5n k5ns 0 pulse({vcc} {vcc-0.4} $settle_cml 20p 20p 80p 200p)
 rk1p k1ps ck1g25p 50
 rk1n k1ns ck1g25n 50
 rk2p k2ps ck2g5p 50
@@ -158,7 +163,7 @@ rrxn rxn vrx 50
 crxp rxp 0 200f
 crxn rxn 0 200f
 
-.option klu
+.option klu rshunt=1e9
 .control
 save v(rxp) v(rxn) i(vvcc) i(vvdd) i(vrx) v(xlane.selp) v(xlane.seln)
 save v(xlane.chp) v(xlane.chn) v(xlane.ep) v(xlane.en) v(xlane.op) v(xlane.on)
@@ -167,7 +172,7 @@ DECK
         echo "save v(xlane.xtaps.e${k}p) v(xlane.xtaps.e${k}n) v(xlane.xtaps.o${k}p) v(xlane.xtaps.o${k}n)"
     done
     cat <<DECK
-tran 1p $tstop 0 4p uic
+tran 1p $tstop 0 25p uic
 wrdata far.txt v(rxp)-v(rxn)
 wrdata sel.txt v(xlane.selp)-v(xlane.seln)
 wrdata chain.txt v(xlane.chp)-v(xlane.chn)

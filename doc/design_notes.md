@@ -55,3 +55,9 @@ Each note records a design failure met while the first-cut blocks and the lane w
 ## 6 Lane
 
 **Bias settling.** nbias carries the gates of every CML tail, some 70 pF, and was first driven from the 100 uA diode through a 2 kohm filter. From power-up it took some hundred ns to settle. The bias block now scales iref up by 20 into a 20-unit diode.
+
+**Operating point of the whole lane.** Every operating-point method of ngspice (direct Newton, gmin and source stepping, transient op) failed on the lane deck. The self-heating HBT models return a NaN from their thermal limiting in the first iterations. A transient op with fixed sources converged, but the transient that followed stopped at its first time point. The lane bench therefore starts from power-up, with the supplies ramped in 0.5 ns and `uic`.
+
+**Driver settling from power-up.** Started from power-up, the driver's tail current took some 15 ns to reach its value, because the gates of each hv PMOS reference mirror (about 7 pF) are discharged by the 0.2 mA reference. Bits sent in that time gave 24 errors in 180 on an early CML-only run, while the same run gave none and a 214 mV eye once the current had settled. The lane bench now holds its clocks and data still for the first 16 ns, which the 1 us bias settling of the bring-up sequence allows, and ngspice crosses that time in large steps.
+
+**Tap mux select polarity and chain delay.** The first chain clock lagged the select by only 20 ps and the even stream was selected while its latch was transparent, so every even position changed 25 ps after a select edge while selected. The tap muxes now pass the even stream while the select clock is low, the chain clock runs 45 ps behind the select, and the 2.5 GHz clock is delayed by about 50 ps so that the even and odd streams settle before the retime latches open (CML-only lane run, typical: mux margin 48 ps, retime setup 105 ps and hold 90 ps).
