@@ -29,13 +29,14 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 INIT
 
-# Clocks hold still for the first 16 ns after power-up, the time the
-# driver's tail references need to settle, so that the settling costs few
-# time steps. The bus changes halfway between clk312 rising edges, where the
+# Clocks hold still for the first 9.6 ns after power-up, the time the
+# driver's tail references need to settle. A maximum step of 4 ps is kept
+# throughout, because runs with 25 ps stopped on a time step too small soon
+# after the clocks started. The bus changes halfway between clk312 rising edges, where the
 # launch flip-flops cannot see it, and its first word is in place for the
 # first edge.
 beat=3.2e-9
-settle=16e-9
+settle=9.6e-9
 t0=$(awk -v s="$settle" -v b="$beat" 'BEGIN { printf "%.6g", s - b / 2 }')
 settle_cml=$(awk -v s="$settle" 'BEGIN { printf "%.6g", s + 10e-12 }')
 mkdir -p prbs
@@ -163,7 +164,7 @@ rrxn rxn vrx 50
 crxp rxp 0 200f
 crxn rxn 0 200f
 
-.option klu rshunt=1e9
+.option klu
 .control
 save v(rxp) v(rxn) i(vvcc) i(vvdd) i(vrx) v(xlane.selp) v(xlane.seln)
 save v(xlane.chp) v(xlane.chn) v(xlane.ep) v(xlane.en) v(xlane.op) v(xlane.on)
@@ -172,7 +173,7 @@ DECK
         echo "save v(xlane.xtaps.e${k}p) v(xlane.xtaps.e${k}n) v(xlane.xtaps.o${k}p) v(xlane.xtaps.o${k}n)"
     done
     cat <<DECK
-tran 1p $tstop 0 25p uic
+tran 1p $tstop 0 4p uic
 wrdata far.txt v(rxp)-v(rxn)
 wrdata sel.txt v(xlane.selp)-v(xlane.seln)
 wrdata chain.txt v(xlane.chp)-v(xlane.chn)

@@ -12,9 +12,9 @@ group = {0: 'a', 1: 'c', 2: 'b', 3: 'a', 4: 'a', 5: 'a'}
 pair_nx = {6e-3: [1, 1, 1, 1, 2], 12e-3: [1, 1, 1, 2, 3], 20e-3: [1, 1, 2, 3, 5]}
 # unit degeneration (0.2 V at the unit current), rppd w, l
 unit = {
-    'a': dict(iu=6e-3/31,  r='w=1u l=3.73u', rtxt='1033 ohm', sw='w=3u',  swd=3,  pmos=30,  rc='w=0.5u l=7.17u', rctxt='3.82 kohm'),
-    'b': dict(iu=12e-3/31, r='w=1u l=1.73u', rtxt='517 ohm',  sw='w=6u',  swd=6,  pmos=60,  rc='w=1u l=7.13u',   rctxt='1.91 kohm'),
-    'c': dict(iu=20e-3/31, r='w=2u l=2.12u', rtxt='310 ohm',  sw='w=10u', swd=10, pmos=100, rc='w=1u l=4.17u',   rctxt='1.15 kohm'),
+    'a': dict(iu=6e-3/31,  r='w=1u l=3.73u', rtxt='1033 ohm', sw='w=3u',  swd=3,  pmos=6,  rc='w=0.5u l=7.17u', rctxt='3.82 kohm'),
+    'b': dict(iu=12e-3/31, r='w=1u l=1.73u', rtxt='517 ohm',  sw='w=6u',  swd=6,  pmos=12,  rc='w=1u l=7.13u',   rctxt='1.91 kohm'),
+    'c': dict(iu=20e-3/31, r='w=2u l=2.12u', rtxt='310 ohm',  sw='w=10u', swd=10, pmos=20, rc='w=1u l=4.17u',   rctxt='1.15 kohm'),
 }
 gtaps = {'a': 'taps 0, 3, 4 and 5', 'b': 'tap 2', 'c': 'tap 1'}
 
@@ -68,28 +68,28 @@ p("* ---------------------------------------------------------------------------
 p("")
 p("* The lv unit gains about 4 % per 100 mV of VDS, so each reference mirror is")
 p("* cascoded from a gate two VGS up, which holds its drain at the bias diode's VDS.")
-p("xrcg  vcc ncg gnd  rppd w=0.5u l=31u                   $ 16 kohm, 0.1 mA into the stack")
-p(f"xmg1  ncg ncg ncm gnd  sg13_lv_nmos w=10u l=0.5u")
-p(f"+     {mos_geo(10)}      $ bias unit at 0.1 mA, as the cascodes")
-p(f"xmg0  ncm ncm gnd gnd  sg13_lv_nmos w=10u l=0.5u")
-p(f"+     {mos_geo(10)}      $ bias unit at 0.1 mA, as the bias diode")
+p("xrcg  vcc ncg gnd  rppd w=0.5u l=6.1u                  $ 3.2 kohm, 0.5 mA into the stack, settles the cascode gates in 4 ns")
+p(f"xmg1  ncg ncg ncm gnd  sg13_lv_nmos w=10u l=0.5u m=5")
+p(f"+     {mos_geo(10)}      $ five bias units at 0.5 mA, as the cascodes")
+p(f"xmg0  ncm ncm gnd gnd  sg13_lv_nmos w=10u l=0.5u m=5")
+p(f"+     {mos_geo(10)}      $ five bias units at 0.5 mA, as the bias diode")
 p("cwcg  ncg gnd 10f                                     $ wire estimate, to three cascodes")
 p("cwcm  ncm gnd 2f                                      $ wire estimate")
 for g in 'abc':
     u = unit[g]
     p("")
     p(f"* {gtaps[g]}, {u['iu']*1e3:.4f} mA unit")
-    p(f"xmr{g}  nr{g} nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=2")
-    p(f"+     {mos_geo(10)}      $ 0.2 mA, two bias units")
-    p(f"xmc{g}  kr{g} ncg nr{g} gnd  sg13_lv_nmos w=10u l=0.5u m=2")
+    p(f"xmr{g}  nr{g} nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=10")
+    p(f"+     {mos_geo(10)}      $ 1 mA, ten bias units, discharges the PMOS gates within 3 ns of power-up")
+    p(f"xmc{g}  kr{g} ncg nr{g} gnd  sg13_lv_nmos w=10u l=0.5u m=10")
     p(f"+     {mos_geo(10)}      $ cascode, as the mirror")
-    p(f"xrn{g}  kr{g} dr{g} gnd  rppd w=0.5u l=4.6u             $ 2.5 kohm, keeps the cascode VDS under 1.2 V")
+    p(f"xrn{g}  kr{g} dr{g} gnd  rppd w=1u l=1.9u               $ 500 ohm, keeps the cascode VDS under 1.2 V")
     p(f"cwkr{g} kr{g} gnd 2f                                   $ wire estimate")
     p(f"cwdr{g} dr{g} gnd 2f                                   $ wire estimate")
     p(f"xpd{g}  dr{g} dr{g} vcc vcc  sg13_hv_pmos w=8u l=1u m=31")
-    p(f"+     {mos_geo(8)}           $ 31 units, so the copy ratio sets the LSB, VSG 0.86 V")
+    p(f"+     {mos_geo(8)}           $ 31 units at 1 mA, so the copy ratio sets the LSB")
     p(f"xpo{g}  nc{g} dr{g} vcc vcc  sg13_hv_pmos w=8u l=1u m={u['pmos']}")
-    p(f"+     {mos_geo(8)}           $ {u['pmos']}/31 of 0.2 mA, one tail unit")
+    p(f"+     {mos_geo(8)}           $ {u['pmos']}/31 of 1 mA, one tail unit")
     p(f"xrc{g}  nc{g} cr{g} gnd  rppd {u['rc']:<18}       $ {u['rctxt']}, drops the reference VCE to the tail level")
     p(f"xqr{g}  cr{g} nb{g} ur{g} gnd  npn13G2 Nx=1              $ replica of one tail unit")
     p(f"xrr{g}  ur{g} sr{g} gnd  rppd {u['r']:<18}       $ {u['rtxt']}, as the unit degeneration")
@@ -131,6 +131,8 @@ for k in range(6):
         m = 2**b
         p(f"xs{k}_{b}     s{k}_{b} m{k}_{b} gnd gnd  sg13_lv_nmos {u['sw']} l=0.13u m={m}")
         p(f"+     {mos_geo(u['swd'])}        $ emitter-leg switch, 40 mV at one unit per width")
+        p(f"xk{k}_{b}     s{k}_{b} nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u")
+        p(f"+     ad=0.1p as=0.1p pd=1.28u ps=1.28u        $ keep-alive, about 1 uA, holds an off tail's emitters defined")
         p(f"cws{k}_{b}    s{k}_{b} gnd 2f                             $ wire estimate")
 p("")
 p(".ends tx_driver")
