@@ -202,7 +202,8 @@ DECK
 ngspice -b lane.sp > lane.log 2>&1 || { tail -20 lane.log >&2; echo "lane: ngspice failed" >&2; exit 1; }
 grep -q '^supply_currents' lane.log || { tail -20 lane.log >&2; echo "lane: no supply measure" >&2; exit 1; }
 [ -s far.txt ] || { echo "lane: no far-end waveform" >&2; exit 1; }
-cpu=$(awk '/^Total analysis time/ { print $NF }' lane.log | tail -1)
+# CPU seconds of the finished ngspice child, from the shell's own counters
+cpu=$(times | awk 'NR == 2 { split($1, user, /[ms]/); split($2, system, /[ms]/); printf "%.1f", user[1] * 60 + user[2] + system[1] * 60 + system[2] }')
 
 "$bin/lanecheck" --wave far.txt --bits prbs/sent_bits.txt --ui 100e-12 --from "$from" --to "$to" --max-latency 300
 edge_args=""
@@ -219,3 +220,4 @@ awk -v vcc="$SIGNOFF_VCC" -v vdd="$SIGNOFF_VDD" '/^supply_currents/ {
 }' lane.log
 echo "simulated_ns = $(awk -v t="$tstop" 'BEGIN { printf "%.2f", t * 1e9 }')"
 echo "cpu_s = $cpu"
+awk -v c="$cpu" -v t="$tstop" 'BEGIN { printf "cpu_s_per_ns = %.1f\n", c / (t * 1e9) }'

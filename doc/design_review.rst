@@ -39,8 +39,8 @@ entry says so and the case stands in signoff/pending.
      - Both streams are captured on the same chain clock edge, one latch on
        the even stream and two on the odd. The tree's retimed muxes use the
        same three-latch form.
-     - lane bench, lane_bits and lane_errors. The skew sweep of `make sweep`
-       is not built yet.
+     - lane bench, lane_bits and lane_errors at every corner. The skew sweep
+       of `make sweep` is not built yet.
    * - R2
      - The offset loop ran with every tail off, so the driver's own offset
        was never trimmed and a preset change kept a stale code.
@@ -89,7 +89,9 @@ entry says so and the case stands in signoff/pending.
      - serious
      - The chain runs on a delayed copy of the select clock, so each chain
        output changes in the middle of its deselected half.
-     - lane bench, mux_margin_ps.
+     - lane bench, mux_margin row of the project's own configuration. It
+       misses 40 ps at the slow and fast corners and stands in
+       signoff/pending.
    * - R9
      - With 50 ohm of back-termination the fast corner left 0.79 Vppd at the
        UI centre.

@@ -24,11 +24,36 @@ Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (se
 
 ## 2 Results
 
-The table below lists every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the model or an extracted layout. No layout is drawn yet, and the C++ link model is not built yet. The full list of rows that are not met or not built stands in `signoff/pending`.
+The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), a model or an extracted layout. No layout is drawn yet, and the C++ link model, the logic and the trim loops are not built yet. Every row that is not met or not built stands in `signoff/pending`.
 
-RESULTS_TABLE
+The lane figures come from the `signoff run` of `make check` on this revision's schematics (every data-path block as transistors), at the four corners of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C). Each lane run sends 256 PRBS7 bits from 32 kit flip-flops through the whole transistor lane, the long channel and the far-end load, and checks the 232 bits inside its window. The long preset is the one in `channel/preset_long.txt`, and the trim codes sit at mid-scale.
 
-A short transistor run proves no low error rate, and ngspice's devices are silent in transient. The lane figures above count the bits that were simulated.
+| figure | typical | slow | fast | cold | limit | source |
+|---|---|---|---|---|---|---|
+| bits checked | 232 | 232 | 232 | 232 | at least 127 | schematic, lane bench |
+| bit errors | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
+| far-end eye height, long channel (mV) | 205.9 | 196.4 | 202.8 | 185.1 | at least 50 | schematic, lane bench |
+| far-end eye width (UI) | 0.872 | 0.863 | 0.859 | 0.866 | at least 0.40 (0.5 stretch) | schematic, lane bench |
+| lane energy (pJ/bit), clock buffers included | 64.7 | 54.3 | 77.1 | 53.2 | at most 90, typical | schematic, lane bench |
+| tap mux input to select edge (ps) | 47.6 | 29.4 | 36.0 | 43.1 | at least 40 (project row) | schematic, lane bench |
+| retime setup (ps) | 107.9 | 99.7 | 109.8 | 108.7 | at least 90 (project row) | schematic, lane bench |
+| retime hold (ps) | 89.3 | 97.1 | 87.8 | 88.0 | at least 50 (project row) | schematic, lane bench |
+| launch swing, FFE off (mVppd) | 1060.3 | 1134.9 | 1029.9 | 967.6 | at least 800 | schematic, launch bench |
+| largest HBT VCE, FFE off and all tails off (V) | 1.367 | 1.329 | 1.382 | 1.368 | at most 1.6 | schematic, launch bench |
+
+The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch register. The tap mux margin misses the project's own 40 ps at the slow and fast corners and stands in `signoff/pending`. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 232 simulated bits at each corner and nothing more.
+
+The figures below come from block runs and models rather than the lane.
+
+| figure | value | source and run |
+|---|---|---|
+| duty corrector range, each side (ps) | 49.4 typical, 39.7 fast, 56.7 slow, 58.1 cold | schematic, `benches/blocks/dcc_tb.sp` at each corner, run before the bias block gained its start-up circuit |
+| duty corrector largest LSB step (ps) | 0.91 typical, 1.05 cold | schematic, `benches/blocks/dcc_tb.sp` |
+| drift of a 20 ps duty code from cold to slow (ps) | 0.32 | schematic, `benches/blocks/dcc_tb.sp` at cold and slow, `benches/blocks/dcc_drift.py` |
+| channel loss at 5 GHz (dB) | 15.00 long, 4.00 short | channel model, `tests/test_channel.py` |
+| predicted long-preset eye height (mV) | 219.4 | linear pulse-response model, `channel/gen_presets.py` |
+| npn13G2 peak fT, Nx = 1 | 407 GHz at 2.28 mA | kit model, `make tables` |
+
 
 ## 3 Tools
 
@@ -63,4 +88,9 @@ make check                              # unit tests, channel test, signoff run,
 
 Every later bench is budgeted from the CPU time per simulated ns measured on these two benches.
 
-COST_TABLE
+| bench | simulated | CPU time of one run | CPU s per simulated ns |
+|---|---|---|---|
+| lane, typical | 39.8 ns (9.6 ns of power-up settling, then 256 bits) | 1911 s | 48 |
+| launch, typical | 5 ns, plus two operating points | 34.5 s | 6.9 |
+
+Both were measured as the user CPU time of one `signoff sim` run of the bench at the typical corner, model loading included. The lane bench prints its own `cpu_s` and `cpu_s_per_ns`. A lane run costs about 32 CPU minutes a corner, four times the plan's budget of 8, so the four corners of `signoff run` take about 35 minutes on eight cores and `.ci/run` about 40.
