@@ -66,14 +66,14 @@ The project needs:
 
 ## 4 Use
 
-On a fresh machine two commands do all the set-up and the checks:
+On a fresh machine two commands do all the set-up and the work:
 
 ```
-make lane CORNER=typical CHANNEL=long   # the whole transistor lane at one corner, with the bit check
-make check                              # unit tests, channel test, signoff run, then the pending list
+bash .ci/run                             # installs the packages, builds, then make check: unit tests, channel test, signoff run, pending list
+make lane CORNER=typical CHANNEL=long    # the whole transistor lane at one corner, with the bit check
 ```
 
-`.ci/run` installs the packages that the project uses and runs `make check`. The other targets are listed below.
+`make check` is the test command. The other targets are listed below.
 
 | target | what it does |
 |---|---|
@@ -93,4 +93,4 @@ Every later bench is budgeted from the CPU time per simulated ns measured on the
 | lane, typical | 39.8 ns (9.6 ns of power-up settling, then 256 bits) | 1911 s | 48 |
 | launch, typical | 5 ns, plus two operating points | 34.5 s | 6.9 |
 
-Both were measured as the user CPU time of one `signoff sim` run of the bench at the typical corner, model loading included. The lane bench prints its own `cpu_s` and `cpu_s_per_ns`. A lane run costs about 32 CPU minutes a corner, four times the plan's budget of 8, so the four corners of `signoff run` take about 35 minutes on eight cores and `.ci/run` about 40.
+Both were measured as the user CPU time of one `signoff sim` run of the bench at the typical corner, model loading included. The lane bench prints its own `cpu_s` and `cpu_s_per_ns`. A lane run costs about 32 CPU minutes a corner, four times the plan's budget of 8, so the four corners of `signoff run` take about 35 minutes on eight cores and `.ci/run` about 40, above the aim of 30 minutes.
