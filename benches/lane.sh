@@ -203,7 +203,8 @@ ngspice -b lane.sp > lane.log 2>&1 || { tail -20 lane.log >&2; echo "lane: ngspi
 grep -q '^supply_currents' lane.log || { tail -20 lane.log >&2; echo "lane: no supply measure" >&2; exit 1; }
 [ -s far.txt ] || { echo "lane: no far-end waveform" >&2; exit 1; }
 # CPU seconds of the finished ngspice child, from the shell's own counters
-cpu=$(times | awk 'NR == 2 { split($1, user, /[ms]/); split($2, system, /[ms]/); printf "%.1f", user[1] * 60 + user[2] + system[1] * 60 + system[2] }')
+times > times.txt
+cpu=$(awk 'NR == 2 { split($1, usr, /[ms]/); split($2, sys, /[ms]/); printf "%.1f", usr[1] * 60 + usr[2] + sys[1] * 60 + sys[2] }' times.txt)
 
 "$bin/lanecheck" --wave far.txt --bits prbs/sent_bits.txt --ui 100e-12 --from "$from" --to "$to" --max-latency 300
 edge_args=""
