@@ -9,7 +9,6 @@ cpp_saved_goal := $(.DEFAULT_GOAL)
 # Settings
 # ----------------------------------------------------------------------------
 
-# Never -march=native: gcc 12 miscompiles under it on some hosts.
 CXX           ?= g++
 CPP_CXXFLAGS  := -std=c++17 -O2 -Wall
 CPP_BUILD     := build/obj
