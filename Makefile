@@ -31,12 +31,23 @@ endif
 # Checks: unit tests, then sign-off, then the pending list
 # ----------------------------------------------------------------------------
 
+# Every configuration runs even when an earlier one fails, and the CPU time of
+# each run, signoff and all its simulations, is printed.
+CONFIGS := signoff/glowtap.toml signoff/tx_driver.toml
+
 check: cpp
 	$(MAKE) unit
 	$(MAKE) channel-test
-	signoff run $(CONFIG)
-	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+	@mkdir -p build
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	    /usr/bin/time -f "%e %U %S" -o build/check_time.txt signoff run $$config || failed=1; \
+	    awk -v c=$$config 'END { printf "check %s cpu_min = %.1f elapsed_min = %.1f\n", c, ($$2 + $$3) / 60, $$1 / 60 }' \
+	        build/check_time.txt; \
+	done; \
+	echo "---- signoff/pending ----"; \
+	cat signoff/pending; \
+	exit $$failed
 
 clean:
 	rm -rf build
