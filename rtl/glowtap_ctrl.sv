@@ -65,7 +65,7 @@ module glowtap_ctrl (
   logic [6:0]       dcc_manual;
   logic [5:0]       ofs_manual;
   logic             shadow_write;
-  logic [3:0]       write_slot;
+  logic [3:0]       preset_slot;
   logic [5:0]       write_value;
   logic [11:0]      shadow_sign;
   logic [59:0]      shadow_mag;
@@ -107,7 +107,7 @@ module glowtap_ctrl (
     .dcc_manual    (dcc_manual),
     .ofs_manual    (ofs_manual),
     .shadow_write  (shadow_write),
-    .write_slot     (write_slot),
+    .preset_slot   (preset_slot),
     .write_value   (write_value)
   );
 
@@ -115,7 +115,7 @@ module glowtap_ctrl (
     .clk           (clk),
     .rst_n         (rst_clk_n),
     .shadow_write  (shadow_write),
-    .write_slot     (write_slot),
+    .preset_slot   (preset_slot),
     .write_value   (write_value),
     .commit        (commit),
     .clear_error   (clear_error),

@@ -7,7 +7,7 @@ module preset_bank (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             shadow_write,
-  input  logic [3:0]       write_slot,
+  input  logic [3:0]       preset_slot,
   input  logic [5:0]       write_value,
   input  logic             commit,
   input  logic             clear_error,
@@ -75,8 +75,8 @@ module preset_bank (
       preset_error <= 1'b0;
     end else begin
       if (shadow_write) begin
-        shadow_sign[write_slot]       <= write_value[5];
-        shadow_mag[5*write_slot +: 5] <= write_value[4:0];
+        shadow_sign[preset_slot]       <= write_value[5];
+        shadow_mag[5*preset_slot +: 5] <= write_value[4:0];
       end
 
       if (clear_error) preset_error <= 1'b0;

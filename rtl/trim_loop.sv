@@ -49,7 +49,7 @@ module trim_loop #(
                                                   input logic [WIDTH-1:0] swapped);
     logic [4:0] search_step;
     if (index < CHECKS)
-      return {index[0], index[1] ? TOP_CODE : '0};
+      return {index[0], index[1] ? TOP_CODE : {WIDTH{1'b0}}};
     search_step = index - CHECKS;
     return {search_step[0], (search_step[0] ? swapped : direct) | (MID_CODE >> search_step[4:1])};
   endfunction
@@ -69,10 +69,10 @@ module trim_loop #(
   assign bit_position   = 4'((step - CHECKS) >> 1);
   assign trial_bit      = MID_CODE >> bit_position;
 
-  // A working detector reverses its decision with chop at both end codes. A
-  // residual of one sign at both ends is a detector fault too. One end of the
-  // wrong sign means the residual lies beyond the range, so the searches run
-  // and end at that end code, which reports at limit.
+  // A working detector reverses its decision with chop at both end codes and
+  // shows a residual that rises from code 0 to the top. A wrong sign at one
+  // end alone means that the residual lies beyond the range, so the searches
+  // still run and end at that end code, which reports at limit.
   assign detector_fault = checks[0] == checks[1] || checks[2] == decision ||
                           (checks[0] && !checks[2]);
   assign keep_bit       = ~(decision ^ chop);
