@@ -71,7 +71,10 @@ module unit_tb;
   end
 
   int clocks = 0;
+  int release_clock;
+  int ready_clock = -1;
   always @(posedge clk) clocks++;
+  always @(posedge ready) if (ready_clock < 0) ready_clock = clocks;
 
   // --------------------------------------------------------------------------
   // Ideal detectors: r = code - target in LSB, decision r + offset > 0, input
@@ -222,7 +225,6 @@ module unit_tb;
   logic [31:0] value;
   logic [31:0] status;
   int          waited;
-  int          ready_clock;
   logic [6:0]  kept_dcc;
   logic [5:0]  kept_ofs;
   logic [35:0] taps_before;
@@ -265,10 +267,10 @@ module unit_tb;
     // ---- bring-up on ideal detectors with offsets ----
     bias_ok = 1'b1;
     #10000 rst_n = 1'b1;
-    ready_clock = clocks;
+    release_clock = clocks;
     wait_state(READY_STATE, 3000, waited);
     apb_read(STATUS, status);
-    $display("ready after about %0d clocks", waited);
+    $display("ready %0d clocks after the reset release", ready_clock - release_clock);
     check("bring-up ends ready with no error", status[3:0] == READY_STATE && status[4] &&
           status[11:8] == 0 && ready && error_code == 0);
     check("duty code is the mean of the two ideal searches",
@@ -283,7 +285,8 @@ module unit_tb;
     check("idle code holds while the other loop runs", held_code_moves == 0);
     check("offset loop sees 1100 on d32", pattern_misses == 0);
     check("sense path off when ready", !sense_en && !sa_clk && !chop);
-    check("reset within the 20 us bring-up with margin", waited < 600);
+    check("ready within 400 clocks (2.56 us) on an ideal detector",
+          ready_clock > 0 && ready_clock - release_clock <= 400);
 
     // ---- serialiser order ----
     apb_write(CTRL, PRESET_SEL);

@@ -65,3 +65,13 @@ Each note records a design failure met while the first-cut blocks and the lane w
 **Tap mux select polarity and chain delay.** The first chain clock lagged the select by only 20 ps and the even stream was selected while its latch was transparent, so every even position changed 25 ps after a select edge while selected. The tap muxes now pass the even stream while the select clock is low, the chain clock runs 45 ps behind the select, and the 2.5 GHz clock is delayed by about 50 ps so that the even and odd streams settle before the retime latches open (CML-only lane run, typical: mux margin 48 ps, and about 105 ps of setup and 90 ps of hold read from its crossing times).
 
 **Tap mux margin over the corners.** With the chain clock tuned at the typical corner, a tap mux input changes 47.6 ps from the nearest select edge there but only 29.4 ps away at the slow corner and 36.0 ps at the fast corner (lane bench, 40 ps required). The chain delay comes from clock buffers loaded with cap_cmim, whose RC moves with rsil over process and temperature, while the select path and the latch delay move differently. This is not fixed yet. The retime setup and hold hold at every corner (99.7 ps and 87.8 ps at their worst).
+
+## 7 Control logic
+
+**Out-of-range residual reported as a broken detector.** The first check rule expected exactly 0, 1, 1, 0 from the four check decisions and called anything else a detector error. A residual beyond the range then failed the checks at the top code and stopped with error 5, the same code as a stuck decision (directed check "offset beyond range stops with error 6", offset loop with its zero at code 70). The rule now asks that the decision reverses with chop at both end codes and that the residual rises from code 0 to the top. A wrong sign at one end alone lets the searches run to that end code, which reports at limit (error 6 in the same check). A residual beyond the range by less than the detector offset still reports a detector error, because the decision does not reverse at that end.
+
+**Icarus and multi-dimensional packed arrays.** Icarus 13 refused a packed-array parameter for the tap full scales and a variable index into the outer dimension of the packed preset arrays ("Array index expressions must be constant here"), so the reset test could not compile. The presets are now flat vectors with a slot number (6p + k), and the 24 mA rule is written out term by term.
+
+**Unused rounding bit.** Verilator -Wall flagged the low bit of the sum a + b + 1, of which the mean uses only the upper bits. The mean is now (a >> 1) + (b >> 1) + (a[0] | b[0]), which is the same value without a carry bit.
+
+**Rounding left untested.** With detector offsets of 5.2 and -4.7 LSB both pairs of search results summed to an even number, so a mean rounded down instead of up passed every directed check (found by editing a copy of the loop). The offset detector's offset in the directed checks is now -4.5 LSB, whose searches end at 25 and 16, and the same edit fails the offset-code check.

@@ -1,0 +1,182 @@
+# glowtap control logic
+
+## 1 Design
+
+The control logic `glowtap_ctrl` is synthesisable SystemVerilog in `rtl/`. It runs on the 156.25 MHz word clock `clk`, except for the output register of the 64:32 serialiser, which runs on the 312.5 MHz clock `clk312`. The two clocks are related: `clk312` rises with every rising edge of `clk` and once halfway between. The logic holds the APB register file, two double-buffered tap presets, the bring-up sequencer with its time-outs, the line pattern source (mission word, PRBS7, 1100 and 1010), the duty and offset trim loops and the serialiser.
+
+The blocks are listed below, one module a file.
+
+| module | function |
+|---|---|
+| `glowtap_ctrl` | top level, resets, input synchronisers |
+| `apb_regs` | APB decode, CTRL, STATUS, DCC_CODE, OFS_CODE, preset access |
+| `preset_bank` | shadow and active presets, 24 mA rule, tap register |
+| `bringup_sequencer` | states, time-outs, error codes, sense enables |
+| `trim_loop` | check decisions and two interleaved binary searches, one instance a loop |
+| `pattern_source` | PRBS7 generator and the line word register |
+| `serialiser` | 64:32 serialiser into `clk312` |
+| `sync2` | two-flop synchroniser of one asynchronous input |
+| `reset_sync` | asynchronous assertion and synchronous release of reset, one a clock |
+
+`rst_n` is asserted asynchronously and released through `reset_sync` in each clock domain. `duty_cmp`, `ofs_cmp`, `cmp_vld` and `bias_ok` each pass their own `sync2` on `clk` before any logic reads them. Every output is driven by a register, apart from `prdata` and `pslverr`, which follow the APB address in the access phase, the constant `pready`, and `chop` and `sa_clk`, each the OR of one register per loop, of which only one is ever active.
+
+## 2 Ports
+
+The ports of `glowtap_ctrl` are listed below. Synchronous signals belong to `clk` unless the table says otherwise.
+
+| port | direction | width | function |
+|---|---|---|---|
+| `clk` | in | 1 | 156.25 MHz word clock |
+| `clk312` | in | 1 | 312.5 MHz serialiser clock, related to `clk` |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `psel`, `penable`, `pwrite` | in | 1 each | APB control |
+| `paddr` | in | 8 | APB byte address |
+| `pwdata` | in | 32 | APB write data |
+| `prdata` | out | 32 | APB read data, 0 outside a read |
+| `pready` | out | 1 | always 1 |
+| `pslverr` | out | 1 | 1 in the access phase of an unmapped address |
+| `word` | in | 64 | mission word, bit 0 first on the line |
+| `d32` | out | 32 | serialiser output on `clk312`, `word[31:0]` then `word[63:32]` |
+| `tap_sign` | out | 6 | 1 inverts tap k (0 pre, 1 main, 2 to 5 post1 to post4) |
+| `tap_mag` | out | 30 | magnitude of tap k in bits 5k+4 to 5k, 0 in reset |
+| `dcc_code` | out | 7 | duty code, offset binary, 64 is no correction |
+| `ofs_code` | out | 6 | offset code, offset binary, 32 is no correction |
+| `sense_en` | out | 1 | sense path powered |
+| `sense_sel` | out | 1 | 0 duty detector, 1 offset detector |
+| `chop` | out | 1 | input swap of the detector in use |
+| `sa_clk` | out | 1 | StrongARM clock, evaluates while high |
+| `duty_cmp`, `ofs_cmp` | in | 1 each | SR-latch decisions of the detectors, asynchronous |
+| `cmp_vld` | in | 1 | StrongARM in use has resolved since `sa_clk` rose, asynchronous |
+| `bias_ok` | in | 1 | bias reference settled, asynchronous |
+| `ready` | out | 1 | trims done and preset loaded |
+| `error_code` | out | 4 | error of Section 7 |
+
+## 3 Registers
+
+The registers are 32 bits wide at the byte addresses below. Unused bits read 0 and writes to them are ignored. An access to any other address, or to an address that is not a multiple of 4, asserts `pslverr`.
+
+| address | name | access | content |
+|---|---|---|---|
+| 0x00 | CTRL | rw | control bits below |
+| 0x04 | STATUS | ro | status bits below |
+| 0x08 | DCC_CODE | rw | [6:0] reads the duty code on `dcc_code`, a write sets the code used while bypassed (reset 64) |
+| 0x0C | OFS_CODE | rw | [5:0] reads the offset code on `ofs_code`, a write sets the code used while bypassed (reset 32) |
+| 0x10 + 4k | PRESET0_TAPk | rw | [5] sign, [4:0] magnitude of tap k of preset 0 (short channel), k = 0 to 5 |
+| 0x30 + 4k | PRESET1_TAPk | rw | the same for preset 1 (long channel) |
+
+The CTRL bits are listed below. Bits 0, 5 and 6 act on a write of 1 and read 0.
+
+| bit | name | reset | function |
+|---|---|---|---|
+| 0 | start | 0 | reruns the whole bring-up from BIAS |
+| 1 | preset_sel | 1 | preset on the taps, 0 short, 1 long |
+| 3:2 | pattern | 0 | line pattern in READY: 0 word, 1 PRBS7, 2 1100, 3 1010 |
+| 4 | loop_bypass | 0 | codes from DCC_CODE and OFS_CODE, loops skipped |
+| 5 | commit | 0 | checks both shadow presets and loads the legal ones |
+| 6 | clear_error | 0 | clears preset_error and error_code |
+
+The STATUS bits are listed below.
+
+| bit | name | content |
+|---|---|---|
+| 3:0 | state | sequencer state of Section 5 |
+| 4 | ready | as the `ready` port |
+| 11:8 | error_code | as the `error_code` port |
+| 12 | preset_error | a commit refused a preset, held until clear_error |
+| 13 | duty_at_limit | the last duty loop ended at an end code |
+| 14 | ofs_at_limit | the last offset loop ended at an end code |
+
+When the same CTRL write sets clear_error and commit, the error is cleared first, so a refusal by that commit stays flagged. An error raised by the sequencer in the same clock as clear_error also stays.
+
+## 4 Presets
+
+Each preset holds a sign and a 5-bit magnitude for each of the six taps. Writes go to a shadow copy, and reads return the shadow. A commit loads each shadow preset into its active copy only when it meets the 24 mA rule below, in which the magnitudes are codes and the factors are the tap full scales in mA.
+
+20·|c0| + 6·|c-1| + 12·|c1| + 6·(|c2| + |c3| + |c4|) ≤ 744
+
+A preset that breaks the rule is refused, its active copy keeps the previous preset, and preset_error is set. Every factor is even, so no preset sums to 745, and 746 is the smallest sum that is refused. The reset values of both copies are listed below as sign and magnitude.
+
+| preset | pre | main | post1 | post2 | post3 | post4 | sum |
+|---|---|---|---|---|---|---|---|
+| 0, short channel | 1, 2 | 0, 31 | 1, 6 | 1, 2 | 1, 1 | 1, 1 | 728 |
+| 1, long channel | 1, 11 | 0, 23 | 1, 16 | 0, 0 | 1, 1 | 1, 2 | 736 |
+
+`tap_sign` and `tap_mag` are one register, which reset clears so that every tail is off. From the LOAD state on it follows the active copy of the preset that preset_sel selects, and every tap bit changes on the same clock edge.
+
+## 5 Bring-up sequence
+
+The sequence starts by itself when reset is released and again on every write of CTRL.start. The states are listed below with the outputs that they drive. Times are in `clk` periods of 6.4 ns.
+
+| code | state | action | `sense_en`, `sense_sel` | line pattern |
+|---|---|---|---|---|
+| 0 | RESET | one clock after reset | 0, 0 | 1100 |
+| 1 | BIAS | waits 157 clocks (1 µs), then for `bias_ok`; error 1 if it is not seen within 625 clocks (4 µs) | 0, 0 | 1100 |
+| 2 | LOAD | the selected preset reaches the taps at the end of this clock | 0, 0 | 1100 |
+| 3 | DUTY | duty loop, time-out 313 clocks (2 µs) from its start | 1, 0 | 1100 |
+| 4 | OFFSET | offset loop, time-out 313 clocks from its start | 1, 1 | 1100 |
+| 5 | READY | `ready` = 1 | 0, 0 | CTRL.pattern |
+| 6 | ERROR | holds until CTRL.start | 0, 0 | 1100 |
+
+With loop_bypass set, LOAD goes straight to READY, and `dcc_code` and `ofs_code` take the DCC_CODE and OFS_CODE values whenever their loop is idle. After loop_bypass is cleared the codes stay as they are until the next loop runs. While one loop runs, the code of the other loop holds its value.
+
+A preset change in READY, either a change of preset_sel or a commit that changes the active copy of the selected preset, loads every tap bit in one clock, clears `ready`, reruns the offset loop with the 1100 pattern and sets `ready` again. A preset change during the offset loop restarts that loop. With loop_bypass set, a preset change in READY only loads the taps and `ready` stays high.
+
+CTRL.start from any state goes to BIAS and clears error_code and both at-limit bits. The taps keep the loaded preset, a loop that is running is stopped and its code goes back to the value it held before the loop, and every trimmed code is kept as the start value of the next run. On an ideal detector that resolves at once, `ready` rises 369 clocks (2.36 µs) after the release of `rst_n`.
+
+## 6 Trim loops
+
+The duty loop (7-bit code) and the offset loop (6-bit code) are two instances of one design. Each loop takes four check decisions and then runs two binary searches interleaved step by step, search A with `chop` = 0 and search B with `chop` = 1. The duty loop thus takes 18 steps and the offset loop 16.
+
+Every step has the timing below, counted from the clock edge that sets the step's code and `chop`.
+
+| clock edge | action |
+|---|---|
+| 0 | code and `chop` set |
+| 3 | `sa_clk` rises after three clocks of filter settling |
+| 4 | `sa_clk` falls; the first synchroniser flop samples `cmp_vld` and the decision |
+| 6 or later | the first edge at which the synchronised `cmp_vld` is high takes the synchronised decision and sets the next step |
+
+A step therefore takes 6 clocks (38.4 ns) when `cmp_vld` is high at edge 4. `cmp_vld` must still be high at the edge that ends the high clock of `sa_clk`, because the StrongARM clears it when it precharges. A `cmp_vld` sample taken before `sa_clk` rose is never used, so a `cmp_vld` that stays high from the previous step cannot pass a stale decision.
+
+The residual r(code) of a loop rises with its code. With `chop` = 0 the detector decides 1 when r plus its offset is above zero, and with `chop` = 1 it decides 1 when the offset minus r is above zero. Search A keeps a trial bit on a decision of 0 and search B on a decision of 1. Each is an MSB-first binary search over the whole code range, and the final code is the mean of the two results, with a half rounded up.
+
+The check decisions are taken at code 0 with `chop` = 0 and 1, then at the top code with `chop` = 0 and 1. A working detector inside its range gives 0, 1, 1, 0. The loop stops with a detector error when the decision does not reverse with `chop` at either end code, or when the decisions show the residual positive at code 0 and negative at the top code together. When the decisions reverse with `chop` but show a wrong sign at one end code alone, the residual lies beyond the range. The searches then run and end at that end code, which reports at limit, so that an out-of-range error is not taken for a broken detector. A residual that lies beyond the range by less than the detector offset still gives a detector error, because the decision then does not reverse at that end.
+
+A loop is at limit when either search ends at code 0 or at the top code. The mean code is then kept on the output and the sequence stops with the loop's at-limit error. A detector error or a time-out puts back the code that the loop held before it started. A failed offset loop therefore keeps the trimmed duty code, and a detector error or time-out in a rerun keeps the codes of the run before.
+
+## 7 Error codes
+
+The error codes are listed below. Each stops the sequence in ERROR until CTRL.start. CTRL.clear_error sets the code to 0 but leaves the state in ERROR.
+
+| code | error | raised when |
+|---|---|---|
+| 0 | none | |
+| 1 | bias time-out | `bias_ok` not seen within 625 clocks of BIAS |
+| 2 | duty detector | duty check decisions fail (Section 6) |
+| 3 | duty at limit | a duty search ended at code 0 or 127 |
+| 4 | duty time-out | duty loop not done within 313 clocks |
+| 5 | offset detector | offset check decisions fail |
+| 6 | offset at limit | an offset search ended at code 0 or 63 |
+| 7 | offset time-out | offset loop not done within 313 clocks |
+
+## 8 Line word and serialiser
+
+The line word register takes the mission word, the PRBS7 word or a fixed pattern on every `clk` edge. Bit 0 of the line word is sent first, so 1100 is 0x3333_3333_3333_3333 and 1010 is 0x5555_5555_5555_5555. PRBS7 follows x^7 + x^6 + 1 and produces 64 bits a clock in line order. Each new bit is state bit 6 XOR state bit 5, shifted in at bit 0, from the state 1111111 at reset. The generator runs from reset, so the phase of the stream is not fixed when READY is reached.
+
+The serialiser sends `word[31:0]` on the `clk312` edge halfway through the `clk` period that follows the capture of the word, and `word[63:32]` on the next edge, which coincides with the next `clk` edge. Lane j of `d32` thus carries bit j of each half word. A toggle register on `clk` marks every new word, and the `clk312` side compares it with its own copy from the previous edge to tell the two halves apart, so the halves align by themselves after reset.
+
+The `clk` to `clk312` paths have no synchroniser. They are timed as synchronous paths, at half a `clk` period for the low half and as a same-edge hold check at the coinciding edge for the high half. The timing constraints must define both clocks with rising edges at time zero and must not declare them asynchronous.
+
+## 9 Verification
+
+The make targets below run from a fresh clone. Each fails when its tool is missing, when a tool fails or when its result line is absent.
+
+| target | runs | result on this revision | CPU time |
+|---|---|---|---|
+| `make rtl-lint` | Verilator `--lint-only -Wall`, then Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert`, a latch search, `synth` and `check -assert` | no warning, no latch, 2601 generic cells | 4 s |
+| `make reset` | `tests/logic/run_reset.sh`, the Icarus reset test | `reset_unknowns = 0` | 0.3 s |
+| `make logic-unit` | `tests/logic/run_unit.sh`, directed Icarus checks | 34 passed, 0 failed | 1 s |
+
+The reset test holds `rst_n` low for 16 `clk` periods with both clocks running and with `word`, the detector inputs, `bias_ok`, `paddr` and `pwdata` unknown, releases it, and runs 200 more `clk` periods with those inputs still unknown. It samples every output bit on every falling `clk312` edge and prints the number of output bits that were ever unknown or floating.
+
+The directed checks run the whole device with ideal detectors whose residual is the code minus a target in LSB. They cover the bring-up with detector offsets of 5.2 and -4.5 LSB (codes equal to the ideal two-search mean, 18 and 16 decisions, 6 clocks a step, the held code of the idle loop, 1100 during the offset loop), the serialiser order, PRBS7 in line order with its period of 127, the 24 mA rule at 744 and 746, a preset switch in READY, bypass, a stuck decision, a detector deaf to `chop`, an offset beyond the range by less and by more than the detector offset, a missing `cmp_vld`, a missing `bias_ok` and an unmapped address. The self-checking bench that closes the loops around the link model is a separate bench.
