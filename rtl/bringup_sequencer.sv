@@ -34,13 +34,13 @@ module bringup_sequencer (
   // States, error codes and time-outs in clk periods (6.4 ns)
   // --------------------------------------------------------------------------
 
-  localparam logic [3:0] RESET  = 4'd0;
-  localparam logic [3:0] BIAS   = 4'd1;
-  localparam logic [3:0] LOAD   = 4'd2;
-  localparam logic [3:0] DUTY   = 4'd3;
-  localparam logic [3:0] OFFSET = 4'd4;
-  localparam logic [3:0] READY  = 4'd5;
-  localparam logic [3:0] ERROR  = 4'd6;
+  localparam logic [3:0] RESET            = 4'd0;
+  localparam logic [3:0] BIAS             = 4'd1;
+  localparam logic [3:0] LOAD             = 4'd2;
+  localparam logic [3:0] DUTY             = 4'd3;
+  localparam logic [3:0] OFFSET           = 4'd4;
+  localparam logic [3:0] READY            = 4'd5;
+  localparam logic [3:0] ERROR            = 4'd6;
 
   localparam logic [3:0] NO_ERROR         = 4'd0;
   localparam logic [3:0] BIAS_TIMEOUT     = 4'd1;

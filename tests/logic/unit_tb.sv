@@ -88,22 +88,29 @@ module unit_tb;
   bit  duty_stuck   = 1'b0;
   bit  swap_stuck   = 1'b0;
   bit  valid_absent = 1'b0;
+  bit  valid_held   = 1'b0;
 
   real residual;
   real offset;
   bit  decision;
 
+  // A held cmp_vld stays high from one resolution until 200 ps after the
+  // next sa_clk rise, and the next resolution comes two clocks later
   always @(posedge sa_clk) begin
     residual = sense_sel ? ofs_code - ofs_target : dcc_code - duty_target;
     offset   = sense_sel ? ofs_offset : duty_offset;
     decision = chop && !swap_stuck ? offset - residual > 0.0 : residual + offset > 0.0;
     #200;
+    if (valid_held) begin
+      cmp_vld = 1'b0;
+      #12800;
+    end
     if (sense_sel) ofs_cmp = decision;
     else           duty_cmp = duty_stuck ? 1'b0 : decision;
     if (!valid_absent) cmp_vld = 1'b1;
   end
 
-  always @(negedge sa_clk) #200 cmp_vld = 1'b0;
+  always @(negedge sa_clk) if (!valid_held) #200 cmp_vld = 1'b0;
 
   // --------------------------------------------------------------------------
   // Loop monitors
@@ -430,6 +437,19 @@ module unit_tb;
     apb_read(STATUS, status);
     check("missing bias_ok stops with error 1 after 625 clocks",
           status[11:8] == 1 && waited >= 620 && waited <= 640);
+
+    // ---- late cmp_vld held high between strobes ----
+    bias_ok = 1'b1;
+    valid_held = 1'b1;
+    clear_monitors();
+    apb_write(CTRL, PRESET_SEL | START);
+    wait_state(READY_STATE, 1000, waited);
+    check("held late cmp_vld trims to the same codes",
+          ready && dcc_code == ideal_code(duty_target, duty_offset, 127) &&
+          ofs_code == ideal_code(ofs_target, ofs_offset, 63));
+    check("held late cmp_vld lengthens every step and passes no stale decision",
+          strobes == 34 && last_strobe > 0 && long_steps == 33 && short_steps == 0);
+    valid_held = 1'b0;
 
     // ---- unmapped address ----
     @(negedge clk);
