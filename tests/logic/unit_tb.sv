@@ -211,6 +211,10 @@ module unit_tb;
     end
   endtask
 
+  function automatic real distance(input int code, input real target);
+    return code > target ? code - target : target - code;
+  endfunction
+
   // Codes that a direct and a swapped MSB-first search reach on the ideal
   // detector, and their mean, from the threshold crossings alone
   function automatic int ideal_code(input real target, input real offset, input int top);
@@ -285,7 +289,7 @@ module unit_tb;
     check("offset code is the mean of the two ideal searches",
           ofs_code == ideal_code(ofs_target, ofs_offset, 63));
     check("trimmed codes within one LSB of the detector zero",
-          $abs(dcc_code - duty_target) <= 1.0 && $abs(ofs_code - ofs_target) <= 1.0);
+          distance(dcc_code, duty_target) <= 1.0 && distance(ofs_code, ofs_target) <= 1.0);
     check("18 duty and 16 offset decisions", strobes == 34);
     check("every step takes 6 clocks", short_steps == 0 && long_steps == 1);
     check("long preset loaded before the first decision", first_strobe_taps_wrong == 0);
