@@ -110,17 +110,19 @@ module bringup_sequencer (
           duty_abort = 1'b1;
         end
 
+      // A preset change lasts one clock, so it outranks done, whose result
+      // belongs to the previous preset
       OFFSET:
         if (ofs_fault) begin
           next_state = ERROR;
           next_error = OFFSET_DETECTOR;
+        end else if (preset_change) begin
+          ofs_run    = 1'b1;
         end else if (ofs_done && ofs_at_limit) begin
           next_state = ERROR;
           next_error = OFFSET_AT_LIMIT;
         end else if (ofs_done) begin
           next_state = READY;
-        end else if (preset_change) begin
-          ofs_run    = 1'b1;
         end else if (timer == LOOP_LIMIT - 10'd1) begin
           next_state = ERROR;
           next_error = OFFSET_TIMEOUT;

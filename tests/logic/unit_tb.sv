@@ -375,6 +375,21 @@ module unit_tb;
           ready && strobes == 16 && held_code_moves == 0 && dcc_code == kept_dcc);
     check("long preset on the taps after the switch", {tap_sign, tap_mag} == LONG_TAPS);
 
+    // ---- preset switch in the clock that ends the offset loop ----
+    // The last offset strobe rises 3 clocks before the last decision, and
+    // done follows one clock later, so this write lands with done.
+    clear_monitors();
+    apb_write(CTRL, PRESET_SEL | START);
+    wait (strobes == 34);
+    @(posedge clk);
+    @(posedge clk);
+    apb_write(CTRL, 0);
+    wait_state(READY_STATE, 1000, waited);
+    repeat (200) @(posedge clk);
+    check("preset switch as the offset loop ends still reruns it", ready && strobes == 50);
+    apb_write(CTRL, PRESET_SEL);
+    wait_state(READY_STATE, 1000, waited);
+
     // ---- bypass ----
     clear_monitors();
     apb_write(DCC_CODE, 17);

@@ -70,6 +70,8 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Out-of-range residual reported as a broken detector.** The first check rule expected exactly 0, 1, 1, 0 from the four check decisions and called anything else a detector error. A residual beyond the range then failed the checks at the top code and stopped with error 5, the same code as a stuck decision (directed check "offset beyond range stops with error 6", offset loop with its zero at code 70). The rule now asks that the decision reverses with chop at both end codes and that the residual rises from code 0 to the top. A wrong sign at one end alone lets the searches run to that end code, which reports at limit (error 6 in the same check). A residual beyond the range by less than the detector offset still reports a detector error, because the decision does not reverse at that end.
 
+**Preset change lost at the end of the offset loop.** The preset change flag lasts one clock, because the tap register follows the preset on the next edge. In the offset state the sequencer tested the loop's done flag first, so a change of preset_sel that landed in the same clock as done went to READY with the offset code trimmed for the old preset (directed check "preset switch as the offset loop ends still reruns it": 34 decisions instead of 50, ready high with preset 0 on the taps). A preset change now outranks done and restarts the offset loop.
+
 **Icarus and multi-dimensional packed arrays.** Icarus 13 refused a packed-array parameter for the tap full scales and a variable index into the outer dimension of the packed preset arrays ("Array index expressions must be constant here"), so the reset test could not compile. The presets are now flat vectors with a slot number (6p + k), and the 24 mA rule is written out term by term.
 
 **Unused rounding bit.** Verilator -Wall flagged the low bit of the sum a + b + 1, of which the mean uses only the upper bits. The mean is now (a >> 1) + (b >> 1) + (a[0] | b[0]), which is the same value without a carry bit.

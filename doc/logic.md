@@ -119,7 +119,7 @@ The sequence starts by itself when reset is released and again on every write of
 
 With loop_bypass set, LOAD goes straight to READY, and `dcc_code` and `ofs_code` take the DCC_CODE and OFS_CODE values whenever their loop is idle. After loop_bypass is cleared the codes stay as they are until the next loop runs. While one loop runs, the code of the other loop holds its value.
 
-A preset change in READY, either a change of preset_sel or a commit that changes the active copy of the selected preset, loads every tap bit in one clock, clears `ready`, reruns the offset loop with the 1100 pattern and sets `ready` again. A preset change during the offset loop restarts that loop. With loop_bypass set, a preset change in READY only loads the taps and `ready` stays high.
+A preset change in READY, either a change of preset_sel or a commit that changes the active copy of the selected preset, loads every tap bit in one clock, clears `ready`, reruns the offset loop with the 1100 pattern and sets `ready` again. A preset change during the offset loop restarts that loop, also in the clock in which the loop ends. With loop_bypass set, a preset change in READY only loads the taps and `ready` stays high.
 
 CTRL.start from any state goes to BIAS and clears error_code and both at-limit bits. The taps keep the loaded preset, a loop that is running is stopped and its code goes back to the value it held before the loop, and every trimmed code is kept as the start value of the next run. On an ideal detector that resolves at once, `ready` rises 369 clocks (2.36 µs) after the release of `rst_n`.
 
@@ -173,10 +173,10 @@ The make targets below run from a fresh clone. Each fails when its tool is missi
 
 | target | runs | result on this revision | CPU time |
 |---|---|---|---|
-| `make rtl-lint` | Verilator `--lint-only -Wall`, then Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert`, a latch search, `synth` and `check -assert` | no warning, no latch, 2601 generic cells | 4 s |
+| `make rtl-lint` | Verilator `--lint-only -Wall`, then Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert`, a latch search, `synth` and `check -assert` | no warning, no latch, 2611 generic cells | 4 s |
 | `make reset` | `tests/logic/run_reset.sh`, the Icarus reset test | `reset_unknowns = 0` | 0.3 s |
-| `make logic-unit` | `tests/logic/run_unit.sh`, directed Icarus checks | 36 passed, 0 failed | 1 s |
+| `make logic-unit` | `tests/logic/run_unit.sh`, directed Icarus checks | 37 passed, 0 failed | 1 s |
 
 The reset test holds `rst_n` low for 16 `clk` periods with both clocks running and with `word`, the detector inputs, `bias_ok`, `paddr` and `pwdata` unknown, releases it, and runs 200 more `clk` periods with those inputs still unknown. It samples every output bit on every falling `clk312` edge and prints the number of output bits that were ever unknown or floating.
 
-The directed checks run the whole device with ideal detectors whose residual is the code minus a target in LSB. They cover the bring-up with detector offsets of 5.2 and -4.5 LSB (codes equal to the ideal two-search mean, 18 and 16 decisions, 6 clocks a step, the held code of the idle loop, 1100 during the offset loop), the serialiser order, PRBS7 in line order with its period of 127, the 24 mA rule at 744 and 746, a preset switch in READY, bypass, a stuck decision, a detector deaf to `chop`, an offset beyond the range by less and by more than the detector offset, a missing `cmp_vld`, a late `cmp_vld` held high between strobes, a missing `bias_ok` and an unmapped address. The self-checking bench that closes the loops around the link model is a separate bench.
+The directed checks run the whole device with ideal detectors whose residual is the code minus a target in LSB. They cover the bring-up with detector offsets of 5.2 and -4.5 LSB (codes equal to the ideal two-search mean, 18 and 16 decisions, 6 clocks a step, the held code of the idle loop, 1100 during the offset loop), the serialiser order, PRBS7 in line order with its period of 127, the 24 mA rule at 744 and 746, a preset switch in READY and in the clock that ends the offset loop, bypass, a stuck decision, a detector deaf to `chop`, an offset beyond the range by less and by more than the detector offset, a missing `cmp_vld`, a late `cmp_vld` held high between strobes, a missing `bias_ok` and an unmapped address. The self-checking bench that closes the loops around the link model is a separate bench.
