@@ -63,10 +63,13 @@ module reset_tb;
   assign outputs = {prdata, pready, pslverr, d32, tap_sign, tap_mag, dcc_code, ofs_code,
                     sense_en, sense_sel, chop, sa_clk, ready, error_code};
 
+  task automatic sample_outputs;
+    for (int i = 0; i < OUTPUT_BITS; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) seen_unknown[i] = 1'b1;
+  endtask
+
   always @(negedge clk312)
-    if (sampling)
-      for (int i = 0; i < OUTPUT_BITS; i++)
-        if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) seen_unknown[i] = 1'b1;
+    if (sampling) sample_outputs();
 
   // --------------------------------------------------------------------------
   // Reset, release and count
@@ -96,8 +99,11 @@ module reset_tb;
   int unknowns;
 
   initial begin
+    // The first sample comes before any clock edge, so every output must be
+    // cleared by the asynchronous reset alone
     #1000 rst_n = 1'b0;
     #100  sampling = 1'b1;
+    sample_outputs();
     repeat (RESET_CLOCKS) @(posedge clk);
     #1000 rst_n = 1'b1;
     repeat (AFTER_CLOCKS) @(posedge clk);

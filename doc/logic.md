@@ -177,6 +177,6 @@ The make targets below run from a fresh clone. Each fails when its tool is missi
 | `make reset` | `tests/logic/run_reset.sh`, the Icarus reset test | `reset_unknowns = 0` | 0.3 s |
 | `make logic-unit` | `tests/logic/run_unit.sh`, directed Icarus checks | 37 passed, 0 failed | 1 s |
 
-The reset test holds `rst_n` low for 16 `clk` periods with both clocks running and with `word`, the detector inputs, `bias_ok`, `paddr` and `pwdata` unknown, releases it, and runs 200 more `clk` periods with those inputs still unknown. It samples every output bit on every falling `clk312` edge and prints the number of output bits that were ever unknown or floating.
+The reset test holds `rst_n` low for 16 `clk` periods with both clocks running and with `word`, the detector inputs, `bias_ok`, `paddr` and `pwdata` unknown, releases it, and runs 200 more `clk` periods with those inputs still unknown. It samples every output bit 100 ps after `rst_n` falls, before any clock edge, and then on every falling `clk312` edge, and prints the number of output bits that were ever unknown or floating.
 
 The directed checks run the whole device with ideal detectors whose residual is the code minus a target in LSB. They cover the bring-up with detector offsets of 5.2 and -4.5 LSB (codes equal to the ideal two-search mean, 18 and 16 decisions, 6 clocks a step, the held code of the idle loop, 1100 during the offset loop), the serialiser order, PRBS7 in line order with its period of 127, the 24 mA rule at 744 and 746, a preset switch in READY and in the clock that ends the offset loop, bypass, a stuck decision, a detector deaf to `chop`, an offset beyond the range by less and by more than the detector offset, a missing `cmp_vld`, a late `cmp_vld` held high between strobes, a missing `bias_ok` and an unmapped address. The self-checking bench that closes the loops around the link model is a separate bench.
