@@ -110,7 +110,7 @@ The sequence starts by itself when reset is released and again on every write of
 | code | state | action | `sense_en`, `sense_sel` | line pattern |
 |---|---|---|---|---|
 | 0 | RESET | one clock after reset | 0, 0 | 1100 |
-| 1 | BIAS | waits 157 clocks (1 µs), then for `bias_ok`; error 1 if it is not seen within 625 clocks (4 µs) | 0, 0 | 1100 |
+| 1 | BIAS | waits 157 clocks (1 µs), then for `bias_ok`, with error 1 if it is not seen within 625 clocks (4 µs) | 0, 0 | 1100 |
 | 2 | LOAD | the selected preset reaches the taps at the end of this clock | 0, 0 | 1100 |
 | 3 | DUTY | duty loop, time-out 313 clocks (2 µs) from its start | 1, 0 | 1100 |
 | 4 | OFFSET | offset loop, time-out 313 clocks from its start | 1, 1 | 1100 |
@@ -133,7 +133,7 @@ Every step has the timing below, counted from the clock edge that sets the step'
 |---|---|
 | 0 | code and `chop` set |
 | 3 | `sa_clk` rises after three clocks of filter settling |
-| 4 | `sa_clk` falls; the first synchroniser flop samples `cmp_vld` and the decision |
+| 4 | `sa_clk` falls, and the first synchroniser flop samples `cmp_vld` and the decision |
 | 6 or later | the first edge at which the synchronised `cmp_vld` is high takes the synchronised decision and sets the next step |
 
 A step therefore takes 6 clocks (38.4 ns) when `cmp_vld` is high at edge 4. `cmp_vld` must still be high at the edge that ends the high clock of `sa_clk`, because the StrongARM clears it when it precharges. A `cmp_vld` sample taken before `sa_clk` rose is never used, so a `cmp_vld` that stays high from the previous step cannot pass a stale decision.
