@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The control logic `glowtap_ctrl` is synthesisable SystemVerilog in `rtl/`. It runs on the 156.25 MHz word clock `clk`, except for the output register of the 64:32 serialiser, which runs on the 312.5 MHz clock `clk312`. The two clocks are related: `clk312` rises with every rising edge of `clk` and once halfway between. The logic holds the APB register file, two double-buffered tap presets, the bring-up sequencer with its time-outs, the line pattern source (mission word, PRBS7, 1100 and 1010), the duty and offset trim loops and the serialiser.
+The control logic `glowtap_ctrl` is synthesisable SystemVerilog in `rtl/`. It runs on the 156.25 MHz word clock `clk`, except for the output register of the 64:32 serialiser, which runs on the 312.5 MHz clock `clk312`. The two clocks are related, and `clk312` rises with every rising edge of `clk` and once halfway between. The logic holds the APB register file, two double-buffered tap presets, the bring-up sequencer with its time-outs, the line pattern source (mission word, PRBS7, 1100 and 1010), the duty and offset trim loops and the serialiser.
 
 The blocks are listed below, one module a file.
 
@@ -136,7 +136,7 @@ Every step has the timing below, counted from the clock edge that sets the step'
 | 4 | `sa_clk` falls, and the first synchroniser flop samples `cmp_vld` and the decision |
 | 6 or later | the first edge at which the synchronised `cmp_vld` is high takes the synchronised decision and sets the next step |
 
-A step therefore takes 6 clocks (38.4 ns) when `cmp_vld` is high at edge 4. `cmp_vld` must still be high at the edge that ends the high clock of `sa_clk`, because the StrongARM clears it when it precharges. A `cmp_vld` sample taken before `sa_clk` rose is never used, so a `cmp_vld` that stays high from the previous step cannot pass a stale decision.
+A step therefore takes 6 clocks (38.4 ns) when `cmp_vld` is high at edge 4. `cmp_vld` must still be high at the edge that ends the high clock of `sa_clk`, because it can fall as soon as the StrongARM precharges. A `cmp_vld` sample taken before `sa_clk` rose is never used, so a `cmp_vld` that stays high from the previous step cannot pass a stale decision.
 
 The residual r(code) of a loop rises with its code. With `chop` = 0 the detector decides 1 when r plus its offset is above zero, and with `chop` = 1 it decides 1 when the offset minus r is above zero. Search A keeps a trial bit on a decision of 0 and search B on a decision of 1. Each is an MSB-first binary search over the whole code range, and the final code is the mean of the two results, with a half rounded up.
 
