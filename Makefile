@@ -38,6 +38,8 @@ CONFIGS := signoff/glowtap.toml signoff/tx_driver.toml
 check: cpp
 	$(MAKE) unit
 	$(MAKE) channel-test
+	$(MAKE) rtl-lint
+	$(MAKE) logic-unit
 	@mkdir -p build
 	@failed=0; \
 	for config in $(CONFIGS); do \
