@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "../measure/edges.hpp"
+#include "../measure/error_rate.hpp"
 #include "../measure/eye.hpp"
 #include "../measure/prbs.hpp"
 #include "../measure/waveform.hpp"
@@ -429,6 +430,104 @@ void test_edges()
 }
 
 // ----------------------------------------------------------------------------
+// Error-rate estimate
+// ----------------------------------------------------------------------------
+
+// Flat levels per bit with 2 ps edges, so every sample sits on a flat top.
+Waveform levels(const std::vector<int>& bits, double one, double zero)
+{
+    Waveform wave;
+    for (size_t n = 0; n < bits.size(); ++n) {
+        double v = bits[n] ? one : zero;
+        wave.time.push_back(n * ui + 1e-12);
+        wave.value.push_back(v);
+        wave.time.push_back((n + 1) * ui - 1e-12);
+        wave.value.push_back(v);
+    }
+    return wave;
+}
+
+void test_error_rate()
+{
+    std::vector<int> bits = measure::prbs7(400);
+    measure::ErrorRateSettings settings;
+    settings.from  = 5 * ui;
+    settings.to    = 395 * ui;
+    settings.phase = ui / 2;
+
+    case_body("error rate of a flat eye at 7 sigma", [&] {
+        settings.noise_rms = 0.1 / 7;
+        measure::ErrorRate rate = measure::estimate_error_rate(levels(bits, 0.1, -0.1), bits, settings);
+        near("log10 rate, Q(7)", rate.log10_rate, -11.8935, 0.01);
+        near("worst margin (V)", rate.worst_margin, 0.1, 1e-9);
+        equal("bits estimated", rate.bits, 390);
+    });
+
+    // Q(6) for the low side and Q(12) for the high side, averaged
+    case_body("unequal levels, ones high", [&] {
+        settings.noise_rms = 0.01;
+        measure::ErrorRate rate = measure::estimate_error_rate(levels(bits, 0.12, -0.06), bits, settings);
+        near("log10 rate", rate.log10_rate, std::log10(0.5 * 9.8659e-10), 0.01);
+        near("worst margin (V)", rate.worst_margin, 0.06, 1e-9);
+    });
+    case_body("unequal levels, zeros low", [&] {
+        settings.noise_rms = 0.01;
+        measure::ErrorRate rate = measure::estimate_error_rate(levels(bits, 0.06, -0.12), bits, settings);
+        near("log10 rate", rate.log10_rate, std::log10(0.5 * 9.8659e-10), 0.01);
+        near("worst margin (V)", rate.worst_margin, 0.06, 1e-9);
+    });
+
+    case_body("inverted polarity is an error on every bit", [&] {
+        settings.noise_rms = 0.01;
+        measure::ErrorRate rate = measure::estimate_error_rate(levels(bits, -0.1, 0.1), bits, settings);
+        near("log10 rate", rate.log10_rate, 0.0, 1e-6);
+        near("worst margin (V)", rate.worst_margin, -0.1, 1e-9);
+    });
+
+    // A sawtooth of 1 mV/ps through +50 mV at every sampling point, so
+    // 10 ps of jitter alone gives sigma = 10 mV and Q(5).
+    case_body("jitter on a slope", [&] {
+        std::vector<int> ones(400, 1);
+        Waveform saw = sample([](double t) {
+            double offset = t - ui / 2 - std::floor(t / ui) * ui;
+            return 0.05 + 1e9 * offset;
+        }, 400 * ui);
+        measure::ErrorRateSettings jitter = settings;
+        jitter.noise_rms  = 0.0;
+        jitter.jitter_rms = 10e-12;
+        measure::ErrorRate rate = measure::estimate_error_rate(saw, ones, jitter);
+        near("log10 rate, Q(5)", rate.log10_rate, std::log10(2.8665e-7), 0.01);
+        near("sigma (V)", rate.worst_sigma, 0.01, 1e-4);
+    });
+
+    case_body("far tail stays finite and continuous", [&] {
+        near("log10 Q(30) from both sides", measure::log10_q(29.9999), measure::log10_q(30.0001), 0.01);
+        report("log10 Q(60) finite", std::isfinite(measure::log10_q(60.0)) && measure::log10_q(60.0) < -780,
+               format("got %.6g", measure::log10_q(60.0)));
+    });
+
+    fails("no noise and no jitter", [&] {
+        measure::ErrorRateSettings none = settings;
+        none.noise_rms = 0.0;
+        measure::estimate_error_rate(levels(bits, 0.1, -0.1), bits, none);
+    });
+    fails("no sent bits", [&] {
+        settings.noise_rms = 0.01;
+        measure::estimate_error_rate(levels(bits, 0.1, -0.1), {}, settings);
+    });
+    fails("window outside the waveform", [&] {
+        measure::ErrorRateSettings outside = settings;
+        outside.to = 500 * ui;
+        measure::estimate_error_rate(levels(bits, 0.1, -0.1), bits, outside);
+    });
+    fails("phase outside the UI", [&] {
+        measure::ErrorRateSettings late = settings;
+        late.phase = 1.5 * ui;
+        measure::estimate_error_rate(levels(bits, 0.1, -0.1), bits, late);
+    });
+}
+
+// ----------------------------------------------------------------------------
 // Files
 // ----------------------------------------------------------------------------
 
@@ -515,6 +614,7 @@ int main(int argc, char** argv)
     test_edges();
     test_files(cases);
     test_prbs();
+    test_error_rate();
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;

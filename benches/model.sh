@@ -1,0 +1,318 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# model.sh: block runs at one corner, then the link model
+# ----------------------------------------------------------------------------
+set -euo pipefail
+
+root=$(pwd)
+channel=${LANE_CHANNEL:-${CHANNEL:-long}}
+seed=${MODEL_SEED:-${SIGNOFF_SEED:-1}}
+bits=${MODEL_BITS:-65536}
+model=$root/build/bin/glowtap_model
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
+: "${PDK_ROOT:?}"
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+    [ -f "$file" ] || { echo "model: $file is missing" >&2; exit 1; }
+done
+[ -x "$model" ] || { echo "model: $model is missing, run make model-build" >&2; exit 1; }
+[ -f "$root/channel/channel_$channel.sp" ] || { echo "model: channel '$channel' has no netlist" >&2; exit 1; }
+[ -f "$root/channel/taps.txt" ] || { echo "model: channel/taps.txt is missing" >&2; exit 1; }
+
+# The sense paths give the detectors' gain and offset. Without them the
+# model has no detector to close its loops on, so the bench stops here.
+for part in spice/duty_replica.sp spice/sense_filter.sp spice/chopper.sp \
+            spice/sense_shift.sp spice/strongarm.sp \
+            benches/blocks/duty_path_tb.sp benches/blocks/offset_path_tb.sp; do
+    [ -f "$root/$part" ] || { echo "model: sense part $part is missing, so the detectors have no gain or offset" >&2; exit 1; }
+done
+
+header=$(realpath "$SIGNOFF_HEADER")
+netlist=$(realpath "$SIGNOFF_NETLIST")
+start_cpu=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+
+cd "$SIGNOFF_DIR"
+cat > .spiceinit <<INIT
+set num_threads=1
+set ngbehavior=hsa
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+INIT
+mkdir -p blocks
+
+run_deck() {
+    local name=$1
+    if ! ngspice -b "$name.sp" > "$name.log" 2> "$name.err"; then
+        tail -20 "$name.log" >&2
+        echo "model: ngspice failed on $name, see $SIGNOFF_DIR/$name.err" >&2
+        exit 1
+    fi
+}
+
+# ----------------------------------------------------------------------------
+# 1 Tap steps and offset trim curve
+# ----------------------------------------------------------------------------
+
+# One transient steps each tap from data 0 to data 1 in turn, one spacing
+# apart, from the smallest tap to the main cursor, so that the long tail of
+# each step is a small part of the next one. The codes are the long preset
+# with post2 at 1, legal under the 24 mA rule (742 of 744), so the driver
+# carries its real current. Every sign is 0 in the transient.
+#
+# The offset curve comes first, from two DC sweeps of the same circuit at
+# static data, because every separate operating point of the driver costs
+# about 12 CPU s of gmin stepping. The first sweeps the offset code's low
+# bits and its top bit (codes 0, 31, 32 and 63). The second flips every
+# tap's sign at code 32, which is the pad level of data 1.
+spacing=1.0e-9
+first=0.1e-9
+order="3 4 5 0 2 1"
+declare -A codes=([0]=11 [1]=23 [2]=16 [3]=1 [4]=1 [5]=2)
+vdd=$SIGNOFF_VDD
+tstop=$(awk -v f="$first" -v s="$spacing" 'BEGIN { printf "%.6g", f + 5 * s + 2.3e-9 }')
+
+{
+    echo "tap steps and offset trim curve, $channel channel, corner $SIGNOFF_CORNER"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $root/channel/channel_$channel.sp"
+    cat <<'DECK'
+
+* supplies and bias
+vvcc  vcc 0 {vcc}
+vvdd  vdd 0 {vdd}
+vrx   vrx 0 {vcc}
+iiref 0 iref 100u
+xbias iref nbias vdd 0  bias
+vzero lo 0 0
+vhi   hi 0 {vdd}
+
+* offset code 32 (top bit alone) and every tap's sign, swept at DC
+vc5   c5 0 {vdd}
+vclow clow 0 0
+vsgn  sgn 0 0
+
+* tap data through 50 ohm, 20 ps edges
+DECK
+    index=0
+    for tap in $order; do
+        t=$(awk -v f="$first" -v s="$spacing" -v i="$index" 'BEGIN { printf "%.6g", f + i * s }')
+        t2=$(awk -v t="$t" 'BEGIN { printf "%.6g", t + 20e-12 }')
+        echo "vs${tap}p s${tap}p 0 pwl(0 {vcc-0.3} $t {vcc-0.3} $t2 {vcc})"
+        echo "vs${tap}n s${tap}n 0 pwl(0 {vcc} $t {vcc} $t2 {vcc-0.3})"
+        echo "rs${tap}p s${tap}p i${tap}p 50"
+        echo "rs${tap}n s${tap}n i${tap}n 50"
+        index=$((index + 1))
+    done
+    echo
+    echo "* predrivers, driver, offset trim and pads"
+    for tap in 0 1 2 3 4 5; do
+        echo "xpd$tap i${tap}p i${tap}n sgn d${tap}p d${tap}n vcc vdd 0 nbias  predriver"
+    done
+    magnitudes=""
+    for tap in 0 1 2 3 4 5; do
+        for b in 0 1 2 3 4; do
+            if (( (codes[$tap] >> b) & 1 )); then magnitudes+=" hi"; else magnitudes+=" lo"; fi
+        done
+    done
+    echo "xdrv d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n"
+    echo "+   $magnitudes"
+    echo "+    txp txn vcc vdd 0 nbias  tx_driver"
+    cat <<DECK
+xdac  txp txn c5 clow clow clow clow clow vcc vdd 0 nbias  offset_dac
+xpadp txp vcc 0  tx_pad
+xpadn txn vcc 0  tx_pad
+
+* channel and far-end load
+xch   txp txn rxp rxn 0 channel_$channel
+rfp   rxp vrx 50
+rfn   rxn vrx 50
+cfp   rxp 0 200f
+cfn   rxn 0 200f
+
+.control
+dc vclow 0 $vdd $vdd vc5 0 $vdd $vdd
+let pad = 1e3 * (v(txp) - v(txn))
+echo "OFFSET 0 \$&pad[0]"
+echo "OFFSET 31 \$&pad[1]"
+echo "OFFSET 32 \$&pad[2]"
+echo "OFFSET 63 \$&pad[3]"
+dc vsgn 0 $vdd $vdd
+let pad = 1e3 * (v(txp) - v(txn))
+echo "DATA 0 \$&pad[0]"
+echo "DATA 1 \$&pad[1]"
+tran 10p $tstop
+wrdata blocks/far_step_run.txt v(rxp)-v(rxn)
+quit
+.endc
+.end
+DECK
+} > steps.sp
+run_deck steps
+
+{
+    echo "spacing $spacing"
+    echo "channel_start 110e-12"
+    index=0
+    for tap in $order; do
+        awk -v tap="$tap" -v f="$first" -v s="$spacing" -v i="$index" -v c="${codes[$tap]}" \
+            'BEGIN { printf "step %d %.6g %d\n", tap, f + i * s, c }'
+        index=$((index + 1))
+    done
+} > blocks/step_times.txt
+
+awk '$1 == "OFFSET" { pad[$2] = $3; n++ } $1 == "DATA" { data[$2] = $3; m++ }
+     END {
+         if (n != 4 || m != 2) exit 1
+         print "# code  pad_offset_change_mv" > "blocks/offset_curve.txt"
+         split("0 31 32 63", order, " ")
+         for (i = 1; i <= 4; i++)
+             printf "%d %.6f\n", order[i], pad[order[i]] - pad[32] > "blocks/offset_curve.txt"
+         printf "untrimmed_offset_mv %.6f\n", (data[0] + data[1]) / 2 > "blocks/pads.txt"
+         printf "data_swing_mv %.6f\n", data[1] - data[0] > "blocks/pads.txt"
+     }' steps.log || { echo "model: offset operating points missing from steps.log" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# 2 Channel step for the tail
+# ----------------------------------------------------------------------------
+
+# The transistor run holds each step for one spacing past its arrival. The
+# rest of the tail is the channel's own, so it is taken from a linear run of
+# the channel behind the 55 ohm back-termination and 200 fF pad, which costs
+# a few seconds where the transistors would cost minutes.
+cat > channel_step.sp <<DECK
+channel step behind the back-termination, $channel channel
+.include $root/channel/channel_$channel.sp
+vrail rail 0 2.5
+ip    0 padp  pwl(0 0 100p 0 120p 0.5m)
+in    0 padn  pwl(0 0 100p 0 120p -0.5m)
+rbp   padp rail 55
+rbn   padn rail 55
+cpp   padp 0 200f
+cpn   padn 0 200f
+xch   padp padn farp farn 0 channel_$channel
+rlp   farp rail 50
+rln   farn rail 50
+clp   farp 0 200f
+cln   farn 0 200f
+.control
+tran 10p 14n
+wrdata blocks/channel_step.txt v(farp)-v(farn) v(padp)-v(padn)
+quit
+.endc
+.end
+DECK
+run_deck channel_step
+
+# ----------------------------------------------------------------------------
+# 3 Duty corrector trim curve
+# ----------------------------------------------------------------------------
+
+# Even/odd difference at the dcc output against code, every 16 codes and
+# both ends, with the clock and load of the duty corrector's unit bench.
+{
+    echo "dcc trim curve, corner $SIGNOFF_CORNER"
+    echo ".include $header"
+    echo ".include $netlist"
+    cat <<'DECK'
+
+vvcc  vcc  0  {vcc}
+vvdd  vdd  0  {vdd}
+iref  0 iref  100u
+xbias iref nbias vdd 0  bias
+
+.param code = 64
+vk0   k0 0  {vdd*(floor(code/1)  - 2*floor(code/2))}
+vk1   k1 0  {vdd*(floor(code/2)  - 2*floor(code/4))}
+vk2   k2 0  {vdd*(floor(code/4)  - 2*floor(code/8))}
+vk3   k3 0  {vdd*(floor(code/8)  - 2*floor(code/16))}
+vk4   k4 0  {vdd*(floor(code/16) - 2*floor(code/32))}
+vk5   k5 0  {vdd*(floor(code/32) - 2*floor(code/64))}
+vk6   k6 0  {vdd*(floor(code/64) - 2*floor(code/128))}
+
+* 5 GHz clock through 50 ohm, 20 ps edges, 50 % duty, started from its
+* mid level so that both sides of every pair start at one self-heating
+.param hi  = {vcc}
+.param lo  = {vcc-0.3}
+.param mid = {vcc-0.15}
+vcp   scp 0  pwl(0 {mid} 50p {mid} 60p {hi} 140p {hi} 160p {lo}
++                240p {lo} 260p {hi} 340p {hi}) r=140p
+vcn   scn 0  pwl(0 {mid} 50p {mid} 60p {lo} 140p {lo} 160p {hi}
++                240p {hi} 260p {lo} 340p {lo}) r=140p
+rcp   scp cp  50
+rcn   scn cn  50
+
+xdut  cp cn yp yn k6 k5 k4 k3 k2 k1 k0 vcc vdd 0 nbias  dcc
+
+* load: the input pair of a clock buffer and its wire
+.subckt pairload ip in vcc nbias
+xrp  vcc cp 0  rsil w=1u l=7.6u
+xrn  vcc cn 0  rsil w=1u l=7.6u
+xqp  cn ip e 0  npn13G2 Nx=1
+xqn  cp in e 0  npn13G2 Nx=1
+xqd  e e t 0  npn13G2 Nx=1
+xmt  t nbias 0 0  sg13_lv_nmos w=10u l=0.5u m=5
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u
+cwp  ip 0  10f
+cwn  in 0  10f
+.ends pairload
+xload yp yn vcc nbias  pairload
+
+.options method=gear reltol=1e-4
+.tran 1p 0.85n
+
+.control
+DECK
+    for code in 0 16 32 48 64 80 96 112 127; do
+        echo "alterparam code = $code"
+        echo "reset"
+        echo "run"
+        echo "meas tran r1 when v(yp)=v(yn) rise=1 td=0.45n"
+        echo "meas tran f1 when v(yp)=v(yn) fall=1 td=\$&r1"
+        echo "meas tran r2 when v(yp)=v(yn) rise=2 td=0.45n"
+        echo "let eo = 1e12 * (2 * (f1 - r1) - (r2 - r1))"
+        echo "echo \"DCC $code \$&eo\""
+        echo "destroy all"
+    done
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+} > dcc_curve.sp
+run_deck dcc_curve
+
+awk 'BEGIN { print "# code  even_minus_odd_ps" } $1 == "DCC" { print $2, $3 }' dcc_curve.log > blocks/dcc_curve.txt
+[ "$(grep -c '^[0-9]' blocks/dcc_curve.txt)" -eq 9 ] || { echo "model: dcc curve incomplete" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# 4 Sense paths
+# ----------------------------------------------------------------------------
+
+for path in duty offset; do
+    cp "$root/benches/blocks/${path}_path_tb.sp" "${path}_path.sp"
+    sed -i "s|^\.include header.spice|.include $header|; s|^\.include cells.spice|.include $netlist|" "${path}_path.sp"
+    run_deck "${path}_path"
+done
+{
+    awk '$1 == "gain" && $2 == "=" { g = $3 } $1 == "offset_mv" && $2 == "=" { o = $3 } $1 == "filter_tau_ns" && $2 == "=" { t = $3 }
+         END { if (g == "" || o == "" || t == "") exit 1
+               print "duty_gain_mv_per_ps", g; print "duty_offset_mv", o; print "filter_tau_ns", t }' duty_path.log
+    awk '$1 == "gain" && $2 == "=" { g = $3 } $1 == "offset_mv" && $2 == "=" { o = $3 }
+         END { if (g == "" || o == "") exit 1
+               print "offset_gain", g; print "offset_offset_mv", o }' offset_path.log
+} > blocks/sense.txt || { echo "model: a sense path printed no gain, offset or filter time constant" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# 5 Model
+# ----------------------------------------------------------------------------
+
+cp "$root/channel/taps.txt" blocks/taps.txt
+"$model" --blocks blocks --channel "$channel" --seed "$seed" --bits "$bits" --codes model_codes.txt --eye model_eye.txt
+
+end_cpu=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+ticks=$(getconf CLK_TCK)
+awk -v a="$start_cpu" -v b="$end_cpu" -v t="$ticks" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / t }'

@@ -1,0 +1,216 @@
+// ============================================================================
+// link_model.cpp
+// Bring-up and PRBS7 run of the link model
+// ============================================================================
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <fstream>
+
+#include "../cpp/measure/error_rate.hpp"
+#include "../cpp/measure/eye.hpp"
+#include "../cpp/tools/options.hpp"
+#include "blocks.hpp"
+#include "harness.hpp"
+#include "link.hpp"
+
+namespace {
+
+const char* usage =
+    "usage: glowtap_model --blocks DIR [--channel long|short] [--seed N] [--bits N]\n"
+    "                     [--noise-mv V] [--jitter-ps T] [--bench-duty-ps T]\n"
+    "                     [--codes FILE] [--eye FILE]\n"
+    "\n"
+    "  --blocks DIR        block-run results of one corner (benches/model.sh writes them)\n"
+    "  --channel NAME      long selects preset 1 (the reset value), short preset 0\n"
+    "  --seed N            seed of the StrongARM noise (default 1)\n"
+    "  --bits N            PRBS7 bits of the eye run (default 65536)\n"
+    "  --noise-mv V        Gaussian noise at the far-end slicer, mV rms (default 1.0)\n"
+    "  --jitter-ps T       Gaussian sampling jitter, ps rms (default 0.5)\n"
+    "  --bench-duty-ps T   even minus odd UI of the bench clock before the corrector (default 0)\n"
+    "  --codes FILE        writes dcc_code and ofs_code found by the logic\n"
+    "  --eye FILE          writes the model's eye height\n"
+    "\n"
+    "Exit status: 0 ready and measured, 1 error or bring-up failed, 2 usage error.\n";
+
+// ----------------------------------------------------------------------------
+// Model assumptions
+// ----------------------------------------------------------------------------
+
+constexpr double ui                   = 100e-12;
+constexpr int    samples_per_ui       = 16;
+constexpr double step_grid            = 1e-12;
+constexpr int    reset_clocks         = 4;
+constexpr double bringup_limit_us     = 40.0;
+constexpr double comparator_noise_mv  = 0.3;   // StrongARM input noise, rms
+constexpr double bias_settle_us       = 1.0;   // bias budget of the bring-up sequence
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    using namespace model;
+    try {
+        tools::Options options(argc, argv,
+                               {"blocks", "channel", "seed", "bits", "noise-mv", "jitter-ps",
+                                "bench-duty-ps", "codes", "eye"});
+        if (options.help()) {
+            std::fputs(usage, stdout);
+            return 0;
+        }
+        const std::string blocks   = options.text("blocks");
+        const std::string channel  = options.has("channel") ? options.text("channel") : "long";
+        const long        seed     = options.has("seed") ? options.integer("seed") : 1;
+        const long        count    = options.has("bits") ? options.integer("bits") : 65536;
+        const double      noise    = options.has("noise-mv") ? options.number("noise-mv") : 1.0;
+        const double      jitter   = options.has("jitter-ps") ? options.number("jitter-ps") : 0.5;
+        const double      duty_ps  = options.has("bench-duty-ps") ? options.number("bench-duty-ps") : 0.0;
+        if (channel != "long" && channel != "short")
+            throw tools::UsageError("--channel must be long or short");
+        if (count < 4096 || count > 10000000)
+            throw tools::UsageError("--bits must be 4096 to 10000000");
+        if (!(noise > 0.0) || !(jitter >= 0.0))
+            throw tools::UsageError("--noise-mv must be positive and --jitter-ps not negative");
+
+        // ---------------------------------------------------------------------
+        // Block runs
+        // ---------------------------------------------------------------------
+
+        std::vector<Tap> taps = read_tap_table(blocks + "/taps.txt");
+        StepPlan         plan = read_step_plan(blocks + "/step_times.txt");
+        measure::Waveform run = measure::read_differential(blocks + "/far_step_run.txt");
+        std::vector<measure::Waveform> channel_run = measure::read_wrdata(blocks + "/channel_step.txt");
+        if (channel_run.size() != 2)
+            throw measure::MeasureError(blocks + "/channel_step.txt: expected far end and pad");
+        const measure::Waveform& far = channel_run[0];
+        const measure::Waveform& pad = channel_run[1];
+        std::vector<TapStep> steps = split_tap_steps(run, far, plan, tap_count, step_grid,
+                                                     far.end() - plan.channel_start);
+        const double dc_gain = far.value.back() / pad.value.back();
+
+        TrimCurve dcc_curve    = read_trim_curve(blocks + "/dcc_curve.txt", 127);
+        TrimCurve offset_curve = read_trim_curve(blocks + "/offset_curve.txt", 63);
+        auto      pads         = read_values(blocks + "/pads.txt");
+        auto      sense        = read_values(blocks + "/sense.txt");
+        auto      pick = [&](const std::map<std::string, double>& values, const char* name,
+                        const char* file) { return value_of(values, name, blocks + "/" + file); };
+
+        double run_current = 0.0;
+        for (const TapStepTime& step : plan.steps)
+            run_current += taps.at(step.tap).full_scale_ma * step.code / tap_levels;
+
+        Analog analog{
+            DutyPlant(dcc_curve, duty_ps),
+            OffsetPlant(offset_curve, pick(pads, "untrimmed_offset_mv", "pads.txt")),
+            SensePath(pick(sense, "duty_gain_mv_per_ps", "sense.txt"),
+                      pick(sense, "duty_offset_mv", "sense.txt"),
+                      pick(sense, "filter_tau_ns", "sense.txt"), comparator_noise_mv,
+                      static_cast<uint64_t>(seed)),
+            SensePath(pick(sense, "offset_gain", "sense.txt"), pick(sense, "offset_offset_mv", "sense.txt"),
+                      pick(sense, "filter_tau_ns", "sense.txt"), comparator_noise_mv,
+                      static_cast<uint64_t>(seed) + 1),
+            BiasMonitor(bias_settle_us, false),
+            pick(pads, "data_swing_mv", "pads.txt"),
+            run_current,
+            StrongArm(),
+            StrongArm(),
+        };
+
+        // ---------------------------------------------------------------------
+        // Bring-up from reset
+        // ---------------------------------------------------------------------
+
+        Harness logic(analog, taps);
+        logic.power_up(reset_clocks);
+        const double released  = logic.time_us();
+        const uint32_t preset  = channel == "long" ? 1u : 0u;
+        if (preset == 0)
+            logic.write(ctrl_register, preset << 1);
+        while (!logic.ready() && logic.error_code() == 0 && logic.time_us() - released < bringup_limit_us)
+            logic.clock();
+        const bool   ready   = logic.ready();
+        const double bringup = logic.time_us() - released;
+
+        std::printf("dcc_range_ps = %.2f\n", dcc_curve.range());
+        std::printf("error_code = %d\n", logic.error_code());
+        std::printf("dcc_code = %d\n", logic.dcc_code());
+        std::printf("ofs_code = %d\n", logic.ofs_code());
+        if (!ready) {
+            std::fprintf(stderr, "glowtap_model: not ready %.2f us after reset, error code %d\n",
+                         bringup, logic.error_code());
+            return 1;
+        }
+        std::printf("bringup_us = %.3f\n", bringup);
+
+        // ---------------------------------------------------------------------
+        // PRBS7 run
+        // ---------------------------------------------------------------------
+
+        logic.write(ctrl_register, (preset << 1) | (1u << 2));
+        logic.clock(4);
+        std::vector<int> bits;
+        logic.start_capture(&bits);
+        while (static_cast<long>(bits.size()) < count)
+            logic.clock();
+        logic.stop_capture();
+        bits.resize(count);
+
+        TransmitFfe ffe(taps, steps, ui, samples_per_ui);
+        ffe.set_taps(logic.tap_sign(), logic.tap_mag());
+        const double skew_ps   = analog.duty.even_minus_odd_ps(logic.dcc_code());
+        const double offset_mv = analog.offset.offset_mv(logic.ofs_code());
+        measure::Waveform wave = ffe.far_end(bits, skew_ps * 1e-12, offset_mv * 1e-3 * dc_gain);
+
+        const double cursor  = ffe.cursor_time();
+        const int    latency = static_cast<int>(std::floor(cursor / ui));
+        measure::LaneSettings settings;
+        settings.ui         = ui;
+        settings.from       = (ffe.pulse_ui() + 8) * ui;
+        settings.to         = (count - 8) * ui;
+        settings.phase_step = ui / 100;
+        measure::Eye       eye   = measure::measure_eye(wave, bits, settings, latency, cursor - latency * ui);
+        measure::Alignment check = measure::align_at_phase(wave, bits, settings, eye.phase, eye.latency);
+
+        measure::ErrorRateSettings rate_settings;
+        rate_settings.ui         = ui;
+        rate_settings.from       = settings.from;
+        rate_settings.to         = settings.to;
+        rate_settings.latency    = eye.latency;
+        rate_settings.phase      = eye.phase;
+        rate_settings.noise_rms  = noise * 1e-3;
+        rate_settings.jitter_rms = jitter * 1e-12;
+        measure::ErrorRate rate  = measure::estimate_error_rate(wave, bits, rate_settings);
+
+        std::printf("bits = %ld\n", check.checked);
+        std::printf("bit_errors = %ld\n", check.errors);
+        std::printf("eye_height_mv = %.2f\n", eye.height * 1e3);
+        std::printf("eye_width_ui = %.4f\n", eye.width_ui);
+        std::printf("ber_estimate_log10 = %.2f\n", rate.log10_rate);
+        std::printf("noise_mv_rms = %.3f\n", noise);
+        std::printf("jitter_ps_rms = %.3f\n", jitter);
+        std::printf("even_minus_odd_ps = %.3f\n", skew_ps);
+        std::printf("pad_offset_mv = %.3f\n", offset_mv);
+        std::printf("tap_current_ma = %.3f\n", ffe.current_ma());
+        std::printf("latency_ui = %d\n", eye.latency);
+
+        if (options.has("codes")) {
+            std::ofstream codes(options.text("codes"));
+            codes << "dcc_code " << logic.dcc_code() << "\nofs_code " << logic.ofs_code() << "\n";
+            if (!codes)
+                throw measure::MeasureError(options.text("codes") + ": cannot write");
+        }
+        if (options.has("eye")) {
+            std::ofstream file(options.text("eye"));
+            file << "eye_height_mv " << eye.height * 1e3 << "\n";
+            if (!file)
+                throw measure::MeasureError(options.text("eye") + ": cannot write");
+        }
+        return 0;
+    } catch (const tools::UsageError& error) {
+        std::fprintf(stderr, "glowtap_model: %s\n%s", error.what(), usage);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "glowtap_model: error: %s\n", error.what());
+        return 1;
+    }
+}

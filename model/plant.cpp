@@ -1,0 +1,93 @@
+// ============================================================================
+// plant.cpp
+// Trim plants, sense paths, StrongARM and bias monitor
+// ============================================================================
+#include "plant.hpp"
+
+#include <cmath>
+
+namespace model {
+
+using measure::MeasureError;
+
+namespace {
+
+double polarity_of(const TrimCurve& curve, const char* name)
+{
+    double span = curve.at(curve.top_code()) - curve.at(0);
+    if (!(std::fabs(span) > 0.0))
+        throw MeasureError(std::string(name) + " curve does not move with the code");
+    return span > 0.0 ? 1.0 : -1.0;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Trim plants
+// ----------------------------------------------------------------------------
+
+DutyPlant::DutyPlant(TrimCurve curve, double bench_error_ps)
+    : curve_(std::move(curve)), bench_error_ps_(bench_error_ps), polarity_(polarity_of(curve_, "duty"))
+{
+}
+
+OffsetPlant::OffsetPlant(TrimCurve curve, double untrimmed_mv)
+    : curve_(std::move(curve)), untrimmed_mv_(untrimmed_mv), polarity_(polarity_of(curve_, "offset"))
+{
+}
+
+// ----------------------------------------------------------------------------
+// Sense path and StrongARM
+// ----------------------------------------------------------------------------
+
+SensePath::SensePath(double gain, double offset_mv, double filter_tau_ns, double noise_mv,
+                     uint64_t seed)
+    : gain_(gain), offset_mv_(offset_mv), tau_ns_(filter_tau_ns), noise_mv_(noise_mv), random_(seed)
+{
+    if (!(gain_ > 0.0) || !std::isfinite(offset_mv_) || !(tau_ns_ > 0.0) || !(noise_mv_ >= 0.0))
+        throw MeasureError("sense path needs a positive gain and filter time constant, "
+                           "a finite offset and a noise of at least zero");
+}
+
+void SensePath::advance(double residual, bool chop, double dt_ns)
+{
+    bool   swapped = chop && !fault_.swap_ignored;
+    double input   = (swapped ? -1.0 : 1.0) * gain_ * residual;
+
+    // eight substeps so that each pole sees its input move within dt
+    const int substeps = 8;
+    double    keep     = std::exp(-dt_ns / substeps / tau_ns_);
+    for (int i = 0; i < substeps; ++i) {
+        pole_[0] = input + (pole_[0] - input) * keep;
+        pole_[1] = pole_[0] + (pole_[1] - pole_[0]) * keep;
+        pole_[2] = pole_[1] + (pole_[2] - pole_[1]) * keep;
+    }
+}
+
+bool SensePath::decide()
+{
+    if (fault_.stuck_decision >= 0)
+        return fault_.stuck_decision != 0;
+    double noise = noise_mv_ > 0.0 ? noise_mv_ * normal_(random_) : 0.0;
+    return pole_[2] + offset_mv_ + noise > 0.0;
+}
+
+void StrongArm::clock(bool sa_clk, bool powered, SensePath& path)
+{
+    if (!powered) {
+        armed_ = valid_ = last_clk_ = false;
+        return;
+    }
+
+    // The decision resolves within the half period after sa_clk rises
+    if (armed_ && sa_clk && !path.never_valid()) {
+        decision_ = path.decide();
+        valid_    = true;
+    }
+    armed_ = sa_clk && !last_clk_;
+    if (!sa_clk)
+        valid_ = false;
+    last_clk_ = sa_clk;
+}
+
+}  // namespace model
