@@ -64,11 +64,11 @@ run_deck() {
 # with post2 at 1, legal under the 24 mA rule (742 of 744), so the driver
 # carries its real current. Every sign is 0 in the transient.
 #
-# The offset curve comes first, from two DC sweeps of the same circuit at
-# static data, because every separate operating point of the driver costs
-# about 12 CPU s of gmin stepping. The first sweeps the offset code's low
-# bits and its top bit (codes 0, 31, 32 and 63). The second flips every
-# tap's sign at code 32, which is the pad level of data 1.
+# The offset curve comes first, from one DC sweep of the same circuit at
+# static data over the offset code's low bits and its top bit (codes 0, 31,
+# 32 and 63). Each of its points costs about 12 CPU s of gmin stepping, so
+# the pad level at data 1, which gives the untrimmed offset, is taken from
+# the pad's own steps in the transient instead of a sweep of its own.
 spacing=1.0e-9
 first=0.1e-9
 order="3 4 5 0 2 1"
@@ -92,10 +92,9 @@ xbias iref nbias vdd 0  bias
 vzero lo 0 0
 vhi   hi 0 {vdd}
 
-* offset code 32 (top bit alone) and every tap's sign, swept at DC
+* offset code 32 (top bit alone), swept at DC
 vc5   c5 0 {vdd}
 vclow clow 0 0
-vsgn  sgn 0 0
 
 * tap data through 50 ohm, 20 ps edges
 DECK
@@ -112,7 +111,7 @@ DECK
     echo
     echo "* predrivers, driver, offset trim and pads"
     for tap in 0 1 2 3 4 5; do
-        echo "xpd$tap i${tap}p i${tap}n sgn d${tap}p d${tap}n vcc vdd 0 nbias  predriver"
+        echo "xpd$tap i${tap}p i${tap}n lo d${tap}p d${tap}n vcc vdd 0 nbias  predriver"
     done
     magnitudes=""
     for tap in 0 1 2 3 4 5; do
@@ -138,16 +137,16 @@ cfn   rxn 0 200f
 .control
 dc vclow 0 $vdd $vdd vc5 0 $vdd $vdd
 let pad = 1e3 * (v(txp) - v(txn))
-echo "OFFSET 0 \$&pad[0]"
-echo "OFFSET 31 \$&pad[1]"
-echo "OFFSET 32 \$&pad[2]"
-echo "OFFSET 63 \$&pad[3]"
-dc vsgn 0 $vdd $vdd
-let pad = 1e3 * (v(txp) - v(txn))
-echo "DATA 0 \$&pad[0]"
-echo "DATA 1 \$&pad[1]"
+let pad0 = pad[0]
+let pad1 = pad[1]
+let pad2 = pad[2]
+let pad3 = pad[3]
+echo "OFFSET 0 \$&pad0"
+echo "OFFSET 31 \$&pad1"
+echo "OFFSET 32 \$&pad2"
+echo "OFFSET 63 \$&pad3"
 tran 10p $tstop
-wrdata blocks/far_step_run.txt v(rxp)-v(rxn)
+wrdata blocks/step_run.txt v(rxp)-v(rxn) v(txp)-v(txn)
 quit
 .endc
 .end
@@ -166,16 +165,17 @@ run_deck steps
     done
 } > blocks/step_times.txt
 
-awk '$1 == "OFFSET" { pad[$2] = $3; n++ } $1 == "DATA" { data[$2] = $3; m++ }
+number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
+awk -v number="$number" '
+     $1 == "OFFSET" && $3 !~ number { bad = 1 }
+     $1 == "OFFSET" { pad[$2] = $3; n++ }
      END {
-         if (n != 4 || m != 2) exit 1
-         print "# code  pad_offset_change_mv" > "blocks/offset_curve.txt"
+         if (bad || n != 4) exit 1
+         print "# code  pad_offset_change_mv"
          split("0 31 32 63", order, " ")
          for (i = 1; i <= 4; i++)
-             printf "%d %.6f\n", order[i], pad[order[i]] - pad[32] > "blocks/offset_curve.txt"
-         printf "untrimmed_offset_mv %.6f\n", (data[0] + data[1]) / 2 > "blocks/pads.txt"
-         printf "data_swing_mv %.6f\n", data[1] - data[0] > "blocks/pads.txt"
-     }' steps.log || { echo "model: offset operating points missing from steps.log" >&2; exit 1; }
+             printf "%d %.6f\n", order[i], pad[order[i]] - pad[32]
+     }' steps.log > blocks/offset_curve.txt || { echo "model: offset sweep missing from steps.log" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # 2 Channel step for the tail

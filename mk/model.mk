@@ -41,6 +41,9 @@ logic: model-build
 
 unit: model-unit
 
+# the benches of signoff/glowtap.toml run these binaries
+cpp: model-build
+
 model-unit: $(MODEL_TEST)
 	$(MODEL_TEST) $(CPP_CASES)
 

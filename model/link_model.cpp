@@ -78,19 +78,26 @@ int main(int argc, char** argv)
 
         std::vector<Tap> taps = read_tap_table(blocks + "/taps.txt");
         StepPlan         plan = read_step_plan(blocks + "/step_times.txt");
-        measure::Waveform run = measure::read_differential(blocks + "/far_step_run.txt");
-        std::vector<measure::Waveform> channel_run = measure::read_wrdata(blocks + "/channel_step.txt");
-        if (channel_run.size() != 2)
-            throw measure::MeasureError(blocks + "/channel_step.txt: expected far end and pad");
-        const measure::Waveform& far = channel_run[0];
-        const measure::Waveform& pad = channel_run[1];
-        std::vector<TapStep> steps = split_tap_steps(run, far, plan, tap_count, step_grid,
-                                                     far.end() - plan.channel_start);
-        const double dc_gain = far.value.back() / pad.value.back();
+        auto run     = measure::read_wrdata(blocks + "/step_run.txt");
+        auto channel_run = measure::read_wrdata(blocks + "/channel_step.txt");
+        if (run.size() != 2 || channel_run.size() != 2)
+            throw measure::MeasureError(blocks + ": step runs must hold the far end and the pad");
+        const double         length    = channel_run[0].end() - plan.channel_start;
+        std::vector<TapStep> steps     = split_tap_steps(run[0], channel_run[0], plan, tap_count,
+                                                         step_grid, length);
+        std::vector<TapStep> pad_steps = split_tap_steps(run[1], channel_run[1], plan, tap_count,
+                                                         step_grid, length);
+        const double dc_gain = channel_run[0].value.back() / channel_run[1].value.back();
+
+        // Pad levels: every tap at data 0 before the steps, and each tap's
+        // settled step added for data 1, all at offset code 32
+        double data_swing = 0.0;
+        for (const TapStep& step : pad_steps)
+            data_swing += step.final_value();
+        const double untrimmed_mv = (run[1].value.front() + 0.5 * data_swing) * 1e3;
 
         TrimCurve dcc_curve    = read_trim_curve(blocks + "/dcc_curve.txt", 127);
         TrimCurve offset_curve = read_trim_curve(blocks + "/offset_curve.txt", 63);
-        auto      pads         = read_values(blocks + "/pads.txt");
         auto      sense        = read_values(blocks + "/sense.txt");
         auto      pick = [&](const std::map<std::string, double>& values, const char* name,
                         const char* file) { return value_of(values, name, blocks + "/" + file); };
@@ -101,7 +108,7 @@ int main(int argc, char** argv)
 
         Analog analog{
             DutyPlant(dcc_curve, duty_ps),
-            OffsetPlant(offset_curve, pick(pads, "untrimmed_offset_mv", "pads.txt")),
+            OffsetPlant(offset_curve, untrimmed_mv),
             SensePath(pick(sense, "duty_gain_mv_per_ps", "sense.txt"),
                       pick(sense, "duty_offset_mv", "sense.txt"),
                       pick(sense, "filter_tau_ns", "sense.txt"), comparator_noise_mv,
@@ -110,7 +117,7 @@ int main(int argc, char** argv)
                       pick(sense, "filter_tau_ns", "sense.txt"), comparator_noise_mv,
                       static_cast<uint64_t>(seed) + 1),
             BiasMonitor(bias_settle_us, false),
-            pick(pads, "data_swing_mv", "pads.txt"),
+            data_swing * 1e3,
             run_current,
             StrongArm(),
             StrongArm(),
@@ -123,6 +130,9 @@ int main(int argc, char** argv)
         Harness logic(analog, taps);
         logic.power_up(reset_clocks);
         const double released  = logic.time_us();
+
+        // The register file leaves reset two clocks after rst_n, through its synchroniser
+        logic.clock(4);
         const uint32_t preset  = channel == "long" ? 1u : 0u;
         if (preset == 0)
             logic.write(ctrl_register, preset << 1);
@@ -189,6 +199,7 @@ int main(int argc, char** argv)
         std::printf("noise_mv_rms = %.3f\n", noise);
         std::printf("jitter_ps_rms = %.3f\n", jitter);
         std::printf("even_minus_odd_ps = %.3f\n", skew_ps);
+        std::printf("pad_offset_untrimmed_mv = %.3f\n", untrimmed_mv);
         std::printf("pad_offset_mv = %.3f\n", offset_mv);
         std::printf("tap_current_ma = %.3f\n", ffe.current_ma());
         std::printf("latency_ui = %d\n", eye.latency);

@@ -1,1 +1,294 @@
-int main(){return 0;}
+// ============================================================================
+// logic_bench.cpp
+// Self-checking bench of the control logic around the model plant
+// ============================================================================
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "blocks.hpp"
+#include "harness.hpp"
+
+using namespace model;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Cases and expectations
+// ----------------------------------------------------------------------------
+
+struct Case {
+    std::string name;
+    int         preset            = 1;
+    std::string action;
+    std::string fault;
+    double      bench_duty_ps     = 0.0;
+    double      duty_detector_mv  = 0.0;
+    double      untrimmed_mv      = 0.0;
+    double      offset_detector_mv = 0.0;
+    int         expect_error      = 0;
+};
+
+// Reset presets, (sign, magnitude) of pre, main and post1 to post4
+const int reset_preset[2][6][2] = {
+    {{1, 2}, {0, 31}, {1, 6}, {1, 2}, {1, 1}, {1, 1}},
+    {{1, 11}, {0, 23}, {1, 16}, {0, 0}, {1, 1}, {1, 2}},
+};
+
+constexpr int    error_duty_detector   = 2;
+constexpr int    error_duty_at_limit   = 3;
+constexpr int    error_offset_detector = 5;
+constexpr int    error_offset_at_limit = 6;
+constexpr int    error_offset_timeout  = 7;
+constexpr int    state_offset          = 4;
+constexpr int    state_ready           = 5;
+constexpr double bringup_limit_us      = 20.0;
+constexpr double run_limit_us          = 40.0;
+
+std::vector<Case> read_cases(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw measure::MeasureError(path + ": cannot open");
+    std::vector<Case> cases;
+    std::string       line;
+    long              number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        std::istringstream stream(line.substr(0, line.find('#')));
+        Case               item;
+        if (!(stream >> item.name))
+            continue;
+        std::string rest;
+        if (!(stream >> item.preset >> item.action >> item.fault >> item.bench_duty_ps >>
+              item.duty_detector_mv >> item.untrimmed_mv >> item.offset_detector_mv >>
+              item.expect_error) ||
+            (stream >> rest) || item.preset < 0 || item.preset > 1)
+            throw measure::MeasureError(path + ":" + std::to_string(number) + ": garbled case line");
+        cases.push_back(item);
+    }
+    if (cases.empty())
+        throw measure::MeasureError(path + ": no cases");
+    return cases;
+}
+
+// ----------------------------------------------------------------------------
+// Checks
+// ----------------------------------------------------------------------------
+
+int failures = 0;
+int checks   = 0;
+
+void check(const Case& item, const std::string& what, bool ok, const std::string& detail)
+{
+    ++checks;
+    if (!ok)
+        ++failures;
+    std::printf("%s  %-28s %s (%s)\n", ok ? "pass" : "MISS", item.name.c_str(), what.c_str(),
+                detail.c_str());
+}
+
+std::string text(const char* pattern, double a, double b = 0.0)
+{
+    char buffer[200];
+    std::snprintf(buffer, sizeof buffer, pattern, a, b);
+    return buffer;
+}
+
+bool taps_equal(const Harness& logic, int preset)
+{
+    for (int k = 0; k < tap_count; ++k) {
+        int sign      = (logic.tap_sign() >> k) & 1;
+        int magnitude = (logic.tap_mag() >> (5 * k)) & 0x1f;
+        if (sign != reset_preset[preset][k][0] || magnitude != reset_preset[preset][k][1])
+            return false;
+    }
+    return true;
+}
+
+// ----------------------------------------------------------------------------
+// One case
+// ----------------------------------------------------------------------------
+
+struct Plant {
+    TrimCurve                     dcc;
+    TrimCurve                     offset;
+    std::map<std::string, double> values;
+    std::vector<Tap>              taps;
+    std::string                   path;
+
+    double value(const char* name) const { return value_of(values, name, path); }
+};
+
+void run_case(const Case& item, const Plant& plant, uint64_t seed)
+{
+    DetectorFault duty_fault, offset_fault;
+    if (item.fault == "duty_stuck_1")
+        duty_fault.stuck_decision = 1;
+    else if (item.fault == "duty_swap_ignored")
+        duty_fault.swap_ignored = true;
+    else if (item.fault == "offset_swap_ignored")
+        offset_fault.swap_ignored = true;
+    else if (item.fault == "duty_valid_never")
+        duty_fault.never_valid = true;
+    else if (item.fault == "offset_valid_never")
+        offset_fault.never_valid = true;
+    else if (item.fault != "none" && item.fault != "bias_never")
+        throw measure::MeasureError("case " + item.name + ": unknown fault " + item.fault);
+    if (item.action != "none" && item.action != "illegal_preset" && item.action != "preset_change")
+        throw measure::MeasureError("case " + item.name + ": unknown action " + item.action);
+
+    const double noise = plant.value("comparator_noise_mv");
+    Analog analog{
+        DutyPlant(plant.dcc, item.bench_duty_ps),
+        OffsetPlant(plant.offset, item.untrimmed_mv),
+        SensePath(plant.value("duty_gain_mv_per_ps"), item.duty_detector_mv,
+                  plant.value("filter_tau_ns"), noise, seed),
+        SensePath(plant.value("offset_gain"), item.offset_detector_mv, plant.value("filter_tau_ns"),
+                  noise, seed + 1),
+        BiasMonitor(plant.value("bias_settle_us"), item.fault == "bias_never"),
+        plant.value("data_swing_mv"),
+        plant.value("data_current_ma"),
+        StrongArm(),
+        StrongArm(),
+    };
+    analog.duty_path.set_fault(duty_fault);
+    analog.offset_path.set_fault(offset_fault);
+
+    // One LSB, plus three sigma of the StrongARM noise referred to the residual
+    const double duty_tolerance   = plant.dcc.largest_step() + 3 * noise / plant.value("duty_gain_mv_per_ps");
+    const double offset_tolerance = plant.offset.largest_step() + 3 * noise / plant.value("offset_gain");
+
+    // bring-up from reset
+    Harness logic(analog, plant.taps);
+    logic.power_up(4);
+    const double released = logic.time_us();
+
+    // The register file leaves reset two clocks after rst_n, through its synchroniser
+    logic.clock(4);
+    if (item.preset == 0)
+        logic.write(ctrl_register, 0);
+    while (!logic.ready() && logic.error_code() == 0 && logic.time_us() - released < run_limit_us)
+        logic.clock();
+    const double bringup = logic.time_us() - released;
+    Status       status  = logic.status();
+
+    check(item, "error code", status.error_code == item.expect_error,
+          text("%.0f, expected %.0f", status.error_code, item.expect_error));
+
+    const double duty_residual   = analog.duty.even_minus_odd_ps(logic.dcc_code());
+    const double offset_residual = analog.offset.offset_mv(logic.ofs_code());
+
+    if (item.expect_error == 0) {
+        check(item, "ready within 20 us", status.ready && status.state == state_ready &&
+              bringup <= bringup_limit_us, text("state %.0f at %.3f us", status.state, bringup));
+        check(item, "duty trimmed", std::fabs(duty_residual) <= duty_tolerance,
+              text("%.3f ps at code %.0f", duty_residual, logic.dcc_code()));
+        check(item, "offset trimmed", std::fabs(offset_residual) <= offset_tolerance,
+              text("%.3f mV at code %.0f", offset_residual, logic.ofs_code()));
+        check(item, "no trim at its limit", !status.duty_at_limit && !status.ofs_at_limit,
+              text("duty %.0f, offset %.0f", status.duty_at_limit, status.ofs_at_limit));
+        check(item, "preset on the taps", taps_equal(logic, item.preset),
+              text("sign 0x%02.0f, magnitude 0x%08.0f", logic.tap_sign(), logic.tap_mag()));
+    }
+    if (item.expect_error == error_duty_at_limit)
+        check(item, "duty at-limit flag", status.duty_at_limit, "");
+    if (item.expect_error == error_offset_at_limit)
+        check(item, "offset at-limit flag", status.ofs_at_limit, "");
+    if (item.expect_error >= error_offset_detector && item.expect_error <= error_offset_timeout)
+        check(item, "duty trim kept", std::fabs(duty_residual) <= duty_tolerance,
+              text("%.3f ps at code %.0f", duty_residual, logic.dcc_code()));
+    if (item.expect_error == error_duty_detector || item.expect_error == error_offset_detector)
+        check(item, "not ready", !status.ready, "");
+
+    // illegal preset: main and post1 at full scale need 992 of 744
+    if (item.action == "illegal_preset") {
+        uint32_t sign = logic.tap_sign(), magnitude = logic.tap_mag();
+        int      dcc = logic.dcc_code(), ofs = logic.ofs_code();
+        logic.write(preset1_register + 4 * 1, 31);
+        logic.write(preset1_register + 4 * 2, 31);
+        logic.write(ctrl_register, (1u << 1) | (1u << 5));
+        logic.clock(40);
+        Status after = logic.status();
+        check(item, "illegal preset refused", after.preset_error, "preset_error set");
+        check(item, "previous preset kept", logic.tap_sign() == sign && logic.tap_mag() == magnitude,
+              text("sign 0x%02.0f, magnitude 0x%08.0f", logic.tap_sign(), logic.tap_mag()));
+        check(item, "still ready, codes kept",
+              after.ready && logic.dcc_code() == dcc && logic.ofs_code() == ofs,
+              text("dcc %.0f, ofs %.0f", logic.dcc_code(), logic.ofs_code()));
+    }
+
+    // preset change while ready: offset loop rerun with 1100, duty code kept
+    if (item.action == "preset_change") {
+        int dcc = logic.dcc_code();
+        std::vector<int> bits;
+        bool             left_ready = false, saw_offset = false, pattern_ok = true, sense_ok = true;
+        int              offset_clocks = 0;
+        logic.write(ctrl_register, 0);
+        double changed = logic.time_us();
+        while (logic.time_us() - changed < run_limit_us) {
+            bits.clear();
+            logic.start_capture(&bits);
+            logic.clock();
+            logic.stop_capture();
+            if (!logic.ready())
+                left_ready = true;
+
+            // The line word and serialiser take two clocks to bring 1100 out,
+            // inside the loop's three clocks of filter settling.
+            if (logic.sense_en() && logic.sense_sel()) {
+                saw_offset = true;
+                if (++offset_clocks > 2)
+                    for (size_t i = 0; i < bits.size(); ++i)
+                        pattern_ok &= bits[i] == ((i % 4) < 2 ? 1 : 0);
+            }
+            if (logic.sense_en() && !logic.sense_sel())
+                sense_ok = false;
+            if (left_ready && logic.ready())
+                break;
+        }
+        Status after = logic.status();
+        check(item, "ready cleared and set again", left_ready && after.ready,
+              text("state %.0f, error %.0f", after.state, after.error_code));
+        check(item, "offset loop rerun, duty loop not", saw_offset && sense_ok, "");
+        check(item, "1100 on the line during the rerun", saw_offset && pattern_ok, "");
+        check(item, "duty code kept", logic.dcc_code() == dcc, text("%.0f, was %.0f", logic.dcc_code(), dcc));
+        check(item, "new preset on the taps", taps_equal(logic, 0), "");
+        check(item, "offset trimmed again",
+              std::fabs(analog.offset.offset_mv(logic.ofs_code())) <= offset_tolerance,
+              text("%.3f mV", analog.offset.offset_mv(logic.ofs_code())));
+    }
+    (void)state_offset;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        std::string cases_dir = argc > 1 ? argv[1] : "tests/cases/logic";
+        std::string taps_path = argc > 2 ? argv[2] : "channel/taps.txt";
+
+        Plant plant{read_trim_curve(cases_dir + "/dcc_curve_typical.txt", 127),
+                    read_trim_curve(cases_dir + "/offset_curve_typical.txt", 63),
+                    read_values(cases_dir + "/plant_typical.txt"), read_tap_table(taps_path),
+                    cases_dir + "/plant_typical.txt"};
+        std::vector<Case> cases = read_cases(cases_dir + "/cases.txt");
+
+        uint64_t seed = 1;
+        for (const Case& item : cases)
+            run_case(item, plant, seed++);
+
+        std::printf("cases = %zu\n", cases.size());
+        std::printf("checks = %d\n", checks);
+        std::printf("failures = %d\n", failures);
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: error: %s\n", error.what());
+        return 1;
+    }
+}

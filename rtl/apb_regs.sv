@@ -21,8 +21,8 @@ module apb_regs (
   input  logic             ofs_at_limit,
   input  logic [6:0]       dcc_code,
   input  logic [5:0]       ofs_code,
-  input  logic [1:0][5:0]  shadow_sign,
-  input  logic [1:0][29:0] shadow_mag,
+  input  logic [11:0]      shadow_sign,
+  input  logic [59:0]      shadow_mag,
   output logic             start,
   output logic             commit,
   output logic             clear_error,
@@ -32,8 +32,7 @@ module apb_regs (
   output logic [6:0]       dcc_manual,
   output logic [5:0]       ofs_manual,
   output logic             shadow_write,
-  output logic             write_preset,
-  output logic [2:0]       write_tap,
+  output logic [3:0]       preset_slot,
   output logic [5:0]       write_value
 );
 
@@ -72,9 +71,9 @@ module apb_regs (
   assign pslverr       = psel && penable && !mapped;
   assign unused_pwdata = ^pwdata[31:7];
 
+  // Preset tap slots: 0 to 5 for preset 0, 6 to 11 for preset 1
   assign shadow_write = write && (preset0_hit || preset1_hit);
-  assign write_preset = preset1_hit;
-  assign write_tap    = 3'(index - (preset1_hit ? PRESET1_FIRST : PRESET0_FIRST));
+  assign preset_slot  = 4'(index - (preset1_hit ? PRESET1_FIRST - 6'd6 : PRESET0_FIRST));
   assign write_value  = pwdata[5:0];
 
   // --------------------------------------------------------------------------
@@ -115,8 +114,7 @@ module apb_regs (
   always_comb begin
     read_value = '0;
     if (preset0_hit || preset1_hit)
-      read_value[5:0] = {shadow_sign[write_preset][write_tap],
-                         shadow_mag[write_preset][5*write_tap +: 5]};
+      read_value[5:0] = {shadow_sign[preset_slot], shadow_mag[5*preset_slot +: 5]};
     else
       case (index)
         CTRL_ADDR:   read_value[4:1]  = {bypass, pattern, preset_sel};

@@ -34,13 +34,13 @@ module bringup_sequencer (
   // States, error codes and time-outs in clk periods (6.4 ns)
   // --------------------------------------------------------------------------
 
-  localparam logic [3:0] RESET  = 4'd0;
-  localparam logic [3:0] BIAS   = 4'd1;
-  localparam logic [3:0] LOAD   = 4'd2;
-  localparam logic [3:0] DUTY   = 4'd3;
-  localparam logic [3:0] OFFSET = 4'd4;
-  localparam logic [3:0] READY  = 4'd5;
-  localparam logic [3:0] ERROR  = 4'd6;
+  localparam logic [3:0] RESET            = 4'd0;
+  localparam logic [3:0] BIAS             = 4'd1;
+  localparam logic [3:0] LOAD             = 4'd2;
+  localparam logic [3:0] DUTY             = 4'd3;
+  localparam logic [3:0] OFFSET           = 4'd4;
+  localparam logic [3:0] READY            = 4'd5;
+  localparam logic [3:0] ERROR            = 4'd6;
 
   localparam logic [3:0] NO_ERROR         = 4'd0;
   localparam logic [3:0] BIAS_TIMEOUT     = 4'd1;
@@ -110,17 +110,19 @@ module bringup_sequencer (
           duty_abort = 1'b1;
         end
 
+      // A preset change lasts one clock, so it outranks done, whose result
+      // belongs to the previous preset
       OFFSET:
         if (ofs_fault) begin
           next_state = ERROR;
           next_error = OFFSET_DETECTOR;
+        end else if (preset_change) begin
+          ofs_run    = 1'b1;
         end else if (ofs_done && ofs_at_limit) begin
           next_state = ERROR;
           next_error = OFFSET_AT_LIMIT;
         end else if (ofs_done) begin
           next_state = READY;
-        end else if (preset_change) begin
-          ofs_run    = 1'b1;
         end else if (timer == LOOP_LIMIT - 10'd1) begin
           next_state = ERROR;
           next_error = OFFSET_TIMEOUT;

@@ -65,11 +65,10 @@ module glowtap_ctrl (
   logic [6:0]       dcc_manual;
   logic [5:0]       ofs_manual;
   logic             shadow_write;
-  logic             write_preset;
-  logic [2:0]       write_tap;
+  logic [3:0]       preset_slot;
   logic [5:0]       write_value;
-  logic [1:0][5:0]  shadow_sign;
-  logic [1:0][29:0] shadow_mag;
+  logic [11:0]      shadow_sign;
+  logic [59:0]      shadow_mag;
   logic             preset_error;
   logic             preset_change;
   logic             taps_on;
@@ -108,8 +107,7 @@ module glowtap_ctrl (
     .dcc_manual    (dcc_manual),
     .ofs_manual    (ofs_manual),
     .shadow_write  (shadow_write),
-    .write_preset  (write_preset),
-    .write_tap     (write_tap),
+    .preset_slot   (preset_slot),
     .write_value   (write_value)
   );
 
@@ -117,8 +115,7 @@ module glowtap_ctrl (
     .clk           (clk),
     .rst_n         (rst_clk_n),
     .shadow_write  (shadow_write),
-    .write_preset  (write_preset),
-    .write_tap     (write_tap),
+    .preset_slot   (preset_slot),
     .write_value   (write_value),
     .commit        (commit),
     .clear_error   (clear_error),

@@ -7,15 +7,14 @@ module preset_bank (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             shadow_write,
-  input  logic             write_preset,
-  input  logic [2:0]       write_tap,
+  input  logic [3:0]       preset_slot,
   input  logic [5:0]       write_value,
   input  logic             commit,
   input  logic             clear_error,
   input  logic             preset_sel,
   input  logic             taps_on,
-  output logic [1:0][5:0]  shadow_sign,
-  output logic [1:0][29:0] shadow_mag,
+  output logic [11:0]      shadow_sign,
+  output logic [59:0]      shadow_mag,
   output logic [5:0]       tap_sign,
   output logic [29:0]      tap_mag,
   output logic             preset_error,
@@ -35,27 +34,32 @@ module preset_bank (
   // 24 mA rule
   // --------------------------------------------------------------------------
 
-  // Full scale of each tap in mA; a code of 31 is full scale, so the sum of
-  // full scale times code may reach 24 mA x 31
-  localparam logic [5:0][10:0] FULL_SCALE    = {11'd6, 11'd6, 11'd6, 11'd12, 11'd20, 11'd6};
-  localparam logic [10:0]      CURRENT_LIMIT = 11'd744;
+  // Tap full scales in mA times codes; a code of 31 is full scale, so the
+  // sum may reach 24 mA x 31
+  localparam logic [10:0] CURRENT_LIMIT = 11'd744;
 
   function automatic logic within_budget(input logic [29:0] magnitude);
-    logic [10:0] sum;
-    sum = '0;
-    for (int k = 0; k < 6; k++)
-      sum = sum + FULL_SCALE[k] * {6'd0, magnitude[5*k +: 5]};
-    return sum <= CURRENT_LIMIT;
+    logic [10:0] pre;
+    logic [10:0] main;
+    logic [10:0] post1;
+    logic [10:0] later;
+    pre   = {6'd0, magnitude[4:0]};
+    main  = {6'd0, magnitude[9:5]};
+    post1 = {6'd0, magnitude[14:10]};
+    later = {6'd0, magnitude[19:15]} + {6'd0, magnitude[24:20]} + {6'd0, magnitude[29:25]};
+    return 11'd20 * main + 11'd6 * pre + 11'd12 * post1 + 11'd6 * later <= CURRENT_LIMIT;
   endfunction
 
-  logic [1:0][5:0]  active_sign;
-  logic [1:0][29:0] active_mag;
-  logic [1:0]       legal;
-  logic [35:0]      selected;
+  // Preset p holds tap k in sign bit 6p + k and magnitude bits 30p + 5k up
+  logic [11:0] active_sign;
+  logic [59:0] active_mag;
+  logic [1:0]  legal;
+  logic [35:0] selected;
 
-  assign legal[0]      = within_budget(shadow_mag[0]);
-  assign legal[1]      = within_budget(shadow_mag[1]);
-  assign selected      = {active_sign[preset_sel], active_mag[preset_sel]};
+  assign legal[0]      = within_budget(shadow_mag[29:0]);
+  assign legal[1]      = within_budget(shadow_mag[59:30]);
+  assign selected      = preset_sel ? {active_sign[11:6], active_mag[59:30]}
+                                    : {active_sign[5:0],  active_mag[29:0]};
   assign preset_change = taps_on && selected != {tap_sign, tap_mag};
 
   // --------------------------------------------------------------------------
@@ -71,19 +75,22 @@ module preset_bank (
       preset_error <= 1'b0;
     end else begin
       if (shadow_write) begin
-        shadow_sign[write_preset][write_tap]         <= write_value[5];
-        shadow_mag[write_preset][5*write_tap +: 5]   <= write_value[4:0];
+        shadow_sign[preset_slot]       <= write_value[5];
+        shadow_mag[5*preset_slot +: 5] <= write_value[4:0];
       end
 
       if (clear_error) preset_error <= 1'b0;
 
       // An illegal preset is refused and the previous one stays active
       if (commit) begin
-        for (int p = 0; p < 2; p++)
-          if (legal[p]) begin
-            active_sign[p] <= shadow_sign[p];
-            active_mag[p]  <= shadow_mag[p];
-          end
+        if (legal[0]) begin
+          active_sign[5:0]  <= shadow_sign[5:0];
+          active_mag[29:0]  <= shadow_mag[29:0];
+        end
+        if (legal[1]) begin
+          active_sign[11:6] <= shadow_sign[11:6];
+          active_mag[59:30] <= shadow_mag[59:30];
+        end
         if (legal != 2'b11) preset_error <= 1'b1;
       end
     end

@@ -40,6 +40,7 @@ module trim_loop #(
   logic [WIDTH-1:0] search_direct;
   logic [WIDTH-1:0] search_swapped;
   logic [WIDTH-1:0] kept_code;
+  logic [2:0]       checks;
 
   // Code and chop of a step: four checks at the end codes, then the direct
   // and swapped searches alternate, one bit each, MSB first
@@ -48,7 +49,7 @@ module trim_loop #(
                                                   input logic [WIDTH-1:0] swapped);
     logic [4:0] search_step;
     if (index < CHECKS)
-      return {index[0], index[1] ? TOP_CODE : '0};
+      return {index[0], index[1] ? TOP_CODE : {WIDTH{1'b0}}};
     search_step = index - CHECKS;
     return {search_step[0], (search_step[0] ? swapped : direct) | (MID_CODE >> search_step[4:1])};
   endfunction
@@ -59,7 +60,7 @@ module trim_loop #(
 
   logic [3:0]       bit_position;
   logic [WIDTH-1:0] trial_bit;
-  logic             check_expected;
+  logic             detector_fault;
   logic             keep_bit;
   logic [WIDTH-1:0] next_code;
   logic             next_chop;
@@ -67,7 +68,13 @@ module trim_loop #(
 
   assign bit_position   = 4'((step - CHECKS) >> 1);
   assign trial_bit      = MID_CODE >> bit_position;
-  assign check_expected = step[1] ^ step[0];
+
+  // A working detector reverses its decision with chop at both end codes and
+  // shows a residual that rises from code 0 to the top. A wrong sign at one
+  // end alone means that the residual lies beyond the range, so the searches
+  // still run and end at that end code, which reports at limit.
+  assign detector_fault = checks[0] == checks[1] || checks[2] == decision ||
+                          (checks[0] && !checks[2]);
   assign keep_bit       = ~(decision ^ chop);
   assign {next_chop, next_code} = step_setting(step + 5'd1, search_direct, search_swapped);
 
@@ -92,6 +99,7 @@ module trim_loop #(
       finish         <= 1'b0;
       step           <= '0;
       tick           <= '0;
+      checks         <= '0;
       search_direct  <= '0;
       search_swapped <= '0;
     end else begin
@@ -137,7 +145,8 @@ module trim_loop #(
 
         if (tick == DECIDE && valid) begin
           tick <= '0;
-          if (step < CHECKS && decision != check_expected) begin
+          if (step < CHECKS - 5'd1) checks[step[1:0]] <= decision;
+          if (step == CHECKS - 5'd1 && detector_fault) begin
             code  <= kept_code;
             chop  <= 1'b0;
             busy  <= 1'b0;
