@@ -27,7 +27,7 @@ done
 # model has no detector to close its loops on, so the bench stops here.
 for part in spice/duty_replica.sp spice/sense_filter.sp spice/chopper.sp \
             spice/sense_shift.sp spice/strongarm.sp \
-            benches/blocks/duty_path_tb.sp benches/blocks/offset_path_tb.sp; do
+            benches/blocks/duty_sense_tb.sp benches/blocks/ofs_sense_tb.sp; do
     [ -f "$root/$part" ] || { echo "model: sense part $part is missing, so the detectors have no gain or offset" >&2; exit 1; }
 done
 
@@ -58,17 +58,17 @@ run_deck() {
 # 1 Tap steps and offset trim curve
 # ----------------------------------------------------------------------------
 
-# One transient steps each tap from data 0 to data 1 in turn, one spacing
+# One transient steps each tap from data 1 to data 0 in turn, one spacing
 # apart, from the smallest tap to the main cursor, so that the long tail of
 # each step is a small part of the next one. The codes are the long preset
 # with post2 at 1, legal under the 24 mA rule (742 of 744), so the driver
-# carries its real current. Every sign is 0 in the transient.
+# carries its real current. Every sign is 0.
 #
-# The offset curve comes first, from one DC sweep of the same circuit at
-# static data over the offset code's low bits and its top bit (codes 0, 31,
-# 32 and 63). Each of its points costs about 12 CPU s of gmin stepping, so
-# the pad level at data 1, which gives the untrimmed offset, is taken from
-# the pad's own steps in the transient instead of a sweep of its own.
+# Each operating point of the driver costs about 12 CPU s of gmin stepping,
+# so the static levels come from points the run needs anyway. The DC sweep
+# takes every data source at its DC value (data 0) and sweeps the offset
+# code's low bits and top bit (codes 0, 31, 32 and 63). The transient's own
+# operating point takes the sources at their time-0 value (data 1, code 32).
 spacing=1.0e-9
 first=0.1e-9
 order="3 4 5 0 2 1"
@@ -102,8 +102,8 @@ DECK
     for tap in $order; do
         t=$(awk -v f="$first" -v s="$spacing" -v i="$index" 'BEGIN { printf "%.6g", f + i * s }')
         t2=$(awk -v t="$t" 'BEGIN { printf "%.6g", t + 20e-12 }')
-        echo "vs${tap}p s${tap}p 0 pwl(0 {vcc-0.3} $t {vcc-0.3} $t2 {vcc})"
-        echo "vs${tap}n s${tap}n 0 pwl(0 {vcc} $t {vcc} $t2 {vcc-0.3})"
+        echo "vs${tap}p s${tap}p 0 dc {vcc-0.3} pwl(0 {vcc} $t {vcc} $t2 {vcc-0.3})"
+        echo "vs${tap}n s${tap}n 0 dc {vcc} pwl(0 {vcc-0.3} $t {vcc-0.3} $t2 {vcc})"
         echo "rs${tap}p s${tap}p i${tap}p 50"
         echo "rs${tap}n s${tap}n i${tap}n 50"
         index=$((index + 1))
@@ -157,6 +157,7 @@ run_deck steps
 {
     echo "spacing $spacing"
     echo "channel_start 110e-12"
+    echo "edge falling"
     index=0
     for tap in $order; do
         awk -v tap="$tap" -v f="$first" -v s="$spacing" -v i="$index" -v c="${codes[$tap]}" \
@@ -175,6 +176,7 @@ awk -v number="$number" '
          split("0 31 32 63", order, " ")
          for (i = 1; i <= 4; i++)
              printf "%d %.6f\n", order[i], pad[order[i]] - pad[32]
+         printf "pad_data0_mv %.6f\n", pad[32] > "blocks/pads.txt"
      }' steps.log > blocks/offset_curve.txt || { echo "model: offset sweep missing from steps.log" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
@@ -292,19 +294,35 @@ awk 'BEGIN { print "# code  even_minus_odd_ps" } $1 == "DCC" { print $2, $3 }' d
 # 4 Sense paths
 # ----------------------------------------------------------------------------
 
-for path in duty offset; do
-    cp "$root/benches/blocks/${path}_path_tb.sp" "${path}_path.sp"
-    sed -i "s|^\.include header.spice|.include $header|; s|^\.include cells.spice|.include $netlist|" "${path}_path.sp"
-    run_deck "${path}_path"
+# Each path bench prints its gain and its threshold (the residual at which
+# the StrongARM flips) in both swap states. The model takes the mean gain and
+# the level offset at the StrongARM input, which is -gain * threshold.
+for path in duty ofs; do
+    sed "s|^\.include header.spice|.include $header|; s|^\.include cells.spice|.include $netlist|" \
+        "$root/benches/blocks/${path}_sense_tb.sp" > "${path}_sense.sp"
+    run_deck "${path}_sense"
 done
+sense_figures() {
+    awk -v p="$1" -v u="$2" -v number="$number" '
+        $2 == "=" && $3 ~ number { value[$1] = $3 }
+        END {
+            g0 = value[p "_gain_chop0" u]; g1 = value[p "_gain_chop1" u]
+            t0 = value[p "_threshold_chop0" (p == "duty" ? "_ps" : "_mv")]
+            t1 = value[p "_threshold_chop1" (p == "duty" ? "_ps" : "_mv")]
+            if (g0 == "" || g1 == "" || t0 == "" || t1 == "" || !(g0 > 0 && g1 < 0)) exit 1
+            printf "%.6g %.6g\n", (g0 - g1) / 2, -(g0 * t0 + g1 * t1) / 2
+        }' "$3"
+}
+read -r duty_gain duty_offset < <(sense_figures duty _mv_per_ps duty_sense.log) \
+    || { echo "model: the duty sense path printed no gain or threshold in both swap states" >&2; exit 1; }
+read -r ofs_gain ofs_offset < <(sense_figures ofs "" ofs_sense.log) \
+    || { echo "model: the offset sense path printed no gain or threshold in both swap states" >&2; exit 1; }
 {
-    awk '$1 == "gain" && $2 == "=" { g = $3 } $1 == "offset_mv" && $2 == "=" { o = $3 } $1 == "filter_tau_ns" && $2 == "=" { t = $3 }
-         END { if (g == "" || o == "" || t == "") exit 1
-               print "duty_gain_mv_per_ps", g; print "duty_offset_mv", o; print "filter_tau_ns", t }' duty_path.log
-    awk '$1 == "gain" && $2 == "=" { g = $3 } $1 == "offset_mv" && $2 == "=" { o = $3 }
-         END { if (g == "" || o == "") exit 1
-               print "offset_gain", g; print "offset_offset_mv", o }' offset_path.log
-} > blocks/sense.txt || { echo "model: a sense path printed no gain, offset or filter time constant" >&2; exit 1; }
+    echo "duty_gain_mv_per_ps $duty_gain"
+    echo "duty_offset_mv $duty_offset"
+    echo "offset_gain $ofs_gain"
+    echo "offset_offset_mv $ofs_offset"
+} > blocks/sense.txt
 
 # ----------------------------------------------------------------------------
 # 5 Model

@@ -170,7 +170,7 @@ double value_of(const std::map<std::string, double>& values, const std::string& 
 StepPlan read_step_plan(const std::string& path)
 {
     StepPlan plan;
-    bool     spacing = false, start = false;
+    bool     spacing = false, start = false, edge = false;
     for (const auto& [line, words] : read_lines(path)) {
         std::string place = where(path, line);
         if (words[0] == "spacing" && words.size() == 2) {
@@ -179,15 +179,19 @@ StepPlan read_step_plan(const std::string& path)
         } else if (words[0] == "channel_start" && words.size() == 2) {
             plan.channel_start = number(words[1], place);
             start              = true;
+        } else if (words[0] == "edge" && words.size() == 2 &&
+                   (words[1] == "rising" || words[1] == "falling")) {
+            plan.falling = words[1] == "falling";
+            edge         = true;
         } else if (words[0] == "step" && words.size() == 4) {
             plan.steps.push_back({integer(words[1], place), number(words[2], place),
                                   integer(words[3], place)});
         } else {
-            throw MeasureError(place + ": expected spacing, channel_start or step line");
+            throw MeasureError(place + ": expected spacing, channel_start, edge or step line");
         }
     }
-    if (!spacing || !start || !(plan.spacing > 0.0))
-        throw MeasureError(path + ": needs a positive spacing and a channel_start");
+    if (!spacing || !start || !edge || !(plan.spacing > 0.0))
+        throw MeasureError(path + ": needs a positive spacing, a channel_start and an edge");
     return plan;
 }
 
@@ -301,6 +305,10 @@ std::vector<TapStep> split_tap_steps(const measure::Waveform& run,
                                        : end_value + scale * (shape(tau - shift) - shape(window - shift));
         }
     }
+    if (plan.falling)
+        for (TapStep& step : steps)
+            for (double& v : step.value)
+                v = -v;
     return steps;
 }
 

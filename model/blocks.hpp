@@ -61,10 +61,12 @@ struct TapStepTime {
 struct StepPlan {
     double                   spacing       = 0.0;   // between data edges (s)
     double                   channel_start = 0.0;   // step time of the channel run (s)
+    bool                     falling       = false; // data 1 to 0 in the run
     std::vector<TapStepTime> steps;
 };
 
-// Lines "spacing S", "channel_start S" and "step TAP TIME CODE".
+// Lines "spacing S", "channel_start S", "edge rising|falling" and
+// "step TAP TIME CODE".
 StepPlan read_step_plan(const std::string& path);
 
 // Far-end step of one tap at its run code and sign 0, from its data edge.
@@ -78,9 +80,10 @@ struct TapStep {
 };
 
 // Splits one far-end run, in which the taps step one spacing apart, into one
-// step per tap. Each tap is taken from the run for one spacing past its
-// arrival. Its tail after that is the channel run's shape, scaled to the
-// tap and aligned at the half-way crossing.
+// step per tap, each from data 0 to 1 whichever way the run went. Each tap
+// is taken from the run for one spacing past its arrival. Its tail after
+// that is the channel run's shape, scaled to the tap and aligned at the
+// half-way crossing.
 std::vector<TapStep> split_tap_steps(const measure::Waveform& run,
                                      const measure::Waveform& channel, const StepPlan& plan,
                                      int taps, double dt, double length);

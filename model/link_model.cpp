@@ -44,6 +44,7 @@ constexpr int    reset_clocks         = 4;
 constexpr double bringup_limit_us     = 40.0;
 constexpr double comparator_noise_mv  = 0.3;   // StrongARM input noise, rms
 constexpr double bias_settle_us       = 1.0;   // bias budget of the bring-up sequence
+constexpr double filter_tau_ns        = 1.2;   // each of the sense filter's three poles
 
 }  // namespace
 
@@ -85,16 +86,17 @@ int main(int argc, char** argv)
         const double         length    = channel_run[0].end() - plan.channel_start;
         std::vector<TapStep> steps     = split_tap_steps(run[0], channel_run[0], plan, tap_count,
                                                          step_grid, length);
-        std::vector<TapStep> pad_steps = split_tap_steps(run[1], channel_run[1], plan, tap_count,
-                                                         step_grid, length);
-        const double dc_gain = channel_run[0].value.back() / channel_run[1].value.back();
-
-        // Pad levels: every tap at data 0 before the steps, and each tap's
-        // settled step added for data 1, all at offset code 32
-        double data_swing = 0.0;
-        for (const TapStep& step : pad_steps)
-            data_swing += step.final_value();
-        const double untrimmed_mv = (run[1].value.front() + 0.5 * data_swing) * 1e3;
+        // Pad levels at offset code 32: data 0 from the DC sweep, data 1
+        // from the run's own operating point, which also gives the DC ratio
+        // of far end to pad
+        if (!plan.falling)
+            throw measure::MeasureError(blocks + ": the pad level at data 1 needs a run that starts there");
+        auto         pads         = read_values(blocks + "/pads.txt");
+        const double pad_data0    = value_of(pads, "pad_data0_mv", blocks + "/pads.txt");
+        const double pad_data1    = run[1].value.front() * 1e3;
+        const double data_swing   = pad_data1 - pad_data0;
+        const double untrimmed_mv = 0.5 * (pad_data0 + pad_data1);
+        const double dc_gain      = run[0].value.front() / run[1].value.front();
 
         TrimCurve dcc_curve    = read_trim_curve(blocks + "/dcc_curve.txt", 127);
         TrimCurve offset_curve = read_trim_curve(blocks + "/offset_curve.txt", 63);
@@ -111,13 +113,11 @@ int main(int argc, char** argv)
             OffsetPlant(offset_curve, untrimmed_mv),
             SensePath(pick(sense, "duty_gain_mv_per_ps", "sense.txt"),
                       pick(sense, "duty_offset_mv", "sense.txt"),
-                      pick(sense, "filter_tau_ns", "sense.txt"), comparator_noise_mv,
-                      static_cast<uint64_t>(seed)),
+                      filter_tau_ns, comparator_noise_mv, static_cast<uint64_t>(seed)),
             SensePath(pick(sense, "offset_gain", "sense.txt"), pick(sense, "offset_offset_mv", "sense.txt"),
-                      pick(sense, "filter_tau_ns", "sense.txt"), comparator_noise_mv,
-                      static_cast<uint64_t>(seed) + 1),
+                      filter_tau_ns, comparator_noise_mv, static_cast<uint64_t>(seed) + 1),
             BiasMonitor(bias_settle_us, false),
-            data_swing * 1e3,
+            data_swing,
             run_current,
             StrongArm(),
             StrongArm(),

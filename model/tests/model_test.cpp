@@ -93,17 +93,19 @@ struct Synthetic {
     Waveform            channel;
 };
 
-Synthetic synthetic(const std::vector<int>& order)
+// Taps from data 0 to 1, or from 1 to 0 when falling
+Synthetic synthetic(const std::vector<int>& order, bool falling = false)
 {
     Synthetic data;
     data.plan.spacing       = 1e-9;
     data.plan.channel_start = 0.1e-9;
+    data.plan.falling       = falling;
     for (size_t i = 0; i < order.size(); ++i)
         data.plan.steps.push_back({order[i], 0.1e-9 + i * 1e-9, 10 + order[i]});
     data.run = sampled([&](double t) {
         double v = 0.3;
         for (const TapStepTime& step : data.plan.steps)
-            v += data.amplitude[step.tap] * shape(t - step.time - data.delay[step.tap]);
+            v += (falling ? -1 : 1) * data.amplitude[step.tap] * shape(t - step.time - data.delay[step.tap]);
         return v;
     }, 8e-9, 2e-12);
     data.channel = sampled([](double t) { return 0.02 * shape(t - 0.1e-9); }, 20e-9, 5e-12);
@@ -134,6 +136,16 @@ void test_tap_steps()
         });
     }
 
+    case_body("tap steps from a falling run", [] {
+        Synthetic            data  = synthetic({3, 4, 5, 0, 2, 1}, true);
+        std::vector<TapStep> steps = split_tap_steps(data.run, data.channel, data.plan, 6, 1e-12, 18e-9);
+        near("main tap final value, data 0 to 1", steps[1].final_value(),
+             data.amplitude[1] * shape(18e-9 - data.delay[1]), 2e-3);
+        near("pre-cursor at 4 ns, data 0 to 1", steps[0].at(4e-9),
+             data.amplitude[0] * shape(4e-9 - data.delay[0]), 1e-4);
+    });
+
+    fails("step plan without its edge", [] { read_step_plan("tests/cases/model/plan_no_edge.txt"); });
     fails("tap repeated in the step plan", [] {
         Synthetic data = synthetic({3, 4, 5, 0, 2, 1});
         StepPlan  plan = read_step_plan("tests/cases/model/plan_repeated_tap.txt");
