@@ -65,3 +65,19 @@ Each note records a design failure met while the first-cut blocks and the lane w
 **Tap mux select polarity and chain delay.** The first chain clock lagged the select by only 20 ps and the even stream was selected while its latch was transparent, so every even position changed 25 ps after a select edge while selected. The tap muxes now pass the even stream while the select clock is low, the chain clock runs 45 ps behind the select, and the 2.5 GHz clock is delayed by about 50 ps so that the even and odd streams settle before the retime latches open (CML-only lane run, typical: mux margin 48 ps, and about 105 ps of setup and 90 ps of hold read from its crossing times).
 
 **Tap mux margin over the corners.** With the chain clock tuned at the typical corner, a tap mux input changes 47.6 ps from the nearest select edge there but only 29.4 ps away at the slow corner and 36.0 ps at the fast corner (lane bench, 40 ps required). The chain delay comes from clock buffers loaded with cap_cmim, whose RC moves with rsil over process and temperature, while the select path and the latch delay move differently. This is not fixed yet. The retime setup and hold hold at every corner (99.7 ps and 87.8 ps at their worst).
+
+## 7 Link model and logic bench
+
+**Operating points of the driver are dear.** The first model bench found the offset trim curve from nine separate operating points of the driver, channel and far-end load, each after `alterparam` and `reset`. Every point fell back to dynamic gmin stepping, and the nine cost 172 CPU s at the typical corner against a budget of 180 CPU s for the whole bench. `alter` in place of `reset` did not help, and neither did higher iteration limits. The bench now takes the static levels from points that it needs anyway: one two-source DC sweep gives offset codes 0, 31, 32 and 63 at data 0 from the data sources' DC values, and the step transient's own operating point gives data 1 at code 32, because its sources start from their time-0 values. The model bench's block runs then cost 127 CPU s at the typical corner (scratch run of the block part of the model bench through `signoff sim`, typical, on a loaded machine).
+
+**Empty figures read as zero.** `echo $&pad[0]` in an ngspice control block prints nothing, and the first parser turned the empty field into 0 mV. Each element is now copied into a scalar with `let` before it is echoed, and the parser refuses any field that is not a number.
+
+**Channel step still rising at 14 ns.** The untrimmed pad offset was first built from the pad steps of the tap transient, spliced onto the channel run's pad shape. The long channel's skin-effect tail leaves the channel step about 8 % under its DC level at 14 ns, so the spliced pad swing came out 2.9 % high. The untrimmed offset then read 19 mV and sent the offset loop to its limit. Static levels now come from DC solutions alone, and the far-end to pad ratio that scales the pad offset to the far end comes from the transient's operating point. The far-end tap steps keep the 14 ns span. The missing tail shifts a long run of equal bits only, which PRBS7 does not contain.
+
+**Register writes lost after reset.** The first short-preset case wrote CTRL in the first clock after rst_n rose, while the logic's reset synchroniser still held the register file in reset, so the long preset stayed selected. The model and the logic bench now wait four clocks after rst_n before the first write.
+
+**Trim tolerance under comparator noise.** The logic bench first held every trimmed residual to one LSB of its curve. With 0.3 mV rms of StrongARM noise, half an offset LSB, a preset change left -0.85 mV (1.4 LSB) after the offset loop. The tolerance is now one LSB plus three sigma of the comparator noise referred to the residual.
+
+**Offset beyond range reported as a detector fault.** With 30 mV of untrimmed offset against the offset DAC's 19 mV, the first logic revision reported a detector error, because its four check decisions asked the residual to change sign across the range. The logic now tells a decision that follows the swap but not the code (residual beyond the range) from one that follows neither, and the case ends at limit (logic bench, newer logic).
+
+**A case posed outside the design's range.** The first offset-loop cases with a 3-sigma detector offset (11.1 mV) carried 8 mV of untrimmed offset, which left 0.3 mV of the DAC's 19.4 mV reach for the check decision at code 0. With StrongARM noise the check then failed as a detector fault. The architecture sizes the range for the untrimmed error plus 4 sigma of comparator offset, so those cases now carry 4 mV of untrimmed offset.
