@@ -40,6 +40,7 @@ const int reset_preset[2][6][2] = {
 };
 
 constexpr int    error_duty_detector   = 2;
+constexpr int    error_duty_timeout    = 4;
 constexpr int    error_duty_at_limit   = 3;
 constexpr int    error_offset_detector = 5;
 constexpr int    error_offset_at_limit = 6;
@@ -139,7 +140,8 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
         offset_fault.never_valid = true;
     else if (item.fault != "none" && item.fault != "bias_never")
         throw measure::MeasureError("case " + item.name + ": unknown fault " + item.fault);
-    if (item.action != "none" && item.action != "illegal_preset" && item.action != "preset_change")
+    if (item.action != "none" && item.action != "illegal_preset" && item.action != "preset_change" &&
+        item.action != "prbs" && item.action != "restart")
         throw measure::MeasureError("case " + item.name + ": unknown action " + item.action);
 
     const double noise = plant.value("comparator_noise_mv");
@@ -193,7 +195,7 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
         check(item, "no trim at its limit", !status.duty_at_limit && !status.ofs_at_limit,
               text("duty %.0f, offset %.0f", status.duty_at_limit, status.ofs_at_limit));
         check(item, "preset on the taps", taps_equal(logic, item.preset),
-              text("sign 0x%02.0f, magnitude 0x%08.0f", logic.tap_sign(), logic.tap_mag()));
+              text("sign bits %.0f, magnitude bits %.0f", logic.tap_sign(), logic.tap_mag()));
     }
     if (item.expect_error == error_duty_at_limit)
         check(item, "duty at-limit flag", status.duty_at_limit, "");
@@ -204,6 +206,47 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
               text("%.3f ps at code %.0f", duty_residual, logic.dcc_code()));
     if (item.expect_error == error_duty_detector || item.expect_error == error_offset_detector)
         check(item, "not ready", !status.ready, "");
+
+    // A loop stopped by its detector check or its time-out returns to the
+    // code it held before it ran
+    if (item.expect_error == error_duty_detector || item.expect_error == error_duty_timeout)
+        check(item, "duty code restored", logic.dcc_code() == 64, text("%.0f", logic.dcc_code()));
+    if (item.expect_error == error_offset_detector || item.expect_error == error_offset_timeout)
+        check(item, "offset code restored", logic.ofs_code() == 32, text("%.0f", logic.ofs_code()));
+
+    // PRBS7 on the line: every bit is the XOR of the bits 6 and 7 before it,
+    // which also fails if the serialiser swaps or repeats a half word
+    if (item.action == "prbs") {
+        std::vector<int> bits;
+        logic.write(ctrl_register, (item.preset << 1) | (1u << 2));
+        logic.clock(4);
+        logic.start_capture(&bits);
+        logic.clock(64);
+        logic.stop_capture();
+        long wrong = 0, ones = 0;
+        for (size_t n = 7; n < bits.size(); ++n) {
+            wrong += bits[n] != (bits[n - 7] ^ bits[n - 6]);
+            ones += bits[n];
+        }
+        check(item, "PRBS7 on the line", wrong == 0 && ones > 0,
+              text("%.0f of %.0f bits break the recurrence", wrong, bits.size() - 7.0));
+    }
+
+    // rerun from ready: both loops run again and find the same codes
+    if (item.action == "restart") {
+        int dcc = logic.dcc_code(), ofs = logic.ofs_code();
+        logic.write(ctrl_register, (item.preset << 1) | 1u);
+        logic.clock(4);
+        bool left_ready = !logic.ready();
+        double restarted = logic.time_us();
+        while (!logic.ready() && logic.error_code() == 0 && logic.time_us() - restarted < run_limit_us)
+            logic.clock();
+        check(item, "ready again after a rerun", left_ready && logic.ready() && logic.error_code() == 0,
+              text("error %.0f", logic.error_code()));
+        check(item, "rerun finds the codes again",
+              std::abs(logic.dcc_code() - dcc) <= 1 && std::abs(logic.ofs_code() - ofs) <= 1,
+              text("dcc %.0f, ofs %.0f", logic.dcc_code(), logic.ofs_code()));
+    }
 
     // illegal preset: main and post1 at full scale need 992 of 744
     if (item.action == "illegal_preset") {
@@ -216,7 +259,7 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
         Status after = logic.status();
         check(item, "illegal preset refused", after.preset_error, "preset_error set");
         check(item, "previous preset kept", logic.tap_sign() == sign && logic.tap_mag() == magnitude,
-              text("sign 0x%02.0f, magnitude 0x%08.0f", logic.tap_sign(), logic.tap_mag()));
+              text("sign bits %.0f, magnitude bits %.0f", logic.tap_sign(), logic.tap_mag()));
         check(item, "still ready, codes kept",
               after.ready && logic.dcc_code() == dcc && logic.ofs_code() == ofs,
               text("dcc %.0f, ofs %.0f", logic.dcc_code(), logic.ofs_code()));
