@@ -68,7 +68,7 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 ## 7 Link model and logic bench
 
-**Operating points of the driver are dear.** The first model bench found the offset trim curve from nine separate operating points of the driver, channel and far-end load, each after `alterparam` and `reset`. Every point fell back to dynamic gmin stepping, and the nine cost 172 CPU s at the typical corner against a budget of 180 CPU s for the whole bench. `alter` in place of `reset` did not help, and neither did higher iteration limits. The bench now takes the static levels from points that it needs anyway: one two-source DC sweep gives offset codes 0, 31, 32 and 63 at data 0 from the data sources' DC values, and the step transient's own operating point gives data 1 at code 32, because its sources start from their time-0 values. The model bench's block runs then cost 127 CPU s at the typical corner (scratch run of the block part of the model bench through `signoff sim`, typical, on a loaded machine).
+**Operating points of the driver are dear.** The first model bench found the offset trim curve and the untrimmed offset from ten separate operating points of the driver, channel and far-end load, each after `alterparam` and `reset`. Every point fell back to dynamic gmin stepping, and the ten with the transient's own operating point cost 172 CPU s at the typical corner (that first step deck with its transient cut short, run by hand), against a budget of 180 CPU s for the whole bench. `alter` in place of `reset` did not help, and neither did higher iteration limits. The bench now takes the static levels from points that it needs anyway: one two-source DC sweep gives offset codes 0, 31, 32 and 63 at data 0 from the data sources' DC values, and the step transient's own operating point gives data 1 at code 32, because its sources start from their time-0 values.
 
 **Empty figures read as zero.** `echo $&pad[0]` in an ngspice control block prints nothing, and the first parser turned the empty field into 0 mV. Each element is now copied into a scalar with `let` before it is echoed, and the parser refuses any field that is not a number.
 
