@@ -55,7 +55,46 @@ run_deck() {
 }
 
 # ----------------------------------------------------------------------------
-# 1 Tap steps and offset trim curve
+# 1 Channel step
+# ----------------------------------------------------------------------------
+
+# The transistor run below holds each tap's step for one spacing past its
+# arrival at the far end. The rest of the tail is the channel's own, so it
+# is taken from a linear run of the channel behind the 55 ohm
+# back-termination and 200 fF pad, which costs a few seconds where the
+# transistors would cost minutes. The run also gives the arrival time that
+# sets the length of the transistor run.
+cat > channel_step.sp <<DECK
+channel step behind the back-termination, $channel channel
+.include $root/channel/channel_$channel.sp
+vrail rail 0 2.5
+ip    0 padp  pwl(0 0 100p 0 120p 0.5m)
+in    0 padn  pwl(0 0 100p 0 120p -0.5m)
+rbp   padp rail 55
+rbn   padn rail 55
+cpp   padp 0 200f
+cpn   padn 0 200f
+xch   padp padn farp farn 0 channel_$channel
+rlp   farp rail 50
+rln   farn rail 50
+clp   farp 0 200f
+cln   farn 0 200f
+.control
+tran 10p 14n
+wrdata blocks/channel_step.txt v(farp)-v(farn) v(padp)-v(padn)
+quit
+.endc
+.end
+DECK
+run_deck channel_step
+
+arrival=$(awk 'NR == FNR { final = $2; next }
+               $2 > 1e-3 * final { printf "%.6g", $1 - 110e-12; exit }' \
+          blocks/channel_step.txt blocks/channel_step.txt)
+[ -n "$arrival" ] || { echo "model: the channel step never arrives" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# 2 Tap steps and offset trim curve
 # ----------------------------------------------------------------------------
 
 # One transient steps each tap from data 1 to data 0 in turn, one spacing
@@ -69,12 +108,12 @@ run_deck() {
 # takes every data source at its DC value (data 0) and sweeps the offset
 # code's low bits and top bit (codes 0, 31, 32 and 63). The transient's own
 # operating point takes the sources at their time-0 value (data 1, code 32).
-spacing=1.0e-9
+spacing=0.5e-9
 first=0.1e-9
 order="3 4 5 0 2 1"
 declare -A codes=([0]=11 [1]=23 [2]=16 [3]=1 [4]=1 [5]=2)
 vdd=$SIGNOFF_VDD
-tstop=$(awk -v f="$first" -v s="$spacing" 'BEGIN { printf "%.6g", f + 5 * s + 2.3e-9 }')
+tstop=$(awk -v f="$first" -v s="$spacing" -v a="$arrival" 'BEGIN { printf "%.6g", f + 6 * s + a + 0.2e-9 }')
 
 {
     echo "tap steps and offset trim curve, $channel channel, corner $SIGNOFF_CORNER"
@@ -180,38 +219,6 @@ awk -v number="$number" '
      }' steps.log > blocks/offset_curve.txt || { echo "model: offset sweep missing from steps.log" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
-# 2 Channel step for the tail
-# ----------------------------------------------------------------------------
-
-# The transistor run holds each step for one spacing past its arrival. The
-# rest of the tail is the channel's own, so it is taken from a linear run of
-# the channel behind the 55 ohm back-termination and 200 fF pad, which costs
-# a few seconds where the transistors would cost minutes.
-cat > channel_step.sp <<DECK
-channel step behind the back-termination, $channel channel
-.include $root/channel/channel_$channel.sp
-vrail rail 0 2.5
-ip    0 padp  pwl(0 0 100p 0 120p 0.5m)
-in    0 padn  pwl(0 0 100p 0 120p -0.5m)
-rbp   padp rail 55
-rbn   padn rail 55
-cpp   padp 0 200f
-cpn   padn 0 200f
-xch   padp padn farp farn 0 channel_$channel
-rlp   farp rail 50
-rln   farn rail 50
-clp   farp 0 200f
-cln   farn 0 200f
-.control
-tran 10p 14n
-wrdata blocks/channel_step.txt v(farp)-v(farn) v(padp)-v(padn)
-quit
-.endc
-.end
-DECK
-run_deck channel_step
-
-# ----------------------------------------------------------------------------
 # 3 Duty corrector trim curve
 # ----------------------------------------------------------------------------
 
@@ -306,9 +313,9 @@ sense_figures() {
     awk -v p="$1" -v u="$2" -v number="$number" '
         $2 == "=" && $3 ~ number { value[$1] = $3 }
         END {
-            g0 = value[p "_gain_chop0" u]; g1 = value[p "_gain_chop1" u]
-            t0 = value[p "_threshold_chop0" (p == "duty" ? "_ps" : "_mv")]
-            t1 = value[p "_threshold_chop1" (p == "duty" ? "_ps" : "_mv")]
+            g0 = value[p "_sense_gain_chop0" u]; g1 = value[p "_sense_gain_chop1" u]
+            t0 = value[p "_sense_threshold_chop0" (p == "duty" ? "_ps" : "_mv")]
+            t1 = value[p "_sense_threshold_chop1" (p == "duty" ? "_ps" : "_mv")]
             if (g0 == "" || g1 == "" || t0 == "" || t1 == "" || !(g0 > 0 && g1 < 0)) exit 1
             printf "%.6g %.6g\n", (g0 - g1) / 2, -(g0 * t0 + g1 * t1) / 2
         }' "$3"

@@ -12,12 +12,12 @@ The model bench (`benches/model.sh`) makes the runs below at the corner that sig
 
 | file | run | content |
 |---|---|---|
-| `step_run.txt` | predrivers, tx_driver, offset_dac, tx_pad, channel, far-end load, transient | far end and pad while each tap steps from data 1 to 0, one tap every 1 ns |
+| `step_run.txt` | predrivers, tx_driver, offset_dac, tx_pad, channel, far-end load, transient | far end and pad while each tap steps from data 1 to 0, one tap every 0.5 ns |
 | `step_times.txt` | written by the bench | spacing, step times and the magnitude of each tap in the run |
 | `channel_step.txt` | channel behind 55 Ω and 200 fF per side, linear transient to 14 ns | far end and pad for a current step, the shape of each tap's tail |
 | `offset_curve.txt`, `pads.txt` | DC sweep of the same circuit as `step_run.txt` | pad offset change at offset codes 0, 31, 32 and 63, pad level at data 0 |
 | `dcc_curve.txt` | dcc with its unit bench's clock and load, nine transients | even minus odd UI at codes 0, 16 to 112 and 127 |
-| `sense.txt` | the duty and offset sense path benches | gain and StrongARM-input offset of each path |
+| `sense.txt` | the duty and offset sense path benches (`duty_sense_tb.sp`, `ofs_sense_tb.sp`) | mean gain of both swap states and StrongARM-input offset of each path |
 | `taps.txt` | copied from `channel/taps.txt` | tap names, full scales and delays |
 
 The tap run carries the long preset with post2 at 1 (742 of the 744 that the 24 mA rule allows), so the driver carries its real current. Each tap is taken from the run for one spacing past its arrival at the far end, with the taps that stepped before it subtracted. Its tail beyond that point is the channel run's shape, scaled to the tap and aligned at its half-way crossing. The long channel's step is still about 8 % under its DC level at 14 ns (skin effect; channel run against the DC far-end to pad ratio of the tap run, typical corner), so a run of equal bits longer than about 140 UI is not modelled. PRBS7 has none.
