@@ -208,15 +208,9 @@ run_deck steps
 number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
 awk -v number="$number" '
      $1 == "OFFSET" && $3 !~ number { bad = 1 }
-     $1 == "OFFSET" { pad[$2] = $3; n++ }
-     END {
-         if (bad || n != 4) exit 1
-         print "# code  pad_offset_change_mv"
-         split("0 31 32 63", order, " ")
-         for (i = 1; i <= 4; i++)
-             printf "%d %.6f\n", order[i], pad[order[i]] - pad[32]
-         printf "pad_data0_mv %.6f\n", pad[32] > "blocks/pads.txt"
-     }' steps.log > blocks/offset_curve.txt || { echo "model: offset sweep missing from steps.log" >&2; exit 1; }
+     $1 == "OFFSET" { print $2, $3; n++ }
+     END { if (bad || n != 4) exit 1 }' steps.log > blocks/pad_levels.txt \
+    || { echo "model: offset sweep missing from steps.log" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # 3 Duty corrector trim curve
@@ -302,34 +296,20 @@ awk 'BEGIN { print "# code  even_minus_odd_ps" } $1 == "DCC" { print $2, $3 }' d
 # ----------------------------------------------------------------------------
 
 # Each path bench prints its gain and its threshold (the residual at which
-# the StrongARM flips) in both swap states. The model takes the mean gain and
-# the level offset at the StrongARM input, which is -gain * threshold.
+# the StrongARM flips) in both swap states, and the model reads all four.
 for path in duty ofs; do
     sed "s|^\.include header.spice|.include $header|; s|^\.include cells.spice|.include $netlist|" \
         "$root/benches/blocks/${path}_sense_tb.sp" > "${path}_sense.sp"
     run_deck "${path}_sense"
 done
-sense_figures() {
-    awk -v p="$1" -v u="$2" -v number="$number" '
-        $2 == "=" && $3 ~ number { value[$1] = $3 }
-        END {
-            g0 = value[p "_sense_gain_chop0" u]; g1 = value[p "_sense_gain_chop1" u]
-            t0 = value[p "_sense_threshold_chop0" (p == "duty" ? "_ps" : "_mv")]
-            t1 = value[p "_sense_threshold_chop1" (p == "duty" ? "_ps" : "_mv")]
-            if (g0 == "" || g1 == "" || t0 == "" || t1 == "" || !(g0 > 0 && g1 < 0)) exit 1
-            printf "%.6g %.6g\n", (g0 - g1) / 2, -(g0 * t0 + g1 * t1) / 2
-        }' "$3"
-}
-read -r duty_gain duty_offset < <(sense_figures duty _mv_per_ps duty_sense.log) \
-    || { echo "model: the duty sense path printed no gain or threshold in both swap states" >&2; exit 1; }
-read -r ofs_gain ofs_offset < <(sense_figures ofs "" ofs_sense.log) \
-    || { echo "model: the offset sense path printed no gain or threshold in both swap states" >&2; exit 1; }
 {
-    echo "duty_gain_mv_per_ps $duty_gain"
-    echo "duty_offset_mv $duty_offset"
-    echo "offset_gain $ofs_gain"
-    echo "offset_offset_mv $ofs_offset"
+    awk -v number="$number" '$2 == "=" && $3 ~ number && $1 ~ /^duty_sense_(gain|threshold)_chop[01]/ {
+        name = $1; sub(/^duty_sense_/, "duty_", name); sub(/_(mv_per_ps|ps)$/, "", name); print name, $3 }' duty_sense.log
+    awk -v number="$number" '$2 == "=" && $3 ~ number && $1 ~ /^ofs_sense_(gain|threshold)_chop[01]/ {
+        name = $1; sub(/^ofs_sense_/, "offset_", name); sub(/_mv$/, "", name); print name, $3 }' ofs_sense.log
 } > blocks/sense.txt
+[ "$(wc -l < blocks/sense.txt)" -eq 8 ] \
+    || { echo "model: the sense path benches did not print a gain and a threshold in both swap states" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # 5 Model

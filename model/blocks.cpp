@@ -124,6 +124,15 @@ double TrimCurve::largest_step() const
     return largest;
 }
 
+TrimCurve TrimCurve::relative_to(int code) const
+{
+    double              base = at(code);
+    std::vector<double> values;
+    for (double value : values_)
+        values.push_back(value - base);
+    return TrimCurve(codes_, values, top_code_);
+}
+
 TrimCurve read_trim_curve(const std::string& path, int top_code)
 {
     std::vector<int>    codes;
@@ -161,6 +170,26 @@ double value_of(const std::map<std::string, double>& values, const std::string& 
     if (found == values.end())
         throw MeasureError(path + ": no value for " + name);
     return found->second;
+}
+
+// ----------------------------------------------------------------------------
+// Sense path figures
+// ----------------------------------------------------------------------------
+
+SenseFigures sense_figures(double gain_direct, double threshold_direct, double gain_swapped,
+                           double threshold_swapped)
+{
+    for (double value : {gain_direct, threshold_direct, gain_swapped, threshold_swapped})
+        if (!std::isfinite(value))
+            throw MeasureError("sense path figure is not finite");
+    if (!(gain_direct > 0.0) || !(gain_swapped < 0.0))
+        throw MeasureError("sense path gain must be positive direct and negative swapped");
+    SenseFigures figures;
+    figures.gain   = 0.5 * (gain_direct - gain_swapped);
+    figures.offset = -0.5 * (gain_direct * threshold_direct + gain_swapped * threshold_swapped);
+    figures.input_offset = (gain_direct * threshold_direct - gain_swapped * threshold_swapped) /
+                           (gain_direct - gain_swapped);
+    return figures;
 }
 
 // ----------------------------------------------------------------------------

@@ -34,6 +34,9 @@ public:
     // Largest change between two neighbouring codes
     double largest_step() const;
 
+    // The same curve less its value at one code
+    TrimCurve relative_to(int code) const;
+
 private:
     std::vector<int>    codes_;
     std::vector<double> values_;
@@ -47,6 +50,23 @@ TrimCurve read_trim_curve(const std::string& path, int top_code);
 std::map<std::string, double> read_values(const std::string& path);
 double value_of(const std::map<std::string, double>& values, const std::string& name,
                 const std::string& path);
+
+// ----------------------------------------------------------------------------
+// Sense path figures
+// ----------------------------------------------------------------------------
+
+// The StrongARM sees g0 (r - t0) with the swap open and g1 (r - t1) with it
+// closed. In the model's terms it sees s g (r - r_in) + offset, s = +1 or -1.
+// The part of -g t common to both states is the offset behind the swap; half
+// the difference over the gain is the input offset ahead of it, r_in.
+struct SenseFigures {
+    double gain         = 0.0;
+    double offset       = 0.0;        // behind the swap, at the StrongARM input
+    double input_offset = 0.0;        // ahead of the swap, in the residual's unit
+};
+
+SenseFigures sense_figures(double gain_direct, double threshold_direct, double gain_swapped,
+                           double threshold_swapped);
 
 // ----------------------------------------------------------------------------
 // Tap steps

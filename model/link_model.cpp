@@ -91,18 +91,21 @@ int main(int argc, char** argv)
         // of far end to pad
         if (!plan.falling)
             throw measure::MeasureError(blocks + ": the pad level at data 1 needs a run that starts there");
-        auto         pads         = read_values(blocks + "/pads.txt");
-        const double pad_data0    = value_of(pads, "pad_data0_mv", blocks + "/pads.txt");
+        TrimCurve    pad_levels   = read_trim_curve(blocks + "/pad_levels.txt", 63);
+        const double pad_data0    = pad_levels.at(32);
         const double pad_data1    = run[1].value.front() * 1e3;
         const double data_swing   = pad_data1 - pad_data0;
         const double untrimmed_mv = 0.5 * (pad_data0 + pad_data1);
         const double dc_gain      = run[0].value.front() / run[1].value.front();
 
         TrimCurve dcc_curve    = read_trim_curve(blocks + "/dcc_curve.txt", 127);
-        TrimCurve offset_curve = read_trim_curve(blocks + "/offset_curve.txt", 63);
+        TrimCurve offset_curve = pad_levels.relative_to(32);
         auto      sense        = read_values(blocks + "/sense.txt");
-        auto      pick = [&](const std::map<std::string, double>& values, const char* name,
-                        const char* file) { return value_of(values, name, blocks + "/" + file); };
+        auto      pick = [&](const char* name) { return value_of(sense, name, blocks + "/sense.txt"); };
+        SenseFigures duty_sense   = sense_figures(pick("duty_gain_chop0"), pick("duty_threshold_chop0"),
+                                                  pick("duty_gain_chop1"), pick("duty_threshold_chop1"));
+        SenseFigures offset_sense = sense_figures(pick("offset_gain_chop0"), pick("offset_threshold_chop0"),
+                                                  pick("offset_gain_chop1"), pick("offset_threshold_chop1"));
 
         double run_current = 0.0;
         for (const TapStepTime& step : plan.steps)
@@ -111,11 +114,10 @@ int main(int argc, char** argv)
         Analog analog{
             DutyPlant(dcc_curve, duty_ps),
             OffsetPlant(offset_curve, untrimmed_mv),
-            SensePath(pick(sense, "duty_gain_mv_per_ps", "sense.txt"),
-                      pick(sense, "duty_offset_mv", "sense.txt"),
-                      filter_tau_ns, comparator_noise_mv, static_cast<uint64_t>(seed)),
-            SensePath(pick(sense, "offset_gain", "sense.txt"), pick(sense, "offset_offset_mv", "sense.txt"),
-                      filter_tau_ns, comparator_noise_mv, static_cast<uint64_t>(seed) + 1),
+            SensePath(duty_sense.gain, duty_sense.offset, duty_sense.input_offset, filter_tau_ns,
+                      comparator_noise_mv, static_cast<uint64_t>(seed)),
+            SensePath(offset_sense.gain, offset_sense.offset, offset_sense.input_offset, filter_tau_ns,
+                      comparator_noise_mv, static_cast<uint64_t>(seed) + 1),
             BiasMonitor(bias_settle_us, false),
             data_swing,
             run_current,

@@ -148,9 +148,9 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
     Analog analog{
         DutyPlant(plant.dcc, item.bench_duty_ps),
         OffsetPlant(plant.offset, item.untrimmed_mv),
-        SensePath(plant.value("duty_gain_mv_per_ps"), item.duty_detector_mv,
+        SensePath(plant.value("duty_gain_mv_per_ps"), item.duty_detector_mv, 0.0,
                   plant.value("filter_tau_ns"), noise, seed),
-        SensePath(plant.value("offset_gain"), item.offset_detector_mv, plant.value("filter_tau_ns"),
+        SensePath(plant.value("offset_gain"), item.offset_detector_mv, 0.0, plant.value("filter_tau_ns"),
                   noise, seed + 1),
         BiasMonitor(plant.value("bias_settle_us"), item.fault == "bias_never"),
         plant.value("data_swing_mv"),

@@ -40,11 +40,13 @@ OffsetPlant::OffsetPlant(TrimCurve curve, double untrimmed_mv)
 // Sense path and StrongARM
 // ----------------------------------------------------------------------------
 
-SensePath::SensePath(double gain, double offset_mv, double filter_tau_ns, double noise_mv,
-                     uint64_t seed)
-    : gain_(gain), offset_mv_(offset_mv), tau_ns_(filter_tau_ns), noise_mv_(noise_mv), random_(seed)
+SensePath::SensePath(double gain, double offset_mv, double input_offset, double filter_tau_ns,
+                     double noise_mv, uint64_t seed)
+    : gain_(gain), offset_mv_(offset_mv), input_offset_(input_offset), tau_ns_(filter_tau_ns),
+      noise_mv_(noise_mv), random_(seed)
 {
-    if (!(gain_ > 0.0) || !std::isfinite(offset_mv_) || !(tau_ns_ > 0.0) || !(noise_mv_ >= 0.0))
+    if (!(gain_ > 0.0) || !std::isfinite(offset_mv_) || !std::isfinite(input_offset_) ||
+        !(tau_ns_ > 0.0) || !(noise_mv_ >= 0.0))
         throw MeasureError("sense path needs a positive gain and filter time constant, "
                            "a finite offset and a noise of at least zero");
 }
@@ -52,7 +54,7 @@ SensePath::SensePath(double gain, double offset_mv, double filter_tau_ns, double
 void SensePath::advance(double residual, bool chop, double dt_ns)
 {
     bool   swapped = chop && !fault_.swap_ignored;
-    double input   = (swapped ? -1.0 : 1.0) * gain_ * residual;
+    double input   = (swapped ? -1.0 : 1.0) * gain_ * (residual - input_offset_);
 
     // eight substeps so that each pole sees its input move within dt
     const int substeps = 8;

@@ -65,13 +65,15 @@ struct DetectorFault {
     bool never_valid    = false;      // cmp_vld never rises
 };
 
-// Swap at the input, three equal filter poles, then the offset and gain of
-// the rest of the path at the StrongARM input. The swap turns the residual's
-// sign and leaves the offset, so a direct and a swapped search straddle it.
+// An input offset ahead of the swap, the swap, three equal filter poles, then
+// the gain and offset of the rest of the path at the StrongARM input. The
+// swap turns the residual's sign and leaves the later offset, so a direct and
+// a swapped search straddle that one. The input offset, in the residual's
+// own unit, shifts both searches alike and stays after trim.
 class SensePath {
 public:
-    SensePath(double gain, double offset_mv, double filter_tau_ns, double noise_mv,
-              uint64_t seed);
+    SensePath(double gain, double offset_mv, double input_offset, double filter_tau_ns,
+              double noise_mv, uint64_t seed);
 
     void set_fault(const DetectorFault& fault) { fault_ = fault; }
 
@@ -86,6 +88,7 @@ public:
 private:
     double        gain_;
     double        offset_mv_;
+    double        input_offset_;
     double        tau_ns_;
     double        noise_mv_;
     double        pole_[3] = {0.0, 0.0, 0.0};

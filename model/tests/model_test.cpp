@@ -188,6 +188,28 @@ void test_curves(const std::string& cases)
         near("largest step", curve.largest_step(), 20.0 / 31, 1e-9);
     });
 
+    case_body("curve relative to its zero code", [] {
+        TrimCurve levels({0, 31, 32, 63}, {-680.3, -661.5, -660.9, -642.1}, 63);
+        TrimCurve curve = levels.relative_to(32);
+        near("code 0", curve.at(0), -19.4, 1e-9);
+        near("code 63", curve.at(63), 18.8, 1e-9);
+        near("code 32", curve.at(32), 0.0, 1e-12);
+    });
+
+    // 1.5 mV/ps with 2 mV behind the swap and 0.4 ps ahead of it: the
+    // StrongARM sees 1.5 (r - 0.4) + 2 direct and -1.5 (r - 0.4) + 2 swapped,
+    // so the direct threshold is 0.4 - 2/1.5 and the swapped one 0.4 + 2/1.5.
+    case_body("sense figures from both swap states", [] {
+        SenseFigures figures = sense_figures(1.5, 0.4 - 2 / 1.5, -1.5, 0.4 + 2 / 1.5);
+        near("gain", figures.gain, 1.5, 1e-12);
+        near("offset behind the swap (mV)", figures.offset, 2.0, 1e-12);
+        near("offset ahead of the swap (ps)", figures.input_offset, 0.4, 1e-12);
+        SenseFigures other = sense_figures(1.5, 0.4 + 2 / 1.5, -1.5, 0.4 - 2 / 1.5);
+        near("offset behind the swap, other sign (mV)", other.offset, -2.0, 1e-12);
+        near("offset ahead of the swap, same (ps)", other.input_offset, 0.4, 1e-12);
+    });
+    fails("sense gain of one sign in both states", [] { sense_figures(1.5, 0.0, 1.5, 0.0); });
+
     fails("trim curve without its top code", [&] { read_trim_curve(cases + "/model/curve_no_top.txt", 127); });
     fails("trim curve with a garbled value", [&] { read_trim_curve(cases + "/model/curve_garbled.txt", 127); });
     fails("trim curve file missing", [&] { read_trim_curve(cases + "/model/no_such_curve.txt", 127); });
@@ -303,7 +325,7 @@ void test_plants()
 
     // 2 mV/ps on +1 ps, 0.5 mV of offset: direct 2.5 mV, swapped -1.5 mV
     case_body("sense path decisions with and without the swap", [] {
-        SensePath path(2.0, 0.5, 1.2, 0.0, 1);
+        SensePath path(2.0, 0.5, 0.0, 1.2, 0.0, 1);
         for (int i = 0; i < 12; ++i)
             path.advance(1.0, false, 1.6);
         report("direct, residual above the offset", path.decide(), "decides 1");
@@ -314,9 +336,23 @@ void test_plants()
             path.advance(0.2, true, 1.6);
         report("swapped, residual under the offset", path.decide(), "decides 1");
     });
+    // An input offset of 0.5 ps ahead of the swap: +0.6 ps reads high and
+    // +0.4 ps low in both swap states, so the swap does not cancel it
+    case_body("input offset ahead of the swap", [] {
+        SensePath path(2.0, 0.0, 0.5, 1.2, 0.0, 1);
+        auto settle = [&](double residual, bool chop) {
+            for (int i = 0; i < 12; ++i)
+                path.advance(residual, chop, 1.6);
+            return path.decide();
+        };
+        report("direct, above the input offset", settle(0.6, false), "decides 1");
+        report("swapped, above the input offset", !settle(0.6, true), "decides 0");
+        report("direct, below the input offset", !settle(0.4, false), "decides 0");
+        report("swapped, below the input offset", settle(0.4, true), "decides 1");
+    });
     case_body("filter settles within three clocks", [] {
-        SensePath low(1.0, -0.999, 1.2, 0.0, 1);
-        SensePath high(1.0, -1.001, 1.2, 0.0, 1);
+        SensePath low(1.0, -0.999, 0.0, 1.2, 0.0, 1);
+        SensePath high(1.0, -1.001, 0.0, 1.2, 0.0, 1);
         for (int i = 0; i < 12; ++i) {
             low.advance(1.0, false, 1.6);
             high.advance(1.0, false, 1.6);
@@ -324,7 +360,7 @@ void test_plants()
         report("settled within 1e-3 of the input", low.decide() && !high.decide(), "after 19.2 ns");
     });
     case_body("StrongARM resolves once and holds through precharge", [] {
-        SensePath path(1.0, 1.0, 1.2, 0.0, 1);
+        SensePath path(1.0, 1.0, 0.0, 1.2, 0.0, 1);
         StrongArm arm;
         arm.clock(true, true, path);
         report("not valid in the half period sa_clk rises", !arm.valid(), "");
@@ -333,7 +369,7 @@ void test_plants()
         arm.clock(false, true, path);
         report("precharge clears valid and keeps the decision", !arm.valid() && arm.decision(), "");
     });
-    fails("sense path with no gain", [] { SensePath(0.0, 0.0, 1.2, 0.0, 1); });
+    fails("sense path with no gain", [] { SensePath(0.0, 0.0, 0.0, 1.2, 0.0, 1); });
     fails("duty curve that does not move", [] { DutyPlant(TrimCurve({0, 127}, {1.0, 1.0}, 127), 0.0); });
 }
 

@@ -15,9 +15,9 @@ The model bench (`benches/model.sh`) makes the runs below at the corner that sig
 | `step_run.txt` | predrivers, tx_driver, offset_dac, tx_pad, channel, far-end load, transient | far end and pad while each tap steps from data 1 to 0, one tap every 0.5 ns |
 | `step_times.txt` | written by the bench | spacing, step times and the magnitude of each tap in the run |
 | `channel_step.txt` | channel behind 55 Ω and 200 fF per side, linear transient to 14 ns | far end and pad for a current step, the shape of each tap's tail |
-| `offset_curve.txt`, `pads.txt` | DC sweep of the same circuit as `step_run.txt` | pad offset change at offset codes 0, 31, 32 and 63, pad level at data 0 |
+| `pad_levels.txt` | DC sweep of the same circuit as `step_run.txt` | differential pad level at data 0 and offset codes 0, 31, 32 and 63 |
 | `dcc_curve.txt` | dcc with its unit bench's clock and load, nine transients | even minus odd UI at codes 0, 16 to 112 and 127 |
-| `sense.txt` | the duty and offset sense path benches (`duty_sense_tb.sp`, `ofs_sense_tb.sp`) | mean gain of both swap states and StrongARM-input offset of each path |
+| `sense.txt` | the duty and offset sense path benches (`duty_sense_tb.sp`, `ofs_sense_tb.sp`) | gain and threshold of each path in both swap states |
 | `taps.txt` | copied from `channel/taps.txt` | tap names, full scales and delays |
 
 The tap run carries the long preset with post2 at 1 (742 of the 744 that the 24 mA rule allows), so the driver carries its real current. Each tap is taken from the run for one spacing past its arrival at the far end, with the taps that stepped before it subtracted. Its tail beyond that point is the channel run's shape, scaled to the tap and aligned at its half-way crossing. The long channel's step is still about 8 % under its DC level at 14 ns (skin effect; channel run against the DC far-end to pad ratio of the tap run, typical corner), so a run of equal bits longer than about 140 UI is not modelled. PRBS7 has none.
@@ -32,7 +32,7 @@ The eye is measured with `cpp/measure` (`measure_eye` at the main cursor's peak,
 
 The duty plant's even/odd difference is the bench clock's own difference plus the dcc curve at the loop's code. The offset plant's pad offset is the untrimmed offset, half the sum of the pad levels at data 0 and data 1 at code 32, plus the offset curve at the loop's code. The logic needs a residual that rises with the code. Both curves rise at the typical corner, and a curve that falls is read with its sign turned, which in the lane corresponds to the detector's input pairs crossed.
 
-Each sense path swaps the residual's sign when chop is 1, filters it with three equal poles, adds its offset and decides at the StrongARM with Gaussian noise. The offset path also sees the mean level of the last 64 line bits, so a wrong pattern in the offset loop shows. The StrongARM resolves in the half period after sa_clk rises, holds its decision in the SR latch and shows cmp_vld while sa_clk stays high. Neither path answers while sense_en is low. bias_ok rises 1 µs after power-up.
+Each sense path bench gives a gain and a threshold (the residual at which the StrongARM flips) in both swap states. The part of the threshold that keeps its sign through the swap is an offset ahead of the swap, which the loop cannot cancel, and the rest is an offset behind it, which the mean of the two searches cancels. In the model each path subtracts its input offset, swaps the residual's sign when chop is 1, filters it with three equal poles, adds its offset behind the swap and decides at the StrongARM with Gaussian noise. The offset path also sees the mean level of the last 64 line bits, so a wrong pattern in the offset loop shows. The StrongARM resolves in the half period after sa_clk rises, holds its decision in the SR latch and shows cmp_vld while sa_clk stays high. Neither path answers while sense_en is low. bias_ok rises 1 µs after power-up.
 
 ## 5 Figures
 
@@ -67,7 +67,7 @@ A short PRBS7 run proves no low error rate, and the figure is an estimate for th
 
 ## 7 Logic bench
 
-The logic bench (`benches/logic.sh`) runs the Verilated logic around a typical-corner plant typed into `tests/cases/logic/` and checks each case below against its own expected end. It prints `failures` (failed checks), then runs the Icarus reset test from `tests/logic/` and prints its `reset_unknowns`. The sense figures of that plant are the architecture's budget (1.5 mV/ps after the duty filter), because the sense path benches were not built when it was typed in.
+The logic bench (`benches/logic.sh`) runs the Verilated logic around a typical-corner plant typed into `tests/cases/logic/` and checks each case below against its own expected end. It prints `failures` (failed checks), then runs the Icarus reset test from `tests/logic/` and prints its `reset_unknowns`. The sense gains of that plant are the sense path benches' figures at the typical corner. The 3-sigma detector offset of the cases is the architecture's budget for two sense followers (3.7 mV σ), because the sense path benches run without mismatch and give no sigma.
 
 | case | expected end |
 |---|---|
