@@ -45,13 +45,18 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 INIT
 mkdir -p blocks
 
+# Each deck's CPU time is the growth of this shell's children counters
+children_cpu() { awk '{ print $16 + $17 }' /proc/$$/stat; }
+deck_cpu=""
 run_deck() {
-    local name=$1
+    local name=$1 before
+    before=$(children_cpu)
     if ! ngspice -b "$name.sp" > "$name.log" 2> "$name.err"; then
         tail -20 "$name.log" >&2
         echo "model: ngspice failed on $name, see $SIGNOFF_DIR/$name.err" >&2
         exit 1
     fi
+    deck_cpu+="$name $(( $(children_cpu) - before )) "
 }
 
 # ----------------------------------------------------------------------------
@@ -320,4 +325,9 @@ cp "$root/channel/taps.txt" blocks/taps.txt
 
 end_cpu=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 ticks=$(getconf CLK_TCK)
-awk -v a="$start_cpu" -v b="$end_cpu" -v t="$ticks" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / t }'
+awk -v a="$start_cpu" -v b="$end_cpu" -v t="$ticks" -v decks="$deck_cpu" 'BEGIN {
+    count = split(decks, field, " ")
+    for (i = 1; i < count; i += 2)
+        printf "cpu_%s_s = %.1f\n", field[i], field[i + 1] / t
+    printf "cpu_s = %.1f\n", (b - a) / t
+}'
