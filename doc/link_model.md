@@ -81,3 +81,15 @@ The logic bench (`benches/logic.sh`) runs the Verilated logic around a typical-c
 | preset change while ready | offset loop rerun with 1100 on the line, ready again, duty code kept |
 | bench duty error of +30 and -30 ps with a 3-sigma detector offset of either sign (11.1 mV) | ready, duty trimmed |
 | 4 mV of pad offset with a 3-sigma offset detector offset of either sign | ready, offset trimmed |
+
+## 8 Cost
+
+The CPU times below were printed by the benches themselves in `signoff sim` runs on a shared machine (load average 7 to 11), one bench at a time. The fast and cold corners were not run.
+
+| bench and corner | run | CPU s |
+|---|---|---|
+| model, typical | `make model CHANNEL=long SEED=3` | 241.9 |
+| model, slow | `signoff sim signoff/glowtap.toml model --corner slow` | 293.9 |
+| logic | `signoff sim signoff/glowtap.toml logic` | 0.3 |
+
+The slow run printed the share of each deck: tap steps with the offset DC sweep 119.3, duty sense path bench 114.7, offset sense path bench 30.2, dcc curve 23.6 and channel step 5.2 CPU s. The model bench is therefore over its budget of 3 CPU minutes a corner. The two sense path benches alone take 145 CPU s at the slow corner, and each operating point of the driver costs about 12 CPU s of gmin stepping.
