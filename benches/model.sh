@@ -14,7 +14,7 @@ model=$root/build/bin/glowtap_model
 # Inputs
 # ----------------------------------------------------------------------------
 
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
 : "${PDK_ROOT:?}"
 for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
     [ -f "$file" ] || { echo "model: $file is missing" >&2; exit 1; }

@@ -77,15 +77,16 @@ int main(int argc, char** argv)
         // Block runs
         // ---------------------------------------------------------------------
 
-        std::vector<Tap> taps = read_tap_table(blocks + "/taps.txt");
-        StepPlan         plan = read_step_plan(blocks + "/step_times.txt");
-        auto run     = measure::read_wrdata(blocks + "/step_run.txt");
-        auto channel_run = measure::read_wrdata(blocks + "/channel_step.txt");
+        std::vector<Tap> taps        = read_tap_table(blocks + "/taps.txt");
+        StepPlan         plan        = read_step_plan(blocks + "/step_times.txt");
+        auto             run         = measure::read_wrdata(blocks + "/step_run.txt");
+        auto             channel_run = measure::read_wrdata(blocks + "/channel_step.txt");
         if (run.size() != 2 || channel_run.size() != 2)
             throw measure::MeasureError(blocks + ": step runs must hold the far end and the pad");
-        const double         length    = channel_run[0].end() - plan.channel_start;
-        std::vector<TapStep> steps     = split_tap_steps(run[0], channel_run[0], plan, tap_count,
-                                                         step_grid, length);
+        const double         length = channel_run[0].end() - plan.channel_start;
+        std::vector<TapStep> steps  = split_tap_steps(run[0], channel_run[0], plan, tap_count,
+                                                      step_grid, length);
+
         // Pad levels at offset code 32: data 0 from the DC sweep, data 1
         // from the run's own operating point, which also gives the DC ratio
         // of far end to pad
@@ -100,8 +101,9 @@ int main(int argc, char** argv)
 
         TrimCurve dcc_curve    = read_trim_curve(blocks + "/dcc_curve.txt", 127);
         TrimCurve offset_curve = pad_levels.relative_to(32);
-        auto      sense        = read_values(blocks + "/sense.txt");
-        auto      pick = [&](const char* name) { return value_of(sense, name, blocks + "/sense.txt"); };
+
+        auto sense = read_values(blocks + "/sense.txt");
+        auto pick  = [&](const char* name) { return value_of(sense, name, blocks + "/sense.txt"); };
         SenseFigures duty_sense   = sense_figures(pick("duty_gain_chop0"), pick("duty_threshold_chop0"),
                                                   pick("duty_gain_chop1"), pick("duty_threshold_chop1"));
         SenseFigures offset_sense = sense_figures(pick("offset_gain_chop0"), pick("offset_threshold_chop0"),
@@ -131,11 +133,11 @@ int main(int argc, char** argv)
 
         Harness logic(analog, taps);
         logic.power_up(reset_clocks);
-        const double released  = logic.time_us();
+        const double released = logic.time_us();
 
         // The register file leaves reset two clocks after rst_n, through its synchroniser
         logic.clock(4);
-        const uint32_t preset  = channel == "long" ? 1u : 0u;
+        const uint32_t preset = channel == "long" ? 1u : 0u;
         if (preset == 0)
             logic.write(ctrl_register, preset << 1);
         while (!logic.ready() && logic.error_code() == 0 && logic.time_us() - released < bringup_limit_us)

@@ -45,7 +45,6 @@ constexpr int    error_duty_at_limit   = 3;
 constexpr int    error_offset_detector = 5;
 constexpr int    error_offset_at_limit = 6;
 constexpr int    error_offset_timeout  = 7;
-constexpr int    state_offset          = 4;
 constexpr int    state_ready           = 5;
 constexpr double bringup_limit_us      = 20.0;
 constexpr double run_limit_us          = 40.0;
@@ -248,7 +247,7 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
               text("dcc %.0f, ofs %.0f", logic.dcc_code(), logic.ofs_code()));
     }
 
-    // illegal preset: main and post1 at full scale need 992 of 744
+    // illegal preset: main and post1 at full scale alone need 992 of the 744 allowed
     if (item.action == "illegal_preset") {
         uint32_t sign = logic.tap_sign(), magnitude = logic.tap_mag();
         int      dcc = logic.dcc_code(), ofs = logic.ofs_code();
@@ -305,7 +304,6 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
               std::fabs(analog.offset.offset_mv(logic.ofs_code())) <= offset_tolerance,
               text("%.3f mV", analog.offset.offset_mv(logic.ofs_code())));
     }
-    (void)state_offset;
 }
 
 }  // namespace
