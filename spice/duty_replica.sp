@@ -18,18 +18,27 @@ xrlp top outp gnd  rppd w=2u l=3.7u                $ 520 ohm, 0.3 V at 0.58 mA, 
 xrln top outn gnd  rppd w=2u l=3.7u                $ as xrlp
 
 * pair a, selp high pulls outn
-* Two instances a side halve the kit's 10 % area error, which the swap
-* between two pairs cannot cancel.
-xqa1 outn selp ea gnd  npn13G2 Nx=1                $ 0.25 mA each, 209 GHz, VCE 0.95 to 1.35 V (npn13g2_ft.txt)
+* Four instances a side cut the kit's 10 % area error, which the swap
+* between two pairs cannot cancel. The trim ends on the mean of the two
+* pairs' errors, 0.45 ps (sigma) here against 0.68 ps with two instances.
+xqa1 outn selp ea gnd  npn13G2 Nx=1                $ 0.145 mA each, 142 GHz at VCE 1 V (npn13g2_ft.txt)
 xqa2 outn selp ea gnd  npn13G2 Nx=1                $ as xqa1
-xqa3 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
-xqa4 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa3 outn selp ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa4 outn selp ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa5 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa6 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa7 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa8 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
 
 * pair b, selp high pulls outp
 xqb1 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
 xqb2 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
-xqb3 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
-xqb4 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb3 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb4 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb5 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb6 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb7 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb8 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
 
 * Idle pair bleed. Without it the unpowered pair's emitter floats up to the
 * select level, and its VCE under the live pair's collectors falls below 0.4 V.
@@ -40,10 +49,10 @@ xrkb eb gnd gnd  rhigh w=0.5u l=44u                $ as xrka
 * idle one floats higher, so hv switches gated at vcc levels take that
 * voltage and the lv mirrors below them stay biased.
 xswa ea ga sa gnd  sg13_hv_nmos w=20u l=0.45u
-+    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ 1.5 V of gate drive, under 0.1 V at 0.5 mA
++    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ 1.5 V of gate drive, 0.12 V at 0.58 mA
 xswb eb gb sb gnd  sg13_hv_nmos w=20u l=0.45u
 +    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ as xswa
-xrda sa ta gnd  rppd w=2u l=3u                     $ 400 ohm, 0.2 V keeps the mirror under 1.0 V of VDS
+xrda sa ta gnd  rppd w=2u l=3u                     $ 400 ohm, 0.23 V keeps the mirror under 0.85 V of VDS
 xrdb sb tb gnd  rppd w=2u l=3u                     $ as xrda
 
 * tails
