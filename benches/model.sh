@@ -302,9 +302,13 @@ awk 'BEGIN { print "# code  even_minus_odd_ps" } $1 == "DCC" { print $2, $3 }' d
 
 # Each path bench prints its gain and its threshold (the residual at which
 # the StrongARM flips) in both swap states, and the model reads all four.
+# The kit models and cells follow the title line, in place of any include
+# of the files that signoff writes for a deck bench.
 for path in duty ofs; do
-    sed "s|^\.include header.spice|.include $header|; s|^\.include cells.spice|.include $netlist|" \
-        "$root/benches/blocks/${path}_sense_tb.sp" > "${path}_sense.sp"
+    awk -v header="$header" -v netlist="$netlist" '
+        NR == 1 { print; print ".include " header; print ".include " netlist; next }
+        /^\.include +(header|cells)\.spice/ { next }
+        { print }' "$root/benches/blocks/${path}_sense_tb.sp" > "${path}_sense.sp"
     run_deck "${path}_sense"
 done
 {
