@@ -84,12 +84,12 @@ The logic bench (`benches/logic.sh`) runs the Verilated logic around a typical-c
 
 ## 8 Cost
 
-The CPU times below were printed by the benches themselves in `signoff sim` runs on a shared machine (load average 7 to 11), one bench at a time. The fast and cold corners were not run.
+The CPU times below were printed by the benches themselves in `signoff sim` runs on a shared machine (load average 7 to 11), one bench at a time, with the sense path benches at their latest revision. The fast and cold corners were not run.
 
-| bench and corner | run | CPU s |
-|---|---|---|
-| model, typical | `make model CHANNEL=long SEED=3` | 241.9 |
-| model, slow | `signoff sim signoff/glowtap.toml model --corner slow` | 293.9 |
-| logic | `signoff sim signoff/glowtap.toml logic` | 0.3 |
+| bench and corner | run | tap steps and DC sweep | duty sense path | offset sense path | dcc curve | channel step | whole bench |
+|---|---|---|---|---|---|---|---|
+| model, typical | `make model CHANNEL=long SEED=3` | 70.4 | 95.1 | 24.1 | 21.0 | 4.2 | 215.3 |
+| model, slow | `signoff sim signoff/glowtap.toml model --corner slow` | 96.1 | 128.8 | 31.1 | 19.3 | 4.1 | 280.0 |
+| logic | `signoff sim signoff/glowtap.toml logic` | | | | | | 0.3 |
 
-The slow run printed the share of each deck: tap steps with the offset DC sweep 119.3, duty sense path bench 114.7, offset sense path bench 30.2, dcc curve 23.6 and channel step 5.2 CPU s. The model bench is therefore over its budget of 3 CPU minutes a corner. The two sense path benches alone take 145 CPU s at the slow corner, and each operating point of the driver costs about 12 CPU s of gmin stepping.
+The model bench is therefore over its budget of 3 CPU minutes a corner. The two sense path benches alone take 160 CPU s at the slow corner, and each operating point of the driver costs about 12 CPU s of gmin stepping.
