@@ -82,4 +82,4 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **A case posed outside the design's range.** The first offset-loop cases with a 3-sigma detector offset (11.1 mV) carried 8 mV of untrimmed offset, which left 0.3 mV of the DAC's 19.4 mV reach for the check decision at code 0. With StrongARM noise the check then failed as a detector fault. The architecture sizes the range for the untrimmed error plus 4 sigma of comparator offset, so those cases now carry 4 mV of untrimmed offset.
 
-**Model bench over its CPU budget (open).** The model bench costs 215.3 CPU s at the typical corner (`make model CHANNEL=long SEED=3`) and 280.0 CPU s at the slow corner (`signoff sim signoff/glowtap.toml model --corner slow`), against 3 CPU minutes a corner. At the slow corner the duty and offset sense path benches take 160 CPU s of it, and the tap-step deck 96 CPU s, of which the four points of the offset DC sweep are about half. The tap spacing was cut from 1.0 to 0.5 ns and the transient now ends one spacing after the last tap's arrival, which shortens it from 7.4 to 4.4 ns of simulated time at the long channel.
+**Model bench over its CPU budget (open).** The model bench costs 215.3 CPU s at the typical corner (`make model CHANNEL=long SEED=3`) and 280.0 CPU s at the slow corner (`signoff sim signoff/glowtap.toml model --corner slow`), against 3 CPU minutes a corner. At the slow corner the duty and offset sense path benches take 160 CPU s of it, and the tap-step deck 96 CPU s. In a run of that deck by hand at the typical corner, the four points of the offset DC sweep took about half of it. The tap spacing was cut from 1.0 to 0.5 ns and the transient now ends one spacing after the last tap's arrival, which shortens it from 7.4 to 4.4 ns of simulated time at the long channel.
