@@ -77,3 +77,21 @@ Each note records a design failure met while the first-cut blocks and the lane w
 **Unused rounding bit.** Verilator -Wall flagged the low bit of the sum a + b + 1, of which the mean uses only the upper bits. The mean is now (a >> 1) + (b >> 1) + (a[0] | b[0]), which is the same value without a carry bit.
 
 **Rounding left untested.** With detector offsets of 5.2 and -4.7 LSB both pairs of search results summed to an even number, so a mean rounded down instead of up passed every directed check (found by editing a copy of the loop). The offset detector's offset in the directed checks is now -4.5 LSB, whose searches end at 25 and 16, and the same edit fails the offset-code check.
+
+## 8 Link model and logic bench
+
+**Operating points of the driver are dear.** The first model bench found the offset trim curve and the untrimmed offset from ten separate operating points of the driver, channel and far-end load, each after `alterparam` and `reset`. Every point fell back to dynamic gmin stepping, and the ten with the transient's own operating point cost 172 CPU s at the typical corner (that first step deck with its transient cut short, run by hand), against a budget of 180 CPU s for the whole bench. `alter` in place of `reset` did not help, and neither did higher iteration limits. The bench now takes the static levels from points that it needs anyway: one two-source DC sweep gives offset codes 0, 31, 32 and 63 at data 0 from the data sources' DC values, and the step transient's own operating point gives data 1 at code 32, because its sources start from their time-0 values.
+
+**Empty figures read as zero.** `echo $&pad[0]` in an ngspice control block prints nothing, and the first parser turned the empty field into 0 mV. Each element is now copied into a scalar with `let` before it is echoed, and the parser refuses any field that is not a number.
+
+**Channel step still rising at 14 ns.** The untrimmed pad offset was first built from the pad steps of the tap transient, spliced onto the channel run's pad shape. The long channel's skin-effect tail leaves the channel step about 8 % under its DC level at 14 ns, so the spliced pad swing came out 2.9 % high. The untrimmed offset then read 19 mV and sent the offset loop to its limit. Static levels now come from DC solutions alone, and the far-end to pad ratio that scales the pad offset to the far end comes from the transient's operating point. The far-end tap steps keep the 14 ns span. The missing tail shifts a long run of equal bits only, which PRBS7 does not contain.
+
+**Register writes lost after reset.** The first short-preset case wrote CTRL in the first clock after rst_n rose, while the logic's reset synchroniser still held the register file in reset, so the long preset stayed selected. The model and the logic bench now wait four clocks after rst_n before the first write.
+
+**Trim tolerance under comparator noise.** The logic bench first held every trimmed residual to one LSB of its curve. With 0.3 mV rms of StrongARM noise, half an offset LSB, a preset change left -0.85 mV (1.4 LSB) after the offset loop. The tolerance is now one LSB plus three sigma of the comparator noise referred to the residual.
+
+**Offset beyond range reported as a detector fault.** With 30 mV of untrimmed offset against the offset DAC's 19 mV, the first logic revision reported a detector error, because its four check decisions asked the residual to change sign across the range. The logic now tells a decision that follows the swap but not the code (residual beyond the range) from one that follows neither, and the case ends at limit (logic bench, newer logic).
+
+**A case posed outside the design's range.** The first offset-loop cases with a 3-sigma detector offset (11.1 mV) carried 8 mV of untrimmed offset, which left 0.3 mV of the DAC's 19.4 mV reach for the check decision at code 0. With StrongARM noise the check then failed as a detector fault. The architecture sizes the range for the untrimmed error plus 4 sigma of comparator offset, so those cases now carry 4 mV of untrimmed offset.
+
+**Model bench over its CPU budget (open).** The model bench costs 215.3 CPU s at the typical corner (`make model CHANNEL=long SEED=3`) and 280.0 CPU s at the slow corner (`signoff sim signoff/glowtap.toml model --corner slow`), against 3 CPU minutes a corner. At the slow corner the duty and offset sense path benches take 160 CPU s of it, and the tap-step deck 96 CPU s. In a run of that deck by hand at the typical corner, the four points of the offset DC sweep took about half of it. The tap spacing was cut from 1.0 to 0.5 ns and the transient now ends one spacing after the last tap's arrival, which shortens it from 7.4 to 4.4 ns of simulated time at the long channel.
