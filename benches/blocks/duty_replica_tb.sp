@@ -1,0 +1,154 @@
+duty_replica unit testbench
+* ============================================================================
+* duty_replica_tb.sp
+* Gain, offset, current and headroom of duty_replica
+* ============================================================================
+
+.include header.spice
+.include cells.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+vvcc  vcc  0  {vcc}
+vvdd  vdd  0  {vdd}
+vccd  vccd 0  {vcc}
+vddd  vddd 0  {vdd}
+iref  0 iref  100u
+xbias iref nbias vdd 0  bias
+
+vch0  c0 0  0
+vch1  c1 0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Select net at 5 GHz through 50 ohm, 20 ps edges
+* ----------------------------------------------------------------------------
+* The select net swings 0.6 to 0.9 V below vcc. Each clock starts at its
+* middle level so that both sides of every pair start at the same
+* self-heating, and its first high half is half as long, so that the filter
+* behind the replica starts from zero average. A difference d makes selp
+* high for 100 + d/2 ps of every 200 ps.
+.param hi  = {vcc-0.6}
+.param lo  = {vcc-0.9}
+.param mid = {vcc-0.75}
+
+.subckt selclk sp sn d=0
+vp  ap 0  pwl(0 {mid} 190p {mid} 200p {hi} {240p+d/4} {hi} {260p+d/4} {lo} 340p {lo} 360p {hi}
++              {440p+d/2} {hi} {460p+d/2} {lo} 540p {lo} 560p {hi}) r=360p
+vn  an 0  pwl(0 {mid} 190p {mid} 200p {lo} {240p+d/4} {lo} {260p+d/4} {hi} 340p {hi} 360p {lo}
++              {440p+d/2} {lo} {460p+d/2} {hi} 540p {hi} 560p {lo}) r=360p
+rp  ap sp 50
+rn  an sn 50
+.ends selclk
+
+xs1 s1p s1n  selclk d=-20p
+xs2 s2p s2n  selclk d=0
+xs3 s3p s3n  selclk d=20p
+xs4 s4p s4n  selclk d=-20p
+xs5 s5p s5n  selclk d=0
+xs6 s6p s6n  selclk d=20p
+
+* ----------------------------------------------------------------------------
+* Devices under test, chop 0 (1 to 3) and chop 1 (4 to 6), filter loads
+* ----------------------------------------------------------------------------
+xd1 s1p s1n c0 o1p o1n vcc  vdd  0 nbias  duty_replica
+xd2 s2p s2n c0 o2p o2n vccd vddd 0 nbias  duty_replica
+xd3 s3p s3n c0 o3p o3n vcc  vdd  0 nbias  duty_replica
+xd4 s4p s4n c1 o4p o4n vcc  vdd  0 nbias  duty_replica
+xd5 s5p s5n c1 o5p o5n vcc  vdd  0 nbias  duty_replica
+xd6 s6p s6n c1 o6p o6n vcc  vdd  0 nbias  duty_replica
+
+xf1 o1p o1n f1p f1n 0  sense_filter
+xf2 o2p o2n f2p f2n 0  sense_filter
+xf3 o3p o3n f3p f3n 0  sense_filter
+xf4 o4p o4n f4p f4n 0  sense_filter
+xf5 o5p o5n f5p f5n 0  sense_filter
+xf6 o6p o6n f6p f6n 0  sense_filter
+
+* ----------------------------------------------------------------------------
+* Run and figures
+* ----------------------------------------------------------------------------
+.control
+save all
+tran 1p 3.4n 0 2p
+set fails = 0
+
+* differential level averaged over ten clock periods, as the filter sees it
+foreach n 1 2 3 4 5 6
+  let diff{$n} = v(o{$n}p)-v(o{$n}n)
+  meas tran lev{$n} avg diff{$n} from=1.4n to=3.4n
+end
+
+let gain0 = 1e3*(lev3 - lev1)/40
+let gain1 = 1e3*(lev6 - lev4)/40
+let ofs0 = 1e3*lev2
+let ofs1 = 1e3*lev5
+let ofs0_ps = ofs0/gain0
+let ofs1_ps = ofs1/gain1
+echo duty_replica_gain_chop0_mv_per_ps = $&gain0
+echo duty_replica_gain_chop1_mv_per_ps = $&gain1
+echo duty_replica_offset_chop0_mv = $&ofs0
+echo duty_replica_offset_chop1_mv = $&ofs1
+echo duty_replica_offset_chop0_ps = $&ofs0_ps
+echo duty_replica_offset_chop1_ps = $&ofs1_ps
+if gain0 < 0.5 | gain1 > -0.5
+  set fails = 1
+end
+
+meas tran icc avg i(vccd) from=1.4n to=3.4n
+meas tran idd avg i(vddd) from=1.4n to=3.4n
+let icc_ma = -1e3*icc
+let idd_ua = -1e6*idd
+echo duty_replica_supply_vcc_ma = $&icc_ma
+echo duty_replica_supply_vdd_ua = $&idd_ua
+
+* HBT VCE over the run, powered and idle pairs of every instance
+let vcemin = 10
+let vcemax = -10
+foreach n 1 2 3 4 5 6
+  foreach pair a b
+    foreach side p n
+      let vce = v(o{$n}{$side}) - v(xd{$n}.e{$pair})
+      if vecmin(vce) < vcemin
+        let vcemin = vecmin(vce)
+      end
+      if vecmax(vce) > vcemax
+        let vcemax = vecmax(vce)
+      end
+    end
+  end
+end
+echo duty_replica_vce_min_v = $&vcemin
+echo duty_replica_vce_max_v = $&vcemax
+
+* lv mirror VDS and hv switch voltages
+let lvmax = 0
+let hvmax = 0
+foreach n 1 2 3 4 5 6
+  foreach pair a b
+    let vds = vecmax(v(xd{$n}.t{$pair}))
+    if vds > lvmax
+      let lvmax = vds
+    end
+    let hvds = vecmax(v(xd{$n}.e{$pair}) - v(xd{$n}.s{$pair}))
+    let hvgs = vecmax(v(xd{$n}.g{$pair}) - v(xd{$n}.s{$pair}))
+    if hvds > hvmax
+      let hvmax = hvds
+    end
+    if hvgs > hvmax
+      let hvmax = hvgs
+    end
+  end
+end
+echo duty_replica_lv_vds_max_v = $&lvmax
+echo duty_replica_hv_terminal_max_v = $&hvmax
+if lvmax > 1.26 | vcemin < 0 | vcemax < 0
+  set fails = 1
+end
+
+if $fails = 1
+  echo duty_replica_bench_failed = 1
+  quit 1
+end
+.endc
+.end
