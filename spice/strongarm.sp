@@ -12,10 +12,10 @@
 
 xmt  tl sa_clk gnd gnd  sg13_lv_nmos w=8u l=0.13u
 +    ad=2.72p as=2.72p pd=16.68u ps=16.68u         $ tail switch, about 0.1 V under the pair at 1 mA
-xm1  dp inp tl gnd  sg13_lv_nmos w=16u l=0.5u
-+    ad=5.44p as=5.44p pd=32.68u ps=32.68u         $ 8 um2, 1.95 mV of VT mismatch (sigma) across the pair
-xm2  dn inn tl gnd  sg13_lv_nmos w=16u l=0.5u
-+    ad=5.44p as=5.44p pd=32.68u ps=32.68u         $ as xm1
+xm1  dp inp tl gnd  sg13_lv_nmos w=12u l=0.5u
++    ad=4.08p as=4.08p pd=24.68u ps=24.68u         $ 6 um2, 2.3 mV of VT mismatch (sigma) across the pair
+xm2  dn inn tl gnd  sg13_lv_nmos w=12u l=0.5u
++    ad=4.08p as=4.08p pd=24.68u ps=24.68u         $ as xm1
 
 xm3  xp xn dp gnd  sg13_lv_nmos w=2u l=0.13u
 +    ad=0.68p as=0.68p pd=4.68u ps=4.68u           $ NMOS latch, its offset divided by the pair's gain
