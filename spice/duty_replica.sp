@@ -9,11 +9,13 @@
 * pulls outn while selp is high and pair b pulls outp, so chop reverses the
 * clock at the replica's input and the loads, filter, followers and
 * comparator sit inside the swap. The two pairs' own VBE errors do not.
+* The outputs sit near vcc - 0.35 V, close to the pads, so that both paths
+* share one follower design.
 
 * loads
-xrc  vcc top gnd  rppd w=4u l=4.45u                $ 300 ohm, 0.15 V common drop, output level near the pads' vcc - 0.3 V
-xrlp top outp gnd  rppd w=2u l=4.35u               $ 600 ohm, 0.3 V at 0.5 mA, 1.5 mV per ps of even/odd difference
-xrln top outn gnd  rppd w=2u l=4.35u               $ as xrlp
+xrc  vcc top gnd  rppd w=4u l=5.15u                $ 345 ohm, 0.2 V common drop holds the idle side's VCE under 1.4 V at cold
+xrlp top outp gnd  rppd w=2u l=3.7u                $ 520 ohm, 0.3 V at 0.58 mA, 1.5 mV per ps of even/odd difference
+xrln top outn gnd  rppd w=2u l=3.7u                $ as xrlp
 
 * pair a, selp high pulls outn
 * Two instances a side halve the kit's 10 % area error, which the swap
@@ -46,7 +48,7 @@ xrdb sb tb gnd  rppd w=2u l=3u                     $ as xrda
 
 * tails
 xmta ta nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=5
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u           $ mirror unit, 5 x 100 uA (lv_gmid.txt)
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u           $ mirror unit, 5 x 100 uA, 0.58 mA at 0.7 V of VDS
 xmtb tb nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=5
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u           $ as xmta
 

@@ -25,7 +25,7 @@ vch1  c1 0  {vdd}
 * ----------------------------------------------------------------------------
 * The select net swings 0.6 to 0.9 V below vcc. Each clock starts at its
 * middle level so that both sides of every pair start at the same
-* self-heating, and its first high half is half as long, so that the filter
+* self-heating, and its first low half is half as long, so that the filter
 * behind the replica starts from zero average. A difference d makes selp
 * high for 100 + d/2 ps of every 200 ps.
 .param hi  = {vcc-0.6}
@@ -33,56 +33,51 @@ vch1  c1 0  {vdd}
 .param mid = {vcc-0.75}
 
 .subckt selclk sp sn d=0
-vp  ap 0  pwl(0 {mid} 190p {mid} 200p {hi} {240p+d/4} {hi} {260p+d/4} {lo} 340p {lo} 360p {hi}
-+              {440p+d/2} {hi} {460p+d/2} {lo} 540p {lo} 560p {hi}) r=360p
-vn  an 0  pwl(0 {mid} 190p {mid} 200p {lo} {240p+d/4} {lo} {260p+d/4} {hi} 340p {hi} 360p {lo}
-+              {440p+d/2} {lo} {460p+d/2} {hi} 540p {hi} 560p {lo}) r=360p
+vp  ap xp  pulse({lo} {hi} 240p 20p 20p {80p+d/2} 200p)
+vcp xp 0   pulse(0.15 0 190p 10p 10p 1 2)
+vn  an xn  pulse({hi} {lo} 240p 20p 20p {80p+d/2} 200p)
+vcn xn 0   pulse(-0.15 0 190p 10p 10p 1 2)
 rp  ap sp 50
 rn  an sn 50
 .ends selclk
 
 xs1 s1p s1n  selclk d=-20p
-xs2 s2p s2n  selclk d=0
-xs3 s3p s3n  selclk d=20p
-xs4 s4p s4n  selclk d=-20p
-xs5 s5p s5n  selclk d=0
-xs6 s6p s6n  selclk d=20p
+xs2 s2p s2n  selclk d=20p
+xs3 s3p s3n  selclk d=-20p
+xs4 s4p s4n  selclk d=20p
 
 * ----------------------------------------------------------------------------
-* Devices under test, chop 0 (1 to 3) and chop 1 (4 to 6), filter loads
+* Devices under test, chop 0 (1, 2) and chop 1 (3, 4), filter loads
 * ----------------------------------------------------------------------------
-xd1 s1p s1n c0 o1p o1n vcc  vdd  0 nbias  duty_replica
-xd2 s2p s2n c0 o2p o2n vccd vddd 0 nbias  duty_replica
-xd3 s3p s3n c0 o3p o3n vcc  vdd  0 nbias  duty_replica
+xd1 s1p s1n c0 o1p o1n vccd vddd 0 nbias  duty_replica
+xd2 s2p s2n c0 o2p o2n vcc  vdd  0 nbias  duty_replica
+xd3 s3p s3n c1 o3p o3n vcc  vdd  0 nbias  duty_replica
 xd4 s4p s4n c1 o4p o4n vcc  vdd  0 nbias  duty_replica
-xd5 s5p s5n c1 o5p o5n vcc  vdd  0 nbias  duty_replica
-xd6 s6p s6n c1 o6p o6n vcc  vdd  0 nbias  duty_replica
 
 xf1 o1p o1n f1p f1n 0  sense_filter
 xf2 o2p o2n f2p f2n 0  sense_filter
 xf3 o3p o3n f3p f3n 0  sense_filter
 xf4 o4p o4n f4p f4n 0  sense_filter
-xf5 o5p o5n f5p f5n 0  sense_filter
-xf6 o6p o6n f6p f6n 0  sense_filter
 
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
 .control
 save all
-tran 1p 3.4n 0 2p
+tran 2p 20.4n 0 4p
 set fails = 0
 
-* differential level averaged over ten clock periods, as the filter sees it
-foreach n 1 2 3 4 5 6
-  let diff{$n} = v(o{$n}p)-v(o{$n}n)
-  meas tran lev{$n} avg diff{$n} from=1.4n to=3.4n
+* The level is read at the filter's output after 20 ns. Read at the
+* replica's output before the filter has charged, it comes out 10 % low.
+foreach n 1 2 3 4
+  let diff{$n} = v(f{$n}p)-v(f{$n}n)
+  meas tran lev{$n} avg diff{$n} from=18.4n to=20.4n
 end
 
-let gain0 = 1e3*(lev3 - lev1)/40
-let gain1 = 1e3*(lev6 - lev4)/40
-let ofs0 = 1e3*lev2
-let ofs1 = 1e3*lev5
+let gain0 = 1e3*(lev2 - lev1)/40
+let gain1 = 1e3*(lev4 - lev3)/40
+let ofs0 = 1e3*(lev1 + lev2)/2
+let ofs1 = 1e3*(lev3 + lev4)/2
 let ofs0_ps = ofs0/gain0
 let ofs1_ps = ofs1/gain1
 echo duty_replica_gain_chop0_mv_per_ps = $&gain0
@@ -95,8 +90,8 @@ if gain0 < 0.5 | gain1 > -0.5
   set fails = 1
 end
 
-meas tran icc avg i(vccd) from=1.4n to=3.4n
-meas tran idd avg i(vddd) from=1.4n to=3.4n
+meas tran icc avg i(vccd) from=18.4n to=20.4n
+meas tran idd avg i(vddd) from=18.4n to=20.4n
 let icc_ma = -1e3*icc
 let idd_ua = -1e6*idd
 echo duty_replica_supply_vcc_ma = $&icc_ma
@@ -105,7 +100,7 @@ echo duty_replica_supply_vdd_ua = $&idd_ua
 * HBT VCE over the run, powered and idle pairs of every instance
 let vcemin = 10
 let vcemax = -10
-foreach n 1 2 3 4 5 6
+foreach n 1 2 3 4
   foreach pair a b
     foreach side p n
       let vce = v(o{$n}{$side}) - v(xd{$n}.e{$pair})
@@ -124,7 +119,7 @@ echo duty_replica_vce_max_v = $&vcemax
 * lv mirror VDS and hv switch voltages
 let lvmax = 0
 let hvmax = 0
-foreach n 1 2 3 4 5 6
+foreach n 1 2 3 4
   foreach pair a b
     let vds = vecmax(v(xd{$n}.t{$pair}))
     if vds > lvmax

@@ -29,9 +29,8 @@ vch1  c1 0  {vdd}
 .param cm   = {vcc-0.31}
 
 .subckt pad out gnd sign=1 ofs0=0 ofs1=0
-vpat  a gnd  pwl(0 {cm} 90p {cm} 110p {cm+sign*0.25} 190p {cm+sign*0.25} 210p {cm-sign*0.25}
-+                390p {cm-sign*0.25} 410p {cm+sign*0.25} 590p {cm+sign*0.25} 610p {cm-sign*0.25}
-+                790p {cm-sign*0.25} 810p {cm+sign*0.25}) r=410p
+vpat  c gnd  pulse({cm-sign*0.25} {cm+sign*0.25} 190p 20p 20p 180p 400p)
+vcor  a c    pulse({sign*0.25} 0 90p 20p 20p 1 2)
 vofs  b a    pwl(0 {ofs0} 5n {ofs0} 5.02n {ofs1})
 rs    b out  26.2
 cp    out gnd 200f
@@ -62,10 +61,10 @@ xsb   cbp cbn sbp sbn vcc 0 nbias  sense_shift
 .param lo  = {vcc-0.9}
 .param mid = {vcc-0.75}
 .param d   = 10p
-vsp   ap 0  pwl(0 {mid} 190p {mid} 200p {hi} {240p+d/4} {hi} {260p+d/4} {lo} 340p {lo} 360p {hi}
-+              {440p+d/2} {hi} {460p+d/2} {lo} 540p {lo} 560p {hi}) r=360p
-vsn   an 0  pwl(0 {mid} 190p {mid} 200p {lo} {240p+d/4} {lo} {260p+d/4} {hi} 340p {hi} 360p {lo}
-+              {440p+d/2} {lo} {460p+d/2} {hi} 540p {hi} 560p {lo}) r=360p
+vsp   ap xp  pulse({lo} {hi} 240p 20p 20p {80p+d/2} 200p)
+vcp   xp 0   pulse(0.15 0 190p 10p 10p 1 2)
+vsn   an xn  pulse({hi} {lo} 240p 20p 20p {80p+d/2} 200p)
+vcn   xn 0   pulse(-0.15 0 190p 10p 10p 1 2)
 rsp   ap sp 50
 rsn   an sn 50
 vchs  cs 0  pwl(0 0 5n 0 5.04n {vdd})
