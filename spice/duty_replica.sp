@@ -20,7 +20,7 @@ xrln top outn gnd  rppd w=2u l=3.7u                $ as xrlp
 * pair a, selp high pulls outn
 * Two instances a side halve the kit's 10 % area error, which the swap
 * between two pairs cannot cancel.
-xqa1 outn selp ea gnd  npn13G2 Nx=1                $ 0.25 mA each, 209 GHz, VCE 0.95 to 1.35 V (npn13g2_ft.txt)
+xqa1 outn selp ea gnd  npn13G2 Nx=1                $ 0.29 mA each, 224 GHz at VCE 1 V (npn13g2_ft.txt)
 xqa2 outn selp ea gnd  npn13G2 Nx=1                $ as xqa1
 xqa3 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
 xqa4 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
@@ -40,10 +40,10 @@ xrkb eb gnd gnd  rhigh w=0.5u l=44u                $ as xrka
 * idle one floats higher, so hv switches gated at vcc levels take that
 * voltage and the lv mirrors below them stay biased.
 xswa ea ga sa gnd  sg13_hv_nmos w=20u l=0.45u
-+    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ 1.5 V of gate drive, under 0.1 V at 0.5 mA
++    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ 1.5 V of gate drive, 0.12 V at 0.58 mA
 xswb eb gb sb gnd  sg13_hv_nmos w=20u l=0.45u
 +    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ as xswa
-xrda sa ta gnd  rppd w=2u l=3u                     $ 400 ohm, 0.2 V keeps the mirror under 1.0 V of VDS
+xrda sa ta gnd  rppd w=2u l=3u                     $ 400 ohm, 0.23 V keeps the mirror under 0.85 V of VDS
 xrdb sb tb gnd  rppd w=2u l=3u                     $ as xrda
 
 * tails

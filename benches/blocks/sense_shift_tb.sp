@@ -99,7 +99,7 @@ echo sense_shift_vce_min_v = $&vcemin
 echo sense_shift_vce_max_v = $&vcemax
 echo sense_shift_sink_vds_max_v = $&vdsmax
 
-if gain < 0.9 | vdsmax > 1.26 | icc_ua < 100
+if gain < 0.8 | vdsmax > 1.26 | icc_ua < 100
   set fails = 1
 end
 

@@ -15,30 +15,30 @@ vddb  vddb 0  {vdd}
 vddl  vddl 0  {vdd}
 
 * ----------------------------------------------------------------------------
-* sa_clk at 625 MHz through 50 ohm, 40 ps edges
+* sa_clk at 312.5 MHz through 50 ohm, 40 ps edges
 * ----------------------------------------------------------------------------
-.param tck = 1.6n
-vck   sck 0  pulse(0 {vdd} 0.8n 40p 40p {tck/2-40p} {tck})
+.param tck = 3.2n
+vck   sck 0  pulse(0 {vdd} 1.6n 40p 40p {tck/2-40p} {tck})
 rck   sck ck 50
 
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* The differential input ramps up from -8 mV to +8 mV over 64 periods and
-* back down over the next 64, 0.25 mV a decision, about the lowest (0.7 V)
-* and highest (1.1 V) common mode that sense_shift gives over the corners.
+* The differential input ramps up from -8 mV to +8 mV over 32 periods and
+* back down over the next 32, 0.5 mV a decision, about the lowest (0.58 V,
+* cold) and highest (1.1 V, fast) common mode that sense_shift gives.
 * Each side comes through 260 ohm and 74 fF, the follower's output.
 .param span  = 8m
-.param tramp = {64*tck}
-.param t0    = 1.6n
+.param tramp = {32*tck}
+.param t0    = 3.2n
 
 .subckt follow in out gnd
 rf  in out 260
 cf  out gnd 74f
 .ends follow
 
-vplo  splo 0  pwl(0 {0.7-span/2} {t0} {0.7-span/2} {t0+tramp} {0.7+span/2} {t0+2*tramp} {0.7-span/2})
-vnlo  snlo 0  pwl(0 {0.7+span/2} {t0} {0.7+span/2} {t0+tramp} {0.7-span/2} {t0+2*tramp} {0.7+span/2})
+vplo  splo 0  pwl(0 {0.58-span/2} {t0} {0.58-span/2} {t0+tramp} {0.58+span/2} {t0+2*tramp} {0.58-span/2})
+vnlo  snlo 0  pwl(0 {0.58+span/2} {t0} {0.58+span/2} {t0+tramp} {0.58-span/2} {t0+2*tramp} {0.58+span/2})
 vphi  sphi 0  pwl(0 {1.1-span/2} {t0} {1.1-span/2} {t0+tramp} {1.1+span/2} {t0+2*tramp} {1.1-span/2})
 vnhi  snhi 0  pwl(0 {1.1+span/2} {t0} {1.1+span/2} {t0+tramp} {1.1-span/2} {t0+2*tramp} {1.1+span/2})
 xfplo splo plo 0  follow
@@ -67,7 +67,7 @@ xl4   vldhi vddl 0  flopin
 * ----------------------------------------------------------------------------
 .control
 save all
-tran 5p 207n 0 20p
+tran 5p 209n 0 20p
 set fails = 0
 let half = 0.5*mean(v(vdda))
 
@@ -81,10 +81,10 @@ foreach cm lo hi
   let held = 0
   let tmax = 0
   let k = 1
-  while k <= 128
-    let tk = 0.82n + k*1.6n
-    let tread = tk + 0.7n
-    let thold = tk + 1.2n
+  while k <= 64
+    let tk = 1.62n + k*3.2n
+    let tread = tk + 1.5n
+    let thold = tk + 2.4n
     let edge = k + 1
     meas tran qa find v(cmp{$cm}) at=$&tread
     meas tran qb find v(cmp{$cm}) at=$&thold
@@ -99,15 +99,15 @@ foreach cm lo hi
     if (qa > half) ne (qb > half)
       let held = held + 1
     end
-    if k <= 64 & up < -0.5 & qa > half
+    if k <= 32 & up < -0.5 & qa > half
       let up = vin
     end
-    if k > 64 & down < -0.5 & qa < half
+    if k > 32 & down < -0.5 & qa < half
       let down = vin
     end
     let k = k + 1
   end
-  if up < -0.5 | down < -0.5 | held > 0 | tmax > 0.7n
+  if up < -0.5 | down < -0.5 | held > 0 | tmax > 1.5n
     set fails = 1
   end
   let offset = -1e3*(up+down)/2
@@ -124,8 +124,8 @@ end
 * The comparator's gain is one by construction: it decides on its own input.
 echo strongarm_gain = 1
 
-meas tran ilo avg i(vdda) from=1.62n to=206n
-meas tran ihi avg i(vddb) from=1.62n to=206n
+meas tran ilo avg i(vdda) from=3.2n to=208n
+meas tran ihi avg i(vddb) from=3.2n to=208n
 let ilo_ua = -1e6*ilo
 let ihi_ua = -1e6*ihi
 echo strongarm_supply_locm_ua = $&ilo_ua

@@ -65,3 +65,21 @@ Each note records a design failure met while the first-cut blocks and the lane w
 **Tap mux select polarity and chain delay.** The first chain clock lagged the select by only 20 ps and the even stream was selected while its latch was transparent, so every even position changed 25 ps after a select edge while selected. The tap muxes now pass the even stream while the select clock is low, the chain clock runs 45 ps behind the select, and the 2.5 GHz clock is delayed by about 50 ps so that the even and odd streams settle before the retime latches open (CML-only lane run, typical: mux margin 48 ps, and about 105 ps of setup and 90 ps of hold read from its crossing times).
 
 **Tap mux margin over the corners.** With the chain clock tuned at the typical corner, a tap mux input changes 47.6 ps from the nearest select edge there but only 29.4 ps away at the slow corner and 36.0 ps at the fast corner (lane bench, 40 ps required). The chain delay comes from clock buffers loaded with cap_cmim, whose RC moves with rsil over process and temperature, while the select path and the latch delay move differently. This is not fixed yet. The retime setup and hold hold at every corner (99.7 ps and 87.8 ps at their worst).
+
+## 7 Sense path
+
+**Replica pairs over the select net.** The select net now carries the level shift, 0.6 to 0.9 V below vcc. A replica with HBT cascodes under loads at vcc was set aside on a hand calculation, before it was simulated: its cascodes would sit at VBE less the 0.33 V swing, about 0.39 V at the slow corner. Without cascodes and with a 0.2 V common drop above 520 ohm loads, the outputs sit near vcc - 0.35 V, close to the pads, so both paths use one follower design.
+
+**Replica tail switch too narrow.** The tails are switched in the emitter leg by sg13_hv NMOS devices gated at vcc levels, because an idle pair's emitter floats toward the select level and would take an lv tail past 1.26 V. A 4 um switch dropped 0.46 V at 0.5 mA, left the mirror at 0.39 V of VDS and the gain at 1.37 mV/ps (duty replica bench, typical). The switch is 20 um wide and drops about 0.1 V.
+
+**Replica gain read before the filter had charged.** The first replica bench averaged the replica's outputs over 2 ns after the clock started. The filter behind it was still charging, and the current it drew through the loads made the gain read 10 % low and left a 0.67 ps offset from the clock's first half period (duty replica bench, typical). The bench now starts the clock with a half-length first half and reads the level at the filter's output after 20 ns.
+
+**PWL repeat glitch.** Select and pad stimuli first used PWL sources with a repeat point. ngspice dropped the select net to 0.7 V for one time point at 11.76 ns in a fast-corner run, which showed up as a false HBT VCE of 1.385 V (duty replica bench). The stimuli are pulse sources now, with a one-time step source for the half-length start.
+
+**StrongARM too slow for its clock.** With 12 um by 1 um input devices and weak output inverters, a decision at 8 mV took 620 ps to reach cmp_vld, and two decisions near the threshold changed after the read point at 625 MHz (strongarm bench, typical). The input pair is 12 um by 0.5 um, the output inverters and latch are sized up, and a decision takes 420 to 580 ps.
+
+**Chopper shorted the filter outputs.** One level shifter drove both switch sets directly. Its falling output leads its rising one by about 0.3 ns, so both sets conducted at each chop edge and pulled the filter's 8 mV down to 4.3 mV. The switch gates now come through hv inverters, so the set that turns off goes first. What remains is the follower bases sharing their charge with the filter's last pole, about 1.9 mV of an 8 mV level, restored to within 0.1 mV in 6.4 ns (chopper bench, typical), well inside a 38.4 ns loop step.
+
+**Follower gain 0.85.** A 0.5 um mirror unit has about 30 kohm of output resistance, and the 5.2 kohm shift resistor turns its current change into output change. Sinks of 20 um by 2 um (75 kohm) raise the gain to 0.92 (follower bench, typical).
+
+**Comparator kickback over 1.26 V.** Each precharge lifts the comparator's inputs, and the follower can only pull them down at its sink current. With 74 fF bypass capacitors the follower output reached 1.274 V at a light preset's pad level (typical), over the lv limit. Bypass and ground capacitors of 150 fF each hold the peak to 1.08 V.
