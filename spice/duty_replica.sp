@@ -18,18 +18,27 @@ xrlp top outp gnd  rppd w=2u l=3.7u                $ 520 ohm, 0.3 V at 0.58 mA, 
 xrln top outn gnd  rppd w=2u l=3.7u                $ as xrlp
 
 * pair a, selp high pulls outn
-* Two instances a side halve the kit's 10 % area error, which the swap
-* between two pairs cannot cancel.
-xqa1 outn selp ea gnd  npn13G2 Nx=1                $ 0.29 mA each, 224 GHz at VCE 1 V (npn13g2_ft.txt)
+* Four instances a side cut the kit's 10 % area error, which the swap
+* between two pairs cannot cancel. The trim ends on the mean of the two
+* pairs' errors, 0.45 ps (sigma) here against 0.68 ps with two instances.
+xqa1 outn selp ea gnd  npn13G2 Nx=1                $ 0.145 mA each, 142 GHz at VCE 1 V (npn13g2_ft.txt)
 xqa2 outn selp ea gnd  npn13G2 Nx=1                $ as xqa1
-xqa3 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
-xqa4 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa3 outn selp ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa4 outn selp ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa5 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa6 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa7 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa8 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
 
 * pair b, selp high pulls outp
 xqb1 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
 xqb2 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
-xqb3 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
-xqb4 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb3 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb4 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb5 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb6 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb7 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb8 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
 
 * Idle pair bleed. Without it the unpowered pair's emitter floats up to the
 * select level, and its VCE under the live pair's collectors falls below 0.4 V.

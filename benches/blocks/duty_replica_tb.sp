@@ -17,8 +17,6 @@ vddd  vddd 0  {vdd}
 iref  0 iref  100u
 xbias iref nbias vdd 0  bias
 
-vch0  c0 0  0
-vch1  c1 0  {vdd}
 
 * ----------------------------------------------------------------------------
 * Select net at 5 GHz through 50 ohm, 20 ps edges
@@ -34,58 +32,67 @@ vch1  c1 0  {vdd}
 
 .subckt selclk sp sn d=0
 vp  ap xp  pulse({lo} {hi} 240p 20p 20p {80p+d/2} 200p)
-vcp xp 0   pulse(0.15 0 190p 10p 10p 1 2)
+vcp xp 0   pulse(0.15 0 195p 10p 10p 1 2)
 vn  an xn  pulse({hi} {lo} 240p 20p 20p {80p+d/2} 200p)
-vcn xn 0   pulse(-0.15 0 190p 10p 10p 1 2)
+vcn xn 0   pulse(-0.15 0 195p 10p 10p 1 2)
 rp  ap sp 50
 rn  an sn 50
 .ends selclk
 
-xs1 s1p s1n  selclk d=-20p
+xs1 s1p s1n  selclk d=0
 xs2 s2p s2n  selclk d=20p
 xs3 s3p s3n  selclk d=-20p
-xs4 s4p s4n  selclk d=20p
 
 * ----------------------------------------------------------------------------
-* Devices under test, chop 0 (1, 2) and chop 1 (3, 4), filter loads
+* Devices under test, chop 0 until 20 ns and chop 1 after, filter loads
 * ----------------------------------------------------------------------------
-xd1 s1p s1n c0 o1p o1n vccd vddd 0 nbias  duty_replica
-xd2 s2p s2n c0 o2p o2n vcc  vdd  0 nbias  duty_replica
-xd3 s3p s3n c1 o3p o3n vcc  vdd  0 nbias  duty_replica
-xd4 s4p s4n c1 o4p o4n vcc  vdd  0 nbias  duty_replica
+* Each instance is read in both chop states, so that a mismatch run
+* separates the offset that the swap cancels from the one that it does not.
+vch   sch 0  pwl(0 0 20.4n 0 20.44n {vdd})
+rch   sch ch 50
+
+xd1 s1p s1n ch o1p o1n vccd vddd 0 nbias  duty_replica
+xd2 s2p s2n ch o2p o2n vcc  vdd  0 nbias  duty_replica
+xd3 s3p s3n ch o3p o3n vcc  vdd  0 nbias  duty_replica
 
 xf1 o1p o1n f1p f1n 0  sense_filter
 xf2 o2p o2n f2p f2n 0  sense_filter
 xf3 o3p o3n f3p f3n 0  sense_filter
-xf4 o4p o4n f4p f4n 0  sense_filter
 
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
 .control
 save all
-tran 2p 20.4n 0 4p
+tran 2p 44.4n 0 4p
 set fails = 0
 
-* The level is read at the filter's output after 20 ns. Read at the
-* replica's output before the filter has charged, it comes out 10 % low.
-foreach n 1 2 3 4
+* The level is read at the filter's output 18 and 22 ns into the chop states.
+* Read at the replica's output before the filter has charged, it comes out
+* 10 % low.
+foreach n 1 2 3
   let diff{$n} = v(f{$n}p)-v(f{$n}n)
-  meas tran lev{$n} avg diff{$n} from=18.4n to=20.4n
+  meas tran a{$n} avg diff{$n} from=18.4n to=20.4n
+  meas tran b{$n} avg diff{$n} from=42.4n to=44.4n
 end
 
-let gain0 = 1e3*(lev2 - lev1)/40
-let gain1 = 1e3*(lev4 - lev3)/40
-let ofs0 = 1e3*(lev1 + lev2)/2
-let ofs1 = 1e3*(lev3 + lev4)/2
+let gain0 = 1e3*(a2 - a3)/40
+let gain1 = 1e3*(b2 - b3)/40
+let ofs0 = 1e3*a1
+let ofs1 = 1e3*b1
 let ofs0_ps = ofs0/gain0
 let ofs1_ps = ofs1/gain1
+
+* The swap cancels what keeps its sign in mV and leaves what keeps its
+* sign in ps: the two pairs' own errors, which the loop ends on.
+let inside = (ofs0 + ofs1)/2
+let outside = (ofs0_ps + ofs1_ps)/2
 echo duty_replica_gain_chop0_mv_per_ps = $&gain0
 echo duty_replica_gain_chop1_mv_per_ps = $&gain1
 echo duty_replica_offset_chop0_mv = $&ofs0
 echo duty_replica_offset_chop1_mv = $&ofs1
-echo duty_replica_offset_chop0_ps = $&ofs0_ps
-echo duty_replica_offset_chop1_ps = $&ofs1_ps
+echo duty_replica_offset_inside_swap_mv = $&inside
+echo duty_replica_offset_outside_swap_ps = $&outside
 if gain0 < 0.5 | gain1 > -0.5
   set fails = 1
 end
@@ -100,7 +107,7 @@ echo duty_replica_supply_vdd_ua = $&idd_ua
 * HBT VCE over the run, powered and idle pairs of every instance
 let vcemin = 10
 let vcemax = -10
-foreach n 1 2 3 4
+foreach n 1 2 3
   foreach pair a b
     foreach side p n
       let vce = v(o{$n}{$side}) - v(xd{$n}.e{$pair})
@@ -119,7 +126,7 @@ echo duty_replica_vce_max_v = $&vcemax
 * lv mirror VDS and hv switch voltages
 let lvmax = 0
 let hvmax = 0
-foreach n 1 2 3 4
+foreach n 1 2 3
   foreach pair a b
     let vds = vecmax(v(xd{$n}.t{$pair}))
     if vds > lvmax

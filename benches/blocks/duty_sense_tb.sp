@@ -32,9 +32,9 @@ vch1  c1 0  {vdd}
 
 .subckt selclk sp sn d=0
 vp  ap xp  pulse({lo} {hi} 240p 20p 20p {80p+d/2} 200p)
-vcp xp 0   pulse(0.15 0 190p 10p 10p 1 2)
+vcp xp 0   pulse(0.15 0 195p 10p 10p 1 2)
 vn  an xn  pulse({hi} {lo} 240p 20p 20p {80p+d/2} 200p)
-vcn xn 0   pulse(-0.15 0 190p 10p 10p 1 2)
+vcn xn 0   pulse(-0.15 0 195p 10p 10p 1 2)
 rp  ap sp 50
 rn  an sn 50
 .ends selclk

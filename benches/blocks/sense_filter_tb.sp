@@ -62,9 +62,9 @@ xsb   cbp cbn sbp sbn vcc 0 nbias  sense_shift
 .param mid = {vcc-0.75}
 .param d   = 10p
 vsp   ap xp  pulse({lo} {hi} 240p 20p 20p {80p+d/2} 200p)
-vcp   xp 0   pulse(0.15 0 190p 10p 10p 1 2)
+vcp   xp 0   pulse(0.15 0 195p 10p 10p 1 2)
 vsn   an xn  pulse({hi} {lo} 240p 20p 20p {80p+d/2} 200p)
-vcn   xn 0   pulse(-0.15 0 190p 10p 10p 1 2)
+vcn   xn 0   pulse(-0.15 0 195p 10p 10p 1 2)
 rsp   ap sp 50
 rsn   an sn 50
 vchs  cs 0  pwl(0 0 5n 0 5.04n {vdd})
