@@ -4,9 +4,6 @@ chopper unit testbench
 * Gain, offset, chop transient and ratings of chopper
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

@@ -4,9 +4,6 @@ duty_replica unit testbench
 * Gain, offset, current and headroom of duty_replica
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

@@ -4,9 +4,6 @@ duty sense path testbench
 * Duty detector gain and threshold, select net to decision
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

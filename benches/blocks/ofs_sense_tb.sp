@@ -4,9 +4,6 @@ offset sense path testbench
 * Offset detector gain and threshold, pads to decision
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

@@ -4,9 +4,6 @@ sense_filter unit testbench
 * Gain, offset, ripple and settling of sense_filter
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

@@ -4,9 +4,6 @@ sense_shift unit testbench
 * Gain, offset, output level, current and headroom of sense_shift
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

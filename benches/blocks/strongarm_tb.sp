@@ -4,9 +4,6 @@ strongarm unit testbench
 * Offset, resolution time and current of strongarm
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------

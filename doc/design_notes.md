@@ -83,3 +83,9 @@ Each note records a design failure met while the first-cut blocks and the lane w
 **Follower gain 0.85.** A 0.5 um mirror unit has about 30 kohm of output resistance, and the 5.2 kohm shift resistor turns its current change into output change. Sinks of 20 um by 2 um (75 kohm) raise the gain to 0.92 (follower bench, typical).
 
 **Comparator kickback over 1.26 V.** Each precharge lifts the comparator's inputs, and the follower can only pull them down at its sink current. With 74 fF bypass capacitors the follower output reached 1.274 V at a light preset's pad level (typical), over the lv limit. Bypass and ground capacitors of 150 fF each hold the peak to 1.08 V.
+
+**Replica pairs outside the swap.** The swap reverses the clock by powering the other pair, so the two pairs' own errors are not cancelled, and the trim ends on their mean. A mismatch run of the duty replica bench (six samples, typical) read each instance in both chop states. With two Nx = 1 instances a side this residual was 0.68 ps (sigma), against the 0.6 ps of the tap mux's own select pair that the budget carries outside the swap. With four instances a side it fell to 0.45 ps, as the kit's per-instance area error predicts, so the replica carries four. Each select side now carries eight small HBTs (four of them idle), about 15 fF more on the select net. The same runs gave 2 mV (sigma) inside the swap, mostly the load resistors, which the interleaved searches cancel. An earlier mismatch run read chop 0 and chop 1 on different instances, which mixes the two, and its figures were discarded.
+
+**Systematic replica offset.** With no mismatch the replica reads a select clock of exactly 50 % as 0.03 to 0.07 ps of even/odd difference at every corner (duty replica bench), the same in both chop states, so the swap leaves it. It is small against the 1.2 ps LSB and is not corrected.
+
+**Comparator common mode over the corners.** The follower output tracks vcc, VBE and rppd, so the comparator's input sits at 0.60 V at the cold corner and 0.95 V at the fast corner with the long preset loaded, and about 0.15 V higher at a pad level 0.15 V below vcc (follower bench). The comparator was checked from 0.58 to 1.1 V. At that level and the fast corner the input peaks at 1.23 V with the kickback, 30 mV under the lv limit. Pads closer to vcc, which a preset summing under about 13 mA would give (both standard presets are near 24 mA), were not run and would take the input past 1.26 V. This bounds the offset loop to presets above that sum until the shift is made to track the pad level.
