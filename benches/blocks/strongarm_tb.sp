@@ -21,11 +21,11 @@ rck   sck ck 50
 * ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
-* The differential input ramps up from -8 mV to +8 mV over 32 periods and
-* back down over the next 32, 0.5 mV a decision, about the lowest (0.58 V,
+* The differential input ramps up from -16 mV to +16 mV over 32 periods and
+* back down over the next 32, 1 mV a decision, about the lowest (0.58 V,
 * cold) and highest (1.1 V, fast) common mode that sense_shift gives.
 * Each side comes through 260 ohm and 74 fF, the follower's output.
-.param span  = 8m
+.param span  = 16m
 .param tramp = {32*tck}
 .param t0    = 3.2n
 
