@@ -12,10 +12,10 @@ vddb  vddb 0  {vdd}
 vddl  vddl 0  {vdd}
 
 * ----------------------------------------------------------------------------
-* sa_clk at 312.5 MHz through 50 ohm, 40 ps edges
+* sa_clk at 156.25 MHz through 50 ohm, 40 ps edges
 * ----------------------------------------------------------------------------
-.param tck = 3.2n
-vck   sck 0  pulse(0 {vdd} 1.6n 40p 40p {tck/2-40p} {tck})
+.param tck = 6.4n
+vck   sck 0  pulse(0 {vdd} 3.2n 40p 40p {tck/2-40p} {tck})
 rck   sck ck 50
 
 * ----------------------------------------------------------------------------
@@ -27,7 +27,7 @@ rck   sck ck 50
 * Each side comes through 260 ohm and 74 fF, the follower's output.
 .param span  = 16m
 .param tramp = {32*tck}
-.param t0    = 3.2n
+.param t0    = 6.4n
 
 .subckt follow in out gnd
 rf  in out 260
@@ -64,7 +64,7 @@ xl4   vldhi vddl 0  flopin
 * ----------------------------------------------------------------------------
 .control
 save all
-tran 5p 209n 0 20p
+tran 5p 418n 0 20p
 set fails = 0
 let half = 0.5*mean(v(vdda))
 
@@ -79,9 +79,9 @@ foreach cm lo hi
   let tmax = 0
   let k = 1
   while k <= 64
-    let tk = 1.62n + k*3.2n
-    let tread = tk + 1.5n
-    let thold = tk + 2.4n
+    let tk = 3.22n + k*6.4n
+    let tread = tk + 3.1n
+    let thold = tk + 4.8n
     let edge = k + 1
     meas tran qa find v(cmp{$cm}) at=$&tread
     meas tran qb find v(cmp{$cm}) at=$&thold
@@ -104,7 +104,7 @@ foreach cm lo hi
     end
     let k = k + 1
   end
-  if up < -0.5 | down < -0.5 | held > 0 | tmax > 1.5n
+  if up < -0.5 | down < -0.5 | held > 0 | tmax > 3.1n
     set fails = 1
   end
   let offset = -1e3*(up+down)/2
@@ -121,8 +121,8 @@ end
 * The comparator's gain is one by construction: it decides on its own input.
 echo strongarm_gain = 1
 
-meas tran ilo avg i(vdda) from=3.2n to=208n
-meas tran ihi avg i(vddb) from=3.2n to=208n
+meas tran ilo avg i(vdda) from=6.4n to=416n
+meas tran ihi avg i(vddb) from=6.4n to=416n
 let ilo_ua = -1e6*ilo
 let ihi_ua = -1e6*ihi
 echo strongarm_supply_locm_ua = $&ilo_ua

@@ -84,8 +84,20 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Comparator kickback over 1.26 V.** Each precharge lifts the comparator's inputs, and the follower can only pull them down at its sink current. With 74 fF bypass capacitors the follower output reached 1.274 V at a light preset's pad level (typical), over the lv limit. Bypass and ground capacitors of 150 fF each hold the peak to 1.08 V.
 
-**Replica pairs outside the swap.** The swap reverses the clock by powering the other pair, so the two pairs' own errors are not cancelled, and the trim ends on their mean. A mismatch run of the duty replica bench (six samples, typical) read each instance in both chop states. With two Nx = 1 instances a side this residual was 0.68 ps (sigma), against the 0.6 ps of the tap mux's own select pair that the budget carries outside the swap. With four instances a side it fell to 0.45 ps, as the kit's per-instance area error predicts, so the replica carries four. Each select side now carries eight small HBTs (four of them idle), about 15 fF more on the select net. The same runs gave 2 mV (sigma) inside the swap, mostly the load resistors, which the interleaved searches cancel. An earlier mismatch run read chop 0 and chop 1 on different instances, which mixes the two, and its figures were discarded.
+**Replica pairs outside the swap.** The swap reverses the clock by powering the other pair, so the two pairs' own errors are not cancelled, and the trim ends on their mean. A mismatch run of the duty replica bench (six samples, typical) read each instance in both chop states. With two Nx = 1 instances a side this residual was 0.68 ps (sigma), against the 0.6 ps of the tap mux's own select pair that the budget carries outside the swap. With four instances a side it fell to 0.45 ps, as the kit's per-instance area error predicts, so the replica carries four. Each select side now carries eight small HBTs (four of them idle), an estimated 15 fF more on the select net than with two instances, which was not simulated with the select driver. The same runs gave 2 mV (sigma) inside the swap, mostly the load resistors, which the interleaved searches cancel. An earlier mismatch run read chop 0 and chop 1 on different instances, which mixes the two, and its figures were discarded.
 
-**Systematic replica offset.** With no mismatch the replica reads a select clock of exactly 50 % as 0.03 to 0.07 ps of even/odd difference at every corner (duty replica bench), the same in both chop states, so the swap leaves it. It is small against the 1.2 ps LSB and is not corrected.
+**Systematic replica offset.** With no mismatch the replica reads a select clock of exactly 50 % as -0.02 to 0.07 ps of even/odd difference over the four corners (duty replica bench), the same in both chop states, so the swap leaves it. It is small against the 1.2 ps LSB and is not corrected.
 
 **Comparator common mode over the corners.** The follower output tracks vcc, VBE and rppd, so the comparator's input sits at 0.60 V at the cold corner and 0.95 V at the fast corner with the long preset loaded, and about 0.15 V higher at a pad level 0.15 V below vcc (follower bench). The comparator was checked from 0.58 to 1.1 V. At that level and the fast corner the input peaks at 1.23 V with the kickback, 30 mV under the lv limit. Pads closer to vcc, which a preset summing under about 13 mA would give (both standard presets are near 24 mA), were not run and would take the input past 1.26 V. This bounds the offset loop to presets above that sum until the shift is made to track the pad level.
+
+**Comparator offset too large for the loop ranges (open).** A mismatch run of the comparator bench (six samples, typical) found its offset far above the input pair's own 2.3 mV, because the latch devices' mismatch reaches the input through a small integration gain, least of all at a high common mode. Three attempts are recorded below, each with the same six seeds.
+
+| attempt | latch devices | offset at 0.58 V common mode (mV) | offset at 1.1 V common mode (mV) |
+|---|---|---|---|
+| 1 | 2 um by 0.13 um | 3, 4, -6.75, 1.5, -7.5, -7.5 | three of six beyond the 8 mV ramp, 5.5, -3, -1 |
+| 2 | 6 um by 0.5 um | 2, 4, -5, 0, -7, -5 | beyond the 16 mV ramp, 9, -6, -1, -1, -13 |
+| 3 | 8 um by 1 um | no decision returned to 0 on the falling ramp in any sample | as at 0.58 V |
+
+The comparator carries attempt 2. The interleaved searches cancel an offset inside the swap only while both searches stay inside the trim range, and the detector range case asks the range to cover the untrimmed error plus four sigma of detector offset. About 5 mV (sigma) at the comparator, with the followers' 1.9 mV, is about 5.8 mV at the pads, so four sigma (23 mV) exceeds the offset loop's 16 mV on its own, and in the duty loop (1.33 mV/ps at the comparator) it takes 16 ps of the 30 ps range. A resistively loaded preamplifier ahead of the comparator, which divides the latch's offset by its gain, is the next step.
+
+**Long latch slows the comparator.** With the 6 um by 0.5 um latch, decisions within about 1 mV of the threshold took up to 1.18 ns to resolve at the cold corner, and at a 312.5 MHz sa_clk two to three of them changed after the read point at the slow and cold corners (comparator bench). The bench now clocks at the logic's 156.25 MHz, where every decision holds through the low half at every corner.
