@@ -37,7 +37,7 @@ xcgn outn gnd  cap_cmim w=10u l=10u                $ as xcgp
 * Sinks. The output moves the sink's VDS, and every 10 uA of current it
 * costs moves the output by 52 mV through the shift resistor, so the sinks
 * are 2 um long: 75 kohm of output resistance against 30 kohm for the
-* 0.5 um mirror unit, for a gain of 0.93 instead of 0.85.
+* 0.5 um mirror unit, for a gain near 0.9 instead of 0.85.
 xmsp outp nbias gnd gnd  sg13_lv_nmos w=20u l=2u
 +    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ 105 uA at nbias, 75 kohm at 0.8 V
 xmsn outn nbias gnd gnd  sg13_lv_nmos w=20u l=2u

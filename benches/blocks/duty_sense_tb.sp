@@ -45,6 +45,8 @@ rck   sck ck 50
 * ----------------------------------------------------------------------------
 * Four paths: -d and +d, each with chop 0 and chop 1
 * ----------------------------------------------------------------------------
+* Each path is its own instance. The corner figures are exact, but under
+* mismatch the chop 0 and chop 1 figures come from different devices.
 .subckt path sp sn chop cmp vld vcc vdd gnd nbias ck
 xrep sp sn chop rp rn vcc vdd gnd nbias  duty_replica
 xflt rp rn fp fn gnd  sense_filter

@@ -43,6 +43,8 @@ rck   sck ck 50
 * ----------------------------------------------------------------------------
 * Four paths: -ofs and +ofs, each with chop 0 and chop 1
 * ----------------------------------------------------------------------------
+* Each path is its own instance. The corner figures are exact, but under
+* mismatch the chop 0 and chop 1 figures come from different devices.
 .subckt path pp pn chop cmp vld vcc vdd gnd nbias ck
 xflt pp pn fp fn gnd  sense_filter
 xchp fp fn chop cp cn vcc vdd gnd  chopper
