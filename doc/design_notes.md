@@ -95,3 +95,39 @@ Each note records a design failure met while the first-cut blocks and the lane w
 **A case posed outside the design's range.** The first offset-loop cases with a 3-sigma detector offset (11.1 mV) carried 8 mV of untrimmed offset, which left 0.3 mV of the DAC's 19.4 mV reach for the check decision at code 0. With StrongARM noise the check then failed as a detector fault. The architecture sizes the range for the untrimmed error plus 4 sigma of comparator offset, so those cases now carry 4 mV of untrimmed offset.
 
 **Model bench over its CPU budget (open).** The model bench costs 215.3 CPU s at the typical corner (`make model CHANNEL=long SEED=3`) and 280.0 CPU s at the slow corner (`signoff sim signoff/glowtap.toml model --corner slow`), against 3 CPU minutes a corner. At the slow corner the duty and offset sense path benches take 160 CPU s of it, and the tap-step deck 96 CPU s. In a run of that deck by hand at the typical corner, the four points of the offset DC sweep took about half of it. The tap spacing was cut from 1.0 to 0.5 ns and the transient now ends one spacing after the last tap's arrival, which shortens it from 7.4 to 4.4 ns of simulated time at the long channel.
+
+## 9 Sense path
+
+**Replica pairs over the select net.** The select net now carries the level shift, 0.6 to 0.9 V below vcc. A replica with HBT cascodes under loads at vcc was set aside on a hand calculation, before it was simulated: its cascodes would sit at VBE less the 0.33 V swing, about 0.39 V at the slow corner. Without cascodes and with a 0.2 V common drop above 520 ohm loads, the outputs sit near vcc - 0.35 V, close to the pads, so both paths use one follower design.
+
+**Replica tail switch too narrow.** The tails are switched in the emitter leg by sg13_hv NMOS devices gated at vcc levels, because an idle pair's emitter floats toward the select level and would take an lv tail past 1.26 V. A 4 um switch dropped 0.46 V at 0.5 mA, left the mirror at 0.39 V of VDS and the gain at 1.37 mV/ps (duty replica bench, typical). The switch is 20 um wide and drops about 0.1 V.
+
+**Replica gain read before the filter had charged.** The first replica bench averaged the replica's outputs over 2 ns after the clock started. The filter behind it was still charging, and the current it drew through the loads made the gain read 10 % low and left a 0.67 ps offset from the clock's first half period (duty replica bench, typical). The bench now starts the clock with a half-length first half and reads the level at the filter's output after 20 ns.
+
+**PWL repeat glitch.** Select and pad stimuli first used PWL sources with a repeat point. ngspice dropped the select net to 0.7 V for one time point at 11.76 ns in a fast-corner run, which showed up as a false HBT VCE of 1.385 V (duty replica bench). The stimuli are pulse sources now, with a one-time step source for the half-length start.
+
+**StrongARM too slow for its clock.** With 12 um by 1 um input devices and weak output inverters, a decision at 8 mV took 620 ps to reach cmp_vld, and two decisions near the threshold changed after the read point at 625 MHz (strongarm bench, typical). The input pair is 12 um by 0.5 um, the output inverters and latch are sized up, and a decision takes 420 to 580 ps.
+
+**Chopper shorted the filter outputs.** One level shifter drove both switch sets directly. Its falling output leads its rising one by about 0.3 ns, so both sets conducted at each chop edge and pulled the filter's 8 mV down to 4.3 mV. The switch gates now come through hv inverters, so the set that turns off goes first. What remains is the follower bases sharing their charge with the filter's last pole, about 1.9 mV of an 8 mV level, restored to within 0.1 mV in 6.4 ns (chopper bench, typical), well inside a 38.4 ns loop step.
+
+**Follower gain 0.85.** A 0.5 um mirror unit has about 30 kohm of output resistance, and the 5.2 kohm shift resistor turns its current change into output change. Sinks of 20 um by 2 um (75 kohm) raise the gain to 0.92 (follower bench, typical).
+
+**Comparator kickback over 1.26 V.** Each precharge lifts the comparator's inputs, and the follower can only pull them down at its sink current. With 74 fF bypass capacitors the follower output reached 1.274 V at a light preset's pad level (typical), over the lv limit. Bypass and ground capacitors of 150 fF each hold the peak to 1.08 V.
+
+**Replica pairs outside the swap.** The swap reverses the clock by powering the other pair, so the two pairs' own errors are not cancelled, and the trim ends on their mean. A mismatch run of the duty replica bench (six samples, typical) read each instance in both chop states. With two Nx = 1 instances a side this residual was 0.68 ps (sigma), against the 0.6 ps of the tap mux's own select pair that the budget carries outside the swap. With four instances a side it fell to 0.45 ps, as the kit's per-instance area error predicts, so the replica carries four. Each select side now carries eight small HBTs (four of them idle), an estimated 15 fF more on the select net than with two instances, which was not simulated with the select driver. The same runs gave 2 mV (sigma) inside the swap, mostly the load resistors, which the interleaved searches cancel. An earlier mismatch run read chop 0 and chop 1 on different instances, which mixes the two, and its figures were discarded.
+
+**Systematic replica offset.** With no mismatch the replica reads a select clock of exactly 50 % as -0.02 to 0.07 ps of even/odd difference over the four corners (duty replica bench), the same in both chop states, so the swap leaves it. It is small against the 1.2 ps LSB and is not corrected.
+
+**Comparator common mode over the corners.** The follower output tracks vcc, VBE and rppd, so the comparator's input sits at 0.60 V at the cold corner and 0.95 V at the fast corner with the long preset loaded, and about 0.15 V higher at a pad level 0.15 V below vcc (follower bench). The comparator was checked from 0.58 to 1.1 V. At that level and the fast corner the input peaks at 1.23 V with the kickback, 30 mV under the lv limit. Pads closer to vcc, which a preset summing under about 13 mA would give (both standard presets are near 24 mA), were not run and would take the input past 1.26 V. This bounds the offset loop to presets above that sum until the shift is made to track the pad level.
+
+**Comparator offset too large for the loop ranges (open).** A mismatch run of the comparator bench (six samples, typical) found its offset far above the input pair's own 2.3 mV, because the latch devices' mismatch reaches the input through a small integration gain, least of all at a high common mode. Three attempts are recorded below, each with the same six seeds.
+
+| attempt | latch devices | offset at 0.58 V common mode (mV) | offset at 1.1 V common mode (mV) |
+|---|---|---|---|
+| 1 | 2 um by 0.13 um | 3, 4, -6.75, 1.5, -7.5, -7.5 | three of six beyond the 8 mV ramp, 5.5, -3, -1 |
+| 2 | 6 um by 0.5 um | 2, 4, -5, 0, -7, -5 | beyond the 16 mV ramp, 9, -6, -1, -1, -13 |
+| 3 | 8 um by 1 um | no decision returned to 0 on the falling ramp in any sample | as at 0.58 V |
+
+The comparator carries attempt 2. The interleaved searches cancel an offset inside the swap only while both searches stay inside the trim range, and the detector range case asks the range to cover the untrimmed error plus four sigma of detector offset. About 5 mV (sigma) at the comparator, with the followers' 1.9 mV, is about 5.8 mV at the pads, so four sigma (23 mV) exceeds the offset loop's 16 mV on its own, and in the duty loop (1.33 mV/ps at the comparator) it takes 16 ps of the 30 ps range. A resistively loaded preamplifier ahead of the comparator, which divides the latch's offset by its gain, is the next step.
+
+**Long latch slows the comparator.** With the 6 um by 0.5 um latch, decisions within about 1 mV of the threshold took up to 1.18 ns to resolve at the cold corner, and at a 312.5 MHz sa_clk two to three of them changed after the read point at the slow and cold corners (comparator bench). The bench now clocks at the logic's 156.25 MHz, where every decision holds through the low half at every corner.
