@@ -4,6 +4,7 @@
 
 CORNER  ?= typical
 CHANNEL ?= long
+STEP_PS ?= 4
 CONFIG  := signoff/glowtap.toml
 
 .PHONY: all lane driver check clean
@@ -17,7 +18,7 @@ include $(sort $(wildcard mk/*.mk))
 # ----------------------------------------------------------------------------
 
 lane: cpp
-	LANE_CHANNEL=$(CHANNEL) signoff sim $(CONFIG) lane --corner $(CORNER)
+	LANE_CHANNEL=$(CHANNEL) LANE_STEP_PS=$(STEP_PS) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # CHANNEL=none is the launch bench, pads into the far-end load only
 driver: cpp

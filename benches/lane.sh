@@ -6,7 +6,8 @@ set -euo pipefail
 
 root=$(pwd)
 channel=${LANE_CHANNEL:-long}
-bits=${LANE_BITS:-256}
+bits=${LANE_BITS:-160}
+step_ps=${LANE_STEP_PS:-4}
 bin=$root/build/bin
 
 # ----------------------------------------------------------------------------
@@ -19,6 +20,10 @@ done
 preset=$root/channel/preset_$channel.txt
 [ -f "$preset" ] || { echo "lane: $preset is missing" >&2; exit 1; }
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_VCC:?}"
+[[ $bits =~ ^[0-9]+$ ]] && [ "$bits" -ge 64 ] && [ $(( bits % 32 )) -eq 0 ] ||
+    { echo "lane: LANE_BITS='$bits' is not a multiple of 32 from 64 up" >&2; exit 1; }
+[[ $step_ps =~ ^[0-9]+([.][0-9]+)?$ ]] && awk -v s="$step_ps" 'BEGIN { exit !(s >= 1 && s <= 25) }' ||
+    { echo "lane: LANE_STEP_PS='$step_ps' is not a step limit of 1 to 25 ps" >&2; exit 1; }
 
 cd "$SIGNOFF_DIR"
 cat > .spiceinit <<INIT
@@ -29,19 +34,36 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 INIT
 
-# Clocks hold still for the first 9.6 ns after power-up, the time the
-# driver's tail references need to settle. A maximum step of 4 ps is kept
-# throughout, because runs with 25 ps stopped on a time step too small soon
-# after the clocks started. The bus changes halfway between clk312 rising edges, where the
-# launch flip-flops cannot see it, and its first word is in place for the
-# first edge.
-beat=3.2e-9
-settle=9.6e-9
-t0=$(awk -v s="$settle" -v b="$beat" 'BEGIN { printf "%.6g", s - b / 2 }')
-settle_cml=$(awk -v s="$settle" 'BEGIN { printf "%.6g", s + 10e-12 }')
+# ----------------------------------------------------------------------------
+# Power-up and stimulus timing
+# ----------------------------------------------------------------------------
+
+# vdd rises in 0.5 ns and vcc in 1 ns, each on a raised-cosine ramp, so that
+# the pads and the channel see no step. The clocks start at 2 ns, once nbias
+# has settled, and the pipeline fills while the driver's tail references
+# settle. Bits reach the far end about 5 ns after the first clk312 edge, and
+# the window opens 16 bits later.
+ramp_vdd=0.5e-9
+ramp_vcc=1.0e-9
+start=2.0e-9
+start_cml=$(awk -v s="$start" 'BEGIN { printf "%.6g", s + 10e-12 }')
+
+# The bus stands for the launch register's outputs, so each beat changes
+# 60 ps after a clk312 rising edge and is buffered by a kit cell.
+t0=$(awk -v s="$start" 'BEGIN { printf "%.6g", s + 60e-12 }')
 mkdir -p prbs
-"$bin/prbs_words" --bits "$bits" --ui 100e-12 --t0 $t0 --edge 40e-12 --vdd "$SIGNOFF_VDD" --out prbs >/dev/null
-beats=$(( (bits + 31) / 32 ))
+"$bin/prbs_words" --bits "$bits" --ui 100e-12 --t0 "$t0" --edge 40e-12 --vdd "$SIGNOFF_VDD" --out prbs >/dev/null
+
+# ramp NAME NODE LEVEL SECONDS: supply source with a raised-cosine rise
+ramp() {
+    awk -v name="$1" -v node="$2" -v level="$3" -v span="$4" 'BEGIN {
+        pi = atan2(0, -1)
+        printf "%s %s 0 pwl(0 0", name, node
+        for (k = 1; k <= 8; k++)
+            printf " %.6g {%s*%.6f}", span * k / 8, level, (1 - cos(pi * k / 8)) / 2
+        printf ")\n"
+    }'
+}
 
 # ----------------------------------------------------------------------------
 # Preset and trims
@@ -75,9 +97,18 @@ for tap in 0 1 2 3 4 5; do
     done
 done
 
-# mid-scale trims until the model finds the codes
+# ----------------------------------------------------------------------------
+# Trim codes
+# ----------------------------------------------------------------------------
+
+# The codes that the logic finds on the link model come in through
+# LANE_DCC_CODE and LANE_OFS_CODE. Unset, both trims sit at mid-scale.
 dcc_code=${LANE_DCC_CODE:-64}
 ofs_code=${LANE_OFS_CODE:-32}
+[[ $dcc_code =~ ^[0-9]+$ ]] && [ "$dcc_code" -le 127 ] ||
+    { echo "lane: LANE_DCC_CODE='$dcc_code' is not a 7-bit code" >&2; exit 1; }
+[[ $ofs_code =~ ^[0-9]+$ ]] && [ "$ofs_code" -le 63 ] ||
+    { echo "lane: LANE_OFS_CODE='$ofs_code' is not a 6-bit code" >&2; exit 1; }
 dcc_nodes=""
 for b in 6 5 4 3 2 1 0; do dcc_nodes+=" $(level $(( (dcc_code >> b) & 1 )))"; done
 ofs_nodes=""
@@ -87,9 +118,9 @@ for b in 5 4 3 2 1 0; do ofs_nodes+=" $(level $(( (ofs_code >> b) & 1 )))"; done
 # Deck
 # ----------------------------------------------------------------------------
 
-# Bit 0 is launched on the first clk312 edge and reaches the far end about
-# 5 ns later; the window skips 16 bits of pipeline fill and channel settling.
-first=$(awk -v s="$settle" 'BEGIN { printf "%.6g", s + 5.0e-9 }')
+# The window skips 16 bits of pipeline fill and channel settling, and ends
+# 8 bits before the last one sent.
+first=$(awk -v s="$start" 'BEGIN { printf "%.6g", s + 5.0e-9 }')
 from=$(awk -v f="$first" 'BEGIN { printf "%.6g", f + 1.6e-9 }')
 to=$(awk -v f="$first" -v b="$bits" 'BEGIN { printf "%.6g", f + (b - 8) * 100e-12 }')
 tstop=$(awk -v t="$to" 'BEGIN { printf "%.6g", t + 0.4e-9 }')
@@ -102,35 +133,33 @@ tstop=$(awk -v t="$to" 'BEGIN { printf "%.6g", t + 0.4e-9 }')
         echo ".include $root/spice/lane/$f.sp"
     done
     echo ".include $root/channel/channel_$channel.sp"
+    echo
+    echo "* Supplies. The run starts from power-up with uic, because the HBT"
+    echo "* self-heating models stop every operating-point method of ngspice on this"
+    echo "* deck. The receiver termination and the CML clock sources ride on rails"
+    echo "* of their own that rise with vcc, so that no clock base sits above vcc."
+    ramp vvcc vcc vcc "$ramp_vcc"
+    ramp vrx  vrx vcc "$ramp_vcc"
+    ramp vck  vck vcc "$ramp_vcc"
+    ramp vvdd vdd vdd "$ramp_vdd"
+    ramp vreg vreg vdd "$ramp_vdd"
+    ramp vhi  hi  vdd "$ramp_vdd"
     cat <<DECK
-
-* Supplies ramp up in 0.5 ns and the run starts from power-up, because the
-* HBT self-heating models stop every operating-point method of ngspice on
-* this deck. The bias block's start-up settles nbias within 5 ns, well before
-* the first bits reach the CML tree. The receiver termination has its own
-* source at vcc.
-vvcc vcc 0 pwl(0 0 0.5n {vcc})
-vvdd vdd 0 pwl(0 0 0.5n {vdd})
-vrx  vrx 0 pwl(0 0 0.5n {vcc})
-vreg vreg 0 pwl(0 0 0.5n {vdd})
-vhi  hi  0 pwl(0 0 0.5n {vdd})
 iref vreg iref 100u
 
-* CMOS clocks through 50 ohm, 40 ps edges, first rising edge at the end of settling
-vc312 c312s 0 pulse(0 {vdd} $settle 40p 40p 1.56n 3.2n)
+* CMOS clocks through 50 ohm, 40 ps edges
+vc312 c312s 0 pulse(0 {vdd} $start 40p 40p 1.56n 3.2n)
 rc312 c312s clk312 50
-vc625 c625s 0 pulse(0 {vdd} $settle 40p 40p 0.76n 1.6n)
+vc625 c625s 0 pulse(0 {vdd} $start 40p 40p 0.76n 1.6n)
 rc625 c625s clk625 50
-vcreg cregs 0 pulse(0 {vdd} $settle 40p 40p 1.56n 3.2n)
-rcreg cregs clkreg 50
 
 * CML clocks through 50 ohm, 0.4 V below vcc, 20 ps edges, crossing with the CMOS ones
-vk1p k1ps 0 pulse({vcc-0.4} {vcc} $settle_cml 20p 20p 380p 800p)
-vk1n k1ns 0 pulse({vcc} {vcc-0.4} $settle_cml 20p 20p 380p 800p)
-vk2p k2ps 0 pulse({vcc-0.4} {vcc} $settle_cml 20p 20p 180p 400p)
-vk2n k2ns 0 pulse({vcc} {vcc-0.4} $settle_cml 20p 20p 180p 400p)
-vk5p k5ps 0 pulse({vcc-0.4} {vcc} $settle_cml 20p 20p 80p 200p)
-vk5n k5ns 0 pulse({vcc} {vcc-0.4} $settle_cml 20p 20p 80p 200p)
+vk1p k1ps vck pulse(-0.4 0 $start_cml 20p 20p 380p 800p)
+vk1n k1ns vck pulse(0 -0.4 $start_cml 20p 20p 380p 800p)
+vk2p k2ps vck pulse(-0.4 0 $start_cml 20p 20p 180p 400p)
+vk2n k2ns vck pulse(0 -0.4 $start_cml 20p 20p 180p 400p)
+vk5p k5ps vck pulse(-0.4 0 $start_cml 20p 20p 80p 200p)
+vk5n k5ns vck pulse(0 -0.4 $start_cml 20p 20p 80p 200p)
 rk1p k1ps ck1g25p 50
 rk1n k1ns ck1g25n 50
 rk2p k2ps ck2g5p 50
@@ -139,13 +168,13 @@ rk5p k5ps ck5gp 50
 rk5n k5ns ck5gn 50
 
 DECK
-    echo "* launch register, kit flip-flops at 312.5 MHz"
+    echo "* launch register outputs, timed bus through 50 ohm into kit buffers"
     for j in $(seq 0 31); do
         echo "vd$j ds$j 0 pwl("
         sed 's/^/+ /' "prbs/d32_$j.pwl"
         echo "+ )"
         echo "rd$j ds$j dd$j 50"
-        echo "xff$j d$j clkreg dd$j hi vreg 0 sg13g2_dfrbpq_1"
+        echo "xbuf$j d$j dd$j vreg 0 sg13g2_buf_1"
     done
     echo
     echo "* lane"
@@ -173,7 +202,8 @@ DECK
         echo "save v(xlane.xtaps.e${k}p) v(xlane.xtaps.e${k}n) v(xlane.xtaps.o${k}p) v(xlane.xtaps.o${k}n)"
     done
     cat <<DECK
-tran 1p $tstop 0 4p uic
+tran 1p $tstop 0 ${step_ps}p uic
+rusage totiter traniter tranpoints tranaccepted tranrejected trantime
 wrdata far.txt v(rxp)-v(rxn)
 wrdata sel.txt v(xlane.selp)-v(xlane.seln)
 wrdata chain.txt v(xlane.chp)-v(xlane.chn)
@@ -200,8 +230,17 @@ DECK
 # ----------------------------------------------------------------------------
 
 ngspice -b lane.sp > lane.log 2>&1 || { tail -20 lane.log >&2; echo "lane: ngspice failed" >&2; exit 1; }
+
+# A transient that stops early still lets the control block run on.
+if grep -qi -e 'timestep too small' -e 'simulation(s) aborted' -e 'tran simulation(s) aborted' lane.log; then
+    grep -i -m 3 -e 'timestep too small' -e 'aborted' lane.log >&2
+    echo "lane: transient stopped before $tstop s" >&2
+    exit 1
+fi
 grep -q '^supply_currents' lane.log || { tail -20 lane.log >&2; echo "lane: no supply measure" >&2; exit 1; }
 [ -s far.txt ] || { echo "lane: no far-end waveform" >&2; exit 1; }
+awk -v t="$tstop" 'END { exit !($1 >= t * 0.9999) }' far.txt ||
+    { echo "lane: far-end waveform ends before $tstop s" >&2; exit 1; }
 # CPU seconds of the finished ngspice child, from the shell's own counters
 times > times.txt
 cpu=$(awk 'NR == 2 { split($1, usr, /[ms]/); split($2, sys, /[ms]/); printf "%.1f", usr[1] * 60 + usr[2] + sys[1] * 60 + sys[2] }' times.txt)
@@ -219,6 +258,9 @@ awk -v vcc="$SIGNOFF_VCC" -v vdd="$SIGNOFF_VDD" '/^supply_currents/ {
     printf "power_mw = %.2f\n", power * 1e3
     printf "energy_pj_bit = %.3f\n", power * 100e-12 * 1e12
 }' lane.log
+echo "bits_launched = $bits"
+echo "max_step_ps = $step_ps"
 echo "simulated_ns = $(awk -v t="$tstop" 'BEGIN { printf "%.2f", t * 1e9 }')"
 echo "cpu_s = $cpu"
 awk -v c="$cpu" -v t="$tstop" 'BEGIN { printf "cpu_s_per_ns = %.1f\n", c / (t * 1e9) }'
+awk -v c="$cpu" -v b="$bits" 'BEGIN { printf "cpu_s_per_bit = %.2f\n", c / b }'

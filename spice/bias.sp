@@ -33,12 +33,12 @@ xmpu ns gnd vdd vdd  sg13_lv_pmos w=2u l=0.5u
 +    ad=0.68p as=0.68p pd=4.68u ps=4.68u          $ pull-up, about 0.1 mA
 xms  ns nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=2
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ two units outrun the pull-up near 0.4 V
-xmin nsb ns gnd gnd  sg13_lv_nmos w=1u l=0.13u
-+    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ inverter, drives only the charger gates
-xmip nsb ns vdd vdd  sg13_lv_pmos w=2u l=0.13u
-+    ad=0.68p as=0.68p pd=4.68u ps=4.68u          $ inverter
-xpch nbias nsb vdd vdd  sg13_lv_pmos w=20u l=0.13u m=4
-+    ad=6.8p as=6.8p pd=40.68u ps=40.68u          $ about 15 mA into the tail gates while nsb is low
+xmin nsb ns gnd gnd  sg13_lv_nmos w=8u l=0.13u
++    ad=2.72p as=2.72p pd=16.68u ps=16.68u        $ 3.4 mA, holds the charger gates low against their drag by the vdd ramp
+xmip nsb ns vdd vdd  sg13_lv_pmos w=12u l=0.13u
++    ad=4.08p as=4.08p pd=24.68u ps=24.68u        $ 2 mA, turns the chargers off within 0.15 ns
+xpch nbias nsb vdd vdd  sg13_lv_pmos w=20u l=0.13u m=8
++    ad=6.8p as=6.8p pd=40.68u ps=40.68u          $ about 26 mA (165 uA/um) into the tail gates while nsb is low
 xpci iref nsb vdd vdd  sg13_lv_pmos w=1u l=0.5u
 +    ad=0.34p as=0.34p pd=2.68u ps=2.68u          $ charges the 21 mirror gates on iref, small to limit overshoot
 cwns ns    gnd  2f                                $ wire estimate

@@ -48,4 +48,15 @@ std::vector<uint32_t> split_beats(const std::vector<uint64_t>& words)
     return beats;
 }
 
+std::vector<uint32_t> stream_beats(const std::vector<int>& bits)
+{
+    if (bits.empty() || bits.size() % 32 != 0)
+        throw MeasureError("stream length must be a positive multiple of 32 bits");
+    std::vector<uint32_t> beats(bits.size() / 32, 0);
+    for (size_t i = 0; i < bits.size(); ++i)
+        if (bits[i])
+            beats[i / 32] |= uint32_t{1} << (i % 32);
+    return beats;
+}
+
 }  // namespace measure

@@ -21,4 +21,8 @@ std::vector<uint64_t> pack_words(const std::vector<int>& bits);
 // Beat 2w is word[31:0] and beat 2w + 1 is word[63:32].
 std::vector<uint32_t> split_beats(const std::vector<uint64_t>& words);
 
+// Beat k holds stream bits 32k .. 32k + 31, bit 32k on d32[0], which is the
+// order of split_beats. A stream may end halfway through a word.
+std::vector<uint32_t> stream_beats(const std::vector<int>& bits);
+
 }  // namespace measure

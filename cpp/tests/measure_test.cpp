@@ -503,6 +503,22 @@ void test_prbs()
     report("stream bit 32k + j is on d32[j] in beat k", order, "");
 
     fails("packing a partial word", [&] { measure::pack_words(measure::prbs7(100)); });
+
+    equal("beats of a 512-bit stream", static_cast<long>(measure::stream_beats(bits).size()), 16);
+    report("stream beats agree with the word split", measure::stream_beats(bits) == beats, "");
+
+    std::vector<int> tail(160, 0);
+    tail[32 * 4 + 31] = 1;
+    tail[32 * 4]      = 1;
+    tail[1]           = 1;
+    std::vector<uint32_t> short_beats = measure::stream_beats(tail);
+    bool placed = short_beats.size() == 5 && short_beats[0] == 0x2u && short_beats[4] == 0x80000001u;
+    for (int k = 1; placed && k < 4; ++k)
+        placed = short_beats[k] == 0u;
+    report("160 bits end halfway through a word, bit 32k on d32[0]", placed, "");
+
+    fails("beats of a partial beat", [&] { measure::stream_beats(measure::prbs7(100)); });
+    fails("beats of an empty stream", [&] { measure::stream_beats({}); });
 }
 
 }  // namespace

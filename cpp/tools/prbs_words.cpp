@@ -18,7 +18,7 @@ namespace {
 const char* usage =
     "usage: prbs_words --bits N --ui SECONDS --t0 SECONDS --edge SECONDS --vdd VOLTS --out DIR\n"
     "\n"
-    "  --bits N            stream length, a positive multiple of 64\n"
+    "  --bits N            stream length, a positive multiple of 32\n"
     "  --ui SECONDS        line unit interval (100e-12); a beat lasts 32 UI\n"
     "  --t0 SECONDS        start of beat 0\n"
     "  --edge SECONDS      0 to 100 % edge time, shorter than a beat\n"
@@ -29,7 +29,8 @@ const char* usage =
     "bit is state bit 6 XOR state bit 5, shifted in at bit 0 and sent. It starts\n"
     "0000001. Word w holds stream bits 64w .. 64w+63 (bit 0 first); beat 2w is\n"
     "word[31:0] and beat 2w+1 is word[63:32], so stream bit 32k + j is on d32[j] in\n"
-    "beat k, which lasts from t0 + 32k*ui to t0 + 32(k+1)*ui.\n"
+    "beat k, which lasts from t0 + 32k*ui to t0 + 32(k+1)*ui. A stream of an odd\n"
+    "number of beats ends after word[31:0] of its last word.\n"
     "\n"
     "Writes DIR/d32_J.pwl for J = 0..31, one 'time value' pair a line, 0 until t0,\n"
     "each edge starting at a beat boundary, and DIR/sent_bits.txt, the stream in\n"
@@ -70,8 +71,8 @@ int main(int argc, char** argv)
         std::string out   = options.text("out");
         double      beat  = 32 * ui;
 
-        if (count <= 0 || count % 64 != 0)
-            throw tools::UsageError("--bits must be a positive multiple of 64");
+        if (count <= 0 || count % 32 != 0)
+            throw tools::UsageError("--bits must be a positive multiple of 32");
         if (!(ui > 0.0))
             throw tools::UsageError("--ui must be positive");
         if (t0 < 0.0)
@@ -86,7 +87,7 @@ int main(int argc, char** argv)
             throw measure::MeasureError(out + ": output folder does not exist");
 
         std::vector<int>      stream = measure::prbs7(count);
-        std::vector<uint32_t> beats  = measure::split_beats(measure::pack_words(stream));
+        std::vector<uint32_t> beats  = measure::stream_beats(stream);
 
         // One PWL file per bus line
         for (int line = 0; line < 32; ++line) {
