@@ -65,3 +65,22 @@ Each note records a design failure met while the first-cut blocks and the lane w
 **Tap mux select polarity and chain delay.** The first chain clock lagged the select by only 20 ps and the even stream was selected while its latch was transparent, so every even position changed 25 ps after a select edge while selected. The tap muxes now pass the even stream while the select clock is low, the chain clock runs 45 ps behind the select, and the 2.5 GHz clock is delayed by about 50 ps so that the even and odd streams settle before the retime latches open (CML-only lane run, typical: mux margin 48 ps, and about 105 ps of setup and 90 ps of hold read from its crossing times).
 
 **Tap mux margin over the corners.** With the chain clock tuned at the typical corner, a tap mux input changes 47.6 ps from the nearest select edge there but only 29.4 ps away at the slow corner and 36.0 ps at the fast corner (lane bench, 40 ps required). The chain delay comes from clock buffers loaded with cap_cmim, whose RC moves with rsil over process and temperature, while the select path and the latch delay move differently. This is not fixed yet. The retime setup and hold hold at every corner (99.7 ps and 87.8 ps at their worst).
+
+**Launch register cost.** The 32 kit flip-flops that stood for the logic's output register held 1024 of the deck's 2405 MOSFETs and cost about a quarter of each Newton iteration. The lane bench now drives the d32 bus through 50 ohm into 32 kit buffers (sg13g2_buf_1), and each beat changes 60 ps after a clk312 rising edge, where the register's outputs would change. The serialiser still sees kit-cell edges and loads.
+
+**Bias start-up held off by the vdd ramp.** The start-up inverter drove the charger gates from a 1 um NMOS, and the vdd ramp dragged those gates up through their own gate-source capacitance. The charger therefore began only after about 0.8 ns, and nbias was 0.34 V 1.5 ns after power-up (lane power-up run with the clocks held, typical, outside the make targets). The inverter is now 8 um and 12 um and the charger twice as wide, which brings nbias to 0.42 V at 1.5 ns in the same run.
+
+**Off tails left floating after power-up.** In the compressed start of the lane bench the driver's tail bases (nba and its two siblings) reach their value about 2 ns after vcc, when the predriver levels are already in place. The rise couples every off tail's pair emitter upward through the collector-base capacitance of its tail units, about 0.6 V per volt for the 16 units of an MSB, and only the 1 uA keep-alive pulls the node back, at some 20 mV/ns. The MSB of c(+4) sat 0.4 V above its DC level at 3 ns with its pair cut off. With a 10 ps step limit the lane then stopped at 10.77 ns on a time step too small at xdrv.xt5_4_15, right after the VBIC thermal limiter received a NaN (make lane, typical, long channel, 172e3f1 with the limit set to 10 ps). This is the failure met with a changed channel at 1.10 and 1.24 ns. In a driver-only deck started from its operating point, where those emitters sit at their DC level, the same stimulus ran 21 ns at 10 ps without a stop. The lane deck now sets gmin to 0.1 nS, which keeps the matrix well conditioned at the floating emitters and leaves 0.1 nA per volt across each junction against microamperes of bias. The typical run then completed at 10 ps. It is a mitigation, not a cure: the same deck with Gear integration still stopped at 6.90 ns at the same device.
+
+**Supply sequencing for the start.** Four power-up schemes were tried to have nba settle before the predriver levels, each in a lane power-up run to 8 ns at typical with the clocks held. Raising vdd first and vcc from 1.5 to 3.0 ns coupled nbias up by 70 mV through the drain-gate capacitance of every CML tail, which the 2 mA bias diode removes with a time constant of about 3.6 ns. A 4 ns vcc ramp from power-up did the same (nbias 0.49 V against 0.427 V). A bias diode and mirror of four times the current made nbias approach its value from below, which leaves the predriver levels falling and the off emitters floating again. A vcc ramp that holds at 76 % for 2 ns did not let nba settle before the final step and pushed nbias to 0.46 V. None was adopted. A start that every load survives needs either an off tail whose emitter is held by more than 1 uA (the tail section of the driver) or an nba that settles within the vcc ramp.
+
+**Simulation cost of the lane.** The levers of the plan were measured on the whole lane at the typical corner with the long channel. The table below lists the runs that gave the figures.
+
+| run | launch register | step limit | bits sent | simulated | CPU time | CPU s per bit | time points | iterations |
+|---|---|---|---|---|---|---|---|---|
+| first lane bench, `signoff run` | 32 flip-flops | 4 ps | 256 | 39.8 ns | 1911 s | 7.46 | | |
+| `make lane STEP_PS=4`, 172e3f1 | 32 buffers | 4 ps | 160 | 22.6 ns | 1077.9 s | 6.74 | 7680 | 31211 |
+| `make lane`, b97ad7f | 32 buffers | 10 ps | 160 | 22.6 ns | 692.1 s | 4.33 | 5484 | 24148 |
+
+The simulated time fell from 39.8 to 22.6 ns because the lane sends 160 bits and its clocks start 2 ns after power-up, so that the pipeline fills while the driver's tail references settle. The 10 ps limit cut the time points by 29 % and the CPU time by 36 % against 4 ps, and the step then averages 4.1 ps over the run, because once the clocks run it is mostly set by truncation error. Each time point takes about 4.4 Newton iterations of about 29 ms. Two more levers were tried on the lane deck run to 11.5 ns at 10 ps, outside the make targets. A truncation tolerance (trtol) of 20 in place of 7 cut the time points by 18 % but the CPU time by only 7 %, and moved the far-end waveform by up to 8.5 mV, so it was not adopted. Newton tolerances of 1 nA and 10 uV stopped the run at 2.53 ns at an HBT of the 2.5 GHz clock receiver. The lane therefore costs 4.33 CPU s per launched bit against the 3 s of the plan, and this stays open.
+
