@@ -4,7 +4,7 @@
 
 CORNER  ?= typical
 CHANNEL ?= long
-STEP_PS ?= 10
+STEP_PS ?= 4
 CONFIG  := signoff/glowtap.toml
 
 .PHONY: all lane driver check clean

@@ -7,7 +7,7 @@ set -euo pipefail
 root=$(pwd)
 channel=${LANE_CHANNEL:-long}
 bits=${LANE_BITS:-160}
-step_ps=${LANE_STEP_PS:-10}
+step_ps=${LANE_STEP_PS:-4}
 bin=$root/build/bin
 
 # ----------------------------------------------------------------------------
@@ -193,9 +193,8 @@ rrxn rxn vrx 50
 crxp rxp 0 200f
 crxn rxn 0 200f
 
-* Every junction carries 0.1 nS rather than 1 pS. An off tail's pair
-* emitter is held only by the 1 uA keep-alive, and with the default gmin a
-* step near 10 ps left its HBT's thermal limiter with a NaN.
+* Junction gmin is 0.1 nS rather than 1 pS. With the default and a 10 ps
+* step limit, a NaN reached the VBIC thermal limiter at the typical corner.
 .option klu gmin=1e-10
 .control
 save v(rxp) v(rxn) i(vvcc) i(vvdd) i(vrx) v(xlane.selp) v(xlane.seln)

@@ -70,9 +70,11 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Bias start-up held off by the vdd ramp.** The start-up inverter drove the charger gates from a 1 um NMOS, and the vdd ramp dragged those gates up through their own gate-source capacitance. The charger therefore began only after about 0.8 ns, and nbias was 0.34 V 1.5 ns after power-up (lane power-up run with the clocks held, typical, outside the make targets). The inverter is now 8 um and 12 um and the charger twice as wide, which brings nbias to 0.42 V at 1.5 ns in the same run.
 
-**Off tails left floating after power-up.** In the compressed start of the lane bench the driver's tail bases (nba and its two siblings) reach their value about 2 ns after vcc, when the predriver levels are already in place. The rise couples every off tail's pair emitter upward through the collector-base capacitance of its tail units, about 0.6 V per volt for the 16 units of an MSB, and only the 1 uA keep-alive pulls the node back, at some 20 mV/ns. The MSB of c(+4) sat 0.4 V above its DC level at 3 ns with its pair cut off. With a 10 ps step limit the lane then stopped at 10.77 ns on a time step too small at xdrv.xt5_4_15, right after the VBIC thermal limiter received a NaN (make lane, typical, long channel, 172e3f1 with the limit set to 10 ps). This is the failure met with a changed channel at 1.10 and 1.24 ns. In a driver-only deck started from its operating point, where those emitters sit at their DC level, the same stimulus ran 21 ns at 10 ps without a stop. The lane deck now sets gmin to 0.1 nS, which keeps the matrix well conditioned at the floating emitters and leaves 0.1 nA per volt across each junction against microamperes of bias. The typical run then completed at 10 ps. It is a mitigation, not a cure: the same deck with Gear integration still stopped at 6.90 ns at the same device.
+**Stops at a 10 ps step limit.** With the step limit raised from 4 to 10 ps the lane stopped on a time step too small at 10.77 ns at the typical corner, right after the VBIC thermal limiter received a NaN (make lane, typical, long channel, 172e3f1 with the limit set to 10 ps). The device that ngspice names, xdrv.xt5_4_15, is the last npn13G2 of the netlist and so the first that it checks. A NaN in the solution fails every device, so the name does not locate the fault. With gmin raised from 1 pS to 0.1 nS across every junction the typical run completed, and its figures agree with the 4 ps run within 6 mV of eye height. The slow corner still stopped at 11.0 ns and the fast corner at 6.59 ns in the same way (make lane STEP_PS=10, b97ad7f). The bench therefore keeps the 4 ps step limit by default, and the 10 ps limit stays open.
 
-**Supply sequencing for the start.** Four power-up schemes were tried to have nba settle before the predriver levels, each in a lane power-up run to 8 ns at typical with the clocks held. Raising vdd first and vcc from 1.5 to 3.0 ns coupled nbias up by 70 mV through the drain-gate capacitance of every CML tail, which the 2 mA bias diode removes with a time constant of about 3.6 ns. A 4 ns vcc ramp from power-up did the same (nbias 0.49 V against 0.427 V). A bias diode and mirror of four times the current made nbias approach its value from below, which leaves the predriver levels falling and the off emitters floating again. A vcc ramp that holds at 76 % for 2 ns did not let nba settle before the final step and pushed nbias to 0.46 V. None was adopted. A start that every load survives needs either an off tail whose emitter is held by more than 1 uA (the tail section of the driver) or an nba that settles within the vcc ramp.
+**Off tails left floating after power-up.** In the compressed start of the lane bench the driver's tail bases (nba and its two siblings) reach their value about 2 ns after vcc, when the predriver levels are already in place. The rise couples every off tail's pair emitter upward through the collector-base capacitance of its tail units, and only the 1 uA keep-alive pulls the node back, at some 20 mV/ns. The MSB of c(+4) sat 0.4 V above its DC level at 3 ns with its pair cut off (lane power-up run with the clocks held, typical, outside the make targets). A driver copy with keep-alives ten times larger stopped at 8.89 ns at the slow corner with a 10 ps limit, so these floating emitters do not explain the stops. They are a defect of the start all the same, because a bit that is switched on later starts from the wrong level.
+
+**Supply sequencing for the start.** Four power-up schemes were tried to have nba settle before the predriver levels, each in a lane power-up run to 8 ns at typical with the clocks held. Raising vdd first and vcc from 1.5 to 3.0 ns coupled nbias up by 70 mV through the drain-gate capacitance of every CML tail, which the 2 mA bias diode removes with a time constant of about 3.6 ns. A 4 ns vcc ramp from power-up did the same (nbias 0.49 V against 0.427 V). A bias diode and mirror of four times the current made nbias approach its value from below, which leaves the predriver levels falling and the off emitters floating again. A vcc ramp that holds at 76 % for 2 ns did not let nba settle before the final step and pushed nbias to 0.46 V. None was adopted. Off emitters that start at their level need either an nba that settles within the vcc ramp or a larger keep-alive, which belongs to the tail section of the driver.
 
 **Simulation cost of the lane.** The levers of the plan were measured on the whole lane at the typical corner with the long channel. The table below lists the runs that gave the figures.
 
