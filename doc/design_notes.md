@@ -83,6 +83,7 @@ Each note records a design failure met while the first-cut blocks and the lane w
 | first lane bench, `signoff run` | 32 flip-flops | 4 ps | 256 | 39.8 ns | 1911 s | 7.46 | | |
 | `make lane STEP_PS=4`, 172e3f1 | 32 buffers | 4 ps | 160 | 22.6 ns | 1077.9 s | 6.74 | 7680 | 31211 |
 | `make lane`, b97ad7f | 32 buffers | 10 ps | 160 | 22.6 ns | 692.1 s | 4.33 | 5484 | 24148 |
+| `make lane STEP_PS=4`, b97ad7f | 32 buffers | 4 ps | 160 | 22.6 ns | 876.6 s | 5.48 | 7680 | 31212 |
 
-The simulated time fell from 39.8 to 22.6 ns because the lane sends 160 bits and its clocks start 2 ns after power-up, so that the pipeline fills while the driver's tail references settle. The 10 ps limit cut the time points by 29 % and the CPU time by 36 % against 4 ps, and the step then averages 4.1 ps over the run, because once the clocks run it is mostly set by truncation error. Each time point takes about 4.4 Newton iterations of about 29 ms. Two more levers were tried on the lane deck run to 11.5 ns at 10 ps, outside the make targets. A truncation tolerance (trtol) of 20 in place of 7 cut the time points by 18 % but the CPU time by only 7 %, and moved the far-end waveform by up to 8.5 mV, so it was not adopted. Newton tolerances of 1 nA and 10 uV stopped the run at 2.53 ns at an HBT of the 2.5 GHz clock receiver. The lane therefore costs 4.33 CPU s per launched bit against the 3 s of the plan, and this stays open.
+The two 4 ps runs took the same 7680 time points, and their CPU times differ by 19 % with the load on the machine, so a CPU figure is good to about a fifth. The simulated time fell from 39.8 to 22.6 ns because the lane sends 160 bits and its clocks start 2 ns after power-up, so that the pipeline fills while the driver's tail references settle. The 10 ps limit cut the time points by 29 % and the iterations by 23 % against 4 ps, and the step then averages 4.1 ps over the run, because once the clocks run it is mostly set by truncation error. Each time point takes about 4.4 Newton iterations of about 29 ms. Two more levers were tried on the lane deck run to 11.5 ns at 10 ps, outside the make targets. A truncation tolerance (trtol) of 20 in place of 7 cut the time points by 18 % but the CPU time by only 7 %, and moved the far-end waveform by up to 8.5 mV, so it was not adopted. Newton tolerances of 1 nA and 10 uV stopped the run at 2.53 ns at an HBT of the 2.5 GHz clock receiver. The lane therefore costs 5.48 CPU s per launched bit with the default 4 ps limit and 4.33 s at 10 ps, which stops at the slow and fast corners, against the 3 s of the plan. This stays open.
 
