@@ -70,7 +70,7 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Bias start-up held off by the vdd ramp.** The start-up inverter drove the charger gates from a 1 um NMOS, and the vdd ramp dragged those gates up through their own gate-source capacitance. The charger therefore began only after about 0.8 ns, and nbias was 0.34 V 1.5 ns after power-up (lane power-up run with the clocks held, typical, outside the make targets). The inverter is now 8 um and 12 um and the charger twice as wide, which brings nbias to 0.42 V at 1.5 ns in the same run.
 
-**Stops at a 10 ps step limit.** With the step limit raised from 4 to 10 ps the lane stopped on a time step too small at 10.77 ns at the typical corner, right after the VBIC thermal limiter received a NaN (make lane, typical, long channel, 172e3f1 with the limit set to 10 ps). The device that ngspice names, xdrv.xt5_4_15, is the last npn13G2 of the netlist and so the first that it checks. A NaN in the solution fails every device, so the name does not locate the fault. With gmin raised from 1 pS to 0.1 nS across every junction the typical run completed, and its figures agree with the 4 ps run within 6 mV of eye height. The slow corner still stopped at 11.0 ns and the fast corner at 6.59 ns in the same way (make lane STEP_PS=10, b97ad7f), and the typical deck with Gear integration stopped at 6.90 ns. The bench therefore keeps the 4 ps step limit by default, and the 10 ps limit stays open.
+**Stops at a 10 ps step limit.** With the step limit raised from 4 to 10 ps the lane stopped on a time step too small at 10.77 ns at the typical corner, right after the VBIC thermal limiter received a NaN (make lane, typical, long channel, 172e3f1 with the limit set to 10 ps). The device that ngspice names, xdrv.xt5_4_15, is the last npn13G2 of the netlist and so the first that it checks. A NaN in the solution fails every device, so the name does not locate the fault. With gmin raised from 1 pS to 0.1 nS across every junction the typical run completed, and its figures agree with the 4 ps run within 6 mV of eye height. The slow corner still stopped at 11.0 ns and the fast corner at 6.59 ns in the same way (make lane STEP_PS=10, b97ad7f), and the typical deck with Gear integration stopped at 6.90 ns. The sparse solver in place of KLU stopped at the same 6.593 ns time point at the fast corner, so the NaN comes from a device evaluation after a long step rather than from the factorisation. The bench therefore keeps the 4 ps step limit by default, and the 10 ps limit stays open.
 
 **Off tails left floating after power-up.** In the compressed start of the lane bench the driver's tail bases (nba and its two siblings) reach their value about 2 ns after vcc, when the predriver levels are already in place. The rise couples every off tail's pair emitter upward through the collector-base capacitance of its tail units, and only the 1 uA keep-alive pulls the node back, at some 20 mV/ns. The MSB of c(+4) sat 0.4 V above its DC level at 3 ns with its pair cut off (lane power-up run with the clocks held, typical, outside the make targets). A driver copy with keep-alives ten times larger stopped at 8.89 ns at the slow corner with a 10 ps limit, so these floating emitters do not explain the stops. They are a defect of the start all the same, because a bit that is switched on later starts from the wrong level.
 
