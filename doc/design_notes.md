@@ -76,6 +76,8 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Supply sequencing for the start.** Four power-up schemes were tried to have nba settle before the predriver levels, each in a lane power-up run to 8 ns at typical with the clocks held. Raising vdd first and vcc from 1.5 to 3.0 ns coupled nbias up by 70 mV through the drain-gate capacitance of every CML tail, which the 2 mA bias diode removes with a time constant of about 3.6 ns. A 4 ns vcc ramp from power-up did the same (nbias 0.49 V against 0.427 V). A bias diode and mirror of four times the current made nbias approach its value from below, which leaves the predriver levels falling and the off emitters floating again. A vcc ramp that holds at 76 % for 2 ns did not let nba settle before the final step and pushed nbias to 0.46 V. None was adopted. Off emitters that start at their level need either an nba that settles within the vcc ramp or a larger keep-alive, which belongs to the tail section of the driver.
 
+**Bias still settling inside the window.** With the clocks started 2 ns after power-up, the window opens at 8.6 ns, and nbias has not settled by then at the slow corner. The mean far-end level at the eye centre over the four quarters of the window rose from 106.7 to 116.7, 122.3 and 127.9 mV at the slow corner, and from 122.0 to 127.4 mV at typical (make lane STEP_PS=4, b97ad7f). The slow run therefore gave 178.5 mV of eye height and 50.98 pJ/bit, against 196.4 mV and 54.3 pJ/bit from the earlier bench whose window opened at 16.2 ns, and typical gave 63.94 pJ/bit against 64.7. In a deck of the bias block alone with 1500 tail units on nbias, nbias reached 0.4238 V at 8 ns against 0.4272 V at typical, and 0.4333 V at 8 ns against 0.4475 V at slow, where it approaches with a time constant of about 5 ns. A four-times mirror into nbias, a pull-down on the PMOS mirror gates during start-up and a larger iref charger were each tried in that deck, and none brought the slow corner within 1 % by 8 ns. Because a tail carries about 1.5 % more current per mV of nbias, the lane's slow-corner eye and energy read low until the bias settles within the first 2 ns. This is not fixed.
+
 **Simulation cost of the lane.** The levers of the plan were measured on the whole lane at the typical corner with the long channel. The table below lists the runs that gave the figures.
 
 | run | launch register | step limit | bits sent | simulated | CPU time | CPU s per bit | time points | iterations |
