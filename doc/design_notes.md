@@ -72,7 +72,7 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Stops at a 10 ps step limit.** With the step limit raised from 4 to 10 ps the lane stopped on a time step too small at 10.77 ns at the typical corner, right after the VBIC thermal limiter received a NaN (make lane, typical, long channel, 172e3f1 with the limit set to 10 ps). The device that ngspice names, xdrv.xt5_4_15, is the last npn13G2 of the netlist and so the first that it checks. A NaN in the solution fails every device, so the name does not locate the fault. With gmin raised from 1 pS to 0.1 nS across every junction the typical run completed, and its figures agree with the 4 ps run within 6 mV of eye height. The slow corner still stopped at 11.0 ns and the fast corner at 6.59 ns in the same way (make lane STEP_PS=10, b97ad7f), and the typical deck with Gear integration stopped at 6.90 ns. The sparse solver in place of KLU stopped at the same 6.593 ns time point at the fast corner, so the NaN comes from a device evaluation after a long step rather than from the factorisation. The bench therefore keeps the 4 ps step limit by default, and the 10 ps limit stays open.
 
-**Off tails left floating after power-up.** In the compressed start of the lane bench the driver's tail bases (nba and its two siblings) reach their value about 2 ns after vcc, when the predriver levels are already in place. The rise couples every off tail's pair emitter upward through the collector-base capacitance of its tail units, and only the 1 uA keep-alive pulls the node back, at some 20 mV/ns. The MSB of c(+4) sat 0.4 V above its DC level at 3 ns with its pair cut off (lane power-up run with the clocks held, typical, outside the make targets). A driver copy with keep-alives ten times larger stopped at 8.89 ns at the slow corner with a 10 ps limit, so these floating emitters do not explain the stops. They are a defect of the start all the same, because a bit that is switched on later starts from the wrong level.
+**Off tails left floating after power-up.** In the compressed start of the lane bench the driver's tail bases (nba and its two siblings) reach their value about 2 ns after vcc, when the predriver levels are already in place. The rise couples every off tail's pair emitter upward through the collector-base capacitance of its tail units, and only the 1 uA keep-alive pulls the node back, at some 20 mV/ns. The MSB of c(+4) sat 0.4 V above its DC level at 3 ns with its pair cut off (the bench's lane deck run to 6 ns, typical, outside the make targets). A driver copy with keep-alives ten times larger stopped at 8.89 ns at the slow corner with a 10 ps limit, so these floating emitters do not explain the stops. They are a defect of the start all the same, because a bit that is switched on later starts from the wrong level.
 
 **Supply sequencing for the start.** Four power-up schemes were tried to have nba settle before the predriver levels, each in a lane power-up run to 8 ns at typical with the clocks held. Raising vdd first and vcc from 1.5 to 3.0 ns coupled nbias up by 70 mV through the drain-gate capacitance of every CML tail, which the 2 mA bias diode removes with a time constant of about 3.6 ns. A 4 ns vcc ramp from power-up did the same (nbias 0.49 V against 0.427 V). A bias diode and mirror of four times the current made nbias approach its value from below, which leaves the predriver levels falling and the off emitters floating again. A vcc ramp that holds at 76 % for 2 ns did not let nba settle before the final step and pushed nbias to 0.46 V. None was adopted. Off emitters that start at their level need either an nba that settles within the vcc ramp or a larger keep-alive, which belongs to the tail section of the driver.
 
@@ -87,5 +87,5 @@ Each note records a design failure met while the first-cut blocks and the lane w
 | `make lane`, b97ad7f | 32 buffers | 10 ps | 160 | 22.6 ns | 692.1 s | 4.33 | 5484 | 24148 |
 | `make lane STEP_PS=4`, b97ad7f | 32 buffers | 4 ps | 160 | 22.6 ns | 876.6 s | 5.48 | 7680 | 31212 |
 
-The two 4 ps runs took the same 7680 time points, and their CPU times differ by 19 % with the load on the machine, so a CPU figure is good to about a fifth. The simulated time fell from 39.8 to 22.6 ns because the lane sends 160 bits and its clocks start 2 ns after power-up, so that the pipeline fills while the driver's tail references settle. The 10 ps limit cut the time points by 29 % and the iterations by 23 % against 4 ps, and the step then averages 4.1 ps over the run, because once the clocks run it is mostly set by truncation error. Each time point takes about 4.4 Newton iterations of about 29 ms. Two more levers were tried on the lane deck run to 11.5 ns at 10 ps, outside the make targets. A truncation tolerance (trtol) of 20 in place of 7 cut the time points by 18 % but the CPU time by only 7 %, and moved the far-end waveform by up to 8.5 mV, so it was not adopted. Newton tolerances of 1 nA and 10 uV stopped the run at 2.53 ns at an HBT of the 2.5 GHz clock receiver. The lane therefore costs 5.48 CPU s per launched bit with the default 4 ps limit and 4.33 s at 10 ps, which stops at the slow and fast corners, against the 3 s of the plan. This stays open.
+The two 4 ps runs took the same 7680 time points, and their CPU times differ by 19 % with the load on the machine, so a CPU figure is good to about a fifth. The simulated time fell from 39.8 to 22.6 ns because the lane sends 160 bits and its clocks start 2 ns after power-up, so that the pipeline fills while the driver's tail references settle, which leaves the bias still settling in the window (see above). The 10 ps limit cut the time points by 29 % and the iterations by 23 % against 4 ps, and the step then averages 4.1 ps over the run, because once the clocks run it is mostly set by truncation error. Each time point takes about 4.4 Newton iterations of about 29 ms. Two more levers were tried on the lane deck run to 11.5 ns at 10 ps, outside the make targets. A truncation tolerance (trtol) of 20 in place of 7 cut the time points by 18 % but the CPU time by only 7 %, and moved the far-end waveform by up to 8.5 mV, so it was not adopted. Newton tolerances of 1 nA and 10 uV stopped the run at 2.53 ns at an HBT of the 2.5 GHz clock receiver. The lane therefore costs 5.48 CPU s per launched bit with the default 4 ps limit and 4.33 s at 10 ps, which stops at the slow and fast corners, against the 3 s of the plan. This stays open.
 
