@@ -72,6 +72,23 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Stops at a 10 ps step limit.** With the step limit raised from 4 to 10 ps the lane stopped on a time step too small at 10.77 ns at the typical corner, right after the VBIC thermal limiter received a NaN (make lane, typical, long channel, 172e3f1 with the limit set to 10 ps). The device that ngspice names, xdrv.xt5_4_15, is the last npn13G2 of the netlist and so the first that it checks. A NaN in the solution fails every device, so the name does not locate the fault. With gmin raised from 1 pS to 0.1 nS across every junction the typical run completed, and its figures agree with the 4 ps run within 6 mV of eye height. The slow corner still stopped at 11.0 ns and the fast corner at 6.59 ns in the same way (make lane STEP_PS=10, b97ad7f), and the typical deck with Gear integration stopped at 6.90 ns. The sparse solver in place of KLU stopped at the same 6.593 ns time point at the fast corner, so the NaN comes from a device evaluation after a long step rather than from the factorisation. The bench therefore keeps the 4 ps step limit by default, and the 10 ps limit stays open.
 
+**Start and step limit over the corners.** The long-channel lane was run at every corner at both step limits, and the short channel with its preset at typical, each through `make lane` on the bench of b97ad7f (the default limit aside). The table below gives the outcome and the figures of each run that completed.
+
+| corner, channel | step limit | outcome | bits checked, errors | eye height (mV) | eye width (UI) | mux margin (ps) | retime setup, hold (ps) | energy (pJ/bit) | CPU s, per bit |
+|---|---|---|---|---|---|---|---|---|---|
+| typical, long | 4 ps | completed | 136, 0 | 205.31 | 0.8776 | 48.09 | 109.58, 89.30 | 63.939 | 876.6, 5.48 |
+| slow, long | 4 ps | completed | 136, 0 | 178.47 | 0.8721 | 30.23 | 101.40, 96.96 | 50.977 | 779.8, 4.87 |
+| fast, long | 4 ps | completed | 136, 0 | 215.66 | 0.8769 | 36.52 | 111.15, 87.89 | 78.444 | 1026.9, 6.42 |
+| cold, long | 4 ps | completed | 136, 0 | 181.28 | 0.8737 | 45.21 | 110.80, 87.81 | 51.972 | 985.6, 6.16 |
+| typical, long | 10 ps | completed | 136, 0 | 211.17 | 0.8726 | 48.09 | 109.10, 88.20 | 63.936 | 692.1, 4.33 |
+| slow, long | 10 ps | stopped at 11.0 ns | | | | | | | |
+| fast, long | 10 ps | stopped at 6.59 ns | | | | | | | |
+| cold, long | 10 ps | completed | 136, 0 | 188.44 | 0.8651 | 44.68 | 110.29, 87.08 | 51.970 | 755.0, 4.72 |
+| typical, short | 4 ps | completed | 134, 0 | 721.22 | 0.9807 | 48.13 | 109.53, 89.21 | 63.886 | 738.8, 4.62 |
+| typical, short | 10 ps | completed | 134, 0 | 717.13 | 0.9520 | 48.09 | 108.78, 88.41 | 63.883 | 610.4, 3.81 |
+
+The start ran with the long and the short channel at 4 ps, and at 10 ps it fails at the slow and fast corners. The channel netlist that stopped the earlier bench at 1.10 and 1.24 ns is not in the project, so that case was not rerun, and the extracted driver does not exist yet. The tap mux margin misses 40 ps at the slow and fast corners, as with the earlier bench. The slow-corner eye height and energy read low because the bias is still settling in the window (below).
+
 **Off tails left floating after power-up.** In the compressed start of the lane bench the driver's tail bases (nba and its two siblings) reach their value about 2 ns after vcc, when the predriver levels are already in place. The rise couples every off tail's pair emitter upward through the collector-base capacitance of its tail units, and only the 1 uA keep-alive pulls the node back, at some 20 mV/ns. The MSB of c(+4) sat 0.4 V above its DC level at 3 ns with its pair cut off (the bench's lane deck run to 6 ns, typical, outside the make targets). A driver copy with keep-alives ten times larger stopped at 8.89 ns at the slow corner with a 10 ps limit, so these floating emitters do not explain the stops. They are a defect of the start all the same, because a bit that is switched on later starts from the wrong level.
 
 **Supply sequencing for the start.** Four power-up schemes were tried to have nba settle before the predriver levels, each in a lane power-up run to 8 ns at typical with the clocks held. Raising vdd first and vcc from 1.5 to 3.0 ns coupled nbias up by 70 mV through the drain-gate capacitance of every CML tail, which the 2 mA bias diode removes with a time constant of about 3.6 ns. A 4 ns vcc ramp from power-up did the same (nbias 0.49 V against 0.427 V). A bias diode and mirror of four times the current made nbias approach its value from below, which leaves the predriver levels falling and the off emitters floating again. A vcc ramp that holds at 76 % for 2 ns did not let nba settle before the final step and pushed nbias to 0.46 V. None was adopted. Off emitters that start at their level need either an nba that settles within the vcc ramp or a larger keep-alive, which belongs to the tail section of the driver.
