@@ -66,6 +66,46 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Tap mux margin over the corners.** With the chain clock tuned at the typical corner, a tap mux input changes 47.6 ps from the nearest select edge there but only 29.4 ps away at the slow corner and 36.0 ps at the fast corner (lane bench, 40 ps required). The chain delay comes from clock buffers loaded with cap_cmim, whose RC moves with rsil over process and temperature, while the select path and the latch delay move differently. This is not fixed yet. The retime setup and hold hold at every corner (99.7 ps and 87.8 ps at their worst).
 
+**Launch register cost.** The 32 kit flip-flops that stood for the logic's output register held 1024 of the deck's 2405 MOSFETs and cost about a quarter of each Newton iteration. The lane bench now drives the d32 bus through 50 ohm into 32 kit buffers (sg13g2_buf_1), and each beat changes 60 ps after a clk312 rising edge, where the register's outputs would change. The serialiser still sees kit-cell edges and loads.
+
+**Bias start-up held off by the vdd ramp.** The start-up inverter drove the charger gates from a 1 um NMOS, and the vdd ramp dragged those gates up through their own gate-source capacitance. The charger therefore began only after about 0.8 ns, and nbias was 0.34 V 1.5 ns after power-up (lane power-up run with the clocks held, typical, outside the make targets). The inverter is now 8 um and 12 um and the charger twice as wide, which brings nbias to 0.42 V at 1.5 ns in the same run.
+
+**Stops at a 10 ps step limit.** With the step limit raised from 4 to 10 ps the lane stopped on a time step too small at 10.77 ns at the typical corner, right after the VBIC thermal limiter received a NaN (make lane, typical, long channel, 172e3f1 with the limit set to 10 ps). The device that ngspice names, xdrv.xt5_4_15, is the last npn13G2 of the netlist and so the first that it checks. A NaN in the solution fails every device, so the name does not locate the fault. With gmin raised from 1 pS to 0.1 nS across every junction the typical run completed, and its figures agree with the 4 ps run within 6 mV of eye height. The slow corner still stopped at 11.0 ns and the fast corner at 6.59 ns in the same way (make lane STEP_PS=10, b97ad7f), and the typical deck with Gear integration stopped at 6.90 ns. The sparse solver in place of KLU stopped at the same 6.593 ns time point at the fast corner, so the NaN comes from a device evaluation after a long step rather than from the factorisation. The bench therefore keeps the 4 ps step limit by default, and the 10 ps limit stays open.
+
+**Start and step limit over the corners.** The long-channel lane was run at every corner at both step limits, and the short channel with its preset at typical, each through `make lane` on the bench of b97ad7f (the default limit aside). The table below gives the outcome and the figures of each run that completed.
+
+| corner, channel | step limit | outcome | bits checked, errors | eye height (mV) | eye width (UI) | mux margin (ps) | retime setup, hold (ps) | energy (pJ/bit) | CPU s, per bit |
+|---|---|---|---|---|---|---|---|---|---|
+| typical, long | 4 ps | completed | 136, 0 | 205.31 | 0.8776 | 48.09 | 109.58, 89.30 | 63.939 | 876.6, 5.48 |
+| slow, long | 4 ps | completed | 136, 0 | 178.47 | 0.8721 | 30.23 | 101.40, 96.96 | 50.977 | 779.8, 4.87 |
+| fast, long | 4 ps | completed | 136, 0 | 215.66 | 0.8769 | 36.52 | 111.15, 87.89 | 78.444 | 1026.9, 6.42 |
+| cold, long | 4 ps | completed | 136, 0 | 181.28 | 0.8737 | 45.21 | 110.80, 87.81 | 51.972 | 985.6, 6.16 |
+| typical, long | 10 ps | completed | 136, 0 | 211.17 | 0.8726 | 48.09 | 109.10, 88.20 | 63.936 | 692.1, 4.33 |
+| slow, long | 10 ps | stopped at 11.0 ns | | | | | | | |
+| fast, long | 10 ps | stopped at 6.59 ns | | | | | | | |
+| cold, long | 10 ps | completed | 136, 0 | 188.44 | 0.8651 | 44.68 | 110.29, 87.08 | 51.970 | 755.0, 4.72 |
+| typical, short | 4 ps | completed | 134, 0 | 721.22 | 0.9807 | 48.13 | 109.53, 89.21 | 63.886 | 738.8, 4.62 |
+| typical, short | 10 ps | completed | 134, 0 | 717.13 | 0.9520 | 48.09 | 108.78, 88.41 | 63.883 | 610.4, 3.81 |
+
+The start ran with the long and the short channel at 4 ps, and at 10 ps it fails at the slow and fast corners. The channel netlist that stopped the earlier bench at 1.10 and 1.24 ns is not in the project, so that case was not rerun, and the extracted driver does not exist yet. The tap mux margin misses 40 ps at the slow and fast corners, as with the earlier bench. The slow-corner eye height and energy read low because the bias is still settling in the window (below).
+
+**Off tails left floating after power-up.** In the compressed start of the lane bench the driver's tail bases (nba and its two siblings) reach their value about 2 ns after vcc, when the predriver levels are already in place. The rise couples every off tail's pair emitter upward through the collector-base capacitance of its tail units, and only the 1 uA keep-alive pulls the node back, at some 20 mV/ns. The MSB of c(+4) sat 0.4 V above its DC level at 3 ns with its pair cut off (the bench's lane deck run to 6 ns, typical, outside the make targets). A driver copy with keep-alives ten times larger stopped at 8.89 ns at the slow corner with a 10 ps limit, so these floating emitters do not explain the stops. They are a defect of the start all the same, because a bit that is switched on later starts from the wrong level.
+
+**Supply sequencing for the start.** Four power-up schemes were tried to have nba settle before the predriver levels, each in a lane power-up run to 8 ns at typical with the clocks held. Raising vdd first and vcc from 1.5 to 3.0 ns coupled nbias up by 70 mV through the drain-gate capacitance of every CML tail, which the 2 mA bias diode removes with a time constant of about 3.6 ns. A 4 ns vcc ramp from power-up did the same (nbias 0.49 V against 0.427 V). A bias diode and mirror of four times the current made nbias approach its value from below, which leaves the predriver levels falling and the off emitters floating again. A vcc ramp that holds at 76 % for 2 ns did not let nba settle before the final step and pushed nbias to 0.46 V. None was adopted. Off emitters that start at their level need either an nba that settles within the vcc ramp or a larger keep-alive, which belongs to the tail section of the driver.
+
+**Bias still settling inside the window.** With the clocks started 2 ns after power-up, the window opens at 8.6 ns, and nbias has not settled by then at the slow corner. The mean far-end level at the eye centre over the four quarters of the window rose from 106.7 to 116.7, 122.3 and 127.9 mV at the slow corner, and from 122.0 to 127.4 mV at typical (make lane STEP_PS=4, b97ad7f). The slow run therefore gave 178.5 mV of eye height and 50.98 pJ/bit, against 196.4 mV and 54.3 pJ/bit from the earlier bench whose window opened at 16.2 ns, and typical gave 63.94 pJ/bit against 64.7. In a deck of the bias block alone with 1500 tail units on nbias, nbias reached 0.4238 V at 8 ns against 0.4272 V at typical, and 0.4333 V at 8 ns against 0.4475 V at slow, where it approaches with a time constant of about 5 ns. A four-times mirror into nbias, a pull-down on the PMOS mirror gates during start-up and a larger iref charger were each tried in that deck, and none brought the slow corner within 1 % by 8 ns. Because a tail carries about 1.5 % more current per mV of nbias, the lane's slow-corner eye and energy read low until the bias settles within the first 2 ns. This is not fixed.
+
+**Simulation cost of the lane.** The levers of the plan were measured on the whole lane at the typical corner with the long channel. The table below lists the runs that gave the figures.
+
+| run | launch register | step limit | bits sent | simulated | CPU time | CPU s per bit | time points | iterations |
+|---|---|---|---|---|---|---|---|---|
+| first lane bench, `signoff run` | 32 flip-flops | 4 ps | 256 | 39.8 ns | 1911 s | 7.46 | | |
+| `make lane STEP_PS=4`, 172e3f1 | 32 buffers | 4 ps | 160 | 22.6 ns | 1077.9 s | 6.74 | 7680 | 31211 |
+| `make lane`, b97ad7f | 32 buffers | 10 ps | 160 | 22.6 ns | 692.1 s | 4.33 | 5484 | 24148 |
+| `make lane STEP_PS=4`, b97ad7f | 32 buffers | 4 ps | 160 | 22.6 ns | 876.6 s | 5.48 | 7680 | 31212 |
+
+The two 4 ps runs took the same 7680 time points, and their CPU times differ by 19 % with the load on the machine, so a CPU figure is good to about a fifth. The simulated time fell from 39.8 to 22.6 ns because the lane sends 160 bits and its clocks start 2 ns after power-up, so that the pipeline fills while the driver's tail references settle, which leaves the bias still settling in the window (see above). The 10 ps limit cut the time points by 29 % and the iterations by 23 % against 4 ps, and the step then averages 4.1 ps over the run, because once the clocks run it is mostly set by truncation error. Each time point takes about 4.4 Newton iterations of about 29 ms. Two more levers were tried on the lane deck run to 11.5 ns at 10 ps, outside the make targets. A truncation tolerance (trtol) of 20 in place of 7 cut the time points by 18 % but the CPU time by only 7 %, and moved the far-end waveform by up to 8.5 mV, so it was not adopted. Newton tolerances of 1 nA and 10 uV stopped the run at 2.53 ns at an HBT of the 2.5 GHz clock receiver. The lane therefore costs 5.48 CPU s per launched bit with the default 4 ps limit and 4.33 s at 10 ps, which stops at the slow and fast corners, against the 3 s of the plan. This stays open.
+
 ## 7 Control logic
 
 **Out-of-range residual reported as a broken detector.** The first check rule expected exactly 0, 1, 1, 0 from the four check decisions and called anything else a detector error. A residual beyond the range then failed the checks at the top code and stopped with error 5, the same code as a stuck decision (directed check "offset beyond range stops with error 6", offset loop with its zero at code 70). The rule now asks that the decision reverses with chop at both end codes and that the residual rises from code 0 to the top. A wrong sign at one end alone lets the searches run to that end code, which reports at limit (error 6 in the same check). A residual beyond the range by less than the detector offset still reports a detector error, because the decision does not reverse at that end.
