@@ -101,14 +101,26 @@ done
 # Trim codes
 # ----------------------------------------------------------------------------
 
-# The codes that the logic finds on the link model come in through
-# LANE_DCC_CODE and LANE_OFS_CODE. Unset, both trims sit at mid-scale.
-dcc_code=${LANE_DCC_CODE:-64}
-ofs_code=${LANE_OFS_CODE:-32}
+# The block runs and the link model come first at the same corner, and the
+# lane runs with the codes that the logic found on the model. The model's
+# own figures stay in its folder, so that none of them is judged as the
+# lane's.
+children_ticks() { awk '{ print $16 + $17 }' /proc/$$/stat; }
+model_dir=$SIGNOFF_DIR/model
+mkdir -p "$model_dir"
+model_start=$(children_ticks)
+( cd "$root" && SIGNOFF_DIR=$model_dir LANE_CHANNEL=$channel bash benches/model.sh ) > "$model_dir/model.out" 2>&1 ||
+    { tail -20 "$model_dir/model.out" >&2; echo "lane: the block runs or the link model failed" >&2; exit 1; }
+model_cpu=$(awk -v a="$model_start" -v b="$(children_ticks)" -v t="$(getconf CLK_TCK)" 'BEGIN { printf "%.1f", (b - a) / t }')
+dcc_code=$(awk '$1 == "dcc_code" { print $2 }' "$model_dir/model_codes.txt")
+ofs_code=$(awk '$1 == "ofs_code" { print $2 }' "$model_dir/model_codes.txt")
+model_eye=$(awk '$1 == "eye_height_mv" { print $2 }' "$model_dir/model_eye.txt")
+[[ $model_eye =~ ^[0-9]+([.][0-9]+)?$ ]] ||
+    { echo "lane: the model wrote no eye height" >&2; exit 1; }
 [[ $dcc_code =~ ^[0-9]+$ ]] && [ "$dcc_code" -le 127 ] ||
-    { echo "lane: LANE_DCC_CODE='$dcc_code' is not a 7-bit code" >&2; exit 1; }
+    { echo "lane: the model's duty code '$dcc_code' is not a 7-bit code" >&2; exit 1; }
 [[ $ofs_code =~ ^[0-9]+$ ]] && [ "$ofs_code" -le 63 ] ||
-    { echo "lane: LANE_OFS_CODE='$ofs_code' is not a 6-bit code" >&2; exit 1; }
+    { echo "lane: the model's offset code '$ofs_code' is not a 6-bit code" >&2; exit 1; }
 dcc_nodes=""
 for b in 6 5 4 3 2 1 0; do dcc_nodes+=" $(level $(( (dcc_code >> b) & 1 )))"; done
 ofs_nodes=""
@@ -244,10 +256,19 @@ grep -q '^supply_currents' lane.log || { tail -20 lane.log >&2; echo "lane: no s
 awk -v t="$tstop" 'END { exit !($1 >= t * 0.9999) }' far.txt ||
     { echo "lane: far-end waveform ends before $tstop s" >&2; exit 1; }
 # CPU seconds of the finished ngspice child, from the shell's own counters
-times > times.txt
-cpu=$(awk 'NR == 2 { split($1, usr, /[ms]/); split($2, sys, /[ms]/); printf "%.1f", usr[1] * 60 + usr[2] + sys[1] * 60 + sys[2] }' times.txt)
+cpu=$(awk -v a="$model_start" -v m="$model_cpu" -v b="$(children_ticks)" -v t="$(getconf CLK_TCK)" 'BEGIN { printf "%.1f", (b - a) / t - m }')
 
-"$bin/lanecheck" --wave far.txt --bits prbs/sent_bits.txt --ui 100e-12 --from "$from" --to "$to" --max-latency 300
+"$bin/lanecheck" --wave far.txt --bits prbs/sent_bits.txt --ui 100e-12 --from "$from" --to "$to" --max-latency 300 > check.txt
+cat check.txt
+lane_eye=$(awk '$1 == "eye_height_mv" && $2 == "=" { print $3 }' check.txt)
+[[ $lane_eye =~ ^-?[0-9]+([.][0-9]+)?$ ]] || { echo "lane: no eye height from lanecheck" >&2; exit 1; }
+echo "dcc_code = $dcc_code"
+echo "ofs_code = $ofs_code"
+echo "model_eye_height_mv = $model_eye"
+awk -v m="$model_eye" -v l="$lane_eye" 'BEGIN {
+    if (l <= 0) { print "lane: no open eye to compare the model with" > "/dev/stderr"; exit 1 }
+    d = m - l; if (d < 0) d = -d
+    printf "agreement_pct = %.2f\n", 100 * d / l }'
 edge_args=""
 for k in 0 1 2 3 4 5; do edge_args+=" --data e$k.txt --data o$k.txt"; done
 "$bin/edgemargin" --clock sel.txt $edge_args --from "$from" --to "$to"
@@ -264,5 +285,6 @@ echo "bits_launched = $bits"
 echo "max_step_ps = $step_ps"
 echo "simulated_ns = $(awk -v t="$tstop" 'BEGIN { printf "%.2f", t * 1e9 }')"
 echo "cpu_s = $cpu"
+echo "model_cpu_s = $model_cpu"
 awk -v c="$cpu" -v t="$tstop" 'BEGIN { printf "cpu_s_per_ns = %.1f\n", c / (t * 1e9) }'
 awk -v c="$cpu" -v b="$bits" 'BEGIN { printf "cpu_s_per_bit = %.2f\n", c / b }'
