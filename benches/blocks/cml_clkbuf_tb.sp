@@ -4,9 +4,6 @@ cml_clkbuf unit testbench
 * Delay, swing, current and VCE of cml_clkbuf at 5 GHz
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

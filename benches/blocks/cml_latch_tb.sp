@@ -4,9 +4,6 @@ cml_latch unit testbench
 * Delay, swing, current, VCE and toggle of cml_latch
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

@@ -4,9 +4,6 @@ cml_mux2 unit testbench
 * Delay, swing, current and VCE of cml_mux2
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

@@ -2,8 +2,6 @@ cmos_mux2r_tb: two-level CMOS serialiser chain, clk312 then clk625
 * ============================================================================
 * cmos_mux2r_tb.sp: cmos_mux2r chain bench, 4 lanes to 1.25 Gb/s
 * ============================================================================
-.include header.spice
-.include cells.spice
 
 .param tck312 = 3.2n
 .param tck625 = 1.6n

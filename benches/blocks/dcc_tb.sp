@@ -4,9 +4,6 @@ dcc unit testbench
 * Correction range, LSB, delay and current of dcc
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies, bias and code
 * ----------------------------------------------------------------------------

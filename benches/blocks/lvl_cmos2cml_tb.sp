@@ -2,8 +2,6 @@ lvl_cmos2cml_tb: CMOS to CML level converter at 1.25 Gb/s
 * ============================================================================
 * lvl_cmos2cml_tb.sp: lvl_cmos2cml delay, swing and duty bench
 * ============================================================================
-.include header.spice
-.include cells.spice
 
 * ---------------------------------------------------------------------------
 * Supplies and bias

@@ -4,9 +4,6 @@ predriver unit testbench
 * Levels, delay, input capacitance and switching of predriver
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * supplies and bias
 vvcc  vcc 0 {vcc}
 vvdd  vdd 0 {vdd}

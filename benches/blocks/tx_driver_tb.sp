@@ -4,9 +4,6 @@ tx_driver unit testbench
 * Tap full scales, LSB and MSB step of tx_driver
 * ============================================================================
 
-.include header.spice
-.include cells.spice
-
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
