@@ -14,7 +14,7 @@ BLOCK_OUT    := build/blocks
 block:
 	@test -n "$(NAME)" || { echo "block: give NAME, as in make block NAME=dcc CORNER=slow" >&2; exit 1; }
 	@test -f benches/blocks/$(NAME)_tb.sp || { echo "block: benches/blocks/$(NAME)_tb.sp is missing" >&2; exit 1; }
-	signoff sim $(BLOCK_CONFIG) block -D block=$(NAME) --corner $(CORNER) \
+	signoff sim -j 1 $(BLOCK_CONFIG) block -D block=$(NAME) --corner $(CORNER) \
 	    --out $(BLOCK_OUT)/$(NAME)/$(CORNER)
 
 # ----------------------------------------------------------------------------

@@ -56,15 +56,13 @@ cwcp cep gnd 3f                                     $ wire estimate
 cwcn cen gnd 3f                                     $ wire estimate
 
 * loads and level shift
-xrs1 vcc cb gnd  rppd w=10u l={(0.25/ipair-7)*10.006u/260}
-+                                                   $ 62.5 ohm, cascode bases 0.25 V below vcc
-xrs2 cb top gnd  rppd w=10u l={(0.15/ipair-7)*10.006u/260}
-+                                                   $ 37.5 ohm, high level 0.4 V below vcc
-xrlp top outp gnd  rppd w=6u l={(0.3/ipair-70/6)*6.006u/260}
+xrs  vcc cb gnd  rppd w=10u l={(0.29/ipair-7)*10.006u/260}
++                                                   $ 72.5 ohm, high level and cascode bases 0.29 V below vcc
+xrlp cb outp gnd  rppd w=6u l={(0.3/ipair-70/6)*6.006u/260}
 +                                                   $ 75 ohm, 0.3 V swing
-xrln top outn gnd  rppd w=6u l={(0.3/ipair-70/6)*6.006u/260}
+xrln cb outn gnd  rppd w=6u l={(0.3/ipair-70/6)*6.006u/260}
 +                                                   $ 75 ohm, as xrlp
-cwtp top gnd 5f                                     $ wire estimate
+cwcb cb gnd 5f                                      $ wire estimate
 cwop outp gnd 15f                                   $ wire estimate, five bases along the tap
 cwon outn gnd 15f                                   $ wire estimate, five bases along the tap
 

@@ -38,6 +38,10 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Offset DAC unit too small.** A 1.1 um unit gave 7.5 uA instead of 10.8 uA (narrow-width effect). The unit is 1.65 um wide.
 
+**Level shift at the crossed corners.** The predriver's high level sat 0.4 V below vcc, dropped by its own 4 mA tail current across 100 ohm of rppd. That current comes from an lv mirror unit, whose current rises with VDS and most at ff, and rppd is 10 % high at wcs. At ff MOS with wcs passives, 1.26 V, 2.625 V and 0 C the main tap's off-side HBT therefore reached 1.514 V of VCE, over the 1.4 V design bound (launch bench). A cascode on the predriver tail does not fit, because the tail's VDS falls to about 0.34 V at the cold corner. The drop is now one 72.5 ohm rppd (0.29 V at 4 mA) that also sets the cascode bases, which gave the cascodes about 0.15 V more VCE. The drop cannot go much lower, because a tail unit of a zero-weight tap sees vcc less the drop less its base line. With a 0.27 V drop that unit reached 1.402 V at ss MOS with bcs passives, 2.625 V and 110 C. With 0.29 V the largest VCE over the locked and crossed corners is 1.388 V at ff MOS with wcs passives, 2.625 V and 0 C, and 1.382 V at ss MOS with bcs passives, 2.625 V and 110 C (launch bench at all 17 corners). Both bounds hold with 12 to 18 mV to spare, because the drop still follows the tail current and rppd. Launch swing and edges did not move (970 mVppd at cold, 24.4 ps rise at typical).
+
+**Zero-weight tap pairs near saturation.** A pair whose tap weight is zero carries only its 1 uA keep-alive current, so its emitter hangs a small VBE under the predriver's high level. When the main tap pulls a pad down, that pair's VCE falls to 0.21 V at ss MOS with bcs passives, 2.625 V and 110 C, and to 0.24 V at slow (launch bench, launch_vce.txt). The lower predriver drop took about 0.1 V off these figures. Such a pair carries no signal current and its base-collector junction stays under 0.5 V forward, so this is recorded and not corrected.
+
 ## 4 Duty corrector
 
 **Offset at the mid code.** The bench clock sat in one state at the operating point, so the self-heating HBTs started unequal and left -3.7 ps at code 64. The bench clock now starts at its mid level.
@@ -65,3 +69,7 @@ Each note records a design failure met while the first-cut blocks and the lane w
 **Tap mux select polarity and chain delay.** The first chain clock lagged the select by only 20 ps and the even stream was selected while its latch was transparent, so every even position changed 25 ps after a select edge while selected. The tap muxes now pass the even stream while the select clock is low, the chain clock runs 45 ps behind the select, and the 2.5 GHz clock is delayed by about 50 ps so that the even and odd streams settle before the retime latches open (CML-only lane run, typical: mux margin 48 ps, and about 105 ps of setup and 90 ps of hold read from its crossing times).
 
 **Tap mux margin over the corners.** With the chain clock tuned at the typical corner, a tap mux input changes 47.6 ps from the nearest select edge there but only 29.4 ps away at the slow corner and 36.0 ps at the fast corner (lane bench, 40 ps required). The chain delay comes from clock buffers loaded with cap_cmim, whose RC moves with rsil over process and temperature, while the select path and the latch delay move differently. This is not fixed yet. The retime setup and hold hold at every corner (99.7 ps and 87.8 ps at their worst).
+
+## 7 Testbenches
+
+**Block testbenches ran only inside signoff.** The unit testbenches in benches/blocks included header.spice and cells.spice, which signoff writes into its own run folder, so no target could run them from the tree. signoff supplies the models and cells of a deck bench itself and stops on an include that it cannot find. The includes were dropped, and glowtap.toml carries one deck bench, block, whose deck is chosen with `-D block=NAME` (`make block NAME=dcc CORNER=slow`). signoff run leaves out a bench that no row names and notes it as not run, so the block bench costs CI nothing.
