@@ -1,19 +1,21 @@
 npn13G2 CML buffer delay table deck
 * ------------------------------------------------------------------
 * cml_delay.sp
-* npn13G2 CML buffer delay against tail current and swing
+* npn13G2 CML buffer delay against tail current, swing and load capacitor
 * ------------------------------------------------------------------
 .include header.spice
 .include cml_case.spice
 
-* rsil length for the load, kit head resistance at each end
-.param lr = {(rl - 2*4.5e-6/wr)*(wr + 0.01e-6)/rsh_rsil}
+* rppd length for the load, kit head resistance at each end
+.param lr = {(rl - 2*35e-6/wr)*(wr + 0.006e-6)/rsh_rppd}
 
 .subckt cmlbuf ip in op on vcc
 xq1     on   ip  tail 0  npn13G2 Nx={npair}      ; near peak-fT density at itail
 xq2     op   in  tail 0  npn13G2 Nx={npair}      ; near peak-fT density at itail
-xr1     vcc  on  0       rsil w={wr} l={lr}      ; rl = swing/itail
-xr2     vcc  op  0       rsil w={wr} l={lr}      ; rl = swing/itail
+xr1     vcc  on  0       rppd w={wr} l={lr}      ; rl = swing/itail
+xr2     vcc  op  0       rppd w={wr} l={lr}      ; rl = swing/itail
+xc1     on   0   cap_cmim w={cs} l={cs}          ; delay capacitor, none at cs = 0
+xc2     op   0   cap_cmim w={cs} l={cs}          ; delay capacitor, none at cs = 0
 itail   tail 0   {itail}                         ; ideal tail, table bench only
 cwp     op   0   5f                              ; wire estimate
 cwn     on   0   5f                              ; wire estimate

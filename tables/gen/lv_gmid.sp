@@ -1,7 +1,7 @@
 sg13_lv gm/ID table deck
 * ------------------------------------------------------------------
 * lv_gmid.sp
-* sg13_lv gm/ID, ID/W and fT against VGS
+* sg13_lv gm/ID, ID/W, fT and VDSsat against VGS and VDS
 * ------------------------------------------------------------------
 .include header.spice
 
@@ -26,26 +26,31 @@ xmu     gu gu 0  0  sg13_lv_nmos w=10u l=0.5u ng=1
 iu      s  gu dc 100u
 
 .control
+foreach vdsv 0.3 0.6 0.9 1.2
 foreach lenv 0.13u 0.5u
   let step = 0
-  while step <= 44
-    let vg = 0.1 + step*0.025
+  while step <= 22
+    let vg = 0.1 + step*0.05
     set vgv = $&vg
     alterparam len = $lenv
     alterparam vgs = $vgv
+    alterparam vds = $vdsv
     reset
     op
     set idn = $&i(vdn)
     set idp = $&i(vdp)
     set gmn = $&@n.xmn.nsg13_lv_nmos[gm]
     set gmp = $&@n.xmp.nsg13_lv_pmos[gm]
+    set vdsatn = $&@n.xmn.nsg13_lv_nmos[vdss]
+    set vdsatp = $&@n.xmp.nsg13_lv_pmos[vdss]
     ac lin 1 1e6 1e6
     let cggn = abs(imag(i(vgn)))/(2*pi*1e6)
     let cggp = abs(imag(i(vgp)))/(2*pi*1e6)
-    echo "ROW nmos $lenv $vgv $idn $gmn $&cggn"
-    echo "ROW pmos $lenv $vgv $idp $gmp $&cggp"
+    echo "ROW nmos $vdsv $lenv $vgv $idn $gmn $&cggn $vdsatn"
+    echo "ROW pmos $vdsv $lenv $vgv $idp $gmp $&cggp $vdsatp"
     let step = step + 1
   end
+end
 end
 
 alterparam len = 0.5u
