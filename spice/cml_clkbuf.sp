@@ -1,38 +1,39 @@
 * ============================================================================
 * cml_clkbuf.sp
-* HBT CML clock buffer with settable delay
+* HBT CML clock buffer with rppd loads and delay capacitor
 * ============================================================================
 
-.subckt cml_clkbuf inp inn outp outn vcc gnd nbias itail=2m swing=0.3
+* cside is the side of each output's cap_cmim delay capacitor. At cside = 0
+* the capacitor has no area and is not drawn.
+.subckt cml_clkbuf inp inn outp outn vcc gnd nbias itail=2m swing=0.25 nx=1 cside=0
 
-.param nx     = {max(1, floor(itail/2.5m+0.5))}
-.param rload  = {swing/itail}
-.param lload  = {(rload-6)*1.01u/7}
+.param units  = {max(1, floor(itail/122u + 0.5))}
+.param rload  = {swing/(units*122u)}
+.param wload  = {max(1u, itail*1u/1m)}
+.param lload  = {(rload - 70e-6/wload)*(wload + 6n)/260}
 .param wshift = {max(1u, itail*1u/1m)}
-.param lshift = {(0.6/itail-90e-6/wshift)*wshift/260}
+.param lshift = {(0.65/(units*122u) - 70e-6/wshift)*(wshift + 6n)/260}
 
 * loads
-xrlp vcc outp gnd  rsil w=1u l={lload}            $ swing / itail sets the delay
-xrln vcc outn gnd  rsil w=1u l={lload}
+xrlp vcc outp gnd  rppd w={wload} l={lload}       $ swing / tail, sets the delay with cside
+xrln vcc outn gnd  rppd w={wload} l={lload}
 
 * input pair
-xq1  outn inp ep gnd  npn13G2 Nx={nx}             $ one emitter per 2.5 mA, near the 2.3 mA peak-fT current (npn13g2_peak.txt)
+xq1  outn inp ep gnd  npn13G2 Nx={nx}             $ under 1.6 mA an emitter, the peak at VCE 0.4 V (npn13g2_peak.txt)
 xq2  outp inn ep gnd  npn13G2 Nx={nx}
 
-* Level shift resistor. It drops 0.6 V so that the mirror's VDS stays under
+* Level shift resistor. It drops 0.65 V so that the mirror's VDS stays under
 * 1.2 V while the pair's emitter sits one VBE below vcc. A diode-connected
 * HBT here ran away thermally in the operating-point iterations of the lane.
-xrsh ep et gnd  rppd w={wshift} l={lshift}        $ 0.6 V / itail, 1 um per mA
+xrsh ep et gnd  rppd w={wshift} l={lshift}        $ 0.65 V at the tail current, 1 um per mA
 
 * tail
-xmt  et nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={itail/100u}
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror unit, itail, VDSsat 0.186 V (lv_gmid.txt)
+xmt  et nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={units}
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 122 uA each near 0.95 V VDS (lv_mirror.txt, typical)
 
-* Delay capacitors. Without them a copy gives only 3 to 10 ps (cml_delay.txt).
-* With them 1 mA at 0.4 V gives about 25 ps; keep swing + 0.4 V under VBE
-* at itail so that the on-side VCE stays above 0.4 V.
-xcdp outp gnd  cap_cmim w=7u l=7u                 $ 73.5 fF, smallest MIM cell
-xcdn outn gnd  cap_cmim w=7u l=7u
+* delay capacitors
+xcdp outp gnd  cap_cmim w={cside} l={cside}       $ 1.5 fF/um2, delay set by rppd and cap_cmim alone
+xcdn outn gnd  cap_cmim w={cside} l={cside}
 
 * wire estimates
 cwop outp gnd  5f                                 $ wire estimate, output

@@ -1,53 +1,48 @@
 * ============================================================================
 * cml_latch.sp
-* HBT CML latch with clock level-shift followers
+* HBT CML latch with rppd loads
 * ============================================================================
 
-.subckt cml_latch dp dn ckp ckn qp qn vcc gnd nbias itail=1m
+* The clock pins take a net that its driver has already shifted 0.65 V below
+* vcc (cml_clkdrv), so the clock pair sits one level under the data pair
+* without followers of its own.
+.subckt cml_latch dp dn ckp ckn qp qn vcc gnd nbias itail=1m swing=0.25 nx=1
 
-.param rload  = {0.3/itail}
-.param lload  = {(rload-6)*1.01u/7}
-.param ifol   = {itail/5}
-.param lshift = {(0.55/ifol-45)*1u/260}
-.param ldegen = {(0.15/itail-4.5)*2.01u/7}
+.param units  = {max(1, floor(itail/120u + 0.5))}
+.param rload  = {swing/(units*120u)}
+.param wload  = {max(1u, itail*1u/1m)}
+.param lload  = {(rload - 70e-6/wload)*(wload + 6n)/260}
+.param ldegen = {(0.15/(units*120u) - 4.5)*2.01u/7}
+.param lbleed = {(0.65/(0.03*units*120u) - 300)*0.5u/1360}
 
 * loads
-xrlp vcc qp gnd  rsil w=1u l={lload}              $ 0.3 V / itail
-xrln vcc qn gnd  rsil w=1u l={lload}
+xrlp vcc qp gnd  rppd w={wload} l={lload}         $ swing / tail, rppd holds the swing within its own 9 % spread
+xrln vcc qn gnd  rppd w={wload} l={lload}
 
 * data pair
-xq1  qn dp ed gnd  npn13G2 Nx=1                   $ Nx=1: 367, 397 and 396 GHz at 1, 1.5 and 3 mA, peak 407 GHz at 2.3 mA (npn13g2_ft.txt, npn13g2_peak.txt)
-xq2  qp dn ed gnd  npn13G2 Nx=1
+xq1  qn dp ed gnd  npn13G2 Nx={nx}                $ Nx=1 to 1.5 mA, Nx=2 at 2.3 mA: under 1.6 mA an emitter, the peak at VCE 0.4 V (npn13g2_peak.txt)
+xq2  qp dn ed gnd  npn13G2 Nx={nx}
 
 * hold pair
-xq3  qn qp eh gnd  npn13G2 Nx=1                   $ as the data pair
-xq4  qp qn eh gnd  npn13G2 Nx=1
+xq3  qn qp eh gnd  npn13G2 Nx={nx}                $ as the data pair
+xq4  qp qn eh gnd  npn13G2 Nx={nx}
 
 * clock pair
-xq5  ed cks et gnd  npn13G2 Nx=1                  $ full itail, as the data pair
-xq6  eh ckr et gnd  npn13G2 Nx=1
+xq5  ed ckp et gnd  npn13G2 Nx={nx}               $ full tail, as the data pair, VCE near the 0.65 V clock shift
+xq6  eh ckn et gnd  npn13G2 Nx={nx}
 
 * Idle pair bleed. The unselected pair's emitter floats up toward its bases,
 * which takes its low-side VCE under 0.4 V and makes the clock pair discharge
-* it at the next edge; about 90 uA holds it near its active level.
-xrbd ed et gnd  rhigh w=0.5u l=3u                 $ 9 kohm, 90 uA at 0.85 V
-xrbh eh et gnd  rhigh w=0.5u l=3u
-
-* clock followers
-xq7  vcc ckp cks gnd  npn13G2 Nx=1                $ smallest device, 181 to 322 GHz at itail/5 (npn13g2_ft.txt)
-xq8  vcc ckn ckr gnd  npn13G2 Nx=1
-xrsp cks fsp gnd  rppd w=1u l={lshift}            $ drops 0.55 V to hold the sink's VDS under 1.2 V
-xrsn ckr fsn gnd  rppd w=1u l={lshift}
-xmfp fsp nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={ifol/100u}
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror unit, itail/5 per follower, VDSsat 0.186 V (lv_gmid.txt)
-xmfn fsn nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={ifol/100u}
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* it at the next edge. The bleed is held to 3 % of the tail because a held
+* state against opposite data moves the swing by twice the bleed.
+xrbd ed et gnd  rhigh w=0.5u l={lbleed}           $ 3 % of the tail at the 0.65 V clock shift
+xrbh eh et gnd  rhigh w=0.5u l={lbleed}
 
 * Tail. The degeneration resistor keeps the mirror's drain capacitance off
 * the clock pair's emitters, which dip by half the clock swing at each edge.
-xrt  et etn gnd  rsil w=2u l={ldegen}             $ 0.15 V at itail
-xmt  etn nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={itail/100u}
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror unit, itail, VDSsat 0.186 V (lv_gmid.txt)
+xrt  et etn gnd  rsil w=2u l={ldegen}             $ 0.15 V at the tail current
+xmt  etn nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={units}
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 120 uA each near 0.85 V VDS (lv_mirror.txt, typical)
 
 * wire estimates
 cwqp qp  gnd  3f                                  $ wire estimate, output
@@ -56,7 +51,5 @@ cwed ed  gnd  1f                                  $ wire estimate
 cweh eh  gnd  1f                                  $ wire estimate
 cwet et  gnd  1f                                  $ wire estimate
 cwen etn gnd  2f                                  $ wire estimate
-cwcs cks gnd  2f                                  $ wire estimate
-cwcr ckr gnd  2f                                  $ wire estimate
 
 .ends cml_latch

@@ -16,16 +16,16 @@
 * ----------------------------------------------------------------------------
 * Shaping stage
 * ----------------------------------------------------------------------------
-xr1p vcc s1p gnd  rppd w=4u l=2.8u                $ 200 ohm, 0.2 V swing at 1 mA holds the pair VCE over 0.4 V
+xr1p vcc s1p gnd  rppd w=4u l=2.8u                $ 200 ohm, 0.23 V swing at 1.15 mA holds the pair VCE over 0.4 V
 xr1n vcc s1n gnd  rppd w=4u l=2.8u                $ as xr1p
 xc1p s1p vcc  cap_cmim w=9.9u l=9.9u              $ 147 fF, about 35 ps with rppd and the parasitics
 xc1n s1n vcc  cap_cmim w=9.9u l=9.9u              $ as xc1p
 
-xq1  s1n inp e1 gnd  npn13G2 Nx=1                 $ 367 GHz at 1 mA (npn13g2_ft.txt), smallest device
+xq1  s1n inp e1 gnd  npn13G2 Nx=1                 $ 1.15 mA, under the 1.36 mA peak at VCE 0.4 V (npn13g2_peak.txt), smallest device
 xq2  s1p inn e1 gnd  npn13G2 Nx=1                 $ as xq1
 xq3  e1 e1 t1 gnd  npn13G2 Nx=1                   $ diode drop holds the sink's VDS at 0.4 to 0.8 V
 xmt1 t1 nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=10
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror unit (gm/ID 10 at 100 uA, lv_gmid.txt), 1 mA shaping tail
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 10 units, 115 uA each near 0.7 V VDS (lv_mirror.txt, typical), 1.15 mA shaping tail
 
 * ----------------------------------------------------------------------------
 * Correction injectors
@@ -120,14 +120,14 @@ xsbn sn vdd db gnd  sg13_hv_nmos w=1u l=0.45u m=2  ad=0.34p as=0.34p pd=2.68u ps
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-xr2p vcc outp gnd  rppd w=4u l=2.8u               $ 200 ohm, 0.3 V swing at 1.5 mA, 3.7 ps delay (cml_delay.txt)
-xr2n vcc outn gnd  rppd w=4u l=2.8u               $ as xr2p
+xr2p vcc outp gnd  rppd w=4u l=2.3u               $ 167 ohm, 0.25 V swing at 1.5 mA holds the next pair's VCE over 0.4 V hot
+xr2n vcc outn gnd  rppd w=4u l=2.3u               $ as xr2p
 
-xq5  outn s1p e2 gnd  npn13G2 Nx=1                $ 397 GHz at 1.5 mA (npn13g2_ft.txt), smallest device
+xq5  outn s1p e2 gnd  npn13G2 Nx=1                $ 1.5 mA, under the 1.66 mA peak at VCE 0.6 V (npn13g2_peak.txt), smallest device
 xq6  outp s1n e2 gnd  npn13G2 Nx=1                $ as xq5
 xq7  e2 e2 t2 gnd  npn13G2 Nx=1                   $ diode drop holds the sink's VDS at 0.4 to 0.8 V
-xmt2 t2 nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=15
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror unit, 1.5 mA output tail
+xmt2 t2 nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=13
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 13 units, 115 uA each near 0.7 V VDS (lv_mirror.txt, typical), 1.5 mA
 
 * ----------------------------------------------------------------------------
 * Wire estimates

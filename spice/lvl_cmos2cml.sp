@@ -26,30 +26,43 @@ cwap    ap   gnd  2f                                                            
 * ---------------------------------------------------------------------------
 * Switching pair and tail
 * ---------------------------------------------------------------------------
-xmpp    ep   ap   tail gnd  sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32u $ 50 uA/um needs VGS 0.66 V (tables/lv_gmid.txt), tail node near 0.5 V
+xmpp    ep   ap   tail gnd  sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32u $ 50 uA/um needs VGS 0.65 V at VDS 0.6 V (lv_gmid.txt), tail node near 0.55 V
 xmpn    en   an   tail gnd  sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32u $ as the other side
-xmt     tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 10 bias units, 1 mA, VDSsat 0.19 V (tables/lv_gmid.txt)
-* The off side's drain floats up through a long run and the next gate edge kicks it further.
-* A small bleed holds it near 1.2 V, which keeps the pair VDS under 1.5 V and the cascode VCE over 0.4 V.
-xmkp    ep   vdd  tail gnd  sg13_lv_nmos w=1u   l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u        $ about 15 uA, costs 4 % of the swing
-xmkn    en   vdd  tail gnd  sg13_lv_nmos w=1u   l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u        $ as the other side
+xmt     tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 10 units, 104 uA each at 0.48 V VDS (lv_mirror.txt, typical), VDSsat 0.19 V (lv_gmid.txt)
+* The off side's drain floats up through a long run and the next gate edge
+* kicks it. The bleed keeps the off cascode at a higher current than the
+* base diode, so the off drain stays under vdd.
+xmkp    ep   vdd  tail gnd  sg13_lv_nmos w=3.5u l=1u ad=1.19p as=1.19p pd=7.68u ps=7.68u     $ about 50 uA at VGS 0.72 V, costs 10 % of the tail
+xmkn    en   vdd  tail gnd  sg13_lv_nmos w=3.5u l=1u ad=1.19p as=1.19p pd=7.68u ps=7.68u     $ as the other side
 cwtail  tail gnd  2f                                                                            $ wire estimate
+xcep    ep   gnd  cap_cmim w=9.9u l=9.9u                                                        $ 147 fF cuts the gate edge's kick on the drain to about 40 mV
+xcen    en   gnd  cap_cmim w=9.9u l=9.9u                                                        $ as the other side
 
 * ---------------------------------------------------------------------------
 * Cascodes and loads
 * ---------------------------------------------------------------------------
-* The cascodes hold the lv pair's drains near 1.1 V and their own VCE inside 0.4 to 1.4 V
-xqcp    yn   vb   ep   gnd  npn13G2 Nx=1                                                        $ Nx=1 at 1 mA, fT 367 GHz and VBE 0.88 V (tables/npn13g2_ft.txt)
+* The cascode base sits one low-current VBE above vdd, so the lv pair's drains
+* stay at or under vdd in either state and every lv terminal pair is held
+* under 1.26 V. The cascodes take the rest of vcc.
+xqcp    yn   vb   ep   gnd  npn13G2 Nx=1                                                        $ Nx=1 at 1 mA, fT 370 GHz at VCE 1.2 V (npn13g2_ft.txt)
 xqcn    yp   vb   en   gnd  npn13G2 Nx=1                                                        $ as the other side
-xrlp    vcc  yp   gnd  rsil w=1u l=43.9u                                                        $ 316 ohm, 0.3 V at the 0.95 mA left after the bleed
-xrln    vcc  yn   gnd  rsil w=1u l=43.9u                                                        $ as the other side
+* The loads hang 0.1 V below vcc, which holds the off cascode's VCE under
+* 1.4 V at 2.625 V and gives the next latch's data pair 0.1 V more VCE.
+xrsh    vcc  top  gnd  rppd w=2u l=0.5u                                                         $ 100 ohm, 0.1 V at the whole tail
+xrlp    top  yp   gnd  rppd w=1u l=0.83u                                                        $ 285 ohm, 0.25 V at the 0.94 mA tail less both bleeds
+xrln    top  yn   gnd  rppd w=1u l=0.83u                                                        $ as the other side
+cwtop   top  gnd  2f                                                                            $ wire estimate
 cwyp    yp   gnd  5f                                                                            $ wire estimate
 cwyn    yn   gnd  5f                                                                            $ wire estimate
 
 * ---------------------------------------------------------------------------
-* Cascode base at 0.81 vcc
+* Cascode base at vdd plus one VBE
 * ---------------------------------------------------------------------------
-xrbt    vcc  vb   gnd  rppd w=0.5u l=17.5u                                                      $ 9.5 k, 50 uA divider
-xrbb    vb   gnd  gnd  rppd w=0.5u l=78.6u                                                      $ 40.5 k, the ratio tracks vcc
-xcb     vb   gnd  cap_cmim w=10u l=10u                                                          $ 150 fF holds vb while the bases swap charge
+* The diode runs at 2.5 uA an emitter against 50 uA in an off cascode, so
+* the off drain sits about 75 mV under vdd, and a gate edge's kick through
+* the pair's Cgd still leaves it under 1.26 V.
+xrbt    vcc  vb   gnd  rppd w=0.5u l=58u                                                        $ 30 kohm, about 20 uA from vcc less vb
+xqb     vb   vb   vdd  gnd  npn13G2 Nx=8                                                        $ 2.5 uA an emitter, 3 VT under an off cascode's VBE
+xcb     vb   gnd  cap_cmim w=7u l=7u                                                            $ 74 fF, smallest cell, holds vb while the bases swap charge
+cwvb    vb   gnd  2f                                                                            $ wire estimate
 .ends lvl_cmos2cml

@@ -8,29 +8,29 @@
 .subckt chain_taps ep en op on chp chn selp seln s0 s1 s2 s3 s4 s5 y0p y0n y1p y1n y2p y2n y3p y3n y4p y4n y5p y5n vcc vdd gnd nbias
 
 * retime, one latch on even and two on odd
-xre  ep en chp chn e0p e0n vcc gnd nbias cml_latch itail=3m
-xro1 op on chp chn r0p r0n vcc gnd nbias cml_latch itail=3m
-xro2 r0p r0n chn chp o0p o0n vcc gnd nbias cml_latch itail=3m
+xre  ep en chp chn e0p e0n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xro1 op on chp chn r0p r0n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xro2 r0p r0n chn chp o0p o0n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
 
 * one-UI shifts, the streams swap at each position
-xse1 o0p o0n chp chn e1p e1n vcc gnd nbias cml_latch itail=3m
-xso1 e0p e0n chn chp o1p o1n vcc gnd nbias cml_latch itail=3m
-xse2 o1p o1n chp chn e2p e2n vcc gnd nbias cml_latch itail=3m
-xso2 e1p e1n chn chp o2p o2n vcc gnd nbias cml_latch itail=3m
-xse3 o2p o2n chp chn e3p e3n vcc gnd nbias cml_latch itail=3m
-xso3 e2p e2n chn chp o3p o3n vcc gnd nbias cml_latch itail=3m
-xse4 o3p o3n chp chn e4p e4n vcc gnd nbias cml_latch itail=3m
-xso4 e3p e3n chn chp o4p o4n vcc gnd nbias cml_latch itail=3m
-xse5 o4p o4n chp chn e5p e5n vcc gnd nbias cml_latch itail=3m
-xso5 e4p e4n chn chp o5p o5n vcc gnd nbias cml_latch itail=3m
+xse1 o0p o0n chp chn e1p e1n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xso1 e0p e0n chn chp o1p o1n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xse2 o1p o1n chp chn e2p e2n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xso2 e1p e1n chn chp o2p o2n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xse3 o2p o2n chp chn e3p e3n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xso3 e2p e2n chn chp o3p o3n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xse4 o3p o3n chp chn e4p e4n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xso4 e3p e3n chn chp o4p o4n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xse5 o4p o4n chp chn e5p e5n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
+xso5 e4p e4n chn chp o5p o5n vcc gnd nbias cml_latch itail=2.3m swing=0.25 nx=2
 
 * tap muxes, position k feeds tap k
-xtm0 e0p e0n o0p o0n seln selp t0p t0n vcc gnd nbias cml_mux2 itail=4m
-xtm1 e1p e1n o1p o1n seln selp t1p t1n vcc gnd nbias cml_mux2 itail=4m
-xtm2 e2p e2n o2p o2n seln selp t2p t2n vcc gnd nbias cml_mux2 itail=4m
-xtm3 e3p e3n o3p o3n seln selp t3p t3n vcc gnd nbias cml_mux2 itail=4m
-xtm4 e4p e4n o4p o4n seln selp t4p t4n vcc gnd nbias cml_mux2 itail=4m
-xtm5 e5p e5n o5p o5n seln selp t5p t5n vcc gnd nbias cml_mux2 itail=4m
+xtm0 e0p e0n o0p o0n seln selp t0p t0n vcc gnd nbias cml_mux2 itail=4m swing=0.25 nx=3
+xtm1 e1p e1n o1p o1n seln selp t1p t1n vcc gnd nbias cml_mux2 itail=4m swing=0.25 nx=3
+xtm2 e2p e2n o2p o2n seln selp t2p t2n vcc gnd nbias cml_mux2 itail=4m swing=0.25 nx=3
+xtm3 e3p e3n o3p o3n seln selp t3p t3n vcc gnd nbias cml_mux2 itail=4m swing=0.25 nx=3
+xtm4 e4p e4n o4p o4n seln selp t4p t4n vcc gnd nbias cml_mux2 itail=4m swing=0.25 nx=3
+xtm5 e5p e5n o5p o5n seln selp t5p t5n vcc gnd nbias cml_mux2 itail=4m swing=0.25 nx=3
 
 * predrivers, sign XOR and level shift
 xpd0 t0p t0n s0 y0p y0n vcc vdd gnd nbias predriver itail=6m

@@ -4,11 +4,11 @@
 
 * Retimed 2:1 selector in the three-latch form. Both inputs are captured on
 * the rising edge of ck, then y carries a while ck is high and b while ck is low.
-.subckt retmux_cml ap an bp bn ckp ckn yp yn vcc gnd nbias itail=1m
-xla  ap  an  ckn ckp ra_p ra_n vcc gnd nbias cml_latch itail={itail}
-xlb1 bp  bn  ckn ckp rb_p rb_n vcc gnd nbias cml_latch itail={itail}
-xlb2 rb_p rb_n ckp ckn sb_p sb_n vcc gnd nbias cml_latch itail={itail}
-xsel ra_p ra_n sb_p sb_n ckp ckn yp yn vcc gnd nbias cml_mux2 itail={itail}
+.subckt retmux_cml ap an bp bn ckp ckn yp yn vcc gnd nbias itail=1m nx=1
+xla  ap  an  ckn ckp ra_p ra_n vcc gnd nbias cml_latch itail={itail} swing=0.25 nx={nx}
+xlb1 bp  bn  ckn ckp rb_p rb_n vcc gnd nbias cml_latch itail={itail} swing=0.25 nx={nx}
+xlb2 rb_p rb_n ckp ckn sb_p sb_n vcc gnd nbias cml_latch itail={itail} swing=0.25 nx={nx}
+xsel ra_p ra_n sb_p sb_n ckp ckn yp yn vcc gnd nbias cml_mux2 itail={itail} swing=0.25 nx={nx}
 
 * wire estimates
 cw_rap ra_p gnd 3f
@@ -38,14 +38,14 @@ xlv6 l6 a6p a6n vdd vcc gnd nbias lvl_cmos2cml
 xlv7 l7 a7p a7n vdd vcc gnd nbias lvl_cmos2cml
 
 * 8 to 4 lanes, 2.5 Gb/s
-xr1_0 a0p a0n a4p a4n c1p c1n b0p b0n vcc gnd nbias retmux_cml itail=1m
-xr1_1 a1p a1n a5p a5n c1p c1n b1p b1n vcc gnd nbias retmux_cml itail=1m
-xr1_2 a2p a2n a6p a6n c1p c1n b2p b2n vcc gnd nbias retmux_cml itail=1m
-xr1_3 a3p a3n a7p a7n c1p c1n b3p b3n vcc gnd nbias retmux_cml itail=1m
+xr1_0 a0p a0n a4p a4n c1p c1n b0p b0n vcc gnd nbias retmux_cml itail=1m nx=1
+xr1_1 a1p a1n a5p a5n c1p c1n b1p b1n vcc gnd nbias retmux_cml itail=1m nx=1
+xr1_2 a2p a2n a6p a6n c1p c1n b2p b2n vcc gnd nbias retmux_cml itail=1m nx=1
+xr1_3 a3p a3n a7p a7n c1p c1n b3p b3n vcc gnd nbias retmux_cml itail=1m nx=1
 
 * 4 to 2 lanes, 5 Gb/s
-xr2_0 b0p b0n b2p b2n c2p c2n ep en vcc gnd nbias retmux_cml itail=1.5m
-xr2_1 b1p b1n b3p b3n c2p c2n op on vcc gnd nbias retmux_cml itail=1.5m
+xr2_0 b0p b0n b2p b2n c2p c2n ep en vcc gnd nbias retmux_cml itail=1.5m nx=2
+xr2_1 b1p b1n b3p b3n c2p c2n op on vcc gnd nbias retmux_cml itail=1.5m nx=2
 
 * wire estimates
 cw_a0p a0p gnd 10f
