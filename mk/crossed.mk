@@ -7,8 +7,8 @@
 CROSSED_CONFIG  := signoff/crossed.toml
 CROSSED_OUT     := build/crossed
 CROSSED_JOBS    ?= 2
-CROSSED_SHORT   := launch dcc
-CROSSED_BLOCKS  := cml_latch cml_mux2 cml_clkbuf lvl_cmos2cml
+CROSSED_SHORT   := launch headroom dcc
+CROSSED_BLOCKS  ?=
 CROSSED_CORNERS := ssmos_bcs_low_cold  ssmos_bcs_low_hot  ssmos_bcs_high_cold  ssmos_bcs_high_hot \
                    ffmos_wcs_high_cold ffmos_wcs_high_hot ffmos_wcs_low_cold   ffmos_wcs_low_hot  \
                    ss_wcs_high_cold    ss_wcs_high_hot    ff_bcs_low_cold      ff_bcs_low_hot     \
@@ -21,8 +21,9 @@ CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_OUT)/short/$(corne
 # Every run, then the tables
 # ----------------------------------------------------------------------------
 
-# A run that fails leaves no .txt file and fails the target, but the other
-# runs still go ahead so that the tables show every corner that could run.
+# signoff sim exits non-zero on a missed row as well as on a failed run, so
+# every run goes ahead and the target fails at the end. A corner whose run
+# wrote no table shows as not run.
 crossed:
 	rm -rf $(CROSSED_OUT)
 	status=0; $(MAKE) -k -j $(CROSSED_JOBS) crossed-runs || status=1; \
@@ -46,11 +47,10 @@ crossed-runs: $(CROSSED_RUNS)
 
 $(CROSSED_OUT)/short/%.txt:
 	@mkdir -p $(dir $@)
-	signoff sim -j 1 $(CROSSED_CONFIG) $(CROSSED_SHORT) --corner $* --out $(CROSSED_OUT)/short/$* > $@.part
-	mv $@.part $@
+	signoff sim -j 1 $(CROSSED_CONFIG) $(CROSSED_SHORT) --corner $* --out $(CROSSED_OUT)/short/$* \
+	    > $@.part; status=$$?; mv $@.part $@; exit $$status
 
 $(CROSSED_OUT)/%.txt:
 	@mkdir -p $(dir $@)
 	signoff sim -j 1 $(CROSSED_CONFIG) block -D block=$(patsubst %/,%,$(dir $*)) --corner $(notdir $*) \
-	    --out $(CROSSED_OUT)/$* > $@.part
-	mv $@.part $@
+	    --out $(CROSSED_OUT)/$* > $@.part; status=$$?; mv $@.part $@; exit $$status

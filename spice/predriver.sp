@@ -6,6 +6,7 @@
 .subckt predriver inp inn sign outp outn vcc vdd gnd nbias itail=6m
 .param ipair = {itail*2/3}
 .param ifollow = {itail/6}
+.param ibleed = 100u
 
 * sign decode
 xmsp signb sign vdd vdd  sg13_lv_pmos w=2u l=0.13u
@@ -47,6 +48,10 @@ xmsb eb sign tail gnd  sg13_lv_nmos w=100u l=0.13u
 +    ad=34p as=34p pd=200.68u ps=200.68u            $ as xmsa
 xmt  tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={ipair/100u}
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ selector tail, bias unit per 100 uA
+xmba ea nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ 100 uA bleed, holds the idle pair a VBE under its bases, open switch under 1.26 V
+xmbb eb nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ as xmba
 cwtl tail gnd 3f                                    $ wire estimate
 
 * cascodes
@@ -56,8 +61,11 @@ cwcp cep gnd 3f                                     $ wire estimate
 cwcn cen gnd 3f                                     $ wire estimate
 
 * loads and level shift
-xrs  vcc cb gnd  rppd w=10u l={(0.29/ipair-7)*10.006u/260}
-+                                                   $ 72.5 ohm, high level and cascode bases 0.29 V below vcc
+xrsa vcc sh gnd  rsil w=10u l={(0.135/(ipair+2*ibleed)-0.9)*10u/7}
++                                                   $ 32 ohm, half the shift, +3100 ppm/K raises it hot
+xrsb sh cb gnd  rppd w=10u l={(0.135/(ipair+2*ibleed)-7)*10.006u/260}
++                                                   $ 32 ohm, high level and cascode bases 0.27 V below vcc
+cwsh sh gnd 2f                                      $ wire estimate
 xrlp cb outp gnd  rppd w=6u l={(0.3/ipair-70/6)*6.006u/260}
 +                                                   $ 75 ohm, 0.3 V swing
 xrln cb outn gnd  rppd w=6u l={(0.3/ipair-70/6)*6.006u/260}
