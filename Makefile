@@ -35,6 +35,7 @@ check: cpp
 	$(MAKE) unit
 	$(MAKE) channel-test
 	signoff run $(CONFIG)
+	signoff run signoff/crossed.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

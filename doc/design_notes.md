@@ -38,9 +38,25 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Offset DAC unit too small.** A 1.1 um unit gave 7.5 uA instead of 10.8 uA (narrow-width effect). The unit is 1.65 um wide.
 
-**Level shift at the crossed corners.** The predriver's high level sat 0.4 V below vcc, dropped by its own 4 mA tail current across 100 ohm of rppd. That current comes from an lv mirror unit, whose current rises with VDS and most at ff, and rppd is 10 % high at wcs. At ff MOS with wcs passives, 1.26 V, 2.625 V and 0 C the main tap's off-side HBT therefore reached 1.514 V of VCE, over the 1.4 V design bound (launch bench). A cascode on the predriver tail does not fit, because the tail's VDS falls to about 0.34 V at the cold corner. The drop is now one 72.5 ohm rppd (0.29 V at 4 mA) that also sets the cascode bases, which gave the cascodes about 0.15 V more VCE. The drop cannot go much lower, because a tail unit of a zero-weight tap sees vcc less the drop less its base line. With a 0.27 V drop that unit reached 1.402 V at ss MOS with bcs passives, 2.625 V and 110 C. With 0.29 V the largest VCE over the locked and crossed corners is 1.388 V at ff MOS with wcs passives, 2.625 V and 0 C, and 1.382 V at ss MOS with bcs passives, 2.625 V and 110 C (launch bench at all 17 corners). Both bounds hold with 12 to 18 mV to spare, because the drop still follows the tail current and rppd. Launch swing and edges did not move (970 mVppd at cold, 24.4 ps rise at typical).
+**Level shift at the crossed corners.** The predriver's high level sat 0.4 V below vcc, dropped by its own 4 mA tail current across 100 ohm of rppd. That current comes from an lv mirror unit, whose current rises with VDS and most at ff, and rppd is 10 % high at wcs. At ff MOS with wcs passives, 1.26 V, 2.625 V and 0 C the main tap's off-side HBT therefore reached 1.514 V of VCE, over the 1.4 V design bound (launch bench). A cascode on the predriver tail does not fit, because the tail's VDS falls to about 0.34 V at the cold corner.
 
-**Zero-weight tap pairs near saturation.** A pair whose tap weight is zero carries only its 1 uA keep-alive current, so its emitter hangs a small VBE under the predriver's high level. When the main tap pulls a pad down, that pair's VCE falls to 0.21 V at ss MOS with bcs passives, 2.625 V and 110 C, and to 0.24 V at slow (launch bench, launch_vce.txt). The lower predriver drop took about 0.1 V off these figures. Such a pair carries no signal current and its base-collector junction stays under 0.5 V forward, so this is recorded and not corrected.
+The drop has a floor as well as a ceiling. A pair that steers current sees the drop plus its VBE, which is largest cold. A tail unit of a zero-weight tap sees about vcc less the drop less its base line, which is largest hot at 2.625 V. The attempts are listed below, with the largest predriver or driver HBT VCE on the launch bench (FFE off) and on the headroom bench (long preset). The three crossings of the last columns are ff MOS with wcs passives at 2.625 V and 0 C, the same at 110 C, and ss MOS with bcs passives at 2.625 V and 110 C.
+
+| drop | launch bench, largest VCE (V) | headroom bench at the three crossings (V) |
+|---|---|---|
+| 0.4 V in rppd (first cut) | 1.514, ff MOS wcs 0 C | not run |
+| 0.27 V in rppd | 1.402, zero-weight tail unit, ss MOS bcs 110 C | not run |
+| 0.29 V in rppd | 1.388, ff MOS wcs 0 C | 1.423, 1.359, 1.409 |
+| 0.29 V, half in rsil | 1.403, ff MOS wcs 110 C (three crossings only) | 1.414, 1.415, 1.383 |
+| 0.276 V, half in rsil, selector bleeds | 1.389, ff MOS wcs 110 C (three crossings only) | 1.404, 1.399, 1.389 |
+
+The drop is now 0.27 V across 32 ohm of rsil and 32 ohm of rppd in series, which also set the cascode bases. The rsil half rises by 3100 ppm/K, so the drop grows hot, where the tail unit needs it and the pair's VBE is lower. The cascodes gained about 0.15 V of VCE from the move of their bases. Launch swing and edges did not move (970 mVppd at cold, 24.3 ps rise at typical, launch bench).
+
+**Open sign switch over 1.26 V.** The selector pair of the unused sign carries no current, so its common emitter floated up to within some 0.3 V of its bases and the open lv sign switch below it saw 1.49 V at ss MOS with bcs passives, 2.625 V and 110 C (headroom bench). Each selector emitter now carries a 100 uA bleed from one bias unit, which holds the idle pair a VBE under its bases and the open switch at 1.27 V or less. The idle pair steers its bleed against the active one, so the drop resistors carry 4.2 mA while the differential current stays 4 mA.
+
+**Sign inverter kicked past vdd.** The sign inverter drives the gate of a 100 um switch whose drain moves with the data, and that gate is kicked 10 to 25 mV beyond the rails, so the inverter's terminals see up to 1.28 V at 1.26 V of vdd (headroom bench, ff MOS with wcs passives, 2.625 V and 0 C). This is not corrected yet.
+
+**Zero-weight tap pairs near saturation.** A pair whose tap weight is zero carries only its 1 uA keep-alive current, so its emitter hangs a small VBE under the predriver's high level. When the main tap pulls a pad down, that pair's VCE falls to about 0.2 V at ss MOS with bcs passives, 2.625 V and 110 C (launch bench, launch_vce.txt). Such a pair carries no signal current and its base-collector junction stays under 0.5 V forward, so this is recorded and not corrected.
 
 ## 4 Duty corrector
 
@@ -73,3 +89,10 @@ Each note records a design failure met while the first-cut blocks and the lane w
 ## 7 Testbenches
 
 **Block testbenches ran only inside signoff.** The unit testbenches in benches/blocks included header.spice and cells.spice, which signoff writes into its own run folder, so no target could run them from the tree. signoff supplies the models and cells of a deck bench itself and stops on an include that it cannot find. The includes were dropped, and glowtap.toml carries one deck bench, block, whose deck is chosen with `-D block=NAME` (`make block NAME=dcc CORNER=slow`). signoff run leaves out a bench that no row names and notes it as not run, so the block bench costs CI nothing.
+
+**Crossed corners.** The locked corners move MOS process, passives and HBT spread together and hold both supplies at the same end. `make crossed` runs the launch, headroom and duty corrector benches at the 13 crossings that they leave out, and signoff/crossed.toml holds the cases below as rows. The figures come from `signoff run signoff/crossed.toml`.
+
+**Internal CML swing at the crossings (open).** The rppd-loaded CML stages swing 0.197 to 0.211 V at ss MOS with bcs passives, 1.14 V, 2.375 V and 0 C, against 0.2125 V (0.25 V less 15 %), and up to 0.301 V at ff MOS with wcs passives, 2.625 V and 0 C, against 0.2875 V. The clock driver swings 0.235 to 0.368 V against 0.255 to 0.345 V. Their tails come from the nbias mirror, which carries some 8 % less at ss and cold and 10 to 17 % more at ff (lv_mirror.txt), while rppd moves 10 % either way, and the two multiply. At the ss crossing the smallest CML VCE is also 0.338 V. This is not fixed yet.
+
+**Level converter cascode and offset DAC at the hot crossings (open).** At ss MOS with bcs passives, 2.625 V and 110 C a level converter cascode reaches 1.438 V of VCE, and the offset DAC's lv units see 1.35 V across their terminals. This is not fixed yet.
+
