@@ -49,8 +49,9 @@ The drop has a floor as well as a ceiling. A pair that steers current sees the d
 | 0.29 V in rppd | 1.388, ff MOS wcs 0 C | 1.423, 1.359, 1.409 |
 | 0.29 V, half in rsil | 1.403, ff MOS wcs 110 C (three crossings only) | 1.414, 1.415, 1.383 |
 | 0.276 V, half in rsil, selector bleeds | 1.389, ff MOS wcs 110 C (three crossings only) | 1.404, 1.399, 1.389 |
+| 0.27 V, half in rsil, selector bleeds | 1.380, ff MOS wcs 110 C | 1.397, 1.390, 1.395 |
 
-The drop is now 0.27 V across 32 ohm of rsil and 32 ohm of rppd in series, which also set the cascode bases. The rsil half rises by 3100 ppm/K, so the drop grows hot, where the tail unit needs it and the pair's VBE is lower. The cascodes gained about 0.15 V of VCE from the move of their bases. Launch swing and edges did not move (970 mVppd at cold, 24.3 ps rise at typical, launch bench).
+The drop is now 0.27 V across 32 ohm of rsil and 32 ohm of rppd in series, which also set the cascode bases, and the last row holds at all 17 corners on the launch bench and at all 13 crossings on the headroom bench (`make crossed`). The rsil half rises by 3100 ppm/K, so the drop grows hot, where the tail unit needs it and the pair's VBE is lower. The cascodes gained about 0.15 V of VCE from the move of their bases. Launch swing and edges did not move (970 mVppd at cold, 24.3 ps rise at typical, launch bench).
 
 **Open sign switch over 1.26 V.** The selector pair of the unused sign carries no current, so its common emitter floated up to within some 0.3 V of its bases and the open lv sign switch below it saw 1.49 V at ss MOS with bcs passives, 2.625 V and 110 C (headroom bench). Each selector emitter now carries a 100 uA bleed from one bias unit, which holds the idle pair a VBE under its bases and the open switch at 1.27 V or less. The idle pair steers its bleed against the active one, so the drop resistors carry 4.2 mA while the differential current stays 4 mA.
 
