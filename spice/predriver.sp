@@ -49,7 +49,7 @@ xmsb eb sign tail gnd  sg13_lv_nmos w=100u l=0.13u
 xmt  tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={ipair/100u}
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ selector tail, bias unit per 100 uA
 xmba ea nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ 100 uA bleed, holds the idle pair a VBE under its bases, open switch under 1.26 V
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ 100 uA bleed, holds the idle pair's emitter a VBE under its bases
 xmbb eb nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ as xmba
 cwtl tail gnd 3f                                    $ wire estimate
