@@ -14,7 +14,7 @@ CROSSED_CORNERS := ssmos_bcs_low_cold  ssmos_bcs_low_hot  ssmos_bcs_high_cold  s
                    ss_wcs_high_cold    ss_wcs_high_hot    ff_bcs_low_cold      ff_bcs_low_hot     \
                    ff_bcs_high_hot
 
-# The three short benches at all 13 crossings took 28.6 CPU minutes.
+# The three short benches at all 13 crossings took 34.9 CPU minutes.
 CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_OUT)/short/$(corner).txt) \
                 $(foreach block,$(CROSSED_BLOCKS),$(foreach corner,$(CROSSED_CORNERS),$(CROSSED_OUT)/$(block)/$(corner).txt))
 
