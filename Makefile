@@ -34,7 +34,7 @@ endif
 
 # Every configuration runs even when an earlier one fails, and the CPU time of
 # each run, signoff and all its simulations, is printed.
-CONFIGS := signoff/glowtap.toml signoff/tx_driver.toml
+CONFIGS := signoff/glowtap.toml signoff/crossed.toml signoff/tx_driver.toml
 
 check: cpp
 	$(MAKE) unit
