@@ -96,8 +96,8 @@ DECK
 # HBT probes
 # ----------------------------------------------------------------------------
 
-# Every npn13G2 of the predrivers and the driver is probed at the collector
-# and emitter nets of its own subcircuit, mapped through the instance ports.
+# Every npn13G2 of the predrivers and the driver is probed at its collector
+# and emitter, with nets mapped down through each level of subcircuits.
 python3 - "$netlist" launch_circuit.sp > launch_probes.txt <<'PY'
 import sys
 
@@ -111,6 +111,10 @@ def lines(path):
             joined.append(text)
     return joined
 
+def instance(words):
+    nets = [w for w in words[1:] if '=' not in w]
+    return words[0], nets[:-1], nets[-1].lower()
+
 subckts = {}
 current = None
 for text in lines(sys.argv[1]):
@@ -118,30 +122,43 @@ for text in lines(sys.argv[1]):
     head = words[0].lower()
     if head == '.subckt':
         current = words[1].lower()
-        subckts[current] = {'ports': [w for w in words[2:] if '=' not in w], 'hbts': []}
+        subckts[current] = {'ports': [w.lower() for w in words[2:] if '=' not in w], 'children': []}
     elif head == '.ends':
         current = None
-    elif current and head.startswith('x') and 'npn13g2' in [w.lower() for w in words]:
-        subckts[current]['hbts'].append((words[0], words[1], words[3]))
+    elif current and head.startswith('x'):
+        subckts[current]['children'].append(instance(words))
+
+def walk(cell, path, ports, found):
+    for name, nets, child in subckts[cell]['children']:
+        def node(net):
+            top = ports.get(net.lower(), f"{path}.{net}")
+            return '0' if top in ('0', 'gnd') else top
+        if child == 'npn13g2':
+            collector, emitter = node(nets[0]), node(nets[2])
+            found.append((f"{path}.{name}",
+                          '0' if collector == '0' else f"v({collector})",
+                          '0' if emitter == '0' else f"v({emitter})"))
+        elif child in subckts:
+            inner = dict(zip(subckts[child]['ports'], [node(n) for n in nets]))
+            walk(child, f"{path}.{name}", inner, found)
 
 count = 0
 for text in lines(sys.argv[2]):
     words = text.split()
     if not words[0].lower().startswith('x'):
         continue
-    nets = [w for w in words[1:] if '=' not in w]
-    cell = nets.pop().lower()
+    name, nets, cell = instance(words)
     if cell not in ('predriver', 'tx_driver'):
         continue
-    if cell not in subckts or not subckts[cell]['hbts']:
+    if cell not in subckts:
+        sys.exit(f"launch: subcircuit {cell} not found")
+    found = []
+    walk(cell, name, dict(zip(subckts[cell]['ports'], nets)), found)
+    if not found:
         sys.exit(f"launch: no HBT found in subcircuit {cell}")
-    ports = dict(zip([p.lower() for p in subckts[cell]['ports']], nets))
-    def node(net):
-        top = ports.get(net.lower(), f"{words[0]}.{net}")
-        return '0' if top in ('0', 'gnd') else f"v({top})"
-    for name, collector, emitter in subckts[cell]['hbts']:
-        print(f"{words[0]}.{name} {node(collector)} {node(emitter)}")
-        count += 1
+    for probe in found:
+        print(*probe)
+    count += len(found)
 if count == 0:
     sys.exit("launch: no HBT probes")
 PY
