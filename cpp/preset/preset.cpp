@@ -3,7 +3,6 @@
 // FFE tap codes for the best far-end eye
 // ------------------------------------------------------------------
 #include <algorithm>
-#include <array>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -12,17 +11,18 @@
 #include <string>
 #include <vector>
 
+#include "../measure/taps.hpp"
+#include "../measure/waveform.hpp"
+
 // ------------------------------------------------------------------
 // Tap set
 // ------------------------------------------------------------------
-constexpr int kTaps      = 6;
-constexpr int kMaxCode   = 31;
-constexpr int kBudget    = 744;                                  // codes x mA, 24 mA in all
-constexpr std::array<int, kTaps>  kFullScale = {6, 20, 12, 6, 6, 6};  // mA
-constexpr std::array<int, kTaps>  kDelay     = {-1, 0, 1, 2, 3, 4};   // UI
-const std::array<const char *, kTaps> kName  = {"pre", "main", "post1", "post2", "post3", "post4"};
+constexpr int    kMaxCode  = 31;
+constexpr double kBudgetMa = 24.0;      // summed tap current of a preset
 
-using Preset = std::array<int, kTaps>;  // signed codes
+std::vector<measure::Tap> taps;         // from the tap table, driver port order
+
+using Preset = std::vector<int>;        // signed codes
 
 struct Pulse {
     int first = 0;                      // UI index of the first sample, main cursor at 0
@@ -34,11 +34,31 @@ struct Pulse {
     }
 };
 
+int tap_count() { return static_cast<int>(taps.size()); }
+
+double tap_current_ma(const Preset &preset, int k) {
+    return taps[k].full_scale_ma * std::abs(preset[k]) / kMaxCode;
+}
+
 bool legal(const Preset &preset) {
-    int sum = 0;
-    for (int k = 0; k < kTaps; ++k)
-        sum += kFullScale[k] * std::abs(preset[k]);
-    return sum <= kBudget;
+    double sum = 0.0;
+    for (int k = 0; k < tap_count(); ++k)
+        sum += tap_current_ma(preset, k);
+    return sum <= kBudgetMa + 1e-9;
+}
+
+int earliest_delay() {
+    int delay = 0;
+    for (const measure::Tap &tap : taps)
+        delay = std::min(delay, tap.delay_ui);
+    return delay;
+}
+
+int latest_delay() {
+    int delay = 0;
+    for (const measure::Tap &tap : taps)
+        delay = std::max(delay, tap.delay_ui);
+    return delay;
 }
 
 // Peak-distortion eye height at the cursor: twice the main cursor less every ISI term.
@@ -46,10 +66,10 @@ double eye_height(const Pulse &pulse, const Preset &preset) {
     int last = pulse.first + static_cast<int>(pulse.value.size()) - 1;
     double cursor = 0.0;
     double isi = 0.0;
-    for (int m = pulse.first + kDelay.front(); m <= last + kDelay.back(); ++m) {
+    for (int m = pulse.first + earliest_delay(); m <= last + latest_delay(); ++m) {
         double y = 0.0;
-        for (int k = 0; k < kTaps; ++k)
-            y += preset[k] * kFullScale[k] / double(kMaxCode) * pulse.at(m - kDelay[k]);
+        for (int k = 0; k < tap_count(); ++k)
+            y += preset[k] * taps[k].full_scale_ma / kMaxCode * pulse.at(m - taps[k].delay_ui);
         if (m == 0)
             cursor = y;
         else
@@ -63,56 +83,56 @@ double eye_height(const Pulse &pulse, const Preset &preset) {
 // ------------------------------------------------------------------
 Preset zero_forcing(const Pulse &pulse) {
     int last = pulse.first + static_cast<int>(pulse.value.size()) - 1;
-    int rows = last - pulse.first + kTaps;
-    std::vector<std::array<double, kTaps>> matrix(rows);
+    const int count = tap_count();
+    int rows = last - pulse.first + latest_delay() - earliest_delay() + 1;
+    std::vector<std::vector<double>> matrix(rows, std::vector<double>(count));
     std::vector<double> target(rows, 0.0);
     for (int r = 0; r < rows; ++r) {
-        int m = pulse.first + kDelay.front() + r;
-        for (int k = 0; k < kTaps; ++k)
-            matrix[r][k] = pulse.at(m - kDelay[k]);
+        int m = pulse.first + earliest_delay() + r;
+        for (int k = 0; k < count; ++k)
+            matrix[r][k] = pulse.at(m - taps[k].delay_ui);
         target[r] = (m == 0) ? 1.0 : 0.0;
     }
 
     // normal equations, Gaussian elimination with pivoting
-    double normal[kTaps][kTaps + 1] = {};
+    std::vector<std::vector<double>> normal(count, std::vector<double>(count + 1, 0.0));
     for (int r = 0; r < rows; ++r)
-        for (int i = 0; i < kTaps; ++i) {
-            for (int j = 0; j < kTaps; ++j)
+        for (int i = 0; i < count; ++i) {
+            for (int j = 0; j < count; ++j)
                 normal[i][j] += matrix[r][i] * matrix[r][j];
-            normal[i][kTaps] += matrix[r][i] * target[r];
+            normal[i][count] += matrix[r][i] * target[r];
         }
-    for (int i = 0; i < kTaps; ++i) {
+    for (int i = 0; i < count; ++i) {
         int pivot = i;
-        for (int j = i + 1; j < kTaps; ++j)
+        for (int j = i + 1; j < count; ++j)
             if (std::fabs(normal[j][i]) > std::fabs(normal[pivot][i]))
                 pivot = j;
-        for (int j = 0; j <= kTaps; ++j)
-            std::swap(normal[i][j], normal[pivot][j]);
-        for (int j = 0; j < kTaps; ++j) {
+        std::swap(normal[i], normal[pivot]);
+        for (int j = 0; j < count; ++j) {
             if (j == i)
                 continue;
             double factor = normal[j][i] / normal[i][i];
-            for (int c = i; c <= kTaps; ++c)
+            for (int c = i; c <= count; ++c)
                 normal[j][c] -= factor * normal[i][c];
         }
     }
-    std::array<double, kTaps> current;  // mA, arbitrary scale
+    std::vector<double> current(count);  // mA, arbitrary scale
     double used = 0.0;
-    for (int k = 0; k < kTaps; ++k) {
-        current[k] = normal[k][kTaps] / normal[k][k];
+    for (int k = 0; k < count; ++k) {
+        current[k] = normal[k][count] / normal[k][k];
         used += std::fabs(current[k]);
     }
 
-    Preset preset{};
-    double scale = 24.0 / used;
-    for (int k = 0; k < kTaps; ++k) {
-        int code = static_cast<int>(std::lround(current[k] * scale * kMaxCode / kFullScale[k]));
+    Preset preset(count, 0);
+    double scale = kBudgetMa / used;
+    for (int k = 0; k < count; ++k) {
+        int code = static_cast<int>(std::lround(current[k] * scale * kMaxCode / taps[k].full_scale_ma));
         preset[k] = std::clamp(code, -kMaxCode, kMaxCode);
     }
     while (!legal(preset)) {
         int widest = 0;
-        for (int k = 1; k < kTaps; ++k)
-            if (kFullScale[k] * std::abs(preset[k]) > kFullScale[widest] * std::abs(preset[widest]))
+        for (int k = 1; k < count; ++k)
+            if (tap_current_ma(preset, k) > tap_current_ma(preset, widest))
                 widest = k;
         preset[widest] -= (preset[widest] > 0) ? 1 : -1;
     }
@@ -124,7 +144,7 @@ Preset zero_forcing(const Pulse &pulse) {
 // ------------------------------------------------------------------
 bool coordinate_pass(const Pulse &pulse, Preset &best, double &best_eye) {
     bool moved = false;
-    for (int k = 0; k < kTaps; ++k)
+    for (int k = 0; k < tap_count(); ++k)
         for (int code = -kMaxCode; code <= kMaxCode; ++code) {
             Preset trial = best;
             trial[k] = code;
@@ -145,12 +165,12 @@ bool neighbourhood_pass(const Pulse &pulse, Preset &best, double &best_eye) {
     const Preset centre = best;
     bool moved = false;
     int combinations = 1;
-    for (int k = 0; k < kTaps; ++k)
+    for (int k = 0; k < tap_count(); ++k)
         combinations *= 2 * kReach + 1;
     for (int index = 0; index < combinations; ++index) {
         Preset trial = centre;
         int rest = index;
-        for (int k = 0; k < kTaps; ++k) {
+        for (int k = 0; k < tap_count(); ++k) {
             trial[k] += rest % (2 * kReach + 1) - kReach;
             rest /= 2 * kReach + 1;
         }
@@ -207,26 +227,34 @@ bool read_pulse(const char *path, Pulse &pulse) {
 }
 
 int main(int argc, char **argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: preset PULSE_SAMPLES\n");
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: preset TAP_TABLE PULSE_SAMPLES\n");
         return 2;
     }
+    try {
+        taps = measure::read_taps(argv[1]);
+    } catch (const measure::MeasureError &error) {
+        std::fprintf(stderr, "preset: %s\n", error.what());
+        return 1;
+    }
     Pulse pulse;
-    if (!read_pulse(argv[1], pulse)) {
-        std::fprintf(stderr, "preset: cannot read pulse samples from %s\n", argv[1]);
+    if (!read_pulse(argv[2], pulse)) {
+        std::fprintf(stderr, "preset: cannot read pulse samples from %s\n", argv[2]);
         return 1;
     }
 
-    Preset main_only{};
-    main_only[1] = kMaxCode;
+    Preset main_only(tap_count(), 0);
+    for (int k = 0; k < tap_count(); ++k)
+        if (taps[k].delay_ui == 0)
+            main_only[k] = kMaxCode;
     Preset from_main = search(pulse, main_only);
     Preset from_zero_forcing = search(pulse, zero_forcing(pulse));
     Preset best = eye_height(pulse, from_zero_forcing) > eye_height(pulse, from_main)
                       ? from_zero_forcing
                       : from_main;
 
-    for (int k = 0; k < kTaps; ++k)
-        std::printf("%-6s %d %2d\n", kName[k], best[k] < 0 ? 1 : 0, std::abs(best[k]));
+    for (int k = 0; k < tap_count(); ++k)
+        std::printf("%-6s %d %2d\n", taps[k].name.c_str(), best[k] < 0 ? 1 : 0, std::abs(best[k]));
     std::printf("eye_height_mv %.1f\n", eye_height(pulse, best));
     return 0;
 }
