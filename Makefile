@@ -6,7 +6,7 @@ CORNER  ?= typical
 CHANNEL ?= long
 CONFIG  := signoff/glowtap.toml
 
-.PHONY: all lane driver check clean
+.PHONY: all lane driver tapdac check clean
 
 all: cpp
 
@@ -24,8 +24,13 @@ driver: cpp
 ifeq ($(CHANNEL),none)
 	signoff sim $(CONFIG) launch --corner $(CORNER)
 else
-	@echo "driver bench with CHANNEL=$(CHANNEL) is not built yet, see signoff/pending" >&2; exit 1
+	DRIVER_CHANNEL=$(CHANNEL) signoff sim $(CONFIG) driver --corner $(CORNER)
 endif
+
+# mismatch samples of the tap_dnl and tap_monotonic rows, typical corner;
+# about an hour of CPU a sample, so it stays out of check
+tapdac: cpp
+	signoff sim benches/tapdac.toml tapdac --corner typical
 
 # ----------------------------------------------------------------------------
 # Checks: unit tests, then sign-off, then the pending list

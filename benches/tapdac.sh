@@ -30,31 +30,32 @@ cd "$SIGNOFF_DIR"
 cat > .spiceinit <<INIT
 set num_threads=1
 set ngbehavior=hsa
+set numdgt=10
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 INIT
 
 # ----------------------------------------------------------------------------
-# Deck
+# Circuit
 # ----------------------------------------------------------------------------
 
-# One DC sweep steps a state source through every tap and code: state
-# t * 32 + c sets tap t to code c and every other tap to 0, so each code is
-# an operating point that starts from the one before it. The tap current is
-# the driver's ground return, which carries every tail and nothing else that
-# moves with the code. The sweep is solved to a relative error of 1e-7,
-# because one LSB of a 6 mA tap is 0.3 % of that current.
+# State t * 32 + c sets tap t to code c and every other tap to 0. The tap
+# current is what the driver draws from its own vcc source, which also feeds
+# the pads and the far-end load, so every collector current is counted and
+# the predriver currents are not.
 {
-    echo "* tap DAC bench"
+    echo "* tap DAC bench circuit"
     echo ".include $header"
     echo ".include $netlist"
     cat <<DECK
 
 * supplies and bias
 vvcc  vcc 0 {vcc}
+vvccd vccd 0 {vcc}
 vvdd  vdd 0 {vdd}
 vhi   hi 0 {vdd}
+vzero lo 0 0
 iiref 0 iref 100u
 xbias iref nbias vdd 0  bias
 
@@ -68,7 +69,6 @@ DECK
     done
     echo
     echo "* predrivers, sign 0"
-    echo "vzero lo 0 0"
     for t in $(seq 0 $((taps - 1))); do
         echo "xpd$t i${t}p i${t}n lo d${t}p d${t}n vcc vdd 0 nbias  predriver"
     done
@@ -83,32 +83,46 @@ DECK
         done
     done
     echo
-    echo "* driver with its own ground return, offset trim at mid code, pads"
-    echo "vgdrv gdrv 0 0"
+    echo "* driver, offset trim at mid code, pads"
     echo "xdrv d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n"
     for t in $(seq 0 $((taps - 1))); do
         echo "+    m${t}_0 m${t}_1 m${t}_2 m${t}_3 m${t}_4"
     done
     cat <<DECK
-+    txp txn vcc vdd gdrv nbias  tx_driver
++    txp txn vccd vdd 0 nbias  tx_driver
 xdac txp txn hi lo lo lo lo lo vcc vdd 0 nbias  offset_dac
-xpadp txp vcc 0  tx_pad
-xpadn txn vcc 0  tx_pad
+xpadp txp vccd 0  tx_pad
+xpadn txn vccd 0  tx_pad
 
 * far-end load
-rfp   txp vcc 50
-rfn   txn vcc 50
+rfp   txp vccd 50
+rfn   txn vccd 50
 cfp   txp 0 200f
 cfn   txn 0 200f
 
-.option reltol=1e-7 abstol=1e-13 vntol=1e-9
+DECK
+} > tapdac_circuit.sp
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# One DC sweep steps the state source through every tap and code, so each
+# state is an operating point. With the kit's mismatch models loaded,
+# ngspice's continuation from one point to the next does not converge on
+# this deck, and each point falls back to gmin stepping from scratch, which
+# costs about 20 CPU s a point.
+cat > tapdac.sp <<DECK
+* tap DAC bench
+.include tapdac_circuit.sp
 .control
 dc vstate 0 $((states - 1)) 1
-wrdata tapdac_sweep.txt i(vgdrv)
+let tapcur = -i(vvccd)
+wrdata tapdac_sweep.txt tapcur
+rusage totiter
 .endc
 .end
 DECK
-} > tapdac.sp
 
 # ----------------------------------------------------------------------------
 # Run and figures
@@ -123,7 +137,9 @@ fi
 [ -s tapdac_sweep.txt ] || { tail -20 tapdac.log >&2; echo "tapdac: no sweep written" >&2; exit 1; }
 times > times.txt
 cpu=$(awk 'NR == 2 { split($1, usr, /[ms]/); split($2, sys, /[ms]/); printf "%.1f", usr[1] * 60 + usr[2] + sys[1] * 60 + sys[2] }' times.txt)
+iterations=$(awk '/Total iterations/ { print $NF }' tapdac.log)
 
 "$bin/tapdac" --taps "$table" --sweep tapdac_sweep.txt --codes $codes
 echo "states = $states"
+echo "newton_iterations = ${iterations:?no iteration count in tapdac.log}"
 echo "cpu_s = $cpu"

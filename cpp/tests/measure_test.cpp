@@ -8,9 +8,11 @@
 #include <string>
 #include <vector>
 
+#include "../measure/dac.hpp"
 #include "../measure/edges.hpp"
 #include "../measure/eye.hpp"
 #include "../measure/prbs.hpp"
+#include "../measure/taps.hpp"
 #include "../measure/waveform.hpp"
 
 using measure::Waveform;
@@ -505,6 +507,134 @@ void test_prbs()
     fails("packing a partial word", [&] { measure::pack_words(measure::prbs7(100)); });
 }
 
+
+// ----------------------------------------------------------------------------
+// Tap DAC linearity
+// ----------------------------------------------------------------------------
+
+// Levels of a 32-code DAC: code k gives offset + lsb * k, plus an error that
+// starts at each listed code and holds for every code above it.
+std::vector<double> dac_levels(double offset, double lsb,
+                               const std::vector<std::pair<int, double>>& steps = {})
+{
+    std::vector<double> levels;
+    for (int k = 0; k < 32; ++k) {
+        double level = offset + lsb * k;
+        for (const auto& step : steps)
+            if (k >= step.first)
+                level += lsb * step.second;
+        levels.push_back(level);
+    }
+    return levels;
+}
+
+void test_dac(const std::string& cases)
+{
+    case_body("ideal 6 mA tap", [&] {
+        measure::DacLinearity dac = measure::dac_linearity(dac_levels(5e-3, 6e-3 / 31));
+        near("LSB 193.548 uA", dac.lsb, 6e-3 / 31, 1e-12);
+        near("ideal DNL 0", dac.dnl_worst, 0.0, 1e-9);
+        near("ideal INL 0", dac.inl_worst, 0.0, 1e-9);
+        report("ideal ramp is monotonic", dac.monotonic, "");
+    });
+
+    // The MSB carries 0.62 LSB too much, so the end-point LSB is 31.62/31 =
+    // 1.02 nominal LSB and the step into code 16 is 1.62/1.02 - 1 = 0.588235.
+    case_body("large MSB", [&] {
+        measure::DacLinearity dac = measure::dac_linearity(dac_levels(0.0, 1e-4, {{16, 0.62}}));
+        near("end-point LSB 102 uA", dac.lsb, 1.02e-4, 1e-12);
+        near("MSB DNL +0.588235", dac.dnl_worst, 0.588235, 1e-6);
+        equal("MSB DNL at code 16", dac.dnl_code, 16);
+        near("INL -0.294118 below the MSB", dac.inl[15], -0.294118, 1e-6);
+        report("large MSB is monotonic", dac.monotonic, "");
+    });
+
+    // Errors of +0.30 and -0.45 LSB in both orders. The end-point LSB is
+    // 30.85/31 of nominal, so the steps give 1.30/0.995161 - 1 = 0.306320 and
+    // 0.55/0.995161 - 1 = -0.447326, and the worst is the second either way.
+    case_body("worst step, small error first", [&] {
+        measure::DacLinearity dac =
+            measure::dac_linearity(dac_levels(0.0, 1e-4, {{8, 0.30}, {24, -0.45}}));
+        near("worst DNL -0.447326", dac.dnl_worst, -0.447326, 1e-6);
+        equal("worst DNL at code 24", dac.dnl_code, 24);
+        near("other DNL +0.306320", dac.dnl[8], 0.306320, 1e-6);
+    });
+    case_body("worst step, large error first", [&] {
+        measure::DacLinearity dac =
+            measure::dac_linearity(dac_levels(0.0, 1e-4, {{8, -0.45}, {24, 0.30}}));
+        near("worst DNL -0.447326 first", dac.dnl_worst, -0.447326, 1e-6);
+        equal("worst DNL at code 8", dac.dnl_code, 8);
+    });
+
+    case_body("worst tap in both orders", [&] {
+        measure::DacLinearity good = measure::dac_linearity(dac_levels(0.0, 1e-4));
+        measure::DacLinearity bad  = measure::dac_linearity(dac_levels(0.0, 1e-4, {{16, 0.62}}));
+        equal("bad tap second", static_cast<long>(measure::worst_dnl({good, bad})), 1);
+        equal("bad tap first", static_cast<long>(measure::worst_dnl({bad, good})), 0);
+    });
+
+    // A step of -1.2 LSB into code 12 falls, and the end-point LSB is
+    // 28.8/31 of nominal, so that step's DNL is -1.2/0.929032 - 1 = -2.291667.
+    case_body("falling step", [&] {
+        measure::DacLinearity dac = measure::dac_linearity(dac_levels(0.0, 1e-4, {{12, -2.2}}));
+        report("falling step is not monotonic", !dac.monotonic, "");
+        near("falling step DNL -2.291667", dac.dnl_worst, -2.291667, 1e-6);
+    });
+
+    // A swapped sign gives a falling full scale: every step is -1 LSB.
+    case_body("swapped sign", [&] {
+        measure::DacLinearity dac = measure::dac_linearity(dac_levels(0.0, -1e-4));
+        report("falling full scale is not monotonic", !dac.monotonic, "");
+        near("falling full scale DNL -2", dac.dnl_worst, -2.0, 1e-9);
+    });
+
+    case_body("state sweep", [&] {
+        std::vector<double> levels = measure::read_state_sweep(cases + "/sweep_four_states.txt", 4);
+        equal("four states read", static_cast<long>(levels.size()), 4);
+        near("state 2 level", levels[2], -1.2e-2, 1e-12);
+    });
+
+    fails("constant DAC", [&] { measure::dac_linearity(std::vector<double>(32, 1e-3)); });
+    fails("one code", [&] { measure::dac_linearity({1e-3}); });
+    fails("NaN level", [&] { measure::dac_linearity({0.0, std::nan(""), 2e-3}); });
+    fails("missing sweep file", [&] { measure::read_state_sweep(cases + "/no_such_sweep.txt", 4); });
+    fails("sweep with a state missing", [&] { measure::read_state_sweep(cases + "/sweep_gap.txt", 4); });
+    fails("sweep with a text line", [&] { measure::read_state_sweep(cases + "/sweep_text.txt", 4); });
+    fails("sweep shorter than the states", [&] {
+        measure::read_state_sweep(cases + "/sweep_four_states.txt", 5);
+    });
+    fails("sweep with four columns", [&] {
+        measure::read_state_sweep(cases + "/wave_four_column.txt", 4);
+    });
+}
+
+// ----------------------------------------------------------------------------
+// Tap table
+// ----------------------------------------------------------------------------
+
+void test_taps(const std::string& cases)
+{
+    case_body("project tap table", [&] {
+        std::vector<measure::Tap> taps = measure::read_taps(cases + "/../../channel/taps.txt");
+        std::string names, scales, delays;
+        for (const measure::Tap& tap : taps) {
+            names += tap.name + " ";
+            scales += std::to_string(static_cast<int>(tap.full_scale_ma)) + " ";
+            delays += std::to_string(tap.delay_ui) + " ";
+        }
+        report("tap names in port order", names == "pre main post1 post2 post3 post4 ", names);
+        report("full scales 6 20 12 6 6 6 mA", scales == "6 20 12 6 6 6 ", scales);
+        report("delays -1 to 4 UI", delays == "-1 0 1 2 3 4 ", delays);
+    });
+
+    fails("missing tap table", [&] { measure::read_taps(cases + "/no_such_taps.txt"); });
+    fails("tap given twice", [&] { measure::read_taps(cases + "/taps_twice.txt"); });
+    fails("no main cursor", [&] { measure::read_taps(cases + "/taps_no_main.txt"); });
+    fails("full scale in words", [&] { measure::read_taps(cases + "/taps_text.txt"); });
+    fails("negative full scale", [&] { measure::read_taps(cases + "/taps_negative.txt"); });
+    fails("extra field", [&] { measure::read_taps(cases + "/taps_extra.txt"); });
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -515,6 +645,8 @@ int main(int argc, char** argv)
     test_edges();
     test_files(cases);
     test_prbs();
+    test_dac(cases);
+    test_taps(cases);
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;

@@ -38,6 +38,12 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Offset DAC unit too small.** A 1.1 um unit gave 7.5 uA instead of 10.8 uA (narrow-width effect). The unit is 1.65 um wide.
 
+**Driver netlist by hand.** The driver was first written by a generator script, which hid the unit structure and its size reasons in code. It is now one hand-written file with a tail-unit subcircuit (one npn13G2 and its rppd degeneration), binary groups of 2, 4, 8 and 16 units built from it, one subcircuit for each tap size (6, 12 and 20 mA) and one tail reference subcircuit used three times. Every unit is still its own instance, so the kit draws its own area and resistor error for each. The devices, sizes, wire estimates, keep-alive sinks and references are those of the generated netlist, and the launch bench gives the same figures to its last printed digit at the typical corner (swing 1060.3 mVppd, largest HBT VCE 1.3669 V, 300 HBTs probed, `signoff sim signoff/glowtap.toml launch --corner typical` before and after). The launch bench's HBT probe now walks the subcircuit hierarchy, because it found the HBTs only at the driver's top level and failed on the nested units.
+
+**Tap current cannot be read at the driver's ground.** A port named gnd is ngspice's global ground, so a 0 V source in series with the driver's ground pin carried no current and the first tap DAC sweep read 0 A at every code. The tap DAC bench now feeds the driver, its pads and the far-end load from a vcc source of their own (vccd), whose current changes with the code by the tail current of the tap under test (its pairs' collector current plus the tail units' own base current, which the reference helper draws from vccd). The predrivers stay on the other vcc source, so the pairs' base currents are not counted.
+
+**Tap DAC sweep falls back to gmin stepping at every point.** With the kit's mismatch models loaded, ngspice's DC sweep does not converge from one operating point to the next on the driver deck, even when the swept source does not change, and every point is solved again from scratch by dynamic gmin stepping. The same deck with the typical models continues in about 16 Newton iterations a point. A reduced deck (bias block, cascode stack and one tail reference) shows the same fault, and it goes away when self-heating is turned off in either of its two HBTs, so it comes from the self-heating HBT model under mismatch. The following were tried on that reduced deck and did not restore continuation: tighter and looser tolerances (reltol 1e-7 to 5e-2, vntol up to 10 mV), itl2 up to 2000, the sparse and KLU solvers, pivtol and pivrel, rshunt, gear integration, noopiter, and a short transient ahead of the sweep (which gave a wrong operating point). Operating points started from .nodeset values of a solved point converged directly on the reduced deck, but two of three such points on the whole bench still fell back to gmin stepping. The bench therefore keeps the plain DC sweep and pays for gmin stepping at each of its 192 states.
+
 ## 4 Duty corrector
 
 **Offset at the mid code.** The bench clock sat in one state at the operating point, so the self-heating HBTs started unequal and left -3.7 ps at code 64. The bench clock now starts at its mid level.
