@@ -71,62 +71,62 @@ cwnc nc gnd 2f                                   $ wire estimate
 * 6 mA tap, 0.194 mA unit
 * ----------------------------------------------------------------------------
 
-* Pair fT is read at the pair's current per Nx from npn13g2_ft.txt (VCE = 1 V).
-* Switches are sg13_lv at 3 um per unit, and the keep-alive sink holds an
-* off segment's emitters defined at about 1 uA.
+* Pair fT is read from npn13g2_ft.txt at the pair's current per Nx, at VCE
+* 0.8 V (on, main tap alone, typical) and 0.4 V (floor of the design range).
+* The keep-alive sink holds an off segment's emitters defined at about 1 uA.
 .subckt tap_6ma dp dn m0 m1 m2 m3 m4 txp txn nb gnd nbias
 .param unitw = 1u  unitl = 3.73u                 $ 1033 ohm, 0.2 V or 7.7 VT at 0.194 mA
 
 * bit 0, 0.194 mA
-xq0p txn dp e0 gnd  npn13G2 Nx=1                 $ Nx = 1 floor, 0.194 mA, below peak density, 178 GHz
+xq0p txn dp e0 gnd  npn13G2 Nx=1                 $ Nx = 1 floor, 0.194 mA, below peak density: 177 GHz at 0.8 V, 168 GHz at 0.4 V
 xq0n txp dn e0 gnd  npn13G2 Nx=1                 $ as xq0p
 xt0  e0 nb s0 gnd  tail_unit rw={unitw} rl={unitl}   $ 1 unit
 xs0  s0 m0 gnd gnd  sg13_lv_nmos w=3u l=0.13u m=1
-+    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, one 3 um finger per unit
++    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, 3 um per unit, so every bit drops the same
 xk0  s0 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe0 e0 gnd 2f                                   $ wire estimate
 cws0 s0 gnd 2f                                   $ wire estimate
 
 * bit 1, 0.387 mA
-xq1p txn dp e1 gnd  npn13G2 Nx=1                 $ Nx = 1 floor, 0.387 mA, below peak density, 264 GHz
+xq1p txn dp e1 gnd  npn13G2 Nx=1                 $ Nx = 1 floor, 0.387 mA, below peak density: 261 GHz at 0.8 V, 240 GHz at 0.4 V
 xq1n txp dn e1 gnd  npn13G2 Nx=1                 $ as xq1p
 xt1  e1 nb s1 gnd  tail_2 rw={unitw} rl={unitl}  $ 2 units
 xs1  s1 m1 gnd gnd  sg13_lv_nmos w=3u l=0.13u m=2
-+    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, one 3 um finger per unit
++    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, 3 um per unit, so every bit drops the same
 xk1  s1 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe1 e1 gnd 2f                                   $ wire estimate
 cws1 s1 gnd 2f                                   $ wire estimate
 
 * bit 2, 0.774 mA
-xq2p txn dp e2 gnd  npn13G2 Nx=1                 $ Nx = 1, 0.774 mA, 344 GHz
+xq2p txn dp e2 gnd  npn13G2 Nx=1                 $ Nx = 1, 0.774 mA: 338 GHz at 0.8 V, 298 GHz at 0.4 V
 xq2n txp dn e2 gnd  npn13G2 Nx=1                 $ as xq2p
 xt2  e2 nb s2 gnd  tail_4 rw={unitw} rl={unitl}  $ 4 units
 xs2  s2 m2 gnd gnd  sg13_lv_nmos w=3u l=0.13u m=4
-+    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, one 3 um finger per unit
++    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, 3 um per unit, so every bit drops the same
 xk2  s2 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe2 e2 gnd 2f                                   $ wire estimate
 cws2 s2 gnd 2f                                   $ wire estimate
 
 * bit 3, 1.548 mA
-xq3p txn dp e3 gnd  npn13G2 Nx=1                 $ Nx = 1, 1.55 mA per Nx, 396 GHz
+xq3p txn dp e3 gnd  npn13G2 Nx=1                 $ Nx = 1, 1.55 mA: 386 GHz at 0.8 V, past the 0.4 V peak (1.36 mA), 317 GHz
 xq3n txp dn e3 gnd  npn13G2 Nx=1                 $ as xq3p
 xt3  e3 nb s3 gnd  tail_8 rw={unitw} rl={unitl}  $ 8 units
 xs3  s3 m3 gnd gnd  sg13_lv_nmos w=3u l=0.13u m=8
-+    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, one 3 um finger per unit
++    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, 3 um per unit, so every bit drops the same
 xk3  s3 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe3 e3 gnd 2f                                   $ wire estimate
 cws3 s3 gnd 2f                                   $ wire estimate
 
 * bit 4, 3.097 mA
-xq4p txn dp e4 gnd  npn13G2 Nx=2                 $ Nx = 2, 1.55 mA per Nx, 396 GHz
+xq4p txn dp e4 gnd  npn13G2 Nx=2                 $ Nx = 2, 1.55 mA per Nx: 395 GHz at 0.8 V, past the 0.4 V peak (1.38 mA), 331 GHz
 xq4n txp dn e4 gnd  npn13G2 Nx=2                 $ as xq4p
 xt4  e4 nb s4 gnd  tail_16 rw={unitw} rl={unitl} $ 16 units
 xs4  s4 m4 gnd gnd  sg13_lv_nmos w=3u l=0.13u m=16
-+    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, one 3 um finger per unit
++    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, 3 um per unit, so every bit drops the same
 xk4  s4 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe4 e4 gnd 2f                                   $ wire estimate
@@ -141,55 +141,55 @@ cws4 s4 gnd 2f                                   $ wire estimate
 .param unitw = 1u  unitl = 1.73u                 $ 517 ohm, 0.2 V or 7.7 VT at 0.387 mA
 
 * bit 0, 0.387 mA
-xq0p txn dp e0 gnd  npn13G2 Nx=1                 $ Nx = 1 floor, 0.387 mA, below peak density, 264 GHz
+xq0p txn dp e0 gnd  npn13G2 Nx=1                 $ Nx = 1 floor, 0.387 mA, below peak density: 261 GHz at 0.8 V, 240 GHz at 0.4 V
 xq0n txp dn e0 gnd  npn13G2 Nx=1                 $ as xq0p
 xt0  e0 nb s0 gnd  tail_unit rw={unitw} rl={unitl}   $ 1 unit
 xs0  s0 m0 gnd gnd  sg13_lv_nmos w=6u l=0.13u m=1
-+    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, one 6 um finger per unit
++    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, 6 um per unit, so every bit drops the same
 xk0  s0 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe0 e0 gnd 2f                                   $ wire estimate
 cws0 s0 gnd 2f                                   $ wire estimate
 
 * bit 1, 0.774 mA
-xq1p txn dp e1 gnd  npn13G2 Nx=1                 $ Nx = 1, 0.774 mA, 344 GHz
+xq1p txn dp e1 gnd  npn13G2 Nx=1                 $ Nx = 1, 0.774 mA: 338 GHz at 0.8 V, 298 GHz at 0.4 V
 xq1n txp dn e1 gnd  npn13G2 Nx=1                 $ as xq1p
 xt1  e1 nb s1 gnd  tail_2 rw={unitw} rl={unitl}  $ 2 units
 xs1  s1 m1 gnd gnd  sg13_lv_nmos w=6u l=0.13u m=2
-+    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, one 6 um finger per unit
++    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, 6 um per unit, so every bit drops the same
 xk1  s1 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe1 e1 gnd 2f                                   $ wire estimate
 cws1 s1 gnd 2f                                   $ wire estimate
 
 * bit 2, 1.548 mA
-xq2p txn dp e2 gnd  npn13G2 Nx=1                 $ Nx = 1, 1.55 mA per Nx, 396 GHz
+xq2p txn dp e2 gnd  npn13G2 Nx=1                 $ Nx = 1, 1.55 mA: 386 GHz at 0.8 V, past the 0.4 V peak (1.36 mA), 317 GHz
 xq2n txp dn e2 gnd  npn13G2 Nx=1                 $ as xq2p
 xt2  e2 nb s2 gnd  tail_4 rw={unitw} rl={unitl}  $ 4 units
 xs2  s2 m2 gnd gnd  sg13_lv_nmos w=6u l=0.13u m=4
-+    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, one 6 um finger per unit
++    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, 6 um per unit, so every bit drops the same
 xk2  s2 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe2 e2 gnd 2f                                   $ wire estimate
 cws2 s2 gnd 2f                                   $ wire estimate
 
 * bit 3, 3.097 mA
-xq3p txn dp e3 gnd  npn13G2 Nx=2                 $ Nx = 2, 1.55 mA per Nx, 396 GHz
+xq3p txn dp e3 gnd  npn13G2 Nx=2                 $ Nx = 2, 1.55 mA per Nx: 395 GHz at 0.8 V, past the 0.4 V peak (1.38 mA), 331 GHz
 xq3n txp dn e3 gnd  npn13G2 Nx=2                 $ as xq3p
 xt3  e3 nb s3 gnd  tail_8 rw={unitw} rl={unitl}  $ 8 units
 xs3  s3 m3 gnd gnd  sg13_lv_nmos w=6u l=0.13u m=8
-+    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, one 6 um finger per unit
++    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, 6 um per unit, so every bit drops the same
 xk3  s3 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe3 e3 gnd 2f                                   $ wire estimate
 cws3 s3 gnd 2f                                   $ wire estimate
 
 * bit 4, 6.194 mA
-xq4p txn dp e4 gnd  npn13G2 Nx=3                 $ Nx = 3, 2.06 mA per Nx, 406 GHz
+xq4p txn dp e4 gnd  npn13G2 Nx=3                 $ Nx = 3, 2.06 mA per Nx: 407 GHz at 0.8 V, past the 0.4 V peak (1.40 mA), 259 GHz
 xq4n txp dn e4 gnd  npn13G2 Nx=3                 $ as xq4p
 xt4  e4 nb s4 gnd  tail_16 rw={unitw} rl={unitl} $ 16 units
 xs4  s4 m4 gnd gnd  sg13_lv_nmos w=6u l=0.13u m=16
-+    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, one 6 um finger per unit
++    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, 6 um per unit, so every bit drops the same
 xk4  s4 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe4 e4 gnd 2f                                   $ wire estimate
@@ -204,55 +204,55 @@ cws4 s4 gnd 2f                                   $ wire estimate
 .param unitw = 2u  unitl = 2.12u                 $ 310 ohm, 0.2 V or 7.7 VT at 0.645 mA
 
 * bit 0, 0.645 mA
-xq0p txn dp e0 gnd  npn13G2 Nx=1                 $ Nx = 1 floor, 0.645 mA, 325 GHz
+xq0p txn dp e0 gnd  npn13G2 Nx=1                 $ Nx = 1 floor, 0.645 mA: 319 GHz at 0.8 V, 285 GHz at 0.4 V
 xq0n txp dn e0 gnd  npn13G2 Nx=1                 $ as xq0p
 xt0  e0 nb s0 gnd  tail_unit rw={unitw} rl={unitl}   $ 1 unit
 xs0  s0 m0 gnd gnd  sg13_lv_nmos w=10u l=0.13u m=1
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, one 10 um finger per unit
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, 10 um per unit, so every bit drops the same
 xk0  s0 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe0 e0 gnd 2f                                   $ wire estimate
 cws0 s0 gnd 2f                                   $ wire estimate
 
 * bit 1, 1.290 mA
-xq1p txn dp e1 gnd  npn13G2 Nx=1                 $ Nx = 1, 1.29 mA, 386 GHz
+xq1p txn dp e1 gnd  npn13G2 Nx=1                 $ Nx = 1, 1.29 mA: 377 GHz at 0.8 V, 319 GHz at 0.4 V
 xq1n txp dn e1 gnd  npn13G2 Nx=1                 $ as xq1p
 xt1  e1 nb s1 gnd  tail_2 rw={unitw} rl={unitl}  $ 2 units
 xs1  s1 m1 gnd gnd  sg13_lv_nmos w=10u l=0.13u m=2
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, one 10 um finger per unit
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, 10 um per unit, so every bit drops the same
 xk1  s1 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe1 e1 gnd 2f                                   $ wire estimate
 cws1 s1 gnd 2f                                   $ wire estimate
 
 * bit 2, 2.581 mA
-xq2p txn dp e2 gnd  npn13G2 Nx=2                 $ Nx = 2, 1.29 mA per Nx, 386 GHz
+xq2p txn dp e2 gnd  npn13G2 Nx=2                 $ Nx = 2, 1.29 mA per Nx: 386 GHz at 0.8 V, 332 GHz at 0.4 V
 xq2n txp dn e2 gnd  npn13G2 Nx=2                 $ as xq2p
 xt2  e2 nb s2 gnd  tail_4 rw={unitw} rl={unitl}  $ 4 units
 xs2  s2 m2 gnd gnd  sg13_lv_nmos w=10u l=0.13u m=4
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, one 10 um finger per unit
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, 10 um per unit, so every bit drops the same
 xk2  s2 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe2 e2 gnd 2f                                   $ wire estimate
 cws2 s2 gnd 2f                                   $ wire estimate
 
 * bit 3, 5.161 mA
-xq3p txn dp e3 gnd  npn13G2 Nx=3                 $ Nx = 3, 1.72 mA per Nx, 401 GHz
+xq3p txn dp e3 gnd  npn13G2 Nx=3                 $ Nx = 3, 1.72 mA per Nx: 404 GHz at 0.8 V, past the 0.4 V peak (1.40 mA), 331 GHz
 xq3n txp dn e3 gnd  npn13G2 Nx=3                 $ as xq3p
 xt3  e3 nb s3 gnd  tail_8 rw={unitw} rl={unitl}  $ 8 units
 xs3  s3 m3 gnd gnd  sg13_lv_nmos w=10u l=0.13u m=8
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, one 10 um finger per unit
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, 10 um per unit, so every bit drops the same
 xk3  s3 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe3 e3 gnd 2f                                   $ wire estimate
 cws3 s3 gnd 2f                                   $ wire estimate
 
 * bit 4, 10.32 mA
-xq4p txn dp e4 gnd  npn13G2 Nx=5                 $ Nx = 5, 2.06 mA per Nx, 406 GHz
+xq4p txn dp e4 gnd  npn13G2 Nx=5                 $ Nx = 5, 2.06 mA per Nx: 411 GHz at 0.8 V, past the 0.4 V peak (1.41 mA), 264 GHz (Nx = 4 rows)
 xq4n txp dn e4 gnd  npn13G2 Nx=5                 $ as xq4p
 xt4  e4 nb s4 gnd  tail_16 rw={unitw} rl={unitl} $ 16 units
 xs4  s4 m4 gnd gnd  sg13_lv_nmos w=10u l=0.13u m=16
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, one 10 um finger per unit
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, 10 um per unit, so every bit drops the same
 xk4  s4 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
 cwe4 e4 gnd 2f                                   $ wire estimate
