@@ -44,6 +44,8 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Tap DAC sweep falls back to gmin stepping at every point.** With the kit's mismatch models loaded, ngspice's DC sweep does not converge from one operating point to the next on the driver deck, even when the swept source does not change, and every point is solved again from scratch by dynamic gmin stepping. The same deck with the typical models continues in about 16 Newton iterations a point. A reduced deck (bias block, cascode stack and one tail reference) shows the same fault, and it goes away when self-heating is turned off in either of its two HBTs, so it comes from the self-heating HBT model under mismatch. The following were tried on that reduced deck and did not restore continuation: tighter and looser tolerances (reltol 1e-7 to 5e-2, vntol up to 10 mV), itl2 up to 2000, the sparse and KLU solvers, pivtol and pivrel, rshunt, gear integration, noopiter, and a short transient ahead of the sweep (which gave a wrong operating point). Operating points started from .nodeset values of a solved point converged directly on the reduced deck, but two of three such points on the whole bench still fell back to gmin stepping. The bench therefore keeps the plain DC sweep and pays for gmin stepping at each of its 192 states.
 
+**Driver pairs past peak density at the VCE floor (open).** The pair sizes were chosen against the fT table at VCE = 1 V, where the peak-fT current is 2.28 mA per Nx. Read at the design floor of 0.4 V, the peak falls to 1.36 to 1.41 mA per Nx, so the pairs at 1.55, 1.72 and 2.06 mA per Nx run past it there (259 to 331 GHz, against 386 to 411 GHz at 0.8 V). An on pair comes near that floor only with most of the 24 mA on one side at the slow corner. The short-channel eye is met at every corner with these sizes (driver bench, `signoff sim signoff/glowtap.toml driver` at each locked corner), and the sizes are kept until the Nx rule of the architecture is applied to the driver as a whole.
+
 ## 4 Duty corrector
 
 **Offset at the mid code.** The bench clock sat in one state at the operating point, so the self-heating HBTs started unequal and left -3.7 ps at code 64. The bench clock now starts at its mid level.
