@@ -28,7 +28,7 @@ else
 endif
 
 # mismatch samples of the tap_dnl and tap_monotonic rows, typical corner;
-# about an hour of CPU a sample, so it stays out of check
+# about two CPU hours a sample, so it stays out of check
 tapdac: cpp
 	signoff sim benches/tapdac.toml tapdac --corner typical
 

@@ -108,10 +108,9 @@ DECK
 # ----------------------------------------------------------------------------
 
 # One DC sweep steps the state source through every tap and code, so each
-# state is an operating point. With the kit's mismatch models loaded,
-# ngspice's continuation from one point to the next does not converge on
-# this deck, and each point falls back to gmin stepping from scratch, which
-# costs about 20 CPU s a point.
+# state is an operating point. ngspice's continuation from one point to the
+# next does not converge on this deck, so each point falls back to gmin
+# stepping from scratch, at 5 to 45 CPU s a point.
 cat > tapdac.sp <<DECK
 * tap DAC bench
 .include tapdac_circuit.sp
