@@ -42,7 +42,7 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Tap current cannot be read at the driver's ground.** A port named gnd is ngspice's global ground, so a 0 V source in series with the driver's ground pin carried no current and the first tap DAC sweep read 0 A at every code. The tap DAC bench now feeds the driver, its pads and the far-end load from a vcc source of their own (vccd), whose current changes with the code by the tail current of the tap under test (its pairs' collector current plus the tail units' own base current, which the reference helper draws from vccd). The predrivers stay on the other vcc source, so the pairs' base currents are not counted.
 
-**Tap DAC sweep falls back to gmin stepping at every point (open).** ngspice's DC sweep does not converge from one operating point to the next on the tap DAC bench, even when the swept source does not change, and each of the 192 states is solved again from scratch by dynamic gmin stepping. This happens with the typical models and with the mismatch models. A reduced deck (bias block, cascode stack and one tail reference) shows it under the mismatch models only, and there it goes away when self-heating is turned off in either of its two HBTs. What stops the continuation on the whole bench with the typical models was not found. The following were tried on that reduced deck and did not restore the continuation: tolerances from reltol 1e-7 to 5e-2 and vntol up to 10 mV, itl2 up to 2000, the sparse and KLU solvers, pivtol and pivrel, rshunt, gear integration, noopiter, and a short transient ahead of the sweep (which gave a wrong operating point). Operating points started from .nodeset values of a solved point converged directly on the reduced deck, but two of three such points on the whole bench still fell back to gmin stepping. A mismatch sample run by hand with the header that signoff writes for typical sample 1 solved 102 of the 192 states in 56 minutes of single-thread run time before it was stopped, with later states taking 40 to 46 s each, so one sample costs about two CPU hours and ten samples cannot run in CI. The bench therefore has its own configuration and make target, and the tap_dnl and tap_monotonic rows are not judged in CI until the sweep converges by continuation.
+**Tap DAC sweep falls back to gmin stepping at every point (open).** ngspice's DC sweep does not converge from one operating point to the next on the tap DAC bench, even when the swept source does not change, and each of the 192 states is solved again from scratch by dynamic gmin stepping. This happens with the typical models and with the mismatch models. A reduced deck (bias block, cascode stack and one tail reference) shows it under the mismatch models only, and there it goes away when self-heating is turned off in either of its two HBTs. What stops the continuation on the whole bench with the typical models was not found. The following were tried on that reduced deck and did not restore the continuation: tolerances from reltol 1e-7 to 5e-2 and vntol up to 10 mV, itl2 up to 2000, the sparse and KLU solvers, pivtol and pivrel, rshunt, gear integration, noopiter, and a short transient ahead of the sweep (which gave a wrong operating point). Operating points started from .nodeset values of a solved point converged directly on the reduced deck, but two of three such points on the whole bench still fell back to gmin stepping. A mismatch sample run by hand with the header that signoff writes for typical sample 1 solved 102 of the 192 states in 56 minutes of single-thread run time before it was stopped, with later states taking 40 to 46 s each, so one sample costs about two CPU hours and ten samples cannot run in CI. The whole sweep with the typical models, run by hand with signoff's typical header (no mismatch), took 50 CPU minutes and 190274 Newton iterations. It gave a largest DNL of 0.0089 LSB (main tap, code 16), a largest INL of 0.0096 LSB, every tap monotonic, and LSBs of 196.5, 654.0 and 392.8 uA for the 6, 20 and 12 mA taps (1.4 to 1.5 % above their full scales). The bench therefore has its own configuration and make target, and the tap_dnl and tap_monotonic rows are not judged in CI until the sweep converges by continuation.
 
 **Driver pairs past peak density at the VCE floor (open).** The pair sizes were chosen against the fT table at VCE = 1 V, where the peak-fT current is 2.28 mA per Nx. Read at the design floor of 0.4 V, the peak falls to 1.36 to 1.41 mA per Nx, so the pairs at 1.55, 1.72 and 2.06 mA per Nx run past it there (259 to 331 GHz, against 386 to 411 GHz at 0.8 V). An on pair comes near that floor only with most of the 24 mA on one side at the slow corner. The short-channel eye is met at every corner with these sizes (driver bench, `signoff sim signoff/glowtap.toml driver` at each locked corner), and the sizes are kept until the Nx rule of the architecture is applied to the driver as a whole.
 
