@@ -75,13 +75,21 @@ deck = [f'* headroom bench circuit',
         'iref vreg iref 100u',
         'xbias iref nbias vdd 0 bias',
         '',
-        '* CML clocks through 50 ohm, 0.4 V below vcc and rising with it, 20 ps edges']
+        '* CML clocks through 50 ohm, 0.4 V below vcc and rising with it, 20 ps edges.',
+        '* Both sides wait at the mid level, so that no HBT pair of the clock path',
+        '* heats one side before the clocks start.']
 for name, period in (('k1', 800e-12), ('k2', 400e-12), ('k5', 200e-12)):
-    width = period / 2 - 20e-12
-    deck.append(f'v{name}p {name}ps {name}rp pulse(0 0.4 {start:.4g} 20p 20p {width:.4g} {period:.4g})')
-    deck.append(f'v{name}n {name}ns {name}rn pulse(0.4 0 {start:.4g} 20p 20p {width:.4g} {period:.4g})')
-    deck.append(f'v{name}rp {name}rp 0 pwl(0 0 0.5n {{vcc-0.4}})')
-    deck.append(f'v{name}rn {name}rn 0 pwl(0 0 0.5n {{vcc-0.4}})')
+    for side, sign in (('p', 1), ('n', -1)):
+        edges, level, k = ['0 0.2'], 0.2, 0
+        while start + k * period / 2 < stop:
+            edge = start + k * period / 2
+            edges.append(f'{edge:.6g} {level:.4g}')
+            level = 0.2 + sign * (0.2 if k % 2 == 0 else -0.2)
+            edges.append(f'{edge + 20e-12:.6g} {level:.4g}')
+            k += 1
+        wave = ' '.join(edges)
+        deck.append(f'v{name}{side} {name}{side}s {name}r pwl({wave})')
+    deck.append(f'v{name}r {name}r 0 pwl(0 0 0.5n {{vcc-0.4}})')
 deck += ['rk1p k1ps ck1g25p 50', 'rk1n k1ns ck1g25n 50', 'rk2p k2ps ck2g5p 50', 'rk2n k2ns ck2g5n 50',
          'rk5p k5ps ck5gp 50', 'rk5n k5ns ck5gn 50', '',
          '* CMOS lanes at 1.25 Gb/s through 50 ohm, 40 ps edges, changing between ck1g25 rising edges']

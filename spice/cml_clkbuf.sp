@@ -19,7 +19,7 @@ xrlp vcc outp gnd  rppd w={wload} l={lload}       $ swing / tail, sets the delay
 xrln vcc outn gnd  rppd w={wload} l={lload}
 
 * input pair
-xq1  outn inp ep gnd  npn13G2 Nx={nx}             $ under 1.6 mA an emitter, the peak at VCE 0.4 V (npn13g2_peak.txt)
+xq1  outn inp ep gnd  npn13G2 Nx={nx}             $ at most 1.1 mA an emitter at fast, under the 1.36 mA peak at VCE 0.4 V (npn13g2_peak.txt)
 xq2  outp inn ep gnd  npn13G2 Nx={nx}
 
 * Level shift resistor. It drops 0.65 V so that the mirror's VDS stays under

@@ -20,7 +20,7 @@ xrlp vcc qp gnd  rppd w={wload} l={lload}         $ swing / tail, rppd holds the
 xrln vcc qn gnd  rppd w={wload} l={lload}
 
 * data pair
-xq1  qn dp ed gnd  npn13G2 Nx={nx}                $ Nx=1 to 1.5 mA, Nx=2 at 2.3 mA: under 1.6 mA an emitter, the peak at VCE 0.4 V (npn13g2_peak.txt)
+xq1  qn dp ed gnd  npn13G2 Nx={nx}                $ Nx=1 at 1 mA, Nx=2 at 1.5 and 2.3 mA: 1.25 mA an emitter at fast, under the 1.43 mA peak at its 0.44 V VCE floor (npn13g2_peak.txt)
 xq2  qp dn ed gnd  npn13G2 Nx={nx}
 
 * hold pair

@@ -19,7 +19,7 @@ xrlp vcc yp gnd  rppd w={wload} l={lload}         $ swing / tail, 3 % up for the
 xrln vcc yn gnd  rppd w={wload} l={lload}
 
 * a pair
-xq1  yn ap ea gnd  npn13G2 Nx={nx}                $ Nx=1 to 1.5 mA, Nx=3 at 4 mA: under 1.6 mA an emitter, the peak at VCE 0.4 V (npn13g2_peak.txt)
+xq1  yn ap ea gnd  npn13G2 Nx={nx}                $ Nx=3 at 4 mA: 1.44 mA an emitter at fast, under the 1.49 mA peak at its 0.49 V VCE there (npn13g2_peak.txt)
 xq2  yp an ea gnd  npn13G2 Nx={nx}
 
 * b pair

@@ -26,9 +26,9 @@ cwap    ap   gnd  2f                                                            
 * ---------------------------------------------------------------------------
 * Switching pair and tail
 * ---------------------------------------------------------------------------
-xmpp    ep   ap   tail gnd  sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32u $ 50 uA/um needs VGS 0.65 V at VDS 0.6 V (lv_gmid.txt), tail node near 0.55 V
+xmpp    ep   ap   tail gnd  sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32u $ 50 uA/um needs VGS 0.66 V at VDS 0.6 V (lv_gmid.txt), tail node near 0.5 V
 xmpn    en   an   tail gnd  sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32u $ as the other side
-xmt     tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 10 units, 104 uA each at 0.48 V VDS (lv_mirror.txt, typical), VDSsat 0.19 V (lv_gmid.txt)
+xmt     tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 10 units, 105 uA each at 0.48 V VDS (lv_mirror.txt, typical), VDSsat 0.19 V (lv_gmid.txt)
 * The off side's drain floats up through a long run and the next gate edge
 * kicks it. The bleed keeps the off cascode at a higher current than the
 * base diode, so the off drain stays under vdd.
@@ -44,10 +44,11 @@ xcen    en   gnd  cap_cmim w=9.9u l=9.9u                                        
 * The cascode base sits one low-current VBE above vdd, so the lv pair's drains
 * stay at or under vdd in either state and every lv terminal pair is held
 * under 1.26 V. The cascodes take the rest of vcc.
-xqcp    yn   vb   ep   gnd  npn13G2 Nx=1                                                        $ Nx=1 at 1 mA, fT 370 GHz at VCE 1.2 V (npn13g2_ft.txt)
+xqcp    yn   vb   ep   gnd  npn13G2 Nx=1                                                        $ Nx=1 at 1 mA, fT 371 GHz at VCE 1.2 V (npn13g2_ft.txt)
 xqcn    yp   vb   en   gnd  npn13G2 Nx=1                                                        $ as the other side
 * The loads hang 0.1 V below vcc, which holds the off cascode's VCE under
-* 1.4 V at 2.625 V and gives the next latch's data pair 0.1 V more VCE.
+* 1.4 V at 2.625 V. The 1.25 GHz clock net is shifted 0.1 V further to keep
+* the next latch's clock pair VCE.
 xrsh    vcc  top  gnd  rppd w=2u l=0.5u                                                         $ 100 ohm, 0.1 V at the whole tail
 xrlp    top  yp   gnd  rppd w=1u l=0.83u                                                        $ 285 ohm, 0.25 V at the 0.94 mA tail less both bleeds
 xrln    top  yn   gnd  rppd w=1u l=0.83u                                                        $ as the other side
