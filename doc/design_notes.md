@@ -65,3 +65,35 @@ Each note records a design failure met while the first-cut blocks and the lane w
 **Tap mux select polarity and chain delay.** The first chain clock lagged the select by only 20 ps and the even stream was selected while its latch was transparent, so every even position changed 25 ps after a select edge while selected. The tap muxes now pass the even stream while the select clock is low, the chain clock runs 45 ps behind the select, and the 2.5 GHz clock is delayed by about 50 ps so that the even and odd streams settle before the retime latches open (CML-only lane run, typical: mux margin 48 ps, and about 105 ps of setup and 90 ps of hold read from its crossing times).
 
 **Tap mux margin over the corners.** With the chain clock tuned at the typical corner, a tap mux input changes 47.6 ps from the nearest select edge there but only 29.4 ps away at the slow corner and 36.0 ps at the fast corner (lane bench, 40 ps required). The chain delay comes from clock buffers loaded with cap_cmim, whose RC moves with rsil over process and temperature, while the select path and the latch delay move differently. This is not fixed yet. The retime setup and hold hold at every corner (99.7 ps and 87.8 ps at their worst).
+
+## 7 Internal CML on rppd loads
+
+The latches, muxes, clock buffers, level converters and the duty corrector's output now have rppd loads and tails from the bias mirror, and every clock and select net is shifted once, in the cml_clkdrv that drives it. Figures below come from the headroom bench (`make headroom CORNER=c`) unless another run is named.
+
+**Data pair VCE at the slow corner.** A stage whose input is high at vcc leaves its conducting data HBT at VCE = VBE - swing, and VBE is near 0.71 V at 110 C. With a 0.3 V swing that HBT fell under 0.4 V at the slow corner. The internal swing is 0.25 V, which keeps the smallest CML VCE at 0.41 V at slow.
+
+**Per-cell followers.** Each latch and mux carried its own clock or select follower pair. The level shift is now made once per net by cml_clkdrv, a buffer whose loads hang from a common rppd that drops 0.65 V at the whole tail, with small input followers that keep its own pair out of saturation. Its net drives the pairs directly, with both edges from a resistive load.
+
+**Chain delay stages did not settle.** Two 1 mA delay buffers with 73.5 fF each did not reach their swing within the 100 ps half period, and the chain driver inherited their slow edges. Three 1.7 mA stages with 84 fF settle within the half period and give about the same lag.
+
+**Level converter base node at power-up.** The cascode base was fed through 30 kohm into 150 fF. After power-up it sat under 1 V for several ns, the lv pair's drains went to ground and a cascode saw well over 2 V. The base capacitor is now the smallest cell (74 fF).
+
+**Level converter drain kick.** With the cascode base one VBE over vdd, the off drain sat just under vdd and each rising gate edge kicked it through the pair's Cgd above 1.26 V. The base diode is now Nx = 8 at 20 uA, so it runs 3 VT below an off cascode's 50 uA bleed and the off drain sits 75 to 90 mV under vdd, and a 147 fF capacitor on each drain takes most of the kick.
+
+**Level converter cascode VCE at 2.625 V.** An off cascode sees vcc less vdd, over 1.4 V at the fast corner. The loads hang 0.1 V below vcc from a common rppd, which leaves 1.39 V at fast.
+
+**Inverter overshoot above vdd (open).** Each rising input of a CMOS inverter kicks its output above vdd through the gate-drain capacitance before the output falls. At the fast corner vdd is 1.26 V, so the level converter's input inverters reach 1.316 V across their NMOS. A 147 fF capacitor on each pair gate halved that gate's kick but left the inverters before it, and was taken out. Every CMOS gate of the slice does the same at 1.26 V, so this is a question for the 1.26 V bound itself rather than for one cell.
+
+**Clock pair of the first tree latches.** Those latches take data 0.1 V below vcc from the level converters, which takes 0.1 V from their clock pair's VCE. At ss MOS with bcs passives, 1.14 V, 2.375 V and 0 C it fell under 0.4 V. The 1.25 GHz net now shifts 0.75 V.
+
+**No operating point for the bench.** As on the lane, every operating-point method failed on the combined clock, tree and chain deck, so the path deck of the headroom bench starts from power-up. The predrivers and the driver are in a deck of their own, which converges.
+
+**Slow bias settling.** After the bias start-up lets go at about 0.40 V, nbias approaches its 0.427 V (typical, lv_mirror.txt) with a time constant of several ns, set by the tail gates against the 20-unit diode. Swings read 3.7 ns after power-up came out 15 to 20 % low. The path deck therefore waits 16 ns, which costs about half of the bench's CPU time. A start-up that lets go nearer the final value would let the clocks start within a few ns.
+
+**Time step too small at the fast corner.** With a 10 ps step limit the path deck stopped at 16.25 ns on a driver tail HBT, and without the driver on a predriver cascode, at the first select edges. The path deck runs with a 5 ps limit.
+
+**Duty error from self-heating.** With the bench clocks held in one state before they start, the select net's two half periods differed by about 10 ps at the cold corner, because one side of every clock pair had heated for 16 ns. The bench clocks now wait at their mid level. The lane bench holds its clocks in one state and has the same hazard.
+
+**Swing at the crossed corners (open).** The bias block's unit current at its own VDS moves with MOS process and vdd, from 95.9 uA (cold) to 110.5 uA (fast) against 103.2 uA at typical (lv_mirror.txt), while rppd moves by -9 and +9 %. The locked corners pair ss MOS with wcs passives, so the two cancel, but the crossed corners add them and take the internal swings outside ±15 %. The fix belongs in the bias block, whose mirrors run at unequal VDS.
+
+**Tap mux margin over the corners.** The chain lag is now three rppd and cap_cmim stages, with the select and chain nets on drivers of one design. The lag still moves by about ±20 % with rppd and cap_cmim together, and the latch is a few ps slower at slow than at fast, so the data changes spread over about 20 ps between the fast and slow corners. That is the whole window that a 40 ps margin leaves in a 100 ps half period.
