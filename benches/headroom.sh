@@ -27,14 +27,15 @@ INIT
 # Deck and probes
 # ----------------------------------------------------------------------------
 
-# The deck is the lane's clock and data path from the CML tree to the pads,
-# with the long preset, into the far-end load. No operating point converges
-# on it (the HBT thermal limiter gets a NaN), so it starts from power-up as
-# the lane does. nbias approaches its final value with a time constant of
-# some 6 ns once the bias start-up lets go, so the clocks start at 16 ns. The
-# level converters' inputs change between 1.25 GHz clock edges, and swings
-# are read from 17.2 ns, once the chain is filled, to the end. Voltages
-# across devices are read from 15.7 ns, so the stopped-clock state counts too.
+# The path deck is the lane's clock and data path from the level converters
+# to the predrivers. No operating point converges on it (the HBT thermal
+# limiter gets a NaN), so it starts from power-up as the lane does. nbias
+# approaches its final value with a time constant of several ns once the
+# bias start-up lets go, so the clocks start at 16 ns. The level converters'
+# inputs change between 1.25 GHz clock edges, and swings are read from
+# 17.2 ns, once the chain is filled, to the end. Voltages across devices are
+# read from 15.7 ns, so the stopped-clock state counts too. The drive deck
+# holds the predrivers in their driver load with the long preset.
 python3 - "$header" "$netlist" "$root" <<'PY'
 import sys
 

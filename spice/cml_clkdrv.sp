@@ -28,7 +28,7 @@ xqfn vcc inn fn gnd  npn13G2 Nx=1
 xrdp fp  sp gnd  rppd w={wdrop} l={ldrop}         $ 0.65 V drop holds the sink's VDS under 1.2 V
 xrdn fn  sn gnd  rppd w={wdrop} l={ldrop}
 xmfp sp nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={funits}
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 115 uA each near 0.7 V VDS (lv_mirror.txt, typical)
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 119 uA each near 0.82 V VDS (lv_mirror.txt, typical)
 xmfn sn nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={funits}
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u
 

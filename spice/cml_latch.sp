@@ -16,7 +16,7 @@
 .param lbleed = {(0.65/(0.03*units*120u) - 300)*0.5u/1360}
 
 * loads
-xrlp vcc qp gnd  rppd w={wload} l={lload}         $ swing / tail, rppd holds the swing within its own 9 % spread
+xrlp vcc qp gnd  rppd w={wload} l={lload}         $ swing / (units x 120 uA), rppd holds the swing within its own 9 % spread
 xrln vcc qn gnd  rppd w={wload} l={lload}
 
 * data pair
@@ -42,7 +42,7 @@ xrbh eh et gnd  rhigh w=0.5u l={lbleed}
 * the clock pair's emitters, which dip by half the clock swing at each edge.
 xrt  et etn gnd  rsil w=2u l={ldegen}             $ 0.15 V at the tail current
 xmt  etn nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={units}
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 120 uA each near 0.85 V VDS (lv_mirror.txt, typical)
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 115 to 119 uA each at 0.7 to 0.82 V VDS (lv_mirror.txt, typical)
 
 * wire estimates
 cwqp qp  gnd  3f                                  $ wire estimate, output

@@ -15,7 +15,7 @@
 .param lbleed = {(0.65/(0.03*units*120u) - 300)*0.5u/1360}
 
 * loads
-xrlp vcc yp gnd  rppd w={wload} l={lload}         $ swing / tail, 3 % up for the idle pair's bleed, rppd holds it within 9 %
+xrlp vcc yp gnd  rppd w={wload} l={lload}         $ swing / (units x 120 uA), 3 % up for the idle pair's bleed
 xrln vcc yn gnd  rppd w={wload} l={lload}
 
 * a pair
@@ -41,7 +41,7 @@ xrbb eb et gnd  rhigh w=0.5u l={lbleed}
 * the select pair's emitters, which dip by half the select swing at each edge.
 xrt  et etn gnd  rsil w=2u l={ldegen}             $ 0.15 V at the tail current
 xmt  etn nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={units}
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 120 uA each near 0.85 V VDS (lv_mirror.txt, typical)
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 115 to 119 uA each at 0.7 to 0.82 V VDS (lv_mirror.txt, typical)
 
 * wire estimates
 cwyp yp   gnd  3f                                 $ wire estimate, output

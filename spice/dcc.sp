@@ -120,14 +120,14 @@ xsbn sn vdd db gnd  sg13_hv_nmos w=1u l=0.45u m=2  ad=0.34p as=0.34p pd=2.68u ps
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-xr2p vcc outp gnd  rppd w=4u l=2.3u               $ 167 ohm, 0.25 V swing at 1.5 mA holds the next pair's VCE over 0.4 V hot
+xr2p vcc outp gnd  rppd w=4u l=2.3u               $ 167 ohm, 0.24 V swing at 1.45 mA holds the next pair's VCE over 0.4 V hot
 xr2n vcc outn gnd  rppd w=4u l=2.3u               $ as xr2p
 
-xq5  outn s1p e2 gnd  npn13G2 Nx=1                $ 1.5 mA, under the 1.66 mA peak at VCE 0.6 V (npn13g2_peak.txt), smallest device
+xq5  outn s1p e2 gnd  npn13G2 Nx=1                $ 1.45 mA, 1.6 mA at fast, under the 1.66 mA peak at its 0.64 V VCE floor (npn13g2_peak.txt)
 xq6  outp s1n e2 gnd  npn13G2 Nx=1                $ as xq5
 xq7  e2 e2 t2 gnd  npn13G2 Nx=1                   $ diode drop holds the sink's VDS at 0.4 to 0.8 V
 xmt2 t2 nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=13
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 13 units, 115 uA each near 0.7 V VDS (lv_mirror.txt, typical), 1.5 mA
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 13 units, 112 uA each near 0.63 V VDS (lv_mirror.txt, typical), 1.45 mA
 
 * ----------------------------------------------------------------------------
 * Wire estimates
