@@ -12,12 +12,9 @@ cml_clkbuf unit testbench
 * ----------------------------------------------------------------------------
 vvcc         vcc         0  {vcc}
 vvdd         vdd         0  {vdd}
-vcc_i2ma_s0v3  vcc_i2ma_s0v3 0  {vcc}
-vcc_i4ma_s0v3  vcc_i4ma_s0v3 0  {vcc}
-vcc_i8ma_s0v3  vcc_i8ma_s0v3 0  {vcc}
-vcc_i1ma_s0v3  vcc_i1ma_s0v3 0  {vcc}
-vcc_i1ma_s0v4  vcc_i1ma_s0v4 0  {vcc}
-vcc_i0ma5_s0v35 vcc_i0ma5_s0v35 0 {vcc}
+vcc_rx5      vcc_rx5      0  {vcc}
+vcc_rx2      vcc_rx2      0  {vcc}
+vcc_delay    vcc_delay    0  {vcc}
 iref         0 iref         100u
 xbias        iref nbias vdd 0  bias
 
@@ -37,26 +34,24 @@ vckn  sckn 0  pulse({ckhi} {cklo} 90p 20p 20p 80p 200p)
 * ----------------------------------------------------------------------------
 * Receiver copy, buffer under test and load copy for each setting
 * ----------------------------------------------------------------------------
-.subckt chain sckp sckp2 ip in op on vccdut vcc nbias itail=2m swing=0.3
+.subckt chain sckp sckp2 ip in op on vccdut vcc nbias itail=2m nx=1 cside=0
 xrp  sckp ckp drive
 xrn  sckp2 ckn drive
-xrx  ckp ckn ip in vcc 0 nbias        cml_clkbuf itail={itail} swing={swing}
-xdut ip in op on vccdut 0 nbias       cml_clkbuf itail={itail} swing={swing}
-xld  op on lp ln vcc 0 nbias          cml_clkbuf itail={itail} swing={swing}
+xrx  ckp ckn ip in vcc 0 nbias        cml_clkbuf itail={itail} swing=0.25 nx={nx} cside={cside}
+xdut ip in op on vccdut 0 nbias       cml_clkbuf itail={itail} swing=0.25 nx={nx} cside={cside}
+xld  op on lp ln vcc 0 nbias          cml_clkbuf itail={itail} swing=0.25 nx={nx} cside={cside}
 .ends chain
 
-xc_i2ma_s0v3  sckp sckn i_i2ma_s0v3p  i_i2ma_s0v3n  o_i2ma_s0v3p  o_i2ma_s0v3n  vcc_i2ma_s0v3  vcc nbias  chain itail=2m   swing=0.3
-xc_i4ma_s0v3  sckp sckn i_i4ma_s0v3p  i_i4ma_s0v3n  o_i4ma_s0v3p  o_i4ma_s0v3n  vcc_i4ma_s0v3  vcc nbias  chain itail=4m   swing=0.3
-xc_i8ma_s0v3  sckp sckn i_i8ma_s0v3p  i_i8ma_s0v3n  o_i8ma_s0v3p  o_i8ma_s0v3n  vcc_i8ma_s0v3  vcc nbias  chain itail=8m   swing=0.3
-xc_i1ma_s0v3  sckp sckn i_i1ma_s0v3p  i_i1ma_s0v3n  o_i1ma_s0v3p  o_i1ma_s0v3n  vcc_i1ma_s0v3  vcc nbias  chain itail=1m   swing=0.3
-xc_i1ma_s0v4  sckp sckn i_i1ma_s0v4p  i_i1ma_s0v4n  o_i1ma_s0v4p  o_i1ma_s0v4n  vcc_i1ma_s0v4  vcc nbias  chain itail=1m   swing=0.4
-xc_i0ma5_s0v35 sckp sckn i_i0ma5_s0v35p i_i0ma5_s0v35n o_i0ma5_s0v35p o_i0ma5_s0v35n vcc_i0ma5_s0v35 vcc nbias  chain itail=0.5m swing=0.35
+* the receiver of ck5g, the 2.5 GHz delay buffers and the chain delay buffers
+xc_rx5   sckp sckn i_rx5p   i_rx5n   o_rx5p   o_rx5n   vcc_rx5   vcc nbias  chain itail=2m   nx=2 cside=0
+xc_rx2   sckp sckn i_rx2p   i_rx2n   o_rx2p   o_rx2n   vcc_rx2   vcc nbias  chain itail=1m   nx=1 cside=7u
+xc_delay sckp sckn i_delayp i_delayn o_delayp o_delayn vcc_delay vcc nbias  chain itail=1.7m nx=2 cside=7.5u
 
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
 .control
-set labels = ( i2ma_s0v3 i4ma_s0v3 i8ma_s0v3 i1ma_s0v3 i1ma_s0v4 i0ma5_s0v35 )
+set labels = ( rx5 rx2 delay )
 set stages = ( xrx xdut xld )
 save all
 foreach lab $labels
@@ -117,20 +112,13 @@ foreach lab $labels
       let coln = v(xc_{$lab}.ln)
     end
     let ep = v(xc_{$lab}.{$st}.ep)
-    let et = v(xc_{$lab}.{$st}.et)
     let lo = vecmin(colp-ep)
     if vecmin(coln-ep) < lo
       let lo = vecmin(coln-ep)
     end
-    if vecmin(ep-et) < lo
-      let lo = vecmin(ep-et)
-    end
     let hi = vecmax(colp-ep)
     if vecmax(coln-ep) > hi
       let hi = vecmax(coln-ep)
-    end
-    if vecmax(ep-et) > hi
-      let hi = vecmax(ep-et)
     end
     if lo < vcemin
       let vcemin = lo

@@ -14,17 +14,18 @@ vvcc      vcc       0  {vcc}
 vvdd      vdd       0  {vdd}
 vcc_1ma   vcc_1ma   0  {vcc}
 vcc_1p5ma vcc_1p5ma 0  {vcc}
-vcc_3ma   vcc_3ma   0  {vcc}
+vcc_2p3ma vcc_2p3ma 0  {vcc}
 iref      0 iref       100u
 xbias     iref nbias vdd 0  bias
 
 * ----------------------------------------------------------------------------
-* Stimulus through 50 ohm, 20 ps edges
+* Stimulus through 50 ohm, 20 ps edges, clocks at the levels of a
+* cml_clkdrv net (0.65 V below vcc, 0.3 V swing)
 * ----------------------------------------------------------------------------
 .param vhi  = {vcc}
-.param vlo  = {vcc-0.3}
-.param ckhi = {vcc}
-.param cklo = {vcc-0.4}
+.param vlo  = {vcc-0.25}
+.param ckhi = {vcc-0.65}
+.param cklo = {vcc-0.95}
 
 .subckt drive in out
 rs in out 50
@@ -50,58 +51,58 @@ vt2p  st2p 0  pulse({cklo} {ckhi} 190p 20p 20p 180p 400p)
 vt2n  st2n 0  pulse({ckhi} {cklo} 190p 20p 20p 180p 400p)
 
 * ----------------------------------------------------------------------------
-* Delay at 1, 1.5 and 3 mA, each loaded by a copy of itself
+* Delay at 1, 1.5 and 2.3 mA, each loaded by a copy of itself
 * ----------------------------------------------------------------------------
 xdp_1ma   sdp  dp_1ma   drive
 xdn_1ma   sdn  dn_1ma   drive
 xckp_1ma  sckp ckp_1ma  drive
 xckn_1ma  sckn ckn_1ma  drive
-xa_1ma    dp_1ma dn_1ma ckp_1ma ckn_1ma qp_1ma qn_1ma vcc_1ma 0 nbias  cml_latch itail=1m
-xl_1ma    qp_1ma qn_1ma ckp_1ma ckn_1ma lp_1ma ln_1ma vcc 0 nbias      cml_latch itail=1m
+xa_1ma    dp_1ma dn_1ma ckp_1ma ckn_1ma qp_1ma qn_1ma vcc_1ma 0 nbias  cml_latch itail=1m nx=1
+xl_1ma    qp_1ma qn_1ma ckp_1ma ckn_1ma lp_1ma ln_1ma vcc 0 nbias      cml_latch itail=1m nx=1
 
 xdp_1p5ma  sdp  dp_1p5ma  drive
 xdn_1p5ma  sdn  dn_1p5ma  drive
 xckp_1p5ma sckp ckp_1p5ma drive
 xckn_1p5ma sckn ckn_1p5ma drive
-xa_1p5ma   dp_1p5ma dn_1p5ma ckp_1p5ma ckn_1p5ma qp_1p5ma qn_1p5ma vcc_1p5ma 0 nbias  cml_latch itail=1.5m
-xl_1p5ma   qp_1p5ma qn_1p5ma ckp_1p5ma ckn_1p5ma lp_1p5ma ln_1p5ma vcc 0 nbias        cml_latch itail=1.5m
+xa_1p5ma   dp_1p5ma dn_1p5ma ckp_1p5ma ckn_1p5ma qp_1p5ma qn_1p5ma vcc_1p5ma 0 nbias  cml_latch itail=1.5m nx=2
+xl_1p5ma   qp_1p5ma qn_1p5ma ckp_1p5ma ckn_1p5ma lp_1p5ma ln_1p5ma vcc 0 nbias        cml_latch itail=1.5m nx=2
 
-xdp_3ma   sdp  dp_3ma   drive
-xdn_3ma   sdn  dn_3ma   drive
-xckp_3ma  sckp ckp_3ma  drive
-xckn_3ma  sckn ckn_3ma  drive
-xa_3ma    dp_3ma dn_3ma ckp_3ma ckn_3ma qp_3ma qn_3ma vcc_3ma 0 nbias  cml_latch itail=3m
-xl_3ma    qp_3ma qn_3ma ckp_3ma ckn_3ma lp_3ma ln_3ma vcc 0 nbias      cml_latch itail=3m
+xdp_2p3ma   sdp  dp_2p3ma   drive
+xdn_2p3ma   sdn  dn_2p3ma   drive
+xckp_2p3ma  sckp ckp_2p3ma  drive
+xckn_2p3ma  sckn ckn_2p3ma  drive
+xa_2p3ma    dp_2p3ma dn_2p3ma ckp_2p3ma ckn_2p3ma qp_2p3ma qn_2p3ma vcc_2p3ma 0 nbias  cml_latch itail=2.3m nx=2
+xl_2p3ma    qp_2p3ma qn_2p3ma ckp_2p3ma ckn_2p3ma lp_2p3ma ln_2p3ma vcc 0 nbias        cml_latch itail=2.3m nx=2
 
 * ----------------------------------------------------------------------------
-* Toggle dividers, 5 GHz at 3 mA and 2.5 GHz at 1 mA, fanout of two
+* Toggle dividers, 5 GHz at 2.3 mA and 2.5 GHz at 1 mA, fanout of two
 * ----------------------------------------------------------------------------
 xt5p  st5p t5p drive
 xt5n  st5n t5n drive
-xm5   s5n s5p t5p t5n m5p m5n vcc 0 nbias  cml_latch itail=3m
-xs5   m5p m5n t5n t5p s5p s5n vcc 0 nbias  cml_latch itail=3m
-xfm5  m5p m5n t5p t5n f5p f5n vcc 0 nbias  cml_latch itail=3m
-xfs5  s5p s5n t5n t5p g5p g5n vcc 0 nbias  cml_latch itail=3m
+xm5   s5n s5p t5p t5n m5p m5n vcc 0 nbias  cml_latch itail=2.3m nx=2
+xs5   m5p m5n t5n t5p s5p s5n vcc 0 nbias  cml_latch itail=2.3m nx=2
+xfm5  m5p m5n t5p t5n f5p f5n vcc 0 nbias  cml_latch itail=2.3m nx=2
+xfs5  s5p s5n t5n t5p g5p g5n vcc 0 nbias  cml_latch itail=2.3m nx=2
 
 xt2p  st2p t2p drive
 xt2n  st2n t2n drive
-xm2   s2n s2p t2p t2n m2p m2n vcc 0 nbias  cml_latch itail=1m
-xs2   m2p m2n t2n t2p s2p s2n vcc 0 nbias  cml_latch itail=1m
-xfm2  m2p m2n t2p t2n f2p f2n vcc 0 nbias  cml_latch itail=1m
-xfs2  s2p s2n t2n t2p g2p g2n vcc 0 nbias  cml_latch itail=1m
+xm2   s2n s2p t2p t2n m2p m2n vcc 0 nbias  cml_latch itail=1m nx=1
+xs2   m2p m2n t2n t2p s2p s2n vcc 0 nbias  cml_latch itail=1m nx=1
+xfm2  m2p m2n t2p t2n f2p f2n vcc 0 nbias  cml_latch itail=1m nx=1
+xfs2  s2p s2n t2n t2p g2p g2n vcc 0 nbias  cml_latch itail=1m nx=1
 
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
 .control
 * instances with their output and supply nets, for the VCE scan
-set latches = ( xa_1ma    xl_1ma xa_1p5ma  xl_1p5ma xa_3ma  xl_3ma xm5 xs5 xfm5 xfs5 xm2 xs2 xfm2 xfs2 )
-set qps     = ( qp_1ma    lp_1ma qp_1p5ma  lp_1p5ma qp_3ma  lp_3ma m5p s5p f5p  g5p  m2p s2p f2p  g2p  )
-set qns     = ( qn_1ma    ln_1ma qn_1p5ma  ln_1p5ma qn_3ma  ln_3ma m5n s5n f5n  g5n  m2n s2n f2n  g2n  )
-set vccs    = ( vcc_1ma   vcc    vcc_1p5ma vcc      vcc_3ma vcc    vcc vcc vcc  vcc  vcc vcc vcc  vcc  )
+set latches = ( xa_1ma    xl_1ma xa_1p5ma  xl_1p5ma xa_2p3ma  xl_2p3ma xm5 xs5 xfm5 xfs5 xm2 xs2 xfm2 xfs2 )
+set qps     = ( qp_1ma    lp_1ma qp_1p5ma  lp_1p5ma qp_2p3ma  lp_2p3ma m5p s5p f5p  g5p  m2p s2p f2p  g2p  )
+set qns     = ( qn_1ma    ln_1ma qn_1p5ma  ln_1p5ma qn_2p3ma  ln_2p3ma m5n s5n f5n  g5n  m2n s2n f2n  g2n  )
+set vccs    = ( vcc_1ma   vcc    vcc_1p5ma vcc      vcc_2p3ma vcc    vcc vcc vcc  vcc  vcc vcc vcc  vcc  )
 
 save all
-foreach x xa_1ma xa_1p5ma xa_3ma xm5 xm2
+foreach x xa_1ma xa_1p5ma xa_2p3ma xm5 xm2
   save @n.{$x}.xmt.nsg13_lv_nmos[vds] @n.{$x}.xmt.nsg13_lv_nmos[vdss]
 end
 
@@ -109,7 +110,7 @@ tran 0.5p 6n
 set fails = 0
 
 * delays between differential crossings at the pins
-foreach lab 1ma 1p5ma 3ma
+foreach lab 1ma 1p5ma 2p3ma
   let ck = v(ckp_{$lab})-v(ckn_{$lab})
   let d = v(dp_{$lab})-v(dn_{$lab})
   let q = v(qp_{$lab})-v(qn_{$lab})
@@ -196,7 +197,7 @@ while n <= 14
   let ed = v({$x}.ed)
   let eh = v({$x}.eh)
   let et = v({$x}.et)
-  foreach dev 1 2 3 4 5 6 7 8
+  foreach dev 1 2 3 4 5 6
     let vce = -100
     if $dev = 1
       let vce = v($qn)-ed
@@ -216,12 +217,6 @@ while n <= 14
     if $dev = 6
       let vce = eh-et
     end
-    if $dev = 7
-      let vce = v($vc)-v({$x}.cks)
-    end
-    if $dev = 8
-      let vce = v($vc)-v({$x}.ckr)
-    end
     if vecmin(vce) < vcemin
       let vcemin = vecmin(vce)
     end
@@ -231,24 +226,21 @@ while n <= 14
   end
   let n = n+1
 end
-* tail mirror VDS above VDSsat, follower sink VDS
+* tail mirror VDS above VDSsat, and its largest VDS
 let vdsmargin = 10
 let vdsmax = -10
-foreach x xa_1ma xa_1p5ma xa_3ma xm5 xm2
+foreach x xa_1ma xa_1p5ma xa_2p3ma xm5 xm2
   let margin = vecmin(@n.{$x}.xmt.nsg13_lv_nmos[vds] - @n.{$x}.xmt.nsg13_lv_nmos[vdss])
   if margin < vdsmargin
     let vdsmargin = margin
   end
-  let top = vecmax(v({$x}.fsp))
-  if vecmax(v({$x}.fsn)) > top
-    let top = vecmax(v({$x}.fsn))
-  end
+  let top = vecmax(@n.{$x}.xmt.nsg13_lv_nmos[vds])
   if top > vdsmax
     let vdsmax = top
   end
 end
 echo latch_tail_vds_margin_min_v = $&vdsmargin
-echo latch_sink_vds_max_v = $&vdsmax
+echo latch_tail_vds_max_v = $&vdsmax
 if vdsmargin < 0 | vdsmax < 0
   set fails = 1
 end

@@ -19,18 +19,21 @@ iref      0 iref       100u
 xbias     iref nbias vdd 0  bias
 
 * ----------------------------------------------------------------------------
-* Stimulus through 50 ohm, 20 ps edges
+* Stimulus through 50 ohm, 20 ps edges, selects at the levels of a
+* cml_clkdrv net (0.65 V below vcc, 0.3 V swing)
 * ----------------------------------------------------------------------------
 .param vhi  = {vcc}
-.param vlo  = {vcc-0.3}
+.param vlo  = {vcc-0.25}
+.param shi  = {vcc-0.65}
+.param slo  = {vcc-0.95}
 
 .subckt drive in out
 rs in out 50
 .ends drive
 
 * 2.5 GHz select, a selected from 110 ps every 400 ps
-vsp   ssp 0  pulse({vlo} {vhi} 100p 20p 20p 180p 400p)
-vsn   ssn 0  pulse({vhi} {vlo} 100p 20p 20p 180p 400p)
+vsp   ssp 0  pulse({slo} {shi} 100p 20p 20p 180p 400p)
+vsn   ssn 0  pulse({shi} {slo} 100p 20p 20p 180p 400p)
 
 * Select edges at 1110 ps and 1310 ps give select-to-y, a falling at 1400 ps
 * and b rising at 1600 ps give data-to-y. At the select edge at 1510 ps both
@@ -43,8 +46,8 @@ vbn   sbn 0  pwl(0 {vhi} 1590p {vhi} 1610p {vlo})
 * 5 GHz select for the tap mux. Each input changes in the middle of its
 * deselected half-period, a as 1100 and b as 0101 from 1.11 ns, so the
 * output carries 1 0 1 1 0 0 0 1 repeated at 10 Gb/s.
-vs5p  ss5p 0  pulse({vlo} {vhi} 100p 20p 20p 80p 200p)
-vs5n  ss5n 0  pulse({vhi} {vlo} 100p 20p 20p 80p 200p)
+vs5p  ss5p 0  pulse({slo} {shi} 100p 20p 20p 80p 200p)
+vs5n  ss5n 0  pulse({shi} {slo} 100p 20p 20p 80p 200p)
 va5p  sa5p 0  pulse({vlo} {vhi} 250p 20p 20p 380p 800p)
 va5n  sa5n 0  pulse({vhi} {vlo} 250p 20p 20p 380p 800p)
 vb5p  sb5p 0  pulse({vlo} {vhi} 150p 20p 20p 180p 400p)
@@ -59,8 +62,8 @@ xbp_1ma  sbp bp_1ma drive
 xbn_1ma  sbn bn_1ma drive
 xsp_1ma  ssp sp_1ma drive
 xsn_1ma  ssn sn_1ma drive
-xa_1ma   ap_1ma an_1ma bp_1ma bn_1ma sp_1ma sn_1ma yp_1ma yn_1ma vcc_1ma 0 nbias  cml_mux2 itail=1m
-xl_1ma   yp_1ma yn_1ma sp_1ma sn_1ma lp_1ma ln_1ma vcc 0 nbias                   cml_latch itail=1.5m
+xa_1ma   ap_1ma an_1ma bp_1ma bn_1ma sp_1ma sn_1ma yp_1ma yn_1ma vcc_1ma 0 nbias  cml_mux2 itail=1m nx=1
+xl_1ma   yp_1ma yn_1ma sp_1ma sn_1ma lp_1ma ln_1ma vcc 0 nbias                   cml_latch itail=1.5m nx=2
 
 xap_1p5ma  sap ap_1p5ma drive
 xan_1p5ma  san an_1p5ma drive
@@ -68,8 +71,8 @@ xbp_1p5ma  sbp bp_1p5ma drive
 xbn_1p5ma  sbn bn_1p5ma drive
 xsp_1p5ma  ssp sp_1p5ma drive
 xsn_1p5ma  ssn sn_1p5ma drive
-xa_1p5ma   ap_1p5ma an_1p5ma bp_1p5ma bn_1p5ma sp_1p5ma sn_1p5ma yp_1p5ma yn_1p5ma vcc_1p5ma 0 nbias  cml_mux2 itail=1.5m
-xl_1p5ma   yp_1p5ma yn_1p5ma sp_1p5ma sn_1p5ma lp_1p5ma ln_1p5ma vcc 0 nbias                       cml_latch itail=3m
+xa_1p5ma   ap_1p5ma an_1p5ma bp_1p5ma bn_1p5ma sp_1p5ma sn_1p5ma yp_1p5ma yn_1p5ma vcc_1p5ma 0 nbias  cml_mux2 itail=1.5m nx=2
+xl_1p5ma   yp_1p5ma yn_1p5ma sp_1p5ma sn_1p5ma lp_1p5ma ln_1p5ma vcc 0 nbias                       cml_latch itail=2.3m nx=2
 
 * predriver input, about 30 fF a side
 xap_4ma  sap ap_4ma drive
@@ -78,7 +81,7 @@ xbp_4ma  sbp bp_4ma drive
 xbn_4ma  sbn bn_4ma drive
 xsp_4ma  ssp sp_4ma drive
 xsn_4ma  ssn sn_4ma drive
-xa_4ma   ap_4ma an_4ma bp_4ma bn_4ma sp_4ma sn_4ma yp_4ma yn_4ma vcc_4ma 0 nbias  cml_mux2 itail=4m
+xa_4ma   ap_4ma an_4ma bp_4ma bn_4ma sp_4ma sn_4ma yp_4ma yn_4ma vcc_4ma 0 nbias  cml_mux2 itail=4m nx=3
 cwlp_4ma yp_4ma 0  30f                            $ wire and predriver input estimate
 cwln_4ma yn_4ma 0  30f                            $ wire and predriver input estimate
 
@@ -91,7 +94,7 @@ xb5p  sb5p b5p drive
 xb5n  sb5n b5n drive
 xs5p  ss5p s5p drive
 xs5n  ss5n s5n drive
-xt5   a5p a5n b5p b5n s5p s5n y5p y5n vcc 0 nbias  cml_mux2 itail=4m
+xt5   a5p a5n b5p b5n s5p s5n y5p y5n vcc 0 nbias  cml_mux2 itail=4m nx=3
 cwlp5 y5p 0  30f                                  $ wire and predriver input estimate
 cwln5 y5n 0  30f                                  $ wire and predriver input estimate
 
@@ -193,7 +196,7 @@ while n <= 4
   let ea = v({$x}.ea)
   let eb = v({$x}.eb)
   let et = v({$x}.et)
-  foreach dev 1 2 3 4 5 6 7 8
+  foreach dev 1 2 3 4 5 6
     let vce = -100
     if $dev = 1
       let vce = v($yn)-ea
@@ -213,12 +216,6 @@ while n <= 4
     if $dev = 6
       let vce = eb-et
     end
-    if $dev = 7
-      let vce = v($vc)-v({$x}.sels)
-    end
-    if $dev = 8
-      let vce = v($vc)-v({$x}.selr)
-    end
     if vecmin(vce) < vcemin
       let vcemin = vecmin(vce)
     end
@@ -228,7 +225,7 @@ while n <= 4
   end
   let n = n+1
 end
-* tail mirror VDS above VDSsat, follower sink VDS
+* tail mirror VDS above VDSsat, and its largest VDS
 let vdsmargin = 10
 let vdsmax = -10
 foreach x xa_1ma xa_1p5ma xa_4ma xt5
@@ -236,16 +233,13 @@ foreach x xa_1ma xa_1p5ma xa_4ma xt5
   if margin < vdsmargin
     let vdsmargin = margin
   end
-  let top = vecmax(v({$x}.fsp))
-  if vecmax(v({$x}.fsn)) > top
-    let top = vecmax(v({$x}.fsn))
-  end
+  let top = vecmax(@n.{$x}.xmt.nsg13_lv_nmos[vds])
   if top > vdsmax
     let vdsmax = top
   end
 end
 echo mux_tail_vds_margin_min_v = $&vdsmargin
-echo mux_sink_vds_max_v = $&vdsmax
+echo mux_tail_vds_max_v = $&vdsmax
 if vdsmargin < 0 | vdsmax < 0
   set fails = 1
 end

@@ -138,6 +138,8 @@ echo "hbt_vce_min = $&vce_min"
 echo "hbt_vce_max = $&vce_max"
 echo "lv_vds_pair_max = $&vds_pair_max"
 echo "lv_vds_tail_min = $&vds_tail_min"
+let drain_max = max(vecmax(v(xlvl.ep)), vecmax(v(xlvl.en)))
+echo "lv_drain_max = $&drain_max"
 
 * ---------------------------------------------------------------------------
 * Supply currents

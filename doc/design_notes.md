@@ -96,4 +96,4 @@ The latches, muxes, clock buffers, level converters and the duty corrector's out
 
 **Swing at the crossed corners (open).** The bias block's unit current at its own VDS moves with MOS process and vdd, from 95.9 uA (cold) to 110.5 uA (fast) against 103.2 uA at typical (lv_mirror.txt), while rppd moves by -9 and +9 %. The locked corners pair ss MOS with wcs passives, so the two cancel, but the crossed corners add them and take the internal swings outside ±15 %. The fix belongs in the bias block, whose mirrors run at unequal VDS.
 
-**Tap mux margin over the corners (open).** The chain lag is now three rppd and cap_cmim stages, with the select and chain nets on drivers of one design. The lag still moves by about ±20 % with rppd and cap_cmim together, and the latch is a few ps slower at slow than at fast, so the data changes spread over about 20 ps between the fast and slow corners. That is the whole window that a 40 ps margin leaves in a 100 ps half period. The lane bench with the long channel gives 38.02 ps at slow and 38.82 ps at fast (`make lane CORNER=slow CHANNEL=long` and `CORNER=fast`), so the delay is centred and the spread alone misses. The first lane's rsil delay buffers gave 29.4 ps at slow and 36.0 ps at fast. The next step is the third trim search on the chain delay.
+**Tap mux margin over the corners (open).** The chain lag is now three rppd and cap_cmim stages, with the select and chain nets on drivers of one design. The lag still moves by about ±20 % with rppd and cap_cmim together, and the latch is a few ps slower at slow than at fast, so the data changes spread over about 20 ps between the fast and slow corners. That is the whole window that a 40 ps margin leaves in a 100 ps half period. The lane bench with the long channel gives 47.03 ps at typical, 38.02 ps at slow, 38.82 ps at fast and 41.0 ps at cold (`make lane CORNER=c CHANNEL=long`), so the delay is centred and the spread alone misses. The first lane's rsil delay buffers gave 29.4 ps at slow and 36.0 ps at fast. The next step is the third trim search on the chain delay.
