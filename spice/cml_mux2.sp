@@ -15,11 +15,11 @@
 .param lbleed = {(0.65/(0.03*units*120u) - 300)*0.5u/1360}
 
 * loads
-xrlp vcc yp gnd  rppd w={wload} l={lload}         $ swing / tail, 3 % up for the idle pair's bleed, rppd holds it within 9 %
+xrlp vcc yp gnd  rppd w={wload} l={lload}         $ swing / (units x 120 uA), 3 % up for the idle pair's bleed
 xrln vcc yn gnd  rppd w={wload} l={lload}
 
 * a pair
-xq1  yn ap ea gnd  npn13G2 Nx={nx}                $ Nx=1 to 1.5 mA, Nx=3 at 4 mA: under 1.6 mA an emitter, the peak at VCE 0.4 V (npn13g2_peak.txt)
+xq1  yn ap ea gnd  npn13G2 Nx={nx}                $ Nx=3 at 4 mA: 1.44 mA an emitter at fast, under the 1.49 mA peak at its 0.49 V VCE there (npn13g2_peak.txt)
 xq2  yp an ea gnd  npn13G2 Nx={nx}
 
 * b pair
@@ -41,7 +41,7 @@ xrbb eb et gnd  rhigh w=0.5u l={lbleed}
 * the select pair's emitters, which dip by half the select swing at each edge.
 xrt  et etn gnd  rsil w=2u l={ldegen}             $ 0.15 V at the tail current
 xmt  etn nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={units}
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 120 uA each near 0.85 V VDS (lv_mirror.txt, typical)
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 115 to 119 uA each at 0.7 to 0.82 V VDS (lv_mirror.txt, typical)
 
 * wire estimates
 cwyp yp   gnd  3f                                 $ wire estimate, output
