@@ -1,0 +1,71 @@
+# ============================================================================
+# trim.mk
+# Trim search around the Verilated logic, duty and offset benches
+# ============================================================================
+
+trim_saved_goal := $(.DEFAULT_GOAL)
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+TRIM_VERILATOR := verilator
+TRIM_RTL       := $(sort $(wildcard rtl/*.sv))
+TRIM_VDIR      := build/trim/verilated
+TRIM_VROOT     := $(shell $(TRIM_VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+TRIM_VLIBS     := $(TRIM_VDIR)/Vglowtap_ctrl__ALL.a $(TRIM_VDIR)/libverilated.a
+TRIM_CXXFLAGS  := $(CPP_CXXFLAGS) -isystem $(TRIM_VDIR) -isystem $(TRIM_VROOT)/include \
+                  -isystem $(TRIM_VROOT)/include/vltstd
+TRIM_OBJ       := $(CPP_BUILD)/trim/plant.o $(CPP_BUILD)/trim/bringup.o
+TRIM_BIN       := $(CPP_BIN)/trim_search
+TRIM_TEST      := build/tests/trim_test
+
+# ----------------------------------------------------------------------------
+# Targets
+# ----------------------------------------------------------------------------
+
+.PHONY: trim trim-unit duty offset
+
+trim: $(TRIM_BIN)
+
+cpp: $(TRIM_BIN)
+
+unit: trim-unit
+
+trim-unit: $(TRIM_TEST)
+	$(TRIM_TEST) $(CPP_CASES)
+
+# One sample at the typical corner, both bench duties
+duty: cpp
+	signoff sim $(CONFIG) duty --corner typical --samples 2
+
+offset: cpp
+	signoff sim $(CONFIG) offset --corner typical --samples 2
+
+# ----------------------------------------------------------------------------
+# Rules
+# ----------------------------------------------------------------------------
+
+# Verilator builds its own objects with its default flags (no -march)
+$(TRIM_VLIBS) &: $(TRIM_RTL)
+	@command -v $(TRIM_VERILATOR) >/dev/null 2>&1 || { echo "trim: $(TRIM_VERILATOR) not found" >&2; exit 1; }
+	@mkdir -p $(TRIM_VDIR)
+	$(TRIM_VERILATOR) --cc --build -j 1 --top-module glowtap_ctrl -Mdir $(TRIM_VDIR) \
+	    -CFLAGS "-std=c++17 -O2" $(TRIM_RTL) > $(TRIM_VDIR)/build.log \
+	    || { cat $(TRIM_VDIR)/build.log; exit 1; }
+
+$(CPP_BUILD)/trim/%.o: trim/%.cpp $(TRIM_VLIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(TRIM_CXXFLAGS) -MMD -MP -c $< -o $@
+
+$(TRIM_BIN): $(CPP_BUILD)/trim/trim_search.o $(TRIM_OBJ) $(TRIM_VLIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CPP_CXXFLAGS) $^ -pthread -o $@
+
+$(TRIM_TEST): $(CPP_BUILD)/trim/tests/trim_test.o $(TRIM_OBJ) $(TRIM_VLIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CPP_CXXFLAGS) $^ -pthread -o $@
+
+-include $(TRIM_OBJ:.o=.d) $(CPP_BUILD)/trim/trim_search.d $(CPP_BUILD)/trim/tests/trim_test.d
+
+.DEFAULT_GOAL := $(trim_saved_goal)
