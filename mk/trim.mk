@@ -16,8 +16,8 @@ TRIM_VROOT     := $(shell $(TRIM_VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 TRIM_VLIBS     := $(TRIM_VDIR)/Vglowtap_ctrl__ALL.a $(TRIM_VDIR)/libverilated.a
 TRIM_CXXFLAGS  := $(CPP_CXXFLAGS) -isystem $(TRIM_VDIR) -isystem $(TRIM_VROOT)/include \
                   -isystem $(TRIM_VROOT)/include/vltstd
-TRIM_OBJ       := $(CPP_BUILD)/trim/plant.o $(CPP_BUILD)/trim/bringup.o
-TRIM_BIN       := $(CPP_BIN)/trim_search
+TRIM_OBJ       := $(CPP_BUILD)/trim/plant.o $(CPP_BUILD)/trim/bringup.o $(CPP_BUILD)/trim/threshold.o
+TRIM_BIN       := $(CPP_BIN)/trim_search $(CPP_BIN)/decision_threshold
 TRIM_TEST      := build/tests/trim_test
 
 # ----------------------------------------------------------------------------
@@ -58,14 +58,19 @@ $(CPP_BUILD)/trim/%.o: trim/%.cpp $(TRIM_VLIBS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(TRIM_CXXFLAGS) -MMD -MP -c $< -o $@
 
-$(TRIM_BIN): $(CPP_BUILD)/trim/trim_search.o $(TRIM_OBJ) $(TRIM_VLIBS)
+$(CPP_BIN)/trim_search: $(CPP_BUILD)/trim/trim_search.o $(TRIM_OBJ) $(CPP_LIBRARY) $(TRIM_VLIBS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPP_CXXFLAGS) $^ -pthread -o $@
 
-$(TRIM_TEST): $(CPP_BUILD)/trim/tests/trim_test.o $(TRIM_OBJ) $(TRIM_VLIBS)
+$(CPP_BIN)/decision_threshold: $(CPP_BUILD)/trim/decision_threshold.o $(CPP_BUILD)/trim/threshold.o $(CPP_LIBRARY)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CPP_CXXFLAGS) $^ -o $@
+
+$(TRIM_TEST): $(CPP_BUILD)/trim/tests/trim_test.o $(TRIM_OBJ) $(CPP_LIBRARY) $(TRIM_VLIBS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPP_CXXFLAGS) $^ -pthread -o $@
 
--include $(TRIM_OBJ:.o=.d) $(CPP_BUILD)/trim/trim_search.d $(CPP_BUILD)/trim/tests/trim_test.d
+-include $(TRIM_OBJ:.o=.d) $(CPP_BUILD)/trim/trim_search.d $(CPP_BUILD)/trim/decision_threshold.d \
+         $(CPP_BUILD)/trim/tests/trim_test.d
 
 .DEFAULT_GOAL := $(trim_saved_goal)

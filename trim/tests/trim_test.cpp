@@ -10,6 +10,7 @@
 
 #include "../bringup.hpp"
 #include "../plant.hpp"
+#include "../threshold.hpp"
 
 namespace {
 
@@ -24,6 +25,12 @@ void report(const std::string& name, bool ok, const std::string& detail)
 {
     std::printf("%s  %s  %s\n", ok ? "pass" : "FAIL", name.c_str(), detail.c_str());
     (ok ? passed : failed)++;
+}
+
+void near(const std::string& name, double value, double expected, double tolerance)
+{
+    report(name, std::fabs(value - expected) <= tolerance,
+           "got " + std::to_string(value) + ", expected " + std::to_string(expected));
 }
 
 void equal(const std::string& name, long value, long expected)
@@ -47,6 +54,8 @@ void fails(const std::string& name, const std::function<void()>& body)
         body();
         report(name, false, "no error raised");
     } catch (const trim::PlantError& error) {
+        report(name, true, std::string("error: ") + error.what());
+    } catch (const measure::MeasureError& error) {
         report(name, true, std::string("error: ") + error.what());
     } catch (const std::exception& error) {
         report(name, false, std::string("wrong error type: ") + error.what());
@@ -164,6 +173,103 @@ void test_search(const std::string& cases)
     });
 }
 
+// ----------------------------------------------------------------------------
+// Decision threshold
+// ----------------------------------------------------------------------------
+
+// A 625 MHz clock with 40 ps edges; the input ramps from -8 to +8 over 32
+// periods, 0.5 a period, from 1.6 ns and back down over the next 32. The
+// comparator decides on the input lag seconds before each rising edge and
+// its output changes 100 ps later.
+struct Ramp {
+    measure::Waveform input, clock, decision;
+    double up_from, up_to, down_from, down_to;
+};
+
+Ramp ramp(double threshold, int polarity, double lag)
+{
+    const double period = 1.6e-9, start = 1.6e-9, span = 32 * period, edge = 40e-12;
+    auto level = [&](double t) {
+        if (t < start) return -8.0;
+        if (t < start + span) return -8.0 + 16.0 * (t - start) / span;
+        if (t < start + 2 * span) return 8.0 - 16.0 * (t - start - span) / span;
+        return -8.0;
+    };
+
+    Ramp   result;
+    double end   = start + 2 * span + 2 * period;
+    bool   state = false;
+    for (double t = 0.0; t <= end; t += 5e-12) {
+        double phase = std::fmod(t, period);
+        double clock = phase < edge ? phase / edge : phase < period / 2 ? 1.0
+                     : phase < period / 2 + edge ? 1.0 - (phase - period / 2) / edge : 0.0;
+        if (phase >= 100e-12 && phase < 105e-12) {
+            double seen = level(t - phase - lag) - threshold;
+            state       = polarity > 0 ? seen > 0.0 : seen < 0.0;
+        }
+        result.input.time.push_back(t);
+        result.input.value.push_back(level(t));
+        result.clock.time.push_back(t);
+        result.clock.value.push_back(1.2 * clock);
+        result.decision.time.push_back(t);
+        result.decision.value.push_back(state ? 1.2 : 0.0);
+    }
+    result.up_from   = start;
+    result.up_to     = start + span - 1e-12;
+    result.down_from = start + span;
+    result.down_to   = start + 2 * span - 1e-12;
+    return result;
+}
+
+trim::Threshold measure_ramp(const Ramp& r)
+{
+    auto up   = trim::decisions(r.input, r.clock, r.decision, 0.6, r.up_from, r.up_to);
+    auto down = trim::decisions(r.input, r.clock, r.decision, 0.6, r.down_from, r.down_to);
+    return trim::ramp_threshold(up, down);
+}
+
+void test_threshold(const std::string& cases)
+{
+    // Half a step of 0.5 either side of the true threshold at most
+    case_body("threshold +2.3, no lag", [&] {
+        trim::Threshold t = measure_ramp(ramp(2.3, 1, 0.0));
+        near("threshold 2.3", t.level, 2.3, 0.25);
+        equal("polarity +1", t.polarity, 1);
+        equal("64 decisions", t.count, 64);
+    });
+
+    // 4 ns of lag at 0.3125 a ns moves each ramp by 1.25, the mean stays
+    case_body("threshold -2.3 with lag", [&] {
+        trim::Threshold t = measure_ramp(ramp(-2.3, 1, 4e-9));
+        near("threshold -2.3", t.level, -2.3, 0.25);
+        near("hysteresis 1.25", t.hysteresis, 1.25, 0.3);
+    });
+
+    case_body("inverted comparator", [&] {
+        trim::Threshold t = measure_ramp(ramp(2.3, -1, 0.0));
+        near("threshold 2.3", t.level, 2.3, 0.25);
+        equal("polarity -1", t.polarity, -1);
+    });
+
+    fails("threshold beyond the ramp", [&] { measure_ramp(ramp(9.0, 1, 0.0)); });
+
+    fails("decision that toggles", [&] {
+        Ramp r = ramp(2.3, 1, 0.0);
+        for (size_t i = 0; i < r.decision.value.size(); ++i)
+            if (r.decision.time[i] > 5e-9 && r.decision.time[i] < 8.2e-9)
+                r.decision.value[i] = 1.2;
+        measure_ramp(r);
+    });
+
+    fails("up window on the falling ramp", [&] {
+        Ramp r = ramp(2.3, 1, 0.0);
+        auto down = trim::decisions(r.input, r.clock, r.decision, 0.6, r.down_from, r.down_to);
+        trim::ramp_threshold(down, down);
+    });
+
+    fails("garbled wave file", [&] { measure::read_wrdata(cases + "/wave_garbled.txt"); });
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -172,6 +278,7 @@ int main(int argc, char** argv)
 
     test_plant(cases);
     test_search(cases);
+    test_threshold(cases);
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
