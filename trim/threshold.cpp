@@ -55,20 +55,26 @@ Change single_change(const std::vector<Decision>& ramp, bool rising, const std::
             throw MeasureError(name + " ramp: input does not move " + (rising ? "up" : "down") +
                                " at every decision");
     }
+    if (ramp.front().value == ramp.back().value)
+        throw MeasureError(name + " ramp: the decision ends where it starts, the threshold lies outside the ramp");
 
-    long   changes = 0;
-    Change change{0.0, 0};
+    // A decision may toggle near its threshold; the first and last change
+    // must then lie within a quarter of the ramp.
+    size_t first = 0, last = 0;
     for (size_t i = 1; i < ramp.size(); ++i) {
         if (ramp[i].value == ramp[i - 1].value)
             continue;
-        ++changes;
-        change.level    = 0.5 * (ramp[i].input + ramp[i - 1].input);
-        change.polarity = (ramp[i].value == rising) ? 1 : -1;
+        if (first == 0)
+            first = i;
+        last = i;
     }
-    if (changes == 0)
-        throw MeasureError(name + " ramp: the decision never changes, the threshold lies outside the ramp");
-    if (changes > 1)
-        throw MeasureError(name + " ramp: the decision changes " + std::to_string(changes) + " times");
+    double span = std::fabs(ramp.back().input - ramp.front().input);
+    if (std::fabs(ramp[last].input - ramp[first - 1].input) > 0.25 * span)
+        throw MeasureError(name + " ramp: the decision toggles over more than a quarter of the ramp");
+
+    Change change;
+    change.level    = 0.5 * (ramp[first - 1].input + ramp[last].input);
+    change.polarity = (ramp.back().value == rising) ? 1 : -1;
     return change;
 }
 

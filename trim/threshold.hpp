@@ -28,8 +28,9 @@ struct Threshold {
     long   count      = 0;      // decisions used
 };
 
-// One change of decision on each ramp, both in the same sense; the threshold
-// of a ramp lies halfway between the inputs of the two decisions around it.
+// Each ramp ends on the other decision than it starts, both in the same
+// sense; its threshold lies halfway between the input before its first
+// change and the input at its last change.
 Threshold ramp_threshold(const std::vector<Decision>& up, const std::vector<Decision>& down);
 
 }  // namespace trim

@@ -253,7 +253,20 @@ void test_threshold(const std::string& cases)
 
     fails("threshold beyond the ramp", [&] { measure_ramp(ramp(9.0, 1, 0.0)); });
 
-    fails("decision that toggles", [&] {
+    // Two decisions flipped near the threshold (inputs 1.5 and 3.0) keep it
+    // between the first and last change
+    case_body("decision toggling near the threshold", [&] {
+        Ramp r = ramp(2.3, 1, 0.0);
+        for (size_t i = 0; i < r.decision.value.size(); ++i) {
+            double t = r.decision.time[i];
+            if ((t > 39.0e-9 && t < 40.6e-9) || (t > 42.2e-9 && t < 43.8e-9))
+                r.decision.value[i] = 1.2 - r.decision.value[i];
+        }
+        trim::Threshold t = measure_ramp(r);
+        near("threshold within the toggling span", t.level, 2.3, 0.8);
+    });
+
+    fails("decision toggling over the whole ramp", [&] {
         Ramp r = ramp(2.3, 1, 0.0);
         for (size_t i = 0; i < r.decision.value.size(); ++i)
             if (r.decision.time[i] > 5e-9 && r.decision.time[i] < 8.2e-9)

@@ -1,0 +1,473 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# duty.sh: even/odd UI difference before and after the duty trim
+# ----------------------------------------------------------------------------
+set -euo pipefail
+
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DUTY:?}" "${SIGNOFF_VDD:?}"
+: "${PDK_ROOT:?}"
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+    [ -f "$file" ] || { echo "duty: $file is missing" >&2; exit 1; }
+done
+root=$(pwd)
+bin=$root/build/bin
+for tool in trim_search decision_threshold clockduty; do
+    [ -x "$bin/$tool" ] || { echo "duty: $bin/$tool is missing, run make cpp" >&2; exit 1; }
+done
+header=$(realpath "$SIGNOFF_HEADER")
+netlist=$(realpath "$SIGNOFF_NETLIST")
+stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+duty=$SIGNOFF_DUTY
+awk -v d="$duty" 'BEGIN { exit !(d + 0 == d && d > 30 && d < 70) }' ||
+    { echo "duty: bench duty '$duty' is not a number between 30 and 70" >&2; exit 1; }
+
+cd "$SIGNOFF_DIR"
+cat > .spiceinit <<INIT
+set num_threads=1
+set ngbehavior=hsa
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+INIT
+
+# ngspice runs with their CPU time, figures to stdout alone
+cpu_total=0
+simulate() {
+    local name=$1
+    /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2> "$name.err" ||
+        { echo "duty: ngspice failed on $name, see $SIGNOFF_DIR/$name.err" >&2; exit 1; }
+    if grep -q -i -E '^error|fatal|aborted|timestep too small' "$name.log" "$name.err"; then
+        echo "duty: ngspice reported an error on $name, see $SIGNOFF_DIR/$name.log" >&2
+        exit 1
+    fi
+    cpu_total=$(awk -v a="$cpu_total" '{ printf "%.2f", a + $1 + $2 }' "$name.time")
+}
+
+# Value of "NAME = number" in a file; a missing or non-numeric value fails
+figure() {
+    awk -v n="$2" -v f="$1" '
+        $1 == n && $2 == "=" && $3 + 0 == $3 { value = $3; found = 1 }
+        END {
+            if (!found) { printf "duty: %s: no figure %s\n", f, n > "/dev/stderr"; exit 1 }
+            print value
+        }' "$1"
+}
+
+# ----------------------------------------------------------------------------
+# Circuit
+# ----------------------------------------------------------------------------
+
+# The kit draws mismatch for each instance in netlist order, so every deck of
+# one sample starts with the bias and the replica in this order. The
+# detector deck adds the rest of the sense path after them and the clock
+# deck the clock path, so each device has one draw in every deck it is in.
+cat > sense_head.sp <<'DECK'
+* bias and duty replica
+xbias iref nbias vdd 0  bias
+xrep  selp seln chop rp rn vcc vdd 0 nbias  duty_replica
+DECK
+
+# The same instances with the replica's outputs off the filter
+sed 's/ rp rn / rep_p rep_n /' sense_head.sp > sense_head_idle.sp
+
+cat > sense_tail.sp <<'DECK'
+* filter, followers and comparator, each decision loaded by a synchroniser flop
+xflt  rp rn fp fn 0  sense_filter
+xsh   fp fn sap san vcc 0 nbias  sense_shift
+xsa   sap san saclk cmp vld vdd 0  strongarm
+xfcmp cmpq cklo cmp hi vdd 0  sg13g2_dfrbpq_1
+xfvld vldq cklo vld hi vdd 0  sg13g2_dfrbpq_1
+DECK
+
+# The main tap's mux passes a static 1 on its even input and a static 0 on
+# its odd input, so its output toggles every UI and its high time is the even
+# UI. The other five pass 1 on both inputs and load the select net alone.
+# The replica's outputs carry its own loads only in this deck, because the
+# 1.5 kohm filter input does not reach back to the select net.
+cat > clock_path.sp <<'DECK'
+* clock path, tap muxes and the main tap's predriver
+xclk  k1p k1n k2p k2n ck5gp ck5gn c1p c1n c2p c2n selp seln chp chn
++     b6 b5 b4 b3 b2 b1 b0 vcc vdd 0 nbias  clocks
+xtm1  e1p e1n o1p o1n seln selp t1p t1n vcc 0 nbias  cml_mux2 itail=4m
+xpd1  t1p t1n lo y1p y1n vcc vdd 0 nbias  predriver itail=6m
+xtm0  hp hn hp hn seln selp t0p t0n vcc 0 nbias  cml_mux2 itail=4m
+xtm2  hp hn hp hn seln selp t2p t2n vcc 0 nbias  cml_mux2 itail=4m
+xtm3  hp hn hp hn seln selp t3p t3n vcc 0 nbias  cml_mux2 itail=4m
+xtm4  hp hn hp hn seln selp t4p t4n vcc 0 nbias  cml_mux2 itail=4m
+xtm5  hp hn hp hn seln selp t5p t5n vcc 0 nbias  cml_mux2 itail=4m
+
+* load estimates: the main tap's five pairs on the predriver, a predriver
+* input on each static mux output
+cy1p  y1p 0  80f
+cy1n  y1n 0  80f
+ct0p  t0p 0  10f
+ct0n  t0n 0  10f
+ct2p  t2p 0  10f
+ct2n  t2n 0  10f
+ct3p  t3p 0  10f
+ct3n  t3n 0  10f
+ct4p  t4p 0  10f
+ct4n  t4n 0  10f
+ct5p  t5p 0  10f
+ct5n  t5n 0  10f
+DECK
+
+cat > supplies.sp <<'DECK'
+* supplies, bias reference and static logic levels
+vvcc  vcc  0  {vcc}
+vvdd  vdd  0  {vdd}
+vhi   hi   0  {vdd}
+vlo   lo   0  0
+vcklo cklo 0  0
+iiref 0 iref  100u
+DECK
+
+# ck5g through 50 ohm with 20 ps edges; the high time at the crossing is the
+# bench duty of the 200 ps period. ck1g25 and ck2g5 are held still.
+pulse_width=$(awk -v d="$duty" 'BEGIN { printf "%.4gp", d * 2 - 20 }')
+cat > clock_sources.sp <<DECK
+* bench clocks
+vk5p  k5ps 0  pulse({vcc-0.4} {vcc} 0 20p 20p $pulse_width 200p)
+vk5n  k5ns 0  pulse({vcc} {vcc-0.4} 0 20p 20p $pulse_width 200p)
+rk5p  k5ps ck5gp  50
+rk5n  k5ns ck5gn  50
+vk1p  k1ps 0  {vcc}
+vk1n  k1ns 0  {vcc-0.4}
+rk1p  k1ps k1p  50
+rk1n  k1ns k1n  50
+vk2p  k2ps 0  {vcc}
+vk2n  k2ns 0  {vcc-0.4}
+rk2p  k2ps k2p  50
+rk2n  k2ns k2n  50
+
+* tap data through 50 ohm at the chain latch levels
+vdh   dh 0  {vcc}
+vdl   dl 0  {vcc-0.3}
+re1p  dh e1p  50
+re1n  dl e1n  50
+ro1p  dl o1p  50
+ro1n  dh o1n  50
+rhp   dh hp   25
+rhn   dl hn   25
+
+* duty code and chop, static logic levels
+vb6   b6 0  0
+vb5   b5 0  0
+vb4   b4 0  0
+vb3   b3 0  0
+vb2   b2 0  0
+vb1   b1 0  0
+vb0   b0 0  0
+vchop chop 0  0
+DECK
+
+python3 "$root/benches/trim/hbt_nodes.py" "$netlist" "$root/spice/lane/clocks.sp" \
+    sense_head.sp clock_path.sp > thermal_nodes.txt
+
+# Writes the control lines that set the duty code
+set_code() {
+    local code=$1 bit
+    for bit in 6 5 4 3 2 1 0; do
+        if (( (code >> bit) & 1 )); then
+            echo "alter vb$bit dc=$SIGNOFF_VDD"
+        else
+            echo "alter vb$bit dc=0"
+        fi
+    done
+}
+
+# Clock deck: title, starting temperatures (a file or none), control lines
+clock_deck() {
+    echo "glowtap duty bench, $1"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $root/spice/lane/clocks.sp"
+    echo ".include sense_head.sp"
+    echo ".include clock_path.sp"
+    echo ".include supplies.sp"
+    echo ".include clock_sources.sp"
+    [ -z "$2" ] || echo ".include $2"
+    echo ".control"
+    cat
+    echo ".endc"
+    echo ".end"
+}
+
+# ----------------------------------------------------------------------------
+# Thermal settling
+# ----------------------------------------------------------------------------
+
+# Every npn13G2 self-heats with a 5 ns pole, and each pair's two devices
+# share their power unequally until the clock has run for some 20 ns, which
+# moves the UI difference by some 15 ps. A coarse run settles the
+# temperatures at a code, and the fine runs start from them.
+settle() {
+    local name=$1 code=$2 length=$3 start=$4
+    local from to
+    from=$(awk -v l="$length" 'BEGIN { printf "%.6e", l - 0.8e-9 }')
+    to=$(awk -v l="$length" 'BEGIN { printf "%.6e", l }')
+    {
+        set_code "$code"
+        echo "tran 10p $length 0 10p"
+        printf 'wrdata %s_thermal.txt' "$name"
+        while read -r node; do printf ' v(%s)' "$node"; done < thermal_nodes.txt
+        echo
+        echo "let dmux = v(t1p) - v(t1n)"
+        echo "wrdata ${name}_coarse.txt dmux"
+    } | clock_deck "settling at code $code" "$start" > "$name.sp"
+    simulate "$name"
+    python3 "$root/benches/trim/thermal_ic.py" thermal_nodes.txt "${name}_thermal.txt" "$from" "$to" \
+        > "${name}_ic.sp" || { echo "duty: no settled temperatures from $name" >&2; exit 1; }
+
+    # drift of the UI difference over the last 1.6 ns, coarse steps
+    local early late
+    early=$(awk -v l="$length" 'BEGIN { printf "%.6e", l - 1.6e-9 }')
+    "$bin/clockduty" --wave "${name}_coarse.txt" --from "$early" --to "$from" > "${name}_early.fig"
+    "$bin/clockduty" --wave "${name}_coarse.txt" --from "$from" --to "$to" > "${name}_late.fig"
+}
+
+# Fine run at a code from settled temperatures; 0.2 ns to settle, then two
+# whole periods measured
+window_from=0.2e-9
+window_to=0.6e-9
+fine() {
+    local name=$1 code=$2 start=$3
+    {
+        set_code "$code"
+        echo "tran 1p 0.6n 0 1p"
+        echo "let dsel = v(selp) - v(seln)"
+        echo "let dmux = v(t1p) - v(t1n)"
+        echo "wrdata ${name}_sel.txt dsel"
+        echo "wrdata ${name}_mux.txt dmux"
+        echo "meas tran sel_high max v(selp) from=$window_from to=$window_to"
+        echo "meas tran sel_low min v(selp) from=$window_from to=$window_to"
+        echo "echo LEVELS \$&sel_high \$&sel_low"
+    } | clock_deck "code $code" "$start" > "$name.sp"
+    simulate "$name"
+    for wave in sel mux; do
+        [ -s "${name}_$wave.txt" ] || { echo "duty: no $wave waveform from $name" >&2; exit 1; }
+        "$bin/clockduty" --wave "${name}_$wave.txt" --from $window_from --to $window_to > "${name}_$wave.fig"
+    done
+}
+
+# ----------------------------------------------------------------------------
+# Trim curve: UI difference against code on the transistors
+# ----------------------------------------------------------------------------
+
+settle settle64 64 10e-9 ""
+for code in 32 64 96; do
+    fine "code$code" "$code" settle64_ic.sp
+done
+
+# The tap mux passes the even input while seln is high, so the even UI is
+# the high time of its output. The loop's residual is odd minus even, which
+# rises with the code as the select net's high time does. Codes 0 and 127
+# are extended in a straight line from 32 and 96.
+: > curve_measured.txt
+: > offsets.txt
+for code in 32 64 96; do
+    even_minus_odd=$(figure "code${code}_mux.fig" high_minus_low_ps)
+    select=$(figure "code${code}_sel.fig" high_minus_low_ps)
+    awk -v c="$code" -v m="$even_minus_odd" 'BEGIN { printf "%d %.4f\n", c, -m }' >> curve_measured.txt
+    awk -v c="$code" -v m="$even_minus_odd" -v s="$select" 'BEGIN { printf "%d %.4f\n", c, -m - s }' >> offsets.txt
+done
+awk 'NR == 1 { c1 = $1; r1 = $2 } NR == 3 { c3 = $1; r3 = $2 } { line[NR] = $0 }
+     END {
+         if (NR != 3) exit 1
+         slope = (r3 - r1) / (c3 - c1)
+         if (!(slope > 0)) exit 1
+         printf "0 %.4f\n", r1 - slope * c1
+         for (i = 1; i <= NR; i++) print line[i]
+         printf "127 %.4f\n", r3 + slope * (127 - c3)
+     }' curve_measured.txt > curve.txt ||
+    { echo "duty: the residual does not rise with the code, see $SIGNOFF_DIR/curve_measured.txt" >&2; exit 1; }
+
+read -r sel_high sel_low < <(awk '$1 == "LEVELS" { print $2, $3 }' code64.log)
+[ -n "${sel_low:-}" ] || { echo "duty: no select levels in code64.log" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Detector threshold in both chop states
+# ----------------------------------------------------------------------------
+
+# The replica turns the select net's high minus low time into a level, and
+# everything after it is linear up to the comparator, which sees that level
+# through the filter. So the threshold is found in two parts: the replica's
+# mean output at two select duties in each chop state, and the level at the
+# filter input where the comparator changes its decision.
+
+# Replica: the select net from the bench through 50 ohm at its own levels
+# and 20 ps edges, both sides starting at the middle level so that the
+# replica's pairs start balanced. Four periods, the last two measured.
+replica_span=10
+python3 - "$sel_high" "$sel_low" "$replica_span" > replica_clocks.txt <<'PY'
+import sys
+
+high, low, span = float(sys.argv[1]), float(sys.argv[2]), float(sys.argv[3])
+period, edge = 200e-12, 20e-12
+middle = (high + low) / 2
+for difference in (-span, span):
+    points_p, points_n = [(0.0, middle)], [(0.0, middle)]
+    for k in range(4):
+        start = k * period
+        high_time = period / 2 + difference * 1e-12 / 2
+        corners = ((start, 0), (start + edge, 1), (start + high_time, 1), (start + high_time + edge, 0))
+        for t, v in corners[1:] if k == 0 else corners:
+            points_p.append((t, low + (high - low) * v))
+            points_n.append((t, high - (high - low) * v))
+    print(' '.join(f"{t:.4e} {v:.5f}" for t, v in points_p))
+    print(' '.join(f"{t:.4e} {v:.5f}" for t, v in points_n))
+PY
+
+for side in 1 2; do
+    {
+        echo "glowtap duty bench, replica"
+        echo ".include $header"
+        echo ".include $netlist"
+        echo ".include sense_head.sp"
+        echo ".include supplies.sp"
+        echo "vsp   sps 0  pwl($(sed -n "$((2 * side - 1))p" replica_clocks.txt))"
+        echo "vsn   sns 0  pwl($(sed -n "$((2 * side))p" replica_clocks.txt))"
+        echo "rsp   sps selp  50"
+        echo "rsn   sns seln  50"
+        echo "vchop chop 0  0"
+        echo ".control"
+        for chop in 0 1; do
+            [ "$chop" = 0 ] || echo "alter vchop dc=$SIGNOFF_VDD"
+            echo "tran 1p 0.8n 0 2p"
+            echo "let diff = v(rp) - v(rn)"
+            echo "let common = (v(rp) + v(rn)) / 2"
+            echo "meas tran mean_diff avg diff from=0.4n to=0.8n"
+            echo "meas tran mean_common avg common from=0.4n to=0.8n"
+            echo "echo REPLICA $chop $side \$&mean_diff \$&mean_common"
+        done
+        echo ".endc"
+        echo ".end"
+    } > "replica$side.sp"
+    simulate "replica$side"
+done
+cat replica1.log replica2.log > replica.log
+
+# Mean replica output in mV against the select's high minus low in ps
+replica_fit() {
+    awk -v c="$1" -v s="$replica_span" '
+        $1 == "REPLICA" && $2 == c && $3 == 1 { low = $4 * 1e3; n++ }
+        $1 == "REPLICA" && $2 == c && $3 == 2 { high = $4 * 1e3; n++ }
+        END {
+            if (n != 2) exit 1
+            printf "%.6f %.6f\n", (high - low) / (2 * s), (high + low) / 2
+        }' replica.log
+}
+read -r gain_direct level_direct < <(replica_fit 0) ||
+    { echo "duty: no replica levels with chop = 0 in replica.log" >&2; exit 1; }
+read -r gain_swapped level_swapped < <(replica_fit 1) ||
+    { echo "duty: no replica levels with chop = 1 in replica.log" >&2; exit 1; }
+common=$(awk '$1 == "REPLICA" { s += $5; n++ } END { if (n == 4) printf "%.5f", s / n }' replica.log)
+[ -n "$common" ] || { echo "duty: no replica common level in replica.log" >&2; exit 1; }
+
+# Comparator: the filter input from the bench through 50 ohm at the
+# replica's common level, the difference ramped from -50 mV up to +50 mV
+# over 16 sa_clk periods of 1.6 ns and back. The replica is in the deck for
+# its mismatch draw only, with its select inputs still. Its threshold
+# enters both chop states alike and drops out of the trimmed code, so a
+# coarse ramp serves.
+chain_span=50e-3
+lead=3
+steps=16
+ramp_period=1.6e-9
+read -r up_from up_to down_from down_to tstop < <(awk -v p=$ramp_period -v l=$lead -v s=$steps 'BEGIN {
+    printf "%.6e %.6e %.6e %.6e %.6e\n", l * p, (l + s) * p - 1e-12, (l + s) * p, (l + 2 * s) * p - 1e-12,
+        (l + 2 * s) * p + 0.4e-9 }')
+ramp_points() {
+    awk -v c="$common" -v h="$chain_span" -v sign="$1" -v u="$up_from" -v m="$down_from" -v e="$tstop" 'BEGIN {
+        printf "0 %.6f %.6e %.6f %.6e %.6f %.6e %.6f", c - sign * h / 2, u, c - sign * h / 2, m, c + sign * h / 2,
+            e, c - sign * h / 2 }'
+}
+{
+    echo "glowtap duty bench, comparator"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $stdcells"
+    echo ".include sense_head_idle.sp"
+    echo ".include sense_tail.sp"
+    echo ".include supplies.sp"
+    echo "vsel  sel 0  {vcc-0.15}"
+    echo "rsp   sel selp  50"
+    echo "rsn   sel seln  50"
+    echo "vchop chop 0  0"
+    echo "vfp   fps 0  pwl($(ramp_points 1))"
+    echo "vfn   fns 0  pwl($(ramp_points -1))"
+    echo "rfp   fps rp  50"
+    echo "rfn   fns rn  50"
+    echo "vsa   sas 0  pulse(0 {vdd} 0.4n 40p 40p 0.76n $ramp_period)"
+    echo "rsa   sas saclk  50"
+    echo ".control"
+    echo "tran 5p $tstop 0 20p"
+    echo "let input = 1000 * (v(rp) - v(rn))"
+    echo "wrdata comparator.txt input v(saclk) v(cmp)"
+    echo ".endc"
+    echo ".end"
+} > comparator.sp
+simulate comparator
+
+level=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+"$bin/decision_threshold" --wave comparator.txt --level "$level" \
+    --up-from "$up_from" --up-to "$up_to" --down-from "$down_from" --down-to "$down_to" \
+    > comparator.fig || { echo "duty: no comparator threshold" >&2; exit 1; }
+[ "$(figure comparator.fig polarity)" = 1 ] ||
+    { echo "duty: the comparator decides against its input" >&2; exit 1; }
+chain_mv=$(figure comparator.fig threshold)
+
+# Select-net thresholds: chop = 0 decides 1 above, chop = 1 below
+threshold_direct=$(awk -v t="$chain_mv" -v g="$gain_direct" -v l="$level_direct" \
+    'BEGIN { if (!(g > 0)) exit 1; printf "%.4f", (t - l) / g }') ||
+    { echo "duty: the replica does not follow the select with chop = 0" >&2; exit 1; }
+threshold_swapped=$(awk -v t="$chain_mv" -v g="$gain_swapped" -v l="$level_swapped" \
+    'BEGIN { if (!(g < 0)) exit 1; printf "%.4f", (t - l) / g }') ||
+    { echo "duty: the replica does not reverse with chop = 1" >&2; exit 1; }
+
+# The detector reads the select net, the row the tap mux output. Their
+# difference at code 64 moves the thresholds onto the residual.
+select_to_mux=$(awk '$1 == 64 { print $2 }' offsets.txt)
+offset_direct=$(awk -v t="$threshold_direct" -v m="$select_to_mux" 'BEGIN { printf "%.4f", -t - m }')
+offset_swapped=$(awk -v t="$threshold_swapped" -v m="$select_to_mux" 'BEGIN { printf "%.4f", t + m }')
+
+# ----------------------------------------------------------------------------
+# Search under the logic, then the code on the transistors
+# ----------------------------------------------------------------------------
+
+"$bin/trim_search" --loop duty --curve curve.txt \
+    --offset-direct "$offset_direct" --offset-swapped "$offset_swapped" > search.fig || true
+code=$(figure search.fig code)
+error_code=$(figure search.fig error_code)
+
+settle settle_trim "$code" 6e-9 settle64_ic.sp
+fine trimmed "$code" settle_trim_ic.sp
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+trimmed=$(figure trimmed_mux.fig high_minus_low_ps)
+untrimmed=$(figure code64_mux.fig high_minus_low_ps)
+drift=$(awk -v a="$(figure settle_trim_early.fig high_minus_low_ps)" -v b="$(figure settle_trim_late.fig high_minus_low_ps)" \
+    'BEGIN { d = (b - a) / 0.8; printf "%.3f", d < 0 ? -d : d }')
+awk -v t="$trimmed" -v u="$untrimmed" -v c="$code" -v e="$error_code" \
+    -v d="$offset_direct" -v s="$offset_swapped" -v m="$select_to_mux" \
+    -v lo="$(awk '$1 == 32 { print $2 }' curve.txt)" -v hi="$(awk '$1 == 96 { print $2 }' curve.txt)" \
+    -v g="$gain_direct" -v k="$chain_mv" -v cpu="$cpu_total" -v drift="$drift" 'BEGIN {
+        printf "ui_diff_ps = %.3f\n", (t < 0 ? -t : t)
+        printf "ui_diff_untrimmed_ps = %.3f\n", (u < 0 ? -u : u)
+        printf "even_minus_odd_ps = %.3f\n", t
+        printf "even_minus_odd_untrimmed_ps = %.3f\n", u
+        printf "duty_code = %d\n", c
+        printf "duty_error_code = %d\n", e
+        printf "detector_offset_direct_ps = %.3f\n", d
+        printf "detector_offset_swapped_ps = %.3f\n", s
+        printf "select_to_mux_ps = %.3f\n", m
+        printf "replica_gain_mv_per_ps = %.4f\n", g
+        printf "comparator_threshold_mv = %.3f\n", k
+        printf "dcc_lsb_ps = %.4f\n", (hi - lo) / 64
+        printf "settling_drift_ps_per_ns = %.3f\n", drift
+        printf "cpu_s = %.1f\n", cpu
+    }'
