@@ -1,0 +1,91 @@
+# glowtap trim benches
+
+## 1 Design
+
+The duty and offset rows are judged on mismatch samples at the typical corner. Each sample's trim code is found by the real control logic, Verilated from `rtl/`, running its whole bring-up against a plant built from short transistor runs of that sample. One transistor run at the code that the logic returns then gives the row's figure. Simulating the searches themselves on transistors would cost about 120 CPU minutes more per CI run.
+
+The kit draws the mismatch of each instance when ngspice expands the netlist, in netlist order. Two decks therefore give a device the same draw only when every instance ahead of it is the same and in the same order. Every deck of one sample starts with the same head (the bias block and the sense blocks ahead of the comparator), and each deck adds its own part after that head. The comparator deck adds the comparator, and the clock or driver deck adds the blocks that carry the signal. Each device thus has one draw in every deck that holds it.
+
+Both loops follow the contract of the control logic (control logic datasheet, Section 6). The residual r rises with the code, and the detector decides 1 when r plus its offset is above zero with `chop` = 0, and when its offset less r is above zero with `chop` = 1. The mapping of the circuits onto that contract is listed below.
+
+| loop | residual r | rises with the code because | detector wiring |
+|---|---|---|---|
+| duty | odd UI minus even UI at the main tap mux output (ps) | each code step steers one more DAC unit to the dcc's s1n side, which lengthens the high time of the select net, and the tap mux passes the even input while seln is high | replica outp, filter inp, follower inp, StrongARM inp in a straight line, so `chop` = 0 decides 1 when selp is high for longer |
+| offset | mean of v(txp) - v(txn) over whole 1100 periods (mV) | each code step moves one more offset DAC unit from txp to txn | txp to the filter's inp, chopper direct with `chop` = 0, follower and StrongARM inp in a straight line |
+
+## 2 Duty bench
+
+The duty bench (`benches/duty.sh`, command bench `duty`) simulates the 5 GHz clock path of the lane (`spice/lane/clocks.sp`, which holds the ck5g receiver, the dcc, the select driver and the chain delay), the six tap muxes on the select net, the main tap's predriver and the duty detector (duty_replica on the select net, sense_filter, sense_shift and strongarm with a synchroniser flop on each output). The bench clock ck5g arrives through 50 Ω with 20 ps edges at the bench duty that signoff passes in `SIGNOFF_DUTY`. The main tap mux passes a static 1 on its even input and a static 0 on its odd input through 50 Ω, so its output toggles every UI. The other five muxes pass a 1 on both inputs and load the select net.
+
+Every npn13G2 in the kit heats through one thermal pole of about 5 ns. From an operating point taken with the clock at rest, one device of each pair starts some 23 K warmer than the other, and the UI difference then drifts by about 15 ps over the next 20 ns. Each run at a code therefore starts from settled device temperatures. A coarse run (10 ps steps) lets the temperatures settle, and the settled temperature of each device is its mean over the last two clock periods plus 5 ns times its slope there, which holds for a single pole whose power is periodic. Fine runs (1 ps steps) start from those temperatures as initial conditions and measure two whole periods after 0.2 ns. A coarse step of 5 ps moves the UI difference by 0.47 ps against a 1 ps step, so only fine runs are measured.
+
+The steps of one run are listed below.
+
+| step | deck | what it gives |
+|---|---|---|
+| settle at code 64 | clock deck, 10 ns, coarse | device temperatures |
+| codes 32, 64 and 96 | clock deck, 0.6 ns each, fine | residual curve, select net to mux output difference m, select levels, untrimmed figure at code 64 |
+| replica | head deck, select net from the bench at ±10 ps, both chop states | replica gain and mean level in each chop state |
+| comparator | comparator deck, filter input ramped from -50 mV to +50 mV and back | level at the filter input where the decision changes |
+| search | `trim_search` around the Verilated logic | duty code and error code |
+| settle at the code | clock deck, 6 ns, coarse, from the code-64 temperatures | device temperatures at the code |
+| trimmed | clock deck, 0.6 ns, fine | trimmed figure |
+
+The curve is extended from codes 32 and 96 to codes 0 and 127 in a straight line, because the logic's check decisions need a residual at the end codes. The detector reads the select net, while the row is taken at the mux output, so each threshold is moved onto the residual by m at code 64. The comparator's threshold enters both chop states alike and drops out of the mean of the two searches, so its coarse ramp does not limit the trimmed code.
+
+The bench prints the figures below.
+
+| figure | meaning |
+|---|---|
+| `ui_diff_ps` | magnitude of the even minus odd UI at the main tap mux output at the trimmed code |
+| `ui_diff_untrimmed_ps` | the same at code 64 |
+| `even_minus_odd_ps`, `even_minus_odd_untrimmed_ps` | the same with their signs |
+| `duty_code`, `duty_error_code` | code and error code from the logic |
+| `detector_offset_direct_ps`, `detector_offset_swapped_ps` | detector offsets in the residual's unit, `chop` = 0 and 1 |
+| `select_to_mux_ps` | m, the mux output's UI difference less the select net's, at code 64 |
+| `replica_gain_mv_per_ps`, `comparator_threshold_mv` | replica gain with `chop` = 0 and the comparator's level at the filter input |
+| `dcc_lsb_ps` | mean step of the curve from code 32 to 96 |
+| `settling_drift_ps_per_ns` | drift of the UI difference over the last 1.6 ns of the settling run at the trimmed code |
+| `cpu_s` | CPU time of all ngspice runs of the bench |
+
+## 3 Offset bench
+
+The offset bench (`benches/offset.sh`, command bench `offset`) simulates the six predrivers, tx_driver with the long preset of `channel/preset_long.txt`, offset_dac, both tx_pad cells, the far-end load (50 Ω to vcc and 200 fF per side) and the offset detector (sense_filter on the pads, chopper, sense_shift and strongarm with its two flops). The driver carries its real current while it is trimmed. Tap k receives the 1100 pattern delayed by k UI through 50 Ω at CML levels with 20 ps edges. Every tap input starts at its middle level, so that each pair starts with both devices equally warm, as the balanced pattern keeps them.
+
+The steps of one run are listed below.
+
+| step | deck | what it gives |
+|---|---|---|
+| static curve | driver deck, operating points at codes 0, 32 and 63 with every tap input at 1 and at 0 | offset against code, pad common level |
+| untrimmed | driver deck, 1.25 ns of 1100, mean over two periods after 0.45 ns | untrimmed figure, anchor of the curve |
+| detector | comparator deck, four operating points and one ramp of the pads from -50 mV to +50 mV with `chop` = 0 | offset and gain ahead of the swap in both chop states, offset after the swap |
+| search | `trim_search` around the Verilated logic | offset code and error code |
+| trimmed | driver deck, 1.25 ns of 1100 at the code | trimmed figure |
+
+The static curve is the mean of the outputs with all inputs at 1 and at 0. The pattern's mean differs from it by the difference of the rising and falling edges (1 ps of edge difference moves the mean by 1.25 mV at 1 Vppd), so the curve is moved onto the pattern's mean at code 32. Ahead of the swap the path is passive, and four operating points give its offset and gain in each chop state. After the swap the followers and comparator add one offset to both states, taken from the ramp. The trimmed code depends on the part ahead of the swap alone, so the ramp can be coarse.
+
+The bench prints the figures below.
+
+| figure | meaning |
+|---|---|
+| `offset_mv` | magnitude of the mean of v(txp) - v(txn) over two 1100 periods at the trimmed code |
+| `offset_untrimmed_mv` | the same at code 32 |
+| `offset_signed_mv`, `offset_untrimmed_signed_mv` | the same with their signs |
+| `offset_code`, `offset_error_code` | code and error code from the logic |
+| `detector_offset_direct_mv`, `detector_offset_swapped_mv` | detector offsets at the pads, `chop` = 0 and 1 |
+| `offset_ahead_of_swap_mv`, `offset_after_swap_mv` | the two parts of the detector offset |
+| `offset_lsb_mv` | mean step of the static curve from code 0 to 63 |
+| `period_to_period_mv` | mean of the second measured period less the first |
+| `cpu_s` | CPU time of all ngspice runs of the bench |
+
+## 4 Tools
+
+The tools below are built by `make cpp` and tested by `make unit` (`build/tests/trim_test`, 39 checks, 0.04 s of CPU).
+
+| tool | function |
+|---|---|
+| `trim_search` | runs `glowtap_ctrl` from reset with `bias_ok` high and a StrongARM that resolves as `sa_clk` rises, one loop against the measured plant and the other against an ideal one, and prints the code, the error code, the clocks to ready and the decisions |
+| `decision_threshold` | threshold, polarity and lag of a clocked comparator from an up and a down ramp of its input |
+| `clockduty` | mean high minus mean low half-period of a differential waveform between its zero crossings |
+
+The plant interpolates its curve in straight lines between measured codes and holds it flat beyond them. The tests check known codes for straight and bent curves, detector offsets outside the swap in both orders, the at-limit and detector errors, thresholds with and without lag in both polarities, a decision that toggles near its threshold, and garbled or missing inputs.
