@@ -198,44 +198,50 @@ clock_deck() {
 # Thermal settling
 # ----------------------------------------------------------------------------
 
-# Every npn13G2 self-heats with a 5 ns pole, and each pair's two devices
-# share their power unequally until the clock has run for some 20 ns, which
-# moves the UI difference by some 15 ps. A coarse run settles the
-# temperatures at a code, and the fine runs start from them.
+# Every npn13G2 self-heats through a 5 ns pole, and each pair's share of
+# power follows the temperatures of the stages ahead of it, so from an
+# operating point with the clock at rest the UI difference settles with
+# about 11 ns and moves by some 15 ps. Each settling pass runs 0.8 ns with
+# 5 ps steps from the temperatures of the pass before, and takes the settled
+# temperature of each device from its last two periods. The passes close in
+# by a constant ratio, and the limit is taken from the last three. A new
+# code near a settled one needs two passes.
 settle() {
-    local name=$1 code=$2 length=$3 start=$4
-    local from to
-    from=$(awk -v l="$length" 'BEGIN { printf "%.6e", l - 0.8e-9 }')
-    to=$(awk -v l="$length" 'BEGIN { printf "%.6e", l }')
-    {
-        set_code "$code"
-        echo "tran 10p $length 0 10p"
-        printf 'wrdata %s_thermal.txt' "$name"
-        while read -r node; do printf ' v(%s)' "$node"; done < thermal_nodes.txt
-        echo
-        echo "let dmux = v(t1p) - v(t1n)"
-        echo "wrdata ${name}_coarse.txt dmux"
-    } | clock_deck "settling at code $code" "$start" > "$name.sp"
-    simulate "$name"
-    python3 "$root/benches/trim/thermal_ic.py" thermal_nodes.txt "${name}_thermal.txt" "$from" "$to" \
-        > "${name}_ic.sp" || { echo "duty: no settled temperatures from $name" >&2; exit 1; }
-
-    # drift of the UI difference over the last 1.6 ns, coarse steps
-    local early late
-    early=$(awk -v l="$length" 'BEGIN { printf "%.6e", l - 1.6e-9 }')
-    "$bin/clockduty" --wave "${name}_coarse.txt" --from "$early" --to "$from" > "${name}_early.fig"
-    "$bin/clockduty" --wave "${name}_coarse.txt" --from "$from" --to "$to" > "${name}_late.fig"
+    local name=$1 code=$2 start=$3 passes=$4 pass previous
+    for (( pass = 1; pass <= passes; pass++ )); do
+        previous=$start
+        [ "$pass" = 1 ] || previous=${name}_pass$((pass - 1))_ic.sp
+        {
+            set_code "$code"
+            echo "tran 5p 0.8e-9 0 5p"
+            printf 'wrdata %s_pass%d_thermal.txt' "$name" "$pass"
+            while read -r node; do printf ' v(%s)' "$node"; done < thermal_nodes.txt
+            echo
+        } | clock_deck "settling at code $code, pass $pass" "$previous" > "${name}_pass$pass.sp"
+        simulate "${name}_pass$pass"
+        python3 "$root/benches/trim/thermal_ic.py" thermal_nodes.txt "${name}_pass${pass}_thermal.txt" \
+            0.4e-9 0.8e-9 > "${name}_pass${pass}_ic.sp" ||
+            { echo "duty: no settled temperatures from ${name}_pass$pass" >&2; exit 1; }
+    done
+    if (( passes >= 3 )); then
+        python3 "$root/benches/trim/thermal_extrapolate.py" "${name}_pass$((passes - 2))_ic.sp" \
+            "${name}_pass$((passes - 1))_ic.sp" "${name}_pass${passes}_ic.sp" > "${name}_ic.sp" ||
+            { echo "duty: no settled temperatures from $name" >&2; exit 1; }
+    else
+        cp "${name}_pass${passes}_ic.sp" "${name}_ic.sp"
+    fi
 }
 
 # Fine run at a code from settled temperatures; 0.2 ns to settle, then two
-# whole periods measured
+# whole periods measured. A run of 0.8 ns also gives the change from the
+# first 0.3 ns after that to the next.
 window_from=0.2e-9
 window_to=0.6e-9
 fine() {
-    local name=$1 code=$2 start=$3
+    local name=$1 code=$2 start=$3 length=${4:-0.6e-9}
     {
         set_code "$code"
-        echo "tran 1p 0.6n 0 1p"
+        echo "tran 1p $length 0 1p"
         echo "let dsel = v(selp) - v(seln)"
         echo "let dmux = v(t1p) - v(t1n)"
         echo "wrdata ${name}_sel.txt dsel"
@@ -249,13 +255,17 @@ fine() {
         [ -s "${name}_$wave.txt" ] || { echo "duty: no $wave waveform from $name" >&2; exit 1; }
         "$bin/clockduty" --wave "${name}_$wave.txt" --from $window_from --to $window_to > "${name}_$wave.fig"
     done
+    if [ "$length" = 0.8e-9 ]; then
+        "$bin/clockduty" --wave "${name}_mux.txt" --from 0.2e-9 --to 0.5e-9 > "${name}_early.fig"
+        "$bin/clockduty" --wave "${name}_mux.txt" --from 0.5e-9 --to 0.8e-9 > "${name}_late.fig"
+    fi
 }
 
 # ----------------------------------------------------------------------------
 # Trim curve: UI difference against code on the transistors
 # ----------------------------------------------------------------------------
 
-settle settle64 64 10e-9 ""
+settle settle64 64 "" 4
 for code in 32 64 96; do
     fine "code$code" "$code" settle64_ic.sp
 done
@@ -367,13 +377,13 @@ common=$(awk '$1 == "REPLICA" { s += $5; n++ } END { if (n == 4) printf "%.5f", 
 
 # Comparator: the filter input from the bench through 50 ohm at the
 # replica's common level, the difference ramped from -50 mV up to +50 mV
-# over 16 sa_clk periods of 1.6 ns and back. The replica is in the deck for
+# over 8 sa_clk periods of 1.6 ns and back. The replica is in the deck for
 # its mismatch draw only, with its select inputs still. Its threshold
 # enters both chop states alike and drops out of the trimmed code, so a
 # coarse ramp serves.
 chain_span=50e-3
-lead=3
-steps=16
+lead=2
+steps=8
 ramp_period=1.6e-9
 read -r up_from up_to down_from down_to tstop < <(awk -v p=$ramp_period -v l=$lead -v s=$steps 'BEGIN {
     printf "%.6e %.6e %.6e %.6e %.6e\n", l * p, (l + s) * p - 1e-12, (l + s) * p, (l + 2 * s) * p - 1e-12,
@@ -441,26 +451,58 @@ offset_swapped=$(awk -v t="$threshold_swapped" -v m="$select_to_mux" 'BEGIN { pr
 code=$(figure search.fig code)
 error_code=$(figure search.fig error_code)
 
-settle settle_trim "$code" 6e-9 settle64_ic.sp
-fine trimmed "$code" settle_trim_ic.sp
+settle settle_first "$code" settle64_ic.sp 3
+fine first "$code" settle_first_ic.sp 0.8e-9
+first_code=$code
+
+# The curve was taken at the temperatures of code 64. The settled residual
+# at the first code moves the curve by a share that grows from nothing at
+# code 64, or by a constant near code 64, and the logic searches again. A
+# new code is settled from the first one's temperatures.
+first_residual=$(awk -v m="$(figure first_mux.fig high_minus_low_ps)" 'BEGIN { printf "%.4f", -m }')
+awk -v c="$code" -v r="$first_residual" '
+    { code[NR] = $1; value[NR] = $2 }
+    END {
+        for (i = 2; i <= NR; i++)
+            if (c <= code[i]) { predicted = value[i - 1] + (value[i] - value[i - 1]) * (c - code[i - 1]) / (code[i] - code[i - 1]); break }
+        shift = r - predicted
+        for (i = 1; i <= NR; i++) {
+            share = (c - 64 >= 8 || c - 64 <= -8) ? (code[i] - 64) / (c - 64) : 1
+            printf "%d %.4f\n", code[i], value[i] + shift * share
+        }
+    }' curve.txt > curve_settled.txt
+awk 'NR > 1 && !($2 > last) { exit 1 } { last = $2 }' curve_settled.txt ||
+    { echo "duty: the settled curve does not rise with the code, see $SIGNOFF_DIR/curve_settled.txt" >&2; exit 1; }
+"$bin/trim_search" --loop duty --curve curve_settled.txt \
+    --offset-direct "$offset_direct" --offset-swapped "$offset_swapped" > search_settled.fig || true
+code=$(figure search_settled.fig code)
+error_code=$(figure search_settled.fig error_code)
+
+final=first
+if [ "$code" != "$first_code" ]; then
+    settle settle_trim "$code" settle_first_ic.sp 2
+    fine trimmed "$code" settle_trim_ic.sp 0.8e-9
+    final=trimmed
+fi
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-trimmed=$(figure trimmed_mux.fig high_minus_low_ps)
+trimmed=$(figure ${final}_mux.fig high_minus_low_ps)
 untrimmed=$(figure code64_mux.fig high_minus_low_ps)
-drift=$(awk -v a="$(figure settle_trim_early.fig high_minus_low_ps)" -v b="$(figure settle_trim_late.fig high_minus_low_ps)" \
-    'BEGIN { d = (b - a) / 0.8; printf "%.3f", d < 0 ? -d : d }')
+drift=$(awk -v a="$(figure ${final}_early.fig high_minus_low_ps)" -v b="$(figure ${final}_late.fig high_minus_low_ps)" \
+    'BEGIN { d = (b - a) / 0.3; printf "%.3f", d < 0 ? -d : d }')
 awk -v t="$trimmed" -v u="$untrimmed" -v c="$code" -v e="$error_code" \
     -v d="$offset_direct" -v s="$offset_swapped" -v m="$select_to_mux" \
     -v lo="$(awk '$1 == 32 { print $2 }' curve.txt)" -v hi="$(awk '$1 == 96 { print $2 }' curve.txt)" \
-    -v g="$gain_direct" -v k="$chain_mv" -v cpu="$cpu_total" -v drift="$drift" 'BEGIN {
+    -v f="$first_code" -v g="$gain_direct" -v k="$chain_mv" -v cpu="$cpu_total" -v drift="$drift" 'BEGIN {
         printf "ui_diff_ps = %.3f\n", (t < 0 ? -t : t)
         printf "ui_diff_untrimmed_ps = %.3f\n", (u < 0 ? -u : u)
         printf "even_minus_odd_ps = %.3f\n", t
         printf "even_minus_odd_untrimmed_ps = %.3f\n", u
         printf "duty_code = %d\n", c
+        printf "duty_code_first = %d\n", f
         printf "duty_error_code = %d\n", e
         printf "detector_offset_direct_ps = %.3f\n", d
         printf "detector_offset_swapped_ps = %.3f\n", s

@@ -77,3 +77,21 @@ Each note records a design failure met while the first-cut blocks and the lane w
 **Unused rounding bit.** Verilator -Wall flagged the low bit of the sum a + b + 1, of which the mean uses only the upper bits. The mean is now (a >> 1) + (b >> 1) + (a[0] | b[0]), which is the same value without a carry bit.
 
 **Rounding left untested.** With detector offsets of 5.2 and -4.7 LSB both pairs of search results summed to an even number, so a mean rounded down instead of up passed every directed check (found by editing a copy of the loop). The offset detector's offset in the directed checks is now -4.5 LSB, whose searches end at 25 and 16, and the same edit fails the offset-code check.
+
+## 8 Trim benches
+
+**Mismatch draws follow netlist order.** A block run and the verifying run of one sample must see the same devices. A scratch test with two cml_mux2 instances showed that the kit draws each instance's mismatch in netlist order: the first mux gave the same output offset alone and ahead of a second mux, and a different one behind it (23.9 mV against -4.1 mV, typical, seed 1). Every deck of a sample now starts with the same head of instances, and each deck adds its own part after it.
+
+**Duty figure drifts after the operating point.** The first duty runs started from an operating point with the clock at rest, which leaves one device of every pair some 23 K warmer than the other through self-heating. The UI difference at the mux output then moved by 2 ps/ns at 1 ns and was still moving by 0.4 ps/ns after 12 ns (code 86, 45 % duty, typical, sample 1), about 15 ps in all. Estimating the settled temperatures from a 0.8 ns run and starting again from them converged slowly, because each pair's share of power follows the temperatures of the stages ahead of it. The bench now settles the temperatures in a coarse 10 ns run at code 64 and a 6 ns run at the trimmed code, and starts the measuring runs from the settled temperatures. From such a start the UI difference held within 0.001 ps over 0.8 ns.
+
+**Coarse steps move the UI difference.** A run with 5 ps steps gave a UI difference 0.47 ps larger than the same run with 1 ps steps. Only runs with 1 ps steps are measured, and the coarse runs serve the temperatures alone.
+
+**Detector ramp on the whole sense path too slow.** Ramping the select's duty through the replica, filter, followers and comparator at 5 GHz cost 371 CPU s for both chop states. The replica is now measured on its own at two duties in each chop state (2.6 CPU s), and the comparator with its filter and followers on a ramp of the filter input with no 5 GHz clock (about 25 CPU s).
+
+**Comparator threshold beyond the ramp.** With a ramp of ±12 mV at the filter input, sample 2 never changed its decision on the up ramp, because its threshold with the filter's lag lay near +10 mV. The ramp now spans ±50 mV. Its threshold enters both chop states alike and drops out of the trimmed code, so the coarser step costs no accuracy.
+
+**Offset detector beyond the offset DAC's range (open).** In the offset bench's sample 2 the level at the StrongARM input differed by 18.3 mV with the pads equal, of which the followers' emitters gave 0.7 mV and the 5.2 kohm shift resistors and 100 uA sinks of sense_shift the rest. That offset sits after the swap and cancels in the mean of the searches, but together with the driver's own offset it exceeds the offset DAC's ±18 mV range at code 0, so the logic reports a detector error (error 5) and keeps code 32 (offset bench, typical, sample 2: 6.45 mV against 4 mV). The sense_shift cell's level shift must hold its mismatch to a few mV, for example with larger shift resistors and sinks.
+
+**Mux output against select net.** The detector reads the select net, but the row is taken at the main tap mux output, whose own select pair, followers and loads sit outside the swap. The difference m between the two was -2.4 ps and +0.8 ps in samples 1 and 2 (45 % duty, typical), which takes most of the 3 ps row.
+
+**Offset pattern mean and edge timing.** The mean of the 1100 pattern includes the difference of the rising and falling edges at the pads, 1.25 mV per ps at 1 Vppd, which a DC curve does not hold. The offset curve is therefore the DC curve moved onto the pattern's mean at code 32.

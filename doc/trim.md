@@ -17,19 +17,24 @@ Both loops follow the contract of the control logic (control logic datasheet, Se
 
 The duty bench (`benches/duty.sh`, command bench `duty`) simulates the 5 GHz clock path of the lane (`spice/lane/clocks.sp`, which holds the ck5g receiver, the dcc, the select driver and the chain delay), the six tap muxes on the select net, the main tap's predriver and the duty detector (duty_replica on the select net, sense_filter, sense_shift and strongarm with a synchroniser flop on each output). The bench clock ck5g arrives through 50 Ω with 20 ps edges at the bench duty that signoff passes in `SIGNOFF_DUTY`. The main tap mux passes a static 1 on its even input and a static 0 on its odd input through 50 Ω, so its output toggles every UI. The other five muxes pass a 1 on both inputs and load the select net.
 
-Every npn13G2 in the kit heats through one thermal pole of about 5 ns. From an operating point taken with the clock at rest, one device of each pair starts some 23 K warmer than the other, and the UI difference then drifts by about 15 ps over the next 20 ns. Each run at a code therefore starts from settled device temperatures. A coarse run (10 ps steps) lets the temperatures settle, and the settled temperature of each device is its mean over the last two clock periods plus 5 ns times its slope there, which holds for a single pole whose power is periodic. Fine runs (1 ps steps) start from those temperatures as initial conditions and measure two whole periods after 0.2 ns. A coarse step of 5 ps moves the UI difference by 0.47 ps against a 1 ps step, so only fine runs are measured.
+Every npn13G2 in the kit heats through one thermal pole of about 5 ns, and each pair's share of power follows the temperatures of the stages ahead of it. From an operating point taken with the clock at rest, one device of each pair starts some 23 K warmer than the other, and the UI difference then settles with a time constant of about 11 ns, moving by some 15 ps. Each measuring run therefore starts from settled device temperatures. A settling pass runs 0.8 ns with 5 ps steps, and the settled temperature of each device is its mean over the last two clock periods plus 5 ns times its slope there, which holds for a single pole whose power is periodic. Each pass starts from the temperatures of the pass before, the passes close in on the fixed point by a constant ratio (about 0.55 a pass), and the limit is taken from the last three. Fine runs (1 ps steps) start from those temperatures as initial conditions and measure two whole periods after 0.2 ns. A step of 5 ps moves the UI difference by 0.47 ps against a 1 ps step, so only fine runs are measured.
 
 The steps of one run are listed below.
 
 | step | deck | what it gives |
 |---|---|---|
-| settle at code 64 | clock deck, 10 ns, coarse | device temperatures |
+| settle at code 64 | clock deck, four passes from the operating point | device temperatures |
 | codes 32, 64 and 96 | clock deck, 0.6 ns each, fine | residual curve, select net to mux output difference m, select levels, untrimmed figure at code 64 |
 | replica | head deck, select net from the bench at ±10 ps, both chop states | replica gain and mean level in each chop state |
 | comparator | comparator deck, filter input ramped from -50 mV to +50 mV and back | level at the filter input where the decision changes |
-| search | `trim_search` around the Verilated logic | duty code and error code |
-| settle at the code | clock deck, 6 ns, coarse, from the code-64 temperatures | device temperatures at the code |
-| trimmed | clock deck, 0.6 ns, fine | trimmed figure |
+| search | `trim_search` around the Verilated logic | first duty code |
+| settle at the first code | clock deck, three passes from the code-64 temperatures | device temperatures |
+| first code | clock deck, 0.8 ns, fine | settled residual at the first code |
+| search again | `trim_search` on the curve moved onto that residual | duty code and error code |
+| settle at a new code | clock deck, three passes from the first code's temperatures, only when the code changed | device temperatures |
+| trimmed | clock deck, 0.8 ns, fine, only when the code changed | trimmed figure |
+
+The curve points are taken at the temperatures of code 64, and the settled residual at another code differs from them by up to some 3 ps. The settled residual at the first code therefore moves the curve, by a share that grows in proportion to the distance from code 64 (or by a constant within 8 codes of it), and the logic searches again on the moved curve. The figure is taken at the code of the second search.
 
 The curve is extended from codes 32 and 96 to codes 0 and 127 in a straight line, because the logic's check decisions need a residual at the end codes. The detector reads the select net, while the row is taken at the mux output, so each threshold is moved onto the residual by m at code 64. The comparator's threshold enters both chop states alike and drops out of the mean of the two searches, so its coarse ramp does not limit the trimmed code.
 
@@ -45,7 +50,8 @@ The bench prints the figures below.
 | `select_to_mux_ps` | m, the mux output's UI difference less the select net's, at code 64 |
 | `replica_gain_mv_per_ps`, `comparator_threshold_mv` | replica gain with `chop` = 0 and the comparator's level at the filter input |
 | `dcc_lsb_ps` | mean step of the curve from code 32 to 96 |
-| `settling_drift_ps_per_ns` | drift of the UI difference over the last 1.6 ns of the settling run at the trimmed code |
+| `duty_code_first` | code of the first search |
+| `settling_drift_ps_per_ns` | change of the UI difference from 0.2 to 0.5 ns and from 0.5 to 0.8 ns of the trimmed run, per ns |
 | `cpu_s` | CPU time of all ngspice runs of the bench |
 
 ## 3 Offset bench
