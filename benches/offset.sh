@@ -233,14 +233,17 @@ pad_common=$(cat pad_common.txt)
 # Tap k carries 1100 delayed by k UI, through 50 ohm at CML levels with 20 ps
 # edges. Every input starts at the middle level, so each pair starts with
 # its devices equally warm, as the balanced pattern keeps them. All taps
-# start together at their own phase; one pattern period is left to settle
-# and the next two are measured.
+# start together at their own phase. The driver's references and the pads
+# ring for some 2 ns after the start (1.4 mV in the second period, under
+# 0.15 mV from the sixth, nominal sample), so five periods are left to settle
+# and the next two are measured. Steps of 5 ps give the same mean as 2 ps
+# within 0.001 mV.
 python3 - "$SIGNOFF_VCC" > pattern_data.sp <<'PY'
 import sys
 
 vcc = float(sys.argv[1])
 high, low, middle = vcc, vcc - 0.3, vcc - 0.15
-ui, edge, start, stop = 100e-12, 20e-12, 50e-12, 1.5e-9
+ui, edge, start, stop = 100e-12, 20e-12, 50e-12, 3.0e-9
 
 
 def bit(tap, index):
@@ -264,17 +267,17 @@ for tap in range(6):
         print(f"rd{tap}{side} d{tap}{side}s i{tap}{side} 50")
 PY
 
-measure_from=0.45e-9
-measure_to=1.25e-9
+measure_from=2.05e-9
+measure_to=2.85e-9
 pattern_run() {
     local name=$1 code=$2
     {
         set_code "$code"
-        echo "tran 2p 1.25n 0 2p"
+        echo "tran 5p 2.85n 0 5p"
         echo "let out = v(txp) - v(txn)"
         echo "meas tran mean_out avg out from=$measure_from to=$measure_to"
-        echo "meas tran mean_first avg out from=$measure_from to=0.85e-9"
-        echo "meas tran mean_second avg out from=0.85e-9 to=$measure_to"
+        echo "meas tran mean_first avg out from=$measure_from to=2.45e-9"
+        echo "meas tran mean_second avg out from=2.45e-9 to=$measure_to"
         echo "meas tran swing_high max out from=$measure_from to=$measure_to"
         echo "echo PATTERN \$&mean_out \$&mean_first \$&mean_second \$&swing_high"
     } | driver_deck "pattern at code $code" pattern_data.sp > "$name.sp"

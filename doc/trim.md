@@ -26,12 +26,12 @@ The steps of one run are listed below.
 | settle at code 64 | clock deck, four passes from the operating point | device temperatures |
 | codes 32, 64 and 96 | clock deck, 0.6 ns each, fine | residual curve, select net to mux output difference m, select levels, untrimmed figure at code 64 |
 | replica | head deck, select net from the bench at ±10 ps, both chop states | replica gain and mean level in each chop state |
-| comparator | comparator deck, filter input ramped from -50 mV to +50 mV and back | level at the filter input where the decision changes |
+| comparator | comparator deck, filter input ramped from -50 mV to +50 mV over 8 sa_clk periods and back | level at the filter input where the decision changes |
 | search | `trim_search` around the Verilated logic | first duty code |
 | settle at the first code | clock deck, three passes from the code-64 temperatures | device temperatures |
 | first code | clock deck, 0.8 ns, fine | settled residual at the first code |
 | search again | `trim_search` on the curve moved onto that residual | duty code and error code |
-| settle at a new code | clock deck, three passes from the first code's temperatures, only when the code changed | device temperatures |
+| settle at a new code | clock deck, two passes from the first code's temperatures, only when the code changed | device temperatures |
 | trimmed | clock deck, 0.8 ns, fine, only when the code changed | trimmed figure |
 
 The curve points are taken at the temperatures of code 64, and the settled residual at another code differs from them by up to some 3 ps. The settled residual at the first code therefore moves the curve, by a share that grows in proportion to the distance from code 64 (or by a constant within 8 codes of it), and the logic searches again on the moved curve. The figure is taken at the code of the second search.
@@ -63,10 +63,10 @@ The steps of one run are listed below.
 | step | deck | what it gives |
 |---|---|---|
 | static curve | driver deck, operating points at codes 0, 32 and 63 with every tap input at 1 and at 0 | offset against code, pad common level |
-| untrimmed | driver deck, 1.25 ns of 1100, mean over two periods after 0.45 ns | untrimmed figure, anchor of the curve |
+| untrimmed | driver deck, 2.85 ns of 1100 with 5 ps steps, mean over the two periods after 2.05 ns | untrimmed figure, anchor of the curve |
 | detector | comparator deck, four operating points and one ramp of the pads from -50 mV to +50 mV with `chop` = 0 | offset and gain ahead of the swap in both chop states, offset after the swap |
 | search | `trim_search` around the Verilated logic | offset code and error code |
-| trimmed | driver deck, 1.25 ns of 1100 at the code | trimmed figure |
+| trimmed | driver deck, 2.85 ns of 1100 at the code | trimmed figure |
 
 The static curve is the mean of the outputs with all inputs at 1 and at 0. The pattern's mean differs from it by the difference of the rising and falling edges (1 ps of edge difference moves the mean by 1.25 mV at 1 Vppd), so the curve is moved onto the pattern's mean at code 32. Ahead of the swap the path is passive, and four operating points give its offset and gain in each chop state. After the swap the followers and comparator add one offset to both states, taken from the ramp. The trimmed code depends on the part ahead of the swap alone, so the ramp can be coarse.
 
