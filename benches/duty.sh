@@ -18,6 +18,17 @@ header=$(realpath "$SIGNOFF_HEADER")
 netlist=$(realpath "$SIGNOFF_NETLIST")
 stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+# With the argument drift the bench runs at the cold corner and measures its
+# trimmed code again at the slow corner's 110 C, which shares its process
+# and supplies.
+mode=${1:-}
+case $mode in
+    '') ;;
+    drift) [ "${SIGNOFF_CORNER:-}" = cold ] ||
+               { echo "duty: the drift point runs at the cold corner, not '${SIGNOFF_CORNER:-}'" >&2; exit 1; } ;;
+    *) echo "duty: unknown argument '$mode'" >&2; exit 1 ;;
+esac
+
 duty=$SIGNOFF_DUTY
 awk -v d="$duty" 'BEGIN { exit !(d + 0 == d && d > 30 && d < 70) }' ||
     { echo "duty: bench duty '$duty' is not a number between 30 and 70" >&2; exit 1; }
@@ -181,6 +192,7 @@ set_code() {
 clock_deck() {
     echo "glowtap duty bench, $1"
     echo ".include $header"
+    [ -z "${deck_temp:-}" ] || echo ".temp $deck_temp"
     echo ".include $netlist"
     echo ".include $root/spice/lane/clocks.sp"
     echo ".include sense_head.sp"
@@ -479,10 +491,27 @@ code=$(figure search_settled.fig code)
 error_code=$(figure search_settled.fig error_code)
 
 final=first
+final_ic=settle_first_ic.sp
 if [ "$code" != "$first_code" ]; then
     settle settle_trim "$code" settle_first_ic.sp 2
     fine trimmed "$code" settle_trim_ic.sp 0.8e-9
     final=trimmed
+    final_ic=settle_trim_ic.sp
+fi
+
+# ----------------------------------------------------------------------------
+# Drift point
+# ----------------------------------------------------------------------------
+
+# The code found cold, with the junction at 110 C
+if [ "$mode" = drift ]; then
+    deck_temp=110
+    settle settle_hot "$code" "$final_ic" 3
+    fine hot "$code" settle_hot_ic.sp
+    deck_temp=""
+    hot=$(figure hot_mux.fig high_minus_low_ps)
+    awk -v h="$hot" 'BEGIN { printf "ui_diff_drift_ps = %.3f\neven_minus_odd_drift_ps = %.3f\n", (h < 0 ? -h : h), h }' \
+        > drift.fig
 fi
 
 # ----------------------------------------------------------------------------
@@ -513,3 +542,4 @@ awk -v t="$trimmed" -v u="$untrimmed" -v c="$code" -v e="$error_code" \
         printf "settling_drift_ps_per_ns = %.3f\n", drift
         printf "cpu_s = %.1f\n", cpu
     }'
+[ "$mode" != drift ] || cat drift.fig

@@ -35,12 +35,13 @@ unit: trim-unit
 trim-unit: $(TRIM_TEST)
 	$(TRIM_TEST) $(CPP_CASES)
 
-# One sample at the typical corner, both bench duties
+# Typical corner without mismatch, both bench duties; signoff sim takes a
+# sample count of 0 or at least 2, and 0 is the nominal run
 duty: cpp
-	signoff sim $(CONFIG) duty --corner typical --samples 2
+	signoff sim $(CONFIG) duty --corner typical --samples 0
 
 offset: cpp
-	signoff sim $(CONFIG) offset --corner typical --samples 2
+	signoff sim $(CONFIG) offset --corner typical --samples 0
 
 # ----------------------------------------------------------------------------
 # Rules
