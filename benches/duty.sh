@@ -389,13 +389,13 @@ common=$(awk '$1 == "REPLICA" { s += $5; n++ } END { if (n == 4) printf "%.5f", 
 
 # Comparator: the filter input from the bench through 50 ohm at the
 # replica's common level, the difference ramped from -50 mV up to +50 mV
-# over 8 sa_clk periods of 1.6 ns and back. The replica is in the deck for
+# over 16 sa_clk periods of 1.6 ns and back. The replica is in the deck for
 # its mismatch draw only, with its select inputs still. Its threshold
 # enters both chop states alike and drops out of the trimmed code, so a
 # coarse ramp serves.
 chain_span=50e-3
-lead=2
-steps=8
+lead=3
+steps=16
 ramp_period=1.6e-9
 read -r up_from up_to down_from down_to tstop < <(awk -v p=$ramp_period -v l=$lead -v s=$steps 'BEGIN {
     printf "%.6e %.6e %.6e %.6e %.6e\n", l * p, (l + s) * p - 1e-12, (l + s) * p, (l + 2 * s) * p - 1e-12,

@@ -82,7 +82,11 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Mismatch draws follow netlist order.** A block run and the verifying run of one sample must see the same devices. A scratch test with two cml_mux2 instances showed that the kit draws each instance's mismatch in netlist order: the first mux gave the same output offset alone and ahead of a second mux, and a different one behind it (23.9 mV against -4.1 mV, typical, seed 1). Every deck of a sample now starts with the same head of instances, and each deck adds its own part after it.
 
-**Duty figure drifts after the operating point.** The first duty runs started from an operating point with the clock at rest, which leaves one device of every pair some 23 K warmer than the other through self-heating. The UI difference at the mux output then moved by 2 ps/ns at 1 ns and was still moving by 0.4 ps/ns after 12 ns (code 86, 45 % duty, typical, sample 1), about 15 ps in all. Estimating the settled temperatures from a 0.8 ns run and starting again from them converged slowly, because each pair's share of power follows the temperatures of the stages ahead of it. The bench now settles the temperatures in a coarse 10 ns run at code 64 and a 6 ns run at the trimmed code, and starts the measuring runs from the settled temperatures. From such a start the UI difference held within 0.001 ps over 0.8 ns.
+**Duty figure drifts after the operating point.** The first duty runs started from an operating point with the clock at rest, which leaves one device of every pair some 23 K warmer than the other through self-heating. The UI difference at the mux output then moved by 2 ps/ns at 1 ns and was still moving by 0.4 ps/ns after 12 ns (code 86, 45 % duty, typical, sample 1), about 15 ps in all, with a time constant of about 11 ns where each device alone has 5 ns. Each pair's share of power follows the temperatures of the stages ahead of it, which slows the settling.
+
+**Settling by long runs left 0.6 ps.** The next version settled the temperatures in a coarse 10 ns run at code 64 and a 6 ns run at the trimmed code. A 20 ns run in place of the 6 ns one moved the trimmed figure from -2.71 ps to -3.32 ps (45 % duty, typical, sample 2, code 93), and the coarse run was still drifting by 0.05 ps/ns at its end. The temperature estimate from one window, its mean plus 5 ns times its slope, is exact for a single pole with fixed power, so it was iterated instead. Short passes of 0.8 ns, each starting from the estimate of the one before, closed in on the fixed point by a ratio of about 0.55 a pass (dcc output pair: -1.49, -0.37, 0.24, 0.58, 0.76, 0.86, 0.92, 0.95 K), which a limit taken from three passes reaches at once (0.98 K). The bench now uses four passes at code 64, three at the first code and two at a new code.
+
+**Curve at the wrong temperatures.** The curve points are taken at the temperatures of code 64, and at the first code found from them the settled residual differed by 1.9 ps (45 % duty, typical, sample 2, code 91). The settled residual there now moves the curve and the logic searches again, which gave code 89 and 0.23 ps in the same sample.
 
 **Coarse steps move the UI difference.** A run with 5 ps steps gave a UI difference 0.47 ps larger than the same run with 1 ps steps. Only runs with 1 ps steps are measured, and the coarse runs serve the temperatures alone.
 
@@ -94,4 +98,8 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Mux output against select net.** The detector reads the select net, but the row is taken at the main tap mux output, whose own select pair, followers and loads sit outside the swap. The difference m between the two was -2.4 ps and +0.8 ps in samples 1 and 2 (45 % duty, typical), which takes most of the 3 ps row.
 
+**Offset pattern measured too early.** The first offset bench measured the pattern's mean over the two periods after 0.45 ns and gave 0.71 mV untrimmed on the nominal sample. A 6.45 ns run of the same deck showed 1.41, 0.25 and -0.16 mV over the second to fourth periods, ringing within ±0.2 mV up to 3.2 ns and 0.00 mV after that. The bench now measures the two periods after 2.05 ns (-0.036 mV on the same run), with 5 ps steps, which give the same mean as 2 ps steps and cost 25 CPU s for the 2.85 ns run.
+
 **Offset pattern mean and edge timing.** The mean of the 1100 pattern includes the difference of the rising and falling edges at the pads, 1.25 mV per ps at 1 Vppd, which a DC curve does not hold. The offset curve is therefore the DC curve moved onto the pattern's mean at code 32.
+
+**Comparator ramp too fast.** Shortening the comparator's ramp from 16 to 8 sa_clk periods to save CPU time left the filter's lag at about 36 mV, so the up ramp never reached a threshold above zero and 10 of 12 duty runs stopped (typical, six samples). The ramp is back at 16 periods, with a lag of about 18 mV.

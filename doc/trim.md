@@ -26,7 +26,7 @@ The steps of one run are listed below.
 | settle at code 64 | clock deck, four passes from the operating point | device temperatures |
 | codes 32, 64 and 96 | clock deck, 0.6 ns each, fine | residual curve, select net to mux output difference m, select levels, untrimmed figure at code 64 |
 | replica | head deck, select net from the bench at ±10 ps, both chop states | replica gain and mean level in each chop state |
-| comparator | comparator deck, filter input ramped from -50 mV to +50 mV over 8 sa_clk periods and back | level at the filter input where the decision changes |
+| comparator | comparator deck, filter input ramped from -50 mV to +50 mV over 16 sa_clk periods and back | level at the filter input where the decision changes |
 | search | `trim_search` around the Verilated logic | first duty code |
 | settle at the first code | clock deck, three passes from the code-64 temperatures | device temperatures |
 | first code | clock deck, 0.8 ns, fine | settled residual at the first code |
@@ -53,6 +53,8 @@ The bench prints the figures below.
 | `duty_code_first` | code of the first search |
 | `settling_drift_ps_per_ns` | change of the UI difference from 0.2 to 0.5 ns and from 0.5 to 0.8 ns of the trimmed run, per ns |
 | `cpu_s` | CPU time of all ngspice runs of the bench |
+
+The same script with the argument `drift` is the command bench `dutydrift`, which runs at the cold corner alone. After the trim at 0 °C it settles the device temperatures again at the trimmed code with the junction at 110 °C, the slow corner's temperature, and measures the UI difference there (`ui_diff_drift_ps`, signed as `even_minus_odd_drift_ps`). The cold and slow corners share their process, passives and supplies, so only the temperature changes between the trim and the measurement. The project's own row `duty_drift` holds this figure to the 3 ps of the trimmed row at both bench duties.
 
 ## 3 Offset bench
 
