@@ -485,8 +485,14 @@ awk -v c="$code" -v r="$first_residual" '
     }' curve.txt > curve_settled.txt
 awk 'NR > 1 && !($2 > last) { exit 1 } { last = $2 }' curve_settled.txt ||
     { echo "duty: the settled curve does not rise with the code, see $SIGNOFF_DIR/curve_settled.txt" >&2; exit 1; }
+# The mux output's difference from the select net moves with the select's
+# duty, so the thresholds are moved again by its value at the first code.
+select_to_mux_first=$(awk -v r="$first_residual" -v s="$(figure first_sel.fig high_minus_low_ps)" \
+    'BEGIN { printf "%.4f", r - s }')
+offset_direct_first=$(awk -v t="$threshold_direct" -v m="$select_to_mux_first" 'BEGIN { printf "%.4f", -t - m }')
+offset_swapped_first=$(awk -v t="$threshold_swapped" -v m="$select_to_mux_first" 'BEGIN { printf "%.4f", t + m }')
 "$bin/trim_search" --loop duty --curve curve_settled.txt \
-    --offset-direct "$offset_direct" --offset-swapped "$offset_swapped" > search_settled.fig || true
+    --offset-direct "$offset_direct_first" --offset-swapped "$offset_swapped_first" > search_settled.fig || true
 code=$(figure search_settled.fig code)
 error_code=$(figure search_settled.fig error_code)
 
@@ -523,7 +529,7 @@ untrimmed=$(figure code64_mux.fig high_minus_low_ps)
 drift=$(awk -v a="$(figure ${final}_early.fig high_minus_low_ps)" -v b="$(figure ${final}_late.fig high_minus_low_ps)" \
     'BEGIN { d = (b - a) / 0.3; printf "%.3f", d < 0 ? -d : d }')
 awk -v t="$trimmed" -v u="$untrimmed" -v c="$code" -v e="$error_code" \
-    -v d="$offset_direct" -v s="$offset_swapped" -v m="$select_to_mux" \
+    -v d="$offset_direct_first" -v s="$offset_swapped_first" -v m="$select_to_mux" -v mf="$select_to_mux_first" \
     -v lo="$(awk '$1 == 32 { print $2 }' curve.txt)" -v hi="$(awk '$1 == 96 { print $2 }' curve.txt)" \
     -v f="$first_code" -v g="$gain_direct" -v k="$chain_mv" -v cpu="$cpu_total" -v drift="$drift" 'BEGIN {
         printf "ui_diff_ps = %.3f\n", (t < 0 ? -t : t)
@@ -536,6 +542,7 @@ awk -v t="$trimmed" -v u="$untrimmed" -v c="$code" -v e="$error_code" \
         printf "detector_offset_direct_ps = %.3f\n", d
         printf "detector_offset_swapped_ps = %.3f\n", s
         printf "select_to_mux_ps = %.3f\n", m
+        printf "select_to_mux_first_ps = %.3f\n", mf
         printf "replica_gain_mv_per_ps = %.4f\n", g
         printf "comparator_threshold_mv = %.3f\n", k
         printf "dcc_lsb_ps = %.4f\n", (hi - lo) / 64

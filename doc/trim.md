@@ -30,11 +30,11 @@ The steps of one run are listed below.
 | search | `trim_search` around the Verilated logic | first duty code |
 | settle at the first code | clock deck, three passes from the code-64 temperatures | device temperatures |
 | first code | clock deck, 0.8 ns, fine | settled residual at the first code |
-| search again | `trim_search` on the curve moved onto that residual | duty code and error code |
+| search again | `trim_search` on the curve moved onto that residual, thresholds moved by m at the first code | duty code and error code |
 | settle at a new code | clock deck, two passes from the first code's temperatures, only when the code changed | device temperatures |
 | trimmed | clock deck, 0.8 ns, fine, only when the code changed | trimmed figure |
 
-The curve points are taken at the temperatures of code 64, and the settled residual at another code differs from them by up to some 3 ps. The settled residual at the first code therefore moves the curve, by a share that grows in proportion to the distance from code 64 (or by a constant within 8 codes of it), and the logic searches again on the moved curve. The figure is taken at the code of the second search.
+The curve points are taken at the temperatures of code 64, and the settled residual at another code differs from them by up to some 3 ps. The settled residual at the first code therefore moves the curve, by a share that grows in proportion to the distance from code 64 (or by a constant within 8 codes of it), and the logic searches again on the moved curve. The figure is taken at the code of the second search. The difference m moves with the select's duty (in sample 1, -2.3 ps at code 64 with a 45 % bench duty and -1.1 ps with 55 %), so the second search moves the thresholds by m measured at the first code.
 
 The curve is extended from codes 32 and 96 to codes 0 and 127 in a straight line, because the logic's check decisions need a residual at the end codes. The detector reads the select net, while the row is taken at the mux output, so each threshold is moved onto the residual by m at code 64. The comparator's threshold enters both chop states alike and drops out of the mean of the two searches, so its coarse ramp does not limit the trimmed code.
 
@@ -47,7 +47,7 @@ The bench prints the figures below.
 | `even_minus_odd_ps`, `even_minus_odd_untrimmed_ps` | the same with their signs |
 | `duty_code`, `duty_error_code` | code and error code from the logic |
 | `detector_offset_direct_ps`, `detector_offset_swapped_ps` | detector offsets in the residual's unit, `chop` = 0 and 1 |
-| `select_to_mux_ps` | m, the mux output's UI difference less the select net's, at code 64 |
+| `select_to_mux_ps`, `select_to_mux_first_ps` | m, the mux output's UI difference less the select net's, at code 64 and at the first code |
 | `replica_gain_mv_per_ps`, `comparator_threshold_mv` | replica gain with `chop` = 0 and the comparator's level at the filter input |
 | `dcc_lsb_ps` | mean step of the curve from code 32 to 96 |
 | `duty_code_first` | code of the first search |
