@@ -24,7 +24,7 @@ TRIM_TEST      := build/tests/trim_test
 # Targets
 # ----------------------------------------------------------------------------
 
-.PHONY: trim trim-unit duty offset
+.PHONY: trim trim-unit duty duty-drift offset
 
 trim: $(TRIM_BIN)
 
@@ -35,10 +35,13 @@ unit: trim-unit
 trim-unit: $(TRIM_TEST)
 	$(TRIM_TEST) $(CPP_CASES)
 
-# Typical corner without mismatch, both bench duties; signoff sim takes a
-# sample count of 0 or at least 2, and 0 is the nominal run
+# Typical corner without mismatch. signoff sim takes a sample count of 0 or
+# at least 2, and the nominal run needs the bench duties named.
 duty: cpp
-	signoff sim $(CONFIG) duty --corner typical --samples 0
+	signoff sim $(CONFIG) duty --corner typical --samples 0 --at duty=45,55
+
+duty-drift: cpp
+	signoff sim $(CONFIG) dutydrift --corner cold
 
 offset: cpp
 	signoff sim $(CONFIG) offset --corner typical --samples 0
