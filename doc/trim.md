@@ -97,3 +97,79 @@ The tools below are built by `make cpp` and tested by `make unit` (`build/tests/
 | `clockduty` | mean high minus mean low half-period of a differential waveform between its zero crossings |
 
 The plant interpolates its curve in straight lines between measured codes and holds it flat beyond them. The tests check known codes for straight and bent curves, detector offsets outside the swap in both orders, the at-limit and detector errors, thresholds with and without lag in both polarities, a decision that toggles near its threshold, and garbled or missing inputs.
+
+## 5 Make targets
+
+The targets below run the benches through `signoff sim` from a fresh clone. Each first builds the tools with `make cpp`.
+
+| target | runs |
+|---|---|
+| `make duty` | duty bench at the typical corner without mismatch, bench duties 45 and 55 % |
+| `make duty-drift` | drift point at the cold corner, bench duties 45 and 55 % |
+| `make offset` | offset bench at the typical corner without mismatch |
+| `make trim-unit` (part of `make unit`) | tests of the trim tools |
+
+## 6 Results
+
+Every figure below is from the schematics (transistors with junction areas and estimated wire loads) and names its run. The sense cells are those of this revision. The duty and offset figures come from `signoff sim` of their benches at the typical corner with the sample count given, and the drift figures from `signoff sim signoff/glowtap.toml dutydrift --corner cold`.
+
+The duty bench gave the figures below.
+
+| run | bench duty | trimmed (ps) | untrimmed (ps) | code | m at code 64 (ps) |
+|---|---|---|---|---|---|
+| nominal (`make duty`) | 45 % | 0.36 | 23.40 | 93 | -0.61 |
+| nominal (`make duty`) | 55 % | 0.31 | 23.44 | 35 | 0.59 |
+| sample 1 of 2 | 45 % | 1.88 | 22.03 | 89 | -2.32 |
+| sample 2 of 2 | 45 % | 1.07 | 20.56 | 90 | 0.96 |
+| sample 1 of 2 | 55 % | 2.89 | 25.17 | 29 | -1.08 |
+| sample 2 of 2 | 55 % | 0.80 | 26.35 | 34 | 2.17 |
+
+DUTY6
+
+The drift point gave the figures below (nominal, cold corner).
+
+| bench duty | trimmed at 0 °C (ps) | same code at 110 °C (ps) | code |
+|---|---|---|---|
+| 45 % | 1.38 | 1.38 | 88 |
+| 55 % | 0.62 | 0.67 | 38 |
+
+The offset bench gave the figures below (`signoff sim signoff/glowtap.toml offset --corner typical --samples 8`). The offset after the swap is quantised by the 6.25 mV step of the coarse ramp.
+
+| sample | trimmed (mV) | untrimmed (mV) | code | error code | offset after the swap (mV) |
+|---|---|---|---|---|---|
+| 1 | 0.00 | 2.40 | 36 | 0 | -7.2 |
+| 2 | 4.50 | 4.50 | 32 | 5 | 17.4 |
+| 3 | 0.21 | 1.41 | 34 | 0 | -13.4 |
+| 4 | 0.33 | 0.57 | 31 | 0 | -7.3 |
+| 5 | 0.03 | 0.56 | 33 | 0 | -7.3 |
+| 6 | 0.07 | 4.62 | 40 | 0 | -7.2 |
+| 7 | 7.08 | 7.08 | 32 | 5 | 29.9 |
+| 8 | 0.42 | 2.13 | 35 | 0 | 11.3 |
+
+Samples 2 and 7 miss the 4 mV of the specification. In both the followers' level shift in sense_shift puts 17 to 30 mV between the comparator's inputs with the pads equal. That offset sits after the swap and would cancel in the mean of the two searches, but together with the driver's own offset it lies beyond the offset DAC's range of about ±18 mV at code 0, so the decision does not reverse with `chop` there. The logic then stops with the offset detector error and keeps code 32, as its check rule requires. The offset ahead of the swap stayed within ±0.03 mV in all eight samples.
+
+In the duty bench the trimmed figure is set mainly by m, the difference between the mux output and the select net that the detector reads, which lies outside the swap and spans -2.3 to +2.2 ps over these runs.
+
+## 7 Simulation cost
+
+The CPU time of each run is printed by the bench as `cpu_s`, the user and system time of all its ngspice runs, model loading included. The figures below were read from the runs of Section 6 on the shared machine, so they include its load.
+
+| bench | CPU s a run | runs in CI | CPU minutes in CI | plan |
+|---|---|---|---|---|
+| duty | 97 to 136 | 12 (6 samples, 2 duties) | about 25 | 15 |
+| dutydrift | 143 to 160 | 2 (cold, 2 duties) | about 5 | none |
+| offset | 107 to 136 | 8 | about 16 | 15 |
+
+The duty bench exceeds its plan because each measuring run must start from settled device temperatures, which costs some 60 CPU s of settling passes a run, and because the second search needs its own settling and fine run when the code changes. The trim tools and their tests take under a second.
+
+## 8 Open items
+
+The items below are not met or not done on this revision.
+
+| item | state |
+|---|---|
+| offset after trim | 2 of 8 samples miss 4 mV (4.50 and 7.08 mV) because the offset of sense_shift's level shift exceeds the offset DAC's range together with the driver's offset |
+| duty after trim | met in the runs of Section 6 (at most 2.89 ps against 3 ps), with m outside the swap taking most of the margin |
+| duty bench cost | about 25 CPU minutes in CI against the plan's 15 |
+| curve end codes | codes 0 and 127 are extended in a straight line from codes 32 and 96, not simulated |
+| comparator threshold | found on a coarse ramp (6.25 mV steps), which serves because it drops out of the trimmed code |
