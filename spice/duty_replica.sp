@@ -9,25 +9,36 @@
 * pulls outn while selp is high and pair b pulls outp, so chop reverses the
 * clock at the replica's input and the loads, filter, followers and
 * comparator sit inside the swap. The two pairs' own VBE errors do not.
+* The outputs sit near vcc - 0.35 V, close to the pads, so that both paths
+* share one follower design.
 
 * loads
-xrc  vcc top gnd  rppd w=4u l=4.45u                $ 300 ohm, 0.15 V common drop, output level near the pads' vcc - 0.3 V
-xrlp top outp gnd  rppd w=2u l=4.35u               $ 600 ohm, 0.3 V at 0.5 mA, 1.5 mV per ps of even/odd difference
-xrln top outn gnd  rppd w=2u l=4.35u               $ as xrlp
+xrc  vcc top gnd  rppd w=4u l=5.15u                $ 345 ohm, 0.2 V common drop holds the idle side's VCE under 1.4 V at cold
+xrlp top outp gnd  rppd w=2u l=3.7u                $ 520 ohm, 0.3 V at 0.58 mA, 1.5 mV per ps of even/odd difference
+xrln top outn gnd  rppd w=2u l=3.7u                $ as xrlp
 
 * pair a, selp high pulls outn
-* Two instances a side halve the kit's 10 % area error, which the swap
-* between two pairs cannot cancel.
-xqa1 outn selp ea gnd  npn13G2 Nx=1                $ 0.25 mA each, 209 GHz, VCE 0.95 to 1.35 V (npn13g2_ft.txt)
+* Four instances a side cut the kit's 10 % area error, which the swap
+* between two pairs cannot cancel. The trim ends on the mean of the two
+* pairs' errors, 0.45 ps (sigma) here against 0.68 ps with two instances.
+xqa1 outn selp ea gnd  npn13G2 Nx=1                $ 0.145 mA each, 142 GHz at VCE 1 V (npn13g2_ft.txt)
 xqa2 outn selp ea gnd  npn13G2 Nx=1                $ as xqa1
-xqa3 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
-xqa4 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa3 outn selp ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa4 outn selp ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa5 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa6 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa7 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
+xqa8 outp seln ea gnd  npn13G2 Nx=1                $ as xqa1
 
 * pair b, selp high pulls outp
 xqb1 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
 xqb2 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
-xqb3 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
-xqb4 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb3 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb4 outn seln eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb5 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb6 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb7 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
+xqb8 outp selp eb gnd  npn13G2 Nx=1                $ as xqa1
 
 * Idle pair bleed. Without it the unpowered pair's emitter floats up to the
 * select level, and its VCE under the live pair's collectors falls below 0.4 V.
@@ -37,16 +48,16 @@ xrkb eb gnd gnd  rhigh w=0.5u l=44u                $ as xrka
 * Tail switches. The emitters sit up to 1.3 V at the fast corner, and an
 * idle one floats higher, so hv switches gated at vcc levels take that
 * voltage and the lv mirrors below them stay biased.
-xswa ea ga sa gnd  sg13_hv_nmos w=4u l=0.45u
-+    ad=1.36p as=1.36p pd=8.68u ps=8.68u           $ 1.5 V of gate drive, under 0.1 V at 0.5 mA
-xswb eb gb sb gnd  sg13_hv_nmos w=4u l=0.45u
-+    ad=1.36p as=1.36p pd=8.68u ps=8.68u           $ as xswa
-xrda sa ta gnd  rppd w=2u l=3u                     $ 400 ohm, 0.2 V keeps the mirror under 1.0 V of VDS
+xswa ea ga sa gnd  sg13_hv_nmos w=20u l=0.45u
++    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ 1.5 V of gate drive, 0.12 V at 0.58 mA
+xswb eb gb sb gnd  sg13_hv_nmos w=20u l=0.45u
++    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ as xswa
+xrda sa ta gnd  rppd w=2u l=3u                     $ 400 ohm, 0.23 V keeps the mirror under 0.85 V of VDS
 xrdb sb tb gnd  rppd w=2u l=3u                     $ as xrda
 
 * tails
 xmta ta nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=5
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u           $ mirror unit, 5 x 100 uA (lv_gmid.txt)
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u           $ mirror unit, 5 x 100 uA, 0.58 mA at 0.7 V of VDS
 xmtb tb nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=5
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u           $ as xmta
 

@@ -25,16 +25,23 @@ xqn4 vcc inn en gnd  npn13G2 Nx=1                  $ as xqp1
 xrsp ep outp gnd  rppd w=1u l=19.85u               $ 5.2 kohm, 0.52 V at 100 uA
 xrsn en outn gnd  rppd w=1u l=19.85u               $ as xrsp
 
-* Bypass capacitors. The comparator's kickback then returns through the
-* follower's 260 ohm instead of the shift resistor.
-xcbp ep outp  cap_cmim w=7u l=7u                   $ 74 fF, smallest MIM cell
-xcbn en outn  cap_cmim w=7u l=7u                   $ as xcbp
+* Kickback capacitors. Each precharge of the comparator lifts its inputs by
+* some 30 fC, which the follower cannot pull down faster than its sink
+* current allows. The bypass and ground capacitors hold that kick to about
+* 0.1 V, so the output stays under 1.26 V.
+xcbp ep outp  cap_cmim w=10u l=10u                 $ 150 fF, returns the kick through the follower's 260 ohm
+xcbn en outn  cap_cmim w=10u l=10u                 $ as xcbp
+xcgp outp gnd  cap_cmim w=10u l=10u                $ 150 fF, halves the kick again
+xcgn outn gnd  cap_cmim w=10u l=10u                $ as xcgp
 
-* sinks
-xmsp outp nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u           $ mirror unit, 100 uA (lv_gmid.txt)
-xmsn outn nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u           $ as xmsp
+* Sinks. The output moves the sink's VDS, and every 10 uA of current it
+* costs moves the output by 52 mV through the shift resistor, so the sinks
+* are 2 um long: 75 kohm of output resistance against 30 kohm for the
+* 0.5 um mirror unit, for a gain near 0.9 instead of 0.85.
+xmsp outp nbias gnd gnd  sg13_lv_nmos w=20u l=2u
++    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ 105 uA at nbias, 75 kohm at 0.8 V
+xmsn outn nbias gnd gnd  sg13_lv_nmos w=20u l=2u
++    ad=6.8p as=6.8p pd=40.68u ps=40.68u           $ as xmsp
 
 * wire estimates
 cwip inp  gnd  3f                                  $ wire estimate

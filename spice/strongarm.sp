@@ -12,19 +12,21 @@
 
 xmt  tl sa_clk gnd gnd  sg13_lv_nmos w=8u l=0.13u
 +    ad=2.72p as=2.72p pd=16.68u ps=16.68u         $ tail switch, about 0.1 V under the pair at 1 mA
-xm1  dp inp tl gnd  sg13_lv_nmos w=16u l=0.5u
-+    ad=5.44p as=5.44p pd=32.68u ps=32.68u         $ 8 um2, 1.95 mV of VT mismatch (sigma) across the pair
-xm2  dn inn tl gnd  sg13_lv_nmos w=16u l=0.5u
-+    ad=5.44p as=5.44p pd=32.68u ps=32.68u         $ as xm1
+xm1  dp inp tl gnd  sg13_lv_nmos w=12u l=0.5u
++    ad=4.08p as=4.08p pd=24.68u ps=24.68u         $ 6 um2, 2.3 mV of VT mismatch (sigma) across the pair
+xm2  dn inn tl gnd  sg13_lv_nmos w=12u l=0.5u
++    ad=4.08p as=4.08p pd=24.68u ps=24.68u         $ as xm1
 
-xm3  xp xn dp gnd  sg13_lv_nmos w=2u l=0.13u
-+    ad=0.68p as=0.68p pd=4.68u ps=4.68u           $ NMOS latch, its offset divided by the pair's gain
-xm4  xn xp dn gnd  sg13_lv_nmos w=2u l=0.13u
-+    ad=0.68p as=0.68p pd=4.68u ps=4.68u           $ as xm3
-xm5  xp xn vdd vdd  sg13_lv_pmos w=2u l=0.13u
-+    ad=0.68p as=0.68p pd=4.68u ps=4.68u           $ PMOS latch, restores the winning side to vdd
-xm6  xn xp vdd vdd  sg13_lv_pmos w=2u l=0.13u
-+    ad=0.68p as=0.68p pd=4.68u ps=4.68u           $ as xm5
+* Latch devices are long for matching. At 2 um by 0.13 um they gave about
+* 6 mV of offset (sigma) in a mismatch run, against 2.3 mV for the pair alone.
+xm3  xp xn dp gnd  sg13_lv_nmos w=6u l=0.5u
++    ad=2.04p as=2.04p pd=12.68u ps=12.68u         $ NMOS latch, 3 um2, 2.3 mV across the pair before the input's gain
+xm4  xn xp dn gnd  sg13_lv_nmos w=6u l=0.5u
++    ad=2.04p as=2.04p pd=12.68u ps=12.68u         $ as xm3
+xm5  xp xn vdd vdd  sg13_lv_pmos w=6u l=0.5u
++    ad=2.04p as=2.04p pd=12.68u ps=12.68u         $ PMOS latch, 1.3 mV across the pair, restores the winning side
+xm6  xn xp vdd vdd  sg13_lv_pmos w=6u l=0.5u
++    ad=2.04p as=2.04p pd=12.68u ps=12.68u         $ as xm5
 
 * precharge
 xpc1 xp sa_clk vdd vdd  sg13_lv_pmos w=1u l=0.13u
