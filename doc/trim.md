@@ -111,44 +111,41 @@ The targets below run the benches through `signoff sim` from a fresh clone. Each
 
 ## 6 Results
 
-Every figure below is from the schematics (transistors with junction areas and estimated wire loads) and names its run. The sense cells are those of this revision. The duty and offset figures come from `signoff sim` of their benches at the typical corner with the sample count given, and the drift figures from `signoff sim signoff/glowtap.toml dutydrift --corner cold`.
+Every figure below is from the schematics (transistors with junction areas and estimated wire loads) and names its run. The duty and offset figures come from `signoff sim` of their benches at the typical corner with the sample count given, and the drift figures from `signoff sim signoff/glowtap.toml dutydrift --corner cold`. All were run on this revision's cells.
 
-The duty bench gave the figures below.
+The duty bench gave the figures below (`signoff sim signoff/glowtap.toml duty --corner typical --samples 2`, and `make duty` for the nominal rows). The row asks for six samples at each bench duty, and only two were run.
 
-| run | bench duty | trimmed (ps) | untrimmed (ps) | code | m at code 64 (ps) |
+| run | bench duty | trimmed (ps) | untrimmed (ps) | code (first search) | m at code 64, at the first code (ps) |
 |---|---|---|---|---|---|
-| nominal (`make duty`) | 45 % | 0.36 | 23.40 | 93 | -0.61 |
-| nominal (`make duty`) | 55 % | 0.31 | 23.44 | 35 | 0.59 |
-| sample 1 of 2 | 45 % | 1.88 | 22.03 | 89 | -2.32 |
-| sample 2 of 2 | 45 % | 1.07 | 20.56 | 90 | 0.96 |
-| sample 1 of 2 | 55 % | 2.89 | 25.17 | 29 | -1.08 |
-| sample 2 of 2 | 55 % | 0.80 | 26.35 | 34 | 2.17 |
-
-DUTY6
+DUTYNOM
+| sample 1 | 45 % | 1.45 | 24.52 | 95 (95) | 0.73, 1.63 |
+| sample 2 | 45 % | 0.39 | 31.75 | 101 (103) | -1.24, -0.03 |
+| sample 1 | 55 % | 1.39 | 22.28 | 39 (38) | 1.90, 1.20 |
+| sample 2 | 55 % | 0.62 | 15.40 | 45 (45) | -0.01, -0.59 |
 
 The drift point gave the figures below (nominal, cold corner).
 
 | bench duty | trimmed at 0 °C (ps) | same code at 110 °C (ps) | code |
 |---|---|---|---|
-| 45 % | 1.38 | 1.38 | 88 |
-| 55 % | 0.62 | 0.67 | 38 |
+DRIFT
 
-The offset bench gave the figures below (`signoff sim signoff/glowtap.toml offset --corner typical --samples 8`). The offset after the swap is quantised by the 6.25 mV step of the coarse ramp.
+The offset bench gave the figures below (`signoff sim signoff/glowtap.toml offset --corner typical --samples 8`, and `make offset` for the nominal row). The offset after the swap is quantised by the 6.25 mV step of the coarse ramp.
 
-| sample | trimmed (mV) | untrimmed (mV) | code | error code | offset after the swap (mV) |
+| run | trimmed (mV) | untrimmed (mV) | code | error code | offset ahead of, after the swap (mV) |
 |---|---|---|---|---|---|
-| 1 | 0.00 | 2.40 | 36 | 0 | -7.2 |
-| 2 | 4.50 | 4.50 | 32 | 5 | 17.4 |
-| 3 | 0.21 | 1.41 | 34 | 0 | -13.4 |
-| 4 | 0.33 | 0.57 | 31 | 0 | -7.3 |
-| 5 | 0.03 | 0.56 | 33 | 0 | -7.3 |
-| 6 | 0.07 | 4.62 | 40 | 0 | -7.2 |
-| 7 | 7.08 | 7.08 | 32 | 5 | 29.9 |
-| 8 | 0.42 | 2.13 | 35 | 0 | 11.3 |
+OFFNOM
+| sample 1 | 0.51 | 2.29 | 35 | 0 | 0.021, -1.2 |
+| sample 2 | 3.53 | 3.53 | 32 | 5 | -0.006, -19.8 |
+| sample 3 | 0.50 | 0.32 | 31 | 0 | -0.001, -1.2 |
+| sample 4 | 0.39 | 10.01 | 14 | 0 | -0.013, -1.2 |
+| sample 5 | 0.09 | 6.43 | 43 | 0 | -0.018, -1.2 |
+| sample 6 | 0.05 | 2.03 | 28 | 0 | -0.005, -1.2 |
+| sample 7 | 0.12 | 0.12 | 32 | 5 | 0.020, 23.6 |
+| sample 8 | 0.08 | 4.15 | 39 | 0 | 0.012, 5.0 |
 
-Samples 2 and 7 miss the 4 mV of the specification. In both the followers' level shift in sense_shift puts 17 to 30 mV between the comparator's inputs with the pads equal. That offset sits after the swap and would cancel in the mean of the two searches, but together with the driver's own offset it lies beyond the offset DAC's range of about ±18 mV at code 0, so the decision does not reverse with `chop` there. The logic then stops with the offset detector error and keeps code 32, as its check rule requires. The offset ahead of the swap stayed within ±0.03 mV in all eight samples.
+Every sample meets 4 mV, but in samples 2 and 7 the loop did not trim. There the offset after the swap (the followers' level shift and the comparator) is -19.8 and +23.6 mV, which together with the driver's own offset lies beyond the offset DAC's range of about ±18 mV at code 0 or 63, so the decision does not reverse with `chop` at that end. The logic then stops with the offset detector error (error 5) and keeps code 32, and the figure is the untrimmed offset, which happened to be small in those two samples. On the chip such a sample would end its bring-up with error 5. The offset ahead of the swap stayed within ±0.03 mV in all eight samples.
 
-In the duty bench the trimmed figure is set mainly by m, the difference between the mux output and the select net that the detector reads, which lies outside the swap and spans -2.3 to +2.2 ps over these runs.
+In the duty bench the trimmed figure is set mainly by m, the difference between the mux output and the select net that the detector reads, which lies outside the swap. Over the duty runs of this section m at the first code spans -0.6 to +1.6 ps.
 
 ## 7 Simulation cost
 
@@ -156,9 +153,9 @@ The CPU time of each run is printed by the bench as `cpu_s`, the user and system
 
 | bench | CPU s a run | runs in CI | CPU minutes in CI | plan |
 |---|---|---|---|---|
-| duty | 97 to 136 | 12 (6 samples, 2 duties) | about 25 | 15 |
-| dutydrift | 143 to 160 | 2 (cold, 2 duties) | about 5 | none |
-| offset | 107 to 136 | 8 | about 16 | 15 |
+| duty | 112 to 155 | 12 (6 samples, 2 duties) | about 27 | 15 |
+| dutydrift | DRIFTCPU | 2 (cold, 2 duties) | about 5 | none |
+| offset | 87 to 126 | 8 | about 14 | 15 |
 
 The duty bench exceeds its plan because each measuring run must start from settled device temperatures, which costs some 60 CPU s of settling passes a run, and because the second search needs its own settling and fine run when the code changes. The trim tools and their tests take under a second.
 
@@ -168,8 +165,8 @@ The items below are not met or not done on this revision.
 
 | item | state |
 |---|---|
-| offset after trim | 2 of 8 samples miss 4 mV (4.50 and 7.08 mV) because the offset of sense_shift's level shift exceeds the offset DAC's range together with the driver's offset |
-| duty after trim | met in the runs of Section 6 (at most 2.89 ps against 3 ps), with m outside the swap taking most of the margin |
-| duty bench cost | about 25 CPU minutes in CI against the plan's 15 |
+| offset loop range | in 2 of 8 samples the offset after the swap (-19.8 and +23.6 mV) puts the detector beyond the offset DAC's range, the loop stops with error 5 and the figure is the untrimmed offset |
+| duty after trim | met in the four runs of Section 6 (at most 1.45 ps against 3 ps); the row's twelve runs were not all run here |
+| duty bench cost | about 27 CPU minutes in CI against the plan's 15 |
 | curve end codes | codes 0 and 127 are extended in a straight line from codes 32 and 96, not simulated |
 | comparator threshold | found on a coarse ramp (6.25 mV steps), which serves because it drops out of the trimmed code |
