@@ -34,7 +34,7 @@ The steps of one run are listed below.
 | settle at a new code | clock deck, two passes from the first code's temperatures, only when the code changed | device temperatures |
 | trimmed | clock deck, 0.8 ns, fine, only when the code changed | trimmed figure |
 
-The curve points are taken at the temperatures of code 64, and the settled residual at another code differs from them by up to some 3 ps. The settled residual at the first code therefore moves the curve, by a share that grows in proportion to the distance from code 64 (or by a constant within 8 codes of it), and the logic searches again on the moved curve. The figure is taken at the code of the second search. The difference m moves with the select's duty (in sample 1, -2.3 ps at code 64 with a 45 % bench duty and -1.1 ps with 55 %), so the second search moves the thresholds by m measured at the first code.
+The curve points are taken at the temperatures of code 64, and the settled residual at another code differs from them by up to some 3 ps. The settled residual at the first code therefore moves the curve, by a share that grows in proportion to the distance from code 64 (or by a constant within 8 codes of it), and the logic searches again on the moved curve. The figure is taken at the code of the second search. The difference m moves with the select's duty (in sample 1 of Section 6, 0.73 ps at code 64 and 1.63 ps at the first code with a 45 % bench duty), so the second search moves the thresholds by m measured at the first code.
 
 The curve is extended from codes 32 and 96 to codes 0 and 127 in a straight line, because the logic's check decisions need a residual at the end codes. The detector reads the select net, while the row is taken at the mux output, so each threshold is moved onto the residual by m at code 64. The comparator's threshold enters both chop states alike and drops out of the mean of the two searches, so its coarse ramp does not limit the trimmed code.
 
@@ -117,7 +117,8 @@ The duty bench gave the figures below (`signoff sim signoff/glowtap.toml duty --
 
 | run | bench duty | trimmed (ps) | untrimmed (ps) | code (first search) | m at code 64, at the first code (ps) |
 |---|---|---|---|---|---|
-DUTYNOM
+| nominal | 45 % | 0.45 | 23.38 | 93 (93) | -0.63, 0.24 |
+| nominal | 55 % | 0.40 | 23.43 | 35 (34) | 0.61, -0.27 |
 | sample 1 | 45 % | 1.45 | 24.52 | 95 (95) | 0.73, 1.63 |
 | sample 2 | 45 % | 0.39 | 31.75 | 101 (103) | -1.24, -0.03 |
 | sample 1 | 55 % | 1.39 | 22.28 | 39 (38) | 1.90, 1.20 |
@@ -127,13 +128,14 @@ The drift point gave the figures below (nominal, cold corner).
 
 | bench duty | trimmed at 0 °C (ps) | same code at 110 °C (ps) | code |
 |---|---|---|---|
-DRIFT
+| 45 % | 0.27 | 0.24 | 89 |
+| 55 % | 0.72 | 0.82 | 38 |
 
 The offset bench gave the figures below (`signoff sim signoff/glowtap.toml offset --corner typical --samples 8`, and `make offset` for the nominal row). The offset after the swap is quantised by the 6.25 mV step of the coarse ramp.
 
 | run | trimmed (mV) | untrimmed (mV) | code | error code | offset ahead of, after the swap (mV) |
 |---|---|---|---|---|---|
-OFFNOM
+| nominal | 0.04 | 0.04 | 32 | 0 | 0.000, -1.2 |
 | sample 1 | 0.51 | 2.29 | 35 | 0 | 0.021, -1.2 |
 | sample 2 | 3.53 | 3.53 | 32 | 5 | -0.006, -19.8 |
 | sample 3 | 0.50 | 0.32 | 31 | 0 | -0.001, -1.2 |
@@ -153,9 +155,9 @@ The CPU time of each run is printed by the bench as `cpu_s`, the user and system
 
 | bench | CPU s a run | runs in CI | CPU minutes in CI | plan |
 |---|---|---|---|---|
-| duty | 112 to 155 | 12 (6 samples, 2 duties) | about 27 | 15 |
-| dutydrift | DRIFTCPU | 2 (cold, 2 duties) | about 5 | none |
-| offset | 87 to 126 | 8 | about 14 | 15 |
+| duty | 112 to 165 | 12 (6 samples, 2 duties) | about 27 | 15 |
+| dutydrift | 158 to 168 | 2 (cold, 2 duties) | about 5 | none |
+| offset | 87 to 128 | 8 | about 14 | 15 |
 
 The duty bench exceeds its plan because each measuring run must start from settled device temperatures, which costs some 60 CPU s of settling passes a run, and because the second search needs its own settling and fine run when the code changes. The trim tools and their tests take under a second.
 
