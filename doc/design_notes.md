@@ -96,7 +96,7 @@ Each note records a design failure met while the first-cut blocks and the lane w
 
 **Offset detector beyond the offset DAC's range (open).** With the first sense cells, the level at the StrongARM input in the offset bench's sample 2 differed by 18.3 mV with the pads equal, of which the followers' emitters gave 0.7 mV and the 5.2 kohm shift resistors and 100 uA sinks of sense_shift the rest. That offset sits after the swap and cancels in the mean of the searches, but together with the driver's own offset it exceeded the offset DAC's range of about ±18 mV at code 0, so the logic reported a detector error (error 5) and kept code 32: 4.50 and 7.08 mV in 2 of 8 samples (offset bench, typical, 8 samples). With the sense cells of this revision (longer follower sinks, longer comparator latch devices) the offset after the swap is about -1.2 mV in most samples but -19.8 and +23.6 mV in samples 2 and 7 of 8, which still stop the loop with error 5. Those two samples meet 4 mV only because their untrimmed offsets are 3.53 and 0.12 mV. The offset after the swap must be held well under the DAC's range, for example by a preamplifier ahead of the comparator.
 
-**Mux output against select net (open).** The detector reads the select net, but the row is taken at the main tap mux output, whose select followers, select pair and loads sit outside the swap. With the first sense cells the difference m between the two was -2.3 ps and +1.0 ps in samples 1 and 2 at code 64 with a 45 % bench duty, and -0.6 ps on the nominal sample (duty bench, typical). It also moves with the select's duty (sample 1: -2.3 ps at 45 % and -1.1 ps at 55 %, code 64). The loop nulls the select net, so m stays in the trimmed figure. A first version of the bench moved the thresholds by m at code 64 for both searches, which picked a code nearer the mux output's own null by chance (sample 1, 55 %: code 31 and 1.27 ps), while m at the code the loop reaches gives the code that the loop on the chip would find (code 29 and 2.89 ps). The bench now uses m at the first code for the second search. With the sense cells of this revision m at the first code spans -0.6 to +1.6 ps over two samples at both bench duties, and the trimmed figure is at most 1.45 ps. A replica of the whole tap mux in the detector, or a smaller spread of the mux's select path, would take m out of the figure.
+**Mux output against select net (open).** The detector reads the select net, but the row is taken at the main tap mux output, whose select followers, select pair and loads sit outside the swap. With the first sense cells the difference m between the two was -2.3 ps and +1.0 ps in samples 1 and 2 at code 64 with a 45 % bench duty, and -0.6 ps on the nominal sample (duty bench, typical). It also moves with the select's duty (sample 1: -2.3 ps at 45 % and -1.1 ps at 55 %, code 64). The loop nulls the select net, so m stays in the trimmed figure. A first version of the bench moved the thresholds by m at code 64 for both searches, which picked a code nearer the mux output's own null by chance (sample 1, 55 %: code 31 and 1.27 ps), while m at the code the loop reaches gives the code that the loop on the chip would find (code 29 and 2.89 ps). The bench now uses m at the first code for the second search. With the sense cells of this revision m at the first code spans -3.3 to +1.6 ps over six samples at both bench duties, and three of the twelve runs miss 3 ps (3.51, 3.11 and 4.49 ps, each with m of -2.6 to -3.3 ps). A replica of the whole tap mux in the detector, or a smaller spread of the mux's select path, would take m out of the figure.
 
 **Offset pattern measured too early.** The first offset bench measured the pattern's mean over the two periods after 0.45 ns and gave 0.71 mV untrimmed on the nominal sample. A 6.45 ns run of the same deck showed 1.41, 0.25 and -0.16 mV over the second to fourth periods, ringing within ±0.2 mV up to 3.2 ns and 0.00 mV after that. The bench now measures the two periods after 2.05 ns (-0.036 mV on the same run), with 5 ps steps, which give the same mean as 2 ps steps and cost 25 CPU s for the 2.85 ns run.
 

@@ -113,7 +113,7 @@ The targets below run the benches through `signoff sim` from a fresh clone. Each
 
 Every figure below is from the schematics (transistors with junction areas and estimated wire loads) and names its run. The duty and offset figures come from `signoff sim` of their benches at the typical corner with the sample count given, and the drift figures from `signoff sim signoff/glowtap.toml dutydrift --corner cold`. All were run on this revision's cells.
 
-The duty bench gave the figures below (`signoff sim signoff/glowtap.toml duty --corner typical --samples 2`, and `make duty` for the nominal rows). The row asks for six samples at each bench duty, and only two were run.
+The duty bench gave the figures below (`signoff sim -j 2 signoff/glowtap.toml duty --corner typical --samples 6`, and `make duty` for the nominal rows).
 
 | run | bench duty | trimmed (ps) | untrimmed (ps) | code (first search) | m at code 64, at the first code (ps) |
 |---|---|---|---|---|---|
@@ -121,8 +121,18 @@ The duty bench gave the figures below (`signoff sim signoff/glowtap.toml duty --
 | nominal | 55 % | 0.40 | 23.43 | 35 (34) | 0.61, -0.27 |
 | sample 1 | 45 % | 1.45 | 24.52 | 95 (95) | 0.73, 1.63 |
 | sample 2 | 45 % | 0.39 | 31.75 | 101 (103) | -1.24, -0.03 |
+| sample 3 | 45 % | 0.43 | 26.36 | 96 (97) | -0.31, 0.59 |
+| sample 4 | 45 % | 0.03 | 24.49 | 93 (93) | -0.92, 0.03 |
+| sample 5 | 45 % | 2.64 | 32.05 | 99 (100) | -3.17, -2.00 |
+| sample 6 | 45 % | 3.51 | 26.11 | 92 (93) | -3.52, -2.66 |
 | sample 1 | 55 % | 1.39 | 22.28 | 39 (38) | 1.90, 1.20 |
 | sample 2 | 55 % | 0.62 | 15.40 | 45 (45) | -0.01, -0.59 |
+| sample 3 | 55 % | 0.41 | 20.46 | 38 (37) | 0.83, 0.11 |
+| sample 4 | 55 % | 0.66 | 23.10 | 36 (35) | 0.42, -0.54 |
+| sample 5 | 55 % | 3.11 | 14.88 | 43 (43) | -1.85, -2.57 |
+| sample 6 | 55 % | 4.49 | 21.26 | 32 (32) | -2.19, -3.27 |
+
+Three of the twelve runs miss the 3 ps of the specification (3.51, 3.11 and 4.49 ps). In each, m at the first code is -2.6 to -3.3 ps. The loop nulls the select net that the replica reads, so m, which lies outside the swap in the tap mux's select followers, select pair and loads, stays in the figure, together with the part of the replica's pair mismatch that the swap between its two pairs does not cancel.
 
 The drift point gave the figures below (nominal, cold corner).
 
@@ -147,15 +157,13 @@ The offset bench gave the figures below (`signoff sim signoff/glowtap.toml offse
 
 Every sample meets 4 mV, but in samples 2 and 7 the loop did not trim. There the offset after the swap (the followers' level shift and the comparator) is -19.8 and +23.6 mV, which together with the driver's own offset lies beyond the offset DAC's range of about ±18 mV at code 0 or 63, so the decision does not reverse with `chop` at that end. The logic then stops with the offset detector error (error 5) and keeps code 32, and the figure is the untrimmed offset, which happened to be small in those two samples. On the chip such a sample would end its bring-up with error 5. The offset ahead of the swap stayed within ±0.03 mV in all eight samples.
 
-In the duty bench the trimmed figure is set mainly by m, the difference between the mux output and the select net that the detector reads, which lies outside the swap. Over the duty runs of this section m at the first code spans -0.6 to +1.6 ps.
-
 ## 7 Simulation cost
 
 The CPU time of each run is printed by the bench as `cpu_s`, the user and system time of all its ngspice runs, model loading included. The figures below were read from the runs of Section 6 on the shared machine, so they include its load.
 
 | bench | CPU s a run | runs in CI | CPU minutes in CI | plan |
 |---|---|---|---|---|
-| duty | 112 to 165 | 12 (6 samples, 2 duties) | about 27 | 15 |
+| duty | 101 to 171 | 12 (6 samples, 2 duties) | 28.3 (sum of the twelve runs above) | 15 |
 | dutydrift | 158 to 168 | 2 (cold, 2 duties) | about 5 | none |
 | offset | 87 to 128 | 8 | about 14 | 15 |
 
@@ -168,7 +176,7 @@ The items below are not met or not done on this revision.
 | item | state |
 |---|---|
 | offset loop range | in 2 of 8 samples the offset after the swap (-19.8 and +23.6 mV) puts the detector beyond the offset DAC's range, the loop stops with error 5 and the figure is the untrimmed offset |
-| duty after trim | met in the four runs of Section 6 (at most 1.45 ps against 3 ps); the row's twelve runs were not all run here |
-| duty bench cost | about 27 CPU minutes in CI against the plan's 15 |
+| duty after trim | 3 of 12 runs miss 3 ps (worst 4.49 ps, sample 6 at 55 %) because of m, the tap mux's own difference from the select net, outside the swap |
+| duty bench cost | 28.3 CPU minutes in CI against the plan's 15 |
 | curve end codes | codes 0 and 127 are extended in a straight line from codes 32 and 96, not simulated |
 | comparator threshold | found on a coarse ramp (6.25 mV steps), which serves because it drops out of the trimmed code |
