@@ -242,3 +242,29 @@ The latches, muxes, clock buffers, level converters and the duty corrector's out
 **Swing at the crossed corners (open).** The bias block's unit current at its own VDS moves with MOS process and vdd, from 95.9 uA (cold) to 110.5 uA (fast) against 103.2 uA at typical (lv_mirror.txt), while rppd moves by -9 and +9 %. The locked corners pair ss MOS with wcs passives, so the two cancel, but the crossed corners add them and take the internal swings outside ±15 %. The fix belongs in the bias block, whose mirrors run at unequal VDS.
 
 **Tap mux margin over the corners (open).** The chain lag is now three rppd and cap_cmim stages, with the select and chain nets on drivers of one design. The lag still moves by about ±20 % with rppd and cap_cmim together, and the latch is a few ps slower at slow than at fast, so the data changes spread over about 20 ps between the fast and slow corners. That is the whole window that a 40 ps margin leaves in a 100 ps half period. The lane bench with the long channel gives 47.03 ps at typical, 38.02 ps at slow, 38.82 ps at fast and 41.0 ps at cold (`make lane CORNER=c CHANNEL=long`), so the delay is centred and the spread alone misses. The first lane's rsil delay buffers gave 29.4 ps at slow and 36.0 ps at fast. The next step is the third trim search on the chain delay.
+
+## 12 Trim benches
+
+**Mismatch draws follow netlist order.** A block run and the verifying run of one sample must see the same devices. A scratch test with two cml_mux2 instances showed that the kit draws each instance's mismatch in netlist order: the first mux gave the same output offset alone and ahead of a second mux, and a different one behind it (23.9 mV against -4.1 mV, typical, seed 1). Every deck of a sample now starts with the same head of instances, and each deck adds its own part after it.
+
+**Duty figure drifts after the operating point.** The first duty runs started from an operating point with the clock at rest, which leaves one device of every pair some 23 K warmer than the other through self-heating. The UI difference at the mux output then moved by 2 ps/ns at 1 ns and was still moving by 0.4 ps/ns after 12 ns (code 86, 45 % duty, typical, sample 1), about 15 ps in all, with a time constant of about 11 ns where each device alone has 5 ns. Each pair's share of power follows the temperatures of the stages ahead of it, which slows the settling.
+
+**Settling by long runs left 0.6 ps.** The next version settled the temperatures in a coarse 10 ns run at code 64 and a 6 ns run at the trimmed code. A 20 ns run in place of the 6 ns one moved the trimmed figure from -2.71 ps to -3.32 ps (45 % duty, typical, sample 2, code 93), and the coarse run was still drifting by 0.05 ps/ns at its end. The temperature estimate from one window, its mean plus 5 ns times its slope, is exact for a single pole with fixed power, so it was iterated instead. Short passes of 0.8 ns, each starting from the estimate of the one before, closed in on the fixed point by a ratio of about 0.55 a pass (dcc output pair: -1.49, -0.37, 0.24, 0.58, 0.76, 0.86, 0.92, 0.95 K), which a limit taken from three passes reaches at once (0.98 K). The bench now uses four passes at code 64, three at the first code and two at a new code.
+
+**Curve at the wrong temperatures.** The curve points are taken at the temperatures of code 64, and at the first code found from them the settled residual differed by 1.9 ps (45 % duty, typical, sample 2, code 91). The settled residual there now moves the curve and the logic searches again, which gave code 89 and 0.23 ps in the same sample.
+
+**Coarse steps move the UI difference.** A run with 5 ps steps gave a UI difference 0.47 ps larger than the same run with 1 ps steps. Only runs with 1 ps steps are measured, and the coarse runs serve the temperatures alone.
+
+**Detector ramp on the whole sense path too slow.** Ramping the select's duty through the replica, filter, followers and comparator at 5 GHz cost 371 CPU s for both chop states. The replica is now measured on its own at two duties in each chop state (2.6 CPU s), and the comparator with its filter and followers on a ramp of the filter input with no 5 GHz clock (about 25 CPU s).
+
+**Comparator threshold beyond the ramp.** With a ramp of ±12 mV at the filter input, sample 2 never changed its decision on the up ramp, because its threshold with the filter's lag lay near +10 mV. The ramp now spans ±50 mV. Its threshold enters both chop states alike and drops out of the trimmed code, so the coarser step costs no accuracy.
+
+**Offset detector beyond the offset DAC's range (open).** With the first sense cells, the level at the StrongARM input in the offset bench's sample 2 differed by 18.3 mV with the pads equal, of which the followers' emitters gave 0.7 mV and the 5.2 kohm shift resistors and 100 uA sinks of sense_shift the rest. That offset sits after the swap and cancels in the mean of the searches, but together with the driver's own offset it exceeded the offset DAC's range of about ±18 mV at code 0, so the logic reported a detector error (error 5) and kept code 32: 4.50 and 7.08 mV in 2 of 8 samples (offset bench, typical, 8 samples). With the sense cells of this revision (longer follower sinks, longer comparator latch devices) the offset after the swap is about -1.2 mV in most samples but -19.8 and +23.6 mV in samples 2 and 7 of 8, which still stop the loop with error 5. Those two samples meet 4 mV only because their untrimmed offsets are 3.53 and 0.12 mV. The offset after the swap must be held well under the DAC's range, for example by a preamplifier ahead of the comparator.
+
+**Mux output against select net (open).** The detector reads the select net, but the row is taken at the main tap mux output, whose select followers, select pair and loads sit outside the swap. With the first sense cells the difference m between the two was -2.3 ps and +1.0 ps in samples 1 and 2 at code 64 with a 45 % bench duty, and -0.6 ps on the nominal sample (duty bench, typical). It also moves with the select's duty (sample 1: -2.3 ps at 45 % and -1.1 ps at 55 %, code 64). The loop nulls the select net, so m stays in the trimmed figure. A first version of the bench moved the thresholds by m at code 64 for both searches, which picked a code nearer the mux output's own null by chance (sample 1, 55 %: code 31 and 1.27 ps), while m at the code the loop reaches gives the code that the loop on the chip would find (code 29 and 2.89 ps). The bench now uses m at the first code for the second search. With the sense cells of this revision m at the first code spans -3.3 to +1.6 ps over six samples at both bench duties, and three of the twelve runs miss 3 ps (3.51, 3.11 and 4.49 ps, each with m of -2.6 to -3.3 ps). A replica of the whole tap mux in the detector, or a smaller spread of the mux's select path, would take m out of the figure.
+
+**Offset pattern measured too early.** The first offset bench measured the pattern's mean over the two periods after 0.45 ns and gave 0.71 mV untrimmed on the nominal sample. A 6.45 ns run of the same deck showed 1.41, 0.25 and -0.16 mV over the second to fourth periods, ringing within ±0.2 mV up to 3.2 ns and 0.00 mV after that. The bench now measures the two periods after 2.05 ns (-0.036 mV on the same run), with 5 ps steps, which give the same mean as 2 ps steps and cost 25 CPU s for the 2.85 ns run.
+
+**Offset pattern mean and edge timing.** The mean of the 1100 pattern includes the difference of the rising and falling edges at the pads, 1.25 mV per ps at 1 Vppd, which a DC curve does not hold. The offset curve is therefore the DC curve moved onto the pattern's mean at code 32.
+
+**Comparator ramp too fast.** Shortening the comparator's ramp from 16 to 8 sa_clk periods to save CPU time left the filter's lag at about 36 mV, so the up ramp never reached a threshold above zero and 10 of 12 duty runs stopped (typical, six samples). The ramp is back at 16 periods, with a lag of about 18 mV.
