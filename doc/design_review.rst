@@ -47,7 +47,8 @@ entry says so and the case stands in signoff/pending.
      - serious
      - The preset loads before the trims, and a preset change reruns the
        offset loop.
-     - Not built yet (logic and offset benches), listed as pending.
+     - Logic bench case "preset change while ready" and the offset bench,
+       which trims with the long preset loaded.
    * - R3
      - An off tail left about 1.8 V across a base-switched HBT tail
        (BVCEO 1.4 V).
@@ -60,21 +61,25 @@ entry says so and the case stands in signoff/pending.
        follower mismatch against a 0.7 mV budget.
      - serious
      - The swap encloses the replica, filter, followers and StrongARM.
-     - Not built yet (duty and offset benches), listed as pending.
+     - duty and offset benches (duty_trimmed, offset_trimmed). The duty row
+       misses in 3 of its 12 runs and two offset samples stop with a
+       detector error, both listed in signoff/pending.
    * - R5
      - A duty range set by an offset against an RC edge moved by a factor of
        2.5 over the corners.
      - serious
      - 7-bit corrector with at least 30 ps of range and at most 1.2 ps of LSB
        at every corner.
-     - dcc unit bench. The dcc_range row of the model bench is not built yet.
+     - dcc unit bench, and the dcc_range row of the model bench at every
+       corner.
    * - R6
      - The mean of two searches hid a failed calibration (stuck decision,
        stuck swap, offset beyond range).
      - serious
      - Four check decisions at the end codes before each loop, and at-limit
        when either search ends at an end code.
-     - Not built yet (logic bench), listed as pending.
+     - Logic bench cases: stuck decision, stuck swap and offset beyond
+       range, each ending with its own error code.
    * - R7
      - Trim benches of 4.8 us on the driver would take about 1,500 CPU
        minutes.
@@ -103,7 +108,7 @@ entry says so and the case stands in signoff/pending.
        fixed phase.
      - minor
      - Three-pole filter.
-     - Not built yet (offset bench), listed as pending.
+     - offset bench, offset_trimmed.
    * - S1
      - The duty code is found once, at reset. A code found at 0 C that
        corrects 20 ps drifts with the load's RC when the junction warms to
@@ -113,7 +118,8 @@ entry says so and the case stands in signoff/pending.
        its drift from 0 C to 110 C is budgeted at 1 ps for a 20 ps
        correction. The duty bench adds a point trimmed at the cold corner
        and measured with that code at the slow corner.
-     - Not built yet (duty bench), listed as pending.
+     - dutydrift bench, duty_drift row of the project's own configuration
+       (trimmed at the cold corner, measured with that code at 110 C).
    * - S2
      - Detector offset uses part of the duty range, so a 29 ps clock error
        with a 30.5 ps corrector stops bring-up with a detector error.
@@ -121,8 +127,9 @@ entry says so and the case stands in signoff/pending.
      - The corrector is sized for 30 ps plus the 3-sigma detector offset at
        every corner. The logic bench closes the loop at +30 and -30 ps with
        that offset in both signs.
-     - Not built yet (dcc range over corners, logic bench), listed as
-       pending.
+     - dcc_range row of the model bench at every corner, and the logic
+       bench cases at +30 and -30 ps with a 3-sigma detector offset in both
+       signs.
    * - S3
      - The retime rule let tree data reach the transparent even retime latch
        on the tap mux select edge, so the pre-cursor's even bits were late.
@@ -138,4 +145,126 @@ entry says so and the case stands in signoff/pending.
      - In CI each sample's code is found from short block runs with the real
        search logic, and the trimmed offset is checked in a transient of
        about 60 ns. The full transistor search becomes a recorded sweep.
-     - Not built yet (offset bench), listed as pending.
+     - offset bench. Each sample's code comes from short block runs under
+       the Verilated logic and is checked in one short transient.
+
+3 Findings against the first transistor lane
+============================================
+
+The first lane was read as a designer reads netlists and waveforms, with its
+block benches rerun at the locked corners and at crossed corners. No binding
+row failed. The findings below are faults that the rows did not show, with
+the change made and the bench that now covers each one. A finding whose
+covering figure still misses stands in signoff/pending with that figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - Internal CML swing followed rsil, 0.21 to 0.48 V over the locked and
+       crossed corners, with HBT VCE down to 0.23 V.
+     - serious
+     - Latches, muxes, clock buffers, net drivers and the level converter
+       have rppd loads and fixed tails, and Nx follows the peak-fT current
+       at the lowest VCE.
+     - headroom bench, swing and cml_vce rows at the four locked corners,
+       and the same rows at three crossings in signoff/crossed.toml. The
+       crossings still miss by a few per cent, because the bias unit
+       current moves with MOS process, and stand in signoff/pending.
+   * - R12
+     - The chain clock's delay from cap-loaded buffers moved by 23 ps over
+       the corners, leaving 29.4 ps of tap mux margin at slow.
+     - serious
+     - The delay is three rppd-loaded limiting buffers behind the select
+       driver's twin, and the select net feeds the duty replica.
+     - lane bench, mux_margin. It still misses 40 ps at the slow and fast
+       corners by about 2 ps and stands in signoff/pending. The third trim
+       search on the chain delay is the next step.
+   * - R13
+     - The level converter's lv pair saw 1.24 to 1.36 V of VDS.
+     - serious
+     - The cascode base sits one VBE above vdd.
+     - headroom bench, lv_voltage_max. The converter's input inverters and
+       the offset DAC still exceed 1.26 V at the fast corner, listed in
+       signoff/pending.
+   * - R14
+     - Lane energy 64.7 pJ/bit against a 53 pJ/bit budget.
+     - minor
+     - Follower pairs removed from every latch and mux, one level shift per
+       clock net, delay capacitors only where a delay is wanted, chain
+       latches at Nx = 2.
+     - lane bench, lane_energy, and the README figure.
+   * - R15
+     - Size reasons quoted fT at VCE = 1 V for devices at 0.25 to 0.5 V and
+       a VDSsat from a table without one.
+     - minor
+     - The device tables cover VCE from 0.4 to 1.2 V, VDS from 0.3 to
+       1.2 V with VDSsat, and the tail mirror at the four corners. The CML
+       blocks' reasons were read again against them.
+     - Reading at the next review. The driver's pairs run past peak-fT
+       density at the VCE floor and stand in signoff/pending.
+   * - R16
+     - The lane cost 7.5 CPU s a launched bit, so CI took 36.6 minutes with
+       two benches.
+     - serious
+     - Kit buffers in place of the launch flip-flops, 160 bits, clocks that
+       start while the driver settles.
+     - lane bench, cpu_s_per_bit, and the CI time printed by .ci/run. It
+       still costs more than 3 CPU s a bit and stands in signoff/pending.
+   * - R17
+     - The block testbenches could not run from the tree.
+     - minor
+     - `make block NAME=... CORNER=...` runs any of them through signoff.
+     - The make target from a fresh clone.
+   * - R18
+     - The driver netlist came from a generator, and the tap table was typed
+       in three places.
+     - minor
+     - Hand-written driver with a tail-unit subcircuit and nested binary
+       groups. One tap table, channel/taps.txt.
+     - launch bench figures equal to the generated netlist's, and reading
+       at the next review.
+   * - R19
+     - An RC-CR quadrature split gives 50 ps only for a sine.
+     - serious
+     - Not used. The chain delay is rppd-loaded limiting buffers (R12).
+     - lane bench, mux_margin.
+   * - R20
+     - A latch replica in the select path could not drive the select pairs.
+     - serious
+     - Not used. The duty replica hangs on the select net itself.
+     - duty bench, duty_trimmed.
+   * - R21
+     - 2.3 mA per emitter is past peak fT at the VCE floor.
+     - serious
+     - rppd loads with fixed tails, Nx set against the peak-fT current at
+       the lowest VCE (1.36 mA per emitter at 0.4 V in the kit model).
+     - headroom bench, cml_vce_min, and the size reasons.
+   * - R22
+     - The CPU budget broke its own cap.
+     - serious
+     - Each bench is budgeted from its measured CPU time, and .ci/run prints
+       the CPU minutes of every sign-off run.
+     - .ci/run output.
+   * - R23
+     - A driver HBT reached 1.51 V at ff MOS with wcs passives, 1.26 V and
+       0 C.
+     - minor
+     - The predriver's level shift is 0.27 V across rsil and rppd in series,
+       with bleeds on the selector emitters.
+     - hbt_vce_design row at the four locked corners and crossed_hbt_vce in
+       signoff/crossed.toml.
+   * - R24
+     - The lane's start depended on its load.
+     - serious
+     - Smooth supply ramps, a faster bias start-up and clocks that start
+       early.
+     - The long-channel lane at every corner at 4 ps, and the short channel
+       with its preset. At a 10 ps step limit the slow and fast corners stop
+       on a NaN in the HBT thermal limiter, listed in signoff/pending.
