@@ -3,9 +3,10 @@
 * HBT CML clock buffer with rppd loads and delay capacitor
 * ============================================================================
 
-* cside is the side of each output's cap_cmim delay capacitor. At cside = 0
-* the capacitor has no area and is not drawn.
-.subckt cml_clkbuf inp inn outp outn vcc gnd nbias itail=2m swing=0.25 nx=1 cside=0
+* cside is the side of each output's cap_cmim delay capacitor. A buffer
+* that needs no delay is a cml_clkrx, because a cap_cmim of no area breaks
+* the kit's mismatch model.
+.subckt cml_clkbuf inp inn outp outn vcc gnd nbias itail=2m swing=0.25 nx=1 cside=7u
 
 .param units  = {max(1, floor(itail/122u + 0.5))}
 .param rload  = {swing/(units*122u)}

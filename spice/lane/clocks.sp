@@ -22,7 +22,7 @@ xdh2 h1p h1n h2p h2n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=7u
 xb2  h2p h2n c2p c2n vcc gnd nbias cml_clkdrv itail=3m nx=2 ifollow=0.5m
 
 * 5 GHz receiver, duty corrector and select driver
-xrx5 ck5gp   ck5gn   f0p f0n vcc gnd nbias cml_clkbuf itail=2m swing=0.25 nx=2
+xrx5 ck5gp   ck5gn   f0p f0n vcc gnd nbias cml_clkrx  itail=2m swing=0.25 nx=2
 xdcc f0p f0n f1p f1n k6 k5 k4 k3 k2 k1 k0 vcc vdd gnd nbias dcc
 xsel f1p f1n selp seln vcc gnd nbias cml_clkdrv itail=6m nx=4 ifollow=1m
 
