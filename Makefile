@@ -29,7 +29,7 @@ else
 endif
 
 # mismatch samples of the tap_dnl and tap_monotonic rows, typical corner;
-# about two CPU hours a sample, so it stays out of check
+# about two and a half CPU minutes a sample, so it stays out of check
 tapdac: cpp
 	signoff sim benches/tapdac.toml tapdac --corner typical
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# tapdac.sh: each tap's current over its 32 codes, DC
+# tapdac.sh: each tap's current over its 32 codes, stepped
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
@@ -8,6 +8,9 @@ root=$(pwd)
 bin=$root/build/bin
 table=$root/channel/taps.txt
 codes=32
+state_ps=40000
+step_ps=1000
+edge_ps=20
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -24,7 +27,8 @@ netlist=$(realpath "$SIGNOFF_NETLIST")
 
 taps=$(awk '{ sub(/#.*/, "") } NF { n++ } END { print n + 0 }' "$table")
 [ "$taps" -eq 6 ] || { echo "tapdac: $table holds $taps taps, the driver has 6" >&2; exit 1; }
-states=$((taps * codes))
+pairs=$((taps / 2))
+states=$((pairs * codes))
 
 cd "$SIGNOFF_DIR"
 cat > .spiceinit <<INIT
@@ -40,10 +44,9 @@ INIT
 # Circuit
 # ----------------------------------------------------------------------------
 
-# State t * 32 + c sets tap t to code c and every other tap to 0. The tap
-# current is what the driver draws from its own vcc source, which also feeds
-# the pads and the far-end load, so every collector current is counted and
-# the predriver currents are not.
+# Taps 2p and 2p + 1 form pair p. The even tap's data steers its current out
+# of txp and the odd tap's out of txn, so both are read in one state. State
+# p * 32 + c holds pair p at code c and every other tap at code 0.
 {
     echo "* tap DAC bench circuit"
     echo ".include $header"
@@ -59,13 +62,18 @@ vzero lo 0 0
 iiref 0 iref 100u
 xbias iref nbias vdd 0  bias
 
-* every tap's data high through 50 ohm at the CML levels
+* static data through 50 ohm at the CML levels
 vsh   sh 0 {vcc}
 vsl   sl 0 {vcc-0.3}
 DECK
     for t in $(seq 0 $((taps - 1))); do
-        echo "rs${t}p sh i${t}p 50"
-        echo "rs${t}n sl i${t}n 50"
+        if [ $((t % 2)) -eq 0 ]; then
+            echo "rs${t}p sl i${t}p 50"
+            echo "rs${t}n sh i${t}n 50"
+        else
+            echo "rs${t}p sh i${t}p 50"
+            echo "rs${t}n sl i${t}n 50"
+        fi
     done
     echo
     echo "* predrivers, sign 0"
@@ -73,13 +81,23 @@ DECK
         echo "xpd$t i${t}p i${t}n lo d${t}p d${t}n vcc vdd 0 nbias  predriver"
     done
     echo
-    echo "* code bits of the state, vdd when set"
-    echo "vstate state 0 0"
+    echo "* code bits, each from a register output of 100 ohm"
     for t in $(seq 0 $((taps - 1))); do
         for b in 0 1 2 3 4; do
-            weight=$((1 << b))
-            echo "bm${t}_$b m${t}_$b 0 v = v(hi) * u(v(state) - $((t * codes)) + 0.5) * u($((t * codes + codes - 1)) + 0.5 - v(state))"
-            echo "+ * (floor((v(state) - $((t * codes)) + 0.5) / $weight) - 2 * floor((v(state) - $((t * codes)) + 0.5) / $((2 * weight))))"
+            awk -v t=$t -v b=$b -v pair=$((t / 2)) -v codes=$codes -v states=$states \
+                -v period=$state_ps -v edge=$edge_ps '
+                function bit(s) { return (int(s / codes) == pair) ? int((s % codes) / 2 ^ b) % 2 : 0 }
+                BEGIN {
+                    line = sprintf("vm%d_%d sm%d_%d 0 pwl(0 %s", t, b, t, b, bit(0) ? "{vdd}" : "0")
+                    for (s = 1; s < states; s++) {
+                        if (bit(s) == bit(s - 1))
+                            continue
+                        line = line sprintf(" %dp %s %dp %s", s * period, bit(s - 1) ? "{vdd}" : "0",
+                                            s * period + edge, bit(s) ? "{vdd}" : "0")
+                    }
+                    print line ")"
+                    printf "rm%d_%d sm%d_%d m%d_%d 100\n", t, b, t, b, t, b
+                }'
         done
     done
     echo
@@ -107,38 +125,55 @@ DECK
 # Deck
 # ----------------------------------------------------------------------------
 
-# One DC sweep steps the state source through every tap and code, so each
-# state is an operating point. ngspice's continuation from one point to the
-# next does not converge on this deck, so each point falls back to gmin
-# stepping from scratch, at 5 to 45 CPU s a point.
-cat > tapdac.sp <<DECK
-* tap DAC bench
-.include tapdac_circuit.sp
-.control
-dc vstate 0 $((states - 1)) 1
-let tapcur = -i(vvccd)
-wrdata tapdac_sweep.txt tapcur
-rusage totiter
-.endc
-.end
-DECK
+# One transient steps through the states from a single operating point, so
+# each step starts from the last solution and converges in a few iterations.
+# Each state is held 40 ns, because a tail unit switched on starts cold and
+# its current settles with the HBT's self-heating over some 10 ns, and the
+# level is read at the end of the state. The step limit stays at 1 ns,
+# because longer steps left errors of a few mV in v(txp), near one LSB.
+# The drop at txp is tap 2p's current times the output resistance and the
+# drop at txn is tap 2p + 1's. DNL and INL are ratios of drops, so that
+# resistance cancels, and the supply current of vccd only scales the LSB
+# to amperes.
+{
+    echo "* tap DAC bench"
+    echo ".include tapdac_circuit.sp"
+    echo ".control"
+    echo "tran 10p $((states * state_ps))e-12 0 ${step_ps}e-12"
+    echo "let droppos = v(vccd) - v(txp)"
+    echo "let dropneg = v(vccd) - v(txn)"
+    echo "let supply = -i(vvccd)"
+    for s in $(seq 0 $((states - 1))); do
+        at=$(((s + 1) * state_ps))
+        echo "meas tran pos$s find droppos at=${at}e-12"
+        echo "meas tran neg$s find dropneg at=${at}e-12"
+        echo "meas tran sup$s find supply at=${at}e-12"
+        echo "echo TAPDAC $s \$&pos$s \$&neg$s \$&sup$s"
+    done
+    echo "rusage totiter"
+    echo ".endc"
+    echo ".end"
+} > tapdac.sp
 
 # ----------------------------------------------------------------------------
 # Run and figures
 # ----------------------------------------------------------------------------
 
-rm -f tapdac_sweep.txt
-if ! ngspice -b tapdac.sp > tapdac.log 2>&1; then
-    tail -20 tapdac.log >&2
-    echo "tapdac: ngspice failed, see $SIGNOFF_DIR/tapdac.log" >&2
+# The levels are echoed to stdout alone, because ngspice's notes on stderr
+# would otherwise break the echoed lines.
+rm -f tapdac_pos.txt tapdac_neg.txt tapdac_supply.txt
+if ! ngspice -b tapdac.sp > tapdac.log 2> tapdac.err; then
+    tail -20 tapdac.err >&2
+    echo "tapdac: ngspice failed, see $SIGNOFF_DIR/tapdac.err" >&2
     exit 1
 fi
-[ -s tapdac_sweep.txt ] || { tail -20 tapdac.log >&2; echo "tapdac: no sweep written" >&2; exit 1; }
 times > times.txt
 cpu=$(awk 'NR == 2 { split($1, usr, /[ms]/); split($2, sys, /[ms]/); printf "%.1f", usr[1] * 60 + usr[2] + sys[1] * 60 + sys[2] }' times.txt)
 iterations=$(awk '/Total iterations/ { print $NF }' tapdac.log)
 
-"$bin/tapdac" --taps "$table" --sweep tapdac_sweep.txt --codes $codes
+awk '$1 == "TAPDAC" { print $2, $3 > "tapdac_pos.txt"; print $2, $4 > "tapdac_neg.txt"; print $2, $5 > "tapdac_supply.txt" }' tapdac.log
+"$bin/tapdac" --taps "$table" --codes $codes \
+    --positive tapdac_pos.txt --negative tapdac_neg.txt --supply tapdac_supply.txt
 echo "states = $states"
 echo "newton_iterations = ${iterations:?no iteration count in tapdac.log}"
 echo "cpu_s = $cpu"

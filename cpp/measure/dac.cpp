@@ -73,4 +73,60 @@ std::vector<double> read_state_sweep(const std::string& path, long count)
     return sweep.value;
 }
 
+namespace {
+
+long paired_count(const std::vector<double>& positive, const std::vector<double>& negative,
+                  long codes)
+{
+    if (codes < 2)
+        throw MeasureError("a paired sweep needs at least two codes");
+    if (positive.size() != negative.size())
+        throw MeasureError("the two outputs of a paired sweep hold " +
+                           std::to_string(positive.size()) + " and " +
+                           std::to_string(negative.size()) + " states");
+    long states = static_cast<long>(positive.size());
+    if (states == 0 || states % codes != 0)
+        throw MeasureError("a paired sweep of " + std::to_string(states) +
+                           " states is not whole pairs of " + std::to_string(codes) + " codes");
+    return states / codes;
+}
+
+}  // namespace
+
+std::vector<std::vector<double>> paired_levels(const std::vector<double>& positive,
+                                               const std::vector<double>& negative, long codes)
+{
+    long                             pairs = paired_count(positive, negative, codes);
+    std::vector<std::vector<double>> levels;
+    for (long p = 0; p < pairs; ++p) {
+        levels.emplace_back(positive.begin() + p * codes, positive.begin() + (p + 1) * codes);
+        levels.emplace_back(negative.begin() + p * codes, negative.begin() + (p + 1) * codes);
+    }
+    return levels;
+}
+
+double output_resistance(const std::vector<double>& positive, const std::vector<double>& negative,
+                         const std::vector<double>& supply, long codes)
+{
+    long pairs = paired_count(positive, negative, codes);
+    if (supply.size() != positive.size())
+        throw MeasureError("the supply current holds " + std::to_string(supply.size()) +
+                           " states where the outputs hold " + std::to_string(positive.size()));
+
+    double drop    = 0.0;
+    double current = 0.0;
+    for (long p = 0; p < pairs; ++p) {
+        long first = p * codes;
+        long last  = first + codes - 1;
+        drop += positive[last] - positive[first] + negative[last] - negative[first];
+        current += supply[last] - supply[first];
+    }
+    if (!std::isfinite(drop) || !std::isfinite(current) || !(std::fabs(current) > 0.0))
+        throw MeasureError("the supply current does not change over the paired sweep");
+    double resistance = drop / current;
+    if (!(resistance > 0.0))
+        throw MeasureError("the output resistance is not positive");
+    return resistance;
+}
+
 }  // namespace measure

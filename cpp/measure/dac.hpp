@@ -33,4 +33,16 @@ size_t worst_dnl(const std::vector<DacLinearity>& dacs);
 // first column and one measured level in the second, one state a line.
 std::vector<double> read_state_sweep(const std::string& path, long count);
 
+// Levels of each DAC from a paired sweep. State p * codes + c holds DACs 2p
+// and 2p + 1 at code c, the first read at the positive output and the second
+// at the negative one.
+std::vector<std::vector<double>> paired_levels(const std::vector<double>& positive,
+                                               const std::vector<double>& negative, long codes);
+
+// Output resistance from the paired sweep and the supply current of each
+// state: both outputs' full-scale changes summed over the pairs, divided by
+// the supply current's.
+double output_resistance(const std::vector<double>& positive, const std::vector<double>& negative,
+                         const std::vector<double>& supply, long codes);
+
 }  // namespace measure

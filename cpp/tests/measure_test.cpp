@@ -709,6 +709,36 @@ void test_dac(const std::string& cases)
         near("state 2 level", levels[2], -1.2e-2, 1e-12);
     });
 
+    // Two pairs of 4 codes, with drops of 55 mV a code at the positive output
+    // and 110 mV at the negative one, and 20 mA of supply current that never
+    // reaches the outputs. Over 25 ohm the full-scale drops sum to 0.99 V and
+    // the supply current changes by 39.6 mA.
+    case_body("paired sweep", [&] {
+        std::vector<double> positive = {0.1, 0.155, 0.21, 0.265, 0.1, 0.155, 0.21, 0.265};
+        std::vector<double> negative = {0.1, 0.21, 0.32, 0.43, 0.1, 0.21, 0.32, 0.43};
+        std::vector<double> supply;
+        for (size_t k = 0; k < positive.size(); ++k)
+            supply.push_back(20e-3 + (positive[k] + negative[k] - 0.2) / 25.0);
+        std::vector<std::vector<double>> levels = measure::paired_levels(positive, negative, 4);
+        equal("four taps", static_cast<long>(levels.size()), 4);
+        near("tap 1 code 3 from the negative output", levels[1][3], 0.43, 1e-12);
+        near("tap 2 code 1 from the positive output", levels[2][1], 0.155, 1e-12);
+        near("output resistance 25 ohm", measure::output_resistance(positive, negative, supply, 4),
+             25.0, 1e-9);
+    });
+
+    fails("paired sweep of unequal outputs", [&] {
+        measure::paired_levels({0.0, 1.0, 2.0, 3.0}, {0.0, 1.0}, 2);
+    });
+    fails("paired sweep of a part pair", [&] {
+        measure::paired_levels({0.0, 1.0, 2.0}, {0.0, 1.0, 2.0}, 2);
+    });
+    fails("output resistance with a short supply", [&] {
+        measure::output_resistance({0.0, 1.0}, {0.0, 1.0}, {1.0}, 2);
+    });
+    fails("output resistance with a constant supply", [&] {
+        measure::output_resistance({0.0, 1.0}, {0.0, 1.0}, {1.0, 1.0}, 2);
+    });
     fails("constant DAC", [&] { measure::dac_linearity(std::vector<double>(32, 1e-3)); });
     fails("one code", [&] { measure::dac_linearity({1e-3}); });
     fails("NaN level", [&] { measure::dac_linearity({0.0, std::nan(""), 2e-3}); });

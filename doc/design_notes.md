@@ -63,7 +63,25 @@ The drop is now 0.27 V across 32 ohm of rsil and 32 ohm of rppd in series, which
 
 **Tap current cannot be read at the driver's ground.** A port named gnd is ngspice's global ground, so a 0 V source in series with the driver's ground pin carried no current and the first tap DAC sweep read 0 A at every code. The tap DAC bench now feeds the driver, its pads and the far-end load from a vcc source of their own (vccd), whose current changes with the code by the tail current of the tap under test (its pairs' collector current plus the tail units' own base current, which the reference helper draws from vccd). The predrivers stay on the other vcc source, so the pairs' base currents are not counted.
 
-**Tap DAC sweep falls back to gmin stepping at every point (open).** ngspice's DC sweep does not converge from one operating point to the next on the tap DAC bench, even when the swept source does not change, and each of the 192 states is solved again from scratch by dynamic gmin stepping. This happens with the typical models and with the mismatch models. A reduced deck (bias block, cascode stack and one tail reference) shows it under the mismatch models only, and there it goes away when self-heating is turned off in either of its two HBTs. What stops the continuation on the whole bench with the typical models was not found. The following were tried on that reduced deck and did not restore the continuation: tolerances from reltol 1e-7 to 5e-2 and vntol up to 10 mV, itl2 up to 2000, the sparse and KLU solvers, pivtol and pivrel, rshunt, gear integration, noopiter, and a short transient ahead of the sweep (which gave a wrong operating point). Operating points started from .nodeset values of a solved point converged directly on the reduced deck, but two of three such points on the whole bench still fell back to gmin stepping. A mismatch sample run by hand with the header that signoff writes for typical sample 1 solved 102 of the 192 states in 56 minutes of single-thread run time before it was stopped, with later states taking 40 to 46 s each, so one sample costs about two CPU hours and ten samples cannot run in CI. The whole sweep with the typical models, run by hand with signoff's typical header (no mismatch), took 50 CPU minutes and 190274 Newton iterations. It gave a largest DNL of 0.0089 LSB (main tap, code 16), a largest INL of 0.0096 LSB, every tap monotonic, and LSBs of 196.5, 654.0 and 392.8 uA for the 6, 20 and 12 mA taps (1.4 to 1.5 % above their full scales). The bench therefore has its own configuration and make target, and the tap_dnl and tap_monotonic rows are not judged in CI until the sweep converges by continuation.
+**Tap DAC sweep falls back to gmin stepping at every point (open).** ngspice's DC sweep does not converge from one operating point to the next on the tap DAC bench, even when the swept source does not change, and each of the 192 states is solved again from scratch by dynamic gmin stepping. This happens with the typical models and with the mismatch models. A reduced deck (bias block, cascode stack and one tail reference) shows it under the mismatch models only, and there it goes away when self-heating is turned off in either of its two HBTs. What stops the continuation on the whole bench with the typical models was not found. The following were tried on that reduced deck and did not restore the continuation: tolerances from reltol 1e-7 to 5e-2 and vntol up to 10 mV, itl2 up to 2000, the sparse and KLU solvers, pivtol and pivrel, rshunt, gear integration, noopiter, and a short transient ahead of the sweep (which gave a wrong operating point). Operating points started from .nodeset values of a solved point converged directly on the reduced deck, but two of three such points on the whole bench still fell back to gmin stepping. A mismatch sample run by hand with the header that signoff writes for typical sample 1 solved 102 of the 192 states in 56 minutes of single-thread run time before it was stopped, with later states taking 40 to 46 s each, so one sample costs about two CPU hours and ten samples cannot run in CI. The whole sweep with the typical models, run by hand with signoff's typical header (no mismatch), took 50 CPU minutes and 190274 Newton iterations. It gave a largest DNL of 0.0089 LSB (main tap, code 16), a largest INL of 0.0096 LSB, every tap monotonic, and LSBs of 196.5, 654.0 and 392.8 uA for the 6, 20 and 12 mA taps (1.4 to 1.5 % above their full scales). The bench was therefore given its own configuration and make target.
+
+**Tap DAC bench as one stepped transient (open).** The bench now solves one operating point and then steps the code bits through every state in one transient. Each code bit comes from a PWL source with 20 ps edges through 100 ohm, and each state is read at its end. The taps are measured in pairs. Static data inputs through 50 ohm at the CML levels steer pre, post1 and post3 to txp and main, post2 and post4 to txn, so the drop from vccd to each pad is one tap's current times the output resistance, and 3 pairs of 32 codes take 96 states. DNL and INL are ratios of drops, so the output resistance cancels. The LSB in uA is the drop's LSB divided by that resistance, which is the full-scale drop of both pads over the full-scale change of the vccd current (26.14 ohm at the typical corner). Code 0 of each pair is read like any other state and holds the keep-alive and all-off level.
+
+The first hold of 400 ps gave a largest DNL of 0.75 LSB at the typical corner without mismatch. Two effects were found in a step deck run by hand. The tail reference's base line rings near 1 GHz for about 4 ns after a large code change (nba moved by 15 to 25 mV when 16 units of post4 switched on). A tail unit switched on also starts cold, and its current changes as the HBT heats. The kit's thermal time constant (rth times cth) is about 4.9 ns for an npn13G2 of any Nx, and the main tap's DNL settled with about 12 ns. The runs below were made at the typical corner without mismatch with `signoff sim benches/tapdac.toml tapdac --corner typical --samples 0`, with the hold, the step limit and the read changed in the script.
+
+| hold | step limit | read | largest DNL (LSB) | largest INL (LSB) | CPU s |
+|---|---|---|---|---|---|
+| 0.4 ns | 20 ps | mean of the last 0.1 ns | 0.751 | 0.478 | 66.7 |
+| 20 ns | 0.25 ns | mean of the last 1 ns | 0.067 | 0.060 | 193.2 |
+| 30 ns | 0.25 ns | mean of the last 1 ns | 0.034 | 0.025 | 265.0 |
+| 40 ns | 20 ns | value at the end | 0.425 | 0.238 | 71.6 |
+| 60 ns | 20 ns | value at the end | 0.206 | 0.201 | 75.6 |
+| 40 ns | 20 ns, reltol 1e-5 | value at the end | 0.018 | 0.019 | 219.9 |
+| 40 ns | 1 ns | value at the end | 0.025 | 0.016 | 143.6 |
+
+With long steps the default reltol leaves errors of a few mV at pads that sit near 2.3 V, against an LSB drop of about 5 mV for a 6 mA tap, so the step limit stays at 1 ns. A mean over the last part of a state needs time points inside it, and with 20 ns steps it found none, so the level is read at the state's end, where the PWL corner of the next state leaves a time point. The bench keeps the last row, a 40 ns hold with a 1 ns step limit. Its figures lie up to 0.016 LSB above the DC sweep's 0.0089 LSB DNL and 0.0096 LSB INL, and its LSBs are 196.8, 655.7 and 393.5 uA for the pre, main and post1 taps (DC sweep 196.5, 654.0 and 392.8 uA). In the 30 ns run, post3 and post4, which share the nba reference and step together, read a DNL within 0.0013 LSB of pre and post2, which do not, and an INL of 0.0044 LSB against -0.0050 and -0.0045 LSB, so the paired reading adds less than 0.01 LSB.
+
+A sample costs about 144 CPU s, against 7200 s for the DC sweep but above the 60 CPU s a sample budgeted for a CI bench, so the bench stays in benches/tapdac.toml and runs from `make tapdac`. The tap_dnl and tap_monotonic rows stay in signoff/pending.
 
 **Driver pairs past peak density at the VCE floor (open).** The pair sizes were chosen against the fT table at VCE = 1 V, where the peak-fT current is 2.28 mA per Nx. Read at the design floor of 0.4 V, the peak falls to 1.36 to 1.41 mA per Nx, so the pairs at 1.55, 1.72 and 2.06 mA per Nx run past it there (259 to 331 GHz, against 386 to 411 GHz at 0.8 V). An on pair comes near that floor only with most of the 24 mA on one side at the slow corner. The short-channel eye is met at every corner with these sizes (driver bench, `signoff sim signoff/glowtap.toml driver` at each locked corner), and the sizes are kept until the Nx rule of the architecture is applied to the driver as a whole.
 
