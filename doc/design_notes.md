@@ -81,7 +81,7 @@ The first hold of 400 ps gave a largest DNL of 0.75 LSB at the typical corner wi
 
 With long steps the default reltol leaves errors of a few mV at pads that sit near 2.3 V, against an LSB drop of about 5 mV for a 6 mA tap, so the step limit stays at 1 ns. A mean over the last part of a state needs time points inside it, and with 20 ns steps it found none, so the level is read at the state's end, where the PWL corner of the next state leaves a time point. The bench keeps the last row, a 40 ns hold with a 1 ns step limit. Its figures lie up to 0.016 LSB above the DC sweep's 0.0089 LSB DNL and 0.0096 LSB INL, and its LSBs are 196.8, 655.7 and 393.5 uA for the pre, main and post1 taps (DC sweep 196.5, 654.0 and 392.8 uA). In the 30 ns run, post3 and post4, which share the nba reference and step together, read a DNL within 0.0013 LSB of pre and post2, which do not, and an INL of 0.0044 LSB against -0.0050 and -0.0045 LSB, so the paired reading adds less than 0.01 LSB.
 
-A sample costs about 144 CPU s, against 7200 s for the DC sweep but above the 60 CPU s a sample budgeted for a CI bench, so the bench stays in benches/tapdac.toml and runs from `make tapdac`. The tap_dnl and tap_monotonic rows stay in signoff/pending.
+The ten mismatch samples of the rows were run once with this bench (`signoff sim benches/tapdac.toml tapdac --corner typical -j 2`). Both rows were met on the schematic in every sample, with a largest DNL of 0.103 to 0.206 LSB (0.031 LSB sigma, worst in sample 5), a largest INL of 0.062 to 0.109 LSB, and every tap monotonic. The LSBs of the four 6 mA taps spread from 188.6 to 204.7 uA over the samples, the main tap's from 619.2 to 684.0 uA and post1's from 381.5 to 403.0 uA. A sample costs 140 to 171 CPU s with mismatch and 144 CPU s without, against about 7200 s for the DC sweep but above the 60 CPU s a sample budgeted for a CI bench, so the bench stays in benches/tapdac.toml and runs from `make tapdac`.
 
 **Driver pairs past peak density at the VCE floor (open).** The pair sizes were chosen against the fT table at VCE = 1 V, where the peak-fT current is 2.28 mA per Nx. Read at the design floor of 0.4 V, the peak falls to 1.36 to 1.41 mA per Nx, so the pairs at 1.55, 1.72 and 2.06 mA per Nx run past it there (259 to 331 GHz, against 386 to 411 GHz at 0.8 V). An on pair comes near that floor only with most of the 24 mA on one side at the slow corner. The short-channel eye is met at every corner with these sizes (driver bench, `signoff sim signoff/glowtap.toml driver` at each locked corner), and the sizes are kept until the Nx rule of the architecture is applied to the driver as a whole.
 
