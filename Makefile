@@ -37,8 +37,10 @@ tapdac: cpp
 # Checks: unit tests, then sign-off, then the pending list
 # ----------------------------------------------------------------------------
 
-# Every configuration runs even when an earlier one fails, and the CPU time of
-# each run, signoff and all its simulations, is printed.
+# The configurations run side by side, so that the short benches of one fill
+# the cores that the lane leaves idle, and every one runs even when another
+# fails. Each prints its log and the CPU time of its run, signoff and all its
+# simulations, once all have ended.
 CONFIGS := signoff/glowtap.toml signoff/crossed.toml signoff/tx_driver.toml
 
 check: cpp
@@ -46,12 +48,20 @@ check: cpp
 	$(MAKE) channel-test
 	$(MAKE) rtl-lint
 	$(MAKE) logic-unit
-	@mkdir -p build
-	@failed=0; \
+	@mkdir -p build/check
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( /usr/bin/time -f "%e %U %S" -o build/check/$$name.time signoff run $$config > build/check/$$name.log 2>&1; \
+	      echo $$? > build/check/$$name.status ) & \
+	done; \
+	wait; \
+	failed=0; \
 	for config in $(CONFIGS); do \
-	    /usr/bin/time -f "%e %U %S" -o build/check_time.txt signoff run $$config || failed=1; \
+	    name=$$(basename $$config .toml); \
+	    cat build/check/$$name.log; \
 	    awk -v c=$$config 'END { printf "check %s cpu_min = %.1f elapsed_min = %.1f\n", c, ($$2 + $$3) / 60, $$1 / 60 }' \
-	        build/check_time.txt; \
+	        build/check/$$name.time; \
+	    [ "$$(cat build/check/$$name.status)" = 0 ] || failed=1; \
 	done; \
 	echo "---- signoff/pending ----"; \
 	cat signoff/pending; \
