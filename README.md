@@ -4,93 +4,178 @@ glowtap is a 10 Gb/s NRZ transmit slice for a line-card port of a network switch
 
 Each tap is segmented into five binary-weighted HBT pairs, each with its own switched tail and each sized for peak-fT density at its own current, so a tap keeps its speed and input capacitance at every weight.
 
+The slice trains itself. The SystemVerilog logic in `rtl/` runs bring-up, loads the preset and runs two trim loops, duty correction and then output offset, each through a filtered replica, a chopper swap and a StrongARM. The C++ link model in `model/` runs bit by bit around the Verilated logic with parameters from block runs at the same corner, and the transistor lane runs with the codes that the logic found on the model. The logic is described in `doc/logic.md`, the model in `doc/link_model.md` and the trim benches in `doc/trim.md`.
+
 ## 1 Block diagram
 
 ```
-d32[31:0] 312.5 Mb/s  (launch register: 32 kit flip-flops in the testbench)
+word[63:0] 156.25 MHz -> rtl/glowtap_ctrl: registers, presets, sequencer, PRBS7, trim loops, 64:32 serialiser
+d32[31:0] 312.5 Mb/s  (the logic's output register: 32 kit buffers in the lane testbench)
   -> cmos_mux2r x16 (clk312) -> cmos_mux2r x8 (clk625)          CMOS, vdd
   -> lvl_cmos2cml x8
-  -> retimed CML muxes x4 (ck1g25) -> x2 (ck2g5)                 CML, vcc
+  -> retimed CML muxes x4 (ck1g25) -> x2 (ck2g5)                 CML on rppd loads, vcc
   -> even and odd 5 Gb/s streams
   -> cml_latch chain: retime (1 latch on even, 2 on odd) + 5 one-UI shifts
   -> 6 tap muxes (cml_mux2, ck5g select) -> 6 predrivers (sign XOR, level shift)
   -> tx_driver (6 taps x 5 segmented pairs) + offset_dac -> tx_pad x2 -> channel
-ck5g -> cml_clkbuf -> dcc -> cml_clkbuf -> tap mux selects
-                          -> cml_clkbuf x3 (delay) -> latch chain
+ck5g -> cml_clkrx -> dcc -> cml_clkdrv (select net) -> tap mux selects, duty_replica
+                         -> cml_clkbuf x3 (rppd delay) -> cml_clkdrv -> latch chain
+sense: select net -> duty_replica (chop) -> sense_filter -> sense_shift -> strongarm -> duty_cmp
+       pads -> sense_filter -> chopper (chop) -> sense_shift -> strongarm -> ofs_cmp
 bias: iref (100 uA) -> nbias for every CML tail
 ```
 
-Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (serialiser, tree, clocks, chain and taps, and the top level `tx_lane`) are in `spice/lane/`.
+Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (serialiser, tree, clocks, chain and taps, and the top level `tx_lane`) are in `spice/lane/`. Every clock net is level-shifted once, in the `cml_clkdrv` that drives it, so the latches and muxes carry no followers of their own.
 
 ## 2 Results
 
-The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), a model or an extracted layout. No layout is drawn yet, and the C++ link model, the logic and the trim loops are not built yet. Every row that is not met or not built stands in `signoff/pending`.
+The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the link model or an extracted layout. No layout is drawn yet. Every row that is not met or not built stands in `signoff/pending`.
 
-The lane figures come from the `signoff run` of `make check` on this revision's schematics (every data-path block as transistors), at the four corners of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C). Each lane run sends 256 PRBS7 bits from 32 kit flip-flops through the whole transistor lane, the long channel and the far-end load, and checks the 232 bits inside its window. The long preset is the one in `channel/preset_long.txt`, and the trim codes sit at mid-scale.
+### 2.1 Whole lane
+
+The lane figures come from the `signoff run` of `make check` in a fresh clone of revision 12323f8, at the four corners of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C). Each lane run first makes the block runs and runs the link model at its corner, then sends 160 PRBS7 bits from 32 kit buffers through the whole transistor lane with the trim codes that the logic found on the model, the long channel and the far-end load, and checks the 136 bits inside its window. The long preset is the one in `channel/preset_long.txt`.
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
-| bits checked | 232 | 232 | 232 | 232 | at least 127 | schematic, lane bench |
-| bit errors | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
-| far-end eye height, long channel (mV) | 205.9 | 196.4 | 202.8 | 185.1 | at least 50 | schematic, lane bench |
-| far-end eye width (UI) | 0.872 | 0.863 | 0.859 | 0.866 | at least 0.40 (0.5 stretch) | schematic, lane bench |
-| lane energy (pJ/bit), clock buffers included | 64.7 | 54.3 | 77.1 | 53.2 | at most 90, typical | schematic, lane bench |
-| tap mux input to select edge (ps) | 47.6 | 29.4 | 36.0 | 43.1 | at least 40 (project row) | schematic, lane bench |
-| retime setup (ps) | 107.9 | 99.7 | 109.8 | 108.7 | at least 90 (project row) | schematic, lane bench |
-| retime hold (ps) | 89.3 | 97.1 | 87.8 | 88.0 | at least 50 (project row) | schematic, lane bench |
-| launch swing, FFE off (mVppd) | 1060.3 | 1134.9 | 1029.9 | 967.6 | at least 800 | schematic, launch bench |
-| largest HBT VCE, FFE off and all tails off (V) | 1.367 | 1.329 | 1.382 | 1.368 | at most 1.6 | schematic, launch bench |
+| bits checked | 136 | 136 | 136 | 136 | at least 127 | schematic |
+| bit errors | 0 | 0 | 0 | 0 | 0 | schematic |
+| far-end eye height, long channel (mV) | 208.7 | 182.5 | 216.7 | 184.1 | at least 50 | schematic |
+| far-end eye width (UI) | 0.876 | 0.863 | 0.879 | 0.871 | at least 0.40 (0.5 stretch) | schematic |
+| model eye height (mV) | 237.5 | 242.0 | 235.8 | 214.8 | | link model |
+| model against transistors (%) | 13.8 | 32.6 | 8.8 | 16.6 | at most 20 | both |
+| trim codes from the logic (duty, offset) | 64, 32 | 64, 32 | 64, 32 | 64, 32 | | link model |
+| lane energy (pJ/bit), clock buffers included | 49.3 | 40.4 | 59.4 | 40.7 | at most 90, typical | schematic |
+| tap mux input to select edge (ps) | 47.3 | 39.1 | 38.9 | 42.6 | at least 40 (project row) | schematic |
+| retime setup (ps) | 125.7 | 131.2 | 121.3 | 129.7 | at least 90 (project row) | schematic |
+| retime hold (ps) | 73.2 | 66.9 | 78.1 | 69.4 | at least 50 (project row) | schematic |
+| lane CPU time (s), model excluded | 843 | 736 | 1050 | 984 | | |
+| lane CPU s per launched bit | 5.27 | 4.60 | 6.56 | 6.15 | at most 3 (plan) | |
 
-The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch register. The tap mux margin misses the project's own 40 ps at the slow and fast corners and stands in `signoff/pending`. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 232 simulated bits at each corner and nothing more.
+The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The model and the transistors disagree by 32.6 % at the slow corner because the lane's window opens while nbias is still settling there, which reads the slow eye low. That row, the tap mux margin at slow and fast and the lane's cost per bit stand in `signoff/pending`.
 
-The figures below come from block runs and models rather than the lane.
+### 2.2 Driver, launch and headroom
 
-| figure | value | source and run |
-|---|---|---|
-| duty corrector range, each side (ps) | 49.4 typical, 39.7 fast, 56.7 slow, 58.1 cold | schematic, `benches/blocks/dcc_tb.sp` at each corner, run before the bias block gained its start-up circuit |
-| duty corrector largest LSB step (ps) | 0.91 typical, 1.05 cold | schematic, `benches/blocks/dcc_tb.sp` |
-| drift of a 20 ps duty code from cold to slow (ps) | 0.32 | schematic, `benches/blocks/dcc_tb.sp` at cold and slow, `benches/blocks/dcc_drift.py` |
-| channel loss at 5 GHz (dB) | 15.00 long, 4.00 short | channel model, `tests/test_channel.py` |
-| predicted long-preset eye height (mV) | 219.4 | linear pulse-response model, `channel/gen_presets.py` |
-| npn13G2 peak fT, Nx = 1 | 407 GHz at 2.28 mA | kit model, `make tables` |
+These figures come from the same run. The driver bench sends 144 PRBS7 bits through the predrivers, the driver, the pads and the short channel with the short preset and checks 137. The launch bench holds the main tap at full scale with the FFE off, and also holds a point with every tail off. The headroom bench runs the CML stages of the lane in their own loads and reads every HBT and every sg13_lv device.
+
+| figure | typical | slow | fast | cold | limit | source |
+|---|---|---|---|---|---|---|
+| short-channel eye height (mV) | 734.9 | 770.8 | 720.9 | 667.7 | at least 250 | schematic |
+| short-channel eye width (UI) | 0.957 | 0.956 | 0.957 | 0.959 | at least 0.65 | schematic |
+| short-channel bit errors, 137 bits | 0 | 0 | 0 | 0 | | schematic |
+| launch swing, FFE off (mVppd) | 1063.3 | 1136.7 | 1033.5 | 970.0 | at least 800 | schematic |
+| largest predriver or driver HBT VCE (V) | 1.239 | 1.244 | 1.271 | 1.244 | at most 1.6 (1.4 project row) | schematic |
+| smallest CML HBT VCE (V) | 0.439 | 0.406 | 0.438 | 0.487 | at least 0.4 (project row) | schematic |
+| largest HBT VCE in the headroom runs (V) | 1.336 | 1.312 | 1.386 | 1.290 | at most 1.4 (project row) | schematic |
+| largest voltage across an sg13_lv device (V) | 1.287 | 1.229 | 1.345 | 1.220 | at most 1.26 (project row) | schematic |
+
+Every internal CML swing holds within 15 % of its design value at the four locked corners, except the predriver's, which reaches 0.352 V at fast against 0.345 V. The sg13_lv figure misses at typical and fast, in the offset DAC's bit inverters and the level converter's input inverters. Both stand in `signoff/pending`.
+
+### 2.3 Link model and logic
+
+The model figures come from the `model` bench of the same run, each a bring-up from reset and 65,536 bits of PRBS7 around the Verilated logic. The error-rate estimate assumes 1 mV rms of Gaussian noise and 0.5 ps rms of jitter at the far end.
+
+| figure | typical | slow | fast | cold | limit | source |
+|---|---|---|---|---|---|---|
+| reset to ready (us) | 2.362 | 2.362 | 2.362 | 2.362 | at most 20 | link model |
+| duty corrector range, smaller side (ps) | 48.96 | 56.18 | 40.96 | 57.56 | at least 30 | schematic block run |
+| eye height, long channel (mV) | 237.5 | 242.0 | 235.8 | 214.8 | | link model |
+| log10 of the error-rate estimate | -1821 | -1863 | -1811 | -1599 | | link model, estimate |
+
+The logic bench of the same run closes 18 cases around the model (bring-up at each preset, a calibration that cannot succeed, a stuck decision, a stuck swap, a time-out in each phase, an illegal preset, a preset change while ready, and the duty loop at +30 and -30 ps with a 3-sigma detector offset in both signs) with 98 checks and 0 failures. The Icarus reset test leaves 0 outputs unknown. `make rtl-lint` maps the logic to 2611 Yosys cells.
+
+### 2.4 Trims and tap weights under mismatch
+
+These figures come from `signoff sim` runs of the trim benches on revision 988324d at the typical corner, with the kit's mismatch drawn per sample by fixed seeds (`signoff sim signoff/glowtap.toml duty --corner typical --samples 6`, the same for `offset` with 8 samples and for `dutydrift` at the cold corner). In each sample the Verilated logic trims against a plant built from short transistor block runs of that sample, and one transistor transient at the code that the logic returns gives the figure.
+
+| figure | worst over the samples | range over the samples | limit | source |
+|---|---|---|---|---|
+| even/odd UI difference after trim, bench duty 45 and 55 %, 12 runs (ps) | 2.36 | 0.23 to 2.36 | at most 3 | schematic |
+| even/odd UI difference before trim (ps) | 33.3 | 14.0 to 33.3 | printed | schematic |
+| duty code trimmed at 0 C, measured at 110 C, 45 and 55 % (ps) | 1.20 | 0.12 to 1.20 | at most 3 (project row) | schematic |
+| output offset after trim, 8 samples (mV) | 3.16 | 0.01 to 3.16 | at most 4 | schematic |
+| output offset before trim (mV) | 3.16 | 0.31 to 3.16 | printed | schematic |
+| largest DNL of a tap's 5-bit weight, 10 samples (LSB) | 0.206 | 0.103 to 0.206 | at most 0.5 | schematic |
+| every tap monotonic, 10 samples | 1 | 1 | 1 | schematic |
+
+Two of the eight offset samples (2 and 7) stop their offset loop with a detector error, because the offset behind the swap (-19.8 and +23.6 mV, mostly the StrongARM's) exceeds the offset DAC's range. Those samples keep the mid code and meet the row only because their untrimmed offset is small, so the case stands in `signoff/pending`. The tap DAC figures come from one run of `make tapdac` (10 samples, 1565 CPU s) on revision 8ea888c. At about 2.6 CPU minutes a sample that bench does not fit the CI budget, so it runs outside `make check`, and its two rows stand in `signoff/pending`.
+
+
+### 2.5 Crossed corners
+
+Crossed corners are the crossings of the specification's ranges that the locked corners leave out: MOS process against the passives and HBT spread, and each supply against temperature. The table below comes from one run of `make crossed` on revision 4b3b445, which ran the launch, headroom and duty corrector benches at all 13 crossings (corner names give MOS process and passives, supplies low or high, and temperature). A miss is marked.
+
+| crossing | launch swing (mVppd) | largest driver HBT VCE, launch (V) | smallest and largest CML swing against design (%) | smallest CML HBT VCE (V) | largest path HBT VCE (V) | largest sg13_lv voltage (V) | smaller dcc range side (ps) |
+|---|---|---|---|---|---|---|---|
+| ssmos_bcs_low_cold | 867.2 | 1.181 | -18.9 to -9.8 (miss) | 0.432 | 1.323 | 1.216 | 35.6 |
+| ssmos_bcs_low_hot | 1040.6 | 1.152 | -23.2 to -10.8 (miss) | 0.425 | 1.311 | 1.226 | 35.5 |
+| ssmos_bcs_high_cold | 943.5 | 1.328 | -6.7 to +0.3 | 0.470 | 1.397 | 1.340 (miss) | 36.4 |
+| ssmos_bcs_high_hot | 1122.0 | 1.367 | -12.6 to -1.8 | 0.405 | 1.436 (miss) | 1.351 (miss) | 36.6 |
+| ffmos_wcs_high_cold | 1162.0 | 1.365 | +10.3 to +25.5 (miss) | 0.433 | 1.397 | 1.349 (miss) | 64.8 |
+| ffmos_wcs_high_hot | 1336.9 | 1.380 | +4.8 to +27.1 (miss) | 0.332 (miss) | 1.425 (miss) | 1.354 (miss) | 63.3 |
+| ffmos_wcs_low_cold | 1063.2 | 1.286 | +0.0 to +12.2 | 0.467 | 1.314 | 1.223 | 65.2 |
+| ffmos_wcs_low_hot | 1243.4 | 1.301 | -4.9 to +16.7 (miss) | 0.379 (miss) | 1.319 | 1.229 | 63.0 |
+| ss_wcs_high_cold | 1062.1 | 1.302 | +1.8 to +12.7 | 0.448 | 1.386 | 1.345 (miss) | 58.1 |
+| ss_wcs_high_hot | 1228.8 | 1.306 | -3.0 to +13.1 | 0.372 (miss) | 1.433 (miss) | 1.354 (miss) | 57.6 |
+| ff_bcs_low_cold | 954.7 | 1.191 | -7.7 to +0.2 | 0.472 | 1.272 | 1.220 | 40.7 |
+| ff_bcs_low_hot | 1143.0 | 1.172 | -12.0 to +1.3 | 0.407 | 1.308 | 1.228 | 40.0 |
+| ff_bcs_high_hot | 1223.7 | 1.305 | -3.7 to +9.3 | 0.367 (miss) | 1.431 (miss) | 1.353 (miss) | 40.5 |
+
+The launch swing, the driver's HBT VCE and the duty corrector's range hold at every crossing. The internal CML swing follows the bias unit current, which moves with MOS process, so it leaves the 15 % band where MOS process and the passives pull the same way. The CML HBT VCE falls under 0.4 V at the hot crossings with a high supply or ff MOS. A level converter cascode passes 1.4 V at the hot, high-supply crossings, and the offset DAC's inverters pass 1.26 V at every high-supply crossing. None of these was mended yet. `signoff/crossed.toml` holds the launch, headroom and duty corrector rows at the crossings named at the design review and the worst ones, and its misses and the misses above stand in `signoff/pending`.
 
 
 ## 3 Tools
 
 The project needs:
 
-- `signoff`, the sign-off command on this machine. It runs every bench of `signoff/glowtap.toml` at the corners of the locked limits and judges each figure. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+- `signoff`, the sign-off command on this machine. It runs every bench of the configurations in `signoff/` (`glowtap.toml`, `crossed.toml` and `tx_driver.toml`) at their corners and judges each figure. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`.
-- g++ (C++17) and GNU make for the measurement library and its tools.
-- python3 with numpy for the channel generator and the channel test, and matplotlib for the channel plot.
+- g++ (C++17) and GNU make for the measurement library, the tools and the link model.
+- Verilator for the lint of the logic and the Verilated logic in the model, the trim tools and the logic bench, Icarus Verilog for the reset test and the logic's unit checks, and Yosys with its built-in slang reader for the synthesis read.
+- python3 with numpy for the channel generator, the channel test and the bench scripts, and matplotlib for the channel plot.
+- GNU time, which `make check` uses to print the CPU time of each sign-off run.
 
 ## 4 Use
 
 On a fresh machine two commands do all the set-up and the work:
 
 ```
-bash .ci/run                             # installs the packages, builds, then make check: unit tests, channel test, signoff run, pending list
-make lane CORNER=typical CHANNEL=long    # the whole transistor lane at one corner, with the bit check
+bash .ci/run                             # installs the packages, builds, then make check
+make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole transistor lane at one corner
 ```
 
-`make check` is the test command. The other targets are listed below.
+`make check` is the test command. It runs the unit tests, the channel test, the logic's lint and unit checks, then `signoff run` on the three configurations side by side, and prints the CPU minutes of each run and the pending list. `.ci/run` also prints its elapsed time. The other targets are listed below.
 
 | target | what it does |
 |---|---|
-| `make lane CORNER=c CHANNEL=long` | whole lane in ngspice at corner c, PRBS7 through pads and channel, bit check |
-| `make driver CHANNEL=none` | launch bench: predrivers and driver into the far-end load, FFE off |
-| `make tables` | device tables (npn13G2 fT, sg13_lv gm/ID, CML delay) in `tables/` |
+| `make lane CORNER=c CHANNEL=long` | block runs and link model, then the whole lane in ngspice at corner c with the logic's codes, PRBS7 through pads and channel, bit check (CHANNEL=short takes the short preset) |
+| `make driver CHANNEL=short` | predrivers, driver, pads and short channel with the short preset at CORNER (CHANNEL=none is the launch bench) |
+| `make model CHANNEL=long SEED=3` | block runs at CORNER and the link model around the Verilated logic |
+| `make logic` | the self-checking logic bench around the model and the Icarus reset test |
+| `make rtl-lint`, `make reset`, `make logic-unit` | Verilator lint and Yosys read of `rtl/`, the reset test, the logic's directed checks |
+| `make duty`, `make offset`, `make duty-drift` | trim benches at the typical corner without mismatch, and the duty point trimmed cold and measured hot |
+| `make tapdac` | the tap DAC bench over its 10 mismatch samples (`benches/tapdac.toml`) |
+| `make headroom CORNER=c` | swing, HBT VCE and sg13_lv voltages of the CML stages |
+| `make block NAME=n CORNER=c` | the unit testbench `benches/blocks/n_tb.sp` through signoff |
+| `make crossed` | the short benches at every crossed corner, with a table in `build/crossed/` |
+| `make tables` | device tables (npn13G2 fT and peak current against VCE, sg13_lv gm/ID against VDS, the tail mirror, CML delay) in `tables/` |
 | `make channel` | channel netlists, presets and the loss plot |
-| `make cpp`, `make unit` | measurement library and tools, and their unit tests |
-| `make check` | unit tests, channel test, `signoff run`, pending list |
+| `make cpp`, `make unit` | measurement library, tools and model, and their unit tests |
 
 ## 5 Simulation cost
 
-Every later bench is budgeted from the CPU time per simulated ns measured on these two benches.
+Every bench is budgeted from its own measured CPU time. The table below lists the CPU time of each bench at one corner or sample, from the run that section 2 names for it.
 
-| bench | simulated | CPU time of one run | CPU s per simulated ns |
+| bench | runs in CI | CPU s a run | CPU minutes in CI |
 |---|---|---|---|
-| lane, typical | 39.8 ns (9.6 ns of power-up settling, then 256 bits) | 1911 s | 48 |
-| launch, typical | 5 ns, plus two operating points | 34.5 s | 6.9 |
+| lane, block runs and model first | 4 corners | 1060 to 1330 | 77 |
+| model | 4 corners | 238 to 315 | 17 |
+| duty | 12 (6 samples, 2 bench duties) | 130 to 265 | 36 |
+| dutydrift | 2 | 200 to 204 | 7 |
+| offset | 8 samples | 100 to 145 | 16 |
+| headroom | 4 corners | 133 to 140 | 9 |
+| driver | 4 corners | 90 to 122 | 7 |
+| launch | 4 corners | about 35 | 2 |
+| crossed.toml | launch, headroom and dcc at their crossings | | 12 |
+| tapdac | outside CI, 10 samples | 140 to 171 | |
 
-Both were measured as the user CPU time of one `signoff sim` run of the bench at the typical corner, model loading included. The lane bench prints its own `cpu_s` and `cpu_s_per_ns`. A lane run costs about 32 CPU minutes a corner, four times the plan's budget of 8, so the four corners of `signoff run` take about 35 minutes on eight cores and `.ci/run` about 40, above the aim of 30 minutes.
+The lane and its embedded model cost 5.3 CPU s per launched bit at typical and up to 6.6 at fast, against the plan's 3. The whole of `make check` comes to about 178 CPU minutes with these figures, many of which were measured on a loaded machine. `.ci/run` prints the CPU minutes of each sign-off run and its own elapsed time. The fresh-clone run of revision 12323f8, which did not yet hold the trim benches, took 33.1 minutes on eight cores with other runs beside it.
