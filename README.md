@@ -33,7 +33,7 @@ The tables below list every figure measured so far. Each names the run that made
 
 ### 2.1 Whole lane
 
-The lane figures come from the `signoff run` of `make check` in a fresh clone of revision 12323f8, at the four corners of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C). Each lane run first makes the block runs and runs the link model at its corner, then sends 160 PRBS7 bits from 32 kit buffers through the whole transistor lane with the trim codes that the logic found on the model, the long channel and the far-end load, and checks the 136 bits inside its window. The long preset is the one in `channel/preset_long.txt`.
+The lane figures come from the `signoff run` of `make check` in the fresh-clone `.ci/run` of revision 24ef5ad, at the four corners of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C). Each lane run first makes the block runs and runs the link model at its corner, then sends 160 PRBS7 bits from 32 kit buffers through the whole transistor lane with the trim codes that the logic found on the model, the long channel and the far-end load, and checks the 136 bits inside its window. The long preset is the one in `channel/preset_long.txt`.
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
@@ -48,8 +48,8 @@ The lane figures come from the `signoff run` of `make check` in a fresh clone of
 | tap mux input to select edge (ps) | 47.3 | 39.1 | 38.9 | 42.6 | at least 40 (project row) | schematic |
 | retime setup (ps) | 125.7 | 131.2 | 121.3 | 129.7 | at least 90 (project row) | schematic |
 | retime hold (ps) | 73.2 | 66.9 | 78.1 | 69.4 | at least 50 (project row) | schematic |
-| lane CPU time (s), model excluded | 843 | 736 | 1050 | 984 | | |
-| lane CPU s per launched bit | 5.27 | 4.60 | 6.56 | 6.15 | at most 3 (plan) | |
+| lane CPU time (s), model excluded | 761 | 651 | 978 | 912 | | |
+| lane CPU s per launched bit | 4.76 | 4.07 | 6.11 | 5.70 | at most 3 (plan) | |
 
 The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The model and the transistors disagree by 32.6 % at the slow corner because the lane's window opens while nbias is still settling there, which reads the slow eye low. That row, the tap mux margin at slow and fast and the lane's cost per bit stand in `signoff/pending`.
 
@@ -85,7 +85,7 @@ The logic bench of the same run closes 18 cases around the model (bring-up at ea
 
 ### 2.4 Trims and tap weights under mismatch
 
-These figures come from `signoff sim` runs of the trim benches on revision 988324d at the typical corner, with the kit's mismatch drawn per sample by fixed seeds (`signoff sim signoff/glowtap.toml duty --corner typical --samples 6`, the same for `offset` with 8 samples and for `dutydrift` at the cold corner). In each sample the Verilated logic trims against a plant built from short transistor block runs of that sample, and one transistor transient at the code that the logic returns gives the figure.
+The trim figures come from the same run of revision 24ef5ad, at the typical corner with the kit's mismatch drawn per sample by fixed seeds (the duty point trimmed cold runs at the cold corner), and agree to every printed digit with `signoff sim` runs of the same benches on revision 988324d. In each sample the Verilated logic trims against a plant built from short transistor block runs of that sample, and one transistor transient at the code that the logic returns gives the figure.
 
 | figure | worst over the samples | range over the samples | limit | source |
 |---|---|---|---|---|
@@ -163,19 +163,19 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 
 ## 5 Simulation cost
 
-Every bench is budgeted from its own measured CPU time. The table below lists the CPU time of each bench at one corner or sample, from the run that section 2 names for it.
+Every bench is budgeted from its own measured CPU time. The table below lists the CPU time of each bench in the fresh-clone `.ci/run` of revision 24ef5ad.
 
 | bench | runs in CI | CPU s a run | CPU minutes in CI |
 |---|---|---|---|
-| lane, block runs and model first | 4 corners | 1060 to 1330 | 77 |
-| model | 4 corners | 238 to 315 | 17 |
-| duty | 12 (6 samples, 2 bench duties) | 130 to 265 | 36 |
-| dutydrift | 2 | 200 to 204 | 7 |
-| offset | 8 samples | 100 to 145 | 16 |
-| headroom | 4 corners | 133 to 140 | 9 |
-| driver | 4 corners | 90 to 122 | 7 |
+| lane, block runs and model first | 4 corners | 1029 to 1234 | 76 |
+| model | 4 corners | 210 to 275 | 15 |
+| duty | 12 (6 samples, 2 bench duties) | 109 to 251 | 33 |
+| dutydrift | 2 | 167 to 179 | 6 |
+| offset | 8 samples | 90 to 117 | 13 |
+| headroom | 4 corners | 120 to 139 | 9 |
+| driver | 4 corners | 129 to 169 | 10 |
 | launch | 4 corners | about 35 | 2 |
 | crossed.toml | launch, headroom and dcc at their crossings | | 12 |
 | tapdac | outside CI, 10 samples | 140 to 171 | |
 
-The lane and its embedded model cost 5.3 CPU s per launched bit at typical and up to 6.6 at fast, against the plan's 3. The whole of `make check` comes to about 178 CPU minutes with these figures, many of which were measured on a loaded machine. `.ci/run` prints the CPU minutes of each sign-off run and its own elapsed time. The fresh-clone run of revision 12323f8, which did not yet hold the trim benches, took 33.1 minutes on eight cores with other runs beside it.
+The sign-off runs of that CI run took 162.9 CPU minutes for `glowtap.toml` and 12.2 for `crossed.toml`, and the whole `.ci/run` took 25.3 minutes on eight cores. The lane alone costs 4.8 CPU s per launched bit at typical and up to 6.1 at fast, against the plan's 3, and its embedded model a further 257 to 325 CPU s a corner.
