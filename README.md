@@ -178,4 +178,4 @@ Every bench is budgeted from its own measured CPU time. The table below lists th
 | crossed.toml | launch, headroom and dcc at their crossings | | 12 |
 | tapdac | outside CI, 10 samples | 140 to 171 | |
 
-The sign-off runs of that CI run took 162.9 CPU minutes for `glowtap.toml` and 12.2 for `crossed.toml`, and the whole `.ci/run` took 25.3 minutes on eight cores. The lane alone costs 4.8 CPU s per launched bit at typical and up to 6.1 at fast, against the plan's 3, and its embedded model a further 257 to 325 CPU s a corner.
+The sign-off runs of that CI run took 162.9 CPU minutes for `glowtap.toml` and 12.2 for `crossed.toml`, and the whole `.ci/run` took 25.3 minutes on eight cores. A second fresh-clone run, of revision 9bcd4f2, took 170.4 and 11.8 CPU minutes and 26.7 minutes, so the sign-off runs sit at the 180 CPU-minute budget and pass it in one run of two. This stands in `signoff/pending`. The lane alone costs 4.8 CPU s per launched bit at typical and up to 6.1 at fast, against the plan's 3, and its embedded model a further 257 to 325 CPU s a corner.
