@@ -15,62 +15,19 @@
 #include "../measure/prbs.hpp"
 #include "../measure/taps.hpp"
 #include "../measure/waveform.hpp"
+#include "check.hpp"
 
 using measure::Waveform;
 
 namespace {
 
-// ----------------------------------------------------------------------------
-// Runner
-// ----------------------------------------------------------------------------
+using check::case_body;
+using check::equal;
+using check::format;
+using check::near;
+using check::report;
 
-int passed = 0;
-int failed = 0;
-
-void report(const std::string& name, bool ok, const std::string& detail)
-{
-    std::printf("%s  %s  %s\n", ok ? "pass" : "FAIL", name.c_str(), detail.c_str());
-    (ok ? passed : failed)++;
-}
-
-std::string format(const char* pattern, double a, double b = 0.0)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, pattern, a, b);
-    return text;
-}
-
-void near(const std::string& name, double value, double expected, double tolerance)
-{
-    report(name, std::fabs(value - expected) <= tolerance,
-           format("got %.6g, expected %.6g", value, expected));
-}
-
-void equal(const std::string& name, long value, long expected)
-{
-    report(name, value == expected, format("got %.0f, expected %.0f", value, expected));
-}
-
-void case_body(const std::string& name, const std::function<void()>& body)
-{
-    try {
-        body();
-    } catch (const std::exception& error) {
-        report(name, false, std::string("unexpected error: ") + error.what());
-    }
-}
-
-void fails(const std::string& name, const std::function<void()>& body)
-{
-    try {
-        body();
-        report(name, false, "no error raised");
-    } catch (const measure::MeasureError& error) {
-        report(name, true, std::string("error: ") + error.what());
-    } catch (const std::exception& error) {
-        report(name, false, std::string("wrong error type: ") + error.what());
-    }
-}
+const auto fails = check::fails<measure::MeasureError>;
 
 // ----------------------------------------------------------------------------
 // Synthetic signals
@@ -794,6 +751,5 @@ int main(int argc, char** argv)
     test_dac(cases);
     test_taps(cases);
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return check::summary();
 }

@@ -13,52 +13,20 @@
 #include "../link.hpp"
 #include "../plant.hpp"
 #include "../tap_table.hpp"
+#include "../../cpp/tests/check.hpp"
 
 using measure::Waveform;
 using namespace model;
 
 namespace {
 
-// ----------------------------------------------------------------------------
-// Runner
-// ----------------------------------------------------------------------------
+using check::case_body;
+using check::equal;
+using check::format;
+using check::near;
+using check::report;
 
-int passed = 0;
-int failed = 0;
-
-void report(const std::string& name, bool ok, const std::string& detail)
-{
-    std::printf("%s  %s  %s\n", ok ? "pass" : "FAIL", name.c_str(), detail.c_str());
-    (ok ? passed : failed)++;
-}
-
-void near(const std::string& name, double value, double expected, double tolerance)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, "got %.6g, expected %.6g", value, expected);
-    report(name, std::fabs(value - expected) <= tolerance, text);
-}
-
-void case_body(const std::string& name, const std::function<void()>& body)
-{
-    try {
-        body();
-    } catch (const std::exception& error) {
-        report(name, false, std::string("unexpected error: ") + error.what());
-    }
-}
-
-void fails(const std::string& name, const std::function<void()>& body)
-{
-    try {
-        body();
-        report(name, false, "no error raised");
-    } catch (const measure::MeasureError& error) {
-        report(name, true, std::string("error: ") + error.what());
-    } catch (const std::exception& error) {
-        report(name, false, std::string("wrong error type: ") + error.what());
-    }
-}
+const auto fails = check::fails<measure::MeasureError>;
 
 // ----------------------------------------------------------------------------
 // Synthetic block runs
@@ -384,6 +352,5 @@ int main(int argc, char** argv)
     test_ffe(cases);
     test_plants();
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return check::summary();
 }

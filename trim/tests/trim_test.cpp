@@ -11,56 +11,21 @@
 #include "../bringup.hpp"
 #include "../plant.hpp"
 #include "../threshold.hpp"
+#include "../../cpp/tests/check.hpp"
 
 namespace {
 
+using check::case_body;
+using check::equal;
+using check::format;
+using check::near;
+using check::report;
+
+const auto fails = check::fails<trim::PlantError, measure::MeasureError>;
+
 // ----------------------------------------------------------------------------
-// Runner
+// Test plants
 // ----------------------------------------------------------------------------
-
-int passed = 0;
-int failed = 0;
-
-void report(const std::string& name, bool ok, const std::string& detail)
-{
-    std::printf("%s  %s  %s\n", ok ? "pass" : "FAIL", name.c_str(), detail.c_str());
-    (ok ? passed : failed)++;
-}
-
-void near(const std::string& name, double value, double expected, double tolerance)
-{
-    report(name, std::fabs(value - expected) <= tolerance,
-           "got " + std::to_string(value) + ", expected " + std::to_string(expected));
-}
-
-void equal(const std::string& name, long value, long expected)
-{
-    report(name, value == expected,
-           "got " + std::to_string(value) + ", expected " + std::to_string(expected));
-}
-
-void case_body(const std::string& name, const std::function<void()>& body)
-{
-    try {
-        body();
-    } catch (const std::exception& error) {
-        report(name, false, std::string("unexpected error: ") + error.what());
-    }
-}
-
-void fails(const std::string& name, const std::function<void()>& body)
-{
-    try {
-        body();
-        report(name, false, "no error raised");
-    } catch (const trim::PlantError& error) {
-        report(name, true, std::string("error: ") + error.what());
-    } catch (const measure::MeasureError& error) {
-        report(name, true, std::string("error: ") + error.what());
-    } catch (const std::exception& error) {
-        report(name, false, std::string("wrong error type: ") + error.what());
-    }
-}
 
 // Straight residual slope * (code - zero) over the whole range
 trim::Plant line(double slope, double zero, double direct, double swapped, int top)
@@ -293,6 +258,5 @@ int main(int argc, char** argv)
     test_search(cases);
     test_threshold(cases);
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return check::summary();
 }
