@@ -6,7 +6,7 @@ set -euo pipefail
 
 root=$(pwd)
 bench=$root/build/bin/logic_bench
-reset_test=$root/tests/logic/run_reset.sh
+reset_test=$root/tests/logic/run_icarus.sh
 
 : "${SIGNOFF_DIR:?}"
 [ -x "$bench" ] || { echo "logic: $bench is missing, run make model-build" >&2; exit 1; }
@@ -34,7 +34,7 @@ grep -E '^(cases|checks|failures) = ' logic_bench.log
 
 [ -f "$reset_test" ] || { echo "logic: the reset test $reset_test is missing" >&2; exit 1; }
 mkdir -p reset
-if ! (cd "$root" && bash "$reset_test" "$SIGNOFF_DIR/reset") > reset.log 2>&1; then
+if ! (cd "$root" && bash "$reset_test" reset "$SIGNOFF_DIR/reset") > reset.log 2>&1; then
     tail -20 reset.log >&2
     echo "logic: the reset test failed to run" >&2
     exit 1

@@ -43,7 +43,7 @@ rtl-lint:
 	@grep -E '^ +[0-9]+ +cells$$' $(LOGIC_BUILD)/synth_stat.txt | sed 's/^ */rtl-lint: synthesised to /'
 
 reset:
-	bash tests/logic/run_reset.sh $(LOGIC_BUILD)/reset
+	bash tests/logic/run_icarus.sh reset $(LOGIC_BUILD)/reset
 
 logic-unit:
-	bash tests/logic/run_unit.sh $(LOGIC_BUILD)/unit
+	bash tests/logic/run_icarus.sh unit $(LOGIC_BUILD)/unit

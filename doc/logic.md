@@ -174,8 +174,8 @@ The make targets below run from a fresh clone. Each fails when its tool is missi
 | target | runs | result on this revision | CPU time |
 |---|---|---|---|
 | `make rtl-lint` | Verilator `--lint-only -Wall`, then Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert`, a latch search, `synth` and `check -assert` | no warning, no latch, 2611 generic cells | 4 s |
-| `make reset` | `tests/logic/run_reset.sh`, the Icarus reset test | `reset_unknowns = 0` | 0.3 s |
-| `make logic-unit` | `tests/logic/run_unit.sh`, directed Icarus checks | 37 passed, 0 failed | 1.5 s |
+| `make reset` | `tests/logic/run_icarus.sh reset`, the Icarus reset test | `reset_unknowns = 0` | 0.3 s |
+| `make logic-unit` | `tests/logic/run_icarus.sh unit`, directed Icarus checks | 37 passed, 0 failed | 1.5 s |
 
 The reset test holds `rst_n` low for 16 `clk` periods with both clocks running and with `word`, the detector inputs, `bias_ok`, `paddr` and `pwdata` unknown, releases it, and runs 200 more `clk` periods with those inputs still unknown. It samples every output bit 100 ps after `rst_n` falls, before any clock edge, and then on every falling `clk312` edge, and prints the number of output bits that were ever unknown or floating.
 
