@@ -5,6 +5,8 @@
 set -euo pipefail
 
 root=$(pwd)
+bench=driver
+source "$root/benches/bench_lib.sh"
 bin=$root/build/bin
 channel=${DRIVER_CHANNEL:-short}
 bits=${DRIVER_BITS:-144}
@@ -16,28 +18,14 @@ netlist_channel=$root/channel/channel_$channel.sp
 # Inputs
 # ----------------------------------------------------------------------------
 
-for tool in prbs_words lanecheck; do
-    [ -x "$bin/$tool" ] || { echo "driver: $bin/$tool is missing, run make cpp" >&2; exit 1; }
-done
-for file in "$table" "$preset" "$netlist_channel"; do
-    [ -f "$file" ] || { echo "driver: $file is missing" >&2; exit 1; }
-done
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VCC:?}" "${PDK_ROOT:?}"
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
-    [ -f "$file" ] || { echo "driver: $file is missing" >&2; exit 1; }
-done
-header=$(realpath "$SIGNOFF_HEADER")
-netlist=$(realpath "$SIGNOFF_NETLIST")
+need_tools prbs_words lanecheck
+need_files "$table" "$preset" "$netlist_channel"
+: "${SIGNOFF_VCC:?}"
+signoff_inputs
 [ "$bits" -ge 136 ] && [ "$bits" -le 192 ] || { echo "driver: DRIVER_BITS must be 136 to 192" >&2; exit 1; }
 
 cd "$SIGNOFF_DIR"
-cat > .spiceinit <<INIT
-set num_threads=1
-set ngbehavior=hsa
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
+write_spiceinit
 
 # ----------------------------------------------------------------------------
 # Taps and preset

@@ -4,22 +4,14 @@
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
-: "${PDK_ROOT:?}"
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
-    [ -f "$file" ] || { echo "launch: $file is missing" >&2; exit 1; }
-done
-header=$(realpath "$SIGNOFF_HEADER")
-netlist=$(realpath "$SIGNOFF_NETLIST")
+bench=launch
+source "$(pwd)/benches/bench_lib.sh"
+
+: "${SIGNOFF_CORNER:?}"
+signoff_inputs
 
 cd "$SIGNOFF_DIR"
-cat > .spiceinit <<INIT
-set num_threads=1
-set ngbehavior=hsa
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
+write_spiceinit
 
 # ----------------------------------------------------------------------------
 # Deck

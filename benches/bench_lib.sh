@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# bench_lib.sh: input checks and ngspice start-up of the benches
+# ----------------------------------------------------------------------------
+# Sourced by the bench scripts, which set bench to their own name first.
+
+# Every named file must exist
+need_files()
+{
+    local file
+    for file in "$@"; do
+        [ -f "$file" ] || { echo "$bench: $file is missing" >&2; exit 1; }
+    done
+}
+
+# Every named tool of build/bin must exist
+need_tools()
+{
+    local tool
+    for tool in "$@"; do
+        [ -x "$bin/$tool" ] || { echo "$bench: $bin/$tool is missing, run make cpp" >&2; exit 1; }
+    done
+}
+
+# The run folder, header and netlist that signoff sim hands over
+signoff_inputs()
+{
+    : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${PDK_ROOT:?}"
+    need_files "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"
+    header=$(realpath "$SIGNOFF_HEADER")
+    netlist=$(realpath "$SIGNOFF_NETLIST")
+}
+
+# One thread a run and the kit's OSDI models, plus any further lines given
+write_spiceinit()
+{
+    local osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
+    {
+        echo "set num_threads=1"
+        echo "set ngbehavior=hsa"
+        printf '%s\n' "$@"
+        echo "osdi $osdi/psp103.osdi"
+        echo "osdi $osdi/r3_cmc.osdi"
+        echo "osdi $osdi/mosvar.osdi"
+    } > .spiceinit
+}
