@@ -317,6 +317,7 @@ def load(raw):
 
 swings, statics, report = {}, [], []
 hbt_min, hbt_max, lv_max, drift = {}, (-1.0, ''), (-1.0, ''), 0.0
+pins = ('drain', 'gate', 'source', 'bulk')
 for part in ('path', 'drive'):
     values, index = load(f'{part}.raw')
     time = values[:, 0]
@@ -367,12 +368,20 @@ for part in ('path', 'drive'):
             if path.startswith(cml_paths):
                 hbt_min[path] = bottom
         elif kind == 'lv':
+            # the pair and time of each device's largest voltage name the culprit
             terminals = [wave(t, stress_part) for t in words[2:6]]
-            top = max(float(np.max(np.abs(terminals[i] - terminals[j])))
-                      for i in range(4) for j in range(i + 1, 4))
-            report.append(f'lv {path} {top:.4f}')
+            top, where = -1.0, ''
+            for i in range(4):
+                for j in range(i + 1, 4):
+                    across = np.abs(terminals[i] - terminals[j])
+                    k = int(np.argmax(across))
+                    if across[k] > top:
+                        top = float(across[k])
+                        where = (f'{pins[i]}-{pins[j]} {words[2 + i]} {words[2 + j]} '
+                                 f'{part} {time[stress_part][k] * 1e9:.4f} ns')
+            report.append(f'lv {path} {top:.4f} {where}')
             if top > lv_max[0]:
-                lv_max = (top, path)
+                lv_max = (top, f'{path} {where}')
     if part == 'path':
         bias = wave('nbias', swing_part)
         drift = abs(bias[-1] - bias[0])
@@ -400,6 +409,7 @@ for model in design:
 print(f'cml_vce_min_v = {worst_cml[0]:.4f}')
 print(f'hbt_vce_max_v = {hbt_max[0]:.4f}')
 print(f'lv_v_max_v = {lv_max[0]:.4f}')
+print(f'headroom: lv_v_max_v is set by {lv_max[1]}', file=sys.stderr)
 print(f'nbias_drift_mv = {drift * 1e3:.2f}')
 print(f'static_stage_count = {len(statics)}')
 print(f'cml_hbt_count = {len(hbt_min)}')
