@@ -4,21 +4,36 @@
 .subckt lvl_cmos2cml a yp yn vdd vcc gnd nbias
 
 * ---------------------------------------------------------------------------
+* Local rails of the drives
+* ---------------------------------------------------------------------------
+* An inverter's output overshoots its own rail by up to 57 mV when its input
+* switches (gate-drain coupling, fast corner), so the drives run from vddl,
+* 5.5 % under vdd, and no lv terminal pair passes 1.26 V at vdd = 1.26 V. The
+* PMOS bulks sit on vddl in a well of their own. The first NMOS returns to
+* gndl, because its gate takes the full-vdd input and any kick on ab below
+* ground would put that gate-drain pair over 1.26 V.
+xrdl    vdd  vddl gnd  rppd w=2u l=1u                                                          $ 165 ohm, drop of 69 mV at 1.26 V with xrbl and xrgl
+xrbl    vddl gndl gnd  rppd w=1u l=10.5u                                                       $ 2.78 kohm, 0.42 mA bleed, same layer as xrdl so the ratio holds over the corners
+xrgl    gndl gnd  gnd  rppd w=4u l=0.3u                                                        $ 37 ohm, lifts gndl 15 mV
+xcdl    vddl gnd  cap_cmim w=45u l=45u                                                         $ 3 pF, vddl sags 25 mV at most while the drives switch
+xcgl    gndl gnd  cap_cmim w=26u l=26u                                                         $ 1 pF, gndl rises 15 mV at most while ab falls
+
+* ---------------------------------------------------------------------------
 * True and complement drives
 * ---------------------------------------------------------------------------
 * The pass gate stands in for an inverter delay, so both pair gates switch together. The last
 * inverters rise fast and fall slowly, so one gate is high before the other lets go. A low
 * overlap would let the tail node collapse.
-xmi0n   ab   a    gnd  gnd  sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=4.68u ps=4.68u   $ sole load on a, drives two inverters and a pass gate
-xmi0p   ab   a    vdd  vdd  sg13_lv_pmos w=2.25u l=0.13u ad=0.77p  as=0.77p  pd=5.18u ps=5.18u   $ 1.5x for equal rise and fall
-xmtgn   ab   vdd  abt  gnd  sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u   $ always on, delay matched to one inverter
-xmtgp   ab   gnd  abt  vdd  sg13_lv_pmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u   $ always on, delay matched to one inverter
-xmi1n   ai   ab   gnd  gnd  sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u   $ first of two inverters, drives the second
-xmi1p   ai   ab   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u   $ 1.5x for equal rise and fall
-xmipn   ap   abt  gnd  gnd  sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u   $ weak pull-down, slow fall keeps the overlap high
-xmipp   ap   abt  vdd  vdd  sg13_lv_pmos w=6u    l=0.13u ad=2.04p  as=2.04p  pd=12.68u ps=12.68u $ fast rise into the 20 um pair gate
-xminn   an   ai   gnd  gnd  sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u   $ as the true side
-xminp   an   ai   vdd  vdd  sg13_lv_pmos w=6u    l=0.13u ad=2.04p  as=2.04p  pd=12.68u ps=12.68u $ as the true side
+xmi0n   ab   a    gndl gnd  sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=4.68u  ps=4.68u  $ sole load on a, drives two inverters and a pass gate
+xmi0p   ab   a    vddl vddl sg13_lv_pmos w=2.25u l=0.13u ad=0.77p  as=0.77p  pd=5.18u  ps=5.18u  $ 1.5x for equal rise and fall
+xmtgn   ab   vddl abt  gnd  sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  $ always on, delay matched to one inverter
+xmtgp   ab   gnd  abt  vddl sg13_lv_pmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ always on, delay matched to one inverter
+xmi1n   ai   ab   gnd  gnd  sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  $ first of two inverters, drives the second
+xmi1p   ai   ab   vddl vddl sg13_lv_pmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ 1.5x for equal rise and fall
+xmipn   ap   abt  gnd  gnd  sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  $ weak pull-down, slow fall keeps the overlap high
+xmipp   ap   abt  vddl vddl sg13_lv_pmos w=6u    l=0.13u ad=2.04p  as=2.04p  pd=12.68u ps=12.68u $ fast rise into the 20 um pair gate
+xminn   an   ai   gnd  gnd  sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  $ as the true side
+xminp   an   ai   vddl vddl sg13_lv_pmos w=6u    l=0.13u ad=2.04p  as=2.04p  pd=12.68u ps=12.68u $ as the true side
 cwab    ab   gnd  1f                                                                            $ wire estimate
 cwan    an   gnd  2f                                                                            $ wire estimate
 cwap    ap   gnd  2f                                                                            $ wire estimate
@@ -26,14 +41,14 @@ cwap    ap   gnd  2f                                                            
 * ---------------------------------------------------------------------------
 * Switching pair and tail
 * ---------------------------------------------------------------------------
-xmpp    ep   ap   tail gnd  sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32u $ 50 uA/um needs VGS 0.66 V at VDS 0.6 V (lv_gmid.txt), tail node near 0.5 V
+xmpp    ep   ap   tail gnd  sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32u $ 50 uA/um needs VGS 0.66 V at VDS 0.6 V (lv_gmid.txt), tail node near 0.43 V under vddl
 xmpn    en   an   tail gnd  sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32u $ as the other side
-xmt     tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 10 units, 105 uA each at 0.48 V VDS (lv_mirror.txt, typical), VDSsat 0.19 V (lv_gmid.txt)
+xmt     tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 10 units, 103 uA each at 0.43 V VDS (lv_mirror.txt, typical), VDSsat 0.19 V (lv_gmid.txt)
 * The off side's drain floats up through a long run and the next gate edge
 * kicks it. The bleed keeps the off cascode at a higher current than the
 * base diode, so the off drain stays under vdd.
-xmkp    ep   vdd  tail gnd  sg13_lv_nmos w=3.5u l=1u ad=1.19p as=1.19p pd=7.68u ps=7.68u     $ about 50 uA at VGS 0.72 V, costs 10 % of the tail
-xmkn    en   vdd  tail gnd  sg13_lv_nmos w=3.5u l=1u ad=1.19p as=1.19p pd=7.68u ps=7.68u     $ as the other side
+xmkp    ep   vddl tail gnd  sg13_lv_nmos w=3.5u l=1u ad=1.19p as=1.19p pd=7.68u ps=7.68u     $ about 97 uA at VGS 0.70 V (typical), 9 % of the tail, gate on vddl to track the pair
+xmkn    en   vddl tail gnd  sg13_lv_nmos w=3.5u l=1u ad=1.19p as=1.19p pd=7.68u ps=7.68u     $ as the other side
 cwtail  tail gnd  2f                                                                            $ wire estimate
 xcep    ep   gnd  cap_cmim w=9.9u l=9.9u                                                        $ 147 fF cuts the gate edge's kick on the drain to about 40 mV
 xcen    en   gnd  cap_cmim w=9.9u l=9.9u                                                        $ as the other side
@@ -59,11 +74,11 @@ cwyn    yn   gnd  5f                                                            
 * ---------------------------------------------------------------------------
 * Cascode base at vdd plus one VBE
 * ---------------------------------------------------------------------------
-* The diode runs at 2.5 uA an emitter against 50 uA in an off cascode, so
-* the off drain sits about 75 mV under vdd, and a gate edge's kick through
-* the pair's Cgd still leaves it under 1.26 V.
+* The diode runs at 2.5 uA an emitter against about 97 uA in an off cascode,
+* so the off drain sits about 95 mV under vdd (typical), and a gate edge's
+* kick through the pair's Cgd still leaves it under 1.26 V.
 xrbt    vcc  vb   gnd  rppd w=0.5u l=58u                                                        $ 30 kohm, about 20 uA from vcc less vb
-xqb     vb   vb   vdd  gnd  npn13G2 Nx=8                                                        $ 2.5 uA an emitter, 3 VT under an off cascode's VBE
+xqb     vb   vb   vdd  gnd  npn13G2 Nx=8                                                        $ 2.5 uA an emitter, 3.7 VT under an off cascode's VBE
 xcb     vb   gnd  cap_cmim w=7u l=7u                                                            $ 74 fF, smallest cell, holds vb while the bases swap charge
 cwvb    vb   gnd  2f                                                                            $ wire estimate
 .ends lvl_cmos2cml
