@@ -6,15 +6,15 @@
 * ---------------------------------------------------------------------------
 * Local rails of the drives
 * ---------------------------------------------------------------------------
-* An inverter's output overshoots its own rail by up to 57 mV when its input
-* switches (gate-drain coupling, fast corner), so the drives run from vddl,
-* 5.5 % under vdd, and no lv terminal pair passes 1.26 V at vdd = 1.26 V. The
-* PMOS bulks sit on vddl in a well of their own. The first NMOS returns to
-* gndl, because its gate takes the full-vdd input and any kick on ab below
-* ground would put that gate-drain pair over 1.26 V.
-xrdl    vdd  vddl gnd  rppd w=2u l=1u                                                          $ 165 ohm, drop of 69 mV at 1.26 V with xrbl and xrgl
-xrbl    vddl gndl gnd  rppd w=1u l=10.5u                                                       $ 2.78 kohm, 0.42 mA bleed, same layer as xrdl so the ratio holds over the corners
-xrgl    gndl gnd  gnd  rppd w=4u l=0.3u                                                        $ 37 ohm, lifts gndl 15 mV
+* An inverter's output overshoots its own rail by up to 68 mV when its input
+* switches (gate-drain coupling, ss MOS at 1.26 V and 110 C), so the drives
+* run from vddl, 6.5 % under vdd, and no lv terminal pair passes 1.26 V at
+* vdd = 1.26 V. The PMOS bulks sit on vddl in a well of their own. The first
+* NMOS returns to gndl, because its gate takes the full-vdd input and any
+* kick on ab below ground would put that gate-drain pair over 1.26 V.
+xrdl    vdd  vddl gnd  rppd w=2u l=1u                                                          $ 165 ohm, drop of 82 mV at 1.26 V with xrbl and xrgl
+xrbl    vddl gndl gnd  rppd w=1u l=8.75u                                                       $ 2.33 kohm, 0.5 mA bleed, same layer as xrdl so the ratio holds over the corners
+xrgl    gndl gnd  gnd  rppd w=5u l=0.3u                                                        $ 30 ohm, lifts gndl 15 mV
 xcdl    vddl gnd  cap_cmim w=45u l=45u                                                         $ 3 pF, vddl sags 25 mV at most while the drives switch
 xcgl    gndl gnd  cap_cmim w=26u l=26u                                                         $ 1 pF, gndl rises 15 mV at most while ab falls
 
