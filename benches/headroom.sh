@@ -368,7 +368,7 @@ for part in ('path', 'drive'):
             if path.startswith(cml_paths):
                 hbt_min[path] = bottom
         elif kind == 'lv':
-            # the pair and time of each device's largest voltage name the culprit
+            # terminal pair and time of each device's largest voltage
             terminals = [wave(t, stress_part) for t in words[2:6]]
             top, where = -1.0, ''
             for i in range(4):
