@@ -38,7 +38,7 @@ Each note records a design failure met while the first-cut blocks and the lane w
 | vddl 5.5 % under vdd (165 ohm), gndl 15 mV | 1.2435 | 0.2595 | 191.8, 259.6 |
 | vddl 6.5 % under vdd (165 ohm), gndl 15 mV | 1.2444 | 0.2586 | 195.6, 266.3 |
 
-The 5.5 % rail left only 2 mV at ss MOS with bcs passives, 1.26 V, 2.625 V and 110 C (1.2579 V, ab overshooting vddl by 68 mV, `signoff sim signoff/crossed.toml headroom --corner ssmos_bcs_high_hot`), so the rail sits 6.5 % under vdd, which gives 1.2460 V there. Stages two and three made 1.15 times wider did not shorten the delay in a scratch run of the block deck, so their sizes stay. The cost of the local rails, from the block bench at the four corners, is 24 ps of delay at typical, 34 ps at slow, 16 ps at fast and 41 ps at cold (195.6, 267.0, 146.6 and 266.3 ps), a duty distortion of 19.7 ps at typical and 32.7 ps at cold (14.1 and 22.3 ps before), and 0.47 mA more from vdd a converter at typical, about 0.45 pJ/bit for the eight. The tail node sits about 55 mV lower, so the swing falls 2 to 5 %. The headroom bench gives a smallest lvl swing of 0.2552 V at typical, 0.2457 V at slow, 0.2586 V at fast and 0.2282 V at cold (0.2601, 0.2537, 0.2645 and 0.2408 V before), and 0.2003 V at ss MOS with bcs passives, 1.14 V, 2.375 V and 0 C (0.2101 V before), where the row was already missed.
+The 5.5 % rail left only 2 mV at ss MOS with bcs passives, 1.26 V, 2.625 V and 110 C (1.2579 V, ab overshooting vddl by 68 mV, `signoff sim signoff/crossed.toml headroom --corner ssmos_bcs_high_hot`), so the rail sits 6.5 % under vdd, which gives 1.2460 V there. Stages two and three made 1.15 times wider did not shorten the delay in a scratch run of the block deck, so their sizes stay. The cost of the local rails, from the block bench at the four corners, is 24 ps of delay at typical, 34 ps at slow, 16 ps at fast and 41 ps at cold (195.6, 267.0, 146.6 and 266.3 ps), a duty distortion of 19.7 ps at typical and 32.7 ps at cold (14.1 and 22.3 ps before), and 0.47 mA more from vdd a converter at typical, about 0.45 pJ/bit for the eight. The tail node sits about 55 mV lower, so the swing falls 2 to 5 %. The headroom bench gives a smallest lvl swing of 0.2552 V at typical, 0.2457 V at slow, 0.2586 V at fast and 0.2282 V at cold (0.2601, 0.2537, 0.2645 and 0.2408 V before), and 0.2003 V at ss MOS with bcs passives, 1.14 V, 2.375 V and 0 C (0.2101 V before), where the row was already missed. The first tree latches take the converters' outputs, and the lane bench still checks 136 bits without error at typical and cold with the slower converter, with 49.74 pJ/bit at typical and an eye of 207.1 mV at typical and 182.8 mV at cold (`make lane CORNER=typical` and `make lane CORNER=cold`).
 
 The table below gives the headroom bench's lv figure on the final netlists (`make headroom CORNER=c` at the locked corners, `signoff sim signoff/crossed.toml headroom --corner c` at the crossings), the device that sets it, and the largest lv voltage inside each of the two blocks. The figure is now set outside them, by the predrivers' sign inverters, whose gate is kicked past the rails by the 100 um sign switch.
 
