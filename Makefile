@@ -28,10 +28,9 @@ else
 	DRIVER_CHANNEL=$(CHANNEL) signoff sim $(CONFIG) driver --corner $(CORNER)
 endif
 
-# mismatch samples of the tap_dnl and tap_monotonic rows, typical corner;
-# about two and a half CPU minutes a sample, so it stays out of check
+# mismatch samples of the tap_dnl and tap_monotonic rows, typical corner
 tapdac: cpp
-	signoff sim benches/tapdac.toml tapdac --corner typical
+	signoff sim $(CONFIG) tapdac --corner typical
 
 # ----------------------------------------------------------------------------
 # Checks: unit tests, then sign-off, then the pending list

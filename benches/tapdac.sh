@@ -9,7 +9,7 @@ bin=$root/build/bin
 table=$root/channel/taps.txt
 codes=32
 state_ps=40000
-step_ps=1000
+step_ps=20000
 edge_ps=20
 
 # ----------------------------------------------------------------------------
@@ -127,10 +127,13 @@ DECK
 
 # One transient steps through the states from a single operating point, so
 # each step starts from the last solution and converges in a few iterations.
-# Each state is held 40 ns, because a tail unit switched on starts cold and
-# its current settles with the HBT's self-heating over some 10 ns, and the
-# level is read at the end of the state. The step limit stays at 1 ns,
-# because longer steps left errors of a few mV in v(txp), near one LSB.
+# A DC sweep would read the same static levels, but ngspice's sweep falls
+# back to gmin stepping at every point on this circuit. Each state is held
+# 40 ns, because a tail unit switched on starts cold and settles with the
+# HBT's self-heating, and the level is read at the end of the state. Gear
+# integration damps the thermal nodes within a few steps of up to 20 ns,
+# where the trapezoidal rule rings on them and needs 1 ns steps. KLU costs
+# about a quarter less an iteration than the sparse solver on this circuit.
 # The drop at txp is tap 2p's current times the output resistance and the
 # drop at txn is tap 2p + 1's. DNL and INL are ratios of drops, so that
 # resistance cancels, and the supply current of vccd only scales the LSB
@@ -138,6 +141,7 @@ DECK
 {
     echo "* tap DAC bench"
     echo ".include tapdac_circuit.sp"
+    echo ".options method=gear klu"
     echo ".control"
     echo "tran 10p $((states * state_ps))e-12 0 ${step_ps}e-12"
     echo "let droppos = v(vccd) - v(txp)"
