@@ -63,9 +63,9 @@ The drop is now 0.27 V across 32 ohm of rsil and 32 ohm of rppd in series, which
 
 **Tap current cannot be read at the driver's ground.** A port named gnd is ngspice's global ground, so a 0 V source in series with the driver's ground pin carried no current and the first tap DAC sweep read 0 A at every code. The tap DAC bench now feeds the driver, its pads and the far-end load from a vcc source of their own (vccd), whose current changes with the code by the tail current of the tap under test (its pairs' collector current plus the tail units' own base current, which the reference helper draws from vccd). The predrivers stay on the other vcc source, so the pairs' base currents are not counted.
 
-**Tap DAC sweep falls back to gmin stepping at every point (open).** ngspice's DC sweep does not converge from one operating point to the next on the tap DAC bench, even when the swept source does not change, and each of the 192 states is solved again from scratch by dynamic gmin stepping. This happens with the typical models and with the mismatch models. A reduced deck (bias block, cascode stack and one tail reference) shows it under the mismatch models only, and there it goes away when self-heating is turned off in either of its two HBTs. What stops the continuation on the whole bench with the typical models was not found. The following were tried on that reduced deck and did not restore the continuation: tolerances from reltol 1e-7 to 5e-2 and vntol up to 10 mV, itl2 up to 2000, the sparse and KLU solvers, pivtol and pivrel, rshunt, gear integration, noopiter, and a short transient ahead of the sweep (which gave a wrong operating point). Operating points started from .nodeset values of a solved point converged directly on the reduced deck, but two of three such points on the whole bench still fell back to gmin stepping. A mismatch sample run by hand with the header that signoff writes for typical sample 1 solved 102 of the 192 states in 56 minutes of single-thread run time before it was stopped, with later states taking 40 to 46 s each, so one sample costs about two CPU hours and ten samples cannot run in CI. The whole sweep with the typical models, run by hand with signoff's typical header (no mismatch), took 50 CPU minutes and 190274 Newton iterations. It gave a largest DNL of 0.0089 LSB (main tap, code 16), a largest INL of 0.0096 LSB, every tap monotonic, and LSBs of 196.5, 654.0 and 392.8 uA for the 6, 20 and 12 mA taps (1.4 to 1.5 % above their full scales). The bench was therefore given its own configuration and make target.
+**Tap DAC sweep falls back to gmin stepping at every point (open).** ngspice's DC sweep does not converge from one operating point to the next on the tap DAC bench, even when the swept source does not change, and each of the 192 states is solved again from scratch by dynamic gmin stepping. This happens with the typical models and with the mismatch models. A reduced deck (bias block, cascode stack and one tail reference) shows it under the mismatch models only, and there it goes away when self-heating is turned off in either of its two HBTs. What stops the continuation on the whole bench with the typical models was not found. A sweep of an unconnected source, which changes nothing, also falls back at every point on a deck of one predriver alone, and continues there once the idle crossed selector pair (xqb1, xqb2) is taken out, so that pair is the trigger. The cause inside the HBT model was not found. The following were tried on that reduced deck and did not restore the continuation: tolerances from reltol 1e-7 to 5e-2 and vntol up to 10 mV, itl2 up to 2000, the sparse and KLU solvers, pivtol and pivrel, rshunt, gear integration, noopiter, and a short transient ahead of the sweep (which gave a wrong operating point). Operating points started from .nodeset values of a solved point converged directly on the reduced deck, but two of three such points on the whole bench still fell back to gmin stepping. A mismatch sample run by hand with the header that signoff writes for typical sample 1 solved 102 of the 192 states in 56 minutes of single-thread run time before it was stopped, with later states taking 40 to 46 s each, so one sample costs about two CPU hours and ten samples cannot run in CI. The whole sweep with the typical models, run by hand with signoff's typical header (no mismatch), took 50 CPU minutes and 190274 Newton iterations. It gave a largest DNL of 0.0089 LSB (main tap, code 16), a largest INL of 0.0096 LSB, every tap monotonic, and LSBs of 196.5, 654.0 and 392.8 uA for the 6, 20 and 12 mA taps (1.4 to 1.5 % above their full scales). The bench was therefore given its own configuration and make target.
 
-**Tap DAC bench as one stepped transient (open).** The bench now solves one operating point and then steps the code bits through every state in one transient. Each code bit comes from a PWL source with 20 ps edges through 100 ohm, and each state is read at its end. The taps are measured in pairs. Static data inputs through 50 ohm at the CML levels steer pre, post1 and post3 to txp and main, post2 and post4 to txn, so the drop from vccd to each pad is one tap's current times the output resistance, and 3 pairs of 32 codes take 96 states. DNL and INL are ratios of drops, so the output resistance cancels. The LSB in uA is the drop's LSB divided by that resistance, which is the full-scale drop of both pads over the full-scale change of the vccd current (26.14 ohm at the typical corner). Code 0 of each pair is read like any other state and holds the keep-alive and all-off level.
+**Tap DAC bench as one stepped transient.** The bench now solves one operating point and then steps the code bits through every state in one transient. Each code bit comes from a PWL source with 20 ps edges through 100 ohm, and each state is read at its end. The taps are measured in pairs. Static data inputs through 50 ohm at the CML levels steer pre, post1 and post3 to txp and main, post2 and post4 to txn, so the drop from vccd to each pad is one tap's current times the output resistance, and 3 pairs of 32 codes take 96 states. DNL and INL are ratios of drops, so the output resistance cancels. The LSB in uA is the drop's LSB divided by that resistance, which is the full-scale drop of both pads over the full-scale change of the vccd current (26.14 ohm at the typical corner). Code 0 of each pair is read like any other state and holds the keep-alive and all-off level.
 
 The first hold of 400 ps gave a largest DNL of 0.75 LSB at the typical corner without mismatch. Two effects were found in a step deck run by hand. The tail reference's base line rings near 1 GHz for about 4 ns after a large code change (nba moved by 15 to 25 mV when 16 units of post4 switched on). A tail unit switched on also starts cold, and its current changes as the HBT heats. The kit's thermal time constant (rth times cth) is about 4.9 ns for an npn13G2 of any Nx, and the main tap's DNL settled with about 12 ns. The runs below were made at the typical corner without mismatch with `signoff sim benches/tapdac.toml tapdac --corner typical --samples 0`, with the hold, the step limit and the read changed in the script.
 
@@ -81,7 +81,9 @@ The first hold of 400 ps gave a largest DNL of 0.75 LSB at the typical corner wi
 
 With long steps the default reltol leaves errors of a few mV at pads that sit near 2.3 V, against an LSB drop of about 5 mV for a 6 mA tap, so the step limit stays at 1 ns. A mean over the last part of a state needs time points inside it, and with 20 ns steps it found none, so the level is read at the state's end, where the PWL corner of the next state leaves a time point. The bench keeps the last row, a 40 ns hold with a 1 ns step limit. Its figures lie up to 0.016 LSB above the DC sweep's 0.0089 LSB DNL and 0.0096 LSB INL, and its LSBs are 196.8, 655.7 and 393.5 uA for the pre, main and post1 taps (DC sweep 196.5, 654.0 and 392.8 uA). In the 30 ns run, post3 and post4, which share the nba reference and step together, read a DNL within 0.0013 LSB of pre and post2, which do not, and an INL of 0.0044 LSB against -0.0050 and -0.0045 LSB, so the paired reading adds less than 0.01 LSB.
 
-The ten mismatch samples of the rows were run once with this bench (`signoff sim benches/tapdac.toml tapdac --corner typical -j 2`). Both rows were met on the schematic in every sample, with a largest DNL of 0.103 to 0.206 LSB (0.031 LSB sigma, worst in sample 5), a largest INL of 0.062 to 0.109 LSB, and every tap monotonic. The LSBs of the four 6 mA taps spread from 188.6 to 204.7 uA over the samples, the main tap's from 619.2 to 684.0 uA and post1's from 381.5 to 403.0 uA. A sample costs 140 to 171 CPU s with mismatch and 144 CPU s without, against about 7200 s for the DC sweep but above the 60 CPU s a sample budgeted for a CI bench, so the bench stays in benches/tapdac.toml and runs from `make tapdac`.
+The ten mismatch samples of the rows were run once with this bench (`signoff sim benches/tapdac.toml tapdac --corner typical -j 2`). Both rows were met on the schematic in every sample, with a largest DNL of 0.103 to 0.206 LSB (0.031 LSB sigma, worst in sample 5), a largest INL of 0.062 to 0.109 LSB, and every tap monotonic. The LSBs of the four 6 mA taps spread from 188.6 to 204.7 uA over the samples, the main tap's from 619.2 to 684.0 uA and post1's from 381.5 to 403.0 uA. A sample cost 140 to 171 CPU s with mismatch and 144 CPU s without, against about 7200 s for the DC sweep but above the 30 CPU s a sample that the bench's 5 CPU minutes allow.
+
+**Gear steps settle the thermal nodes.** The long steps of the table above failed because the trapezoidal rule rings on each HBT's thermal node when the step is much longer than its 4.9 ns time constant, and the error dies out slowly. Gear integration damps that node within a few steps instead. The bench now uses gear with a 20 ns step limit and KLU, and keeps the 40 ns hold, the 20 ps edges and the read at the end of each state. An edge of 2 ns in place of 20 ps stopped on a time step too small at 3.2 us (state 80, sample 1), so the edges stay at 20 ps. Against the 1 ns trapezoidal bench (revision e3d99ab, `signoff sim benches/tapdac.toml tapdac --corner typical --samples 2 -j 1`, 56.3 CPU s in sample 1) the levels of samples 1 and 2 agree within 0.016 LSB at every state and the steps within 0.023 LSB. The largest DNL moves from 0.1483 to 0.1448 LSB in sample 1 and from 0.1443 to 0.1339 LSB in sample 2, and every tap stays monotonic. The ten samples (`signoff sim signoff/glowtap.toml tapdac --corner typical --samples 10 -j 2`, revision d7aefb5) meet both rows with a largest DNL of 0.102 to 0.209 LSB (0.031 LSB sigma, worst in sample 5, post1 at code 16), a largest INL of 0.060 to 0.107 LSB, and every tap monotonic. A sample costs 21.2 to 23.9 CPU s in ngspice and the whole command 224.9 CPU s, so the bench runs in signoff/glowtap.toml with the other rows.
 
 **Driver pairs past peak density at the VCE floor (open).** The pair sizes were chosen against the fT table at VCE = 1 V, where the peak-fT current is 2.28 mA per Nx. Read at the design floor of 0.4 V, the peak falls to 1.36 to 1.41 mA per Nx, so the pairs at 1.55, 1.72 and 2.06 mA per Nx run past it there (259 to 331 GHz, against 386 to 411 GHz at 0.8 V). An on pair comes near that floor only with most of the 24 mA on one side at the slow corner. The short-channel eye is met at every corner with these sizes (driver bench, `signoff sim signoff/glowtap.toml driver` at each locked corner), and the sizes are kept until the Nx rule of the architecture is applied to the driver as a whole.
 
