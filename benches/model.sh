@@ -109,7 +109,9 @@ arrival=$(awk 'NR == FNR { final = $2; next }
 # carries its real current. Every sign is 0.
 #
 # Each operating point of the driver costs about 12 CPU s of gmin stepping,
-# so the static levels come from points the run needs anyway. The DC sweep
+# so the static levels come from points the run needs anyway. The direct
+# Newton attempt ahead of gmin stepping never converges on the driver and
+# only costs iterations, so noopiter leaves it out. The DC sweep
 # takes every data source at its DC value (data 0) and sweeps the offset
 # code's low bits and top bit (codes 0, 31, 32 and 63). The transient's own
 # operating point takes the sources at their time-0 value (data 1, code 32).
@@ -178,6 +180,7 @@ rfn   rxn vrx 50
 cfp   rxp 0 200f
 cfn   rxn 0 200f
 
+.options noopiter
 .control
 dc vclow 0 $vdd $vdd vc5 0 $vdd $vdd
 let pad = 1e3 * (v(txp) - v(txn))
@@ -271,7 +274,7 @@ cwn  in 0  10f
 .ends pairload
 xload yp yn vcc nbias  pairload
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu noopiter
 .tran 1p 0.85n
 
 .control
@@ -303,10 +306,11 @@ awk 'BEGIN { print "# code  even_minus_odd_ps" } $1 == "DCC" { print $2, $3 }' d
 # Each path bench prints its gain and its threshold (the residual at which
 # the StrongARM flips) in both swap states, and the model reads all four.
 # The kit models and cells follow the title line, in place of any include
-# of the files that signoff writes for a deck bench.
+# of the files that signoff writes for a deck bench. KLU solves these decks
+# in about three quarters of the sparse solver's time.
 for path in duty ofs; do
     awk -v header="$header" -v netlist="$netlist" '
-        NR == 1 { print; print ".include " header; print ".include " netlist; next }
+        NR == 1 { print; print ".include " header; print ".include " netlist; print ".options klu noopiter"; next }
         /^\.include +(header|cells)\.spice/ { next }
         { print }' "$root/benches/blocks/${path}_sense_tb.sp" > "${path}_sense.sp"
     run_deck "${path}_sense"
