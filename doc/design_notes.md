@@ -83,7 +83,7 @@ With long steps the default reltol leaves errors of a few mV at pads that sit ne
 
 The ten mismatch samples of the rows were run once with this bench (`signoff sim benches/tapdac.toml tapdac --corner typical -j 2`). Both rows were met on the schematic in every sample, with a largest DNL of 0.103 to 0.206 LSB (0.031 LSB sigma, worst in sample 5), a largest INL of 0.062 to 0.109 LSB, and every tap monotonic. The LSBs of the four 6 mA taps spread from 188.6 to 204.7 uA over the samples, the main tap's from 619.2 to 684.0 uA and post1's from 381.5 to 403.0 uA. A sample cost 140 to 171 CPU s with mismatch and 144 CPU s without, against about 7200 s for the DC sweep but above the 30 CPU s a sample that the bench's 5 CPU minutes allow.
 
-**Gear steps settle the thermal nodes.** The long steps of the table above failed because the trapezoidal rule rings on each HBT's thermal node when the step is much longer than its 4.9 ns time constant, and the error dies out slowly. Gear integration damps that node within a few steps instead. The bench now uses gear with a 20 ns step limit and KLU, and keeps the 40 ns hold, the 20 ps edges and the read at the end of each state. An edge of 2 ns in place of 20 ps stopped on a time step too small at 3.2 us (state 80, sample 1), so the edges stay at 20 ps. Against the 1 ns trapezoidal bench (revision e3d99ab, `signoff sim benches/tapdac.toml tapdac --corner typical --samples 2 -j 1`, 56.3 CPU s in sample 1) the levels of samples 1 and 2 agree within 0.016 LSB at every state and the steps within 0.023 LSB. The largest DNL moves from 0.1483 to 0.1448 LSB in sample 1 and from 0.1443 to 0.1339 LSB in sample 2, and every tap stays monotonic. The ten samples (`signoff sim signoff/glowtap.toml tapdac --corner typical --samples 10 -j 2`, revision d7aefb5) meet both rows with a largest DNL of 0.102 to 0.209 LSB (0.031 LSB sigma, worst in sample 5, post1 at code 16), a largest INL of 0.060 to 0.107 LSB, and every tap monotonic. A sample costs 21.2 to 23.9 CPU s in ngspice and the whole command 224.9 CPU s, so the bench runs in signoff/glowtap.toml with the other rows. The old bench cost 56.3 CPU s in sample 1 on the same machine on the same day, against the 140 to 171 CPU s recorded above, so these figures grow by a similar ratio when every core is busy, as in CI.
+**Gear steps settle the thermal nodes.** The long steps of the table above failed because the trapezoidal rule rings on each HBT's thermal node when the step is much longer than its 4.9 ns time constant, and the error dies out slowly. Gear integration damps that node within a few steps instead. The bench now uses gear with a 20 ns step limit and KLU, and keeps the 40 ns hold, the 20 ps edges and the read at the end of each state. Longer edges would save time points after each edge but stop the run. An edge of 2 ns stopped on a time step too small at 3.2 us (state 80, sample 1), and edges of 500 ps, which cut the Newton iterations by 8 %, stopped the same way 15 ps into an edge in 5 of the 10 samples (`signoff sim signoff/glowtap.toml tapdac --corner typical --samples 10 -j 1` with edge_ps set to 500), so the edges stay at 20 ps. Against the 1 ns trapezoidal bench (revision e3d99ab, `signoff sim benches/tapdac.toml tapdac --corner typical --samples 2 -j 1`, 56.3 CPU s in sample 1) the levels of samples 1 and 2 agree within 0.016 LSB at every state and the steps within 0.023 LSB. The largest DNL moves from 0.1483 to 0.1448 LSB in sample 1 and from 0.1443 to 0.1339 LSB in sample 2, and every tap stays monotonic. The ten samples (`signoff sim signoff/glowtap.toml tapdac --corner typical --samples 10 -j 2`, revision d7aefb5) meet both rows with a largest DNL of 0.102 to 0.209 LSB (0.031 LSB sigma, worst in sample 5, post1 at code 16), a largest INL of 0.060 to 0.107 LSB, and every tap monotonic. A sample costs 21.2 to 23.9 CPU s in ngspice and the whole command 224.9 CPU s, so the bench runs in signoff/glowtap.toml with the other rows. The old bench cost 56.3 CPU s in sample 1 on the same machine on the same day, against the 140 to 171 CPU s recorded above, so these figures grow by a similar ratio when every core is busy, as in CI.
 
 **Driver pairs past peak density at the VCE floor (open).** The pair sizes were chosen against the fT table at VCE = 1 V, where the peak-fT current is 2.28 mA per Nx. Read at the design floor of 0.4 V, the peak falls to 1.36 to 1.41 mA per Nx, so the pairs at 1.55, 1.72 and 2.06 mA per Nx run past it there (259 to 331 GHz, against 386 to 411 GHz at 0.8 V). An on pair comes near that floor only with most of the 24 mA on one side at the slow corner. The short-channel eye is met at every corner with these sizes (driver bench, `signoff sim signoff/glowtap.toml driver` at each locked corner), and the sizes are kept until the Nx rule of the architecture is applied to the driver as a whole.
 
