@@ -134,6 +134,8 @@ DECK
 # integration damps the thermal nodes within a few steps of up to 20 ns,
 # where the trapezoidal rule rings on them and needs 1 ns steps. KLU costs
 # about a quarter less an iteration than the sparse solver on this circuit.
+# The code edges stay at 20 ps, because edges of 500 ps and longer stopped
+# some samples on a time step too small.
 # The drop at txp is tap 2p's current times the output resistance and the
 # drop at txn is tap 2p + 1's. DNL and INL are ratios of drops, so that
 # resistance cancels, and the supply current of vccd only scales the LSB
