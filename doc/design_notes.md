@@ -185,7 +185,7 @@ The two 4 ps runs took the same 7680 time points, and their CPU times differ by 
 
 **Model bench over its CPU budget (open).** The model bench costs 215.3 CPU s at the typical corner (`make model CHANNEL=long SEED=3`) and 280.0 CPU s at the slow corner (`signoff sim signoff/glowtap.toml model --corner slow`), against 3 CPU minutes a corner. At the slow corner the duty and offset sense path benches take 160 CPU s of it, and the tap-step deck 96 CPU s. In a run of that deck by hand at the typical corner, the four points of the offset DC sweep took about half of it. The tap spacing was cut from 1.0 to 0.5 ns and the transient now ends one spacing after the last tap's arrival, which shortens it from 7.4 to 4.4 ns of simulated time at the long channel.
 
-**Solver settings of the model bench's decks.** At the slow corner the duty sense path deck takes about half of the bench, the tap-step deck 30 %, and the offset sense path, the dcc curve and the channel step the rest. The duty sense deck spends its time in 8181 time points (typical corner) across four complete sense paths, whose StrongARMs alone hold 188 PSP devices. Its 4 ps step limit stays, because 8 ps moved both thresholds by 0.32 ps at the typical corner. The tap-step deck spends two thirds (typical) to three quarters (slow) of its Newton iterations in its five operating points (the four DC sweep points and the transient's own), each solved by dynamic gmin stepping after a direct attempt that never converges. The sense path decks and the dcc curve now use KLU, and every deck skips the direct attempt (noopiter). KLU made the tap-step deck's operating points dearer, so that deck keeps the sparse solver. The model's figures are unchanged at all four corners, except that the pad offsets print -0.000 in place of 0.000 at the typical corner. Two runs of each revision taken in turn at the slow corner, with the machine loaded by other runs (`signoff sim signoff/glowtap.toml model --corner slow -j 1`), cost 146.4 and 140.1 CPU s before (revision dffa16c) and 108.5 and 117.4 CPU s after (revision 0b1cce8), a cut of about a fifth. The same bench cost 90.9 to 105.0 CPU s a corner on revision dffa16c with the machine less loaded, against 210 to 275 in the fresh-clone CI run, so its CI figure scales with the load and is not yet measured with these settings.
+**Solver settings of the model bench's decks (open).** At the slow corner the duty sense path deck takes about half of the bench, the tap-step deck 30 %, and the offset sense path, the dcc curve and the channel step the rest. The duty sense deck spends its time in 8181 time points (typical corner) across four complete sense paths, whose StrongARMs alone hold 188 PSP devices, and three quarters of it in device evaluation. Its 4 ps step limit stays, because 8 ps moved both thresholds by 0.32 ps at the typical corner. The tap-step deck spends two thirds (typical) to three quarters (slow) of its Newton iterations in its five operating points (the four DC sweep points and the transient's own), each solved by dynamic gmin stepping after a direct attempt that never converges. The sense path decks and the dcc curve now use KLU, and every deck skips the direct attempt (noopiter). In the duty sense deck at the typical corner KLU cuts the factor and solve time from 8.7 to 3.1 s of 43.5 s, and noopiter drops 9 % of the tap-step deck's iterations. KLU gains nothing on the small dcc curve matrix and made the tap-step deck's operating points dearer, so that deck keeps the sparse solver. The model's figures are unchanged at all four corners, except that the pad offsets print -0.000 in place of 0.000 at the typical corner. Runs of each revision taken in turn on the loaded machine scatter too widely to show a cut of that size: two at the slow corner (`signoff sim signoff/glowtap.toml model --corner slow -j 1`) cost 146.4 and 140.1 CPU s before (revision dffa16c) and 108.5 and 117.4 CPU s after (revision 0b1cce8), and one pair at the typical corner with seed 3 cost 110.9 and 109.5 CPU s. The cut that does not depend on the load is about a tenth of the bench. The same bench cost 90.9 to 105.0 CPU s a corner on revision dffa16c with the machine less loaded, against 210 to 275 in the fresh-clone CI run, so its CI figure scales with the load and stays over the 180 CPU s budget.
 
 ## 9 Sense path
 
