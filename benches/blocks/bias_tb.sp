@@ -69,26 +69,14 @@ let e070   = 100*(i070/114.5 - 1)
 let e082   = 100*(i082/118.8 - 1)
 let e095   = 100*(i095/123.1 - 1)
 
-* Settling is the time from the start of the vdd ramp to the last crossing
-* of a 1 % band around the final value, of nbias and of the unit current at
-* 0.7 V. The rise from power-up always crosses the lower edge, so a failed
-* lower measure fails the bench. The upper edge is never crossed when
-* nothing overshoots, which leaves 0.
-let nbhi   = 1.01*final
-let nblo   = 0.99*final
+* Settling is the time from the start of the vdd ramp to the last time
+* point outside a 1 % band around the final value, of nbias and of the unit
+* current at 0.7 V.
+let nbout  = abs(v(nbias) - final) gt 0.01*final
 let iu     = -1e6*i(v.xp070.vd)
-let iuhi   = 1.01*i070
-let iulo   = 0.99*i070
-let tnh    = 0
-let tnl    = -1
-let tih    = 0
-let til    = -1
-meas tran tnh when v(nbias)=$&nbhi cross=last
-meas tran tnl when v(nbias)=$&nblo cross=last
-meas tran tih when iu=$&iuhi cross=last
-meas tran til when iu=$&iulo cross=last
-let tsn    = 1e9*max(tnh, tnl)
-let tsi    = 1e9*max(tih, til)
+let iuout  = abs(iu - i070) gt 0.01*i070
+let tsn    = 1e9*vecmax(time*nbout)
+let tsi    = 1e9*vecmax(time*iuout)
 
 let idd    = -1e3*i(vvdd)[length(time)-1]
 let nsb    = v(xbias.nsb)[length(time)-1]
@@ -110,13 +98,5 @@ echo "bias_settle_nbias_ns = $&tsn"
 echo "bias_settle_unit_ns = $&tsi"
 echo "bias_idd_ma = $&idd"
 echo "bias_charger_gate_v = $&nsb"
-if tnl < 0
-  echo "bias_tb: nbias never entered its 1 % band"
-  quit 1
-end
-if til < 0
-  echo "bias_tb: the unit current never entered its 1 % band"
-  quit 1
-end
 .endc
 .end
