@@ -288,3 +288,34 @@ The latches, muxes, clock buffers, level converters and the duty corrector's out
 **Offset pattern mean and edge timing.** The mean of the 1100 pattern includes the difference of the rising and falling edges at the pads, 1.25 mV per ps at 1 Vppd, which a DC curve does not hold. The offset curve is therefore the DC curve moved onto the pattern's mean at code 32.
 
 **Comparator ramp too fast.** Shortening the comparator's ramp from 16 to 8 sa_clk periods to save CPU time left the filter's lag at about 36 mV, so the up ramp never reached a threshold above zero and 10 of 12 duty runs stopped (typical, six samples). The ramp is back at 16 periods, with a lag of about 18 mV.
+
+## 13 Bias
+
+The bias block sinks the 100 uA reference iref in one tail unit and drives nbias, the gate line of every CML tail, the predriver tails and the driver's tail references. A copy loop holds its scale-up mirror at equal drain voltages, and a 100-unit diode drives nbias. Block figures come from the block testbench (`make block NAME=bias CORNER=c` at the locked corners, `signoff sim signoff/crossed.toml block -D block=bias --corner c` at the crossed ones). It loads nbias with 2400 tail units (about 100 pF) whose drains rise with vcc, and prints the unit current at six tail VDS values against the typical column of the tail mirror table, and the time from the start of the vdd ramp to the last time point outside a 1 % band. Figures of the first block come from the same benches run on the bias block of e3d99ab.
+
+**rppd spread.** The kit's rppd has a sheet resistance of 234, 260 and 286 ohm/sq at bcs, typical and wcs, with a first-order coefficient of 170 ppm/K and a second-order one of 0.4 ppm/K² about 27 C. Its body therefore moves from -10.4 % (bcs, 0 C) to +11.9 % (wcs, 110 C), and the head resistance moves less. That is inside the ±15 % band of the internal swings, so a tail current that holds its design value at every corner is the fix, and a current that follows 1/rppd is not needed. It leaves 3 to 4.6 % of the band for the current and for everything else.
+
+**Mirror spread (bias_mirror_spread).** The first block copied iref from a diode at VDS = VGS into a 20-unit NMOS whose drain sat on the PMOS mirror's diode, at vdd less one PMOS VSG. That drain sat below the reference's at ss MOS and some 0.2 V above it at ff MOS, so the unit current at 0.7 V of VDS came out -7.3 % at slow, +8.8 % at fast, -8.5 % at cold and +8.2 % at ff MOS, wcs, 2.625 V and 110 C against typical. An NMOS cascode on that drain would need the PMOS diode some 0.2 V higher than ss MOS allows at 1.14 V. A pseudo-differential pair now compares a copy diode q with the reference and sets the gates of every PMOS source. At balance both pair devices sit at the PMOS diode voltage, so q equals the reference voltage to within the pair's matching, and the output PMOS, whose drain nbias sits within 3 mV of q, copies it exactly. The unit current at 0.7 V now stays within -2.8 % and +2.8 % of its typical value over the locked and crossed corners, and within -3.6 % and +3.6 % over all six tail VDS values from 0.42 to 0.95 V. The rest is the unit's own gain from VGS to the tails' VDS, which moves with threshold voltage.
+
+**Internal swings with the copy loop.** The table below gives the headroom bench (`make headroom CORNER=c`) with the first bias block and with the copy loop.
+
+| corner | latch swing (V) | mux swing (V) | clock driver swing (V) | predriver swing max (V) | CML VCE min (V) |
+|---|---|---|---|---|---|
+| typical, first block | 0.2411 to 0.2611 | 0.2446 to 0.2606 | 0.2958 to 0.3146 | 0.3378 | 0.4394 |
+| typical, copy loop | 0.2402 to 0.2599 | 0.2435 to 0.2598 | 0.2948 to 0.3124 | 0.3387 | 0.4471 |
+| slow, first block | 0.2192 to 0.2422 | 0.2178 to 0.2411 | 0.2688 to 0.2775 | 0.3174 | 0.4057 |
+| slow, copy loop | 0.2325 to 0.2582 | 0.2323 to 0.2570 | 0.2934 to 0.3065 | 0.3308 | 0.3910 |
+| fast, first block | 0.2566 to 0.2732 | 0.2615 to 0.2764 | 0.3138 to 0.3370 | 0.3521 | 0.4384 |
+| fast, copy loop | 0.2430 to 0.2576 | 0.2476 to 0.2610 | 0.2928 to 0.3127 | 0.3356 | 0.4612 |
+| cold, first block | 0.2291 to 0.2531 | 0.2311 to 0.2537 | 0.2707 to 0.2853 | 0.3156 | 0.4868 |
+| cold, copy loop | 0.2382 to 0.2641 | 0.2407 to 0.2639 | 0.2851 to 0.3039 | 0.3340 | 0.4662 |
+
+The predriver now swings at most 0.3356 V at fast against 0.345 V. The swings at slow and cold read low with the first block although rppd is 9 to 11 % high there, because the wcs passives also slow every stage and the swing is read over 100 ps bits. The level converter swings 0.2454 to 0.2776 V and the duty corrector 0.2465 to 0.2557 V over the four corners. lv_voltage_max is unchanged (1.2868 V at typical, 1.3402 V at fast). The launch bench still meets its swing, with 1186.6 mVppd at slow and 978.7 mVppd at fast (`make driver CHANNEL=none CORNER=c`).
+
+**Tree mux VCE at hot corners (open).** With the tail current at its design value when hot, the select HBT of the first 2.5 GHz tree mux (xtree.xr2_0.xsel.xq2) falls to 0.391 V of VCE at slow and 0.392 V at ss MOS, bcs, 2.625 V and 110 C, against 0.4 V, where the first block's current, about 7 % low at ss MOS and 110 C, had left 0.4057 and 0.405 V (headroom bench, slow and crossed). The larger swing of the latches ahead of it lowers the mux's data levels, and VBE is near 0.71 V at 110 C. The fix belongs to the tree's level plan, a larger shift of the 2.5 GHz select net or a smaller tree swing, and not to the bias.
+
+**Swings at the crossed corners (open).** `signoff sim signoff/crossed.toml headroom --corner c` gives the figures below. At ss MOS with bcs passives, 1.14 V and 0 C every swing now meets its band (latch 0.2201 V, mux 0.2178 V, clock driver 0.2564 V, level converter 0.2219 V, duty corrector 0.2168 V, against 0.2115, 0.2093, 0.2432, 0.2101 and 0.2050 V with the first block). At ff MOS with wcs passives and 2.625 V the swings stay up to 2 % over the band: latch 0.2934 V, mux 0.2920 V, clock driver 0.3508 V and duty corrector 0.2876 V at 0 C (0.3093, 0.3067, 0.3765 and 0.3084 V with the first block), and clock driver 0.3478 V, level converter 0.3095 V and duty corrector 0.2909 V at 110 C. At ss MOS with bcs passives, 1.14 V and 110 C the mux swings 0.2037 V against 0.2125 V. Those corners pair rppd 9 to 12 % off with the unit's residual 2.3 to 2.8 % in the same direction, and with the tails' VDS, which follows vcc and VBE and not the bias. The clock driver spans 0.2564 to 0.3508 V between the two 0 C crossings, more than the 30 % band, so only a smaller residual can bring both within it. The smallest CML VCE stays 0.3328 V at ff MOS, wcs, 2.625 V and 110 C.
+
+**Bias settling (bias_settling).** After the start-up let go near 0.40 V, the 20-unit diode brought nbias in with a time constant of several ns, and nbias entered its 1 % band only 3.96, 9.55, 12.0 and 13.3 ns after the vdd ramp began at slow, cold, typical and fast. The output diode is now 100 units at 10.3 mA, some 93 mS against about 100 pF. The start-up charger compares two units on nbias with 1.4 units of the loop's own PMOS current, so it lets go at some 70 % of the final unit current at every corner, where the old threshold was an absolute 0.40 V. nbias now enters its 1 % band after 2.53, 2.53, 3.00 and 3.20 ns at typical, slow, fast and cold, and after 4.42 ns at most over the crossed corners (ff MOS, 1.14 V, 110 C). The unit current at 0.7 V enters its own 1 % band after 3.13, 6.41, 4.39 and 4.15 ns, the slow corner last because the copy loop's PMOS gate line settles with about 1.5 ns. The block draws 12.7 to 13.1 mA from vdd against 3.9 to 4.5 mA before. The lane at the slow corner now gives 225.67 mV of eye height against 253.48 mV from the model, 12.32 % apart against 32.59 % before, and 45.54 pJ/bit (`make lane CORNER=slow`).
+
+**Variants not adopted.** A replica tail at about 0.7 V of VDS in the iref branch, with a source follower from its drain onto nbias and a diode of 40 to 120 units under it, held the unit current at the replica's VDS but not at the tails', because the follower's VGS moved the replica's drain with process and temperature by about as much as the first block's error. It also settled no faster than the 20-unit diode, because the loop integrates the replica's 1 mS on the iref node and the vdd ramp coupled the follower's gate far above its final value. A replica held at a divided vdd by the same pseudo-differential pair left an offset of several mV between the pair's gates, because the pair then runs at a density unrelated to its PMOS loads, and the resistor that sets the replica's node turned it into a current error of several %. Both were run in the block testbench's deck outside the make targets and dropped. A replica at the tails' VDS without those offsets would remove the residual, for example one whose drain an NMOS cascode holds from a bias taken off vcc, which the block has no pin for.
