@@ -20,7 +20,7 @@ xmr  iref iref gnd gnd  sg13_lv_nmos w=10u l=0.5u
 * carries the reference at VDS = VGS and the copy at vdd - VSG, which moved
 * the tail current from -8.5 % to +8.8 % over the locked corners.
 xs1  e  iref gnd gnd  sg13_lv_nmos w=10u l=0.5u m=8
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 8 units at 100 uA, gm/ID 9 /V at 0.45 V (lv_gmid.txt)
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 8 units at 100 uA, gm/ID about 10 /V at 0.43 V (lv_gmid.txt)
 xs2  l2 q gnd gnd  sg13_lv_nmos w=10u l=0.5u m=8
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ as xs1
 xl2  l2 l2 vdd vdd  sg13_lv_pmos w=10u l=0.5u m=8
@@ -35,12 +35,12 @@ xmq  q  q gnd gnd  sg13_lv_nmos w=10u l=0.5u m=8
 * Output. xpo sees the same VSD as xpq because nbias and q are diodes at
 * nearly the same density. The 3 % ratio keeps nbias at 0.427 V at the
 * typical corner, the value the tail sizes of every cell were read at.
-* The 100-unit diode sets the settling of the tail gates, about 100 pF,
-* to some 1.5 ns.
+* The 100-unit diode settles the tail gates, about 100 pF, with a time
+* constant of about 1 ns.
 xpo  nbias e vdd vdd  sg13_lv_pmos w=10u l=0.5u m=103
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 10.3 mA, 103 units against the 100 of xmd
 xmd  nbias nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=100
-+    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 103 uA a unit, gm/ID 9 /V, 93 mS on nbias (lv_gmid.txt)
++    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 103 uA a unit, gm/ID about 10 /V, some 100 mS on nbias (lv_gmid.txt)
 
 * Start-up. While nbias is low, xt1 cannot hold ns down against xl4, which
 * carries 1.4 units of the loop current, so nsb stays low and the PMOS
@@ -61,7 +61,7 @@ xmip nsb ns vdd vdd  sg13_lv_pmos w=12u l=0.13u
 xpch nbias nsb vdd vdd  sg13_lv_pmos w=20u l=0.13u m=8
 +    ad=6.8p as=6.8p pd=40.68u ps=40.68u          $ about 26 mA (165 uA/um) into the tail gates while nsb is low
 xpci iref nsb vdd vdd  sg13_lv_pmos w=0.3u l=0.5u
-+    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ some 30 uA beside iref into the 9 reference gates, small to limit overshoot
++    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ some 15 uA beside iref into the 9 reference gates, small to limit overshoot
 cwns ns    gnd  2f                                $ wire estimate
 cwnsb nsb  gnd  5f                                $ wire estimate
 

@@ -316,6 +316,6 @@ The predriver now swings at most 0.3356 V at fast against 0.345 V. The swings at
 
 **Swings at the crossed corners (open).** `signoff sim signoff/crossed.toml headroom --corner c` gives the figures below. At ss MOS with bcs passives, 1.14 V and 0 C every swing now meets its band (latch 0.2201 V, mux 0.2178 V, clock driver 0.2564 V, level converter 0.2219 V, duty corrector 0.2168 V, against 0.2115, 0.2093, 0.2432, 0.2101 and 0.2050 V with the first block). At ff MOS with wcs passives and 2.625 V the swings stay up to 2 % over the band: latch 0.2934 V, mux 0.2920 V, clock driver 0.3508 V and duty corrector 0.2876 V at 0 C (0.3093, 0.3067, 0.3765 and 0.3084 V with the first block), and clock driver 0.3478 V, level converter 0.3095 V and duty corrector 0.2909 V at 110 C. At ss MOS with bcs passives, 1.14 V and 110 C the mux swings 0.2037 V against 0.2125 V. Those corners pair rppd 9 to 12 % off with the unit's residual 2.3 to 2.8 % in the same direction, and with the tails' VDS, which follows vcc and VBE and not the bias. The clock driver spans 0.2564 to 0.3508 V between the two 0 C crossings, more than the 30 % band, so only a smaller residual can bring both within it. At the crossings that the crossed swing rows leave out, the level converter reaches 0.2978 V at ff MOS, wcs, 1.14 V and 110 C and 0.2914 V at ss MOS, wcs, 2.625 V and 110 C, and the predriver, which has no row at the crossings, swings up to 0.3783 V at ff MOS, wcs, 2.625 V and 0 C against 0.345 V.
 
-**Bias settling (bias_settling).** After the start-up let go near 0.40 V, the 20-unit diode brought nbias in with a time constant of several ns, and nbias entered its 1 % band only 3.96, 9.55, 12.0 and 13.3 ns after the vdd ramp began at slow, cold, typical and fast. The output diode is now 100 units at 10.3 mA, some 93 mS against about 100 pF. The start-up charger compares two units on nbias with 1.4 units of the loop's own PMOS current, so it lets go at some 70 % of the final unit current at every corner, where the old threshold was an absolute 0.40 V. nbias now enters its 1 % band after 2.53, 2.53, 3.00 and 3.20 ns at typical, slow, fast and cold, and after 4.42 ns at most over the crossed corners (ff MOS, 1.14 V, 110 C). The unit current at 0.7 V enters its own 1 % band after 3.13, 6.41, 4.39 and 4.15 ns, the slow corner last because the copy loop's PMOS gate line settles with about 1.5 ns. The block draws 12.7 to 13.1 mA from vdd against 3.9 to 4.5 mA before. The lane at the slow corner now gives 225.67 mV of eye height against 253.48 mV from the model, 12.32 % apart against 32.59 % before, and 45.54 pJ/bit (`make lane CORNER=slow`).
+**Bias settling (bias_settling).** After the start-up let go near 0.40 V, the 20-unit diode brought nbias in with a time constant of several ns, and nbias entered its 1 % band only 3.96, 9.55, 12.0 and 13.3 ns after the vdd ramp began at slow, cold, typical and fast. The output diode is now 100 units at 10.3 mA, some 100 mS against about 100 pF. The start-up charger compares two units on nbias with 1.4 units of the loop's own PMOS current, so it lets go at some 70 % of the final unit current at every corner, where the old threshold was an absolute 0.40 V. nbias now enters its 1 % band after 2.53, 2.53, 3.00 and 3.20 ns at typical, slow, fast and cold, and after 4.42 ns at most over the crossed corners (ff MOS, 1.14 V, 110 C). The unit current at 0.7 V enters its own 1 % band after 3.13, 6.41, 4.39 and 4.15 ns, the slow corner last because the copy loop's PMOS gate line settles with about 1.5 ns. The block draws 12.7 to 13.1 mA from vdd against 3.9 to 4.5 mA before. The lane at the slow corner now gives 225.67 mV of eye height against 253.48 mV from the model, 12.32 % apart against 32.59 % before, and 45.54 pJ/bit (`make lane CORNER=slow`).
 
 **Variants not adopted.** A replica tail at about 0.7 V of VDS in the iref branch, with a source follower from its drain onto nbias and a diode of 40 to 120 units under it, held the unit current at the replica's VDS but not at the tails', because the follower's VGS moved the replica's drain with process and temperature by about as much as the first block's error. It also settled no faster than the 20-unit diode, because the loop integrates the replica's 1 mS on the iref node and the vdd ramp coupled the follower's gate far above its final value. A replica held at a divided vdd by the same pseudo-differential pair left an offset of several mV between the pair's gates, because the pair then runs at a density unrelated to its PMOS loads, and the resistor that sets the replica's node turned it into a current error of several %. Both were run in the block testbench's deck outside the make targets and dropped. A replica at the tails' VDS without those offsets would remove the residual, for example one whose drain an NMOS cascode holds from a bias taken off vcc, which the block has no pin for.
