@@ -318,4 +318,6 @@ The predriver now swings at most 0.3356 V at fast against 0.345 V. The swings at
 
 **Bias settling (bias_settling).** After the start-up let go near 0.40 V, the 20-unit diode brought nbias in with a time constant of several ns, and nbias entered its 1 % band only 3.96, 9.55, 12.0 and 13.3 ns after the vdd ramp began at slow, cold, typical and fast. The output diode is now 100 units at 10.3 mA, some 100 mS against about 100 pF. The start-up charger compares two units on nbias with 1.4 units of the loop's own PMOS current, so it lets go at some 70 % of the final unit current at every corner, where the old threshold was an absolute 0.40 V. nbias now enters its 1 % band after 2.53, 2.53, 3.00 and 3.20 ns at typical, slow, fast and cold, and after 4.42 ns at most over the crossed corners (ff MOS, 1.14 V, 110 C). The unit current at 0.7 V enters its own 1 % band after 3.13, 6.41, 4.39 and 4.15 ns, the slow corner last because the copy loop's PMOS gate line settles with about 1.5 ns. The block draws 12.7 to 13.1 mA from vdd against 3.9 to 4.5 mA before. The lane at the slow corner now gives 225.67 mV of eye height against 253.48 mV from the model, 12.32 % apart against 32.59 % before, and 45.54 pJ/bit (`make lane CORNER=slow`).
 
+**Other benches with the copy loop.** The lane at typical gives 213.40 mV of eye height against 237.59 mV from the model (11.34 %), 47.26 ps of tap mux margin and 50.94 pJ/bit (`make lane CORNER=typical`), and at slow 40.44 ps of margin. The short-channel driver bench keeps 804.67 and 683.03 mV of eye at slow and fast (`signoff sim signoff/glowtap.toml driver --corner c`), the model bench at slow gives 56.59 ps of duty range and 2.362 us of bring-up, the crossed launch bench gives 918.1 to 1267 mVppd at its four crossings, and the crossed duty corrector range is 35.7 ps or more at all 13 crossings. The duty, offset and duty drift benches were not run.
+
 **Variants not adopted.** A replica tail at about 0.7 V of VDS in the iref branch, with a source follower from its drain onto nbias and a diode of 40 to 120 units under it, held the unit current at the replica's VDS but not at the tails', because the follower's VGS moved the replica's drain with process and temperature by about as much as the first block's error. It also settled no faster than the 20-unit diode, because the loop integrates the replica's 1 mS on the iref node and the vdd ramp coupled the follower's gate far above its final value. A replica held at a divided vdd by the same pseudo-differential pair left an offset of several mV between the pair's gates, because the pair then runs at a density unrelated to its PMOS loads, and the resistor that sets the replica's node turned it into a current error of several %. Both were run in the block testbench's deck outside the make targets and dropped. A replica at the tails' VDS without those offsets would remove the residual, for example one whose drain an NMOS cascode holds from a bias taken off vcc, which the block has no pin for.
