@@ -16,9 +16,10 @@ xmr  iref iref gnd gnd  sg13_lv_nmos w=10u l=0.5u
 * Copy loop. The pair compares the copy diode q with the reference, and its
 * output e sets every PMOS source of the block. Both pair devices sit at the
 * PMOS diode voltage when the loop is balanced, so q equals the reference
-* voltage and xmq carries exactly 8 x iref. A plain NMOS-to-PMOS mirror
-* carries the reference at VDS = VGS and the copy at vdd - VSG, which moved
-* the tail current from -8.5 % to +8.8 % over the locked corners.
+* voltage and xmq carries 8 x iref to within the pair's matching. A plain
+* NMOS-to-PMOS mirror carries the reference at VDS = VGS and the copy at
+* vdd - VSG, which moved the tail current from -8.5 % to +8.8 % over the
+* locked corners.
 xs1  e  iref gnd gnd  sg13_lv_nmos w=10u l=0.5u m=8
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ 8 units at 100 uA, gm/ID about 10 /V at 0.43 V (lv_gmid.txt)
 xs2  l2 q gnd gnd  sg13_lv_nmos w=10u l=0.5u m=8
