@@ -11,11 +11,13 @@ BLOCK_OUT    := build/blocks
 # One block: make block NAME=dcc CORNER=slow
 # ----------------------------------------------------------------------------
 
+# SAMPLES=N draws the kit's mismatch in N samples with fixed seeds
+
 block:
 	@test -n "$(NAME)" || { echo "block: give NAME, as in make block NAME=dcc CORNER=slow" >&2; exit 1; }
 	@test -f benches/blocks/$(NAME)_tb.sp || { echo "block: benches/blocks/$(NAME)_tb.sp is missing" >&2; exit 1; }
 	signoff sim -j 1 $(BLOCK_CONFIG) block -D block=$(NAME) --corner $(CORNER) \
-	    --out $(BLOCK_OUT)/$(NAME)/$(CORNER)
+	    $(if $(SAMPLES),--samples $(SAMPLES)) --out $(BLOCK_OUT)/$(NAME)/$(CORNER)$(if $(SAMPLES),_mismatch)
 
 # ----------------------------------------------------------------------------
 # Drift of a 20 ps duty code from the cold to the slow corner
