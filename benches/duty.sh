@@ -83,9 +83,11 @@ DECK
 sed 's/ rp rn / rep_p rep_n /' sense_head.sp > sense_head_idle.sp
 
 cat > sense_tail.sp <<'DECK'
-* filter, followers and comparator, each decision loaded by a synchroniser flop
+* filter, preamplifier, followers and comparator, each decision loaded by a
+* synchroniser flop
 xflt  rp rn fp fn 0  sense_filter
-xsh   fp fn sap san vcc 0 nbias  sense_shift
+xpre  fp fn ap an vcc 0 nbias  preamp
+xsh   ap an sap san vcc 0 nbias  sense_shift
 xsa   sap san saclk cmp vld vdd 0  strongarm
 xfcmp cmpq cklo cmp hi vdd 0  sg13g2_dfrbpq_1
 xfvld vldq cklo vld hi vdd 0  sg13g2_dfrbpq_1

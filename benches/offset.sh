@@ -91,11 +91,12 @@ done
 # in this order. The comparator deck adds the comparator after them and the
 # driver deck the driver, so each device has one draw in every deck it is in.
 cat > sense_head.sp <<'DECK'
-* bias, filter on the pads, swap and followers
+* bias, filter on the pads, swap, preamplifier and followers
 xbias iref nbias vdd 0  bias
 xflt  txp txn fp fn 0  sense_filter
 xchp  fp fn chop cp cn vcc vdd 0  chopper
-xsh   cp cn sap san vcc 0 nbias  sense_shift
+xpre  cp cn ap an vcc 0 nbias  preamp
+xsh   ap an sap san vcc 0 nbias  sense_shift
 DECK
 
 cat > sense_tail.sp <<'DECK'

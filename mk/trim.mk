@@ -35,16 +35,20 @@ unit: trim-unit
 trim-unit: $(TRIM_TEST)
 	$(TRIM_TEST) $(CPP_CASES)
 
-# Typical corner without mismatch. signoff sim takes a sample count of 0 or
-# at least 2, and the nominal run needs the bench duties named.
+# Typical corner, without mismatch unless SAMPLES is given (make offset
+# SAMPLES=8 JOBS=2). signoff sim takes a sample count of 0 or at least 2,
+# and the nominal run needs the bench duties named.
+TRIM_SAMPLES := $(if $(SAMPLES),$(SAMPLES),0)
+TRIM_JOBS    := $(if $(JOBS),-j $(JOBS))
+
 duty: cpp
-	signoff sim $(CONFIG) duty --corner typical --samples 0 --at duty=45,55
+	signoff sim $(TRIM_JOBS) $(CONFIG) duty --corner typical --samples $(TRIM_SAMPLES) --at duty=45,55
 
 duty-drift: cpp
 	signoff sim $(CONFIG) dutydrift --corner cold
 
 offset: cpp
-	signoff sim $(CONFIG) offset --corner typical --samples 0
+	signoff sim $(TRIM_JOBS) $(CONFIG) offset --corner typical --samples $(TRIM_SAMPLES)
 
 # ----------------------------------------------------------------------------
 # Rules

@@ -50,7 +50,8 @@ rck   sck ck 50
 .subckt path sp sn chop cmp vld vcc vdd gnd nbias ck
 xrep sp sn chop rp rn vcc vdd gnd nbias  duty_replica
 xflt rp rn fp fn gnd  sense_filter
-xshf fp fn ap an vcc gnd nbias  sense_shift
+xpre fp fn bp bn vcc gnd nbias  preamp
+xshf bp bn ap an vcc gnd nbias  sense_shift
 xcmp ap an ck cmp vld vdd gnd  strongarm
 .ends path
 

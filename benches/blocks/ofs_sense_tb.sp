@@ -48,7 +48,8 @@ rck   sck ck 50
 .subckt path pp pn chop cmp vld vcc vdd gnd nbias ck
 xflt pp pn fp fn gnd  sense_filter
 xchp fp fn chop cp cn vcc vdd gnd  chopper
-xshf cp cn ap an vcc gnd nbias  sense_shift
+xpre cp cn bp bn vcc gnd nbias  preamp
+xshf bp bn ap an vcc gnd nbias  sense_shift
 xcmp ap an ck cmp vld vdd gnd  strongarm
 .ends path
 
