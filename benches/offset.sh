@@ -308,9 +308,9 @@ awk '{ line[NR] = $0; c[NR] = $1; r[NR] = $2 }
 
 # Up to the swap the path is the filter and the swap itself, both passive,
 # whose offset and gain in each chop state four operating points give. The
-# followers and comparator after the swap add one offset to both states,
-# which a coarse ramp of the pads with chop = 0 gives. The trimmed code
-# depends on the part ahead of the swap alone.
+# preamplifier, followers and comparator after the swap add one offset to
+# both states, which a coarse ramp of the pads with chop = 0 gives. The
+# trimmed code depends on the part ahead of the swap alone.
 span=200e-3
 step=10e-3
 lead=3

@@ -36,10 +36,11 @@ vch   sch 0  pwl(0 0 10n 0 10.04n {vdd})
 rch   sch chop 50
 
 * ----------------------------------------------------------------------------
-* Device under test and its load, the followers
+* Device under test and its load, the preamplifier and followers
 * ----------------------------------------------------------------------------
 xdut  fp fn chop cp cn vccc vddc 0  chopper
-xshf  cp cn sp sn vcc 0 nbias  sense_shift
+xpre  cp cn bp bn vcc 0 nbias  preamp
+xshf  bp bn sp sn vcc 0 nbias  sense_shift
 
 * ----------------------------------------------------------------------------
 * Run and figures
@@ -62,8 +63,8 @@ echo chopper_gain_chop0 = $&gain0
 echo chopper_gain_chop1 = $&gain1
 echo chopper_offset_mv = $&offset
 
-* chop edge: the follower bases share their charge with the filter's last
-* pole, which takes part of the filter's level, and the filter restores it
+* chop edge: the preamplifier's inputs share their charge with the filter's
+* last pole, which takes part of the filter's level, and the filter restores it
 let loss = abs(vin - in1)
 let dev = abs(vout - out1)
 meas tran kick max loss from=10n to=20n
