@@ -205,9 +205,9 @@ The two 4 ps runs took the same 7680 time points, and their CPU times differ by 
 
 **Systematic replica offset.** With no mismatch the replica reads a select clock of exactly 50 % as -0.02 to 0.07 ps of even/odd difference over the four corners (duty replica bench), the same in both chop states, so the swap leaves it. It is small against the 1.2 ps LSB and is not corrected.
 
-**Comparator common mode over the corners.** The follower output tracks vcc, VBE and rppd, so the comparator's input sits at 0.60 V at the cold corner and 0.95 V at the fast corner with the long preset loaded, and about 0.15 V higher at a pad level 0.15 V below vcc (follower bench). The comparator was checked from 0.58 to 1.1 V. At that level and the fast corner the input peaks at 1.23 V with the kickback, 30 mV under the lv limit. Pads closer to vcc, which a preset summing under about 13 mA would give (both standard presets are near 24 mA), were not run and would take the input past 1.26 V. This bounds the offset loop to presets above that sum until the shift is made to track the pad level.
+**Comparator common mode over the corners.** The follower output tracks vcc, VBE and rppd, so the comparator's input sits at 0.60 V at the cold corner and 0.95 V at the fast corner with the long preset loaded, and about 0.15 V higher at a pad level 0.15 V below vcc (follower bench). The comparator was checked from 0.58 to 1.1 V. At that level and the fast corner the input peaks at 1.23 V with the kickback, 30 mV under the lv limit. Pads closer to vcc, which a preset summing under about 13 mA would give (both standard presets are near 24 mA), were not run and would take the input past 1.26 V. This bounded the offset loop to presets above that sum until the preamplifier below fixed the followers' input level.
 
-**Comparator offset too large for the loop ranges (open).** A mismatch run of the comparator bench (six samples, typical) found its offset far above the input pair's own 2.3 mV, because the latch devices' mismatch reaches the input through a small integration gain, least of all at a high common mode. Three attempts are recorded below, each with the same six seeds.
+**Comparator offset too large for the loop ranges.** A mismatch run of the comparator bench (six samples, typical) found its offset far above the input pair's own 2.3 mV, because the latch devices' mismatch reaches the input through a small integration gain, least of all at a high common mode. Three attempts are recorded below, each with the same six seeds.
 
 | attempt | latch devices | offset at 0.58 V common mode (mV) | offset at 1.1 V common mode (mV) |
 |---|---|---|---|
@@ -215,9 +215,57 @@ The two 4 ps runs took the same 7680 time points, and their CPU times differ by 
 | 2 | 6 um by 0.5 um | 2, 4, -5, 0, -7, -5 | beyond the 16 mV ramp, 9, -6, -1, -1, -13 |
 | 3 | 8 um by 1 um | no decision returned to 0 on the falling ramp in any sample | as at 0.58 V |
 
-The comparator carries attempt 2. The interleaved searches cancel an offset inside the swap only while both searches stay inside the trim range, and the detector range case asks the range to cover the untrimmed error plus four sigma of detector offset. About 5 mV (sigma) at the comparator, with the followers' 1.9 mV, is about 5.8 mV at the pads, so four sigma (23 mV) exceeds the offset loop's 16 mV on its own, and in the duty loop (1.33 mV/ps at the comparator) it takes 16 ps of the 30 ps range. A resistively loaded preamplifier ahead of the comparator, which divides the latch's offset by its gain, is the next step.
+The comparator carries attempt 2. The interleaved searches cancel an offset inside the swap only while both searches stay inside the trim range, and the detector range case asks the range to cover the untrimmed error plus four sigma of detector offset. About 5 mV (sigma) at the comparator, with the followers' 1.9 mV, is about 5.8 mV at the pads, so four sigma (23 mV) exceeds the offset loop's 16 mV on its own, and in the duty loop (1.33 mV/ps at the comparator) it takes 16 ps of the 30 ps range. A resistively loaded preamplifier ahead of the comparator, which divides the latch's offset by its gain, was the fourth attempt and is described below.
 
 **Long latch slows the comparator.** With the 6 um by 0.5 um latch, decisions within about 1 mV of the threshold took up to 1.18 ns to resolve at the cold corner, and at a 312.5 MHz sa_clk two to three of them changed after the read point at the slow and cold corners (comparator bench). The bench now clocks at the logic's 156.25 MHz, where every decision holds through the low half at every corner.
+
+**Preamplifier ahead of the followers.** The fourth attempt at the comparator offset puts a resistively loaded preamplifier (preamp) between the swap and the followers in the offset path, and between the filter and the followers in the duty path. It is an npn13G2 pair of four Nx = 1 instances a side at about 6 uA each, on 13 kohm rppd loads from vcc, with a tail of half a mirror unit under an 18 kohm rppd drop that keeps the device's VDS under 0.98 V. The gain is close to the load drop over VT, about 12, whatever the current. Four more instances a side, with base and emitter tied, neutralise the pair's collector-base capacitance (see the note on the chop edge below). Ahead of the followers it divides the offset of both the followers and the comparator by its gain. Its outputs sit 0.30 to 0.35 V under vcc whatever the pad level, so the followers and the comparator see one level at every preset. An lv MOS pair after the followers was set aside, because its gates would still follow the pad level. The preamplifier bench gives the figures below, with the inputs behind the sense filter at the long preset's pad level (0.31 V under vcc). The comparator peak is taken over that level, 0.15 V under vcc and vcc itself, with the comparator clocked at 625 MHz.
+
+| corner | gain from the pads | gain to the comparator input | output drop under vcc (V) | comparator level (V) | comparator peak (V) | smallest pair VCE (V) | tail VDS (V) | supply (uA) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 11.15 | 10.20 | 0.307 | 0.849 | 0.922 | 0.373 | 0.63 to 0.88 | 47.5 |
+| slow | 8.70 | 8.06 | 0.321 | 0.832 | 0.897 | 0.263 | 0.57 to 0.82 | 44.5 |
+| fast | 12.57 | 11.57 | 0.309 | 0.961 | 1.064 | 0.401 | 0.72 to 0.97 | 53.3 |
+| cold | 11.29 | 9.98 | 0.286 | 0.636 | 0.674 | 0.433 | 0.53 to 0.77 | 40.5 |
+
+The figures come from `make block NAME=preamp CORNER=<corner>`. The systematic offset is under 2 uV at every corner (9 uV with no preset current at the slow corner), and the gain at the other two pad levels is 4 to 12 % higher. The gain from the pads includes the loading of the filter's 19.5 kohm by the pair's input resistance. With no preset current the bases sit at vcc and the pair's VCE falls to 0.26 V at the slow corner, where the gain still reaches 9.8. A mismatch run of the same bench (`make block NAME=preamp CORNER=typical SAMPLES=8`) gave -2.19 to 2.17 mV of offset at the long preset's level (1.41 mV sigma), 1.57 and 1.85 mV sigma for the instances at the other two levels, and -2.05 to 1.88 mV (1.41 mV sigma) with the followers included, referred to the pads. The kit's 10 % area error predicts about 1.8 mV for four instances a side. The comparator's 5 mV (sigma) adds about 0.5 mV at the pads.
+
+**Operating points under mismatch.** The first preamplifier bench drove its inputs from controlled sources and swept their difference in a DC analysis. Under mismatch the first point did not converge (dynamic and true gmin stepping and source stepping all failed at an npn13G2 of the pair, typical, sample 1), and at the slow corner the sweep lost convergence between two points 0.5 mV apart. The inputs are now plain sources, and each of the three points (-4, 0 and +4 mV) is an operating point of its own.
+
+**Preamplifier input held the swap's charge.** The first preamplifier had no neutralisation. Its input capacitance, mostly the pair's collector-base capacitance multiplied by the gain, shares its charge with the filter's last pole at each chop edge. The chopper bench, with the preamplifier and followers as its load, read a kick of 4.22 mV on an 8 mV level (1.95 mV with the followers alone) and a swapped gain of -0.944 over 18 to 20 ns against 0.982 direct, past its bound of 0.95 (typical). The comparator decides 19.2 ns after the edge, and the shortfall follows the previous step's level, so it would have moved the searches' decisions. An npn13G2 with base and emitter tied beside each pair device, from the input to the output in phase, cancels the multiplied part, which gave 2.89 mV, -0.980 against 0.982 and 7.6 ns to settle within 0.1 mV (typical).
+
+**Preamplifier input resistance.** With the tail at one mirror unit (110 uA, 5.8 kohm loads) the pair's input resistance took 5 % of the level across the swap's 7 kohm switches at the slow corner, where the chopper bench read 0.949 and -0.945 against its bound of 0.95. Half a mirror unit with loads of twice the value keeps the gain and doubles the input resistance. The chopper bench (`make block NAME=chopper CORNER=<corner>`) now reads the figures below.
+
+| corner | gain, chop 0 | gain, chop 1 | kick at the chop edge (mV of 8) | settling within 0.1 mV (ns) |
+|---|---|---|---|---|
+| typical | 0.992 | -0.990 | 3.02 | 7.70 |
+| slow | 0.977 | -0.972 | 2.54 | 8.02 |
+| fast | 0.997 | -0.996 | 3.28 | 7.27 |
+| cold | 0.987 | -0.983 | 2.79 | 7.97 |
+
+**Offset loop with the preamplifier.** In `make offset SAMPLES=8 JOBS=2` (typical, 8 samples) every sample ended with error code 0, the offset after the swap lay between -7.18 and 4.98 mV, and the trimmed offset was 0.001 to 0.508 mV. `signoff sim -j 2 signoff/glowtap.toml offset --corner typical --samples 8` on the revision before the preamplifier (e3d99ab) gave -19.8 to 23.6 mV after the swap, error 5 in samples 2 and 7 and 3.16 mV worst. The after-swap figure is read on the bench's coarse ramp (6.25 mV a decision at the pads), so it takes only a few values. The preamplifier enters the head of every deck, so the kit's mismatch draws of the driver, which follows it, changed, and the untrimmed offsets are a new set of eight (-2.36 to 6.40 mV). The first preamplifier, without neutralisation and at the full tail current, had also ended every sample with error code 0 (0.31 mV worst), because the bench holds chop still in each run and does not see the chop edge.
+
+**Duty loop with the preamplifier.** In `make duty SAMPLES=6 JOBS=2` (typical, 6 samples at bench duties of 45 and 55 %) every run ended with error code 0 and the trimmed UI difference was 0.23 to 2.36 ps. The detector offsets that the searches saw were -3.74 to 3.46 ps with chop = 0 and -2.49 to 2.29 ps with chop = 1, against -4.42 to 9.68 ps and -3.44 to 6.62 ps in `signoff sim -j 2 signoff/glowtap.toml duty --corner typical --samples 6 --at duty=45,55` on e3d99ab. The comparator's offset drops out of the mean of the two searches while both stay inside the range, so 11 of the 12 runs ended on the same code as on e3d99ab. In sample 5 at 55 % the loop now ends one code higher (code 40 and 1.34 ps, against code 39 and 0.45 ps). The duty path's draws are unchanged, since the preamplifier sits behind the replica in the comparator deck alone.
+
+**Sense path gain over the corners.** The path benches now read the gain from the pads or the select net to the comparator input through the preamplifier. Their thresholds stay within 0.06 ps and 0.02 mV, and every decision is right.
+
+| corner | offset path gain | duty path gain (mV/ps) | comparator input, one side, offset path (V) | comparator input, one side, duty path (V) |
+|---|---|---|---|---|
+| typical | 9.83 | 14.19 | 0.866 | 0.904 |
+| slow | 7.63 | 11.00 | 0.847 | 0.874 |
+| fast | 11.25 | 16.40 | 0.978 | 1.026 |
+| cold | 9.58 | 13.16 | 0.655 | 0.685 |
+
+The figures come from `make block NAME=ofs_sense CORNER=<corner>` and `make block NAME=duty_sense CORNER=<corner>`. Before the preamplifier the gains were 0.92 and 1.33 mV/ps at typical.
+
+**Cost of the trim benches.** The CPU time of each run below is the user time of the whole command (signoff and every child), on a machine shared with other runs at a load of six to seven on eight cores.
+
+| bench | e3d99ab, CPU s | with the preamplifier, CPU s | bench's own figure a run (cpu_s), with the preamplifier |
+|---|---|---|---|
+| offset, 8 samples | 414.7 | 464.3 | 49.0 to 71.2 |
+| duty, 12 runs | 1026.7 | 977.7 | 63.0 to 116.0 |
+
+The offset bench stays at about 7.7 CPU minutes against its 15. The duty bench took 16.3 CPU minutes against its 15, as it did before the preamplifier (17.1).
 
 ## 10 Testbenches
 
