@@ -147,7 +147,7 @@ echo preamp_comparator_cm_v = $&cmp1
 echo preamp_comparator_peak_v = $&sapk
 
 * Pair VCE and tail VDS. With no preset current the bases sit at vcc and
-* the pair's VCE falls to about 0.25 V at the slow corner, where it still
+* the pair's VCE falls to about 0.26 V at the slow corner, where it still
 * holds its gain.
 let vcemin = 10
 let vcemax = -10
