@@ -91,11 +91,12 @@ done
 # in this order. The comparator deck adds the comparator after them and the
 # driver deck the driver, so each device has one draw in every deck it is in.
 cat > sense_head.sp <<'DECK'
-* bias, filter on the pads, swap and followers
+* bias, filter on the pads, swap, preamplifier and followers
 xbias iref nbias vdd 0  bias
 xflt  txp txn fp fn 0  sense_filter
 xchp  fp fn chop cp cn vcc vdd 0  chopper
-xsh   cp cn sap san vcc 0 nbias  sense_shift
+xpre  cp cn ap an vcc 0 nbias  preamp
+xsh   ap an sap san vcc 0 nbias  sense_shift
 DECK
 
 cat > sense_tail.sp <<'DECK'
@@ -307,9 +308,9 @@ awk '{ line[NR] = $0; c[NR] = $1; r[NR] = $2 }
 
 # Up to the swap the path is the filter and the swap itself, both passive,
 # whose offset and gain in each chop state four operating points give. The
-# followers and comparator after the swap add one offset to both states,
-# which a coarse ramp of the pads with chop = 0 gives. The trimmed code
-# depends on the part ahead of the swap alone.
+# preamplifier, followers and comparator after the swap add one offset to
+# both states, which a coarse ramp of the pads with chop = 0 gives. The
+# trimmed code depends on the part ahead of the swap alone.
 span=200e-3
 step=10e-3
 lead=3
