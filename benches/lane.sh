@@ -217,7 +217,7 @@ DECK
     done
     cat <<DECK
 tran 1p $tstop 0 ${step_ps}p uic
-rusage totiter traniter tranpoints tranaccepted tranrejected trantime
+rusage traniter accept rejected trantime
 wrdata far.txt v(rxp)-v(rxn)
 wrdata sel.txt v(xlane.selp)-v(xlane.seln)
 wrdata chain.txt v(xlane.chp)-v(xlane.chn)
@@ -288,3 +288,13 @@ echo "cpu_s = $cpu"
 echo "model_cpu_s = $model_cpu"
 awk -v c="$cpu" -v t="$tstop" 'BEGIN { printf "cpu_s_per_ns = %.1f\n", c / (t * 1e9) }'
 awk -v c="$cpu" -v b="$bits" 'BEGIN { printf "cpu_s_per_bit = %.2f\n", c / b }'
+
+# Work done by the simulator, which unlike the CPU time does not move with
+# the load on the machine
+awk '/^Transient iterations =/ { it = $4 } /^Accepted timepoints =/ { ok = $4 }
+     /^Rejected timepoints =/ { no = $4 }
+     END {
+        if (it == "" || ok == "" || no == "") { print "lane: no simulator statistics in lane.log" > "/dev/stderr"; exit 1 }
+        printf "time_points = %d\nrejected_steps = %d\nnewton_iterations = %d\n", ok, no, it
+        printf "iterations_per_point = %.2f\n", it / (ok + no)
+     }' lane.log
