@@ -119,22 +119,38 @@ The ten mismatch samples of the rows were run once with this bench (`signoff sim
 
 **Stops at a 10 ps step limit.** With the step limit raised from 4 to 10 ps the lane stopped on a time step too small at 10.77 ns at the typical corner, right after the VBIC thermal limiter received a NaN (make lane, typical, long channel, 172e3f1 with the limit set to 10 ps). The device that ngspice names, xdrv.xt5_4_15, is the last npn13G2 of the netlist and so the first that it checks. A NaN in the solution fails every device, so the name does not locate the fault. With gmin raised from 1 pS to 0.1 nS across every junction the typical run completed, and its figures agree with the 4 ps run within 6 mV of eye height. The slow corner still stopped at 11.0 ns and the fast corner at 6.59 ns in the same way (make lane STEP_PS=10, b97ad7f), and the typical deck with Gear integration stopped at 6.90 ns. The sparse solver in place of KLU stopped at the same 6.593 ns time point at the fast corner, so the NaN comes from a device evaluation after a long step rather than from the factorisation. The bench therefore keeps the 4 ps step limit by default, and the 10 ps limit stays open.
 
-**Start and step limit over the corners.** The long-channel lane was run at every corner at both step limits, and the short channel with its preset at typical, each through `make lane` on the bench of b97ad7f (the default limit aside). The table below gives the outcome and the figures of each run that completed.
+**Start and step limit over the corners.** The long-channel lane was run at every corner at both step limits, and the short channel with its preset at typical, each through `make lane` on the bench of b97ad7f (the default limit aside). It was run again on the benches of e3d99ab and a9e5d91 through the command of `make lane` with a folder of its own for each run, so that two could run at once (`signoff sim signoff/glowtap.toml lane --corner X --out ...` with LANE_STEP_PS set), and its deck was run at other step limits outside the make targets. The table below gives the outcome and the figures of each run that completed. CPU times depend on the load on the machine (see the cost notes below).
 
-| corner, channel | step limit | outcome | bits checked, errors | eye height (mV) | eye width (UI) | mux margin (ps) | retime setup, hold (ps) | energy (pJ/bit) | CPU s, per bit |
-|---|---|---|---|---|---|---|---|---|---|
-| typical, long | 4 ps | completed | 136, 0 | 205.31 | 0.8776 | 48.09 | 109.58, 89.30 | 63.939 | 876.6, 5.48 |
-| slow, long | 4 ps | completed | 136, 0 | 178.47 | 0.8721 | 30.23 | 101.40, 96.96 | 50.977 | 779.8, 4.87 |
-| fast, long | 4 ps | completed | 136, 0 | 215.66 | 0.8769 | 36.52 | 111.15, 87.89 | 78.444 | 1026.9, 6.42 |
-| cold, long | 4 ps | completed | 136, 0 | 181.28 | 0.8737 | 45.21 | 110.80, 87.81 | 51.972 | 985.6, 6.16 |
-| typical, long | 10 ps | completed | 136, 0 | 211.17 | 0.8726 | 48.09 | 109.10, 88.20 | 63.936 | 692.1, 4.33 |
-| slow, long | 10 ps | stopped at 11.0 ns | | | | | | | |
-| fast, long | 10 ps | stopped at 6.59 ns | | | | | | | |
-| cold, long | 10 ps | completed | 136, 0 | 188.44 | 0.8651 | 44.68 | 110.29, 87.08 | 51.970 | 755.0, 4.72 |
-| typical, short | 4 ps | completed | 134, 0 | 721.22 | 0.9807 | 48.13 | 109.53, 89.21 | 63.886 | 738.8, 4.62 |
-| typical, short | 10 ps | completed | 134, 0 | 717.13 | 0.9520 | 48.09 | 108.78, 88.41 | 63.883 | 610.4, 3.81 |
+| bench | corner, channel | step limit | outcome | bits checked, errors | eye height (mV) | eye width (UI) | mux margin (ps) | retime setup, hold (ps) | energy (pJ/bit) | CPU s, per bit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| b97ad7f | typical, long | 4 ps | completed | 136, 0 | 205.31 | 0.8776 | 48.09 | 109.58, 89.30 | 63.939 | 876.6, 5.48 |
+| b97ad7f | slow, long | 4 ps | completed | 136, 0 | 178.47 | 0.8721 | 30.23 | 101.40, 96.96 | 50.977 | 779.8, 4.87 |
+| b97ad7f | fast, long | 4 ps | completed | 136, 0 | 215.66 | 0.8769 | 36.52 | 111.15, 87.89 | 78.444 | 1026.9, 6.42 |
+| b97ad7f | cold, long | 4 ps | completed | 136, 0 | 181.28 | 0.8737 | 45.21 | 110.80, 87.81 | 51.972 | 985.6, 6.16 |
+| b97ad7f | typical, long | 10 ps | completed | 136, 0 | 211.17 | 0.8726 | 48.09 | 109.10, 88.20 | 63.936 | 692.1, 4.33 |
+| b97ad7f | slow, long | 10 ps | stopped at 11.0 ns | | | | | | | |
+| b97ad7f | fast, long | 10 ps | stopped at 6.59 ns | | | | | | | |
+| b97ad7f | cold, long | 10 ps | completed | 136, 0 | 188.44 | 0.8651 | 44.68 | 110.29, 87.08 | 51.970 | 755.0, 4.72 |
+| b97ad7f | typical, short | 4 ps | completed | 134, 0 | 721.22 | 0.9807 | 48.13 | 109.53, 89.21 | 63.886 | 738.8, 4.62 |
+| b97ad7f | typical, short | 10 ps | completed | 134, 0 | 717.13 | 0.9520 | 48.09 | 108.78, 88.41 | 63.883 | 610.4, 3.81 |
+| e3d99ab | typical, long | 4 ps | completed | 136, 0 | 208.66 | 0.8759 | 47.27 | 125.70, 73.24 | 49.337 | 272.3, 1.70 |
+| e3d99ab | fast, long | 10 ps | stopped at 3.99 ns | | | | | | | |
+| a9e5d91 | typical, long | 4 ps | completed | 136, 0 | 208.66 | 0.8759 | 47.27 | 125.70, 73.24 | 49.337 | 451.7, 2.82 |
+| a9e5d91 | slow, long | 4 ps | completed | 136, 0 | 182.53 | 0.8629 | 39.05 | 131.16, 66.85 | 40.378 | 393.1, 2.46 |
+| a9e5d91 | fast, long | 4 ps | completed | 136, 0 | 216.68 | 0.8792 | 38.91 | 121.27, 78.06 | 59.432 | 546.6, 3.42 |
+| a9e5d91 | cold, long | 4 ps | completed | 136, 0 | 184.13 | 0.8705 | 42.63 | 129.66, 69.41 | 40.730 | 504.2, 3.15 |
+| a9e5d91 | typical, long | 6 ps | completed | 136, 0 | 212.33 | 0.8769 | 47.30 | 125.27, 72.96 | 49.337 | 389.1, 2.43 |
+| a9e5d91 | slow, long | 6 ps | completed | 136, 0 | 186.16 | 0.8636 | 38.86 | 131.15, 66.80 | 40.378 | 274.6, 1.72 |
+| a9e5d91 | fast, long | 6 ps | completed | 136, 0 | 222.22 | 0.8815 | 38.86 | 120.48, 77.66 | 59.431 | 438.9, 2.74 |
+| a9e5d91 | cold, long | 6 ps | completed | 136, 0 | 187.50 | 0.8692 | 42.25 | 129.40, 69.31 | 40.730 | 425.0, 2.66 |
+| lane deck of e3d99ab, outside make | slow, long | 8 ps | completed | | | | | | | |
+| lane deck of e3d99ab, outside make | fast, long | 8 ps | stopped at 14.27 ns | | | | | | | |
+| lane deck of e3d99ab, outside make | slow, long | 6 ps | completed | | | | | | | |
+| lane deck of e3d99ab, outside make | fast, long | 6 ps | completed | | | | | | | |
+| e3d99ab, sine clocks | slow, long | 8 ps | stopped at 2.02 ns | | | | | | | |
+| e3d99ab, sine clocks | fast, long | 8 ps | completed | | | | | | | |
 
-The start ran with the long and the short channel at 4 ps, and at 10 ps it fails at the slow and fast corners. The channel netlist that stopped the earlier bench at 1.10 and 1.24 ns is not in the project, so that case was not rerun, and the extracted driver does not exist yet. The tap mux margin misses 40 ps at the slow and fast corners, as with the earlier bench. The slow-corner eye height and energy read low because the bias is still settling in the window (below).
+The start ran with the long and the short channel at 4 ps, and at 10 ps it fails at the slow and fast corners. On the bench of a9e5d91 it ran at every corner at 4 ps, with figures equal to those of the fresh-clone CI run of 24ef5ad to the last digit printed there, and at 8 ps the fast corner stopped inside the window, so the stops are not a fault of the start alone (see the cause below). The rows marked "sine clocks" used the clock sources of the breakpoint note below, which were not committed. The channel netlist that stopped the earlier bench at 1.10 and 1.24 ns is not in the project, so that case was not rerun, and the extracted driver does not exist yet. The tap mux margin misses 40 ps at the slow and fast corners, as with the earlier bench. The slow-corner eye height and energy read low because the bias is still settling in the window (below).
 
 **Off tails left floating after power-up.** In the compressed start of the lane bench the driver's tail bases (nba and its two siblings) reach their value about 2 ns after vcc, when the predriver levels are already in place. The rise couples every off tail's pair emitter upward through the collector-base capacitance of its tail units, and only the 1 uA keep-alive pulls the node back, at some 20 mV/ns. The MSB of c(+4) sat 0.4 V above its DC level at 3 ns with its pair cut off (the bench's lane deck run to 6 ns, typical, outside the make targets). A driver copy with keep-alives ten times larger stopped at 8.89 ns at the slow corner with a 10 ps limit, so these floating emitters do not explain the stops. They are a defect of the start all the same, because a bit that is switched on later starts from the wrong level.
 
@@ -150,8 +166,29 @@ The start ran with the long and the short channel at 4 ps, and at 10 ps it fails
 | `make lane STEP_PS=4`, 172e3f1 | 32 buffers | 4 ps | 160 | 22.6 ns | 1077.9 s | 6.74 | 7680 | 31211 |
 | `make lane`, b97ad7f | 32 buffers | 10 ps | 160 | 22.6 ns | 692.1 s | 4.33 | 5484 | 24148 |
 | `make lane STEP_PS=4`, b97ad7f | 32 buffers | 4 ps | 160 | 22.6 ns | 876.6 s | 5.48 | 7680 | 31212 |
+| `signoff sim` of the lane, e3d99ab, load average about 3 | 32 buffers | 4 ps | 160 | 22.6 ns | 272.3 s | 1.70 | 7635, rejected included | 29902 |
+| the same, a9e5d91, load average 5 to 7 | 32 buffers | 4 ps | 160 | 22.6 ns | 451.7 s | 2.82 | 7294 and 341 rejected | 29902 |
 
 The two 4 ps runs took the same 7680 time points, and their CPU times differ by 19 % with the load on the machine, so a CPU figure is good to about a fifth. The simulated time fell from 39.8 to 22.6 ns because the lane sends 160 bits and its clocks start 2 ns after power-up, so that the pipeline fills while the driver's tail references settle, which leaves the bias still settling in the window (see above). The 10 ps limit cut the time points by 29 % and the iterations by 23 % against 4 ps, and the step then averages 4.1 ps over the run, because once the clocks run it is mostly set by truncation error. Each time point takes about 4.4 Newton iterations of about 29 ms. Two more levers were tried on the lane deck run to 11.5 ns at 10 ps, outside the make targets. A truncation tolerance (trtol) of 20 in place of 7 cut the time points by 18 % but the CPU time by only 7 %, and moved the far-end waveform by up to 8.5 mV, so it was not adopted. Newton tolerances of 1 nA and 10 uV stopped the run at 2.53 ns at an HBT of the 2.5 GHz clock receiver. The lane therefore costs 5.48 CPU s per launched bit with the default 4 ps limit and 4.33 s at 10 ps, which stops at the slow and fast corners, against the 3 s of the plan. This stays open.
+
+**CPU time and the load on the machine.** The same work costs up to three times more CPU time when the machine is busy. The typical-corner lane at 4 ps took 29902 Newton iterations on the bench of e3d99ab and again on that of a9e5d91, whose deck is the same, and cost 272.3 s with a load average of about 3 and 451.7 s with a load average of 5 to 7 (9.1 and 15.1 ms an iteration). The fresh-clone CI run of 24ef5ad, with every core busy, gave 761 s for the same deck, and the run of b97ad7f took 876.6 s for 31212 iterations (28 ms each). The load on the eight shared cores therefore sets the CPU figure more than any lever below. Why a busy machine slows each iteration was not measured. The bench now also prints the accepted time points, the rejected steps and the Newton iterations, which do not move with the load, and the levers below are compared by those counts.
+
+**Where the time goes.** At the typical corner with the 4 ps limit, 550 of the 7293 stored time points fall in the 2 ns of power-up, 2130 in the pipeline fill before the window and 4613 in the window. 4320 steps run at the limit, and 1738 steps are shorter than 2 ps. These short steps follow the corners of the pulse clock sources, where ngspice cuts the step to a tenth and the integration order to one, about every 44 ps once the clocks run. The iteration costs about 9 ms with a load average of about 3, and in a 0.3 ns run at the fast corner three quarters of the analysis time was device evaluation (1444 PSP MOSFETs, 618 VBIC HBTs and 540 r3_cmc resistors), 8 % factorisation and 3 % solution of the 19847 equations, most of which belong to the long channel's ladder (`rusage all` and `inventory`, lane deck outside the make targets). ngspice does not report which device sets a step that the truncation error limits.
+
+**Cause of the stops above 4 ps.** In the fast-corner stop at 10 ps (the lane deck of the e3d99ab run, rerun outside the make targets with the debug output of ngspice), KLU first reported a singular matrix at an internal node, the VBIC thermal limiter then received a NaN, and every node held NaN from then on, so each retry failed and the step fell to 1e-23 s at 3.99 ns. With the sine clock sources of the next note the same deck stopped at 4.01 ns, and the sparse solver in place of KLU reached the NaN at the same time point without any singular pivot, so the singular pivot is a symptom of a NaN in the matrix. The slow-corner deck with the sine clocks and an 8 ps limit, which stops at 2.02 ns, ran through that edge with three rejected steps once self-heating was switched off in every HBT (selft = 0, in a diagnostic copy of the kit's HBT library outside the project). The NaN therefore comes from the HBT self-heating in a Newton iteration that fails on a long step, and ngspice cannot recover from it because a retry starts from the last iterate. Options that leave the models alone did not remove the stop. On the fast-corner deck at 10 ps, rshunt of 1 Tohm stopped at the same time point, rshunt of 1 Gohm at 2.29 ns, and trapezoidal damping (xmu) of 0.4 and 0.3 at 2.67 and 2.96 ns. With the sine clocks, an iteration limit (itl4) of 4 or 6 in place of 10 stopped at the same 4.02 ns, and on the slow deck an itl4 of 3 stopped at 1.97 ns. The stop is not tied to the start either, since it came at 14.27 ns, inside the window, at the fast corner with an 8 ps limit.
+
+**Clock sources without breakpoints.** Clock sources that follow a limited sine, tanh(k sin(2 pi f t)), with the same 10 % to 90 % edges as the pulse ramps and a first edge at the same time, have no breakpoints. To 8 ns at the typical corner and 4 ps they cut the time points from 2524 to 2140 and the Newton iterations from 9563 to 8530, 11 % (lane deck outside the make targets). With an 8 ps limit, the whole fast-corner lane completed with 5115 time points and 27512 iterations, 26 % fewer than the 37384 of the pulse sources at 4 ps on the bench of a9e5d91, but the slow corner stopped on the NaN at 2.02 ns, at the first clock edge, which the pulse sources reach with a short step (`signoff sim` of the lane with LANE_STEP_PS=8 and these sources, not committed). Because they save a tenth of the work and weaken the start at the larger limit, the pulse sources stay.
+
+**Step limits of 6 and 8 ps.** The lane decks of the slow and fast corners were first run whole with the pulse clocks at 6 and 8 ps (outside the make targets). At 8 ps the slow corner completed with 4393 time points, 139 rejected steps and 18114 iterations, and the fast corner stopped on the NaN at 14.27 ns. The bench of a9e5d91 was then run at 4 and at 6 ps at every corner, and the table below compares the work. The 6 ps runs of the slow and fast corners took exactly the iterations of the deck runs before them.
+
+| corner | 4 ps: time points, rejected, iterations | 6 ps: time points, rejected, iterations | iterations saved | eye height, 4 and 6 ps (mV) |
+|---|---|---|---|---|
+| typical | 7294, 341, 29902 | 5740, 502, 26239 | 12 % | 208.66, 212.33 |
+| slow | 7091, 26, 25647 | 5246, 111, 20623 | 20 % | 182.53, 186.16 |
+| fast | 7467, 495, 37384 | 6053, 687, 33395 | 11 % | 216.68, 222.22 |
+| cold | 7227, 242, 34495 | 5628, 448, 28808 | 16 % | 184.13, 187.50 |
+
+The start survives at 4 and 6 ps at every corner with the long channel. A longer step takes more iterations and more of them are rejected, so the work falls far less than the time points. The 6 ps runs read the eye 3.4 to 5.5 mV higher than the 4 ps runs, a difference of up to 2.6 % that comes from the integration alone. In the runs of this table, made with a load average of 5 to 8, the lane cost 2.46 to 3.42 CPU s per launched bit at 4 ps and 1.72 to 2.74 s at 6 ps. The bench keeps 4 ps by default, because 8 ps already stops inside the window at the fast corner, which leaves 6 ps with little margin, and because 6 ps reads every eye higher. The 3 s of the plan is therefore met at 6 ps on a machine that is not full, and at 4 ps only at the typical and slow corners, while the fresh-clone CI run, with every core busy, gave 4.07 to 6.11 s at 4 ps for the same work.
 
 ## 7 Control logic
 
