@@ -143,6 +143,8 @@ The ten mismatch samples of the rows were run once with this bench (`signoff sim
 | a9e5d91 | slow, long | 6 ps | completed | 136, 0 | 186.16 | 0.8636 | 38.86 | 131.15, 66.80 | 40.378 | 274.6, 1.72 |
 | a9e5d91 | fast, long | 6 ps | completed | 136, 0 | 222.22 | 0.8815 | 38.86 | 120.48, 77.66 | 59.431 | 438.9, 2.74 |
 | a9e5d91 | cold, long | 6 ps | completed | 136, 0 | 187.50 | 0.8692 | 42.25 | 129.40, 69.31 | 40.730 | 425.0, 2.66 |
+| a9e5d91 | fast, short | 4 ps | completed | 134, 0 | 745.76 | 0.9818 | 38.98 | 121.21, 78.10 | 59.345 | 381.8, 2.39 |
+| a9e5d91 | fast, short | 6 ps | completed | 134, 0 | 735.48 | 0.9708 | 39.08 | 120.53, 77.65 | 59.344 | 351.3, 2.20 |
 | lane deck of e3d99ab, outside make | slow, long | 8 ps | completed | | | | | | | |
 | lane deck of e3d99ab, outside make | fast, long | 8 ps | stopped at 14.27 ns | | | | | | | |
 | lane deck of e3d99ab, outside make | slow, long | 6 ps | completed | | | | | | | |
@@ -188,7 +190,7 @@ The two 4 ps runs took the same 7680 time points, and their CPU times differ by 
 | fast | 7467, 495, 37384 | 6053, 687, 33395 | 11 % | 216.68, 222.22 |
 | cold | 7227, 242, 34495 | 5628, 448, 28808 | 16 % | 184.13, 187.50 |
 
-The start survives at 4 and 6 ps at every corner with the long channel. A longer step takes more iterations and more of them are rejected, so the work falls far less than the time points. The 6 ps runs read the eye 3.4 to 5.5 mV higher than the 4 ps runs, a difference of up to 2.6 % that comes from the integration alone. In the runs of this table, made with a load average of 5 to 8, the lane cost 2.46 to 3.42 CPU s per launched bit at 4 ps and 1.72 to 2.74 s at 6 ps. The bench keeps 4 ps by default, because 8 ps already stops inside the window at the fast corner, which leaves 6 ps with little margin, and because 6 ps reads every eye higher. The 3 s of the plan is therefore met at 6 ps on a machine that is not full, and at 4 ps only at the typical and slow corners, while the fresh-clone CI run, with every core busy, gave 4.07 to 6.11 s at 4 ps for the same work.
+The start survives at 4 and 6 ps at every corner with the long channel, and at the fast corner with the short channel and its preset (37250 and 33882 iterations). A longer step takes more iterations and more of them are rejected, so the work falls far less than the time points. With the long channel the 6 ps runs read the eye 3.4 to 5.5 mV higher than the 4 ps runs, a difference of up to 2.6 % that comes from the integration alone, and with the short channel 10.3 mV lower (1.4 %). In the runs of this table, made with a load average of 5 to 8, the lane cost 2.46 to 3.42 CPU s per launched bit at 4 ps and 1.72 to 2.74 s at 6 ps. The bench keeps 4 ps by default, because 8 ps already stops inside the window at the fast corner, which leaves 6 ps with little margin, and because 6 ps moves the eye by up to 2.6 %. The 3 s of the plan is therefore met at 6 ps on a machine that is not full, and at 4 ps only at the typical and slow corners, while the fresh-clone CI run, with every core busy, gave 4.07 to 6.11 s at 4 ps for the same work.
 
 ## 7 Control logic
 
