@@ -175,7 +175,7 @@ The two 4 ps runs took the same 7680 time points, and their CPU times differ by 
 
 **CPU time and the load on the machine.** The same work costs up to three times more CPU time when the machine is busy. The typical-corner lane at 4 ps took 29902 Newton iterations on the bench of e3d99ab and again on that of a9e5d91, whose deck is the same, and cost 272.3 s with a load average of about 3 and 451.7 s with a load average of 5 to 7 (9.1 and 15.1 ms an iteration). The fresh-clone CI run of 24ef5ad, with every core busy, gave 761 s for the same deck, and the run of b97ad7f took 876.6 s for 31212 iterations (28 ms each). The load on the eight shared cores therefore sets the CPU figure more than any lever below. Why a busy machine slows each iteration was not measured. The bench now also prints the accepted time points, the rejected steps and the Newton iterations, which do not move with the load, and the levers below are compared by those counts.
 
-**Where the time goes.** At the typical corner with the 4 ps limit, 550 of the 7293 stored time points fall in the 2 ns of power-up, 2130 in the pipeline fill before the window and 4613 in the window. 4320 steps run at the limit, and 1738 steps are shorter than 2 ps. Most of these short steps follow the corners of the pulse clock sources, where ngspice cuts the step to a tenth and the integration order to one, about every 44 ps once the clocks run. With the sine clock sources of the note below, only 147 of the 4105 stored steps of the fast-corner run at 8 ps were shorter than 2 ps. The iteration costs about 9 ms with a load average of about 3, and in a 0.3 ns run at the fast corner three quarters of the analysis time was device evaluation (1444 PSP MOSFETs, 618 VBIC HBTs and 540 r3_cmc resistors), 8 % factorisation and 3 % solution of the 19847 equations, most of which belong to the long channel's ladder (`rusage all` and `inventory`, lane deck outside the make targets). ngspice does not report which device sets a step that the truncation error limits.
+**Where the time goes.** At the typical corner with the 4 ps limit, 550 of the 7293 stored time points fall in the 2 ns of power-up, 2130 in the pipeline fill before the window and 4613 in the window. 4320 steps run at the limit, and 1738 steps are shorter than 2 ps. Most of these short steps follow the corners of the pulse clock sources, where ngspice cuts the step to a tenth and the integration order to one, about every 44 ps once the clocks run. With the sine clock sources of the note below, only 147 of the 4105 stored steps of the fast-corner run at 8 ps were shorter than 2 ps. The iteration costs about 9 ms with a load average of about 3, and in a 0.3 ns run at the fast corner three quarters of the analysis time was device evaluation (1444 PSP MOSFETs, 618 VBIC HBTs and 540 r3_cmc resistors), 8 % factorisation and 3 % solution of the 19847 equations, of which the long channel's ladder holds 5542 (`rusage all` and `inventory`, lane deck outside the make targets). ngspice does not report which device sets a step that the truncation error limits.
 
 **Cause of the stops above 4 ps.** In the fast-corner stop at 10 ps (the lane deck of the e3d99ab run, rerun outside the make targets with the debug output of ngspice), KLU first reported a singular matrix at an internal node, the VBIC thermal limiter then received a NaN, and every node held NaN from then on, so each retry failed and the step fell to 1e-23 s at 3.99 ns. With the sine clock sources of the next note the same deck stopped at 4.01 ns, and the sparse solver in place of KLU reached the NaN at the same time point without any singular pivot, so the singular pivot is a symptom of a NaN in the matrix. The slow-corner deck with the sine clocks and an 8 ps limit, which stops at 2.02 ns, ran through that edge with three rejected steps once self-heating was switched off in every HBT (selft = 0, in a diagnostic copy of the kit's HBT library outside the project). The NaN therefore comes from the HBT self-heating in a Newton iteration that fails on a long step, and ngspice cannot recover from it because a retry starts from the last iterate. Options that leave the models alone did not remove the stop. On the fast-corner deck at 10 ps, rshunt of 1 Tohm stopped at the same time point, rshunt of 1 Gohm at 2.29 ns, and trapezoidal damping (xmu) of 0.4 and 0.3 at 2.67 and 2.96 ns. With the sine clocks, an iteration limit (itl4) of 4 or 6 in place of 10 stopped at the same 4.02 ns, and on the slow deck an itl4 of 3 stopped at 1.97 ns. The stop is not tied to the start either, since it came at 14.27 ns, inside the window, at the fast corner with an 8 ps limit.
 
@@ -190,7 +190,7 @@ The two 4 ps runs took the same 7680 time points, and their CPU times differ by 
 | fast | 7467, 495, 37384 | 6053, 687, 33395 | 11 % | 216.68, 222.22 |
 | cold | 7227, 242, 34495 | 5628, 448, 28808 | 16 % | 184.13, 187.50 |
 
-The start survives at 4 and 6 ps at every corner with the long channel, and at the fast corner with the short channel and its preset (37250 and 33882 iterations). A longer step takes more iterations and more of them are rejected, so the work falls far less than the time points. With the long channel the 6 ps runs read the eye 3.4 to 5.5 mV higher than the 4 ps runs, a difference of up to 2.6 % that comes from the integration alone, and with the short channel 10.3 mV lower (1.4 %). In the runs of this table, made with a load average of 5 to 8, the lane cost 2.46 to 3.42 CPU s per launched bit at 4 ps and 1.72 to 2.74 s at 6 ps. The bench keeps 4 ps by default, because 8 ps already stops inside the window at the fast corner, which leaves 6 ps with little margin, and because 6 ps moves the eye by up to 2.6 %. The 3 s of the plan is therefore met at 6 ps on a machine that is not full, and at 4 ps only at the typical and slow corners, while the fresh-clone CI run, with every core busy, gave 4.07 to 6.11 s at 4 ps for the same work.
+The start survives at 4 and 6 ps at every corner with the long channel, and at the fast corner with the short channel and its preset (37250 and 33882 iterations). A longer step takes more iterations and more of them are rejected, so the work falls far less than the time points. With the long channel the 6 ps runs read the eye 3.4 to 5.5 mV higher than the 4 ps runs, a difference of up to 2.6 % that comes from the integration alone, and with the short channel 10.3 mV lower (1.4 %). In the runs of this table, made with a load average of 5 to 8, the lane cost 2.46 to 3.42 CPU s per launched bit at 4 ps and 1.72 to 2.74 s at 6 ps. The bench keeps 4 ps by default, because 8 ps already stops inside the window at the fast corner, which leaves 6 ps with little margin, and because 6 ps moves the eye by up to 2.6 %. The 3 s of the plan is therefore met at 6 ps in these runs, and at 4 ps only at the typical and slow corners, while the fresh-clone CI run, with every core busy, gave 4.07 to 6.11 s at 4 ps for the same work.
 
 ## 7 Control logic
 
