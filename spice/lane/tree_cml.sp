@@ -43,9 +43,11 @@ xr1_1 a1p a1n a5p a5n c1p c1n b1p b1n vcc gnd nbias retmux_cml itail=1m nx=1
 xr1_2 a2p a2n a6p a6n c1p c1n b2p b2n vcc gnd nbias retmux_cml itail=1m nx=1
 xr1_3 a3p a3n a7p a7n c1p c1n b3p b3n vcc gnd nbias retmux_cml itail=1m nx=1
 
-* 4 to 2 lanes, 5 Gb/s
-xr2_0 b0p b0n b2p b2n c2p c2n ep en vcc gnd nbias retmux_cml itail=1.5m nx=2
-xr2_1 b1p b1n b3p b3n c2p c2n op on vcc gnd nbias retmux_cml itail=1.5m nx=2
+* 4 to 2 lanes, 5 Gb/s. 1.3 mA an emitter, under the 1.36 mA peak at VCE
+* 0.4 V (npn13g2_peak.txt); at 0.75 mA the data pairs' VBE less the swing
+* left 0.391 V of VCE at the slow corner (headroom bench), 0.413 V now.
+xr2_0 b0p b0n b2p b2n c2p c2n ep en vcc gnd nbias retmux_cml itail=2.6m nx=2
+xr2_1 b1p b1n b3p b3n c2p c2n op on vcc gnd nbias retmux_cml itail=2.6m nx=2
 
 * wire estimates
 cw_a0p a0p gnd 10f
