@@ -43,3 +43,29 @@ write_spiceinit()
         echo "osdi $osdi/mosvar.osdi"
     } > .spiceinit
 }
+
+# ngspice run of NAME.sp with its CPU time added to cpu_total; any error
+# that ngspice reports ends the bench
+cpu_total=0
+simulate()
+{
+    local name=$1
+    /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2> "$name.err" ||
+        { echo "$bench: ngspice failed on $name, see $SIGNOFF_DIR/$name.err" >&2; exit 1; }
+    if grep -q -i -E '^error|fatal|aborted|timestep too small' "$name.log" "$name.err"; then
+        echo "$bench: ngspice reported an error on $name, see $SIGNOFF_DIR/$name.log" >&2
+        exit 1
+    fi
+    cpu_total=$(awk -v a="$cpu_total" '{ printf "%.2f", a + $1 + $2 }' "$name.time")
+}
+
+# Value of "NAME = number" in a file; a missing or non-numeric value fails
+figure()
+{
+    awk -v n="$2" -v f="$1" -v b="$bench" '
+        $1 == n && $2 == "=" && $3 + 0 == $3 { value = $3; found = 1 }
+        END {
+            if (!found) { printf "%s: %s: no figure %s\n", b, f, n > "/dev/stderr"; exit 1 }
+            print value
+        }' "$1"
+}

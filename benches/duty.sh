@@ -4,18 +4,14 @@
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DUTY:?}" "${SIGNOFF_VDD:?}"
-: "${PDK_ROOT:?}"
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
-    [ -f "$file" ] || { echo "duty: $file is missing" >&2; exit 1; }
-done
 root=$(pwd)
 bin=$root/build/bin
-for tool in trim_search decision_threshold clockduty; do
-    [ -x "$bin/$tool" ] || { echo "duty: $bin/$tool is missing, run make cpp" >&2; exit 1; }
-done
-header=$(realpath "$SIGNOFF_HEADER")
-netlist=$(realpath "$SIGNOFF_NETLIST")
+bench=duty
+source "$root/benches/bench_lib.sh"
+
+: "${SIGNOFF_DUTY:?}" "${SIGNOFF_VDD:?}"
+signoff_inputs
+need_tools trim_search decision_threshold clockduty
 stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # With the argument drift the bench runs at the cold corner and measures its
@@ -34,36 +30,7 @@ awk -v d="$duty" 'BEGIN { exit !(d + 0 == d && d > 30 && d < 70) }' ||
     { echo "duty: bench duty '$duty' is not a number between 30 and 70" >&2; exit 1; }
 
 cd "$SIGNOFF_DIR"
-cat > .spiceinit <<INIT
-set num_threads=1
-set ngbehavior=hsa
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
-
-# ngspice runs with their CPU time, figures to stdout alone
-cpu_total=0
-simulate() {
-    local name=$1
-    /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2> "$name.err" ||
-        { echo "duty: ngspice failed on $name, see $SIGNOFF_DIR/$name.err" >&2; exit 1; }
-    if grep -q -i -E '^error|fatal|aborted|timestep too small' "$name.log" "$name.err"; then
-        echo "duty: ngspice reported an error on $name, see $SIGNOFF_DIR/$name.log" >&2
-        exit 1
-    fi
-    cpu_total=$(awk -v a="$cpu_total" '{ printf "%.2f", a + $1 + $2 }' "$name.time")
-}
-
-# Value of "NAME = number" in a file; a missing or non-numeric value fails
-figure() {
-    awk -v n="$2" -v f="$1" '
-        $1 == n && $2 == "=" && $3 + 0 == $3 { value = $3; found = 1 }
-        END {
-            if (!found) { printf "duty: %s: no figure %s\n", f, n > "/dev/stderr"; exit 1 }
-            print value
-        }' "$1"
-}
+write_spiceinit
 
 # ----------------------------------------------------------------------------
 # Circuit

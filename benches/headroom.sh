@@ -5,23 +5,16 @@
 set -euo pipefail
 
 root=$(pwd)
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_VCC:?}"
-: "${PDK_ROOT:?}"
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/channel/preset_long.txt" \
-            "$root/spice/lane/clocks.sp" "$root/spice/lane/tree_cml.sp" "$root/spice/lane/chain_taps.sp"; do
-    [ -f "$file" ] || { echo "headroom: $file is missing" >&2; exit 1; }
-done
-header=$(realpath "$SIGNOFF_HEADER")
-netlist=$(realpath "$SIGNOFF_NETLIST")
+bench=headroom
+source "$root/benches/bench_lib.sh"
+
+: "${SIGNOFF_VDD:?}" "${SIGNOFF_VCC:?}"
+signoff_inputs
+need_files "$root/channel/preset_long.txt" \
+           "$root/spice/lane/clocks.sp" "$root/spice/lane/tree_cml.sp" "$root/spice/lane/chain_taps.sp"
 
 cd "$SIGNOFF_DIR"
-cat > .spiceinit <<INIT
-set num_threads=1
-set ngbehavior=hsa
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
+write_spiceinit
 
 # ----------------------------------------------------------------------------
 # Deck and probes

@@ -9,30 +9,25 @@ channel=${LANE_CHANNEL:-long}
 bits=${LANE_BITS:-160}
 step_ps=${LANE_STEP_PS:-4}
 bin=$root/build/bin
+bench=lane
+source "$root/benches/bench_lib.sh"
 
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
 
-for tool in prbs_words lanecheck edgemargin setuphold; do
-    [ -x "$bin/$tool" ] || { echo "lane: $bin/$tool is missing, run make cpp" >&2; exit 1; }
-done
+need_tools prbs_words lanecheck edgemargin setuphold
 preset=$root/channel/preset_$channel.txt
-[ -f "$preset" ] || { echo "lane: $preset is missing" >&2; exit 1; }
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_VCC:?}"
+need_files "$preset"
+: "${SIGNOFF_VDD:?}" "${SIGNOFF_VCC:?}"
+signoff_inputs
 [[ $bits =~ ^[0-9]+$ ]] && [ "$bits" -ge 64 ] && [ $(( bits % 32 )) -eq 0 ] ||
     { echo "lane: LANE_BITS='$bits' is not a multiple of 32 from 64 up" >&2; exit 1; }
 [[ $step_ps =~ ^[0-9]+([.][0-9]+)?$ ]] && awk -v s="$step_ps" 'BEGIN { exit !(s >= 1 && s <= 25) }' ||
     { echo "lane: LANE_STEP_PS='$step_ps' is not a step limit of 1 to 25 ps" >&2; exit 1; }
 
 cd "$SIGNOFF_DIR"
-cat > .spiceinit <<INIT
-set num_threads=1
-set ngbehavior=hsa
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
+write_spiceinit
 
 # ----------------------------------------------------------------------------
 # Power-up and stimulus timing

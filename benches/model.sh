@@ -9,16 +9,15 @@ channel=${LANE_CHANNEL:-${CHANNEL:-long}}
 seed=${MODEL_SEED:-${SIGNOFF_SEED:-1}}
 bits=${MODEL_BITS:-65536}
 model=$root/build/bin/glowtap_model
+bench=model
+source "$root/benches/bench_lib.sh"
 
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
 
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
-: "${PDK_ROOT:?}"
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
-    [ -f "$file" ] || { echo "model: $file is missing" >&2; exit 1; }
-done
+: "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}"
+signoff_inputs
 [ -x "$model" ] || { echo "model: $model is missing, run make model-build" >&2; exit 1; }
 [ -f "$root/channel/channel_$channel.sp" ] || { echo "model: channel '$channel' has no netlist" >&2; exit 1; }
 [ -f "$root/channel/taps.txt" ] || { echo "model: channel/taps.txt is missing" >&2; exit 1; }
@@ -31,18 +30,10 @@ for part in spice/duty_replica.sp spice/sense_filter.sp spice/chopper.sp \
     [ -f "$root/$part" ] || { echo "model: sense part $part is missing, so the detectors have no gain or offset" >&2; exit 1; }
 done
 
-header=$(realpath "$SIGNOFF_HEADER")
-netlist=$(realpath "$SIGNOFF_NETLIST")
 start_cpu=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 
 cd "$SIGNOFF_DIR"
-cat > .spiceinit <<INIT
-set num_threads=1
-set ngbehavior=hsa
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
+write_spiceinit
 mkdir -p blocks
 
 # Each deck's CPU time is the growth of this shell's children counters

@@ -6,6 +6,8 @@ set -euo pipefail
 
 root=$(pwd)
 bin=$root/build/bin
+bench=tapdac
+source "$root/benches/bench_lib.sh"
 table=$root/channel/taps.txt
 codes=32
 state_ps=40000
@@ -16,14 +18,9 @@ edge_ps=20
 # Inputs
 # ----------------------------------------------------------------------------
 
-[ -x "$bin/tapdac" ] || { echo "tapdac: $bin/tapdac is missing, run make cpp" >&2; exit 1; }
-[ -f "$table" ] || { echo "tapdac: $table is missing" >&2; exit 1; }
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${PDK_ROOT:?}"
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
-    [ -f "$file" ] || { echo "tapdac: $file is missing" >&2; exit 1; }
-done
-header=$(realpath "$SIGNOFF_HEADER")
-netlist=$(realpath "$SIGNOFF_NETLIST")
+need_tools tapdac
+need_files "$table"
+signoff_inputs
 
 taps=$(awk '{ sub(/#.*/, "") } NF { n++ } END { print n + 0 }' "$table")
 [ "$taps" -eq 6 ] || { echo "tapdac: $table holds $taps taps, the driver has 6" >&2; exit 1; }
@@ -31,14 +28,7 @@ pairs=$((taps / 2))
 states=$((pairs * codes))
 
 cd "$SIGNOFF_DIR"
-cat > .spiceinit <<INIT
-set num_threads=1
-set ngbehavior=hsa
-set numdgt=10
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
+write_spiceinit 'set numdgt=10'
 
 # ----------------------------------------------------------------------------
 # Circuit
