@@ -61,21 +61,39 @@ xcnl nl gnd  cap_cmim w=10u l=10u                 $ 150 fF, filters the DAC gate
 * always on sp makes code 64 exactly zero. Every unit has its own 1u hv
 * switch, so all unit drains sit at the same voltage.
 
-* bit inverters
-xip0 kb0 k0 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static gate load only
-xin0 kb0 k0 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xip0
-xip1 kb1 k1 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
-xin1 kb1 k1 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
-xip2 kb2 k2 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
-xin2 kb2 k2 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
-xip3 kb3 k3 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
-xin3 kb3 k3 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
-xip4 kb4 k4 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
-xin4 kb4 k4 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
-xip5 kb5 k5 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
-xin5 kb5 k5 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
-xip6 kb6 k6 vdd vdd  sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
-xin6 kb6 k6 gnd gnd  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+* bit drives
+* Each bit drives its two hv switches from two sg13_hv inverters, one for
+* each switch, because the summing lines kick the switch gates past the
+* rails and the thick oxide takes that kick. The register output then sees
+* one hv gate.
+xip0 kb0 k0  vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static complement
+xin0 kb0 k0  gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xip0
+xtp0 kt0 kb0 vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ true drive, keeps the kick off the register output
+xtn0 kt0 kb0 gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xtp0
+xip1 kb1 k1  vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin1 kb1 k1  gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xtp1 kt1 kb1 vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xtp0
+xtn1 kt1 kb1 gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xtn0
+xip2 kb2 k2  vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin2 kb2 k2  gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xtp2 kt2 kb2 vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xtp0
+xtn2 kt2 kb2 gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xtn0
+xip3 kb3 k3  vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin3 kb3 k3  gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xtp3 kt3 kb3 vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xtp0
+xtn3 kt3 kb3 gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xtn0
+xip4 kb4 k4  vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin4 kb4 k4  gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xtp4 kt4 kb4 vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xtp0
+xtn4 kt4 kb4 gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xtn0
+xip5 kb5 k5  vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin5 kb5 k5  gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xtp5 kt5 kb5 vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xtp0
+xtn5 kt5 kb5 gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xtn0
+xip6 kb6 k6  vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xip0
+xin6 kb6 k6  gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xin0
+xtp6 kt6 kb6 vdd vdd  sg13_hv_pmos w=1u l=0.45u   ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as xtp0
+xtn6 kt6 kb6 gnd gnd  sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as xtn0
 
 * unit sources
 xmu0 d0 nl gnd gnd  sg13_lv_nmos w=1u l=4u m=1
@@ -99,19 +117,19 @@ xmub db nl gnd gnd  sg13_lv_nmos w=1u l=4u m=4
 
 * steering switches
 * hv devices because an off switch holds the injector emitter (up to 1.4 V)
-xsn0 sn k0  d0 gnd  sg13_hv_nmos w=1u l=0.45u m=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn0 sn kt0 d0 gnd  sg13_hv_nmos w=1u l=0.45u m=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
 xsp0 sp kb0 d0 gnd  sg13_hv_nmos w=1u l=0.45u m=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
-xsn1 sn k1  d1 gnd  sg13_hv_nmos w=1u l=0.45u m=2  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn1 sn kt1 d1 gnd  sg13_hv_nmos w=1u l=0.45u m=2  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
 xsp1 sp kb1 d1 gnd  sg13_hv_nmos w=1u l=0.45u m=2  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
-xsn2 sn k2  d2 gnd  sg13_hv_nmos w=1u l=0.45u m=4  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn2 sn kt2 d2 gnd  sg13_hv_nmos w=1u l=0.45u m=4  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
 xsp2 sp kb2 d2 gnd  sg13_hv_nmos w=1u l=0.45u m=4  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
-xsn3 sn k3  d3 gnd  sg13_hv_nmos w=1u l=0.45u m=8  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn3 sn kt3 d3 gnd  sg13_hv_nmos w=1u l=0.45u m=8  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
 xsp3 sp kb3 d3 gnd  sg13_hv_nmos w=1u l=0.45u m=8  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
-xsn4 sn k4  d4 gnd  sg13_hv_nmos w=1u l=0.45u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn4 sn kt4 d4 gnd  sg13_hv_nmos w=1u l=0.45u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
 xsp4 sp kb4 d4 gnd  sg13_hv_nmos w=1u l=0.45u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
-xsn5 sn k5  d5 gnd  sg13_hv_nmos w=1u l=0.45u m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn5 sn kt5 d5 gnd  sg13_hv_nmos w=1u l=0.45u m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
 xsp5 sp kb5 d5 gnd  sg13_hv_nmos w=1u l=0.45u m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
-xsn6 sn k6  d6 gnd  sg13_hv_nmos w=1u l=0.45u m=64 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
+xsn6 sn kt6 d6 gnd  sg13_hv_nmos w=1u l=0.45u m=64 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
 xsp6 sp kb6 d6 gnd  sg13_hv_nmos w=1u l=0.45u m=64 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 1u per unit
 xspx sp vdd dx gnd  sg13_hv_nmos w=1u l=0.45u m=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ always on, as a switch
 xsbp sp vdd db gnd  sg13_hv_nmos w=1u l=0.45u m=2  ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ bleed path, as a switch
