@@ -9,11 +9,26 @@
 .param ibleed = 100u
 
 * sign decode
-xmsp signb sign vdd vdd  sg13_lv_pmos w=2u l=0.13u
-+    ad=0.68p as=0.68p pd=4.68u ps=4.68u            $ static inverter, drives two switch gates
-xmsn signb sign gnd gnd  sg13_lv_nmos w=1u l=0.13u
-+    ad=0.34p as=0.34p pd=2.68u ps=2.68u            $ static inverter
+* The sign switches' gates are kicked 10 to 25 mV past their levels through
+* the drain capacitance, as the selector emitters move with the data. They are
+* therefore driven between ground and a local rail 5 % under vdd, from
+* sg13_hv inverters, so that neither the lv switches nor the drives see more
+* than vdd. The sign pin drives one hv gate.
+xrlt vdd vddl gnd  rppd w=0.5u l={(3000-140)*0.506u/260}
++                                                   $ 3 kohm over 57 kohm, vddl 0.95 vdd at 20 uA
+xrlb vddl gnd gnd  rppd w=0.5u l={(57000-140)*0.506u/260}
++                                                   $ 57 kohm, divider foot
+xcrl vddl gnd  cap_cmim w=14u l=14u                 $ 0.3 pF, holds the rail while a sign change charges a switch gate
+xmsp signb sign vddl vddl  sg13_hv_pmos w=4u l=0.45u
++    ad=1.36p as=1.36p pd=8.68u ps=8.68u            $ 4 um holds xmsa's gate within 5 mV of vddl on average under the kick (fast)
+xmsn signb sign gnd gnd  sg13_hv_nmos w=2u l=0.45u
++    ad=0.68p as=0.68p pd=4.68u ps=4.68u            $ half of xmsp, static
+xmtp signt signb vddl vddl  sg13_hv_pmos w=4u l=0.45u
++    ad=1.36p as=1.36p pd=8.68u ps=8.68u            $ as xmsp, drives xmsb so the sign pin sees one hv gate
+xmtn signt signb gnd gnd  sg13_hv_nmos w=2u l=0.45u
++    ad=0.68p as=0.68p pd=4.68u ps=4.68u            $ as xmsn
 cwsg signb gnd 2f                                   $ wire estimate
+cwst signt gnd 2f                                   $ wire estimate
 
 * input followers
 cwip inp gnd 5f                                     $ wire estimate, route from the tap mux
@@ -42,10 +57,10 @@ cwea ea gnd 2f                                      $ wire estimate
 cweb eb gnd 2f                                      $ wire estimate
 
 * tail and sign switches
-xmsa ea signb tail gnd  sg13_lv_nmos w=100u l=0.13u
-+    ad=34p as=34p pd=200.68u ps=200.68u            $ about 80 mV at 4 mA
-xmsb eb sign tail gnd  sg13_lv_nmos w=100u l=0.13u
-+    ad=34p as=34p pd=200.68u ps=200.68u            $ as xmsa
+xmsa ea signb tail gnd  sg13_lv_nmos w=130u l=0.13u
++    ad=44.2p as=44.2p pd=260.68u ps=260.68u        $ 74 mV at 4.2 mA (typical), as 100 um with its gate on vdd
+xmsb eb signt tail gnd  sg13_lv_nmos w=130u l=0.13u
++    ad=44.2p as=44.2p pd=260.68u ps=260.68u        $ as xmsa
 xmt  tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={ipair/100u}
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u            $ selector tail, bias unit per 100 uA
 xmba ea nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u
