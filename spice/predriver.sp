@@ -20,7 +20,7 @@ xrlb vddl gnd gnd  rppd w=0.5u l={(57000-140)*0.506u/260}
 +                                                   $ 57 kohm, divider foot
 xcrl vddl gnd  cap_cmim w=14u l=14u                 $ 0.3 pF, holds the rail while a sign change charges a switch gate
 xmsp signb sign vddl vddl  sg13_hv_pmos w=4u l=0.45u
-+    ad=1.36p as=1.36p pd=8.68u ps=8.68u            $ 4 um holds xmsa's gate within 5 mV of vddl on average under the kick (fast)
++    ad=1.36p as=1.36p pd=8.68u ps=8.68u            $ 4 um holds xmsa's gate within 8 mV of 0.95 vdd on average under the kick (fast)
 xmsn signb sign gnd gnd  sg13_hv_nmos w=2u l=0.45u
 +    ad=0.68p as=0.68p pd=4.68u ps=4.68u            $ half of xmsp, static
 xmtp signt signb vddl vddl  sg13_hv_pmos w=4u l=0.45u
@@ -58,7 +58,7 @@ cweb eb gnd 2f                                      $ wire estimate
 
 * tail and sign switches
 xmsa ea signb tail gnd  sg13_lv_nmos w=130u l=0.13u
-+    ad=44.2p as=44.2p pd=260.68u ps=260.68u        $ 74 mV at 4.2 mA (typical), as 100 um with its gate on vdd
++    ad=44.2p as=44.2p pd=260.68u ps=260.68u        $ 0.10 V at 4.7 mA (fast, 40 units at 0.55 V in lv_mirror.txt), gate on vddl
 xmsb eb signt tail gnd  sg13_lv_nmos w=130u l=0.13u
 +    ad=44.2p as=44.2p pd=260.68u ps=260.68u        $ as xmsa
 xmt  tail nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={ipair/100u}

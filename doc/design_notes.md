@@ -58,7 +58,7 @@ The table below gives the headroom bench's lv figure on the final netlists (`mak
 
 **hv cascode starved.** An hv NMOS cascode with its gate at vdd went into triode, because the hv threshold with body effect is about 1 V. The same was met in the duty corrector's tail.
 
-**Predriver tail switch drop.** A 40 um switch dropped 0.19 V. It is 100 um wide now and drops 80 mV.
+**Predriver tail switch drop.** A 40 um switch dropped 0.19 V. At 100 um it dropped 80 mV, and it became 130 um wide when its gate moved to a lower rail (see the sign inverter below).
 
 **Offset DAC unit too small.** A 1.1 um unit gave 7.5 uA instead of 10.8 uA (narrow-width effect). The unit is 1.65 um wide.
 
@@ -81,7 +81,29 @@ The drop is now 0.27 V across 32 ohm of rsil and 32 ohm of rppd in series, which
 
 **Open sign switch over 1.26 V.** The selector pair of the unused sign carries no current, so its common emitter floated up to within some 0.3 V of its bases and the open lv sign switch below it saw 1.49 V at ss MOS with bcs passives, 2.625 V and 110 C (headroom bench). Each selector emitter now carries a 100 uA bleed from one bias unit, which holds the idle pair a VBE under its bases and the open switch at 1.27 V or less. The idle pair steers its bleed against the active one, so the drop resistors carry 4.2 mA while the differential current stays 4 mA.
 
-**Sign inverter kicked past vdd.** The sign inverter drives the gate of a 100 um switch whose drain moves with the data, and that gate is kicked 10 to 25 mV beyond the rails, so the inverter's terminals see up to 1.28 V at 1.26 V of vdd (headroom bench, ff MOS with wcs passives, 2.625 V and 0 C). This is not corrected yet.
+**Sign inverter kicked past vdd.** The sign switches xmsa and xmsb carry the selector pairs' common emitters on their drains, and those move with the data. Each switch gate is therefore kicked past its static level through the switch's own capacitance, by up to about 13 mV above vdd and 23 mV under ground at the fast corner. In the first cut the static lv inverter on the complement gate saw up to 1.2828 V at fast (xpd5.xmsp, drain to gate), 1.2817 V at ff MOS with wcs passives, 1.26 V, 2.625 V and 0 C, and 1.2711 V at ss MOS with bcs passives, 1.26 V, 2.625 V and 110 C (headroom bench). The same fast run gave 1.2730 V between xmsa's own gate and its bulk, so thick-oxide inverters alone would not have been enough, because the lv switch's own gate must stay under vdd by more than the kick. Both switch gates are now driven by sg13_hv inverters from a local rail vddl, set to 0.95 vdd by an rppd divider of 3 and 57 kohm (20 uA) with 0.3 pF, and the sign pin drives one hv gate, as the register outputs of the offset DAC do. At that gate level a 100 um switch dropped 0.130 V on average at fast against 0.095 V before, which takes tail VDS and so tail current. The switches are therefore 130 um wide, and the drop is 0.103 V at fast. The kick pulls the high gate's mean under the rail, by 12 mV with 1 um hv PMOS drives and by 8 mV with 4 um drives (mean gate level against 0.95 vdd). Each of these levels was read from the waveforms of the drive deck of `make headroom CORNER=fast`. The attempts are listed below, with the largest voltage across a predriver lv device, the on switch's mean drop in the drive deck and the largest predriver swing, each from `make headroom CORNER=fast`.
+
+| change | largest predriver lv voltage (V) | on switch drop, mean (V) | predriver_swing_max_v (V) |
+|---|---|---|---|
+| first cut, lv inverter on vdd, 100 um switches | 1.2828 | 0.095 | 0.3519 |
+| hv drives of 1 um and 0.5 um on vddl, 100 um switches | 1.2032 | 0.130 | 0.3426 |
+| as above, 130 um switches | not read | 0.106 | 0.3479 |
+| as above, hv drives of 4 um and 2 um | 1.2075 | 0.103 | 0.3486 |
+
+The predriver's swing at fast stays 1 % under the first cut's, and its row was already missed (0.345 V). The divider adds 0.12 mA to vdd for the six predrivers. The launch bench gives a swing of 1033.4 mVppd at fast and 1135.7 mVppd at slow (1033.5 and 1135.6 mVppd with the first cut), a largest HBT VCE of 1.2715 and 1.2395 V (1.2707 and 1.2423 V), and 20-80 % edges of 20.8 and 20.7 ps at fast and 31.5 and 31.1 ps at slow (20.8 and 20.5 ps, 31.5 and 31.1 ps), from `make driver CHANNEL=none` at each corner. The short channel at the slow corner gives an eye of 765.79 mV and 0.9548 UI, with 137 bits checked and no error (766.01 mV and 0.9547 UI with the first cut, `make driver CHANNEL=short CORNER=slow`). The predriver's block bench at typical gives a delay of 12.38 ps and a swing of 301.7 mV (12.41 ps and 302.2 mV, `make block NAME=predriver CORNER=typical`).
+
+The table below gives the headroom bench's lv figure on the final netlists (`make headroom CORNER=c` at the locked corners, `signoff sim signoff/crossed.toml headroom --corner c` at the two crossings), the device that sets it, and the largest lv voltage inside the predrivers and inside the duty corrector (Section 4).
+
+| corner | lv_v_max_v (V) | set by | predrivers (V) | duty corrector (V) |
+|---|---|---|---|---|
+| typical | 1.2009 | xbias.xmin, drain to source | 1.1496 | 0.7673 |
+| slow | 1.1408 | xbias.xmin, drain to source | 1.0916 | 0.7518 |
+| fast | 1.2610 | xbias.xmin, drain to source | 1.2075 | 0.8283 |
+| cold | 1.1457 | xtree.xlv6.xmi0n, drain to bulk | 1.0912 | 0.6899 |
+| ffmos_wcs_high_cold | 1.2608 | xbias.xmin, drain to source | 1.2057 | 0.8291 |
+| ssmos_bcs_high_hot | 1.2608 | xbias.xmin, drain to source | 1.2074 | 1.0072 |
+
+The figure is now set in the bias block, whose xmin sees 1.2610 V at fast and 1.2608 V at both crossings. Leaving that device out, the largest lv voltage at fast and at both crossings is the level converter's input pin against ground, 1.2600 V.
 
 **Zero-weight tap pairs near saturation.** A pair whose tap weight is zero carries only its 1 uA keep-alive current, so its emitter hangs a small VBE under the predriver's high level. When the main tap pulls a pad down, that pair's VCE falls to about 0.2 V at ss MOS with bcs passives, 2.625 V and 110 C (launch bench, launch_vce.txt). Such a pair carries no signal current and its base-collector junction stays under 0.5 V forward, so this is recorded and not corrected.
 
@@ -118,6 +140,8 @@ The ten mismatch samples of the rows were run once with this bench (`signoff sim
 **Temperature drift of the correction.** With 0.5 um DAC units in weak inversion a 20 ps code moved by 3.2 ps between cold and slow. The DAC units are 4 um long, and the correction is a ratio of currents times an rppd and cap_cmim time constant. The same code now moves by 0.32 ps (duty corrector unit bench, cold and slow).
 
 **Fast-corner range.** After the drift fix the fast-corner range fell to 28.5 ps. The shaping capacitance was raised from 106 to 147 fF, which gives 39.7 ps at fast.
+
+**Code inverters kicked past the rails.** Each code bit's complement came from a static lv inverter driving the hv switches of its 2^k units, whose drains sit on the injector emitters sp and sn, and those move with the shaping nodes. Bit 6's complement, low at the mid code, was kicked 0.3 mV under ground as the clocks started, so xip6 and xin6 saw 1.2603 V from drain to gate at fast (headroom bench, path deck at 16.03 ns). Each bit now has two sg13_hv inverters, as in the offset DAC, one for the complement switch and one for the true switch, so the register output drives one hv gate and no lv device of the corrector touches a code line. The largest lv voltage in the corrector is then the LSB reference mirror's 0.83 V at fast and its tail's 1.0072 V at ss MOS with bcs passives, 1.26 V, 2.625 V and 110 C (table in Section 3). The code's levels are unchanged. The block bench gives a range of -57.157 to +56.188 ps at slow and -41.701 to +40.968 ps at fast, with a largest LSB of 1.0046 and 0.7683 ps and no non-monotonic step (-57.158 to +56.181 ps and -41.706 to +40.958 ps, 1.0042 and 0.7684 ps, with the lv inverters), from `make block NAME=dcc` at each corner.
 
 ## 5 Channels
 
