@@ -90,9 +90,9 @@ The drop is now 0.27 V across 32 ohm of rsil and 32 ohm of rppd in series, which
 | as above, 130 um switches | not read | 0.106 | 0.3479 |
 | as above, hv drives of 4 um and 2 um | 1.2075 | 0.103 | 0.3486 |
 
-The predriver's swing at fast stays 1 % under the first cut's, and its row was already missed (0.345 V). The divider adds 0.12 mA to vdd for the six predrivers. The launch bench gives a swing of 1033.4 mVppd at fast and 1135.7 mVppd at slow (1033.5 and 1135.6 mVppd with the first cut), a largest HBT VCE of 1.2715 and 1.2395 V (1.2707 and 1.2423 V), and 20-80 % edges of 20.8 and 20.7 ps at fast and 31.5 and 31.1 ps at slow (20.8 and 20.5 ps, 31.5 and 31.1 ps), from `make driver CHANNEL=none` at each corner. The short channel at the slow corner gives an eye of 765.79 mV and 0.9548 UI, with 137 bits checked and no error (766.01 mV and 0.9547 UI with the first cut, `make driver CHANNEL=short CORNER=slow`). The predriver's block bench at typical gives a delay of 12.38 ps and a swing of 301.7 mV (12.41 ps and 302.2 mV, `make block NAME=predriver CORNER=typical`).
+The predriver's swing at fast stays 1 % under the first cut's, and its row was already missed (0.345 V). The dividers of the six predrivers add 0.14 mA to vdd at fast (launch bench idd, 4.685 against 4.542 mA). The launch bench at the four crossings of its crossed rows gives swings of 866.9, 1162.0, 1336.9 and 1121.5 mVppd and a largest HBT VCE of 1.1808, 1.3644, 1.3782 and 1.3692 V at ssmos_bcs_low_cold, ffmos_wcs_high_cold, ffmos_wcs_high_hot and ssmos_bcs_high_hot (`signoff sim signoff/crossed.toml launch --corner c`), every crossed launch row met. At the locked corners it gives a swing of 1033.4 mVppd at fast and 1135.7 mVppd at slow (1033.5 and 1135.6 mVppd with the first cut), a largest HBT VCE of 1.2715 and 1.2395 V (1.2707 and 1.2423 V), and 20-80 % edges of 20.8 and 20.7 ps at fast and 31.5 and 31.1 ps at slow (20.8 and 20.5 ps, 31.5 and 31.1 ps), from `make driver CHANNEL=none` at each corner. The short channel at the slow corner gives an eye of 765.79 mV and 0.9548 UI, with 137 bits checked and no error (766.01 mV and 0.9547 UI with the first cut, `make driver CHANNEL=short CORNER=slow`). The predriver's block bench at typical gives a delay of 12.38 ps and a swing of 301.7 mV (12.41 ps and 302.2 mV, `make block NAME=predriver CORNER=typical`).
 
-The table below gives the headroom bench's lv figure on the final netlists (`make headroom CORNER=c` at the locked corners, `signoff sim signoff/crossed.toml headroom --corner c` at the two crossings), the device that sets it, and the largest lv voltage inside the predrivers and inside the duty corrector (Section 4).
+The table below gives the headroom bench's lv figure on the final netlists (`make headroom CORNER=c` at the locked corners, `signoff sim signoff/crossed.toml headroom --corner c` at the three crossings of the crossed_lv_max row), the device that sets it, and the largest lv voltage inside the predrivers and inside the duty corrector (Section 4).
 
 | corner | lv_v_max_v (V) | set by | predrivers (V) | duty corrector (V) |
 |---|---|---|---|---|
@@ -102,8 +102,9 @@ The table below gives the headroom bench's lv figure on the final netlists (`mak
 | cold | 1.1457 | xtree.xlv6.xmi0n, drain to bulk | 1.0912 | 0.6899 |
 | ffmos_wcs_high_cold | 1.2608 | xbias.xmin, drain to source | 1.2057 | 0.8291 |
 | ssmos_bcs_high_hot | 1.2608 | xbias.xmin, drain to source | 1.2074 | 1.0072 |
+| ssmos_bcs_low_cold | 1.1435 | xtree.xlv0.xmi0n, drain to bulk | 1.0922 | 0.6871 |
 
-The figure is now set in the bias block, whose xmin sees 1.2610 V at fast and 1.2608 V at both crossings. Leaving that device out, the largest lv voltage at fast and at both crossings is the level converter's input pin against ground, 1.2600 V.
+The figure is now set in the bias block, whose xmin sees 1.2610 V at fast and 1.2608 V at the two high-supply crossings. Leaving that device out, the largest lv voltage at those three corners is the level converter's input pin against ground, 1.2600 V.
 
 **Zero-weight tap pairs near saturation.** A pair whose tap weight is zero carries only its 1 uA keep-alive current, so its emitter hangs a small VBE under the predriver's high level. When the main tap pulls a pad down, that pair's VCE falls to about 0.2 V at ss MOS with bcs passives, 2.625 V and 110 C (launch bench, launch_vce.txt). Such a pair carries no signal current and its base-collector junction stays under 0.5 V forward, so this is recorded and not corrected.
 
