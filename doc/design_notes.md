@@ -90,7 +90,7 @@ The drop is now 0.27 V across 32 ohm of rsil and 32 ohm of rppd in series, which
 | as above, 130 um switches | not read | 0.106 | 0.3479 |
 | as above, hv drives of 4 um and 2 um | 1.2075 | 0.103 | 0.3486 |
 
-The predriver's swing at fast stays 1 % under the first cut's, and its row was already missed (0.345 V). The dividers of the six predrivers add 0.14 mA to vdd at fast (launch bench idd, 4.685 against 4.542 mA). The launch bench at the four crossings of its crossed rows gives swings of 866.9, 1162.0, 1336.9 and 1121.5 mVppd and a largest HBT VCE of 1.1808, 1.3644, 1.3782 and 1.3692 V at ssmos_bcs_low_cold, ffmos_wcs_high_cold, ffmos_wcs_high_hot and ssmos_bcs_high_hot (`signoff sim signoff/crossed.toml launch --corner c`), every crossed launch row met. At the locked corners it gives a swing of 1033.4 mVppd at fast and 1135.7 mVppd at slow (1033.5 and 1135.6 mVppd with the first cut), a largest HBT VCE of 1.2715 and 1.2395 V (1.2707 and 1.2423 V), and 20-80 % edges of 20.8 and 20.7 ps at fast and 31.5 and 31.1 ps at slow (20.8 and 20.5 ps, 31.5 and 31.1 ps), from `make driver CHANNEL=none` at each corner. The short channel at the slow corner gives an eye of 765.79 mV and 0.9548 UI, with 137 bits checked and no error (766.01 mV and 0.9547 UI with the first cut, `make driver CHANNEL=short CORNER=slow`). The predriver's block bench at typical gives a delay of 12.38 ps and a swing of 301.7 mV (12.41 ps and 302.2 mV, `make block NAME=predriver CORNER=typical`).
+The predriver's swing at fast stays 1 % under the first cut's, and its row was already missed (0.345 V). The dividers of the six predrivers add 0.14 mA to vdd at fast (launch bench idd, 4.685 against 4.542 mA). The launch bench at the four crossings of its crossed rows gives swings of 866.9, 1162.0, 1336.9 and 1121.5 mVppd and a largest HBT VCE of 1.1808, 1.3644, 1.3782 and 1.3692 V at ssmos_bcs_low_cold, ffmos_wcs_high_cold, ffmos_wcs_high_hot and ssmos_bcs_high_hot (`signoff sim signoff/crossed.toml launch --corner c`), every crossed launch row met. At the locked corners it gives a swing of 1033.4 mVppd at fast and 1135.7 mVppd at slow (1033.5 and 1135.6 mVppd with the first cut), a largest HBT VCE of 1.2715 and 1.2395 V (1.2707 and 1.2423 V), and 20-80 % edges of 20.8 and 20.7 ps at fast and 31.5 and 31.1 ps at slow (20.8 and 20.5 ps, 31.5 and 31.1 ps), from `make driver CHANNEL=none` at each corner. The short channel at the slow corner gives an eye of 765.79 mV and 0.9548 UI, with 137 bits checked and no error (766.01 mV and 0.9547 UI with the first cut, `make driver CHANNEL=short CORNER=slow`). The predriver's block bench at typical gives a delay of 12.38 ps and a swing of 301.7 mV (12.41 ps and 302.2 mV, `make block NAME=predriver CORNER=typical`). The whole lane at typical with the long channel checks 136 bits without error, with an eye of 214.38 mV and 0.8796 UI and 50.466 pJ/bit, against 207.11 mV, 0.8766 UI and 49.741 pJ/bit with the first-cut predriver and duty corrector (`make lane CORNER=typical`, both). The dividers take about 0.15 mW of the 7.25 mW difference, and the rest was not traced in the lane. The drive deck of the headroom bench starts from its operating point and gives the same nbias with either predriver (0.3941 V mean at fast), while in the decks that start from power-up nbias is still settling in the window (Section 6). In the headroom bench's path deck its level there moved by 1 to 2 mV between predriver versions, and at about 1.5 % of tail current per mV that is enough for a change of this size.
 
 The table below gives the headroom bench's lv figure on the final netlists (`make headroom CORNER=c` at the locked corners, `signoff sim signoff/crossed.toml headroom --corner c` at the three crossings of the crossed_lv_max row), the device that sets it, and the largest lv voltage inside the predrivers and inside the duty corrector (Section 4).
 
