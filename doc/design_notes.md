@@ -462,4 +462,6 @@ The predriver now swings at most 0.3356 V at fast against 0.345 V. The swings at
 
 **Other benches with the copy loop.** The lane at typical gives 213.40 mV of eye height against 237.59 mV from the model (11.34 %), 47.26 ps of tap mux margin and 50.94 pJ/bit (`make lane CORNER=typical`), and at slow 40.44 ps of margin. The short-channel driver bench keeps 804.67 and 683.03 mV of eye at slow and fast (`signoff sim signoff/glowtap.toml driver --corner c`), the model bench at slow gives 56.59 ps of duty range and 2.362 us of bring-up, the crossed launch bench gives 918.1 to 1267 mVppd at its four crossings, and the crossed duty corrector range is 35.7 ps or more at all 13 crossings. The duty, offset and duty drift benches were not run.
 
+**Start-up inverter drain past vdd (open).** With every other lv device mended, the largest lv voltage at the fast corner is the start-up inverter's NMOS xmin, drain to source, 1.2609 V against 1.26 V, at 16.04 ns of the headroom bench's path deck, when the clocks start and the tails begin to switch: the chargers' gate-drain capacitance kicks nsb about 1 mV past vdd (`make headroom CORNER=fast`). Three attempts were run, each with the headroom bench at fast and the bias block bench (`make block NAME=bias`) at fast and slow. A 0.22 pF cap_cmim from nsb to ground left 1.2606 V. Thick-oxide devices for xmin and xmip (24 um and 36 um, l = 0.45 um) clear the lv rule but slow the start-up, and nbias entered its 1 % band after 5.44 ns at fast and 7.27 ns at slow, against 3.00 and 2.53 ns. A local rail 5 % under vdd for xmip (3 kohm over 57 kohm with 0.6 pF) gave 5.55 and 6.57 ns. None is adopted, and lv_voltage_max stays listed with 1.2609 V.
+
 **Variants not adopted.** A replica tail at about 0.7 V of VDS in the iref branch, with a source follower from its drain onto nbias and a diode of 40 to 120 units under it, held the unit current at the replica's VDS but not at the tails', because the follower's VGS moved the replica's drain with process and temperature by about as much as the first block's error. It also settled no faster than the 20-unit diode, because the loop integrates the replica's 1 mS on the iref node and the vdd ramp coupled the follower's gate far above its final value. A replica held at a divided vdd by the same pseudo-differential pair left an offset of several mV between the pair's gates, because the pair then runs at a density unrelated to its PMOS loads, and the resistor that sets the replica's node turned it into a current error of several %. Both were run in the block testbench's deck outside the make targets and dropped. A replica at the tails' VDS without those offsets would remove the residual, for example one whose drain an NMOS cascode holds from a bias taken off vcc, which the block has no pin for.
