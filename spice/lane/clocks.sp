@@ -20,9 +20,11 @@
 * whose high level sits 0.1 V below vcc.
 xrx1 ck1g25p ck1g25n c1p c1n vcc gnd nbias cml_clkdrv itail=4m nx=3 ifollow=0.5m shift=0.75
 
-* 2.5 GHz receiver, delay and net driver
-xrx2 ck2g5p  ck2g5n  h1p h1n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=7u
-xdh2 h1p h1n h2p h2n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=7u
+* 2.5 GHz receiver, delay and net driver. The two stages follow the chain
+* clock, which the select path's filter and the longer chain delay put some
+* 25 ps later, and settle within a 2.5 GHz half period at the slow corner.
+xrx2 ck2g5p  ck2g5n  h1p h1n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=9.6u
+xdh2 h1p h1n h2p h2n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=9.6u
 xb2  h2p h2n c2p c2n vcc gnd nbias cml_clkdrv itail=3m nx=2 ifollow=0.5m
 
 * 5 GHz receiver, duty corrector and select driver
