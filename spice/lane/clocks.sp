@@ -5,7 +5,8 @@
 * The chain clock lags the tap mux select by about 45 ps, so every chain
 * latch output, one latch delay after its clock, changes in the middle of its
 * deselected half. The select and chain nets have drivers of one design, so
-* the lag is the four delay buffers, less the select path's rsil filter.
+* the lag is the four delay buffers less the select path's buffer and rsil
+* filter.
 * Every rppd, cap_cmim and HBT delay moves by about the same fraction with
 * process and temperature, so delay buffers alone spread the data changes by
 * some 20 ps over the corners. The filter's rsil adds 3100 ppm/K to that,
@@ -21,8 +22,8 @@
 xrx1 ck1g25p ck1g25n c1p c1n vcc gnd nbias cml_clkdrv itail=4m nx=3 ifollow=0.5m shift=0.75
 
 * 2.5 GHz receiver, delay and net driver. The two stages follow the chain
-* clock, which the select path's filter and the longer chain delay put some
-* 25 ps later, and settle within a 2.5 GHz half period at the slow corner.
+* clock, which the longer chain delay puts some 25 ps later, and settle
+* within a 2.5 GHz half period at the slow corner.
 xrx2 ck2g5p  ck2g5n  h1p h1n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=9.6u
 xdh2 h1p h1n h2p h2n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=9.6u
 xb2  h2p h2n c2p c2n vcc gnd nbias cml_clkdrv itail=3m nx=2 ifollow=0.5m

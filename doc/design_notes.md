@@ -153,6 +153,23 @@ The start ran with the long and the short channel at 4 ps, and at 10 ps it fails
 
 The two 4 ps runs took the same 7680 time points, and their CPU times differ by 19 % with the load on the machine, so a CPU figure is good to about a fifth. The simulated time fell from 39.8 to 22.6 ns because the lane sends 160 bits and its clocks start 2 ns after power-up, so that the pipeline fills while the driver's tail references settle, which leaves the bias still settling in the window (see above). The 10 ps limit cut the time points by 29 % and the iterations by 23 % against 4 ps, and the step then averages 4.1 ps over the run, because once the clocks run it is mostly set by truncation error. Each time point takes about 4.4 Newton iterations of about 29 ms. Two more levers were tried on the lane deck run to 11.5 ns at 10 ps, outside the make targets. A truncation tolerance (trtol) of 20 in place of 7 cut the time points by 18 % but the CPU time by only 7 %, and moved the far-end waveform by up to 8.5 mV, so it was not adopted. Newton tolerances of 1 nA and 10 uV stopped the run at 2.53 ns at an HBT of the 2.5 GHz clock receiver. The lane therefore costs 5.48 CPU s per launched bit with the default 4 ps limit and 4.33 s at 10 ps, which stops at the slow and fast corners, against the 3 s of the plan. This stays open.
 
+**Tap mux margin, third attempt.** The second attempt, three rppd and cap_cmim buffers behind the select driver's twin, gave 47.27 ps at typical, 39.05 ps at slow, 38.91 ps at fast and 42.63 ps at cold (CI run of 24ef5ad). At slow a tap mux input changed too late, near the select edge that selects it, and at fast too early, near the edge that deselects it. A scratch deck of the 5 GHz clock path, the chain delay, the chain driver and the chain with its tap muxes and predrivers, run outside the make targets, showed the cause. The select driver, each delay buffer, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and the stages without cap_cmim move slightly more than those with it. rppd, cap_cmim and the HBT parameters each take about a quarter of the spread, and temperature most of the rest at slow. A lag of about 48 ps built from these stages therefore spreads the data changes over some 20 ps, whatever its stage count, tail or loads.
+
+The select driver now takes its input through an rsil filter, 160 ohm into 74 fF of cap_cmim on each side, driven by a 4 mA buffer of its own. The filter's rsil moves by 3100 ppm/K on top of the spread that every stage shares, so at the hot slow corner the select path gains more delay than the chain path, and the data change moves back toward the middle of the half period. The chain delay has four buffers with 7.95 um of cap_cmim in place of three with 7.5 um, which centres the lag between the fast and cold corners, where process alone sets the spread. The two 2.5 GHz stages carry 9.6 um of cap_cmim in place of 7 um, so that the tree data follows the later chain clock. The table below gives the lane at revision 03d2e9a, each corner run with the command of `make lane` and an output folder of its own (`LANE_CHANNEL=long LANE_STEP_PS=4 signoff sim -j 1 signoff/glowtap.toml lane --corner CORNER --out build/lane3/CORNER`). The limiting inputs were read from the run's own tap mux input and select waveforms.
+
+| corner | mux margin (ps) | limiting inputs | retime setup, hold (ps) | eye height (mV) | energy (pJ/bit) |
+|---|---|---|---|---|---|
+| typical | 48.62 | odd position 5, early | 123.42, 75.35 | 208.38 | 50.700 |
+| slow | 41.17 | even position 4, late | 129.77, 66.44 | 180.51 | 41.380 |
+| fast | 41.12 | odd position 5, early | 118.57, 80.44 | 216.39 | 61.164 |
+| cold | 40.64 | even position 4, late | 127.36, 71.29 | 183.32 | 41.841 |
+
+Over the four corners the data changes now lie between 41.1 ps after a select edge (fast) and 40.6 ps before the next one (cold), about 18 ps of the half period, against some 22 ps before. Position 5 of each stream drives a tap mux alone and changes about 1 ps ahead of the others. The row holds by only 0.64 ps at cold, so a mismatch draw or a change of the lane's start can still take it under 40 ps, and the third trim search on the chain delay remains the way to a margin that does not follow the corner spread. The buffer and the fourth delay stage add 5.7 mA, 1.4 pJ/bit at typical.
+
+**Select path filter on the duty corrector's output.** The first form of the filter, 100 ohm into 122 fF straight on the duty corrector's output, with three delay buffers of 9.3 um, met the row at every corner: 48.40, 41.78, 41.02 and 40.72 ps at typical, slow, fast and cold (revision 5a3203f, same command). It loaded the corrector's output stage, though, and at slow the select net peaked at 0.207 V differential, with about half the slope at its crossings, against 0.272 V from the earlier clocks (read from each run's select waveform). The slow eye fell to 176.09 mV against 182.53 mV from the earlier clocks, rerun at e3d99ab with the same command, which equals the CI run. The filter now has its own buffer, and the select net at slow peaks at 0.263 V with 88 % of the earlier slope. The slow eye still reads 2.0 mV under the earlier clocks, which moves the model agreement there from 32.59 to 34.07 %.
+
+**Retime hold after the select path filter.** With the first form of the filter and the 2.5 GHz path unchanged, the chain clock moved 28.3 ps later at slow and 22.8 ps later at fast against the tree data, and the retime hold fell to 38.62 ps at slow against 50 ps (same command, revision 2cbdf25, setup 159.36 ps). The 9.6 um of cap_cmim on the two 2.5 GHz stages moves the tree data by about as much, and the setup and hold stay within 2.8 ps of the CI run of 24ef5ad at every corner (table above).
+
 ## 7 Control logic
 
 **Out-of-range residual reported as a broken detector.** The first check rule expected exactly 0, 1, 1, 0 from the four check decisions and called anything else a detector error. A residual beyond the range then failed the checks at the top code and stopped with error 5, the same code as a stuck decision (directed check "offset beyond range stops with error 6", offset loop with its zero at code 70). The rule now asks that the decision reverses with chop at both end codes and that the residual rises from code 0 to the top. A wrong sign at one end alone lets the searches run to that end code, which reports at limit (error 6 in the same check). A residual beyond the range by less than the detector offset still reports a detector error, because the decision does not reverse at that end.
