@@ -265,7 +265,7 @@ cwn  in 0  10f
 .ends pairload
 xload yp yn vcc nbias  pairload
 
-.options method=gear reltol=1e-4 klu noopiter
+.options method=gear reltol=1e-4
 .tran 1p 0.85n
 
 .control

@@ -294,6 +294,8 @@ Over the four corners the data changes now lie between 41.1 ps after a select ed
 
 **Solver settings of the model bench's decks (open).** At the slow corner the duty sense path deck takes about half of the bench, the tap-step deck 30 %, and the offset sense path, the dcc curve and the channel step the rest. The duty sense deck spends its time in 8181 time points (typical corner) across four complete sense paths, whose StrongARMs alone hold 188 PSP devices, and three quarters of it in device evaluation. Its 4 ps step limit stays, because 8 ps moved both thresholds by 0.32 ps at the typical corner. The tap-step deck spends two thirds (typical) to three quarters (slow) of its Newton iterations in its five operating points (the four DC sweep points and the transient's own), each solved by dynamic gmin stepping after a direct attempt that never converges. The sense path decks and the dcc curve now use KLU, and every deck skips the direct attempt (noopiter). In the duty sense deck at the typical corner KLU cuts the factor and solve time from 8.7 to 3.1 s of 43.5 s, and noopiter drops 9 % of the tap-step deck's iterations. KLU gains nothing on the small dcc curve matrix and made the tap-step deck's operating points dearer, so that deck keeps the sparse solver. The model's figures are unchanged at all four corners, except that the pad offsets print -0.000 in place of 0.000 at the typical corner. Runs of each revision taken in turn on the loaded machine scatter too widely to show a cut of that size: two at the slow corner (`signoff sim signoff/glowtap.toml model --corner slow -j 1`) cost 146.4 and 140.1 CPU s before (revision dffa16c) and 108.5 and 117.4 CPU s after (revision 0b1cce8), and one pair at the typical corner with seed 3 cost 110.9 and 109.5 CPU s. The cut that does not depend on the load is about a tenth of the bench. The same bench cost 90.9 to 105.0 CPU s a corner on revision dffa16c with the machine less loaded, against 210 to 275 in the fresh-clone CI run, so its CI figure scales with the load and stays over the 180 CPU s budget.
 
+**Solver options on the duty corrector curve.** With KLU and noopiter on the duty corrector's curve deck of the model bench, the transient at code 127 failed at the slow corner with NaN on every bias node after the duty corrector's code drives became sg13_hv inverters (`signoff sim signoff/glowtap.toml model --corner slow`), so the lane at slow stopped before its transistor run. That deck gained nothing from KLU, and it runs again with the sparse solver and the direct Newton attempt, which gives 56.6 ps of range at slow. The sense decks keep both options.
+
 ## 9 Sense path
 
 **Replica pairs over the select net.** The select net now carries the level shift, 0.6 to 0.9 V below vcc. A replica with HBT cascodes under loads at vcc was set aside on a hand calculation, before it was simulated: its cascodes would sit at VBE less the 0.33 V swing, about 0.39 V at the slow corner. Without cascodes and with a 0.2 V common drop above 520 ohm loads, the outputs sit near vcc - 0.35 V, close to the pads, so both paths use one follower design.
