@@ -93,8 +93,11 @@ ct5p  t5p 0  10f
 ct5n  t5n 0  10f
 DECK
 
+# The operating point goes straight to gmin stepping (noopiter): the direct
+# Newton attempt ended in NaN on the bias nodes in one mismatch sample.
 cat > supplies.sp <<'DECK'
 * supplies, bias reference and static logic levels
+.options noopiter
 vvcc  vcc  0  {vcc}
 vvdd  vdd  0  {vdd}
 vhi   hi   0  {vdd}

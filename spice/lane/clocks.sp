@@ -5,13 +5,8 @@
 * The chain clock lags the tap mux select by about 45 ps, so every chain
 * latch output, one latch delay after its clock, changes in the middle of its
 * deselected half. The select and chain nets have drivers of one design, so
-* the lag is the four delay buffers less the select path's buffer and rsil
-* filter.
-* Every rppd, cap_cmim and HBT delay moves by about the same fraction with
-* process and temperature, so delay buffers alone spread the data changes by
-* some 20 ps over the corners. The filter's rsil adds 3100 ppm/K to that,
-* and so takes back most of what the hot slow corner adds to the lag.
-* The 2.5 GHz clock is delayed so that the even and odd streams settle
+* the lag is the three delay buffers, whose rppd loads and cap_cmim set it.
+* The 2.5 GHz clock is delayed so that the even and odd streams settle just
 * before the chain's retime latches open.
 .subckt clocks ck1g25p ck1g25n ck2g5p ck2g5n ck5gp ck5gn c1p c1n c2p c2n selp seln chp chn
 + k6 k5 k4 k3 k2 k1 k0 vcc vdd gnd nbias
@@ -21,35 +16,22 @@
 * whose high level sits 0.1 V below vcc.
 xrx1 ck1g25p ck1g25n c1p c1n vcc gnd nbias cml_clkdrv itail=4m nx=3 ifollow=0.5m shift=0.75
 
-* 2.5 GHz receiver, delay and net driver. The two stages follow the chain
-* clock, which the longer chain delay puts some 25 ps later, and settle
-* within a 2.5 GHz half period at the slow corner.
-xrx2 ck2g5p  ck2g5n  h1p h1n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=9.6u
-xdh2 h1p h1n h2p h2n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=9.6u
+* 2.5 GHz receiver, delay and net driver
+xrx2 ck2g5p  ck2g5n  h1p h1n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=7u
+xdh2 h1p h1n h2p h2n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=7u
 xb2  h2p h2n c2p c2n vcc gnd nbias cml_clkdrv itail=3m nx=2 ifollow=0.5m
 
 * 5 GHz receiver, duty corrector and select driver
 xrx5 ck5gp   ck5gn   f0p f0n vcc gnd nbias cml_clkrx  itail=2m swing=0.25 nx=2
 xdcc f0p f0n f1p f1n k6 k5 k4 k3 k2 k1 k0 vcc vdd gnd nbias dcc
-xsf  f1p f1n b1p b1n vcc gnd nbias cml_clkrx  itail=4m swing=0.25 nx=4
-xsel s1p s1n selp seln vcc gnd nbias cml_clkdrv itail=6m nx=4 ifollow=1m
+xsel f1p f1n selp seln vcc gnd nbias cml_clkdrv itail=6m nx=4 ifollow=1m
 
-* Select path filter. A buffer of its own drives it, because loading the duty
-* corrector's output with it left the select net short of its swing at the
-* slow corner. It carries only the followers' base current, so the select
-* swing does not follow rsil.
-xrsp b1p s1p gnd  rsil w=2u l=44.4u                 $ 160 ohm, 7 ohm/sq plus the heads, some two thirds of the filter's time constant
-xrsn b1n s1n gnd  rsil w=2u l=44.4u
-xcsp s1p gnd  cap_cmim w=7u l=7u                    $ 74 fF, the smallest cap_cmim
-xcsn s1n gnd  cap_cmim w=7u l=7u
-
-* Chain delay and driver. Four limiting stages of 146 ohm and 95 fF settle
-* to their full swing within a 5 GHz half period at the slow corner.
-xdl1 f1p f1n g1p g1n vcc gnd nbias cml_clkbuf itail=1.7m swing=0.25 nx=2 cside=7.95u
-xdl2 g1p g1n g2p g2n vcc gnd nbias cml_clkbuf itail=1.7m swing=0.25 nx=2 cside=7.95u
-xdl3 g2p g2n g3p g3n vcc gnd nbias cml_clkbuf itail=1.7m swing=0.25 nx=2 cside=7.95u
-xdl4 g3p g3n g4p g4n vcc gnd nbias cml_clkbuf itail=1.7m swing=0.25 nx=2 cside=7.95u
-xchb g4p g4n chp chn vcc gnd nbias cml_clkdrv itail=8m nx=5 ifollow=1m
+* Chain delay and driver. Three limiting stages of 146 ohm and 84 fF settle
+* to their full swing within a 5 GHz half period.
+xdl1 f1p f1n g1p g1n vcc gnd nbias cml_clkbuf itail=1.7m swing=0.25 nx=2 cside=7.5u
+xdl2 g1p g1n g2p g2n vcc gnd nbias cml_clkbuf itail=1.7m swing=0.25 nx=2 cside=7.5u
+xdl3 g2p g2n g3p g3n vcc gnd nbias cml_clkbuf itail=1.7m swing=0.25 nx=2 cside=7.5u
+xchb g3p g3n chp chn vcc gnd nbias cml_clkdrv itail=8m nx=5 ifollow=1m
 
 * wire estimates
 cw_c1p  c1p  gnd 40f
@@ -66,16 +48,10 @@ cw_g2p  g2p  gnd 5f
 cw_g2n  g2n  gnd 5f
 cw_g3p  g3p  gnd 5f
 cw_g3n  g3n  gnd 5f
-cw_g4p  g4p  gnd 5f
-cw_g4n  g4n  gnd 5f
 cw_h1p  h1p  gnd 5f
 cw_h1n  h1n  gnd 5f
 cw_h2p  h2p  gnd 5f
 cw_h2n  h2n  gnd 5f
-cw_b1p  b1p  gnd 5f
-cw_b1n  b1n  gnd 5f
-cw_s1p  s1p  gnd 3f
-cw_s1n  s1n  gnd 3f
 cw_selp selp gnd 40f
 cw_seln seln gnd 40f
 cw_chp  chp  gnd 60f
