@@ -256,7 +256,7 @@ The select driver now takes its input through an rsil filter, 160 ohm into 74 fF
 | fast | 41.12 | odd position 5, early | 118.57, 80.44 | 216.39 | 61.164 |
 | cold | 40.64 | even position 4, late | 127.36, 71.29 | 183.32 | 41.841 |
 
-Over the four corners the data changes now lie between 41.1 ps after a select edge (fast) and 40.6 ps before the next one (cold), about 18 ps of the half period, against some 22 ps before. Position 5 of each stream drives a tap mux alone and changes about 1 ps ahead of the others. The row holds by only 0.64 ps at cold, so a mismatch draw or a change of the lane's start can still take it under 40 ps, and the third trim search on the chain delay remains the way to a margin that does not follow the corner spread. The buffer and the fourth delay stage add 5.7 mA, 1.4 pJ/bit at typical.
+Over the four corners the data changes now lie between 41.1 ps after a select edge (fast) and 40.6 ps before the next one (cold), about 18 ps of the half period, against some 22 ps before. Position 5 of each stream drives a tap mux alone and changes about 1 ps ahead of the others. The row holds by only 0.64 ps at cold, so a mismatch draw or a change of the lane's start can still take it under 40 ps, and the third trim search on the chain delay remains the way to a margin that does not follow the corner spread. The buffer and the fourth delay stage add 5.7 mA, 1.4 pJ/bit at typical. It was not adopted. Merged with the copy-loop bias (Section 13) and the 5 Gb/s retimed muxes at 2.6 mA, the lane at slow took one bit error (eye height -29.8 mV, latency 70 UI, `signoff sim signoff/glowtap.toml lane --corner slow`), while typical, fast and cold gave 48.58, 41.48 and 40.98 ps of margin. The duty bench on the same netlist (`make duty SAMPLES=6 JOBS=2`) ended 5 of its 12 runs over 3 ps (3.54 ps worst), with the select net to mux output difference at 2.65 ps (sigma) against the slower select edges. The clocks are back at the second attempt, and with the merged bias and tree the lane gives 40.01 ps at slow and 39.18 ps at fast (same command). The row stays listed after three attempts, and the third trim search on the chain delay is the next step.
 
 **Select path filter on the duty corrector's output.** The first form of the filter, 100 ohm into 122 fF straight on the duty corrector's output, with three delay buffers of 9.3 um, met the row at every corner: 48.40, 41.78, 41.02 and 40.72 ps at typical, slow, fast and cold (revision 5a3203f, same command). It loaded the corrector's output stage, though, and at slow the select net peaked at 0.207 V differential, with about half the slope at its crossings, against 0.272 V from the earlier clocks (read from each run's select waveform). The slow eye fell to 176.09 mV against 182.53 mV from the earlier clocks, rerun at e3d99ab with the same command, which equals the CI run. The filter now has its own buffer, and the select net at slow peaks at 0.263 V with 88 % of the earlier slope. The slow eye still reads 2.0 mV under the earlier clocks, which moves the model agreement there from 32.59 to 34.07 %.
 
