@@ -174,25 +174,28 @@ covering figure still misses stands in signoff/pending with that figure.
        have rppd loads and fixed tails, and Nx follows the peak-fT current
        at the lowest VCE.
      - headroom bench, swing and cml_vce rows at the four locked corners,
-       and the same rows at three crossings in signoff/crossed.toml. The
-       crossings still miss by a few per cent, because the bias unit
-       current moves with MOS process, and stand in signoff/pending.
+       and the same rows at four crossings in signoff/crossed.toml. The
+       bias block holds the unit current within 3.6 % by a copy loop, and
+       the locked corners meet every swing row. Some crossings still miss
+       by up to 2 %, where rppd's own spread and the unit's residual pull
+       the same way, and stand in signoff/pending.
    * - R12
      - The chain clock's delay from cap-loaded buffers moved by 23 ps over
        the corners, leaving 29.4 ps of tap mux margin at slow.
      - serious
      - The delay is three rppd-loaded limiting buffers behind the select
        driver's twin, and the select net feeds the duty replica.
-     - lane bench, mux_margin. It still misses 40 ps at the slow and fast
-       corners by about 2 ps and stands in signoff/pending. The third trim
-       search on the chain delay is the next step.
+     - lane bench, mux_margin. It misses 40 ps at the fast corner by
+       0.8 ps after three recorded attempts and stands in signoff/pending.
+       The third trim search on the chain delay is the next step.
    * - R13
      - The level converter's lv pair saw 1.24 to 1.36 V of VDS.
      - serious
      - The cascode base sits one VBE above vdd.
-     - headroom bench, lv_voltage_max. The converter's input inverters and
-       the offset DAC still exceed 1.26 V at the fast corner, listed in
-       signoff/pending.
+     - headroom bench, lv_voltage_max. The converter's drives run on local
+       rails, and the offset DAC, sign and duty code drives are sg13_hv.
+       The bias start-up inverter still reaches 1.2609 V at the fast
+       corner after three recorded attempts, listed in signoff/pending.
    * - R14
      - Lane energy 64.7 pJ/bit against a 53 pJ/bit budget.
      - minor
@@ -216,7 +219,8 @@ covering figure still misses stands in signoff/pending with that figure.
      - Kit buffers in place of the launch flip-flops, 160 bits, clocks that
        start while the driver settles.
      - lane bench, cpu_s_per_bit, and the CI time printed by .ci/run. It
-       still costs more than 3 CPU s a bit and stands in signoff/pending.
+       costs 1.8 to 2.5 CPU s a bit on a lightly loaded machine and more
+       under the full load of CI, which stands in signoff/pending.
    * - R17
      - The block testbenches could not run from the tree.
      - minor

@@ -20,9 +20,9 @@ d32[31:0] 312.5 Mb/s  (the logic's output register: 32 kit buffers in the lane t
   -> tx_driver (6 taps x 5 segmented pairs) + offset_dac -> tx_pad x2 -> channel
 ck5g -> cml_clkrx -> dcc -> cml_clkdrv (select net) -> tap mux selects, duty_replica
                          -> cml_clkbuf x3 (rppd delay) -> cml_clkdrv -> latch chain
-sense: select net -> duty_replica (chop) -> sense_filter -> sense_shift -> strongarm -> duty_cmp
-       pads -> sense_filter -> chopper (chop) -> sense_shift -> strongarm -> ofs_cmp
-bias: iref (100 uA) -> nbias for every CML tail
+sense: select net -> duty_replica (chop) -> sense_filter -> preamp -> sense_shift -> strongarm -> duty_cmp
+       pads -> sense_filter -> chopper (chop) -> preamp -> sense_shift -> strongarm -> ofs_cmp
+bias: iref (100 uA) -> copy loop -> nbias for every CML tail
 ```
 
 Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (serialiser, tree, clocks, chain and taps, and the top level `tx_lane`) are in `spice/lane/`. Every clock net is level-shifted once, in the `cml_clkdrv` that drives it, so the latches and muxes carry no followers of their own.
@@ -31,74 +31,76 @@ Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (se
 
 The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the link model or an extracted layout. No layout is drawn yet. Every row that is not met or not built stands in `signoff/pending`.
 
+Unless a table says otherwise, the figures come from `signoff sim` runs of each bench at its corner (`signoff sim signoff/glowtap.toml BENCH --corner CORNER`, with `--samples` and `--at` as the configuration sets them) on the netlists of revision 7d1f157. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
+
 ### 2.1 Whole lane
 
-The lane figures come from the `signoff run` of `make check` in the fresh-clone `.ci/run` of revision 24ef5ad, at the four corners of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C). Each lane run first makes the block runs and runs the link model at its corner, then sends 160 PRBS7 bits from 32 kit buffers through the whole transistor lane with the trim codes that the logic found on the model, the long channel and the far-end load, and checks the 136 bits inside its window. The long preset is the one in `channel/preset_long.txt`.
+Each lane run first makes the block runs and runs the link model at its corner, then sends 160 PRBS7 bits from 32 kit buffers through the whole transistor lane with the trim codes that the logic found on the model, the long channel and the far-end load, and checks the 136 bits inside its window. The long preset is the one in `channel/preset_long.txt`.
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
 | bits checked | 136 | 136 | 136 | 136 | at least 127 | schematic |
 | bit errors | 0 | 0 | 0 | 0 | 0 | schematic |
-| far-end eye height, long channel (mV) | 208.7 | 182.5 | 216.7 | 184.1 | at least 50 | schematic |
-| far-end eye width (UI) | 0.876 | 0.863 | 0.879 | 0.871 | at least 0.40 (0.5 stretch) | schematic |
-| model eye height (mV) | 237.5 | 242.0 | 235.8 | 214.8 | | link model |
-| model against transistors (%) | 13.8 | 32.6 | 8.8 | 16.6 | at most 20 | both |
-| trim codes from the logic (duty, offset) | 64, 32 | 64, 32 | 64, 32 | 64, 32 | | link model |
-| lane energy (pJ/bit), clock buffers included | 49.3 | 40.4 | 59.4 | 40.7 | at most 90, typical | schematic |
-| tap mux input to select edge (ps) | 47.3 | 39.1 | 38.9 | 42.6 | at least 40 (project row) | schematic |
-| retime setup (ps) | 125.7 | 131.2 | 121.3 | 129.7 | at least 90 (project row) | schematic |
-| retime hold (ps) | 73.2 | 66.9 | 78.1 | 69.4 | at least 50 (project row) | schematic |
-| lane CPU time (s), model excluded | 761 | 651 | 978 | 912 | | |
-| lane CPU s per launched bit | 4.76 | 4.07 | 6.11 | 5.70 | at most 3 (plan) | |
+| far-end eye height, long channel (mV) | 212.2 | 225.8 | 198.7 | 203.9 | at least 50 | schematic |
+| far-end eye width (UI) | 0.878 | 0.874 | 0.882 | 0.877 | at least 0.40 (0.5 stretch) | schematic |
+| model eye height (mV) | 235.6 | 249.1 | 221.8 | 223.3 | | link model |
+| model against transistors (%) | 11.0 | 10.3 | 11.6 | 9.5 | at most 20 | both |
+| trim codes from the logic (duty, offset) | 63, 31 | 63, 31 | 63, 31 | 63, 31 | | link model |
+| lane energy (pJ/bit), clock buffers included | 53.4 | 47.7 | 60.0 | 46.9 | at most 90, typical | schematic |
+| tap mux input to select edge (ps) | 47.3 | 40.0 | 39.2 (miss) | 42.8 | at least 40 (project row) | schematic |
+| retime setup (ps) | 127.4 | 133.1 | 122.8 | 131.5 | at least 90 (project row) | schematic |
+| retime hold (ps) | 71.3 | 64.4 | 76.3 | 67.1 | at least 50 (project row) | schematic |
+| Newton iterations of the lane run | 29732 | 26442 | 36835 | 33654 | | |
+| lane CPU s per launched bit, load of 4 to 8 on eight cores | 2.15 | 1.83 | 2.47 | 2.35 | at most 3 (plan) | |
 
-The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The model and the transistors disagree by 32.6 % at the slow corner because the lane's window opens while nbias is still settling there, which reads the slow eye low. That row, the tap mux margin at slow and fast and the lane's cost per bit stand in `signoff/pending`.
+The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. It rose from 49.3 pJ/bit at typical with the copy-loop bias (some 9 mA more from vdd) and the 5 Gb/s retimed muxes at 2.6 mA, which hold the CML VCE floor at 110 C, against the 53 pJ/bit that the plan aims at. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The tap mux margin misses 40 ps at the fast corner after three recorded attempts (design notes, Section 6), and stands in `signoff/pending` with the third trim search on the chain delay as the next step. The CPU time of the same run rises up to threefold when every core is busy, as in CI, which the pending list records for the lane's cost per bit.
 
 ### 2.2 Driver, launch and headroom
 
-These figures come from the same run. The driver bench sends 144 PRBS7 bits through the predrivers, the driver, the pads and the short channel with the short preset and checks 137. The launch bench holds the main tap at full scale with the FFE off, and also holds a point with every tail off. The headroom bench runs the CML stages of the lane in their own loads and reads every HBT and every sg13_lv device.
+The driver bench sends 144 PRBS7 bits through the predrivers, the driver, the pads and the short channel with the short preset and checks 137. The launch bench holds the main tap at full scale with the FFE off, and also holds a point with every tail off. The headroom bench runs the CML stages of the lane in their own loads and reads every HBT and every sg13_lv device.
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
-| short-channel eye height (mV) | 734.9 | 770.8 | 720.9 | 667.7 | at least 250 | schematic |
-| short-channel eye width (UI) | 0.957 | 0.956 | 0.957 | 0.959 | at least 0.65 | schematic |
+| short-channel eye height (mV) | 729.3 | 800.1 | 677.7 | 699.6 | at least 250 | schematic |
+| short-channel eye width (UI) | 0.956 | 0.955 | 0.956 | 0.958 | at least 0.65 | schematic |
 | short-channel bit errors, 137 bits | 0 | 0 | 0 | 0 | | schematic |
-| launch swing, FFE off (mVppd) | 1063.3 | 1136.7 | 1033.5 | 970.0 | at least 800 | schematic |
-| largest predriver or driver HBT VCE (V) | 1.239 | 1.244 | 1.271 | 1.244 | at most 1.6 (1.4 project row) | schematic |
-| smallest CML HBT VCE (V) | 0.439 | 0.406 | 0.438 | 0.487 | at least 0.4 (project row) | schematic |
-| largest HBT VCE in the headroom runs (V) | 1.336 | 1.312 | 1.386 | 1.290 | at most 1.4 (project row) | schematic |
-| largest voltage across an sg13_lv device (V) | 1.287 | 1.229 | 1.345 | 1.220 | at most 1.26 (project row) | schematic |
+| launch swing, FFE off (mVppd) | 1063.3 | 1185.3 | 978.6 | 1022.0 | at least 800 | schematic |
+| largest predriver or driver HBT VCE (V) | 1.235 | 1.261 | 1.300 | 1.262 | at most 1.6 (1.4 project row) | schematic |
+| smallest CML HBT VCE (V) | 0.472 | 0.413 | 0.489 | 0.504 | at least 0.4 (project row) | schematic |
+| largest HBT VCE in the headroom runs (V) | 1.334 | 1.303 | 1.390 | 1.283 | at most 1.4 (project row) | schematic |
+| largest predriver swing (V) | 0.336 | 0.329 | 0.332 | 0.332 | at most 0.345 (project row) | schematic |
+| largest voltage across an sg13_lv device (V) | 1.201 | 1.141 | 1.261 (miss) | 1.146 | at most 1.26 (project row) | schematic |
 
-Every internal CML swing holds within 15 % of its design value at the four locked corners, except the predriver's, which reaches 0.352 V at fast against 0.345 V. The sg13_lv figure misses at typical and fast, in the offset DAC's bit inverters and the level converter's input inverters. Both stand in `signoff/pending`.
+Every internal CML swing holds within 15 % of its design value at the four locked corners. The sg13_lv figure misses at fast by 0.9 mV, in the bias start-up inverter, whose drain the chargers' gate capacitance kicks past vdd as the tails start to switch. Three attempts are recorded in the design notes (Section 13), and the row stands in `signoff/pending`.
 
 ### 2.3 Link model and logic
 
-The model figures come from the `model` bench of the same run, each a bring-up from reset and 65,536 bits of PRBS7 around the Verilated logic. The error-rate estimate assumes 1 mV rms of Gaussian noise and 0.5 ps rms of jitter at the far end.
+The model figures come from the `model` bench, each a bring-up from reset and 65,536 bits of PRBS7 around the Verilated logic. The error-rate estimate assumes 1 mV rms of Gaussian noise and 0.5 ps rms of jitter at the far end.
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
 | reset to ready (us) | 2.362 | 2.362 | 2.362 | 2.362 | at most 20 | link model |
-| duty corrector range, smaller side (ps) | 48.96 | 56.18 | 40.96 | 57.56 | at least 30 | schematic block run |
-| eye height, long channel (mV) | 237.5 | 242.0 | 235.8 | 214.8 | | link model |
-| log10 of the error-rate estimate | -1821 | -1863 | -1811 | -1599 | | link model, estimate |
+| duty corrector range, smaller side (ps) | 49.33 | 56.60 | 40.95 | 58.30 | at least 30 | schematic block run |
+| eye height, long channel (mV) | 235.6 | 249.1 | 221.8 | 223.3 | | link model |
+| log10 of the error-rate estimate | -1786 | -1903 | -1667 | -1673 | | link model, estimate |
 
-The logic bench of the same run closes 18 cases around the model (bring-up at each preset, a calibration that cannot succeed, a stuck decision, a stuck swap, a time-out in each phase, an illegal preset, a preset change while ready, and the duty loop at +30 and -30 ps with a 3-sigma detector offset in both signs) with 98 checks and 0 failures. The Icarus reset test leaves 0 outputs unknown. `make rtl-lint` maps the logic to 2611 Yosys cells.
+The logic bench closes 18 cases around the model (bring-up at each preset, a calibration that cannot succeed, a stuck decision, a stuck swap, a time-out in each phase, an illegal preset, a preset change while ready, and the duty loop at +30 and -30 ps with a 3-sigma detector offset in both signs) with 98 checks and 0 failures (`signoff sim signoff/glowtap.toml logic`). Its plant carries the sense gains of the path benches with the preamplifier (14.19 mV/ps and 9.83 at typical). The Icarus reset test leaves 0 outputs unknown. `make rtl-lint` maps the logic to 2611 Yosys cells.
 
 ### 2.4 Trims and tap weights under mismatch
 
-The trim figures come from the same run of revision 24ef5ad, at the typical corner with the kit's mismatch drawn per sample by fixed seeds (the duty point trimmed cold runs at the cold corner), and agree to every printed digit with `signoff sim` runs of the same benches on revision 988324d. In each sample the Verilated logic trims against a plant built from short transistor block runs of that sample, and one transistor transient at the code that the logic returns gives the figure.
+These runs are at the typical corner with the kit's mismatch drawn per sample by fixed seeds (the duty point trimmed cold runs at the cold corner without mismatch). In each sample the Verilated logic trims against a plant built from short transistor block runs of that sample, and one transistor transient at the code that the logic returns gives the figure. The tap DAC bench steps each tap through its 32 codes with gear integration and holds each state long enough for the tail units' self-heating to settle.
 
 | figure | worst over the samples | range over the samples | limit | source |
 |---|---|---|---|---|
-| even/odd UI difference after trim, bench duty 45 and 55 %, 12 runs (ps) | 2.36 | 0.23 to 2.36 | at most 3 | schematic |
-| even/odd UI difference before trim (ps) | 33.3 | 14.0 to 33.3 | printed | schematic |
-| duty code trimmed at 0 C, measured at 110 C, 45 and 55 % (ps) | 1.20 | 0.12 to 1.20 | at most 3 (project row) | schematic |
-| output offset after trim, 8 samples (mV) | 3.16 | 0.01 to 3.16 | at most 4 | schematic |
-| output offset before trim (mV) | 3.16 | 0.31 to 3.16 | printed | schematic |
-| largest DNL of a tap's 5-bit weight, 10 samples (LSB) | 0.206 | 0.103 to 0.206 | at most 0.5 | schematic |
+| even/odd UI difference after trim, bench duty 45 and 55 %, 12 runs (ps) | 2.80 | 0.42 to 2.80 | at most 3 | schematic |
+| even/odd UI difference before trim (ps) | 33.5 | 13.8 to 33.5 | printed | schematic |
+| duty code trimmed at 0 C, measured at 110 C, 45 and 55 % (ps) | 0.51 | 0.50 to 0.51 | at most 3 (project row) | schematic |
+| output offset after trim, 8 samples (mV) | 0.43 | 0.06 to 0.43 | at most 4 | schematic |
+| output offset before trim (mV) | 4.52 | 0.35 to 4.52 | printed | schematic |
+| largest DNL of a tap's 5-bit weight, 10 samples (LSB) | 0.309 | 0.094 to 0.309 | at most 0.5 | schematic |
 | every tap monotonic, 10 samples | 1 | 1 | 1 | schematic |
 
-Two of the eight offset samples (2 and 7) stop their offset loop with a detector error, because the offset behind the swap (-19.8 and +23.6 mV, mostly the StrongARM's) exceeds the offset DAC's range. Those samples keep the mid code and meet the row only because their untrimmed offset is small, so the case stands in `signoff/pending`. The tap DAC figures come from one run of `make tapdac` (10 samples, 1565 CPU s) on revision 8ea888c. At about 2.6 CPU minutes a sample that bench does not fit the CI budget, so it runs outside `make check`, and its two rows stand in `signoff/pending`.
-
+Every offset sample ends its loop with error code 0: the preamplifier ahead of the comparator divides the comparator's own offset by its gain of about 11, so the offset behind the swap stays inside the offset DAC's range. The duty loop's detector offset, -4.4 to 9.7 ps before the preamplifier, now lies between -5.8 and 2.9 ps. The tap DAC bench runs in `make check`, at 21 to 24 CPU s a sample alone (revision d7aefb5).
 
 ### 2.5 Crossed corners
 
@@ -120,7 +122,16 @@ Crossed corners are the crossings of the specification's ranges that the locked 
 | ff_bcs_low_hot | 1143.0 | 1.172 | -12.0 to +1.3 | 0.407 | 1.308 | 1.228 | 40.0 |
 | ff_bcs_high_hot | 1223.7 | 1.305 | -3.7 to +9.3 | 0.367 (miss) | 1.431 (miss) | 1.353 (miss) | 40.5 |
 
-The launch swing, the driver's HBT VCE and the duty corrector's range hold at every crossing. The internal CML swing follows the bias unit current, which moves with MOS process, so it leaves the 15 % band where MOS process and the passives pull the same way. The CML HBT VCE falls under 0.4 V at the hot crossings with a high supply or ff MOS. A level converter cascode passes 1.4 V at the hot, high-supply crossings, and the offset DAC's inverters pass 1.26 V at every high-supply crossing. None of these was mended yet. `signoff/crossed.toml` holds the launch, headroom and duty corrector rows at the crossings named at the design review and the worst ones, and its misses and the misses above stand in `signoff/pending`.
+The launch swing, the driver's HBT VCE and the duty corrector's range held at every crossing of that run. Since then the bias block holds the tail unit current within 3.6 % by a copy loop, the offset DAC, predriver sign and duty code drives are sg13_hv and the level converters' drives run on local rails, and the 5 Gb/s tree muxes run at 2.6 mA. `signoff/crossed.toml` holds the launch, headroom and duty corrector rows at the crossings named at the design review and the worst ones. The headroom bench at those crossings gives the figures below (`signoff sim signoff/crossed.toml headroom --corner CORNER`, netlists of revision 7d1f157).
+
+| crossing | CML swing against design (%) | smallest CML HBT VCE (V) | largest path HBT VCE (V) | largest sg13_lv voltage (V) |
+|---|---|---|---|---|
+| ssmos_bcs_low_cold | -15.3 to -5.8 (miss) | 0.451 | 1.300 | 1.144 |
+| ffmos_wcs_high_cold | +5.4 to +17.4 (miss) | 0.462 | 1.379 | 1.261 (miss) |
+| ssmos_bcs_high_hot | -11.9 to -1.2 | 0.413 | 1.432 (miss) | 1.261 (miss) |
+| ffmos_wcs_high_hot | +2.6 to +21.4 (miss) | 0.333 (miss) | 1.425 (miss) | 1.2604 (miss) |
+
+The CML swing passes its 15 % band by up to 2.4 % at the first two crossings, and the level converter's by 6.4 % at the last, where rppd's own spread and the unit current's residual pull the same way. The 1.25 GHz net driver's input pair falls to 0.333 V of VCE at ff MOS with wcs passives, 2.625 V and 110 C, a level converter cascode passes 1.4 V at the hot, high-supply crossings, and the bias start-up inverter passes 1.26 V by up to 0.8 mV at the high-supply crossings, as at the locked fast corner. The misses of the rows and the crossings without rows stand in `signoff/pending`. At ffmos_wcs_high_hot only the CML VCE is a row.
 
 
 ## 3 Tools
@@ -153,7 +164,7 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 | `make logic` | the self-checking logic bench around the model and the Icarus reset test |
 | `make rtl-lint`, `make reset`, `make logic-unit` | Verilator lint and Yosys read of `rtl/`, the reset test, the logic's directed checks |
 | `make duty`, `make offset`, `make duty-drift` | trim benches at the typical corner without mismatch, and the duty point trimmed cold and measured hot |
-| `make tapdac` | the tap DAC bench over its 10 mismatch samples (`benches/tapdac.toml`) |
+| `make tapdac` | the tap DAC bench over its 10 mismatch samples at the typical corner |
 | `make headroom CORNER=c` | swing, HBT VCE and sg13_lv voltages of the CML stages |
 | `make block NAME=n CORNER=c` | the unit testbench `benches/blocks/n_tb.sp` through signoff |
 | `make crossed` | the short benches at every crossed corner, with a table in `build/crossed/` |
@@ -176,6 +187,6 @@ Every bench is budgeted from its own measured CPU time. The table below lists th
 | driver | 4 corners | 129 to 169 | 10 |
 | launch | 4 corners | about 35 | 2 |
 | crossed.toml | launch, headroom and dcc at their crossings | | 12 |
-| tapdac | outside CI, 10 samples | 140 to 171 | |
+| tapdac | 10 samples, in CI since revision d7aefb5 | 21 to 24 alone (the stepped transient before it: 140 to 171) | about 4 alone |
 
 The sign-off runs of that CI run took 162.9 CPU minutes for `glowtap.toml` and 12.2 for `crossed.toml`, and the whole `.ci/run` took 25.3 minutes on eight cores. A second fresh-clone run, of revision 9bcd4f2, took 170.4 and 11.8 CPU minutes and 26.7 minutes, so the sign-off runs sit at the 180 CPU-minute budget and pass it in one run of two. This stands in `signoff/pending`. The lane alone costs 4.8 CPU s per launched bit at typical and up to 6.1 at fast, against the plan's 3, and its embedded model a further 257 to 325 CPU s a corner.

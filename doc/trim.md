@@ -15,7 +15,7 @@ Both loops follow the contract of the control logic (control logic datasheet, Se
 
 ## 2 Duty bench
 
-The duty bench (`benches/duty.sh`, command bench `duty`) simulates the 5 GHz clock path of the lane (`spice/lane/clocks.sp`, which holds the ck5g receiver, the dcc, the select driver and the chain delay), the six tap muxes on the select net, the main tap's predriver and the duty detector (duty_replica on the select net, sense_filter, sense_shift and strongarm with a synchroniser flop on each output). The bench clock ck5g arrives through 50 Ω with 20 ps edges at the bench duty that signoff passes in `SIGNOFF_DUTY`. The main tap mux passes a static 1 on its even input and a static 0 on its odd input through 50 Ω, so its output toggles every UI. The other five muxes pass a 1 on both inputs and load the select net.
+The duty bench (`benches/duty.sh`, command bench `duty`) simulates the 5 GHz clock path of the lane (`spice/lane/clocks.sp`, which holds the ck5g receiver, the dcc, the select driver and the chain delay), the six tap muxes on the select net, the main tap's predriver and the duty detector (duty_replica on the select net, sense_filter, preamp, sense_shift and strongarm with a synchroniser flop on each output). The bench clock ck5g arrives through 50 Ω with 20 ps edges at the bench duty that signoff passes in `SIGNOFF_DUTY`. The main tap mux passes a static 1 on its even input and a static 0 on its odd input through 50 Ω, so its output toggles every UI. The other five muxes pass a 1 on both inputs and load the select net.
 
 Every npn13G2 in the kit heats through one thermal pole of about 5 ns, and each pair's share of power follows the temperatures of the stages ahead of it. From an operating point taken with the clock at rest, one device of each pair starts some 23 K warmer than the other, and the UI difference then settles with a time constant of about 11 ns, moving by some 15 ps. Each measuring run therefore starts from settled device temperatures. A settling pass runs 0.8 ns with 5 ps steps, and the settled temperature of each device is its mean over the last two clock periods plus 5 ns times its slope there, which holds for a single pole whose power is periodic. Each pass starts from the temperatures of the pass before, the passes close in on the fixed point by a constant ratio (about 0.55 a pass), and the limit is taken from the last three. Fine runs (1 ps steps) start from those temperatures as initial conditions and measure two whole periods after 0.2 ns. A step of 5 ps moves the UI difference by 0.47 ps against a 1 ps step, so only fine runs are measured.
 
@@ -58,7 +58,7 @@ The same script with the argument `drift` is the command bench `dutydrift`, whic
 
 ## 3 Offset bench
 
-The offset bench (`benches/offset.sh`, command bench `offset`) simulates the six predrivers, tx_driver with the long preset of `channel/preset_long.txt`, offset_dac, both tx_pad cells, the far-end load (50 Ω to vcc and 200 fF per side) and the offset detector (sense_filter on the pads, chopper, sense_shift and strongarm with its two flops). The driver carries its real current while it is trimmed. Tap k receives the 1100 pattern delayed by k UI through 50 Ω at CML levels with 20 ps edges. Every tap input starts at its middle level, so that each pair starts with both devices equally warm, as the balanced pattern keeps them.
+The offset bench (`benches/offset.sh`, command bench `offset`) simulates the six predrivers, tx_driver with the long preset of `channel/preset_long.txt`, offset_dac, both tx_pad cells, the far-end load (50 Ω to vcc and 200 fF per side) and the offset detector (sense_filter on the pads, chopper, preamp, sense_shift and strongarm with its two flops). The driver carries its real current while it is trimmed. Tap k receives the 1100 pattern delayed by k UI through 50 Ω at CML levels with 20 ps edges. Every tap input starts at its middle level, so that each pair starts with both devices equally warm, as the balanced pattern keeps them.
 
 The steps of one run are listed below.
 
