@@ -31,7 +31,7 @@ Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (se
 
 The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the link model or an extracted layout. No layout is drawn yet. Every row that is not met or not built stands in `signoff/pending`.
 
-Unless a table says otherwise, the figures come from `signoff sim` runs of each bench at its corner (`signoff sim signoff/glowtap.toml BENCH --corner CORNER`, with `--samples` and `--at` as the configuration sets them) on the netlists of revision 7d1f157. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
+Unless a table says otherwise, the figures come from `signoff sim` runs of each bench at its corner (`signoff sim signoff/glowtap.toml BENCH --corner CORNER`, with `--samples` and `--at` as the configuration sets them) on the netlists of revision 7d1f157. The fresh-clone `.ci/run` of revision 6681a68, whose netlists and benches are the same, gave the same worst figure for every row. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
 
 ### 2.1 Whole lane
 
@@ -51,9 +51,10 @@ Each lane run first makes the block runs and runs the link model at its corner, 
 | retime setup (ps) | 127.4 | 133.1 | 122.8 | 131.5 | at least 90 (project row) | schematic |
 | retime hold (ps) | 71.3 | 64.4 | 76.3 | 67.1 | at least 50 (project row) | schematic |
 | Newton iterations of the lane run | 29732 | 26442 | 36835 | 33654 | | |
-| lane CPU s per launched bit, load of 4 to 8 on eight cores | 2.15 | 1.83 | 2.47 | 2.35 | at most 3 (plan) | |
+| lane CPU s per launched bit, alone | 2.15 | 1.83 | 2.47 | 2.35 | at most 3 (plan) | |
+| lane CPU s per launched bit, CI run of 6681a68 | 2.57 | 2.34 | 3.15 | 2.91 | at most 3 (plan) | |
 
-The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. It rose from 49.3 pJ/bit at typical with the copy-loop bias (some 9 mA more from vdd) and the 5 Gb/s retimed muxes at 2.6 mA, which hold the CML VCE floor at 110 C, against the 53 pJ/bit that the plan aims at. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The tap mux margin misses 40 ps at the fast corner after three recorded attempts (design notes, Section 6), and stands in `signoff/pending` with the third trim search on the chain delay as the next step. The CPU time of the same run rises up to threefold when every core is busy, as in CI, which the pending list records for the lane's cost per bit.
+The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. It rose from 49.3 pJ/bit at typical with the copy-loop bias (some 9 mA more from vdd) and the 5 Gb/s retimed muxes at 2.6 mA, which hold the CML VCE floor at 110 C, against the 53 pJ/bit that the plan aims at. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The tap mux margin misses 40 ps at the fast corner after three recorded attempts (design notes, Section 6), and stands in `signoff/pending` with the third trim search on the chain delay as the next step. The same run costs more CPU time when every core is busy, as in CI, where the fast corner passes 3 CPU s a bit. That stands in the pending list.
 
 ### 2.2 Driver, launch and headroom
 
@@ -174,19 +175,19 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 
 ## 5 Simulation cost
 
-Every bench is budgeted from its own measured CPU time. The table below lists the CPU time of each bench in the fresh-clone `.ci/run` of revision 24ef5ad.
+Every bench is budgeted from its own measured CPU time. The table below lists the CPU time of each bench in the fresh-clone `.ci/run` of revision 6681a68.
 
 | bench | runs in CI | CPU s a run | CPU minutes in CI |
 |---|---|---|---|
-| lane, block runs and model first | 4 corners | 1029 to 1234 | 76 |
-| model | 4 corners | 210 to 275 | 15 |
-| duty | 12 (6 samples, 2 bench duties) | 109 to 251 | 33 |
-| dutydrift | 2 | 167 to 179 | 6 |
-| offset | 8 samples | 90 to 117 | 13 |
-| headroom | 4 corners | 120 to 139 | 9 |
-| driver | 4 corners | 129 to 169 | 10 |
-| launch | 4 corners | about 35 | 2 |
-| crossed.toml | launch, headroom and dcc at their crossings | | 12 |
-| tapdac | 10 samples, in CI since revision d7aefb5 | 21 to 24 alone (the stepped transient before it: 140 to 171) | about 4 alone |
+| lane, block runs and model first | 4 corners | 375 to 504, and 107 to 135 of model | 37 |
+| model | 4 corners | 112 to 138 | 8 |
+| duty | 12 (6 samples, 2 bench duties) | 59 to 88 | 14 |
+| dutydrift | 2 | 77 to 79 | 3 |
+| offset | 8 samples | 55 to 61 | 8 |
+| tapdac | 10 samples | 26 to 32 | 5 |
+| headroom | 4 corners | 61 | 4 |
+| driver | 4 corners | 49 to 62 | 4 |
+| launch | 4 corners | not printed (13 s alone at typical) | under 1 |
+| crossed.toml | launch, headroom and dcc at their crossings | | 6 |
 
-The sign-off runs of that CI run took 162.9 CPU minutes for `glowtap.toml` and 12.2 for `crossed.toml`, and the whole `.ci/run` took 25.3 minutes on eight cores. A second fresh-clone run, of revision 9bcd4f2, took 170.4 and 11.8 CPU minutes and 26.7 minutes, so the sign-off runs sit at the 180 CPU-minute budget and pass it in one run of two. This stands in `signoff/pending`. The lane alone costs 4.8 CPU s per launched bit at typical and up to 6.1 at fast, against the plan's 3, and its embedded model a further 257 to 325 CPU s a corner.
+The sign-off runs of that CI run took 83.4 CPU minutes for `glowtap.toml`, 6.2 for `crossed.toml` and none for `tx_driver.toml`, 89.6 in all against the budget of 180, and the whole `.ci/run` took 12.7 minutes on eight cores. The two fresh-clone runs before it (revisions 24ef5ad and 9bcd4f2, without the tap DAC bench and with the earlier model bench settings) took 175.1 and 182.2 CPU minutes and 25.3 and 26.7 minutes. On two cores the sign-off runs of 6681a68 would take about 45 minutes (89.6 CPU minutes over two cores), an estimate from this run and not a run of its own.

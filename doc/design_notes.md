@@ -290,7 +290,7 @@ Over the four corners the data changes now lie between 41.1 ps after a select ed
 
 **A case posed outside the design's range.** The first offset-loop cases with a 3-sigma detector offset (11.1 mV) carried 8 mV of untrimmed offset, which left 0.3 mV of the DAC's 19.4 mV reach for the check decision at code 0. With StrongARM noise the check then failed as a detector fault. The architecture sizes the range for the untrimmed error plus 4 sigma of comparator offset, so those cases now carry 4 mV of untrimmed offset.
 
-**Model bench over its CPU budget (open).** The model bench costs 215.3 CPU s at the typical corner (`make model CHANNEL=long SEED=3`) and 280.0 CPU s at the slow corner (`signoff sim signoff/glowtap.toml model --corner slow`), against 3 CPU minutes a corner. At the slow corner the duty and offset sense path benches take 160 CPU s of it, and the tap-step deck 96 CPU s. In a run of that deck by hand at the typical corner, the four points of the offset DC sweep took about half of it. The tap spacing was cut from 1.0 to 0.5 ns and the transient now ends one spacing after the last tap's arrival, which shortens it from 7.4 to 4.4 ns of simulated time at the long channel.
+**Model bench over its CPU budget.** The model bench costs 215.3 CPU s at the typical corner (`make model CHANNEL=long SEED=3`) and 280.0 CPU s at the slow corner (`signoff sim signoff/glowtap.toml model --corner slow`), against 3 CPU minutes a corner. At the slow corner the duty and offset sense path benches take 160 CPU s of it, and the tap-step deck 96 CPU s. In a run of that deck by hand at the typical corner, the four points of the offset DC sweep took about half of it. The tap spacing was cut from 1.0 to 0.5 ns and the transient now ends one spacing after the last tap's arrival, which shortens it from 7.4 to 4.4 ns of simulated time at the long channel. In the fresh-clone `.ci/run` of revision 6681a68 the model bench cost 112 to 138 CPU s a corner, inside its budget.
 
 **Solver settings of the model bench's decks (open).** At the slow corner the duty sense path deck takes about half of the bench, the tap-step deck 30 %, and the offset sense path, the dcc curve and the channel step the rest. The duty sense deck spends its time in 8181 time points (typical corner) across four complete sense paths, whose StrongARMs alone hold 188 PSP devices, and three quarters of it in device evaluation. Its 4 ps step limit stays, because 8 ps moved both thresholds by 0.32 ps at the typical corner. The tap-step deck spends two thirds (typical) to three quarters (slow) of its Newton iterations in its five operating points (the four DC sweep points and the transient's own), each solved by dynamic gmin stepping after a direct attempt that never converges. The sense path decks and the dcc curve now use KLU, and every deck skips the direct attempt (noopiter). In the duty sense deck at the typical corner KLU cuts the factor and solve time from 8.7 to 3.1 s of 43.5 s, and noopiter drops 9 % of the tap-step deck's iterations. KLU gains nothing on the small dcc curve matrix and made the tap-step deck's operating points dearer, so that deck keeps the sparse solver. The model's figures are unchanged at all four corners, except that the pad offsets print -0.000 in place of 0.000 at the typical corner. Runs of each revision taken in turn on the loaded machine scatter too widely to show a cut of that size: two at the slow corner (`signoff sim signoff/glowtap.toml model --corner slow -j 1`) cost 146.4 and 140.1 CPU s before (revision dffa16c) and 108.5 and 117.4 CPU s after (revision 0b1cce8), and one pair at the typical corner with seed 3 cost 110.9 and 109.5 CPU s. The cut that does not depend on the load is about a tenth of the bench. The same bench cost 90.9 to 105.0 CPU s a corner on revision dffa16c with the machine less loaded, against 210 to 275 in the fresh-clone CI run, so its CI figure scales with the load and stays over the 180 CPU s budget.
 
@@ -418,9 +418,9 @@ The latches, muxes, clock buffers, level converters and the duty corrector's out
 
 **Duty error from self-heating.** With the bench clocks held in one state before they start, the select net's two half periods differed by about 10 ps at the cold corner, because one side of every clock pair had heated for 16 ns. The bench clocks now wait at their mid level. The lane bench holds its clocks in one state and has the same hazard.
 
-**Swing at the crossed corners (open).** The bias block's unit current at its own VDS moves with MOS process and vdd, from 95.9 uA (cold) to 110.5 uA (fast) against 103.2 uA at typical (lv_mirror.txt), while rppd moves by -9 and +9 %. The locked corners pair ss MOS with wcs passives, so the two cancel, but the crossed corners add them and take the internal swings outside ±15 %. The fix belongs in the bias block, whose mirrors run at unequal VDS.
+**Swing at the crossed corners.** The bias block's unit current at its own VDS moves with MOS process and vdd, from 95.9 uA (cold) to 110.5 uA (fast) against 103.2 uA at typical (lv_mirror.txt), while rppd moves by -9 and +9 %. The locked corners pair ss MOS with wcs passives, so the two cancel, but the crossed corners add them and take the internal swings outside ±15 %. The fix belongs in the bias block, whose mirrors run at unequal VDS. The copy-loop bias of Section 13 takes the unit current within 3.6 % of its typical value, and the swings that still leave the band at the crossings are listed in signoff/pending.
 
-**Tap mux margin over the corners (open).** The chain lag is now three rppd and cap_cmim stages, with the select and chain nets on drivers of one design. The lag still moves by about ±20 % with rppd and cap_cmim together, and the latch is a few ps slower at slow than at fast, so the data changes spread over about 20 ps between the fast and slow corners. That is the whole window that a 40 ps margin leaves in a 100 ps half period. The lane bench with the long channel gives 47.03 ps at typical, 38.02 ps at slow, 38.82 ps at fast and 41.0 ps at cold (`make lane CORNER=c CHANNEL=long`), so the delay is centred and the spread alone misses. The first lane's rsil delay buffers gave 29.4 ps at slow and 36.0 ps at fast. The next step is the third trim search on the chain delay.
+**Tap mux margin over the corners.** The chain lag is now three rppd and cap_cmim stages, with the select and chain nets on drivers of one design. The lag still moves by about ±20 % with rppd and cap_cmim together, and the latch is a few ps slower at slow than at fast, so the data changes spread over about 20 ps between the fast and slow corners. That is the whole window that a 40 ps margin leaves in a 100 ps half period. The lane bench with the long channel gives 47.03 ps at typical, 38.02 ps at slow, 38.82 ps at fast and 41.0 ps at cold (`make lane CORNER=c CHANNEL=long`), so the delay is centred and the spread alone misses. The first lane's rsil delay buffers gave 29.4 ps at slow and 36.0 ps at fast. The next step is the third trim search on the chain delay. The third attempt is in Section 6, and the row stays listed at 39.18 ps at fast.
 
 **A capacitor of no area under mismatch.** The 5 GHz receiver was a cml_clkbuf with its delay capacitor side set to zero. The nominal runs passed, but every mismatch run of the duty bench stopped before its first time point, because the kit's cap_cmim mismatch scales with the inverse of the area and gave an infinite scale (duty bench, typical, sample 1). The receiver is now its own cell, cml_clkrx, without the capacitors, and cml_clkbuf always carries them.
 
@@ -440,7 +440,7 @@ The latches, muxes, clock buffers, level converters and the duty corrector's out
 
 **Comparator threshold beyond the ramp.** With a ramp of ±12 mV at the filter input, sample 2 never changed its decision on the up ramp, because its threshold with the filter's lag lay near +10 mV. The ramp now spans ±50 mV. Its threshold enters both chop states alike and drops out of the trimmed code, so the coarser step costs no accuracy.
 
-**Offset detector beyond the offset DAC's range (open).** With the first sense cells, the level at the StrongARM input in the offset bench's sample 2 differed by 18.3 mV with the pads equal, of which the followers' emitters gave 0.7 mV and the 5.2 kohm shift resistors and 100 uA sinks of sense_shift the rest. That offset sits after the swap and cancels in the mean of the searches, but together with the driver's own offset it exceeded the offset DAC's range of about ±18 mV at code 0, so the logic reported a detector error (error 5) and kept code 32: 4.50 and 7.08 mV in 2 of 8 samples (offset bench, typical, 8 samples). With the sense cells of this revision (longer follower sinks, longer comparator latch devices) the offset after the swap is about -1.2 mV in most samples but -19.8 and +23.6 mV in samples 2 and 7 of 8, which still stop the loop with error 5. Those two samples meet 4 mV only because their untrimmed offsets are 3.53 and 0.12 mV. The offset after the swap must be held well under the DAC's range, for example by a preamplifier ahead of the comparator.
+**Offset detector beyond the offset DAC's range.** With the first sense cells, the level at the StrongARM input in the offset bench's sample 2 differed by 18.3 mV with the pads equal, of which the followers' emitters gave 0.7 mV and the 5.2 kohm shift resistors and 100 uA sinks of sense_shift the rest. That offset sits after the swap and cancels in the mean of the searches, but together with the driver's own offset it exceeded the offset DAC's range of about ±18 mV at code 0, so the logic reported a detector error (error 5) and kept code 32: 4.50 and 7.08 mV in 2 of 8 samples (offset bench, typical, 8 samples). With the sense cells of this revision (longer follower sinks, longer comparator latch devices) the offset after the swap is about -1.2 mV in most samples but -19.8 and +23.6 mV in samples 2 and 7 of 8, which still stop the loop with error 5. Those two samples meet 4 mV only because their untrimmed offsets are 3.53 and 0.12 mV. The offset after the swap must be held well under the DAC's range, for example by a preamplifier ahead of the comparator. The preamplifier of Section 9 divides the comparator's offset by its gain, and every one of the eight samples now ends with error code 0.
 
 **Mux output against select net (open).** The detector reads the select net, but the row is taken at the main tap mux output, whose select followers, select pair and loads sit outside the swap. With the first sense cells the difference m between the two was -2.3 ps and +1.0 ps in samples 1 and 2 at code 64 with a 45 % bench duty, and -0.6 ps on the nominal sample (duty bench, typical). It also moves with the select's duty (sample 1: -2.3 ps at 45 % and -1.1 ps at 55 %, code 64). The loop nulls the select net, so m stays in the trimmed figure. A first version of the bench moved the thresholds by m at code 64 for both searches, which picked a code nearer the mux output's own null by chance (sample 1, 55 %: code 31 and 1.27 ps), while m at the code the loop reaches gives the code that the loop on the chip would find (code 29 and 2.89 ps). The bench now uses m at the first code for the second search. With the sense cells of this revision m at the first code spans -3.3 to +1.6 ps over six samples at both bench duties, and three of the twelve runs miss 3 ps (3.51, 3.11 and 4.49 ps, each with m of -2.6 to -3.3 ps). A replica of the whole tap mux in the detector, or a smaller spread of the mux's select path, would take m out of the figure.
 
