@@ -69,3 +69,31 @@ figure()
             print value
         }' "$1"
 }
+
+# Taps of the tap table in driver port order (tap_names, tap_delays), and
+# the sign and code that a preset gives each of them (signs, codes)
+read_preset()
+{
+    local table=$1 preset=$2 rows name delay line sign code t
+    rows=$(awk '{ sub(/#.*/, "") } NF == 3 { print } NF && NF != 3 { exit 1 }' "$table") ||
+        { echo "$bench: $table has a malformed line" >&2; exit 1; }
+    tap_names=()
+    tap_delays=()
+    while read -r name _ delay; do
+        tap_names+=("$name")
+        tap_delays+=("$delay")
+    done <<< "$rows"
+    [ "${#tap_names[@]}" -eq 6 ] ||
+        { echo "$bench: $table holds ${#tap_names[@]} taps, the driver has 6" >&2; exit 1; }
+
+    signs=()
+    codes=()
+    for t in 0 1 2 3 4 5; do
+        line=$(awk -v n="${tap_names[$t]}" '$1 == n { print $2, $3 }' "$preset")
+        read -r sign code <<< "$line" || true
+        [[ "${sign:-}" =~ ^[01]$ && "${code:-}" =~ ^[0-9]+$ && "$code" -le 31 ]] ||
+            { echo "$bench: $preset has no valid line for tap ${tap_names[$t]}" >&2; exit 1; }
+        signs[$t]=$sign
+        codes[$t]=$code
+    done
+}

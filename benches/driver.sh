@@ -33,23 +33,8 @@ write_spiceinit
 
 # Tap order, names and delays come from the tap table; each preset line
 # gives a tap's sign and code by name.
-declare -a names delays signs codes
-while read -r name _ delay; do
-    names+=("$name")
-    delays+=("$delay")
-done < <(awk '{ sub(/#.*/, "") } NF == 3 { print } NF && NF != 3 { exit 1 }' "$table") \
-    || { echo "driver: $table has a malformed line" >&2; exit 1; }
-taps=${#names[@]}
-[ "$taps" -eq 6 ] || { echo "driver: $table holds $taps taps, the driver has 6" >&2; exit 1; }
-
-for t in $(seq 0 $((taps - 1))); do
-    line=$(awk -v n="${names[$t]}" '$1 == n { print $2, $3 }' "$preset")
-    read -r sign code <<< "$line" || true
-    [[ "${sign:-}" =~ ^[01]$ && "${code:-}" =~ ^[0-9]+$ && "$code" -le 31 ]] \
-        || { echo "driver: $preset has no valid line for tap ${names[$t]}" >&2; exit 1; }
-    signs[$t]=$sign
-    codes[$t]=$code
-done
+read_preset "$table" "$preset"
+taps=${#tap_names[@]}
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -114,10 +99,10 @@ DECK
     echo "* tap data through 50 ohm, 20 ps edges at the CML levels"
     for t in $(seq 0 $((taps - 1))); do
         echo "vs${t}p s${t}p 0 pwl("
-        pwl "${delays[$t]}" 1
+        pwl "${tap_delays[$t]}" 1
         echo "+ )"
         echo "vs${t}n s${t}n 0 pwl("
-        pwl "${delays[$t]}" 0
+        pwl "${tap_delays[$t]}" 0
         echo "+ )"
         echo "rs${t}p s${t}p i${t}p 50"
         echo "rs${t}n s${t}n i${t}n 50"

@@ -23,29 +23,14 @@ write_spiceinit
 # Preset
 # ----------------------------------------------------------------------------
 
-declare -A signs mags
-while read -r name sign mag _; do
-    case $name in
-        eye_height_mv) continue ;;
-        pre)   tap=0 ;;
-        main)  tap=1 ;;
-        post1) tap=2 ;;
-        post2) tap=3 ;;
-        post3) tap=4 ;;
-        post4) tap=5 ;;
-        ''|\#*) continue ;;
-        *) echo "offset: unknown tap '$name' in $preset" >&2; exit 1 ;;
-    esac
-    signs[$tap]=$sign
-    mags[$tap]=$mag
-done < "$preset"
-[ ${#signs[@]} -eq 6 ] || { echo "offset: $preset does not hold six taps" >&2; exit 1; }
+# Signs and codes in the tap table's order, by name from the preset
+read_preset "$root/channel/taps.txt" "$preset"
 
 level() { if [ "$1" -ne 0 ]; then echo hi; else echo 0; fi; }
 mag_nodes=""
 for tap in 0 1 2 3 4 5; do
     for b in 0 1 2 3 4; do
-        mag_nodes+=" $(level $(( (mags[$tap] >> b) & 1 )))"
+        mag_nodes+=" $(level $(( (codes[$tap] >> b) & 1 )))"
     done
 done
 
