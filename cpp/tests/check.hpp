@@ -52,7 +52,7 @@ inline void case_body(const std::string& name, const std::function<void()>& body
 
 // Passes only when the body throws one of the Expected error types
 template <typename... Expected>
-void fails(const std::string& name, const std::function<void()>& body)
+void fails_with(const std::string& name, const std::function<void()>& body)
 {
     try {
         body();

@@ -21,13 +21,9 @@ using measure::Waveform;
 
 namespace {
 
-using check::case_body;
-using check::equal;
-using check::format;
-using check::near;
-using check::report;
+using namespace check;
 
-const auto fails = check::fails<measure::MeasureError>;
+const auto fails = fails_with<measure::MeasureError>;
 
 // ----------------------------------------------------------------------------
 // Synthetic signals

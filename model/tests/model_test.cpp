@@ -20,13 +20,9 @@ using namespace model;
 
 namespace {
 
-using check::case_body;
-using check::equal;
-using check::format;
-using check::near;
-using check::report;
+using namespace check;
 
-const auto fails = check::fails<measure::MeasureError>;
+const auto fails = fails_with<measure::MeasureError>;
 
 // ----------------------------------------------------------------------------
 // Synthetic block runs

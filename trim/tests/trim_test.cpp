@@ -15,13 +15,9 @@
 
 namespace {
 
-using check::case_body;
-using check::equal;
-using check::format;
-using check::near;
-using check::report;
+using namespace check;
 
-const auto fails = check::fails<trim::PlantError, measure::MeasureError>;
+const auto fails = fails_with<trim::PlantError, measure::MeasureError>;
 
 // ----------------------------------------------------------------------------
 // Test plants
