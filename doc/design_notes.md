@@ -380,6 +380,10 @@ The figures come from `make block NAME=ofs_sense CORNER=<corner>` and `make bloc
 
 The offset bench stays at about 7.7 CPU minutes against its 15. The duty bench took 16.3 CPU minutes against its 15, as it did before the preamplifier (17.1).
 
+**Preamplifier pair under the VCE floor (open).** The preamplifier's pair runs at about 6 uA an emitter on 13 kohm loads, so its collectors sit some 0.31 V under vcc while its bases follow the sense filter. Its block bench reads 0.374 V of smallest VCE at typical (`make block NAME=preamp CORNER=typical`), and with no preset current, when the bases sit at vcc, about 0.26 V at slow, under the 0.4 V floor that Architecture, Section 5, sets for every HBT. The bench bounds it at 0.2 V only. The gain holds there (12.0 at typical with no preset), because at 6 uA the base-collector junction's forward bias of some 0.45 V injects little, but the floor is not met. A smaller load drop with a larger tail, or a level shift ahead of the pair, would restore it. The case stands in signoff/pending.
+
+**Operating point NaN in a duty sample.** After the clocks went back to the three delay buffers, sample 5 of the duty bench at 45 % stopped in its second settling pass: the operating point with the thermal nodes held ended in NaN on every node of the bias block (`signoff sim -j 4 signoff/glowtap.toml duty --corner typical --samples 6 --at duty=45,55`). Run by hand, the same deck converged with noopiter or with KLU, and failed with gear integration. Every deck of the duty bench now finds its operating point by gmin stepping (`.options noopiter` in its supplies), and all 12 runs end with error code 0 (2.80 ps worst).
+
 ## 10 Testbenches
 
 **Block testbenches ran only inside signoff.** The unit testbenches in benches/blocks included header.spice and cells.spice, which signoff writes into its own run folder, so no target could run them from the tree. signoff supplies the models and cells of a deck bench itself and stops on an include that it cannot find. The includes were dropped, and glowtap.toml carries one deck bench, block, whose deck is chosen with `-D block=NAME` (`make block NAME=dcc CORNER=slow`). signoff run leaves out a bench that no row names and notes it as not run, so the block bench costs CI nothing.
