@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# txdrv.mk: the drawn line driver alone at one corner
+# ----------------------------------------------------------------------------
+
+.PHONY: txdrv
+
+txdrv:
+	signoff sim signoff/tx_driver.toml txdrv --corner $(CORNER)
