@@ -17,11 +17,11 @@ include $(sort $(wildcard mk/*.mk))
 # Benches at one corner
 # ----------------------------------------------------------------------------
 
-lane: cpp
+lane: cpp gds
 	LANE_CHANNEL=$(CHANNEL) LANE_STEP_PS=$(STEP_PS) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # CHANNEL=none is the launch bench, pads into the far-end load only
-driver: cpp
+driver: cpp gds
 ifeq ($(CHANNEL),none)
 	signoff sim $(CONFIG) launch --corner $(CORNER)
 else
@@ -29,7 +29,7 @@ else
 endif
 
 # mismatch samples of the tap_dnl and tap_monotonic rows, typical corner
-tapdac: cpp
+tapdac: cpp gds
 	signoff sim $(CONFIG) tapdac --corner typical
 
 # ----------------------------------------------------------------------------
@@ -42,7 +42,7 @@ tapdac: cpp
 # simulations, once all have ended.
 CONFIGS := signoff/glowtap.toml signoff/crossed.toml signoff/tx_driver.toml
 
-check: cpp
+check: cpp gds
 	$(MAKE) unit
 	$(MAKE) channel-test
 	$(MAKE) rtl-lint

@@ -83,6 +83,7 @@ to=$(awk -v t0=$t0 -v b="$bits" -v ui=$ui 'BEGIN { printf "%.6g", t0 + b * ui + 
 {
     echo "* driver bench, $channel channel"
     echo ".include $header"
+    echo ".option klu"                  # the extracted driver factors ten times faster than with sparse
     echo ".include $netlist"
     echo ".include $netlist_channel"
     cat <<DECK

@@ -245,8 +245,7 @@ with open(f'{part}.sp', 'w') as deck:
     for n in nodes:
         deck.write(f'.save v({n})\n')
     deck.write('.save v(nbias)\n')
-    if part == 'path':
-        deck.write('.option klu\n')
+    deck.write('.option klu\n')
     deck.write(f'.control\nset filetype=binary\n{start}\nwrite {part}.raw\nquit\n.endc\n.end\n')
 PY
 done

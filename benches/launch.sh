@@ -23,6 +23,7 @@ write_spiceinit
 cat > launch_circuit.sp <<DECK
 * launch bench circuit
 .include $header
+.option klu
 .include $netlist
 
 * supplies and bias

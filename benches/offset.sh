@@ -110,6 +110,7 @@ set_code() {
 driver_deck() {
     echo "glowtap offset bench, $1"
     echo ".include $header"
+    echo ".option klu"                  # the extracted driver factors ten times faster than with sparse
     echo ".include $netlist"
     echo ".include sense_head.sp"
     echo ".include driver_path.sp"

@@ -81,6 +81,7 @@ awk -v h="$high" -v l="$low" 'BEGIN { exit !(h - l > 0.1) }' ||
 {
     echo "* txdrv bench"
     echo ".include $header"
+    echo ".option klu"                  # the extracted driver factors ten times faster than with sparse
     echo ".include $netlist"
     echo ".include txdrv_bias.sp"
     cat <<DECK

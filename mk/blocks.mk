@@ -13,7 +13,7 @@ BLOCK_OUT    := build/blocks
 
 # SAMPLES=N draws the kit's mismatch in N samples with fixed seeds
 
-block:
+block: gds
 	@test -n "$(NAME)" || { echo "block: give NAME, as in make block NAME=dcc CORNER=slow" >&2; exit 1; }
 	@test -f benches/blocks/$(NAME)_tb.sp || { echo "block: benches/blocks/$(NAME)_tb.sp is missing" >&2; exit 1; }
 	signoff sim -j 1 $(BLOCK_CONFIG) block -D block=$(NAME) --corner $(CORNER) \

@@ -25,7 +25,7 @@ CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_OUT)/short/$(corne
 # signoff sim exits non-zero on a missed row as well as on a failed run, so
 # every run goes ahead and the target fails at the end. A corner whose run
 # wrote no table shows as not run.
-crossed:
+crossed: gds
 	rm -rf $(CROSSED_OUT)
 	status=0; $(MAKE) -k -j $(CROSSED_JOBS) crossed-runs || status=1; \
 	{ echo "| row | limit | figure | unit | corner | least | greatest | status |"; \
@@ -46,12 +46,12 @@ crossed-runs: $(CROSSED_RUNS)
 # One corner of the short benches, and one block at one corner
 # ----------------------------------------------------------------------------
 
-$(CROSSED_OUT)/short/%.txt:
+$(CROSSED_OUT)/short/%.txt: | build/layout/tx_driver.gds
 	@mkdir -p $(dir $@)
 	signoff sim -j 1 $(CROSSED_CONFIG) $(CROSSED_SHORT) --corner $* --out $(CROSSED_OUT)/short/$* \
 	    > $@.part; status=$$?; mv $@.part $@; exit $$status
 
-$(CROSSED_OUT)/%.txt:
+$(CROSSED_OUT)/%.txt: | build/layout/tx_driver.gds
 	@mkdir -p $(dir $@)
 	signoff sim -j 1 $(CROSSED_CONFIG) block -D block=$(patsubst %/,%,$(dir $*)) --corner $(notdir $*) \
 	    --out $(CROSSED_OUT)/$* > $@.part; status=$$?; mv $@.part $@; exit $$status

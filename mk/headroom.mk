@@ -4,5 +4,5 @@
 # ------------------------------------------------------------------
 .PHONY: headroom
 
-headroom:
+headroom: gds
 	signoff sim $(CONFIG) headroom --corner $(CORNER)

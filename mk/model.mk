@@ -33,7 +33,7 @@ MODEL_TEST     := build/tests/model_test
 
 model-build: $(MODEL_BIN) $(LOGIC_BIN)
 
-model: model-build
+model: model-build gds
 	CHANNEL=$(CHANNEL) MODEL_SEED=$(SEED) signoff sim $(CONFIG) model --corner $(CORNER)
 
 logic: model-build

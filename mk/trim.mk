@@ -41,13 +41,13 @@ trim-unit: $(TRIM_TEST)
 TRIM_SAMPLES := $(if $(SAMPLES),$(SAMPLES),0)
 TRIM_JOBS    := $(if $(JOBS),-j $(JOBS))
 
-duty: cpp
+duty: cpp gds
 	signoff sim $(TRIM_JOBS) $(CONFIG) duty --corner typical --samples $(TRIM_SAMPLES) --at duty=45,55
 
-duty-drift: cpp
+duty-drift: cpp gds
 	signoff sim $(CONFIG) dutydrift --corner cold
 
-offset: cpp
+offset: cpp gds
 	signoff sim $(TRIM_JOBS) $(CONFIG) offset --corner typical --samples $(TRIM_SAMPLES)
 
 # ----------------------------------------------------------------------------

@@ -4,5 +4,5 @@
 
 .PHONY: txdrv
 
-txdrv:
+txdrv: gds
 	signoff sim signoff/tx_driver.toml txdrv --corner $(CORNER)

@@ -47,8 +47,6 @@ xmr  nr nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=10
 xmc  kr ncg nr gnd  sg13_lv_nmos w=10u l=0.5u m=10
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ cascode, as the mirror
 xrn  kr dr gnd  rppd w=1u l=1.9u                 $ 500 ohm, keeps the cascode VDS under 1.2 V
-cwkr kr gnd 2f                                   $ wire estimate
-cwdr dr gnd 2f                                   $ wire estimate
 xpd  dr dr vcc vcc  sg13_hv_pmos w=8u l=1u m=31
 +    ad=2.72p as=2.72p pd=16.68u ps=16.68u        $ 31 units at 1 mA, so the copy ratio sets the LSB
 xpo  nc dr vcc vcc  sg13_hv_pmos w=8u l=1u m={units}
@@ -63,8 +61,6 @@ xrh  vcc ch gnd  rppd w=0.5u l=7.5u              $ 4 kohm, holds the helper VCE 
 xmh  nb nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ helper load, one bias unit
 xcb  nb gnd  cap_cmim w=20u l=20u                $ 0.6 pF, holds the tail bases against emitter kicks
-cwnb nb gnd 20f                                  $ wire estimate, base line along the tails
-cwnc nc gnd 2f                                   $ wire estimate
 .ends tail_ref
 
 * ----------------------------------------------------------------------------
@@ -85,8 +81,6 @@ xs0  s0 m0 gnd gnd  sg13_lv_nmos w=3u l=0.13u m=1
 +    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, 3 um per unit, so every bit drops the same
 xk0  s0 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe0 e0 gnd 2f                                   $ wire estimate
-cws0 s0 gnd 2f                                   $ wire estimate
 
 * bit 1, 0.387 mA
 xq1p txn dp e1 gnd  npn13G2 Nx=1                 $ Nx = 1 floor, 0.387 mA, below peak density: 261 GHz at 0.8 V, 240 GHz at 0.4 V
@@ -96,8 +90,6 @@ xs1  s1 m1 gnd gnd  sg13_lv_nmos w=3u l=0.13u m=2
 +    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, 3 um per unit, so every bit drops the same
 xk1  s1 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe1 e1 gnd 2f                                   $ wire estimate
-cws1 s1 gnd 2f                                   $ wire estimate
 
 * bit 2, 0.774 mA
 xq2p txn dp e2 gnd  npn13G2 Nx=1                 $ Nx = 1, 0.774 mA: 338 GHz at 0.8 V, 298 GHz at 0.4 V
@@ -107,8 +99,6 @@ xs2  s2 m2 gnd gnd  sg13_lv_nmos w=3u l=0.13u m=4
 +    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, 3 um per unit, so every bit drops the same
 xk2  s2 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe2 e2 gnd 2f                                   $ wire estimate
-cws2 s2 gnd 2f                                   $ wire estimate
 
 * bit 3, 1.548 mA
 xq3p txn dp e3 gnd  npn13G2 Nx=1                 $ Nx = 1, 1.55 mA: 386 GHz at 0.8 V, past the 0.4 V peak (1.36 mA), 317 GHz
@@ -118,19 +108,15 @@ xs3  s3 m3 gnd gnd  sg13_lv_nmos w=3u l=0.13u m=8
 +    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, 3 um per unit, so every bit drops the same
 xk3  s3 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe3 e3 gnd 2f                                   $ wire estimate
-cws3 s3 gnd 2f                                   $ wire estimate
 
 * bit 4, 3.097 mA
-xq4p txn dp e4 gnd  npn13G2 Nx=2                 $ Nx = 2, 1.55 mA per Nx: 395 GHz at 0.8 V, past the 0.4 V peak (1.38 mA), 331 GHz
-xq4n txp dn e4 gnd  npn13G2 Nx=2                 $ as xq4p
+xq4p txn dp e4 gnd  npn13G2 Nx=1 m=2             $ two Nx = 1 cells, 1.55 mA each: 387 GHz at 0.8 V, past the 0.4 V peak (1.40 mA), 317 GHz
+xq4n txp dn e4 gnd  npn13G2 Nx=1 m=2             $ as xq4p
 xt4  e4 nb s4 gnd  tail_16 rw={unitw} rl={unitl} $ 16 units
 xs4  s4 m4 gnd gnd  sg13_lv_nmos w=3u l=0.13u m=16
 +    ad=1.02p as=1.02p pd=6.68u ps=6.68u          $ emitter-leg switch, 3 um per unit, so every bit drops the same
 xk4  s4 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe4 e4 gnd 2f                                   $ wire estimate
-cws4 s4 gnd 2f                                   $ wire estimate
 .ends tap_6ma
 
 * ----------------------------------------------------------------------------
@@ -148,8 +134,6 @@ xs0  s0 m0 gnd gnd  sg13_lv_nmos w=6u l=0.13u m=1
 +    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, 6 um per unit, so every bit drops the same
 xk0  s0 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe0 e0 gnd 2f                                   $ wire estimate
-cws0 s0 gnd 2f                                   $ wire estimate
 
 * bit 1, 0.774 mA
 xq1p txn dp e1 gnd  npn13G2 Nx=1                 $ Nx = 1, 0.774 mA: 338 GHz at 0.8 V, 298 GHz at 0.4 V
@@ -159,8 +143,6 @@ xs1  s1 m1 gnd gnd  sg13_lv_nmos w=6u l=0.13u m=2
 +    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, 6 um per unit, so every bit drops the same
 xk1  s1 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe1 e1 gnd 2f                                   $ wire estimate
-cws1 s1 gnd 2f                                   $ wire estimate
 
 * bit 2, 1.548 mA
 xq2p txn dp e2 gnd  npn13G2 Nx=1                 $ Nx = 1, 1.55 mA: 386 GHz at 0.8 V, past the 0.4 V peak (1.36 mA), 317 GHz
@@ -170,30 +152,24 @@ xs2  s2 m2 gnd gnd  sg13_lv_nmos w=6u l=0.13u m=4
 +    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, 6 um per unit, so every bit drops the same
 xk2  s2 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe2 e2 gnd 2f                                   $ wire estimate
-cws2 s2 gnd 2f                                   $ wire estimate
 
 * bit 3, 3.097 mA
-xq3p txn dp e3 gnd  npn13G2 Nx=2                 $ Nx = 2, 1.55 mA per Nx: 395 GHz at 0.8 V, past the 0.4 V peak (1.38 mA), 331 GHz
-xq3n txp dn e3 gnd  npn13G2 Nx=2                 $ as xq3p
+xq3p txn dp e3 gnd  npn13G2 Nx=1 m=2             $ two Nx = 1 cells, 1.55 mA each: 387 GHz at 0.8 V, past the 0.4 V peak (1.40 mA), 317 GHz
+xq3n txp dn e3 gnd  npn13G2 Nx=1 m=2             $ as xq3p
 xt3  e3 nb s3 gnd  tail_8 rw={unitw} rl={unitl}  $ 8 units
 xs3  s3 m3 gnd gnd  sg13_lv_nmos w=6u l=0.13u m=8
 +    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, 6 um per unit, so every bit drops the same
 xk3  s3 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe3 e3 gnd 2f                                   $ wire estimate
-cws3 s3 gnd 2f                                   $ wire estimate
 
 * bit 4, 6.194 mA
-xq4p txn dp e4 gnd  npn13G2 Nx=3                 $ Nx = 3, 2.06 mA per Nx: 407 GHz at 0.8 V, past the 0.4 V peak (1.40 mA), 259 GHz
-xq4n txp dn e4 gnd  npn13G2 Nx=3                 $ as xq4p
+xq4p txn dp e4 gnd  npn13G2 Nx=1 m=3             $ three Nx = 1 cells, 2.06 mA each: 392 GHz at 0.8 V, past the 0.4 V peak (1.40 mA), 237 GHz
+xq4n txp dn e4 gnd  npn13G2 Nx=1 m=3             $ as xq4p
 xt4  e4 nb s4 gnd  tail_16 rw={unitw} rl={unitl} $ 16 units
 xs4  s4 m4 gnd gnd  sg13_lv_nmos w=6u l=0.13u m=16
 +    ad=2.04p as=2.04p pd=12.68u ps=12.68u        $ emitter-leg switch, 6 um per unit, so every bit drops the same
 xk4  s4 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe4 e4 gnd 2f                                   $ wire estimate
-cws4 s4 gnd 2f                                   $ wire estimate
 .ends tap_12ma
 
 * ----------------------------------------------------------------------------
@@ -211,8 +187,6 @@ xs0  s0 m0 gnd gnd  sg13_lv_nmos w=10u l=0.13u m=1
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, 10 um per unit, so every bit drops the same
 xk0  s0 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe0 e0 gnd 2f                                   $ wire estimate
-cws0 s0 gnd 2f                                   $ wire estimate
 
 * bit 1, 1.290 mA
 xq1p txn dp e1 gnd  npn13G2 Nx=1                 $ Nx = 1, 1.29 mA: 377 GHz at 0.8 V, 319 GHz at 0.4 V
@@ -222,41 +196,33 @@ xs1  s1 m1 gnd gnd  sg13_lv_nmos w=10u l=0.13u m=2
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, 10 um per unit, so every bit drops the same
 xk1  s1 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe1 e1 gnd 2f                                   $ wire estimate
-cws1 s1 gnd 2f                                   $ wire estimate
 
 * bit 2, 2.581 mA
-xq2p txn dp e2 gnd  npn13G2 Nx=2                 $ Nx = 2, 1.29 mA per Nx: 386 GHz at 0.8 V, 332 GHz at 0.4 V
-xq2n txp dn e2 gnd  npn13G2 Nx=2                 $ as xq2p
+xq2p txn dp e2 gnd  npn13G2 Nx=1 m=2             $ two Nx = 1 cells, 1.29 mA each: 377 GHz at 0.8 V, 319 GHz at 0.4 V
+xq2n txp dn e2 gnd  npn13G2 Nx=1 m=2             $ as xq2p
 xt2  e2 nb s2 gnd  tail_4 rw={unitw} rl={unitl}  $ 4 units
 xs2  s2 m2 gnd gnd  sg13_lv_nmos w=10u l=0.13u m=4
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, 10 um per unit, so every bit drops the same
 xk2  s2 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe2 e2 gnd 2f                                   $ wire estimate
-cws2 s2 gnd 2f                                   $ wire estimate
 
 * bit 3, 5.161 mA
-xq3p txn dp e3 gnd  npn13G2 Nx=3                 $ Nx = 3, 1.72 mA per Nx: 404 GHz at 0.8 V, past the 0.4 V peak (1.40 mA), 331 GHz
-xq3n txp dn e3 gnd  npn13G2 Nx=3                 $ as xq3p
+xq3p txn dp e3 gnd  npn13G2 Nx=1 m=3             $ three Nx = 1 cells, 1.72 mA each: 391 GHz at 0.8 V, past the 0.4 V peak (1.40 mA), 306 GHz
+xq3n txp dn e3 gnd  npn13G2 Nx=1 m=3             $ as xq3p
 xt3  e3 nb s3 gnd  tail_8 rw={unitw} rl={unitl}  $ 8 units
 xs3  s3 m3 gnd gnd  sg13_lv_nmos w=10u l=0.13u m=8
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, 10 um per unit, so every bit drops the same
 xk3  s3 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe3 e3 gnd 2f                                   $ wire estimate
-cws3 s3 gnd 2f                                   $ wire estimate
 
 * bit 4, 10.32 mA
-xq4p txn dp e4 gnd  npn13G2 Nx=5                 $ Nx = 5, 2.06 mA per Nx: 411 GHz at 0.8 V, past the 0.4 V peak (1.41 mA), 264 GHz (Nx = 4 rows)
-xq4n txp dn e4 gnd  npn13G2 Nx=5                 $ as xq4p
+xq4p txn dp e4 gnd  npn13G2 Nx=1 m=5             $ five Nx = 1 cells, 2.06 mA each: 392 GHz at 0.8 V, past the 0.4 V peak (1.40 mA), 237 GHz
+xq4n txp dn e4 gnd  npn13G2 Nx=1 m=5             $ as xq4p
 xt4  e4 nb s4 gnd  tail_16 rw={unitw} rl={unitl} $ 16 units
 xs4  s4 m4 gnd gnd  sg13_lv_nmos w=10u l=0.13u m=16
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ emitter-leg switch, 10 um per unit, so every bit drops the same
 xk4  s4 nbias gnd gnd  sg13_lv_nmos w=0.3u l=2u
 +    ad=0.1p as=0.1p pd=1.28u ps=1.28u            $ keep-alive, about 1 uA
-cwe4 e4 gnd 2f                                   $ wire estimate
-cws4 s4 gnd 2f                                   $ wire estimate
 .ends tap_20ma
 
 * ----------------------------------------------------------------------------
@@ -274,8 +240,6 @@ xrtp vcc txp gnd  rsil w=10u l=77.36u            $ 55 ohm with 0.9 ohm of heads,
 xrtn vcc txn gnd  rsil w=10u l=77.36u            $ as xrtp
 xcd1 vcc gnd  cap_cmim w=75u l=75u               $ 8.4 pF, largest cell, holds vcc at the driver
 xcd2 vcc gnd  cap_cmim w=75u l=75u               $ 8.4 pF, as xcd1
-cwtp txp gnd 20f                                 $ wire estimate, collector bus past 30 pairs
-cwtn txn gnd 20f                                 $ wire estimate, collector bus past 30 pairs
 
 * cascode gate stack of the tail references
 * The lv unit gains about 4 % per 100 mV of VDS, so each reference mirror is
@@ -285,8 +249,6 @@ xmg1 ncg ncg ncm gnd  sg13_lv_nmos w=10u l=0.5u m=5
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ five bias units at 0.5 mA, as the cascodes
 xmg0 ncm ncm gnd gnd  sg13_lv_nmos w=10u l=0.5u m=5
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ five bias units at 0.5 mA, as the bias diode
-cwcg ncg gnd 10f                                 $ wire estimate, to three cascodes
-cwcm ncm gnd 2f                                  $ wire estimate
 
 * tail references
 xrefa nba ncg vcc vdd gnd nbias  tail_ref units=6 rcw=0.5u rcl=7.17u rw=1u rl=3.73u sww=3u

@@ -488,3 +488,26 @@ The predriver now swings at most 0.3356 V at fast against 0.345 V. The swings at
 **Start-up inverter drain past vdd (open).** With every other lv device mended, the largest lv voltage at the fast corner is the start-up inverter's NMOS xmin, drain to source, 1.2609 V against 1.26 V, at 16.04 ns of the headroom bench's path deck, when the clocks start and the tails begin to switch: the chargers' gate-drain capacitance kicks nsb about 1 mV past vdd (`make headroom CORNER=fast`). Three attempts were run, each with the headroom bench at fast and the bias block bench (`make block NAME=bias`) at fast and slow. A 0.22 pF cap_cmim from nsb to ground left 1.2606 V. Thick-oxide devices for xmin and xmip (24 um and 36 um, l = 0.45 um) clear the lv rule but slow the start-up, and nbias entered its 1 % band after 5.44 ns at fast and 7.27 ns at slow, against 3.00 and 2.53 ns. A local rail 5 % under vdd for xmip (3 kohm over 57 kohm with 0.6 pF) gave 5.55 and 6.57 ns. None is adopted, and lv_voltage_max stays listed with 1.2609 V.
 
 **Variants not adopted.** A replica tail at about 0.7 V of VDS in the iref branch, with a source follower from its drain onto nbias and a diode of 40 to 120 units under it, held the unit current at the replica's VDS but not at the tails', because the follower's VGS moved the replica's drain with process and temperature by about as much as the first block's error. It also settled no faster than the 20-unit diode, because the loop integrates the replica's 1 mS on the iref node and the vdd ramp coupled the follower's gate far above its final value. A replica held at a divided vdd by the same pseudo-differential pair left an offset of several mV between the pair's gates, because the pair then runs at a density unrelated to its PMOS loads, and the resistor that sets the replica's node turned it into a current error of several %. Both were run in the block testbench's deck outside the make targets and dropped. A replica at the tails' VDS without those offsets would remove the residual, for example one whose drain an NMOS cascode holds from a bias taken off vcc, which the block has no pin for.
+
+## 14 Drawn driver
+
+The driver is drawn by layout/tx_driver.py with gdstk (`make layout`). The npn13G2 devices are the kit's fixed cell from sg13g2_pr.gds, and every resistor, capacitor and MOS device is a kit PCell made in KLayout by layout/devices.py. The six taps sit in two rows of three, the top row turned over, so that both rows of pairs face the two collector lines between them (txn above, txp below, Metal5, 3 um wide and 3.5 um apart). A pair connects to its near line, or steps over it on Metal4 to the far one. The top row holds the pre-cursor, main and first post-cursor taps, and its near line is txn, while the bottom row holds the other post-cursors with txp near, so each line is near one row and far from the other. Each tap has its pairs in one row at a 6.3 um pitch (neighbours share one side of the substrate ring), the input and emitter tracks below them on Metal3, the 4 by 8 array of tail units, and the switches and keep-alive sinks at its outer edge. Bit 4 takes the even squares of the array, and bits 3, 2 and 1 take pairs of odd squares turned 180 degrees about the centre, so all share the array's centroid. Bit 0 and the dummy unit take the pair nearest the centre, which moves the centroid of bits 0 to 3 by 1/15 of the dummy's offset, about 0.24 um by 0.3 um. The termination resistors sit at the right end of the lines, the decoupling capacitors and the references of the 12 and 20 mA taps with the cascode stack at the left end, and the 6 mA reference beside the bottom row. The drawn area is 509.1 um by 161.9 um, 82,430 um² (`signoff run signoff/tx_driver.toml --only drc,lvs,pex`).
+
+**Pairs of Nx = 1 cells.** The kit's fixed npn13G2 cell has one emitter, so the pairs that the netlist gave Nx = 2, 3 or 5 are now that many Nx = 1 cells in parallel (m in the netlist), each at the same current as before per emitter. Their fT figures are read from the Nx = 1 rows of npn13g2_ft.txt.
+
+**Extracted loads.** Magic gives txp 101.6 fF, 48.4 fF of it to ground and 33.3 fF to txn, against the 20 fF wire estimate of the schematic. With the lines 1.5 um apart the coupling to txn was 39.4 fF. The main tap's input d1p carries 37.4 fF, and its emitter nodes couple mostly to each other (84.6 fF from bit 4 to bit 3), which move together. These figures come from the netlist that `signoff extract signoff/tx_driver.toml tx_driver` writes.
+
+**Layout failures met while drawing.** Each was found by `signoff run signoff/tx_driver.toml --only drc,lvs` or by the same checks on one tap or one reference alone.
+
+| failure | cause | fix |
+|---|---|---|
+| pSD.b between rows of tail units | rows at a 7.2 um pitch left 0.09 um between the pSD rings of the npn13G2 cells | rows at 7.11 um, so the pSD edges abut, with the row tracks at a 0.58 um pitch |
+| Cnt.g and M1.d at the switch gates | the poly bar under a one-finger switch was only 0.13 um wide | the bar runs 0.15 um past the outer finger centres, its Metal1 0.2 and 0.6 um |
+| M2.d at one tail unit | the collector stub of a bit 0 unit ended 0.255 um long | stubs are at least 0.5 um long |
+| LVS short of m0 to gnd | on a one-finger switch the source riser and the gate riser overlapped on Metal2 | the gate riser sits 0.45 um right of the last finger |
+| m ports on the wrong nets | the port labels were placed at the tap's own x, not the driver's | the tap's offset is added |
+| LVS short of txp to txn | far-line stubs of a top and a bottom pair at the same x met in the channel | tap widths are multiples of the pair pitch, so all pairs share one grid, and far stubs step 0.5 um left in the top row and right in the bottom row |
+| V4.a on the collector lines | 2 by 2 via arrays of the two rows overlapped into cuts that are not square | one column of three cuts |
+| LVS size of the termination (W = 8.85 um, L = 83.9 um) | the wider taps then reached under the termination resistors | the resistors sit 4 um right of the longer row |
+| LU.a in the tail references | the middle of the 43 um PMOS diode lay over 20 um from an n-well tie | ties at both ends and a third between the PMOS rows |
+| M2.b and M2.d in the tail references | a resistor riser ended 0.2 um above the mirror's drain bar, and one riser was 0.37 um long | the low trunks moved up 0.1 um, and the riser is 0.57 um long |
