@@ -107,10 +107,13 @@ set_code() {
     done
 }
 
+# KLU factors the extracted driver ten times faster than the sparse solver.
+# It missed the operating point at some samples until every node, the
+# extraction's floating nets among them, got 1 Tohm to ground.
 driver_deck() {
     echo "glowtap offset bench, $1"
     echo ".include $header"
-    echo ".option klu"                  # the extracted driver factors ten times faster than with sparse
+    echo ".option klu rshunt=1e12"
     echo ".include $netlist"
     echo ".include sense_head.sp"
     echo ".include driver_path.sp"

@@ -269,6 +269,6 @@ covering figure still misses stands in signoff/pending with that figure.
      - serious
      - Smooth supply ramps, a faster bias start-up and clocks that start
        early.
-     - The long-channel lane at every corner at 4 ps, and the short channel
-       with its preset. At a 10 ps step limit the slow and fast corners stop
+     - The long-channel lane at every corner at 4 ps on the extracted
+       driver, and the short channel with its preset. At a 10 ps step limit the slow and fast corners stop
        on a NaN in the HBT thermal limiter, listed in signoff/pending.

@@ -29,9 +29,9 @@ Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (se
 
 ## 2 Results
 
-The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the link model or an extracted layout. No layout is drawn yet. Every row that is not met or not built stands in `signoff/pending`.
+The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the link model or an extracted layout. The line driver is the one drawn block, and every bench that holds it simulates its extracted netlist, with every other block as schematic (section 2.6). Every row that is not met or not built stands in `signoff/pending`.
 
-Unless a table says otherwise, the figures come from `signoff sim` runs of each bench at its corner (`signoff sim signoff/glowtap.toml BENCH --corner CORNER`, with `--samples` and `--at` as the configuration sets them) on the netlists of revision 7d1f157. The fresh-clone `.ci/run` of revision 6681a68, whose netlists and benches are the same, gave the same worst figure for every row. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
+Unless a table says otherwise, the figures come from the fresh-clone `.ci/run` of revision f75be4f, the first with the drawn driver, whose `signoff run` simulated each bench at its corners with `--samples` and `--at` as the configuration sets them. Figures of benches without the driver are the same as in the earlier runs of revisions 7d1f157 and 6681a68. Rows marked "extracted driver" simulate the driver's extracted netlist with the other blocks as schematic. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
 
 ### 2.1 Whole lane
 
@@ -39,22 +39,22 @@ Each lane run first makes the block runs and runs the link model at its corner, 
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
-| bits checked | 136 | 136 | 136 | 136 | at least 127 | schematic |
-| bit errors | 0 | 0 | 0 | 0 | 0 | schematic |
-| far-end eye height, long channel (mV) | 212.2 | 225.8 | 198.7 | 203.9 | at least 50 | schematic |
-| far-end eye width (UI) | 0.878 | 0.874 | 0.882 | 0.877 | at least 0.40 (0.5 stretch) | schematic |
-| model eye height (mV) | 235.6 | 249.1 | 221.8 | 223.3 | | link model |
-| model against transistors (%) | 11.0 | 10.3 | 11.6 | 9.5 | at most 20 | both |
+| bits checked | 136 | 136 | 136 | 136 | at least 127 | extracted driver |
+| bit errors | 0 | 0 | 0 | 0 | 0 | extracted driver |
+| far-end eye height, long channel (mV) | 206.7 | 217.4 | 195.1 | 199.2 | at least 50 | extracted driver |
+| far-end eye width (UI) | 0.870 | 0.867 | 0.876 | 0.875 | at least 0.40 (0.5 stretch) | extracted driver |
+| model eye height (mV) | 230.0 | 239.4 | 219.8 | 218.7 | | link model |
+| model against transistors (%) | 11.3 | 10.1 | 12.7 | 9.8 | at most 20 | both |
 | trim codes from the logic (duty, offset) | 63, 31 | 63, 31 | 63, 31 | 63, 31 | | link model |
-| lane energy (pJ/bit), clock buffers included | 53.4 | 47.7 | 60.0 | 46.9 | at most 90, typical | schematic |
-| tap mux input to select edge (ps) | 47.3 | 40.0 | 39.2 (miss) | 42.8 | at least 40 (project row) | schematic |
-| retime setup (ps) | 127.4 | 133.1 | 122.8 | 131.5 | at least 90 (project row) | schematic |
-| retime hold (ps) | 71.3 | 64.4 | 76.3 | 67.1 | at least 50 (project row) | schematic |
-| Newton iterations of the lane run | 29732 | 26442 | 36835 | 33654 | | |
-| lane CPU s per launched bit, alone | 2.15 | 1.83 | 2.47 | 2.35 | at most 3 (plan) | |
-| lane CPU s per launched bit, CI run of 6681a68 | 2.57 | 2.34 | 3.15 | 2.91 | at most 3 (plan) | |
+| lane energy (pJ/bit), clock buffers included | 53.4 | 47.7 | 60.0 | 46.9 | at most 90, typical | extracted driver |
+| tap mux input to select edge (ps) | 47.4 | 40.0 | 39.2 (miss) | 42.8 | at least 40 (project row) | extracted driver |
+| retime setup (ps) | 127.5 | 133.1 | 122.8 | 131.5 | at least 90 (project row) | extracted driver |
+| retime hold (ps) | 71.3 | 64.4 | 76.4 | 67.1 | at least 50 (project row) | extracted driver |
+| Newton iterations of the lane run | 28421 | 26202 | 35645 | 32631 | | |
+| lane CPU s per launched bit, schematic driver alone (7d1f157) | 2.15 | 1.83 | 2.47 | 2.35 | at most 3 (plan) | |
+| lane CPU s per launched bit, extracted driver in CI | 3.30 | 3.09 | 4.10 | 3.80 | at most 3 (plan) | |
 
-The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. It rose from 49.3 pJ/bit at typical with the copy-loop bias (some 9 mA more from vdd) and the 5 Gb/s retimed muxes at 2.6 mA, which hold the CML VCE floor at 110 C, against the 53 pJ/bit that the plan aims at. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The tap mux margin misses 40 ps at the fast corner after three recorded attempts (design notes, Section 6), and stands in `signoff/pending` with the third trim search on the chain delay as the next step. The same run costs more CPU time when every core is busy, as in CI, where the fast corner passes 3 CPU s a bit. That stands in the pending list.
+The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. It rose from 49.3 pJ/bit at typical with the copy-loop bias (some 9 mA more from vdd) and the 5 Gb/s retimed muxes at 2.6 mA, which hold the CML VCE floor at 110 C, against the 53 pJ/bit that the plan aims at. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The tap mux margin misses 40 ps at the fast corner after three recorded attempts (design notes, Section 6), and stands in `signoff/pending` with the third trim search on the chain delay as the next step. The same run costs more CPU time when every core is busy, as in CI, and more again on the extracted driver, whose 5441 capacitors add about a third to each Newton iteration: every corner passes 3 CPU s a bit in CI. That stands in the pending list.
 
 ### 2.2 Driver, launch and headroom
 
@@ -62,15 +62,15 @@ The driver bench sends 144 PRBS7 bits through the predrivers, the driver, the pa
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
-| short-channel eye height (mV) | 729.3 | 800.1 | 677.7 | 699.6 | at least 250 | schematic |
-| short-channel eye width (UI) | 0.956 | 0.955 | 0.956 | 0.958 | at least 0.65 | schematic |
-| short-channel bit errors, 137 bits | 0 | 0 | 0 | 0 | | schematic |
-| launch swing, FFE off (mVppd) | 1063.3 | 1185.3 | 978.6 | 1022.0 | at least 800 | schematic |
-| largest predriver or driver HBT VCE (V) | 1.235 | 1.261 | 1.300 | 1.262 | at most 1.6 (1.4 project row) | schematic |
-| smallest CML HBT VCE (V) | 0.472 | 0.413 | 0.489 | 0.504 | at least 0.4 (project row) | schematic |
-| largest HBT VCE in the headroom runs (V) | 1.334 | 1.303 | 1.390 | 1.283 | at most 1.4 (project row) | schematic |
-| largest predriver swing (V) | 0.336 | 0.329 | 0.332 | 0.332 | at most 0.345 (project row) | schematic |
-| largest voltage across an sg13_lv device (V) | 1.201 | 1.141 | 1.261 (miss) | 1.146 | at most 1.26 (project row) | schematic |
+| short-channel eye height (mV) | 727.0 | 779.5 | 676.1 | 697.4 | at least 250 | extracted driver |
+| short-channel eye width (UI) | 0.962 | 0.954 | 0.959 | 0.958 | at least 0.65 | extracted driver |
+| short-channel bit errors, 137 bits | 0 | 0 | 0 | 0 | | extracted driver |
+| launch swing, FFE off (mVppd) | 1060.7 | 1184.8 | 978.6 | 1021.0 | at least 800 | extracted driver |
+| largest predriver or driver HBT VCE (V) | 1.263 | 1.287 | 1.300 | 1.274 | at most 1.6 (1.4 project row) | extracted driver |
+| smallest CML HBT VCE (V) | 0.472 | 0.413 | 0.489 | 0.504 | at least 0.4 (project row) | extracted driver |
+| largest HBT VCE in the headroom runs (V) | 1.334 | 1.303 | 1.390 | 1.297 | at most 1.4 (project row) | extracted driver |
+| largest predriver swing (V) | 0.333 | 0.328 | 0.330 | 0.328 | at most 0.345 (project row) | extracted driver |
+| largest voltage across an sg13_lv device (V) | 1.201 | 1.141 | 1.261 (miss) | 1.146 | at most 1.26 (project row) | extracted driver |
 
 Every internal CML swing holds within 15 % of its design value at the four locked corners. The sg13_lv figure misses at fast by 0.9 mV, in the bias start-up inverter, whose drain the chargers' gate capacitance kicks past vdd as the tails start to switch. Three attempts are recorded in the design notes (Section 13), and the row stands in `signoff/pending`.
 
@@ -82,8 +82,8 @@ The model figures come from the `model` bench, each a bring-up from reset and 65
 |---|---|---|---|---|---|---|
 | reset to ready (us) | 2.362 | 2.362 | 2.362 | 2.362 | at most 20 | link model |
 | duty corrector range, smaller side (ps) | 49.33 | 56.60 | 40.95 | 58.30 | at least 30 | schematic block run |
-| eye height, long channel (mV) | 235.6 | 249.1 | 221.8 | 223.3 | | link model |
-| log10 of the error-rate estimate | -1786 | -1903 | -1667 | -1673 | | link model, estimate |
+| eye height, long channel (mV) | 230.0 | 239.4 | 219.8 | 218.7 | | link model |
+| log10 of the error-rate estimate | -1737 | -1846 | -1640 | -1630 | | link model, estimate |
 
 The logic bench closes 18 cases around the model (bring-up at each preset, a calibration that cannot succeed, a stuck decision, a stuck swap, a time-out in each phase, an illegal preset, a preset change while ready, and the duty loop at +30 and -30 ps with a 3-sigma detector offset in both signs) with 98 checks and 0 failures (`signoff sim signoff/glowtap.toml logic`). Its plant carries the sense gains of the path benches with the preamplifier (14.19 mV/ps and 9.83 at typical). The Icarus reset test leaves 0 outputs unknown. `make rtl-lint` maps the logic to 2611 Yosys cells.
 
@@ -96,12 +96,12 @@ These runs are at the typical corner with the kit's mismatch drawn per sample by
 | even/odd UI difference after trim, bench duty 45 and 55 %, 12 runs (ps) | 2.80 | 0.42 to 2.80 | at most 3 | schematic |
 | even/odd UI difference before trim (ps) | 33.5 | 13.8 to 33.5 | printed | schematic |
 | duty code trimmed at 0 C, measured at 110 C, 45 and 55 % (ps) | 0.51 | 0.50 to 0.51 | at most 3 (project row) | schematic |
-| output offset after trim, 8 samples (mV) | 0.43 | 0.06 to 0.43 | at most 4 | schematic |
-| output offset before trim (mV) | 4.52 | 0.35 to 4.52 | printed | schematic |
-| largest DNL of a tap's 5-bit weight, 10 samples (LSB) | 0.309 | 0.094 to 0.309 | at most 0.5 | schematic |
-| every tap monotonic, 10 samples | 1 | 1 | 1 | schematic |
+| output offset after trim, 8 samples (mV) | 0.52 | 0.02 to 0.52 | at most 4 | extracted driver |
+| output offset before trim (mV) | 3.86 | 1.25 to 3.86 | printed | extracted driver |
+| largest DNL of a tap's 5-bit weight, 10 samples (LSB) | 0.219 | 0.073 to 0.219 | at most 0.5 | extracted driver |
+| every tap monotonic, 10 samples | 1 | 1 | 1 | extracted driver |
 
-Every offset sample ends its loop with error code 0: the preamplifier ahead of the comparator divides the comparator's own offset by its gain of about 11, so the offset behind the swap stays inside the offset DAC's range. The duty loop's detector offset, -4.4 to 9.7 ps before the preamplifier, now lies between -5.8 and 2.9 ps. The tap DAC bench runs in `make check`, at 21 to 24 CPU s a sample alone (revision d7aefb5).
+Every offset sample ends its loop with error code 0: the preamplifier ahead of the comparator divides the comparator's own offset by its gain of about 11, so the offset behind the swap stays inside the offset DAC's range. The duty loop's detector offset, -4.4 to 9.7 ps before the preamplifier, now lies between -5.8 and 2.9 ps. The tap DAC bench runs in `make check`, at 83 to 96 CPU s a sample on the extracted driver in CI. The offset figures come from `signoff sim signoff/glowtap.toml offset --corner typical --samples 8` on the offset bench as committed after f75be4f, whose KLU options find every sample's operating point (the run of f75be4f lost two samples there, section 2.6). The mismatch draws of the extracted netlist follow its own device order, so its samples are not those of the schematic.
 
 ### 2.5 Crossed corners
 
@@ -135,6 +135,26 @@ The launch swing, the driver's HBT VCE and the duty corrector's range held at ev
 The CML swing passes its 15 % band by up to 2.4 % at the first two crossings, and the level converter's by 6.4 % at the last, where rppd's own spread and the unit current's residual pull the same way. The 1.25 GHz net driver's input pair falls to 0.333 V of VCE at ff MOS with wcs passives, 2.625 V and 110 C, a level converter cascode passes 1.4 V at the hot, high-supply crossings, and the bias start-up inverter passes 1.26 V by up to 0.8 mV at the high-supply crossings, as at the locked fast corner. The misses of the rows and the crossings without rows stand in `signoff/pending`. At ffmos_wcs_high_hot only the CML VCE is a row.
 
 
+### 2.6 Drawn driver
+
+The line driver is drawn by `layout/tx_driver.py` in gdstk with the kit's npn13G2 cell and PCells (`make layout`, plot in `doc/tx_driver_layout.png`). It measures 509.1 um by 161.9 um, 82,430 um² of drawn area. The six taps sit in two rows of three around the txp and txn collector lines, each with its 4 by 8 common-centroid array of tail units, and the termination, decoupling and tail references sit at the ends (design notes, Section 14). In the fresh-clone `.ci/run` of f75be4f, `signoff run signoff/tx_driver.toml` passed KLayout DRC, LVS by Magic and netgen, the extraction, its layout fault (one tail unit's emitter left open) and the driver-alone swing, and ended in SIGNOFF PASS. The table below sets the figures of the benches that hold the driver, on its schematic (fresh-clone run of 6681a68, 20 fF estimated on each collector line) and on its extracted netlist (run of f75be4f, 101.6 fF on txp, 33.3 fF of it to txn).
+
+| figure | driver netlist | typical | slow | fast | cold | limit |
+|---|---|---|---|---|---|---|
+| launch swing, FFE off (mVppd) | schematic | 1063.3 | 1185.3 | 978.6 | 1022.0 | at least 800 |
+| launch swing, FFE off (mVppd) | extracted | 1060.7 | 1184.8 | 978.6 | 1021.0 | at least 800 |
+| far-end eye height, long channel (mV) | schematic | 212.2 | 225.8 | 198.7 | 203.9 | at least 50 |
+| far-end eye height, long channel (mV) | extracted | 206.7 | 217.4 | 195.1 | 199.2 | at least 50 |
+| far-end eye width, long channel (UI) | schematic | 0.878 | 0.874 | 0.882 | 0.877 | at least 0.40 |
+| far-end eye width, long channel (UI) | extracted | 0.870 | 0.867 | 0.876 | 0.875 | at least 0.40 |
+| lane energy (pJ/bit) | schematic | 53.4 | 47.7 | 60.0 | 46.9 | at most 90, typical |
+| lane energy (pJ/bit) | extracted | 53.4 | 47.7 | 60.0 | 46.9 | at most 90, typical |
+| short-channel eye height (mV) | schematic | 729.3 | 800.1 | 677.7 | 699.6 | at least 250 |
+| short-channel eye height (mV) | extracted | 727.0 | 779.5 | 676.1 | 697.4 | at least 250 |
+| driver alone, swing into the far-end load (mVppd) | extracted | 1059.1 | 1190.8 | 971.8 | 1026.0 | at least 800 |
+
+The extracted loads take 2 to 9 mV off the long-channel eye, and the slow corner, the binding case, keeps 217.4 mV against 50 mV. The pairs that the schematic gave several emitters are now that many Nx = 1 cells, the kit's fixed cell, so the schematic figures above come from the earlier netlist. The extracted driver made the sparse solver spend most of each run factoring, so the launch, driver, offset, headroom and driver-alone benches now use KLU, as the lane, model and tap DAC benches did. In the run of f75be4f two of the eight offset samples found no operating point with KLU alone and the row could not be judged. The offset bench now gives every node 1 Tohm to ground, the extraction's floating nets among them, and its eight samples then ran through (section 2.4).
+
 ## 3 Tools
 
 The project needs:
@@ -144,6 +164,7 @@ The project needs:
 - g++ (C++17) and GNU make for the measurement library, the tools and the link model.
 - Verilator for the lint of the logic and the Verilated logic in the model, the trim tools and the logic bench, Icarus Verilog for the reset test and the logic's unit checks, and Yosys with its built-in slang reader for the synthesis read.
 - python3 with numpy for the channel generator, the channel test and the bench scripts, and matplotlib for the channel plot.
+- python3 with gdstk 1.0.2 for the layout script in `layout/`, and KLayout with the kit's PCell library for the devices it places and for the layout plot. signoff runs the kit's KLayout DRC deck, Magic and netgen on the drawn driver.
 - GNU time, which `make check` uses to print the CPU time of each sign-off run.
 
 ## 4 Use
@@ -166,6 +187,9 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 | `make rtl-lint`, `make reset`, `make logic-unit` | Verilator lint and Yosys read of `rtl/`, the reset test, the logic's directed checks |
 | `make duty`, `make offset`, `make duty-drift` | trim benches at the typical corner without mismatch, and the duty point trimmed cold and measured hot |
 | `make tapdac` | the tap DAC bench over its 10 mismatch samples at the typical corner |
+| `make gds` | draws the line driver into `build/layout/tx_driver.gds` |
+| `make layout` | draws the driver, runs DRC, LVS and extraction through signoff, writes `build/extracted/tx_driver.spice` and `doc/tx_driver_layout.png` |
+| `make txdrv CORNER=c` | the extracted driver alone into the far-end load |
 | `make headroom CORNER=c` | swing, HBT VCE and sg13_lv voltages of the CML stages |
 | `make block NAME=n CORNER=c` | the unit testbench `benches/blocks/n_tb.sp` through signoff |
 | `make crossed` | the short benches at every crossed corner, with a table in `build/crossed/` |

@@ -497,6 +497,10 @@ The driver is drawn by layout/tx_driver.py with gdstk (`make layout`). The npn13
 
 **Extracted loads.** Magic gives txp 101.6 fF, 48.4 fF of it to ground and 33.3 fF to txn, against the 20 fF wire estimate of the schematic. With the lines 1.5 um apart the coupling to txn was 39.4 fF. The main tap's input d1p carries 37.4 fF, and its emitter nodes couple mostly to each other (84.6 fF from bit 4 to bit 3), which move together. These figures come from the netlist that `signoff extract signoff/tx_driver.toml tx_driver` writes.
 
+**Benches on the extracted driver.** The lane at the slow corner, the binding case of the long-channel eye, gives 0 errors in 136 bits, 217.41 mV and 0.8665 UI of eye, 47.72 pJ/bit and 10.1 % between model and transistors on the extracted driver, against 225.8 mV and 0.874 UI on the schematic (`make lane CORNER=slow`). The short-channel eye at fast is 676.14 mV (677.7 mV on the schematic, `make driver CHANNEL=short CORNER=fast`), the launch swing at slow 1184.8 mVppd (`make driver CHANNEL=none CORNER=slow`), and the driver alone swings 1190.8 mVppd at slow (`make txdrv CORNER=slow`).
+
+**Solver for the extracted driver.** The extracted driver holds 5441 capacitors, and the sparse solver spent most of each run factoring. The short-channel driver bench at fast took 404.8 CPU s on it and 68.0 CPU s with KLU, with the same eye to the last digit (`make driver CHANNEL=short CORNER=fast`). The launch, driver, offset, headroom and txdrv benches now select KLU, as the lane, model and tap DAC benches did already. With KLU alone, two of the eight offset samples in the fresh-clone `.ci/run` of f75be4f found no operating point (sample 1 at its trimmed code, sample 8 at its first static point). gmin at 1e-10, as in the lane, mended those two and lost sample 3. The offset bench now gives every node 1 Tohm to ground (rshunt), which ties the extraction's floating nets, and all eight samples ran through with 0.52 mV of offset after trim at worst (`signoff sim signoff/glowtap.toml offset --corner typical --samples 8`).
+
 **Layout failures met while drawing.** Each was found by `signoff run signoff/tx_driver.toml --only drc,lvs` or by the same checks on one tap or one reference alone.
 
 | failure | cause | fix |
