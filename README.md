@@ -199,19 +199,20 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 
 ## 5 Simulation cost
 
-Every bench is budgeted from its own measured CPU time. The table below lists the CPU time of each bench in the fresh-clone `.ci/run` of revision 6681a68.
+Every bench is budgeted from its own measured CPU time. The table below lists the CPU time of each bench in the fresh-clone `.ci/run` of revision f75be4f, the first with the extracted driver.
 
 | bench | runs in CI | CPU s a run | CPU minutes in CI |
 |---|---|---|---|
-| lane, block runs and model first | 4 corners | 375 to 504, and 107 to 135 of model | 37 |
-| model | 4 corners | 112 to 138 | 8 |
-| duty | 12 (6 samples, 2 bench duties) | 59 to 88 | 14 |
-| dutydrift | 2 | 77 to 79 | 3 |
-| offset | 8 samples | 55 to 61 | 8 |
-| tapdac | 10 samples | 26 to 32 | 5 |
-| headroom | 4 corners | 61 | 4 |
-| driver | 4 corners | 49 to 62 | 4 |
-| launch | 4 corners | not printed (13 s alone at typical) | under 1 |
-| crossed.toml | launch, headroom and dcc at their crossings | | 6 |
+| lane, block runs and model first | 4 corners | 494 to 656, and 227 to 265 of model | 55 |
+| model | 4 corners | 220 to 260 | 16 |
+| duty | 12 (6 samples, 2 bench duties) | 58 to 85 | 14 |
+| dutydrift | 2 | 79 to 81 | 3 |
+| offset | 8 samples | 77 to 93 (6 samples, two stopped at their operating point) | 9 |
+| tapdac | 10 samples | 83 to 96 | 15 |
+| headroom | 4 corners | 62 to 68 | 4 |
+| driver | 4 corners | 80 to 106 | 6 |
+| launch | 4 corners | not printed | |
+| crossed.toml | launch, headroom and dcc at their crossings | | 7.5 |
+| tx_driver.toml | DRC, LVS, extraction, the layout fault and the driver alone at 4 corners | | 1.4 |
 
-The sign-off runs of that CI run took 83.4 CPU minutes for `glowtap.toml`, 6.2 for `crossed.toml` and none for `tx_driver.toml`, 89.6 in all against the budget of 180, and the whole `.ci/run` took 12.7 minutes on eight cores. The two fresh-clone runs before it (revisions 24ef5ad and 9bcd4f2, without the tap DAC bench and with the earlier model bench settings) took 175.1 and 182.2 CPU minutes and 25.3 and 26.7 minutes. On two cores the sign-off runs of 6681a68 would take about 45 minutes (89.6 CPU minutes over two cores), an estimate from this run and not a run of its own.
+The sign-off runs of that CI run took 125.7 CPU minutes for `glowtap.toml`, 7.5 for `crossed.toml` and 1.4 for `tx_driver.toml`, 134.6 in all against the budget of 180, and the whole `.ci/run` took 18.2 minutes on eight cores. The run of 6681a68 with the schematic driver took 89.6 CPU minutes and 12.7 minutes. The extracted driver costs most in the lane, the model bench's block runs and the tap DAC bench. On two cores the sign-off runs of f75be4f would take about 67 minutes (134.6 CPU minutes over two cores), an estimate from this run and not a run of its own.
