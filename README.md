@@ -31,7 +31,7 @@ Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (se
 
 The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the link model or an extracted layout. The line driver is the one drawn block, and every bench that holds it simulates its extracted netlist, with every other block as schematic (section 2.6). Every row that is not met or not built stands in `signoff/pending`.
 
-Unless a table says otherwise, the figures come from the fresh-clone `.ci/run` of revision f75be4f, the first with the drawn driver, whose `signoff run` simulated each bench at its corners with `--samples` and `--at` as the configuration sets them. Figures of benches without the driver are the same as in the earlier runs of revisions 7d1f157 and 6681a68. Rows marked "extracted driver" simulate the driver's extracted netlist with the other blocks as schematic. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
+Unless a table says otherwise, the figures come from the fresh-clone `.ci/run` of revision f75be4f, the first with the drawn driver, whose `signoff run` simulated each bench at its corners with `--samples` and `--at` as the configuration sets them. The fresh-clone run of a2bf4fd gave the same figure for every row, and also the offset rows, which the run of f75be4f could not judge (section 2.6). Figures of benches without the driver are the same as in the earlier runs of revisions 7d1f157 and 6681a68. Rows marked "extracted driver" simulate the driver's extracted netlist with the other blocks as schematic. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
 
 ### 2.1 Whole lane
 
@@ -52,7 +52,8 @@ Each lane run first makes the block runs and runs the link model at its corner, 
 | retime hold (ps) | 71.3 | 64.4 | 76.4 | 67.1 | at least 50 (project row) | extracted driver |
 | Newton iterations of the lane run | 28421 | 26202 | 35645 | 32631 | | |
 | lane CPU s per launched bit, schematic driver alone (7d1f157) | 2.15 | 1.83 | 2.47 | 2.35 | at most 3 (plan) | |
-| lane CPU s per launched bit, extracted driver in CI | 3.30 | 3.09 | 4.10 | 3.80 | at most 3 (plan) | |
+| lane CPU s per launched bit, extracted driver, CI run of f75be4f | 3.30 | 3.09 | 4.10 | 3.80 | at most 3 (plan) | |
+| lane CPU s per launched bit, extracted driver, CI run of a2bf4fd | 3.12 | 2.93 | 3.77 | 3.48 | at most 3 (plan) | |
 
 The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. It rose from 49.3 pJ/bit at typical with the copy-loop bias (some 9 mA more from vdd) and the 5 Gb/s retimed muxes at 2.6 mA, which hold the CML VCE floor at 110 C, against the 53 pJ/bit that the plan aims at. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The tap mux margin misses 40 ps at the fast corner after three recorded attempts (design notes, Section 6), and stands in `signoff/pending` with the third trim search on the chain delay as the next step. The same run costs more CPU time when every core is busy, as in CI, and more again on the extracted driver, whose 5441 capacitors add about a third to each Newton iteration: every corner passes 3 CPU s a bit in CI. That stands in the pending list.
 
@@ -101,11 +102,11 @@ These runs are at the typical corner with the kit's mismatch drawn per sample by
 | largest DNL of a tap's 5-bit weight, 10 samples (LSB) | 0.219 | 0.073 to 0.219 | at most 0.5 | extracted driver |
 | every tap monotonic, 10 samples | 1 | 1 | 1 | extracted driver |
 
-Every offset sample ends its loop with error code 0: the preamplifier ahead of the comparator divides the comparator's own offset by its gain of about 11, so the offset behind the swap stays inside the offset DAC's range. The duty loop's detector offset, -4.4 to 9.7 ps before the preamplifier, now lies between -5.8 and 2.9 ps. The tap DAC bench runs in `make check`, at 83 to 96 CPU s a sample on the extracted driver in CI. The offset figures come from `signoff sim signoff/glowtap.toml offset --corner typical --samples 8` on the offset bench as committed after f75be4f, whose KLU options find every sample's operating point (the run of f75be4f lost two samples there, section 2.6). The mismatch draws of the extracted netlist follow its own device order, so its samples are not those of the schematic.
+Every offset sample ends its loop with error code 0: the preamplifier ahead of the comparator divides the comparator's own offset by its gain of about 11, so the offset behind the swap stays inside the offset DAC's range. The duty loop's detector offset, -4.4 to 9.7 ps before the preamplifier, now lies between -5.8 and 2.9 ps. The tap DAC bench runs in `make check`, at 83 to 96 CPU s a sample on the extracted driver in CI. The offset figures come from the fresh-clone `.ci/run` of a2bf4fd, whose offset bench finds every sample's operating point (the run of f75be4f lost two samples there, section 2.6), and `signoff sim signoff/glowtap.toml offset --corner typical --samples 8` on the same bench gave the same figures. The mismatch draws of the extracted netlist follow its own device order, so its samples are not those of the schematic.
 
 ### 2.5 Crossed corners
 
-Crossed corners are the crossings of the specification's ranges that the locked corners leave out: MOS process against the passives and HBT spread, and each supply against temperature. The table below comes from one run of `make crossed` on revision 4b3b445, which ran the launch, headroom and duty corrector benches at all 13 crossings (corner names give MOS process and passives, supplies low or high, and temperature). A miss is marked.
+Crossed corners are the crossings of the specification's ranges that the locked corners leave out: MOS process against the passives and HBT spread, and each supply against temperature. Both tables below come from schematic netlists, the driver's among them, from before the driver was drawn. The first comes from one run of `make crossed` on revision 4b3b445, which ran the launch, headroom and duty corrector benches at all 13 crossings (corner names give MOS process and passives, supplies low or high, and temperature). A miss is marked.
 
 | crossing | launch swing (mVppd) | largest driver HBT VCE, launch (V) | smallest and largest CML swing against design (%) | smallest CML HBT VCE (V) | largest path HBT VCE (V) | largest sg13_lv voltage (V) | smaller dcc range side (ps) |
 |---|---|---|---|---|---|---|---|
@@ -132,7 +133,7 @@ The launch swing, the driver's HBT VCE and the duty corrector's range held at ev
 | ssmos_bcs_high_hot | -11.9 to -1.2 | 0.413 | 1.432 (miss) | 1.261 (miss) |
 | ffmos_wcs_high_hot | +2.6 to +21.4 (miss) | 0.333 (miss) | 1.425 (miss) | 1.2604 (miss) |
 
-The CML swing passes its 15 % band by up to 2.4 % at the first two crossings, and the level converter's by 6.4 % at the last, where rppd's own spread and the unit current's residual pull the same way. The 1.25 GHz net driver's input pair falls to 0.333 V of VCE at ff MOS with wcs passives, 2.625 V and 110 C, a level converter cascode passes 1.4 V at the hot, high-supply crossings, and the bias start-up inverter passes 1.26 V by up to 0.8 mV at the high-supply crossings, as at the locked fast corner. The misses of the rows and the crossings without rows stand in `signoff/pending`. At ffmos_wcs_high_hot only the CML VCE is a row.
+The CML swing passes its 15 % band by up to 2.4 % at the first two crossings, and the level converter's by 6.4 % at the last, where rppd's own spread and the unit current's residual pull the same way. The 1.25 GHz net driver's input pair falls to 0.333 V of VCE at ff MOS with wcs passives, 2.625 V and 110 C, a level converter cascode passes 1.4 V at the hot, high-supply crossings, and the bias start-up inverter passes 1.26 V by up to 0.8 mV at the high-supply crossings, as at the locked fast corner. The misses of the rows and the crossings without rows stand in `signoff/pending`. At ffmos_wcs_high_hot only the CML VCE is a row. In the fresh-clone `.ci/run` of a2bf4fd, with the extracted driver, every row of `signoff/crossed.toml` gave the figure that `signoff/pending` lists for it, and the launch rows held.
 
 
 ### 2.6 Drawn driver

@@ -426,6 +426,8 @@ The latches, muxes, clock buffers, level converters and the duty corrector's out
 
 **Tap mux margin over the corners.** The chain lag is now three rppd and cap_cmim stages, with the select and chain nets on drivers of one design. The lag still moves by about ±20 % with rppd and cap_cmim together, and the latch is a few ps slower at slow than at fast, so the data changes spread over about 20 ps between the fast and slow corners. That is the whole window that a 40 ps margin leaves in a 100 ps half period. The lane bench with the long channel gives 47.03 ps at typical, 38.02 ps at slow, 38.82 ps at fast and 41.0 ps at cold (`make lane CORNER=c CHANNEL=long`), so the delay is centred and the spread alone misses. The first lane's rsil delay buffers gave 29.4 ps at slow and 36.0 ps at fast. The next step is the third trim search on the chain delay. The third attempt is in Section 6, and the row stays listed at 39.18 ps at fast.
 
+**Tap mux margin on the extracted driver.** With the driver drawn and extracted the margin is 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold (fresh-clone `.ci/run` of f75be4f), against 39.18 ps at fast on the schematic driver, so the row stays listed with the three attempts recorded above.
+
 **A capacitor of no area under mismatch.** The 5 GHz receiver was a cml_clkbuf with its delay capacitor side set to zero. The nominal runs passed, but every mismatch run of the duty bench stopped before its first time point, because the kit's cap_cmim mismatch scales with the inverse of the area and gave an infinite scale (duty bench, typical, sample 1). The receiver is now its own cell, cml_clkrx, without the capacitors, and cml_clkbuf always carries them.
 
 ## 12 Trim benches
