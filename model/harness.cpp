@@ -12,6 +12,7 @@ namespace model {
 namespace {
 
 constexpr double half_ns      = 1.6;        // half a clk312 period
+constexpr double ui_ns        = 0.1;
 constexpr size_t recent_bits  = 64;         // line bits the offset filter averages
 
 }  // namespace
@@ -58,17 +59,23 @@ void Harness::half_step()
     logic_->clk312 = (phase_ % 2) == 0;
     logic_->eval();
 
+    // Each d32 bit reaches the pads one pipeline delay after its word, one
+    // UI after the bit before it, rounded to the nearest model step
     if (phase_ % 2 == 0) {
         uint32_t word = logic_->d32;
         for (int i = 0; i < 32; ++i) {
             int bit = (word >> i) & 1;
             if (capture_)
                 capture_->push_back(bit);
-            recent_.push_back(bit);
+            in_pipeline_.emplace_back(time_ns_ + analog_.pipeline_ns + i * ui_ns, bit);
         }
-        while (recent_.size() > recent_bits)
-            recent_.pop_front();
     }
+    while (!in_pipeline_.empty() && in_pipeline_.front().first < time_ns_ + 0.5 * half_ns) {
+        recent_.push_back(in_pipeline_.front().second);
+        in_pipeline_.pop_front();
+    }
+    while (recent_.size() > recent_bits)
+        recent_.pop_front();
 
     analog_step(half_ns);
     logic_->eval();
@@ -112,6 +119,11 @@ void Harness::clock(int count)
 {
     for (int i = 0; i < 4 * count; ++i)
         half_step();
+}
+
+void Harness::set_word(uint64_t word)
+{
+    logic_->word = word;
 }
 
 void Harness::write(uint8_t address, uint32_t data)
@@ -177,5 +189,6 @@ uint32_t Harness::tap_sign() const { return logic_->tap_sign; }
 uint32_t Harness::tap_mag() const { return logic_->tap_mag; }
 bool Harness::sense_en() const { return logic_->sense_en; }
 bool Harness::sense_sel() const { return logic_->sense_sel; }
+bool Harness::sa_clk() const { return logic_->sa_clk; }
 
 }  // namespace model

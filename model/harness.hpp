@@ -7,6 +7,7 @@
 #include <cstdint>
 #include <deque>
 #include <memory>
+#include <utility>
 #include <vector>
 
 #include "plant.hpp"
@@ -29,6 +30,9 @@ struct Analog {
     // path sees the data's mean level through its filter.
     double data_swing_mv   = 0.0;
     double data_current_ma = 1.0;
+
+    // d32 to the pads through the serialiser, tree, chain and driver
+    double pipeline_ns = 0.0;
 
     StrongArm duty_arm;
     StrongArm offset_arm;
@@ -64,6 +68,9 @@ public:
     // Whole clk periods (6.4 ns), ending with clk low
     void clock(int count = 1);
 
+    // Mission word, sent in READY with CTRL.pattern 0
+    void set_word(uint64_t word);
+
     void     write(uint8_t address, uint32_t data);
     uint32_t read(uint8_t address);
     Status   status();
@@ -85,6 +92,7 @@ public:
     uint32_t tap_mag() const;
     bool     sense_en() const;
     bool     sense_sel() const;
+    bool     sa_clk() const;
 
     // Tap currents of the loaded preset, each with its sign (mA)
     double net_current_ma() const;
@@ -95,16 +103,17 @@ private:
     void half_step();
     void analog_step(double dt_ns);
 
-    Analog&                           analog_;
-    std::vector<Tap>                  taps_;
-    std::unique_ptr<VerilatedContext> context_;
-    std::unique_ptr<Vglowtap_ctrl>    logic_;
-    int                               phase_          = 3;
-    double                            time_ns_        = 0.0;
-    std::vector<int>*                 capture_        = nullptr;
-    TrimTrace*                        trace_          = nullptr;
-    double                            trace_start_ns_ = 0.0;
-    std::deque<int>                   recent_;
+    Analog&                            analog_;
+    std::vector<Tap>                   taps_;
+    std::unique_ptr<VerilatedContext>  context_;
+    std::unique_ptr<Vglowtap_ctrl>     logic_;
+    int                                phase_          = 3;
+    double                             time_ns_        = 0.0;
+    std::vector<int>*                  capture_        = nullptr;
+    TrimTrace*                         trace_          = nullptr;
+    double                             trace_start_ns_ = 0.0;
+    std::deque<std::pair<double, int>> in_pipeline_;
+    std::deque<int>                    recent_;
 };
 
 }  // namespace model

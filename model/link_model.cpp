@@ -48,6 +48,7 @@ constexpr double bringup_limit_us     = 40.0;
 constexpr double comparator_noise_mv  = 0.3;   // StrongARM input noise, rms
 constexpr double bias_settle_us       = 1.0;   // bias budget of the bring-up sequence
 constexpr double filter_tau_ns        = 1.2;   // each of the sense filter's three poles
+constexpr double pipeline_ns          = 3.6;   // d32 to the pads, typical lane run
 constexpr int    bathtub_steps        = 100;   // phases across the UI
 constexpr double bathtub_target_log10 = -12.0;
 
@@ -131,6 +132,7 @@ int main(int argc, char** argv)
             BiasMonitor(bias_settle_us, false),
             data_swing,
             run_current,
+            pipeline_ns,
             StrongArm(),
             StrongArm(),
         };

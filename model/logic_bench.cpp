@@ -154,6 +154,7 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
         BiasMonitor(plant.value("bias_settle_us"), item.fault == "bias_never"),
         plant.value("data_swing_mv"),
         plant.value("data_current_ma"),
+        plant.value("pipeline_ns"),
         StrongArm(),
         StrongArm(),
     };
