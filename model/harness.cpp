@@ -167,8 +167,9 @@ Status Harness::status()
     result.ready         = (word >> 4) & 1;
     result.error_code    = (word >> 8) & 0xf;
     result.preset_error  = (word >> 12) & 1;
-    result.duty_at_limit = (word >> 13) & 1;
-    result.ofs_at_limit  = (word >> 14) & 1;
+    result.duty_at_limit  = (word >> 13) & 1;
+    result.chain_at_limit = (word >> 14) & 1;
+    result.ofs_at_limit   = (word >> 15) & 1;
     return result;
 }
 

@@ -53,8 +53,9 @@ struct Status {
     bool ready        = false;
     int  error_code   = 0;
     bool preset_error = false;
-    bool duty_at_limit = false;
-    bool ofs_at_limit  = false;
+    bool duty_at_limit  = false;
+    bool chain_at_limit = false;
+    bool ofs_at_limit   = false;
 };
 
 class Harness {

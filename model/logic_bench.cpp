@@ -31,6 +31,7 @@ struct Case {
     double      untrimmed_mv      = 0.0;
     double      offset_detector_mv = 0.0;
     int         expect_error      = 0;
+    std::string expect_at_limit;
 };
 
 // Reset presets, (sign, magnitude) of pre, main and post1 to post4
@@ -41,13 +42,14 @@ const int reset_preset[2][6][2] = {
 
 constexpr int    error_duty_detector   = 2;
 constexpr int    error_duty_timeout    = 4;
-constexpr int    error_duty_at_limit   = 3;
 constexpr int    error_offset_detector = 5;
-constexpr int    error_offset_at_limit = 6;
 constexpr int    error_offset_timeout  = 7;
 constexpr int    state_ready           = 5;
 constexpr double bringup_limit_us      = 20.0;
 constexpr double run_limit_us          = 40.0;
+constexpr int    traffic_clocks        = 32;
+constexpr double settle_ns             = 25.0;   // sense filter, from a traffic level to 1100
+constexpr double clock_end_ns          = 4.8;    // Harness::clock ends 4.8 ns after the rising edge
 
 std::vector<Case> read_cases(const std::string& path)
 {
@@ -66,8 +68,10 @@ std::vector<Case> read_cases(const std::string& path)
         std::string rest;
         if (!(stream >> item.preset >> item.action >> item.fault >> item.bench_duty_ps >>
               item.duty_detector_mv >> item.untrimmed_mv >> item.offset_detector_mv >>
-              item.expect_error) ||
-            (stream >> rest) || item.preset < 0 || item.preset > 1)
+              item.expect_error >> item.expect_at_limit) ||
+            (stream >> rest) || item.preset < 0 || item.preset > 1 ||
+            (item.expect_at_limit != "none" && item.expect_at_limit != "duty" &&
+             item.expect_at_limit != "offset"))
             throw measure::MeasureError(path + ":" + std::to_string(number) + ": garbled case line");
         cases.push_back(item);
     }
@@ -97,6 +101,14 @@ std::string text(const char* pattern, double a, double b = 0.0)
     char buffer[200];
     std::snprintf(buffer, sizeof buffer, pattern, a, b);
     return buffer;
+}
+
+// Distance of the residual's zero beyond the end codes, 0 inside the range
+template <typename Residual>
+double shortfall(const TrimCurve& curve, Residual residual)
+{
+    const double low = residual(0), high = residual(curve.top_code());
+    return low > 0.0 ? low : high < 0.0 ? -high : 0.0;
 }
 
 bool taps_equal(const Harness& logic, int preset)
@@ -139,11 +151,14 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
         offset_fault.never_valid = true;
     else if (item.fault != "none" && item.fault != "bias_never")
         throw measure::MeasureError("case " + item.name + ": unknown fault " + item.fault);
-    if (item.action != "none" && item.action != "illegal_preset" && item.action != "preset_change" &&
+    const bool preset_change = item.action == "preset_change" || item.action == "preset_change_ones" ||
+                               item.action == "preset_change_zeros";
+    if (item.action != "none" && item.action != "illegal_preset" && !preset_change &&
         item.action != "prbs" && item.action != "restart")
         throw measure::MeasureError("case " + item.name + ": unknown action " + item.action);
 
-    const double noise = plant.value("comparator_noise_mv");
+    const double noise       = plant.value("comparator_noise_mv");
+    const double pipeline_ns = plant.value("pipeline_ns");
     Analog analog{
         DutyPlant(plant.dcc, item.bench_duty_ps),
         OffsetPlant(plant.offset, item.untrimmed_mv),
@@ -154,7 +169,7 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
         BiasMonitor(plant.value("bias_settle_us"), item.fault == "bias_never"),
         plant.value("data_swing_mv"),
         plant.value("data_current_ma"),
-        plant.value("pipeline_ns"),
+        pipeline_ns,
         StrongArm(),
         StrongArm(),
     };
@@ -185,22 +200,28 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
     const double duty_residual   = analog.duty.even_minus_odd_ps(logic.dcc_code());
     const double offset_residual = analog.offset.offset_mv(logic.ofs_code());
 
+    // A residual beyond the range leaves at least its distance from the
+    // nearer end code, which a loop at its limit keeps
+    const double duty_allowed   = duty_tolerance + shortfall(analog.duty.curve(), [&](int code) {
+                                      return analog.duty.residual_ps(code); });
+    const double offset_allowed = offset_tolerance + shortfall(analog.offset.curve(), [&](int code) {
+                                      return analog.offset.residual_mv(code); });
+
     if (item.expect_error == 0) {
         check(item, "ready within 20 us", status.ready && status.state == state_ready &&
               bringup <= bringup_limit_us, text("state %.0f at %.3f us", status.state, bringup));
-        check(item, "duty trimmed", std::fabs(duty_residual) <= duty_tolerance,
+        check(item, "duty trimmed", std::fabs(duty_residual) <= duty_allowed,
               text("%.3f ps at code %.0f", duty_residual, logic.dcc_code()));
-        check(item, "offset trimmed", std::fabs(offset_residual) <= offset_tolerance,
+        check(item, "offset trimmed", std::fabs(offset_residual) <= offset_allowed,
               text("%.3f mV at code %.0f", offset_residual, logic.ofs_code()));
-        check(item, "no trim at its limit", !status.duty_at_limit && !status.ofs_at_limit,
-              text("duty %.0f, offset %.0f", status.duty_at_limit, status.ofs_at_limit));
         check(item, "preset on the taps", taps_equal(logic, item.preset),
               text("sign bits %.0f, magnitude bits %.0f", logic.tap_sign(), logic.tap_mag()));
     }
-    if (item.expect_error == error_duty_at_limit)
-        check(item, "duty at-limit flag", status.duty_at_limit, "");
-    if (item.expect_error == error_offset_at_limit)
-        check(item, "offset at-limit flag", status.ofs_at_limit, "");
+    check(item, "at-limit flags",
+          status.duty_at_limit == (item.expect_at_limit == "duty") && !status.chain_at_limit &&
+              status.ofs_at_limit == (item.expect_at_limit == "offset"),
+          text("duty %.0f, offset %.0f", status.duty_at_limit, status.ofs_at_limit) +
+              ", expected " + item.expect_at_limit);
     if (item.expect_error >= error_offset_detector && item.expect_error <= error_offset_timeout)
         check(item, "duty trim kept", std::fabs(duty_residual) <= duty_tolerance,
               text("%.3f ps at code %.0f", duty_residual, logic.dcc_code()));
@@ -266,11 +287,16 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
     }
 
     // preset change while ready: offset loop rerun with 1100, duty code kept
-    if (item.action == "preset_change") {
+    if (preset_change) {
+        if (item.action != "preset_change") {
+            logic.set_word(item.action == "preset_change_ones" ? ~uint64_t{0} : 0);
+            logic.clock(traffic_clocks);
+        }
         int dcc = logic.dcc_code();
         std::vector<int> bits;
         bool             left_ready = false, saw_offset = false, pattern_ok = true, sense_ok = true;
         int              offset_clocks = 0;
+        double           traffic_gone_ns = 0.0, first_strobe_ns = -1.0;
         logic.write(ctrl_register, 0);
         double changed = logic.time_us();
         while (logic.time_us() - changed < run_limit_us) {
@@ -281,8 +307,17 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
             if (!logic.ready())
                 left_ready = true;
 
-            // The line word and serialiser take two clocks to bring 1100 out,
-            // inside the loop's three clocks of filter settling.
+            // Each clock captures two d32 words, from its rising edge and
+            // half a clock later. The last bit of a word that is not 1100
+            // leaves the pads one pipeline delay after the word's end.
+            const double edge_ns = logic.time_us() * 1e3 - clock_end_ns;
+            for (size_t i = 0; i < bits.size(); ++i)
+                if (bits[i] != ((i % 4) < 2 ? 1 : 0))
+                    traffic_gone_ns = edge_ns + (i / 32 + 1) * 0.5 * Harness::clk_ns + pipeline_ns;
+            if (first_strobe_ns < 0.0 && logic.sa_clk() && logic.sense_sel())
+                first_strobe_ns = edge_ns;
+
+            // The line word and serialiser take two clocks to bring 1100 out
             if (logic.sense_en() && logic.sense_sel()) {
                 saw_offset = true;
                 if (++offset_clocks > 2)
@@ -299,10 +334,13 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
               text("state %.0f, error %.0f", after.state, after.error_code));
         check(item, "offset loop rerun, duty loop not", saw_offset && sense_ok, "");
         check(item, "1100 on the line during the rerun", saw_offset && pattern_ok, "");
+        check(item, "first decision 25 ns after the traffic left the pads",
+              first_strobe_ns >= traffic_gone_ns + settle_ns,
+              text("%.1f ns", first_strobe_ns - traffic_gone_ns));
         check(item, "duty code kept", logic.dcc_code() == dcc, text("%.0f, was %.0f", logic.dcc_code(), dcc));
         check(item, "new preset on the taps", taps_equal(logic, 0), "");
         check(item, "offset trimmed again",
-              std::fabs(analog.offset.offset_mv(logic.ofs_code())) <= offset_tolerance,
+              std::fabs(analog.offset.offset_mv(logic.ofs_code())) <= offset_allowed,
               text("%.3f mV", analog.offset.offset_mv(logic.ofs_code())));
     }
 }

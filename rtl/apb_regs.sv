@@ -49,6 +49,9 @@ module apb_regs (
   localparam logic [5:0] PRESET1_FIRST = 6'h0c;
   localparam logic [5:0] PRESET1_LAST  = 6'h11;
 
+  // The chain delay loop is not built, so its at-limit bit reads 0
+  localparam logic       CHAIN_AT_LIMIT = 1'b0;
+
   // --------------------------------------------------------------------------
   // Decode
   // --------------------------------------------------------------------------
@@ -118,8 +121,8 @@ module apb_regs (
     else
       case (index)
         CTRL_ADDR:   read_value[4:1]  = {bypass, pattern, preset_sel};
-        STATUS_ADDR: read_value[14:0] = {ofs_at_limit, duty_at_limit, preset_error,
-                                         error_code, 3'b000, ready, state};
+        STATUS_ADDR: read_value[15:0] = {ofs_at_limit, CHAIN_AT_LIMIT, duty_at_limit,
+                                         preset_error, error_code, 3'b000, ready, state};
         DCC_ADDR:    read_value[6:0]  = dcc_code;
         OFS_ADDR:    read_value[5:0]  = ofs_code;
         default:     read_value       = '0;

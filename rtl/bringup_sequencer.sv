@@ -13,10 +13,8 @@ module bringup_sequencer (
   input  logic       bias_ok,
   input  logic       duty_done,
   input  logic       duty_fault,
-  input  logic       duty_at_limit,
   input  logic       ofs_done,
   input  logic       ofs_fault,
-  input  logic       ofs_at_limit,
   output logic       duty_run,
   output logic       duty_abort,
   output logic       ofs_run,
@@ -45,32 +43,40 @@ module bringup_sequencer (
   localparam logic [3:0] NO_ERROR         = 4'd0;
   localparam logic [3:0] BIAS_TIMEOUT     = 4'd1;
   localparam logic [3:0] DUTY_DETECTOR    = 4'd2;
-  localparam logic [3:0] DUTY_AT_LIMIT    = 4'd3;
   localparam logic [3:0] DUTY_TIMEOUT     = 4'd4;
   localparam logic [3:0] OFFSET_DETECTOR  = 4'd5;
-  localparam logic [3:0] OFFSET_AT_LIMIT  = 4'd6;
   localparam logic [3:0] OFFSET_TIMEOUT   = 4'd7;
 
   localparam logic [9:0] BIAS_SETTLE      = 10'd157;
   localparam logic [9:0] BIAS_LIMIT       = 10'd625;
   localparam logic [9:0] LOOP_LIMIT       = 10'd313;
 
+  // A rerun from READY starts its loop 5 clocks after the preset change, so
+  // the first check decision comes 8 clocks (51.2 ns) after it. The line
+  // turns to 1100 at d32 1.5 clocks after the change and at the pads some
+  // 3.6 ns later, and the sense filter, which held the traffic's level,
+  // then has more than 25 ns to settle.
+  localparam logic [9:0] RERUN_WAIT       = 10'd5;
+
   logic [9:0] timer;
   logic [3:0] next_state;
   logic [3:0] next_error;
   logic       restart;
+  logic       rerun_wait;
+  logic       next_rerun_wait;
 
   // --------------------------------------------------------------------------
   // Next state
   // --------------------------------------------------------------------------
 
   always_comb begin
-    next_state = state;
-    next_error = clear_error ? NO_ERROR : error_code;
-    duty_run   = 1'b0;
-    duty_abort = 1'b0;
-    ofs_run    = 1'b0;
-    ofs_abort  = 1'b0;
+    next_state      = state;
+    next_error      = clear_error ? NO_ERROR : error_code;
+    next_rerun_wait = 1'b0;
+    duty_run        = 1'b0;
+    duty_abort      = 1'b0;
+    ofs_run         = 1'b0;
+    ofs_abort       = 1'b0;
 
     case (state)
       RESET:
@@ -92,13 +98,11 @@ module bringup_sequencer (
           duty_run   = 1'b1;
         end
 
+      // An at-limit loop keeps its mean code and the sequence goes on
       DUTY:
         if (duty_fault) begin
           next_state = ERROR;
           next_error = DUTY_DETECTOR;
-        end else if (duty_done && duty_at_limit) begin
-          next_state = ERROR;
-          next_error = DUTY_AT_LIMIT;
         end else if (duty_done && bypass) begin
           next_state = READY;
         end else if (duty_done) begin
@@ -111,16 +115,17 @@ module bringup_sequencer (
         end
 
       // A preset change lasts one clock, so it outranks done, whose result
-      // belongs to the previous preset
+      // belongs to the previous preset. One during the rerun's wait starts
+      // the wait again.
       OFFSET:
-        if (ofs_fault) begin
+        if (rerun_wait) begin
+          next_rerun_wait = preset_change || timer != RERUN_WAIT - 10'd1;
+          ofs_run         = !next_rerun_wait;
+        end else if (ofs_fault) begin
           next_state = ERROR;
           next_error = OFFSET_DETECTOR;
         end else if (preset_change) begin
           ofs_run    = 1'b1;
-        end else if (ofs_done && ofs_at_limit) begin
-          next_state = ERROR;
-          next_error = OFFSET_AT_LIMIT;
         end else if (ofs_done) begin
           next_state = READY;
         end else if (timer == LOOP_LIMIT - 10'd1) begin
@@ -131,8 +136,8 @@ module bringup_sequencer (
 
       READY:
         if (preset_change && !bypass) begin
-          next_state = OFFSET;
-          ofs_run    = 1'b1;
+          next_state      = OFFSET;
+          next_rerun_wait = 1'b1;
         end
 
       default:
@@ -141,16 +146,17 @@ module bringup_sequencer (
 
     // A rerun keeps every trimmed code and leaves a running loop at its old code
     if (start) begin
-      next_state = BIAS;
-      next_error = NO_ERROR;
-      duty_run   = 1'b0;
-      ofs_run    = 1'b0;
-      duty_abort = 1'b1;
-      ofs_abort  = 1'b1;
+      next_state      = BIAS;
+      next_error      = NO_ERROR;
+      next_rerun_wait = 1'b0;
+      duty_run        = 1'b0;
+      ofs_run         = 1'b0;
+      duty_abort      = 1'b1;
+      ofs_abort       = 1'b1;
     end
   end
 
-  assign restart = next_state != state || ofs_run || start;
+  assign restart = next_state != state || ofs_run || start || (rerun_wait && preset_change);
 
   // --------------------------------------------------------------------------
   // State, timer and registered outputs
@@ -161,6 +167,7 @@ module bringup_sequencer (
       state           <= RESET;
       error_code      <= NO_ERROR;
       timer           <= '0;
+      rerun_wait      <= 1'b0;
       taps_on         <= 1'b0;
       sense_en        <= 1'b0;
       sense_sel       <= 1'b0;
@@ -169,6 +176,7 @@ module bringup_sequencer (
     end else begin
       state      <= next_state;
       error_code <= next_error;
+      rerun_wait <= next_rerun_wait;
 
       if (restart)           timer <= '0;
       else if (timer != '1)  timer <= timer + 10'd1;

@@ -60,6 +60,8 @@ module trim_loop #(
 
   logic [3:0]       bit_position;
   logic [WIDTH-1:0] trial_bit;
+  logic             reversal_low;
+  logic             reversal_high;
   logic             detector_fault;
   logic             keep_bit;
   logic [WIDTH-1:0] next_code;
@@ -69,12 +71,16 @@ module trim_loop #(
   assign bit_position   = 4'((step - CHECKS) >> 1);
   assign trial_bit      = MID_CODE >> bit_position;
 
-  // A working detector reverses its decision with chop at both end codes and
-  // shows a residual that rises from code 0 to the top. A wrong sign at one
-  // end alone means that the residual lies beyond the range, so the searches
-  // still run and end at that end code, which reports at limit.
-  assign detector_fault = checks[0] == checks[1] || checks[2] == decision ||
-                          (checks[0] && !checks[2]);
+  // A stuck or chop-deaf detector never reverses its decision with chop. A
+  // working one reverses at one end code at least, because a residual that
+  // is smaller than the detector's own offset at the other end does not
+  // reverse there. Reversals at both ends must show a residual that rises
+  // from code 0 to the top. A residual beyond the range takes the searches
+  // to that end code, which reports at limit.
+  assign reversal_low   = checks[0] != checks[1];
+  assign reversal_high  = checks[2] != decision;
+  assign detector_fault = !(reversal_low || reversal_high) ||
+                          (reversal_low && reversal_high && checks[0] && !checks[2]);
   assign keep_bit       = ~(decision ^ chop);
   assign {next_chop, next_code} = step_setting(step + 5'd1, search_direct, search_swapped);
 

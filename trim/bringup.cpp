@@ -13,7 +13,8 @@ namespace trim {
 
 namespace {
 
-constexpr int reset_clocks = 8;
+constexpr int     reset_clocks    = 8;
+constexpr uint8_t status_register = 0x04;
 
 // clk and clk312 rise together on phase 0; clk312 rises alone on phase 2
 class Logic {
@@ -51,7 +52,31 @@ public:
 
     bool rising_clk() const { return phase_ == 0; }
 
+    // APB read, one clk for the setup phase and one for the access phase
+    uint32_t read(uint8_t address)
+    {
+        top_->psel    = 1;
+        top_->pwrite  = 0;
+        top_->penable = 0;
+        top_->paddr   = address;
+        clock();
+        top_->penable = 1;
+        top_->eval();
+        uint32_t data = top_->prdata;
+        clock();
+        top_->psel    = 0;
+        top_->penable = 0;
+        top_->eval();
+        return data;
+    }
+
 private:
+    void clock()
+    {
+        for (int i = 0; i < 4; ++i)
+            half_step();
+    }
+
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vglowtap_ctrl>    top_;
     int                               phase_ = 3;
@@ -99,6 +124,10 @@ BringupResult run_bringup(const Plant& duty, const Plant& offset, long max_clock
     result.ofs_code   = top.ofs_code;
     result.error_code = top.error_code;
     result.ready      = top.ready;
+
+    uint32_t status      = logic.read(status_register);
+    result.duty_at_limit = (status >> 13) & 1;
+    result.ofs_at_limit  = (status >> 15) & 1;
     return result;
 }
 

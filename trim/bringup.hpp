@@ -13,6 +13,8 @@ struct BringupResult {
     int    ofs_code   = 0;
     int    error_code = 0;
     bool   ready      = false;
+    bool   duty_at_limit = false;     // STATUS bit 13 at the end of the run
+    bool   ofs_at_limit  = false;     // STATUS bit 15
     long   clocks     = 0;        // clk periods from the release of rst_n
     long   decisions  = 0;        // StrongARM evaluations of both loops
 };

@@ -21,8 +21,8 @@ const char* usage =
     "\n"
     "Runs glowtap_ctrl (Verilated) from reset through bring-up. With chop = 0 the\n"
     "detector decides 1 when r + offset_direct > 0, with chop = 1 when\n"
-    "offset_swapped - r > 0. Prints the loop's code, the error code, the clocks to\n"
-    "ready and the number of decisions.\n"
+    "offset_swapped - r > 0. Prints the loop's code, the error code, its at-limit\n"
+    "flag, the clocks to ready and the number of decisions.\n"
     "Exit status: 0 ready, 1 error or no ready, 2 usage or input error.\n";
 
 }  // namespace
@@ -51,6 +51,7 @@ int main(int argc, char** argv)
 
         std::printf("code = %d\n", duty ? result.dcc_code : result.ofs_code);
         std::printf("error_code = %d\n", result.error_code);
+        std::printf("at_limit = %d\n", duty ? result.duty_at_limit : result.ofs_at_limit);
         std::printf("ready_clocks = %ld\n", result.clocks);
         std::printf("decisions = %ld\n", result.decisions);
         if (!result.ready) {

@@ -117,6 +117,8 @@ module unit_tb;
   // --------------------------------------------------------------------------
 
   int   strobes;
+  int   first_strobe;
+  int   sense_select_clock;
   int   last_strobe;
   int   short_steps;
   int   long_steps;
@@ -129,6 +131,7 @@ module unit_tb;
 
   task automatic clear_monitors;
     strobes                 = 0;
+    first_strobe            = -1;
     last_strobe             = -1;
     short_steps             = 0;
     long_steps              = 0;
@@ -141,6 +144,7 @@ module unit_tb;
     if (strobes == 0 && {tap_sign, tap_mag} != LONG_TAPS) first_strobe_taps_wrong = 1;
     if (last_strobe >= 0 && clocks - last_strobe < 6) short_steps++;
     if (last_strobe >= 0 && clocks - last_strobe > 6) long_steps++;
+    if (strobes == 0) first_strobe = clocks;
     last_strobe = clocks;
     strobes++;
 
@@ -154,6 +158,8 @@ module unit_tb;
     if (sense_sel && dcc_code != held_dcc) held_code_moves++;
     if (sense_sel && d32 != 32'h3333_3333) pattern_misses++;
   end
+
+  always @(posedge sense_sel) sense_select_clock = clocks;
 
   // --------------------------------------------------------------------------
   // Bookkeeping and APB
@@ -373,6 +379,8 @@ module unit_tb;
     wait_state(READY_STATE, 1000, waited);
     check("offset loop reruns alone and ready returns",
           ready && strobes == 16 && held_code_moves == 0 && dcc_code == kept_dcc);
+    check("rerun takes its first decision 8 clocks after the switch",
+          first_strobe - sense_select_clock == 8);
     check("long preset on the taps after the switch", {tap_sign, tap_mag} == LONG_TAPS);
 
     // ---- preset switch in the clock that ends the offset loop ----
@@ -419,25 +427,51 @@ module unit_tb;
     check("duty decision deaf to chop stops with error 2", status[11:8] == 2);
     swap_stuck = 1'b0;
 
-    // ---- offset beyond range by less than the detector offset: error 5 ----
+    // ---- residual under the detector offset at the top code: trimmed ----
+    ofs_target = 61.0;
+    apb_write(CTRL, PRESET_SEL | START);
+    wait_state(READY_STATE, 1000, waited);
+    apb_read(STATUS, status);
+    check("offset 2 LSB inside the range with a 4.5 LSB detector offset trims, at limit",
+          ready && status[11:8] == 0 && status[15:13] == 3'b100 &&
+          ofs_code == ideal_code(ofs_target, ofs_offset, 63) && distance(ofs_code, ofs_target) <= 1.0);
+
+    // ---- offset beyond range by less than the detector offset: at limit ----
     ofs_target = 65.0;
     apb_write(CTRL, PRESET_SEL | START);
-    wait_state(ERROR_STATE, 1000, waited);
+    wait_state(READY_STATE, 1000, waited);
     apb_read(STATUS, status);
-    check("offset 2 LSB beyond range with a 4.5 LSB detector offset stops with error 5",
-          status[11:8] == 5);
+    check("offset 2 LSB beyond range with a 4.5 LSB detector offset ends ready at limit",
+          ready && status[11:8] == 0 && status[15:13] == 3'b100 &&
+          ofs_code == ideal_code(ofs_target, ofs_offset, 63));
 
-    // ---- offset beyond range: error 6, duty code kept ----
+    // ---- offset beyond range: at limit, top code, duty code kept ----
     ofs_target = 70.0;
     apb_write(CTRL, PRESET_SEL | START);
-    wait_state(ERROR_STATE, 1000, waited);
+    wait_state(READY_STATE, 1000, waited);
     apb_read(STATUS, status);
-    check("offset beyond range stops with error 6 and its at-limit bit",
-          status[11:8] == 6 && status[14] && !status[13]);
-    check("offset error keeps the trimmed duty code",
+    check("offset beyond range ends ready at the top code with its at-limit bit alone",
+          ready && status[11:8] == 0 && status[15:13] == 3'b100 && ofs_code == 63);
+    check("offset at limit keeps the trimmed duty code",
           dcc_code == ideal_code(duty_target, duty_offset, 127));
-    kept_dcc = dcc_code;
     ofs_target = 20.6;
+
+    // ---- duty beyond range: at limit, offset loop still runs ----
+    clear_monitors();
+    duty_target = 130.0;
+    apb_write(CTRL, PRESET_SEL | START);
+    wait_state(READY_STATE, 1000, waited);
+    apb_read(STATUS, status);
+    check("duty beyond range ends ready with its at-limit bit alone and the offset trimmed",
+          ready && status[11:8] == 0 && status[15:13] == 3'b001 && strobes == 34 &&
+          dcc_code == ideal_code(duty_target, duty_offset, 127) &&
+          ofs_code == ideal_code(ofs_target, ofs_offset, 63));
+    duty_target = 40.3;
+    apb_write(CTRL, PRESET_SEL | START);
+    wait_state(READY_STATE, 1000, waited);
+    apb_read(STATUS, status);
+    check("a rerun inside the range clears the at-limit bits", ready && status[15:13] == 3'b000);
+    kept_dcc = dcc_code;
 
     // ---- missing cmp_vld: duty time-out, error 4 ----
     valid_absent = 1'b1;

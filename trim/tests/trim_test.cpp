@@ -118,9 +118,13 @@ void test_search(const std::string& cases)
         equal("duty code left at the ideal plant's 64", result.dcc_code, 64);
     });
 
+    // At limit is a flag: the loop keeps its end code and bring-up goes on
     case_body("duty residual beyond the range", [&] {
         trim::BringupResult result = duty_run(line(1.0, -200.0, 0.0, 0.0, 127));
-        equal("duty at limit, error 3", result.error_code, 3);
+        equal("ready without error", result.error_code, 0);
+        equal("duty at-limit flag", result.duty_at_limit, true);
+        equal("offset at-limit flag clear", result.ofs_at_limit, false);
+        equal("code 0", result.dcc_code, 0);
     });
 
     case_body("duty curve falling with the code", [&] {
@@ -130,7 +134,18 @@ void test_search(const std::string& cases)
 
     case_body("offset residual beyond the range", [&] {
         trim::BringupResult result = offset_run(line(1.0, 100.0, 0.0, 0.0, 63));
-        equal("offset at limit, error 6", result.error_code, 6);
+        equal("ready without error", result.error_code, 0);
+        equal("offset at-limit flag", result.ofs_at_limit, true);
+        equal("duty at-limit flag clear", result.duty_at_limit, false);
+        equal("code 63", result.ofs_code, 63);
+    });
+
+    // Residual under the detector offset at the top code, inside the range
+    case_body("offset, residual smaller than the detector offset at the top code", [&] {
+        trim::BringupResult result = offset_run(line(1.0, 61.7, 3.5, 3.5, 63));
+        equal("ready without error", result.error_code, 0);
+        equal("offset at-limit flag", result.ofs_at_limit, true);
+        equal("code 61", result.ofs_code, 61);
     });
 }
 
