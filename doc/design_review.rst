@@ -272,3 +272,39 @@ covering figure still misses stands in signoff/pending with that figure.
      - The long-channel lane at every corner at 4 ps on the extracted
        driver, and the short channel with its preset. At a 10 ps step limit the slow and fast corners stop
        on a NaN in the HBT thermal limiter, listed in signoff/pending.
+   * - R25
+     - A preset change during traffic stopped with an offset detector error,
+       because the first check decision came 3 clocks after the change,
+       while the sense filter still held the traffic's level.
+     - serious
+     - A rerun from READY sends 1100 and starts the offset loop 5 clocks
+       after the change, so its first decision comes 38 ns after the traffic
+       has left the pads at typical. The model carries the lane's 3.6 ns
+       from d32 to the pads.
+     - Logic bench cases preset_change_from_ones and _from_zeros and their
+       variants with detector offsets, each ending ready with the offset
+       trimmed and checked for 25 ns from the traffic leaving the pads to
+       the first decision; directed check of the 8-clock rerun.
+   * - R26
+     - The check at both end codes took a residual smaller than the
+       detector's offset at one end code for a broken detector (-15 mV and
+       -47 ps with a 3-sigma detector offset).
+     - serious
+     - The detector passes when its decision reverses with the swap at one
+       end code at least. A stuck or chop-deaf detector still fails.
+     - Logic bench cases at -15 mV and -47 ps, ending trimmed; the stuck
+       decision and stuck swap cases, ending in errors 2 and 5.
+   * - R27
+     - At-limit stopped the bring-up, so a -51 ps duty error that the
+       corrector brings to -1.58 ps left the offset untrimmed.
+     - serious
+     - At-limit is a STATUS flag for each loop (duty, chain delay, offset).
+       The loop keeps its mean code and the sequence goes on.
+     - Logic bench case duty_minus51, ending ready with the duty flag and
+       the offset trimmed; directed checks of both flags.
+   * - R38
+     - Code 0 against the top code in each swap state is the same too strict
+       test as R26.
+     - serious
+     - The reversal at one end code at least of R26.
+     - The logic bench cases of R26 and R27.

@@ -594,11 +594,21 @@ Every row of the model is printed by the link model at the end of the model benc
 
 The lane bench was run at typical on the long channel with the bench's ck5g sources delayed against ck2g5 by -50 to +50 ps (`make sweep SWEEP=skew`, 7 points, extracted driver). Every point checked 136 bits with 0 errors and an eye of 206.1 to 207.4 mV, so the single-edge capture of R1 holds the data over the whole range. The retime margins move one for one with the skew, setup from 77.2 ps at -50 ps to 177.5 ps at +50 ps and hold from 121.4 ps to 21.3 ps, and their sum stays at 198.6 to 198.7 ps. The project rows of at least 90 ps of setup and 50 ps of hold both hold only from about -37 to +21 ps of skew, read from that straight line. The hold row is missed at +35 and +50 ps and the setup row at -50 ps, where the tap mux margin also falls to 30.0 ps against 40 ps (47.2 to 47.4 ps at every other point). The cause of that fall was not traced. Each row is judged at the bench's own zero skew, where setup is 127.5 ps and hold 71.3 ps, so nothing in sign-off changes. A clock distribution that can hold the ck2g5-to-ck5g skew inside about -37 to +21 ps keeps both rows, and centring the window (a ck5g delay of about -8 ps at typical) would leave 29 ps on each side.
 
-## 19 Rows left unmet
+## 19 Trim loops at a preset change and at the range ends
+
+**Offset rerun decided on the traffic's level.** A preset change in READY started the offset loop in the clock of the change, while the line turns to 1100 at `d32` only 1.5 clocks later and the pads carry the earlier traffic for a pipeline delay more. The first check decision came 3 clocks after the change, while the sense filter still held the traffic's level. The model put no delay between `d32` and the filter, and the logic bench sent a mission word of 0. With the model's pipeline at 3.6 ns and all-ones traffic ahead of the change, the logic of revision 66df80e ended the logic bench case preset_change_from_ones (4 mV untrimmed) in error 5. The rerun now starts its loop 5 clocks after the change, so the first decision comes 51.2 ns after the change and 38.0 ns after the last traffic bit has left the pads at typical, and the logic bench checks that gap against 25 ns in every preset change case. With the loop started at once the gap is 6.0 ns and the cases at -15 mV with all-ones traffic still end in error 5 under the check at one end code. A wait of 2 clocks leaves 18.8 ns and misses the 25 ns check, and 3 clocks leave 25.2 ns (logic bench on scratch copies of the sequencer).
+
+**Pipeline delay from d32 to the pads.** The model now carries 3.6 ns from a `d32` word to the pads, in line order one UI a bit. It was read from the finished typical lane run of the present netlist (long channel, extracted driver). The bench bus changes at 2.06 to 2.10 ns (`prbs/d32_*.pwl`), so bit 0 is on `d32` from 2.08 ns. lanecheck found bit 0 at the far end at 69 UI plus 58.8 ps (`check.txt`), that is 6.959 ns. The channel step of the same run's model folder (`blocks/channel_step.txt`) crosses half its pad step at 117 ps and peaks as a 100 ps pulse at the far end at 1388 ps, 1.271 ns later, which puts bit 0 at the pads at 5.688 ns, 3.61 ns after `d32`. The main tap mux waveforms (`e1.txt`, `o1.txt`) with the select net (`sel.txt`) give a cross-check with 0 errors in 160 bits: bit 0 passes the main tap mux from the select edge at 5.564 ns, and the predriver and driver add 31.5 ps in the model's tap-step run (`blocks/step_run.txt`), 3.52 ns in all before the mux's own select-to-output delay, which no waveform holds.
+
+**Detector check at both end codes too strict.** The check asked that the decision reverse with chop at both end codes. Where the residual at an end code is smaller than the detector's own offset it does not reverse there, although the residual lies inside the range. With a 3-sigma detector offset (50.7 mV at the StrongARM) an untrimmed offset of -15 mV, which leaves +3.8 mV at code 63 against 5.2 mV of detector offset at the pads, ended in error 5, and a bench duty error of -47 ps, which leaves +2.4 ps at code 127, in error 2 (logic bench, revision 66df80e). The detector now passes when its decision reverses at one end code at least. Both cases end ready and trimmed, -0.451 mV at offset code 56 and -0.171 ps at duty code 124, with the at-limit flag of the loop set because one search reached the end code. The stuck-decision and stuck-swap cases still end in errors 2 and 5.
+
+**At-limit stopped the bring-up.** A bench duty error of -51 ps leaves -1.58 ps at code 127, inside the 3 ps row, yet the sequencer stopped in error 3 and the offset loop never ran. At-limit is now a flag in STATUS (bits 15:13 for the duty, chain delay and offset loops), the loop keeps its mean code, and only a detector error or a time-out stops the sequence. The case ends ready at code 127 with the duty flag set and 3 mV of untrimmed offset trimmed to -0.031 mV.
+
+## 20 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 19.1 mux_margin
+### 20.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -610,7 +620,7 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 19.2 lv_voltage_max
+### 20.2 lv_voltage_max
 
 The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The last device over it is the bias start-up inverter's NMOS (xmin, drain to source), whose drain the chargers' gate-drain capacitance kicks about 1 mV past vdd as the tails start to switch (`make headroom CORNER=fast`). The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow.
 
@@ -623,6 +633,6 @@ The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V
 
 The limit is not out of reach. Attempt 2 meets it, and it was set aside only because the slower start-up moves the power-up settling that the benches wait on, while bring-up gives bias 1 µs. The row stays listed at 1.2609 V until the thick-oxide start-up is adopted with the benches' settling lengthened where they need it.
 
-### 19.3 Crossed rows
+### 20.3 Crossed rows
 
-The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 19.2.
+The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 20.2.

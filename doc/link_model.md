@@ -32,7 +32,7 @@ The eye is measured with `cpp/measure` (`measure_eye` at the main cursor's peak,
 
 The duty plant's even/odd difference is the bench clock's own difference plus the dcc curve at the loop's code. The offset plant's pad offset is the untrimmed offset, half the sum of the pad levels at data 0 and data 1 at code 32, plus the offset curve at the loop's code. The logic needs a residual that rises with the code. Both curves rise at the typical corner, and a curve that falls is read with its sign turned, which in the lane corresponds to the detector's input pairs crossed.
 
-Each sense path bench gives a gain and a threshold (the residual at which the StrongARM flips) in both swap states. The part of the threshold that keeps its sign through the swap is an offset ahead of the swap, which the loop cannot cancel, and the rest is an offset behind it, which the mean of the two searches cancels. In the model each path subtracts its input offset, swaps the residual's sign when chop is 1, filters it with three equal poles, adds its offset behind the swap and decides at the StrongARM with Gaussian noise. The offset path also sees the mean level of the last 64 line bits, so a wrong pattern in the offset loop shows. The StrongARM resolves in the half period after sa_clk rises, holds its decision in the SR latch and shows cmp_vld while sa_clk stays high. Neither path answers while sense_en is low. bias_ok rises 1 µs after power-up.
+Each sense path bench gives a gain and a threshold (the residual at which the StrongARM flips) in both swap states. The part of the threshold that keeps its sign through the swap is an offset ahead of the swap, which the loop cannot cancel, and the rest is an offset behind it, which the mean of the two searches cancels. In the model each path subtracts its input offset, swaps the residual's sign when chop is 1, filters it with three equal poles, adds its offset behind the swap and decides at the StrongARM with Gaussian noise. The offset path also sees the mean level of the last 64 line bits at the pads, so a wrong pattern in the offset loop shows. Each bit reaches the pads 3.6 ns after its `d32` word, one UI after the bit before it, which is the lane's pipeline through the serialiser, the tree, the chain and the driver. The StrongARM resolves in the half period after sa_clk rises, holds its decision in the SR latch and shows cmp_vld while sa_clk stays high. Neither path answers while sense_en is low. bias_ok rises 1 µs after power-up.
 
 ## 5 Figures
 
@@ -63,25 +63,28 @@ The values below are stated by the model rather than measured by a block run. Th
 | StrongARM input noise | 0.3 mV rms | seeded by `--seed` |
 | sense filter poles | three of 1.2 ns | the architecture's filter, settled within the loop's three clocks |
 | bias settling | 1 µs | the bring-up sequence's own bias wait |
+| `d32` to the pads | 3.6 ns | read from the typical lane run (design notes, Section 19) and used at every corner |
 
 A short PRBS7 run proves no low error rate, and the figure is an estimate for the stated noise and jitter alone.
 
 ## 7 Logic bench
 
-The logic bench (`benches/logic.sh`) runs the Verilated logic around a typical-corner plant typed into `tests/cases/logic/` and checks each case below against its own expected end. It prints `failures` (failed checks), then runs the Icarus reset test from `tests/logic/` and prints its `reset_unknowns`. The sense gains of that plant are the sense path benches' figures at the typical corner. The 3-sigma detector offset of the cases is the architecture's budget for two sense followers (3.7 mV σ), because the sense path benches run without mismatch and give no sigma.
+The logic bench (`benches/logic.sh`) runs the Verilated logic around a typical-corner plant typed into `tests/cases/logic/` and checks each case below against its own expected end. It prints `failures` (failed checks), then runs the Icarus reset test from `tests/logic/` and prints its `reset_unknowns`. The sense gains of that plant are the sense path benches' figures at the typical corner. The plant carries the pipeline delay from `d32` to the pads of Section 6. The 3-sigma detector offset of the cases (50.7 mV at the StrongARM input) is built up in the case file from the preamplifier's mismatch samples, the architecture's budget for two sense followers and the StrongARM's own offset. Every case also checks the three at-limit flags of STATUS against the flag that it expects.
 
 | case | expected end |
 |---|---|
 | normal bring-up at each preset, PRBS7 recurrence on the line | ready, both trims within one LSB plus three sigma of comparator noise |
-| offset 30 mV, beyond the offset DAC's 19 mV (typical DC sweep of the model bench) | offset at limit (6), duty trim kept |
+| offset 30 mV, beyond the offset DAC's 19 mV (typical DC sweep of the model bench) | ready with the offset at-limit flag, offset code 0, duty trimmed |
 | duty decision stuck at 1 | duty detector (2), duty code restored |
 | duty or offset swap with no effect | detector (2 or 5), code restored |
 | bias_ok never, cmp_vld never in the duty loop, cmp_vld never in the offset loop | time-outs 1, 4 and 7 |
 | rerun from ready | ready again with the same codes |
 | preset breaking the 24 mA rule | refused, previous preset kept, preset_error set, still ready |
-| preset change while ready | offset loop rerun with 1100 on the line, ready again, duty code kept |
-| bench duty error of +30 and -30 ps with a 3-sigma detector offset of either sign (11.1 mV) | ready, duty trimmed |
+| preset change while ready, from a mission word of 0, all zeros or all ones, with 4 mV and -15 mV of pad offset and 3-sigma detector offsets | offset loop rerun with 1100 on the line, its first decision at least 25 ns after the traffic has left the pads, ready again, duty code kept, offset trimmed |
+| bench duty error of +30 and -30 ps with a 3-sigma detector offset of either sign | ready, duty trimmed |
 | 4 mV of pad offset with a 3-sigma offset detector offset of either sign | ready, offset trimmed |
+| -15 mV of pad offset and -47 ps of bench duty error, each with a 3-sigma detector offset of either sign | ready, trimmed, with that loop's at-limit flag |
+| -51 ps of bench duty error, beyond the corrector's reach | ready at duty code 127 with the duty at-limit flag, offset trimmed |
 
 ## 8 Cost
 
@@ -91,6 +94,6 @@ The CPU times below were printed by the benches themselves in `signoff sim` runs
 |---|---|---|---|---|---|---|---|
 | model, typical | `make model CHANNEL=long SEED=3` | 70.4 | 95.1 | 24.1 | 21.0 | 4.2 | 215.3 |
 | model, slow | `signoff sim signoff/glowtap.toml model --corner slow` | 96.1 | 128.8 | 31.1 | 19.3 | 4.1 | 280.0 |
-| logic | `signoff sim signoff/glowtap.toml logic` | | | | | | 0.3 |
+| logic | `signoff sim signoff/glowtap.toml logic --out build/scratch/logic -j 1` | | | | | | 0.5 |
 
 The model bench is therefore over its budget of 3 CPU minutes a corner. The two sense path benches alone take 160 CPU s at the slow corner, and each operating point of the driver costs about 12 CPU s of gmin stepping.

@@ -83,8 +83,11 @@ The STATUS bits are listed below.
 | 4 | ready | as the `ready` port |
 | 11:8 | error_code | as the `error_code` port |
 | 12 | preset_error | a commit refused a preset, held until clear_error |
-| 13 | duty_at_limit | the last duty loop ended at an end code |
-| 14 | ofs_at_limit | the last offset loop ended at an end code |
+| 13 | duty_at_limit | a search of the last duty loop ended at an end code |
+| 14 | chain_at_limit | the same for the chain delay loop, which is not built, so the bit reads 0 |
+| 15 | ofs_at_limit | a search of the last offset loop ended at an end code |
+
+Bits 15:13 hold one at-limit flag for each of the three loops, in the order in which they run. A flag reports that a search of its loop reached an end code, and it stops nothing.
 
 When the same CTRL write sets clear_error and commit, the error is cleared first, so a refusal by that commit stays flagged. An error raised by the sequencer in the same clock as clear_error also stays.
 
@@ -113,15 +116,15 @@ The sequence starts by itself when reset is released and again on every write of
 | 1 | BIAS | waits 157 clocks (1 µs), then for `bias_ok`, with error 1 if it is not seen within 625 clocks (4 µs) | 0, 0 | 1100 |
 | 2 | LOAD | the selected preset reaches the taps at the end of this clock | 0, 0 | 1100 |
 | 3 | DUTY | duty loop, time-out 313 clocks (2 µs) from its start | 1, 0 | 1100 |
-| 4 | OFFSET | offset loop, time-out 313 clocks from its start | 1, 1 | 1100 |
+| 4 | OFFSET | offset loop, time-out 313 clocks from its start, which a rerun from READY delays by 5 clocks | 1, 1 | 1100 |
 | 5 | READY | `ready` = 1 | 0, 0 | CTRL.pattern |
 | 6 | ERROR | holds until CTRL.start | 0, 0 | 1100 |
 
 With loop_bypass set, LOAD goes straight to READY, and `dcc_code` and `ofs_code` take the DCC_CODE and OFS_CODE values whenever their loop is idle. After loop_bypass is cleared the codes stay as they are until the next loop runs. While one loop runs, the code of the other loop holds its value.
 
-A preset change in READY, either a change of preset_sel or a commit that changes the active copy of the selected preset, loads every tap bit in one clock, clears `ready`, reruns the offset loop with the 1100 pattern and sets `ready` again. A preset change during the offset loop restarts that loop, also in the clock in which the loop ends. With loop_bypass set, a preset change in READY only loads the taps and `ready` stays high.
+A preset change in READY, either a change of preset_sel or a commit that changes the active copy of the selected preset, loads every tap bit in one clock, clears `ready`, reruns the offset loop with the 1100 pattern and sets `ready` again. The line turns to 1100 at `d32` 1.5 clocks after the change, and the typical lane needs 3.6 ns more to bring the last bit of the earlier traffic out at the pads. The sense filter holds the traffic's level until then. The rerun therefore starts the offset loop 5 clocks after the change, so its first check decision comes 8 clocks (51.2 ns) after the change and 38 ns after the traffic has left the pads, against the 25 ns that the filter needs to settle. A preset change during that wait starts the wait again. A preset change during the offset loop restarts that loop at once, also in the clock in which the loop ends, because the line already carries 1100. With loop_bypass set, a preset change in READY only loads the taps and `ready` stays high.
 
-CTRL.start from any state goes to BIAS and clears error_code and both at-limit bits. The taps keep the loaded preset, a loop that is running is stopped and its code goes back to the value it held before the loop, and every trimmed code is kept as the start value of the next run. On an ideal detector that resolves at once, `ready` rises 369 clocks (2.36 µs) after the release of `rst_n`.
+CTRL.start from any state goes to BIAS and clears error_code and every at-limit bit. The taps keep the loaded preset, a loop that is running is stopped and its code goes back to the value it held before the loop, and every trimmed code is kept as the start value of the next run. On an ideal detector that resolves at once, `ready` rises 369 clocks (2.36 µs) after the release of `rst_n`.
 
 ## 6 Trim loops
 
@@ -140,9 +143,9 @@ A step therefore takes 6 clocks (38.4 ns) when `cmp_vld` is high at edge 4. `cmp
 
 The residual r(code) of a loop rises with its code. With `chop` = 0 the detector decides 1 when r plus its offset is above zero, and with `chop` = 1 it decides 1 when the offset minus r is above zero. Search A keeps a trial bit on a decision of 0 and search B on a decision of 1. Each is an MSB-first binary search over the whole code range, and the final code is the mean of the two results, with a half rounded up.
 
-The check decisions are taken at code 0 with `chop` = 0 and 1, then at the top code with `chop` = 0 and 1. A working detector inside its range gives 0, 1, 1, 0. The loop stops with a detector error when the decision does not reverse with `chop` at either end code, or when the decisions show the residual positive at code 0 and negative at the top code together. When the decisions reverse with `chop` but show a wrong sign at one end code alone, the residual lies beyond the range. The searches then run and end at that end code, which reports at limit, so that an out-of-range error is not taken for a broken detector. A residual that lies beyond the range by less than the detector offset still gives a detector error, because the decision then does not reverse at that end.
+The check decisions are taken at code 0 with `chop` = 0 and 1, then at the top code with `chop` = 0 and 1. A working detector well inside its range gives 0, 1, 1, 0. The detector passes when its decision reverses with `chop` at one end code at least. Where the residual at an end code is smaller than the detector's own offset, the decision does not reverse there although the residual lies inside the range, so a reversal at both end codes is not required. A stuck detector or one deaf to `chop` never reverses and stops the loop with its detector error. When the decision reverses at both end codes and shows the residual above zero at code 0 and below zero at the top code, the residual falls with the code, and that is a detector error too. A residual beyond the range reverses at the other end code, and the searches end at the end code beyond which it lies.
 
-A loop is at limit when either search ends at code 0 or at the top code. The mean code is then kept on the output and the sequence stops with the loop's at-limit error. A detector error or a time-out puts back the code that the loop held before it started. A failed offset loop therefore keeps the trimmed duty code, and a detector error or time-out in a rerun keeps the codes of the run before.
+A loop is at limit when either search ends at code 0 or at the top code. The loop then sets its at-limit flag in STATUS, keeps the mean code on its output, and the sequence goes on. This happens both for a residual beyond the range and for a residual inside the range whose zero lies closer to an end code than the detector offset, in which case the mean code is still trimmed. Only a detector error or a time-out stops the sequence, and either puts back the code that the loop held before it started. A failed offset loop therefore keeps the trimmed duty code, and a detector error or time-out in a rerun keeps the codes of the run before.
 
 ## 7 Error codes
 
@@ -153,11 +156,11 @@ The error codes are listed below. Each stops the sequence in ERROR until CTRL.st
 | 0 | none | |
 | 1 | bias time-out | `bias_ok` not seen within 625 clocks of BIAS |
 | 2 | duty detector | duty check decisions fail (Section 6) |
-| 3 | duty at limit | a duty search ended at code 0 or 127 |
 | 4 | duty time-out | duty loop not done within 313 clocks |
 | 5 | offset detector | offset check decisions fail |
-| 6 | offset at limit | an offset search ended at code 0 or 63 |
 | 7 | offset time-out | offset loop not done within 313 clocks |
+
+Codes 3 and 6 are not raised. A loop at limit sets its STATUS flag instead (Section 3).
 
 ## 8 Line word and serialiser
 
@@ -173,14 +176,14 @@ The make targets below run from a fresh clone. Each fails when its tool is missi
 
 | target | runs | result on this revision | CPU time |
 |---|---|---|---|
-| `make rtl-lint` | Verilator `--lint-only -Wall`, then Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert`, a latch search, `synth` and `check -assert` | no warning, no latch, 2611 generic cells | 4 s |
+| `make rtl-lint` | Verilator `--lint-only -Wall`, then Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert`, a latch search, `synth` and `check -assert` | no warning, no latch, 2606 generic cells | 4 s |
 | `make reset` | `tests/logic/run_icarus.sh reset`, the Icarus reset test | `reset_unknowns = 0` | 0.3 s |
-| `make logic-unit` | `tests/logic/run_icarus.sh unit`, directed Icarus checks | 37 passed, 0 failed | 1.5 s |
+| `make logic-unit` | `tests/logic/run_icarus.sh unit`, directed Icarus checks | 41 passed, 0 failed | 1.7 s |
 | `make flow` | `flow/run_flow.sh`, the stock ORFS flow, timing at the slow and fast corners, power at typical and the kit's DRC deck (Section 10) | setup slack 0.252 ns, hold slack 0.060 ns, 0 route violations | 29.5 min |
 
 The reset test holds `rst_n` low for 16 `clk` periods with both clocks running and with `word`, the detector inputs, `bias_ok`, `paddr` and `pwdata` unknown, releases it, and runs 200 more `clk` periods with those inputs still unknown. It samples every output bit 100 ps after `rst_n` falls, before any clock edge, and then on every falling `clk312` edge, and prints the number of output bits that were ever unknown or floating.
 
-The directed checks run the whole device with ideal detectors whose residual is the code minus a target in LSB. They cover the bring-up with detector offsets of 5.2 and -4.5 LSB (codes equal to the ideal two-search mean, 18 and 16 decisions, 6 clocks a step, the held code of the idle loop, 1100 during the offset loop), the serialiser order, PRBS7 in line order with its period of 127, the 24 mA rule at 744 and 746, a preset switch in READY and in the clock that ends the offset loop, bypass, a stuck decision, a detector deaf to `chop`, an offset beyond the range by less and by more than the detector offset, a missing `cmp_vld`, a late `cmp_vld` held high between strobes, a missing `bias_ok` and an unmapped address. The self-checking bench that closes the loops around the link model is a separate bench.
+The directed checks run the whole device with ideal detectors whose residual is the code minus a target in LSB. They cover the bring-up with detector offsets of 5.2 and -4.5 LSB (codes equal to the ideal two-search mean, 18 and 16 decisions, 6 clocks a step, the held code of the idle loop, 1100 during the offset loop), the serialiser order, PRBS7 in line order with its period of 127, the 24 mA rule at 744 and 746, a preset switch in READY (its first decision 8 clocks after the switch) and in the clock that ends the offset loop, bypass, a stuck decision, a detector deaf to `chop`, an offset zero 2 LSB inside the top code with a 4.5 LSB detector offset, an offset beyond the range by less and by more than the detector offset, a duty target beyond the top code (each of these four ends ready with its loop's at-limit flag alone), a missing `cmp_vld`, a late `cmp_vld` held high between strobes, a missing `bias_ok` and an unmapped address. The self-checking bench that closes the loops around the link model is a separate bench.
 
 ## 10 Physical implementation
 
@@ -220,7 +223,7 @@ The asynchronous inputs reach only `reset_sync` and `sync2` registers. Each carr
 
 After the flow, the script times the routed design one corner at a time, each in its own OpenROAD run with that corner's Liberty alone. Parasitics are extracted by OpenRCX with the platform's rules and scaled by 1.11 at the slow corner and by 0.89 at the fast corner. The SDC is read after the tree is built and its derate applies. The router's violation count is read from its last iteration, and the kit's KLayout deck (`run_drc.py`, the main rule set, flat, density rules off since the block has no metal fill) runs on the final GDS. The extra rules of the deck, which the kit marks as not yet verified, take three times as long and are left out of the bench.
 
-The figures of the routed logic are listed below. They come from `signoff sim -j 1 signoff/glowtap.toml flow` on revision c0b38ba, a fresh run of the whole flow. Power is OpenROAD's `report_power` at the typical Liberty (1.2 V, 25 C) on the extracted design with both clocks running, every `word` bit toggling in half the `clk` cycles and every other input once in 100 `clk` cycles.
+The figures of the routed logic are listed below. They come from `signoff sim -j 1 signoff/glowtap.toml flow` on revision c0b38ba, a fresh run of the whole flow. The flow has not been run on the logic with the rerun wait, the check at one end code and the at-limit flags of Sections 3, 5 and 6, which Yosys maps to 2606 generic cells against 2611 before. Power is OpenROAD's `report_power` at the typical Liberty (1.2 V, 25 C) on the extracted design with both clocks running, every `word` bit toggling in half the `clk` cycles and every other input once in 100 `clk` cycles.
 
 | figure | value |
 |---|---|

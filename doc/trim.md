@@ -6,7 +6,7 @@ The duty and offset rows are judged on mismatch samples at the typical corner. E
 
 The kit draws the mismatch of each instance when ngspice expands the netlist, in netlist order. Two decks therefore give a device the same draw only when every instance ahead of it is the same and in the same order. Every deck of one sample starts with the same head (the bias block and the sense blocks ahead of the comparator), and each deck adds its own part after that head. The comparator deck adds the comparator, and the clock or driver deck adds the blocks that carry the signal. Each device thus has one draw in every deck that holds it.
 
-Both loops follow the contract of the control logic (control logic datasheet, Section 6). The residual r rises with the code, and the detector decides 1 when r plus its offset is above zero with `chop` = 0, and when its offset less r is above zero with `chop` = 1. The mapping of the circuits onto that contract is listed below.
+Both loops follow the contract of the control logic (control logic datasheet, Section 6). The residual r rises with the code, and the detector decides 1 when r plus its offset is above zero with `chop` = 0, and when its offset less r is above zero with `chop` = 1. The detector passes its check when its decision reverses with `chop` at one end code at least. A search that ends at an end code sets the loop's at-limit flag in STATUS, and the loop keeps its mean code and the bring-up goes on. Only a detector error or a time-out stops it, so a trim bench's error code is 0 for a loop at limit, and `trim_search` prints the flag beside it. The mapping of the circuits onto that contract is listed below.
 
 | loop | residual r | rises with the code because | detector wiring |
 |---|---|---|---|
@@ -88,15 +88,15 @@ The bench prints the figures below.
 
 ## 4 Tools
 
-The tools below are built by `make cpp` and tested by `make unit` (`build/tests/trim_test`, 39 checks, 0.04 s of CPU).
+The tools below are built by `make cpp` and tested by `make unit` (`build/tests/trim_test`, 48 checks, 0.04 s of CPU).
 
 | tool | function |
 |---|---|
-| `trim_search` | runs `glowtap_ctrl` from reset with `bias_ok` high and a StrongARM that resolves as `sa_clk` rises, one loop against the measured plant and the other against an ideal one, and prints the code, the error code, the clocks to ready and the decisions |
+| `trim_search` | runs `glowtap_ctrl` from reset with `bias_ok` high and a StrongARM that resolves as `sa_clk` rises, one loop against the measured plant and the other against an ideal one, and prints the code, the error code, the loop's at-limit flag from STATUS, the clocks to ready and the decisions |
 | `decision_threshold` | threshold, polarity and lag of a clocked comparator from an up and a down ramp of its input |
 | `clockduty` | mean high minus mean low half-period of a differential waveform between its zero crossings |
 
-The plant interpolates its curve in straight lines between measured codes and holds it flat beyond them. The tests check known codes for straight and bent curves, detector offsets outside the swap in both orders, the at-limit and detector errors, thresholds with and without lag in both polarities, a decision that toggles near its threshold, and garbled or missing inputs.
+The plant interpolates its curve in straight lines between measured codes and holds it flat beyond them. The tests check known codes for straight and bent curves, detector offsets outside the swap in both orders, a residual beyond the range in each loop and one smaller than the detector offset at the top code (each ready with its at-limit flag), a falling curve (detector error), thresholds with and without lag in both polarities, a decision that toggles near its threshold, and garbled or missing inputs.
 
 ## 5 Make targets
 
@@ -155,7 +155,7 @@ The offset bench gave the figures below (`signoff sim signoff/glowtap.toml offse
 | sample 7 | 0.12 | 0.12 | 32 | 5 | 0.020, 23.6 |
 | sample 8 | 0.08 | 4.15 | 39 | 0 | 0.012, 5.0 |
 
-Every sample meets 4 mV, but in samples 2 and 7 the loop did not trim. There the offset after the swap (the followers' level shift and the comparator) is -19.8 and +23.6 mV, which together with the driver's own offset lies beyond the offset DAC's range of about ±18 mV at code 0 or 63, so the decision does not reverse with `chop` at that end. The logic then stops with the offset detector error (error 5) and keeps code 32, and the figure is the untrimmed offset, which happened to be small in those two samples. On the chip such a sample would end its bring-up with error 5. The offset ahead of the swap stayed within ±0.03 mV in all eight samples.
+Every sample meets 4 mV, but in samples 2 and 7 the loop did not trim. There the offset after the swap (the followers' level shift and the comparator) is -19.8 and +23.6 mV, which together with the driver's own offset lies beyond the offset DAC's range of about ±18 mV at code 0 or 63, so the decision does not reverse with `chop` at that end. The logic then stops with the offset detector error (error 5) and keeps code 32, and the figure is the untrimmed offset, which happened to be small in those two samples. On the chip such a sample would then have ended its bring-up with error 5. These runs were made with the earlier check, which asked for a reversal at both end codes. Read with a range of about ±18 mV, sample 2 leaves some 22 mV at code 63, more than its 19.8 mV, so under the present check its decision reverses there, the swapped search ends at code 0, and the loop ends with its at-limit flag set and the bring-up goes on. Sample 7's 23.6 mV exceeds the residual at both end codes, so it still gives error 5. The offset bench has not been run again under the present check. The offset ahead of the swap stayed within ±0.03 mV in all eight samples.
 
 ## 7 Simulation cost
 
@@ -175,7 +175,7 @@ The items below are not met or not done on this revision.
 
 | item | state |
 |---|---|
-| offset loop range | in 2 of 8 samples the offset after the swap (-19.8 and +23.6 mV) puts the detector beyond the offset DAC's range, the loop stops with error 5 and the figure is the untrimmed offset |
+| offset loop range | in 2 of 8 samples the offset after the swap (-19.8 and +23.6 mV) puts the detector beyond the offset DAC's range, the loop stopped with error 5 under the earlier check at both end codes and the figure is the untrimmed offset; under the check at one end code sample 2 would end at limit and sample 7 still in error 5, which the bench has not been run to show |
 | duty after trim | 3 of 12 runs miss 3 ps (worst 4.49 ps, sample 6 at 55 %) because of m, the tap mux's own difference from the select net, outside the swap |
 | duty bench cost | 28.3 CPU minutes in CI against the plan's 15 |
 | curve end codes | codes 0 and 127 are extended in a straight line from codes 32 and 96, not simulated |
