@@ -7,6 +7,7 @@
 #include <cstdint>
 #include <deque>
 #include <memory>
+#include <utility>
 #include <vector>
 
 #include "plant.hpp"
@@ -30,6 +31,9 @@ struct Analog {
     double data_swing_mv   = 0.0;
     double data_current_ma = 1.0;
 
+    // d32 to the pads through the serialiser, tree, chain and driver
+    double pipeline_ns = 0.0;
+
     StrongArm duty_arm;
     StrongArm offset_arm;
 };
@@ -49,8 +53,9 @@ struct Status {
     bool ready        = false;
     int  error_code   = 0;
     bool preset_error = false;
-    bool duty_at_limit = false;
-    bool ofs_at_limit  = false;
+    bool duty_at_limit  = false;
+    bool chain_at_limit = false;
+    bool ofs_at_limit   = false;
 };
 
 class Harness {
@@ -63,6 +68,9 @@ public:
 
     // Whole clk periods (6.4 ns), ending with clk low
     void clock(int count = 1);
+
+    // Mission word, sent in READY with CTRL.pattern 0
+    void set_word(uint64_t word);
 
     void     write(uint8_t address, uint32_t data);
     uint32_t read(uint8_t address);
@@ -85,6 +93,7 @@ public:
     uint32_t tap_mag() const;
     bool     sense_en() const;
     bool     sense_sel() const;
+    bool     sa_clk() const;
 
     // Tap currents of the loaded preset, each with its sign (mA)
     double net_current_ma() const;
@@ -95,16 +104,17 @@ private:
     void half_step();
     void analog_step(double dt_ns);
 
-    Analog&                           analog_;
-    std::vector<Tap>                  taps_;
-    std::unique_ptr<VerilatedContext> context_;
-    std::unique_ptr<Vglowtap_ctrl>    logic_;
-    int                               phase_          = 3;
-    double                            time_ns_        = 0.0;
-    std::vector<int>*                 capture_        = nullptr;
-    TrimTrace*                        trace_          = nullptr;
-    double                            trace_start_ns_ = 0.0;
-    std::deque<int>                   recent_;
+    Analog&                            analog_;
+    std::vector<Tap>                   taps_;
+    std::unique_ptr<VerilatedContext>  context_;
+    std::unique_ptr<Vglowtap_ctrl>     logic_;
+    int                                phase_          = 3;
+    double                             time_ns_        = 0.0;
+    std::vector<int>*                  capture_        = nullptr;
+    TrimTrace*                         trace_          = nullptr;
+    double                             trace_start_ns_ = 0.0;
+    std::deque<std::pair<double, int>> in_pipeline_;
+    std::deque<int>                    recent_;
 };
 
 }  // namespace model
