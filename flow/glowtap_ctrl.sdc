@@ -37,7 +37,7 @@ set apb_inputs   [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set word_inputs  [get_ports {word[*]}]
 set apb_outputs  [get_ports {prdata[*] pready pslverr}]
 set line_outputs [get_ports {d32[*]}]
-set analog_outputs [get_ports {tap_sign[*] tap_mag[*] dcc_code[*] ofs_code[*] sense_en sense_sel chop sa_clk ready error_code[*]}]
+set analog_outputs [get_ports {tap_sign[*] tap_mag[*] dcc_code[*] chain_code[*] ofs_code[*] sense_en[*] sense_sel chop sa_clk ready error_code[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]

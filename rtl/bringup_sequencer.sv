@@ -1,6 +1,6 @@
 // ============================================================================
 // bringup_sequencer.sv
-// Bias wait, preset load, duty and offset trims
+// Bias wait, preset load, duty, chain delay and offset trims
 // ============================================================================
 
 module bringup_sequencer (
@@ -13,14 +13,18 @@ module bringup_sequencer (
   input  logic       bias_ok,
   input  logic       duty_done,
   input  logic       duty_fault,
+  input  logic       chain_done,
+  input  logic       chain_fault,
   input  logic       ofs_done,
   input  logic       ofs_fault,
   output logic       duty_run,
   output logic       duty_abort,
+  output logic       chain_run,
+  output logic       chain_abort,
   output logic       ofs_run,
   output logic       ofs_abort,
   output logic       taps_on,
-  output logic       sense_en,
+  output logic [1:0] sense_en,
   output logic       sense_sel,
   output logic       ctrl_pattern_en,
   output logic       ready,
@@ -39,6 +43,7 @@ module bringup_sequencer (
   localparam logic [3:0] OFFSET           = 4'd4;
   localparam logic [3:0] READY            = 4'd5;
   localparam logic [3:0] ERROR            = 4'd6;
+  localparam logic [3:0] CHAIN            = 4'd7;
 
   localparam logic [3:0] NO_ERROR         = 4'd0;
   localparam logic [3:0] BIAS_TIMEOUT     = 4'd1;
@@ -46,6 +51,8 @@ module bringup_sequencer (
   localparam logic [3:0] DUTY_TIMEOUT     = 4'd4;
   localparam logic [3:0] OFFSET_DETECTOR  = 4'd5;
   localparam logic [3:0] OFFSET_TIMEOUT   = 4'd7;
+  localparam logic [3:0] CHAIN_DETECTOR   = 4'd8;
+  localparam logic [3:0] CHAIN_TIMEOUT    = 4'd10;
 
   localparam logic [9:0] BIAS_SETTLE      = 10'd157;
   localparam logic [9:0] BIAS_LIMIT       = 10'd625;
@@ -75,6 +82,8 @@ module bringup_sequencer (
     next_rerun_wait = 1'b0;
     duty_run        = 1'b0;
     duty_abort      = 1'b0;
+    chain_run       = 1'b0;
+    chain_abort     = 1'b0;
     ofs_run         = 1'b0;
     ofs_abort       = 1'b0;
 
@@ -106,12 +115,28 @@ module bringup_sequencer (
         end else if (duty_done && bypass) begin
           next_state = READY;
         end else if (duty_done) begin
-          next_state = OFFSET;
-          ofs_run    = 1'b1;
+          next_state = CHAIN;
+          chain_run  = 1'b1;
         end else if (timer == LOOP_LIMIT - 10'd1) begin
           next_state = ERROR;
           next_error = DUTY_TIMEOUT;
           duty_abort = 1'b1;
+        end
+
+      // The chain detector reads the select net, so it runs after the duty loop
+      CHAIN:
+        if (chain_fault) begin
+          next_state  = ERROR;
+          next_error  = CHAIN_DETECTOR;
+        end else if (chain_done && bypass) begin
+          next_state  = READY;
+        end else if (chain_done) begin
+          next_state  = OFFSET;
+          ofs_run     = 1'b1;
+        end else if (timer == LOOP_LIMIT - 10'd1) begin
+          next_state  = ERROR;
+          next_error  = CHAIN_TIMEOUT;
+          chain_abort = 1'b1;
         end
 
       // A preset change lasts one clock, so it outranks done, whose result
@@ -150,8 +175,10 @@ module bringup_sequencer (
       next_error      = NO_ERROR;
       next_rerun_wait = 1'b0;
       duty_run        = 1'b0;
+      chain_run       = 1'b0;
       ofs_run         = 1'b0;
       duty_abort      = 1'b1;
+      chain_abort     = 1'b1;
       ofs_abort       = 1'b1;
     end
   end
@@ -169,7 +196,7 @@ module bringup_sequencer (
       timer           <= '0;
       rerun_wait      <= 1'b0;
       taps_on         <= 1'b0;
-      sense_en        <= 1'b0;
+      sense_en        <= 2'b00;
       sense_sel       <= 1'b0;
       ctrl_pattern_en <= 1'b0;
       ready           <= 1'b0;
@@ -182,8 +209,9 @@ module bringup_sequencer (
       else if (timer != '1)  timer <= timer + 10'd1;
 
       if (next_state == LOAD) taps_on <= 1'b1;
-      sense_en        <= next_state == DUTY || next_state == OFFSET;
-      sense_sel       <= next_state == OFFSET;
+      sense_en[0]     <= next_state == DUTY || next_state == CHAIN;
+      sense_en[1]     <= next_state == OFFSET;
+      sense_sel       <= next_state == CHAIN;
       ctrl_pattern_en <= next_state == READY;
       ready           <= next_state == READY;
     end

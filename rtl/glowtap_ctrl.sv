@@ -3,34 +3,39 @@
 // Control logic top of the glowtap transmit slice
 // ============================================================================
 
-module glowtap_ctrl (
-  input  logic        clk,
-  input  logic        clk312,
-  input  logic        rst_n,
-  input  logic        psel,
-  input  logic        penable,
-  input  logic        pwrite,
-  input  logic [7:0]  paddr,
-  input  logic [31:0] pwdata,
-  output logic [31:0] prdata,
-  output logic        pready,
-  output logic        pslverr,
-  input  logic [63:0] word,
-  output logic [31:0] d32,
-  output logic [5:0]  tap_sign,
-  output logic [29:0] tap_mag,
-  output logic [6:0]  dcc_code,
-  output logic [5:0]  ofs_code,
-  output logic        sense_en,
-  output logic        sense_sel,
-  output logic        chop,
-  output logic        sa_clk,
-  input  logic        duty_cmp,
-  input  logic        ofs_cmp,
-  input  logic        cmp_vld,
-  input  logic        bias_ok,
-  output logic        ready,
-  output logic [3:0]  error_code
+module glowtap_ctrl #(
+  // 5 bits at 1.5 to 2 ps a code span 46 to 62 ps, against the 25 ps that
+  // the spread of the locked and crossed corners needs
+  parameter int CHAIN_WIDTH = 5
+) (
+  input  logic                   clk,
+  input  logic                   clk312,
+  input  logic                   rst_n,
+  input  logic                   psel,
+  input  logic                   penable,
+  input  logic                   pwrite,
+  input  logic [7:0]             paddr,
+  input  logic [31:0]            pwdata,
+  output logic [31:0]            prdata,
+  output logic                   pready,
+  output logic                   pslverr,
+  input  logic [63:0]            word,
+  output logic [31:0]            d32,
+  output logic [5:0]             tap_sign,
+  output logic [29:0]            tap_mag,
+  output logic [6:0]             dcc_code,
+  output logic [CHAIN_WIDTH-1:0] chain_code,
+  output logic [5:0]             ofs_code,
+  output logic [1:0]             sense_en,
+  output logic                   sense_sel,
+  output logic                   chop,
+  output logic                   sa_clk,
+  input  logic                   duty_cmp,
+  input  logic                   ofs_cmp,
+  input  logic                   cmp_vld,
+  input  logic                   bias_ok,
+  output logic                   ready,
+  output logic [3:0]             error_code
 );
 
   // --------------------------------------------------------------------------
@@ -56,59 +61,64 @@ module glowtap_ctrl (
   // Registers and presets
   // --------------------------------------------------------------------------
 
-  logic             start;
-  logic             commit;
-  logic             clear_error;
-  logic             preset_sel;
-  logic [1:0]       pattern;
-  logic             bypass;
-  logic [6:0]       dcc_manual;
-  logic [5:0]       ofs_manual;
-  logic             shadow_write;
-  logic [3:0]       preset_slot;
-  logic [5:0]       write_value;
-  logic [11:0]      shadow_sign;
-  logic [59:0]      shadow_mag;
-  logic             preset_error;
-  logic             preset_change;
-  logic             taps_on;
-  logic [3:0]       state;
-  logic             duty_at_limit;
-  logic             ofs_at_limit;
+  logic                   start;
+  logic                   commit;
+  logic                   clear_error;
+  logic                   preset_sel;
+  logic [1:0]             pattern;
+  logic                   bypass;
+  logic [6:0]             dcc_manual;
+  logic [CHAIN_WIDTH-1:0] chain_manual;
+  logic [5:0]             ofs_manual;
+  logic                   shadow_write;
+  logic [3:0]             preset_slot;
+  logic [5:0]             write_value;
+  logic [11:0]            shadow_sign;
+  logic [59:0]            shadow_mag;
+  logic                   preset_error;
+  logic                   preset_change;
+  logic                   taps_on;
+  logic [3:0]             state;
+  logic                   duty_at_limit;
+  logic                   chain_at_limit;
+  logic                   ofs_at_limit;
 
   assign pready = 1'b1;
 
-  apb_regs u_regs (
-    .clk           (clk),
-    .rst_n         (rst_clk_n),
-    .psel          (psel),
-    .penable       (penable),
-    .pwrite        (pwrite),
-    .paddr         (paddr),
-    .pwdata        (pwdata),
-    .prdata        (prdata),
-    .pslverr       (pslverr),
-    .state         (state),
-    .ready         (ready),
-    .error_code    (error_code),
-    .preset_error  (preset_error),
-    .duty_at_limit (duty_at_limit),
-    .ofs_at_limit  (ofs_at_limit),
-    .dcc_code      (dcc_code),
-    .ofs_code      (ofs_code),
-    .shadow_sign   (shadow_sign),
-    .shadow_mag    (shadow_mag),
-    .start         (start),
-    .commit        (commit),
-    .clear_error   (clear_error),
-    .preset_sel    (preset_sel),
-    .pattern       (pattern),
-    .bypass        (bypass),
-    .dcc_manual    (dcc_manual),
-    .ofs_manual    (ofs_manual),
-    .shadow_write  (shadow_write),
-    .preset_slot   (preset_slot),
-    .write_value   (write_value)
+  apb_regs #(.CHAIN_WIDTH(CHAIN_WIDTH)) u_regs (
+    .clk            (clk),
+    .rst_n          (rst_clk_n),
+    .psel           (psel),
+    .penable        (penable),
+    .pwrite         (pwrite),
+    .paddr          (paddr),
+    .pwdata         (pwdata),
+    .prdata         (prdata),
+    .pslverr        (pslverr),
+    .state          (state),
+    .ready          (ready),
+    .error_code     (error_code),
+    .preset_error   (preset_error),
+    .duty_at_limit  (duty_at_limit),
+    .chain_at_limit (chain_at_limit),
+    .ofs_at_limit   (ofs_at_limit),
+    .dcc_code       (dcc_code),
+    .chain_code     (chain_code),
+    .ofs_code       (ofs_code),
+    .shadow_sign    (shadow_sign),
+    .shadow_mag     (shadow_mag),
+    .start          (start),
+    .commit         (commit),
+    .clear_error    (clear_error),
+    .preset_sel     (preset_sel),
+    .pattern        (pattern),
+    .bypass         (bypass),
+    .dcc_manual     (dcc_manual),
+    .chain_manual   (chain_manual),
+    .ofs_manual     (ofs_manual),
+    .shadow_write   (shadow_write),
+    .preset_slot    (preset_slot),
+    .write_value    (write_value)
   );
 
   preset_bank u_presets (
@@ -140,6 +150,13 @@ module glowtap_ctrl (
   logic duty_fault;
   logic duty_chop;
   logic duty_sa_clk;
+  logic chain_run;
+  logic chain_abort;
+  logic chain_busy;
+  logic chain_done;
+  logic chain_fault;
+  logic chain_chop;
+  logic chain_sa_clk;
   logic ofs_run;
   logic ofs_abort;
   logic ofs_busy;
@@ -160,10 +177,14 @@ module glowtap_ctrl (
     .bias_ok         (bias_ok_sync),
     .duty_done       (duty_done),
     .duty_fault      (duty_fault),
+    .chain_done      (chain_done),
+    .chain_fault     (chain_fault),
     .ofs_done        (ofs_done),
     .ofs_fault       (ofs_fault),
     .duty_run        (duty_run),
     .duty_abort      (duty_abort),
+    .chain_run       (chain_run),
+    .chain_abort     (chain_abort),
     .ofs_run         (ofs_run),
     .ofs_abort       (ofs_abort),
     .taps_on         (taps_on),
@@ -193,6 +214,25 @@ module glowtap_ctrl (
     .at_limit  (duty_at_limit)
   );
 
+  // The chain detector shares the duty sense path and its decision
+  trim_loop #(.WIDTH(CHAIN_WIDTH)) u_chain_loop (
+    .clk       (clk),
+    .rst_n     (rst_clk_n),
+    .run       (chain_run),
+    .abort     (chain_abort),
+    .load      (bypass),
+    .load_code (chain_manual),
+    .decision  (duty_cmp_sync),
+    .valid     (cmp_vld_sync),
+    .code      (chain_code),
+    .chop      (chain_chop),
+    .sa_clk    (chain_sa_clk),
+    .busy      (chain_busy),
+    .done      (chain_done),
+    .fault     (chain_fault),
+    .at_limit  (chain_at_limit)
+  );
+
   trim_loop #(.WIDTH(6)) u_offset_loop (
     .clk       (clk),
     .rst_n     (rst_clk_n),
@@ -212,9 +252,9 @@ module glowtap_ctrl (
   );
 
   // Only one loop runs at a time, so each OR passes one register unchanged
-  assign chop        = duty_chop | ofs_chop;
-  assign sa_clk      = duty_sa_clk | ofs_sa_clk;
-  assign unused_busy = duty_busy ^ ofs_busy;
+  assign chop        = duty_chop | chain_chop | ofs_chop;
+  assign sa_clk      = duty_sa_clk | chain_sa_clk | ofs_sa_clk;
+  assign unused_busy = duty_busy ^ chain_busy ^ ofs_busy;
 
   // --------------------------------------------------------------------------
   // Line pattern and serialiser

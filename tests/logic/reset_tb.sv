@@ -13,7 +13,7 @@ module reset_tb;
 
   localparam int RESET_CLOCKS = 16;
   localparam int AFTER_CLOCKS = 200;
-  localparam int OUTPUT_BITS  = 124;
+  localparam int OUTPUT_BITS  = 130;
 
   logic        clk     = 1'b0;
   logic        clk312  = 1'b0;
@@ -36,8 +36,9 @@ module reset_tb;
   logic [5:0]  tap_sign;
   logic [29:0] tap_mag;
   logic [6:0]  dcc_code;
+  logic [4:0]  chain_code;
   logic [5:0]  ofs_code;
-  logic        sense_en;
+  logic [1:0]  sense_en;
   logic        sense_sel;
   logic        chop;
   logic        sa_clk;
@@ -60,8 +61,8 @@ module reset_tb;
   logic [OUTPUT_BITS-1:0] seen_unknown = '0;
   logic                   sampling     = 1'b0;
 
-  assign outputs = {prdata, pready, pslverr, d32, tap_sign, tap_mag, dcc_code, ofs_code,
-                    sense_en, sense_sel, chop, sa_clk, ready, error_code};
+  assign outputs = {prdata, pready, pslverr, d32, tap_sign, tap_mag, dcc_code, chain_code,
+                    ofs_code, sense_en, sense_sel, chop, sa_clk, ready, error_code};
 
   task automatic sample_outputs;
     for (int i = 0; i < OUTPUT_BITS; i++)
@@ -79,14 +80,15 @@ module reset_tb;
   function automatic string port_bit(input int position);
     int    low;
     string name;
-    if      (position >= 92) begin name = "prdata";     low = 92; end
-    else if (position >= 91) begin name = "pready";     low = 91; end
-    else if (position >= 90) begin name = "pslverr";    low = 90; end
-    else if (position >= 58) begin name = "d32";        low = 58; end
-    else if (position >= 52) begin name = "tap_sign";   low = 52; end
-    else if (position >= 22) begin name = "tap_mag";    low = 22; end
-    else if (position >= 15) begin name = "dcc_code";   low = 15; end
-    else if (position >= 9)  begin name = "ofs_code";   low = 9;  end
+    if      (position >= 98) begin name = "prdata";     low = 98; end
+    else if (position >= 97) begin name = "pready";     low = 97; end
+    else if (position >= 96) begin name = "pslverr";    low = 96; end
+    else if (position >= 64) begin name = "d32";        low = 64; end
+    else if (position >= 58) begin name = "tap_sign";   low = 58; end
+    else if (position >= 28) begin name = "tap_mag";    low = 28; end
+    else if (position >= 21) begin name = "dcc_code";   low = 21; end
+    else if (position >= 16) begin name = "chain_code"; low = 16; end
+    else if (position >= 10) begin name = "ofs_code";   low = 10; end
     else if (position >= 8)  begin name = "sense_en";   low = 8;  end
     else if (position >= 7)  begin name = "sense_sel";  low = 7;  end
     else if (position >= 6)  begin name = "chop";       low = 6;  end

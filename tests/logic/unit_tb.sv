@@ -17,6 +17,7 @@ module unit_tb;
   localparam logic [7:0] OFS_CODE = 8'h0c;
   localparam logic [7:0] PRESET0  = 8'h10;
   localparam logic [7:0] PRESET1  = 8'h30;
+  localparam logic [7:0] CHAIN_CODE = 8'h48;
 
   localparam int START       = 1 << 0;
   localparam int PRESET_SEL  = 1 << 1;
@@ -27,6 +28,7 @@ module unit_tb;
   localparam int OFFSET_STATE = 4;
   localparam int READY_STATE  = 5;
   localparam int ERROR_STATE  = 6;
+  localparam int CHAIN_STATE  = 7;
 
   localparam logic [35:0] LONG_TAPS = {6'b110101, 5'd2, 5'd1, 5'd0, 5'd16, 5'd23, 5'd11};
 
@@ -55,8 +57,9 @@ module unit_tb;
   logic [5:0]  tap_sign;
   logic [29:0] tap_mag;
   logic [6:0]  dcc_code;
+  logic [4:0]  chain_code;
   logic [5:0]  ofs_code;
-  logic        sense_en;
+  logic [1:0]  sense_en;
   logic        sense_sel;
   logic        chop;
   logic        sa_clk;
@@ -78,17 +81,23 @@ module unit_tb;
 
   // --------------------------------------------------------------------------
   // Ideal detectors: r = code - target in LSB, decision r + offset > 0, input
-  // reversed by chop; the SR latch holds the decision until the next strobe
+  // reversed by chop; the SR latch holds the decision until the next strobe.
+  // sense_en[1] selects the offset detector, and sense_sel turns the duty
+  // sense path from the duty replica to the chain detector.
   // --------------------------------------------------------------------------
 
-  real duty_target  = 40.3;
-  real duty_offset  = 5.2;
-  real ofs_target   = 20.6;
-  real ofs_offset   = -4.5;
-  bit  duty_stuck   = 1'b0;
-  bit  swap_stuck   = 1'b0;
-  bit  valid_absent = 1'b0;
-  bit  valid_held   = 1'b0;
+  real duty_target   = 40.3;
+  real duty_offset   = 5.2;
+  real chain_target  = 13.4;
+  real chain_offset  = 2.3;
+  real ofs_target    = 20.6;
+  real ofs_offset    = -4.5;
+  bit  duty_stuck    = 1'b0;
+  bit  chain_stuck   = 1'b0;
+  bit  swap_stuck    = 1'b0;
+  bit  valid_absent  = 1'b0;
+  bit  chain_silent  = 1'b0;
+  bit  valid_held    = 1'b0;
 
   real residual;
   real offset;
@@ -97,17 +106,19 @@ module unit_tb;
   // A held cmp_vld stays high from one resolution until 200 ps after the
   // next sa_clk rise, and the next resolution comes two clocks later
   always @(posedge sa_clk) begin
-    residual = sense_sel ? ofs_code - ofs_target : dcc_code - duty_target;
-    offset   = sense_sel ? ofs_offset : duty_offset;
+    residual = sense_en[1] ? ofs_code - ofs_target :
+               sense_sel   ? chain_code - chain_target : dcc_code - duty_target;
+    offset   = sense_en[1] ? ofs_offset : sense_sel ? chain_offset : duty_offset;
     decision = chop && !swap_stuck ? offset - residual > 0.0 : residual + offset > 0.0;
     #200;
     if (valid_held) begin
       cmp_vld = 1'b0;
       #12800;
     end
-    if (sense_sel) ofs_cmp = decision;
-    else           duty_cmp = duty_stuck ? 1'b0 : decision;
-    if (!valid_absent) cmp_vld = 1'b1;
+    if (sense_en[1])    ofs_cmp  = decision;
+    else if (sense_sel) duty_cmp = chain_stuck ? 1'b1 : decision;
+    else                duty_cmp = duty_stuck ? 1'b0 : decision;
+    if (!valid_absent && !(chain_silent && sense_sel)) cmp_vld = 1'b1;
   end
 
   always @(negedge sa_clk) if (!valid_held) #200 cmp_vld = 1'b0;
@@ -118,15 +129,17 @@ module unit_tb;
 
   int   strobes;
   int   first_strobe;
-  int   sense_select_clock;
+  int   offset_select_clock;
   int   last_strobe;
   int   short_steps;
   int   long_steps;
   int   held_code_moves;
   int   pattern_misses;
   int   first_strobe_taps_wrong;
-  logic       last_sense_sel;
+  int         loop_index;
+  int         last_loop_index;
   logic [6:0] held_dcc;
+  logic [4:0] held_chain;
   logic [5:0] held_ofs;
 
   task automatic clear_monitors;
@@ -148,18 +161,21 @@ module unit_tb;
     last_strobe = clocks;
     strobes++;
 
-    // The code of the loop not running holds, and the offset loop sees 1100
-    if (strobes == 1 || sense_sel != last_sense_sel) begin
-      held_dcc = dcc_code;
-      held_ofs = ofs_code;
+    // The codes of the loops not running hold, and the offset loop sees 1100
+    loop_index = sense_en[1] ? 2 : sense_sel ? 1 : 0;
+    if (strobes == 1 || loop_index != last_loop_index) begin
+      held_dcc   = dcc_code;
+      held_chain = chain_code;
+      held_ofs   = ofs_code;
     end
-    last_sense_sel = sense_sel;
-    if (!sense_sel && ofs_code != held_ofs) held_code_moves++;
-    if (sense_sel && dcc_code != held_dcc) held_code_moves++;
-    if (sense_sel && d32 != 32'h3333_3333) pattern_misses++;
+    last_loop_index = loop_index;
+    if (loop_index != 0 && dcc_code != held_dcc) held_code_moves++;
+    if (loop_index != 1 && chain_code != held_chain) held_code_moves++;
+    if (loop_index != 2 && ofs_code != held_ofs) held_code_moves++;
+    if (loop_index == 2 && d32 != 32'h3333_3333) pattern_misses++;
   end
 
-  always @(posedge sense_sel) sense_select_clock = clocks;
+  always @(posedge sense_en[1]) offset_select_clock = clocks;
 
   // --------------------------------------------------------------------------
   // Bookkeeping and APB
@@ -243,6 +259,7 @@ module unit_tb;
   logic [31:0] status;
   int          waited;
   logic [6:0]  kept_dcc;
+  logic [4:0]  kept_chain;
   logic [5:0]  kept_ofs;
   logic [35:0] taps_before;
 
@@ -292,18 +309,23 @@ module unit_tb;
           status[11:8] == 0 && ready && error_code == 0);
     check("duty code is the mean of the two ideal searches",
           dcc_code == ideal_code(duty_target, duty_offset, 127));
+    check("chain delay code is the mean of the two ideal searches",
+          chain_code == ideal_code(chain_target, chain_offset, 31));
     check("offset code is the mean of the two ideal searches",
           ofs_code == ideal_code(ofs_target, ofs_offset, 63));
     check("trimmed codes within one LSB of the detector zero",
-          distance(dcc_code, duty_target) <= 1.0 && distance(ofs_code, ofs_target) <= 1.0);
-    check("18 duty and 16 offset decisions", strobes == 34);
-    check("every step takes 6 clocks", short_steps == 0 && long_steps == 1);
+          distance(dcc_code, duty_target) <= 1.0 && distance(chain_code, chain_target) <= 1.0 &&
+          distance(ofs_code, ofs_target) <= 1.0);
+    check("18 duty, 14 chain delay and 16 offset decisions", strobes == 48);
+    check("every step takes 6 clocks", short_steps == 0 && long_steps == 2);
     check("long preset loaded before the first decision", first_strobe_taps_wrong == 0);
-    check("idle code holds while the other loop runs", held_code_moves == 0);
+    check("idle codes hold while another loop runs", held_code_moves == 0);
     check("offset loop sees 1100 on d32", pattern_misses == 0);
-    check("sense path off when ready", !sense_en && !sa_clk && !chop);
-    check("ready within 400 clocks (2.56 us) on an ideal detector",
-          ready_clock > 0 && ready_clock - release_clock <= 400);
+    check("sense path off when ready", sense_en == 2'b00 && !sense_sel && !sa_clk && !chop);
+    check("ready within 480 clocks (3.07 us) on an ideal detector",
+          ready_clock > 0 && ready_clock - release_clock <= 480);
+    apb_read(CHAIN_CODE, value);
+    check("CHAIN_CODE reads the trimmed chain delay code", value == {27'd0, chain_code});
 
     // ---- serialiser order ----
     apb_write(CTRL, PRESET_SEL);
@@ -372,15 +394,17 @@ module unit_tb;
 
     // ---- preset switch while ready reruns the offset loop ----
     clear_monitors();
-    kept_dcc = dcc_code;
+    kept_dcc   = dcc_code;
+    kept_chain = chain_code;
     apb_write(CTRL, PRESET_SEL);
     wait_state(OFFSET_STATE, 30, waited);
     check("preset switch clears ready and enters the offset loop", waited < 30 && !ready);
     wait_state(READY_STATE, 1000, waited);
     check("offset loop reruns alone and ready returns",
-          ready && strobes == 16 && held_code_moves == 0 && dcc_code == kept_dcc);
+          ready && strobes == 16 && held_code_moves == 0 && dcc_code == kept_dcc &&
+          chain_code == kept_chain);
     check("rerun takes its first decision 8 clocks after the switch",
-          first_strobe - sense_select_clock == 8);
+          first_strobe - offset_select_clock == 8);
     check("long preset on the taps after the switch", {tap_sign, tap_mag} == LONG_TAPS);
 
     // ---- preset switch in the clock that ends the offset loop ----
@@ -388,26 +412,43 @@ module unit_tb;
     // done follows one clock later, so this write lands with done.
     clear_monitors();
     apb_write(CTRL, PRESET_SEL | START);
-    wait (strobes == 34);
+    wait (strobes == 48);
     @(posedge clk);
     @(posedge clk);
     apb_write(CTRL, 0);
     wait_state(READY_STATE, 1000, waited);
     repeat (200) @(posedge clk);
-    check("preset switch as the offset loop ends still reruns it", ready && strobes == 50);
+    check("preset switch as the offset loop ends still reruns it", ready && strobes == 64);
     apb_write(CTRL, PRESET_SEL);
     wait_state(READY_STATE, 1000, waited);
+
+    // ---- CHAIN_CODE written while the loops run: output and read keep the trim ----
+    kept_chain = chain_code;
+    apb_write(CHAIN_CODE, 32'hffff_ffe5);
+    repeat (2) @(posedge clk);
+    apb_read(CHAIN_CODE, value);
+    check("CHAIN_CODE write without bypass leaves chain_code and its read alone",
+          chain_code == kept_chain && value == {27'd0, kept_chain});
 
     // ---- bypass ----
     clear_monitors();
     apb_write(DCC_CODE, 17);
     apb_write(OFS_CODE, 50);
+    apb_write(CHAIN_CODE, 32'hffff_ffe5);
     apb_write(CTRL, PRESET_SEL | BYPASS | START);
     wait_state(READY_STATE, 1000, waited);
     apb_read(DCC_CODE, value);
     check("bypass reaches ready with no decision", ready && strobes == 0);
     check("bypass codes reach the outputs and read back",
           dcc_code == 17 && ofs_code == 50 && value[6:0] == 17);
+    apb_read(CHAIN_CODE, value);
+    check("bypass takes chain_code from the low 5 bits of CHAIN_CODE, upper bits read 0",
+          chain_code == 5'd5 && value == 32'd5);
+    apb_write(CHAIN_CODE, 9);
+    repeat (2) @(posedge clk);
+    apb_read(CHAIN_CODE, value);
+    check("CHAIN_CODE write while bypassed moves chain_code at once",
+          chain_code == 5'd9 && value == 32'd9);
 
     // ---- stuck duty detector: error 2, codes kept ----
     clear_monitors();
@@ -416,8 +457,27 @@ module unit_tb;
     wait_state(ERROR_STATE, 1000, waited);
     apb_read(STATUS, status);
     check("stuck duty decision stops with error 2", status[11:8] == 2 && error_code == 2);
-    check("duty detector error keeps both codes", dcc_code == 17 && ofs_code == 50);
+    check("duty detector error keeps every code", dcc_code == 17 && chain_code == 9 && ofs_code == 50);
     duty_stuck = 1'b0;
+
+    // ---- stuck chain detector: error 8, duty trimmed, chain and offset codes kept ----
+    chain_stuck = 1'b1;
+    apb_write(CTRL, PRESET_SEL | START);
+    wait_state(ERROR_STATE, 1000, waited);
+    apb_read(STATUS, status);
+    check("stuck chain delay decision stops with error 8", status[11:8] == 8 && error_code == 8);
+    check("chain detector error keeps the chain and offset codes and the trimmed duty code",
+          chain_code == 9 && ofs_code == 50 && dcc_code == ideal_code(duty_target, duty_offset, 127));
+    chain_stuck = 1'b0;
+
+    // ---- chain detector without cmp_vld: time-out, error 10 ----
+    chain_silent = 1'b1;
+    apb_write(CTRL, PRESET_SEL | START);
+    wait_state(ERROR_STATE, 1000, waited);
+    apb_read(STATUS, status);
+    check("missing cmp_vld in the chain delay loop stops with error 10",
+          status[11:8] == 10 && error_code == 10 && chain_code == 9 && ofs_code == 50);
+    chain_silent = 1'b0;
 
     // ---- chop without effect: error 2 ----
     swap_stuck = 1'b1;
@@ -456,6 +516,23 @@ module unit_tb;
           dcc_code == ideal_code(duty_target, duty_offset, 127));
     ofs_target = 20.6;
 
+    // ---- chain delay beyond each end: at limit, offset loop still runs ----
+    clear_monitors();
+    chain_target = 34.0;
+    apb_write(CTRL, PRESET_SEL | START);
+    wait_state(READY_STATE, 1000, waited);
+    apb_read(STATUS, status);
+    check("chain delay beyond the top code ends ready with its at-limit bit alone and the offset trimmed",
+          ready && status[11:8] == 0 && status[15:13] == 3'b010 && strobes == 48 && chain_code == 31 &&
+          ofs_code == ideal_code(ofs_target, ofs_offset, 63));
+    chain_target = -3.0;
+    apb_write(CTRL, PRESET_SEL | START);
+    wait_state(READY_STATE, 1000, waited);
+    apb_read(STATUS, status);
+    check("chain delay beyond code 0 ends ready at code 0 with its at-limit bit alone",
+          ready && status[11:8] == 0 && status[15:13] == 3'b010 && chain_code == 0);
+    chain_target = 13.4;
+
     // ---- duty beyond range: at limit, offset loop still runs ----
     clear_monitors();
     duty_target = 130.0;
@@ -463,7 +540,7 @@ module unit_tb;
     wait_state(READY_STATE, 1000, waited);
     apb_read(STATUS, status);
     check("duty beyond range ends ready with its at-limit bit alone and the offset trimmed",
-          ready && status[11:8] == 0 && status[15:13] == 3'b001 && strobes == 34 &&
+          ready && status[11:8] == 0 && status[15:13] == 3'b001 && strobes == 48 &&
           dcc_code == ideal_code(duty_target, duty_offset, 127) &&
           ofs_code == ideal_code(ofs_target, ofs_offset, 63));
     duty_target = 40.3;
@@ -475,12 +552,14 @@ module unit_tb;
 
     // ---- missing cmp_vld: duty time-out, error 4 ----
     valid_absent = 1'b1;
-    kept_ofs = ofs_code;
+    kept_chain = chain_code;
+    kept_ofs   = ofs_code;
     apb_write(CTRL, PRESET_SEL | START);
     wait_state(ERROR_STATE, 1000, waited);
     apb_read(STATUS, status);
     check("missing cmp_vld stops with error 4", status[11:8] == 4);
-    check("duty time-out keeps both codes", dcc_code == kept_dcc && ofs_code == kept_ofs);
+    check("duty time-out keeps every code",
+          dcc_code == kept_dcc && chain_code == kept_chain && ofs_code == kept_ofs);
     valid_absent = 1'b0;
 
     // ---- bias never settles: error 1 ----
@@ -499,9 +578,10 @@ module unit_tb;
     wait_state(READY_STATE, 1000, waited);
     check("held late cmp_vld trims to the same codes",
           ready && dcc_code == ideal_code(duty_target, duty_offset, 127) &&
+          chain_code == ideal_code(chain_target, chain_offset, 31) &&
           ofs_code == ideal_code(ofs_target, ofs_offset, 63));
     check("held late cmp_vld lengthens every step and passes no stale decision",
-          strobes == 34 && last_strobe > 0 && long_steps == 33 && short_steps == 0);
+          strobes == 48 && last_strobe > 0 && long_steps == 47 && short_steps == 0);
     valid_held = 1'b0;
 
     // ---- unmapped address ----
