@@ -83,18 +83,24 @@ void Harness::half_step()
 
 void Harness::analog_step(double dt_ns)
 {
-    bool powered = logic_->sense_en;
-    bool offset  = logic_->sense_sel;
-    bool sa_clk  = logic_->sa_clk;
-    bool chop    = logic_->chop;
+    bool duty_powered   = logic_->sense_en & 1;
+    bool offset_powered = logic_->sense_en & 2;
+    bool chain          = logic_->sense_sel;
+    bool sa_clk         = logic_->sa_clk;
+    bool chop           = logic_->chop;
 
     // StrongARMs decide on what the filters held as sa_clk rose
-    analog_.duty_arm.clock(sa_clk && !offset, powered, analog_.duty_path);
-    analog_.offset_arm.clock(sa_clk && offset, powered, analog_.offset_path);
+    SensePath& duty_input = chain ? analog_.chain_path : analog_.duty_path;
+    analog_.duty_arm.clock(sa_clk && duty_powered, duty_powered, duty_input);
+    analog_.offset_arm.clock(sa_clk && offset_powered, offset_powered, analog_.offset_path);
     if (trace_) {
         double since_us = (time_ns_ - trace_start_ns_) * 1e-3;
-        trace_->observe(since_us, TrimLoop::duty, analog_.duty_arm, chop, logic_->dcc_code,
-                        analog_.duty.even_minus_odd_ps(logic_->dcc_code));
+        if (chain)
+            trace_->observe(since_us, TrimLoop::chain, analog_.duty_arm, chop, logic_->chain_code,
+                            analog_.chain.residual_ps(logic_->chain_code));
+        else
+            trace_->observe(since_us, TrimLoop::duty, analog_.duty_arm, chop, logic_->dcc_code,
+                            analog_.duty.even_minus_odd_ps(logic_->dcc_code));
         trace_->observe(since_us, TrimLoop::offset, analog_.offset_arm, chop, logic_->ofs_code,
                         analog_.offset.offset_mv(logic_->ofs_code));
     }
@@ -107,11 +113,12 @@ void Harness::analog_step(double dt_ns)
     double data_mv = 0.5 * level * analog_.data_swing_mv * net_current_ma() / analog_.data_current_ma;
 
     analog_.duty_path.advance(analog_.duty.residual_ps(logic_->dcc_code), chop, dt_ns);
+    analog_.chain_path.advance(analog_.chain.residual_ps(logic_->chain_code), chop, dt_ns);
     analog_.offset_path.advance(analog_.offset.residual_mv(logic_->ofs_code) + data_mv, chop, dt_ns);
 
     logic_->duty_cmp = analog_.duty_arm.decision();
     logic_->ofs_cmp  = analog_.offset_arm.decision();
-    logic_->cmp_vld  = offset ? analog_.offset_arm.valid() : analog_.duty_arm.valid();
+    logic_->cmp_vld  = offset_powered ? analog_.offset_arm.valid() : analog_.duty_arm.valid();
     logic_->bias_ok  = analog_.bias.ok(time_us());
 }
 
@@ -185,10 +192,11 @@ double Harness::net_current_ma() const
 bool Harness::ready() const { return logic_->ready; }
 int Harness::error_code() const { return logic_->error_code; }
 int Harness::dcc_code() const { return logic_->dcc_code; }
+int Harness::chain_code() const { return logic_->chain_code; }
 int Harness::ofs_code() const { return logic_->ofs_code; }
 uint32_t Harness::tap_sign() const { return logic_->tap_sign; }
 uint32_t Harness::tap_mag() const { return logic_->tap_mag; }
-bool Harness::sense_en() const { return logic_->sense_en; }
+int Harness::sense_en() const { return logic_->sense_en; }
 bool Harness::sense_sel() const { return logic_->sense_sel; }
 bool Harness::sa_clk() const { return logic_->sa_clk; }
 

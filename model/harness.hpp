@@ -21,8 +21,10 @@ namespace model {
 // Everything the logic sees of the analog side
 struct Analog {
     DutyPlant   duty;
+    ChainPlant  chain;
     OffsetPlant offset;
     SensePath   duty_path;
+    SensePath   chain_path;             // chain detector into the duty sense path
     SensePath   offset_path;
     BiasMonitor bias;
 
@@ -34,7 +36,7 @@ struct Analog {
     // d32 to the pads through the serialiser, tree, chain and driver
     double pipeline_ns = 0.0;
 
-    StrongArm duty_arm;
+    StrongArm duty_arm;                 // decides for the duty and chain delay loops
     StrongArm offset_arm;
 };
 
@@ -46,6 +48,7 @@ enum Register : uint8_t {
     ofs_register     = 0x0c,
     preset0_register = 0x10,
     preset1_register = 0x30,
+    chain_register   = 0x48,
 };
 
 struct Status {
@@ -88,10 +91,11 @@ public:
     bool     ready() const;
     int      error_code() const;
     int      dcc_code() const;
+    int      chain_code() const;
     int      ofs_code() const;
     uint32_t tap_sign() const;
     uint32_t tap_mag() const;
-    bool     sense_en() const;
+    int      sense_en() const;          // bit 0 duty sense path, bit 1 offset sense path
     bool     sense_sel() const;
     bool     sa_clk() const;
 

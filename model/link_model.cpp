@@ -52,6 +52,13 @@ constexpr double pipeline_ns          = 3.6;   // d32 to the pads, typical lane 
 constexpr int    bathtub_steps        = 100;   // phases across the UI
 constexpr double bathtub_target_log10 = -12.0;
 
+// Chain delay and its detector, typed in until the chain delay's block runs
+// exist: 1.75 ps a code, the change mid-way at code 16, and a detector gain
+// at the StrongARM input with the preamplifier
+constexpr double chain_step_ps        = 1.75;
+constexpr int    chain_top_code       = 31;
+constexpr double chain_gain_mv_per_ps = 40.0;
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -122,11 +129,18 @@ int main(int argc, char** argv)
         for (const TapStepTime& step : plan.steps)
             run_current += taps.at(step.tap).full_scale_ma * step.code / tap_levels;
 
+        const double chain_low_ps = ChainPlant::mid_way_ps - 16 * chain_step_ps;
+        TrimCurve    chain_curve({0, chain_top_code},
+                                 {chain_low_ps, chain_low_ps + chain_top_code * chain_step_ps}, chain_top_code);
+
         Analog analog{
             DutyPlant(dcc_curve, duty_ps),
+            ChainPlant(chain_curve, 0.0),
             OffsetPlant(offset_curve, untrimmed_mv),
             SensePath(duty_sense.gain, duty_sense.offset, duty_sense.input_offset, filter_tau_ns,
                       comparator_noise_mv, static_cast<uint64_t>(seed)),
+            SensePath(chain_gain_mv_per_ps, duty_sense.offset, 0.0, filter_tau_ns, comparator_noise_mv,
+                      static_cast<uint64_t>(seed) + 2),
             SensePath(offset_sense.gain, offset_sense.offset, offset_sense.input_offset, filter_tau_ns,
                       comparator_noise_mv, static_cast<uint64_t>(seed) + 1),
             BiasMonitor(bias_settle_us, false),

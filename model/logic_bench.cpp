@@ -28,6 +28,8 @@ struct Case {
     std::string fault;
     double      bench_duty_ps     = 0.0;
     double      duty_detector_mv  = 0.0;
+    double      chain_shift_ps    = 0.0;
+    double      chain_detector_mv = 0.0;
     double      untrimmed_mv      = 0.0;
     double      offset_detector_mv = 0.0;
     int         expect_error      = 0;
@@ -42,6 +44,8 @@ const int reset_preset[2][6][2] = {
 
 constexpr int    error_duty_detector   = 2;
 constexpr int    error_duty_timeout    = 4;
+constexpr int    error_chain_detector  = 8;
+constexpr int    error_chain_timeout   = 10;
 constexpr int    error_offset_detector = 5;
 constexpr int    error_offset_timeout  = 7;
 constexpr int    state_ready           = 5;
@@ -67,11 +71,11 @@ std::vector<Case> read_cases(const std::string& path)
             continue;
         std::string rest;
         if (!(stream >> item.preset >> item.action >> item.fault >> item.bench_duty_ps >>
-              item.duty_detector_mv >> item.untrimmed_mv >> item.offset_detector_mv >>
-              item.expect_error >> item.expect_at_limit) ||
+              item.duty_detector_mv >> item.chain_shift_ps >> item.chain_detector_mv >>
+              item.untrimmed_mv >> item.offset_detector_mv >> item.expect_error >> item.expect_at_limit) ||
             (stream >> rest) || item.preset < 0 || item.preset > 1 ||
             (item.expect_at_limit != "none" && item.expect_at_limit != "duty" &&
-             item.expect_at_limit != "offset"))
+             item.expect_at_limit != "chain" && item.expect_at_limit != "offset"))
             throw measure::MeasureError(path + ":" + std::to_string(number) + ": garbled case line");
         cases.push_back(item);
     }
@@ -128,6 +132,7 @@ bool taps_equal(const Harness& logic, int preset)
 
 struct Plant {
     TrimCurve                     dcc;
+    TrimCurve                     chain;
     TrimCurve                     offset;
     std::map<std::string, double> values;
     std::vector<Tap>              taps;
@@ -138,9 +143,13 @@ struct Plant {
 
 void run_case(const Case& item, const Plant& plant, uint64_t seed)
 {
-    DetectorFault duty_fault, offset_fault;
+    DetectorFault duty_fault, chain_fault, offset_fault;
     if (item.fault == "duty_stuck_1")
         duty_fault.stuck_decision = 1;
+    else if (item.fault == "chain_stuck_1")
+        chain_fault.stuck_decision = 1;
+    else if (item.fault == "chain_valid_never")
+        chain_fault.never_valid = true;
     else if (item.fault == "duty_swap_ignored")
         duty_fault.swap_ignored = true;
     else if (item.fault == "offset_swap_ignored")
@@ -161,9 +170,12 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
     const double pipeline_ns = plant.value("pipeline_ns");
     Analog analog{
         DutyPlant(plant.dcc, item.bench_duty_ps),
+        ChainPlant(plant.chain, item.chain_shift_ps),
         OffsetPlant(plant.offset, item.untrimmed_mv),
         SensePath(plant.value("duty_gain_mv_per_ps"), item.duty_detector_mv, 0.0,
                   plant.value("filter_tau_ns"), noise, seed),
+        SensePath(plant.value("chain_gain_mv_per_ps"), item.chain_detector_mv, 0.0,
+                  plant.value("filter_tau_ns"), noise, seed + 1000),
         SensePath(plant.value("offset_gain"), item.offset_detector_mv, 0.0, plant.value("filter_tau_ns"),
                   noise, seed + 1),
         BiasMonitor(plant.value("bias_settle_us"), item.fault == "bias_never"),
@@ -174,10 +186,12 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
         StrongArm(),
     };
     analog.duty_path.set_fault(duty_fault);
+    analog.chain_path.set_fault(chain_fault);
     analog.offset_path.set_fault(offset_fault);
 
     // One LSB, plus three sigma of the StrongARM noise referred to the residual
     const double duty_tolerance   = plant.dcc.largest_step() + 3 * noise / plant.value("duty_gain_mv_per_ps");
+    const double chain_tolerance  = plant.chain.largest_step() + 3 * noise / plant.value("chain_gain_mv_per_ps");
     const double offset_tolerance = plant.offset.largest_step() + 3 * noise / plant.value("offset_gain");
 
     // bring-up from reset
@@ -198,12 +212,15 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
           text("%.0f, expected %.0f", status.error_code, item.expect_error));
 
     const double duty_residual   = analog.duty.even_minus_odd_ps(logic.dcc_code());
+    const double chain_residual  = analog.chain.residual_ps(logic.chain_code());
     const double offset_residual = analog.offset.offset_mv(logic.ofs_code());
 
     // A residual beyond the range leaves at least its distance from the
     // nearer end code, which a loop at its limit keeps
     const double duty_allowed   = duty_tolerance + shortfall(analog.duty.curve(), [&](int code) {
                                       return analog.duty.residual_ps(code); });
+    const double chain_allowed  = chain_tolerance + shortfall(analog.chain.curve(), [&](int code) {
+                                      return analog.chain.residual_ps(code); });
     const double offset_allowed = offset_tolerance + shortfall(analog.offset.curve(), [&](int code) {
                                       return analog.offset.residual_mv(code); });
 
@@ -212,27 +229,40 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
               bringup <= bringup_limit_us, text("state %.0f at %.3f us", status.state, bringup));
         check(item, "duty trimmed", std::fabs(duty_residual) <= duty_allowed,
               text("%.3f ps at code %.0f", duty_residual, logic.dcc_code()));
+        check(item, "change near mid-way", std::fabs(chain_residual) <= chain_allowed,
+              text("%.3f ps from mid-way at code %.0f", chain_residual, logic.chain_code()));
         check(item, "offset trimmed", std::fabs(offset_residual) <= offset_allowed,
               text("%.3f mV at code %.0f", offset_residual, logic.ofs_code()));
         check(item, "preset on the taps", taps_equal(logic, item.preset),
               text("sign bits %.0f, magnitude bits %.0f", logic.tap_sign(), logic.tap_mag()));
     }
     check(item, "at-limit flags",
-          status.duty_at_limit == (item.expect_at_limit == "duty") && !status.chain_at_limit &&
+          status.duty_at_limit == (item.expect_at_limit == "duty") &&
+              status.chain_at_limit == (item.expect_at_limit == "chain") &&
               status.ofs_at_limit == (item.expect_at_limit == "offset"),
-          text("duty %.0f, offset %.0f", status.duty_at_limit, status.ofs_at_limit) +
-              ", expected " + item.expect_at_limit);
-    if (item.expect_error >= error_offset_detector && item.expect_error <= error_offset_timeout)
+          text("duty %.0f, chain %.0f", status.duty_at_limit, status.chain_at_limit) +
+              text(", offset %.0f", status.ofs_at_limit) + ", expected " + item.expect_at_limit);
+    const bool chain_error = item.expect_error == error_chain_detector || item.expect_error == error_chain_timeout;
+    const bool offset_error = item.expect_error >= error_offset_detector && item.expect_error <= error_offset_timeout;
+    if (chain_error || offset_error)
         check(item, "duty trim kept", std::fabs(duty_residual) <= duty_tolerance,
               text("%.3f ps at code %.0f", duty_residual, logic.dcc_code()));
-    if (item.expect_error == error_duty_detector || item.expect_error == error_offset_detector)
+    if (offset_error)
+        check(item, "chain delay trim kept", std::fabs(chain_residual) <= chain_tolerance,
+              text("%.3f ps from mid-way at code %.0f", chain_residual, logic.chain_code()));
+    if (item.expect_error == error_duty_detector || item.expect_error == error_chain_detector ||
+        item.expect_error == error_offset_detector)
         check(item, "not ready", !status.ready, "");
 
     // A loop stopped by its detector check or its time-out returns to the
     // code it held before it ran
     if (item.expect_error == error_duty_detector || item.expect_error == error_duty_timeout)
         check(item, "duty code restored", logic.dcc_code() == 64, text("%.0f", logic.dcc_code()));
-    if (item.expect_error == error_offset_detector || item.expect_error == error_offset_timeout)
+    if (chain_error) {
+        check(item, "chain delay code restored", logic.chain_code() == 16, text("%.0f", logic.chain_code()));
+        check(item, "offset loop not run", logic.ofs_code() == 32, text("%.0f", logic.ofs_code()));
+    }
+    if (offset_error)
         check(item, "offset code restored", logic.ofs_code() == 32, text("%.0f", logic.ofs_code()));
 
     // PRBS7 on the line: every bit is the XOR of the bits 6 and 7 before it,
@@ -253,9 +283,9 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
               text("%.0f of %.0f bits break the recurrence", wrong, bits.size() - 7.0));
     }
 
-    // rerun from ready: both loops run again and find the same codes
+    // rerun from ready: every loop runs again and finds the same code
     if (item.action == "restart") {
-        int dcc = logic.dcc_code(), ofs = logic.ofs_code();
+        int dcc = logic.dcc_code(), chain = logic.chain_code(), ofs = logic.ofs_code();
         logic.write(ctrl_register, (item.preset << 1) | 1u);
         logic.clock(4);
         bool left_ready = !logic.ready();
@@ -265,14 +295,16 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
         check(item, "ready again after a rerun", left_ready && logic.ready() && logic.error_code() == 0,
               text("error %.0f", logic.error_code()));
         check(item, "rerun finds the codes again",
-              std::abs(logic.dcc_code() - dcc) <= 1 && std::abs(logic.ofs_code() - ofs) <= 1,
-              text("dcc %.0f, ofs %.0f", logic.dcc_code(), logic.ofs_code()));
+              std::abs(logic.dcc_code() - dcc) <= 1 && std::abs(logic.chain_code() - chain) <= 1 &&
+                  std::abs(logic.ofs_code() - ofs) <= 1,
+              text("dcc %.0f, chain %.0f", logic.dcc_code(), logic.chain_code()) +
+                  text(", ofs %.0f", logic.ofs_code()));
     }
 
     // illegal preset: main and post1 at full scale alone need 992 of the 744 allowed
     if (item.action == "illegal_preset") {
         uint32_t sign = logic.tap_sign(), magnitude = logic.tap_mag();
-        int      dcc = logic.dcc_code(), ofs = logic.ofs_code();
+        int      dcc = logic.dcc_code(), chain = logic.chain_code(), ofs = logic.ofs_code();
         logic.write(preset1_register + 4 * 1, 31);
         logic.write(preset1_register + 4 * 2, 31);
         logic.write(ctrl_register, (1u << 1) | (1u << 5));
@@ -282,17 +314,18 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
         check(item, "previous preset kept", logic.tap_sign() == sign && logic.tap_mag() == magnitude,
               text("sign bits %.0f, magnitude bits %.0f", logic.tap_sign(), logic.tap_mag()));
         check(item, "still ready, codes kept",
-              after.ready && logic.dcc_code() == dcc && logic.ofs_code() == ofs,
+              after.ready && logic.dcc_code() == dcc && logic.chain_code() == chain &&
+                  logic.ofs_code() == ofs,
               text("dcc %.0f, ofs %.0f", logic.dcc_code(), logic.ofs_code()));
     }
 
-    // preset change while ready: offset loop rerun with 1100, duty code kept
+    // preset change while ready: offset loop rerun with 1100, duty and chain delay codes kept
     if (preset_change) {
         if (item.action != "preset_change") {
             logic.set_word(item.action == "preset_change_ones" ? ~uint64_t{0} : 0);
             logic.clock(traffic_clocks);
         }
-        int dcc = logic.dcc_code();
+        int dcc = logic.dcc_code(), chain = logic.chain_code();
         std::vector<int> bits;
         bool             left_ready = false, saw_offset = false, pattern_ok = true, sense_ok = true;
         int              offset_clocks = 0;
@@ -314,17 +347,18 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
             for (size_t i = 0; i < bits.size(); ++i)
                 if (bits[i] != ((i % 4) < 2 ? 1 : 0))
                     traffic_gone_ns = edge_ns + (i / 32 + 1) * 0.5 * Harness::clk_ns + pipeline_ns;
-            if (first_strobe_ns < 0.0 && logic.sa_clk() && logic.sense_sel())
+            const bool offset_sense = logic.sense_en() & 2;
+            if (first_strobe_ns < 0.0 && logic.sa_clk() && offset_sense)
                 first_strobe_ns = edge_ns;
 
             // The line word and serialiser take two clocks to bring 1100 out
-            if (logic.sense_en() && logic.sense_sel()) {
+            if (offset_sense) {
                 saw_offset = true;
                 if (++offset_clocks > 2)
                     for (size_t i = 0; i < bits.size(); ++i)
                         pattern_ok &= bits[i] == ((i % 4) < 2 ? 1 : 0);
             }
-            if (logic.sense_en() && !logic.sense_sel())
+            if (logic.sense_en() & 1)
                 sense_ok = false;
             if (left_ready && logic.ready())
                 break;
@@ -332,12 +366,14 @@ void run_case(const Case& item, const Plant& plant, uint64_t seed)
         Status after = logic.status();
         check(item, "ready cleared and set again", left_ready && after.ready,
               text("state %.0f, error %.0f", after.state, after.error_code));
-        check(item, "offset loop rerun, duty loop not", saw_offset && sense_ok, "");
+        check(item, "offset loop rerun, duty and chain delay loops not", saw_offset && sense_ok, "");
         check(item, "1100 on the line during the rerun", saw_offset && pattern_ok, "");
         check(item, "first decision 25 ns after the traffic left the pads",
               first_strobe_ns >= traffic_gone_ns + settle_ns,
               text("%.1f ns", first_strobe_ns - traffic_gone_ns));
         check(item, "duty code kept", logic.dcc_code() == dcc, text("%.0f, was %.0f", logic.dcc_code(), dcc));
+        check(item, "chain delay code kept", logic.chain_code() == chain,
+              text("%.0f, was %.0f", logic.chain_code(), chain));
         check(item, "new preset on the taps", taps_equal(logic, 0), "");
         check(item, "offset trimmed again",
               std::fabs(analog.offset.offset_mv(logic.ofs_code())) <= offset_allowed,
@@ -354,6 +390,7 @@ int main(int argc, char** argv)
         std::string taps_path = argc > 2 ? argv[2] : "channel/taps.txt";
 
         Plant plant{read_trim_curve(cases_dir + "/dcc_curve_typical.txt", 127),
+                    read_trim_curve(cases_dir + "/chain_curve_typical.txt", 31),
                     read_trim_curve(cases_dir + "/offset_curve_typical.txt", 63),
                     read_values(cases_dir + "/plant_typical.txt"), read_tap_table(taps_path),
                     cases_dir + "/plant_typical.txt"};

@@ -38,6 +38,12 @@ OffsetPlant::OffsetPlant(TrimCurve curve, double untrimmed_mv)
 {
 }
 
+ChainPlant::ChainPlant(TrimCurve curve, double shift_ps) : curve_(std::move(curve)), shift_ps_(shift_ps)
+{
+    if (!(curve_.at(curve_.top_code()) > curve_.at(0)) || !std::isfinite(shift_ps_))
+        throw MeasureError("chain delay curve must rise with the code, and its shift be finite");
+}
+
 // ----------------------------------------------------------------------------
 // Sense path and StrongARM
 // ----------------------------------------------------------------------------
@@ -113,11 +119,12 @@ void TrimTrace::observe(double time_us, TrimLoop loop, const StrongArm& arm, boo
 void TrimTrace::write(const std::string& path) const
 {
     std::ofstream file(path);
-    file << "# time_us loop chop code decision error (ps for duty, mV for offset)\n";
+    file << "# time_us loop chop code decision error (ps for duty and chain, mV for offset)\n";
     char line[96];
     for (const TrimDecision& step : decisions_) {
         std::snprintf(line, sizeof line, "%.4f %s %d %d %d %.3f\n", step.time_us,
-                      step.loop == TrimLoop::duty ? "duty" : "offset", step.chop, step.code,
+                      step.loop == TrimLoop::duty ? "duty" : step.loop == TrimLoop::chain ? "chain" : "offset",
+                      step.chop, step.code,
                       step.decision, step.error);
         file << line;
     }

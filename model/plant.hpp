@@ -56,6 +56,25 @@ private:
     double    polarity_;
 };
 
+// Tap mux input change after the select edge: the chain delay's curve
+// against code plus the corner's own shift. The detector reads it against
+// mid-way between the select edges, 50 ps.
+class ChainPlant {
+public:
+    ChainPlant(TrimCurve curve, double shift_ps);
+
+    double change_ps(int code) const { return shift_ps_ + curve_.at(code); }
+    double residual_ps(int code) const { return change_ps(code) - mid_way_ps; }
+
+    const TrimCurve& curve() const { return curve_; }
+
+    static constexpr double mid_way_ps = 50.0;
+
+private:
+    TrimCurve curve_;
+    double    shift_ps_;
+};
+
 // ----------------------------------------------------------------------------
 // Sense path and StrongARM
 // ----------------------------------------------------------------------------
@@ -120,7 +139,7 @@ private:
 // Trim trace
 // ----------------------------------------------------------------------------
 
-enum class TrimLoop { duty, offset };
+enum class TrimLoop { duty, chain, offset };
 
 struct TrimDecision {
     double   time_us  = 0.0;
@@ -128,10 +147,11 @@ struct TrimDecision {
     bool     chop     = false;
     int      code     = 0;
     bool     decision = false;
-    double   error    = 0.0;          // even minus odd UI (ps) or pad offset (mV) at the code
+    double   error    = 0.0;          // even minus odd UI (ps), change from mid-way (ps) or pad offset (mV)
 };
 
-// Every decision of both StrongARMs, each taken once as its valid rises
+// Every decision of both StrongARMs, each taken once as its valid rises.
+// The duty and chain delay loops share the duty StrongARM.
 class TrimTrace {
 public:
     void observe(double time_us, TrimLoop loop, const StrongArm& arm, bool chop, int code,

@@ -1,6 +1,6 @@
 // ============================================================================
 // bringup.cpp
-// Verilated control logic through bring-up against two plants
+// Verilated control logic through bring-up against its plants
 // ============================================================================
 #include "bringup.hpp"
 
@@ -86,6 +86,7 @@ private:
 
 BringupResult run_bringup(const Plant& duty, const Plant& offset, long max_clocks)
 {
+    const Plant    chain = ideal_plant(chain_top_code);
     Logic          logic;
     Vglowtap_ctrl& top = logic.top();
     BringupResult  result;
@@ -105,9 +106,13 @@ BringupResult run_bringup(const Plant& duty, const Plant& offset, long max_clock
             ++result.clocks;
 
         bool sa_clk = top.sa_clk;
+        // sense_en bit 0 powers the duty sense path, which sense_sel turns
+        // to the chain detector, and bit 1 the offset sense path
         if (sa_clk && !last_sa_clk && top.sense_en) {
-            if (top.sense_sel)
+            if (top.sense_en & 2)
                 top.ofs_cmp = offset.decision(top.ofs_code, top.chop);
+            else if (top.sense_sel)
+                top.duty_cmp = chain.decision(top.chain_code, top.chop);
             else
                 top.duty_cmp = duty.decision(top.dcc_code, top.chop);
             ++result.decisions;
@@ -121,13 +126,15 @@ BringupResult run_bringup(const Plant& duty, const Plant& offset, long max_clock
     }
 
     result.dcc_code   = top.dcc_code;
+    result.chain_code = top.chain_code;
     result.ofs_code   = top.ofs_code;
     result.error_code = top.error_code;
     result.ready      = top.ready;
 
     uint32_t status      = logic.read(status_register);
-    result.duty_at_limit = (status >> 13) & 1;
-    result.ofs_at_limit  = (status >> 15) & 1;
+    result.duty_at_limit  = (status >> 13) & 1;
+    result.chain_at_limit = (status >> 14) & 1;
+    result.ofs_at_limit   = (status >> 15) & 1;
     return result;
 }
 

@@ -91,7 +91,8 @@ void test_search(const std::string& cases)
         trim::BringupResult result = duty_run(line(1.0, 80.3, 3.2, 3.2, 127));
         equal("ready without error", result.error_code, 0);
         equal("code 80", result.dcc_code, 80);
-        equal("18 duty and 16 offset decisions", result.decisions, 34);
+        equal("18 duty, 14 chain delay and 16 offset decisions", result.decisions, 48);
+        equal("chain delay loop on its ideal plant, not at limit", result.chain_at_limit, false);
     });
 
     // Half an LSB a ps: a misread slope would move the code from 90
