@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from runs import ROOT, Runs, save_figure  # noqa: E402
 
 LOOPS = {"duty":   ("duty loop, dcc_code", "dcc_code", "even_minus_odd_ps", "ps even minus odd UI"),
+         "chain":  ("chain delay loop, chain_code", "chain_code", "chain_from_mid_way_ps", "ps from mid-way"),
          "offset": ("offset loop, ofs_code", "ofs_code", "pad_offset_mv", "mV pad offset")}
 
 
@@ -45,7 +46,7 @@ def main():
     runs = Runs("signoff/glowtap.toml", args.runs)
     path = runs.bench_file("model", args.corner, "trim_trace.txt")
     figures = runs.printed("model", args.corner)
-    figure, axes = plt.subplots(2, 1, figsize=(7, 5), dpi=90)
+    figure, axes = plt.subplots(len(LOOPS), 1, figsize=(7, 7), dpi=90)
     for (loop, (title, code_name, residual_name, unit)), panel in zip(LOOPS.items(), axes):
         panel.set_ylabel("code")
         panel.grid(True, linewidth=0.3)
@@ -67,7 +68,7 @@ def main():
             panel.set_title(f"{title}: {len(steps)} decisions, final code {final:.0f} ({residual:+.2f} {unit})",
                             fontsize=8)
         panel.legend(fontsize=6, loc="upper right", ncol=2)
-    axes[1].set_xlabel("time from the release of rst_n (us)")
+    axes[-1].set_xlabel("time from the release of rst_n (us)")
     figure.suptitle(f"Bring-up trim decisions, link model at {args.corner}", fontsize=10)
     figure.text(0.01, 0.01, "Run: " + runs.describe(), fontsize=6, wrap=True)
     figure.tight_layout(rect=(0, 0.04, 1, 1))

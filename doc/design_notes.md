@@ -604,11 +604,17 @@ The lane bench was run at typical on the long channel with the bench's ck5g sour
 
 **At-limit stopped the bring-up.** A bench duty error of -51 ps leaves -1.58 ps at code 127, inside the 3 ps row, yet the sequencer stopped in error 3 and the offset loop never ran. At-limit is now a flag in STATUS (bits 15:13 for the duty, chain delay and offset loops), the loop keeps its mean code, and only a detector error or a time-out stops the sequence. The case ends ready at code 127 with the duty flag set and 3 mV of untrimmed offset trimmed to -0.031 mV.
 
-## 20 Rows left unmet
+## 20 Chain delay loop in the logic
+
+**sense_sel had two meanings.** The logic drove `sense_sel` = 1 for the offset detector and 0 for the duty detector, and the model harness, the trim tools and the unit checks clocked and read the StrongARM that it named. The chain delay loop reads its detector through the duty sense path, and the port list of `tx_lane` gives `sense_sel` to that choice (duty replica or chain detector), so one bit could not carry both. `sense_en` is now two bits, bit 0 powering the duty sense path and bit 1 the offset sense path, `cmp_vld` comes from the StrongARM of the powered path, and `sense_sel` is 1 in the CHAIN state alone. The reset test, the unit checks, the model harness, the trim tools and the flow constraints follow the new ports.
+
+**Ready time.** The chain delay loop adds 14 steps of 6 clocks and 2 clocks of hand-over, so `ready` moves from 369 to 455 clocks (2.36 to 2.91 µs) after the release of `rst_n` on an ideal detector (`make logic-unit`), and the logic bench reaches ready at 2.912 µs on its typical plant (`signoff sim -j 1 signoff/glowtap.toml logic`), against 20 µs. The model bench's `bringup_us` should move by the same 86 clocks, and the model bench has not been run on this revision.
+
+## 21 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 20.1 mux_margin
+### 21.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -620,7 +626,7 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 20.2 lv_voltage_max
+### 21.2 lv_voltage_max
 
 The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The last device over it is the bias start-up inverter's NMOS (xmin, drain to source), whose drain the chargers' gate-drain capacitance kicks about 1 mV past vdd as the tails start to switch (`make headroom CORNER=fast`). The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow.
 
@@ -633,6 +639,6 @@ The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V
 
 The limit is not out of reach. Attempt 2 meets it, and it was set aside only because the slower start-up moves the power-up settling that the benches wait on, while bring-up gives bias 1 µs. The row stays listed at 1.2609 V until the thick-oxide start-up is adopted with the benches' settling lengthened where they need it.
 
-### 20.3 Crossed rows
+### 21.3 Crossed rows
 
-The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 20.2.
+The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 21.2.

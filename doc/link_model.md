@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The link model runs the control logic, Verilated from `rtl/`, clock by clock around an analog plant whose parameters come from block runs at one corner. It takes the slice from reset to ready through both trim loops, then sends PRBS7 from the logic's own serialiser and builds the far-end waveform bit by bit from each tap's step response. Every figure that it prints is a model figure.
+The link model runs the control logic, Verilated from `rtl/`, clock by clock around an analog plant whose parameters come from block runs at one corner. It takes the slice from reset to ready through the three trim loops, then sends PRBS7 from the logic's own serialiser and builds the far-end waveform bit by bit from each tap's step response. Every figure that it prints is a model figure.
 
 The logic sees the plant through its own ports. Half a clk312 period (1.6 ns) is one model step. clk and clk312 rise together on every clk edge, and clk312 rises once more halfway between. Each d32 word that leaves the logic on a clk312 edge is 32 line bits, bit 0 first.
 
@@ -32,7 +32,9 @@ The eye is measured with `cpp/measure` (`measure_eye` at the main cursor's peak,
 
 The duty plant's even/odd difference is the bench clock's own difference plus the dcc curve at the loop's code. The offset plant's pad offset is the untrimmed offset, half the sum of the pad levels at data 0 and data 1 at code 32, plus the offset curve at the loop's code. The logic needs a residual that rises with the code. Both curves rise at the typical corner, and a curve that falls is read with its sign turned, which in the lane corresponds to the detector's input pairs crossed.
 
-Each sense path bench gives a gain and a threshold (the residual at which the StrongARM flips) in both swap states. The part of the threshold that keeps its sign through the swap is an offset ahead of the swap, which the loop cannot cancel, and the rest is an offset behind it, which the mean of the two searches cancels. In the model each path subtracts its input offset, swaps the residual's sign when chop is 1, filters it with three equal poles, adds its offset behind the swap and decides at the StrongARM with Gaussian noise. The offset path also sees the mean level of the last 64 line bits at the pads, so a wrong pattern in the offset loop shows. Each bit reaches the pads 3.6 ns after its `d32` word, one UI after the bit before it, which is the lane's pipeline through the serialiser, the tree, the chain and the driver. The StrongARM resolves in the half period after sa_clk rises, holds its decision in the SR latch and shows cmp_vld while sa_clk stays high. Neither path answers while sense_en is low. bias_ok rises 1 µs after power-up.
+The chain delay plant gives the delay of the tap mux input change after the select edge from a curve against the chain delay code, plus a shift of its own, and its residual is that delay less 50 ps. Its detector is a sense path of its own with the chain detector's gain and an offset behind the swap, and it decides at the duty StrongARM while `sense_sel` is 1. The chain delay's block runs do not exist yet, so the model bench uses typed-in figures (1.75 ps a code, the change mid-way at code 16, 40 mV/ps at the StrongARM input, and the duty path's offset behind the swap), and the lane does not yet use the chain delay code.
+
+Each sense path bench gives a gain and a threshold (the residual at which the StrongARM flips) in both swap states. The part of the threshold that keeps its sign through the swap is an offset ahead of the swap, which the loop cannot cancel, and the rest is an offset behind it, which the mean of the two searches cancels. In the model each path subtracts its input offset, swaps the residual's sign when chop is 1, filters it with three equal poles, adds its offset behind the swap and decides at the StrongARM with Gaussian noise. The offset path also sees the mean level of the last 64 line bits at the pads, so a wrong pattern in the offset loop shows. Each bit reaches the pads 3.6 ns after its `d32` word, one UI after the bit before it, which is the lane's pipeline through the serialiser, the tree, the chain and the driver. The StrongARM resolves in the half period after sa_clk rises, holds its decision in the SR latch and shows cmp_vld while sa_clk stays high. Neither path answers while its bit of sense_en is low (bit 0 for the duty path, bit 1 for the offset path). bias_ok rises 1 µs after power-up.
 
 ## 5 Figures
 
@@ -69,22 +71,26 @@ A short PRBS7 run proves no low error rate, and the figure is an estimate for th
 
 ## 7 Logic bench
 
-The logic bench (`benches/logic.sh`) runs the Verilated logic around a typical-corner plant typed into `tests/cases/logic/` and checks each case below against its own expected end. It prints `failures` (failed checks), then runs the Icarus reset test from `tests/logic/` and prints its `reset_unknowns`. The sense gains of that plant are the sense path benches' figures at the typical corner. The plant carries the pipeline delay from `d32` to the pads of Section 6. The 3-sigma detector offset of the cases (50.7 mV at the StrongARM input) is built up in the case file from the preamplifier's mismatch samples, the architecture's budget for two sense followers and the StrongARM's own offset. Every case also checks the three at-limit flags of STATUS against the flag that it expects.
+The logic bench (`benches/logic.sh`) runs the Verilated logic around a typical-corner plant typed into `tests/cases/logic/` and checks each case below against its own expected end. It prints `failures` (failed checks), then runs the Icarus reset test from `tests/logic/` and prints its `reset_unknowns`. The sense gains of that plant are the sense path benches' figures at the typical corner. The plant carries the pipeline delay from `d32` to the pads of Section 6. The 3-sigma detector offset of the cases (50.7 mV at the StrongARM input) is built up in the case file from the preamplifier's mismatch samples, the architecture's budget for two sense followers and the StrongARM's own offset. Every case also checks the three at-limit flags of STATUS against the flag that it expects. The chain delay curve and the chain detector's gain of that plant are placeholders until the chain delay's block runs exist.
 
 | case | expected end |
 |---|---|
-| normal bring-up at each preset, PRBS7 recurrence on the line | ready, both trims within one LSB plus three sigma of comparator noise |
+| normal bring-up at each preset, PRBS7 recurrence on the line | ready, every trim within one LSB plus three sigma of comparator noise |
 | offset 30 mV, beyond the offset DAC's 19 mV (typical DC sweep of the model bench) | ready with the offset at-limit flag, offset code 0, duty trimmed |
 | duty decision stuck at 1 | duty detector (2), duty code restored |
 | duty or offset swap with no effect | detector (2 or 5), code restored |
 | bias_ok never, cmp_vld never in the duty loop, cmp_vld never in the offset loop | time-outs 1, 4 and 7 |
 | rerun from ready | ready again with the same codes |
 | preset breaking the 24 mA rule | refused, previous preset kept, preset_error set, still ready |
-| preset change while ready, from a mission word of 0, all zeros or all ones, with 4 mV and -15 mV of pad offset and 3-sigma detector offsets | offset loop rerun with 1100 on the line, its first decision at least 25 ns after the traffic has left the pads, ready again, duty code kept, offset trimmed |
+| preset change while ready, from a mission word of 0, all zeros or all ones, with 4 mV and -15 mV of pad offset and 3-sigma detector offsets | offset loop rerun with 1100 on the line, its first decision at least 25 ns after the traffic has left the pads, ready again, duty and chain delay codes kept, offset trimmed |
 | bench duty error of +30 and -30 ps with a 3-sigma detector offset of either sign | ready, duty trimmed |
 | 4 mV of pad offset with a 3-sigma offset detector offset of either sign | ready, offset trimmed |
 | -15 mV of pad offset and -47 ps of bench duty error, each with a 3-sigma detector offset of either sign | ready, trimmed, with that loop's at-limit flag |
 | -51 ps of bench duty error, beyond the corrector's reach | ready at duty code 127 with the duty at-limit flag, offset trimmed |
+| tap mux input change shifted by +12 and -12 ps, each with a 3-sigma chain detector offset of its own sign | ready, the change within one code plus three sigma of comparator noise of mid-way |
+| chain delay decision stuck at 1 | chain delay detector (8), chain delay code restored, duty trimmed, offset loop not run |
+| cmp_vld never in the chain delay loop | chain delay time-out (10), the same codes |
+| change shifted by +35 and -35 ps, beyond code 0 and the top code | ready at that end code with the chain delay at-limit flag, offset trimmed |
 
 ## 8 Cost
 

@@ -2,14 +2,14 @@
 
 ## 1 Design
 
-The control logic `glowtap_ctrl` is synthesisable SystemVerilog in `rtl/`. It runs on the 156.25 MHz word clock `clk`, except for the output register of the 64:32 serialiser, which runs on the 312.5 MHz clock `clk312`. The two clocks are related, and `clk312` rises with every rising edge of `clk` and once halfway between. The logic holds the APB register file, two double-buffered tap presets, the bring-up sequencer with its time-outs, the line pattern source (mission word, PRBS7, 1100 and 1010), the duty and offset trim loops and the serialiser.
+The control logic `glowtap_ctrl` is synthesisable SystemVerilog in `rtl/`. It runs on the 156.25 MHz word clock `clk`, except for the output register of the 64:32 serialiser, which runs on the 312.5 MHz clock `clk312`. The two clocks are related, and `clk312` rises with every rising edge of `clk` and once halfway between. The logic holds the APB register file, two double-buffered tap presets, the bring-up sequencer with its time-outs, the line pattern source (mission word, PRBS7, 1100 and 1010), the duty, chain delay and offset trim loops and the serialiser.
 
 The blocks are listed below, one module a file.
 
 | module | function |
 |---|---|
 | `glowtap_ctrl` | top level, resets, input synchronisers |
-| `apb_regs` | APB decode, CTRL, STATUS, DCC_CODE, OFS_CODE, preset access |
+| `apb_regs` | APB decode, CTRL, STATUS, DCC_CODE, OFS_CODE, CHAIN_CODE, preset access |
 | `preset_bank` | shadow and active presets, 24 mA rule, tap register |
 | `bringup_sequencer` | states, time-outs, error codes, sense enables |
 | `trim_loop` | check decisions and two interleaved binary searches, one instance a loop |
@@ -40,13 +40,14 @@ The ports of `glowtap_ctrl` are listed below. Synchronous signals belong to `clk
 | `tap_sign` | out | 6 | 1 inverts tap k (0 pre, 1 main, 2 to 5 post1 to post4) |
 | `tap_mag` | out | 30 | magnitude of tap k in bits 5k+4 to 5k, 0 in reset |
 | `dcc_code` | out | 7 | duty code, offset binary, 64 is no correction |
+| `chain_code` | out | 5 | chain delay code, binary, the delay rises with the code |
 | `ofs_code` | out | 6 | offset code, offset binary, 32 is no correction |
-| `sense_en` | out | 1 | sense path powered |
-| `sense_sel` | out | 1 | 0 duty detector, 1 offset detector |
+| `sense_en` | out | 2 | bit 0 powers the duty sense path, bit 1 the offset sense path |
+| `sense_sel` | out | 1 | input of the duty sense path, 0 duty replica, 1 chain detector |
 | `chop` | out | 1 | input swap of the detector in use |
 | `sa_clk` | out | 1 | StrongARM clock, evaluates while high |
-| `duty_cmp`, `ofs_cmp` | in | 1 each | SR-latch decisions of the detectors, asynchronous |
-| `cmp_vld` | in | 1 | StrongARM in use has resolved since `sa_clk` rose, asynchronous |
+| `duty_cmp`, `ofs_cmp` | in | 1 each | SR-latch decisions of the duty and offset sense paths, asynchronous |
+| `cmp_vld` | in | 1 | StrongARM of the powered sense path has resolved since `sa_clk` rose, asynchronous |
 | `bias_ok` | in | 1 | bias reference settled, asynchronous |
 | `ready` | out | 1 | trims done and preset loaded |
 | `error_code` | out | 4 | error of Section 7 |
@@ -63,6 +64,7 @@ The registers are 32 bits wide at the byte addresses below. Unused bits read 0 a
 | 0x0C | OFS_CODE | rw | [5:0] reads the offset code on `ofs_code`, a write sets the code used while bypassed (reset 32) |
 | 0x10 + 4k | PRESET0_TAPk | rw | [5] sign, [4:0] magnitude of tap k of preset 0 (short channel), k = 0 to 5 |
 | 0x30 + 4k | PRESET1_TAPk | rw | the same for preset 1 (long channel) |
+| 0x48 | CHAIN_CODE | rw | [4:0] reads the chain delay code on `chain_code`, a write sets the code used while bypassed (reset 16) |
 
 The CTRL bits are listed below. Bits 0, 5 and 6 act on a write of 1 and read 0.
 
@@ -71,7 +73,7 @@ The CTRL bits are listed below. Bits 0, 5 and 6 act on a write of 1 and read 0.
 | 0 | start | 0 | reruns the whole bring-up from BIAS |
 | 1 | preset_sel | 1 | preset on the taps, 0 short, 1 long |
 | 3:2 | pattern | 0 | line pattern in READY: 0 word, 1 PRBS7, 2 1100, 3 1010 |
-| 4 | loop_bypass | 0 | codes from DCC_CODE and OFS_CODE, loops skipped |
+| 4 | loop_bypass | 0 | codes from DCC_CODE, CHAIN_CODE and OFS_CODE, loops skipped |
 | 5 | commit | 0 | checks both shadow presets and loads the legal ones |
 | 6 | clear_error | 0 | clears preset_error and error_code |
 
@@ -84,7 +86,7 @@ The STATUS bits are listed below.
 | 11:8 | error_code | as the `error_code` port |
 | 12 | preset_error | a commit refused a preset, held until clear_error |
 | 13 | duty_at_limit | a search of the last duty loop ended at an end code |
-| 14 | chain_at_limit | the same for the chain delay loop, which is not built, so the bit reads 0 |
+| 14 | chain_at_limit | a search of the last chain delay loop ended at an end code |
 | 15 | ofs_at_limit | a search of the last offset loop ended at an end code |
 
 Bits 15:13 hold one at-limit flag for each of the three loops, in the order in which they run. A flag reports that a search of its loop reached an end code, and it stops nothing.
@@ -108,27 +110,32 @@ A preset that breaks the rule is refused, its active copy keeps the previous pre
 
 ## 5 Bring-up sequence
 
-The sequence starts by itself when reset is released and again on every write of CTRL.start. The states are listed below with the outputs that they drive. Times are in `clk` periods of 6.4 ns.
+The sequence starts by itself when reset is released and again on every write of CTRL.start. The states are listed below in the order in which they run, with the outputs that they drive. CHAIN has code 7 so that the codes of the earlier states stay as they were. `sense_en` is given as its two bits, bit 1 first. Times are in `clk` periods of 6.4 ns.
 
 | code | state | action | `sense_en`, `sense_sel` | line pattern |
 |---|---|---|---|---|
-| 0 | RESET | one clock after reset | 0, 0 | 1100 |
-| 1 | BIAS | waits 157 clocks (1 µs), then for `bias_ok`, with error 1 if it is not seen within 625 clocks (4 µs) | 0, 0 | 1100 |
-| 2 | LOAD | the selected preset reaches the taps at the end of this clock | 0, 0 | 1100 |
-| 3 | DUTY | duty loop, time-out 313 clocks (2 µs) from its start | 1, 0 | 1100 |
-| 4 | OFFSET | offset loop, time-out 313 clocks from its start, which a rerun from READY delays by 5 clocks | 1, 1 | 1100 |
-| 5 | READY | `ready` = 1 | 0, 0 | CTRL.pattern |
-| 6 | ERROR | holds until CTRL.start | 0, 0 | 1100 |
+| 0 | RESET | one clock after reset | 00, 0 | 1100 |
+| 1 | BIAS | waits 157 clocks (1 µs), then for `bias_ok`, with error 1 if it is not seen within 625 clocks (4 µs) | 00, 0 | 1100 |
+| 2 | LOAD | the selected preset reaches the taps at the end of this clock | 00, 0 | 1100 |
+| 3 | DUTY | duty loop, time-out 313 clocks (2 µs) from its start | 01, 0 | 1100 |
+| 7 | CHAIN | chain delay loop, time-out 313 clocks from its start | 01, 1 | 1100 |
+| 4 | OFFSET | offset loop, time-out 313 clocks from its start, which a rerun from READY delays by 5 clocks | 10, 0 | 1100 |
+| 5 | READY | `ready` = 1 | 00, 0 | CTRL.pattern |
+| 6 | ERROR | holds until CTRL.start | 00, 0 | 1100 |
 
-With loop_bypass set, LOAD goes straight to READY, and `dcc_code` and `ofs_code` take the DCC_CODE and OFS_CODE values whenever their loop is idle. After loop_bypass is cleared the codes stay as they are until the next loop runs. While one loop runs, the code of the other loop holds its value.
+The chain delay loop runs after the duty loop because its detector compares the chain's toggle with the select net, whose duty must be trimmed first.
 
-A preset change in READY, either a change of preset_sel or a commit that changes the active copy of the selected preset, loads every tap bit in one clock, clears `ready`, reruns the offset loop with the 1100 pattern and sets `ready` again. The line turns to 1100 at `d32` 1.5 clocks after the change, and the typical lane needs 3.6 ns more to bring the last bit of the earlier traffic out at the pads. The sense filter holds the traffic's level until then. The rerun therefore starts the offset loop 5 clocks after the change, so its first check decision comes 8 clocks (51.2 ns) after the change and 38 ns after the traffic has left the pads, against the 25 ns that the filter needs to settle. A preset change during that wait starts the wait again. A preset change during the offset loop restarts that loop at once, also in the clock in which the loop ends, because the line already carries 1100. With loop_bypass set, a preset change in READY only loads the taps and `ready` stays high.
+With loop_bypass set, LOAD goes straight to READY, and `dcc_code`, `chain_code` and `ofs_code` take the DCC_CODE, CHAIN_CODE and OFS_CODE values whenever their loop is idle. After loop_bypass is cleared the codes stay as they are until the next loop runs. While one loop runs, the codes of the other two hold their values.
 
-CTRL.start from any state goes to BIAS and clears error_code and every at-limit bit. The taps keep the loaded preset, a loop that is running is stopped and its code goes back to the value it held before the loop, and every trimmed code is kept as the start value of the next run. On an ideal detector that resolves at once, `ready` rises 369 clocks (2.36 µs) after the release of `rst_n`.
+A preset change in READY, either a change of preset_sel or a commit that changes the active copy of the selected preset, loads every tap bit in one clock, clears `ready`, reruns the offset loop with the 1100 pattern and sets `ready` again. The duty and chain delay codes are kept, because the preset moves neither the select net nor the chain. The line turns to 1100 at `d32` 1.5 clocks after the change, and the typical lane needs 3.6 ns more to bring the last bit of the earlier traffic out at the pads. The sense filter holds the traffic's level until then. The rerun therefore starts the offset loop 5 clocks after the change, so its first check decision comes 8 clocks (51.2 ns) after the change and 38 ns after the traffic has left the pads, against the 25 ns that the filter needs to settle. A preset change during that wait starts the wait again. A preset change during the offset loop restarts that loop at once, also in the clock in which the loop ends, because the line already carries 1100. With loop_bypass set, a preset change in READY only loads the taps and `ready` stays high.
+
+CTRL.start from any state goes to BIAS and clears error_code and every at-limit bit. The taps keep the loaded preset, a loop that is running is stopped and its code goes back to the value it held before the loop, and every trimmed code is kept as the start value of the next run. On an ideal detector that resolves at once, `ready` rises 455 clocks (2.91 µs) after the release of `rst_n`, against 369 clocks before the chain delay loop was added (Icarus unit checks of Section 9). The logic bench gives the same 2.912 µs on the typical plant.
 
 ## 6 Trim loops
 
-The duty loop (7-bit code) and the offset loop (6-bit code) are two instances of one design. Each loop takes four check decisions and then runs two binary searches interleaved step by step, search A with `chop` = 0 and search B with `chop` = 1. The duty loop thus takes 18 steps and the offset loop 16.
+The duty loop (7-bit code), the chain delay loop (5-bit code) and the offset loop (6-bit code) are three instances of one design. Each loop takes four check decisions and then runs two binary searches interleaved step by step, search A with `chop` = 0 and search B with `chop` = 1. The duty loop thus takes 18 steps, the chain delay loop 14 and the offset loop 16.
+
+The width of the chain delay code is the parameter `CHAIN_WIDTH` of `glowtap_ctrl`, 5 bits. The chain delay must cover the spread of the tap mux input change over the locked and crossed corners with margin, at least 25 ps, in steps of at most 2 ps. Five bits at 1.5 to 2 ps a code span 46 to 62 ps. Four bits would need the whole 2 ps a step at every corner to reach 30 ps, with no room for the step's own spread. The chain delay loop reads the chain detector through the duty sense path (`sense_sel` = 1) and takes its decision from `duty_cmp`, as the duty loop does. Its residual is the delay of the tap mux input change after the select edge less 50 ps, which rises with the code. The detector's duty is that delay over 100 ps, so its filtered level is zero when the change lies mid-way between the select edges.
 
 Every step has the timing below, counted from the clock edge that sets the step's code and `chop`.
 
@@ -145,7 +152,7 @@ The residual r(code) of a loop rises with its code. With `chop` = 0 the detector
 
 The check decisions are taken at code 0 with `chop` = 0 and 1, then at the top code with `chop` = 0 and 1. A working detector well inside its range gives 0, 1, 1, 0. The detector passes when its decision reverses with `chop` at one end code at least. Where the residual at an end code is smaller than the detector's own offset, the decision does not reverse there although the residual lies inside the range, so a reversal at both end codes is not required. A stuck detector or one deaf to `chop` never reverses and stops the loop with its detector error. When the decision reverses at both end codes and shows the residual above zero at code 0 and below zero at the top code, the residual falls with the code, and that is a detector error too. A residual beyond the range reverses at the other end code, and the searches end at the end code beyond which it lies.
 
-A loop is at limit when either search ends at code 0 or at the top code. The loop then sets its at-limit flag in STATUS, keeps the mean code on its output, and the sequence goes on. This happens both for a residual beyond the range and for a residual inside the range whose zero lies closer to an end code than the detector offset, in which case the mean code is still trimmed. Only a detector error or a time-out stops the sequence, and either puts back the code that the loop held before it started. A failed offset loop therefore keeps the trimmed duty code, and a detector error or time-out in a rerun keeps the codes of the run before.
+A loop is at limit when either search ends at code 0 or at the top code. The loop then sets its at-limit flag in STATUS, keeps the mean code on its output, and the sequence goes on. This happens both for a residual beyond the range and for a residual inside the range whose zero lies closer to an end code than the detector offset, in which case the mean code is still trimmed. Only a detector error or a time-out stops the sequence, and either puts back the code that the loop held before it started. A failed chain delay loop therefore keeps the trimmed duty code, a failed offset loop keeps the trimmed duty and chain delay codes, and a detector error or time-out in a rerun keeps the codes of the run before.
 
 ## 7 Error codes
 
@@ -159,8 +166,10 @@ The error codes are listed below. Each stops the sequence in ERROR until CTRL.st
 | 4 | duty time-out | duty loop not done within 313 clocks |
 | 5 | offset detector | offset check decisions fail |
 | 7 | offset time-out | offset loop not done within 313 clocks |
+| 8 | chain delay detector | chain delay check decisions fail |
+| 10 | chain delay time-out | chain delay loop not done within 313 clocks |
 
-Codes 3 and 6 are not raised. A loop at limit sets its STATUS flag instead (Section 3).
+Codes 3, 6 and 9 are not raised. A loop at limit sets its STATUS flag instead (Section 3).
 
 ## 8 Line word and serialiser
 
@@ -176,14 +185,14 @@ The make targets below run from a fresh clone. Each fails when its tool is missi
 
 | target | runs | result on this revision | CPU time |
 |---|---|---|---|
-| `make rtl-lint` | Verilator `--lint-only -Wall`, then Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert`, a latch search, `synth` and `check -assert` | no warning, no latch, 2606 generic cells | 4 s |
-| `make reset` | `tests/logic/run_icarus.sh reset`, the Icarus reset test | `reset_unknowns = 0` | 0.3 s |
-| `make logic-unit` | `tests/logic/run_icarus.sh unit`, directed Icarus checks | 41 passed, 0 failed | 1.7 s |
-| `make flow` | `flow/run_flow.sh`, the stock ORFS flow, timing at the slow and fast corners, power at typical and the kit's DRC deck (Section 10) | setup slack 0.252 ns, hold slack 0.060 ns, 0 route violations | 29.5 min |
+| `make rtl-lint` | Verilator `--lint-only -Wall`, then Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert`, a latch search, `synth` and `check -assert` | no warning, no latch, 2956 generic cells | 5.7 s |
+| `make reset` | `tests/logic/run_icarus.sh reset`, the Icarus reset test | `reset_unknowns = 0` | 0.7 s |
+| `make logic-unit` | `tests/logic/run_icarus.sh unit`, directed Icarus checks | 51 passed, 0 failed | 3.2 s |
+| `make flow` | `flow/run_flow.sh`, the stock ORFS flow, timing at the slow and fast corners, power at typical and the kit's DRC deck (Section 10) | not run on this revision, whose logic holds the chain delay loop (Section 10.2) | 29.5 min |
 
 The reset test holds `rst_n` low for 16 `clk` periods with both clocks running and with `word`, the detector inputs, `bias_ok`, `paddr` and `pwdata` unknown, releases it, and runs 200 more `clk` periods with those inputs still unknown. It samples every output bit 100 ps after `rst_n` falls, before any clock edge, and then on every falling `clk312` edge, and prints the number of output bits that were ever unknown or floating.
 
-The directed checks run the whole device with ideal detectors whose residual is the code minus a target in LSB. They cover the bring-up with detector offsets of 5.2 and -4.5 LSB (codes equal to the ideal two-search mean, 18 and 16 decisions, 6 clocks a step, the held code of the idle loop, 1100 during the offset loop), the serialiser order, PRBS7 in line order with its period of 127, the 24 mA rule at 744 and 746, a preset switch in READY (its first decision 8 clocks after the switch) and in the clock that ends the offset loop, bypass, a stuck decision, a detector deaf to `chop`, an offset zero 2 LSB inside the top code with a 4.5 LSB detector offset, an offset beyond the range by less and by more than the detector offset, a duty target beyond the top code (each of these four ends ready with its loop's at-limit flag alone), a missing `cmp_vld`, a late `cmp_vld` held high between strobes, a missing `bias_ok` and an unmapped address. The self-checking bench that closes the loops around the link model is a separate bench.
+The directed checks run the whole device with ideal detectors whose residual is the code minus a target in LSB. They cover the bring-up with detector offsets of 5.2, 2.3 and -4.5 LSB in the duty, chain delay and offset loops (codes equal to the ideal two-search mean, 18, 14 and 16 decisions, 6 clocks a step, the held codes of the idle loops, 1100 during the offset loop, ready within 480 clocks), the serialiser order, PRBS7 in line order with its period of 127, the 24 mA rule at 744 and 746, a preset switch in READY (its first decision 8 clocks after the switch, the duty and chain delay codes kept) and in the clock that ends the offset loop, CHAIN_CODE (the trimmed code on read, a write without bypass that moves nothing, the low 5 bits of a write on `chain_code` under bypass, a write while bypassed that moves `chain_code` at once), bypass of all three loops, a stuck duty decision and a stuck chain delay decision (errors 2 and 8, every other code kept), a detector deaf to `chop`, a chain delay loop without `cmp_vld` (error 10), an offset zero 2 LSB inside the top code with a 4.5 LSB detector offset, an offset beyond the range by less and by more than the detector offset, a duty target beyond the top code, a chain delay target beyond the top code and below code 0 (each of these six ends ready with its loop's at-limit flag alone and the later loops run), a missing `cmp_vld`, a late `cmp_vld` held high between strobes, a missing `bias_ok` and an unmapped address. The self-checking bench that closes the loops around the link model is a separate bench.
 
 ## 10 Physical implementation
 
@@ -223,7 +232,7 @@ The asynchronous inputs reach only `reset_sync` and `sync2` registers. Each carr
 
 After the flow, the script times the routed design one corner at a time, each in its own OpenROAD run with that corner's Liberty alone. Parasitics are extracted by OpenRCX with the platform's rules and scaled by 1.11 at the slow corner and by 0.89 at the fast corner. The SDC is read after the tree is built and its derate applies. The router's violation count is read from its last iteration, and the kit's KLayout deck (`run_drc.py`, the main rule set, flat, density rules off since the block has no metal fill) runs on the final GDS. The extra rules of the deck, which the kit marks as not yet verified, take three times as long and are left out of the bench.
 
-The figures of the routed logic are listed below. They come from `signoff sim -j 1 signoff/glowtap.toml flow` on revision c0b38ba, a fresh run of the whole flow. The flow has not been run on the logic with the rerun wait, the check at one end code and the at-limit flags of Sections 3, 5 and 6, which Yosys maps to 2606 generic cells against 2611 before. Power is OpenROAD's `report_power` at the typical Liberty (1.2 V, 25 C) on the extracted design with both clocks running, every `word` bit toggling in half the `clk` cycles and every other input once in 100 `clk` cycles.
+The figures of the routed logic are listed below. They come from `signoff sim -j 1 signoff/glowtap.toml flow` on revision c0b38ba, a fresh run of the whole flow. The flow has not been run on the logic with the rerun wait, the check at one end code and the at-limit flags of Sections 3, 5 and 6, nor on the chain delay loop, its CHAIN_CODE register and the two-bit `sense_en`. Yosys maps the logic with the chain delay loop to 2956 generic cells, against 2606 without it and 2611 for the routed revision, so the figures below do not hold for this revision and the flow must be run again. The constraints name `chain_code` and both bits of `sense_en` among the outputs to the analog blocks. Power is OpenROAD's `report_power` at the typical Liberty (1.2 V, 25 C) on the extracted design with both clocks running, every `word` bit toggling in half the `clk` cycles and every other input once in 100 `clk` cycles.
 
 | figure | value |
 |---|---|
