@@ -127,9 +127,9 @@ The chain delay loop runs after the duty loop because its detector compares the 
 
 With loop_bypass set, LOAD goes straight to READY, and `dcc_code`, `chain_code` and `ofs_code` take the DCC_CODE, CHAIN_CODE and OFS_CODE values whenever their loop is idle. After loop_bypass is cleared the codes stay as they are until the next loop runs. While one loop runs, the codes of the other two hold their values.
 
-A preset change in READY, either a change of preset_sel or a commit that changes the active copy of the selected preset, loads every tap bit in one clock, clears `ready`, reruns the offset loop with the 1100 pattern and sets `ready` again. The duty and chain delay codes are kept, because the preset moves neither the select net nor the chain. The line turns to 1100 at `d32` 1.5 clocks after the change, and the typical lane needs 3.6 ns more to bring the last bit of the earlier traffic out at the pads. The sense filter holds the traffic's level until then. The rerun therefore starts the offset loop 5 clocks after the change, so its first check decision comes 8 clocks (51.2 ns) after the change and 38 ns after the traffic has left the pads, against the 25 ns that the filter needs to settle. A preset change during that wait starts the wait again. A preset change during the offset loop restarts that loop at once, also in the clock in which the loop ends, because the line already carries 1100. With loop_bypass set, a preset change in READY only loads the taps and `ready` stays high.
+A preset change in READY, either a change of preset_sel or a commit that changes the active copy of the selected preset, loads every tap bit in one clock, clears `ready`, reruns the offset loop with the 1100 pattern and sets `ready` again. The duty and chain delay codes are kept. The line turns to 1100 at `d32` 1.5 clocks after the change, and the typical lane needs 3.6 ns more to bring the last bit of the earlier traffic out at the pads. The sense filter holds the traffic's level until then. The rerun therefore starts the offset loop 5 clocks after the change, so its first check decision comes 8 clocks (51.2 ns) after the change and 38 ns after the traffic has left the pads, against the 25 ns that the filter needs to settle. A preset change during that wait starts the wait again. A preset change during the offset loop restarts that loop at once, also in the clock in which the loop ends, because the line already carries 1100. With loop_bypass set, a preset change in READY only loads the taps and `ready` stays high.
 
-CTRL.start from any state goes to BIAS and clears error_code and every at-limit bit. The taps keep the loaded preset, a loop that is running is stopped and its code goes back to the value it held before the loop, and every trimmed code is kept as the start value of the next run. On an ideal detector that resolves at once, `ready` rises 455 clocks (2.91 µs) after the release of `rst_n`, against 369 clocks before the chain delay loop was added (Icarus unit checks of Section 9). The logic bench gives the same 2.912 µs on the typical plant.
+CTRL.start from any state goes to BIAS and clears error_code and every at-limit bit. The taps keep the loaded preset, a loop that is running is stopped and its code goes back to the value it held before the loop, and every trimmed code is kept as the start value of the next run. On an ideal detector that resolves at once, `ready` rises 455 clocks (2.91 µs) after the release of `rst_n`, against 369 clocks before the chain delay loop was added (Icarus unit checks of Section 9). The logic bench gives the same 2.912 µs on its typical plant (`signoff sim -j 1 signoff/glowtap.toml logic`).
 
 ## 6 Trim loops
 
