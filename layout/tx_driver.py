@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# tx_driver.py: drawn six-tap line driver
+# tx_driver.py: drawn six-tap line driver and its current paths
 # ----------------------------------------------------------------------------
-# Writes build/layout/tx_driver.gds. The npn13G2 cells come from the kit's
-# sg13g2_pr.gds; resistors, capacitors and MOS devices are the kit's PCells,
-# made by layout/devices.py in KLayout. Every wire is drawn by coordinates in
-# um on the kit's 5 nm grid.
 
 import json
 import math
@@ -23,15 +19,32 @@ PDK = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2')
 # Layers
 # ----------------------------------------------------------------------------
 
-ACTIV = (1, 0)
 POLY = (5, 0)
 CONT = (6, 0)
-PSD = (14, 0)
 NWELL = (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-PIN = {1: (8, 2, 8, 25), 2: (10, 2, 10, 25), 3: (30, 2, 30, 25),
-       4: (50, 2, 50, 25), 5: (67, 2, 67, 25), 6: (126, 2, 126, 25)}
+PIN = {2: (10, 2, 10, 25), 3: (30, 2, 30, 25), 4: (50, 2, 50, 25), 5: (67, 2, 67, 25), 6: (126, 2, 126, 25)}
+
+# ----------------------------------------------------------------------------
+# Kit current rules and high-corner resistances
+# ----------------------------------------------------------------------------
+
+# Current rules from the kit's sg13g2_tech.lef (DCCURRENTDENSITY AVERAGE), in
+# mA per cut and mA per um. Resistances from the high-end corner style of
+# the kit's Magic extraction rules (ihp-sg13g2-extract.tech): ohm per cut and
+# ohm per square.
+CUT_MA = {'via': 0.4, 'topvia1': 1.4}
+TRACK_MA = {'metal1': 1.0, 'metal2-5': 2.0, 'topmetal1': 15.0}
+CUT_OHM = {'via': 20.0, 'topvia1': 4.0}
+SHEET_OHM = {'metal1': 0.135, 'metal2-5': 0.103}
+
+# The tails run at most about 5 % above their typical current, at the fast
+# corner (driver alone: 971.8 mVppd into 43 ohm against 50 ohm), and every
+# path is sized for 10 % above.
+HOT = 1.10
+PRESET_MA = 24.0               # largest legal preset sum, all of it on one line
+TERM_SHARE = 50.0 / (50.0 + 43.0)   # termination's part of the line current, rsil at its lowest
 
 # ----------------------------------------------------------------------------
 # Drawing primitives
@@ -44,54 +57,103 @@ def snap(value):
 
 def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                             (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
+                             (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer[0], datatype=layer[1]))
+
+
+def array(size, space, count):
+    return count * size + (count - 1) * space
 
 
 def via(cell, x, y, lo, hi, cols=1, rows=1, pad=0.4, enc=(0.05, 0.05)):
-    """Stacked vias from metal lo to metal hi centred on (x, y).
-
-    Each metal gets the cut array's box grown by enc, at least pad square,
-    so that a lone via meets the minimum metal area."""
+    """Stacked cut arrays from metal lo to metal hi centred on (x, y); returns cuts per level."""
     for level in range(lo, hi):
         if level == 5:
             size, space, low, high = 0.42, 0.42, (0.1, 0.1), (0.42, 0.42)
         else:
-            size = 0.19
-            space = 0.29 if cols > 3 and rows > 3 else 0.22
+            size, space = 0.19, (0.29 if cols > 3 and rows > 3 else 0.22)
             low = high = enc
-        width = cols * size + (cols - 1) * space
-        height = rows * size + (rows - 1) * space
+        width, height = array(size, space, cols), array(size, space, rows)
         for i in range(cols):
             for j in range(rows):
-                cx = x - width / 2 + i * (size + space)
-                cy = y - height / 2 + j * (size + space)
+                cx, cy = x - width / 2 + i * (size + space), y - height / 2 + j * (size + space)
                 box(cell, VIA[level], cx, cy, cx + size, cy + size)
         for metal, grow in ((level, low), (level + 1, high)):
             least = 1.64 if metal == 6 else pad
-            half_w = max(width / 2 + grow[0], least / 2)
-            half_h = max(height / 2 + grow[1], least / 2)
+            half_w, half_h = max(width / 2 + grow[0], least / 2), max(height / 2 + grow[1], least / 2)
             box(cell, METAL[metal], x - half_w, y - half_h, x + half_w, y + half_h)
+    return cols * rows
 
 
-def wire(cell, metal, x0, y0, x1, y1, width):
-    """A straight wire of the given width between two points on one axis."""
-    half = width / 2
-    if abs(x0 - x1) < 1e-9:
-        box(cell, METAL[metal], x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-    else:
-        box(cell, METAL[metal], min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+def fit(length, size=0.19, space=0.22, margin=0.1):
+    """Cuts that fit in a row along length, with the metal's end margins."""
+    return max(1, int((length - margin + space) // (size + space)))
+
+
+def fill(width, height):
+    """Columns and rows of cuts that fit a width by a height, at the wider space of large arrays."""
+    cols, rows = fit(width), fit(height)
+    if cols > 3 and rows > 3:
+        cols, rows = fit(width, space=0.29), fit(height, space=0.29)
+    return cols, rows
 
 
 def label(cell, metal, net, x0, y0, x1, y1):
     layer, datatype, text_layer, text_type = PIN[metal]
     box(cell, (layer, datatype), x0, y0, x1, y1)
-    cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
-                         layer=text_layer, texttype=text_type))
+    cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text_layer, texttype=text_type))
 
 
-def place(parent, child, x, y, mirror=False, rotation=0):
-    parent.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation, x_reflection=mirror))
+def place(parent, child, x, y, mirror=False):
+    parent.add(gdstk.Reference(child, (snap(x), snap(y)), x_reflection=mirror))
+
+
+def riser(cell, x, y0, y1, metal=2, width=0.3):
+    box(cell, METAL[metal], x - width / 2, y0, x + width / 2, y1)
+
+
+def trunk(cell, y, x0, x1, metal=3, width=0.3):
+    box(cell, METAL[metal], x0, y - width / 2, x1, y + width / 2)
+
+
+ON_TRACK = dict(pad=0, enc=(0.05, 0.055))
+
+# ----------------------------------------------------------------------------
+# Current path figures
+# ----------------------------------------------------------------------------
+
+paths = []
+
+
+def path(name, ma, cuts=None, width=None, kind='via', metal='metal2-5', drop=None):
+    """Records one drawn path: cuts a level or track width, and its current at the hot corner."""
+    if any(entry['name'] == name for entry in paths):
+        return
+    paths.append(dict(name=name, ma=ma, cuts=cuts, width=width, kind=kind, metal=metal, drop=drop))
+
+
+def path_figures():
+    lines = []
+    for entry in paths:
+        name = entry['name']
+        lines.append(f'{name}_ma = {entry["ma"]:.3f}')
+        if entry['cuts']:
+            lines += [f'{name}_cuts = {entry["cuts"]}', f'{name}_ma_per_cut = {entry["ma"] / entry["cuts"]:.3f}']
+        if entry['width']:
+            lines += [f'{name}_width_um = {entry["width"]:.2f}', f'{name}_ma_per_um = {entry["ma"] / entry["width"]:.3f}']
+        if entry['drop'] is not None:
+            lines.append(f'{name}_drop_mv = {entry["drop"]:.3f}')
+
+    def largest(test, key):
+        return max(entry['ma'] / entry[key] for entry in paths if entry[key] and test(entry))
+    lines += [
+        f'largest_ma_per_cut = {largest(lambda e: e["kind"] == "via", "cuts"):.3f}',
+        f'largest_ma_per_topvia1_cut = {largest(lambda e: e["kind"] == "topvia1", "cuts"):.3f}',
+        f'largest_ma_per_um_metal1 = {largest(lambda e: e["metal"] == "metal1", "width"):.3f}',
+        f'largest_ma_per_um_metal2_5 = {largest(lambda e: e["metal"] == "metal2-5", "width"):.3f}',
+        f'largest_ma_per_um_topmetal1 = {largest(lambda e: e["metal"] == "topmetal1", "width"):.3f}',
+        f'largest_drop_mv = {max(e["drop"] for e in paths if e["name"].endswith("unit_to_rail")):.3f}',
+    ]
+    return lines
 
 # ----------------------------------------------------------------------------
 # Kit devices
@@ -118,16 +180,18 @@ def pmos_hv(ws, l, ng):
     return variant(f'pmoshv_{ws:g}x{l:g}x{ng}', 'pmosHV', w=f'{ws * ng:g}u', l=f'{l:g}u', ng=ng)
 
 
+def ptap():
+    return variant('ptap_1x1', 'ptap1', w='1u', l='1u')
+
+
 def make_devices():
     """Runs KLayout on devices.py and returns its cells by name."""
     os.makedirs(BUILD, exist_ok=True)
-    spec = os.path.join(BUILD, 'devices.json')
-    out = os.path.join(BUILD, 'devices.gds')
+    spec, out = os.path.join(BUILD, 'devices.json'), os.path.join(BUILD, 'devices.gds')
     json.dump(variants, open(spec, 'w'), indent=1)
     env = dict(os.environ, KLAYOUT_PATH=os.path.join(PDK, 'libs.tech', 'klayout'))
     run = subprocess.run(['klayout', '-zz', '-r', os.path.join(ROOT, 'layout', 'devices.py'),
-                          '-rd', f'spec={spec}', '-rd', f'out={out}'],
-                         env=env, capture_output=True, text=True)
+                          '-rd', f'spec={spec}', '-rd', f'out={out}'], env=env, capture_output=True, text=True)
     if run.returncode != 0 or not os.path.exists(out):
         sys.exit(f'tx_driver: KLayout failed on devices.py\n{run.stdout}\n{run.stderr}')
     cells = {cell.name: cell for cell in gdstk.read_gds(out).cells}
@@ -138,12 +202,8 @@ def make_devices():
 
 
 def kit_cells():
-    path = os.path.join(PDK, 'libs.ref', 'sg13g2_pr', 'gds', 'sg13g2_pr.gds')
-    return {cell.name: cell for cell in gdstk.read_gds(path).cells}
-
-
-def ptap():
-    return variant('ptap_1x1', 'ptap1', w='1u', l='1u')
+    path_gds = os.path.join(PDK, 'libs.ref', 'sg13g2_pr', 'gds', 'sg13g2_pr.gds')
+    return {cell.name: cell for cell in gdstk.read_gds(path_gds).cells}
 
 
 class Recorder(dict):
@@ -157,15 +217,43 @@ def finger_pitch(l):
     return l + 0.38
 
 
+def gate_bar(cell, x, y, l, ng):
+    """Poly bar joining a MOS device's fingers below its active area; returns the finger centres."""
+    pitch = finger_pitch(l)
+    fingers = [x + 0.34 + i * pitch + l / 2 for i in range(ng)]
+    left, right = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
+    box(cell, POLY, min(left, fingers[0] - 0.15), y - 0.48, max(right, fingers[-1] + 0.15), y - 0.18)
+    for cx in fingers:
+        box(cell, CONT, cx - 0.08, y - 0.41, cx + 0.08, y - 0.25)
+    box(cell, METAL[1], min(fingers) - 0.2, y - 0.48, max(fingers) + 0.6, y - 0.18)
+    return fingers
+
+
+def strip_via(cell, x, y):
+    box(cell, METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    via(cell, x, y, 1, 2, pad=0.29)
+
+
+def mos_bars(cell, x, y, ws, l, ng):
+    """Source bar (even strips) near the bottom and drain bar (odd strips) near the top, on Metal2."""
+    strips = [x + 0.15 + i * finger_pitch(l) for i in range(ng + 1)]
+    for i, sx in enumerate(strips):
+        strip_via(cell, sx, y + ws - 0.25 if i % 2 else y + 0.25)
+    box(cell, METAL[2], min(strips[0::2]) - 0.15, y + 0.05, max(strips[0::2]) + 0.15, y + 0.45)
+    box(cell, METAL[2], min(strips[1::2]) - 0.15, y + ws - 0.45, max(strips[1::2]) + 0.15, y + ws - 0.05)
+    return strips
+
 # ----------------------------------------------------------------------------
-# Taps
+# Tail units
 # ----------------------------------------------------------------------------
 
-# Unit resistor, switch finger width and pair cells per bit of each tap
+# Unit current, resistor, switch fingers and pair cells per bit of each tap.
+# Every unit has its own share of its bit's switch beside its resistor, so a
+# unit's current reaches the ground plane without leaving the unit.
 TAPS = {
-    '6ma':  dict(rw=1.0, rl=3.73, sw=3.0, pairs=[1, 1, 1, 1, 2]),
-    '12ma': dict(rw=1.0, rl=1.73, sw=6.0, pairs=[1, 1, 1, 2, 3]),
-    '20ma': dict(rw=2.0, rl=2.12, sw=10.0, pairs=[1, 1, 2, 3, 5]),
+    '6ma':  dict(full=6.0, rw=1.0, rl=3.73, ws=3.0, ng=1, pairs=[1, 1, 1, 1, 2]),
+    '12ma': dict(full=12.0, rw=1.0, rl=1.73, ws=6.0, ng=1, pairs=[1, 1, 1, 2, 3]),
+    '20ma': dict(full=20.0, rw=2.0, rl=2.12, ws=5.0, ng=2, pairs=[1, 1, 2, 3, 5]),
 }
 
 # Tail units, 4 rows of 8, row 0 on top. Bit 4 takes the even squares; the
@@ -178,27 +266,31 @@ ARRAY = [
     [3, 4, 3, 4, 2, 4, 3, 4],
 ]
 
-ROW_PITCH = 7.11          # the cells' implant edges abut
 PAIR_PITCH = 6.3          # neighbouring pairs share one side of the substrate ring
 X_FIRST = 3.6             # first device centre from the tap's left edge
-ARRAY_TOP = -12.2         # top row of units, below the pair row at y = 0
 NEAR, FAR = 5.8, 12.3     # collector lines above the pairs, 3 um wide and 3.5 um apart
-SLOT_NB, SLOT_S, SLOT_E = 0, 1, 7
 TRACK_START = 1.3         # right of the gnd column at x = 0.6
-ON_TRACK = dict(pad=0, enc=(0.05, 0.055))
+SPACE = 0.24              # Metal2 to Metal5 space beside a line wider than 0.39 um
+THIN = 0.51               # pitch of the 0.3 um switch and gate tracks
 
 
-def slot_y(slot):
-    return -2.92 + 0.58 * slot
+def up(value):
+    return math.ceil(value * 100 - 1e-6) / 100
 
 
-def pair_track(name):
-    """Channel tracks between the pair row and the tail array."""
-    if name == 'dp':
-        return -4.3
-    if name == 'dn':
-        return -7.9
-    return -4.9 - 0.6 * int(name[1])
+def unit_ma(tap):
+    return TAPS[tap]['full'] / 31 * HOT
+
+
+def switch_geometry(tap):
+    """Switch origin, finger strips and the drain bar of a unit, in the unit's frame."""
+    spec = TAPS[tap]
+    xn = 4.1 + spec['rw'] + 0.8
+    bar = spec['rl'] - 0.47
+    y0 = bar - 0.2 - spec['ws']
+    strips = [xn + 0.15 + i * finger_pitch(0.13) for i in range(spec['ng'] + 1)]
+    gate = xn + 0.34 + (spec['ng'] - 1) * finger_pitch(0.13) + 0.065 + 0.45
+    return dict(xn=xn, y0=y0, bar=bar, strips=strips, gate=gate, drain=gate + 0.6, right=gate + 0.9)
 
 
 def ring_ties(cell, x, y, bottom, top):
@@ -209,24 +301,61 @@ def ring_ties(cell, x, y, bottom, top):
     box(cell, METAL[1], x - 3.03, bottom, x - 2.77, top)
 
 
+def strap(cell, x, y, rw):
+    """Emitter to resistor on Metal1, clear of the base and collector bars."""
+    box(cell, METAL[1], x, y - 0.84, x + 4.12, y + 0.77)
+    box(cell, METAL[1], x + 3.9, y - 1.03, x + 4.3, y - 0.73)
+
+
 made = {}
 
 
-def tail_unit(name, kit, devices, rw, rl, dummy=False):
-    """npn13G2 with its emitter resistor; a dummy ties every terminal to gnd."""
+def unit_cell(name, tap, kit, devices, kind):
+    """npn13G2 with its emitter resistor; kind 'switched' adds its switch, 'dummy' ties it to gnd."""
     if name in made:
         return made[name]
+    spec = TAPS[tap]
+    rw, rl = spec['rw'], spec['rl']
     cell = made[name] = gdstk.Cell(name)
     place(cell, kit['npn13G2'], 0, 0)
     place(cell, devices[rppd(rw, rl)], 4.1, -0.6)
-    box(cell, METAL[1], 0, -0.8, 4.1 + rw - 0.02, -0.45)
     ring_ties(cell, 0, 0, -3.42, 3.78)
-    if dummy:
+    if kind != 'switched':
+        strap(cell, 0, 0, rw)
+    if kind == 'dummy':
         box(cell, METAL[1], -3.03, 1.01, -0.9, 1.25)
         box(cell, METAL[1], -3.03, -1.26, -0.95, -1.02)
         box(cell, METAL[1], -3.03, -0.3, -0.35, 0.3)
         box(cell, METAL[1], 4.12, -1.03, 4.1 + rw - 0.02, rl - 0.17)
+    if kind != 'switched':
+        return cell
+
+    # switch share: drains to the resistor's far end, sources down into the plane
+    geo = switch_geometry(tap)
+    xn, y0, ws, ng = geo['xn'], geo['y0'], spec['ws'], spec['ng']
+    place(cell, devices[nmos(ws, 0.13, ng)], xn, y0)
+    box(cell, METAL[1], 4.12, geo['bar'], geo['drain'] + 0.2, geo['bar'] + 0.8)
+    for i, sx in enumerate(geo['strips']):
+        if i % 2:
+            box(cell, METAL[1], sx - 0.08, y0 + ws - 0.1, sx + 0.08, geo['bar'] + 0.1)
+            continue
+        box(cell, METAL[1], sx - 0.105, y0, sx + 0.105, y0 + ws)
+        for k in range(fit(ws - 0.35, margin=0.05)):
+            cy = y0 + 0.35 + k * 0.41
+            box(cell, VIA[1], sx - 0.095, cy, sx + 0.095, cy + 0.19)
+    gate_bar(cell, xn, y0, 0.13, ng)
+    via(cell, geo['gate'], y0 - 0.33, 1, 2, pad=0.29)
+    via(cell, geo['drain'], geo['bar'] + 0.4, 1, 2, pad=0.29)
     return cell
+
+
+def source_cuts(tap):
+    spec = TAPS[tap]
+    return (spec['ng'] // 2 + 1) * fit(spec['ws'] - 0.35, margin=0.05)
+
+# ----------------------------------------------------------------------------
+# Taps
+# ----------------------------------------------------------------------------
 
 
 def pair_order(pairs):
@@ -238,50 +367,40 @@ def pair_order(pairs):
     return order
 
 
-def gate_bar(cell, x, y, l, ng):
-    """Poly bar joining a MOS device's fingers below its active area, with contacts and Metal1.
-
-    Returns the x of the finger centres."""
-    pitch = finger_pitch(l)
-    fingers = [x + 0.34 + i * pitch + l / 2 for i in range(ng)]
-    left, right = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
-    box(cell, POLY, min(left, fingers[0] - 0.15), y - 0.48, max(right, fingers[-1] + 0.15), y - 0.18)
-    for cx in fingers:
-        box(cell, CONT, cx - 0.08, y - 0.41, cx + 0.08, y - 0.25)
-    box(cell, METAL[1], min(fingers) - 0.2, y - 0.48, max(fingers) + 0.6, y - 0.18)
-    return fingers
+def track_stack(top, widths):
+    """Centres of tracks laid downwards from top, each width apart by SPACE."""
+    centres = []
+    for width in widths:
+        centres.append(top - width / 2)
+        top -= width + SPACE
+    return centres, top + SPACE
 
 
-def strip_via(cell, x, y):
-    """Via1 on a 0.16 um source or drain strip, with the Metal1 it needs."""
-    box(cell, METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    via(cell, x, y, 1, 2, pad=0.29)
+def rows_for(ma, cols):
+    return max(1, math.ceil(math.ceil(ma / CUT_MA['via']) / cols))
 
 
-def mos_bars(cell, x, y, ws, l, ng):
-    """Source bar (even strips) near the bottom, drain bar (odd strips) near the top, on Metal2.
-
-    Returns the x of the strips."""
-    pitch = finger_pitch(l)
-    strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
-    for i, sx in enumerate(strips):
-        strip_via(cell, sx, y + ws - 0.25 if i % 2 else y + 0.25)
-    sources = strips[0::2]
-    drains = strips[1::2]
-    box(cell, METAL[2], min(sources) - 0.15, y + 0.05, max(sources) + 0.15, y + 0.45)
-    box(cell, METAL[2], min(drains) - 0.15, y + ws - 0.45, max(drains) + 0.15, y + ws - 0.05)
-    return strips
-
-
-def tap_cell(tap, near, kit, devices):
-    """One tap: pair row, tail array, switches; near is the net of the near collector line."""
+def tap_cell(tap, near, kit, devices, floor=None):
+    """One tap: pair row, pair channel, tail array with switch shares, buses and keep-alives."""
     spec = TAPS[tap]
-    rw, rl, sw, pairs = spec['rw'], spec['rl'], spec['sw'], spec['pairs']
+    pairs, unit = spec['pairs'], unit_ma(tap)
     cell = gdstk.Cell(f'tap_{tap}_{near}')
-    far = 'txp' if near == 'txn' else 'txn'
-    unit_pitch = 9.0 if rw <= 1 else 10.0
-    unit = tail_unit(f'unit_{tap}', kit, devices, rw, rl)
-    dummy = tail_unit(f'dummy_{tap}', kit, devices, rw, rl, dummy=True)
+    geo = switch_geometry(tap)
+    unit_pitch = math.ceil((geo['right'] + 3.35 + 0.3) * 2) / 2
+    switched = unit_cell(f'unit_{tap}', tap, kit, devices, 'switched')
+    dummy = unit_cell(f'dummy_{tap}', tap, kit, devices, 'dummy')
+    bit_ma = [unit * 2 ** bit for bit in range(5)]
+    row_units = [max(row.count(bit) for row in ARRAY) for bit in range(5)]
+    row_ma = [unit * row_units[bit] for bit in range(5)]
+
+    # pair channel: base lines, then each bit's emitter line sized for its current
+    pair_ma = [bit_ma[bit] / pairs[bit] for bit in range(5)]
+    pair_rows = [rows_for(pair_ma[bit], 3) for bit in range(5)]
+    widths = [0.3, 0.3] + [up(max(bit_ma[b] / TRACK_MA['metal2-5'], array(0.19, 0.22, pair_rows[b]) + 0.11, 0.7))
+                           for b in range(4, -1, -1)]
+    centres, channel_low = track_stack(-1.75, widths)
+    channel = dict(dp=centres[0], dn=centres[1], **{f'e{b}': centres[6 - b] for b in range(5)})
+    channel_width = dict(dp=0.3, dn=0.3, **{f'e{b}': widths[6 - b] for b in range(5)})
 
     # pair row
     order = pair_order(pairs)
@@ -289,135 +408,178 @@ def tap_cell(tap, near, kit, devices):
     for x, (bit, side) in zip(pair_x, order):
         place(cell, kit['npn13G2'], x, 0)
         ring_ties(cell, x, 0, -3.9, 3.3)
-        collector = 'txn' if side == 'p' else 'txp'
-        line, stub = NEAR, x
-        if collector != near:
-            line, stub = FAR, x + (-0.5 if near == 'txn' else 0.5)
-        via(cell, x, 1.135, 1, 2, cols=3, pad=0, enc=(0.05, 0.005))
-        box(cell, METAL[2], x - 0.6, 1.035, x + 0.6, 1.75)
-        via(cell, x, 1.45, 2, 4, cols=2)
-        box(cell, METAL[4], stub - 0.35, 1.25, stub + 0.35, line)
-        via(cell, stub, line, 4, 5, cols=1, rows=3)
-        base = pair_track('dp' if side == 'p' else 'dn')
-        via(cell, x - 0.6, -1.145, 1, 2, pad=0, enc=(0.05, 0.005))
-        box(cell, METAL[2], x - 0.75, base - 0.15, x - 0.45, -1.045)
-        via(cell, x - 0.6, base, 2, 3, **ON_TRACK)
-        emitter = pair_track(f'e{bit}')
-        box(cell, METAL[2], x + 0.4, emitter - 0.15, x + 0.7, -0.5)
-        via(cell, x + 0.55, emitter, 2, 3, **ON_TRACK)
+        net = 'txn' if side == 'p' else 'txp'
+        line, stub = (NEAR if net == near else FAR), x + (0.75 if net == 'txn' else -0.75)
+        box(cell, METAL[1], x - 0.925, 1.01, x + 0.925, 2.05)
+        collector = via(cell, x, 1.53, 1, 4, cols=4, rows=2, pad=0)
+        box(cell, METAL[4], stub - 0.6, 1.2, stub + 0.6, line)
+        via(cell, stub, line, 4, 5, cols=2, rows=4, pad=0)
+        via(cell, stub, line, 5, 6, cols=2)
+        base = channel['dp' if side == 'p' else 'dn']
+        via(cell, x - 0.8, -1.145, 1, 2, pad=0, enc=(0.05, 0.005))
+        riser(cell, x - 0.8, base - 0.15, -1.045)
+        via(cell, x - 0.8, base, 2, 3, **ON_TRACK)
+        emitter = channel[f'e{bit}']
+        box(cell, METAL[2], x - 0.38, emitter - channel_width[f'e{bit}'] / 2, x + 0.925, -0.5)
+        via(cell, x + 0.27, emitter, 2, 3, cols=3, rows=pair_rows[bit], pad=0)
     box(cell, METAL[1], pair_x[0] - 3.03, -3.9, pair_x[-1] + 3.15, -3.5)
+    top_ma = max(pair_ma)
+    path(f'{tap}_pair_collector', top_ma, cuts=collector)
+    path(f'{tap}_pair_collector_stub', top_ma, width=1.2)
+    path(f'{tap}_pair_collector_via4', top_ma, cuts=8)
+    path(f'{tap}_pair_collector_topvia1', top_ma, cuts=2, kind='topvia1')
+    path(f'{tap}_pair_emitter_riser', top_ma, width=1.305)
+    path(f'{tap}_pair_emitter_via2', top_ma, cuts=min(3 * pair_rows[b] for b in range(5) if pair_ma[b] == top_ma))
+    for b in range(5):
+        path(f'{tap}_emitter_line_bit{b}', bit_ma[b], width=channel_width[f'e{b}'])
 
-    # tail array
+    # rows of units: emitter lines above each row, base line and switch and gate lines below
+    e_widths = [up(max(row_ma[b] / TRACK_MA['metal2-5'], 0.4)) for b in range(4, -1, -1)]
+    e_span = sum(e_widths) + 4 * SPACE
+    row_pitch = math.ceil((1.6 + e_span + 7.54) * 10) / 10
+    array_top = channel_low - 0.6 - 1.6 - e_span
     columns = [X_FIRST + c * unit_pitch for c in range(8)]
-    rows = [ARRAY_TOP - r * ROW_PITCH for r in range(4)]
-    bus_first = columns[-1] + 4.1 + rw + 1.2
-    bus_x = {slot: bus_first + 1.2 * slot for slot in range(12) if slot != 6}
-    track_end = bus_x[11] + 0.5
+    rows = [array_top - r * row_pitch for r in range(4)]
+    bus_first = columns[-1] + geo['right'] + 1.2
+    thin_bus = {name: bus_first + 0.8 * k for k, name in enumerate([f's{b}' for b in range(5)] + [f'm{b}' for b in range(5)])}
+    x = thin_bus['m4'] + 0.8
+    wide_bus = {}
+    for name, width in [('nb', 0.4)] + [(f'e{b}', up(max(bit_ma[b] / TRACK_MA['metal2-5'], 1.2))) for b in range(5)]:
+        wide_bus[name] = (x, x + width)
+        x += width + SPACE
+    width = math.ceil((max(x, pair_x[-1] + 3.35) + 0.6) / PAIR_PITCH) * PAIR_PITCH
+
+    def local(b):
+        return {'e': 1.6 + sum(e_widths[:4 - b]) + (4 - b) * SPACE + e_widths[4 - b] / 2,
+                's': -2.5 - THIN * b, 'm': -2.5 - THIN * (5 + b)}
+
     for r, y in enumerate(rows):
         for c, x in enumerate(columns):
             bit = ARRAY[r][c]
             if bit == 'd':
                 place(cell, dummy, x, y)
+                box(cell, VIA[1], x - 2.995, y - 3.095, x - 2.805, y - 2.905)
                 continue
-            place(cell, unit, x, y)
-            top = y + slot_y(SLOT_E + bit)
-            via(cell, x - 0.6, y + 1.135, 1, 2, pad=0, enc=(0.05, 0.005))
-            box(cell, METAL[2], x - 0.75, y + 1.035, x - 0.45, max(top + 0.15, y + 1.535))
-            via(cell, x - 0.6, top, 2, 3, **ON_TRACK)
-            nb = y + slot_y(SLOT_NB)
-            via(cell, x - 0.6, y - 1.145, 1, 2, pad=0, enc=(0.05, 0.005))
-            box(cell, METAL[2], x - 0.75, nb - 0.15, x - 0.45, y - 1.045)
-            via(cell, x - 0.6, nb, 2, 3, **ON_TRACK)
-            sx = x + 4.1 + rw / 2
-            s = y + slot_y(SLOT_S + bit)
-            via(cell, sx, y + rl - 0.32, 1, 2, pad=0, enc=(0.05, 0.055))
-            box(cell, METAL[2], sx - 0.15, s - 0.15, sx + 0.15, y + rl - 0.22)
-            via(cell, sx, s, 2, 3, **ON_TRACK)
-        for slot in bus_x:
-            box(cell, METAL[3], TRACK_START, y + slot_y(slot) - 0.15, track_end, y + slot_y(slot) + 0.15)
-            via(cell, bus_x[slot], y + slot_y(slot), 3, 4, **ON_TRACK)
-    array_bottom = rows[-1] - 3.42
-    for x in columns:
-        box(cell, METAL[1], x - 3.03, array_bottom, x - 2.77, rows[0] + 3.78)
-    box(cell, METAL[1], columns[0] - 3.03, rows[0] + 3.78, columns[-1] + 3.15, rows[0] + 4.18)
-    box(cell, METAL[1], columns[0] - 3.03, array_bottom - 0.4, columns[-1] + 3.15, array_bottom)
+            place(cell, switched, x, y)
+            strap(cell, x, y, spec['rw'])
+            box(cell, VIA[1], x - 2.995, y - 3.095, x - 2.805, y - 2.905)
+            offsets = local(bit)
+            via(cell, x, y + 1.13, 1, 2, cols=4, pad=0, enc=(0.05, 0.005))
+            riser(cell, x, y + 1.03, y + offsets['e'] + 0.2, width=0.7)
+            via(cell, x, y + offsets['e'], 2, 3, cols=2, **ON_TRACK)
+            via(cell, x - 0.8, y - 1.145, 1, 2, pad=0, enc=(0.05, 0.005))
+            riser(cell, x - 0.8, y - 2.05, y - 1.045)
+            via(cell, x - 0.8, y - 1.9, 2, 3, **ON_TRACK)
+            drain, gate = x + geo['drain'], x + geo['gate']
+            riser(cell, drain, y + offsets['s'] - 0.15, y + geo['bar'] + 0.4, width=0.29)
+            via(cell, drain, y + offsets['s'], 2, 4, **ON_TRACK)
+            trunk(cell, y + offsets['s'], drain - 0.25, drain + 0.25)
+            riser(cell, gate, y + offsets['m'], y + geo['y0'] - 0.33, width=0.29)
+            via(cell, gate, y + offsets['m'], 2, 4, **ON_TRACK)
+            trunk(cell, y + offsets['m'], gate - 0.25, gate + 0.25)
+        trunk(cell, y - 1.9, TRACK_START, wide_bus['nb'][1])
+        via(cell, sum(wide_bus['nb']) / 2, y - 1.9, 3, 4, **ON_TRACK)
+        for b in range(5):
+            offsets = local(b)
+            x0, x1 = wide_bus[f'e{b}']
+            trunk(cell, y + offsets['e'], TRACK_START, x1, width=e_widths[4 - b])
+            via(cell, (x0 + x1) / 2, y + offsets['e'], 3, 4, *fill(x1 - x0, e_widths[4 - b]), pad=0)
+            for kind in 'sm':
+                trunk(cell, y + offsets[kind], TRACK_START, thin_bus[f'{kind}{b}'] + 0.3, metal=4)
+                via(cell, thin_bus[f'{kind}{b}'], y + offsets[kind], 4, 5, **ON_TRACK)
+    path(f'{tap}_unit_collector', unit, cuts=2)
+    path(f'{tap}_unit_collector_riser', unit, width=0.7)
+    for b in range(5):
+        path(f'{tap}_row_emitter_line_bit{b}', row_ma[b], width=e_widths[4 - b])
+        x0, x1 = wide_bus[f'e{b}']
+        path(f'{tap}_emitter_bus_bit{b}', bit_ma[b], width=x1 - x0)
+        path(f'{tap}_row_to_bus_bit{b}', row_ma[b], cuts=math.prod(fill(x1 - x0, e_widths[4 - b])))
+        path(f'{tap}_bus_to_channel_bit{b}', bit_ma[b], cuts=math.prod(fill(x1 - x0, channel_width[f'e{b}'])))
 
-    # pair channel, and the emitter buses up to it
-    channel_end = max(pair_x[-1] + 3.0, track_end)
-    for name in ['dp', 'dn'] + [f'e{bit}' for bit in range(5)]:
-        y = pair_track(name)
-        box(cell, METAL[3], TRACK_START, y - 0.15, channel_end, y + 0.15)
-    for bit in range(5):
-        x = bus_x[SLOT_E + bit]
-        y = pair_track(f'e{bit}')
-        box(cell, METAL[4], x - 0.4, rows[-1] + slot_y(SLOT_E + bit) - 0.4, x + 0.4, y + 0.4)
-        via(cell, x, y, 3, 4, **ON_TRACK)
+    # emitter buses from the rows up to the pair channel
+    for b in range(5):
+        x0, x1 = wide_bus[f'e{b}']
+        box(cell, METAL[4], x0, rows[-1] + local(b)['e'] - e_widths[4 - b] / 2, x1,
+            channel[f'e{b}'] + channel_width[f'e{b}'] / 2)
+        via(cell, (x0 + x1) / 2, channel[f'e{b}'], 3, 4, *fill(x1 - x0, channel_width[f'e{b}']), pad=0)
+        trunk(cell, channel[f'e{b}'], TRACK_START, max(x1, pair_x[-1] + 1.0), width=channel_width[f'e{b}'])
+    for name in ('dp', 'dn'):
+        trunk(cell, channel[name], TRACK_START, pair_x[-1] + 3.0)
 
-    # switch channel and switches
-    s_track = [array_bottom - 1.1 - 0.6 * bit for bit in range(5)]
-    for bit in range(5):
-        box(cell, METAL[3], TRACK_START, s_track[bit] - 0.15, track_end, s_track[bit] + 0.15)
-        x = bus_x[SLOT_S + bit]
-        box(cell, METAL[4], x - 0.4, s_track[bit] - 0.4, x + 0.4, rows[0] + slot_y(SLOT_S + bit) + 0.4)
-        via(cell, x, s_track[bit], 3, 4, **ON_TRACK)
-    base = s_track[-1] - 0.9 - sw
-    rail = base - 1.4
-    nbias_y = base - 2.2
-    nb_y = base - 2.8
-    edge = base - 3.4
-    box(cell, METAL[1], columns[0] - 3.03, rail - 0.2, columns[-1] + 3.15, rail + 0.2)
-    gates = {}
-    cursor = columns[0] - 3.0
-    for bit in range(5):
-        place(cell, devices[ptap()], cursor, rail - 0.5)
-        cursor += 1.6
-        ng = 2 ** bit
-        place(cell, devices[nmos(sw, 0.13, ng)], cursor, base)
-        fingers = gate_bar(cell, cursor, base, 0.13, ng)
-        strips = mos_bars(cell, cursor, base, sw, 0.13, ng)
-        box(cell, METAL[2], strips[0] - 0.15, rail, strips[0] + 0.15, base + 0.45)
-        via(cell, strips[0], rail, 1, 2, pad=0.29)
-        box(cell, METAL[2], strips[1] - 0.15, base + sw - 0.45, strips[1] + 0.15, s_track[bit] + 0.15)
-        via(cell, strips[1], s_track[bit], 2, 3, **ON_TRACK)
-        gate_x = fingers[-1] + 0.45
-        via(cell, gate_x, base - 0.33, 1, 2, pad=0.29)
-        box(cell, METAL[2], gate_x - 0.15, edge, gate_x + 0.15, base - 0.33)
-        gates[f'm{bit}'] = gate_x
-        cursor += ng * finger_pitch(0.13) + 0.3 + 1.0
-
-        # keep-alive sink, 0.3 um by 2 um
-        place(cell, devices[nmos(0.3, 2.0, 1)], cursor, base)
-        box(cell, METAL[1], cursor + 0.07, rail, cursor + 0.23, base + 0.3)
-        box(cell, METAL[1], cursor + 2.45, base, cursor + 2.61, base + 1.0)
-        strip_via(cell, cursor + 2.53, base + 0.85)
-        box(cell, METAL[2], cursor + 2.38, base + 0.7, cursor + 2.68, s_track[bit] + 0.15)
-        via(cell, cursor + 2.53, s_track[bit], 2, 3, **ON_TRACK)
-        box(cell, POLY, cursor + 0.8, base - 0.48, cursor + 1.9, base - 0.18)
-        box(cell, CONT, cursor + 1.27, base - 0.41, cursor + 1.43, base - 0.25)
-        box(cell, METAL[1], cursor + 1.1, base - 0.48, cursor + 1.6, base - 0.18)
-        via(cell, cursor + 1.35, base - 0.33, 1, 2, pad=0.29)
-        box(cell, METAL[2], cursor + 1.2, nbias_y - 0.15, cursor + 1.5, base - 0.33)
-        via(cell, cursor + 1.35, nbias_y, 2, 3, **ON_TRACK)
-        cursor += 2.68 + 1.0
-
-    # bottom tracks: nbias to every keep-alive gate, nb from the tail bases
-    width = math.ceil((max(channel_end, track_end) + 0.5) / PAIR_PITCH) * PAIR_PITCH
-    box(cell, METAL[3], TRACK_START, nbias_y - 0.15, width - 0.5, nbias_y + 0.15)
-    box(cell, METAL[3], TRACK_START, nb_y - 0.15, width - 0.5, nb_y + 0.15)
-    x = bus_x[SLOT_NB]
-    box(cell, METAL[4], x - 0.4, nb_y - 0.4, x + 0.4, rows[0] + slot_y(SLOT_NB) + 0.4)
+    # keep-alive sinks under the array, switch lines, bias and base lines
+    low = rows[-1] - 2.5 - THIN * 9 - 1.0
+    s_lines = [low - 0.6 * b for b in range(5)]
+    base = s_lines[-1] - 1.6
+    nbias_y, nb_y, edge = base - 1.2, base - 1.8, snap(base - 2.4)
+    if floor is None:
+        return cell, dict(edge=edge)
+    edge = floor
+    for b in range(5):
+        trunk(cell, s_lines[b], TRACK_START, thin_bus[f's{b}'] + 0.3)
+        via(cell, thin_bus[f's{b}'], s_lines[b], 3, 5, **ON_TRACK)
+        trunk(cell, s_lines[b], thin_bus[f's{b}'] - 0.25, thin_bus[f's{b}'] + 0.25, metal=4)
+        x = TRACK_START + 1.0 + 4.2 * b
+        place(cell, devices[nmos(0.3, 2.0, 1)], x, base)
+        box(cell, METAL[1], x + 0.07, base - 0.5, x + 0.23, base + 0.3)
+        box(cell, METAL[1], x + 0.045, base - 0.8, x + 0.255, base - 0.5)
+        box(cell, VIA[1], x + 0.055, base - 0.75, x + 0.245, base - 0.56)
+        box(cell, METAL[1], x + 2.45, base, x + 2.61, base + 1.0)
+        strip_via(cell, x + 2.53, base + 0.85)
+        riser(cell, x + 2.53, base + 0.7, s_lines[b] + 0.15)
+        via(cell, x + 2.53, s_lines[b], 2, 3, **ON_TRACK)
+        box(cell, POLY, x + 0.8, base - 0.48, x + 1.9, base - 0.18)
+        box(cell, CONT, x + 1.27, base - 0.41, x + 1.43, base - 0.25)
+        box(cell, METAL[1], x + 1.1, base - 0.48, x + 1.6, base - 0.18)
+        via(cell, x + 1.35, base - 0.33, 1, 2, pad=0.29)
+        riser(cell, x + 1.35, nbias_y - 0.15, base - 0.33)
+        via(cell, x + 1.35, nbias_y, 2, 3, **ON_TRACK)
+        riser(cell, thin_bus[f'm{b}'], edge, rows[0] - 2.5 - THIN * (5 + b) + 0.2, metal=5, width=0.4)
+        riser(cell, thin_bus[f's{b}'], s_lines[b] - 0.2, rows[0] - 2.5 - THIN * b + 0.2, metal=5, width=0.4)
+    trunk(cell, nbias_y, TRACK_START, width - 0.5)
+    trunk(cell, nb_y, TRACK_START, width - 0.5)
+    x = sum(wide_bus['nb']) / 2
+    riser(cell, x, nb_y - 0.2, rows[0] - 1.7, metal=4, width=0.4)
     via(cell, x, nb_y, 3, 4, **ON_TRACK)
 
-    # gnd: the pair row's, the array's and the switches' rails joined on Metal4
-    gx = 0.6
-    box(cell, METAL[4], gx - 0.4, rail - 0.2, gx + 0.4, -3.5)
-    for y in (-3.7, rows[0] + 3.98, array_bottom - 0.2, rail):
-        via(cell, gx, y, 1, 4, pad=0.8)
+    # ground plane on Metal2 over the array down to the tap's edge, around every other net
+    plane_top = snap(channel_low - 0.3)
+    gnd_column = gdstk.rectangle((0, plane_top), (1.0, -3.5))
+    box(cell, VIA[1], 0.505, -3.795, 0.695, -3.605)
+    box(cell, METAL[1], 0.2, -3.9, 1.0, -3.5)
+    region = [gdstk.rectangle((0, edge), (width, plane_top)), gnd_column]
+    others = cell.get_polygons(layer=METAL[2][0], datatype=METAL[2][1])
+    keep_out = gdstk.offset(gdstk.offset(others, 0.41, join='miter'), -0.11, join='miter')
+    slits = [snap(columns[c] - 2.2) for c in range(1, 8, 2)]
+    slits += [snap(bus_first - 0.6 + 20 * k) for k in range(int((width - bus_first) // 20) + 1)]
+    keep_out += [gdstk.rectangle((x - 0.2, edge - 1), (x + 0.2, plane_top + 1)) for x in slits]
+    plane = gdstk.boolean(region, keep_out, 'not')
+    plane = gdstk.offset(gdstk.offset(plane, -0.11, join='miter'), 0.11, join='miter')
+    plane = [gdstk.Polygon([(snap(px), snap(py)) for px, py in polygon.points], *METAL[2]) for polygon in plane]
+    cell.add(*plane)
 
-    ports = dict(width=width, edge=edge, rail=rail, gates=gates, nbias=nbias_y, nb=nb_y,
-                 dp=pair_track('dp'), dn=pair_track('dn'), near=near, far=far)
+    # drop from the top row's units to the edge through the plane, as a ladder of slices
+    drop, step = 0.0, 0.25
+    entry = [y + geo['y0'] + spec['ws'] / 2 for y in rows]
+    y = edge
+    while y < entry[0]:
+        strip = gdstk.rectangle((-1, y), (width + 1, y + 0.01))
+        across = sum(p.area() for p in gdstk.boolean(plane, strip, 'and')) / 0.01
+        above = sum(unit * sum(1 for bit in ARRAY[r] if bit != 'd') for r in range(4) if entry[r] > y)
+        drop += above * SHEET_OHM['metal2-5'] * step / across
+        y += step
+    cuts = source_cuts(tap)
+    strap_drop = unit * SHEET_OHM['metal1'] * 3.8 / 1.61
+    drain_drop = unit * SHEET_OHM['metal1'] * (geo['strips'][1] - 4.1 - spec['rw'] / 2) / 0.8
+    cut_drop = unit * CUT_OHM['via'] / cuts
+    path(f'{tap}_unit_strap', unit, width=1.61, metal='metal1', drop=strap_drop)
+    path(f'{tap}_unit_drain', unit, width=0.8, metal='metal1', drop=drain_drop)
+    path(f'{tap}_unit_source', unit, cuts=cuts, drop=cut_drop)
+    path(f'{tap}_plane', unit * 31, drop=drop)
+    path(f'{tap}_unit_to_rail', unit, drop=strap_drop + drain_drop + cut_drop + drop)
+
+    ports = dict(width=width, edge=edge, gates={f'm{b}': thin_bus[f'm{b}'] for b in range(5)},
+                 nbias=nbias_y, nb=nb_y, dp=channel['dp'], dn=channel['dn'])
     return cell, ports
-
 
 # ----------------------------------------------------------------------------
 # Tail references and the cascode gate stack
@@ -429,14 +591,6 @@ REFS = {
     'b': dict(tap='12ma', units=12, rcw=1.0, rcl=7.13, sww=6.0),
     'c': dict(tap='20ma', units=20, rcw=1.0, rcl=4.17, sww=10.0),
 }
-
-
-def trunk(cell, y, x0, x1):
-    box(cell, METAL[3], x0, y - 0.15, x1, y + 0.15)
-
-
-def riser(cell, x, y0, y1, metal=2, width=0.3):
-    box(cell, METAL[metal], x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
 
 def ref_cell(name, kit, devices):
@@ -496,7 +650,7 @@ def ref_cell(name, kit, devices):
     # middle row: replica unit, base helper (turned over) and resistors
     mid = 20.0
     unit_x, helper_x = 5.0, 15.5
-    place(cell, tail_unit(f'unit_{spec["tap"]}', kit, devices, rw, rl), unit_x, mid)
+    place(cell, unit_cell(f'replica_{spec["tap"]}', spec['tap'], kit, devices, 'replica'), unit_x, mid)
     place(cell, kit['npn13G2'], helper_x, mid, mirror=True)
     for i in range(13):
         cy = mid - 3.3 + 0.5 * i
@@ -678,6 +832,7 @@ def stack_cell(kit, devices):
 # Driver
 # ----------------------------------------------------------------------------
 
+
 # Taps left to right: (index in the netlist, tap, half). The top half is drawn
 # turned over, so that both rows of pairs face the collector lines between them.
 ORDER = [(0, '6ma', 'top'), (1, '20ma', 'top'), (2, '12ma', 'top'),
@@ -689,15 +844,21 @@ TERM_L = 77.36
 LINES = {'nbias': -1.5, 'nba': -2.7, 'nbb': -3.9, 'nbc': -5.1, 'ncg': -6.3, 'vdd': -7.5}
 OUTER = {'top': ['nbias', 'nba', 'nbb', 'nbc'], 'bottom': ['nbias', 'nba', 'ncg', 'vdd']}
 REF_NET = {'6ma': 'nba', '12ma': 'nbb', '20ma': 'nbc'}
+RAIL = 14.0                      # gnd rail on Metal2 under each row of taps
+STRAP_GND, STRAP_VCC = (-61.4, -47.4), (-64.5, -62.0)
 
 
 def build(kit, devices):
     made.clear()
+    paths.clear()
     top = gdstk.Cell('tx_driver')
-    taps = {}
-    for tap in TAPS:
-        for near in ('txn', 'txp'):
-            taps[tap, near] = tap_cell(tap, near, kit, devices)
+    floors = {}
+    for index, tap, half in ORDER:
+        edge = tap_cell(tap, 'txn' if half == 'top' else 'txp', kit, devices)[1]['edge']
+        floors[half] = min(floors.get(half, 0.0), edge)
+    made.clear()
+    taps = {(tap, near): tap_cell(tap, near, kit, devices, floors[half])
+            for index, tap, half in ORDER for near in ['txn' if half == 'top' else 'txp']}
 
     def ay(half, y):
         return y - CENTRE if half == 'bottom' else CENTRE - y
@@ -706,24 +867,21 @@ def build(kit, devices):
         box(top, METAL[metal], x0, ay(half, y0), x1, ay(half, y1))
 
     # taps and the ends of each half
-    ends = {'top': 0.0, 'bottom': 0.0}
-    edges = {'top': 0.0, 'bottom': 0.0}
-    placed = []
+    ends, edges, placed = {'top': 0.0, 'bottom': 0.0}, {'top': 0.0, 'bottom': 0.0}, []
     for index, tap, half in ORDER:
-        near = 'txn' if half == 'top' else 'txp'
-        cell, ports = taps[tap, near]
-        x = ends[half]
-        place(top, cell, x, ay(half, 0), mirror=(half == 'top'))
-        placed.append((index, tap, half, x, ports))
+        cell, ports = taps[tap, 'txn' if half == 'top' else 'txp']
+        place(top, cell, ends[half], ay(half, 0), mirror=(half == 'top'))
+        placed.append((index, tap, half, ends[half], ports))
         ends[half] += ports['width']
         edges[half] = min(edges[half], ports['edge'])
 
     # reference a sits right of the bottom taps, on the bottom lines
     ax = ends['bottom'] + 8.7
-    ay_a = ay('bottom', edges['bottom']) + 0.5
+    vcc_top = TERM_Y + TERM_L + 0.2 + 0.9
+    ay_a = max(ay('bottom', edges['bottom']) + 0.5, -vcc_top - 7.54)
     reach = {'top': ends['top'], 'bottom': ax + 53.0 + 6.0}
 
-    # outer channel of each half: bias lines, gnd on Metal5, vcc on TopMetal1
+    # outer channel of each half: bias lines over the gnd rail, vcc on TopMetal1
     outer = {}
     for half in ('top', 'bottom'):
         lines = {}
@@ -731,21 +889,22 @@ def build(kit, devices):
             lines[net] = edges[half] - 0.7 - 0.6 * j
             rect(half, 3, LINES['vdd'] - 0.5, lines[net] - 0.15, reach[half], lines[net] + 0.15)
             via(top, LINES[net], ay(half, lines[net]), 3, 4, **ON_TRACK)
-        lines['gnd'] = edges[half] - 0.7 - 0.6 * len(OUTER[half]) - 1.5
-        box(top, METAL[5], -61.4, ay(half, lines['gnd'] - 1.0), reach[half], ay(half, lines['gnd'] + 1.0))
         outer[half] = lines
-    vcc_top = TERM_Y + TERM_L + 0.2 + 0.9
+        rail_end = ends[half] if half == 'top' else ax + 1.0
+        rect(half, 2, STRAP_GND[0], edges[half], rail_end, edges[half] - RAIL)
+        cuts = via(top, sum(STRAP_GND) / 2, ay(half, edges[half] - RAIL / 2), 2, 5, cols=28, rows=28, pad=0)
+    rail_ma = PRESET_MA * HOT
+    path('gnd_rail', rail_ma, width=RAIL)
+    path('gnd_rail_to_strap', rail_ma, cuts=cuts)
+    path('gnd_strap', rail_ma, width=STRAP_GND[1] - STRAP_GND[0])
     vcc_bottom = -vcc_top
-    right_end = max(ends.values()) + 4.0
+    right_end = max(max(ends.values()), ax + 53.0 + 8.0) + 4.0
     box(top, METAL[6], -64.5, vcc_top - 5.0, right_end + 10.0, vcc_top)
     box(top, METAL[6], -64.5, vcc_bottom, right_end + 10.0, vcc_bottom + 5.0)
 
-    # each tap: gnd column down to the gnd line, nb and nbias stubs to their lines
+    # each tap: nb and nbias stubs to their lines
     for index, tap, half, x, ports in placed:
         lines = outer[half]
-        rail = ports['rail']
-        rect(half, 4, x + 0.2, lines['gnd'], x + 1.0, rail)
-        via(top, x + 0.6, ay(half, lines['gnd']), 4, 5, cols=2, rows=2)
         for stub, net, y in ((1.8, REF_NET[tap], ports['nb']), (2.5, 'nbias', ports['nbias'])):
             rect(half, 4, x + stub - 0.2, lines[net] - 0.2, x + stub + 0.2, y + 0.2)
             via(top, x + stub, ay(half, y), 3, 4, **ON_TRACK)
@@ -757,21 +916,28 @@ def build(kit, devices):
     for net, x in LINES.items():
         box(top, METAL[4], x - 0.4, low, x + 0.4, high)
 
-    # collector lines and termination
+    # collector lines on TopMetal1, and the termination with two rows of cuts at each end
+    line_ma, term_ma = PRESET_MA * HOT, PRESET_MA * HOT * TERM_SHARE
     for y in (TXN_Y, TXP_Y):
-        box(top, METAL[5], 0.0, y - 1.5, right_end + 10.0, y + 1.5)
+        box(top, METAL[6], 0.0, y - 1.5, right_end + 10.0, y + 1.5)
+    path('collector_line', line_ma, width=3.0, metal='topmetal1')
     term = devices[variant('rsil_term', 'rsil', w='10u', l=f'{TERM_L:g}u')]
     place(top, term, right_end, TERM_Y)
     place(top, term, right_end, -TERM_Y, mirror=True)
     for sign in (1, -1):
-        via(top, right_end + 5.0, sign * (TERM_Y - 0.2), 1, 5, cols=20)
-        via(top, right_end + 5.0, sign * (TERM_Y + TERM_L + 0.2), 1, 5, cols=20)
-        via(top, right_end + 5.0, sign * (TERM_Y + TERM_L + 0.2), 5, 6, cols=8)
+        for head, outward in ((TERM_Y - 0.2, -0.205), (TERM_Y + TERM_L + 0.2, 0.205)):
+            y = sign * (head + outward)
+            cuts = via(top, right_end + 5.0, y, 1, 5, cols=23, rows=2)
+            top_cuts = via(top, right_end + 5.0, y, 5, 6, cols=10, rows=2)
+    path('termination', term_ma, cuts=cuts)
+    path('termination_head', term_ma / 2, width=array(0.19, 0.22, 23) + 0.1, metal='metal1')
+    path('termination_topvia1', term_ma, cuts=top_cuts, kind='topvia1')
 
     # references b and c and the stack on the left, reference a in the bottom half
-    strap_gnd, strap_vcc = (-61.4, -60.4), (-64.5, -62.0)
-    box(top, METAL[5], strap_gnd[0], vcc_bottom + 5.0, strap_gnd[1], vcc_top - 5.0)
-    box(top, METAL[6], strap_vcc[0], vcc_bottom, strap_vcc[1], vcc_top)
+    low_rail = ay('bottom', edges['bottom'] - RAIL)
+    high_rail = ay('top', edges['top'] - RAIL)
+    box(top, METAL[5], STRAP_GND[0], low_rail, STRAP_GND[1], high_rail)
+    box(top, METAL[6], STRAP_VCC[0], vcc_bottom, STRAP_VCC[1], vcc_top)
     left = -61.5
     blocks = []
     for name, y in (('c', 31.4), ('b', -18.0)):
@@ -799,7 +965,7 @@ def build(kit, devices):
     via(top, left - 1.8, -34.0 + stack_ports['vcc'], 3, 6)
     via(top, left + 0.6, -34.0 + stack_ports['gnd'], 1, 5, pad=0.8)
 
-    # reference a: bottom trunks and nb down to the bottom lines, vcc up a strap
+    # reference a: bottom trunks and nb down to the bottom lines, vcc up a strap, gnd down to the rail
     lines = outer['bottom']
     right = ax + ports_a['width']
     for j, (net, target) in enumerate((('vdd', 'vdd'), ('ncg', 'ncg'), ('nbias', 'nbias'), ('nb', 'nba'))):
@@ -813,28 +979,29 @@ def build(kit, devices):
     box(top, METAL[3], right, y - 0.15, right + 6.2, y + 0.15)
     via(top, right + 5.8, y, 3, 6)
     box(top, METAL[6], right + 5.0, vcc_bottom + 5.0, right + 6.64, y + 0.82)
-    box(top, METAL[4], ax + 0.2, ay('bottom', lines['gnd']), ax + 1.0, ay_a + ports_a['gnd'])
-    via(top, ax + 0.6, ay('bottom', lines['gnd']), 4, 5, cols=2, rows=2)
+    rail_y = ay('bottom', edges['bottom'] - RAIL / 2)
+    box(top, METAL[4], ax + 0.2, rail_y, ax + 1.0, ay_a + ports_a['gnd'])
+    via(top, ax + 0.6, rail_y, 2, 4, rows=4)
 
     # decoupling, two 75 um cells beside the straps
     decap = devices[variant('cmim_75x75', 'cmim', w='75u', l='75u')]
     for y in (1.0, -76.0):
         place(top, decap, -141.5, y)
-        box(top, METAL[5], -66.6, y + 10.0, strap_gnd[1], y + 14.0)
-        box(top, METAL[6], -67.0, y + 30.0, strap_vcc[1], y + 34.0)
+        box(top, METAL[5], -66.6, y + 10.0, STRAP_GND[1], y + 14.0)
+        box(top, METAL[6], -67.0, y + 30.0, STRAP_VCC[1], y + 34.0)
 
     # ports
-    names = {}
     for index, tap, half, x, ports in placed:
-        for net, y in (('dp', ports['dp']), ('dn', ports['dn'])):
-            label(top, 3, f'd{index}{net[1]}', x + 1.35, ay(half, y) - 0.15, x + 1.55, ay(half, y) + 0.15)
+        for net in ('dp', 'dn'):
+            y = ay(half, ports[net])
+            label(top, 3, f'd{index}{net[1]}', x + 1.35, y - 0.15, x + 1.55, y + 0.15)
         for bit, gx in ports['gates'].items():
             y0, y1 = ay(half, ports['edge']), ay(half, ports['edge'] + 0.3)
-            label(top, 2, f'm{index}_{bit[1]}', x + gx - 0.15, min(y0, y1), x + gx + 0.15, max(y0, y1))
-    label(top, 5, 'txp', right_end + 8.0, TXP_Y - 1.0, right_end + 9.5, TXP_Y + 1.0)
-    label(top, 5, 'txn', right_end + 8.0, TXN_Y - 1.0, right_end + 9.5, TXN_Y + 1.0)
+            label(top, 5, f'm{index}_{bit[1]}', x + gx - 0.2, min(y0, y1), x + gx + 0.2, max(y0, y1))
+    label(top, 6, 'txp', right_end + 8.0, TXP_Y - 1.0, right_end + 9.5, TXP_Y + 1.0)
+    label(top, 6, 'txn', right_end + 8.0, TXN_Y - 1.0, right_end + 9.5, TXN_Y + 1.0)
     label(top, 6, 'vcc', 0.0, vcc_top - 4.0, 3.0, vcc_top - 1.0)
-    label(top, 5, 'gnd', 0.0, ay('bottom', outer['bottom']['gnd']) - 0.8, 3.0, ay('bottom', outer['bottom']['gnd']) + 0.8)
+    label(top, 2, 'gnd', 0.0, low_rail + 1.0, 3.0, low_rail + 3.0)
     label(top, 4, 'vdd', LINES['vdd'] - 0.3, low + 0.5, LINES['vdd'] + 0.3, low + 1.5)
     label(top, 4, 'nbias', LINES['nbias'] - 0.3, low + 0.5, LINES['nbias'] + 0.3, low + 1.5)
     return top
@@ -850,6 +1017,9 @@ def main():
     out = os.path.join(BUILD, 'tx_driver.gds')
     library.write_gds(out)
     (x0, y0), (x1, y1) = top.bounding_box()
+    figures = path_figures()
+    open(os.path.join(BUILD, 'tx_driver_paths.txt'), 'w').write('\n'.join(figures) + '\n')
+    print('\n'.join(figures))
     print(f'tx_driver: wrote {out}, {x1 - x0:.1f} um by {y1 - y0:.1f} um')
 
 
