@@ -152,6 +152,7 @@ def path_figures():
         f'largest_ma_per_um_metal2_5 = {largest(lambda e: e["metal"] == "metal2-5", "width"):.3f}',
         f'largest_ma_per_um_topmetal1 = {largest(lambda e: e["metal"] == "topmetal1", "width"):.3f}',
         f'largest_drop_mv = {max(e["drop"] for e in paths if e["name"].endswith("unit_to_rail")):.3f}',
+        f'switch_width_um = {sum(31 * TAPS[tap]["ws"] * TAPS[tap]["ng"] for index, tap, half in ORDER):.2f}',
     ]
     return lines
 
@@ -605,7 +606,8 @@ def ref_cell(name, kit, devices):
     vdd_y, ncg_y, nbias_y, rail = 0.6, 1.2, 1.8, 2.8
     for y in (vdd_y, ncg_y, nbias_y):
         trunk(cell, y, TRACK_START, width)
-    box(cell, METAL[1], 0.2, rail - 0.2, 31.4, rail + 0.2)
+    box(cell, METAL[1], 0.2, rail - 0.5, 31.4, rail + 0.5)
+    box(cell, METAL[4], 0.2, rail - 0.4, 31.4, rail + 0.4)
     for x in (1.3, 29.2):
         place(cell, devices[ptap()], x, rail - 0.5)
 
@@ -622,9 +624,10 @@ def ref_cell(name, kit, devices):
     s_helper = mos_bars(cell, helper, base, 10, 0.5, 1)
     f_switch = gate_bar(cell, switch, base, 0.13, 1)
     s_switch = mos_bars(cell, switch, base, sww, 0.13, 1)
-    for strips in (s_mirror, s_helper, s_switch):
-        riser(cell, strips[0], rail, base + 0.45)
-        via(cell, strips[0], rail, 1, 2, pad=0.29)
+    for strips in (s_mirror[0:-1:2], s_helper[:1], s_switch[:1]):
+        for sx in strips:
+            riser(cell, sx, rail, base + 0.45)
+            via(cell, sx, rail, 1, 4, rows=2, pad=0.29)
     for fingers, y in ((f_mirror, nbias_y), (f_cascode, ncg_y), (f_helper, nbias_y), (f_switch, vdd_y)):
         x = fingers[-1] + 0.45
         via(cell, x, base - 0.33, 1, 2, pad=0.29)
@@ -845,7 +848,8 @@ LINES = {'nbias': -1.5, 'nba': -2.7, 'nbb': -3.9, 'nbc': -5.1, 'ncg': -6.3, 'vdd
 OUTER = {'top': ['nbias', 'nba', 'nbb', 'nbc'], 'bottom': ['nbias', 'nba', 'ncg', 'vdd']}
 REF_NET = {'6ma': 'nba', '12ma': 'nbb', '20ma': 'nbc'}
 RAIL = 14.0                      # gnd rail on Metal2 under each row of taps
-STRAP_GND, STRAP_VCC = (-61.4, -47.4), (-64.5, -62.0)
+STRAP_GND, STRAP_VCC = (-61.4, -33.4), (-64.5, -62.0)
+TOP_RAIL = 52.0                  # TopMetal1 rail beyond each Metal2 rail, slit along its middle
 
 
 def build(kit, devices):
@@ -882,7 +886,7 @@ def build(kit, devices):
     reach = {'top': ends['top'], 'bottom': ax + 53.0 + 6.0}
 
     # outer channel of each half: bias lines over the gnd rail, vcc on TopMetal1
-    outer = {}
+    outer, depth = {}, {}
     for half in ('top', 'bottom'):
         lines = {}
         for j, net in enumerate(OUTER[half]):
@@ -890,12 +894,36 @@ def build(kit, devices):
             rect(half, 3, LINES['vdd'] - 0.5, lines[net] - 0.15, reach[half], lines[net] + 0.15)
             via(top, LINES[net], ay(half, lines[net]), 3, 4, **ON_TRACK)
         outer[half] = lines
+
+        # Metal2 rail deep enough to meet the TopMetal1 rail, which starts clear of the vcc plate
+        near, band, x0 = CENTRE - vcc_top - 1.7, (TOP_RAIL - 2.0) / 2, STRAP_VCC[1] + 2.0
+        stack = min(edges[half] - 9.0, near - 5.5)
+        depth[half] = max(RAIL, edges[half] - stack + 5.0)
         rail_end = ends[half] if half == 'top' else ax + 1.0
-        rect(half, 2, STRAP_GND[0], edges[half], rail_end, edges[half] - RAIL)
+        rect(half, 2, STRAP_GND[0], edges[half], rail_end, edges[half] - depth[half])
         cuts = via(top, sum(STRAP_GND) / 2, ay(half, edges[half] - RAIL / 2), 2, 5, cols=28, rows=28, pad=0)
+
+        # TopMetal1 over the rail in two bands bridged every 25 um, so that no part is 30 um wide
+        rect(half, 6, x0, near, rail_end, near - band)
+        rect(half, 6, x0, near - band - 2.0, rail_end, near - TOP_RAIL)
+        for k in range(int((rail_end - x0) // 25)):
+            rect(half, 6, x0 + 25 * k, near - band, x0 + 25 * k + 5, near - band - 2.0)
+        stack_y = ay(half, stack)
+        top_cuts = via(top, sum(STRAP_GND) / 2, stack_y, 5, 6, cols=30, rows=10, pad=0)
+        chunks = [7.0 + 14 * k for k in range(int((rail_end - 12.0) // 14) + 1)]
+        for x in chunks:
+            stack_cuts = via(top, x, stack_y, 2, 5, cols=20, rows=19, pad=0)
+            chunk_top = via(top, x, stack_y, 5, 6, cols=11, rows=10, pad=0)
+        if half == 'top':
+            main = [(x, x + ports['width']) for index, tap, _, x, ports in placed if tap == '20ma'][0]
+            under_main = sum(1 for x in chunks if main[0] <= x <= main[1])
     rail_ma = PRESET_MA * HOT
     path('gnd_rail', rail_ma, width=RAIL)
     path('gnd_rail_to_strap', rail_ma, cuts=cuts)
+    path('gnd_rail_topmetal1', rail_ma, width=TOP_RAIL - 2.0, metal='topmetal1')
+    path('gnd_rail_stacks_main', unit_ma('20ma') * 31, cuts=stack_cuts * under_main)
+    path('gnd_rail_topvia1_main', unit_ma('20ma') * 31, cuts=chunk_top * under_main, kind='topvia1')
+    path('gnd_rail_topvia1_strap', rail_ma, cuts=top_cuts, kind='topvia1')
     path('gnd_strap', rail_ma, width=STRAP_GND[1] - STRAP_GND[0])
     vcc_bottom = -vcc_top
     right_end = max(max(ends.values()), ax + 53.0 + 8.0) + 4.0
@@ -934,18 +962,21 @@ def build(kit, devices):
     path('termination_topvia1', term_ma, cuts=top_cuts, kind='topvia1')
 
     # references b and c and the stack on the left, reference a in the bottom half
-    low_rail = ay('bottom', edges['bottom'] - RAIL)
-    high_rail = ay('top', edges['top'] - RAIL)
+    low_rail = ay('bottom', edges['bottom'] - depth['bottom'])
+    high_rail = ay('top', edges['top'] - depth['top'])
     box(top, METAL[5], STRAP_GND[0], low_rail, STRAP_GND[1], high_rail)
     box(top, METAL[6], STRAP_VCC[0], vcc_bottom, STRAP_VCC[1], vcc_top)
     left = -61.5
     blocks = []
-    for name, y in (('c', 31.4), ('b', -18.0)):
+    # reference c is turned over, so that its gnd rail faces the top rail, where the gnd port
+    # is, and its capacitor stays clear of the vcc plate
+    for name, y, sign in (('c', 70.0, -1), ('b', -28.0, 1)):
         cell, ports = ref_cell(name, kit, devices)
-        place(top, cell, left, y)
-        blocks.append((cell, ports, left, y, name))
+        place(top, cell, left, y, mirror=(sign < 0))
+        blocks.append((cell, {key: sign * value if key not in ('width', 'height') else value
+                              for key, value in ports.items()}, left, y, name))
     stack, stack_ports = stack_cell(kit, devices)
-    place(top, stack, left, -34.0)
+    place(top, stack, left, -44.0)
     ref_a, ports_a = ref_cell('a', kit, devices)
     place(top, ref_a, ax, ay_a)
 
@@ -958,12 +989,12 @@ def build(kit, devices):
         y = y0 + ports['vcc']
         box(top, METAL[3], x0 - 2.5, y - 0.15, x0 + 1.3, y + 0.15)
         via(top, x0 - 1.8, y, 3, 6)
-        via(top, x0 + 0.6, y0 + ports['gnd'], 4, 5, cols=2, rows=2)
-    y = -34.0 + stack_ports['ncg']
+        via(top, x0 + 14.1, y0 + ports['gnd'], 4, 5, cols=fit(27.6), rows=2, pad=0)
+    y = -44.0 + stack_ports['ncg']
     box(top, METAL[3], left + stack_ports['width'], y - 0.15, LINES['ncg'] + 0.4, y + 0.15)
     via(top, LINES['ncg'], y, 3, 4, **ON_TRACK)
-    via(top, left - 1.8, -34.0 + stack_ports['vcc'], 3, 6)
-    via(top, left + 0.6, -34.0 + stack_ports['gnd'], 1, 5, pad=0.8)
+    via(top, left - 1.8, -44.0 + stack_ports['vcc'], 3, 6)
+    via(top, left + 0.6, -44.0 + stack_ports['gnd'], 1, 5, pad=0.8)
 
     # reference a: bottom trunks and nb down to the bottom lines, vcc up a strap, gnd down to the rail
     lines = outer['bottom']
@@ -980,8 +1011,8 @@ def build(kit, devices):
     via(top, right + 5.8, y, 3, 6)
     box(top, METAL[6], right + 5.0, vcc_bottom + 5.0, right + 6.64, y + 0.82)
     rail_y = ay('bottom', edges['bottom'] - RAIL / 2)
-    box(top, METAL[4], ax + 0.2, rail_y, ax + 1.0, ay_a + ports_a['gnd'])
-    via(top, ax + 0.6, rail_y, 2, 4, rows=4)
+    box(top, METAL[4], ax + 0.2, rail_y, ax + 3.0, ay_a + ports_a['gnd'] + 0.4)
+    via(top, ax + 1.6, rail_y, 2, 4, cols=5, rows=8, pad=0)
 
     # decoupling, two 75 um cells beside the straps
     decap = devices[variant('cmim_75x75', 'cmim', w='75u', l='75u')]
@@ -1001,7 +1032,8 @@ def build(kit, devices):
     label(top, 6, 'txp', right_end + 8.0, TXP_Y - 1.0, right_end + 9.5, TXP_Y + 1.0)
     label(top, 6, 'txn', right_end + 8.0, TXN_Y - 1.0, right_end + 9.5, TXN_Y + 1.0)
     label(top, 6, 'vcc', 0.0, vcc_top - 4.0, 3.0, vcc_top - 1.0)
-    label(top, 2, 'gnd', 0.0, low_rail + 1.0, 3.0, low_rail + 3.0)
+    y = ay('top', edges['top'] - RAIL / 2)
+    label(top, 5, 'gnd', sum(STRAP_GND) / 2 - 1.0, y - 1.0, sum(STRAP_GND) / 2 + 1.0, y + 1.0)
     label(top, 4, 'vdd', LINES['vdd'] - 0.3, low + 0.5, LINES['vdd'] + 0.3, low + 1.5)
     label(top, 4, 'nbias', LINES['nbias'] - 0.3, low + 0.5, LINES['nbias'] + 0.3, low + 1.5)
     return top
