@@ -506,11 +506,11 @@ The predriver now swings at most 0.3356 V at fast against 0.345 V. The swings at
 
 ## 14 Drawn driver
 
-The driver is drawn by layout/tx_driver.py with gdstk (`make layout`). The npn13G2 devices are the kit's fixed cell from sg13g2_pr.gds, and every resistor, capacitor and MOS device is a kit PCell made in KLayout by layout/devices.py. The six taps sit in two rows of three, the top row turned over, so that both rows of pairs face the two collector lines between them (txn above, txp below, Metal5, 3 um wide and 3.5 um apart). A pair connects to its near line, or steps over it on Metal4 to the far one. The top row holds the pre-cursor, main and first post-cursor taps, and its near line is txn, while the bottom row holds the other post-cursors with txp near, so each line is near one row and far from the other. Each tap has its pairs in one row at a 6.3 um pitch (neighbours share one side of the substrate ring), the input and emitter tracks below them on Metal3, the 4 by 8 array of tail units, and the switches and keep-alive sinks at its outer edge. Bit 4 takes the even squares of the array, and bits 3, 2 and 1 take pairs of odd squares turned 180 degrees about the centre, so all share the array's centroid. Bit 0 and the dummy unit take the pair nearest the centre, which moves the centroid of bits 0 to 3 by 1/15 of the dummy's offset, about 0.24 um by 0.3 um. The termination resistors sit at the right end of the lines, the decoupling capacitors and the references of the 12 and 20 mA taps with the cascode stack at the left end, and the 6 mA reference beside the bottom row. The drawn area is 509.1 um by 161.9 um, 82,430 um² (`signoff run signoff/tx_driver.toml --only drc,lvs,pex`).
+The driver is drawn by layout/tx_driver.py with gdstk (`make layout`). The npn13G2 devices are the kit's fixed cell from sg13g2_pr.gds, and every resistor, capacitor and MOS device is a kit PCell made in KLayout by layout/devices.py. The six taps sit in two rows of three, the top row turned over, so that both rows of pairs face the two collector lines between them (txn above, txp below, TopMetal1, 3 um wide and 3.5 um apart). Each pair reaches its line on a Metal4 stub and a Metal5 and TopVia1 stack, the stubs to txn 0.75 um right of the pair and those to txp 0.75 um left, so that stubs of the two rows that meet in the channel are on the same net. The top row holds the pre-cursor, main and first post-cursor taps, and its near line is txn, while the bottom row holds the other post-cursors with txp near. Each tap has its pairs in one row at a 6.3 um pitch (neighbours share one side of the substrate ring), the input and emitter lines below them on Metal3, and the 4 by 8 array of tail units. Every tail unit carries its own share of its bit's switch (its tap's 3, 6 or 10 um per unit) beside its resistor, with the resistor's far end joined to the share's drains on Metal1 and the share's sources cut straight into a Metal2 ground plane that covers the array and runs down to the tap's edge. The s lines of each bit then carry only the keep-alive current and the units' mismatch, and the unit's current never leaves the unit before the plane. Bit 4 takes the even squares of the array, and bits 3, 2 and 1 take pairs of odd squares turned 180 degrees about the centre, so all share the array's centroid. Bit 0 and the dummy unit take the pair nearest the centre, which moves the centroid of bits 0 to 3 by 1/15 of the dummy's offset. Below each row of taps a Metal2 rail takes the planes, and a TopMetal1 rail of two 25 um bands over it carries their current to a 28 um Metal5 strap at the left end, where the gnd port is. The termination resistors sit at the right end of the lines, the decoupling capacitors and the references of the 12 and 20 mA taps with the cascode stack at the left end (the 20 mA reference turned over, its gnd rail facing the top rail), and the 6 mA reference beside the bottom row. The drawn area is 566.2 um by 269.3 um, 152,480 um² (`signoff run signoff/tx_driver.toml --only drc,lvs,pex` on revision ced1b0b), against 82,430 um² for the first drawing. Section 19 gives the current paths.
 
 **Pairs of Nx = 1 cells.** The kit's fixed npn13G2 cell has one emitter, so the pairs that the netlist gave Nx = 2, 3 or 5 are now that many Nx = 1 cells in parallel (m in the netlist), each at the same current as before per emitter. Their fT figures are read from the Nx = 1 rows of npn13g2_ft.txt.
 
-**Extracted loads.** Magic gives txp 101.6 fF, 48.4 fF of it to ground and 33.3 fF to txn, against the 20 fF wire estimate of the schematic. With the lines 1.5 um apart the coupling to txn was 39.4 fF. The main tap's input d1p carries 37.4 fF, and its emitter nodes couple mostly to each other (84.6 fF from bit 4 to bit 3), which move together. These figures come from the netlist that `signoff extract signoff/tx_driver.toml tx_driver` writes.
+**Extracted loads.** Magic gives txp 101.6 fF, 48.4 fF of it to ground and 33.3 fF to txn, against the 20 fF wire estimate of the schematic. With the lines 1.5 um apart the coupling to txn was 39.4 fF. The main tap's input d1p carries 37.4 fF, and its emitter nodes couple mostly to each other (84.6 fF from bit 4 to bit 3), which move together. These figures come from the netlist of the first drawing (revision f75be4f) that `signoff extract signoff/tx_driver.toml tx_driver` wrote, and the collector lines have since moved to TopMetal1.
 
 **Benches on the extracted driver.** The lane at the slow corner, the binding case of the long-channel eye, gives 0 errors in 136 bits, 217.41 mV and 0.8665 UI of eye, 47.72 pJ/bit and 10.1 % between model and transistors on the extracted driver, against 225.8 mV and 0.874 UI on the schematic (`make lane CORNER=slow`). The short-channel eye at fast is 676.14 mV (677.7 mV on the schematic, `make driver CHANNEL=short CORNER=fast`), the launch swing at slow 1184.8 mVppd (`make driver CHANNEL=none CORNER=slow`), and the driver alone swings 1190.8 mVppd at slow (`make txdrv CORNER=slow`).
 
@@ -594,11 +594,68 @@ Every row of the model is printed by the link model at the end of the model benc
 
 The lane bench was run at typical on the long channel with the bench's ck5g sources delayed against ck2g5 by -50 to +50 ps (`make sweep SWEEP=skew`, 7 points, extracted driver). Every point checked 136 bits with 0 errors and an eye of 206.1 to 207.4 mV, so the single-edge capture of R1 holds the data over the whole range. The retime margins move one for one with the skew, setup from 77.2 ps at -50 ps to 177.5 ps at +50 ps and hold from 121.4 ps to 21.3 ps, and their sum stays at 198.6 to 198.7 ps. The project rows of at least 90 ps of setup and 50 ps of hold both hold only from about -37 to +21 ps of skew, read from that straight line. The hold row is missed at +35 and +50 ps and the setup row at -50 ps, where the tap mux margin also falls to 30.0 ps against 40 ps (47.2 to 47.4 ps at every other point). The cause of that fall was not traced. Each row is judged at the bench's own zero skew, where setup is 127.5 ps and hold 71.3 ps, so nothing in sign-off changes. A clock distribution that can hold the ck2g5-to-ck5g skew inside about -37 to +21 ps keeps both rows, and centring the window (a ck5g delay of about -8 ps at typical) would leave 29 ps on each side.
 
-## 19 Rows left unmet
+## 19 Current paths of the drawn driver
+
+The first drawing passed each bit's tail current through single cuts and 0.3 um tracks, 10.3 mA through one cut on bit 4 of the main tap, and each tap's current through one cut a level of its ground stack. The capacitance-only extraction of the sign-off runs cannot show such a drop. `make driver-rc` therefore extracts the driver alone once with resistance, outside CI: it writes two scratch copies of signoff/tx_driver.toml under build/driver_rc, one with `parasitics = "rc"` on the driver, and runs the txdrv bench at typical and slow and the tap DAC bench at typical without mismatch on each (benches/driver_rc.py). The table below gives those runs on three drawings. The main tap's 32 codes are read from the tap DAC bench, and its steps are in LSB of its own end points. The largest DNL is the step furthest from 1 LSB, less 1 LSB, at the code it steps to.
+
+| drawing | netlist | swing, typical (mVppd) | swing, slow (mVppd) | main tap, largest DNL (LSB) at code | main tap monotonic |
+|---|---|---|---|---|---|
+| first drawing, revision 66df80e | capacitance | 1059.1 | 1190.8 | -0.014 at 16 | yes |
+| first drawing | resistance | 211.2 | 277.5 | -7.255 at 16 | no |
+| switch shares and ground plane, 163a2bd | capacitance | 1052.3 | 1181.5 | -0.012 at 16 | yes |
+| switch shares and ground plane | resistance | 724.8 | 871.0 | 0.183 at 1 | yes |
+| with the gnd rails, ced1b0b | capacitance | 1052.2 | 1181.5 | -0.012 at 16 | yes |
+| with the gnd rails | resistance | 1053.7 | 1162.9 | -0.017 at 30 | yes |
+
+With resistance the present drawing swings 0.14 % above its capacitance-only figure at typical and 1.57 % below it at slow, within the 2 % set for this check, and the main tap stays monotonic with its steps between 0.983 and 1.012 LSB. The sign-off extraction stays capacitance only. One `make driver-rc` costs 16 to 20 CPU minutes (960 CPU s on the first drawing, 997 on the second and 1191 on the present one, each run once on the shared machine).
+
+**Sizing.** layout/tx_driver.py sizes every path of the taps, the rails, the collector lines and the termination from its current in one place, and writes the cuts and widths it drew, the current per cut and per um and the drop of each path class to build/layout/tx_driver_paths.txt. The currents are the units' typical currents plus 10 %. The tails run at most about 5 % above typical, at the fast corner (the first drawing's driver alone swings 971.8 mVppd there, into about 43 ohm of termination against 50 ohm). The collector lines carry the largest legal preset sum, 24 mA, on one line, and the termination its part of that against the 50 ohm far end with rsil at its lowest. The current rules are the kit's technology LEF figures (0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut, 1 mA/um of Metal1, 2 mA/um of Metal2 to Metal5 and 15 mA/um of TopMetal1), and the resistances those of the high-end corner in the kit's Magic extraction rules (20 ohm a cut of Via1 to Via4, 4 ohm a TopVia1 cut, 0.135 ohm/sq of Metal1 and 0.103 ohm/sq of Metal2 to Metal5). The table below lists the main tap's paths and the shared ones as drawn.
+
+| path | drawn | current (mA) | figure | drop (mV) |
+|---|---|---|---|---|
+| pair collector, Via1 to Via4 | 8 cuts a level | 2.27 | 0.284 mA a cut | |
+| pair collector, TopVia1 | 2 cuts | 2.27 | 1.135 mA a cut | |
+| pair emitter riser, Metal2 | 1.30 um | 2.27 | 1.740 mA/um | |
+| pair emitter, Via2 | 6 cuts | 2.27 | 0.378 mA a cut | |
+| emitter line and bus of bit 4, Metal3 and Metal4 | 5.68 um | 11.35 | 1.999 mA/um | |
+| emitter line of bit 4 in a row, Metal3 | 1.42 um | 2.84 | 1.999 mA/um | |
+| unit collector, Via1 and Via2 | 4 and 2 cuts | 0.71 | 0.355 mA a cut | |
+| unit emitter to resistor, Metal1 | 1.61 um | 0.71 | 0.441 mA/um | 0.226 |
+| resistor to switch share, Metal1 | 0.80 um | 0.71 | 0.887 mA/um | 0.295 |
+| switch share into the plane, Via1 | 22 cuts | 0.71 | 0.032 mA a cut | 0.645 |
+| ground plane to the tap's edge, Metal2 | slit plane | 22.0 | | 0.538 |
+| tail unit to the gnd rail | | 0.71 | | 1.704 |
+| gnd rail, Metal2 | 14 um | 26.4 | 1.886 mA/um | |
+| gnd rail, TopMetal1 | 2 bands of 25 um | 26.4 | 0.528 mA/um | |
+| Metal2 rail to TopMetal1 under the main tap | 4180 cuts a level, 1210 TopVia1 | 22.0 | 0.005 and 0.018 mA a cut | |
+| gnd strap, Metal5 | 28 um | 26.4 | 0.943 mA/um | |
+| collector line, TopMetal1 | 3 um | 26.4 | 8.8 mA/um | |
+| termination head, Via1 to Via4 and TopVia1 | 46 and 20 cuts | 14.19 | 0.309 and 0.710 mA a cut | |
+| termination head, Metal1 beside the head | 9.31 um | 7.10 | 0.762 mA/um | |
+
+The drop adds the emitter strap, the resistor's joint to the switch share, the share's source cuts and the plane from the top row of units to the tap's edge, where the rail is. The plane's part is summed over 0.25 um slices, each at its drawn width and carrying the current of the units above it. The paths bench of signoff/tx_driver.toml (`signoff sim signoff/tx_driver.toml paths`, under 0.1 CPU s) prints that file after checking that the extracted netlist holds the 868 um of switch shares that the script drew, and six project rows hold its largest figures: 0.378 mA a cut (at most 0.4), 1.135 mA a TopVia1 cut (1.4), 0.887 mA/um of Metal1 (1), 1.999 mA/um of Metal2 to Metal5 (2), 8.8 mA/um of TopMetal1 (15) and 1.704 mV of drop (4).
+
+**Ground of the references.** With the switch shares and the plane alone the resistance run still lost 31 % of the swing at typical. An operating point of that netlist at typical put the sources of the 20 mA reference's mirror 16 to 48 mV above the gnd port and its switch replica's 51 mV, one source of the 12 mA reference's mirror 37 mV and the main tap's switch shares 25 mV, and nbc fell to 1.027 V against 1.098 V with capacitance only. Each mirror source reached the reference's 0.4 um Metal1 rail through one cut, the rail met a 1 um Metal5 strap through 2 by 2 cuts, and the main tap's 20 mA reached the port, then on the bottom rail, along 250 um of the 14 um Metal2 rail and down the strap. Because the mirror's current follows its source at about its gm/ID, tens of millivolts there cost a third of the tail current. Five of the six source strips of each reference's mirror (the sixth lies under its gate riser) and the sources of its helper load and switch replica now reach a 1 um Metal1 rail through two cuts each, with a Metal4 bar along the rail that joins a 28 um Metal5 strap through 134 Via4 cuts. The 20 mA reference is turned over, so that its rail lies 20 um from the top rail, a TopMetal1 rail of two 25 um bands runs over each Metal2 rail, and the gnd port sits on the strap where the top rail meets it. The references' own 1 mA paths (the mirror's drain to the cascode, the PMOS diode's source and drain) keep the single cuts of the first drawing, and no row covers them.
+
+**Failures met while drawing.** Each was found by `signoff run signoff/tx_driver.toml --only drc,lvs`.
+
+| failure | cause | fix |
+|---|---|---|
+| M1.a at every tail unit | the emitter strap met the resistor's head along a 0.11 um edge | a 0.4 um Metal1 joint overlaps both |
+| M3.d and M4.d | lone via pads of 0.087 um² on the switch and gate risers and on the s lines' stacks | pads 0.5 um long along the track |
+| Slt.c.M2 | the ground plane had parts wider than 30 um beside the buses | 0.4 um slits at every second column and every 20 um over the buses |
+| M2.a, M2.b and Metal2 off grid | plane vertices off the 5 nm grid, 0.3 um risers ending inside 0.29 um pads, and 0.2 um between neighbouring taps' planes | vertices snapped, those risers 0.29 um, each gnd column at its tap's left edge |
+| M2.b and M2.f under a row of taps | the taps of a row end at different depths, and the rail met only the deepest | every plane of a row runs down to that row's deepest edge |
+| LVS short of txp to txn | 1.2 um stubs of a top and a bottom pair at the same x overlapped | stubs to txn 0.75 um right of the pair and to txp 0.75 um left, in both rows |
+| LVS, emitters of bits 0 and 1 open | the pair channel lines ended at the buses, short of the last pairs | the lines run to the last pair |
+| LVS, 6 mA reference without vcc | the termination resistors lay over the 6 mA reference once the bottom row grew | the resistors sit right of that reference |
+| LVS short of vcc to gnd | the rail stacks of the bottom row, whose taps end higher, met the vcc plate on TopMetal1, and so did the turned-over reference's capacitor | the Metal2 rail reaches down to the TopMetal1 band and the stacks sit there, and the reference moved 18.5 um down |
+
+## 20 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 19.1 mux_margin
+### 20.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -610,7 +667,7 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 19.2 lv_voltage_max
+### 20.2 lv_voltage_max
 
 The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The last device over it is the bias start-up inverter's NMOS (xmin, drain to source), whose drain the chargers' gate-drain capacitance kicks about 1 mV past vdd as the tails start to switch (`make headroom CORNER=fast`). The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow.
 
@@ -623,6 +680,6 @@ The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V
 
 The limit is not out of reach. Attempt 2 meets it, and it was set aside only because the slower start-up moves the power-up settling that the benches wait on, while bring-up gives bias 1 µs. The row stays listed at 1.2609 V until the thick-oxide start-up is adopted with the benches' settling lengthened where they need it.
 
-### 19.3 Crossed rows
+### 20.3 Crossed rows
 
-The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 19.2.
+The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 20.2.
