@@ -302,7 +302,7 @@ def ring_ties(cell, x, y, bottom, top):
     box(cell, METAL[1], x - 3.03, bottom, x - 2.77, top)
 
 
-def strap(cell, x, y, rw):
+def strap(cell, x, y):
     """Emitter to resistor on Metal1, clear of the base and collector bars."""
     box(cell, METAL[1], x, y - 0.84, x + 4.12, y + 0.77)
     box(cell, METAL[1], x + 3.9, y - 1.03, x + 4.3, y - 0.73)
@@ -322,7 +322,7 @@ def unit_cell(name, tap, kit, devices, kind):
     place(cell, devices[rppd(rw, rl)], 4.1, -0.6)
     ring_ties(cell, 0, 0, -3.42, 3.78)
     if kind != 'switched':
-        strap(cell, 0, 0, rw)
+        strap(cell, 0, 0)
     if kind == 'dummy':
         box(cell, METAL[1], -3.03, 1.01, -0.9, 1.25)
         box(cell, METAL[1], -3.03, -1.26, -0.95, -1.02)
@@ -462,7 +462,7 @@ def tap_cell(tap, near, kit, devices, floor=None):
                 box(cell, VIA[1], x - 2.995, y - 3.095, x - 2.805, y - 2.905)
                 continue
             place(cell, switched, x, y)
-            strap(cell, x, y, spec['rw'])
+            strap(cell, x, y)
             box(cell, VIA[1], x - 2.995, y - 3.095, x - 2.805, y - 2.905)
             offsets = local(bit)
             via(cell, x, y + 1.13, 1, 2, cols=4, pad=0, enc=(0.05, 0.005))
