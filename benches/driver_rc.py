@@ -2,11 +2,6 @@
 # ----------------------------------------------------------------------------
 # driver_rc.py: driver alone with resistance extracted, against capacitance only
 # ----------------------------------------------------------------------------
-# Outside CI. Writes two scratch copies of signoff/tx_driver.toml under
-# build/driver_rc, one with parasitics = "rc" on the drawn driver, and runs
-# the txdrv bench at typical and slow and the tap DAC bench at typical
-# (no mismatch) on each. Prints the swings and the main tap's 32 code steps.
-# DRIVER_GDS and DRIVER_RC_OUT name another drawing and folder.
 
 import glob
 import os
@@ -15,6 +10,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# another drawing and run folder may be named, for a run on an earlier GDS
 OUT = os.path.abspath(os.environ.get('DRIVER_RC_OUT', os.path.join(ROOT, 'build', 'driver_rc')))
 GDS = os.environ.get('DRIVER_GDS', 'build/layout/tx_driver.gds')
 MAIN = 1                 # the main tap's index in channel/taps.txt
