@@ -635,7 +635,7 @@ With resistance the present drawing swings 0.14 % above its capacitance-only fig
 
 The drop adds the emitter strap, the resistor's joint to the switch share, the share's source cuts and the plane from the top row of units to the tap's edge, where the rail is. The plane's part is summed over 0.25 um slices, each at its drawn width and carrying the current of the units above it. The paths bench of signoff/tx_driver.toml (`signoff sim signoff/tx_driver.toml paths`, under 0.1 CPU s) prints that file after checking that the extracted netlist holds the 868 um of switch shares that the script drew, and six project rows hold its largest figures: 0.378 mA a cut (at most 0.4), 1.135 mA a TopVia1 cut (1.4), 0.887 mA/um of Metal1 (1), 1.999 mA/um of Metal2 to Metal5 (2), 8.8 mA/um of TopMetal1 (15) and 1.704 mV of drop (4).
 
-**Ground of the references.** With the switch shares and the plane alone the resistance run still lost 31 % of the swing at typical. An operating point of that netlist at typical put the sources of the 20 mA reference's mirror 16 to 48 mV above the gnd port and its switch replica's 51 mV, one source of the 12 mA reference's mirror 37 mV and the main tap's switch shares 25 mV, and nbc fell to 1.027 V against 1.098 V with capacitance only. Each mirror source reached the reference's 0.4 um Metal1 rail through one cut, the rail met a 1 um Metal5 strap through 2 by 2 cuts, and the main tap's 20 mA reached the port, then on the bottom rail, along 250 um of the 14 um Metal2 rail and down the strap. Because the mirror's current follows its source at about its gm/ID, tens of millivolts there cost a third of the tail current. Five of the six source strips of each reference's mirror (the sixth lies under its gate riser) and the sources of its helper load and switch replica now reach a 1 um Metal1 rail through two cuts each, with a Metal4 bar along the rail that joins a 28 um Metal5 strap through 134 Via4 cuts. The 20 mA reference is turned over, so that its rail lies 20 um from the top rail, a TopMetal1 rail of two 25 um bands runs over each Metal2 rail, and the gnd port sits on the strap where the top rail meets it. The references' own 1 mA paths (the mirror's drain to the cascode, the PMOS diode's source and drain) keep the single cuts of the first drawing, and no row covers them.
+**Ground of the references.** With the switch shares and the plane alone the resistance run still lost 31 % of the swing at typical. An operating point of that netlist at typical put the sources of the 20 mA reference's mirror 16 to 48 mV above the gnd port and its switch replica's 51 mV, one source of the 12 mA reference's mirror 37 mV and the main tap's switch shares 25 mV, and nbc fell to 1.027 V against 1.098 V with capacitance only. Each mirror source reached the reference's 0.4 um Metal1 rail through one cut, the rail met a 1 um Metal5 strap through 2 by 2 cuts, and the main tap's 20 mA reached the port, then on the bottom rail, along 250 um of the 14 um Metal2 rail and down the strap. Because the mirror's current follows its source at about its gm/ID, tens of millivolts there cost a third of the tail current. Five of the six source strips of each reference's mirror (the sixth lies under its gate riser) and the sources of its helper load and switch replica now reach a 1 um Metal1 rail through two cuts each, with a Metal4 bar along the rail, which joins the 28 um Metal5 strap through 134 Via4 cuts in the 12 and 20 mA references and the bottom rail through 40 cuts a level in the 6 mA one. The 20 mA reference is turned over, so that its rail lies 20 um from the top rail, a TopMetal1 rail of two 25 um bands runs over each Metal2 rail, and the gnd port sits on the strap where the top rail meets it. The references' own 1 mA paths (the mirror's drain to the cascode, the PMOS diode's source and drain) keep the single cuts of the first drawing, and no row covers them.
 
 **Failures met while drawing.** Each was found by `signoff run signoff/tx_driver.toml --only drc,lvs`.
 
