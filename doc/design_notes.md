@@ -607,7 +607,7 @@ The first drawing passed each bit's tail current through single cuts and 0.3 um 
 | with the gnd rails, ced1b0b | capacitance | 1052.2 | 1181.5 | -0.012 at 16 | yes |
 | with the gnd rails | resistance | 1053.7 | 1162.9 | -0.017 at 30 | yes |
 
-With resistance the present drawing swings 0.14 % above its capacitance-only figure at typical and 1.57 % below it at slow, within the 2 % set for this check, and the main tap stays monotonic with its steps between 0.983 and 1.012 LSB. The sign-off extraction stays capacitance only. One `make driver-rc` costs 16 to 20 CPU minutes (960 CPU s on the first drawing, 997 on the second and 1191 on the present one, each run once on the shared machine).
+With resistance the present drawing swings 0.14 % above its capacitance-only figure at typical and 1.57 % below it at slow, within the 2 % set for this check, and the main tap stays monotonic with its steps between 0.983 and 1.012 LSB. The sign-off extraction stays capacitance only. One `make driver-rc` costs 16 to 22 CPU minutes (960 CPU s on the first drawing, 997 on the second, and 1191 and 1340 in two runs on the present one, the second by `make driver-rc` itself with the same figures, on the shared machine).
 
 **Sizing.** layout/tx_driver.py sizes every path of the taps, the rails, the collector lines and the termination from its current in one place, and writes the cuts and widths it drew, the current per cut and per um and the drop of each path class to build/layout/tx_driver_paths.txt. The currents are the units' typical currents plus 10 %. The tails run at most about 5 % above typical, at the fast corner (the first drawing's driver alone swings 971.8 mVppd there, into about 43 ohm of termination against 50 ohm). The collector lines carry the largest legal preset sum, 24 mA, on one line, and the termination its part of that against the 50 ohm far end with rsil at its lowest. The current rules are the kit's technology LEF figures (0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut, 1 mA/um of Metal1, 2 mA/um of Metal2 to Metal5 and 15 mA/um of TopMetal1), and the resistances those of the high-end corner in the kit's Magic extraction rules (20 ohm a cut of Via1 to Via4, 4 ohm a TopVia1 cut, 0.135 ohm/sq of Metal1 and 0.103 ohm/sq of Metal2 to Metal5). The table below lists the main tap's paths and the shared ones as drawn.
 
