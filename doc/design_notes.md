@@ -506,7 +506,7 @@ The predriver now swings at most 0.3356 V at fast against 0.345 V. The swings at
 
 ## 14 Drawn driver
 
-The driver is drawn by layout/tx_driver.py with gdstk (`make layout`). The npn13G2 devices are the kit's fixed cell from sg13g2_pr.gds, and every resistor, capacitor and MOS device is a kit PCell made in KLayout by layout/devices.py. The six taps sit in two rows of three, the top row turned over, so that both rows of pairs face the two collector lines between them (txn above, txp below, TopMetal1, 3 um wide and 3.5 um apart). Each pair reaches its line on a Metal4 stub and a Metal5 and TopVia1 stack, the stubs to txn 0.75 um right of the pair and those to txp 0.75 um left, so that stubs of the two rows that meet in the channel are on the same net. The top row holds the pre-cursor, main and first post-cursor taps, and its near line is txn, while the bottom row holds the other post-cursors with txp near. Each tap has its pairs in one row at a 6.3 um pitch (neighbours share one side of the substrate ring), the input and emitter lines below them on Metal3, and the 4 by 8 array of tail units. Every tail unit carries its own share of its bit's switch (its tap's 3, 6 or 10 um per unit) beside its resistor, with the resistor's far end joined to the share's drains on Metal1 and the share's sources cut straight into a Metal2 ground plane that covers the array and runs down to the tap's edge. The s lines of each bit then carry only the keep-alive current and the units' mismatch, and the unit's current never leaves the unit before the plane. Bit 4 takes the even squares of the array, and bits 3, 2 and 1 take pairs of odd squares turned 180 degrees about the centre, so all share the array's centroid. Bit 0 and the dummy unit take the pair nearest the centre, which moves the centroid of bits 0 to 3 by 1/15 of the dummy's offset. Below each row of taps a Metal2 rail takes the planes, and a TopMetal1 rail of two 25 um bands over it carries their current to a 28 um Metal5 strap at the left end, where the gnd port is. The termination resistors sit at the right end of the lines, the decoupling capacitors and the references of the 12 and 20 mA taps with the cascode stack at the left end (the 20 mA reference turned over, its gnd rail facing the top rail), and the 6 mA reference beside the bottom row. The drawn area is 566.2 um by 269.3 um, 152,480 um² (`signoff run signoff/tx_driver.toml --only drc,lvs,pex` on revision ced1b0b), against 82,430 um² for the first drawing. Section 19 gives the current paths.
+The driver is drawn by layout/tx_driver.py with gdstk (`make layout`). The npn13G2 devices are the kit's fixed cell from sg13g2_pr.gds, and every resistor, capacitor and MOS device is a kit PCell made in KLayout by layout/devices.py. The six taps sit in two rows of three, the top row turned over, so that both rows of pairs face the two collector lines between them (txn above, txp below, TopMetal1, 3 um wide and 3.5 um apart). Each pair reaches its line on a Metal4 stub and a Metal5 and TopVia1 stack, the stubs to txn 0.75 um right of the pair and those to txp 0.75 um left, so that stubs of the two rows that meet in the channel are on the same net. The top row holds the pre-cursor, main and first post-cursor taps, and its near line is txn, while the bottom row holds the other post-cursors with txp near. Each tap has its pairs in one row at a 6.3 um pitch (neighbours share one side of the substrate ring), the input and emitter lines below them on Metal3, and the 4 by 8 array of tail units. Every tail unit carries its own share of its bit's switch (its tap's 3, 6 or 10 um per unit) beside its resistor, with the resistor's far end joined to the share's drains on Metal1 and the share's sources cut straight into a Metal2 ground plane that covers the array and runs down to the tap's edge. The s lines of each bit then carry only the keep-alive current and the units' mismatch, and the unit's current never leaves the unit before the plane. Bit 4 takes the even squares of the array, and bits 3, 2 and 1 take pairs of odd squares turned 180 degrees about the centre, so all share the array's centroid. Bit 0 and the dummy unit take the pair nearest the centre, which moves the centroid of bits 0 to 3 by 1/15 of the dummy's offset. Below each row of taps a Metal2 rail takes the planes, and a TopMetal1 rail of two 25 um bands over it carries their current to a 28 um Metal5 strap at the left end, where the gnd port is. The termination resistors sit at the right end of the lines, the decoupling capacitors and the references of the 12 and 20 mA taps with the cascode stack at the left end (the 20 mA reference turned over, its gnd rail facing the top rail), and the 6 mA reference beside the bottom row. The drawn area is 566.2 um by 269.3 um, 152,480 um² (`signoff run signoff/tx_driver.toml --only drc,lvs,pex` on revision ced1b0b), against 82,430 um² for the first drawing. Section 21 gives the current paths.
 
 **Pairs of Nx = 1 cells.** The kit's fixed npn13G2 cell has one emitter, so the pairs that the netlist gave Nx = 2, 3 or 5 are now that many Nx = 1 cells in parallel (m in the netlist), each at the same current as before per emitter. Their fT figures are read from the Nx = 1 rows of npn13g2_ft.txt.
 
