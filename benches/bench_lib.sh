@@ -125,6 +125,11 @@ tap_pwl()
     }'
 }
 
+# Predriver tail, pair Nx and shift in driver port order, as in the lane's
+# chain_taps: about 1 mA a driver base (6, 12, 8, 6, 6 and 6 bases a side)
+predriver_sizes=("itail=6m nx=2" "itail=12m nx=4 shift=0.30" "itail=8.4m nx=3 shift=0.30"
+                 "itail=6m nx=2" "itail=6m nx=2" "itail=6m nx=2")
+
 # Tap data sources, predrivers, driver, offset DAC and pads at the preset of
 # read_preset, on the nets vcc, vdd, nbias, hi and lo of the calling deck
 tap_deck()
@@ -146,7 +151,7 @@ tap_deck()
     for t in $(seq 0 $((taps - 1))); do
         level=lo
         [ "${signs[$t]}" -eq 1 ] && level=hi
-        echo "xpd$t i${t}p i${t}n $level d${t}p d${t}n vcc vdd 0 nbias  predriver"
+        echo "xpd$t i${t}p i${t}n $level d${t}p d${t}n vcc vdd 0 nbias  predriver ${predriver_sizes[$t]}"
     done
     echo
     echo "* driver at the preset's codes, offset trim at mid code, pads"

@@ -70,17 +70,17 @@ cat > clock_path.sp <<'DECK'
 xclk  k1p k1n k2p k2n ck5gp ck5gn c1p c1n c2p c2n selp seln chp chn
 +     b6 b5 b4 b3 b2 b1 b0 vcc vdd 0 nbias  clocks
 xtm1  e1p e1n o1p o1n seln selp t1p t1n vcc 0 nbias  cml_mux2 itail=4m swing=0.25 nx=3
-xpd1  t1p t1n lo y1p y1n vcc vdd 0 nbias  predriver itail=6m
+xpd1  t1p t1n lo y1p y1n vcc vdd 0 nbias  predriver itail=12m nx=4 shift=0.30
 xtm0  hp hn hp hn seln selp t0p t0n vcc 0 nbias  cml_mux2 itail=4m swing=0.25 nx=3
 xtm2  hp hn hp hn seln selp t2p t2n vcc 0 nbias  cml_mux2 itail=4m swing=0.25 nx=3
 xtm3  hp hn hp hn seln selp t3p t3n vcc 0 nbias  cml_mux2 itail=4m swing=0.25 nx=3
 xtm4  hp hn hp hn seln selp t4p t4n vcc 0 nbias  cml_mux2 itail=4m swing=0.25 nx=3
 xtm5  hp hn hp hn seln selp t5p t5n vcc 0 nbias  cml_mux2 itail=4m swing=0.25 nx=3
 
-* load estimates: the main tap's five pairs on the predriver, a predriver
+* load estimates: the main tap's twelve bases on the predriver, a predriver
 * input on each static mux output
-cy1p  y1p 0  80f
-cy1n  y1n 0  80f
+cy1p  y1p 0  190f
+cy1n  y1n 0  190f
 ct0p  t0p 0  10f
 ct0n  t0n 0  10f
 ct2p  t2p 0  10f

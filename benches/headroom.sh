@@ -29,10 +29,11 @@ write_spiceinit
 # 17.2 ns, once the chain is filled, to the end. Voltages across devices are
 # read from 15.7 ns, so the stopped-clock state counts too. The drive deck
 # holds the predrivers in their driver load with the long preset.
-python3 - "$header" "$netlist" "$root" <<'PY'
+python3 - "$header" "$netlist" "$root" "${predriver_sizes[@]}" <<'PY'
 import sys
 
 header, netlist, root = sys.argv[1:4]
+sizes = sys.argv[4:10]
 start = 16e-9
 stop = start + 2.8e-9
 
@@ -47,6 +48,7 @@ if len(taps) != 6:
 order = ['pre', 'main', 'post1', 'post2', 'post3', 'post4']
 signs = ' '.join('hi' if taps[t][0] else 'lo' for t in order)
 mags = [' '.join('hi' if (taps[t][1] >> b) & 1 else 'lo' for b in range(5)) for t in order]
+open('preset_codes.txt', 'w').write(' '.join(str(taps[t][1]) for t in order) + '\n')
 
 # Every lane toggles at each bit, with phases that make the serial stream
 # change often, so that every stage of the tree, chain and taps toggles.
@@ -143,7 +145,7 @@ for tap in range(6):
     drive.append(f'rt{tap}n s{tap}n i{tap}n 50')
 sign_list = signs.split()
 for tap in range(6):
-    drive.append(f'xpd{tap} i{tap}p i{tap}n {sign_list[tap]} y{tap}p y{tap}n vcc vdd 0 nbias predriver')
+    drive.append(f'xpd{tap} i{tap}p i{tap}n {sign_list[tap]} y{tap}p y{tap}n vcc vdd 0 nbias predriver {sizes[tap]}')
 drive += ['',
           '* driver with the long preset, offset trim at zero, pads and far-end load',
           'xdrv y0p y0n y1p y1n y2p y2n y3p y3n y4p y4n y5p y5n']
@@ -215,7 +217,7 @@ def expand(body, prefix, ports, depth=0):
         mapped = [node(n) for n in nodes]
         path = prefix + words[0]
         if model == 'npn13g2':
-            hbts.append((path, mapped[0], mapped[2]))
+            hbts.append((path, mapped[0], mapped[2], mapped[1]))
         elif model in lv:
             mos.append((path, mapped[0], mapped[1], mapped[2], mapped[3]))
         elif model in subckts:
@@ -233,8 +235,8 @@ nodes = sorted({n for h in hbts for n in h[1:]} | {n for m in mos for n in m[1:]
 nodes = [n for n in nodes if n != '0']
 stop = float(open(f'{part}_window.txt').read().split()[2])
 with open(f'{part}_probes.txt', 'w') as probes:
-    for path, c, e in hbts:
-        probes.write(f'hbt {path} {c} {e}\n')
+    for path, c, e, b in hbts:
+        probes.write(f'hbt {path} {c} {e} {b}\n')
     for path, d, g, s, b in mos:
         probes.write(f'lv {path} {d} {g} {s} {b}\n')
     for model, path, p, n in outputs:
@@ -271,6 +273,7 @@ times > times.txt
 # The predrivers of the path deck drive no driver, so their stages are
 # judged on the drive deck alone.
 python3 - <<'PY'
+import re
 import sys
 import numpy as np
 
@@ -310,6 +313,18 @@ def load(raw):
 swings, statics, report = {}, [], []
 hbt_min, hbt_max, lv_max, drift = {}, (-1.0, ''), (-1.0, ''), 0.0
 pins = ('drain', 'gate', 'source', 'bulk')
+
+# Driver segments of the drive deck: collector on a pad, base on a predriver
+# output, emitter on the segment's own node (tap and bit in its name, in the
+# schematic and in the extraction). A segment is on when its bit of the long
+# preset's code is set.
+codes = [int(w) for w in open('preset_codes.txt').read().split()]
+if len(codes) != 6:
+    sys.exit('headroom: preset_codes.txt does not hold six codes')
+tap_index = {'pre': 0, 'main': 1, 'post1': 2, 'post2': 3, 'post3': 4, 'post4': 5}
+segment_name = re.compile(r'x(pre|main|post[1-4])[._]e([0-4])$')
+vce_on, vbc_off = (9.0, ''), (-9.0, '')
+segment_count = [0, 0]
 for part in ('path', 'drive'):
     values, index = load(f'{part}.raw')
     time = values[:, 0]
@@ -351,10 +366,27 @@ for part in ('path', 'drive'):
                 value = float(np.percentile(v[up], 80) - np.percentile(v[down], 20))
                 swings.setdefault(model, []).append((value, f'{path} {side}'))
         elif kind == 'hbt':
-            c, e = words[2:]
+            c, e, b = words[2:5]
             stress = wave(c, stress_part) - wave(e, stress_part)
             top, bottom = float(np.max(stress)), float(np.min(stress))
             report.append(f'hbt {path} {bottom:.4f} {top:.4f}')
+            if part == 'drive' and c in ('txp', 'txn') and re.fullmatch(r'y[0-5][pn]', b):
+                found = segment_name.search(e)
+                if not found:
+                    sys.exit(f'headroom: driver pair {path} has no segment name on its emitter {e}')
+                tap, bit = tap_index[found.group(1)], int(found.group(2))
+                if int(b[1]) != tap:
+                    sys.exit(f'headroom: driver pair {path} takes its base from tap {b[1]}, its emitter is {e}')
+                if (codes[tap] >> bit) & 1:
+                    segment_count[0] += 1
+                    if bottom < vce_on[0]:
+                        vce_on = (bottom, f'{path} {e}')
+                else:
+                    segment_count[1] += 1
+                    forward = float(np.max(wave(b, stress_part) - wave(c, stress_part)))
+                    report.append(f'vbc_off {path} {forward:.4f}')
+                    if forward > vbc_off[0]:
+                        vbc_off = (forward, f'{path} {e}')
             if top > hbt_max[0]:
                 hbt_max = (top, path)
             if path.startswith(cml_paths):
@@ -383,6 +415,8 @@ if missing:
     sys.exit(f"headroom: no toggling output of {' '.join(missing)}")
 if not hbt_min:
     sys.exit('headroom: no CML HBT found')
+if not segment_count[0] or not segment_count[1]:
+    sys.exit(f'headroom: {segment_count[0]} on and {segment_count[1]} off driver pair HBTs found, both are needed')
 worst_cml = min((v, p) for p, v in hbt_min.items())
 with open('headroom_report.txt', 'w') as out:
     out.write('\n'.join(report) + '\n')
@@ -392,6 +426,7 @@ with open('headroom_report.txt', 'w') as out:
     for path in statics:
         out.write(f'static {path}\n')
     out.write(f'worst CML VCE {worst_cml[1]}, worst HBT VCE {hbt_max[1]}, worst lv {lv_max[1]}\n')
+    out.write(f'worst on segment VCE {vce_on[1]}, worst off segment VBC {vbc_off[1]}\n')
 
 for model in design:
     low, high = min(swings[model]), max(swings[model])
@@ -401,6 +436,11 @@ for model in design:
 print(f'cml_vce_min_v = {worst_cml[0]:.4f}')
 print(f'hbt_vce_max_v = {hbt_max[0]:.4f}')
 print(f'lv_v_max_v = {lv_max[0]:.4f}')
+print(f'driver_vce_on_min_v = {vce_on[0]:.4f}')
+print(f'driver_vbc_off_max_v = {vbc_off[0]:.4f}')
+print(f'driver_on_hbt_count = {segment_count[0]}')
+print(f'driver_off_hbt_count = {segment_count[1]}')
+print(f'headroom: driver_vce_on_min_v at {vce_on[1]}, driver_vbc_off_max_v at {vbc_off[1]}', file=sys.stderr)
 print(f'headroom: lv_v_max_v is set by {lv_max[1]}', file=sys.stderr)
 print(f'nbias_drift_mv = {drift * 1e3:.2f}')
 print(f'static_stage_count = {len(statics)}')

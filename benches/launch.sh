@@ -4,11 +4,13 @@
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
+root=$(pwd)
 bench=launch
-source "$(pwd)/benches/bench_lib.sh"
+source "$root/benches/bench_lib.sh"
 
-: "${SIGNOFF_CORNER:?}"
+: "${SIGNOFF_CORNER:?}" "${SIGNOFF_VCC:?}"
 signoff_inputs
+need_files "$root/channel/taps.txt" "$root/channel/preset_long.txt"
 
 cd "$SIGNOFF_DIR"
 write_spiceinit
@@ -20,10 +22,12 @@ write_spiceinit
 # The main tap carries runs of 8 ones and 8 zeros at 10 Gb/s from t = 0.2 ns,
 # so txp is high over [0.2 + 1.6k, 1.0 + 1.6k] ns. The first run is left to
 # settle, and the swing is the mean of the last bit of the five runs after it.
+# The all-off operating point needs 1 Tohm on every node, or the HBT thermal
+# limiter takes a NaN.
 cat > launch_circuit.sp <<DECK
 * launch bench circuit
 .include $header
-.option klu
+.option klu rshunt=1e12
 .include $netlist
 
 * supplies and bias
@@ -62,12 +66,12 @@ vm1_4 m1_4 0 {vdd}
 vc5   c5 0 {vdd}
 
 * predrivers
-xpd0 i0p i0n lo d0p d0n vcc vdd 0 nbias  predriver
-xpd1 i1p i1n lo d1p d1n vcc vdd 0 nbias  predriver
-xpd2 i2p i2n lo d2p d2n vcc vdd 0 nbias  predriver
-xpd3 i3p i3n lo d3p d3n vcc vdd 0 nbias  predriver
-xpd4 i4p i4n lo d4p d4n vcc vdd 0 nbias  predriver
-xpd5 i5p i5n lo d5p d5n vcc vdd 0 nbias  predriver
+xpd0 i0p i0n lo d0p d0n vcc vdd 0 nbias  predriver ${predriver_sizes[0]}
+xpd1 i1p i1n lo d1p d1n vcc vdd 0 nbias  predriver ${predriver_sizes[1]}
+xpd2 i2p i2n lo d2p d2n vcc vdd 0 nbias  predriver ${predriver_sizes[2]}
+xpd3 i3p i3n lo d3p d3n vcc vdd 0 nbias  predriver ${predriver_sizes[3]}
+xpd4 i4p i4n lo d4p d4n vcc vdd 0 nbias  predriver ${predriver_sizes[4]}
+xpd5 i5p i5n lo d5p d5n vcc vdd 0 nbias  predriver ${predriver_sizes[5]}
 
 * driver, offset trim and pads
 xdrv d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n
@@ -84,6 +88,50 @@ rfn   txn vcc 50
 cfp   txp 0 200f
 cfn   txn 0 200f
 DECK
+
+# The long preset with every tap's inputs toggling, off taps among them: an
+# off tail's pair emitter then follows the higher of its two bases, which is
+# the driver's worst stress. Bits 24 to 47 of PRBS7 (runs of one to four)
+# from 0.2 ns, each tap delayed by its own UI, from the operating point.
+read_preset "$root/channel/taps.txt" "$root/channel/preset_long.txt"
+taps=${#tap_names[@]}
+ui=100e-12
+edge=20e-12
+t0=0.2e-9
+python3 - > sent_bits.txt <<'PY'
+state, bits = 0x7f, ''
+for _ in range(48):
+    bit = ((state >> 6) ^ (state >> 5)) & 1
+    state = ((state << 1) | bit) & 0x7f
+    bits += str(bit)
+print(bits[24:], end='')
+PY
+{
+    echo "* launch bench, long preset with toggling taps"
+    echo ".include $header"
+    echo ".option klu"
+    echo ".include $netlist"
+    cat <<DECK
+
+* supplies and bias
+vvcc  vcc 0 {vcc}
+vvdd  vdd 0 {vdd}
+vhi   hi 0 {vdd}
+vzero lo 0 0
+iiref 0 iref 100u
+xbias iref nbias vdd 0  bias
+
+DECK
+    tap_deck
+    cat <<DECK
+
+* far-end load
+rfp   txp vcc 50
+rfn   txn vcc 50
+cfp   txp 0 200f
+cfn   txn 0 200f
+DECK
+} > launch_long_circuit.sp
 
 # ----------------------------------------------------------------------------
 # HBT probes
@@ -211,53 +259,77 @@ PY
     echo ".end"
 } > launch.sp
 
+{
+    echo "* launch bench, long preset"
+    echo ".include launch_long_circuit.sp"
+    echo ".control"
+    echo "tran 10p 2.8n"
+    index=0
+    while read -r name collector emitter; do
+        echo "let vce$index = $collector - $emitter"
+        echo "let top$index = vecmax(vce$index)"
+        echo "echo LONG $name \$&top$index"
+        index=$((index + 1))
+    done < launch_probes.txt
+    echo ".endc"
+    echo ".end"
+} > launch_long.sp
+
 # ----------------------------------------------------------------------------
 # Run and figures
 # ----------------------------------------------------------------------------
 
 # The figures are echoed to stdout alone, because ngspice's notes on
 # stderr would otherwise break the echoed lines.
-if ! ngspice -b launch.sp > launch.log 2> launch.err; then
-    echo "launch: ngspice failed, see $SIGNOFF_DIR/launch.err" >&2
-    exit 1
-fi
+for deck in launch launch_long; do
+    if ! /usr/bin/time -f "%U %S" -o $deck.time ngspice -b $deck.sp > $deck.log 2> $deck.err; then
+        echo "launch: ngspice failed, see $SIGNOFF_DIR/$deck.err" >&2
+        exit 1
+    fi
+done
 
-python3 - launch.log launch_probes.txt <<'PY'
+python3 - launch.log launch_long.log launch_probes.txt <<'PY'
 import math, sys
 
-probes = [line.split()[0] for line in open(sys.argv[2]) if line.strip()]
-figures, tran, off = {}, {}, {}
-for line in open(sys.argv[1]):
-    words = line.split()
-    try:
-        if len(words) == 3 and words[0] == 'LAUNCH':
-            figures[words[1]] = float(words[2])
-        elif len(words) == 4 and words[0] == 'TRAN':
-            tran[words[1]] = (float(words[2]), float(words[3]))
-        elif len(words) == 3 and words[0] == 'OFF':
-            off[words[1]] = float(words[2])
-    except ValueError:
-        sys.exit(f"launch: unparsed figure line: {line.strip()}")
+probes = [line.split()[0] for line in open(sys.argv[3]) if line.strip()]
+figures, tran, off, long = {}, {}, {}, {}
+for path in sys.argv[1:3]:
+    for line in open(path):
+        words = line.split()
+        try:
+            if len(words) == 3 and words[0] == 'LAUNCH':
+                figures[words[1]] = float(words[2])
+            elif len(words) == 4 and words[0] == 'TRAN':
+                tran[words[1]] = (float(words[2]), float(words[3]))
+            elif len(words) == 3 and words[0] == 'OFF':
+                off[words[1]] = float(words[2])
+            elif len(words) == 3 and words[0] == 'LONG':
+                long[words[1]] = float(words[2])
+        except ValueError:
+            sys.exit(f"launch: unparsed figure line: {line.strip()}")
 
 missing = [n for n in ('swing', 'rise', 'fall', 'icc', 'idd', 'icc_off') if n not in figures]
-missing += [p for p in probes if p not in tran or p not in off]
+missing += [p for p in probes if p not in tran or p not in off or p not in long]
 if missing:
     sys.exit(f"launch: missing figures: {' '.join(missing[:8])}")
-values = list(figures.values()) + [v for pair in tran.values() for v in pair] + list(off.values())
+values = (list(figures.values()) + [v for pair in tran.values() for v in pair] + list(off.values())
+          + list(long.values()))
 if not all(math.isfinite(v) for v in values):
     sys.exit("launch: a figure is not a number")
 
 worst_tran = max(tran, key=lambda n: tran[n][0])
 worst_off = max(off, key=lambda n: off[n])
+worst_long = max(long, key=lambda n: long[n])
 with open('launch_vce.txt', 'w') as report:
     for name in probes:
-        report.write(f"{name} {tran[name][0]:.4f} {tran[name][1]:.4f} {off[name]:.4f}\n")
-    report.write(f"worst transient {worst_tran}, worst all-off {worst_off}\n")
+        report.write(f"{name} {tran[name][0]:.4f} {tran[name][1]:.4f} {off[name]:.4f} {long[name]:.4f}\n")
+    report.write(f"worst transient {worst_tran}, worst all-off {worst_off}, worst long preset {worst_long}\n")
 
 print(f"swing_mvppd = {figures['swing'] * 1e3:.1f}")
-print(f"hbt_vce_max_v = {max(tran[worst_tran][0], off[worst_off]):.4f}")
+print(f"hbt_vce_max_v = {max(tran[worst_tran][0], off[worst_off], long[worst_long]):.4f}")
 print(f"hbt_vce_max_ffe_off_v = {tran[worst_tran][0]:.4f}")
 print(f"hbt_vce_max_all_off_v = {off[worst_off]:.4f}")
+print(f"hbt_vce_max_long_preset_v = {long[worst_long]:.4f}")
 print(f"hbt_count = {len(probes)}")
 print(f"rise_20_80_ps = {figures['rise'] * 1e12:.1f}")
 print(f"fall_80_20_ps = {figures['fall'] * 1e12:.1f}")
@@ -265,3 +337,8 @@ print(f"icc_ma = {-figures['icc'] * 1e3:.2f}")
 print(f"idd_ma = {-figures['idd'] * 1e3:.3f}")
 print(f"icc_all_off_ma = {-figures['icc_off'] * 1e3:.2f}")
 PY
+
+cpu=$(cat launch.time launch_long.time | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
+cpu_long=$(awk '{ printf "%.1f", $1 + $2 }' launch_long.time)
+echo "cpu_s = $cpu"
+echo "cpu_long_preset_s = $cpu_long"

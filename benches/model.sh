@@ -154,7 +154,7 @@ DECK
     echo
     echo "* predrivers, driver, offset trim and pads"
     for tap in 0 1 2 3 4 5; do
-        echo "xpd$tap i${tap}p i${tap}n lo d${tap}p d${tap}n vcc vdd 0 nbias  predriver"
+        echo "xpd$tap i${tap}p i${tap}n lo d${tap}p d${tap}n vcc vdd 0 nbias  predriver ${predriver_sizes[$tap]}"
     done
     magnitudes=""
     for tap in 0 1 2 3 4 5; do

@@ -61,7 +61,7 @@ DECK
 {
     echo "* predrivers, driver with the long preset, offset trim, pads and far-end load"
     for tap in 0 1 2 3 4 5; do
-        echo "xpd$tap i${tap}p i${tap}n $(level "${signs[$tap]}") d${tap}p d${tap}n vcc vdd 0 nbias  predriver itail=6m"
+        echo "xpd$tap i${tap}p i${tap}n $(level "${signs[$tap]}") d${tap}p d${tap}n vcc vdd 0 nbias  predriver ${predriver_sizes[$tap]}"
     done
     echo "xdrv  d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n"
     echo "+    $mag_nodes"

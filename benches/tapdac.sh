@@ -68,7 +68,7 @@ DECK
     echo
     echo "* predrivers, sign 0"
     for t in $(seq 0 $((taps - 1))); do
-        echo "xpd$t i${t}p i${t}n lo d${t}p d${t}n vcc vdd 0 nbias  predriver"
+        echo "xpd$t i${t}p i${t}n lo d${t}p d${t}n vcc vdd 0 nbias  predriver ${predriver_sizes[$t]}"
     done
     echo
     echo "* code bits, each from a register output of 100 ohm"

@@ -22,7 +22,7 @@ vone  one 0 {vdd}
 vzero lo 0 0
 
 * device under test and its load, the main tap at full scale
-xdut  inp inn sign outp outn vcc vdd 0 nbias  predriver
+xdut  inp inn sign outp outn vcc vdd 0 nbias  predriver itail=12m nx=4 shift=0.30
 vdh   dh 0 {vcc-0.4}
 vdl   dl 0 {vcc-0.7}
 xdrv  dl dh outp outn dl dh dl dh dl dh dl dh
