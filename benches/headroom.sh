@@ -247,7 +247,9 @@ with open(f'{part}.sp', 'w') as deck:
     for n in nodes:
         deck.write(f'.save v({n})\n')
     deck.write('.save v(nbias)\n')
-    deck.write('.option klu\n')
+    # 1 Tohm on every node lets the drive deck's operating point converge at
+    # ff MOS, wcs, 2.625 V and 0 C, and moves no figure at the other corners.
+    deck.write('.option klu rshunt=1e12\n' if part == 'drive' else '.option klu\n')
     deck.write(f'.control\nset filetype=binary\n{start}\nwrite {part}.raw\nquit\n.endc\n.end\n')
 PY
 done

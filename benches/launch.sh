@@ -22,12 +22,10 @@ write_spiceinit
 # The main tap carries runs of 8 ones and 8 zeros at 10 Gb/s from t = 0.2 ns,
 # so txp is high over [0.2 + 1.6k, 1.0 + 1.6k] ns. The first run is left to
 # settle, and the swing is the mean of the last bit of the five runs after it.
-# The all-off operating point needs 1 Tohm on every node, or the HBT thermal
-# limiter takes a NaN.
 cat > launch_circuit.sp <<DECK
 * launch bench circuit
 .include $header
-.option klu rshunt=1e12
+.option klu
 .include $netlist
 
 * supplies and bias
@@ -246,6 +244,10 @@ PY
     echo "alter vm1_2 dc=0"
     echo "alter vm1_3 dc=0"
     echo "alter vm1_4 dc=0"
+    # The all-off point needs 1 Tohm on every node, or the HBT thermal limiter
+    # takes a NaN (slow). The transient keeps without it, since with it its
+    # start fails at ff MOS, wcs, 2.625 V and 110 C.
+    echo "option rshunt=1e12"
     echo "op"
     echo "let iccoff = vvcc#branch"
     echo "echo LAUNCH icc_off \$&iccoff"

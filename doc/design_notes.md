@@ -77,7 +77,7 @@ The drop has a floor as well as a ceiling. A pair that steers current sees the d
 | 0.276 V, half in rsil, selector bleeds | 1.389, ff MOS wcs 110 C (three crossings only) | 1.404, 1.399, 1.389 |
 | 0.27 V, half in rsil, selector bleeds | 1.380, ff MOS wcs 110 C | 1.397, 1.390, 1.395 |
 
-The drop is now 0.27 V across 32 ohm of rsil and 32 ohm of rppd in series, which also set the cascode bases, and the last row holds at all 17 corners on the launch bench and at all 13 crossings on the headroom bench (`make crossed`). The rsil half rises by 3100 ppm/K, so the drop grows hot, where the tail unit needs it and the pair's VBE is lower. The cascodes gained about 0.15 V of VCE from the move of their bases. Launch swing and edges did not move (970 mVppd at cold, 24.3 ps rise at typical, launch bench).
+The drop is now 0.27 V across 32 ohm of rsil and 32 ohm of rppd in series, which also set the cascode bases, and the last row holds at all 17 corners on the launch bench and at all 13 crossings on the headroom bench (`make crossed`). The rsil half rises by 3100 ppm/K, so the drop grows hot, where the tail unit needs it and the pair's VBE is lower. The cascodes gained about 0.15 V of VCE from the move of their bases. Launch swing and edges did not move (970 mVppd at cold, 24.3 ps rise at typical, launch bench). That drop left the driver's on segments under 0.4 V of VCE at slow, and Section 19 gives the shift that replaced it.
 
 **Open sign switch over 1.26 V.** The selector pair of the unused sign carries no current, so its common emitter floated up to within some 0.3 V of its bases and the open lv sign switch below it saw 1.49 V at ss MOS with bcs passives, 2.625 V and 110 C (headroom bench). Each selector emitter now carries a 100 uA bleed from one bias unit, which holds the idle pair a VBE under its bases and the open switch at 1.27 V or less. The idle pair steers its bleed against the active one, so the drop resistors carry 4.2 mA while the differential current stays 4 mA.
 
@@ -106,7 +106,7 @@ The table below gives the headroom bench's lv figure on the final netlists (`mak
 
 The figure is now set in the bias block, whose xmin sees 1.2610 V at fast and 1.2608 V at the two high-supply crossings. Leaving that device out, the largest lv voltage at those three corners is the level converter's input pin against ground, 1.2600 V.
 
-**Zero-weight tap pairs near saturation.** A pair whose tap weight is zero carries only its 1 uA keep-alive current, so its emitter hangs a small VBE under the predriver's high level. When the main tap pulls a pad down, that pair's VCE falls to about 0.2 V at ss MOS with bcs passives, 2.625 V and 110 C (launch bench, launch_vce.txt). Such a pair carries no signal current and its base-collector junction stays under 0.5 V forward, so this is recorded and not corrected.
+**Zero-weight tap pairs near saturation.** A pair whose tap weight is zero carries only its 1 uA keep-alive current, so its emitter hangs a small VBE under the predriver's high level. When the main tap pulls a pad down, that pair's VCE falls to about 0.2 V at ss MOS with bcs passives, 2.625 V and 110 C (launch bench, launch_vce.txt). Such a pair carries no signal current and its base-collector junction stays under 0.5 V forward, so this is recorded and not corrected. Its base-collector bias is now held by a row of the headroom bench (Section 19).
 
 **Driver netlist by hand.** The driver was first written by a generator script, which hid the unit structure and its size reasons in code. It is now one hand-written file with a tail-unit subcircuit (one npn13G2 and its rppd degeneration), binary groups of 2, 4, 8 and 16 units built from it, one subcircuit for each tap size (6, 12 and 20 mA) and one tail reference subcircuit used three times. Every unit is still its own instance, so the kit draws its own area and resistor error for each. The devices, sizes, wire estimates, keep-alive sinks and references are those of the generated netlist, and the launch bench gives the same figures to its last printed digit at the typical corner (swing 1060.3 mVppd, largest HBT VCE 1.3669 V, 300 HBTs probed, `signoff sim signoff/glowtap.toml launch --corner typical` before and after). The launch bench's HBT probe now walks the subcircuit hierarchy, because it found the HBTs only at the driver's top level and failed on the nested units.
 
@@ -594,11 +594,45 @@ Every row of the model is printed by the link model at the end of the model benc
 
 The lane bench was run at typical on the long channel with the bench's ck5g sources delayed against ck2g5 by -50 to +50 ps (`make sweep SWEEP=skew`, 7 points, extracted driver). Every point checked 136 bits with 0 errors and an eye of 206.1 to 207.4 mV, so the single-edge capture of R1 holds the data over the whole range. The retime margins move one for one with the skew, setup from 77.2 ps at -50 ps to 177.5 ps at +50 ps and hold from 121.4 ps to 21.3 ps, and their sum stays at 198.6 to 198.7 ps. The project rows of at least 90 ps of setup and 50 ps of hold both hold only from about -37 to +21 ps of skew, read from that straight line. The hold row is missed at +35 and +50 ps and the setup row at -50 ps, where the tap mux margin also falls to 30.0 ps against 40 ps (47.2 to 47.4 ps at every other point). The cause of that fall was not traced. Each row is judged at the bench's own zero skew, where setup is 127.5 ps and hold 71.3 ps, so nothing in sign-off changes. A clock distribution that can hold the ck2g5-to-ck5g skew inside about -37 to +21 ps keeps both rows, and centring the window (a ck5g delay of about -8 ps at typical) would leave 29 ps on each side.
 
-## 19 Rows left unmet
+## 19 Driver segments on and off
+
+**On segments under the VCE floor and off segments forward biased.** With the predriver's high level 0.27 V under vcc, the long preset at slow left the on segments of the pre-cursor and post3 pairs at 0.388 and 0.390 V of VCE, and the off bit-4 segments of post3 and post4 at 0.138 and 0.159 V with their base-collector junctions about 0.4 V forward. No row read either. An off segment shares its tap's bases and collectors, and its emitter floats up on the 1 uA keep-alive, so it sits about VT·ln(I_on/I_keep) (some 0.25 V) under its on neighbours whatever the shift. The headroom bench now reads both in its drive deck. Every driver pair HBT is found by its collector on a pad and its base on a predriver output, and its emitter net names the tap and bit (xmain_e4 in the extraction, xmain.e4 in the schematic). A bit that the long preset sets is an on segment, whose smallest VCE is driver_vce_on_min_v. Every other bit is an off segment, whose largest base-collector forward bias is driver_vbc_off_max_v.
+
+**Bound on an off segment.** An off segment is held by its base-collector bias, under the bias at which the kit's model puts 1 uA through that junction. The block bench `benches/blocks/hbt_bc_tb.sp` sweeps the base of one Nx = 1 cell with its collector grounded and its emitter open, so the base current is the junction's own. The figures below come from `make block NAME=hbt_bc CORNER=c` and, at the crossings, `signoff sim -j 1 signoff/crossed.toml block -D block=hbt_bc --corner c` (about 2 CPU s each).
+
+| corner | temperature (C) | bias at 100 nA (V) | bias at 1 uA (V) |
+|---|---|---|---|
+| typical | 27 | 0.7523 | 0.8190 |
+| slow | 110 | 0.6297 | 0.7153 |
+| fast | 0 | 0.7938 | 0.8545 |
+| cold | 0 | 0.7854 | 0.8455 |
+| ssmos_bcs_high_hot | 110 | 0.6374 | 0.7239 |
+| ffmos_wcs_high_hot | 110 | 0.6297 | 0.7153 |
+
+The rows driver_vbc_off_max and crossed_driver_vbc_off_max hold 0.715 V, the figure at 110 C with wcs HBTs, at every corner, since the colder corners' figures are higher.
+
+**Predriver high level.** The window between the floor and the bound is narrow. Each segment's VCE moves by the pad's excursion, about 0.72 V at slow, and the cells that run at 1.55 to 2.06 mA (bit 3 and bit 4 of the 6 mA taps, bit 4 of main and post1) sit some 0.1 V above the 0.194 mA cells, so on a single shift the smallest on segment and the largest driver VCE leave only about 0.1 V between 0.4 and 1.4 V at each corner. A high level 0.4 V under vcc at typical rises to 0.52 V at slow, because rsil gains 26 % at 110 C and both resistors are high at wcs. The attempts are listed below, each from the drive deck of the headroom bench run by hand with that predriver in place (the deck of `make headroom CORNER=slow` with each corner's header, outside the make targets), as the smallest on segment VCE and the largest driver VCE in volts.
+
+| predriver | typical | slow | fast | cold | ssmos_bcs_high_hot | ffmos_wcs_high_hot | ffmos_wcs_high_cold |
+|---|---|---|---|---|---|---|---|
+| 0.27 V, half in rsil, 6 mA each (before) | | 0.388, 1.284 (off bias 0.356) | | | | | |
+| 0.4 V, half in rsil, 6 mA each | 0.610, 1.419 | 0.558, 1.455 | | | | | |
+| 0.33 V, half in rsil, tails per tap | 0.537, 1.312 | 0.467, 1.338 | 0.571, 1.293 | 0.578, 1.326 | 0.417, 1.342 | 0.478, 1.425 | 0.589, 1.423 |
+| 0.33 V and 0.30 V on main and post1, two thirds in rsil, cascode tap | 0.537, 1.294 | 0.484, 1.327 | 0.564, 1.300 | 0.574, 1.306 | 0.426, 1.333 | 0.496, 1.407 | 0.585, 1.386 |
+
+In the third row the predriver's own selector pair fell to 0.273 V of VCE at ffmos_wcs_high_hot and 0.318 V at slow, because the larger shift lowers the cascode emitters while the selector emitters stay a follower VBE and 0.1 V under the mux levels. The cascode bases were therefore moved to a tap a third of the shift above the high level, which gives the selector that third back and takes it from the cascode, where VCE was 0.55 V at slow. The last row's largest driver VCE at ffmos_wcs_high_hot is the pre-cursor's bit 3, so the 6 mA taps take 0.32 V. The spread of the shift over the corners (0.28 to 0.51 V on the same 0.33 V design value, from the lv tail's current and the resistors' process and temperature) is wider than that window allows at the hot, high-supply crossings, which bound it from both sides.
+
+**Predriver size.** Every predriver had the same 6 mA tail and 75 ohm loads, and its wire estimate counted five bases, while main drives 12 Nx = 1 bases a side, post1 8 and the other taps 6. The tail is now set per instance at about 1 mA a base, 12 mA for main (Nx = 4, 37.5 ohm), 8.4 mA for post1 (Nx = 3, 53.6 ohm) and 6 mA for the four others, and every width scales with it, so each output keeps the time constant of six bases on 75 ohm. The two larger predrivers add 8.4 mA to vcc, about 21 mW or 2.1 pJ/bit at 10 Gb/s (an estimate, not a run).
+
+**No all-off operating point at slow.** With the new predriver the launch bench's all-off operating point failed at slow with a NaN, and with 1 Tohm on every node for the whole deck the transient's start failed at ff MOS, wcs, 2.625 V and 110 C instead. The bench sets rshunt only ahead of the all-off point, and both then converge.
+
+**Launch bench with toggling taps.** The design review recorded 1.4058 V on the tail HBT of an off tap whose inputs still toggle at ssmos_bcs_high_hot with the earlier predriver (xpost2_xt0_xq), where the launch bench's static all-off point gave 1.3652 V and its row passed. The launch bench now adds the long preset with every tap's inputs toggling (bits 24 to 47 of PRBS7, each tap delayed by its own UI), and hbt_vce_max_v is the largest VCE over its three points.
+
+## 20 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 19.1 mux_margin
+### 20.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -610,7 +644,7 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 19.2 lv_voltage_max
+### 20.2 lv_voltage_max
 
 The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The last device over it is the bias start-up inverter's NMOS (xmin, drain to source), whose drain the chargers' gate-drain capacitance kicks about 1 mV past vdd as the tails start to switch (`make headroom CORNER=fast`). The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow.
 
@@ -623,6 +657,6 @@ The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V
 
 The limit is not out of reach. Attempt 2 meets it, and it was set aside only because the slower start-up moves the power-up settling that the benches wait on, while bring-up gives bias 1 µs. The row stays listed at 1.2609 V until the thick-oxide start-up is adopted with the benches' settling lengthened where they need it.
 
-### 19.3 Crossed rows
+### 20.3 Crossed rows
 
-The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 19.2.
+The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 20.2.
