@@ -13,9 +13,10 @@
 * the load resistance falls as the base count rises and the output time
 * constant stays near that of 6 bases on 75 ohm. nx holds the selector and
 * cascode pairs near 2 mA per Nx, and every width below scales with the tail.
-* shift is the high level below vcc at typical. It grows to about 0.4 V at the
-* slow corner, which keeps every on driver segment at VCE 0.4 V or more, while
-* the largest driver VCE stays under 1.4 V at ff MOS, wcs and 2.625 V.
+* shift sets the high level below vcc at typical. Its rsil part grows hot, so
+* the level sits about 0.43 V under vcc at the slow corner, which keeps every
+* on driver segment at VCE 0.4 V or more, while the largest driver VCE stays
+* under 1.4 V at ff MOS, wcs and 2.625 V.
 
 * sign decode
 * The sign switches' gates are kicked 10 to 25 mV past their levels through

@@ -34,8 +34,8 @@ xtm5 e5p e5n o5p o5n seln selp t5p t5n vcc gnd nbias cml_mux2 itail=4m swing=0.2
 
 * predrivers, sign XOR and level shift, tails at about 1 mA a driver base
 xpd0 t0p t0n s0 y0p y0n vcc vdd gnd nbias predriver itail=6m nx=2                $ pre-cursor, 6 bases a side
-xpd1 t1p t1n s1 y1p y1n vcc vdd gnd nbias predriver itail=12m nx=4 shift=0.30    $ main, 12 bases a side, 2.06 mA cells
-xpd2 t2p t2n s2 y2p y2n vcc vdd gnd nbias predriver itail=8.4m nx=3 shift=0.30   $ post1, 8 bases a side, 2.06 mA cells
+xpd1 t1p t1n s1 y1p y1n vcc vdd gnd nbias predriver itail=12m nx=4 shift=0.30    $ main, 12 bases a side, lower shift for its 2.06 mA cells
+xpd2 t2p t2n s2 y2p y2n vcc vdd gnd nbias predriver itail=8.4m nx=3 shift=0.30   $ post1, 8 bases a side, lower shift for its 2.06 mA cells
 xpd3 t3p t3n s3 y3p y3n vcc vdd gnd nbias predriver itail=6m nx=2                $ post2, 6 bases a side
 xpd4 t4p t4n s4 y4p y4n vcc vdd gnd nbias predriver itail=6m nx=2                $ post3, 6 bases a side
 xpd5 t5p t5n s5 y5p y5n vcc vdd gnd nbias predriver itail=6m nx=2                $ post4, 6 bases a side

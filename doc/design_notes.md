@@ -622,6 +622,34 @@ The rows driver_vbc_off_max and crossed_driver_vbc_off_max hold 0.715 V, the fig
 
 In the third row the predriver's own selector pair fell to 0.273 V of VCE at ffmos_wcs_high_hot and 0.318 V at slow, because the larger shift lowers the cascode emitters while the selector emitters stay a follower VBE and 0.1 V under the mux levels. The cascode bases were therefore moved to a tap a third of the shift above the high level, which gives the selector that third back and takes it from the cascode, where VCE was 0.55 V at slow. The last row's largest driver VCE at ffmos_wcs_high_hot is the pre-cursor's bit 3, so the 6 mA taps take 0.32 V. The spread of the shift over the corners (0.28 to 0.51 V on the same 0.33 V design value, from the lv tail's current and the resistors' process and temperature) is wider than that window allows at the hot, high-supply crossings, which bound it from both sides.
 
+The adopted predriver gives the figures below. Headroom figures come from `signoff sim -j 1 signoff/glowtap.toml headroom --corner c` at the locked corners and `signoff sim -j 1 signoff/crossed.toml headroom --corner c` at the crossings, and launch figures from the launch bench in the same way, all on the extracted driver. The largest driver VCE is that of the headroom bench's drive deck, predrivers and driver only.
+
+| corner | smallest on segment VCE (V) | largest off segment base-collector bias (V) | largest driver VCE, drive deck (V) | largest launch VCE, three points (V) | launch swing (mVppd) |
+|---|---|---|---|---|---|
+| typical | 0.5262 | 0.3123 | 1.2839 | 1.2556 | 1061.3 |
+| slow | 0.4704 | 0.3002 | 1.3143 | 1.3013 | 1185.0 |
+| fast | 0.5546 | 0.2966 | 1.3088 | 1.3213 | 978.0 |
+| cold | 0.5642 | 0.3075 | 1.2958 | 1.2761 | 1021.5 |
+| ssmos_bcs_low_cold | 0.5448 | 0.2984 | 1.1874 | 1.2175 | 916.9 |
+| ffmos_wcs_high_cold | 0.5731 | 0.3023 | 1.3856 | 1.3578 | 1098.6 |
+| ssmos_bcs_high_hot | 0.4154 | 0.3326 | 1.3439 | 1.3534 | 1127.2 |
+| ffmos_wcs_high_hot | 0.4808 | 0.2949 | 1.3987 | 1.3889 | 1264.2 |
+
+The smallest on segment is the pre-cursor's bit 0 (post3's at fast), and the largest off segment bias sits on main's bit 3 (post1's at ffmos_wcs_high_hot). The largest driver VCE at ssmos_bcs_high_hot is still post2's tail, 1.3439 V against the 1.4058 V of the earlier predriver, since the larger shift lowers the off tap's emitters. The predrivers' own selector and cascode pairs keep 0.4291 V of VCE or more at the locked corners, and 0.3915 V at ffmos_wcs_high_hot, where the shift is largest. The predriver swing stays between 0.3003 and 0.3326 V at the locked corners.
+
+The high level below vcc, read from the same drive decks as the 99th percentile of each output, is given below for the 6 mA taps and for main (post1 is within 4 mV of main).
+
+| corner | 6 mA taps (V) | main (V) |
+|---|---|---|
+| typical | 0.330 to 0.344 | 0.317 |
+| slow | 0.424 to 0.435 | 0.406 |
+| fast | 0.294 to 0.308 | 0.279 |
+| cold | 0.309 to 0.327 | 0.299 |
+| ssmos_bcs_low_cold | 0.244 to 0.265 | 0.235 |
+| ffmos_wcs_high_cold | 0.373 to 0.380 | 0.352 |
+| ssmos_bcs_high_hot | 0.353 to 0.361 | 0.338 |
+| ffmos_wcs_high_hot | 0.484 to 0.491 | 0.461 |
+
 **Predriver size.** Every predriver had the same 6 mA tail and 75 ohm loads, and its wire estimate counted five bases, while main drives 12 Nx = 1 bases a side, post1 8 and the other taps 6. The tail is now set per instance at about 1 mA a base, 12 mA for main (Nx = 4, 37.5 ohm), 8.4 mA for post1 (Nx = 3, 53.6 ohm) and 6 mA for the four others, and every width scales with it, so each output keeps the time constant of six bases on 75 ohm. The two larger predrivers add 8.4 mA to vcc, about 21 mW or 2.1 pJ/bit at 10 Gb/s (an estimate, not a run).
 
 **No all-off operating point at slow.** With the new predriver the launch bench's all-off operating point failed at slow with a NaN, and with 1 Tohm on every node for the whole deck the transient's start failed at ff MOS, wcs, 2.625 V and 110 C instead. The bench sets rshunt only ahead of the all-off point, and both then converge.
