@@ -622,7 +622,7 @@ The rows driver_vbc_off_max and crossed_driver_vbc_off_max hold 0.715 V, the fig
 
 In the third row the predriver's own selector pair fell to 0.273 V of VCE at ffmos_wcs_high_hot and 0.318 V at slow, because the larger shift lowers the cascode emitters while the selector emitters stay a follower VBE and 0.1 V under the mux levels. The cascode bases were therefore moved to a tap a third of the shift above the high level, which gives the selector that third back and takes it from the cascode, where VCE was 0.55 V at slow. The last row's largest driver VCE at ffmos_wcs_high_hot is the pre-cursor's bit 3, so the 6 mA taps take 0.32 V. The spread of the shift over the corners (0.28 to 0.51 V on the same 0.33 V design value, from the lv tail's current and the resistors' process and temperature) is wider than that window allows at the hot, high-supply crossings, which bound it from both sides.
 
-The adopted predriver gives the figures below. Headroom figures come from `signoff sim -j 1 signoff/glowtap.toml headroom --corner c` at the locked corners and `signoff sim -j 1 signoff/crossed.toml headroom --corner c` at the crossings, and launch figures from the launch bench in the same way, all on the extracted driver. The largest driver VCE is that of the headroom bench's drive deck, predrivers and driver only.
+The adopted predriver gives the figures below. Headroom figures come from `signoff sim -j 1 signoff/glowtap.toml headroom --corner c` at the locked corners and `signoff sim -j 1 signoff/crossed.toml headroom --corner c` at the crossings, and launch figures from the launch bench in the same way, all on the extracted driver. The largest driver VCE is that of the headroom bench's drive deck, predrivers and driver only. The drive deck found no operating point at ffmos_wcs_high_cold until it was given 1 Tohm on every node. The headroom runs at the other corners were made before that change, and their drive decks rerun by hand with it gave the same four figures to the last digit.
 
 | corner | smallest on segment VCE (V) | largest off segment base-collector bias (V) | largest driver VCE, drive deck (V) | largest launch VCE, three points (V) | launch swing (mVppd) |
 |---|---|---|---|---|---|
