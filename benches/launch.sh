@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# launch.sh: launch swing and HBT VCE, FFE off
+# launch.sh: launch swing, and HBT VCE in three driver states
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
