@@ -650,7 +650,7 @@ The high level below vcc, read from the same drive decks as the 99th percentile 
 | ssmos_bcs_high_hot | 0.353 to 0.361 | 0.338 |
 | ffmos_wcs_high_hot | 0.484 to 0.491 | 0.461 |
 
-**Predriver size.** Every predriver had the same 6 mA tail and 75 ohm loads, and its wire estimate counted five bases, while main drives 12 Nx = 1 bases a side, post1 8 and the other taps 6. The tail is now set per instance at about 1 mA a base, 12 mA for main (Nx = 4, 37.5 ohm), 8.4 mA for post1 (Nx = 3, 53.6 ohm) and 6 mA for the four others, and every width scales with it, so each output keeps the time constant of six bases on 75 ohm. The two larger predrivers add 8.4 mA to vcc, about 21 mW or 2.1 pJ/bit at 10 Gb/s. The lane gives 55.62 pJ/bit at typical and 49.69 at slow against 53.4 and 47.7 before (`signoff sim -j 1 signoff/glowtap.toml lane --corner c`), with 136 bits checked and no error at either corner, far-end eyes of 209.0 mV and 0.874 UI at typical and 223.5 mV and 0.872 UI at slow, and tap mux margins of 47.30 and 40.02 ps.
+**Predriver size.** Every predriver had the same 6 mA tail and 75 ohm loads, and its wire estimate counted five bases, while main drives 12 Nx = 1 bases a side, post1 8 and the other taps 6. The tail is now set per instance at about 1 mA a base, 12 mA for main (Nx = 4, 37.5 ohm), 8.4 mA for post1 (Nx = 3, 53.6 ohm) and 6 mA for the four others, and every width scales with it, so each output keeps the time constant of six bases on 75 ohm. The two larger predrivers add 8.4 mA to vcc, about 21 mW or 2.1 pJ/bit at 10 Gb/s. The lane gives 55.62 pJ/bit at typical and 49.69 at slow against 53.4 and 47.7 before (`signoff sim -j 1 signoff/glowtap.toml lane --corner c`), with 136 bits checked and no error at either corner, far-end eyes of 209.0 mV and 0.874 UI at typical and 223.5 mV and 0.872 UI at slow, and tap mux margins of 47.30 and 40.02 ps. The duty bench now holds the main tap's 12 mA predriver with its twelve bases (190 fF a side), and its twelve runs give a trimmed even/odd difference of 0.415 to 2.873 ps (`signoff sim -j 1 signoff/glowtap.toml duty --corner typical --samples 6`) against 0.42 to 2.80 ps before.
 
 **No all-off operating point at slow.** With the new predriver the launch bench's all-off operating point failed at slow with a NaN, and with 1 Tohm on every node for the whole deck the transient's start failed at ff MOS, wcs, 2.625 V and 110 C instead. The bench sets rshunt only ahead of the all-off point, and both then converge.
 
