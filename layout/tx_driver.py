@@ -45,6 +45,9 @@ SHEET_OHM = {'metal1': 0.135, 'metal2-5': 0.103}
 HOT = 1.10
 PRESET_MA = 24.0               # largest legal preset sum, all of it on one line
 TERM_SHARE = 50.0 / (50.0 + 43.0)   # termination's part of the line current, rsil at its lowest
+REF_MA = 1.0 * HOT             # each reference's mirror, cascode and PMOS diode
+HELPER_MA = 0.1 * HOT          # each reference's base helper
+STACK_MA = 0.5 * HOT           # cascode gate stack
 
 # ----------------------------------------------------------------------------
 # Drawing primitives
@@ -82,6 +85,14 @@ def via(cell, x, y, lo, hi, cols=1, rows=1, pad=0.4, enc=(0.05, 0.05)):
             half_w, half_h = max(width / 2 + grow[0], least / 2), max(height / 2 + grow[1], least / 2)
             box(cell, METAL[metal], x - half_w, y - half_h, x + half_w, y + half_h)
     return cols * rows
+
+
+def cuts_for(ma, kind='via'):
+    return max(1, math.ceil(ma / CUT_MA[kind] - 1e-9))
+
+
+def width_for(ma, least=0.3):
+    return max(least, math.ceil(ma / TRACK_MA['metal2-5'] * 10 - 1e-6) / 10)
 
 
 def fit(length, size=0.19, space=0.22, margin=0.1):
@@ -235,13 +246,13 @@ def strip_via(cell, x, y):
     via(cell, x, y, 1, 2, pad=0.29)
 
 
-def mos_bars(cell, x, y, ws, l, ng):
+def mos_bars(cell, x, y, ws, l, ng, bar=0.4):
     """Source bar (even strips) near the bottom and drain bar (odd strips) near the top, on Metal2."""
     strips = [x + 0.15 + i * finger_pitch(l) for i in range(ng + 1)]
     for i, sx in enumerate(strips):
         strip_via(cell, sx, y + ws - 0.25 if i % 2 else y + 0.25)
-    box(cell, METAL[2], min(strips[0::2]) - 0.15, y + 0.05, max(strips[0::2]) + 0.15, y + 0.45)
-    box(cell, METAL[2], min(strips[1::2]) - 0.15, y + ws - 0.45, max(strips[1::2]) + 0.15, y + ws - 0.05)
+    box(cell, METAL[2], min(strips[0::2]) - 0.15, y + 0.05, max(strips[0::2]) + 0.15, y + 0.05 + bar)
+    box(cell, METAL[2], min(strips[1::2]) - 0.15, y + ws - 0.05 - bar, max(strips[1::2]) + 0.15, y + ws - 0.05)
     return strips
 
 # ----------------------------------------------------------------------------
@@ -594,11 +605,22 @@ REFS = {
 }
 
 
+def head_via(cell, x, y, ma, w, outward, hi=2):
+    """Cuts on a resistor head for its current, rows stepping away from the body; returns cuts and the array's centre."""
+    cols = 1 if w < 1.0 else 2
+    rows = math.ceil(cuts_for(ma) / cols)
+    y += outward * (array(0.19, 0.22, rows) - 0.19) / 2
+    via(cell, x, y, 1, hi, cols, rows, pad=0, enc=(0.05, 0.055))
+    return cols * rows, y
+
+
 def ref_cell(name, kit, devices):
     """Tail reference: 1 mA NMOS mirror, PMOS copy, replica tail unit and base helper."""
     spec = REFS[name]
     tap = TAPS[spec['tap']]
     rw, rl, units, sww = tap['rw'], tap['rl'], spec['units'], spec['sww']
+    copy_ma = REF_MA * units / 31
+    vcc_ma = REF_MA + copy_ma + HELPER_MA
     cell = gdstk.Cell(f'ref_{name}')
     width = 53.0
 
@@ -611,44 +633,58 @@ def ref_cell(name, kit, devices):
     for x in (1.3, 29.2):
         place(cell, devices[ptap()], x, rail - 0.5)
 
-    # NMOS row: mirror, cascode, helper load, switch replica
+    # NMOS row: mirror, cascode, helper load, switch replica; the 1 mA bars are 0.7 um
     base = 4.0
     mirror, cascode, helper, switch = 3.0, 13.8, 24.6, 27.3
-    for x, ws, l, ng in ((mirror, 10, 0.5, 10), (cascode, 10, 0.5, 10), (helper, 10, 0.5, 1), (switch, sww, 0.13, 1)):
+    rows = {}
+    for key, x, ws, l, ng, net in (('mirror', mirror, 10, 0.5, 10, nbias_y), ('cascode', cascode, 10, 0.5, 10, ncg_y),
+                                   ('helper', helper, 10, 0.5, 1, nbias_y), ('switch', switch, sww, 0.13, 1, vdd_y)):
         place(cell, devices[nmos(ws, l, ng)], x, base)
-    f_mirror = gate_bar(cell, mirror, base, 0.5, 10)
-    s_mirror = mos_bars(cell, mirror, base, 10, 0.5, 10)
-    f_cascode = gate_bar(cell, cascode, base, 0.5, 10)
-    s_cascode = mos_bars(cell, cascode, base, 10, 0.5, 10)
-    f_helper = gate_bar(cell, helper, base, 0.5, 1)
-    s_helper = mos_bars(cell, helper, base, 10, 0.5, 1)
-    f_switch = gate_bar(cell, switch, base, 0.13, 1)
-    s_switch = mos_bars(cell, switch, base, sww, 0.13, 1)
-    for strips in (s_mirror[0:-1:2], s_helper[:1], s_switch[:1]):
-        for sx in strips:
-            riser(cell, sx, rail, base + 0.45)
-            via(cell, sx, rail, 1, 4, rows=2, pad=0.29)
-    for fingers, y in ((f_mirror, nbias_y), (f_cascode, ncg_y), (f_helper, nbias_y), (f_switch, vdd_y)):
+        fingers = gate_bar(cell, x, base, l, ng)
+        rows[key] = mos_bars(cell, x, base, ws, l, ng, bar=0.7 if ng == 10 else 0.4)
         x = fingers[-1] + 0.45
         via(cell, x, base - 0.33, 1, 2, pad=0.29)
-        riser(cell, x, y - 0.15, base - 0.33)
-        via(cell, x, y, 2, 3, **ON_TRACK)
+        riser(cell, x, net - 0.15, base - 0.33)
+        via(cell, x, net, 2, 3, **ON_TRACK)
+    s_mirror, s_cascode, s_helper, s_switch = rows['mirror'], rows['cascode'], rows['helper'], rows['switch']
+    for sx in s_mirror[0:-1:2] + s_helper[:1]:
+        riser(cell, sx, rail, base + 0.45)
+        via(cell, sx, rail, 1, 4, rows=2, pad=0.29)
+    path(f'ref_{name}_mirror_strip', REF_MA / 5, cuts=1)
+
+    # switch replica: cuts along both strips, source down to the rail and drain up to sr
+    source, drain = s_switch
+    steps = int((sww - 1.39) // 0.41) + 1
+    for sx in (source, drain):
+        box(cell, METAL[1], sx - 0.105, base, sx + 0.105, base + sww)
+        for k in range(steps):
+            cy = base + 0.6 + k * 0.41
+            box(cell, VIA[1], sx - 0.095, cy, sx + 0.095, cy + 0.19)
+    sr_y, sr_w = 14.1, 0.9
+    box(cell, METAL[2], source - 0.45, rail, source + 0.12, base + sww - 0.05)
+    box(cell, METAL[2], drain - 0.095 - 0.055, base + 0.05, drain + 0.45, sr_y + 0.45)
+    via(cell, source - 0.15, rail, 1, 4, rows=2, pad=0.29)
+    via(cell, drain + 0.15, sr_y, 2, 3, rows=cuts_for(copy_ma), pad=0, enc=(0.05, 0.055))
+    path(f'ref_{name}_switch_strip', copy_ma, cuts=steps + 1, width=0.57)
+    path(f'ref_{name}_switch_to_sr', copy_ma, cuts=cuts_for(copy_ma))
 
     # nr: mirror drain bar to cascode source bar through the gap
+    nr_w = width_for(REF_MA)
     jog = (s_mirror[-1] + s_cascode[0]) / 2 + 0.1
-    box(cell, METAL[2], s_mirror[-2], base + 9.55, jog + 0.15, base + 9.95)
-    riser(cell, jog, base + 0.05, base + 9.95)
-    box(cell, METAL[2], jog - 0.15, base + 0.05, s_cascode[0], base + 0.45)
+    box(cell, METAL[2], s_mirror[-2], base + 9.25, jog + nr_w / 2, base + 9.95)
+    riser(cell, jog, base + 0.05, base + 9.95, width=nr_w)
+    box(cell, METAL[2], jog - nr_w / 2, base + 0.05, s_cascode[0], base + 0.75)
+    path(f'ref_{name}_mirror_drain', REF_MA, width=nr_w)
 
-    # low trunks
-    sr_y, nb_y, ch_y, nc_low = 14.4, 15.0, 15.6, 16.2
-    for y in (sr_y, nb_y, ch_y, nc_low):
+    # low trunks, sr and nc_low wide for the copy current
+    nb_y, ch_y, nc_low, nc_w = 15.0, 15.6, 16.5, 0.9
+    trunk(cell, sr_y, 3.0, 30.2, width=sr_w)
+    trunk(cell, nc_low, 3.0, 30.2, width=nc_w)
+    for y in (nb_y, ch_y):
         trunk(cell, y, 3.0, 30.2)
     trunk(cell, nb_y, 30.2, width)
     riser(cell, s_helper[1], base + 9.95, nb_y + 0.15)
     via(cell, s_helper[1], nb_y, 2, 3, **ON_TRACK)
-    riser(cell, s_switch[1], base + sww - 0.05, sr_y + 0.15)
-    via(cell, s_switch[1], sr_y, 2, 3, **ON_TRACK)
 
     # middle row: replica unit, base helper (turned over) and resistors
     mid = 20.0
@@ -665,24 +701,29 @@ def ref_cell(name, kit, devices):
     place(cell, devices[rppd(spec['rcw'], spec['rcl'])], rc_x, r_y)
     place(cell, devices[rppd(0.5, 7.5)], rh_x, r_y)
 
-    # high trunks
-    cr_y, nc_high, dr_y, vcc_y = 24.6, 25.2, 25.8, 26.4
-    for y in (cr_y, nc_high):
-        trunk(cell, y, 3.0, 30.2)
+    # high trunks, cr wide for the copy current, vcc a plate under the PMOS diode's source bar
+    cr_y, cr_w, nc_high, dr_y = 24.2, 1.1, 25.2, 25.8
+    vcc_y, vcc_low, vcc_high = 26.4, 26.25, 29.45
+    trunk(cell, cr_y, 3.0, 30.2, width=cr_w)
+    trunk(cell, nc_high, 3.0, 30.2)
     trunk(cell, dr_y, 3.0, 46.2)
-    trunk(cell, vcc_y, TRACK_START, width)
+    box(cell, METAL[3], TRACK_START, vcc_low, width, vcc_high)
+    path(f'ref_{name}_vcc_plate', vcc_ma, width=vcc_high - vcc_low)
+    path(f'ref_{name}_copy_trunks', copy_ma, width=min(sr_w, nc_w, cr_w))
 
     # replica unit: collector to cr, base to nb, resistor end to sr
-    via(cell, unit_x - 0.6, mid + 1.135, 1, 2, pad=0, enc=(0.05, 0.005))
-    riser(cell, unit_x - 0.6, mid + 1.035, cr_y + 0.15)
-    via(cell, unit_x - 0.6, cr_y, 2, 3, **ON_TRACK)
+    via(cell, unit_x, mid + 1.13, 1, 2, cols=4, pad=0, enc=(0.05, 0.005))
+    riser(cell, unit_x, mid + 1.03, cr_y, width=0.7)
+    via(cell, unit_x, cr_y, 2, 3, cols=2, rows=2, pad=0)
     via(cell, unit_x - 0.6, mid - 1.145, 1, 2, pad=0, enc=(0.05, 0.005))
     riser(cell, unit_x - 0.6, nb_y - 0.15, mid - 1.045)
     via(cell, unit_x - 0.6, nb_y, 2, 3, **ON_TRACK)
     sx = unit_x + 4.1 + rw / 2
-    via(cell, sx, mid + rl - 0.32, 1, 2, pad=0, enc=(0.05, 0.055))
-    riser(cell, sx, sr_y - 0.15, mid + rl - 0.22)
-    via(cell, sx, sr_y, 2, 3, **ON_TRACK)
+    cuts, y = head_via(cell, sx, mid + rl - 0.32, copy_ma, rw, 1)
+    riser(cell, sx, sr_y + 0.15, y + 0.1, width=width_for(copy_ma))
+    via(cell, sx, sr_y + 0.3, 2, 3, cols=2, **ON_TRACK)
+    path(f'ref_{name}_replica_collector', copy_ma, cuts=4, width=0.7)
+    path(f'ref_{name}_replica_emitter', copy_ma, cuts=cuts, width=width_for(copy_ma))
 
     # base helper, turned over: collector below to ch, base above to nc, emitter to nb
     via(cell, helper_x - 0.6, mid - 1.135, 1, 2, pad=0, enc=(0.05, 0.005))
@@ -694,31 +735,37 @@ def ref_cell(name, kit, devices):
     box(cell, METAL[2], helper_x + 0.4, nb_y - 0.15, helper_x + 0.7, mid + 0.5)
     via(cell, helper_x + 0.55, nb_y, 2, 3, **ON_TRACK)
 
-    # resistors: kr to the cascode drain, dr; nc, cr; ch, vcc
-    def term(x, w, l, top):
-        return x + w / 2, r_y + (l + 0.28 if top else -0.28)
-    x, y = term(rn_x, 1.0, 1.9, False)
-    via(cell, x, y, 1, 2, pad=0, enc=(0.05, 0.055))
-    riser(cell, x, base + 9.6, y + 0.1)
-    x, y = term(rn_x, 1.0, 1.9, True)
-    via(cell, x, y, 1, 2, pad=0, enc=(0.05, 0.055))
-    riser(cell, x, y - 0.1, dr_y + 0.15)
-    via(cell, x, dr_y, 2, 3, **ON_TRACK)
-    x, y = term(rc_x, spec['rcw'], spec['rcl'], False)
-    via(cell, x, y, 1, 2, pad=0, enc=(0.05, 0.055))
-    riser(cell, x, y - 0.1, nc_low + 0.15)
-    via(cell, x, nc_low, 2, 3, **ON_TRACK)
-    x, y = term(rc_x, spec['rcw'], spec['rcl'], True)
-    via(cell, x, y, 1, 2, pad=0, enc=(0.05, 0.055))
-    riser(cell, x, y - 0.1, cr_y + 0.15)
-    via(cell, x, cr_y, 2, 3, **ON_TRACK)
-    x, y = term(rh_x, 0.5, 7.5, False)
-    via(cell, x, y, 1, 2, pad=0, enc=(0.05, 0.055))
-    riser(cell, x, ch_y - 0.3, y + 0.145)
+    # kr: cascode drain bar up a Metal2 riser to rn
+    x = rn_x + 0.5
+    cuts, y = head_via(cell, x, r_y - 0.28, REF_MA, 1.0, -1)
+    riser(cell, x, base + 9.6, y + 0.3, width=nr_w)
+    path(f'ref_{name}_cascode_to_rn', REF_MA, cuts=cuts, width=nr_w)
+
+    # dr: rn up a Metal4 column to the PMOS diode's drain bar
+    diode_y, copy_y, px = 29.0, 39.5, 3.0
+    cuts, y = head_via(cell, x, r_y + 1.9 + 0.28, REF_MA, 1.0, 1, hi=4)
+    box(cell, METAL[4], x - nr_w / 2, y, x + nr_w / 2, diode_y + 7.95)
+    drain_cuts = cuts_for(REF_MA)
+    via(cell, x, diode_y + 7.6, 2, 4, cols=drain_cuts, pad=0)
+    path(f'ref_{name}_rn_to_diode', REF_MA, cuts=min(cuts, drain_cuts), width=nr_w)
+
+    # nc: copy drain down a Metal4 column to nc_low, rc from nc_low; cr: rc up to cr
+    x, rcw = rc_x + spec['rcw'] / 2, spec['rcw']
+    cuts, y = head_via(cell, x, r_y - 0.28, copy_ma, rcw, -1)
+    riser(cell, x, y - 0.1, nc_low + 0.35, width=width_for(copy_ma))
+    via(cell, x, nc_low, 2, 3, cols=2, rows=2, pad=0)
+    top_cuts, y = head_via(cell, x, r_y + spec['rcl'] + 0.28, copy_ma, rcw, 1)
+    riser(cell, x, y - 0.1, cr_y + 0.35, width=width_for(copy_ma))
+    via(cell, x, cr_y, 2, 3, cols=2, rows=2, pad=0)
+    path(f'ref_{name}_rc', copy_ma, cuts=min(cuts, top_cuts), width=width_for(copy_ma))
+
+    # rh: ch below, vcc above
+    x = rh_x + 0.25
+    via(cell, x, r_y - 0.28, 1, 2, pad=0, enc=(0.05, 0.055))
+    riser(cell, x, ch_y - 0.3, r_y - 0.28 + 0.145)
     via(cell, x, ch_y, 2, 3, **ON_TRACK)
-    x, y = term(rh_x, 0.5, 7.5, True)
-    via(cell, x, y, 1, 2, pad=0, enc=(0.05, 0.055))
-    riser(cell, x, y - 0.1, vcc_y + 0.15)
+    via(cell, x, r_y + 7.78, 1, 2, pad=0, enc=(0.05, 0.055))
+    riser(cell, x, r_y + 7.68, vcc_y + 0.15)
     via(cell, x, vcc_y, 2, 3, **ON_TRACK)
 
     # nc from the low trunk to the high one
@@ -734,13 +781,12 @@ def ref_cell(name, kit, devices):
     via(cell, 30.9, rail, 1, 5)
 
     # PMOS copy: 31-unit diode and the units/31 output, in one NWell
-    diode_y, copy_y, px = 29.0, 39.5, 3.0
     place(cell, devices[pmos_hv(8, 1.0, 31)], px, diode_y)
     place(cell, devices[pmos_hv(8, 1.0, units)], px, copy_y)
     right = px + 0.3 + 31 * finger_pitch(1.0) + 1.0
     box(cell, NWELL, 0.4, diode_y - 1.0, right + 1.6, copy_y + 8.62)
     f_diode = gate_bar(cell, px, diode_y, 1.0, 31)
-    s_diode = mos_bars(cell, px, diode_y, 8, 1.0, 31)
+    s_diode = mos_bars(cell, px, diode_y, 8, 1.0, 31, bar=0.7)
     f_copy = gate_bar(cell, px, copy_y, 1.0, units)
     s_copy = mos_bars(cell, px, copy_y, 8, 1.0, units)
     for x in (1.0, right):
@@ -755,11 +801,20 @@ def ref_cell(name, kit, devices):
     via(cell, 24.5, diode_y + 9.0, 1, 4)
     box(cell, METAL[4], 24.3, vcc_y - 0.4, 24.7, diode_y + 9.2)
     via(cell, 24.5, vcc_y, 3, 4, **ON_TRACK)
-    via(cell, s_diode[0], diode_y + 0.25, 2, 4)
-    via(cell, s_copy[0], copy_y + 0.25, 2, 4)
-    box(cell, METAL[4], s_diode[0] - 0.2, vcc_y - 0.4, s_diode[0] + 0.2, copy_y + 0.45)
-    via(cell, s_diode[0], vcc_y, 3, 4, **ON_TRACK)
-    via(cell, s_diode[1], diode_y + 7.75, 2, 4)
+
+    # diode source straight down into the vcc plate; copy source down a Metal4 column
+    for sx in s_diode[0::2]:
+        via(cell, sx, diode_y + 0.25, 2, 3, pad=0, enc=(0.05, 0.05))
+    copy_cuts = max(2, cuts_for(copy_ma))
+    via(cell, s_diode[0], diode_y + 0.25, 3, 4, rows=1, pad=0)
+    via(cell, s_copy[0], copy_y + 0.25, 2, 4, cols=copy_cuts, pad=0)
+    box(cell, METAL[4], s_diode[0] - 0.2, vcc_low + 0.1, s_diode[0] + 0.2, copy_y + 0.45)
+    via(cell, s_diode[0], vcc_low + 0.5, 3, 4, rows=copy_cuts, pad=0)
+    path(f'ref_{name}_diode_source', REF_MA, cuts=len(s_diode[0::2]))
+    path(f'ref_{name}_copy_source', copy_ma, cuts=copy_cuts, width=0.4)
+
+    # dr to the diode gate; copy drain down to nc_low
+    via(cell, s_diode[1], diode_y + 7.6, 2, 4)
     box(cell, METAL[4], s_diode[1] - 0.2, dr_y - 0.4, s_diode[1] + 0.2, diode_y + 7.95)
     via(cell, s_diode[1], dr_y, 3, 4, **ON_TRACK)
     x = f_diode[-1] + 0.45
@@ -769,9 +824,10 @@ def ref_cell(name, kit, devices):
     x = f_copy[-1] + 0.45
     via(cell, x, copy_y - 0.33, 1, 2, pad=0.29)
     riser(cell, x, diode_y + 7.6, copy_y - 0.33)
-    via(cell, s_copy[3], copy_y + 7.75, 2, 4)
-    box(cell, METAL[4], s_copy[3] - 0.2, nc_high - 0.4, s_copy[3] + 0.2, copy_y + 7.95)
-    via(cell, s_copy[3], nc_high, 3, 4, **ON_TRACK)
+    via(cell, s_copy[3], copy_y + 7.75, 2, 4, cols=copy_cuts, pad=0)
+    box(cell, METAL[4], s_copy[3] - 0.2, nc_low - 0.4, s_copy[3] + 0.2, copy_y + 7.95)
+    via(cell, s_copy[3], nc_low, 3, 4, cols=2, rows=2, pad=0)
+    path(f'ref_{name}_copy_drain', copy_ma, cuts=copy_cuts, width=0.4)
 
     # gnd: rail, unit rings and the capacitor joined on Metal4 at the left edge
     box(cell, METAL[4], 0.2, rail - 0.4, 1.0, mid - 2.7)
@@ -779,7 +835,7 @@ def ref_cell(name, kit, devices):
     via(cell, 0.6, mid - 3.1, 1, 4, pad=0.8)
 
     ports = dict(width=width, height=copy_y + 8.62, vdd=vdd_y, ncg=ncg_y, nbias=nbias_y,
-                 nb=nb_y, vcc=vcc_y, gnd=rail)
+                 nb=nb_y, vcc=(vcc_low + vcc_high) / 2, gnd=rail)
     return cell, ports
 
 
@@ -789,7 +845,7 @@ def stack_cell(kit, devices):
     width = 19.5
     ncg_y, rail, base = 1.2, 2.8, 4.0
     trunk(cell, ncg_y, TRACK_START, width)
-    box(cell, METAL[1], 0.2, rail - 0.2, 18.0, rail + 0.2)
+    box(cell, METAL[1], 0.2, rail - 0.2, 9.0, rail + 0.2)
     place(cell, devices[ptap()], 1.3, rail - 0.5)
     lower, upper = 3.0, 9.5
     for x in (lower, upper):
@@ -798,8 +854,11 @@ def stack_cell(kit, devices):
     s_lower = mos_bars(cell, lower, base, 10, 0.5, 5)
     f_upper = gate_bar(cell, upper, base, 0.5, 5)
     s_upper = mos_bars(cell, upper, base, 10, 0.5, 5)
-    riser(cell, s_lower[0], rail, base + 0.45)
+    riser(cell, s_lower[0], rail - 0.4, base + 0.45)
     via(cell, s_lower[0], rail, 1, 2, pad=0.29)
+    via(cell, s_lower[0], rail, 2, 5, rows=cuts_for(STACK_MA), pad=0)
+    path('stack_strip', STACK_MA * 2 / 5, cuts=1)
+    path('stack_source', STACK_MA, cuts=cuts_for(STACK_MA), width=0.3)
 
     # ncm: lower drain and gate to the upper source through the gap
     jog = 8.55
@@ -814,18 +873,20 @@ def stack_cell(kit, devices):
     via(cell, x, base - 0.33, 1, 2, pad=0.29)
     riser(cell, x, ncg_y - 0.15, base - 0.33)
     via(cell, x, ncg_y, 2, 3, **ON_TRACK)
-    via(cell, s_upper[-1], base + 9.75, 2, 4)
+    cuts = cuts_for(STACK_MA)
+    via(cell, s_upper[-1] - 0.2, base + 9.75, 2, 4, cols=cuts, pad=0)
     box(cell, METAL[4], s_upper[-1] - 0.2, ncg_y - 0.4, s_upper[-1] + 0.2, base + 9.95)
-    via(cell, s_upper[-1], ncg_y, 3, 4, **ON_TRACK)
+    via(cell, s_upper[-1], ncg_y, 3, 4, cols=cuts, **ON_TRACK)
     place(cell, devices[rppd(0.5, 6.1)], 16.0, base)
-    via(cell, 16.25, base - 0.28, 1, 2, pad=0, enc=(0.05, 0.055))
-    riser(cell, 16.25, ncg_y - 0.15, base - 0.18)
-    via(cell, 16.25, ncg_y, 2, 3, **ON_TRACK)
+    low_cuts, y = head_via(cell, 16.25, base - 0.28, STACK_MA, 0.5, -1)
+    riser(cell, 16.25, ncg_y - 0.15, y)
+    via(cell, 16.25, ncg_y, 2, 3, cols=cuts, **ON_TRACK)
+    path('stack_drain', STACK_MA, cuts=cuts, width=0.3)
 
     # vcc at the resistor's upper end
-    vcc_y = base + 6.1 + 0.28
-    via(cell, 16.25, vcc_y, 1, 3, pad=0.4)
+    high_cuts, vcc_y = head_via(cell, 16.25, base + 6.1 + 0.28, STACK_MA, 0.5, 1, hi=3)
     trunk(cell, vcc_y, -2.0, 16.25)
+    path('stack_resistor', STACK_MA, cuts=min(low_cuts, high_cuts), width=0.3)
 
     ports = dict(width=width, height=base + 10.2, ncg=ncg_y, vcc=vcc_y, gnd=rail)
     return cell, ports
@@ -987,13 +1048,13 @@ def build(kit, devices):
             box(top, METAL[3], right, y - 0.15, LINES[target] + 0.4, y + 0.15)
             via(top, LINES[target], y, 3, 4, **ON_TRACK)
         y = y0 + ports['vcc']
-        box(top, METAL[3], x0 - 2.5, y - 0.15, x0 + 1.3, y + 0.15)
-        via(top, x0 - 1.8, y, 3, 6)
+        box(top, METAL[3], x0 - 2.5, y - 1.0, x0 + 1.6, y + 1.0)
+        feed = via(top, x0 - 1.8, y, 3, 6, cols=2, rows=3)
         via(top, x0 + 14.1, y0 + ports['gnd'], 4, 5, cols=fit(27.6), rows=2, pad=0)
     y = -44.0 + stack_ports['ncg']
     box(top, METAL[3], left + stack_ports['width'], y - 0.15, LINES['ncg'] + 0.4, y + 0.15)
     via(top, LINES['ncg'], y, 3, 4, **ON_TRACK)
-    via(top, left - 1.8, -44.0 + stack_ports['vcc'], 3, 6)
+    via(top, left - 1.8, -44.0 + stack_ports['vcc'], 3, 6, rows=cuts_for(STACK_MA))
     via(top, left + 0.6, -44.0 + stack_ports['gnd'], 1, 5, pad=0.8)
 
     # reference a: bottom trunks and nb down to the bottom lines, vcc up a strap, gnd down to the rail
@@ -1007,9 +1068,13 @@ def build(kit, devices):
         box(top, METAL[4], x - 0.2, ay('bottom', lines[target]) - 0.2, x + 0.2, y + 0.2)
         via(top, x, ay('bottom', lines[target]), 3, 4, **ON_TRACK)
     y = ay_a + ports_a['vcc']
-    box(top, METAL[3], right, y - 0.15, right + 6.2, y + 0.15)
-    via(top, right + 5.8, y, 3, 6)
-    box(top, METAL[6], right + 5.0, vcc_bottom + 5.0, right + 6.64, y + 0.82)
+    box(top, METAL[3], right - 0.3, y - 1.0, right + 6.2, y + 1.0)
+    via(top, right + 5.8, y, 3, 6, cols=2, rows=3)
+    box(top, METAL[6], right + 5.0, vcc_bottom + 5.0, right + 6.64, y + 1.5)
+    vcc_ma = REF_MA * (1 + REFS['c']['units'] / 31) + HELPER_MA
+    path('ref_vcc_feed', vcc_ma, cuts=feed, width=2.0)
+    path('ref_vcc_feed_topvia1', vcc_ma, cuts=feed, kind='topvia1')
+    path('stack_vcc_feed', STACK_MA, cuts=cuts_for(STACK_MA))
     rail_y = ay('bottom', edges['bottom'] - RAIL / 2)
     box(top, METAL[4], ax + 0.2, rail_y, ax + 3.0, ay_a + ports_a['gnd'] + 0.4)
     via(top, ax + 1.6, rail_y, 2, 4, cols=5, rows=8, pad=0)

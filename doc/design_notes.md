@@ -625,7 +625,7 @@ The first drawing passed each bit's tail current through single cuts and 0.3 um 
 
 With resistance the present drawing swings 0.14 % above its capacitance-only figure at typical and 1.57 % below it at slow, within the 2 % set for this check, and the main tap stays monotonic with its steps between 0.983 and 1.012 LSB. The sign-off extraction stays capacitance only. One `make driver-rc` costs 16 to 22 CPU minutes (960 CPU s on the first drawing, 997 on the second, and 1191 and 1340 in two runs on the present one, the second by `make driver-rc` itself with the same figures, on the shared machine).
 
-**Sizing.** layout/tx_driver.py sizes every path of the taps, the rails, the collector lines and the termination from its current in one place, and writes the cuts and widths it drew, the current per cut and per um and the drop of each path class to build/layout/tx_driver_paths.txt. The currents are the units' typical currents plus 10 %. The tails run at most about 5 % above typical, at the fast corner (the first drawing's driver alone swings 971.8 mVppd there, into about 43 ohm of termination against 50 ohm). The collector lines carry the largest legal preset sum, 24 mA, on one line, and the termination its part of that against the 50 ohm far end with rsil at its lowest. The current rules are the kit's technology LEF figures (0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut, 1 mA/um of Metal1, 2 mA/um of Metal2 to Metal5 and 15 mA/um of TopMetal1), and the resistances those of the high-end corner in the kit's Magic extraction rules (20 ohm a cut of Via1 to Via4, 4 ohm a TopVia1 cut, 0.135 ohm/sq of Metal1 and 0.103 ohm/sq of Metal2 to Metal5). The table below lists the main tap's paths and the shared ones as drawn.
+**Sizing.** layout/tx_driver.py sizes every path of the taps, the rails, the collector lines, the termination, the tail references and the cascode gate stack from its current in one place, and writes the cuts and widths it drew, the current per cut and per um and the drop of each path class to build/layout/tx_driver_paths.txt. The currents are the units' typical currents plus 10 %. The tails run at most about 5 % above typical, at the fast corner (the first drawing's driver alone swings 971.8 mVppd there, into about 43 ohm of termination against 50 ohm). The collector lines carry the largest legal preset sum, 24 mA, on one line, and the termination its part of that against the 50 ohm far end with rsil at its lowest. The current rules are the kit's technology LEF figures (0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut, 1 mA/um of Metal1, 2 mA/um of Metal2 to Metal5 and 15 mA/um of TopMetal1), and the resistances those of the high-end corner in the kit's Magic extraction rules (20 ohm a cut of Via1 to Via4, 4 ohm a TopVia1 cut, 0.135 ohm/sq of Metal1 and 0.103 ohm/sq of Metal2 to Metal5). The table below lists the main tap's paths and the shared ones as drawn.
 
 | path | drawn | current (mA) | figure | drop (mV) |
 |---|---|---|---|---|
@@ -651,7 +651,27 @@ With resistance the present drawing swings 0.14 % above its capacitance-only fig
 
 The drop adds the emitter strap, the resistor's joint to the switch share, the share's source cuts and the plane from the top row of units to the tap's edge, where the rail is. The plane's part is summed over 0.25 um slices, each at its drawn width and carrying the current of the units above it. The paths bench of signoff/tx_driver.toml (`signoff sim signoff/tx_driver.toml paths`, under 0.1 CPU s) prints that file after checking that the extracted netlist holds the 868 um of switch shares that the script drew, and six project rows hold its largest figures: 0.378 mA a cut (at most 0.4), 1.135 mA a TopVia1 cut (1.4), 0.887 mA/um of Metal1 (1), 1.999 mA/um of Metal2 to Metal5 (2), 8.8 mA/um of TopMetal1 (15) and 1.704 mV of drop (4).
 
-**Ground of the references.** With the switch shares and the plane alone the resistance run still lost 31 % of the swing at typical. An operating point of that netlist at typical put the sources of the 20 mA reference's mirror 16 to 48 mV above the gnd port and its switch replica's 51 mV, one source of the 12 mA reference's mirror 37 mV and the main tap's switch shares 25 mV, and nbc fell to 1.027 V against 1.098 V with capacitance only. Each mirror source reached the reference's 0.4 um Metal1 rail through one cut, the rail met a 1 um Metal5 strap through 2 by 2 cuts, and the main tap's 20 mA reached the port, then on the bottom rail, along 250 um of the 14 um Metal2 rail and down the strap. Because the mirror's current follows its source at about its gm/ID, tens of millivolts there cost a third of the tail current. Five of the six source strips of each reference's mirror (the sixth lies under its gate riser) and the sources of its helper load and switch replica now reach a 1 um Metal1 rail through two cuts each, with a Metal4 bar along the rail, which joins the 28 um Metal5 strap through 134 Via4 cuts in the 12 and 20 mA references and the bottom rail through 40 cuts a level in the 6 mA one. The 20 mA reference is turned over, so that its rail lies 20 um from the top rail, a TopMetal1 rail of two 25 um bands runs over each Metal2 rail, and the gnd port sits on the strap where the top rail meets it. The references' own 1 mA paths (the mirror's drain to the cascode, the PMOS diode's source and drain) keep the single cuts of the first drawing, and no row covers them.
+**Ground of the references.** With the switch shares and the plane alone the resistance run still lost 31 % of the swing at typical. An operating point of that netlist at typical put the sources of the 20 mA reference's mirror 16 to 48 mV above the gnd port and its switch replica's 51 mV, one source of the 12 mA reference's mirror 37 mV and the main tap's switch shares 25 mV, and nbc fell to 1.027 V against 1.098 V with capacitance only. Each mirror source reached the reference's 0.4 um Metal1 rail through one cut, the rail met a 1 um Metal5 strap through 2 by 2 cuts, and the main tap's 20 mA reached the port, then on the bottom rail, along 250 um of the 14 um Metal2 rail and down the strap. Because the mirror's current follows its source at about its gm/ID, tens of millivolts there cost a third of the tail current. Five of the six source strips of each reference's mirror (the sixth lies under its gate riser) and the sources of its helper load and switch replica now reach a 1 um Metal1 rail through two cuts each, with a Metal4 bar along the rail, which joins the 28 um Metal5 strap through 134 Via4 cuts in the 12 and 20 mA references and the bottom rail through 40 cuts a level in the 6 mA one. The 20 mA reference is turned over, so that its rail lies 20 um from the top rail, a TopMetal1 rail of two 25 um bands runs over each Metal2 rail, and the gnd port sits on the strap where the top rail meets it.
+
+**Paths of the references.** Each reference carries 1 mA through its mirror, its cascode, the 500 ohm resistor and the PMOS diode, units/31 of it through the copy, the drop resistor, the replica unit and the switch replica, and 0.1 mA through the base helper, and the cascode gate stack carries 0.5 mA. The first drawing passed these currents through single cuts and 0.3 um tracks. They are now sized from those currents plus 10 %, as the taps are, and the table below lists the largest figure of each path in the 20 mA reference (the 6 and 12 mA references carry less on their copy side) and of the stack, from build/layout/tx_driver_paths.txt of `make gds`.
+
+| path | drawn | current (mA) | figure |
+|---|---|---|---|
+| mirror drain to cascode source, Metal2 bars and gap riser | 0.7 um bars, 0.6 um riser | 1.10 | 1.833 mA/um |
+| cascode drain to the 500 ohm resistor, Metal2 and Via1 | 0.6 um, 2 by 2 cuts | 1.10 | 1.833 mA/um, 0.275 mA a cut |
+| 500 ohm resistor to the PMOS diode's drain bar, Metal4 column | 0.6 um, 2 by 2 and 3 cuts a level | 1.10 | 1.833 mA/um, 0.367 mA a cut |
+| PMOS diode's source bar into the vcc plate, Via2 | 16 cuts | 1.10 | 0.069 mA a cut |
+| vcc plate, Metal3 | 3.2 um | 1.92 | 0.600 mA/um |
+| vcc feed from the TopMetal1 strap, Via3, Via4 and TopVia1 | 6 cuts a level | 1.92 | 0.320 mA a cut |
+| copy source and drain, Metal4 columns | 0.4 um, 2 cuts a level | 0.71 | 1.774 mA/um, 0.355 mA a cut |
+| nc, cr and sr trunks, Metal3 | 0.9 and 1.1 um | 0.71 | 0.789 mA/um |
+| drop resistor, replica emitter, Metal2 risers | 0.4 um, 2 cuts each head | 0.71 | 1.774 mA/um, 0.355 mA a cut |
+| replica collector, Via1 and Metal2 riser | 4 cuts, 0.7 um | 0.71 | 0.177 mA a cut, 1.014 mA/um |
+| switch replica, cuts along each strip and Metal2 over them | 23 cuts a strip, 0.57 um | 0.71 | 0.032 mA a cut, 1.245 mA/um |
+| mirror and cascode strips, Via1 | 1 cut a strip, 2 fingers | 0.22 | 0.220 mA a cut |
+| cascode gate stack, resistor heads, drain and source | 2 cuts a level, 0.3 um | 0.55 | 0.275 mA a cut, 1.833 mA/um |
+
+The 500 ohm resistor now reaches the diode's drain bar on its own Metal4 column, and the dr trunk joins only the diode's gate. The copy's drain comes down a Metal4 column to nc_low, beside the drop resistor, so the thin nc_high trunk carries only the helper's base current. Every one of these paths is printed with the other path classes, so the paths bench's rows hold them too, and the largest figures of those rows are unchanged (0.378 mA a cut on the main tap's pair emitter, 1.999 mA/um on its bit 4 emitter line). The drawn area is unchanged, 566.2 um by 269.3 um (`signoff run signoff/tx_driver.toml --only drc,lvs,pex -j 1`). The layout script is 1124 lines long. The tail references and the stack are still drawn from fixed coordinates rather than from a table, and the script is not yet under the 600 lines set for it.
 
 **Failures met while drawing.** Each was found by `signoff run signoff/tx_driver.toml --only drc,lvs`.
 
@@ -666,6 +686,8 @@ The drop adds the emitter strap, the resistor's joint to the switch share, the s
 | LVS, emitters of bits 0 and 1 open | the pair channel lines ended at the buses, short of the last pairs | the lines run to the last pair |
 | LVS, 6 mA reference without vcc | the termination resistors lay over the 6 mA reference once the bottom row grew | the resistors sit right of that reference |
 | LVS short of vcc to gnd | the rail stacks of the bottom row, whose taps end higher, met the vcc plate on TopMetal1, and so did the turned-over reference's capacitor | the Metal2 rail reaches down to the TopMetal1 band and the stacks sit there, and the reference moved 18.5 um down |
+| LVS short of sr to nr in every reference | the replica emitter's 2 by 2 Via2 array on the widened sr trunk reached down onto the mirror's 0.7 um drain bar | one row of two cuts in the upper part of the trunk, with the riser starting above the bar |
+| M3.d in the 6 mA reference | one-cut stacks on the copy's source and drain, sized for 0.21 mA, left Metal3 pads of 0.084 um² | at least two cuts there |
 
 ## 22 Rows left unmet
 
