@@ -622,8 +622,10 @@ The first drawing passed each bit's tail current through single cuts and 0.3 um 
 | switch shares and ground plane | resistance | 724.8 | 871.0 | 0.183 at 1 | yes |
 | with the gnd rails, ced1b0b | capacitance | 1052.2 | 1181.5 | -0.012 at 16 | yes |
 | with the gnd rails | resistance | 1053.7 | 1162.9 | -0.017 at 30 | yes |
+| references' paths sized, 2ce38e4 | capacitance | 1052.1 | 1181.6 | -0.012 at 16 | yes |
+| references' paths sized | resistance | 1024.7 | 1147.6 | -0.016 at 30 | yes |
 
-With resistance the present drawing swings 0.14 % above its capacitance-only figure at typical and 1.57 % below it at slow, within the 2 % set for this check, and the main tap stays monotonic with its steps between 0.983 and 1.012 LSB. The sign-off extraction stays capacitance only. One `make driver-rc` costs 16 to 22 CPU minutes (960 CPU s on the first drawing, 997 on the second, and 1191 and 1340 in two runs on the present one, the second by `make driver-rc` itself with the same figures, on the shared machine).
+With resistance the drawing of ced1b0b swung 0.14 % above its capacitance-only figure at typical and 1.57 % below it at slow, within the 2 % set for this check. The present drawing, with the references' paths sized, swings 2.60 % below its capacitance-only figure at typical and 2.88 % below it at slow, outside that 2 %, while the main tap stays monotonic with its steps between 0.984 and 1.012 LSB (`make driver-rc` on revision 2ce38e4, 1204.6 CPU s). Its supply current falls from 25.39 to 23.80 mA at typical, so the tails lose about 6 %. The likely cause, not yet checked by an operating point, is the copy's source path. The diode's source now enters the vcc plate through 16 cuts, while the copy's source still reaches it through a Metal4 column and two cuts a level, some 30 ohm that drop about 20 mV at 0.71 mA, so the copy sees less source-gate voltage than the diode. Before, both sources passed single cuts, and their drops partly cancelled. The copy's source must be joined to the plate as the diode's is, with its drop scaled to its current. The sign-off extraction stays capacitance only. One `make driver-rc` costs 16 to 22 CPU minutes (960 CPU s on the first drawing, 997 on the second, and 1191 and 1340 in two runs on that of ced1b0b, the second by `make driver-rc` itself with the same figures, and 1204.6 on the present one, on the shared machine).
 
 **Sizing.** layout/tx_driver.py sizes every path of the taps, the rails, the collector lines, the termination, the tail references and the cascode gate stack from its current in one place, and writes the cuts and widths it drew, the current per cut and per um and the drop of each path class to build/layout/tx_driver_paths.txt. The currents are the units' typical currents plus 10 %. The tails run at most about 5 % above typical, at the fast corner (the first drawing's driver alone swings 971.8 mVppd there, into about 43 ohm of termination against 50 ohm). The collector lines carry the largest legal preset sum, 24 mA, on one line, and the termination its part of that against the 50 ohm far end with rsil at its lowest. The current rules are the kit's technology LEF figures (0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut, 1 mA/um of Metal1, 2 mA/um of Metal2 to Metal5 and 15 mA/um of TopMetal1), and the resistances those of the high-end corner in the kit's Magic extraction rules (20 ohm a cut of Via1 to Via4, 4 ohm a TopVia1 cut, 0.135 ohm/sq of Metal1 and 0.103 ohm/sq of Metal2 to Metal5). The table below lists the main tap's paths and the shared ones as drawn.
 
