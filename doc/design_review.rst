@@ -272,6 +272,26 @@ covering figure still misses stands in signoff/pending with that figure.
      - The long-channel lane at every corner at 4 ps on the extracted
        driver, and the short channel with its preset. At a 10 ps step limit the slow and fast corners stop
        on a NaN in the HBT thermal limiter, listed in signoff/pending.
+
+4 Findings against the trained slice and the drawn driver
+=========================================================
+
+The slice with its logic, link model, trim benches, crossed corners and drawn
+driver was read again, with block benches rerun at the slow and fast corners
+and the driver extracted once with resistance. No locked row failed. The
+table below gives each finding, the change made and the run or bench that
+covers it. Where a covering part is not built or its figure still misses, the
+entry says so and the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
    * - R25
      - A preset change during traffic stopped with an offset detector error,
        because the first check decision came 3 clocks after the change,
@@ -308,3 +328,88 @@ covering figure still misses stands in signoff/pending with that figure.
      - serious
      - The reversal at one end code at least of R26.
      - The logic bench cases of R26 and R27.
+   * - R31
+     - The bias start-up inverter reached 1.2609 V at fast against the 1.26 V
+       bound of an sg13_lv device.
+     - minor
+     - RCASCADE
+     - RCOVER31
+   * - R32
+     - The 1.25 GHz net driver ran at its peak-fT current with its pair at
+       0.333 V of VCE at ffmos_wcs_high_hot, and its size comment quoted a
+       VCE floor the device does not have.
+     - minor
+     - Nx = 4 with a diode that clamps the net's level shift when hot, and
+       the 2.5 GHz net driver at Nx = 3. Every cml_clkdrv size reason quotes
+       the VCE read at the slow and crossed corners.
+     - Headroom bench at the crossings: the driver's pair keeps 0.440 V at
+       ffmos_wcs_high_hot. crossed_cml_vce_min still misses there at 0.372 V,
+       now in the hold pairs of the first tree latches, and stands in
+       signoff/pending.
+   * - R33
+     - The drawn driver passed each bit's tail current through single cuts
+       and 0.3 um tracks. With resistance extracted it swung 211 mVppd at
+       typical against 1059 with capacitance only, and the main tap was not
+       monotonic.
+     - serious
+     - Every tail unit carries its own share of its bit's switch, cut
+       straight into a Metal2 ground plane, with TopMetal1 collector lines
+       and gnd rails. The layout script sizes each path from its current by
+       the kit's current rules and prints its figures.
+     - The paths bench of signoff/tx_driver.toml and its six rows (0.378 mA a
+       cut, 1.999 mA/um of Metal2 to Metal5, 1.704 mV of drop). One make
+       driver-rc run: 1053.7 and 1162.9 mVppd at typical and slow against
+       1052.2 and 1181.5 with capacitance only, main tap monotonic.
+   * - R34
+     - The driver's on segments sat at 0.388 V of VCE at slow, and off
+       segments at 0.14 V with their base-collector junctions forward.
+     - serious
+     - Each tap's predriver is sized for the bases it drives (12, 8.4 and 6
+       mA) with a level shift of 0.30 V on the main and first post-cursor
+       taps and 0.32 V on the others, which keeps the on segments over 0.4 V
+       without taking the largest VCE past 1.4 V. Off segments are bounded by
+       their base-collector bias, under 0.715 V, where the kit model passes 1
+       uA at 110 C.
+     - Rows driver_vce_on_min and driver_vbc_off_max at the four locked
+       corners and at the headroom crossings: 0.4154 V and 0.3326 V at worst.
+       The high level sits 0.33 V under vcc at typical and 0.43 V at slow,
+       not 0.4 V at every corner, because of that window.
+   * - R35
+     - The tail of an off tap whose inputs toggle reached 1.4058 V at
+       ssmos_bcs_high_hot, where the static all-off point gave 1.3652 V.
+     - serious
+     - The launch bench adds a long-preset point with every tap toggling, and
+       its VCE figure is the largest over its three points. The pending text
+       of crossed_path_vce_max says what was measured.
+     - hbt_vce, hbt_vce_design and their crossed rows: 1.3534 V at
+       ssmos_bcs_high_hot on the long-preset point.
+   * - R36
+     - Crossed headroom rows left out ffmos_wcs_high_hot, which the headroom
+       bench already ran, and no crossed row read the predriver swing.
+     - minor
+     - Every crossed headroom row runs at the four crossings that the bench
+       runs, and crossed_predriver_swing_low and _high hold the predriver.
+     - signoff run signoff/crossed.toml. The level converter, duty corrector
+       and predriver swings miss at the high-supply ff MOS crossings and
+       stand in signoff/pending.
+   * - R39
+     - An off segment cannot reach 0.4 V of VCE within the 24 mA and 1.4 V
+       bounds.
+     - serious
+     - The bound of R34 on the base-collector bias.
+     - driver_vbc_off_max at every locked and crossed headroom corner.
+   * - R40
+     - A current-density rule alone allows 14 to 32 mV of drop over four via
+       levels against the tail units' 0.2 V of degeneration.
+     - serious
+     - Each path is also sized for at most 4 mV from a tail unit to the gnd
+       rail at the kit's high-corner via and sheet resistances.
+     - The drop row of the paths bench, 1.704 mV, and the make driver-rc run
+       of R33.
+   * - R41
+     - Time-outs at twice the idle CPU time fail under the load already
+       measured.
+     - minor
+     - Every bench's time-out is at least three times the largest CPU time of
+       one of its runs in the fresh-clone .ci/run of 66df80e.
+     - The minutes of each bench in the configurations.

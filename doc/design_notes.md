@@ -753,11 +753,19 @@ The high level below vcc, read from the same drive decks as the 99th percentile 
 
 **Launch bench with toggling taps.** The design review recorded 1.4058 V on the tail HBT of an off tap whose inputs still toggle at ssmos_bcs_high_hot with the earlier predriver (xpost2_xt0_xq), where the launch bench's static all-off point gave 1.3652 V and its row passed. The launch bench now adds the long preset with every tap's inputs toggling (bits 24 to 47 of PRBS7, each tap delayed by its own UI), and hbt_vce_max_v is the largest VCE over its three points.
 
-## 23 Rows left unmet
+## 23 Bias start-up cascode and the 1.25 GHz net driver, not adopted
+
+**Start-up cascode.** The NMOS of the bias start-up inverter (xmin) sees 1.2609 V from drain to source at fast (Section 24.2). A thick-oxide cascode between xmin and the chargers' gate line (sg13_hv_nmos, 24 um, l = 0.45 um, gate on vdd) holds xmin's drain a threshold under vdd while xmin and xmip keep their thin oxide and speed. With it the headroom bench gave 1.2600 V at fast and at most 1.26 V at the four headroom crossings, and nbias entered its 1 % band after 3.36, 3.41, 3.59 and 3.73 ns at typical, slow, fast and cold against 2.53 to 3.20 ns before (`make block NAME=bias`), well before the lane opens its window at 8.6 ns. The lane at slow gave 0 errors, 218.47 mV of eye and 9.56 % of model agreement (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow`).
+
+**1.25 GHz net driver.** Its pair (xclk.xrx1) fell to 0.3327 V of VCE at ffmos_wcs_high_hot. Nx = 4 alone took it to 0.2887 V, because VBE falls with the current density, and a smaller shift can give it at most 0.05 V before the first tree latches' clock pairs fall under 0.4 V at ssmos_bcs_low_cold. Nx = 4 with a diode (npn13G2, Nx = 2) across the net's shift resistor, which holds the shift near 0.77 V when hot, kept the pair at 0.4403 V there. crossed_cml_vce_min then moved to the hold pairs of the first tree latches at 0.3720 V.
+
+**Why neither is adopted.** Each change moves the order of the mismatch draws of the duty bench, and with either one a sample of that bench finds no operating point in its first settling pass (transient op, timestep too small at the duty replica's xqa1): sample 4 with the cascode and both net driver changes, and sample 3 with the net driver changes alone (`signoff sim -j 4 signoff/glowtap.toml duty --corner typical --samples 4 --at duty=45`). 1 Tohm on every node, the direct Newton step back in place of noopiter, and KLU did not help sample 4. The duty rows are locked rows that the present netlist meets, so the netlist keeps the lv start-up inverter and the Nx = 3 net driver until the duty bench starts every sample. lv_voltage_max, crossed_lv_max and crossed_cml_vce_min stay in `signoff/pending`.
+
+## 24 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 23.1 mux_margin
+### 24.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -769,7 +777,7 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 23.2 lv_voltage_max
+### 24.2 lv_voltage_max
 
 The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The last device over it is the bias start-up inverter's NMOS (xmin, drain to source), whose drain the chargers' gate-drain capacitance kicks about 1 mV past vdd as the tails start to switch (`make headroom CORNER=fast`). The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow.
 
@@ -779,9 +787,10 @@ The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V
 | 1 | 0.22 pF cap_cmim from nsb to ground | 1.2606 | not changed |
 | 2 | thick-oxide xmin and xmip (24 um and 36 um, l = 0.45 um) | under 1.26, the inverter no longer lv | 5.44, 7.27 |
 | 3 | local rail 5 % under vdd for xmip (3 kohm over 57 kohm, 0.6 pF) | not recorded | 5.55, 6.57 |
+| 4 | thick-oxide cascode under xmin, gate on vdd (Section 23) | 1.2600 | 3.59, 3.41 |
 
-The limit is not out of reach. Attempt 2 meets it, and it was set aside only because the slower start-up moves the power-up settling that the benches wait on, while bring-up gives bias 1 µs. The row stays listed at 1.2609 V until the thick-oxide start-up is adopted with the benches' settling lengthened where they need it.
+The limit is not out of reach. Attempts 2 and 4 meet it. Attempt 2 was set aside because its slower start-up moves the power-up settling that the benches wait on, and attempt 4, which keeps the start-up fast, because one sample of the duty bench then finds no operating point (Section 23). The row stays listed at 1.2609 V until the duty bench starts every sample with the cascode in place.
 
-### 23.3 Crossed rows
+### 24.3 Crossed rows
 
-The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 23.2.
+The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 24.2.
