@@ -332,20 +332,23 @@ entry says so and the case stands in signoff/pending.
      - The bias start-up inverter reached 1.2609 V at fast against the 1.26 V
        bound of an sg13_lv device.
      - minor
-     - RCASCADE
-     - RCOVER31
+     - A thick-oxide cascode under the start-up NMOS meets the row at fast
+       and at the crossings (1.2600 V) and keeps nbias settled by 3.7 ns. It
+       is not adopted, because one sample of the duty bench then finds no
+       operating point (design notes, Section 23).
+     - lv_voltage_max and crossed_lv_max stand in signoff/pending at 1.2609
+       and 1.2608 V with the four recorded attempts.
    * - R32
      - The 1.25 GHz net driver ran at its peak-fT current with its pair at
        0.333 V of VCE at ffmos_wcs_high_hot, and its size comment quoted a
        VCE floor the device does not have.
      - minor
-     - Nx = 4 with a diode that clamps the net's level shift when hot, and
-       the 2.5 GHz net driver at Nx = 3. Every cml_clkdrv size reason quotes
-       the VCE read at the slow and crossed corners.
-     - Headroom bench at the crossings: the driver's pair keeps 0.440 V at
-       ffmos_wcs_high_hot. crossed_cml_vce_min still misses there at 0.372 V,
-       now in the hold pairs of the first tree latches, and stands in
-       signoff/pending.
+     - Nx = 4 with a diode that clamps the net's level shift when hot keeps
+       the pair at 0.440 V. It is not adopted while a sample of the duty
+       bench loses its operating point with it (design notes, Section 23).
+     - crossed_cml_vce_min at ffmos_wcs_high_hot stands in signoff/pending at
+       0.3327 V, with clkdrv_pair_density for the net drivers' current
+       density.
    * - R33
      - The drawn driver passed each bit's tail current through single cuts
        and 0.3 um tracks. With resistance extracted it swung 211 mVppd at
@@ -357,9 +360,13 @@ entry says so and the case stands in signoff/pending.
        and gnd rails. The layout script sizes each path from its current by
        the kit's current rules and prints its figures.
      - The paths bench of signoff/tx_driver.toml and its six rows (0.378 mA a
-       cut, 1.999 mA/um of Metal2 to Metal5, 1.704 mV of drop). One make
-       driver-rc run: 1053.7 and 1162.9 mVppd at typical and slow against
-       1052.2 and 1181.5 with capacitance only, main tap monotonic.
+       cut, 1.999 mA/um of Metal2 to Metal5, 1.704 mV of drop), the
+       references' paths included. make driver-rc gave 1053.7 and 1162.9
+       mVppd at typical and slow against 1052.2 and 1181.5 with capacitance
+       only before the references' own paths were sized, and 1024.7 and
+       1147.6 against 1052.1 and 1181.6 (2.6 and 2.9 % low) after, with the
+       main tap monotonic in both. The last shortfall and the script's length
+       stand in signoff/pending.
    * - R34
      - The driver's on segments sat at 0.388 V of VCE at slow, and off
        segments at 0.14 V with their base-collector junctions forward.
