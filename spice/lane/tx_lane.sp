@@ -7,6 +7,7 @@
 + sign0 sign1 sign2 sign3 sign4 sign5
 + mag0 mag1 mag2 mag3 mag4 mag5 mag6 mag7 mag8 mag9 mag10 mag11 mag12 mag13 mag14 mag15 mag16 mag17 mag18 mag19 mag20 mag21 mag22 mag23 mag24 mag25 mag26 mag27 mag28 mag29
 + dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0
++ sa_clk chop sense_en duty_cmp ofs_cmp
 + iref txp txn vcc vdd gnd
 
 * bias
@@ -31,6 +32,23 @@ xdrv y0p y0n y1p y1n y2p y2n y3p y3n y4p y4n y5p y5n mag0 mag1 mag2 mag3 mag4 ma
 xofs txp txn ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 vcc vdd gnd nbias offset_dac
 xpadp txp vcc gnd tx_pad
 xpadn txn vcc gnd tx_pad
+
+* duty sense path, the replica on the select net after its last buffer
+xdrep selp seln chop dr_p dr_n vcc vdd gnd nbias duty_replica
+xdflt dr_p dr_n df_p df_n gnd sense_filter
+xdpre df_p df_n da_p da_n vcc gnd nbias preamp
+xdsh  da_p da_n ds_p ds_n vcc gnd nbias sense_shift
+xdsa  ds_p ds_n sa_on duty_cmp duty_vld vdd gnd strongarm
+
+* offset sense path, the filter on the pads
+xoflt txp txn of_p of_n gnd sense_filter
+xochp of_p of_n chop oc_p oc_n vcc vdd gnd chopper
+xopre oc_p oc_n oa_p oa_n vcc gnd nbias preamp
+xosh  oa_p oa_n os_p os_n vcc gnd nbias sense_shift
+xosa  os_p os_n sa_on ofs_cmp ofs_vld vdd gnd strongarm
+
+* sense_en holds both comparators in precharge
+xsaen sa_on sa_clk sense_en vdd gnd sg13g2_and2_1
 
 * wire estimates
 cw_y0p y0p gnd 15f
