@@ -8,6 +8,7 @@ root=$(pwd)
 channel=${LANE_CHANNEL:-${CHANNEL:-long}}
 seed=${MODEL_SEED:-${SIGNOFF_SEED:-1}}
 bits=${MODEL_BITS:-65536}
+duty=${MODEL_DUTY:-50}
 model=$root/build/bin/glowtap_model
 bench=model
 source "$root/benches/bench_lib.sh"
@@ -21,6 +22,8 @@ signoff_inputs
 [ -x "$model" ] || { echo "model: $model is missing, run make model-build" >&2; exit 1; }
 [ -f "$root/channel/channel_$channel.sp" ] || { echo "model: channel '$channel' has no netlist" >&2; exit 1; }
 [ -f "$root/channel/taps.txt" ] || { echo "model: channel/taps.txt is missing" >&2; exit 1; }
+awk -v d="$duty" 'BEGIN { exit !(d + 0 == d && d > 30 && d < 70) }' ||
+    { echo "model: bench duty '$duty' is not a number between 30 and 70" >&2; exit 1; }
 
 # The sense paths give the detectors' gain and offset. Without them the
 # model has no detector to close its loops on, so the bench stops here.
@@ -333,8 +336,11 @@ done
 # ----------------------------------------------------------------------------
 
 cp "$root/channel/taps.txt" blocks/taps.txt
-"$model" --blocks blocks --channel "$channel" --seed "$seed" --bits "$bits" --codes model_codes.txt --eye model_eye.txt \
-    --bathtub bathtub.txt --trace trim_trace.txt
+
+# The bench clock's high minus low time over its 200 ps period
+bench_duty_ps=$(awk -v d="$duty" 'BEGIN { printf "%.4g", 4 * d - 200 }')
+"$model" --blocks blocks --channel "$channel" --seed "$seed" --bits "$bits" --bench-duty-ps "$bench_duty_ps" \
+    --codes model_codes.txt --eye model_eye.txt --bathtub bathtub.txt --trace trim_trace.txt
 
 end_cpu=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 ticks=$(getconf CLK_TCK)
