@@ -46,7 +46,7 @@ bias: iref (100 uA) -> copy loop -> nbias for every CML tail
 
 ### 3.1 Transistor top level
 
-The transistor top level `tx_lane` holds the bias, the CMOS serialiser, the clocks, the CML tree, the latch chain, the taps, the line driver, the offset DAC and both pads. Its ports are listed below in netlist order. The sense paths are separate subcircuits, which the model and trim benches run, and are not part of `tx_lane`.
+The transistor top level `tx_lane` holds the bias, the CMOS serialiser, the clocks, the CML tree, the latch chain, the taps, the line driver, the offset DAC, both pads and both sense paths. The duty replica hangs on the select net after its last buffer and the offset path's filter on the pads, so both nets carry their real loads. Its ports are listed below in netlist order.
 
 | port | direction | width | domain | function |
 |---|---|---|---|---|
@@ -59,6 +59,10 @@ The transistor top level `tx_lane` holds the bias, the CMOS serialiser, the cloc
 | `mag0` to `mag29` | in | 30 | vdd | tap magnitudes, bit b of tap k on `mag(5k+b)`, from `tap_mag` |
 | `dcc6` to `dcc0` | in | 7 | vdd | duty code, MSB first, from `dcc_code` |
 | `ofs5` to `ofs0` | in | 6 | vdd | offset code, MSB first, from `ofs_code` |
+| `sa_clk` | in | 1 | vdd | StrongARM clock of both detectors |
+| `chop` | in | 1 | vdd | input swap of both sense paths |
+| `sense_en` | in | 1 | vdd | passes `sa_clk` to both StrongARMs, which stay in precharge while it is low |
+| `duty_cmp`, `ofs_cmp` | out | 2 | vdd | detector decisions, held by each StrongARM's SR latch |
 | `iref` | in | 1 | | 100 µA reference current into the bias block |
 | `txp`, `txn` | out | 2 | vcc | line outputs, current mode with rsil back-termination |
 | `vcc` | supply | 1 | | 2.5 V HBT supply |
