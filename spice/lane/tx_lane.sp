@@ -47,7 +47,7 @@ xopre oc_p oc_n oa_p oa_n vcc gnd nbias preamp
 xosh  oa_p oa_n os_p os_n vcc gnd nbias sense_shift
 xosa  os_p os_n sa_on ofs_cmp ofs_vld vdd gnd strongarm
 
-* sense_en holds both comparators in precharge
+* sense_en low holds both comparators in precharge
 xsaen sa_on sa_clk sense_en vdd gnd sg13g2_and2_1
 
 * wire estimates
