@@ -604,11 +604,46 @@ The lane bench was run at typical on the long channel with the bench's ck5g sour
 
 **At-limit stopped the bring-up.** A bench duty error of -51 ps leaves -1.58 ps at code 127, inside the 3 ps row, yet the sequencer stopped in error 3 and the offset loop never ran. At-limit is now a flag in STATUS (bits 15:13 for the duty, chain delay and offset loops), the loop keeps its mean code, and only a detector error or a time-out stops the sequence. The case ends ready at code 127 with the duty flag set and 3 mV of untrimmed offset trimmed to -0.031 mV.
 
-## 20 Rows left unmet
+## 20 Sense path and trims in the lane
+
+**Select net and pads without their sense loads.** `tx_lane` held no sense block, so the select net drove the six tap muxes alone and the pads carried no filter. `tx_lane` now contains both sense paths as the duty and offset benches build them. The duty replica sits on the select net after the select driver and feeds its filter, preamplifier, followers and StrongARM. The offset path's filter sits on the pads and feeds the chopper, preamplifier, followers and StrongARM. A kit AND cell passes `sa_clk` to both StrongARMs while `sense_en` is high. The lane bench holds `sa_clk` and `chop` low and `sense_en` high, so the comparators stay in precharge, and loads each decision with a kit flop. The lane at typical took 28053 Newton iterations and 35827 at fast, against 28421 and 35645 without the sense path (fresh-clone `.ci/run` of f75be4f), so the added blocks cost almost no iterations, and the CPU time of each run is given with its figures below.
+
+**The lane trimmed nothing.** The lane's ck5g had 50 % duty, its model ran without a bench duty error and the locked corners carry no mismatch, so the logic returned codes 63 and 31 at every corner. The lane bench now drives ck5g at 45 % duty (90 ps high at the crossing) and runs the model with the same error (-20 ps of high minus low, `--bench-duty-ps`), and the logic's duty code moved to 91 at typical and 96 at fast. The model's untrimmed offset is 0.000 mV at typical and fast, because the corners carry no mismatch, which is under the offset DAC's 0.58 mV step, so the offset code stays at 31 and the lane cannot show the offset loop at work. The model gives -0.607 mV at code 31 at typical.
+
+**Duty corrector's DAC line still charging.** The first lane run at 45 % duty (typical, code 91) left -15.41 ps of high minus low on the select net from 8.6 to 18.2 ns and -7.34 ps in the window's last 4 ns. In 2 ns windows the difference sat at -22.3 to -23.4 ps from 3 to 9 ns and then rose by about 1.3 ps a ns, to -7.5 ps at 19 to 21 ns. That run's eye was 158.8 mV (agreement 45.68 %) and its mux margin 41.52 ps, with 0 errors in 136 bits. The duty corrector's DAC gate line carries 164 units 4 um long and charges from its 100 uA reference. Bias and duty corrector alone, started from the lane's supply ramps, gave 0.306 V on that line at 8.6 ns, 0.449 V at 18.6 ns and 0.503 V at its operating point (typical), so the code's correction was still growing across the whole window. The chip gives bias 1 us before the duty loop. The lane bench now holds the line at its operating point at the corner, from a one-point run of the bias and the duty corrector, and lets it go at 7 ns. Let go at 3 or 4 ns, the line followed nbias's own settling (0.414 V at 4 ns against 0.427 V) and was still 5 mV high at 18 ns. Let go at 7 ns, it stayed within 0.1 mV of its operating point.
+
+**Pad offset under PRBS7.** The pad offset is read from the pads' differential waveform in the lane's window. Each UI's mean is fitted as a constant plus a weight for each of the 3 bits ahead and 8 behind, each taken as +1 or -1, so the constant is the offset and PRBS7's one surplus one in 127 reads as none. In the first run the fit left 25.2 mV rms of residual, because the UIs alternated in length with the uncorrected duty and each UI's mean took in an alternating share of its neighbour. Every term now has a twin whose sign alternates with the UI's parity, which cut the residual to 9.3 mV in that run, where the duty still drifted.
+
+**Lane figures with the sense path and the trims.** The table below gives the lane's figures from `signoff sim -j 1 signoff/glowtap.toml lane --corner c` on this revision, with the extracted driver, beside those of the fresh-clone `.ci/run` of f75be4f (50 % duty, codes 63 and 31, no sense path). The CPU times were taken with other work on the machine (load average about 8), so they are not comparable with the idle CI run's 494 to 656 CPU s, and the Newton iterations are the measure of the work done.
+
+| figure | typical | typical, f75be4f | fast | fast, f75be4f |
+|---|---|---|---|---|
+| bits checked, bit errors | 136, 0 | 136, 0 | 136, 0 | 136, 0 |
+| far-end eye height (mV) | 204.12 | 206.7 | 192.957 | 195.1 |
+| far-end eye width (UI) | 0.8755 | 0.870 | 0.8857 | 0.876 |
+| model eye height (mV) | 231.34 | 230.0 | 219.716 | 219.8 |
+| model against transistors (%) | 13.33 | 11.3 | 13.87 | 12.7 |
+| tap mux input to select edge (ps) | 45.91 | 47.35 | 38.04 | 39.19 |
+| retime setup, hold (ps) | 122.96, 75.84 | 127.5, 71.3 | 118.35, 80.63 | 122.8, 76.4 |
+| lane energy (pJ/bit) | 53.787 | 53.4 | 60.334 | 60.0 |
+| duty and offset codes from the logic | 91, 31 | 63, 31 | 96, 31 | 63, 31 |
+| even/odd difference on the select net, window's last 4 ns (ps) | 0.13 | not printed | 0.737 | not printed |
+| the same over the window's first 9.6 ns (ps) | 0.094 | | 0.659 | |
+| pad offset under PRBS7 (mV) | -1.095 | not printed | -0.770 | not printed |
+| fit residual of the pad offset (mV rms) | 3.88 | | 3.593 | |
+| model's even/odd difference, code 64 and the logic's code (ps) | -19.967, -0.045 | | -19.973, -0.597 | |
+| model's pad offset, code 32 and the logic's code (mV) | 0.000, -0.607 | | 0.000, -0.596 | |
+| Newton iterations of the lane | 28053 | 28421 | 35827 | 35645 |
+| lane CPU s, CPU s per launched bit | 1215.6, 7.60 | 3.30 a bit | 1462.7, 9.14 | 4.10 a bit |
+| model and block runs inside the lane (CPU s) | 410.3 | | 347.4 | |
+
+Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 21.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
+
+## 21 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 20.1 mux_margin
+### 21.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -618,9 +653,9 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 | 2 | three rppd and cap_cmim delay stages behind a twin of the select driver | 47.27 | 39.05 | 38.91 | 42.63 | CI run of 24ef5ad |
 | 3 | a buffer ahead of the select path filter and a fourth delay stage | 48.58 | one bit error | 41.48 | 40.98 | `signoff sim signoff/glowtap.toml lane --corner c`, merged netlist, not adopted |
 
-The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
+The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. With the sense path in the lane and ck5g at 45 % duty (Section 20) the same circuit gives 45.91 ps at typical and 38.04 ps at fast (`signoff sim -j 1 signoff/glowtap.toml lane --corner c`), and the slow and cold corners were not run with it. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 20.2 lv_voltage_max
+### 21.2 lv_voltage_max
 
 The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The last device over it is the bias start-up inverter's NMOS (xmin, drain to source), whose drain the chargers' gate-drain capacitance kicks about 1 mV past vdd as the tails start to switch (`make headroom CORNER=fast`). The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow.
 
@@ -633,6 +668,6 @@ The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V
 
 The limit is not out of reach. Attempt 2 meets it, and it was set aside only because the slower start-up moves the power-up settling that the benches wait on, while bring-up gives bias 1 µs. The row stays listed at 1.2609 V until the thick-oxide start-up is adopted with the benches' settling lengthened where they need it.
 
-### 20.3 Crossed rows
+### 21.3 Crossed rows
 
-The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 20.2.
+The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 21.2.
