@@ -139,7 +139,7 @@ for b in 5 4 3 2 1 0; do ofs_nodes+=" $(level $(( (ofs_code >> b) & 1 )))"; done
 # gives bias 1 us. The lane therefore holds the line at its operating point
 # at this corner until 7 ns, when nbias is within 0.3 % of its final level,
 # and then lets it go. Released earlier, the line follows nbias's own
-# settling and is still 1 % off at 18 ns.
+# settling and is still up to 1 % off at 18 ns.
 {
     echo "glowtap lane, duty corrector DAC line, corner ${SIGNOFF_CORNER:-unknown}"
     echo ".include $SIGNOFF_HEADER"

@@ -610,11 +610,11 @@ The lane bench was run at typical on the long channel with the bench's ck5g sour
 
 **The lane trimmed nothing.** The lane's ck5g had 50 % duty, its model ran without a bench duty error and the locked corners carry no mismatch, so the logic returned codes 63 and 31 at every corner. The lane bench now drives ck5g at 45 % duty (90 ps high at the crossing) and runs the model with the same error (-20 ps of high minus low, `--bench-duty-ps`), and the logic's duty code moved to 91 at typical and 96 at fast. The model's untrimmed offset is 0.000 mV at typical and fast, because the corners carry no mismatch, which is under the offset DAC's 0.58 mV step, so the offset code stays at 31 and the lane cannot show the offset loop at work. The model gives -0.607 mV at code 31 at typical.
 
-**Duty corrector's DAC line still charging.** The first lane run at 45 % duty (typical, code 91) left -15.41 ps of high minus low on the select net from 8.6 to 18.2 ns and -7.34 ps in the window's last 4 ns. In 2 ns windows the difference sat at -22.3 to -23.4 ps from 3 to 9 ns and then rose by about 1.3 ps a ns, to -7.5 ps at 19 to 21 ns. That run's eye was 158.8 mV (agreement 45.68 %) and its mux margin 41.52 ps, with 0 errors in 136 bits. The duty corrector's DAC gate line carries 164 units 4 um long and charges from its 100 uA reference. Bias and duty corrector alone, started from the lane's supply ramps, gave 0.306 V on that line at 8.6 ns, 0.449 V at 18.6 ns and 0.503 V at its operating point (typical), so the code's correction was still growing across the whole window. The chip gives bias 1 us before the duty loop. The lane bench now holds the line at its operating point at the corner, from a one-point run of the bias and the duty corrector, and lets it go at 7 ns. Let go at 3 or 4 ns, the line followed nbias's own settling (0.414 V at 4 ns against 0.427 V) and was still 5 mV high at 18 ns. Let go at 7 ns, it stayed within 0.1 mV of its operating point.
+**Duty corrector's DAC line still charging.** The first lane run at 45 % duty (typical, code 91) left -15.41 ps of high minus low on the select net from 8.6 to 18.2 ns and -7.34 ps in the window's last 4 ns. In 2 ns windows the difference sat at -22.3 to -23.4 ps from 3 to 9 ns and then rose by about 1.3 ps a ns, to -7.5 ps at 19 to 21 ns. That run's eye was 158.8 mV (agreement 45.68 %) and its mux margin 41.52 ps, with 0 errors in 136 bits. The duty corrector's DAC gate line carries 164 units 4 um long and charges from its 100 uA reference. Bias and duty corrector alone, started from the lane's supply ramps, gave 0.306 V on that line at 8.6 ns, 0.449 V at 18.6 ns and 0.503 V at its operating point (typical), so the code's correction was still growing across the whole window. The chip gives bias 1 us before the duty loop. The lane bench now holds the line at its operating point at the corner, from a one-point run of the bias and the duty corrector, and lets it go at 7 ns. Let go at 3 or 4 ns, the line followed nbias's own settling (0.414 V at 4 ns against 0.427 V) and was still 2.5 to 4.3 mV high at 18 ns. Let go at 7 ns, it stayed within 0.1 mV of its operating point.
 
 **Pad offset under PRBS7.** The pad offset is read from the pads' differential waveform in the lane's window. Each UI's mean is fitted as a constant plus a weight for each of the 3 bits ahead and 8 behind, each taken as +1 or -1, so the constant is the offset and PRBS7's one surplus one in 127 reads as none. In the first run the fit left 25.2 mV rms of residual, because the UIs alternated in length with the uncorrected duty and each UI's mean took in an alternating share of its neighbour. Every term now has a twin whose sign alternates with the UI's parity, which cut the residual to 9.3 mV in that run, where the duty still drifted.
 
-**Lane figures with the sense path and the trims.** The table below gives the lane's figures from `signoff sim -j 1 signoff/glowtap.toml lane --corner c` on this revision, with the extracted driver, beside those of the fresh-clone `.ci/run` of f75be4f (50 % duty, codes 63 and 31, no sense path). The CPU times were taken with other work on the machine (load average about 8), so they are not comparable with the idle CI run's 494 to 656 CPU s, and the Newton iterations are the measure of the work done.
+**Lane figures with the sense path and the trims.** The table below gives the lane's figures from `signoff sim -j 1 signoff/glowtap.toml lane --corner c` on this revision, with the extracted driver, beside those of the fresh-clone `.ci/run` of f75be4f (50 % duty, codes 63 and 31, no sense path). The CPU times were taken with other work on the machine (load average about 8), so they are not comparable with the idle CI run's 494 to 656 CPU s for the whole bench, model included, and the Newton iterations are the measure of the work done.
 
 | figure | typical | typical, f75be4f | fast | fast, f75be4f |
 |---|---|---|---|---|
