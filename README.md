@@ -4,7 +4,7 @@ glowtap is a 10 Gb/s NRZ transmit slice for a line-card port of a network switch
 
 Each tap is segmented into five binary-weighted HBT pairs, each with its own switched tail and each sized for peak-fT density at its own current, so a tap keeps its speed and input capacitance at every weight.
 
-The slice trains itself. The SystemVerilog logic in `rtl/` runs bring-up, loads the preset and runs two trim loops, duty correction and then output offset, each through a filtered replica, a chopper swap and a StrongARM. The C++ link model in `model/` runs bit by bit around the Verilated logic with parameters from block runs at the same corner, and the transistor lane runs with the codes that the logic found on the model. The logic is described in `doc/logic.md`, the model in `doc/link_model.md` and the trim benches in `doc/trim.md`.
+The slice trains itself. The SystemVerilog logic in `rtl/` runs bring-up, loads the preset and runs the trim loops, duty correction and then output offset, each through a filtered replica, a chopper swap and a StrongARM. A third loop for the chain clock's delay runs between them in the logic and the model, and its circuit is not built yet. The C++ link model in `model/` runs bit by bit around the Verilated logic with parameters from block runs at the same corner, and the transistor lane runs with the codes that the logic found on the model. The logic is described in `doc/logic.md`, the model in `doc/link_model.md` and the trim benches in `doc/trim.md`.
 
 ## 1 Block diagram
 
@@ -237,7 +237,7 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 
 | target | what it does |
 |---|---|
-| `make lane CORNER=c CHANNEL=long` | block runs and link model, then the whole lane in ngspice at corner c with the logic's codes, PRBS7 through pads and channel, bit check (CHANNEL=short takes the short preset) |
+| `make lane CORNER=c CHANNEL=long` | block runs and link model, then the whole lane in ngspice at corner c with the logic's codes, PRBS7 through pads and channel, bit check (CHANNEL=short takes the short preset; LANE_DUTY sets ck5g's duty, 45 % unless set) |
 | `make driver CHANNEL=short` | predrivers, driver, pads and short channel with the short preset at CORNER (CHANNEL=none is the launch bench) |
 | `make model CHANNEL=long SEED=3` | block runs at CORNER and the link model around the Verilated logic |
 | `make logic` | the self-checking logic bench around the model and the Icarus reset test |
@@ -247,6 +247,7 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 | `make gds` | draws the line driver into `build/layout/tx_driver.gds` |
 | `make layout` | draws the driver, runs DRC, LVS and extraction through signoff, writes `build/extracted/tx_driver.spice` and `doc/tx_driver_layout.png` |
 | `make txdrv CORNER=c` | the extracted driver alone into the far-end load |
+| `make driver-rc` | one resistance extraction of the driver alone, with the driver-alone swing and the tap DAC steps on it and on the capacitance-only netlist (outside CI, 16 to 22 CPU minutes) |
 | `make headroom CORNER=c` | swing, HBT VCE and sg13_lv voltages of the CML stages |
 | `make block NAME=n CORNER=c` | the unit testbench `benches/blocks/n_tb.sp` through signoff |
 | `make crossed` | the short benches at every crossed corner, with a table in `build/crossed/` |
