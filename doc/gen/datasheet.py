@@ -391,7 +391,7 @@ def main():
     parser.add_argument("--glowtap", nargs="+", required=True, help="run folders of signoff/glowtap.toml")
     parser.add_argument("--crossed", nargs="+", required=True, help="run folders of signoff/crossed.toml")
     parser.add_argument("--tx-driver", nargs="+", required=True, help="run folders of signoff/tx_driver.toml")
-    parser.add_argument("--draft", action="store_true", help="write the datasheet from a partial run")
+    parser.add_argument("--draft", action="store_true", help="write the datasheet from runs that may lack figures")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     args = parser.parse_args()
 
@@ -455,7 +455,7 @@ def main():
     # header
     draft = ""
     if args.draft:
-        draft = (" It is a draft from a partial run, written with DATASHEET_DRAFT set, and " +
+        draft = (" It is a draft, written with DATASHEET_DRAFT set from runs that may lack figures, and " +
                  (f"{len(missing)} locked figures are missing from it." if missing else "no locked figure is missing."))
     run_list = "\n".join(f"- `signoff/{name}.toml`: {runs[name].describe()}" for name in runs)
     values = {

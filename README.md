@@ -29,51 +29,54 @@ Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (se
 
 ## 2 Results
 
-The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the link model or an extracted layout. The line driver is the one drawn block, and every bench that holds it simulates its extracted netlist, with every other block as schematic (section 2.6). Every row that is not met or not built stands in `signoff/pending`.
+The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the link model or an extracted layout. The line driver is the one drawn block, and every bench that holds it simulates its capacitance-only extracted netlist, with every other block as schematic (section 2.6). Every row that is not met or not built stands in `signoff/pending`.
 
-Unless a table says otherwise, the figures come from the fresh-clone `.ci/run` of revision f75be4f, the first with the drawn driver, whose `signoff run` simulated each bench at its corners with `--samples` and `--at` as the configuration sets them. The fresh-clone run of a2bf4fd gave the same figure for every row, and also the offset rows, which the run of f75be4f could not judge (section 2.6). Figures of benches without the driver are the same as in the earlier runs of revisions 7d1f157 and 6681a68. The whole `signoff run --release` of revision 4fd38ca in a fresh clone (section 2.11) gave the same figure again for every row of sections 2.1 to 2.6, and made the figures of sections 2.7 to 2.9. Rows marked "extracted driver" simulate the driver's extracted netlist with the other blocks as schematic. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
+Unless a table says otherwise, the figures come from the fresh-clone `.ci/run` of revision bc2fee5 on an otherwise idle machine, whose `signoff run` simulated each bench at its corners with `--samples` and `--at` as the configurations set them. Rows marked "extracted driver" simulate the driver's extracted netlist with the other blocks as schematic. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
 
 ### 2.1 Whole lane
 
-Each lane run first makes the block runs and runs the link model at its corner, then sends 160 PRBS7 bits from 32 kit buffers through the whole transistor lane with the trim codes that the logic found on the model, the long channel and the far-end load, and checks the 136 bits inside its window. The long preset is the one in `channel/preset_long.txt`.
+Each lane run first makes the block runs and runs the link model at its corner with a bench duty of 45 %, then sends 160 PRBS7 bits from 32 kit buffers through the whole transistor lane with the trim codes that the logic found on the model, the long channel and the far-end load, and checks the 136 bits inside its window. Its ck5g has the same 45 % duty, so the duty corrector works far from its mid code. `tx_lane` holds both sense paths (the duty replica on the select net, the offset filter on the pads, and their filters, chopper, preamplifiers, followers and StrongARMs) with chop and sa_clk static, so every block carries its next stage. The long preset is the one in `channel/preset_long.txt`.
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
 | bits checked | 136 | 136 | 136 | 136 | at least 127 | extracted driver |
 | bit errors | 0 | 0 | 0 | 0 | 0 | extracted driver |
-| far-end eye height, long channel (mV) | 206.7 | 217.4 | 195.1 | 199.2 | at least 50 | extracted driver |
-| far-end eye width (UI) | 0.870 | 0.867 | 0.876 | 0.875 | at least 0.40 (0.5 stretch) | extracted driver |
-| model eye height (mV) | 230.0 | 239.4 | 219.8 | 218.7 | | link model |
-| model against transistors (%) | 11.3 | 10.1 | 12.7 | 9.8 | at most 20 | both |
-| trim codes from the logic (duty, offset) | 63, 31 | 63, 31 | 63, 31 | 63, 31 | | link model |
-| lane energy (pJ/bit), clock buffers included | 53.4 | 47.7 | 60.0 | 46.9 | at most 90, typical | extracted driver |
-| tap mux input to select edge (ps) | 47.4 | 40.0 | 39.2 (miss) | 42.8 | at least 40 (project row) | extracted driver |
-| retime setup (ps) | 127.5 | 133.1 | 122.8 | 131.5 | at least 90 (project row) | extracted driver |
-| retime hold (ps) | 71.3 | 64.4 | 76.4 | 67.1 | at least 50 (project row) | extracted driver |
-| Newton iterations of the lane run | 28421 | 26202 | 35645 | 32631 | | |
-| lane CPU s per launched bit, schematic driver alone (7d1f157) | 2.15 | 1.83 | 2.47 | 2.35 | at most 3 (plan) | |
-| lane CPU s per launched bit, extracted driver, CI run of f75be4f | 3.30 | 3.09 | 4.10 | 3.80 | at most 3 (plan) | |
-| lane CPU s per launched bit, extracted driver, CI run of a2bf4fd | 3.12 | 2.93 | 3.77 | 3.48 | at most 3 (plan) | |
+| far-end eye height, long channel (mV) | 206.5 | 203.9 | 193.5 | 177.7 | at least 50 | extracted driver |
+| far-end eye width (UI) | 0.881 | 0.833 | 0.886 | 0.845 | at least 0.40 (0.5 stretch) | extracted driver |
+| model eye height (mV) | 231.1 | 241.3 | 217.4 | 216.6 | | link model |
+| model against transistors (%) | 11.9 | 18.4 | 12.4 | 21.9 (miss) | at most 20 | both |
+| trim codes from the logic (duty, offset) | 91, 31 | 87, 31 | 96, 31 | 86, 31 | | link model |
+| untrimmed even/odd UI difference in the model (ps) | -19.97 | -19.96 | -19.97 | -19.96 | | link model |
+| even/odd UI difference on the select net at the logic's code (ps) | 0.13 | 0.44 | 0.78 | 1.38 | at most 3 (project row) | extracted driver |
+| differential offset at the pads at the logic's code (mV) | 0.16 | 0.37 | 0.09 | 0.53 | at most 4 (project row) | extracted driver |
+| lane energy (pJ/bit), clock buffers included | 55.9 | 50.0 | 62.8 | 49.0 | at most 90, typical | extracted driver |
+| tap mux input to select edge (ps) | 45.91 | 40.12 | 37.94 (miss) | 41.54 | at least 40 (project row) | extracted driver |
+| retime setup (ps) | 123.0 | 127.3 | 118.3 | 124.6 | at least 90 (project row) | extracted driver |
+| retime hold (ps) | 75.8 | 68.8 | 80.7 | 71.4 | at least 50 (project row) | extracted driver |
+| Newton iterations of the lane run | 28289 | 25958 | 36524 | 33240 | | |
+| lane CPU s per launched bit | 7.04 | 6.59 | 8.94 | 8.23 | at most 3 (plan) | |
 
-The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. It rose from 49.3 pJ/bit at typical with the copy-loop bias (some 9 mA more from vdd) and the 5 Gb/s retimed muxes at 2.6 mA, which hold the CML VCE floor at 110 C, against the 53 pJ/bit that the plan aims at. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The tap mux margin misses 40 ps at the fast corner after three recorded attempts (design notes, Section 6), and stands in `signoff/pending` with the third trim search on the chain delay as the next step. The same run costs more CPU time when every core is busy, as in CI, and more again on the extracted driver, whose 5441 capacitors add about a third to each Newton iteration: every corner passes 3 CPU s a bit in CI. That stands in the pending list.
+The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. It rose from 53.4 pJ/bit at typical with the predrivers sized for the bases they drive and the sense path in the lane. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The corners carry no mismatch, so the model's untrimmed offset is 0 mV, below the offset DAC's 0.58 mV step, and the offset code stays at its mid value 31 at every corner, while the duty code moves to 86 to 96 against the 45 % bench duty. Against the run of f75be4f the cold corner's eye fell from 199.2 to 177.7 mV, so the model's agreement there is 21.9 % against 20 %. The predrivers, the sense loads and the 45 % duty all changed together, no run has yet split that loss between them, and the row stands in `signoff/pending`. The tap mux margin misses 40 ps at the fast corner after three recorded attempts (design notes, Section 26.1), and the duty replica on the select net took it from 39.19 to 37.94 ps there. The chain delay trim that the third loop of the logic is built to set is the way to that row. The lane costs 6.6 to 8.9 CPU s a launched bit in this run against the plan's 3. That stands in the pending list (lane_cost).
 
 ### 2.2 Driver, launch and headroom
 
-The driver bench sends 144 PRBS7 bits through the predrivers, the driver, the pads and the short channel with the short preset and checks 137. The launch bench holds the main tap at full scale with the FFE off, and also holds a point with every tail off. The headroom bench runs the CML stages of the lane in their own loads and reads every HBT and every sg13_lv device.
+The driver bench sends 144 PRBS7 bits through the predrivers, the driver, the pads and the short channel with the short preset and checks 137. The launch bench holds the main tap at full scale with the FFE off, a point with every tail off, and a point with the long preset whose taps all toggle, and its VCE figure is the largest over the three. The headroom bench runs the CML stages of the lane in their own loads and reads every HBT and every sg13_lv device, and with the long preset it reads the driver's segments, on (VCE) and off (base-collector bias). Each tap's predriver is sized for the bases that it drives (12, 8.4 and 6 mA for the main tap, the first post-cursor and the others) with a level shift of 0.30 or 0.32 V (design notes, Section 22).
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
-| short-channel eye height (mV) | 727.0 | 779.5 | 676.1 | 697.4 | at least 250 | extracted driver |
-| short-channel eye width (UI) | 0.962 | 0.954 | 0.959 | 0.958 | at least 0.65 | extracted driver |
+| short-channel eye height (mV) | 710.9 | 762.5 | 669.2 | 678.4 | at least 250 | extracted driver |
+| short-channel eye width (UI) | 0.962 | 0.955 | 0.954 | 0.958 | at least 0.65 | extracted driver |
 | short-channel bit errors, 137 bits | 0 | 0 | 0 | 0 | | extracted driver |
-| launch swing, FFE off (mVppd) | 1060.7 | 1184.8 | 978.6 | 1021.0 | at least 800 | extracted driver |
-| largest predriver or driver HBT VCE (V) | 1.263 | 1.287 | 1.300 | 1.274 | at most 1.6 (1.4 project row) | extracted driver |
+| launch swing, FFE off (mVppd) | 1054.6 | 1175.7 | 973.1 | 1013.0 | at least 800 | extracted driver |
+| largest predriver or driver HBT VCE, three points (V) | 1.255 | 1.298 | 1.278 | 1.275 | at most 1.6 (1.4 project row) | extracted driver |
+| smallest VCE of an on driver segment (V) | 0.5231 | 0.4736 | 0.5500 | 0.5630 | at least 0.4 (project row) | extracted driver |
+| largest base-collector bias of an off driver segment (V) | 0.3100 | 0.2971 | 0.3020 | 0.3045 | at most 0.715 (project row) | extracted driver |
 | smallest CML HBT VCE (V) | 0.472 | 0.413 | 0.489 | 0.504 | at least 0.4 (project row) | extracted driver |
-| largest HBT VCE in the headroom runs (V) | 1.334 | 1.303 | 1.390 | 1.297 | at most 1.4 (project row) | extracted driver |
-| largest predriver swing (V) | 0.333 | 0.328 | 0.330 | 0.328 | at most 0.345 (project row) | extracted driver |
-| largest voltage across an sg13_lv device (V) | 1.201 | 1.141 | 1.261 (miss) | 1.146 | at most 1.26 (project row) | extracted driver |
+| largest HBT VCE in the headroom runs (V) | 1.334 | 1.303 | 1.390 | 1.285 | at most 1.4 (project row) | extracted driver |
+| predriver swing, smallest and largest (V) | 0.311 to 0.333 | 0.309 to 0.329 | 0.311 to 0.330 | 0.300 to 0.328 | 0.255 to 0.345 (project rows) | extracted driver |
+| largest voltage across an sg13_lv device (V) | 1.2009 | 1.1408 | 1.2609 | 1.1457 | at most 1.26 (project row) | extracted driver |
 
-Every internal CML swing holds within 15 % of its design value at the four locked corners. The sg13_lv figure misses at fast by 0.9 mV, in the bias start-up inverter, whose drain the chargers' gate capacitance kicks past vdd as the tails start to switch. Three attempts are recorded in the design notes (Section 13), and the row stands in `signoff/pending`.
+The base-collector bound is the bias at which the kit's model passes 1 uA through one Nx = 1 cell's junction at 110 C, 0.7153 V (`make block NAME=hbt_bc CORNER=slow`). Every internal CML swing holds within 15 % of its design value at the four locked corners. The sg13_lv figure misses at fast by 0.9 mV, in the bias start-up inverter, whose drain the chargers' gate capacitance kicks past vdd as the tails start to switch. Four attempts are recorded in the design notes (Section 26.2), and a thick-oxide cascode that meets the row is not adopted because one sample of the duty bench then finds no operating point (Section 23). The predriver's high level sits 0.33 V under vcc at typical and 0.43 V at slow rather than 0.4 V at every corner, because a larger shift takes the driver's largest VCE past 1.4 V (Section 22).
 
 ### 2.3 Link model and logic
 
@@ -81,12 +84,11 @@ The model figures come from the `model` bench, each a bring-up from reset and 65
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
-| reset to ready (us) | 2.362 | 2.362 | 2.362 | 2.362 | at most 20 | link model |
+| reset to ready (us) | 2.912 | 2.912 | 2.912 | 2.912 | at most 20 | link model |
 | duty corrector range, smaller side (ps) | 49.33 | 56.60 | 40.95 | 58.30 | at least 30 | schematic block run |
-| eye height, long channel (mV) | 230.0 | 239.4 | 219.8 | 218.7 | | link model |
-| log10 of the error-rate estimate | -1737 | -1846 | -1640 | -1630 | | link model, estimate |
+| eye height, long channel (mV) | 229.5 | 239.7 | 217.4 | 216.3 | | link model |
 
-The logic bench closes 18 cases around the model (bring-up at each preset, a calibration that cannot succeed, a stuck decision, a stuck swap, a time-out in each phase, an illegal preset, a preset change while ready, and the duty loop at +30 and -30 ps with a 3-sigma detector offset in both signs) with 98 checks and 0 failures (`signoff sim signoff/glowtap.toml logic`). Its plant carries the sense gains of the path benches with the preamplifier (14.19 mV/ps and 9.83 at typical). The Icarus reset test leaves 0 outputs unknown. `make rtl-lint` maps the logic to 2611 Yosys cells.
+The bring-up now runs three loops, duty correction, the chain delay and output offset. The chain delay loop runs in the logic and the model against a typed-in plant of 1.74 to 1.83 ps a code and 40 mV/ps of detector gain, because the chain delay trim and its detector are not built (chain_delay_trim in `signoff/pending`), so its code reaches no circuit. The logic bench closes 35 cases around the model with 287 checks and 0 failures: bring-up at each preset, a calibration that cannot succeed, stuck decisions and swaps, a time-out in each phase, an illegal preset, preset changes from all-ones and all-zeros traffic with the model's 3.6 ns pipeline from `d32` to the pads, offsets of -15 mV and duty errors of -47 and -51 ps with 3-sigma detector offsets, the chain delay loop normal, stuck, timed out and at both ends. The Icarus reset test leaves 0 outputs unknown, and `make rtl-lint` maps the logic to 2956 Yosys cells (design notes, Sections 19 and 20).
 
 ### 2.4 Trims and tap weights under mismatch
 
@@ -94,19 +96,19 @@ These runs are at the typical corner with the kit's mismatch drawn per sample by
 
 | figure | worst over the samples | range over the samples | limit | source |
 |---|---|---|---|---|
-| even/odd UI difference after trim, bench duty 45 and 55 %, 12 runs (ps) | 2.80 | 0.42 to 2.80 | at most 3 | schematic |
-| even/odd UI difference before trim (ps) | 33.5 | 13.8 to 33.5 | printed | schematic |
-| duty code trimmed at 0 C, measured at 110 C, 45 and 55 % (ps) | 0.51 | 0.50 to 0.51 | at most 3 (project row) | schematic |
-| output offset after trim, 8 samples (mV) | 0.52 | 0.02 to 0.52 | at most 4 | extracted driver |
-| output offset before trim (mV) | 3.86 | 1.25 to 3.86 | printed | extracted driver |
-| largest DNL of a tap's 5-bit weight, 10 samples (LSB) | 0.219 | 0.073 to 0.219 | at most 0.5 | extracted driver |
-| every tap monotonic, 10 samples | 1 | 1 | 1 | extracted driver |
+| even/odd UI difference after trim, bench duty 45 and 55 %, 12 runs (ps) | 2.87 | 0.41 to 2.87 | at most 3 | schematic |
+| even/odd UI difference before trim (ps) | 33.4 | 13.9 to 33.4 | printed | schematic |
+| duty code trimmed at 0 C, measured at 110 C, 45 and 55 % (ps) | 0.52 | 0.50 to 0.52 | at most 3 (project row) | schematic |
+| output offset after trim, 7 of 8 samples (mV) | 0.46 | 0.04 to 0.46 | at most 4 | extracted driver |
+| output offset before trim, 7 of 8 samples (mV) | 7.76 | 0.14 to 7.76 | printed | extracted driver |
+| largest DNL of a tap's 5-bit weight, 10 samples (LSB) | 0.190 | 0.089 to 0.190 | at most 0.5 | extracted driver |
+| every tap monotonic, 10 samples | 1 | 1 to 1 | 1 | extracted driver |
 
-Every offset sample ends its loop with error code 0: the preamplifier ahead of the comparator divides the comparator's own offset by its gain of about 11, so the offset behind the swap stays inside the offset DAC's range. The duty loop's detector offset, -4.4 to 9.7 ps before the preamplifier, now lies between -5.8 and 2.9 ps. The tap DAC bench runs in `make check`, at 83 to 96 CPU s a sample on the extracted driver in CI. The offset figures come from the fresh-clone `.ci/run` of a2bf4fd, whose offset bench finds every sample's operating point (the run of f75be4f lost two samples there, section 2.6), and `signoff sim signoff/glowtap.toml offset --corner typical --samples 8` on the same bench gave the same figures. The mismatch draws of the extracted netlist follow its own device order, so its samples are not those of the schematic.
+Sample 1 of the offset bench gave no figure: its static deck found no DC solution with that sample's mismatch draw, and both offset rows stand in `signoff/pending`. The preamplifier ahead of each comparator divides the comparator's own offset by its gain of about 11, so the offset behind the swap stays inside the offset DAC's range. The mismatch draws of the extracted netlist follow its own device order, so its samples are not those of the schematic, and a change to any block in a bench's deck draws every later device anew.
 
 ### 2.5 Crossed corners
 
-Crossed corners are the crossings of the specification's ranges that the locked corners leave out: MOS process against the passives and HBT spread, and each supply against temperature. Both tables below come from schematic netlists, the driver's among them, from before the driver was drawn. The first comes from one run of `make crossed` on revision 4b3b445, which ran the launch, headroom and duty corrector benches at all 13 crossings (corner names give MOS process and passives, supplies low or high, and temperature). A miss is marked.
+Crossed corners are the crossings of the specification's ranges that the locked corners leave out: MOS process against the passives and HBT spread, and each supply against temperature. The first table below comes from schematic netlists, the driver's among them, from before the driver was drawn. It comes from one run of `make crossed` on revision 4b3b445, which ran the launch, headroom and duty corrector benches at all 13 crossings (corner names give MOS process and passives, supplies low or high, and temperature). A miss is marked.
 
 | crossing | launch swing (mVppd) | largest driver HBT VCE, launch (V) | smallest and largest CML swing against design (%) | smallest CML HBT VCE (V) | largest path HBT VCE (V) | largest sg13_lv voltage (V) | smaller dcc range side (ps) |
 |---|---|---|---|---|---|---|---|
@@ -124,82 +126,79 @@ Crossed corners are the crossings of the specification's ranges that the locked 
 | ff_bcs_low_hot | 1143.0 | 1.172 | -12.0 to +1.3 | 0.407 | 1.308 | 1.228 | 40.0 |
 | ff_bcs_high_hot | 1223.7 | 1.305 | -3.7 to +9.3 | 0.367 (miss) | 1.431 (miss) | 1.353 (miss) | 40.5 |
 
-The launch swing, the driver's HBT VCE and the duty corrector's range held at every crossing of that run. Since then the bias block holds the tail unit current within 3.6 % by a copy loop, the offset DAC, predriver sign and duty code drives are sg13_hv and the level converters' drives run on local rails, and the 5 Gb/s tree muxes run at 2.6 mA. `signoff/crossed.toml` holds the launch, headroom and duty corrector rows at the crossings named at the design review and the worst ones. The headroom bench at those crossings gives the figures below (`signoff sim signoff/crossed.toml headroom --corner CORNER`, netlists of revision 7d1f157).
+The launch swing, the driver's HBT VCE and the duty corrector's range held at every crossing of that run. Since then the bias block holds the tail unit current within 3.6 % by a copy loop, the offset DAC, predriver sign and duty code drives are sg13_hv, the level converters' drives run on local rails, the 5 Gb/s tree muxes run at 2.6 mA, and the predrivers are sized for the bases they drive. `signoff/crossed.toml` holds the launch rows at four crossings, and every headroom row, the driver segment and predriver swing rows among them, at the four crossings that the headroom bench runs: the two named at the design review, the one with the largest VCE and lv voltage and the one with the smallest CML VCE. The table below gives those runs of the `.ci/run` of bc2fee5 (schematic blocks, extracted driver).
 
-| crossing | CML swing against design (%) | smallest CML HBT VCE (V) | largest path HBT VCE (V) | largest sg13_lv voltage (V) |
-|---|---|---|---|---|
-| ssmos_bcs_low_cold | -15.3 to -5.8 (miss) | 0.451 | 1.300 | 1.144 |
-| ffmos_wcs_high_cold | +5.4 to +17.4 (miss) | 0.462 | 1.379 | 1.261 (miss) |
-| ssmos_bcs_high_hot | -11.9 to -1.2 | 0.413 | 1.432 (miss) | 1.261 (miss) |
-| ffmos_wcs_high_hot | +2.6 to +21.4 (miss) | 0.333 (miss) | 1.425 (miss) | 1.2604 (miss) |
+| crossing | launch swing (mVppd) | largest driver HBT VCE, launch (V) | smallest CML HBT VCE (V) | largest path HBT VCE (V) | largest sg13_lv voltage (V) | driver on VCE, smallest (V) | driver off base-collector bias, largest (V) | predriver swing, largest (V) | level converter swing, largest (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ssmos_bcs_low_cold | 907.8 | 1.2175 | 0.4506 | 1.3001 | 1.1435 | 0.5419 | 0.3113 | 0.2890 | 0.2180 |
+| ffmos_wcs_high_cold | 1094.0 | 1.3418 | 0.4618 | 1.3787 | 1.2608 | 0.5717 | 0.3009 | 0.3738 | 0.2805 |
+| ssmos_bcs_high_hot | 1119.4 | 1.3151 | 0.4133 | 1.4316 | 1.2608 | 0.4165 | 0.3297 | 0.3022 | 0.2471 |
+| ffmos_wcs_high_hot | no value | no value | 0.3327 | 1.4251 | 1.2604 | 0.4823 | 0.2935 | 0.3630 | 0.3034 |
 
-The CML swing passes its 15 % band by up to 2.4 % at the first two crossings, and the level converter's by 6.4 % at the last, where rppd's own spread and the unit current's residual pull the same way. The 1.25 GHz net driver's input pair falls to 0.333 V of VCE at ff MOS with wcs passives, 2.625 V and 110 C, a level converter cascode passes 1.4 V at the hot, high-supply crossings, and the bias start-up inverter passes 1.26 V by up to 0.8 mV at the high-supply crossings, as at the locked fast corner. The misses of the rows and the crossings without rows stand in `signoff/pending`. At ffmos_wcs_high_hot only the CML VCE is a row. In the fresh-clone `.ci/run` of a2bf4fd, with the extracted driver, every row of `signoff/crossed.toml` gave the figure that `signoff/pending` lists for it, and the launch rows held.
-
+The CML swings pass their 15 % band by up to 2.4 % at the first two crossings, and the level converter's, the duty corrector's and the predriver's at the high-supply ff MOS crossings, where rppd's own spread and the unit current's residual pull the same way. The 1.25 GHz net driver's input pair falls under 0.4 V of VCE at ffmos_wcs_high_hot, a level converter cascode passes 1.4 V at the hot, high-supply crossings, and the bias start-up inverter passes 1.26 V by under 1 mV at the high-supply crossings, as at the locked fast corner. The fixes recorded for the last two (design notes, Sections 23 and 26.3) are not adopted. Each miss stands in `signoff/pending` under its row, and the crossings without rows under crossed_unlisted_misses.
 
 ### 2.6 Drawn driver
 
-The line driver is drawn by `layout/tx_driver.py` in gdstk with the kit's npn13G2 cell and PCells (`make layout`, plot in `doc/tx_driver_layout.png`). It measures 509.1 um by 161.9 um, 82,430 um² of drawn area. The six taps sit in two rows of three around the txp and txn collector lines, each with its 4 by 8 common-centroid array of tail units, and the termination, decoupling and tail references sit at the ends (design notes, Section 14). In the fresh-clone `.ci/run` of f75be4f, `signoff run signoff/tx_driver.toml` passed KLayout DRC, LVS by Magic and netgen, the extraction, its layout fault (one tail unit's emitter left open) and the driver-alone swing, and ended in SIGNOFF PASS. The table below sets the figures of the benches that hold the driver, on its schematic (fresh-clone run of 6681a68, 20 fF estimated on each collector line) and on its extracted netlist (run of f75be4f, 101.6 fF on txp, 33.3 fF of it to txn).
+The line driver is drawn by `layout/tx_driver.py` in gdstk with the kit's npn13G2 cell and PCells (`make layout`, plot in `doc/tx_driver_layout.png`). It measures 566.2 um by 269.3 um, 152,480 um² of drawn area. The six taps sit in two rows of three around the txp and txn collector lines on TopMetal1, each with its 4 by 8 common-centroid array of tail units. Every tail unit carries its own share of its bit's switch, cut straight into a Metal2 ground plane that runs to a Metal2 rail under a TopMetal1 rail and a 28 um Metal5 strap, and the termination, decoupling and tail references sit at the ends (design notes, Sections 14 and 21). In the `.ci/run` of bc2fee5, `signoff run signoff/tx_driver.toml` passed KLayout DRC, LVS by Magic and netgen, the extraction, its layout fault (one tail unit's emitter left open), the driver-alone swing and the current path rows, and ended in SIGNOFF PASS.
 
-| figure | driver netlist | typical | slow | fast | cold | limit |
-|---|---|---|---|---|---|---|
-| launch swing, FFE off (mVppd) | schematic | 1063.3 | 1185.3 | 978.6 | 1022.0 | at least 800 |
-| launch swing, FFE off (mVppd) | extracted | 1060.7 | 1184.8 | 978.6 | 1021.0 | at least 800 |
-| far-end eye height, long channel (mV) | schematic | 212.2 | 225.8 | 198.7 | 203.9 | at least 50 |
-| far-end eye height, long channel (mV) | extracted | 206.7 | 217.4 | 195.1 | 199.2 | at least 50 |
-| far-end eye width, long channel (UI) | schematic | 0.878 | 0.874 | 0.882 | 0.877 | at least 0.40 |
-| far-end eye width, long channel (UI) | extracted | 0.870 | 0.867 | 0.876 | 0.875 | at least 0.40 |
-| lane energy (pJ/bit) | schematic | 53.4 | 47.7 | 60.0 | 46.9 | at most 90, typical |
-| lane energy (pJ/bit) | extracted | 53.4 | 47.7 | 60.0 | 46.9 | at most 90, typical |
-| short-channel eye height (mV) | schematic | 729.3 | 800.1 | 677.7 | 699.6 | at least 250 |
-| short-channel eye height (mV) | extracted | 727.0 | 779.5 | 676.1 | 697.4 | at least 250 |
-| driver alone, swing into the far-end load (mVppd) | extracted | 1059.1 | 1190.8 | 971.8 | 1026.0 | at least 800 |
+The layout script sizes every path from its current in one place, by the kit's current rules (technology LEF: 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 cut, 1, 2 and 15 mA/um of Metal1, Metal2 to Metal5 and TopMetal1) and by a drop of at most 4 mV from a tail unit to the gnd rail at the high-end resistances of the kit's Magic extraction rules. It writes each path class's figures, and the paths bench holds the largest of them with rows of the project's own.
 
-The extracted loads take 2 to 9 mV off the long-channel eye, and the slow corner, the binding case, keeps 217.4 mV against 50 mV. The pairs that the schematic gave several emitters are now that many Nx = 1 cells, the kit's fixed cell, so the schematic figures above come from the earlier netlist. The extracted driver made the sparse solver spend most of each run factoring, so the launch, driver, offset, headroom and driver-alone benches now use KLU, as the lane, model and tap DAC benches did. In the run of f75be4f two of the eight offset samples found no operating point with KLU alone and the row could not be judged. The offset bench now gives every node 1 Tohm to ground, the extraction's floating nets among them, and its eight samples then ran through (section 2.4).
+| figure | value | limit |
+|---|---|---|
+| largest current a Via1 to Via4 cut (mA) | 0.378 | 0.4 |
+| largest current a TopVia1 cut (mA) | 1.135 | 1.4 |
+| largest current density, Metal1 (mA/um) | 0.887 | 1 |
+| largest current density, Metal2 to Metal5 (mA/um) | 1.999 | 2 |
+| largest current density, TopMetal1 (mA/um) | 8.800 | 15 |
+| largest drop from a tail unit to the gnd rail (mV) | 1.704 | 4 |
+| driver alone, swing into the far-end load, typical, slow, fast, cold (mVppd) | 1051.0, 1179.8, 965.3, 1016.7 | at least 800 |
+
+The sign-off extraction is capacitance only. `make driver-rc` extracts the driver alone once with resistance, outside CI, and runs the driver-alone swing and the tap DAC bench on both netlists. The first drawing swung 211.2 mVppd with resistance against 1059.1 at typical and its main tap was not monotonic. The redraw with the switch shares and gnd rails gave 1053.7 and 1162.9 mVppd at typical and slow against 1052.2 and 1181.5 with capacitance only, within 2 %, and the present drawing, whose references' own 1 mA paths are also sized, gives 1024.7 and 1147.6 against 1052.1 and 1181.6, 2.6 and 2.9 % low, with the main tap monotonic in every run (design notes, Section 21). That shortfall and the script's 1124 lines, against the 600 set for it, stand in `signoff/pending`.
 
 ### 2.7 Supply droop
 
-The droop bench runs the predrivers, the extracted driver, the offset DAC, the pads, the long channel and the far-end load with the long preset and PRBS7, with vcc fed through 1 nH and 0.3 ohm of package and a 151.6 fF supply pad (design notes, Section 15). The droop is the largest drop of the on-chip vcc below the board supply over one whole PRBS7 period. The figures below come from the `signoff run --release` of 4fd38ca.
+The droop bench runs the predrivers, the extracted driver, the offset DAC, the pads, the long channel and the far-end load with the long preset and PRBS7, with vcc fed through 1 nH and 0.3 ohm of package and a 151.6 fF supply pad (design notes, Section 15). The droop is the largest drop of the on-chip vcc below the board supply over one whole PRBS7 period.
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
-| supply droop (mV) | 20.19 | 18.52 | 22.11 | 18.77 | at most 60 (stretch) | extracted driver |
+| supply droop (mV) | 24.31 | 22.71 | 26.47 | 22.83 | at most 60 (stretch) | extracted driver |
 
 The CML stages steer fixed tail currents, so most of the droop is the package resistance's IR drop. The bench holds the predrivers and the driver alone. The rest of the slice draws some 150 mA more from vcc (an estimate from the energy budget, not a run), which through the same package would drop about 45 mV more, so the other blocks need supply pins of their own.
 
 ### 2.8 Logic implementation
 
-`make flow` takes the logic through the kit's stock OpenROAD flow with the project's own settings and constraints (doc/logic.md, Section 10), then times the routed design at the slow and fast Liberty corners with a 5 % derate, one corner an OpenROAD run, and runs the kit's KLayout DRC deck (main rule set) on its GDS. The flow's own `make lvs` fails as installed and is not run. The figures below come from the flow bench of the `signoff run --release` of 4fd38ca.
+`make flow` takes the logic through the kit's stock OpenROAD flow with the project's own settings and constraints (doc/logic.md, Section 10), then times the routed design at the slow and fast Liberty corners with a 5 % derate, one corner an OpenROAD run, and runs the kit's KLayout DRC deck (main rule set) on its GDS. The flow's own `make lvs` fails as installed and is not run. The figures below come from the flow bench of the `.ci/run` of bc2fee5, whose logic holds the three trim loops.
 
 | figure | value | limit |
 |---|---|---|
-| setup slack, worse of slow and fast (ns) | 0.1881 (slow) | at least 0 |
-| hold slack, worse of slow and fast (ns) | 0.0656 (fast) | at least 0 |
+| setup slack, worse of slow and fast (ns) | 0.1588 | at least 0 |
+| hold slack, worse of slow and fast (ns) | 0.0723 | at least 0 |
 | violations of the detailed router and the DRC deck | 0 | 0 |
-| core area (um²) | 83,288 | |
-| standard cells, fill left out | 3436 | |
-| power at typical, activity of doc/logic.md Section 10 (mW) | 7.64 | |
-| CPU time of the flow bench (s) | 1380.8 | |
+| core area (um²) | 90,446 | |
+| standard cells, fill left out | 3917 | |
+| power at typical, activity of doc/logic.md Section 10 (mW) | 9.99 | |
+| CPU time of the flow bench (s) | 1989.0 | |
 
 ### 2.9 Planted faults
 
-Each configuration carries planted faults, each a patch on a copy of the project whose first lines say that it is a deliberate test bug. signoff reruns the row that each must fail at every corner and requires the row to fail. The faults are listed below with the design notes' figures (Section 16, per-fault runs of 869f8ec).
+Each configuration carries planted faults, each a patch on a copy of the project whose first lines say that it is a deliberate test bug. signoff reruns the row that each must fail at every corner and requires the row to fail. The faults are listed below with the figures of the `.ci/run` of bc2fee5 at fast, and its clean runs. The sign-swap, trim-mean and open-emitter patches were remade for the sized predriver, the trim logic and the redrawn driver, with the same slips.
 
 | fault | slip | row that catches it | clean | with the fault |
 |---|---|---|---|---|
 | dac_diode_units | the duty corrector's DAC reference diode built of 64 units in place of 32 | dcc_range (model) | 40.95 ps at fast | 19.68 ps at fast |
-| sign_swapped | the gates of the predriver's two sign switches swapped | launch_swing | 978.6 mVppd at fast | -978.6 mVppd at fast |
-| mean_carry | the mean of the two trim searches taken without its carry | logic_bench | 0 failures | 8 failures |
+| sign_swapped | the gates of the predriver's two sign switches swapped | launch_swing | 973.1 mVppd at fast | -973.0 mVppd at fast |
+| mean_carry | the mean of the two trim searches taken without its carry | logic_bench | 0 failures | 51 failures of 287 checks |
 | open_emitter (tx_driver.toml) | one tail unit's emitter left open in the drawn driver | lvs | match | no match |
 
-In the `signoff run --release` of 4fd38ca every fault was caught: `PASS faults 3 of 3 items passed` in `glowtap.toml` and `PASS faults 1 of 1 items passed` in `tx_driver.toml`.
+In that run every fault was caught: `PASS faults 3 of 3 items passed` in `glowtap.toml` and `PASS faults 1 of 1 items passed` in `tx_driver.toml`.
 
 ### 2.10 Sweeps
 
-`make sweep` runs the long sweeps that CI does not, and records each in `sweeps/` as a CSV and a plot, failed points included. The table in `sweeps/README.md` gives every result. The records were made on this machine in parts (points chosen with SWEEP_POINTS and merged with SWEEP_RESUME=1) on revisions whose circuits and benches are those of 4fd38ca apart from the model bench's solver settings, which give the same printed figures (design notes, Section 8). In short, the lane at typical made no bit error in 136 bits at any ck2g5-to-ck5g skew from -50 to +50 ps, while the retime rows hold only from about -37 to +21 ps. The trimmed even/odd difference stays at 0.05 to 0.78 ps for bench duties of 40 to 60 % (no mismatch). The long preset's post1 code of 16 gives the largest model eye that the 24 mA rule allows. The launch swing and the short-channel eye stay at 1036.7 to 1078.4 mVppd and 710.1 to 739.5 mV over ±5 % of vdd and vcc. The model's error-rate estimates over 10^6 bits lie between 10^-1630 and 10^-1846 at the four corners, with 1 mV rms of noise and 0.5 ps rms of jitter assumed.
+`make sweep` runs the long sweeps that CI does not, and records each in `sweeps/` as a CSV and a plot, failed points included. The table in `sweeps/README.md` gives every result. The records were made on this machine in parts (points chosen with SWEEP_POINTS and merged with SWEEP_RESUME=1) on revisions whose circuits and benches are those of 4fd38ca apart from the model bench's solver settings. They were not made again after the predrivers were sized, the driver redrawn, the sense path placed in the lane and the lane's ck5g set to 45 % duty, so they describe that earlier netlist. In short, the lane at typical made no bit error in 136 bits at any ck2g5-to-ck5g skew from -50 to +50 ps, while the retime rows hold only from about -37 to +21 ps. The trimmed even/odd difference stays at 0.05 to 0.78 ps for bench duties of 40 to 60 % (no mismatch). The long preset's post1 code of 16 gives the largest model eye that the 24 mA rule allows. The launch swing and the short-channel eye stay at 1036.7 to 1078.4 mVppd and 710.1 to 739.5 mV over ±5 % of vdd and vcc. The model's error-rate estimates over 10^6 bits lie between 10^-1630 and 10^-1846 at the four corners, with 1 mV rms of noise and 0.5 ps rms of jitter assumed.
 
 ### 2.11 Release state and datasheet
 
-`signoff run --release` was run once on each configuration, on revision 4fd38ca in a fresh clone with the specification's locked limits beside it. Its last lines were:
+`signoff run --release` was last run on each configuration on revision 4fd38ca in a fresh clone with the specification's locked limits beside it, and was not run again on bc2fee5. Its last lines were:
 
 ```
 SIGNOFF FAIL glowtap (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -207,9 +206,17 @@ SIGNOFF FAIL crossed (not signed off): 1 passed; failed: spec; not applicable: l
 SIGNOFF PASS tx_driver: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-A release allows no open row. Every row of the specification's limits is met (43 of the 45 rows of `glowtap.toml` passed), and the rows that fail are the project's own mux_margin (39.19 ps at fast against 40 ps) and lv_voltage_max (1.2609 V at fast against 1.26 V), and the crossed rows listed in `signoff/pending`. Their attempts are in the design notes, Section 19.
+A release allows no open row. In the `.ci/run` of bc2fee5 the last lines were as below. The two FAIL verdicts come from the three misses that run found first (design notes, Section 25), which `signoff/pending` has listed since, so that the same runs end in SIGNOFF OPEN; no run of the later revision has ended yet.
 
-`make datasheet` builds `doc/datasheet.md` and its plots (far-end eyes, bathtub, training trace) from the sign-off runs in `build/signoff/`. The committed datasheet was built from the `signoff run --release` runs of 4fd38ca above.
+```
+SIGNOFF FAIL glowtap (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF FAIL crossed (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+SIGNOFF PASS tx_driver: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+Two rows of the specification's limits fail in that run: model_agreement at cold (21.9 % against 20 %) and offset_trimmed, whose sample 1 gives no figure (design notes, Section 25). The other rows that fail are the project's own mux_margin and lv_voltage_max and the crossed rows, all listed in `signoff/pending`, and the attempts of the unmet rows are in the design notes, Section 26.
+
+`make datasheet` builds `doc/datasheet.md` and its plots (far-end eyes, bathtub, training trace) from the sign-off runs in `build/signoff/`. The committed datasheet was built from the sign-off runs of the `.ci/run` of bc2fee5, as a draft (DATASHEET_DRAFT=1), because offset_trimmed has no figure in those runs.
 
 ## 3 Tools
 
@@ -261,21 +268,24 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 
 ## 5 Simulation cost
 
-Every bench is budgeted from its own measured CPU time. The table below lists the CPU time of each bench in the `signoff run --release` of revision 4fd38ca (section 2.11), beside the fresh-clone `.ci/run` of f75be4f. Each lane of the later run took the same Newton iterations as in the earlier one (32631 at cold, 35645 at fast), yet every bench cost about twice the CPU time, so the machine gave about half the work per CPU second during that run.
+Every bench is budgeted from its own measured CPU time, and each bench's time-out is at least three times the largest CPU time of one of its runs. The table below lists the CPU time that each bench printed for its runs in the fresh-clone `.ci/run` of bc2fee5, which had the machine to itself for its first 43 minutes and shared it with a second run for 16 minutes after that. The lane's own block runs and model are listed apart from its transient.
 
-| bench | runs in CI | CPU s a run, 4fd38ca | CPU minutes, 4fd38ca | CPU s a run, f75be4f |
+| configuration | bench | runs | CPU s a run | CPU minutes |
 |---|---|---|---|---|
-| lane, block runs and model first | 4 corners | 983 to 1328 | 76.3 | 494 to 656 |
-| model | 4 corners | 325 to 348 | 22.4 | 220 to 260 |
-| duty | 12 (6 samples, 2 bench duties) | 145 to 208 | 34.7 | 58 to 85 |
-| dutydrift | 2 | 179 to 185 | 6.1 | 79 to 81 |
-| offset | 8 samples | 164 to 213 | 25.4 | 77 to 93 |
-| tapdac | 10 samples | 208 to 220 | 35.7 | 83 to 96 |
-| headroom | 4 corners | 143 to 156 | 10.0 | 62 to 68 |
-| driver | 4 corners | 173 to 225 | 12.6 | 80 to 106 |
-| droop | 4 corners | 179 to 264 | 14.8 | not built |
-| flow | 1 | 1381 | 23.0 | not built |
-| faults of glowtap.toml | model at 4 corners, launch at 4, logic | about 382 a model run | 24.4 for the model, launch not printed | not built |
-| launch | 4 corners | not printed | | not printed |
+| glowtap | lane, transient | 4 | 1054.4 to 1430.5 | 82.1 |
+| glowtap | lane, block runs and model | 4 | 325.6 to 369.7 | 22.9 |
+| glowtap | model | 4 | 332.2 to 373.3 | 23.6 |
+| glowtap | duty | 12 | 125.2 to 172.5 | 31.3 |
+| glowtap | dutydrift | 2 | 217.9 to 233.5 | 7.5 |
+| glowtap | offset | 8 (7 with a figure) | 169.4 to 203.5 | 21.3 |
+| glowtap | tapdac | 10 | 206.8 to 225.0 | 35.9 |
+| glowtap | headroom | 4 | 143.7 to 162.6 | 10.3 |
+| glowtap | launch | 4 | 80.9 to 92.5 | 5.8 |
+| glowtap | driver | 4 | 171.4 to 231.4 | 13.0 |
+| glowtap | droop | 4 | 166.9 to 243.4 | 14.1 |
+| glowtap | flow | 1 | 1989.0 | 33.1 |
+| glowtap | logic | 1 | 0.4 | 0.0 |
+| crossed | headroom | 4 | 153.0 to 166.2 | 10.6 |
+| crossed | launch | 4 (3 with a figure) | 105.7 to 109.7 | 5.4 |
 
-The sign-off runs of 4fd38ca took 320.8 CPU minutes and 59.5 minutes for `glowtap.toml`, 16.8 CPU minutes for `crossed.toml` and 3.2 for `tx_driver.toml`, 340.8 in all, against 134.6 CPU minutes and 18.2 minutes for the whole `.ci/run` of f75be4f on an idle machine. Half of 340.8 is about 170 CPU minutes, under the budget of 180 only if the machine gives its idle rate, and that estimate is not a run. The flow starts only after the benches of every locked row ahead of it, and on two threads it ends the run, so the run took 59.5 minutes against the 30 that CI aims at. Both stand in `signoff/pending` (ci_budget). On two cores the sign-off runs would take at least 170 CPU minutes over two cores, about 85 minutes at the idle rate, an estimate and not a run.
+`glowtap.toml` took 335.9 CPU minutes and 70.3 minutes. The three sign-off runs start together, and `crossed.toml` took 20.6 CPU minutes and 6.1 minutes, and `tx_driver.toml` 4.1 CPU minutes and 2.8 minutes. The whole `.ci/run` took 72.5 minutes against the 30 that CI aims at and 360.6 CPU minutes of sign-off against 180. Each lane took the Newton iterations of the earlier runs within 3 %, yet about twice the CPU time of the idle run of f75be4f (134.6 CPU minutes and 18.2 minutes for the whole run), so this machine now gives about half the work per CPU second that it gave then. Both facts stand in `signoff/pending` (ci_budget). The flow starts only after the benches of every locked row ahead of it, and on two threads it ends the run. On two cores the sign-off runs would take at least half their CPU minutes, an estimate and not a run.

@@ -755,7 +755,7 @@ The high level below vcc, read from the same drive decks as the 99th percentile 
 
 ## 23 Bias start-up cascode and the 1.25 GHz net driver, not adopted
 
-**Start-up cascode.** The NMOS of the bias start-up inverter (xmin) sees 1.2609 V from drain to source at fast (Section 25.2). A thick-oxide cascode between xmin and the chargers' gate line (sg13_hv_nmos, 24 um, l = 0.45 um, gate on vdd) holds xmin's drain a threshold under vdd while xmin and xmip keep their thin oxide and speed. With it the headroom bench gave 1.2600 V at fast and at most 1.26 V at the four headroom crossings, and nbias entered its 1 % band after 3.36, 3.41, 3.59 and 3.73 ns at typical, slow, fast and cold against 2.53 to 3.20 ns before (`make block NAME=bias`), well before the lane opens its window at 8.6 ns. The lane at slow gave 0 errors, 218.47 mV of eye and 9.56 % of model agreement (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow`).
+**Start-up cascode.** The NMOS of the bias start-up inverter (xmin) sees 1.2609 V from drain to source at fast (Section 26.2). A thick-oxide cascode between xmin and the chargers' gate line (sg13_hv_nmos, 24 um, l = 0.45 um, gate on vdd) holds xmin's drain a threshold under vdd while xmin and xmip keep their thin oxide and speed. With it the headroom bench gave 1.2600 V at fast and at most 1.26 V at the four headroom crossings, and nbias entered its 1 % band after 3.36, 3.41, 3.59 and 3.73 ns at typical, slow, fast and cold against 2.53 to 3.20 ns before (`make block NAME=bias`), well before the lane opens its window at 8.6 ns. The lane at slow gave 0 errors, 218.47 mV of eye and 9.56 % of model agreement (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow`).
 
 **1.25 GHz net driver.** Its pair (xclk.xrx1) fell to 0.3327 V of VCE at ffmos_wcs_high_hot. Nx = 4 alone took it to 0.2887 V, because VBE falls with the current density, and a smaller shift can give it at most 0.05 V before the first tree latches' clock pairs fall under 0.4 V at ssmos_bcs_low_cold. Nx = 4 with a diode (npn13G2, Nx = 2) across the net's shift resistor, which holds the shift near 0.77 V when hot, kept the pair at 0.4403 V there. crossed_cml_vce_min then moved to the hold pairs of the first tree latches at 0.3720 V.
 
@@ -794,13 +794,23 @@ The high level below vcc, read from the same drive decks as the 99th percentile 
 | lane CPU s, CPU s per launched bit | 1215.6, 7.60 | 3.30 a bit | 1462.7, 9.14 | 4.10 a bit |
 | model and block runs inside the lane (CPU s) | 410.3 | | 347.4 | |
 
-Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 25.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
+Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 26.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
 
-## 25 Rows left unmet
+## 25 Misses of the first whole run after the driver and lane repairs
+
+The fresh-clone `.ci/run` of revision bc2fee5 was the first whole run with the sized predrivers (Section 22), the redrawn driver with the references' paths sized (Section 21) and the sense path in the lane at 45 % duty (Section 24) together. Every row that the earlier runs met held again but three, each of which stands in `signoff/pending` with its figure. The causes below were not traced by a run that changes one thing at a time, and no fix is built.
+
+**Model agreement at cold.** The lane at cold gave 177.7 mV of eye against the model's 216.6 mV, 21.85 % against the 20 % row, where the run of f75be4f gave 199.2 mV and 9.8 %. The other corners lost 0.2 to 14 mV (typical 206.5, slow 203.9, fast 193.5 mV). Each of the three changes was run by itself at other corners only, so the loss at cold is not yet split between them.
+
+**Offset bench sample 1.** The static deck of sample 1 found no DC solution, so the offset rows have seven figures of eight. The draw of each sample follows the device order of the deck, which the sized predrivers and the redrawn driver both changed, in the same way that the start-up cascode and the clock net changes of Section 23 lost a sample of the duty bench.
+
+**Launch deck at ffmos_wcs_high_hot.** The launch bench's main deck found no operating point at that crossing (dynamic and true gmin stepping failed), so the three crossed launch rows have no figure there. On the drawing before the references' own paths were sized the same crossing gave 1264.2 mVppd and 1.3889 V.
+
+## 26 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 25.1 mux_margin
+### 26.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -812,7 +822,7 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. With the sense path in the lane and ck5g at 45 % duty (Section 20) the same circuit gives 45.91 ps at typical and 38.04 ps at fast (`signoff sim -j 1 signoff/glowtap.toml lane --corner c`), and the slow and cold corners were not run with it. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 25.2 lv_voltage_max
+### 26.2 lv_voltage_max
 
 The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The last device over it is the bias start-up inverter's NMOS (xmin, drain to source), whose drain the chargers' gate-drain capacitance kicks about 1 mV past vdd as the tails start to switch (`make headroom CORNER=fast`). The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow.
 
@@ -826,6 +836,6 @@ The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V
 
 The limit is not out of reach. Attempts 2 and 4 meet it. Attempt 2 was set aside because its slower start-up moves the power-up settling that the benches wait on, and attempt 4, which keeps the start-up fast, because one sample of the duty bench then finds no operating point (Section 23). The row stays listed at 1.2609 V until the duty bench starts every sample with the cascode in place.
 
-### 25.3 Crossed rows
+### 26.3 Crossed rows
 
-The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 25.2.
+The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 26.2.

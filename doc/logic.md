@@ -232,17 +232,17 @@ The asynchronous inputs reach only `reset_sync` and `sync2` registers. Each carr
 
 After the flow, the script times the routed design one corner at a time, each in its own OpenROAD run with that corner's Liberty alone. Parasitics are extracted by OpenRCX with the platform's rules and scaled by 1.11 at the slow corner and by 0.89 at the fast corner. The SDC is read after the tree is built and its derate applies. The router's violation count is read from its last iteration, and the kit's KLayout deck (`run_drc.py`, the main rule set, flat, density rules off since the block has no metal fill) runs on the final GDS. The extra rules of the deck, which the kit marks as not yet verified, take three times as long and are left out of the bench.
 
-The figures of the routed logic are listed below. They come from `signoff sim -j 1 signoff/glowtap.toml flow` on revision c0b38ba, a fresh run of the whole flow. The flow has not been run on the logic with the rerun wait, the check at one end code and the at-limit flags of Sections 3, 5 and 6, nor on the chain delay loop, its CHAIN_CODE register and the two-bit `sense_en`. Yosys maps the logic with the chain delay loop to 2956 generic cells, against 2606 without it and 2611 for the routed revision, so the figures below do not hold for this revision and the flow must be run again. The constraints name `chain_code` and both bits of `sense_en` among the outputs to the analog blocks. Power is OpenROAD's `report_power` at the typical Liberty (1.2 V, 25 C) on the extracted design with both clocks running, every `word` bit toggling in half the `clk` cycles and every other input once in 100 `clk` cycles.
+The figures of the routed logic are listed below. They come from the flow bench of the fresh-clone `.ci/run` of revision bc2fee5, whose logic holds the three trim loops, the rerun wait, the check at one end code, the at-limit flags, the CHAIN_CODE register and the two-bit `sense_en`. The constraints name `chain_code` and both bits of `sense_en` among the outputs to the analog blocks. Power is OpenROAD's `report_power` at the typical Liberty (1.2 V, 25 C) on the extracted design with both clocks running, every `word` bit toggling in half the `clk` cycles and every other input once in 100 `clk` cycles.
 
 | figure | value |
 |---|---|
-| worst setup slack, slow and fast corners (ns) | 0.188, at slow (1.816 at fast) |
-| worst hold slack, slow and fast corners (ns) | 0.066, at fast (0.227 at slow) |
+| worst setup slack, slow and fast corners (ns) | 0.159, at slow (1.818 at fast) |
+| worst hold slack, slow and fast corners (ns) | 0.072, at fast (0.238 at slow) |
 | detailed router violations | 0 |
 | KLayout DRC markers, main rule set | 0 |
-| core area (um²) | 83,288 |
-| standard cells, fill left out | 3436 |
-| cell area (um²) | 53,882 |
-| power at typical (mW) | 7.64 |
+| core area (um²) | 90,446 |
+| standard cells, fill left out | 3917 |
+| cell area (um²) | 61,649 |
+| power at typical (mW) | 9.99 |
 
-The worst setup check is the recovery of a `d32` register of the serialiser after the `clk312` reset synchroniser at the slow corner, and the worst hold check is the removal of the serialiser's `word_phase` register after the `clk` reset synchroniser at the fast corner. No slew, capacitance or fanout limit is broken at any of the three corners, and OpenSTA's `check_setup` reports nothing unconstrained. The run cost 22.6 CPU minutes and 23 minutes on one thread at a machine load falling from 7 to 1, and an earlier run of the same settings cost 22.4 CPU minutes, of which the detailed router took 16.1 and global routing 1.2. The flow runs every tool with jemalloc preloaded, whose allocator speeds up pin access.
+The worst setup and hold paths named here are those of the run of revision c0b38ba, before the chain delay loop: the recovery of a `d32` register of the serialiser after the `clk312` reset synchroniser at the slow corner, and the removal of the serialiser's `word_phase` register after the `clk` reset synchroniser at the fast corner. In that run no slew, capacitance or fanout limit was broken at any of the three corners, and OpenSTA's `check_setup` reports nothing unconstrained. The run cost 33.1 CPU minutes on two threads. A run of the logic before the chain delay loop cost 22.6 CPU minutes on one thread, of which the detailed router took about 16. The flow runs every tool with jemalloc preloaded, whose allocator speeds up pin access.
