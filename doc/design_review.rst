@@ -328,6 +328,40 @@ entry says so and the case stands in signoff/pending.
      - serious
      - The reversal at one end code at least of R26.
      - The logic bench cases of R26 and R27.
+   * - R28
+     - The lane ran ck5g at 50 % duty with no mismatch, so the logic returned
+       the mid codes at every corner and the lane checked no trim on
+       transistors.
+     - serious
+     - The lane and the model inside it run with ck5g at 45 % duty, and the
+       lane prints the even/odd UI difference on the select net and the pad
+       offset at the logic's codes.
+     - Rows lane_duty and lane_offset in the .ci/run of bc2fee5: 0.13 to 1.38
+       ps and 0.09 to 0.53 mV at duty codes 86 to 96. The offset code stays
+       at 31 because the corners carry no mismatch.
+   * - R29
+     - tx_lane held no sense block, so the select net and the pads were
+       lighter than on the chip.
+     - serious
+     - tx_lane holds both sense paths, the duty replica on the select net and
+       the offset filter on the pads, with static chop and sa_clk.
+     - mux_margin at every corner: 37.94 ps at fast against 39.19 before, in
+       signoff/pending.
+   * - R30
+     - No fixed chain delay meets the mux margin: 20.8 ps of spread against a
+       20 ps window.
+     - serious
+     - A third search in the logic after the duty loop, with its CHAIN_CODE
+       register, at-limit flag, time-out and sense_sel. The chain delay with
+       a binary code and its detector are not built.
+     - Logic bench cases for the third loop against a typed-in plant.
+       mux_margin and chain_delay_trim stand in signoff/pending.
+   * - R37
+     - An XOR of the select net and one chain-clocked latch has no gain.
+     - serious
+     - A two-latch toggle whose outputs are combined by an XOR, then an XOR
+       with the select net, read through the duty sense path. Not built.
+     - chain_delay_trim in signoff/pending.
    * - R31
      - The bias start-up inverter reached 1.2609 V at fast against the 1.26 V
        bound of an sg13_lv device.
