@@ -31,7 +31,7 @@ Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (se
 
 The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the link model or an extracted layout. The line driver is the one drawn block, and every bench that holds it simulates its capacitance-only extracted netlist, with every other block as schematic (section 2.6). Every row that is not met or not built stands in `signoff/pending`.
 
-Unless a table says otherwise, the figures come from the fresh-clone `.ci/run` of revision bc2fee5 on an otherwise idle machine, whose `signoff run` simulated each bench at its corners with `--samples` and `--at` as the configurations set them. Rows marked "extracted driver" simulate the driver's extracted netlist with the other blocks as schematic. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
+Unless a table says otherwise, the figures come from the fresh-clone `.ci/run` of revision bc2fee5 (section 5 gives its machine load), whose `signoff run` simulated each bench at its corners with `--samples` and `--at` as the configurations set them. Rows marked "extracted driver" simulate the driver's extracted netlist with the other blocks as schematic. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
 
 ### 2.1 Whole lane
 
