@@ -800,7 +800,7 @@ Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, an
 
 The fresh-clone `.ci/run` of revision bc2fee5 was the first whole run with the sized predrivers (Section 22), the redrawn driver with the references' paths sized (Section 21) and the sense path in the lane at 45 % duty (Section 24) together. Every row that the earlier runs met held again but three, each of which stands in `signoff/pending` with its figure. The causes below were not traced by a run that changes one thing at a time, and no fix is built.
 
-**Model agreement at cold.** The lane at cold gave 177.7 mV of eye against the model's 216.6 mV, 21.85 % against the 20 % row, where the run of f75be4f gave 199.2 mV and 9.8 %. The other corners lost 0.2 to 14 mV (typical 206.5, slow 203.9, fast 193.5 mV). Each of the three changes was run by itself at other corners only, so the loss at cold is not yet split between them.
+**Model agreement at cold.** The lane at cold gave 177.7 mV of eye against the model's 216.6 mV, 21.85 % against the 20 % row, where the run of f75be4f gave 199.2 mV and 9.8 %. The other corners lost 0.2 to 14 mV (typical 206.5, slow 203.9, fast 193.5 mV). The same lane at cold with ck5g at 50 % duty (`LANE_DUTY=50 signoff sim -j 1 signoff/glowtap.toml lane --corner cold`, revision b37beb6, duty code 63) gave 184.3 mV of eye against the model's 216.3 mV, 17.39 %, with 0 bit errors in 136 bits and 43.99 ps of mux margin. The 45 % duty therefore takes 6.5 mV of the 21.5 mV loss at cold, and the other 15 mV comes with the predrivers, the sense loads or the drawing, which no run has split yet.
 
 **Offset bench sample 1.** The static deck of sample 1 found no DC solution, so the offset rows have seven figures of eight. The draw of each sample follows the device order of the deck, which the sized predrivers and the redrawn driver both changed, in the same way that the start-up cascode and the clock net changes of Section 23 lost a sample of the duty bench.
 
