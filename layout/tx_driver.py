@@ -647,10 +647,21 @@ def ref_cell(name, kit, devices):
         riser(cell, x, net - 0.15, base - 0.33)
         via(cell, x, net, 2, 3, **ON_TRACK)
     s_mirror, s_cascode, s_helper, s_switch = rows['mirror'], rows['cascode'], rows['helper'], rows['switch']
-    for sx in s_mirror[0:-1:2] + s_helper[:1]:
+    strip_cuts = fit(10 - 1.9, margin=0.05)
+    for sx in s_mirror[0::2]:
+        box(cell, METAL[1], sx - 0.105, base + 0.6, sx + 0.105, base + 9.0)
+        box(cell, METAL[2], sx - 0.145, base + 0.05, sx + 0.145, base + 8.95)
+        for k in range(strip_cuts):
+            cy = base + 0.85 + k * 0.41
+            box(cell, VIA[1], sx - 0.095, cy, sx + 0.095, cy + 0.19)
+    for sx in s_mirror[0:-1:2]:
+        riser(cell, sx, rail, base + 0.45, width=0.6)
+        via(cell, sx, rail, 1, 4, cols=2, rows=2, pad=0.29)
+    for sx in s_helper[:1]:
         riser(cell, sx, rail, base + 0.45)
         via(cell, sx, rail, 1, 4, rows=2, pad=0.29)
-    path(f'ref_{name}_mirror_strip', REF_MA / 5, cuts=1)
+    path(f'ref_{name}_mirror_strip', REF_MA / 5, cuts=strip_cuts + 1)
+    path(f'ref_{name}_mirror_riser', REF_MA / 5, cuts=4, width=0.6)
 
     # switch replica: cuts along both strips, source down to the rail and drain up to sr
     source, drain = s_switch
@@ -660,13 +671,14 @@ def ref_cell(name, kit, devices):
         for k in range(steps):
             cy = base + 0.6 + k * 0.41
             box(cell, VIA[1], sx - 0.095, cy, sx + 0.095, cy + 0.19)
-    sr_y, sr_w = 14.1, 0.9
+    sr_y, sr_w = 13.9, 1.3
     box(cell, METAL[2], source - 0.45, rail, source + 0.12, base + sww - 0.05)
-    box(cell, METAL[2], drain - 0.095 - 0.055, base + 0.05, drain + 0.45, sr_y + 0.45)
-    via(cell, source - 0.15, rail, 1, 4, rows=2, pad=0.29)
-    via(cell, drain + 0.15, sr_y, 2, 3, rows=cuts_for(copy_ma), pad=0, enc=(0.05, 0.055))
+    box(cell, METAL[2], drain - 0.095 - 0.055, base + 0.05, drain + 0.45, sr_y + 0.55)
+    via(cell, source - 0.15, rail, 1, 4, cols=2, rows=2, pad=0.29)
+    via(cell, drain + 0.15, sr_y, 2, 3, rows=3, pad=0, enc=(0.05, 0.055))
     path(f'ref_{name}_switch_strip', copy_ma, cuts=steps + 1, width=0.57)
-    path(f'ref_{name}_switch_to_sr', copy_ma, cuts=cuts_for(copy_ma))
+    path(f'ref_{name}_switch_to_rail', copy_ma, cuts=4)
+    path(f'ref_{name}_switch_to_sr', copy_ma, cuts=3)
 
     # nr: mirror drain bar to cascode source bar through the gap
     nr_w = width_for(REF_MA)
@@ -719,11 +731,11 @@ def ref_cell(name, kit, devices):
     riser(cell, unit_x - 0.6, nb_y - 0.15, mid - 1.045)
     via(cell, unit_x - 0.6, nb_y, 2, 3, **ON_TRACK)
     sx = unit_x + 4.1 + rw / 2
-    cuts, y = head_via(cell, sx, mid + rl - 0.32, copy_ma, rw, 1)
-    riser(cell, sx, sr_y + 0.15, y + 0.1, width=width_for(copy_ma))
-    via(cell, sx, sr_y + 0.3, 2, 3, cols=2, **ON_TRACK)
+    cuts, y = head_via(cell, sx, mid + rl - 0.32, 3 * copy_ma, rw, 1)
+    riser(cell, sx, sr_y + 0.35, y + 0.1, width=0.8)
+    via(cell, sx, sr_y + 0.5, 2, 3, cols=4, **ON_TRACK)
     path(f'ref_{name}_replica_collector', copy_ma, cuts=4, width=0.7)
-    path(f'ref_{name}_replica_emitter', copy_ma, cuts=cuts, width=width_for(copy_ma))
+    path(f'ref_{name}_replica_emitter', copy_ma, cuts=min(cuts, 4), width=0.8)
 
     # base helper, turned over: collector below to ch, base above to nc, emitter to nb
     via(cell, helper_x - 0.6, mid - 1.135, 1, 2, pad=0, enc=(0.05, 0.005))
@@ -811,7 +823,16 @@ def ref_cell(name, kit, devices):
     box(cell, METAL[4], s_diode[0] - 0.2, vcc_low + 0.1, s_diode[0] + 0.2, copy_y + 0.45)
     via(cell, s_diode[0], vcc_low + 0.5, 3, 4, rows=copy_cuts, pad=0)
     path(f'ref_{name}_diode_source', REF_MA, cuts=len(s_diode[0::2]))
-    path(f'ref_{name}_copy_source', copy_ma, cuts=copy_cuts, width=0.4)
+
+    # copy source into a plate of its own, joined to the vcc plate by Metal3 columns
+    # across the diode row, so that both sources see the plate through one cut a strip
+    for sx in s_copy[2::2]:
+        via(cell, sx, copy_y + 0.25, 2, 3, pad=0, enc=(0.05, 0.05))
+    box(cell, METAL[3], s_copy[0] - 0.3, copy_y - 1.2, s_copy[-1] + 0.3, copy_y + 0.45)
+    columns = [x for x in (7.0, 11.0, 15.0, 24.5, 28.5) if x + 0.8 < s_copy[-1] + 0.3]
+    for x in columns:
+        box(cell, METAL[3], x - 0.8, vcc_high - 0.1, x + 0.8, copy_y - 1.1)
+    path(f'ref_{name}_copy_source', copy_ma, cuts=len(s_copy[0::2]), width=1.6 * len(columns))
 
     # dr to the diode gate; copy drain down to nc_low
     via(cell, s_diode[1], diode_y + 7.6, 2, 4)
@@ -988,8 +1009,11 @@ def build(kit, devices):
     path('gnd_strap', rail_ma, width=STRAP_GND[1] - STRAP_GND[0])
     vcc_bottom = -vcc_top
     right_end = max(max(ends.values()), ax + 53.0 + 8.0) + 4.0
-    box(top, METAL[6], -64.5, vcc_top - 5.0, right_end + 10.0, vcc_top)
-    box(top, METAL[6], -64.5, vcc_bottom, right_end + 10.0, vcc_bottom + 5.0)
+    # vcc enters at the right end, where the termination draws most of the block's vcc
+    # current, and a strap there joins the two bands
+    box(top, METAL[6], -64.5, vcc_top - 5.0, right_end + 17.0, vcc_top)
+    box(top, METAL[6], -64.5, vcc_bottom, right_end + 17.0, vcc_bottom + 5.0)
+    box(top, METAL[6], right_end + 12.0, vcc_bottom, right_end + 17.0, vcc_top)
 
     # each tap: nb and nbias stubs to their lines
     for index, tap, half, x, ports in placed:
@@ -1096,7 +1120,7 @@ def build(kit, devices):
             label(top, 5, f'm{index}_{bit[1]}', x + gx - 0.2, min(y0, y1), x + gx + 0.2, max(y0, y1))
     label(top, 6, 'txp', right_end + 8.0, TXP_Y - 1.0, right_end + 9.5, TXP_Y + 1.0)
     label(top, 6, 'txn', right_end + 8.0, TXN_Y - 1.0, right_end + 9.5, TXN_Y + 1.0)
-    label(top, 6, 'vcc', 0.0, vcc_top - 4.0, 3.0, vcc_top - 1.0)
+    label(top, 6, 'vcc', right_end + 13.0, -1.5, right_end + 16.0, 1.5)
     y = ay('top', edges['top'] - RAIL / 2)
     label(top, 5, 'gnd', sum(STRAP_GND) / 2 - 1.0, y - 1.0, sum(STRAP_GND) / 2 + 1.0, y + 1.0)
     label(top, 4, 'vdd', LINES['vdd'] - 0.3, low + 0.5, LINES['vdd'] + 0.3, low + 1.5)
