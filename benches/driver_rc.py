@@ -91,7 +91,7 @@ def main():
     for parasitics in ('c', 'rc'):
         path = config(parasitics)
         out = os.path.join(OUT, parasitics)
-        stdout = sim(path, 'txdrv', 'typical,slow', 2, out + '_txdrv')
+        stdout = sim(path, 'txdrv', 'typical,slow', 1, out + '_txdrv')
         for corner in ('typical', 'slow'):
             lines.append(f'{parasitics}_swing_{corner}_mvppd = {swing(stdout, corner):.1f}')
         sim(path, 'tapdac', 'typical', 1, out + '_tapdac')

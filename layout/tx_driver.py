@@ -127,6 +127,24 @@ def trunk(cell, y, x0, x1, metal=3, width=0.3):
 
 
 ON_TRACK = dict(pad=0, enc=(0.05, 0.055))
+GATE, NPN = dict(pad=0.29), dict(pad=0, enc=(0.05, 0.005))
+
+
+def tie(cell, x, y0, y1, dev=None, net=None, width=0.3, hi=3):
+    """Metal2 riser over y0 to y1, with cuts from Metal1 at a terminal (y, cut options) and up onto a trunk."""
+    if dev:
+        via(cell, x, dev[0], 1, 2, **dev[1])
+    riser(cell, x, y0, y1, width=width)
+    if net is not None:
+        y, options = net if isinstance(net, tuple) else (net, ON_TRACK)
+        via(cell, x, y, 2, hi, **options)
+
+
+def column(cell, x, y0, y1, stacks, width=0.4):
+    """Metal4 column over y0 to y1, with a stack of cuts at each (y, lowest metal, options)."""
+    box(cell, METAL[4], x - width / 2, y0, x + width / 2, y1)
+    for y, lo, options in stacks:
+        via(cell, x, y, lo, 4, **options)
 
 # ----------------------------------------------------------------------------
 # Current path figures
@@ -255,6 +273,13 @@ def mos_bars(cell, x, y, ws, l, ng, bar=0.4):
     box(cell, METAL[2], min(strips[1::2]) - 0.15, y + ws - 0.05 - bar, max(strips[1::2]) + 0.15, y + ws - 0.05)
     return strips
 
+
+def cut_strip(cell, x, y0, y1, first, count):
+    """Metal1 over a source or drain strip with a column of Via1 cuts from first upwards."""
+    box(cell, METAL[1], x - 0.105, y0, x + 0.105, y1)
+    for k in range(count):
+        box(cell, VIA[1], x - 0.095, first + k * 0.41, x + 0.095, first + k * 0.41 + 0.19)
+
 # ----------------------------------------------------------------------------
 # Tail units
 # ----------------------------------------------------------------------------
@@ -351,10 +376,7 @@ def unit_cell(name, tap, kit, devices, kind):
         if i % 2:
             box(cell, METAL[1], sx - 0.08, y0 + ws - 0.1, sx + 0.08, geo['bar'] + 0.1)
             continue
-        box(cell, METAL[1], sx - 0.105, y0, sx + 0.105, y0 + ws)
-        for k in range(fit(ws - 0.35, margin=0.05)):
-            cy = y0 + 0.35 + k * 0.41
-            box(cell, VIA[1], sx - 0.095, cy, sx + 0.095, cy + 0.19)
+        cut_strip(cell, sx, y0, y0 + ws, y0 + 0.35, fit(ws - 0.35, margin=0.05))
     gate_bar(cell, xn, y0, 0.13, ng)
     via(cell, geo['gate'], y0 - 0.33, 1, 2, pad=0.29)
     via(cell, geo['drain'], geo['bar'] + 0.4, 1, 2, pad=0.29)
@@ -428,9 +450,7 @@ def tap_cell(tap, near, kit, devices, floor=None):
         via(cell, stub, line, 4, 5, cols=2, rows=4, pad=0)
         via(cell, stub, line, 5, 6, cols=2)
         base = channel['dp' if side == 'p' else 'dn']
-        via(cell, x - 0.8, -1.145, 1, 2, pad=0, enc=(0.05, 0.005))
-        riser(cell, x - 0.8, base - 0.15, -1.045)
-        via(cell, x - 0.8, base, 2, 3, **ON_TRACK)
+        tie(cell, x - 0.8, base - 0.15, -1.045, dev=(-1.145, NPN), net=base)
         emitter = channel[f'e{bit}']
         box(cell, METAL[2], x - 0.38, emitter - channel_width[f'e{bit}'] / 2, x + 0.925, -0.5)
         via(cell, x + 0.27, emitter, 2, 3, cols=3, rows=pair_rows[bit], pad=0)
@@ -476,19 +496,14 @@ def tap_cell(tap, near, kit, devices, floor=None):
             strap(cell, x, y)
             box(cell, VIA[1], x - 2.995, y - 3.095, x - 2.805, y - 2.905)
             offsets = local(bit)
-            via(cell, x, y + 1.13, 1, 2, cols=4, pad=0, enc=(0.05, 0.005))
-            riser(cell, x, y + 1.03, y + offsets['e'] + 0.2, width=0.7)
-            via(cell, x, y + offsets['e'], 2, 3, cols=2, **ON_TRACK)
-            via(cell, x - 0.8, y - 1.145, 1, 2, pad=0, enc=(0.05, 0.005))
-            riser(cell, x - 0.8, y - 2.05, y - 1.045)
-            via(cell, x - 0.8, y - 1.9, 2, 3, **ON_TRACK)
+            tie(cell, x, y + 1.03, y + offsets['e'] + 0.2, (y + 1.13, dict(cols=4, **NPN)),
+                (y + offsets['e'], dict(cols=2, **ON_TRACK)), width=0.7)
+            tie(cell, x - 0.8, y - 2.05, y - 1.045, dev=(y - 1.145, NPN), net=y - 1.9)
             drain, gate = x + geo['drain'], x + geo['gate']
-            riser(cell, drain, y + offsets['s'] - 0.15, y + geo['bar'] + 0.4, width=0.29)
-            via(cell, drain, y + offsets['s'], 2, 4, **ON_TRACK)
-            trunk(cell, y + offsets['s'], drain - 0.25, drain + 0.25)
-            riser(cell, gate, y + offsets['m'], y + geo['y0'] - 0.33, width=0.29)
-            via(cell, gate, y + offsets['m'], 2, 4, **ON_TRACK)
-            trunk(cell, y + offsets['m'], gate - 0.25, gate + 0.25)
+            for at, y0, y1, line in ((drain, offsets['s'] - 0.15, geo['bar'] + 0.4, offsets['s']),
+                                     (gate, offsets['m'], geo['y0'] - 0.33, offsets['m'])):
+                tie(cell, at, y + y0, y + y1, net=y + line, width=0.29, hi=4)
+                trunk(cell, y + line, at - 0.25, at + 0.25)
         trunk(cell, y - 1.9, TRACK_START, wide_bus['nb'][1])
         via(cell, sum(wide_bus['nb']) / 2, y - 1.9, 3, 4, **ON_TRACK)
         for b in range(5):
@@ -537,14 +552,11 @@ def tap_cell(tap, near, kit, devices, floor=None):
         box(cell, VIA[1], x + 0.055, base - 0.75, x + 0.245, base - 0.56)
         box(cell, METAL[1], x + 2.45, base, x + 2.61, base + 1.0)
         strip_via(cell, x + 2.53, base + 0.85)
-        riser(cell, x + 2.53, base + 0.7, s_lines[b] + 0.15)
-        via(cell, x + 2.53, s_lines[b], 2, 3, **ON_TRACK)
+        tie(cell, x + 2.53, base + 0.7, s_lines[b] + 0.15, net=s_lines[b])
         box(cell, POLY, x + 0.8, base - 0.48, x + 1.9, base - 0.18)
         box(cell, CONT, x + 1.27, base - 0.41, x + 1.43, base - 0.25)
         box(cell, METAL[1], x + 1.1, base - 0.48, x + 1.6, base - 0.18)
-        via(cell, x + 1.35, base - 0.33, 1, 2, pad=0.29)
-        riser(cell, x + 1.35, nbias_y - 0.15, base - 0.33)
-        via(cell, x + 1.35, nbias_y, 2, 3, **ON_TRACK)
+        tie(cell, x + 1.35, nbias_y - 0.15, base - 0.33, dev=(base - 0.33, GATE), net=nbias_y)
         riser(cell, thin_bus[f'm{b}'], edge, rows[0] - 2.5 - THIN * (5 + b) + 0.2, metal=5, width=0.4)
         riser(cell, thin_bus[f's{b}'], s_lines[b] - 0.2, rows[0] - 2.5 - THIN * b + 0.2, metal=5, width=0.4)
     trunk(cell, nbias_y, TRACK_START, width - 0.5)
@@ -614,303 +626,218 @@ def head_via(cell, x, y, ma, w, outward, hi=2):
     return cols * rows, y
 
 
+# Trunks of a reference on Metal3, as (centre, width, left end, right end); sr,
+# nc and cr are wide for the copy current and vcc is the plate under the diode's
+# sources. The ports are the trunks that reach the cell's right edge.
+EDGE = 53.0
+TRUNKS = dict(vdd=(0.6, 0.3, TRACK_START, EDGE), ncg=(1.2, 0.3, TRACK_START, EDGE), nbias=(1.8, 0.3, TRACK_START, EDGE),
+              sr=(13.9, 1.3, 3.0, 30.2), nb=(15.0, 0.3, 3.0, EDGE), ch=(15.6, 0.3, 3.0, 30.2),
+              nc_low=(16.5, 0.9, 3.0, 30.2), cr=(24.2, 1.1, 3.0, 30.2), nc_high=(25.2, 0.3, 3.0, 30.2),
+              dr=(25.8, 0.3, 3.0, 46.2), vcc=(27.85, 3.2, TRACK_START, EDGE))
+
+# Rows of a reference: NMOS row at 4 um, replica unit, base helper and
+# resistors at 20 um, PMOS diode and copy at 29 and 39.5 um
+BASE, MID, DIODE_Y, COPY_Y, R_Y = 4.0, 20.0, 29.0, 39.5, 16.0
+NMOS_ROW = [('mirror', 3.0, 10, 0.5, 10, 'nbias'), ('cascode', 13.8, 10, 0.5, 10, 'ncg'),
+            ('helper', 24.6, 10, 0.5, 1, 'nbias'), ('switch', 27.3, None, 0.13, 1, 'vdd')]
+UNIT_X, HELPER_X, RN_X, RC_X, RH_X = 5.0, 15.5, 19.6, 22.0, 24.0
+VCC_CUTS = 26.4          # row of the cuts that reach the vcc plate from below
+
+
 def ref_cell(name, kit, devices):
     """Tail reference: 1 mA NMOS mirror, PMOS copy, replica tail unit and base helper."""
     spec = REFS[name]
     tap = TAPS[spec['tap']]
     rw, rl, units, sww = tap['rw'], tap['rl'], spec['units'], spec['sww']
     copy_ma = REF_MA * units / 31
-    vcc_ma = REF_MA + copy_ma + HELPER_MA
-    cell = gdstk.Cell(f'ref_{name}')
-    width = 53.0
+    cell, rail = gdstk.Cell(f'ref_{name}'), 2.8
+    y = {net: centre for net, (centre, *_) in TRUNKS.items()}
+    for centre, thick, left, right in TRUNKS.values():
+        trunk(cell, centre, left, right, width=thick)
+    path(f'ref_{name}_vcc_plate', REF_MA + copy_ma + HELPER_MA, width=TRUNKS['vcc'][1])
+    path(f'ref_{name}_copy_trunks', copy_ma, width=min(TRUNKS[net][1] for net in ('sr', 'nc_low', 'cr')))
 
-    # bottom trunks and gnd rail
-    vdd_y, ncg_y, nbias_y, rail = 0.6, 1.2, 1.8, 2.8
-    for y in (vdd_y, ncg_y, nbias_y):
-        trunk(cell, y, TRACK_START, width)
+    # gnd rail, ties and the Metal4 bar to the strap
     box(cell, METAL[1], 0.2, rail - 0.5, 31.4, rail + 0.5)
     box(cell, METAL[4], 0.2, rail - 0.4, 31.4, rail + 0.4)
     for x in (1.3, 29.2):
         place(cell, devices[ptap()], x, rail - 0.5)
 
-    # NMOS row: mirror, cascode, helper load, switch replica; the 1 mA bars are 0.7 um
-    base = 4.0
-    mirror, cascode, helper, switch = 3.0, 13.8, 24.6, 27.3
-    rows = {}
-    for key, x, ws, l, ng, net in (('mirror', mirror, 10, 0.5, 10, nbias_y), ('cascode', cascode, 10, 0.5, 10, ncg_y),
-                                   ('helper', helper, 10, 0.5, 1, nbias_y), ('switch', switch, sww, 0.13, 1, vdd_y)):
-        place(cell, devices[nmos(ws, l, ng)], x, base)
-        fingers = gate_bar(cell, x, base, l, ng)
-        rows[key] = mos_bars(cell, x, base, ws, l, ng, bar=0.7 if ng == 10 else 0.4)
-        x = fingers[-1] + 0.45
-        via(cell, x, base - 0.33, 1, 2, pad=0.29)
-        riser(cell, x, net - 0.15, base - 0.33)
-        via(cell, x, net, 2, 3, **ON_TRACK)
-    s_mirror, s_cascode, s_helper, s_switch = rows['mirror'], rows['cascode'], rows['helper'], rows['switch']
-    strip_cuts = fit(10 - 1.9, margin=0.05)
-    for sx in s_mirror[0::2]:
-        box(cell, METAL[1], sx - 0.105, base + 0.6, sx + 0.105, base + 9.0)
-        box(cell, METAL[2], sx - 0.145, base + 0.05, sx + 0.145, base + 8.95)
-        for k in range(strip_cuts):
-            cy = base + 0.85 + k * 0.41
-            box(cell, VIA[1], sx - 0.095, cy, sx + 0.095, cy + 0.19)
-    for sx in s_mirror[0:-1:2]:
-        riser(cell, sx, rail, base + 0.45, width=0.6)
-        via(cell, sx, rail, 1, 4, cols=2, rows=2, pad=0.29)
-    for sx in s_helper[:1]:
-        riser(cell, sx, rail, base + 0.45)
-        via(cell, sx, rail, 1, 4, rows=2, pad=0.29)
-    path(f'ref_{name}_mirror_strip', REF_MA / 5, cuts=strip_cuts + 1)
+    # NMOS row, gates down to their trunks; the 1 mA bars are 0.7 um
+    strips = {}
+    for key, x, ws, l, ng, net in NMOS_ROW:
+        ws = ws or sww
+        place(cell, devices[nmos(ws, l, ng)], x, BASE)
+        gate = gate_bar(cell, x, BASE, l, ng)[-1] + 0.45
+        strips[key] = mos_bars(cell, x, BASE, ws, l, ng, bar=0.7 if ng == 10 else 0.4)
+        tie(cell, gate, y[net] - 0.15, BASE - 0.33, dev=(BASE - 0.33, GATE), net=y[net])
+    mirror, cascode, helper = strips['mirror'], strips['cascode'], strips['helper']
+
+    # mirror sources cut along each strip, then down wide risers into the rail
+    count = fit(10 - 1.9, margin=0.05)
+    for sx in mirror[0::2]:
+        cut_strip(cell, sx, BASE + 0.6, BASE + 9.0, BASE + 0.85, count)
+        box(cell, METAL[2], sx - 0.145, BASE + 0.05, sx + 0.145, BASE + 8.95)
+    for sx, size in [(sx, 2) for sx in mirror[0:-1:2]] + [(helper[0], 1)]:
+        riser(cell, sx, rail, BASE + 0.45, width=0.3 * size)
+        via(cell, sx, rail, 1, 4, cols=size, rows=2, pad=0.29)
+    path(f'ref_{name}_mirror_strip', REF_MA / 5, cuts=count + 1)
     path(f'ref_{name}_mirror_riser', REF_MA / 5, cuts=4, width=0.6)
 
     # switch replica: cuts along both strips, source down to the rail and drain up to sr
-    source, drain = s_switch
+    source, drain = strips['switch']
     steps = int((sww - 1.39) // 0.41) + 1
     for sx in (source, drain):
-        box(cell, METAL[1], sx - 0.105, base, sx + 0.105, base + sww)
-        for k in range(steps):
-            cy = base + 0.6 + k * 0.41
-            box(cell, VIA[1], sx - 0.095, cy, sx + 0.095, cy + 0.19)
-    sr_y, sr_w = 13.9, 1.3
-    box(cell, METAL[2], source - 0.45, rail, source + 0.12, base + sww - 0.05)
-    box(cell, METAL[2], drain - 0.095 - 0.055, base + 0.05, drain + 0.45, sr_y + 0.55)
+        cut_strip(cell, sx, BASE, BASE + sww, BASE + 0.6, steps)
+    box(cell, METAL[2], source - 0.45, rail, source + 0.12, BASE + sww - 0.05)
+    box(cell, METAL[2], drain - 0.15, BASE + 0.05, drain + 0.45, y['sr'] + 0.55)
     via(cell, source - 0.15, rail, 1, 4, cols=2, rows=2, pad=0.29)
-    via(cell, drain + 0.15, sr_y, 2, 3, rows=3, pad=0, enc=(0.05, 0.055))
+    via(cell, drain + 0.15, y['sr'], 2, 3, rows=3, pad=0, enc=(0.05, 0.055))
     path(f'ref_{name}_switch_strip', copy_ma, cuts=steps + 1, width=0.57)
     path(f'ref_{name}_switch_to_rail', copy_ma, cuts=4)
     path(f'ref_{name}_switch_to_sr', copy_ma, cuts=3)
 
     # nr: mirror drain bar to cascode source bar through the gap
     nr_w = width_for(REF_MA)
-    jog = (s_mirror[-1] + s_cascode[0]) / 2 + 0.1
-    box(cell, METAL[2], s_mirror[-2], base + 9.25, jog + nr_w / 2, base + 9.95)
-    riser(cell, jog, base + 0.05, base + 9.95, width=nr_w)
-    box(cell, METAL[2], jog - nr_w / 2, base + 0.05, s_cascode[0], base + 0.75)
+    jog = (mirror[-1] + cascode[0]) / 2 + 0.1
+    box(cell, METAL[2], mirror[-2], BASE + 9.25, jog + nr_w / 2, BASE + 9.95)
+    riser(cell, jog, BASE + 0.05, BASE + 9.95, width=nr_w)
+    box(cell, METAL[2], jog - nr_w / 2, BASE + 0.05, cascode[0], BASE + 0.75)
     path(f'ref_{name}_mirror_drain', REF_MA, width=nr_w)
 
-    # low trunks, sr and nc_low wide for the copy current
-    nb_y, ch_y, nc_low, nc_w = 15.0, 15.6, 16.5, 0.9
-    trunk(cell, sr_y, 3.0, 30.2, width=sr_w)
-    trunk(cell, nc_low, 3.0, 30.2, width=nc_w)
-    for y in (nb_y, ch_y):
-        trunk(cell, y, 3.0, 30.2)
-    trunk(cell, nb_y, 30.2, width)
-    riser(cell, s_helper[1], base + 9.95, nb_y + 0.15)
-    via(cell, s_helper[1], nb_y, 2, 3, **ON_TRACK)
+    # replica unit, base helper (turned over, its ring tied on the left) and resistors
+    place(cell, unit_cell(f'replica_{spec["tap"]}', spec['tap'], kit, devices, 'replica'), UNIT_X, MID)
+    place(cell, kit['npn13G2'], HELPER_X, MID, mirror=True)
+    ring_ties(cell, HELPER_X, MID - 0.4, MID - 3.42, MID + 3.2)
+    box(cell, METAL[1], 0.2, MID - 3.3, HELPER_X - 2.77, MID - 2.9)
+    for x, w, l in ((RN_X, 1.0, 1.9), (RC_X, spec['rcw'], spec['rcl']), (RH_X, 0.5, 7.5)):
+        place(cell, devices[rppd(w, l)], x, R_Y)
 
-    # middle row: replica unit, base helper (turned over) and resistors
-    mid = 20.0
-    unit_x, helper_x = 5.0, 15.5
-    place(cell, unit_cell(f'replica_{spec["tap"]}', spec['tap'], kit, devices, 'replica'), unit_x, mid)
-    place(cell, kit['npn13G2'], helper_x, mid, mirror=True)
-    for i in range(13):
-        cy = mid - 3.3 + 0.5 * i
-        box(cell, CONT, helper_x - 2.98, cy, helper_x - 2.82, cy + 0.16)
-    box(cell, METAL[1], helper_x - 3.03, mid - 3.42, helper_x - 2.77, mid + 3.2)
-    box(cell, METAL[1], 0.2, mid - 3.3, helper_x - 2.77, mid - 2.9)
-    rn_x, rc_x, rh_x, r_y = 19.6, 22.0, 24.0, 16.0
-    place(cell, devices[rppd(1.0, 1.9)], rn_x, r_y)
-    place(cell, devices[rppd(spec['rcw'], spec['rcl'])], rc_x, r_y)
-    place(cell, devices[rppd(0.5, 7.5)], rh_x, r_y)
-
-    # high trunks, cr wide for the copy current, vcc a plate under the PMOS diode's source bar
-    cr_y, cr_w, nc_high, dr_y = 24.2, 1.1, 25.2, 25.8
-    vcc_y, vcc_low, vcc_high = 26.4, 26.25, 29.45
-    trunk(cell, cr_y, 3.0, 30.2, width=cr_w)
-    trunk(cell, nc_high, 3.0, 30.2)
-    trunk(cell, dr_y, 3.0, 46.2)
-    box(cell, METAL[3], TRACK_START, vcc_low, width, vcc_high)
-    path(f'ref_{name}_vcc_plate', vcc_ma, width=vcc_high - vcc_low)
-    path(f'ref_{name}_copy_trunks', copy_ma, width=min(sr_w, nc_w, cr_w))
-
-    # replica unit: collector to cr, base to nb, resistor end to sr
-    via(cell, unit_x, mid + 1.13, 1, 2, cols=4, pad=0, enc=(0.05, 0.005))
-    riser(cell, unit_x, mid + 1.03, cr_y, width=0.7)
-    via(cell, unit_x, cr_y, 2, 3, cols=2, rows=2, pad=0)
-    via(cell, unit_x - 0.6, mid - 1.145, 1, 2, pad=0, enc=(0.05, 0.005))
-    riser(cell, unit_x - 0.6, nb_y - 0.15, mid - 1.045)
-    via(cell, unit_x - 0.6, nb_y, 2, 3, **ON_TRACK)
-    sx = unit_x + 4.1 + rw / 2
-    cuts, y = head_via(cell, sx, mid + rl - 0.32, 3 * copy_ma, rw, 1)
-    riser(cell, sx, sr_y + 0.35, y + 0.1, width=0.8)
-    via(cell, sx, sr_y + 0.5, 2, 3, cols=4, **ON_TRACK)
+    # replica collector to cr, base to nb, resistor end to sr; helper collector to ch, base to nc, emitter to nb;
+    # 4 kohm from ch to vcc; the helper load's drain to nb
+    sx = UNIT_X + 4.1 + rw / 2
+    cuts, head = head_via(cell, sx, MID + rl - 0.32, 3 * copy_ma, rw, 1)
+    ties = [(UNIT_X, MID + 1.03, y['cr'], (MID + 1.13, dict(cols=4, **NPN)), (y['cr'], dict(cols=2, rows=2, pad=0)), 0.7),
+            (UNIT_X - 0.6, y['nb'] - 0.15, MID - 1.045, (MID - 1.145, NPN), y['nb'], 0.3),
+            (sx, y['sr'] + 0.35, head + 0.1, None, (y['sr'] + 0.5, dict(cols=4, **ON_TRACK)), 0.8),
+            (HELPER_X - 0.6, y['ch'] - 0.15, MID - 1.035, (MID - 1.135, NPN), y['ch'], 0.3),
+            (HELPER_X - 0.6, MID + 1.045, y['nc_high'] + 0.15, (MID + 1.145, NPN), y['nc_high'], 0.3),
+            (HELPER_X + 0.55, y['nb'] - 0.15, MID + 0.5, None, y['nb'], 0.3),
+            (RH_X + 0.25, y['ch'] - 0.3, R_Y - 0.135, (R_Y - 0.28, ON_TRACK), y['ch'], 0.3),
+            (RH_X + 0.25, R_Y + 7.68, VCC_CUTS + 0.15, (R_Y + 7.78, ON_TRACK), VCC_CUTS, 0.3),
+            (helper[1], BASE + 9.95, y['nb'] + 0.15, None, y['nb'], 0.3)]
+    for x, y0, y1, dev, net, thick in ties:
+        tie(cell, x, y0, y1, dev, net, thick)
     path(f'ref_{name}_replica_collector', copy_ma, cuts=4, width=0.7)
     path(f'ref_{name}_replica_emitter', copy_ma, cuts=min(cuts, 4), width=0.8)
 
-    # base helper, turned over: collector below to ch, base above to nc, emitter to nb
-    via(cell, helper_x - 0.6, mid - 1.135, 1, 2, pad=0, enc=(0.05, 0.005))
-    riser(cell, helper_x - 0.6, ch_y - 0.15, mid - 1.035)
-    via(cell, helper_x - 0.6, ch_y, 2, 3, **ON_TRACK)
-    via(cell, helper_x - 0.6, mid + 1.145, 1, 2, pad=0, enc=(0.05, 0.005))
-    riser(cell, helper_x - 0.6, mid + 1.045, nc_high + 0.15)
-    via(cell, helper_x - 0.6, nc_high, 2, 3, **ON_TRACK)
-    box(cell, METAL[2], helper_x + 0.4, nb_y - 0.15, helper_x + 0.7, mid + 0.5)
-    via(cell, helper_x + 0.55, nb_y, 2, 3, **ON_TRACK)
-
-    # kr: cascode drain bar up a Metal2 riser to rn
-    x = rn_x + 0.5
-    cuts, y = head_via(cell, x, r_y - 0.28, REF_MA, 1.0, -1)
-    riser(cell, x, base + 9.6, y + 0.3, width=nr_w)
+    # kr: cascode drain bar up a Metal2 riser to rn; dr: rn up a Metal4 column to the diode's drain bar
+    x = RN_X + 0.5
+    cuts, head = head_via(cell, x, R_Y - 0.28, REF_MA, 1.0, -1)
+    riser(cell, x, BASE + 9.6, head + 0.3, width=nr_w)
     path(f'ref_{name}_cascode_to_rn', REF_MA, cuts=cuts, width=nr_w)
+    cuts, head = head_via(cell, x, R_Y + 1.9 + 0.28, REF_MA, 1.0, 1, hi=4)
+    column(cell, x, head, DIODE_Y + 7.95, [(DIODE_Y + 7.6, 2, dict(cols=cuts_for(REF_MA), pad=0))], width=nr_w)
+    path(f'ref_{name}_rn_to_diode', REF_MA, cuts=min(cuts, cuts_for(REF_MA)), width=nr_w)
 
-    # dr: rn up a Metal4 column to the PMOS diode's drain bar
-    diode_y, copy_y, px = 29.0, 39.5, 3.0
-    cuts, y = head_via(cell, x, r_y + 1.9 + 0.28, REF_MA, 1.0, 1, hi=4)
-    box(cell, METAL[4], x - nr_w / 2, y, x + nr_w / 2, diode_y + 7.95)
-    drain_cuts = cuts_for(REF_MA)
-    via(cell, x, diode_y + 7.6, 2, 4, cols=drain_cuts, pad=0)
-    path(f'ref_{name}_rn_to_diode', REF_MA, cuts=min(cuts, drain_cuts), width=nr_w)
-
-    # nc: copy drain down a Metal4 column to nc_low, rc from nc_low; cr: rc up to cr
-    x, rcw = rc_x + spec['rcw'] / 2, spec['rcw']
-    cuts, y = head_via(cell, x, r_y - 0.28, copy_ma, rcw, -1)
-    riser(cell, x, y - 0.1, nc_low + 0.35, width=width_for(copy_ma))
-    via(cell, x, nc_low, 2, 3, cols=2, rows=2, pad=0)
-    top_cuts, y = head_via(cell, x, r_y + spec['rcl'] + 0.28, copy_ma, rcw, 1)
-    riser(cell, x, y - 0.1, cr_y + 0.35, width=width_for(copy_ma))
-    via(cell, x, cr_y, 2, 3, cols=2, rows=2, pad=0)
-    path(f'ref_{name}_rc', copy_ma, cuts=min(cuts, top_cuts), width=width_for(copy_ma))
-
-    # rh: ch below, vcc above
-    x = rh_x + 0.25
-    via(cell, x, r_y - 0.28, 1, 2, pad=0, enc=(0.05, 0.055))
-    riser(cell, x, ch_y - 0.3, r_y - 0.28 + 0.145)
-    via(cell, x, ch_y, 2, 3, **ON_TRACK)
-    via(cell, x, r_y + 7.78, 1, 2, pad=0, enc=(0.05, 0.055))
-    riser(cell, x, r_y + 7.68, vcc_y + 0.15)
-    via(cell, x, vcc_y, 2, 3, **ON_TRACK)
-
-    # nc from the low trunk to the high one
-    box(cell, METAL[4], 28.8, nc_low - 0.4, 29.2, nc_high + 0.4)
-    via(cell, 29.0, nc_low, 3, 4, **ON_TRACK)
-    via(cell, 29.0, nc_high, 3, 4, **ON_TRACK)
+    # rc from nc_low up to cr
+    x, thick = RC_X + spec['rcw'] / 2, width_for(copy_ma)
+    low_cuts, low = head_via(cell, x, R_Y - 0.28, copy_ma, spec['rcw'], -1)
+    high_cuts, high = head_via(cell, x, R_Y + spec['rcl'] + 0.28, copy_ma, spec['rcw'], 1)
+    for net, head in (('nc_low', low), ('cr', high)):
+        tie(cell, x, head - 0.1, y[net] + 0.35, net=(y[net], dict(cols=2, rows=2, pad=0)), width=thick)
+    path(f'ref_{name}_rc', copy_ma, cuts=min(low_cuts, high_cuts), width=thick)
 
     # nb capacitor: top plate to the nb trunk, bottom plate to the gnd rail
     place(cell, devices[variant('cmim_20x20', 'cmim', w='20u', l='20u')], 31.0, 4.0)
-    box(cell, METAL[6], 29.0, nb_y - 0.82, 32.0, nb_y + 0.82)
-    via(cell, 29.8, nb_y, 3, 6)
+    box(cell, METAL[6], 29.0, y['nb'] - 0.82, 32.0, y['nb'] + 0.82)
+    via(cell, 29.8, y['nb'], 3, 6)
     box(cell, METAL[5], 30.4, 1.5, 31.4, 3.4)
     via(cell, 30.9, rail, 1, 5)
 
-    # PMOS copy: 31-unit diode and the units/31 output, in one NWell
-    place(cell, devices[pmos_hv(8, 1.0, 31)], px, diode_y)
-    place(cell, devices[pmos_hv(8, 1.0, units)], px, copy_y)
-    right = px + 0.3 + 31 * finger_pitch(1.0) + 1.0
-    box(cell, NWELL, 0.4, diode_y - 1.0, right + 1.6, copy_y + 8.62)
-    f_diode = gate_bar(cell, px, diode_y, 1.0, 31)
-    s_diode = mos_bars(cell, px, diode_y, 8, 1.0, 31, bar=0.7)
-    f_copy = gate_bar(cell, px, copy_y, 1.0, units)
-    s_copy = mos_bars(cell, px, copy_y, 8, 1.0, units)
-    for x in (1.0, right):
-        for y in (diode_y, copy_y):
-            place(cell, devices[variant('ntap_1x1', 'ntap1', w='1u', l='1u')], x, y + 1.0)
-            via(cell, x + 0.5, y + 1.5, 1, 4)
-        box(cell, METAL[4], x + 0.3, vcc_y - 0.4, x + 0.7, copy_y + 1.7)
-        via(cell, x + 0.5, vcc_y, 3, 4, **ON_TRACK)
+    # PMOS diode and copy in one NWell, with ties at both ends and a third between the rows
+    right = 3.0 + 0.3 + 31 * finger_pitch(1.0) + 1.0
+    box(cell, NWELL, 0.4, DIODE_Y - 1.0, right + 1.6, COPY_Y + 8.62)
+    gates = {}
+    for key, row_y, count, bar in (('diode', DIODE_Y, 31, 0.7), ('copy', COPY_Y, units, 0.4)):
+        place(cell, devices[pmos_hv(8, 1.0, count)], 3.0, row_y)
+        gates[key] = gate_bar(cell, 3.0, row_y, 1.0, count)[-1] + 0.45
+        strips[key] = mos_bars(cell, 3.0, row_y, 8, 1.0, count, bar=bar)
+    diode, copy = strips['diode'], strips['copy']
+    ntap = devices[variant('ntap_1x1', 'ntap1', w='1u', l='1u')]
+    for x, rows, top in ((1.0, (DIODE_Y, COPY_Y), COPY_Y + 1.7), (right, (DIODE_Y, COPY_Y), COPY_Y + 1.7),
+                         (24.0, (DIODE_Y + 7.5,), DIODE_Y + 9.2)):
+        for row_y in rows:
+            place(cell, ntap, x, row_y + 1.0)
+            via(cell, x + 0.5, row_y + 1.5, 1, 4)
+        column(cell, x + 0.5, VCC_CUTS - 0.4, top, [(VCC_CUTS, 3, ON_TRACK)])
 
-    # a third tie between the rows, so that no P+ lies 20 um from one
-    place(cell, devices[variant('ntap_1x1', 'ntap1', w='1u', l='1u')], 24.0, diode_y + 8.5)
-    via(cell, 24.5, diode_y + 9.0, 1, 4)
-    box(cell, METAL[4], 24.3, vcc_y - 0.4, 24.7, diode_y + 9.2)
-    via(cell, 24.5, vcc_y, 3, 4, **ON_TRACK)
-
-    # diode source straight down into the vcc plate; copy source down a Metal4 column
-    for sx in s_diode[0::2]:
-        via(cell, sx, diode_y + 0.25, 2, 3, pad=0, enc=(0.05, 0.05))
-    copy_cuts = max(2, cuts_for(copy_ma))
-    via(cell, s_diode[0], diode_y + 0.25, 3, 4, rows=1, pad=0)
-    via(cell, s_copy[0], copy_y + 0.25, 2, 4, cols=copy_cuts, pad=0)
-    box(cell, METAL[4], s_diode[0] - 0.2, vcc_low + 0.1, s_diode[0] + 0.2, copy_y + 0.45)
-    via(cell, s_diode[0], vcc_low + 0.5, 3, 4, rows=copy_cuts, pad=0)
-    path(f'ref_{name}_diode_source', REF_MA, cuts=len(s_diode[0::2]))
-
-    # copy source into a plate of its own, joined to the vcc plate by Metal3 columns
-    # across the diode row, so that both sources see the plate through one cut a strip
-    for sx in s_copy[2::2]:
-        via(cell, sx, copy_y + 0.25, 2, 3, pad=0, enc=(0.05, 0.05))
-    box(cell, METAL[3], s_copy[0] - 0.3, copy_y - 1.2, s_copy[-1] + 0.3, copy_y + 0.45)
-    columns = [x for x in (7.0, 11.0, 15.0, 24.5, 28.5) if x + 0.8 < s_copy[-1] + 0.3]
+    # diode and copy sources into the vcc plate and a copy plate of its own, one cut a strip,
+    # the copy plate joined to the vcc plate by Metal3 columns across the diode row
+    for sx, row_y in [(sx, DIODE_Y) for sx in diode[0::2]] + [(sx, COPY_Y) for sx in copy[2::2]]:
+        via(cell, sx, row_y + 0.25, 2, 3, pad=0, enc=(0.05, 0.05))
+    box(cell, METAL[3], copy[0] - 0.3, COPY_Y - 1.2, copy[-1] + 0.3, COPY_Y + 0.45)
+    columns = [x for x in (7.0, 11.0, 15.0, 24.5, 28.5) if x + 0.8 < copy[-1] + 0.3]
     for x in columns:
-        box(cell, METAL[3], x - 0.8, vcc_high - 0.1, x + 0.8, copy_y - 1.1)
-    path(f'ref_{name}_copy_source', copy_ma, cuts=len(s_copy[0::2]), width=1.6 * len(columns))
+        box(cell, METAL[3], x - 0.8, y['vcc'] + 1.5, x + 0.8, COPY_Y - 1.1)
+    copy_cuts = max(2, cuts_for(copy_ma))
+    column(cell, diode[0], y['vcc'] - 1.5, COPY_Y + 0.45, [(DIODE_Y + 0.25, 3, dict(rows=1, pad=0)),
+           (COPY_Y + 0.25, 2, dict(cols=copy_cuts, pad=0)), (y['vcc'] - 1.1, 3, dict(rows=copy_cuts, pad=0))])
+    path(f'ref_{name}_diode_source', REF_MA, cuts=len(diode[0::2]))
+    path(f'ref_{name}_copy_source', copy_ma, cuts=len(copy[0::2]), width=1.6 * len(columns))
 
-    # dr to the diode gate; copy drain down to nc_low
-    via(cell, s_diode[1], diode_y + 7.6, 2, 4)
-    box(cell, METAL[4], s_diode[1] - 0.2, dr_y - 0.4, s_diode[1] + 0.2, diode_y + 7.95)
-    via(cell, s_diode[1], dr_y, 3, 4, **ON_TRACK)
-    x = f_diode[-1] + 0.45
-    via(cell, x, diode_y - 0.33, 1, 2, pad=0.29)
-    riser(cell, x, dr_y - 0.15, diode_y - 0.33)
-    via(cell, x, dr_y, 2, 3, **ON_TRACK)
-    x = f_copy[-1] + 0.45
-    via(cell, x, copy_y - 0.33, 1, 2, pad=0.29)
-    riser(cell, x, diode_y + 7.6, copy_y - 0.33)
-    via(cell, s_copy[3], copy_y + 7.75, 2, 4, cols=copy_cuts, pad=0)
-    box(cell, METAL[4], s_copy[3] - 0.2, nc_low - 0.4, s_copy[3] + 0.2, copy_y + 7.95)
-    via(cell, s_copy[3], nc_low, 3, 4, cols=2, rows=2, pad=0)
+    # dr to the diode's gate and the copy's gate, copy drain down to nc_low, nc_low up to nc_high
+    column(cell, diode[1], y['dr'] - 0.4, DIODE_Y + 7.95, [(DIODE_Y + 7.6, 2, {}), (y['dr'], 3, ON_TRACK)])
+    tie(cell, gates['diode'], y['dr'] - 0.15, DIODE_Y - 0.33, dev=(DIODE_Y - 0.33, GATE), net=y['dr'])
+    tie(cell, gates['copy'], DIODE_Y + 7.6, COPY_Y - 0.33, dev=(COPY_Y - 0.33, GATE))
+    column(cell, copy[3], y['nc_low'] - 0.4, COPY_Y + 7.95, [(COPY_Y + 7.75, 2, dict(cols=copy_cuts, pad=0)),
+           (y['nc_low'], 3, dict(cols=2, rows=2, pad=0))])
+    column(cell, 29.0, y['nc_low'] - 0.4, y['nc_high'] + 0.4, [(y['nc_low'], 3, ON_TRACK), (y['nc_high'], 3, ON_TRACK)])
     path(f'ref_{name}_copy_drain', copy_ma, cuts=copy_cuts, width=0.4)
 
     # gnd: rail, unit rings and the capacitor joined on Metal4 at the left edge
-    box(cell, METAL[4], 0.2, rail - 0.4, 1.0, mid - 2.7)
-    via(cell, 0.6, rail, 1, 4, pad=0.8)
-    via(cell, 0.6, mid - 3.1, 1, 4, pad=0.8)
-
-    ports = dict(width=width, height=copy_y + 8.62, vdd=vdd_y, ncg=ncg_y, nbias=nbias_y,
-                 nb=nb_y, vcc=(vcc_low + vcc_high) / 2, gnd=rail)
+    column(cell, 0.6, rail - 0.4, MID - 2.7, [(rail, 1, dict(pad=0.8)), (MID - 3.1, 1, dict(pad=0.8))], width=0.8)
+    ports = dict(width=EDGE, height=COPY_Y + 8.62, gnd=rail, **{net: y[net] for net, row in TRUNKS.items() if row[3] == EDGE})
     return cell, ports
 
 
 def stack_cell(kit, devices):
     """Cascode gate stack: 3.2 kohm from vcc into two diode-connected NMOS."""
-    cell = gdstk.Cell('cascode_stack')
-    width = 19.5
-    ncg_y, rail, base = 1.2, 2.8, 4.0
+    cell, width, ncg_y, rail, cuts = gdstk.Cell('cascode_stack'), 19.5, 1.2, 2.8, cuts_for(STACK_MA)
     trunk(cell, ncg_y, TRACK_START, width)
     box(cell, METAL[1], 0.2, rail - 0.2, 9.0, rail + 0.2)
     place(cell, devices[ptap()], 1.3, rail - 0.5)
-    lower, upper = 3.0, 9.5
-    for x in (lower, upper):
-        place(cell, devices[nmos(10, 0.5, 5)], x, base)
-    f_lower = gate_bar(cell, lower, base, 0.5, 5)
-    s_lower = mos_bars(cell, lower, base, 10, 0.5, 5)
-    f_upper = gate_bar(cell, upper, base, 0.5, 5)
-    s_upper = mos_bars(cell, upper, base, 10, 0.5, 5)
-    riser(cell, s_lower[0], rail - 0.4, base + 0.45)
-    via(cell, s_lower[0], rail, 1, 2, pad=0.29)
-    via(cell, s_lower[0], rail, 2, 5, rows=cuts_for(STACK_MA), pad=0)
+    (lower_gate, lower), (upper_gate, upper) = [(gate_bar(cell, x, BASE, 0.5, 5), mos_bars(cell, x, BASE, 10, 0.5, 5))
+                                                for x in (3.0, 9.5)]
+    for x in (3.0, 9.5):
+        place(cell, devices[nmos(10, 0.5, 5)], x, BASE)
+    riser(cell, lower[0], rail - 0.4, BASE + 0.45)
+    via(cell, lower[0], rail, 1, 2, pad=0.29)
+    via(cell, lower[0], rail, 2, 5, rows=cuts, pad=0)
     path('stack_strip', STACK_MA * 2 / 5, cuts=1)
-    path('stack_source', STACK_MA, cuts=cuts_for(STACK_MA), width=0.3)
+    path('stack_source', STACK_MA, cuts=cuts, width=0.3)
 
     # ncm: lower drain and gate to the upper source through the gap
     jog = 8.55
-    box(cell, METAL[1], f_lower[-1] + 0.6, base - 0.48, jog + 0.2, base - 0.18)
-    via(cell, jog, base - 0.33, 1, 2, pad=0.29)
-    box(cell, METAL[2], s_lower[-2], base + 9.55, jog + 0.15, base + 9.95)
-    riser(cell, jog, base - 0.48, base + 9.95)
-    box(cell, METAL[2], jog - 0.15, base + 0.05, s_upper[0], base + 0.45)
+    box(cell, METAL[1], lower_gate[-1] + 0.6, BASE - 0.48, jog + 0.2, BASE - 0.18)
+    via(cell, jog, BASE - 0.33, 1, 2, pad=0.29)
+    box(cell, METAL[2], lower[-2], BASE + 9.55, jog + 0.15, BASE + 9.95)
+    riser(cell, jog, BASE - 0.48, BASE + 9.95)
+    box(cell, METAL[2], jog - 0.15, BASE + 0.05, upper[0], BASE + 0.45)
 
-    # ncg: upper gate and drain, and the resistor's lower end
-    x = f_upper[-1] + 0.45
-    via(cell, x, base - 0.33, 1, 2, pad=0.29)
-    riser(cell, x, ncg_y - 0.15, base - 0.33)
-    via(cell, x, ncg_y, 2, 3, **ON_TRACK)
-    cuts = cuts_for(STACK_MA)
-    via(cell, s_upper[-1] - 0.2, base + 9.75, 2, 4, cols=cuts, pad=0)
-    box(cell, METAL[4], s_upper[-1] - 0.2, ncg_y - 0.4, s_upper[-1] + 0.2, base + 9.95)
-    via(cell, s_upper[-1], ncg_y, 3, 4, cols=cuts, **ON_TRACK)
-    place(cell, devices[rppd(0.5, 6.1)], 16.0, base)
-    low_cuts, y = head_via(cell, 16.25, base - 0.28, STACK_MA, 0.5, -1)
-    riser(cell, 16.25, ncg_y - 0.15, y)
-    via(cell, 16.25, ncg_y, 2, 3, cols=cuts, **ON_TRACK)
-    path('stack_drain', STACK_MA, cuts=cuts, width=0.3)
-
-    # vcc at the resistor's upper end
-    high_cuts, vcc_y = head_via(cell, 16.25, base + 6.1 + 0.28, STACK_MA, 0.5, 1, hi=3)
+    # ncg: upper gate and drain, and the resistor's lower end; vcc at its upper end
+    x = upper_gate[-1] + 0.45
+    tie(cell, x, ncg_y - 0.15, BASE - 0.33, dev=(BASE - 0.33, GATE), net=ncg_y)
+    via(cell, upper[-1] - 0.2, BASE + 9.75, 2, 4, cols=cuts, pad=0)
+    column(cell, upper[-1], ncg_y - 0.4, BASE + 9.95, [(ncg_y, 3, dict(cols=cuts, **ON_TRACK))])
+    place(cell, devices[rppd(0.5, 6.1)], 16.0, BASE)
+    low_cuts, y = head_via(cell, 16.25, BASE - 0.28, STACK_MA, 0.5, -1)
+    tie(cell, 16.25, ncg_y - 0.15, y, net=(ncg_y, dict(cols=cuts, **ON_TRACK)))
+    high_cuts, vcc_y = head_via(cell, 16.25, BASE + 6.1 + 0.28, STACK_MA, 0.5, 1, hi=3)
     trunk(cell, vcc_y, -2.0, 16.25)
+    path('stack_drain', STACK_MA, cuts=cuts, width=0.3)
     path('stack_resistor', STACK_MA, cuts=min(low_cuts, high_cuts), width=0.3)
-
-    ports = dict(width=width, height=base + 10.2, ncg=ncg_y, vcc=vcc_y, gnd=rail)
-    return cell, ports
+    return cell, dict(width=width, height=BASE + 10.2, ncg=ncg_y, vcc=vcc_y, gnd=rail)
 
 
 # ----------------------------------------------------------------------------
