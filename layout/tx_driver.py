@@ -941,6 +941,8 @@ def build(kit, devices):
     box(top, METAL[6], -64.5, vcc_top - 5.0, right_end + 17.0, vcc_top)
     box(top, METAL[6], -64.5, vcc_bottom, right_end + 17.0, vcc_bottom + 5.0)
     box(top, METAL[6], right_end + 12.0, vcc_bottom, right_end + 17.0, vcc_top)
+    supply_ma = PRESET_MA * HOT * TERM_SHARE + 3 * (REF_MA * (1 + REFS['c']['units'] / 31) + HELPER_MA) + STACK_MA
+    path('vcc_band_and_strap', supply_ma, width=5.0, metal='topmetal1')
 
     # each tap: nb and nbias stubs to their lines
     for index, tap, half, x, ports in placed:
