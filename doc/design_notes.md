@@ -506,7 +506,7 @@ The predriver now swings at most 0.3356 V at fast against 0.345 V. The swings at
 
 ## 14 Drawn driver
 
-The driver is drawn by layout/tx_driver.py with gdstk (`make layout`). The npn13G2 devices are the kit's fixed cell from sg13g2_pr.gds, and every resistor, capacitor and MOS device is a kit PCell made in KLayout by layout/devices.py. The six taps sit in two rows of three, the top row turned over, so that both rows of pairs face the two collector lines between them (txn above, txp below, TopMetal1, 3 um wide and 3.5 um apart). Each pair reaches its line on a Metal4 stub and a Metal5 and TopVia1 stack, the stubs to txn 0.75 um right of the pair and those to txp 0.75 um left, so that stubs of the two rows that meet in the channel are on the same net. The top row holds the pre-cursor, main and first post-cursor taps, and its near line is txn, while the bottom row holds the other post-cursors with txp near. Each tap has its pairs in one row at a 6.3 um pitch (neighbours share one side of the substrate ring), the input and emitter lines below them on Metal3, and the 4 by 8 array of tail units. Every tail unit carries its own share of its bit's switch (its tap's 3, 6 or 10 um per unit) beside its resistor, with the resistor's far end joined to the share's drains on Metal1 and the share's sources cut straight into a Metal2 ground plane that covers the array and runs down to the tap's edge. The s lines of each bit then carry only the keep-alive current and the units' mismatch, and the unit's current never leaves the unit before the plane. Bit 4 takes the even squares of the array, and bits 3, 2 and 1 take pairs of odd squares turned 180 degrees about the centre, so all share the array's centroid. Bit 0 and the dummy unit take the pair nearest the centre, which moves the centroid of bits 0 to 3 by 1/15 of the dummy's offset. Below each row of taps a Metal2 rail takes the planes, and a TopMetal1 rail of two 25 um bands over it carries their current to a 28 um Metal5 strap at the left end, where the gnd port is. The termination resistors sit at the right end of the lines, the decoupling capacitors and the references of the 12 and 20 mA taps with the cascode stack at the left end (the 20 mA reference turned over, its gnd rail facing the top rail), and the 6 mA reference beside the bottom row. The drawn area is 566.2 um by 269.3 um, 152,480 um² (`signoff run signoff/tx_driver.toml --only drc,lvs,pex` on revision ced1b0b), against 82,430 um² for the first drawing. Section 21 gives the current paths.
+The driver is drawn by layout/tx_driver.py with gdstk (`make layout`). The npn13G2 devices are the kit's fixed cell from sg13g2_pr.gds, and every resistor, capacitor and MOS device is a kit PCell made in KLayout by layout/devices.py. The six taps sit in two rows of three, the top row turned over, so that both rows of pairs face the two collector lines between them (txn above, txp below, TopMetal1, 3 um wide and 3.5 um apart). Each pair reaches its line on a Metal4 stub and a Metal5 and TopVia1 stack, the stubs to txn 0.75 um right of the pair and those to txp 0.75 um left, so that stubs of the two rows that meet in the channel are on the same net. The top row holds the pre-cursor, main and first post-cursor taps, and its near line is txn, while the bottom row holds the other post-cursors with txp near. Each tap has its pairs in one row at a 6.3 um pitch (neighbours share one side of the substrate ring), the input and emitter lines below them on Metal3, and the 4 by 8 array of tail units. Every tail unit carries its own share of its bit's switch (its tap's 3, 6 or 10 um per unit) beside its resistor, with the resistor's far end joined to the share's drains on Metal1 and the share's sources cut straight into a Metal2 ground plane that covers the array and runs down to the tap's edge. The s lines of each bit then carry only the keep-alive current and the units' mismatch, and the unit's current never leaves the unit before the plane. Bit 4 takes the even squares of the array, and bits 3, 2 and 1 take pairs of odd squares turned 180 degrees about the centre, so all share the array's centroid. Bit 0 and the dummy unit take the pair nearest the centre, which moves the centroid of bits 0 to 3 by 1/15 of the dummy's offset. Below each row of taps a Metal2 rail takes the planes, and a TopMetal1 rail of two 25 um bands over it carries their current to a 28 um Metal5 strap at the left end, where the gnd port is. The termination resistors sit at the right end of the lines, the decoupling capacitors and the references of the 12 and 20 mA taps with the cascode stack at the left end (the 20 mA reference turned over, its gnd rail facing the top rail), and the 6 mA reference beside the bottom row. The vcc port is placed on a 5 um TopMetal1 strap beyond the ends of the lines, which joins the two vcc bands beside the termination. The drawn area is 573.0 um by 269.3 um, 154,320 um² (tx_driver.area_um2 of `signoff run signoff/tx_driver.toml --only drc,lvs,pex -j 1` on revision c80ec28), against 82,430 um² for the first drawing. Section 21 gives the current paths.
 
 **Pairs of Nx = 1 cells.** The kit's fixed npn13G2 cell has one emitter, so the pairs that the netlist gave Nx = 2, 3 or 5 are now that many Nx = 1 cells in parallel (m in the netlist), each at the same current as before per emitter. Their fT figures are read from the Nx = 1 rows of npn13g2_ft.txt.
 
@@ -624,8 +624,10 @@ The first drawing passed each bit's tail current through single cuts and 0.3 um 
 | with the gnd rails | resistance | 1053.7 | 1162.9 | -0.017 at 30 | yes |
 | references' paths sized, 2ce38e4 | capacitance | 1052.1 | 1181.6 | -0.012 at 16 | yes |
 | references' paths sized | resistance | 1024.7 | 1147.6 | -0.016 at 30 | yes |
+| references' paths balanced, c80ec28 | capacitance | 1051.0 | 1179.8 | -0.012 at 16 | yes |
+| references' paths balanced | resistance | 1059.9 | 1180.2 | -0.017 at 30 | yes |
 
-With resistance the drawing of ced1b0b swung 0.14 % above its capacitance-only figure at typical and 1.57 % below it at slow, within the 2 % set for this check. The present drawing, with the references' paths sized, swings 2.60 % below its capacitance-only figure at typical and 2.88 % below it at slow, outside that 2 %, while the main tap stays monotonic with its steps between 0.984 and 1.012 LSB (`make driver-rc` on revision 2ce38e4, 1204.6 CPU s). Its supply current falls from 25.39 to 23.80 mA at typical, so the tails lose about 6 %. The likely cause, not yet checked by an operating point, is the copy's source path. The diode's source now enters the vcc plate through 16 cuts, while the copy's source still reaches it through a Metal4 column and two cuts a level, some 30 ohm that drop about 20 mV at 0.71 mA, so the copy sees less source-gate voltage than the diode. Before, both sources passed single cuts, and their drops partly cancelled. The copy's source must be joined to the plate as the diode's is, with its drop scaled to its current. The sign-off extraction stays capacitance only. One `make driver-rc` costs 16 to 22 CPU minutes (960 CPU s on the first drawing, 997 on the second, and 1191 and 1340 in two runs on that of ced1b0b, the second by `make driver-rc` itself with the same figures, and 1204.6 on the present one, on the shared machine).
+With resistance the drawing of ced1b0b swung 0.14 % above its capacitance-only figure at typical and 1.57 % below it at slow, within the 2 % set for this check. The drawing of 2ce38e4, with the references' paths sized, swung 2.60 % and 2.88 % below it (`make driver-rc` on revision 2ce38e4, 1204.6 CPU s), because the references' own paths lowered the tail current by about 6 % (Section 26). The present drawing, with those paths balanced, swings 0.85 % above its capacitance-only figure at typical and 0.03 % above it at slow, within the 2 %, and the main tap stays monotonic with its 31 steps between 0.983 and 1.012 LSB (`make driver-rc` on revision c80ec28, 1105.6 CPU s). The sign-off extraction stays capacitance only. One `make driver-rc` costs 16 to 22 CPU minutes (960 CPU s on the first drawing, 997 on the second, 1191 and 1340 in two runs on that of ced1b0b, 1204.6 on that of 2ce38e4 and 1105.6 on the present one, on the shared machine). It now runs its two txdrv corners one after the other, on one core.
 
 **Sizing.** layout/tx_driver.py sizes every path of the taps, the rails, the collector lines, the termination, the tail references and the cascode gate stack from its current in one place, and writes the cuts and widths it drew, the current per cut and per um and the drop of each path class to build/layout/tx_driver_paths.txt. The currents are the units' typical currents plus 10 %. The tails run at most about 5 % above typical, at the fast corner (the first drawing's driver alone swings 971.8 mVppd there, into about 43 ohm of termination against 50 ohm). The collector lines carry the largest legal preset sum, 24 mA, on one line, and the termination its part of that against the 50 ohm far end with rsil at its lowest. The current rules are the kit's technology LEF figures (0.4 mA a cut of Via1 to Via4, 1.4 mA a TopVia1 cut, 1 mA/um of Metal1, 2 mA/um of Metal2 to Metal5 and 15 mA/um of TopMetal1), and the resistances those of the high-end corner in the kit's Magic extraction rules (20 ohm a cut of Via1 to Via4, 4 ohm a TopVia1 cut, 0.135 ohm/sq of Metal1 and 0.103 ohm/sq of Metal2 to Metal5). The table below lists the main tap's paths and the shared ones as drawn.
 
@@ -648,6 +650,7 @@ With resistance the drawing of ced1b0b swung 0.14 % above its capacitance-only f
 | Metal2 rail to TopMetal1 under the main tap | 4180 cuts a level, 1210 TopVia1 | 22.0 | 0.005 and 0.018 mA a cut | |
 | gnd strap, Metal5 | 28 um | 26.4 | 0.943 mA/um | |
 | collector line, TopMetal1 | 3 um | 26.4 | 8.8 mA/um | |
+| vcc bands and port strap, TopMetal1 | 5 um | 20.5 | 4.101 mA/um | |
 | termination head, Via1 to Via4 and TopVia1 | 46 and 20 cuts | 14.19 | 0.309 and 0.710 mA a cut | |
 | termination head, Metal1 beside the head | 9.31 um | 7.10 | 0.762 mA/um | |
 
@@ -665,15 +668,21 @@ The drop adds the emitter strap, the resistor's joint to the switch share, the s
 | PMOS diode's source bar into the vcc plate, Via2 | 16 cuts | 1.10 | 0.069 mA a cut |
 | vcc plate, Metal3 | 3.2 um | 1.92 | 0.600 mA/um |
 | vcc feed from the TopMetal1 strap, Via3, Via4 and TopVia1 | 6 cuts a level | 1.92 | 0.320 mA a cut |
-| copy source and drain, Metal4 columns | 0.4 um, 2 cuts a level | 0.71 | 1.774 mA/um, 0.355 mA a cut |
+| copy source into a plate of its own, Via2 | one cut a strip, 11 strips | 0.71 | 0.065 mA a cut |
+| copy plate to the vcc plate, Metal3 columns | five of 1.6 um | 0.71 | 0.089 mA/um |
+| copy drain, Metal4 column | 0.4 um, 2 cuts a level | 0.71 | 1.774 mA/um, 0.355 mA a cut |
 | nc, cr and sr trunks, Metal3 | 0.9 and 1.1 um | 0.71 | 0.789 mA/um |
-| drop resistor, replica emitter, Metal2 risers | 0.4 um, 2 cuts each head | 0.71 | 1.774 mA/um, 0.355 mA a cut |
+| drop resistor, Metal2 risers | 0.4 um, 2 cuts each head | 0.71 | 1.774 mA/um, 0.355 mA a cut |
+| replica emitter to sr, head cuts, Metal2 riser and Via2 | 6 head cuts, 0.8 um, 4 cuts | 0.71 | 0.887 mA/um, 0.177 mA a cut |
 | replica collector, Via1 and Metal2 riser | 4 cuts, 0.7 um | 0.71 | 0.177 mA a cut, 1.014 mA/um |
-| switch replica, cuts along each strip and Metal2 over them | 23 cuts a strip, 0.57 um | 0.71 | 0.032 mA a cut, 1.245 mA/um |
-| mirror and cascode strips, Via1 | 1 cut a strip, 2 fingers | 0.22 | 0.220 mA a cut |
+| switch replica, cuts along each strip and Metal2 over them | 22 cuts a strip, 0.57 um | 0.71 | 0.032 mA a cut, 1.245 mA/um |
+| switch replica to the rail and to sr | 2 by 2 cuts a level, 3 cuts | 0.71 | 0.177 and 0.237 mA a cut |
+| mirror source strips, Via1 along each strip | 21 cuts a strip, 2 fingers | 0.22 | 0.010 mA a cut |
+| mirror source risers into the rail | 0.6 um, 2 by 2 cuts a level | 0.22 | 0.367 mA/um, 0.055 mA a cut |
+| cascode strips, Via1 | 1 cut a strip, 2 fingers | 0.22 | 0.220 mA a cut |
 | cascode gate stack, resistor heads, drain and source | 2 cuts a level, 0.3 um | 0.55 | 0.275 mA a cut, 1.833 mA/um |
 
-The 500 ohm resistor now reaches the diode's drain bar on its own Metal4 column, and the dr trunk joins only the diode's gate. The copy's drain comes down a Metal4 column to nc_low, beside the drop resistor, so the thin nc_high trunk carries only the helper's base current. Every one of these paths is printed with the other path classes, so the paths bench's rows hold them too, and the largest figures of those rows are unchanged (0.378 mA a cut on the main tap's pair emitter, 1.999 mA/um on its bit 4 emitter line). The drawn area is unchanged, 566.2 um by 269.3 um (`signoff run signoff/tx_driver.toml --only drc,lvs,pex -j 1`). The layout script is 1124 lines long. The tail references and the stack are still drawn from fixed coordinates rather than from a table, and the script is not yet under the 600 lines set for it.
+The 500 ohm resistor now reaches the diode's drain bar on its own Metal4 column, and the dr trunk joins only the diode's gate. The copy's drain comes down a Metal4 column to nc_low, beside the drop resistor, so the thin nc_high trunk carries only the helper's base current. Every one of these paths is printed with the other path classes, so the paths bench's rows hold them too, and the largest figures of those rows are unchanged (0.378 mA a cut on the main tap's pair emitter, 1.999 mA/um on its bit 4 emitter line). The layout script draws the references from tables of their trunks, device rows and terminal ties, and the stack with the same tie and column functions. It is 1077 lines long, against the 600 set for it, because every path class of the taps and the driver is still drawn by its own code.
 
 **Failures met while drawing.** Each was found by `signoff run signoff/tx_driver.toml --only drc,lvs`.
 
@@ -690,6 +699,7 @@ The 500 ohm resistor now reaches the diode's drain bar on its own Metal4 column,
 | LVS short of vcc to gnd | the rail stacks of the bottom row, whose taps end higher, met the vcc plate on TopMetal1, and so did the turned-over reference's capacitor | the Metal2 rail reaches down to the TopMetal1 band and the stacks sit there, and the reference moved 18.5 um down |
 | LVS short of sr to nr in every reference | the replica emitter's 2 by 2 Via2 array on the widened sr trunk reached down onto the mirror's 0.7 um drain bar | one row of two cuts in the upper part of the trunk, with the riser starting above the bar |
 | M3.d in the 6 mA reference | one-cut stacks on the copy's source and drain, sized for 0.21 mA, left Metal3 pads of 0.084 um² | at least two cuts there |
+| V2.b in every reference | the copy's first source strip got a Via2 cut of its own beside the two cuts of its Metal4 column | that strip keeps the column's cuts alone |
 
 ## 22 Driver segments on and off
 
@@ -755,7 +765,7 @@ The high level below vcc, read from the same drive decks as the 99th percentile 
 
 ## 23 Bias start-up cascode and the 1.25 GHz net driver, not adopted
 
-**Start-up cascode.** The NMOS of the bias start-up inverter (xmin) sees 1.2609 V from drain to source at fast (Section 26.2). A thick-oxide cascode between xmin and the chargers' gate line (sg13_hv_nmos, 24 um, l = 0.45 um, gate on vdd) holds xmin's drain a threshold under vdd while xmin and xmip keep their thin oxide and speed. With it the headroom bench gave 1.2600 V at fast and at most 1.26 V at the four headroom crossings, and nbias entered its 1 % band after 3.36, 3.41, 3.59 and 3.73 ns at typical, slow, fast and cold against 2.53 to 3.20 ns before (`make block NAME=bias`), well before the lane opens its window at 8.6 ns. The lane at slow gave 0 errors, 218.47 mV of eye and 9.56 % of model agreement (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow`).
+**Start-up cascode.** The NMOS of the bias start-up inverter (xmin) sees 1.2609 V from drain to source at fast (Section 27.2). A thick-oxide cascode between xmin and the chargers' gate line (sg13_hv_nmos, 24 um, l = 0.45 um, gate on vdd) holds xmin's drain a threshold under vdd while xmin and xmip keep their thin oxide and speed. With it the headroom bench gave 1.2600 V at fast and at most 1.26 V at the four headroom crossings, and nbias entered its 1 % band after 3.36, 3.41, 3.59 and 3.73 ns at typical, slow, fast and cold against 2.53 to 3.20 ns before (`make block NAME=bias`), well before the lane opens its window at 8.6 ns. The lane at slow gave 0 errors, 218.47 mV of eye and 9.56 % of model agreement (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow`).
 
 **1.25 GHz net driver.** Its pair (xclk.xrx1) fell to 0.3327 V of VCE at ffmos_wcs_high_hot. Nx = 4 alone took it to 0.2887 V, because VBE falls with the current density, and a smaller shift can give it at most 0.05 V before the first tree latches' clock pairs fall under 0.4 V at ssmos_bcs_low_cold. Nx = 4 with a diode (npn13G2, Nx = 2) across the net's shift resistor, which holds the shift near 0.77 V when hot, kept the pair at 0.4403 V there. crossed_cml_vce_min then moved to the hold pairs of the first tree latches at 0.3720 V.
 
@@ -794,7 +804,7 @@ The high level below vcc, read from the same drive decks as the 99th percentile 
 | lane CPU s, CPU s per launched bit | 1215.6, 7.60 | 3.30 a bit | 1462.7, 9.14 | 4.10 a bit |
 | model and block runs inside the lane (CPU s) | 410.3 | | 347.4 | |
 
-Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 26.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
+Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 27.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
 
 ## 25 Misses of the first whole run after the driver and lane repairs
 
@@ -806,11 +816,29 @@ The fresh-clone `.ci/run` of revision bc2fee5 was the first whole run with the s
 
 **Launch deck at ffmos_wcs_high_hot.** The launch bench's main deck found no operating point at that crossing (dynamic and true gmin stepping failed), so the three crossed launch rows have no figure there. On the drawing before the references' own paths were sized the same crossing gave 1264.2 mVppd and 1.3889 V.
 
-## 26 Rows left unmet
+## 26 Driver swing with resistance extracted
+
+`make driver-rc` on the drawing of 2ce38e4 swung 2.6 and 2.9 % below the capacitance-only netlist at typical and slow, against the 2 % set for that check. The suspected cause was the copy's source path alone. An operating point of both netlists at typical settled it, with the main tap at code 31 and its inputs held at the predriver's levels (a scratch copy of the txdrv deck run by `signoff sim` with the two scratch configurations of `make driver-rc`, on revision 3e51ab2, device currents read from ngspice's operating-point vectors). The table below gives the 20 mA reference and the main tap, and the last column the same point on the present drawing.
+
+| quantity at typical | capacitance | resistance, 3e51ab2 | resistance, c80ec28 |
+|---|---|---|---|
+| reference current, diode and mirror (mA) | 1.025 | 0.970 | 0.992 |
+| copy current over diode current | 0.638 | 0.607 | 0.637 |
+| copy source against diode source (mV) | 0 | -8.6 | +0.1 |
+| mirror sources over the gnd port (mV) | 0 | 4.3 to 5.8 | 2.9 to 3.2 |
+| replica unit current (mA) | 0.654 | 0.589 | 0.633 |
+| main tap's 31 units (mA) | 20.19 | 18.98 | 19.96 |
+| termination seen from txn, rsil and wiring (ohm) | 55.2 | 58.6 | 57.5 |
+
+Four paths set the resistance run apart. The copy's source met the vcc plate through its Metal4 column 8.6 mV under the diode's, which took 4.9 % off the copy ratio. The mirror's sources passed one Via1 cut a strip, 0.2 mA each, and sat 4 to 6 mV over the gnd port, which took 5.3 % off the reference current at the mirror's gm/ID of about 12 /V. The replica's emitter dropped 11.4 mV between its resistor and the switch replica against about 2 mV in a tail unit, so the units ran 4.5 % over the replica and won part of that back. The termination saw 3.4 ohm of wiring, 2.9 ohm of it along the TopMetal1 vcc band from the vcc port at the left end, which raised the swing by about 2 % and so hid part of the current loss in the swing figure.
+
+The copy's sources now enter a Metal3 plate of their own through one Via2 cut a strip, as the diode's do, and five Metal3 columns join that plate to the vcc plate across the diode row. The mirror's source strips carry 21 Via1 cuts each under a Metal2 strip, and their risers reach the rail through 2 by 2 cuts. The replica's emitter reaches sr through six head cuts, a 0.8 um riser and four cuts, and the switch replica reaches sr and the rail through three and four cuts. The vcc port sits on a strap beside the termination that joins both vcc bands. The reference current stays 3.2 % low, because the references' rail still sits about 1.7 mV over the gnd port, and the main tap's units 1.1 % low, while the termination keeps 2.3 ohm of wiring. The swing with resistance is then 0.85 % and 0.03 % above capacitance only at typical and slow (`make driver-rc` on revision c80ec28, Section 21).
+
+## 27 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 26.1 mux_margin
+### 27.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -822,7 +850,7 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. With the sense path in the lane and ck5g at 45 % duty (Section 20) the same circuit gives 45.91 ps at typical and 38.04 ps at fast (`signoff sim -j 1 signoff/glowtap.toml lane --corner c`), and the slow and cold corners were not run with it. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 26.2 lv_voltage_max
+### 27.2 lv_voltage_max
 
 The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The last device over it is the bias start-up inverter's NMOS (xmin, drain to source), whose drain the chargers' gate-drain capacitance kicks about 1 mV past vdd as the tails start to switch (`make headroom CORNER=fast`). The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow.
 
@@ -836,6 +864,6 @@ The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V
 
 The limit is not out of reach. Attempts 2 and 4 meet it. Attempt 2 was set aside because its slower start-up moves the power-up settling that the benches wait on, and attempt 4, which keeps the start-up fast, because one sample of the duty bench then finds no operating point (Section 23). The row stays listed at 1.2609 V until the duty bench starts every sample with the cascode in place.
 
-### 26.3 Crossed rows
+### 27.3 Crossed rows
 
-The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 26.2.
+The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 27.2.
