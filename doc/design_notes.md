@@ -818,9 +818,9 @@ The fresh-clone `.ci/run` of revision bc2fee5 was the first whole run with the s
 
 ## 26 Driver swing with resistance extracted
 
-`make driver-rc` on the drawing of 2ce38e4 swung 2.6 and 2.9 % below the capacitance-only netlist at typical and slow, against the 2 % set for that check. The suspected cause was the copy's source path alone. An operating point of both netlists at typical settled it, with the main tap at code 31 and its inputs held at the predriver's levels (a scratch copy of the txdrv deck run by `signoff sim` with the two scratch configurations of `make driver-rc`, on revision 3e51ab2, device currents read from ngspice's operating-point vectors). The table below gives the 20 mA reference and the main tap, and the last column the same point on the present drawing.
+`make driver-rc` on the drawing of 2ce38e4 swung 2.6 and 2.9 % below the capacitance-only netlist at typical and slow, against the 2 % set for that check. The suspected cause was the copy's source path alone. An operating point of both netlists at typical settled it, with the main tap at code 31 and its inputs held at the predriver's levels (a scratch copy of the txdrv deck run by `signoff sim` with the two scratch configurations of `make driver-rc`, on revision 3e51ab2, device currents read from ngspice's operating-point vectors). The table below gives the 20 mA reference and the main tap, and the last column the same point on the drawing of a84b3fa, which later revisions keep unchanged.
 
-| quantity at typical | capacitance | resistance, 3e51ab2 | resistance, c80ec28 |
+| quantity at typical | capacitance | resistance, 3e51ab2 | resistance, a84b3fa |
 |---|---|---|---|
 | reference current, diode and mirror (mA) | 1.025 | 0.970 | 0.992 |
 | copy current over diode current | 0.638 | 0.607 | 0.637 |
