@@ -96,7 +96,6 @@ def width_for(ma, least=0.3):
 
 
 def fit(length, size=0.19, space=0.22, margin=0.1):
-    """Cuts that fit in a row along length, with the metal's end margins."""
     return max(1, int((length - margin + space) // (size + space)))
 
 
@@ -202,20 +201,15 @@ def rppd(w, l):
     return variant(f'rppd_{w:g}x{l:g}', 'rppd', w=f'{w:g}u', l=f'{l:g}u', b=0)
 
 
-def nmos(ws, l, ng):
-    return variant(f'nmos_{ws:g}x{l:g}x{ng}', 'nmos', w=f'{ws * ng:g}u', l=f'{l:g}u', ng=ng)
+def mos(pcell, ws, l, ng):
+    return variant(f'{pcell.lower()}_{ws:g}x{l:g}x{ng}', pcell, w=f'{ws * ng:g}u', l=f'{l:g}u', ng=ng)
 
 
-def pmos_hv(ws, l, ng):
-    return variant(f'pmoshv_{ws:g}x{l:g}x{ng}', 'pmosHV', w=f'{ws * ng:g}u', l=f'{l:g}u', ng=ng)
-
-
-def ptap():
-    return variant('ptap_1x1', 'ptap1', w='1u', l='1u')
+def well_tie(kind):
+    return variant(f'{kind}_1x1', f'{kind}1', w='1u', l='1u')
 
 
 def make_devices():
-    """Runs KLayout on devices.py and returns its cells by name."""
     os.makedirs(BUILD, exist_ok=True)
     spec, out = os.path.join(BUILD, 'devices.json'), os.path.join(BUILD, 'devices.gds')
     json.dump(variants, open(spec, 'w'), indent=1)
@@ -229,11 +223,6 @@ def make_devices():
     if missing:
         sys.exit(f'tx_driver: devices.gds lacks {missing}')
     return cells
-
-
-def kit_cells():
-    path_gds = os.path.join(PDK, 'libs.ref', 'sg13g2_pr', 'gds', 'sg13g2_pr.gds')
-    return {cell.name: cell for cell in gdstk.read_gds(path_gds).cells}
 
 
 class Recorder(dict):
@@ -370,7 +359,7 @@ def unit_cell(name, tap, kit, devices, kind):
     # switch share: drains to the resistor's far end, sources down into the plane
     geo = switch_geometry(tap)
     xn, y0, ws, ng = geo['xn'], geo['y0'], spec['ws'], spec['ng']
-    place(cell, devices[nmos(ws, 0.13, ng)], xn, y0)
+    place(cell, devices[mos('nmos', ws, 0.13, ng)], xn, y0)
     box(cell, METAL[1], 4.12, geo['bar'], geo['drain'] + 0.2, geo['bar'] + 0.8)
     for i, sx in enumerate(geo['strips']):
         if i % 2:
@@ -383,9 +372,6 @@ def unit_cell(name, tap, kit, devices, kind):
     return cell
 
 
-def source_cuts(tap):
-    spec = TAPS[tap]
-    return (spec['ng'] // 2 + 1) * fit(spec['ws'] - 0.35, margin=0.05)
 
 # ----------------------------------------------------------------------------
 # Taps
@@ -410,10 +396,6 @@ def track_stack(top, widths):
     return centres, top + SPACE
 
 
-def rows_for(ma, cols):
-    return max(1, math.ceil(math.ceil(ma / CUT_MA['via']) / cols))
-
-
 def tap_cell(tap, near, kit, devices, floor=None):
     """One tap: pair row, pair channel, tail array with switch shares, buses and keep-alives."""
     spec = TAPS[tap]
@@ -429,7 +411,7 @@ def tap_cell(tap, near, kit, devices, floor=None):
 
     # pair channel: base lines, then each bit's emitter line sized for its current
     pair_ma = [bit_ma[bit] / pairs[bit] for bit in range(5)]
-    pair_rows = [rows_for(pair_ma[bit], 3) for bit in range(5)]
+    pair_rows = [math.ceil(cuts_for(pair_ma[bit]) / 3) for bit in range(5)]
     widths = [0.3, 0.3] + [up(max(bit_ma[b] / TRACK_MA['metal2-5'], array(0.19, 0.22, pair_rows[b]) + 0.11, 0.7))
                            for b in range(4, -1, -1)]
     centres, channel_low = track_stack(-1.75, widths)
@@ -488,13 +470,12 @@ def tap_cell(tap, near, kit, devices, floor=None):
     for r, y in enumerate(rows):
         for c, x in enumerate(columns):
             bit = ARRAY[r][c]
+            box(cell, VIA[1], x - 2.995, y - 3.095, x - 2.805, y - 2.905)
             if bit == 'd':
                 place(cell, dummy, x, y)
-                box(cell, VIA[1], x - 2.995, y - 3.095, x - 2.805, y - 2.905)
                 continue
             place(cell, switched, x, y)
             strap(cell, x, y)
-            box(cell, VIA[1], x - 2.995, y - 3.095, x - 2.805, y - 2.905)
             offsets = local(bit)
             tie(cell, x, y + 1.03, y + offsets['e'] + 0.2, (y + 1.13, dict(cols=4, **NPN)),
                 (y + offsets['e'], dict(cols=2, **ON_TRACK)), width=0.7)
@@ -546,7 +527,7 @@ def tap_cell(tap, near, kit, devices, floor=None):
         via(cell, thin_bus[f's{b}'], s_lines[b], 3, 5, **ON_TRACK)
         trunk(cell, s_lines[b], thin_bus[f's{b}'] - 0.25, thin_bus[f's{b}'] + 0.25, metal=4)
         x = TRACK_START + 1.0 + 4.2 * b
-        place(cell, devices[nmos(0.3, 2.0, 1)], x, base)
+        place(cell, devices[mos('nmos', 0.3, 2.0, 1)], x, base)
         box(cell, METAL[1], x + 0.07, base - 0.5, x + 0.23, base + 0.3)
         box(cell, METAL[1], x + 0.045, base - 0.8, x + 0.255, base - 0.5)
         box(cell, VIA[1], x + 0.055, base - 0.75, x + 0.245, base - 0.56)
@@ -591,7 +572,7 @@ def tap_cell(tap, near, kit, devices, floor=None):
         above = sum(unit * sum(1 for bit in ARRAY[r] if bit != 'd') for r in range(4) if entry[r] > y)
         drop += above * SHEET_OHM['metal2-5'] * step / across
         y += step
-    cuts = source_cuts(tap)
+    cuts = (spec['ng'] // 2 + 1) * fit(spec['ws'] - 0.35, margin=0.05)
     strap_drop = unit * SHEET_OHM['metal1'] * 3.8 / 1.61
     drain_drop = unit * SHEET_OHM['metal1'] * (geo['strips'][1] - 4.1 - spec['rw'] / 2) / 0.8
     cut_drop = unit * CUT_OHM['via'] / cuts
@@ -661,13 +642,13 @@ def ref_cell(name, kit, devices):
     box(cell, METAL[1], 0.2, rail - 0.5, 31.4, rail + 0.5)
     box(cell, METAL[4], 0.2, rail - 0.4, 31.4, rail + 0.4)
     for x in (1.3, 29.2):
-        place(cell, devices[ptap()], x, rail - 0.5)
+        place(cell, devices[well_tie('ptap')], x, rail - 0.5)
 
     # NMOS row, gates down to their trunks; the 1 mA bars are 0.7 um
     strips = {}
     for key, x, ws, l, ng, net in NMOS_ROW:
         ws = ws or sww
-        place(cell, devices[nmos(ws, l, ng)], x, BASE)
+        place(cell, devices[mos('nmos', ws, l, ng)], x, BASE)
         gate = gate_bar(cell, x, BASE, l, ng)[-1] + 0.45
         strips[key] = mos_bars(cell, x, BASE, ws, l, ng, bar=0.7 if ng == 10 else 0.4)
         tie(cell, gate, y[net] - 0.15, BASE - 0.33, dev=(BASE - 0.33, GATE), net=y[net])
@@ -760,11 +741,11 @@ def ref_cell(name, kit, devices):
     box(cell, NWELL, 0.4, DIODE_Y - 1.0, right + 1.6, COPY_Y + 8.62)
     gates = {}
     for key, row_y, count, bar in (('diode', DIODE_Y, 31, 0.7), ('copy', COPY_Y, units, 0.4)):
-        place(cell, devices[pmos_hv(8, 1.0, count)], 3.0, row_y)
+        place(cell, devices[mos('pmosHV', 8, 1.0, count)], 3.0, row_y)
         gates[key] = gate_bar(cell, 3.0, row_y, 1.0, count)[-1] + 0.45
         strips[key] = mos_bars(cell, 3.0, row_y, 8, 1.0, count, bar=bar)
     diode, copy = strips['diode'], strips['copy']
-    ntap = devices[variant('ntap_1x1', 'ntap1', w='1u', l='1u')]
+    ntap = devices[well_tie('ntap')]
     for x, rows, top in ((1.0, (DIODE_Y, COPY_Y), COPY_Y + 1.7), (right, (DIODE_Y, COPY_Y), COPY_Y + 1.7),
                          (24.0, (DIODE_Y + 7.5,), DIODE_Y + 9.2)):
         for row_y in rows:
@@ -806,11 +787,11 @@ def stack_cell(kit, devices):
     cell, width, ncg_y, rail, cuts = gdstk.Cell('cascode_stack'), 19.5, 1.2, 2.8, cuts_for(STACK_MA)
     trunk(cell, ncg_y, TRACK_START, width)
     box(cell, METAL[1], 0.2, rail - 0.2, 9.0, rail + 0.2)
-    place(cell, devices[ptap()], 1.3, rail - 0.5)
+    place(cell, devices[well_tie('ptap')], 1.3, rail - 0.5)
     (lower_gate, lower), (upper_gate, upper) = [(gate_bar(cell, x, BASE, 0.5, 5), mos_bars(cell, x, BASE, 10, 0.5, 5))
                                                 for x in (3.0, 9.5)]
     for x in (3.0, 9.5):
-        place(cell, devices[nmos(10, 0.5, 5)], x, BASE)
+        place(cell, devices[mos('nmos', 10, 0.5, 5)], x, BASE)
     riser(cell, lower[0], rail - 0.4, BASE + 0.45)
     via(cell, lower[0], rail, 1, 2, pad=0.29)
     via(cell, lower[0], rail, 2, 5, rows=cuts, pad=0)
@@ -1058,7 +1039,8 @@ def build(kit, devices):
 
 
 def main():
-    kit = kit_cells()
+    kit_gds = os.path.join(PDK, 'libs.ref', 'sg13g2_pr', 'gds', 'sg13g2_pr.gds')
+    kit = {cell.name: cell for cell in gdstk.read_gds(kit_gds).cells}
     build(kit, Recorder())
     devices = make_devices()
     top = build(kit, devices)
