@@ -49,6 +49,26 @@ REF_MA = 1.0 * HOT             # each reference's mirror, cascode and PMOS diode
 HELPER_MA = 0.1 * HOT          # each reference's base helper
 STACK_MA = 0.5 * HOT           # cascode gate stack
 
+
+def cuts_for(ma, kind='via'):
+    return max(1, math.ceil(ma / CUT_MA[kind] - 1e-9))
+
+
+def width_for(ma, least=0.3):
+    return max(least, math.ceil(ma / TRACK_MA['metal2-5'] * 10 - 1e-6) / 10)
+
+
+def copy_sizes(units):
+    """Current, Metal2 to Metal5 width and cuts of a reference's copy path."""
+    ma = REF_MA * units / 31
+    return ma, width_for(ma), max(2, cuts_for(ma))
+
+
+# Cuts and widths of the references' own paths and the stack's path
+REF_CUTS, REF_WIDTH, STACK_CUTS = cuts_for(REF_MA), width_for(REF_MA), cuts_for(STACK_MA)
+REF_PATHS = dict(mirror_riser=(2, 2, 0.6), switch_to_rail=(2, 2, None), switch_to_sr=(3, 1, None),
+                 replica_collector=(2, 2, 0.7), replica_emitter=(1, 4, 0.8))
+
 # ----------------------------------------------------------------------------
 # Drawing primitives
 # ----------------------------------------------------------------------------
@@ -85,14 +105,6 @@ def via(cell, x, y, lo, hi, cols=1, rows=1, pad=0.4, enc=(0.05, 0.05)):
             half_w, half_h = max(width / 2 + grow[0], least / 2), max(height / 2 + grow[1], least / 2)
             box(cell, METAL[metal], x - half_w, y - half_h, x + half_w, y + half_h)
     return cols * rows
-
-
-def cuts_for(ma, kind='via'):
-    return max(1, math.ceil(ma / CUT_MA[kind] - 1e-9))
-
-
-def width_for(ma, least=0.3):
-    return max(least, math.ceil(ma / TRACK_MA['metal2-5'] * 10 - 1e-6) / 10)
 
 
 def fit(length, size=0.19, space=0.22, margin=0.1):
@@ -170,15 +182,13 @@ def path_figures():
             lines += [f'{name}_width_um = {entry["width"]:.2f}', f'{name}_ma_per_um = {entry["ma"] / entry["width"]:.3f}']
         if entry['drop'] is not None:
             lines.append(f'{name}_drop_mv = {entry["drop"]:.3f}')
-
-    def largest(test, key):
-        return max(entry['ma'] / entry[key] for entry in paths if entry[key] and test(entry))
+    classes = [('ma_per_cut', 'cuts', 'kind', 'via'), ('ma_per_topvia1_cut', 'cuts', 'kind', 'topvia1'),
+               ('ma_per_um_metal1', 'width', 'metal', 'metal1'), ('ma_per_um_metal2_5', 'width', 'metal', 'metal2-5'),
+               ('ma_per_um_topmetal1', 'width', 'metal', 'topmetal1')]
+    for figure, key, field, value in classes:
+        worst = max(entry['ma'] / entry[key] for entry in paths if entry[key] and entry[field] == value)
+        lines.append(f'largest_{figure} = {worst:.3f}')
     lines += [
-        f'largest_ma_per_cut = {largest(lambda e: e["kind"] == "via", "cuts"):.3f}',
-        f'largest_ma_per_topvia1_cut = {largest(lambda e: e["kind"] == "topvia1", "cuts"):.3f}',
-        f'largest_ma_per_um_metal1 = {largest(lambda e: e["metal"] == "metal1", "width"):.3f}',
-        f'largest_ma_per_um_metal2_5 = {largest(lambda e: e["metal"] == "metal2-5", "width"):.3f}',
-        f'largest_ma_per_um_topmetal1 = {largest(lambda e: e["metal"] == "topmetal1", "width"):.3f}',
         f'largest_drop_mv = {max(e["drop"] for e in paths if e["name"].endswith("unit_to_rail")):.3f}',
         f'switch_width_um = {sum(31 * TAPS[tap]["ws"] * TAPS[tap]["ng"] for index, tap, half in ORDER):.2f}',
     ]
@@ -378,24 +388,6 @@ def unit_cell(name, tap, kit, devices, kind):
 # ----------------------------------------------------------------------------
 
 
-def pair_order(pairs):
-    """Pair cells left to right as (bit, side), each bit in p n n p order."""
-    order = []
-    for bit in range(4, -1, -1):
-        for i in range(pairs[bit]):
-            order += [(bit, 'p'), (bit, 'n')] if i % 2 == 0 else [(bit, 'n'), (bit, 'p')]
-    return order
-
-
-def track_stack(top, widths):
-    """Centres of tracks laid downwards from top, each width apart by SPACE."""
-    centres = []
-    for width in widths:
-        centres.append(top - width / 2)
-        top -= width + SPACE
-    return centres, top + SPACE
-
-
 def tap_cell(tap, near, kit, devices, floor=None):
     """One tap: pair row, pair channel, tail array with switch shares, buses and keep-alives."""
     spec = TAPS[tap]
@@ -414,12 +406,19 @@ def tap_cell(tap, near, kit, devices, floor=None):
     pair_rows = [math.ceil(cuts_for(pair_ma[bit]) / 3) for bit in range(5)]
     widths = [0.3, 0.3] + [up(max(bit_ma[b] / TRACK_MA['metal2-5'], array(0.19, 0.22, pair_rows[b]) + 0.11, 0.7))
                            for b in range(4, -1, -1)]
-    centres, channel_low = track_stack(-1.75, widths)
+    centres, channel_low = [], -1.75
+    for width in widths:
+        centres.append(channel_low - width / 2)
+        channel_low -= width + SPACE
+    channel_low += SPACE
     channel = dict(dp=centres[0], dn=centres[1], **{f'e{b}': centres[6 - b] for b in range(5)})
     channel_width = dict(dp=0.3, dn=0.3, **{f'e{b}': widths[6 - b] for b in range(5)})
 
-    # pair row
-    order = pair_order(pairs)
+    # pair row, each bit's cells in p n n p order
+    order = []
+    for bit in range(4, -1, -1):
+        for i in range(pairs[bit]):
+            order += [(bit, 'p'), (bit, 'n')] if i % 2 == 0 else [(bit, 'n'), (bit, 'p')]
     pair_x = [X_FIRST + i * PAIR_PITCH for i in range(len(order))]
     for x, (bit, side) in zip(pair_x, order):
         place(cell, kit['npn13G2'], x, 0)
@@ -630,7 +629,7 @@ def ref_cell(name, kit, devices):
     spec = REFS[name]
     tap = TAPS[spec['tap']]
     rw, rl, units, sww = tap['rw'], tap['rl'], spec['units'], spec['sww']
-    copy_ma = REF_MA * units / 31
+    copy_ma, copy_width, copy_cuts = copy_sizes(units)
     cell, rail = gdstk.Cell(f'ref_{name}'), 2.8
     y = {net: centre for net, (centre, *_) in TRUNKS.items()}
     for centre, thick, left, right in TRUNKS.values():
@@ -659,11 +658,12 @@ def ref_cell(name, kit, devices):
     for sx in mirror[0::2]:
         cut_strip(cell, sx, BASE + 0.6, BASE + 9.0, BASE + 0.85, count)
         box(cell, METAL[2], sx - 0.145, BASE + 0.05, sx + 0.145, BASE + 8.95)
-    for sx, size in [(sx, 2) for sx in mirror[0:-1:2]] + [(helper[0], 1)]:
-        riser(cell, sx, rail, BASE + 0.45, width=0.3 * size)
-        via(cell, sx, rail, 1, 4, cols=size, rows=2, pad=0.29)
+    rows, cols, thick = REF_PATHS['mirror_riser']
+    for sx, size in [(sx, cols) for sx in mirror[0:-1:2]] + [(helper[0], 1)]:
+        riser(cell, sx, rail, BASE + 0.45, width=thick / cols * size)
+        via(cell, sx, rail, 1, 4, cols=size, rows=rows, pad=0.29)
     path(f'ref_{name}_mirror_strip', REF_MA / 5, cuts=count + 1)
-    path(f'ref_{name}_mirror_riser', REF_MA / 5, cuts=4, width=0.6)
+    path(f'ref_{name}_mirror_riser', REF_MA / 5, cuts=rows * cols, width=thick)
 
     # switch replica: cuts along both strips, source down to the rail and drain up to sr
     source, drain = strips['switch']
@@ -672,19 +672,19 @@ def ref_cell(name, kit, devices):
         cut_strip(cell, sx, BASE, BASE + sww, BASE + 0.6, steps)
     box(cell, METAL[2], source - 0.45, rail, source + 0.12, BASE + sww - 0.05)
     box(cell, METAL[2], drain - 0.15, BASE + 0.05, drain + 0.45, y['sr'] + 0.55)
-    via(cell, source - 0.15, rail, 1, 4, cols=2, rows=2, pad=0.29)
-    via(cell, drain + 0.15, y['sr'], 2, 3, rows=3, pad=0, enc=(0.05, 0.055))
+    (rail_rows, rail_cols, _), (sr_rows, sr_cols, _) = REF_PATHS['switch_to_rail'], REF_PATHS['switch_to_sr']
+    via(cell, source - 0.15, rail, 1, 4, cols=rail_cols, rows=rail_rows, pad=0.29)
+    via(cell, drain + 0.15, y['sr'], 2, 3, cols=sr_cols, rows=sr_rows, pad=0, enc=(0.05, 0.055))
     path(f'ref_{name}_switch_strip', copy_ma, cuts=steps + 1, width=0.57)
-    path(f'ref_{name}_switch_to_rail', copy_ma, cuts=4)
-    path(f'ref_{name}_switch_to_sr', copy_ma, cuts=3)
+    path(f'ref_{name}_switch_to_rail', copy_ma, cuts=rail_rows * rail_cols)
+    path(f'ref_{name}_switch_to_sr', copy_ma, cuts=sr_rows * sr_cols)
 
     # nr: mirror drain bar to cascode source bar through the gap
-    nr_w = width_for(REF_MA)
     jog = (mirror[-1] + cascode[0]) / 2 + 0.1
-    box(cell, METAL[2], mirror[-2], BASE + 9.25, jog + nr_w / 2, BASE + 9.95)
-    riser(cell, jog, BASE + 0.05, BASE + 9.95, width=nr_w)
-    box(cell, METAL[2], jog - nr_w / 2, BASE + 0.05, cascode[0], BASE + 0.75)
-    path(f'ref_{name}_mirror_drain', REF_MA, width=nr_w)
+    box(cell, METAL[2], mirror[-2], BASE + 9.25, jog + REF_WIDTH / 2, BASE + 9.95)
+    riser(cell, jog, BASE + 0.05, BASE + 9.95, width=REF_WIDTH)
+    box(cell, METAL[2], jog - REF_WIDTH / 2, BASE + 0.05, cascode[0], BASE + 0.75)
+    path(f'ref_{name}_mirror_drain', REF_MA, width=REF_WIDTH)
 
     # replica unit, base helper (turned over, its ring tied on the left) and resistors
     place(cell, unit_cell(f'replica_{spec["tap"]}', spec['tap'], kit, devices, 'replica'), UNIT_X, MID)
@@ -698,9 +698,13 @@ def ref_cell(name, kit, devices):
     # 4 kohm from ch to vcc; the helper load's drain to nb
     sx = UNIT_X + 4.1 + rw / 2
     cuts, head = head_via(cell, sx, MID + rl - 0.32, 3 * copy_ma, rw, 1)
-    ties = [(UNIT_X, MID + 1.03, y['cr'], (MID + 1.13, dict(cols=4, **NPN)), (y['cr'], dict(cols=2, rows=2, pad=0)), 0.7),
+    collector_rows, collector_cols, collector_width = REF_PATHS['replica_collector']
+    emitter_rows, emitter_cols, emitter_width = REF_PATHS['replica_emitter']
+    to_cr = dict(cols=collector_cols, rows=collector_rows, pad=0)
+    to_sr = dict(cols=emitter_cols, rows=emitter_rows, **ON_TRACK)
+    ties = [(UNIT_X, MID + 1.03, y['cr'], (MID + 1.13, dict(cols=4, **NPN)), (y['cr'], to_cr), collector_width),
             (UNIT_X - 0.6, y['nb'] - 0.15, MID - 1.045, (MID - 1.145, NPN), y['nb'], 0.3),
-            (sx, y['sr'] + 0.35, head + 0.1, None, (y['sr'] + 0.5, dict(cols=4, **ON_TRACK)), 0.8),
+            (sx, y['sr'] + 0.35, head + 0.1, None, (y['sr'] + 0.5, to_sr), emitter_width),
             (HELPER_X - 0.6, y['ch'] - 0.15, MID - 1.035, (MID - 1.135, NPN), y['ch'], 0.3),
             (HELPER_X - 0.6, MID + 1.045, y['nc_high'] + 0.15, (MID + 1.145, NPN), y['nc_high'], 0.3),
             (HELPER_X + 0.55, y['nb'] - 0.15, MID + 0.5, None, y['nb'], 0.3),
@@ -709,25 +713,25 @@ def ref_cell(name, kit, devices):
             (helper[1], BASE + 9.95, y['nb'] + 0.15, None, y['nb'], 0.3)]
     for x, y0, y1, dev, net, thick in ties:
         tie(cell, x, y0, y1, dev, net, thick)
-    path(f'ref_{name}_replica_collector', copy_ma, cuts=4, width=0.7)
-    path(f'ref_{name}_replica_emitter', copy_ma, cuts=min(cuts, 4), width=0.8)
+    path(f'ref_{name}_replica_collector', copy_ma, cuts=collector_rows * collector_cols, width=collector_width)
+    path(f'ref_{name}_replica_emitter', copy_ma, cuts=min(cuts, emitter_rows * emitter_cols), width=emitter_width)
 
     # kr: cascode drain bar up a Metal2 riser to rn; dr: rn up a Metal4 column to the diode's drain bar
     x = RN_X + 0.5
     cuts, head = head_via(cell, x, R_Y - 0.28, REF_MA, 1.0, -1)
-    riser(cell, x, BASE + 9.6, head + 0.3, width=nr_w)
-    path(f'ref_{name}_cascode_to_rn', REF_MA, cuts=cuts, width=nr_w)
+    riser(cell, x, BASE + 9.6, head + 0.3, width=REF_WIDTH)
+    path(f'ref_{name}_cascode_to_rn', REF_MA, cuts=cuts, width=REF_WIDTH)
     cuts, head = head_via(cell, x, R_Y + 1.9 + 0.28, REF_MA, 1.0, 1, hi=4)
-    column(cell, x, head, DIODE_Y + 7.95, [(DIODE_Y + 7.6, 2, dict(cols=cuts_for(REF_MA), pad=0))], width=nr_w)
-    path(f'ref_{name}_rn_to_diode', REF_MA, cuts=min(cuts, cuts_for(REF_MA)), width=nr_w)
+    column(cell, x, head, DIODE_Y + 7.95, [(DIODE_Y + 7.6, 2, dict(cols=REF_CUTS, pad=0))], width=REF_WIDTH)
+    path(f'ref_{name}_rn_to_diode', REF_MA, cuts=min(cuts, REF_CUTS), width=REF_WIDTH)
 
     # rc from nc_low up to cr
-    x, thick = RC_X + spec['rcw'] / 2, width_for(copy_ma)
+    x = RC_X + spec['rcw'] / 2
     low_cuts, low = head_via(cell, x, R_Y - 0.28, copy_ma, spec['rcw'], -1)
     high_cuts, high = head_via(cell, x, R_Y + spec['rcl'] + 0.28, copy_ma, spec['rcw'], 1)
     for net, head in (('nc_low', low), ('cr', high)):
-        tie(cell, x, head - 0.1, y[net] + 0.35, net=(y[net], dict(cols=2, rows=2, pad=0)), width=thick)
-    path(f'ref_{name}_rc', copy_ma, cuts=min(low_cuts, high_cuts), width=thick)
+        tie(cell, x, head - 0.1, y[net] + 0.35, net=(y[net], dict(cols=2, rows=2, pad=0)), width=copy_width)
+    path(f'ref_{name}_rc', copy_ma, cuts=min(low_cuts, high_cuts), width=copy_width)
 
     # nb capacitor: top plate to the nb trunk, bottom plate to the gnd rail
     place(cell, devices[variant('cmim_20x20', 'cmim', w='20u', l='20u')], 31.0, 4.0)
@@ -761,7 +765,6 @@ def ref_cell(name, kit, devices):
     columns = [x for x in (7.0, 11.0, 15.0, 24.5, 28.5) if x + 0.8 < copy[-1] + 0.3]
     for x in columns:
         box(cell, METAL[3], x - 0.8, y['vcc'] + 1.5, x + 0.8, COPY_Y - 1.1)
-    copy_cuts = max(2, cuts_for(copy_ma))
     column(cell, diode[0], y['vcc'] - 1.5, COPY_Y + 0.45, [(DIODE_Y + 0.25, 3, dict(rows=1, pad=0)),
            (COPY_Y + 0.25, 2, dict(cols=copy_cuts, pad=0)), (y['vcc'] - 1.1, 3, dict(rows=copy_cuts, pad=0))])
     path(f'ref_{name}_diode_source', REF_MA, cuts=len(diode[0::2]))
@@ -784,7 +787,7 @@ def ref_cell(name, kit, devices):
 
 def stack_cell(kit, devices):
     """Cascode gate stack: 3.2 kohm from vcc into two diode-connected NMOS."""
-    cell, width, ncg_y, rail, cuts = gdstk.Cell('cascode_stack'), 19.5, 1.2, 2.8, cuts_for(STACK_MA)
+    cell, width, ncg_y, rail = gdstk.Cell('cascode_stack'), 19.5, 1.2, 2.8
     trunk(cell, ncg_y, TRACK_START, width)
     box(cell, METAL[1], 0.2, rail - 0.2, 9.0, rail + 0.2)
     place(cell, devices[well_tie('ptap')], 1.3, rail - 0.5)
@@ -794,9 +797,9 @@ def stack_cell(kit, devices):
         place(cell, devices[mos('nmos', 10, 0.5, 5)], x, BASE)
     riser(cell, lower[0], rail - 0.4, BASE + 0.45)
     via(cell, lower[0], rail, 1, 2, pad=0.29)
-    via(cell, lower[0], rail, 2, 5, rows=cuts, pad=0)
+    via(cell, lower[0], rail, 2, 5, rows=STACK_CUTS, pad=0)
     path('stack_strip', STACK_MA * 2 / 5, cuts=1)
-    path('stack_source', STACK_MA, cuts=cuts, width=0.3)
+    path('stack_source', STACK_MA, cuts=STACK_CUTS, width=0.3)
 
     # ncm: lower drain and gate to the upper source through the gap
     jog = 8.55
@@ -809,14 +812,14 @@ def stack_cell(kit, devices):
     # ncg: upper gate and drain, and the resistor's lower end; vcc at its upper end
     x = upper_gate[-1] + 0.45
     tie(cell, x, ncg_y - 0.15, BASE - 0.33, dev=(BASE - 0.33, GATE), net=ncg_y)
-    via(cell, upper[-1] - 0.2, BASE + 9.75, 2, 4, cols=cuts, pad=0)
-    column(cell, upper[-1], ncg_y - 0.4, BASE + 9.95, [(ncg_y, 3, dict(cols=cuts, **ON_TRACK))])
+    via(cell, upper[-1] - 0.2, BASE + 9.75, 2, 4, cols=STACK_CUTS, pad=0)
+    column(cell, upper[-1], ncg_y - 0.4, BASE + 9.95, [(ncg_y, 3, dict(cols=STACK_CUTS, **ON_TRACK))])
     place(cell, devices[rppd(0.5, 6.1)], 16.0, BASE)
     low_cuts, y = head_via(cell, 16.25, BASE - 0.28, STACK_MA, 0.5, -1)
-    tie(cell, 16.25, ncg_y - 0.15, y, net=(ncg_y, dict(cols=cuts, **ON_TRACK)))
+    tie(cell, 16.25, ncg_y - 0.15, y, net=(ncg_y, dict(cols=STACK_CUTS, **ON_TRACK)))
     high_cuts, vcc_y = head_via(cell, 16.25, BASE + 6.1 + 0.28, STACK_MA, 0.5, 1, hi=3)
     trunk(cell, vcc_y, -2.0, 16.25)
-    path('stack_drain', STACK_MA, cuts=cuts, width=0.3)
+    path('stack_drain', STACK_MA, cuts=STACK_CUTS, width=0.3)
     path('stack_resistor', STACK_MA, cuts=min(low_cuts, high_cuts), width=0.3)
     return cell, dict(width=width, height=BASE + 10.2, ncg=ncg_y, vcc=vcc_y, gnd=rail)
 
@@ -922,7 +925,8 @@ def build(kit, devices):
     box(top, METAL[6], -64.5, vcc_top - 5.0, right_end + 17.0, vcc_top)
     box(top, METAL[6], -64.5, vcc_bottom, right_end + 17.0, vcc_bottom + 5.0)
     box(top, METAL[6], right_end + 12.0, vcc_bottom, right_end + 17.0, vcc_top)
-    supply_ma = PRESET_MA * HOT * TERM_SHARE + 3 * (REF_MA * (1 + REFS['c']['units'] / 31) + HELPER_MA) + STACK_MA
+    vcc_ma = REF_MA * (1 + REFS['c']['units'] / 31) + HELPER_MA
+    supply_ma = PRESET_MA * HOT * TERM_SHARE + 3 * vcc_ma + STACK_MA
     path('vcc_band_and_strap', supply_ma, width=5.0, metal='topmetal1')
 
     # each tap: nb and nbias stubs to their lines
@@ -988,7 +992,7 @@ def build(kit, devices):
     y = -44.0 + stack_ports['ncg']
     box(top, METAL[3], left + stack_ports['width'], y - 0.15, LINES['ncg'] + 0.4, y + 0.15)
     via(top, LINES['ncg'], y, 3, 4, **ON_TRACK)
-    via(top, left - 1.8, -44.0 + stack_ports['vcc'], 3, 6, rows=cuts_for(STACK_MA))
+    via(top, left - 1.8, -44.0 + stack_ports['vcc'], 3, 6, rows=STACK_CUTS)
     via(top, left + 0.6, -44.0 + stack_ports['gnd'], 1, 5, pad=0.8)
 
     # reference a: bottom trunks and nb down to the bottom lines, vcc up a strap, gnd down to the rail
@@ -1005,10 +1009,9 @@ def build(kit, devices):
     box(top, METAL[3], right - 0.3, y - 1.0, right + 6.2, y + 1.0)
     via(top, right + 5.8, y, 3, 6, cols=2, rows=3)
     box(top, METAL[6], right + 5.0, vcc_bottom + 5.0, right + 6.64, y + 1.5)
-    vcc_ma = REF_MA * (1 + REFS['c']['units'] / 31) + HELPER_MA
     path('ref_vcc_feed', vcc_ma, cuts=feed, width=2.0)
     path('ref_vcc_feed_topvia1', vcc_ma, cuts=feed, kind='topvia1')
-    path('stack_vcc_feed', STACK_MA, cuts=cuts_for(STACK_MA))
+    path('stack_vcc_feed', STACK_MA, cuts=STACK_CUTS)
     rail_y = ay('bottom', edges['bottom'] - RAIL / 2)
     box(top, METAL[4], ax + 0.2, rail_y, ax + 3.0, ay_a + ports_a['gnd'] + 0.4)
     via(top, ax + 1.6, rail_y, 2, 4, cols=5, rows=8, pad=0)
