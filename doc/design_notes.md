@@ -682,7 +682,7 @@ The drop adds the emitter strap, the resistor's joint to the switch share, the s
 | cascode strips, Via1 | 1 cut a strip, 2 fingers | 0.22 | 0.220 mA a cut |
 | cascode gate stack, resistor heads, drain and source | 2 cuts a level, 0.3 um | 0.55 | 0.275 mA a cut, 1.833 mA/um |
 
-The 500 ohm resistor now reaches the diode's drain bar on its own Metal4 column, and the dr trunk joins only the diode's gate. The copy's drain comes down a Metal4 column to nc_low, beside the drop resistor, so the thin nc_high trunk carries only the helper's base current. Every one of these paths is printed with the other path classes, so the paths bench's rows hold them too, and the largest figures of those rows are unchanged (0.378 mA a cut on the main tap's pair emitter, 1.999 mA/um on its bit 4 emitter line). The layout script draws the references from tables of their trunks, device rows and terminal ties, and the stack with the same tie and column functions. It is 1077 lines long, against the 600 set for it, because every path class of the taps and the driver is still drawn by its own code.
+The 500 ohm resistor now reaches the diode's drain bar on its own Metal4 column, and the dr trunk joins only the diode's gate. The copy's drain comes down a Metal4 column to nc_low, beside the drop resistor, so the thin nc_high trunk carries only the helper's base current. Every one of these paths is printed with the other path classes, so the paths bench's rows hold them too, and the largest figures of those rows are unchanged (0.378 mA a cut on the main tap's pair emitter, 1.999 mA/um on its bit 4 emitter line). The layout script draws the references from tables of their trunks, device rows and terminal ties, and the stack with the same tie and column functions. It is 1062 lines long on revision 37ea085, against the 600 set for it, because every path class of the taps and the driver is still drawn by its own code, and `signoff run signoff/tx_driver.toml -j 1` on that revision, whose drawing is the same as the 1077-line script's (every layer's XOR empty, path figures unchanged), ended in SIGNOFF PASS.
 
 **Failures met while drawing.** Each was found by `signoff run signoff/tx_driver.toml --only drc,lvs`.
 
