@@ -29,6 +29,12 @@ export CORE_UTILIZATION = 60
 export PLACE_DENSITY    = 0.70
 export MAKE_TRACKS      = $(GLOWTAP_ROOT)/flow/make_tracks.tcl
 
+# Pins on the top and bottom edges only. On the left and right edges every
+# Metal1 rail runs out to the ring through a via stack, and a Metal3 pin
+# beside one held the detailed router at one spacing marker for a dozen
+# iterations.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # One free site beside every cell, so that pin access treats each cell apart
 # from its neighbours, which cuts its time from 120 s to 34 s
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
