@@ -590,6 +590,29 @@ Every row of the model is printed by the link model at the end of the model benc
 
 **Attempts not adopted.** Via-in-pin on Metal1 alone (`-via_in_pin_bottom_layer Metal1 -via_in_pin_top_layer Metal1`) stopped pin access with DRT-0073, no access point for pin A of sg13g2_nand4_1. With the platform's own tracks, pin access met more than 3000 distinct pins against 488 and was stopped. Pin access without the power grid's wires took 137 s against 157 s, so the grid is not its cost. Padding leaves 1317, 400 and 421 violations after iterations 0 to 2, at about the same cost an iteration as before (6.5, 4.4 and 3.8 CPU minutes). Earlier, a core at 40 % utilisation and a layer adjustment of 0.5 on Metal2 had not shortened the iterations either.
 
+**Routing capacity and pin edges.** With a layer adjustment of 0.3 on every layer the global router used 45 and 35 % of Metal2 and Metal3 and only 4 and 2 % of Metal4 and Metal5, so the detailed router laid 126 of its 138 mm of wire on Metal2 and Metal3 and started from 1352 violations, most of them on Metal2. The global router now keeps a quarter of Metal2's tracks and 30 % of Metal3's (adjustments of 0.75 and 0.70, with 0.30 on Metal4 and Metal5, in `flow/fastroute.tcl`) and moves the longer wires up. The router's first iteration then ends at about 800 violations in 2.9 CPU minutes against 7.2. The run with that change alone still spent iterations 3 to 11 on one or two markers, as the run with the old settings had spent iterations 4 to 19 on one (about 4.4 CPU minutes). That marker was a Metal3 spacing between VDD and the clk pin on the left edge. On the left and right edges every Metal1 rail runs out to the ring and climbs to TopMetal1 through a via stack, and the clk pin sat beside the Metal3 of one. place_pins now leaves the left and right edges free (`PLACE_PINS_ARGS`), and the router reaches 0 violations in its fourth iteration. The table below gives three runs of the flow bench on the same logic, with two threads and the router's own default seed (`signoff sim signoff/glowtap.toml flow --out build/scratch/NAME`). The core area is unchanged, and the longer wires to the pins on the top and bottom edges add 9 % to the wire length.
+
+| figure | settings of bc2fee5 | Metal2 and Metal3 capacity | and pins on the top and bottom edges (adopted) |
+|---|---|---|---|
+| synthesis to clock tree (CPU s) | 97.2 | 121.7 | 129.4 |
+| global routing with its pin access (CPU s) | 87.2 | 77.1 | 83.1 |
+| detailed routing (CPU s) | 1457.7 | 755.8 | 509.1 |
+| first iteration of the detailed router (CPU s) | 431 | 173 | 170 |
+| violations after iterations 0, 1, 2 and 3 | 1352, 448, 415, 1 | 802, 112, 83, 2 | 775, 111, 83, 0 |
+| iteration that reached 0 violations | 19 | 11 | 3 |
+| fill, GDS merge and reports (CPU s) | 34.0 | 28.8 | 27.1 |
+| timing at three corners and the DRC deck (CPU s) | 209.2 | 200.8 | 190.6 |
+| flow bench, cpu_s | 1885.3 | 1184.2 | 939.3 |
+| wire on Metal2, Metal3, Metal4 and Metal5 (mm) | 63.1, 62.8, 8.6, 3.9 | 38.6, 46.3, 30.6, 18.6 | 39.6, 46.3, 43.5, 21.2 |
+| setup slack, worse of slow and fast (ns) | 0.1588 | 0.2040 | 0.2173 |
+| hold slack, worse of slow and fast (ns) | 0.0723 | 0.0487 | 0.0650 |
+| router violations and DRC deck markers | 0 | 0 | 0 |
+| core area (um²) | 90,446 | 90,446 | 90,446 |
+| standard cells, fill left out | 3917 | 3877 | 3907 |
+| power at typical (mW) | 9.99 | 9.68 | 9.98 |
+
+The flow bench still costs more than the 10 CPU minutes planned for it, and it stands in `signoff/pending` (flow_cost).
+
 ## 18 Retime window against clock skew
 
 The lane bench was run at typical on the long channel with the bench's ck5g sources delayed against ck2g5 by -50 to +50 ps (`make sweep SWEEP=skew`, 7 points, extracted driver). Every point checked 136 bits with 0 errors and an eye of 206.1 to 207.4 mV, so the single-edge capture of R1 holds the data over the whole range. The retime margins move one for one with the skew, setup from 77.2 ps at -50 ps to 177.5 ps at +50 ps and hold from 121.4 ps to 21.3 ps, and their sum stays at 198.6 to 198.7 ps. The project rows of at least 90 ps of setup and 50 ps of hold both hold only from about -37 to +21 ps of skew, read from that straight line. The hold row is missed at +35 and +50 ps and the setup row at -50 ps, where the tap mux margin also falls to 30.0 ps against 40 ps (47.2 to 47.4 ps at every other point). The cause of that fall was not traced. Each row is judged at the bench's own zero skew, where setup is 127.5 ps and hold 71.3 ps, so nothing in sign-off changes. A clock distribution that can hold the ck2g5-to-ck5g skew inside about -37 to +21 ps keeps both rows, and centring the window (a ck5g delay of about -8 ps at typical) would leave 29 ps on each side.
