@@ -10,9 +10,10 @@ bench=tapdac
 source "$root/benches/bench_lib.sh"
 table=$root/channel/taps.txt
 codes=32
-state_ps=40000
-step_ps=20000
+state_ps=400000
+step_ps=100000
 edge_ps=20
+settle_lsb=0.005
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -115,17 +116,19 @@ DECK
 # Deck
 # ----------------------------------------------------------------------------
 
-# One transient steps through the states from a single operating point, so
-# each step starts from the last solution and converges in a few iterations.
-# A DC sweep would read the same static levels, but ngspice's sweep falls
-# back to gmin stepping at every point on this circuit. Each state is held
-# 40 ns, because a tail unit switched on starts cold and settles with the
-# HBT's self-heating, and the level is read at the end of the state. Gear
-# integration damps the thermal nodes within a few steps of up to 20 ns,
-# where the trapezoidal rule rings on them and needs 1 ns steps. KLU costs
-# about a quarter less an iteration than the sparse solver on this circuit.
-# The code edges stay at 20 ps, because edges of 500 ps and longer stopped
-# some samples on a time step too small.
+# One transient steps through the states from a single operating point, and
+# each state ends on its own operating point. Backward Euler (gear of order
+# 1) with trtol at 1000 doubles the step at every point after an edge up to
+# the 100 ns limit, and those last steps, some twenty times the 4.9 ns
+# thermal time constant of an npn13G2, damp every thermal node, so the level
+# at the end of a 400 ns state is the static one. Each state is also read at three
+# quarters of its hold, and a level that moved by more than settle_lsb over
+# that last quarter stops the bench. A DC sweep would read the same levels,
+# but ngspice's sweep falls back to gmin stepping at every point on this
+# circuit. The code edges stay at 20 ps, because a code change taken in
+# longer steps (a 2 ns edge, or a step change with 20 ns steps) stopped
+# sample 1 on a time step too small after the HBT self-heating took a NaN.
+# KLU costs about a quarter less an iteration than the sparse solver.
 # The drop at txp is tap 2p's current times the output resistance and the
 # drop at txn is tap 2p + 1's. DNL and INL are ratios of drops, so that
 # resistance cancels, and the supply current of vccd only scales the LSB
@@ -133,18 +136,21 @@ DECK
 {
     echo "* tap DAC bench"
     echo ".include tapdac_circuit.sp"
-    echo ".options method=gear klu"
+    echo ".options method=gear maxord=1 trtol=1000 klu"
     echo ".control"
-    echo "tran 10p $((states * state_ps))e-12 0 ${step_ps}e-12"
+    echo "tran 10p $((states * state_ps + state_ps / 100))e-12 0 ${step_ps}e-12"
     echo "let droppos = v(vccd) - v(txp)"
     echo "let dropneg = v(vccd) - v(txn)"
     echo "let supply = -i(vvccd)"
     for s in $(seq 0 $((states - 1))); do
         at=$(((s + 1) * state_ps))
+        early=$((s * state_ps + 3 * state_ps / 4))
         echo "meas tran pos$s find droppos at=${at}e-12"
         echo "meas tran neg$s find dropneg at=${at}e-12"
         echo "meas tran sup$s find supply at=${at}e-12"
-        echo "echo TAPDAC $s \$&pos$s \$&neg$s \$&sup$s"
+        echo "meas tran early_pos$s find droppos at=${early}e-12"
+        echo "meas tran early_neg$s find dropneg at=${early}e-12"
+        echo "echo TAPDAC $s \$&pos$s \$&neg$s \$&sup$s \$&early_pos$s \$&early_neg$s"
     done
     echo "rusage totiter"
     echo ".endc"
@@ -168,6 +174,36 @@ cpu=$(awk 'NR == 2 { split($1, usr, /[ms]/); split($2, sys, /[ms]/); printf "%.1
 iterations=$(awk '/Total iterations/ { print $NF }' tapdac.log)
 
 awk '$1 == "TAPDAC" { print $2, $3 > "tapdac_pos.txt"; print $2, $4 > "tapdac_neg.txt"; print $2, $5 > "tapdac_supply.txt" }' tapdac.log
+
+# Settling over the last quarter of each state, in LSB of the pair's own
+# end-point step at that pad
+awk -v states=$states -v codes=$codes -v limit=$settle_lsb '
+    function number(x) { return x ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ }
+    $1 == "TAPDAC" {
+        if (NF != 7 || !number($3) || !number($4) || !number($6) || !number($7)) {
+            print "tapdac: unreadable level line: " $0 > "/dev/stderr"; exit 1
+        }
+        state = $2; pos[state] = $3; neg[state] = $4; early_pos[state] = $6; early_neg[state] = $7; count++
+    }
+    END {
+        if (count != states) { print "tapdac: " count + 0 " levels in tapdac.log, " states " states" > "/dev/stderr"; exit 1 }
+        worst = 0
+        for (s = 0; s < states; s++) {
+            low = int(s / codes) * codes
+            step_pos = (pos[low + codes - 1] - pos[low]) / (codes - 1)
+            step_neg = (neg[low + codes - 1] - neg[low]) / (codes - 1)
+            if (step_pos == 0 || step_neg == 0) { print "tapdac: a pair has no step" > "/dev/stderr"; exit 1 }
+            moved = (pos[s] - early_pos[s]) / step_pos; if (moved < 0) moved = -moved
+            if (moved > worst) { worst = moved; at = s }
+            moved = (neg[s] - early_neg[s]) / step_neg; if (moved < 0) moved = -moved
+            if (moved > worst) { worst = moved; at = s }
+        }
+        printf "largest move over the last quarter of a state: %.5f LSB, state %d\n", worst, at > "tapdac_settle.txt"
+        if (worst > limit) {
+            printf "tapdac: state %d moved %.5f LSB over the last quarter of its hold, more than %s\n", at, worst, limit > "/dev/stderr"
+            exit 1
+        }
+    }' tapdac.log
 "$bin/tapdac" --taps "$table" --codes $codes \
     --positive tapdac_pos.txt --negative tapdac_neg.txt --supply tapdac_supply.txt
 echo "states = $states"
