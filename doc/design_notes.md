@@ -134,6 +134,23 @@ The ten mismatch samples of the rows were run once with this bench (`signoff sim
 
 **Gear steps settle the thermal nodes.** The long steps of the table above failed because the trapezoidal rule rings on each HBT's thermal node when the step is much longer than its 4.9 ns time constant, and the error dies out slowly. Gear integration damps that node within a few steps instead. The bench now uses gear with a 20 ns step limit and KLU, and keeps the 40 ns hold, the 20 ps edges and the read at the end of each state. Longer edges would save time points after each edge but stop the run. An edge of 2 ns stopped on a time step too small at 3.2 us (state 80, sample 1), and edges of 500 ps, which cut the Newton iterations by 8 %, stopped the same way 15 ps into an edge in 5 of the 10 samples (`signoff sim signoff/glowtap.toml tapdac --corner typical --samples 10 -j 1` with edge_ps set to 500), so the edges stay at 20 ps. Against the 1 ns trapezoidal bench (revision e3d99ab, `signoff sim benches/tapdac.toml tapdac --corner typical --samples 2 -j 1`, 56.3 CPU s in sample 1) the levels of samples 1 and 2 agree within 0.016 LSB at every state and the steps within 0.023 LSB. The largest DNL moves from 0.1483 to 0.1448 LSB in sample 1 and from 0.1443 to 0.1339 LSB in sample 2, and every tap stays monotonic. The ten samples (`signoff sim signoff/glowtap.toml tapdac --corner typical --samples 10 -j 2`, revision d7aefb5) meet both rows with a largest DNL of 0.102 to 0.209 LSB (0.031 LSB sigma, worst in sample 5, post1 at code 16), a largest INL of 0.060 to 0.107 LSB, and every tap monotonic. A sample costs 21.2 to 23.9 CPU s in ngspice and the whole command 224.9 CPU s, so the bench runs in signoff/glowtap.toml with the other rows. The old bench cost 56.3 CPU s in sample 1 on the same machine on the same day, against the 140 to 171 CPU s recorded above, so these figures grow by a similar ratio when every core is busy, as in CI.
 
+**Each state ends on its operating point.** The gear bench cost 207 to 225 CPU s a sample in the fresh-clone `.ci/run` of bc2fee5 (35.9 CPU minutes for the ten samples), and about 158 Newton iterations a state in the runs below. Its level was still moving when it was read 40 ns after an edge, by 0.017 LSB between 30 and 40 ns in state 16 at typical. The bench now takes each state with backward Euler (gear of order 1) and trtol at 1000, so the step doubles at every point after the 20 ps edge up to a 100 ns limit, and the last steps of a 400 ns state, about twenty times the 4.9 ns thermal time constant, damp every thermal node. Each state thus ends on its DC solution, reached from the solution of the state before, which is the continuation that ngspice's DC sweep does not make on this circuit. Each state is read at three quarters of its hold and at its end, and the bench stops when a level moved by more than 0.005 LSB between the two. The table below compares the two benches at the typical corner without mismatch (the bench script run by hand with signoff's header of sample 1 less its mismatch sections) and in sample 1 (`signoff sim -j 1 signoff/glowtap.toml tapdac --corner typical`, stopped after sample 1 for the gear bench). The gear bench's run at typical also read each state at 20, 30 and 39.6 ns.
+
+| figure | gear bench, typical | operating-point states, typical | gear bench, sample 1 | operating-point states, sample 1 |
+|---|---|---|---|---|
+| largest DNL (LSB), tap and code | 0.0131, pre, 16 | 0.0100, pre, 16 | 0.0918, post2, 16 | 0.0884, post2, 16 |
+| largest INL (LSB) | 0.0092 | 0.0091 | 0.0877 | 0.0893 |
+| every tap monotonic | 1 | 1 | 1 | 1 |
+| LSB of the pre, main and post1 taps (uA) | 196.683, 651.291, 393.380 | 196.685, 651.293, 393.378 | 194.229, 661.283, 387.508 | 194.229, 661.284, 387.506 |
+| output resistance (ohm) | 26.143 | 26.143 | 26.147 | 26.147 |
+| largest move of a level over the last quarter of a state (LSB) | 0.0174 | 0.0002 | not read | 0.0002 |
+| Newton iterations | 15226 | 10073 | 15197 | 10011 |
+| CPU s | 229.0 | 144.9 | 198.7 | 140.7 |
+
+The largest DNL and INL move by at most 0.0034 LSB, each step's DNL by at most 0.0045 and 0.0049 LSB and the INL at each code by at most 0.0047 and 0.0051 LSB (typical and sample 1), inside the 0.016 LSB by which the gear bench and the trapezoidal bench before it differed, and the LSBs by at most 0.002 uA. Operating points of states 16, 31 and 80 at typical and of states 16 and 80 in sample 1, each solved afresh by ngspice's op (dynamic gmin stepping, 907 to 1159 Newton iterations) with the code sources held at the state's code, agree with the new bench's levels at both pads to the 0.1 uV to which the levels are printed, under 0.0001 LSB. The gear bench read state 16 at typical 0.0048 LSB under its operating point at txn. The ten samples of the rows (`signoff sim -j 1 signoff/glowtap.toml tapdac --corner typical`, revision adc88b5) meet both rows with a largest DNL of 0.0860 to 0.1906 LSB (worst in sample 9) and every tap monotonic, against 0.0895 to 0.1899 LSB in the fresh-clone `.ci/run` of bc2fee5. A sample took 9673 to 10041 Newton iterations and 106.2 to 137.9 CPU s, and the command 1197.6 CPU s (20.0 CPU minutes), against 207 to 225 CPU s a sample in that run. No level moved by more than 0.00023 LSB over the last quarter of its state.
+
+The cost is now set by the steps after each edge, some 23 time points a state (186 in the first eight states of sample 1), most of them while the step grows from a few ps back to the limit. Two ways to cut them stopped in sample 1 and are not adopted. Code bits from behavioural sources without breakpoints took each state in about five steps and cost 50.2 CPU s (3316 Newton iterations) at typical with the same figures as the table's, but in sample 1 their operating point failed when the state was a node of its own, and with the state taken from the time in each source the transient stopped on a time step too small at the first code change with 250 ns steps and at code 16 with 20 ns steps, each time after the HBT self-heating took a NaN. A 2 ns edge with the steps of the present bench stopped the same way in sample 1, 0.6 ns into the edge of state 8. The last two stops, like the gear bench's 2 ns edge above, came near 3.2 us of simulated time at different states, which was not traced.
+
 **Driver pairs past peak density at the VCE floor (open).** The pair sizes were chosen against the fT table at VCE = 1 V, where the peak-fT current is 2.28 mA per Nx. Read at the design floor of 0.4 V, the peak falls to 1.36 to 1.41 mA per Nx, so the pairs at 1.55, 1.72 and 2.06 mA per Nx run past it there (259 to 331 GHz, against 386 to 411 GHz at 0.8 V). An on pair comes near that floor only with most of the 24 mA on one side at the slow corner. The short-channel eye is met at every corner with these sizes (driver bench, `signoff sim signoff/glowtap.toml driver` at each locked corner), and the sizes are kept until the Nx rule of the architecture is applied to the driver as a whole.
 
 ## 4 Duty corrector
