@@ -31,7 +31,7 @@ export MAKE_TRACKS      = $(GLOWTAP_ROOT)/flow/make_tracks.tcl
 
 # Pins on the top and bottom edges only. On the left and right edges every
 # Metal1 rail runs out to the ring through a via stack, and a Metal3 pin
-# beside one held the detailed router at one spacing marker for a dozen
+# beside one held the detailed router on one spacing marker for 9 to 16
 # iterations.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
