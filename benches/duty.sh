@@ -95,9 +95,12 @@ DECK
 
 # The operating point goes straight to gmin stepping (noopiter): the direct
 # Newton attempt ended in NaN on the bias nodes in one mismatch sample.
+# Every junction carries a gmin of 100 pS. With the default 1 pS the first
+# settling pass of some draws found no operating point, after the HBT
+# thermal limiter took a NaN, and 0.1 nA a volt moves no printed figure.
 cat > supplies.sp <<'DECK'
 * supplies, bias reference and static logic levels
-.options noopiter
+.options noopiter gmin=1e-10
 vvcc  vcc  0  {vcc}
 vvdd  vdd  0  {vdd}
 vhi   hi   0  {vdd}

@@ -22,10 +22,13 @@ write_spiceinit
 # The main tap carries runs of 8 ones and 8 zeros at 10 Gb/s from t = 0.2 ns,
 # so txp is high over [0.2 + 1.6k, 1.0 + 1.6k] ns. The first run is left to
 # settle, and the swing is the mean of the last bit of the five runs after it.
+# Every junction carries a gmin of 100 pS. With the default 1 pS the main
+# deck found no operating point at ff MOS, wcs, 2.625 V and 110 C, after the
+# HBT thermal limiter took a NaN, and 0.1 nA a volt moves no printed figure.
 cat > launch_circuit.sp <<DECK
 * launch bench circuit
 .include $header
-.option klu
+.option klu gmin=1e-10
 .include $netlist
 
 * supplies and bias
@@ -107,7 +110,7 @@ PY
 {
     echo "* launch bench, long preset with toggling taps"
     echo ".include $header"
-    echo ".option klu"
+    echo ".option klu gmin=1e-10"
     echo ".include $netlist"
     cat <<DECK
 

@@ -75,8 +75,13 @@ DECK
     echo "cfn   txn 0  200f"
 } > driver_path.sp
 
+# Every junction carries a gmin of 100 pS. With the default 1 pS the
+# operating point of some draws failed every way that ngspice tries, after
+# the HBT thermal limiter took a NaN in the first Newton steps. At 0.1 nA a
+# volt it moves no printed figure.
 cat > supplies.sp <<'DECK'
 * supplies, bias reference and static logic levels
+.option gmin=1e-10
 vvcc  vcc  0  {vcc}
 vvdd  vdd  0  {vdd}
 vhi   hi   0  {vdd}
