@@ -175,7 +175,8 @@ netlist, root, part = sys.argv[1:4]
 circuit = f'{part}_circuit.sp'
 stages = {'cml_latch': ('qp', 'qn'), 'cml_mux2': ('yp', 'yn'), 'cml_clkbuf': ('outp', 'outn'),
           'cml_clkrx': ('outp', 'outn'),
-          'cml_clkdrv': ('outp', 'outn'), 'lvl_cmos2cml': ('yp', 'yn'), 'dcc': ('outp', 'outn'),
+          'cml_clkdrv': ('outp', 'outn'), 'cml_clkdrv_clamp': ('outp', 'outn'),
+          'lvl_cmos2cml': ('yp', 'yn'), 'dcc': ('outp', 'outn'),
           'predriver': ('outp', 'outn')}
 lv = ('sg13_lv_nmos', 'sg13_lv_pmos')
 
@@ -283,7 +284,8 @@ design = {'cml_latch': 0.25, 'cml_mux2': 0.25, 'cml_clkbuf': 0.25, 'cml_clkdrv':
           'lvl_cmos2cml': 0.25, 'dcc': 0.25, 'predriver': 0.30}
 names = {'cml_latch': 'latch', 'cml_mux2': 'mux', 'cml_clkbuf': 'clkbuf', 'cml_clkdrv': 'clkdrv',
          'lvl_cmos2cml': 'lvl', 'dcc': 'dcc', 'predriver': 'predriver'}
-cml = ('cml_latch', 'cml_mux2', 'cml_clkbuf', 'cml_clkrx', 'cml_clkdrv', 'lvl_cmos2cml', 'dcc')
+cml = ('cml_latch', 'cml_mux2', 'cml_clkbuf', 'cml_clkrx', 'cml_clkdrv', 'cml_clkdrv_clamp', 'lvl_cmos2cml', 'dcc')
+variants = {'cml_clkrx': 'cml_clkbuf', 'cml_clkdrv_clamp': 'cml_clkdrv'}
 
 def load(raw):
     with open(raw, 'rb') as f:
@@ -353,8 +355,9 @@ for part in ('path', 'drive'):
         if path.startswith(skipped) or (kind == 'out' and part == 'path' and words[1] == 'predriver'):
             continue
         if kind == 'out':
-            # the receiver is a clock buffer without its delay capacitors
-            model = 'cml_clkbuf' if words[1] == 'cml_clkrx' else words[1]
+            # the receiver is a clock buffer without its delay capacitors, and
+            # the clamped net driver a net driver
+            model = variants.get(words[1], words[1])
             p, n = words[3], words[4]
             vp = np.interp(grid, time[swing_part], wave(p, swing_part))
             vn = np.interp(grid, time[swing_part], wave(n, swing_part))

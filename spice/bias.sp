@@ -48,15 +48,19 @@ xmd  nbias nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=100
 * chargers pull nbias and iref up from vdd. They let go when the unit
 * current on nbias reaches some 70 % of the copy diode's, which tracks the
 * corner, and the output diode closes the rest. xmpu holds ns up before
-* the loop has set e.
+* the loop has set e. The chargers' gate-drain capacitance kicks nsb past
+* vdd as the tails start to switch, so a thick-oxide cascode takes that
+* kick off the thin-oxide xmin.
 xt1  ns nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m=2
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ two units against xl4
 xl4  ns e vdd vdd  sg13_lv_pmos w=14u l=0.5u
 +    ad=4.76p as=4.76p pd=28.68u ps=28.68u        $ 1.4 units of xpq's density, 140 uA
 xmpu ns gnd vdd vdd  sg13_lv_pmos w=0.5u l=0.5u
 +    ad=0.17p as=0.17p pd=1.68u ps=1.68u          $ about 25 uA (lv_gmid.txt)
-xmin nsb ns gnd gnd  sg13_lv_nmos w=8u l=0.13u
+xmin nsc ns gnd gnd  sg13_lv_nmos w=8u l=0.13u
 +    ad=2.72p as=2.72p pd=16.68u ps=16.68u        $ 3.4 mA, holds the charger gates low against their drag by the vdd ramp
+xmcn nsb vdd nsc gnd  sg13_hv_nmos w=24u l=0.45u
++    ad=8.16p as=8.16p pd=48.68u ps=48.68u        $ thick oxide, xmin's drain a threshold under vdd; nbias settles by 3.6 ns at fast (bias block bench)
 xmip nsb ns vdd vdd  sg13_lv_pmos w=12u l=0.13u
 +    ad=4.08p as=4.08p pd=24.68u ps=24.68u        $ 2 mA, turns the chargers off within 0.15 ns
 xpch nbias nsb vdd vdd  sg13_lv_pmos w=20u l=0.13u m=8

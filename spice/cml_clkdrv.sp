@@ -38,7 +38,8 @@ xrlp top outp gnd  rppd w={wload} l={lload}       $ swing / tail, 5 % down to ce
 xrln top outn gnd  rppd w={wload} l={lload}
 
 * pair and tail
-xq1  outn fp ep gnd  npn13G2 Nx={nx}              $ at most 1.75 mA an emitter at fast, under the 2.04 mA peak at its 0.8 V VCE floor (npn13g2_peak.txt)
+xq1  outn fp ep gnd  npn13G2 Nx={nx}              $ 1.5 to 1.6 mA an emitter; VCE 0.61 V or more at slow, under the 1.70 mA peak there,
+*                                                   and 0.50 V on the 2.5 GHz net at ffmos_wcs_high_hot, where 1.63 mA passes its 1.54 mA (npn13g2_peak.txt)
 xq2  outp fn ep gnd  npn13G2 Nx={nx}
 xmt  ep nbias gnd gnd  sg13_lv_nmos w=10u l=0.5u m={units}
 +    ad=3.4p as=3.4p pd=20.68u ps=20.68u          $ mirror units, 115 uA each near 0.7 V VDS (lv_mirror.txt, typical)

@@ -14,7 +14,7 @@
 * 1.25 GHz net driver, straight from the bench clock. Its net shifts 0.75 V,
 * because the first latches on it take data from the level converters,
 * whose high level sits 0.1 V below vcc.
-xrx1 ck1g25p ck1g25n c1p c1n vcc gnd nbias cml_clkdrv itail=4m nx=3 ifollow=0.5m shift=0.75
+xrx1 ck1g25p ck1g25n c1p c1n vcc gnd nbias cml_clkdrv_clamp itail=4m nx=4 ifollow=0.5m shift=0.75
 
 * 2.5 GHz receiver, delay and net driver
 xrx2 ck2g5p  ck2g5n  h1p h1n vcc gnd nbias cml_clkbuf itail=1m swing=0.25 nx=1 cside=7u
