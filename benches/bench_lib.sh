@@ -44,19 +44,38 @@ write_spiceinit()
     } > .spiceinit
 }
 
-# ngspice run of NAME.sp with its CPU time added to cpu_total; any error
-# that ngspice reports ends the bench
+# ngspice run of NAME.sp with its CPU time added to cpu_total; false when
+# ngspice fails or reports an error
+run_deck()
+{
+    local name=$1 status=0
+    /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2> "$name.err" || status=1
+    cpu_total=$(awk -v a="$cpu_total" 'NF == 2 { printf "%.2f", a + $1 + $2 }' "$name.time")
+    [ -n "$cpu_total" ] || { echo "$bench: no CPU time for $name" >&2; exit 1; }
+    [ "$status" = 0 ] && ! grep -q -i -E '^error|fatal|aborted|timestep too small' "$name.log" "$name.err"
+}
+
+# ngspice run of NAME.sp; any error that ngspice reports ends the bench. A
+# bench that sets floor_deck to its supplies deck gets one more run of a
+# deck that fails, with that deck's gmin floor taken from floor_deck's
+# _floor twin, because a draw can still miss its operating point at the
+# bench's own floor.
 cpu_total=0
 simulate()
 {
-    local name=$1
-    /usr/bin/time -f "%U %S" -o "$name.time" ngspice -b "$name.sp" > "$name.log" 2> "$name.err" ||
-        { echo "$bench: ngspice failed on $name, see $SIGNOFF_DIR/$name.err" >&2; exit 1; }
-    if grep -q -i -E '^error|fatal|aborted|timestep too small' "$name.log" "$name.err"; then
-        echo "$bench: ngspice reported an error on $name, see $SIGNOFF_DIR/$name.log" >&2
-        exit 1
+    local name=$1 floored
+    run_deck "$name" && return 0
+    if [ -n "${floor_deck:-}" ] && grep -q -x "\.include $floor_deck" "$name.sp"; then
+        floored=${floor_deck%.sp}_floor.sp
+        need_files "$floored"
+        echo "$bench: $name found no operating point, run again with $floored" >&2
+        mv "$name.log" "$name.first.log"
+        mv "$name.err" "$name.first.err"
+        sed -i "s/^\.include $floor_deck\$/.include $floored/" "$name.sp"
+        run_deck "$name" && return 0
     fi
-    cpu_total=$(awk -v a="$cpu_total" '{ printf "%.2f", a + $1 + $2 }' "$name.time")
+    echo "$bench: ngspice failed or reported an error on $name, see $SIGNOFF_DIR/$name.log and $name.err" >&2
+    exit 1
 }
 
 # Value of "NAME = number" in a file; a missing or non-numeric value fails

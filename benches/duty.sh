@@ -97,7 +97,8 @@ DECK
 # Newton attempt ended in NaN on the bias nodes in one mismatch sample.
 # Every junction carries a gmin of 100 pS. With the default 1 pS the first
 # settling pass of some draws found no operating point, after the HBT
-# thermal limiter took a NaN, and 0.1 nA a volt moves no printed figure.
+# thermal limiter took a NaN, and 0.1 nA a volt moves no printed figure. A
+# deck that still fails runs once more at 1 nS (simulate).
 cat > supplies.sp <<'DECK'
 * supplies, bias reference and static logic levels
 .options noopiter gmin=1e-10
@@ -108,6 +109,8 @@ vlo   lo   0  0
 vcklo cklo 0  0
 iiref 0 iref  100u
 DECK
+sed 's/^\.options noopiter gmin=1e-10$/.options noopiter gmin=1e-9/' supplies.sp > supplies_floor.sp
+floor_deck=supplies.sp
 
 # ck5g through 50 ohm with 20 ps edges; the high time at the crossing is the
 # bench duty of the 200 ps period. ck1g25 and ck2g5 are held still.

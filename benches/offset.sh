@@ -78,7 +78,8 @@ DECK
 # Every junction carries a gmin of 100 pS. With the default 1 pS the
 # operating point of some draws failed every way that ngspice tries, after
 # the HBT thermal limiter took a NaN in the first Newton steps. At 0.1 nA a
-# volt it moves no printed figure.
+# volt it moves no printed figure. A deck that still fails runs once more
+# at 1 nS (simulate).
 cat > supplies.sp <<'DECK'
 * supplies, bias reference and static logic levels
 .option gmin=1e-10
@@ -88,6 +89,8 @@ vhi   hi   0  {vdd}
 vcklo cklo 0  0
 iiref 0 iref  100u
 DECK
+sed 's/^\.option gmin=1e-10$/.option gmin=1e-9/' supplies.sp > supplies_floor.sp
+floor_deck=supplies.sp
 
 # Offset code and chop, static logic levels
 cat > code_sources.sp <<'DECK'
