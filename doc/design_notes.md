@@ -753,13 +753,38 @@ The high level below vcc, read from the same drive decks as the 99th percentile 
 
 **Launch bench with toggling taps.** The design review recorded 1.4058 V on the tail HBT of an off tap whose inputs still toggle at ssmos_bcs_high_hot with the earlier predriver (xpost2_xt0_xq), where the launch bench's static all-off point gave 1.3652 V and its row passed. The launch bench now adds the long preset with every tap's inputs toggling (bits 24 to 47 of PRBS7, each tap delayed by its own UI), and hbt_vce_max_v is the largest VCE over its three points.
 
-## 23 Bias start-up cascode and the 1.25 GHz net driver, not adopted
+## 23 Bias start-up cascode and the 1.25 GHz net driver
 
-**Start-up cascode.** The NMOS of the bias start-up inverter (xmin) sees 1.2609 V from drain to source at fast (Section 26.2). A thick-oxide cascode between xmin and the chargers' gate line (sg13_hv_nmos, 24 um, l = 0.45 um, gate on vdd) holds xmin's drain a threshold under vdd while xmin and xmip keep their thin oxide and speed. With it the headroom bench gave 1.2600 V at fast and at most 1.26 V at the four headroom crossings, and nbias entered its 1 % band after 3.36, 3.41, 3.59 and 3.73 ns at typical, slow, fast and cold against 2.53 to 3.20 ns before (`make block NAME=bias`), well before the lane opens its window at 8.6 ns. The lane at slow gave 0 errors, 218.47 mV of eye and 9.56 % of model agreement (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow`).
+**Start-up cascode.** The NMOS of the bias start-up inverter (xmin) saw 1.2609 V from drain to source at fast (attempts below). A thick-oxide cascode between xmin and the chargers' gate line (sg13_hv_nmos, 24 um, l = 0.45 um, gate on vdd) holds xmin's drain a threshold under vdd while xmin and xmip keep their thin oxide and speed. In the first trial the headroom bench gave 1.2600 V with it at fast and at most 1.26 V at the four headroom crossings, and nbias entered its 1 % band after 3.36, 3.41, 3.59 and 3.73 ns at typical, slow, fast and cold against 2.53 to 3.20 ns before (`make block NAME=bias`), well before the lane opens its window at 8.6 ns. The lane at slow gave 0 errors, 218.47 mV of eye and 9.56 % of model agreement (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow`).
 
 **1.25 GHz net driver.** Its pair (xclk.xrx1) fell to 0.3327 V of VCE at ffmos_wcs_high_hot. Nx = 4 alone took it to 0.2887 V, because VBE falls with the current density, and a smaller shift can give it at most 0.05 V before the first tree latches' clock pairs fall under 0.4 V at ssmos_bcs_low_cold. Nx = 4 with a diode (npn13G2, Nx = 2) across the net's shift resistor, which holds the shift near 0.77 V when hot, kept the pair at 0.4403 V there. crossed_cml_vce_min then moved to the hold pairs of the first tree latches at 0.3720 V.
 
-**Why neither is adopted.** Each change moves the order of the mismatch draws of the duty bench, and with either one a sample of that bench finds no operating point in its first settling pass (transient op, timestep too small at the duty replica's xqa1): sample 4 with the cascode and both net driver changes, and sample 3 with the net driver changes alone (`signoff sim -j 4 signoff/glowtap.toml duty --corner typical --samples 4 --at duty=45`). 1 Tohm on every node, the direct Newton step back in place of noopiter, and KLU did not help sample 4. The duty rows are locked rows that the present netlist meets, so the netlist keeps the lv start-up inverter and the Nx = 3 net driver until the duty bench starts every sample. lv_voltage_max, crossed_lv_max and crossed_cml_vce_min stay in `signoff/pending`.
+**Adoption.** Each change moves the order of the mismatch draws of the duty bench, and in the first trial a sample of that bench then found no operating point in its first settling pass (transient op, timestep too small at the duty replica's xqa1): sample 4 with the cascode and both net driver changes, and sample 3 with the net driver changes alone (`signoff sim -j 4 signoff/glowtap.toml duty --corner typical --samples 4 --at duty=45`). 1 Tohm on every node, the direct Newton step back in place of noopiter, and KLU did not help sample 4. The decks now start every draw with a gmin floor across every junction (Section 26), and both changes are adopted. The cascode is xmcn in `spice/bias.sp`. The 1.25 GHz net driver is `cml_clkdrv_clamp`, the net driver with the diode across its shift resistor, at Nx = 4, and the headroom bench reads it as a net driver. The 2.5 GHz net driver keeps Nx = 2. The trial's netlist, which also had Nx = 3 on the 2.5 GHz net, was not kept. On the adopted netlist the duty bench at 45 % started samples 1 to 4 before the gmin floor was added as well, so the floor was not tried on the trial's failing sample.
+
+The table below gives the runs of the adopted netlist (revision a7ff065), schematic blocks with the extracted driver.
+
+| run | figures |
+|---|---|
+| `signoff sim -j 1 signoff/glowtap.toml headroom --corner fast` | largest lv voltage 1.2600 V (a gate at vdd), xmin 0.696 V from drain to source, smallest CML VCE 0.4891 V, 1.25 GHz net pair 0.5629 V |
+| `signoff sim -j 1 signoff/glowtap.toml headroom --corner slow` | largest lv voltage 1.14 V, smallest CML VCE 0.4100 V, 1.25 GHz net pair 0.4713 V |
+| `signoff sim -j 1 signoff/crossed.toml headroom --corner c` at the four headroom crossings | largest lv voltage 1.1435 to 1.2600 V, 1.25 GHz net pair 0.6609, 0.5335, 0.4517 and 0.4403 V at ssmos_bcs_low_cold, ffmos_wcs_high_cold, ssmos_bcs_high_hot and ffmos_wcs_high_hot, smallest CML VCE 0.3720 V at ffmos_wcs_high_hot (xtree.xr1_3.xlb2.xq3, a latch of a 1.25 GHz retimed mux) |
+| `make block NAME=bias CORNER=fast` and `CORNER=slow` | nbias in its 1 % band after 3.59 and 3.40 ns, the unit current after 5.11 and 4.02 ns, unit current within +3.07 and -3.59 % |
+| `signoff sim -j 1 signoff/crossed.toml launch --corner ffmos_wcs_high_hot` | 1259.2 mVppd, largest HBT VCE 1.3698 V |
+| `signoff sim -j 2 signoff/glowtap.toml duty --corner typical` | 12 runs (6 samples at 45 and 55 % duty), trimmed UI difference 0.041 to 1.617 ps, untrimmed 11.905 to 35.381 ps, 133.1 to 180.2 CPU s a run, 31.8 CPU minutes |
+| `signoff sim -j 2 signoff/glowtap.toml offset --corner typical` | 8 of 8 samples, trimmed offset 0.001 to 0.824 mV, untrimmed 0.116 to 9.129 mV, sample 8's trimmed pattern run found at 1 nS, 144.3 to 204.9 CPU s a run, 22.4 CPU minutes (revision 709d726) |
+| `signoff sim -j 1 signoff/glowtap.toml lane --corner slow` | 136 bits, 0 errors, eye 203.49 mV and 0.8333 UI, model 241.33 mV, agreement 18.60 %, mux margin 40.11 ps, 50.08 pJ/bit, 26021 Newton iterations, 955.5 CPU s and 298.8 more for the block runs and model |
+
+Against the lv start-up inverter, nbias now settles 0.6 ns later at fast and 0.9 ns later at slow, and the unit current 0.7 ns later at fast and 2.4 ns sooner at slow, all well before the lane opens its window at 8.6 ns. The smallest CML VCE at ffmos_wcs_high_hot rose from 0.3327 to 0.3720 V and now lies in the 1.25 GHz retimed muxes under the clamped net, so crossed_cml_vce_min stays in `signoff/pending`.
+
+**Attempts on lv_voltage_max.** The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow. Attempt 4 is adopted.
+
+| attempt | change | largest lv voltage at fast (V) | nbias in its 1 % band, fast and slow (ns) |
+|---|---|---|---|
+| 0 | lv start-up inverter on vdd | 1.2609 | 3.00, 2.53 |
+| 1 | 0.22 pF cap_cmim from nsb to ground | 1.2606 | not changed |
+| 2 | thick-oxide xmin and xmip (24 um and 36 um, l = 0.45 um) | under 1.26, the inverter no longer lv | 5.44, 7.27 |
+| 3 | local rail 5 % under vdd for xmip (3 kohm over 57 kohm, 0.6 pF) | not recorded | 5.55, 6.57 |
+| 4 (adopted) | thick-oxide cascode under xmin, gate on vdd | 1.2600 | 3.59, 3.40 |
 
 ## 24 Sense path and trims in the lane
 
@@ -794,23 +819,51 @@ The high level below vcc, read from the same drive decks as the 99th percentile 
 | lane CPU s, CPU s per launched bit | 1215.6, 7.60 | 3.30 a bit | 1462.7, 9.14 | 4.10 a bit |
 | model and block runs inside the lane (CPU s) | 410.3 | | 347.4 | |
 
-Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 26.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
+Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 27.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
 
 ## 25 Misses of the first whole run after the driver and lane repairs
 
-The fresh-clone `.ci/run` of revision bc2fee5 was the first whole run with the sized predrivers (Section 22), the redrawn driver with the references' paths sized (Section 21) and the sense path in the lane at 45 % duty (Section 24) together. Every row that the earlier runs met held again but three, each of which stands in `signoff/pending` with its figure. The causes below were not traced by a run that changes one thing at a time, and no fix is built.
+The fresh-clone `.ci/run` of revision bc2fee5 was the first whole run with the sized predrivers (Section 22), the redrawn driver with the references' paths sized (Section 21) and the sense path in the lane at 45 % duty (Section 24) together. Every row that the earlier runs met held again but three, each of which stands in `signoff/pending` with its figure. The causes below were not traced by a run that changes one thing at a time. The deck starts of Section 26 mend the last two.
 
 **Model agreement at cold.** The lane at cold gave 177.7 mV of eye against the model's 216.6 mV, 21.85 % against the 20 % row, where the run of f75be4f gave 199.2 mV and 9.8 %. The other corners lost 0.2 to 14 mV (typical 206.5, slow 203.9, fast 193.5 mV). The same lane at cold with ck5g at 50 % duty (`LANE_DUTY=50 signoff sim -j 1 signoff/glowtap.toml lane --corner cold`, revision b37beb6, duty code 63) gave 184.3 mV of eye against the model's 216.3 mV, 17.39 %, with 0 bit errors in 136 bits and 43.99 ps of mux margin. The 45 % duty therefore takes 6.5 mV of the 21.5 mV loss at cold, and the other 15 mV comes with the predrivers, the sense loads or the drawing, which no run has split yet.
 
-**Offset bench sample 1.** The static deck of sample 1 found no DC solution, so the offset rows have seven figures of eight. The draw of each sample follows the device order of the deck, which the sized predrivers and the redrawn driver both changed, in the same way that the start-up cascode and the clock net changes of Section 23 lost a sample of the duty bench.
+**Offset bench sample 1.** The static deck of sample 1 found no DC solution, so the offset rows had seven figures of eight. The draw of each sample follows the device order of the deck, which the sized predrivers and the redrawn driver both changed. With the deck start of Section 26 the same sample gives 0.146 mV trimmed and 0.686 mV untrimmed on that netlist.
 
-**Launch deck at ffmos_wcs_high_hot.** The launch bench's main deck found no operating point at that crossing (dynamic and true gmin stepping failed), so the three crossed launch rows have no figure there. On the drawing before the references' own paths were sized the same crossing gave 1264.2 mVppd and 1.3889 V.
+**Launch deck at ffmos_wcs_high_hot.** The launch bench's main deck found no operating point at that crossing (dynamic and true gmin stepping failed), so the three crossed launch rows had no figure there. On the drawing before the references' own paths were sized the same crossing gave 1264.2 mVppd and 1.3889 V. With the deck start of Section 26 it gives 1259.2 mVppd and 1.3698 V on the adopted netlist (`signoff sim -j 1 signoff/crossed.toml launch --corner ffmos_wcs_high_hot`).
 
-## 26 Rows left unmet
+## 26 Operating points of the trim and launch decks
+
+**Cause.** Sample 1 of the offset bench on the netlist of bc2fee5 found no operating point in its static deck, the launch bench's main deck found none at ffmos_wcs_high_hot, and in the first trial of Section 23 the first settling pass of a duty bench sample found none. In the offset deck the first Newton steps from ngspice's starting guess put a NaN into the HBT thermal limiter, and dynamic and true gmin stepping, source stepping and the transient operating point then failed at the preamplifier's xpre.xqp1. The launch deck failed the same ways with NaN on the bias nodes, and the duty deck's transient operating point stopped on a time step too small at the duty replica's xqa1. In the offset and launch decks the direct Newton step already stops on a singular matrix inside an extracted rppd, so every operating point there is found by gmin stepping, which took 1030 Newton iterations for one point of the static deck of offset sample 2. Which draw fails follows the device order of each deck, so a change anywhere in the netlist can move the failure to another sample or crossing.
+
+**Starts tried.** The table below gives the starts tried on the static deck of offset sample 1, whose six operating points are codes 0, 32 and 63 with the tap data at 1 and at 0. Each was run by hand on that sample's deck, header and netlist.
+
+| start | operating points found | CPU s |
+|---|---|---|
+| as in the bench (1 Tohm on every node, gmin 1 pS) | 4 of 6 | 97.1 |
+| 1 Gohm on every node | 4 of 6 | 116.8 |
+| transient from zero with every source ramped in 0.5 ns (ngspice optran), KLU | none, NaN at xpre.xqp1 at the start | 5.0 |
+| the same with the sparse solver | none | 648.7 |
+| .nodeset of every node from the operating point of the draw-free circuit | 6 of 6, each after gmin stepping | 12.5 and 710.6 |
+| gmin of 100 pS across every junction | 6 of 6 | 84.1 |
+
+**Fix.** Every deck of the duty, offset and launch benches sets gmin to 1e-10, 100 pS across every junction in place of 1 pS, and nothing else in the decks changes. On the adopted netlist the trimmed pattern run of offset sample 8 still found no operating point at 100 pS (transient operating point, time step too small at xpre.xqp1) and found it at 1 nS in 44.9 CPU s, so a duty or offset deck that fails runs once more with its floor at 1 nS, and the bench fails if that run fails too. ngspice solves each operating point afresh, so the floor cannot be dropped after the start and stays on through the measured part. At 0.1 nA a volt against junction currents of microamps it moves no printed figure, as the runs below on cases that started before show.
+
+| case | figure | gmin 1 pS | gmin 100 pS |
+|---|---|---|---|
+| offset sample 2, netlist of bc2fee5 | trimmed and untrimmed offset (mV), code | 0.440, 0.143, 31 | 0.440, 0.143, 31 |
+| offset sample 2, netlist of bc2fee5 | largest change of a static point (uV) | | 1 differential, 10 common |
+| launch at typical, adopted netlist | swing (mVppd), largest HBT VCE (V) | 1054.58, 1.2546 | 1054.57, 1.2546 |
+| duty bench at 45 %, samples 1 to 4, adopted netlist | trimmed UI difference (ps) and every other printed figure | 1.617, 0.299, 1.389, 0.391 | the same to the last printed digit |
+
+The offset rows come from `signoff sim -j 1 signoff/glowtap.toml offset --corner typical --samples 2` on bc2fee5's bench (gmin 1 pS) and the bench of this section run by hand on the same sample's files. The launch rows come from `signoff sim -j 1 signoff/glowtap.toml launch --corner typical` and the same decks rerun with gmin at 1 pS. The duty rows come from `signoff sim -j 2 signoff/glowtap.toml duty --corner typical --samples 4 --at duty=45` before the floor and the bench's whole run at typical after it. With the floor, sample 1 of the netlist of bc2fee5 gives 0.146 mV trimmed and 0.686 mV untrimmed, and the launch bench at ffmos_wcs_high_hot gives 1259.2 mVppd there (main deck run by hand).
+
+**Cost.** The floor adds no run and no simulated time. The static deck of offset sample 2 took 73.4 CPU s against 63.8 and its untrimmed pattern run 52.9 against 50.7, and the whole sample 208.9 against 191.9 CPU s. The launch bench at typical took 89.5 CPU s against 103.9 for the decks rerun at 1 pS. The same four duty runs took 163.4, 136.9, 180.2 and 173.2 CPU s against 187.3, 152.3, 184.5 and 201.2. The two runs of each pair were made at different times of a shared machine (load average about 8), and the benches' logs give no Newton iteration counts, which were not read by another run, so the CPU differences of either sign lie within the load's spread and no saving or cost is claimed for the floor. A deck run again at 1 nS adds its failed attempt, 26.7 CPU s for the trimmed pattern run of offset sample 8.
+
+## 27 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 26.1 mux_margin
+### 27.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -822,20 +875,6 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. With the sense path in the lane and ck5g at 45 % duty (Section 20) the same circuit gives 45.91 ps at typical and 38.04 ps at fast (`signoff sim -j 1 signoff/glowtap.toml lane --corner c`), and the slow and cold corners were not run with it. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 26.2 lv_voltage_max
+### 27.2 Crossed rows
 
-The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The last device over it is the bias start-up inverter's NMOS (xmin, drain to source), whose drain the chargers' gate-drain capacitance kicks about 1 mV past vdd as the tails start to switch (`make headroom CORNER=fast`). The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow.
-
-| attempt | change | largest lv voltage at fast (V) | nbias in its 1 % band, fast and slow (ns) |
-|---|---|---|---|
-| 0 (adopted) | lv start-up inverter on vdd | 1.2609 | 3.00, 2.53 |
-| 1 | 0.22 pF cap_cmim from nsb to ground | 1.2606 | not changed |
-| 2 | thick-oxide xmin and xmip (24 um and 36 um, l = 0.45 um) | under 1.26, the inverter no longer lv | 5.44, 7.27 |
-| 3 | local rail 5 % under vdd for xmip (3 kohm over 57 kohm, 0.6 pF) | not recorded | 5.55, 6.57 |
-| 4 | thick-oxide cascode under xmin, gate on vdd (Section 23) | 1.2600 | 3.59, 3.41 |
-
-The limit is not out of reach. Attempts 2 and 4 meet it. Attempt 2 was set aside because its slower start-up moves the power-up settling that the benches wait on, and attempt 4, which keeps the start-up fast, because one sample of the duty bench then finds no operating point (Section 23). The row stays listed at 1.2609 V until the duty bench starts every sample with the cascode in place.
-
-### 26.3 Crossed rows
-
-The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 26.2.
+The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings were the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V and the start-up inverter at 1.2608 V. The net driver's clamp and the start-up cascode of Section 23 mend the first and the last, which leaves a latch of the 1.25 GHz retimed muxes at 0.3720 V of VCE at ffmos_wcs_high_hot. The level converter cascode has a recorded fix that is not built yet, a level plan with less cascode drop.
