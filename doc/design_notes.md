@@ -857,7 +857,7 @@ The fresh-clone `.ci/run` of revision bc2fee5 was the first whole run with the s
 
 The offset rows come from `signoff sim -j 1 signoff/glowtap.toml offset --corner typical --samples 2` on bc2fee5's bench (gmin 1 pS) and the bench of this section run by hand on the same sample's files. The launch rows come from `signoff sim -j 1 signoff/glowtap.toml launch --corner typical` and the same decks rerun with gmin at 1 pS. The duty rows come from `signoff sim -j 2 signoff/glowtap.toml duty --corner typical --samples 4 --at duty=45` before the floor and the bench's whole run at typical after it. With the floor, sample 1 of the netlist of bc2fee5 gives 0.146 mV trimmed and 0.686 mV untrimmed, and the launch bench at ffmos_wcs_high_hot gives 1259.2 mVppd there (main deck run by hand).
 
-**Cost.** The floor adds no run and no simulated time. The static deck of offset sample 2 took 73.4 CPU s against 63.8 and its untrimmed pattern run 52.9 against 50.7, and the whole sample 208.9 against 191.9 CPU s. The launch bench at typical took 89.5 CPU s against 103.9 for the decks rerun at 1 pS. The same four duty runs took 163.4, 136.9, 180.2 and 173.2 CPU s against 187.3, 152.3, 184.5 and 201.2. The two runs of each pair were made at different times of a shared machine (load average about 8), and the benches' logs give no Newton iteration counts, which were not read by another run, so the CPU differences of either sign lie within the load's spread and no saving or cost is claimed for the floor. A deck run again at 1 nS adds its failed attempt, 26.7 CPU s for the trimmed pattern run of offset sample 8.
+**Cost.** The floor adds no simulated time to a deck that starts. The static deck of offset sample 2 took 73.4 CPU s against 63.8 and its untrimmed pattern run 52.9 against 50.7, and the whole sample 208.9 against 191.9 CPU s. The launch bench at typical took 89.5 CPU s against 103.9 for the decks rerun at 1 pS. The same four duty runs took 163.4, 136.9, 180.2 and 173.2 CPU s against 187.3, 152.3, 184.5 and 201.2. The two runs of each pair were made at different times of a shared machine (load average about 8), and the benches' logs give no Newton iteration counts, which were not read by another run, so the CPU differences of either sign lie within the load's spread and no saving or cost is claimed for the floor. A deck run again at 1 nS adds its failed attempt, 26.7 CPU s for the trimmed pattern run of offset sample 8.
 
 ## 27 Rows left unmet
 
