@@ -6,7 +6,7 @@ set -euo pipefail
 
 root=$(pwd)
 channel=${LANE_CHANNEL:-long}
-bits=${LANE_BITS:-160}
+bits=${LANE_BITS:-192}
 step_ps=${LANE_STEP_PS:-4}
 duty=${LANE_DUTY:-45}
 bin=$root/build/bin
@@ -40,7 +40,7 @@ write_spiceinit
 # the pads and the channel see no step. The clocks start at 2 ns, once nbias
 # has settled, and the pipeline fills while the driver's tail references
 # settle. Bits reach the far end about 5 ns after the first clk312 edge, and
-# the window opens 16 bits later.
+# the window opens 36 bits later.
 ramp_vdd=0.5e-9
 ramp_vcc=1.0e-9
 start=2.0e-9
@@ -170,10 +170,13 @@ dac_line=$(awk '$1 == "dac_line" && $2 == "=" && $3 + 0 == $3 && $3 > 0 { print 
 # Deck
 # ----------------------------------------------------------------------------
 
-# The window skips 16 bits of pipeline fill and channel settling, and ends
-# 8 bits before the last one sent.
+# The window skips 36 bits of pipeline fill and settling, and ends 8 bits
+# before the last one sent. At the cold corner the predrivers' sign switch
+# gates and nbias still settle 9 ns after power-up, and with 16 bits the
+# first 2 ns of the window saw the pads' swing 1 to 8 % low and the far end
+# still carrying the fill. Bring-up gives the chip microseconds.
 first=$(awk -v s="$start" 'BEGIN { printf "%.6g", s + 5.0e-9 }')
-from=$(awk -v f="$first" 'BEGIN { printf "%.6g", f + 1.6e-9 }')
+from=$(awk -v f="$first" 'BEGIN { printf "%.6g", f + 3.6e-9 }')
 to=$(awk -v f="$first" -v b="$bits" 'BEGIN { printf "%.6g", f + (b - 8) * 100e-12 }')
 tstop=$(awk -v t="$to" 'BEGIN { printf "%.6g", t + 0.4e-9 }')
 
