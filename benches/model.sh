@@ -173,6 +173,9 @@ xdac  txp txn c5 clow clow clow clow clow vcc vdd 0 nbias  offset_dac
 xpadp txp vcc 0  tx_pad
 xpadn txn vcc 0  tx_pad
 
+* the offset sense path's filter, which loads the pads by about 1.7 % at 5 GHz
+xoflt txp txn ofp ofn 0  sense_filter
+
 * channel and far-end load
 xch   txp txn rxp rxn 0 channel_$channel
 rfp   rxp vrx 50
