@@ -798,9 +798,33 @@ Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, an
 
 ## 25 Misses of the first whole run after the driver and lane repairs
 
-The fresh-clone `.ci/run` of revision bc2fee5 was the first whole run with the sized predrivers (Section 22), the redrawn driver with the references' paths sized (Section 21) and the sense path in the lane at 45 % duty (Section 24) together. Every row that the earlier runs met held again but three, each of which stands in `signoff/pending` with its figure. The causes below were not traced by a run that changes one thing at a time, and no fix is built.
+The fresh-clone `.ci/run` of revision bc2fee5 was the first whole run with the sized predrivers (Section 22), the redrawn driver with the references' paths sized (Section 21) and the sense path in the lane at 45 % duty (Section 24) together. Every row that the earlier runs met held again but three, each of which stood in `signoff/pending` with its figure. The model agreement at cold was traced by runs that change one thing at a time and is met with the lane bench's later window (below). The causes of the other two were not traced that way, and no fix is built for them.
 
-**Model agreement at cold.** The lane at cold gave 177.7 mV of eye against the model's 216.6 mV, 21.85 % against the 20 % row, where the run of f75be4f gave 199.2 mV and 9.8 %. The other corners lost 0.2 to 14 mV (typical 206.5, slow 203.9, fast 193.5 mV). The same lane at cold with ck5g at 50 % duty (`LANE_DUTY=50 signoff sim -j 1 signoff/glowtap.toml lane --corner cold`, revision b37beb6, duty code 63) gave 184.3 mV of eye against the model's 216.3 mV, 17.39 %, with 0 bit errors in 136 bits and 43.99 ps of mux margin. The 45 % duty therefore takes 6.5 mV of the 21.5 mV loss at cold, and the other 15 mV comes with the predrivers, the sense loads or the drawing, which no run has split yet.
+**Model agreement at cold.** The lane at cold gave 177.7 mV of eye against the model's 216.6 mV, 21.85 % against the 20 % row, where the run of f75be4f gave 199.2 mV and 9.8 %. The other corners lost 0.2 to 14 mV (typical 206.5, slow 203.9, fast 193.5 mV). The loss was split by one change at a time on the lane of revision 3e51ab2 at cold, each run made with `signoff sim -j 1 signoff/glowtap.toml lane --corner cold` on a scratch copy of the tree with the change named, and the 50 % duty run on revision b37beb6. The table below gives each run with 136 bits checked and no bit error in every one. CPU times are those that the bench printed for the transient and for its block runs and model, on a machine shared with other runs.
+
+| run | lane eye (mV) | model eye (mV) | agreement (%) | Newton iterations | CPU s, transient and model |
+|---|---|---|---|---|---|
+| as built | 177.74 | 216.57 | 21.85 | 33240 | 1302.3, 314.2 |
+| ck5g at 50 % duty (`LANE_DUTY=50`, b37beb6, duty code 63) | 184.3 | 216.3 | 17.39 | | |
+| sense path fed through ideal unity-gain buffers, no load on the select net or the pads | 179.93 | 216.57 | 20.36 | 33517 | 1372.2, 318.6 |
+| every predriver at 6 mA and Nx = 2, in the lane and in the model's step deck | 173.53 | 217.20 | 25.17 | 33055 | 1321.4, 352.4 |
+| schematic driver (`--schematic`) | 187.65 | 226.69 | 20.81 | 34316 | 1064.5, 269.5 |
+| typical corner, as built | 206.48 | 231.06 | 11.90 | 28289 | 1156.9, 354.3 |
+
+No single change brings the lane back. The drawing takes about 10 mV from the lane and the model alike, the sized predrivers gain the lane 4.2 mV, and the sense loads take 2.2 mV, nearly all of it at the pads, where the lane's pad pulse peaks 1.7 % lower with the offset filter on them (370.4 against 376.6 mV, least-squares fit of the pads' waveform on the bits after 12 ns).
+
+The loss sits at the start of the window. The far-end eye over blocks of 20 UIs of the window, read from the run's waveform, is 182.5 mV in the first block and 215.9 to 224.1 mV in every later one at cold, against 226.9 mV and 226.2 to 233.8 mV at typical. In the first 10 UIs the lane's ones sit 22 mV under the model's waveform for the same bits and its zeros 12 mV over it. The pads' swing, fitted UI by UI against its own fit after 12 ns, reaches 0.767, 0.922 and 0.987 of its final value at 6.8, 7.8 and 8.8 ns at cold, against 0.977, 0.992 and 0.991 at typical, and the far end, 1.2 ns behind the pads, still carries that shortfall through the channel's long tail. Two scratch decks outside the make targets traced it. The lane deck rerun to 11.6 ns with the bias and predriver nodes saved gave nbias 0.4228 V at 3 ns, 0.4763 V at 7 ns and 0.481 V from 9 ns, and the main tap's predriver swing 0.13 V at 7 ns, 0.26 V at 9 ns and 0.29 V at 11 ns. In a deck of the predrivers, driver, offset DAC and pads with nbias held at 0.4806 V from power-up, the main tap's on sign switch gate reached 0.58, 0.73 and 0.88 V at 7, 9 and 11 ns, and the pre-cursor's 0.66, 0.87 and 0.99 V, against a vddl of 1.0 V. The hv inverter on vddl charges that gate at 60 to 100 mV/ns at ss MOS and 0 C, so the predriver's tail is starved while the window opens. The sign is static and bring-up gives the chip microseconds, so this is a start of the bench and not of the link. The model, whose step deck starts from an operating point, does not see it.
+
+Holding each predriver's sign switch gates at their levels until 7 ns, as the bench holds the duty corrector's DAC line, gave 176.01 mV and 23.04 % (same command, scratch copy), because the pads' swing then still reached only 0.927, 0.957 and 0.977 at 6.8, 7.8 and 8.8 ns behind nbias and the driver's references, and the far end took a 10 to 17 mV shift from the fill in its first 10 UIs. That hold is not adopted. The lane bench now opens its window 36 bits after the first bit reaches the far end, at 10.6 ns in place of 8.6 ns, and sends 192 bits in place of 160, so that it still checks 148 bits. In the run as built the eye over the window from 10.6 ns was 210.4 mV at cold and 218.5 mV at typical by the same block reading. The lane's simulated time grows from 22.6 to 25.8 ns, about 14 %, some 3 CPU minutes a corner and 12 CPU minutes of `make check` at the load of the runs above.
+
+The model's step deck now carries the offset sense path's filter on the pads, as `tx_lane` does, which lowers the model's eye by 1.5 % (216.57 to 213.34 mV at cold, and 241.3 mV in the fresh-clone CI run of bc2fee5 to 237.62 mV at slow) and leaves the offset levels, whose DC points the filter does not load, as they were. With both changes the lane gives the figures below (`signoff sim -j 1 signoff/glowtap.toml lane --corner c` on this revision).
+
+| corner | bits checked, errors | lane eye (mV) | model eye (mV) | agreement (%) | mux margin (ps) | Newton iterations | CPU s, transient and model |
+|---|---|---|---|---|---|---|---|
+| cold | 148, 0 | 200.30 | 213.34 | 6.51 | 43.98 | 38291 | 1390.1, 319.0 |
+| slow | 148, 0 | 222.87 | 237.62 | 6.62 | 41.58 | 29801 | 1083.1, 370.6 |
+
+Every other row of the lane was met in both runs (retime setup and hold 126.47 and 71.44 ps at cold, 128.31 and 68.79 ps at slow, select net even/odd difference 1.774 and 0.766 ps, pad offset 0.235 and 0.32 mV, 49.06 and 50.05 pJ/bit). The typical and fast corners were not run with the new window and model deck. The 45 % duty's share of the loss was measured with the 16-bit window only.
 
 **Offset bench sample 1.** The static deck of sample 1 found no DC solution, so the offset rows have seven figures of eight. The draw of each sample follows the device order of the deck, which the sized predrivers and the redrawn driver both changed, in the same way that the start-up cascode and the clock net changes of Section 23 lost a sample of the duty bench.
 
