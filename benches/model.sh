@@ -29,7 +29,8 @@ awk -v d="$duty" 'BEGIN { exit !(d + 0 == d && d > 30 && d < 70) }' ||
 # model has no detector to close its loops on, so the bench stops here.
 for part in spice/duty_replica.sp spice/sense_filter.sp spice/chopper.sp \
             spice/sense_shift.sp spice/strongarm.sp \
-            benches/blocks/duty_sense_tb.sp benches/blocks/ofs_sense_tb.sp; do
+            spice/chain_detect.sp spice/cml_xor.sp spice/sense_select.sp \
+            benches/blocks/duty_sense_tb.sp benches/blocks/ofs_sense_tb.sp benches/blocks/chain_sense_tb.sp; do
     [ -f "$root/$part" ] || { echo "model: sense part $part is missing, so the detectors have no gain or offset" >&2; exit 1; }
 done
 
@@ -307,6 +308,33 @@ awk 'BEGIN { print "# code  even_minus_odd_ps" } $1 == "DCC" { print $2, $3 }' d
 [ "$(grep -c '^[0-9]' blocks/dcc_curve.txt)" -eq 9 ] || { echo "model: dcc curve incomplete" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
+# 3b Chain delay curve
+# ----------------------------------------------------------------------------
+
+# The tap mux input change after the select edge against the chain delay
+# code, every fourth code and the top one, from the chain delay's block
+# bench: the 5 GHz clock path of the lane with the chain's latches and the
+# tap muxes on its nets. The bench runs at stride 4 here, every code at
+# stride 1 in make block.
+awk -v header="$header" -v netlist="$netlist" '
+    NR == 1 { print; print ".include " header; print ".include " netlist; next }
+    /^\.include +(header|cells)\.spice/ { next }
+    $0 == ".param stride = 1" { print ".param stride = 4"; n++; next }
+    $0 == "let stride = 1"    { print "let stride = 4"; n++; next }
+    $0 == "let count = 32"    { print "let count = 9"; n++; next }
+    $0 == "set tstop = 67n"   { print "set tstop = 21n"; n++; next }
+    { print }
+    END { if (n != 4) exit 1 }' "$root/benches/blocks/chain_delay_tb.sp" > chain_curve.sp \
+    || { echo "model: the chain delay bench no longer has its stride lines" >&2; exit 1; }
+run_deck chain_curve
+
+awk -v number="$number" 'BEGIN { print "# code  change_after_select_edge_ps" }
+    $2 == "=" && $3 ~ number && $1 ~ /^chain_change_code_[0-9]+_ps$/ {
+        code = $1; sub(/^chain_change_code_/, "", code); sub(/_ps$/, "", code); print code, $3 }' \
+    chain_curve.log > blocks/chain_curve.txt
+[ "$(grep -c '^[0-9]' blocks/chain_curve.txt)" -eq 9 ] || { echo "model: chain delay curve incomplete" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
 # 4 Sense paths
 # ----------------------------------------------------------------------------
 
@@ -315,7 +343,7 @@ awk 'BEGIN { print "# code  even_minus_odd_ps" } $1 == "DCC" { print $2, $3 }' d
 # The kit models and cells follow the title line, in place of any include
 # of the files that signoff writes for a deck bench. KLU solves these decks
 # in about three quarters of the sparse solver's time.
-for path in duty ofs; do
+for path in duty ofs chain; do
     awk -v header="$header" -v netlist="$netlist" '
         NR == 1 { print; print ".include " header; print ".include " netlist; print ".options klu noopiter"; next }
         /^\.include +(header|cells)\.spice/ { next }
@@ -327,8 +355,10 @@ done
         name = $1; sub(/^duty_sense_/, "duty_", name); sub(/_(mv_per_ps|ps)$/, "", name); print name, $3 }' duty_sense.log
     awk -v number="$number" '$2 == "=" && $3 ~ number && $1 ~ /^ofs_sense_(gain|threshold)_chop[01]/ {
         name = $1; sub(/^ofs_sense_/, "offset_", name); sub(/_mv$/, "", name); print name, $3 }' ofs_sense.log
+    awk -v number="$number" '$2 == "=" && $3 ~ number && $1 ~ /^chain_sense_(gain|threshold)_chop[01]/ {
+        name = $1; sub(/^chain_sense_/, "chain_", name); sub(/_(mv_per_ps|ps)$/, "", name); print name, $3 }' chain_sense.log
 } > blocks/sense.txt
-[ "$(wc -l < blocks/sense.txt)" -eq 8 ] \
+[ "$(wc -l < blocks/sense.txt)" -eq 12 ] \
     || { echo "model: the sense path benches did not print a gain and a threshold in both swap states" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------

@@ -28,10 +28,10 @@ const char* usage =
     "  --noise-mv V        Gaussian noise at the far-end slicer, mV rms (default 1.0)\n"
     "  --jitter-ps T       Gaussian sampling jitter, ps rms (default 0.5)\n"
     "  --bench-duty-ps T   even minus odd UI of the bench clock before the corrector (default 0)\n"
-    "  --codes FILE        writes dcc_code and ofs_code found by the logic\n"
+    "  --codes FILE        writes dcc_code, ofs_code and chain_code found by the logic\n"
     "  --eye FILE          writes the model's eye height\n"
     "  --bathtub FILE      writes log10 of the error-rate estimate against sampling phase\n"
-    "  --trace FILE        writes every decision of both trim loops during bring-up\n"
+    "  --trace FILE        writes every decision of the three trim loops during bring-up\n"
     "  --post1-code N      commits N as preset 1's post1 magnitude before bring-up (long only)\n"
     "\n"
     "Exit status: 0 ready and measured, 1 error or bring-up failed, 2 usage error.\n";
@@ -52,12 +52,7 @@ constexpr double pipeline_ns          = 3.6;   // d32 to the pads, typical lane 
 constexpr int    bathtub_steps        = 100;   // phases across the UI
 constexpr double bathtub_target_log10 = -12.0;
 
-// Chain delay and its detector, typed in until the chain delay's block runs
-// exist: 1.75 ps a code, the change mid-way at code 16, and a detector gain
-// at the StrongARM input with the preamplifier
-constexpr double chain_step_ps        = 1.75;
 constexpr int    chain_top_code       = 31;
-constexpr double chain_gain_mv_per_ps = 40.0;
 
 }  // namespace
 
@@ -124,14 +119,13 @@ int main(int argc, char** argv)
                                                   pick("duty_gain_chop1"), pick("duty_threshold_chop1"));
         SenseFigures offset_sense = sense_figures(pick("offset_gain_chop0"), pick("offset_threshold_chop0"),
                                                   pick("offset_gain_chop1"), pick("offset_threshold_chop1"));
+        SenseFigures chain_sense  = sense_figures(pick("chain_gain_chop0"), pick("chain_threshold_chop0"),
+                                                  pick("chain_gain_chop1"), pick("chain_threshold_chop1"));
+        TrimCurve    chain_curve  = read_trim_curve(blocks + "/chain_curve.txt", chain_top_code);
 
         double run_current = 0.0;
         for (const TapStepTime& step : plan.steps)
             run_current += taps.at(step.tap).full_scale_ma * step.code / tap_levels;
-
-        const double chain_low_ps = ChainPlant::mid_way_ps - 16 * chain_step_ps;
-        TrimCurve    chain_curve({0, chain_top_code},
-                                 {chain_low_ps, chain_low_ps + chain_top_code * chain_step_ps}, chain_top_code);
 
         Analog analog{
             DutyPlant(dcc_curve, duty_ps),
@@ -139,8 +133,8 @@ int main(int argc, char** argv)
             OffsetPlant(offset_curve, untrimmed_mv),
             SensePath(duty_sense.gain, duty_sense.offset, duty_sense.input_offset, filter_tau_ns,
                       comparator_noise_mv, static_cast<uint64_t>(seed)),
-            SensePath(chain_gain_mv_per_ps, duty_sense.offset, 0.0, filter_tau_ns, comparator_noise_mv,
-                      static_cast<uint64_t>(seed) + 2),
+            SensePath(chain_sense.gain, chain_sense.offset, chain_sense.input_offset, filter_tau_ns,
+                      comparator_noise_mv, static_cast<uint64_t>(seed) + 2),
             SensePath(offset_sense.gain, offset_sense.offset, offset_sense.input_offset, filter_tau_ns,
                       comparator_noise_mv, static_cast<uint64_t>(seed) + 1),
             BiasMonitor(bias_settle_us, false),
@@ -193,6 +187,7 @@ int main(int argc, char** argv)
         std::printf("error_code = %d\n", logic.error_code());
         std::printf("dcc_code = %d\n", logic.dcc_code());
         std::printf("ofs_code = %d\n", logic.ofs_code());
+        std::printf("chain_code = %d\n", logic.chain_code());
         if (!ready) {
             std::fprintf(stderr, "glowtap_model: not ready %.2f us after reset, error code %d\n",
                          bringup, logic.error_code());
@@ -249,12 +244,16 @@ int main(int argc, char** argv)
         std::printf("even_minus_odd_ps = %.3f\n", skew_ps);
         std::printf("pad_offset_untrimmed_mv = %.3f\n", untrimmed_mv);
         std::printf("pad_offset_mv = %.3f\n", offset_mv);
+        std::printf("chain_change_mid_code_ps = %.3f\n", analog.chain.change_ps(chain_curve.mid_code()));
+        std::printf("chain_change_ps = %.3f\n", analog.chain.change_ps(logic.chain_code()));
+        std::printf("chain_step_max_ps = %.3f\n", chain_curve.largest_step());
         std::printf("tap_current_ma = %.3f\n", ffe.current_ma());
         std::printf("latency_ui = %d\n", eye.latency);
 
         if (options.has("codes")) {
             std::ofstream codes(options.text("codes"));
-            codes << "dcc_code " << logic.dcc_code() << "\nofs_code " << logic.ofs_code() << "\n";
+            codes << "dcc_code " << logic.dcc_code() << "\nofs_code " << logic.ofs_code()
+                  << "\nchain_code " << logic.chain_code() << "\n";
             if (!codes)
                 throw measure::MeasureError(options.text("codes") + ": cannot write");
         }
