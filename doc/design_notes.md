@@ -755,7 +755,7 @@ The high level below vcc, read from the same drive decks as the 99th percentile 
 
 ## 23 Bias start-up cascode and the 1.25 GHz net driver, not adopted
 
-**Start-up cascode.** The NMOS of the bias start-up inverter (xmin) sees 1.2609 V from drain to source at fast (Section 26.2). A thick-oxide cascode between xmin and the chargers' gate line (sg13_hv_nmos, 24 um, l = 0.45 um, gate on vdd) holds xmin's drain a threshold under vdd while xmin and xmip keep their thin oxide and speed. With it the headroom bench gave 1.2600 V at fast and at most 1.26 V at the four headroom crossings, and nbias entered its 1 % band after 3.36, 3.41, 3.59 and 3.73 ns at typical, slow, fast and cold against 2.53 to 3.20 ns before (`make block NAME=bias`), well before the lane opens its window at 8.6 ns. The lane at slow gave 0 errors, 218.47 mV of eye and 9.56 % of model agreement (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow`).
+**Start-up cascode.** The NMOS of the bias start-up inverter (xmin) sees 1.2609 V from drain to source at fast (Section 27.2). A thick-oxide cascode between xmin and the chargers' gate line (sg13_hv_nmos, 24 um, l = 0.45 um, gate on vdd) holds xmin's drain a threshold under vdd while xmin and xmip keep their thin oxide and speed. With it the headroom bench gave 1.2600 V at fast and at most 1.26 V at the four headroom crossings, and nbias entered its 1 % band after 3.36, 3.41, 3.59 and 3.73 ns at typical, slow, fast and cold against 2.53 to 3.20 ns before (`make block NAME=bias`), well before the lane opens its window at 8.6 ns. The lane at slow gave 0 errors, 218.47 mV of eye and 9.56 % of model agreement (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow`).
 
 **1.25 GHz net driver.** Its pair (xclk.xrx1) fell to 0.3327 V of VCE at ffmos_wcs_high_hot. Nx = 4 alone took it to 0.2887 V, because VBE falls with the current density, and a smaller shift can give it at most 0.05 V before the first tree latches' clock pairs fall under 0.4 V at ssmos_bcs_low_cold. Nx = 4 with a diode (npn13G2, Nx = 2) across the net's shift resistor, which holds the shift near 0.77 V when hot, kept the pair at 0.4403 V there. crossed_cml_vce_min then moved to the hold pairs of the first tree latches at 0.3720 V.
 
@@ -794,7 +794,7 @@ The high level below vcc, read from the same drive decks as the 99th percentile 
 | lane CPU s, CPU s per launched bit | 1215.6, 7.60 | 3.30 a bit | 1462.7, 9.14 | 4.10 a bit |
 | model and block runs inside the lane (CPU s) | 410.3 | | 347.4 | |
 
-Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 26.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
+Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 27.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
 
 ## 25 Misses of the first whole run after the driver and lane repairs
 
@@ -806,11 +806,35 @@ The fresh-clone `.ci/run` of revision bc2fee5 was the first whole run with the s
 
 **Launch deck at ffmos_wcs_high_hot.** The launch bench's main deck found no operating point at that crossing (dynamic and true gmin stepping failed), so the three crossed launch rows have no figure there. On the drawing before the references' own paths were sized the same crossing gave 1264.2 mVppd and 1.3889 V.
 
-## 26 Rows left unmet
+## 26 Chain delay trim
+
+**Circuit.** The chain clock's fixed delay of three rppd delay stages is replaced by `chain_delay`, an interpolating stage whose output edge lies between an early copy of the corrected ck5g, one stage without a delay capacitor behind the duty corrector, and a late copy three rppd and cap_cmim stages behind that one. Both pairs steer one pair of rppd loads with a 122 fF cap_cmim on each output, and the stage drives the chain net driver as the last delay stage did. The 5-bit code moves 2^k half mirror units of bit k from the early pair's tail to the late pair's, with one unit always on each side, so 33 units carry the tail at every code. Each unit is switched in its source leg by an sg13_lv NMOS driven from the code at vdd levels, and each pair reaches its units through a diode-connected HBT, whose drop barely moves with the pair's share, so the unit drains stay near 0.5 V at every code. Every stage of the chain clock is an rppd-loaded limiting stage like those of the select path, so the two paths still track over process and temperature.
+
+**Detector.** `chain_detect` holds a two-latch toggle on the chain net, one `cml_latch` for each phase as in the chain, whose outputs a `cml_xor` combines into a 5 GHz square that changes where the tap mux inputs change. A pair on the select net gives a vcc-level copy of the select clock, and a second XOR of the square and that copy is high for tau / 100 ps of each half period. The swap picks one of two second-XOR cores on shared loads. Core a takes the square on its upper quad and the select copy through its followers on its lower pair, core b the select copy above and the inverted square below, so the output's sign turns with chop and so does the cores' upper-to-lower skew. `sense_select`, four sg13_hv PMOS switches of 10 um behind a level shifter, passes either the duty replica or the detector into the duty sense path's filter on `sense_sel`.
+
+**Figures.** The table below gives the chain delay's block bench at the four locked corners (`make block NAME=chain_delay CORNER=c`, every code, schematic). The delay runs from the duty corrector's output to the chain net, and the change is the mean over both phases of the toggle's output change after the select edge before it, with the chain's latches and the six tap muxes on the two nets.
+
+| figure | typical | slow | fast | cold |
+|---|---|---|---|---|
+| delay, code 0 and 31 (ps) | 36.69, 72.42 | 46.36, 88.96 | 29.97, 59.77 | 42.62, 83.99 |
+| range (ps) | 35.73 | 42.60 | 29.80 | 41.37 |
+| mean, largest and smallest step (ps) | 1.153, 1.71, 0.543 | 1.374, 2.00, 0.146 | 0.961, 1.50, 0.50 | 1.335, 1.98, 0.516 |
+| monotonic | 1 | 1 | 1 | 1 |
+| change after the select edge, codes 0, 16 and 31 (ps) | 30.45, 52.81, 66.48 | 37.27, 62.80, 80.65 | 25.40, 44.44, 55.34 | 35.09, 60.89, 76.86 |
+
+The change reaches mid-way (50 ps) near code 14 at typical, 24 at fast and 6 or 7 at slow and cold, so the locked corners use codes 6 to 24. The top code leaves 5.3 ps above mid-way at fast, and code 0 leaves 12.7 ps below it at slow. No crossed corner was run on the chain delay. The chain sense path at typical, run inside the model bench (`signoff sim -j 1 signoff/glowtap.toml model --corner typical`), gives 37.13 and -42.33 mV/ps at the StrongARM input and thresholds of -1.48 and -6.10 ps with chop 0 and 1. The part of the threshold that keeps its sign through the swap is -3.94 ps, so the loop sets the toggle's change 3.9 ps ahead of mid-way, and the logic chose code 12 there, 46.61 ps on the curve of the model bench's block run. The two cores differ in gain by 13 %, because the square and the select copy reach the lower pair through followers of different load.
+
+**No operating point for the delay bench.** With thirteen latches and six tap muxes on the nets, every operating-point method of ngspice failed on the first delay bench (a NaN from the HBT thermal limiter, then dynamic and true gmin stepping and source stepping). The same deck without the load latches solved. The bench now starts from power-up with uic and steps the code every 2 ns in one transient.
+
+**Code read too soon.** Read 0.5 ns into 1 ns windows, every fourth code at typical with the late stages' capacitors at 7.5 um, the step from code 12 to 16 came out 3.1 ps and the next one 9.4 ps, because the interpolator pairs' self-heating had not settled after the code moved their currents. Read 1.5 ns into 2 ns windows the same steps are 7.2 and 5.6 ps. The bench reads each code 1.5 ns into its window.
+
+**Steps at the limit.** With the late stages' capacitors at 7.5 um, as in the fixed delay, the range was 39.3 ps at typical and the largest step exactly 2.00 ps, in the middle codes where the output crossing moves fastest (the same deck, outside the make targets). At 7 um the range is 35.73 ps at typical and the largest step 1.71 ps.
+
+## 27 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 26.1 mux_margin
+### 27.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -822,7 +846,7 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. With the sense path in the lane and ck5g at 45 % duty (Section 20) the same circuit gives 45.91 ps at typical and 38.04 ps at fast (`signoff sim -j 1 signoff/glowtap.toml lane --corner c`), and the slow and cold corners were not run with it. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 26.2 lv_voltage_max
+### 27.2 lv_voltage_max
 
 The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V. The last device over it is the bias start-up inverter's NMOS (xmin, drain to source), whose drain the chargers' gate-drain capacitance kicks about 1 mV past vdd as the tails start to switch (`make headroom CORNER=fast`). The attempts are listed below, each with the headroom bench at fast and the bias block bench at fast and slow.
 
@@ -836,6 +860,6 @@ The row asks that no pair of terminals of an sg13_lv device see more than 1.26 V
 
 The limit is not out of reach. Attempts 2 and 4 meet it. Attempt 2 was set aside because its slower start-up moves the power-up settling that the benches wait on, and attempt 4, which keeps the start-up fast, because one sample of the duty bench then finds no operating point (Section 23). The row stays listed at 1.2609 V until the duty bench starts every sample with the cascode in place.
 
-### 26.3 Crossed rows
+### 27.3 Crossed rows
 
-The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 26.2.
+The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings (the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V, the start-up inverter at 1.2608 V) have recorded fixes that are not built yet: a larger Nx or a smaller shift on that net, a level plan with less cascode drop, and the thick-oxide start-up of Section 27.2.

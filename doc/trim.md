@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The duty and offset rows are judged on mismatch samples at the typical corner. The chain delay loop, the third trim loop, is built in the logic and closed around the model plant by the logic bench, and it has no transistor bench yet. Each sample's trim code is found by the real control logic, Verilated from `rtl/`, running its whole bring-up against a plant built from short transistor runs of that sample. One transistor run at the code that the logic returns then gives the row's figure. Simulating the searches themselves on transistors would cost about 120 CPU minutes more per CI run.
+The duty and offset rows are judged on mismatch samples at the typical corner. The chain delay loop, the third trim loop, is closed around the model plant by the logic bench and around the block runs of the model bench, and it has no mismatch bench. Each sample's trim code is found by the real control logic, Verilated from `rtl/`, running its whole bring-up against a plant built from short transistor runs of that sample. One transistor run at the code that the logic returns then gives the row's figure. Simulating the searches themselves on transistors would cost about 120 CPU minutes more per CI run.
 
 The kit draws the mismatch of each instance when ngspice expands the netlist, in netlist order. Two decks therefore give a device the same draw only when every instance ahead of it is the same and in the same order. Every deck of one sample starts with the same head (the bias block and the sense blocks ahead of the comparator), and each deck adds its own part after that head. The comparator deck adds the comparator, and the clock or driver deck adds the blocks that carry the signal. Each device thus has one draw in every deck that holds it.
 
@@ -12,9 +12,9 @@ Both loops follow the contract of the control logic (control logic datasheet, Se
 |---|---|---|---|
 | duty | odd UI minus even UI at the main tap mux output (ps) | each code step steers one more DAC unit to the dcc's s1n side, which lengthens the high time of the select net, and the tap mux passes the even input while seln is high | replica outp, filter inp, follower inp, StrongARM inp in a straight line, so `chop` = 0 decides 1 when selp is high for longer |
 | offset | mean of v(txp) - v(txn) over whole 1100 periods (mV) | each code step moves one more offset DAC unit from txp to txn | txp to the filter's inp, chopper direct with `chop` = 0, follower and StrongARM inp in a straight line |
-| chain delay | delay of the tap mux input change after the select edge, less 50 ps (ps) | each code step adds delay to the chain's clock, so the chain latches and the tap mux inputs change later | not built, and it must make `chop` = 0 decide 1 when the change lies later than mid-way |
+| chain delay | delay of the tap mux input change after the select edge, less 50 ps (ps) | each code step adds delay to the chain's clock, so the chain latches and the tap mux inputs change later | detector outp, selection's b side, filter inp, follower and StrongARM inp in a straight line, so `chop` = 0 decides 1 when the change lies later than mid-way (chain sense path bench) |
 
-The chain delay loop reads the chain detector through the duty sense path, selected by `sense_sel`, and decides on `duty_cmp`. The detector is a chain-clocked two-latch toggle whose two outputs an XOR combines into a 5 GHz square that changes where the tap mux inputs change. A second XOR with the select net then has a duty of τ / 100 ps for a change τ after the select edge, 50 % mid-way. The swap exchanges the inputs of the second XOR, so the detector's own skew lies inside it, together with the filter, followers and StrongARM. The toggle latches against the chain latches lie outside it.
+The chain delay loop reads the chain detector through the duty sense path, selected by `sense_sel`, and decides on `duty_cmp`. The detector is a chain-clocked two-latch toggle whose two outputs an XOR combines into a 5 GHz square that changes where the tap mux inputs change. A second XOR with the select net then has a duty of τ / 100 ps for a change τ after the select edge, 50 % mid-way. The swap exchanges the inputs of the second XOR, so the detector's own skew lies inside it, together with the filter, followers and StrongARM. The toggle latches against the chain latches lie outside it, and so does the difference between the two XOR cores, which leaves -3.9 ps of threshold that keeps its sign through the swap at typical (design notes, Section 26).
 
 ## 2 Duty bench
 
