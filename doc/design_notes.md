@@ -869,7 +869,7 @@ Against the lv start-up inverter, nbias now settles 0.6 ns later at fast and 0.9
 | lane CPU s, CPU s per launched bit | 1215.6, 7.60 | 3.30 a bit | 1462.7, 9.14 | 4.10 a bit |
 | model and block runs inside the lane (CPU s) | 410.3 | | 347.4 | |
 
-Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 28.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
+Against the run of f75be4f the eye lost 2.6 mV at typical and 2.1 mV at fast, and the mux margin 1.44 ps at typical and 1.15 ps at fast, where it stays unmet (Section 29.1). Every row that the lane met before, and lane_duty and lane_offset, were met at typical and fast. The slow and cold corners were not run with the sense path.
 
 ## 25 Misses of the first whole run after the driver and lane repairs
 
@@ -951,11 +951,37 @@ The offset rows come from `signoff sim -j 1 signoff/glowtap.toml offset --corner
 
 **Cost.** The floor adds no simulated time to a deck that starts. The static deck of offset sample 2 took 73.4 CPU s against 63.8 and its untrimmed pattern run 52.9 against 50.7, and the whole sample 208.9 against 191.9 CPU s. The launch bench at typical took 89.5 CPU s against 103.9 for the decks rerun at 1 pS. The same four duty runs took 163.4, 136.9, 180.2 and 173.2 CPU s against 187.3, 152.3, 184.5 and 201.2. The two runs of each pair were made at different times of a shared machine (load average about 8), and the benches' logs give no Newton iteration counts, which were not read by another run, so the CPU differences of either sign lie within the load's spread and no saving or cost is claimed for the floor. A deck run again at 1 nS adds its failed attempt, 26.7 CPU s for the trimmed pattern run of offset sample 8.
 
-## 28 Rows left unmet
+## 28 Chain delay trim
+
+**Circuit.** `chain_delay` is built to take the place of the chain clock's fixed delay of three rppd delay stages. It is an interpolating stage whose output edge lies between an early copy of the corrected ck5g, one stage without a delay capacitor behind the duty corrector, and a late copy three rppd and cap_cmim stages behind that one. Both pairs steer one pair of rppd loads with a 122 fF cap_cmim on each output, and the stage drives the chain net driver as the last delay stage did. The 5-bit code moves 2^k half mirror units of bit k from the early pair's tail to the late pair's, with one unit always on each side, so 33 units carry the tail at every code. Each unit is switched in its source leg by an sg13_lv NMOS driven from the code at vdd levels, and each pair reaches its units through a diode-connected HBT, whose drop barely moves with the pair's share, so the unit drains stay near 0.5 V at every code. Every stage of the chain clock is an rppd-loaded limiting stage like those of the select path, so the two paths still track over process and temperature.
+
+**Detector.** `chain_detect` holds a two-latch toggle on the chain net, one `cml_latch` for each phase as in the chain, whose outputs a `cml_xor` combines into a 5 GHz square that changes where the tap mux inputs change. A pair on the select net gives a vcc-level copy of the select clock, and a second XOR of the square and that copy is high for tau / 100 ps of each half period. The swap picks one of two second-XOR cores on shared loads. Core a takes the square on its upper quad and the select copy through its followers on its lower pair, core b the select copy above and the inverted square below, so the output's sign turns with chop and so does the cores' upper-to-lower skew. `sense_select`, four sg13_hv PMOS switches of 10 um behind a level shifter, passes either the duty replica or the detector into the duty sense path's filter on `sense_sel`.
+
+**Figures.** The table below gives the chain delay's block bench at the four locked corners (`make block NAME=chain_delay CORNER=c`, every code, schematic). The delay runs from the duty corrector's output to the chain net, and the change is the mean over both phases of the toggle's output change after the select edge before it, with the chain's latches and the six tap muxes on the two nets.
+
+| figure | typical | slow | fast | cold |
+|---|---|---|---|---|
+| delay, code 0 and 31 (ps) | 36.69, 72.42 | 46.36, 88.96 | 29.97, 59.77 | 42.62, 83.99 |
+| range (ps) | 35.73 | 42.60 | 29.80 | 41.37 |
+| mean, largest and smallest step (ps) | 1.153, 1.71, 0.543 | 1.374, 2.00, 0.146 | 0.961, 1.50, 0.50 | 1.335, 1.98, 0.516 |
+| monotonic | 1 | 1 | 1 | 1 |
+| change after the select edge, codes 0, 16 and 31 (ps) | 30.45, 52.81, 66.48 | 37.27, 62.80, 80.65 | 25.40, 44.44, 55.34 | 35.09, 60.89, 76.86 |
+
+The change reaches mid-way (50 ps) near code 14 at typical, 24 at fast and 6 or 7 at slow and cold, so the locked corners use codes 6 to 24. The top code leaves 5.3 ps above mid-way at fast, and code 0 leaves 12.7 ps below it at slow. No crossed corner was run on the chain delay. The chain sense path at typical, run inside the model bench (`signoff sim -j 1 signoff/glowtap.toml model --corner typical`), gives 37.13 and -42.33 mV/ps at the StrongARM input and thresholds of -1.48 and -6.10 ps with chop 0 and 1. The part of the threshold that keeps its sign through the swap is -3.94 ps, so the loop sets the toggle's change 3.9 ps ahead of mid-way, and the logic chose code 12 there, 46.61 ps on the curve of the model bench's block run. The two cores differ in gain by 13 %, because the square and the select copy reach the lower pair through followers of different load.
+
+**Lane not yet on the code.** The lane still holds the fixed delay, and its model run finds a chain code that the lane does not use. The first lane runs with `chain_delay` in the clocks and `chain_code` and `sense_sel` pins on `tx_lane` gave 67 bit errors in 136 at fast and no open eye at fast and slow. With 106 pins on `tx_lane` the netlist that ngspice expanded carried the literal `{vdd}` in place of the vdd pin, the 105th, so no tail had bias, nbias sat at 0.21 to 0.26 V and the vdd supply gave no current. With the 101 pins of the present `tx_lane` the same deck biased normally (nbias 0.388 V at 7.9 ns). Putting vcc, vdd and gnd first in the port list gave a netlist listing with vdd on the bias devices, but no lane has run with that order, so the lane's use of the code, mux_margin on it and the short crossed bench are still to be built.
+
+**No operating point for the delay bench.** With thirteen latches and six tap muxes on the nets, every operating-point method of ngspice failed on the first delay bench (a NaN from the HBT thermal limiter, then dynamic and true gmin stepping and source stepping). The same deck without the load latches solved. The bench now starts from power-up with uic and steps the code every 2 ns in one transient.
+
+**Code read too soon.** Read 0.5 ns into 1 ns windows, every fourth code at typical with the late stages' capacitors at 7.5 um, the step from code 12 to 16 came out 3.1 ps and the next one 9.4 ps, because the interpolator pairs' self-heating had not settled after the code moved their currents. Read 1.5 ns into 2 ns windows the same steps are 7.2 and 5.6 ps. The bench reads each code 1.5 ns into its window.
+
+**Steps at the limit.** With the late stages' capacitors at 7.5 um, as in the fixed delay, the range was 39.3 ps at typical and the largest step exactly 2.00 ps, in the middle codes where the output crossing moves fastest (the same deck, outside the make targets). At 7 um the range is 35.73 ps at typical and the largest step 1.71 ps.
+
+## 29 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
 
-### 28.1 mux_margin
+### 29.1 mux_margin
 
 The row asks that every tap mux input change lie at least 40 ps from either select edge. The attempts are listed below.
 
@@ -967,6 +993,6 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. With the sense path in the lane and ck5g at 45 % duty (Section 20) the same circuit gives 45.91 ps at typical and 38.04 ps at fast (`signoff sim -j 1 signoff/glowtap.toml lane --corner c`), and the slow and cold corners were not run with it. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
-### 28.2 Crossed rows
+### 29.2 Crossed rows
 
 The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings were the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V and the start-up inverter at 1.2608 V. The net driver's clamp and the start-up cascode of Section 23 mend the first and the last, which leaves a latch of the 1.25 GHz retimed muxes at 0.3720 V of VCE at ffmos_wcs_high_hot. The level converter cascode has a recorded fix that is not built yet, a level plan with less cascode drop.
