@@ -353,15 +353,24 @@ entry says so and the case stands in signoff/pending.
      - serious
      - A third search in the logic after the duty loop, with its CHAIN_CODE
        register, at-limit flag, time-out and sense_sel. The chain delay with
-       a binary code and its detector are not built.
-     - Logic bench cases for the third loop against a typed-in plant.
-       mux_margin and chain_delay_trim stand in signoff/pending.
+       a 5-bit interpolating code (29.8 to 42.6 ps of range, at most 2.00 ps
+       a step at the locked corners) and its detector are built, and the
+       model closes the third loop on their block runs. The lane does not
+       use the chain code yet.
+     - Logic bench cases for the third loop against a typed-in plant;
+       make block NAME=chain_delay at the four locked corners; the model
+       bench's chain_code at every corner. mux_margin and chain_delay_trim
+       stand in signoff/pending.
    * - R37
      - An XOR of the select net and one chain-clocked latch has no gain.
      - serious
      - A two-latch toggle whose outputs are combined by an XOR, then an XOR
-       with the select net, read through the duty sense path. Not built.
-     - chain_delay_trim in signoff/pending.
+       with the select net, read through the duty sense path (chain_detect,
+       cml_xor and sense_select). Its gain is 37.13 and -42.33 mV/ps at
+       typical with chop 0 and 1.
+     - The chain sense path bench inside the model bench at every corner.
+       The lane does not hold the detector yet (chain_delay_trim in
+       signoff/pending).
    * - R31
      - The bias start-up inverter reached 1.2609 V at fast against the 1.26 V
        bound of an sg13_lv device.

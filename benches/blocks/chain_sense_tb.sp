@@ -4,6 +4,11 @@ chain sense path testbench
 * Chain detector gain and threshold, select and chain nets to decision
 * ============================================================================
 
+* At slow with the start-up cascode in the bias, the transient's operating
+* point took a NaN in an HBT's thermal limiter at the default 1 pS of gmin,
+* so every junction carries 100 pS, as in the trim and launch decks.
+.options gmin=1e-10
+
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------

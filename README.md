@@ -4,7 +4,7 @@ glowtap is a 10 Gb/s NRZ transmit slice for a line-card port of a network switch
 
 Each tap is segmented into five binary-weighted HBT pairs, each with its own switched tail and each sized for peak-fT density at its own current, so a tap keeps its speed and input capacitance at every weight.
 
-The slice trains itself. The SystemVerilog logic in `rtl/` runs bring-up, loads the preset and runs the trim loops, duty correction and then output offset, each through a filtered replica, a chopper swap and a StrongARM. A third loop for the chain clock's delay runs between them in the logic and the model, and its circuit is not built yet. The C++ link model in `model/` runs bit by bit around the Verilated logic with parameters from block runs at the same corner, and the transistor lane runs with the codes that the logic found on the model. The logic is described in `doc/logic.md`, the model in `doc/link_model.md` and the trim benches in `doc/trim.md`.
+The slice trains itself. The SystemVerilog logic in `rtl/` runs bring-up, loads the preset and runs the trim loops, duty correction and then output offset, each through a filtered replica, a chopper swap and a StrongARM. A third loop for the chain clock's delay runs between them in the logic and the model, on block runs of the chain delay trim and its detector, which the transistor lane does not hold yet. The C++ link model in `model/` runs bit by bit around the Verilated logic with parameters from block runs at the same corner, and the transistor lane runs with the codes that the logic found on the model. The logic is described in `doc/logic.md`, the model in `doc/link_model.md` and the trim benches in `doc/trim.md`.
 
 ## 1 Block diagram
 
@@ -23,6 +23,8 @@ ck5g -> cml_clkrx -> dcc -> cml_clkdrv (select net) -> tap mux selects, duty_rep
 sense: select net -> duty_replica (chop) -> sense_filter -> preamp -> sense_shift -> strongarm -> duty_cmp
        pads -> sense_filter -> chopper (chop) -> preamp -> sense_shift -> strongarm -> ofs_cmp
 bias: iref (100 uA) -> copy loop -> nbias for every CML tail
+built, not yet in tx_lane: chain_delay (5-bit interpolating delay in place of the cml_clkbuf x3),
+       chain_detect (two-latch toggle, cml_xor x2) -> sense_select -> duty sense path
 ```
 
 Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (serialiser, tree, clocks, chain and taps, and the top level `tx_lane`) are in `spice/lane/`. Every clock net is level-shifted once, in the `cml_clkdrv` that drives it, so the latches and muxes carry no followers of their own.
@@ -256,7 +258,7 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 | `make txdrv CORNER=c` | the extracted driver alone into the far-end load |
 | `make driver-rc` | one resistance extraction of the driver alone, with the driver-alone swing and the tap DAC steps on it and on the capacitance-only netlist (outside CI, 16 to 22 CPU minutes) |
 | `make headroom CORNER=c` | swing, HBT VCE and sg13_lv voltages of the CML stages |
-| `make block NAME=n CORNER=c` | the unit testbench `benches/blocks/n_tb.sp` through signoff |
+| `make block NAME=n CORNER=c` | the unit testbench `benches/blocks/n_tb.sp` through signoff (chain_delay prints the chain delay against its code) |
 | `make crossed` | the short benches at every crossed corner, with a table in `build/crossed/` |
 | `make tables` | device tables (npn13G2 fT and peak current against VCE, sg13_lv gm/ID against VDS, the tail mirror, CML delay) in `tables/` |
 | `make channel` | channel netlists, presets and the loss plot |

@@ -32,7 +32,7 @@ The eye is measured with `cpp/measure` (`measure_eye` at the main cursor's peak,
 
 The duty plant's even/odd difference is the bench clock's own difference plus the dcc curve at the loop's code. The offset plant's pad offset is the untrimmed offset, half the sum of the pad levels at data 0 and data 1 at code 32, plus the offset curve at the loop's code. The logic needs a residual that rises with the code. Both curves rise at the typical corner, and a curve that falls is read with its sign turned, which in the lane corresponds to the detector's input pairs crossed.
 
-The chain delay plant gives the delay of the tap mux input change after the select edge from a curve against the chain delay code, plus a shift of its own, and its residual is that delay less 50 ps. Its detector is a sense path of its own with the chain detector's gain and an offset behind the swap, and it decides at the duty StrongARM while `sense_sel` is 1. The chain delay's block runs do not exist yet, so the model bench uses typed-in figures (1.75 ps a code, the change mid-way at code 16, 40 mV/ps at the StrongARM input, and the duty path's offset behind the swap), and the lane does not yet use the chain delay code.
+The chain delay plant gives the delay of the tap mux input change after the select edge from a curve against the chain delay code, plus a shift of its own, and its residual is that delay less 50 ps. Its detector is a sense path of its own with the chain detector's gain and an offset behind the swap, and it decides at the duty StrongARM while `sense_sel` is 1. The model bench takes the curve from the chain delay's block bench at the same corner (every fourth code and the top one) and the detector's gain and thresholds in both swap states from the chain sense path bench, as it does for the duty corrector and the other two sense paths. The lane does not yet use the chain delay code, so the code the model finds reaches no transistor run.
 
 Each sense path bench gives a gain and a threshold (the residual at which the StrongARM flips) in both swap states. The part of the threshold that keeps its sign through the swap is an offset ahead of the swap, which the loop cannot cancel, and the rest is an offset behind it, which the mean of the two searches cancels. In the model each path subtracts its input offset, swaps the residual's sign when chop is 1, filters it with three equal poles, adds its offset behind the swap and decides at the StrongARM with Gaussian noise. The offset path also sees the mean level of the last 64 line bits at the pads, so a wrong pattern in the offset loop shows. Each bit reaches the pads 3.6 ns after its `d32` word, one UI after the bit before it, which is the lane's pipeline through the serialiser, the tree, the chain and the driver. The StrongARM resolves in the half period after sa_clk rises, holds its decision in the SR latch and shows cmp_vld while sa_clk stays high. Neither path answers while its bit of sense_en is low (bit 0 for the duty path, bit 1 for the offset path). bias_ok rises 1 µs after power-up.
 
