@@ -33,32 +33,32 @@ Leaf blocks are one SPICE subcircuit each in `spice/`. The levels above them (se
 
 The tables below list every figure measured so far. Each names the run that made it and whether it comes from the schematic (transistors with junction areas and estimated wire loads), the link model or an extracted layout. The line driver is the one drawn block, and every bench that holds it simulates its capacitance-only extracted netlist, with every other block as schematic (section 2.6). Every row that is not met or not built stands in `signoff/pending`.
 
-Unless a table says otherwise, the figures come from the fresh-clone `.ci/run` of revision bc2fee5 (section 5 gives its machine load), whose `signoff run` simulated each bench at its corners with `--samples` and `--at` as the configurations set them. Rows marked "extracted driver" simulate the driver's extracted netlist with the other blocks as schematic. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
+Unless a table says otherwise, the figures come from the fresh-clone `.ci/run` of revision ea6f7e8 (section 5 gives its machine load), whose `signoff run` simulated each bench at its corners with `--samples` and `--at` as the configurations set them. Rows marked "extracted driver" simulate the driver's extracted netlist with the other blocks as schematic. The corners are those of the locked limits: typical (tt, 27 C), slow (ss, wcs, -5 %, 110 C), fast (ff, bcs, +5 %, 0 C) and cold (ss, wcs, -5 %, 0 C).
 
 ### 2.1 Whole lane
 
-Each lane run first makes the block runs and runs the link model at its corner with a bench duty of 45 %, then sends 160 PRBS7 bits from 32 kit buffers through the whole transistor lane with the trim codes that the logic found on the model, the long channel and the far-end load, and checks the 136 bits inside its window. Its ck5g has the same 45 % duty, so the duty corrector works far from its mid code. `tx_lane` holds both sense paths (the duty replica on the select net, the offset filter on the pads, and their filters, chopper, preamplifiers, followers and StrongARMs) with chop and sa_clk static, so every block carries its next stage. The long preset is the one in `channel/preset_long.txt`.
+Each lane run first makes the block runs and runs the link model at its corner with a bench duty of 45 %, then sends 192 PRBS7 bits from 32 kit buffers through the whole transistor lane with the trim codes that the logic found on the model, the long channel and the far-end load, and checks the 148 bits inside its window. The window opens 36 bits after the first bit reaches the far end, because at cold the predriver tails and the sign-switch gates are still settling from power-up for the first 20 UIs of an earlier window (design notes, Section 25), which the chip never meets after its microseconds of bring-up. Its ck5g has the same 45 % duty, so the duty corrector works far from its mid code. `tx_lane` holds both sense paths (the duty replica on the select net, the offset filter on the pads, and their filters, chopper, preamplifiers, followers and StrongARMs) with chop and sa_clk static, so every block carries its next stage. The long preset is the one in `channel/preset_long.txt`. The slow column comes from `signoff sim -j 1 signoff/glowtap.toml lane --corner slow` on revision 7c74c4c in a fresh clone, because the slow lane of the whole run stopped in its model run (section 2.11).
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
-| bits checked | 136 | 136 | 136 | 136 | at least 127 | extracted driver |
+| bits checked | 148 | 148 | 148 | 148 | at least 127 | extracted driver |
 | bit errors | 0 | 0 | 0 | 0 | 0 | extracted driver |
-| far-end eye height, long channel (mV) | 206.5 | 203.9 | 193.5 | 177.7 | at least 50 | extracted driver |
-| far-end eye width (UI) | 0.881 | 0.833 | 0.886 | 0.845 | at least 0.40 (0.5 stretch) | extracted driver |
-| model eye height (mV) | 231.1 | 241.3 | 217.4 | 216.6 | | link model |
-| model against transistors (%) | 11.9 | 18.4 | 12.4 | 21.9 (miss) | at most 20 | both |
+| far-end eye height, long channel (mV) | 209.7 | 222.7 | 197.1 | 200.4 | at least 50 | extracted driver |
+| far-end eye width (UI) | 0.884 | 0.880 | 0.889 | 0.880 | at least 0.40 (0.5 stretch) | extracted driver |
+| model eye height (mV) | 227.1 | 238.0 | 213.3 | 213.3 | | link model |
+| model against transistors (%) | 8.3 | 6.8 | 8.2 | 6.5 | at most 20 | both |
 | trim codes from the logic (duty, offset) | 91, 31 | 87, 31 | 96, 31 | 86, 31 | | link model |
 | untrimmed even/odd UI difference in the model (ps) | -19.97 | -19.96 | -19.97 | -19.96 | | link model |
-| even/odd UI difference on the select net at the logic's code (ps) | 0.13 | 0.44 | 0.78 | 1.38 | at most 3 (project row) | extracted driver |
-| differential offset at the pads at the logic's code (mV) | 0.16 | 0.37 | 0.09 | 0.53 | at most 4 (project row) | extracted driver |
-| lane energy (pJ/bit), clock buffers included | 55.9 | 50.0 | 62.8 | 49.0 | at most 90, typical | extracted driver |
-| tap mux input to select edge (ps) | 45.91 | 40.12 | 37.94 (miss) | 41.54 | at least 40 (project row) | extracted driver |
-| retime setup (ps) | 123.0 | 127.3 | 118.3 | 124.6 | at least 90 (project row) | extracted driver |
-| retime hold (ps) | 75.8 | 68.8 | 80.7 | 71.4 | at least 50 (project row) | extracted driver |
-| Newton iterations of the lane run | 28289 | 25958 | 36524 | 33240 | | |
-| lane CPU s per launched bit | 7.04 | 6.59 | 8.94 | 8.23 | at most 3 (plan) | |
+| even/odd UI difference on the select net at the logic's code (ps) | 0.17 | 0.77 | 0.83 | 1.76 | at most 3 (project row) | extracted driver |
+| differential offset at the pads at the logic's code (mV) | 0.34 | 0.36 | 0.33 | 0.23 | at most 4 (project row) | extracted driver |
+| lane energy (pJ/bit), clock buffers included | 56.0 | 50.1 | 62.8 | 49.1 | at most 90, typical | extracted driver |
+| tap mux input to select edge (ps) | 45.98 | 41.57 | 37.92 (miss) | 43.98 | at least 40 (project row) | extracted driver |
+| retime setup (ps) | 123.0 | 128.3 | 118.4 | 126.5 | at least 90 (project row) | extracted driver |
+| retime hold (ps) | 75.8 | 68.8 | 80.6 | 71.4 | at least 50 (project row) | extracted driver |
+| Newton iterations of the lane run | 32515 | 29874 | 41922 | 38727 | | |
+| lane CPU s per launched bit | 6.39 | 5.10 | 8.14 | 7.64 | at most 3 (plan) | |
 
-The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. It rose from 53.4 pJ/bit at typical with the predrivers sized for the bases they drive and the sense path in the lane. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 136 simulated bits at each corner and nothing more. The corners carry no mismatch, so the model's untrimmed offset is 0 mV, below the offset DAC's 0.58 mV step, and the offset code stays at its mid value 31 at every corner, while the duty code moves to 86 to 96 against the 45 % bench duty. Against the run of f75be4f the cold corner's eye fell from 199.2 to 177.7 mV, so the model's agreement there is 21.9 % against 20 %. The predrivers, the sense loads and the 45 % duty all changed together, no run has yet split that loss between them, and the row stands in `signoff/pending`. The tap mux margin misses 40 ps at the fast corner after three recorded attempts (design notes, Section 26.1), and the duty replica on the select net took it from 39.19 to 37.94 ps there. The chain delay trim that the third loop of the logic is built to set is the way to that row. The lane costs 6.6 to 8.9 CPU s a launched bit in this run against the plan's 3. That stands in the pending list (lane_cost).
+The energy counts both supplies of `tx_lane` and the driver current that returns through the far-end termination, and leaves out the testbench's launch buffers. A short transistor run proves no low error rate, and ngspice's devices are silent in transient, so the zero error counts above are 148 simulated bits at each corner and nothing more. The corners carry no mismatch, so the model's untrimmed offset is 0 mV, below the offset DAC's 0.58 mV step, and the offset code stays at its mid value 31 at every corner, while the duty code moves well off 64 against the 45 % bench duty. The link model's step run carries the offset sense filter that loads the pads in the lane, and with the later window its eye agrees with the lane's within 20 % at every corner. The tap mux margin misses 40 ps at the fast corner (37.92 ps) after three recorded attempts (design notes, Section 29.1), and the duty replica on the select net took it from 39.19 to about 38 ps there. The chain delay trim and its detector are built and the model closes the third loop on their block runs (section 2.3), but the lane still holds the fixed chain delay, so the chain code reaches no transistor run yet (chain_delay_trim in `signoff/pending`). The lane costs 5.1 to 8.1 CPU s a launched bit in this run against the plan's 3. That stands in the pending list (lane_cost).
 
 ### 2.2 Driver, launch and headroom
 
@@ -66,47 +66,50 @@ The driver bench sends 144 PRBS7 bits through the predrivers, the driver, the pa
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
-| short-channel eye height (mV) | 710.9 | 762.5 | 669.2 | 678.4 | at least 250 | extracted driver |
-| short-channel eye width (UI) | 0.962 | 0.955 | 0.954 | 0.958 | at least 0.65 | extracted driver |
+| short-channel eye height (mV) | 711.0 | 762.5 | 668.7 | 678.3 | at least 250 | extracted driver |
+| short-channel eye width (UI) | 0.962 | 0.955 | 0.955 | 0.958 | at least 0.65 | extracted driver |
 | short-channel bit errors, 137 bits | 0 | 0 | 0 | 0 | | extracted driver |
-| launch swing, FFE off (mVppd) | 1054.6 | 1175.7 | 973.1 | 1013.0 | at least 800 | extracted driver |
+| launch swing, FFE off (mVppd) | 1054.6 | 1175.7 | 973.0 | 1013.0 | at least 800 | extracted driver |
 | largest predriver or driver HBT VCE, three points (V) | 1.255 | 1.298 | 1.278 | 1.275 | at most 1.6 (1.4 project row) | extracted driver |
 | smallest VCE of an on driver segment (V) | 0.5231 | 0.4736 | 0.5500 | 0.5630 | at least 0.4 (project row) | extracted driver |
-| largest base-collector bias of an off driver segment (V) | 0.3100 | 0.2971 | 0.3020 | 0.3045 | at most 0.715 (project row) | extracted driver |
-| smallest CML HBT VCE (V) | 0.472 | 0.413 | 0.489 | 0.504 | at least 0.4 (project row) | extracted driver |
+| largest base-collector bias of an off driver segment (V) | 0.3100 | 0.2971 | 0.3020 | 0.3046 | at most 0.715 (project row) | extracted driver |
+| smallest CML HBT VCE (V) | 0.472 | 0.410 | 0.489 | 0.503 | at least 0.4 (project row) | extracted driver |
 | largest HBT VCE in the headroom runs (V) | 1.334 | 1.303 | 1.390 | 1.285 | at most 1.4 (project row) | extracted driver |
 | predriver swing, smallest and largest (V) | 0.311 to 0.333 | 0.309 to 0.329 | 0.311 to 0.330 | 0.300 to 0.328 | 0.255 to 0.345 (project rows) | extracted driver |
-| largest voltage across an sg13_lv device (V) | 1.2009 | 1.1408 | 1.2609 | 1.1457 | at most 1.26 (project row) | extracted driver |
+| largest voltage across an sg13_lv device (V) | 1.2000 | 1.1400 | 1.2600 | 1.1457 | at most 1.26 (project row) | extracted driver |
 
-The base-collector bound is the bias at which the kit's model passes 1 uA through one Nx = 1 cell's junction at 110 C, 0.7153 V (`make block NAME=hbt_bc CORNER=slow`). Every internal CML swing holds within 15 % of its design value at the four locked corners. The sg13_lv figure misses at fast by 0.9 mV, in the bias start-up inverter, whose drain the chargers' gate capacitance kicks past vdd as the tails start to switch. Four attempts are recorded in the design notes (Section 26.2), and a thick-oxide cascode that meets the row is not adopted because one sample of the duty bench then finds no operating point (Section 23). The predriver's high level sits 0.33 V under vcc at typical and 0.43 V at slow rather than 0.4 V at every corner, because a larger shift takes the driver's largest VCE past 1.4 V (Section 22).
+The base-collector bound is the bias at which the kit's model passes 1 uA through one Nx = 1 cell's junction at 110 C, 0.7153 V (`make block NAME=hbt_bc CORNER=slow`). Every internal CML swing holds within 15 % of its design value at the four locked corners. The sg13_lv row is met at fast with a thick-oxide cascode under the bias start-up inverter's NMOS, which holds its drain a threshold under vdd as the chargers' gate capacitance kicks it (design notes, Section 23). It was set aside earlier because one sample of the duty bench then found no operating point. The duty, offset and launch decks now set 100 pS of gmin across every junction, and a duty or offset deck that still misses its operating point runs once more at 1 nS (Section 27), which leaves the figures of the decks that started before unchanged to the last printed digit. The 1.25 GHz net driver runs at Nx = 4 with a diode that clamps its level shift when hot, which keeps its pair above 0.4 V at every crossing (Section 23). The predriver's high level sits 0.33 V under vcc at typical and 0.43 V at slow rather than 0.4 V at every corner, because a larger shift takes the driver's largest VCE past 1.4 V (Section 22).
 
 ### 2.3 Link model and logic
 
-The model figures come from the `model` bench, each a bring-up from reset and 65,536 bits of PRBS7 around the Verilated logic. The error-rate estimate assumes 1 mV rms of Gaussian noise and 0.5 ps rms of jitter at the far end.
+The model figures come from the `model` bench, each a bring-up from reset and 65,536 bits of PRBS7 around the Verilated logic. The error-rate estimate assumes 1 mV rms of Gaussian noise and 0.5 ps rms of jitter at the far end. The slow column comes from `signoff sim -j 1 signoff/glowtap.toml model --corner slow` on revision 7c74c4c in a fresh clone (section 2.11).
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
 | reset to ready (us) | 2.912 | 2.912 | 2.912 | 2.912 | at most 20 | link model |
 | duty corrector range, smaller side (ps) | 49.33 | 56.60 | 40.95 | 58.30 | at least 30 | schematic block run |
-| eye height, long channel (mV) | 229.5 | 239.7 | 217.4 | 216.3 | | link model |
+| chain delay code from the logic | 12 | 6 | 18 | 7 | | link model |
+| tap mux input change after the select edge at that code, mid-way at 50 (ps) | 46.61 | 44.87 | 46.51 | 44.73 | | schematic block run |
+| largest chain delay step, mean of a four-code span (ps) | 1.64 | 1.89 | 1.41 | 1.90 | | schematic block run |
+| eye height, long channel (mV) | 225.4 | 236.4 | 213.3 | 213.0 | | link model |
 
-The bring-up now runs three loops, duty correction, the chain delay and output offset. The chain delay loop runs in the logic and the model against a typed-in plant of 1.74 to 1.83 ps a code and 40 mV/ps of detector gain, because the chain delay trim and its detector are not built (chain_delay_trim in `signoff/pending`), so its code reaches no circuit. The logic bench closes 35 cases around the model with 287 checks and 0 failures: bring-up at each preset, a calibration that cannot succeed, stuck decisions and swaps, a time-out in each phase, an illegal preset, preset changes from all-ones and all-zeros traffic with the model's 3.6 ns pipeline from `d32` to the pads, offsets of -15 mV and duty errors of -47 and -51 ps with 3-sigma detector offsets, the chain delay loop normal, stuck, timed out and at both ends. The Icarus reset test leaves 0 outputs unknown, and `make rtl-lint` maps the logic to 2956 Yosys cells (design notes, Sections 19 and 20).
+The bring-up runs three loops, duty correction, the chain delay and output offset. The model takes the chain delay's curve (every fourth code and the top one) and its detector's gain and threshold in both swap states from block runs at the same corner, as it does for the duty corrector and the two sense paths. The chain code reaches no transistor run yet, because the lane still holds the fixed chain delay (chain_delay_trim in `signoff/pending`). The logic bench closes 35 cases around the model with 287 checks and 0 failures: bring-up at each preset, a calibration that cannot succeed, stuck decisions and swaps, a time-out in each phase, an illegal preset, preset changes from all-ones and all-zeros traffic with the model's 3.6 ns pipeline from `d32` to the pads, offsets of -15 mV and duty errors of -47 and -51 ps with 3-sigma detector offsets, the chain delay loop normal, stuck, timed out and at both ends. The Icarus reset test leaves 0 outputs unknown, and `make rtl-lint` maps the logic to 2956 Yosys cells (design notes, Sections 19 and 20).
 
 ### 2.4 Trims and tap weights under mismatch
 
-These runs are at the typical corner with the kit's mismatch drawn per sample by fixed seeds (the duty point trimmed cold runs at the cold corner without mismatch). In each sample the Verilated logic trims against a plant built from short transistor block runs of that sample, and one transistor transient at the code that the logic returns gives the figure. The tap DAC bench steps each tap through its 32 codes with gear integration and holds each state long enough for the tail units' self-heating to settle.
+These runs are at the typical corner with the kit's mismatch drawn per sample by fixed seeds (the duty point trimmed cold runs at the cold corner without mismatch). In each sample the Verilated logic trims against a plant built from short transistor block runs of that sample, and one transistor transient at the code that the logic returns gives the figure. The tap DAC bench steps each tap through its 32 codes in one transient with backward Euler and 400 ns states, so each state ends on its operating point with the tail units' self-heating settled, and it fails if a state moves more than 0.005 LSB over its last quarter (design notes, Section 3).
 
 | figure | worst over the samples | range over the samples | limit | source |
 |---|---|---|---|---|
-| even/odd UI difference after trim, bench duty 45 and 55 %, 12 runs (ps) | 2.87 | 0.41 to 2.87 | at most 3 | schematic |
-| even/odd UI difference before trim (ps) | 33.4 | 13.9 to 33.4 | printed | schematic |
+| even/odd UI difference after trim, bench duty 45 and 55 %, 12 runs (ps) | 1.62 | 0.04 to 1.62 | at most 3 | schematic |
+| even/odd UI difference before trim (ps) | 35.4 | 11.9 to 35.4 | printed | schematic |
 | duty code trimmed at 0 C, measured at 110 C, 45 and 55 % (ps) | 0.52 | 0.50 to 0.52 | at most 3 (project row) | schematic |
-| output offset after trim, 7 of 8 samples (mV) | 0.46 | 0.04 to 0.46 | at most 4 | extracted driver |
-| output offset before trim, 7 of 8 samples (mV) | 7.76 | 0.14 to 7.76 | printed | extracted driver |
-| largest DNL of a tap's 5-bit weight, 10 samples (LSB) | 0.190 | 0.089 to 0.190 | at most 0.5 | extracted driver |
+| output offset after trim, 8 samples (mV) | 0.82 | 0.00 to 0.82 | at most 4 | extracted driver |
+| output offset before trim (mV) | 9.13 | 0.12 to 9.13 | printed | extracted driver |
+| largest DNL of a tap's 5-bit weight, 10 samples (LSB) | 0.203 | 0.080 to 0.203 | at most 0.5 | extracted driver |
 | every tap monotonic, 10 samples | 1 | 1 to 1 | 1 | extracted driver |
 
-Sample 1 of the offset bench gave no figure: its static deck found no DC solution with that sample's mismatch draw, and both offset rows stand in `signoff/pending`. The preamplifier ahead of each comparator divides the comparator's own offset by its gain of about 11, so the offset behind the swap stays inside the offset DAC's range. The mismatch draws of the extracted netlist follow its own device order, so its samples are not those of the schematic, and a change to any block in a bench's deck draws every later device anew.
+The preamplifier ahead of each comparator divides the comparator's own offset by its gain of about 11, so the offset behind the swap stays inside the offset DAC's range. The mismatch draws of the extracted netlist follow its own device order, so its samples are not those of the schematic, and a change to any block in a bench's deck draws every later device anew.
 
 ### 2.5 Crossed corners
 
@@ -128,20 +131,20 @@ Crossed corners are the crossings of the specification's ranges that the locked 
 | ff_bcs_low_hot | 1143.0 | 1.172 | -12.0 to +1.3 | 0.407 | 1.308 | 1.228 | 40.0 |
 | ff_bcs_high_hot | 1223.7 | 1.305 | -3.7 to +9.3 | 0.367 (miss) | 1.431 (miss) | 1.353 (miss) | 40.5 |
 
-The launch swing, the driver's HBT VCE and the duty corrector's range held at every crossing of that run. Since then the bias block holds the tail unit current within 3.6 % by a copy loop, the offset DAC, predriver sign and duty code drives are sg13_hv, the level converters' drives run on local rails, the 5 Gb/s tree muxes run at 2.6 mA, and the predrivers are sized for the bases they drive. `signoff/crossed.toml` holds the launch rows at four crossings, and every headroom row, the driver segment and predriver swing rows among them, at the four crossings that the headroom bench runs: the two named at the design review, the one with the largest VCE and lv voltage and the one with the smallest CML VCE. The table below gives those runs of the `.ci/run` of bc2fee5 (schematic blocks, extracted driver).
+The launch swing, the driver's HBT VCE and the duty corrector's range held at every crossing of that run. Since then the bias block holds the tail unit current within 3.6 % by a copy loop, the offset DAC, predriver sign and duty code drives are sg13_hv, the level converters' drives run on local rails, the 5 Gb/s tree muxes run at 2.6 mA, the predrivers are sized for the bases they drive, the bias start-up inverter has a thick-oxide cascode, and the 1.25 GHz net driver runs at Nx = 4 with a clamp on its level shift. `signoff/crossed.toml` holds the launch rows at four crossings, and every headroom row, the driver segment and predriver swing rows among them, at the four crossings that the headroom bench runs: the two named at the design review, the one with the largest VCE and lv voltage and the one with the smallest CML VCE. The table below gives those runs of the `.ci/run` of ea6f7e8 (schematic blocks, extracted driver).
 
 | crossing | launch swing (mVppd) | largest driver HBT VCE, launch (V) | smallest CML HBT VCE (V) | largest path HBT VCE (V) | largest sg13_lv voltage (V) | driver on VCE, smallest (V) | driver off base-collector bias, largest (V) | predriver swing, largest (V) | level converter swing, largest (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ssmos_bcs_low_cold | 907.8 | 1.2175 | 0.4506 | 1.3001 | 1.1435 | 0.5419 | 0.3113 | 0.2890 | 0.2180 |
-| ffmos_wcs_high_cold | 1094.0 | 1.3418 | 0.4618 | 1.3787 | 1.2608 | 0.5717 | 0.3009 | 0.3738 | 0.2805 |
-| ssmos_bcs_high_hot | 1119.4 | 1.3151 | 0.4133 | 1.4316 | 1.2608 | 0.4165 | 0.3297 | 0.3022 | 0.2471 |
-| ffmos_wcs_high_hot | no value | no value | 0.3327 | 1.4251 | 1.2604 | 0.4823 | 0.2935 | 0.3630 | 0.3034 |
+| ssmos_bcs_low_cold | 907.8 | 1.2175 | 0.4542 | 1.2999 | 1.1435 | 0.5419 | 0.3113 | 0.2890 | 0.2180 |
+| ffmos_wcs_high_cold | 1094.0 | 1.3417 | 0.4708 | 1.3787 | 1.2600 | 0.5717 | 0.3009 | 0.3738 | 0.2807 |
+| ssmos_bcs_high_hot | 1119.4 | 1.3151 | 0.4133 | 1.4316 | 1.2600 | 0.4165 | 0.3297 | 0.3022 | 0.2473 |
+| ffmos_wcs_high_hot | 1259.3 | 1.3698 | 0.3720 | 1.4251 | 1.2600 | 0.4823 | 0.2935 | 0.3630 | 0.3036 |
 
-The CML swings pass their 15 % band by up to 2.4 % at the first two crossings, and the level converter's, the duty corrector's and the predriver's at the high-supply ff MOS crossings, where rppd's own spread and the unit current's residual pull the same way. The 1.25 GHz net driver's input pair falls under 0.4 V of VCE at ffmos_wcs_high_hot, a level converter cascode passes 1.4 V at the hot, high-supply crossings, and the bias start-up inverter passes 1.26 V by under 1 mV at the high-supply crossings, as at the locked fast corner. The fixes recorded for the last two (design notes, Sections 23 and 26.3) are not adopted. Each miss stands in `signoff/pending` under its row, and the crossings without rows under crossed_unlisted_misses.
+The CML swings pass their 15 % band by up to 2.4 % at the first two crossings, and the level converter's, the duty corrector's and the predriver's at the high-supply ff MOS crossings, where rppd's own spread and the unit current's residual pull the same way. With the clamp on its shift the 1.25 GHz net driver's pair keeps 0.44 V at ffmos_wcs_high_hot, and the smallest CML VCE there moves to the hold pairs of the first tree latches, under 0.4 V. A level converter cascode passes 1.4 V at the hot, high-supply crossings (design notes, Section 29.2). The start-up cascode keeps every sg13_lv device within 1.26 V at every crossing. Each miss stands in `signoff/pending` under its row, and the crossings without rows under crossed_unlisted_misses.
 
 ### 2.6 Drawn driver
 
-The line driver is drawn by `layout/tx_driver.py` in gdstk with the kit's npn13G2 cell and PCells (`make layout`, plot in `doc/tx_driver_layout.png`). It measures 566.2 um by 269.3 um, 152,480 um² of drawn area. The six taps sit in two rows of three around the txp and txn collector lines on TopMetal1, each with its 4 by 8 common-centroid array of tail units. Every tail unit carries its own share of its bit's switch, cut straight into a Metal2 ground plane that runs to a Metal2 rail under a TopMetal1 rail and a 28 um Metal5 strap, and the termination, decoupling and tail references sit at the ends (design notes, Sections 14 and 21). In the `.ci/run` of bc2fee5, `signoff run signoff/tx_driver.toml` passed KLayout DRC, LVS by Magic and netgen, the extraction, its layout fault (one tail unit's emitter left open), the driver-alone swing and the current path rows, and ended in SIGNOFF PASS.
+The line driver is drawn by `layout/tx_driver.py` in gdstk with the kit's npn13G2 cell and PCells (`make layout`, plot in `doc/tx_driver_layout.png`). It measures 573.0 um by 269.3 um, 154,320 um² of drawn area. The six taps sit in two rows of three around the txp and txn collector lines on TopMetal1, each with its 4 by 8 common-centroid array of tail units. Every tail unit carries its own share of its bit's switch, cut straight into a Metal2 ground plane that runs to a Metal2 rail under a TopMetal1 rail and a 28 um Metal5 strap, and the termination, decoupling and tail references sit at the ends, with the vcc port on a strap beside the termination (design notes, Sections 14 and 21). In the `.ci/run` of ea6f7e8, `signoff run signoff/tx_driver.toml` passed KLayout DRC, LVS by Magic and netgen, the extraction, its layout fault (one tail unit's emitter left open), the driver-alone swing and the current path rows, and ended in SIGNOFF PASS.
 
 The layout script sizes every path from its current in one place, by the kit's current rules (technology LEF: 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 cut, 1, 2 and 15 mA/um of Metal1, Metal2 to Metal5 and TopMetal1) and by a drop of at most 4 mV from a tail unit to the gnd rail at the high-end resistances of the kit's Magic extraction rules. It writes each path class's figures, and the paths bench holds the largest of them with rows of the project's own.
 
@@ -153,9 +156,9 @@ The layout script sizes every path from its current in one place, by the kit's c
 | largest current density, Metal2 to Metal5 (mA/um) | 1.999 | 2 |
 | largest current density, TopMetal1 (mA/um) | 8.800 | 15 |
 | largest drop from a tail unit to the gnd rail (mV) | 1.704 | 4 |
-| driver alone, swing into the far-end load, typical, slow, fast, cold (mVppd) | 1051.0, 1179.8, 965.3, 1016.7 | at least 800 |
+| driver alone, swing into the far-end load, typical, slow, fast, cold (mVppd) | 1051.0, 1179.8, 965.2, 1016.7 | at least 800 |
 
-The sign-off extraction is capacitance only. `make driver-rc` extracts the driver alone once with resistance, outside CI, and runs the driver-alone swing and the tap DAC bench on both netlists. The first drawing swung 211.2 mVppd with resistance against 1059.1 at typical and its main tap was not monotonic. The redraw with the switch shares and gnd rails gave 1053.7 and 1162.9 mVppd at typical and slow against 1052.2 and 1181.5 with capacitance only, within 2 %, and the present drawing, whose references' own 1 mA paths are also sized, gives 1024.7 and 1147.6 against 1052.1 and 1181.6, 2.6 and 2.9 % low, with the main tap monotonic in every run (design notes, Section 21). That shortfall and the script's 1124 lines, against the 600 set for it, stand in `signoff/pending`.
+The sign-off extraction is capacitance only. `make driver-rc` extracts the driver alone once with resistance, outside CI, and runs the driver-alone swing and the tap DAC bench on both netlists. The first drawing swung 211.2 mVppd with resistance against 1059.1 at typical and its main tap was not monotonic. Once the references' own 1 mA paths were sized it swung 2.6 and 2.9 % low at typical and slow, because the copy's source sat 8.6 mV under the diode's, the mirror's source strips passed one cut each and the replica's emitter path dropped 11.4 mV. With those paths balanced, `make driver-rc` on revision c80ec28 gives 1059.9 and 1180.2 mVppd with resistance against 1051.0 and 1179.8 with capacitance only at typical and slow (+0.85 and +0.03 %), and the main tap's 31 steps lie between 0.983 and 1.012 LSB, monotonic (design notes, Sections 21 and 26). The layout script is 1062 lines long against the 600 set for it, which stands in `signoff/pending` (driver_script_length).
 
 ### 2.7 Supply droop
 
@@ -163,36 +166,36 @@ The droop bench runs the predrivers, the extracted driver, the offset DAC, the p
 
 | figure | typical | slow | fast | cold | limit | source |
 |---|---|---|---|---|---|---|
-| supply droop (mV) | 24.31 | 22.71 | 26.47 | 22.83 | at most 60 (stretch) | extracted driver |
+| supply droop (mV) | 24.30 | 22.70 | 26.46 | 22.83 | at most 60 (stretch) | extracted driver |
 
 The CML stages steer fixed tail currents, so most of the droop is the package resistance's IR drop. The bench holds the predrivers and the driver alone. The rest of the slice draws some 150 mA more from vcc (an estimate from the energy budget, not a run), which through the same package would drop about 45 mV more, so the other blocks need supply pins of their own.
 
 ### 2.8 Logic implementation
 
-`make flow` takes the logic through the kit's stock OpenROAD flow with the project's own settings and constraints (doc/logic.md, Section 10), then times the routed design at the slow and fast Liberty corners with a 5 % derate, one corner an OpenROAD run, and runs the kit's KLayout DRC deck (main rule set) on its GDS. The flow's own `make lvs` fails as installed and is not run. The figures below come from the flow bench of the `.ci/run` of bc2fee5, whose logic holds the three trim loops.
+`make flow` takes the logic through the kit's stock OpenROAD flow with the project's own settings and constraints (doc/logic.md, Section 10), then times the routed design at the slow and fast Liberty corners with a 5 % derate, one corner an OpenROAD run, and runs the kit's KLayout DRC deck (main rule set) on its GDS. The flow's own `make lvs` fails as installed and is not run. The global router keeps a quarter of Metal2's and 30 % of Metal3's capacity, so the longer wires go up to Metal4 and Metal5, and the pins sit on the top and bottom edges, away from the rails' via stacks at the ring, which halves the detailed router's work (design notes, Section 17). The figures below come from the flow bench of the `.ci/run` of ea6f7e8, whose logic holds the three trim loops.
 
 | figure | value | limit |
 |---|---|---|
-| setup slack, worse of slow and fast (ns) | 0.1588 | at least 0 |
-| hold slack, worse of slow and fast (ns) | 0.0723 | at least 0 |
+| setup slack, worse of slow and fast (ns) | 0.2173 | at least 0 |
+| hold slack, worse of slow and fast (ns) | 0.0650 | at least 0 |
 | violations of the detailed router and the DRC deck | 0 | 0 |
-| core area (um²) | 90,446 | |
-| standard cells, fill left out | 3917 | |
-| power at typical, activity of doc/logic.md Section 10 (mW) | 9.99 | |
-| CPU time of the flow bench (s) | 1989.0 | |
+| core area (um²) | 90446.0256 | |
+| standard cells, fill left out | 3907.0000 | |
+| power at typical, activity of doc/logic.md Section 10 (mW) | 9.9800 | |
+| CPU time of the flow bench (s) | 898.6 | |
 
 ### 2.9 Planted faults
 
-Each configuration carries planted faults, each a patch on a copy of the project whose first lines say that it is a deliberate test bug. signoff reruns the row that each must fail at every corner and requires the row to fail. The faults are listed below with the figures of the `.ci/run` of bc2fee5 at fast, and its clean runs. The sign-swap, trim-mean and open-emitter patches were remade for the sized predriver, the trim logic and the redrawn driver, with the same slips.
+Each configuration carries planted faults, each a patch on a copy of the project whose first lines say that it is a deliberate test bug. signoff reruns the row that each must fail at every corner and requires the row to fail. The faults are listed below with the figures of the `.ci/run` of ea6f7e8 at fast, and its clean runs. The sign-swap, trim-mean and open-emitter patches were remade for the sized predriver, the trim logic and the redrawn driver, with the same slips.
 
 | fault | slip | row that catches it | clean | with the fault |
 |---|---|---|---|---|
 | dac_diode_units | the duty corrector's DAC reference diode built of 64 units in place of 32 | dcc_range (model) | 40.95 ps at fast | 19.68 ps at fast |
-| sign_swapped | the gates of the predriver's two sign switches swapped | launch_swing | 973.1 mVppd at fast | -973.0 mVppd at fast |
+| sign_swapped | the gates of the predriver's two sign switches swapped | launch_swing | 973.0 mVppd at fast | -973.0 mVppd at fast |
 | mean_carry | the mean of the two trim searches taken without its carry | logic_bench | 0 failures | 51 failures of 287 checks |
 | open_emitter (tx_driver.toml) | one tail unit's emitter left open in the drawn driver | lvs | match | no match |
 
-In that run every fault was caught: `PASS faults 3 of 3 items passed` in `glowtap.toml` and `PASS faults 1 of 1 items passed` in `tx_driver.toml`.
+In that run `sign_swapped`, `mean_carry` and `open_emitter` were caught (`PASS faults 1 of 1 items passed` in `tx_driver.toml`). `dac_diode_units` was not judged (`FAIL faults 2 of 3 items passed` in `glowtap.toml`), because the clean model bench at slow gave no dcc_range figure, the chain sense deck having found no operating point there (section 2.11), so signoff could not show that the row passes without the fault. Its row fell from 40.95 to 19.68 ps at fast with the fault, below the 30 ps limit.
 
 ### 2.10 Sweeps
 
@@ -200,7 +203,7 @@ In that run every fault was caught: `PASS faults 3 of 3 items passed` in `glowta
 
 ### 2.11 Release state and datasheet
 
-`signoff run --release` was last run on each configuration on revision 4fd38ca in a fresh clone with the specification's locked limits beside it, and was not run again on bc2fee5. Its last lines were:
+`signoff run --release` was last run on each configuration on revision 4fd38ca in a fresh clone with the specification's locked limits beside it, and was not run again since. Its last lines were:
 
 ```
 SIGNOFF FAIL glowtap (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -208,17 +211,17 @@ SIGNOFF FAIL crossed (not signed off): 1 passed; failed: spec; not applicable: l
 SIGNOFF PASS tx_driver: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-A release allows no open row. In the `.ci/run` of bc2fee5 the last lines were as below. The two FAIL verdicts come from the three misses that run found first (design notes, Section 25), which `signoff/pending` has listed since, so that the same runs end in SIGNOFF OPEN; no run of the later revision has ended yet.
+A release allows no open row. In the `.ci/run` of ea6f7e8 the last lines were:
 
 ```
-SIGNOFF FAIL glowtap (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-SIGNOFF FAIL crossed (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+SIGNOFF FAIL glowtap (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF OPEN crossed (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 SIGNOFF PASS tx_driver: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-Two rows of the specification's limits fail in that run: model_agreement at cold (21.9 % against 20 %) and offset_trimmed, whose sample 1 gives no figure (design notes, Section 25). The other rows that fail are the project's own mux_margin and lv_voltage_max and the crossed rows, all listed in `signoff/pending`, and the attempts of the unmet rows are in the design notes, Section 26.
+The glowtap FAIL comes from one deck. The chain sense path deck, which the model bench and each lane's model run make at their corner, found no operating point at slow (a NaN from an HBT's thermal limiter in the detector's toggle latch, design notes, Section 28), so every lane and model row had no figure at slow and the fault dac_diode_units could not be judged. Every row with figures at the other three corners was met but mux_margin, which stands in `signoff/pending`. Revision 7c74c4c sets 100 pS of gmin across every junction in that deck, as the trim and launch decks do, and the lane and the model bench at slow were then run alone in a fresh clone of it (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow` and `model --corner slow`). Their figures are the slow columns of sections 2.1 and 2.3. No whole `.ci/run` of 7c74c4c has ended. The crossed rows that miss and the other unmet rows are listed in `signoff/pending`, and the attempts of the unmet rows are in the design notes, Section 29.
 
-`make datasheet` builds `doc/datasheet.md` and its plots (far-end eyes, bathtub, training trace) from the sign-off runs in `build/signoff/`. The committed datasheet was built from the sign-off runs of the `.ci/run` of bc2fee5, as a draft (DATASHEET_DRAFT=1), because offset_trimmed has no figure in those runs.
+`make datasheet` builds `doc/datasheet.md` and its plots (far-end eyes, bathtub, training trace) from the sign-off runs in `build/signoff/`. The committed datasheet is a draft (DATASHEET_DRAFT=1), built from the sign-off runs of the `.ci/run` of ea6f7e8 with the lane and model runs at slow of 7c74c4c. Seven locked figures are missing from it (lane_bits, lane_errors, lane_eye_height, lane_eye_width, model_agreement, bringup_time and dcc_range at typical, fast and cold), because that run's values table holds no row whose slow run gave no value, although the benches printed those figures at the other three corners and section 2 quotes them.
 
 ## 3 Tools
 
@@ -270,24 +273,24 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 
 ## 5 Simulation cost
 
-Every bench is budgeted from its own measured CPU time, and each bench's time-out is at least three times the largest CPU time of one of its runs. The table below lists the CPU time that each bench printed for its runs in the fresh-clone `.ci/run` of bc2fee5, which had the machine to itself for its first 43 minutes and shared it with a second run for 16 minutes after that. The lane's own block runs and model are listed apart from its transient.
+Every bench is budgeted from its own measured CPU time, and each bench's time-out is at least three times the largest CPU time of one of its runs. The table below lists the CPU time that each bench printed for its runs in the fresh-clone `.ci/run` of ea6f7e8, which shared the machine with one lane run at low priority outside it and, in its last seven minutes, with two more single runs. The lane's own block runs and model are listed apart from its transient, and the slow lane and model bench, which stopped in the chain sense deck after a few minutes, are left out.
 
 | configuration | bench | runs | CPU s a run | CPU minutes |
 |---|---|---|---|---|
-| glowtap | lane, transient | 4 | 1054.4 to 1430.5 | 82.1 |
-| glowtap | lane, block runs and model | 4 | 325.6 to 369.7 | 22.9 |
-| glowtap | model | 4 | 332.2 to 373.3 | 23.6 |
-| glowtap | duty | 12 | 125.2 to 172.5 | 31.3 |
-| glowtap | dutydrift | 2 | 217.9 to 233.5 | 7.5 |
-| glowtap | offset | 8 (7 with a figure) | 169.4 to 203.5 | 21.3 |
-| glowtap | tapdac | 10 | 206.8 to 225.0 | 35.9 |
-| glowtap | headroom | 4 | 143.7 to 162.6 | 10.3 |
-| glowtap | launch | 4 | 80.9 to 92.5 | 5.8 |
-| glowtap | driver | 4 | 171.4 to 231.4 | 13.0 |
-| glowtap | droop | 4 | 166.9 to 243.4 | 14.1 |
-| glowtap | flow | 1 | 1989.0 | 33.1 |
+| glowtap | lane, transient | 3 | 1227.6 to 1563.6 | 71.0 |
+| glowtap | lane, block runs and model | 3 | 749.4 to 836.7 | 41.7 |
+| glowtap | model | 3 | 678.5 to 784.3 | 36.6 |
+| glowtap | duty | 12 | 133.2 to 182.8 | 32.0 |
+| glowtap | dutydrift | 2 | 172.8 to 187.0 | 6.0 |
+| glowtap | offset | 8 | 167.3 to 212.7 | 23.8 |
+| glowtap | tapdac | 10 | 115.5 to 134.6 | 20.9 |
+| glowtap | headroom | 4 | 130.2 to 148.6 | 9.2 |
+| glowtap | launch | 4 | 73.2 to 106.1 | 6.2 |
+| glowtap | driver | 4 | 157.9 to 230.8 | 12.8 |
+| glowtap | droop | 4 | 156.6 to 223.9 | 13.0 |
+| glowtap | flow | 1 | 898.6 | 15.0 |
 | glowtap | logic | 1 | 0.4 | 0.0 |
-| crossed | headroom | 4 | 153.0 to 166.2 | 10.6 |
-| crossed | launch | 4 (3 with a figure) | 105.7 to 109.7 | 5.4 |
+| crossed | headroom | 4 | 152.3 to 164.6 | 10.6 |
+| crossed | launch | 4 | 95.8 to 104.5 | 6.7 |
 
-`glowtap.toml` took 335.9 CPU minutes and 70.3 minutes. The three sign-off runs start together, and `crossed.toml` took 20.6 CPU minutes and 6.1 minutes, and `tx_driver.toml` 4.1 CPU minutes and 2.8 minutes. The whole `.ci/run` took 72.5 minutes against the 30 that CI aims at and 360.6 CPU minutes of sign-off against 180. Each lane took the Newton iterations of the earlier runs within 3 %, yet about twice the CPU time of the idle run of f75be4f (134.6 CPU minutes and 18.2 minutes for the whole run), so this machine now gives about half the work per CPU second that it gave then. Both facts stand in `signoff/pending` (ci_budget). The flow starts only after the benches of every locked row ahead of it, and on two threads it ends the run. On two cores the sign-off runs would take at least half their CPU minutes, an estimate and not a run.
+`glowtap.toml` took 355.9 CPU minutes and 69.5 minutes, its fault reruns included (1484 s of the run, most of it the model bench at four corners for dac_diode_units). The three sign-off runs start together, and `crossed.toml` took 20.5 CPU minutes and 6.2 minutes, and `tx_driver.toml` 4.4 CPU minutes and 2.7 minutes. The whole `.ci/run` took 71.9 minutes against the 30 that CI aims at and 380.8 CPU minutes of sign-off against 180. Against the run of bc2fee5 the tap DAC bench's operating-point states and the flow's routing settings took 15 and 18 CPU minutes off, while the chain delay curve and chain sense decks in every model run, about half of each model run's CPU, and the lane's later window added more. Both facts stand in `signoff/pending` (ci_budget). On two cores the sign-off runs would take at least 190 minutes, an estimate and not a run, against CI's hard limit of 120.

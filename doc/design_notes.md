@@ -995,6 +995,8 @@ The row asks that every tap mux input change lie at least 40 ps from either sele
 
 The adopted circuit is attempt 2, which gives 47.35, 40.01, 39.19 and 42.75 ps at typical, slow, fast and cold on the extracted driver (fresh-clone `.ci/run` of f75be4f). Its best figure at the binding corner is 39.19 ps at fast. With the sense path in the lane and ck5g at 45 % duty (Section 20) the same circuit gives 45.91 ps at typical and 38.04 ps at fast (`signoff sim -j 1 signoff/glowtap.toml lane --corner c`), and the slow and cold corners were not run with it. The select driver, each delay stage, the chain driver and the chain latch each move by about a fifth between the fast and slow corners, and rppd, cap_cmim, the HBT parameters and temperature each take a share of the spread (Section 6). Over the locked corners the input change therefore spans 39.2 ps after the deselecting edge (fast) to 40.0 ps before the selecting edge (slow), 20.8 ps against the 20 ps window that the 40 ps row leaves in a 100 ps half period, whatever the stage count, tail or loads. No fixed delay can meet the row. A chain delay with a binary code, set at bring-up by a third trim search, removes process and supply and leaves about 3 ps of temperature drift, and that circuit is the way to the row.
 
+In the fresh-clone `.ci/run` of ea6f7e8, with the lane's later window (Section 25), the fixed delay gave 45.98, 37.92 and 43.98 ps at typical, fast and cold, and 41.57 ps at slow (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow` on 7c74c4c). The chain delay trim and its detector are built (Section 28), and the model's third loop finds codes 12, 6, 18 and 7 at typical, slow, fast and cold, which put the change 44.7 to 46.6 ps after the select edge on the block runs' curves. The lane does not take the code yet, so the row stays unmet with the fixed delay's figure.
+
 ### 29.2 Crossed rows
 
 The rows of `signoff/crossed.toml` that miss are listed in `signoff/pending` with their figures. Two causes account for them. The internal CML swings leave their ±15 % band by up to 2.4 % at ss MOS with bcs passives and 2.375 V, and at ff MOS with wcs passives and 2.625 V, where rppd's own spread of -10.4 to +11.9 % and the bias unit current's residual of up to ±2.8 % pull the same way. The attempts are the first bias block (swings from -23.2 to +27.1 % against their design values, `make crossed` on revision 4b3b445), the copy-loop bias (Section 13, up to 2.4 % outside the band), and the replica tail and divided-vdd replica variants (Section 13, not adopted, no better than the first block). Only a replica held at the tails' VDS, which needs a bias taken from vcc, removes the rest. The headroom misses at the hot, high-supply crossings were the 1.25 GHz net driver's input pair at 0.333 V of VCE, a level converter cascode at 1.432 V and the start-up inverter at 1.2608 V. The net driver's clamp and the start-up cascode of Section 23 mend the first and the last, which leaves a latch of the 1.25 GHz retimed muxes at 0.3720 V of VCE at ffmos_wcs_high_hot. The level converter cascode has a recorded fix that is not built yet, a level plan with less cascode drop.
