@@ -188,7 +188,7 @@ The make targets below run from a fresh clone. Each fails when its tool is missi
 | `make rtl-lint` | Verilator `--lint-only -Wall`, then Yosys `read_slang`, `hierarchy -check`, `proc`, `check -assert`, a latch search, `synth` and `check -assert` | no warning, no latch, 2956 generic cells | 5.7 s |
 | `make reset` | `tests/logic/run_icarus.sh reset`, the Icarus reset test | `reset_unknowns = 0` | 0.7 s |
 | `make logic-unit` | `tests/logic/run_icarus.sh unit`, directed Icarus checks | 51 passed, 0 failed | 3.2 s |
-| `make flow` | `flow/run_flow.sh`, the stock ORFS flow, timing at the slow and fast corners, power at typical and the kit's DRC deck (Section 10) | not run on this revision, whose logic holds the chain delay loop (Section 10.2) | 29.5 min |
+| `make flow` | `flow/run_flow.sh`, the stock ORFS flow, timing at the slow and fast corners, power at typical and the kit's DRC deck (Section 10) | setup 0.217 ns and hold 0.065 ns of slack, 0 violations, 0 DRC markers in the fresh-clone `.ci/run` of ea6f7e8 (Section 10.2) | 15.0 min |
 
 The reset test holds `rst_n` low for 16 `clk` periods with both clocks running and with `word`, the detector inputs, `bias_ok`, `paddr` and `pwdata` unknown, releases it, and runs 200 more `clk` periods with those inputs still unknown. It samples every output bit 100 ps after `rst_n` falls, before any clock edge, and then on every falling `clk312` edge, and prints the number of output bits that were ever unknown or floating.
 
@@ -232,17 +232,17 @@ The asynchronous inputs reach only `reset_sync` and `sync2` registers. Each carr
 
 After the flow, the script times the routed design one corner at a time, each in its own OpenROAD run with that corner's Liberty alone. Parasitics are extracted by OpenRCX with the platform's rules and scaled by 1.11 at the slow corner and by 0.89 at the fast corner. The SDC is read after the tree is built and its derate applies. The router's violation count is read from its last iteration, and the kit's KLayout deck (`run_drc.py`, the main rule set, flat, density rules off since the block has no metal fill) runs on the final GDS. The extra rules of the deck, which the kit marks as not yet verified, take three times as long and are left out of the bench.
 
-The figures of the routed logic are listed below. They come from the flow bench of the fresh-clone `.ci/run` of revision bc2fee5, whose logic holds the three trim loops, the rerun wait, the check at one end code, the at-limit flags, the CHAIN_CODE register and the two-bit `sense_en`. The constraints name `chain_code` and both bits of `sense_en` among the outputs to the analog blocks. Power is OpenROAD's `report_power` at the typical Liberty (1.2 V, 25 C) on the extracted design with both clocks running, every `word` bit toggling in half the `clk` cycles and every other input once in 100 `clk` cycles.
+The figures of the routed logic are listed below. They come from the flow bench of the fresh-clone `.ci/run` of revision ea6f7e8, whose logic holds the three trim loops, the rerun wait, the check at one end code, the at-limit flags, the CHAIN_CODE register and the two-bit `sense_en`. The global router keeps a quarter of Metal2's and 30 % of Metal3's capacity, and the pins sit on the top and bottom edges. The constraints name `chain_code` and both bits of `sense_en` among the outputs to the analog blocks. Power is OpenROAD's `report_power` at the typical Liberty (1.2 V, 25 C) on the extracted design with both clocks running, every `word` bit toggling in half the `clk` cycles and every other input once in 100 `clk` cycles.
 
 | figure | value |
 |---|---|
-| worst setup slack, slow and fast corners (ns) | 0.159, at slow (1.818 at fast) |
-| worst hold slack, slow and fast corners (ns) | 0.072, at fast (0.238 at slow) |
+| worst setup slack, slow and fast corners (ns) | 0.217, at slow (1.645 at fast) |
+| worst hold slack, slow and fast corners (ns) | 0.065, at fast (0.225 at slow) |
 | detailed router violations | 0 |
 | KLayout DRC markers, main rule set | 0 |
 | core area (um²) | 90,446 |
-| standard cells, fill left out | 3917 |
-| cell area (um²) | 61,649 |
-| power at typical (mW) | 9.99 |
+| standard cells, fill left out | 3907 |
+| cell area (um²) | 61,408 |
+| power at typical (mW) | 9.98 |
 
-The worst setup and hold paths named here are those of the run of revision c0b38ba, before the chain delay loop: the recovery of a `d32` register of the serialiser after the `clk312` reset synchroniser at the slow corner, and the removal of the serialiser's `word_phase` register after the `clk` reset synchroniser at the fast corner. In that run no slew, capacitance or fanout limit was broken at any of the three corners, and OpenSTA's `check_setup` reports nothing unconstrained. The run cost 33.1 CPU minutes on two threads. A run of the logic before the chain delay loop cost 22.6 CPU minutes on one thread, of which the detailed router took about 16. The flow runs every tool with jemalloc preloaded, whose allocator speeds up pin access.
+The worst setup and hold paths named here are those of the run of revision c0b38ba, before the chain delay loop: the recovery of a `d32` register of the serialiser after the `clk312` reset synchroniser at the slow corner, and the removal of the serialiser's `word_phase` register after the `clk` reset synchroniser at the fast corner. In that run no slew, capacitance or fanout limit was broken at any of the three corners, and OpenSTA's `check_setup` reports nothing unconstrained. The run cost 15.0 CPU minutes on two threads, against 33.1 with the router's default capacities and pins on every edge (run of bc2fee5). A run of the logic before the chain delay loop cost 22.6 CPU minutes on one thread, of which the detailed router took about 16. The flow runs every tool with jemalloc preloaded, whose allocator speeds up pin access.
