@@ -969,7 +969,7 @@ The offset rows come from `signoff sim -j 1 signoff/glowtap.toml offset --corner
 
 The change reaches mid-way (50 ps) near code 14 at typical, 24 at fast and 6 or 7 at slow and cold, so the locked corners use codes 6 to 24. The top code leaves 5.3 ps above mid-way at fast, and code 0 leaves 12.7 ps below it at slow. No crossed corner was run on the chain delay. The chain sense path at typical, run inside the model bench (`signoff sim -j 1 signoff/glowtap.toml model --corner typical`), gives 37.13 and -42.33 mV/ps at the StrongARM input and thresholds of -1.48 and -6.10 ps with chop 0 and 1. The part of the threshold that keeps its sign through the swap is -3.94 ps, so the loop sets the toggle's change 3.9 ps ahead of mid-way, and the logic chose code 12 there, 46.61 ps on the curve of the model bench's block run. The two cores differ in gain by 13 %, because the square and the select copy reach the lower pair through followers of different load.
 
-**Chain sense deck at slow.** In the fresh-clone `.ci/run` of revision ea6f7e8 the chain sense path deck found no operating point at slow, inside the model bench and the lane's own model run (a NaN from an HBT's thermal limiter in the detector's toggle latch, then dynamic and true gmin stepping and source stepping failed), so the slow lane and model gave no figures. The same deck had started at slow on the bias without the start-up cascode. With 100 pS of gmin across every junction, as in the trim and launch decks of Section 27, the same deck of that run started and gave 34.46 and -34.20 mV/ps and thresholds of -0.54 and -7.71 ps with chop 0 and 1 (ngspice on the run's own deck, header and cells). The chain sense bench now sets that floor.
+**Chain sense deck at slow.** In the fresh-clone `.ci/run` of revision ea6f7e8 the chain sense path deck found no operating point at slow, inside the model bench and the lane's own model run (a NaN from an HBT's thermal limiter in the detector's toggle latch, then dynamic and true gmin stepping and source stepping failed), so the slow lane and model gave no figures. The same deck had started at slow on the bias without the start-up cascode. With 100 pS of gmin across every junction, as in the trim and launch decks of Section 27, the same deck of that run started and gave 34.46 and -34.20 mV/ps and thresholds of -0.54 and -7.71 ps with chop 0 and 1 (ngspice on the run's own deck, header and cells). The chain sense bench now sets that floor. The decks of that run at typical, fast and cold, run again with the floor, gave gains within 0.02 mV/ps and thresholds within 0.01 ps of the run's own figures, so the model's chain codes there do not move.
 
 **Lane not yet on the code.** The lane still holds the fixed delay, and its model run finds a chain code that the lane does not use. The first lane runs with `chain_delay` in the clocks and `chain_code` and `sense_sel` pins on `tx_lane` gave 67 bit errors in 136 at fast and no open eye at fast and slow. With 106 pins on `tx_lane` the netlist that ngspice expanded carried the literal `{vdd}` in place of the vdd pin, the 105th, so no tail had bias, nbias sat at 0.21 to 0.26 V and the vdd supply gave no current. With the 101 pins of the present `tx_lane` the same deck biased normally (nbias 0.388 V at 7.9 ns). Putting vcc, vdd and gnd first in the port list gave a netlist listing with vdd on the bias devices, but no lane has run with that order, so the lane's use of the code, mux_margin on it and the short crossed bench are still to be built.
 
