@@ -472,3 +472,9 @@ entry says so and the case stands in signoff/pending.
      - Every bench's time-out is at least three times the largest CPU time of
        one of its runs in the fresh-clone .ci/run of 66df80e.
      - The minutes of each bench in the configurations.
+   * - R42
+     - The pin tables left cmp_vld and bias_ok undriven and hid the chain
+       loop's error 8 on tx_lane.
+     - minor
+     - Datasheet Section 3.3 gives each connection.
+     - Block runs of strongarm and bias. The logic has not run on tx_lane.

@@ -4,7 +4,7 @@ glowtap is a 10 Gb/s NRZ transmit slice for a line-card port of a network switch
 
 Each tap is segmented into five binary-weighted HBT pairs, each with its own switched tail and each sized for peak-fT density at its own current, so a tap keeps its speed and input capacitance at every weight.
 
-The slice trains itself. The SystemVerilog logic in `rtl/` runs bring-up, loads the preset and runs the trim loops, duty correction and then output offset, each through a filtered replica, a chopper swap and a StrongARM. A third loop for the chain clock's delay runs between them in the logic and the model, on block runs of the chain delay trim and its detector, which the transistor lane does not hold yet. The C++ link model in `model/` runs bit by bit around the Verilated logic with parameters from block runs at the same corner, and the transistor lane runs with the codes that the logic found on the model. The logic is described in `doc/logic.md`, the model in `doc/link_model.md` and the trim benches in `doc/trim.md`.
+The slice trains itself. The SystemVerilog logic in `rtl/` runs bring-up, loads the preset and runs the trim loops, duty correction and then output offset, each through a filtered replica, a chopper swap and a StrongARM. A third loop for the chain clock's delay runs between them in the logic and the model, on block runs of the chain delay trim and its detector. The transistor lane does not hold either yet, so with `tx_lane` as it stands the chain delay loop reads the duty replica that the duty loop has just nulled, and the bring-up can stop in error 8 before the offset loop (datasheet, Section 3.3). The C++ link model in `model/` runs bit by bit around the Verilated logic with parameters from block runs at the same corner, and the transistor lane runs with the codes that the logic found on the model. The logic is described in `doc/logic.md`, the model in `doc/link_model.md` and the trim benches in `doc/trim.md`.
 
 ## 1 Block diagram
 

@@ -979,6 +979,8 @@ The change reaches mid-way (50 ps) near code 14 at typical, 24 at fast and 6 or 
 
 **Steps at the limit.** With the late stages' capacitors at 7.5 um, as in the fixed delay, the range was 39.3 ps at typical and the largest step exactly 2.00 ps, in the middle codes where the output crossing moves fastest (the same deck, outside the make targets). At 7 um the range is 35.73 ps at typical and the largest step 1.71 ps.
 
+**Logic and top level not matched.** The datasheet gave the ports of `tx_lane` and `glowtap_ctrl` in two tables and nothing on how they meet. Wired from them, the logic waits on a `cmp_vld` and a `bias_ok` that nothing in the slice drives, and on `tx_lane` its chain delay loop reads the nulled duty replica, because the lane has no `sense_sel` or chain detector. The datasheet's pin section now gives each connection, with the StrongARM and bias block runs behind the tied inputs.
+
 ## 29 Rows left unmet
 
 Each row below stands in `signoff/pending` with its best figure. Its attempts are gathered here under the row's name, with the figure that each gave and the reason the limit has not been reached with the present circuit. The rows of the specification's own limits file are all met, so every row here is one of the project's own.
