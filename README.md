@@ -195,7 +195,7 @@ Each configuration carries planted faults, each a patch on a copy of the project
 | mean_carry | the mean of the two trim searches taken without its carry | logic_bench | 0 failures | 51 failures of 287 checks |
 | open_emitter (tx_driver.toml) | one tail unit's emitter left open in the drawn driver | lvs | match | no match |
 
-In that run `sign_swapped`, `mean_carry` and `open_emitter` were caught (`PASS faults 1 of 1 items passed` in `tx_driver.toml`). `dac_diode_units` was not judged (`FAIL faults 2 of 3 items passed` in `glowtap.toml`), because the clean model bench at slow gave no dcc_range figure, the chain sense deck having found no operating point there (section 2.11), so signoff could not show that the row passes without the fault. Its row fell from 40.95 to 19.68 ps at fast with the fault, below the 30 ps limit.
+In that run `sign_swapped`, `mean_carry` and `open_emitter` were caught (`PASS faults 1 of 1 items passed` in `tx_driver.toml`). `dac_diode_units` was not judged (`FAIL faults 2 of 3 items passed` in `glowtap.toml`), because the clean model bench at slow gave no dcc_range figure, the chain sense deck having found no operating point there (section 2.11), so signoff could not show that the row passes without the fault. Its row fell from 40.95 to 19.68 ps at fast with the fault, below the 30 ps limit. In the fresh-clone `.ci/run` of b296abe all four faults were caught (section 2.11).
 
 ### 2.10 Sweeps
 
@@ -220,6 +220,16 @@ SIGNOFF PASS tx_driver: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
 The glowtap FAIL comes from one deck. The chain sense path deck, which the model bench and each lane's model run make at their corner, found no operating point at slow (a NaN from an HBT's thermal limiter in the detector's toggle latch, design notes, Section 28), so every lane and model row had no figure at slow and the fault dac_diode_units could not be judged. Every row with figures at the other three corners was met but mux_margin, which stands in `signoff/pending`. Revision 7c74c4c sets 100 pS of gmin across every junction in that deck, as the trim and launch decks do, and the lane and the model bench at slow were then run alone in a fresh clone of it (`signoff sim -j 1 signoff/glowtap.toml lane --corner slow` and `model --corner slow`). Their figures are the slow columns of sections 2.1 and 2.3. No whole `.ci/run` of 7c74c4c has ended. The crossed rows that miss and the other unmet rows are listed in `signoff/pending`, and the attempts of the unmet rows are in the design notes, Section 29.
+
+The fresh-clone `.ci/run` of b296abe, whose circuits, benches and logic are those of 7c74c4c, ended with the last lines below.
+
+```
+SIGNOFF OPEN glowtap (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF OPEN crossed (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+SIGNOFF PASS tx_driver: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+In that run the chain sense deck found its operating point at every corner, and the lane and model figures at slow equal the slow columns of sections 2.1 and 2.3. mux_margin (37.92 ps at fast) was the one glowtap row open, and the three glowtap faults were caught (`PASS faults 3 of 3 items passed`), dac_diode_units at 19.68 ps at fast among them.
 
 `make datasheet` builds `doc/datasheet.md` and its plots (far-end eyes, bathtub, training trace) from the sign-off runs in `build/signoff/`. The committed datasheet is a draft (DATASHEET_DRAFT=1), built from the sign-off runs of the `.ci/run` of ea6f7e8 with the lane and model runs at slow of 7c74c4c. Seven locked figures are missing from it (lane_bits, lane_errors, lane_eye_height, lane_eye_width, model_agreement, bringup_time and dcc_range at typical, fast and cold), because that run's values table holds no row whose slow run gave no value, although the benches printed those figures at the other three corners and section 2 quotes them.
 
@@ -273,24 +283,24 @@ make lane CORNER=typical CHANNEL=long    # block runs, link model and the whole 
 
 ## 5 Simulation cost
 
-Every bench is budgeted from its own measured CPU time, and each bench's time-out is at least three times the largest CPU time of one of its runs. The table below lists the CPU time that each bench printed for its runs in the fresh-clone `.ci/run` of ea6f7e8, which shared the machine with one lane run at low priority outside it and, in its last seven minutes, with two more single runs. The lane's own block runs and model are listed apart from its transient, and the slow lane and model bench, which stopped in the chain sense deck after a few minutes, are left out.
+Every bench is budgeted from its own measured CPU time, and each bench's time-out is at least three times the largest CPU time of one of its runs. The table below lists the CPU time that each bench printed for its runs in the fresh-clone `.ci/run` of b296abe, which had the eight-core machine to itself. Its lane runs took the same Newton iterations at every corner as those that Section 2.1 quotes, in about half the CPU time, so this machine gave about twice the work per CPU second. The lane's own block runs and model are listed apart from its transient.
 
 | configuration | bench | runs | CPU s a run | CPU minutes |
 |---|---|---|---|---|
-| glowtap | lane, transient | 3 | 1227.6 to 1563.6 | 71.0 |
-| glowtap | lane, block runs and model | 3 | 749.4 to 836.7 | 41.7 |
-| glowtap | model | 3 | 678.5 to 784.3 | 36.6 |
-| glowtap | duty | 12 | 133.2 to 182.8 | 32.0 |
-| glowtap | dutydrift | 2 | 172.8 to 187.0 | 6.0 |
-| glowtap | offset | 8 | 167.3 to 212.7 | 23.8 |
-| glowtap | tapdac | 10 | 115.5 to 134.6 | 20.9 |
-| glowtap | headroom | 4 | 130.2 to 148.6 | 9.2 |
-| glowtap | launch | 4 | 73.2 to 106.1 | 6.2 |
-| glowtap | driver | 4 | 157.9 to 230.8 | 12.8 |
-| glowtap | droop | 4 | 156.6 to 223.9 | 13.0 |
-| glowtap | flow | 1 | 898.6 | 15.0 |
-| glowtap | logic | 1 | 0.4 | 0.0 |
-| crossed | headroom | 4 | 152.3 to 164.6 | 10.6 |
-| crossed | launch | 4 | 95.8 to 104.5 | 6.7 |
+| glowtap | lane, transient | 4 | 598.7 to 786.3 | 46.3 |
+| glowtap | lane, block runs and model | 4 | 302.2 to 341.5 | 21.5 |
+| glowtap | model | 4 | 282.5 to 324.3 | 20.2 |
+| glowtap | duty | 12 | 57.3 to 93.6 | 15.4 |
+| glowtap | dutydrift | 2 | 71.4 to 72.5 | 2.4 |
+| glowtap | offset | 8 | 76.6 to 103.0 | 11.6 |
+| glowtap | tapdac | 10 | 54.2 to 58.9 | 9.3 |
+| glowtap | headroom | 4 | 55.4 to 61.3 | 3.9 |
+| glowtap | launch | 4 | 33.3 to 45.1 | 2.7 |
+| glowtap | driver | 4 | 76.1 to 110.2 | 6.1 |
+| glowtap | droop | 4 | 75.0 to 109.2 | 6.4 |
+| glowtap | flow | 1 | 381.6 | 6.4 |
+| glowtap | logic | 1 | 0.2 | 0.0 |
+| crossed | headroom | 4 | 72.1 to 76.8 | 5.0 |
+| crossed | launch | 4 | 43.7 to 47.4 | 3.0 |
 
-`glowtap.toml` took 355.9 CPU minutes and 69.5 minutes, its fault reruns included (1484 s of the run, most of it the model bench at four corners for dac_diode_units). The three sign-off runs start together, and `crossed.toml` took 20.5 CPU minutes and 6.2 minutes, and `tx_driver.toml` 4.4 CPU minutes and 2.7 minutes. The whole `.ci/run` took 71.9 minutes against the 30 that CI aims at and 380.8 CPU minutes of sign-off against 180. Against the run of bc2fee5 the tap DAC bench's operating-point states and the flow's routing settings took 15 and 18 CPU minutes off, while the chain delay curve and chain sense decks in every model run, about half of each model run's CPU, and the lane's later window added more. Both facts stand in `signoff/pending` (ci_budget). On two cores the sign-off runs would take at least 190 minutes, an estimate and not a run, against CI's hard limit of 120.
+`glowtap.toml` took 174.5 CPU minutes and 31.2 minutes, its fault reruns included (573 s of the run). The three sign-off runs start together, and `crossed.toml` took 9.4 CPU minutes and 2.8 minutes, and `tx_driver.toml` 2.0 CPU minutes and 1.3 minutes. The whole `.ci/run` took 32.3 minutes against the 30 that CI aims at and 185.9 CPU minutes of sign-off against 180, which stands in `signoff/pending` (ci_budget). The lane's transient and the model bench, whose chain delay curve and chain sense decks take about half of each model run, cost most. On two cores the sign-off runs would take at least 93 minutes on this machine, an estimate and not a run, against CI's hard limit of 120. The run of ea6f7e8, on a machine that gave half the work per CPU second, took 71.9 minutes and 380.8 CPU minutes.

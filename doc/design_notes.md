@@ -628,7 +628,7 @@ Every row of the model is printed by the link model at the end of the model benc
 | standard cells, fill left out | 3917 | 3877 | 3907 |
 | power at typical (mW) | 9.99 | 9.68 | 9.98 |
 
-Cutting Metal2 and Metal3 further, to 15 and 20 % of their tracks with the pins on the top and bottom edges, gave 843, 65, 46 and 0 violations after iterations 0 to 3, 522.5 CPU s of detailed routing and 972.8 CPU s for the bench, no better, and is not adopted. The flow bench still costs more than the 10 CPU minutes planned for it, and it stands in `signoff/pending` (flow_cost).
+Cutting Metal2 and Metal3 further, to 15 and 20 % of their tracks with the pins on the top and bottom edges, gave 843, 65, 46 and 0 violations after iterations 0 to 3, 522.5 CPU s of detailed routing and 972.8 CPU s for the bench, no better, and is not adopted. The flow bench cost 898.6 CPU s in the fresh-clone `.ci/run` of ea6f7e8, over the 10 CPU minutes planned for it, and 381.6 CPU s, inside them, in that of b296abe, on a machine that gave about twice the work per CPU second.
 
 ## 18 Retime window against clock skew
 
