@@ -412,7 +412,7 @@ entry says so and the case stands in signoff/pending.
        and gnd rails. The layout script sizes each path from its current by
        the kit's current rules and prints its figures.
      - The paths bench of signoff/tx_driver.toml and its six rows (0.378 mA a
-       cut, 1.999 mA/um of Metal2 to Metal5, 1.704 mV of drop), the
+       cut, 1.999 mA/um of Metal2 to Metal5, 1.709 mV of drop), the
        references' paths included. make driver-rc gave 1053.7 and 1162.9
        mVppd at typical and slow against 1052.2 and 1181.5 with capacitance
        only before the references' own paths were sized, and 1024.7 and
@@ -463,7 +463,7 @@ entry says so and the case stands in signoff/pending.
      - serious
      - Each path is also sized for at most 4 mV from a tail unit to the gnd
        rail at the kit's high-corner via and sheet resistances.
-     - The drop row of the paths bench, 1.704 mV, and the make driver-rc run
+     - The drop row of the paths bench, 1.709 mV, and the make driver-rc run
        of R33.
    * - R41
      - Time-outs at twice the idle CPU time fail under the load already
@@ -478,3 +478,12 @@ entry says so and the case stands in signoff/pending.
      - minor
      - Datasheet Section 3.3 gives each connection.
      - Block runs of strongarm and bias. The logic has not run on tx_lane.
+   * - R43
+     - The drawn driver's ground plane had 0.4 um slits between strips wider
+       than 10 um over runs of more than 10 um, under the 0.6 um of Mn.f.
+       The kit's deck measures Mn.f between separate shapes only, and a slit
+       is a notch of one shape, so signoff's DRC passed it.
+     - serious
+     - The slits are 0.6 um, the rule's space (SLIT in layout/tx_driver.py).
+     - None in CI, since the kit's deck does not measure a notch against
+       Mn.f. make layout passes DRC and LVS with the wider slits.

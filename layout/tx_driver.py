@@ -307,6 +307,7 @@ X_FIRST = 3.6             # first device centre from the tap's left edge
 NEAR, FAR = 5.8, 12.3     # collector lines above the pairs, 3 um wide and 3.5 um apart
 TRACK_START = 1.3         # right of the gnd column at x = 0.6
 SPACE = 0.24              # Metal2 to Metal5 space beside a line wider than 0.39 um
+SLIT = 0.6                # plane slits: Metal2 space beside a line wider than 10 um over a run of more than 10 um
 THIN = 0.51               # pitch of the 0.3 um switch and gate tracks
 
 
@@ -555,7 +556,7 @@ def tap_cell(tap, near, kit, devices, floor=None):
     keep_out = gdstk.offset(gdstk.offset(others, 0.41, join='miter'), -0.11, join='miter')
     slits = [snap(columns[c] - 2.2) for c in range(1, 8, 2)]
     slits += [snap(bus_first - 0.6 + 20 * k) for k in range(int((width - bus_first) // 20) + 1)]
-    keep_out += [gdstk.rectangle((x - 0.2, edge - 1), (x + 0.2, plane_top + 1)) for x in slits]
+    keep_out += [gdstk.rectangle((x - SLIT / 2, edge - 1), (x + SLIT / 2, plane_top + 1)) for x in slits]
     plane = gdstk.boolean(region, keep_out, 'not')
     plane = gdstk.offset(gdstk.offset(plane, -0.11, join='miter'), 0.11, join='miter')
     plane = [gdstk.Polygon([(snap(px), snap(py)) for px, py in polygon.points], *METAL[2]) for polygon in plane]

@@ -144,7 +144,7 @@ The CML swings pass their 15 % band by up to 2.4 % at the first two crossings, a
 
 ### 2.6 Drawn driver
 
-The line driver is drawn by `layout/tx_driver.py` in gdstk with the kit's npn13G2 cell and PCells (`make layout`, plot in `doc/tx_driver_layout.png`). It measures 573.0 um by 269.3 um, 154,320 um² of drawn area. The six taps sit in two rows of three around the txp and txn collector lines on TopMetal1, each with its 4 by 8 common-centroid array of tail units. Every tail unit carries its own share of its bit's switch, cut straight into a Metal2 ground plane that runs to a Metal2 rail under a TopMetal1 rail and a 28 um Metal5 strap, and the termination, decoupling and tail references sit at the ends, with the vcc port on a strap beside the termination (design notes, Sections 14 and 21). In the `.ci/run` of ea6f7e8, `signoff run signoff/tx_driver.toml` passed KLayout DRC, LVS by Magic and netgen, the extraction, its layout fault (one tail unit's emitter left open), the driver-alone swing and the current path rows, and ended in SIGNOFF PASS.
+The line driver is drawn by `layout/tx_driver.py` in gdstk with the kit's npn13G2 cell and PCells (`make layout`, plot in `doc/tx_driver_layout.png`). It measures 573.0 um by 269.3 um, 154,320 um² of drawn area. The six taps sit in two rows of three around the txp and txn collector lines on TopMetal1, each with its 4 by 8 common-centroid array of tail units. Every tail unit carries its own share of its bit's switch, cut straight into a Metal2 ground plane that runs to a Metal2 rail under a TopMetal1 rail and a 28 um Metal5 strap, and the termination, decoupling and tail references sit at the ends, with the vcc port on a strap beside the termination (design notes, Sections 14 and 21). The plane's slits are 0.6 um, the Mn.f space beside a line wider than 10 um over a run of more than 10 um. The kit's deck measures Mn.f between separate shapes only, and a slit is a notch of one shape, so signoff's DRC does not check the slits against that rule. In the `.ci/run` of ea6f7e8, `signoff run signoff/tx_driver.toml` passed KLayout DRC, LVS by Magic and netgen, the extraction, its layout fault (one tail unit's emitter left open), the driver-alone swing and the current path rows, and ended in SIGNOFF PASS.
 
 The layout script sizes every path from its current in one place, by the kit's current rules (technology LEF: 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 cut, 1, 2 and 15 mA/um of Metal1, Metal2 to Metal5 and TopMetal1) and by a drop of at most 4 mV from a tail unit to the gnd rail at the high-end resistances of the kit's Magic extraction rules. It writes each path class's figures, and the paths bench holds the largest of them with rows of the project's own.
 
@@ -155,10 +155,10 @@ The layout script sizes every path from its current in one place, by the kit's c
 | largest current density, Metal1 (mA/um) | 0.887 | 1 |
 | largest current density, Metal2 to Metal5 (mA/um) | 1.999 | 2 |
 | largest current density, TopMetal1 (mA/um) | 8.800 | 15 |
-| largest drop from a tail unit to the gnd rail (mV) | 1.704 | 4 |
+| largest drop from a tail unit to the gnd rail (mV) | 1.709 | 4 |
 | driver alone, swing into the far-end load, typical, slow, fast, cold (mVppd) | 1051.0, 1179.8, 965.2, 1016.7 | at least 800 |
 
-The sign-off extraction is capacitance only. `make driver-rc` extracts the driver alone once with resistance, outside CI, and runs the driver-alone swing and the tap DAC bench on both netlists. The first drawing swung 211.2 mVppd with resistance against 1059.1 at typical and its main tap was not monotonic. Once the references' own 1 mA paths were sized it swung 2.6 and 2.9 % low at typical and slow, because the copy's source sat 8.6 mV under the diode's, the mirror's source strips passed one cut each and the replica's emitter path dropped 11.4 mV. With those paths balanced, `make driver-rc` on revision c80ec28 gives 1059.9 and 1180.2 mVppd with resistance against 1051.0 and 1179.8 with capacitance only at typical and slow (+0.85 and +0.03 %), and the main tap's 31 steps lie between 0.983 and 1.012 LSB, monotonic (design notes, Sections 21 and 26). The layout script is 1062 lines long against the 600 set for it, which stands in `signoff/pending` (driver_script_length).
+The sign-off extraction is capacitance only. `make driver-rc` extracts the driver alone once with resistance, outside CI, and runs the driver-alone swing and the tap DAC bench on both netlists. The first drawing swung 211.2 mVppd with resistance against 1059.1 at typical and its main tap was not monotonic. Once the references' own 1 mA paths were sized it swung 2.6 and 2.9 % low at typical and slow, because the copy's source sat 8.6 mV under the diode's, the mirror's source strips passed one cut each and the replica's emitter path dropped 11.4 mV. With those paths balanced, `make driver-rc` on revision c80ec28 gives 1059.9 and 1180.2 mVppd with resistance against 1051.0 and 1179.8 with capacitance only at typical and slow (+0.85 and +0.03 %), and the main tap's 31 steps lie between 0.983 and 1.012 LSB, monotonic (design notes, Sections 21 and 26). The layout script is 1063 lines long against the 600 set for it, which stands in `signoff/pending` (driver_script_length).
 
 ### 2.7 Supply droop
 

@@ -683,8 +683,8 @@ With resistance the drawing of ced1b0b swung 0.14 % above its capacitance-only f
 | unit emitter to resistor, Metal1 | 1.61 um | 0.71 | 0.441 mA/um | 0.226 |
 | resistor to switch share, Metal1 | 0.80 um | 0.71 | 0.887 mA/um | 0.295 |
 | switch share into the plane, Via1 | 22 cuts | 0.71 | 0.032 mA a cut | 0.645 |
-| ground plane to the tap's edge, Metal2 | slit plane | 22.0 | | 0.538 |
-| tail unit to the gnd rail | | 0.71 | | 1.704 |
+| ground plane to the tap's edge, Metal2 | plane with 0.6 um slits | 22.0 | | 0.543 |
+| tail unit to the gnd rail | | 0.71 | | 1.709 |
 | gnd rail, Metal2 | 14 um | 26.4 | 1.886 mA/um | |
 | gnd rail, TopMetal1 | 2 bands of 25 um | 26.4 | 0.528 mA/um | |
 | Metal2 rail to TopMetal1 under the main tap | 4180 cuts a level, 1210 TopVia1 | 22.0 | 0.005 and 0.018 mA a cut | |
@@ -694,7 +694,7 @@ With resistance the drawing of ced1b0b swung 0.14 % above its capacitance-only f
 | termination head, Via1 to Via4 and TopVia1 | 46 and 20 cuts | 14.19 | 0.309 and 0.710 mA a cut | |
 | termination head, Metal1 beside the head | 9.31 um | 7.10 | 0.762 mA/um | |
 
-The drop adds the emitter strap, the resistor's joint to the switch share, the share's source cuts and the plane from the top row of units to the tap's edge, where the rail is. The plane's part is summed over 0.25 um slices, each at its drawn width and carrying the current of the units above it. The paths bench of signoff/tx_driver.toml (`signoff sim signoff/tx_driver.toml paths`, under 0.1 CPU s) prints that file after checking that the extracted netlist holds the 868 um of switch shares that the script drew, and six project rows hold its largest figures: 0.378 mA a cut (at most 0.4), 1.135 mA a TopVia1 cut (1.4), 0.887 mA/um of Metal1 (1), 1.999 mA/um of Metal2 to Metal5 (2), 8.8 mA/um of TopMetal1 (15) and 1.704 mV of drop (4).
+The drop adds the emitter strap, the resistor's joint to the switch share, the share's source cuts and the plane from the top row of units to the tap's edge, where the rail is. The plane's part is summed over 0.25 um slices, each at its drawn width and carrying the current of the units above it. The paths bench of signoff/tx_driver.toml (`signoff sim signoff/tx_driver.toml paths`, under 0.1 CPU s) prints that file after checking that the extracted netlist holds the 868 um of switch shares that the script drew, and six project rows hold its largest figures: 0.378 mA a cut (at most 0.4), 1.135 mA a TopVia1 cut (1.4), 0.887 mA/um of Metal1 (1), 1.999 mA/um of Metal2 to Metal5 (2), 8.8 mA/um of TopMetal1 (15) and 1.709 mV of drop (4).
 
 **Ground of the references.** With the switch shares and the plane alone the resistance run still lost 31 % of the swing at typical. An operating point of that netlist at typical put the sources of the 20 mA reference's mirror 16 to 48 mV above the gnd port and its switch replica's 51 mV, one source of the 12 mA reference's mirror 37 mV and the main tap's switch shares 25 mV, and nbc fell to 1.027 V against 1.098 V with capacitance only. Each mirror source reached the reference's 0.4 um Metal1 rail through one cut, the rail met a 1 um Metal5 strap through 2 by 2 cuts, and the main tap's 20 mA reached the port, then on the bottom rail, along 250 um of the 14 um Metal2 rail and down the strap. Because the mirror's current follows its source at about its gm/ID, tens of millivolts there cost a third of the tail current. Five of the six source strips of each reference's mirror (the sixth lies under its gate riser) and the sources of its helper load and switch replica now reach a 1 um Metal1 rail through two cuts each, with a Metal4 bar along the rail, which joins the 28 um Metal5 strap through 134 Via4 cuts in the 12 and 20 mA references and the bottom rail through 40 cuts a level in the 6 mA one. The 20 mA reference is turned over, so that its rail lies 20 um from the top rail, a TopMetal1 rail of two 25 um bands runs over each Metal2 rail, and the gnd port sits on the strap where the top rail meets it.
 
@@ -724,13 +724,13 @@ The drop adds the emitter strap, the resistor's joint to the switch share, the s
 
 The 500 ohm resistor now reaches the diode's drain bar on its own Metal4 column, and the dr trunk joins only the diode's gate. The copy's drain comes down a Metal4 column to nc_low, beside the drop resistor, so the thin nc_high trunk carries only the helper's base current. Every one of these paths is printed with the other path classes, so the paths bench's rows hold them too, and the largest figures of those rows are unchanged (0.378 mA a cut on the main tap's pair emitter, 1.999 mA/um on its bit 4 emitter line). The layout script draws the references from tables of their trunks, device rows and terminal ties, and the stack with the same tie and column functions. It is 1062 lines long on revision 37ea085, against the 600 set for it, because every path class of the taps and the driver is still drawn by its own code, and `signoff run signoff/tx_driver.toml -j 1` on that revision, whose drawing is the same as the 1077-line script's (every layer's XOR empty, path figures unchanged), ended in SIGNOFF PASS.
 
-**Failures met while drawing.** Each was found by `signoff run signoff/tx_driver.toml --only drc,lvs`.
+**Failures met while drawing.** Each but the last was found by `signoff run signoff/tx_driver.toml --only drc,lvs`. The last was found by a Metal2 space check that counts notches, which the kit's deck leaves out.
 
 | failure | cause | fix |
 |---|---|---|
 | M1.a at every tail unit | the emitter strap met the resistor's head along a 0.11 um edge | a 0.4 um Metal1 joint overlaps both |
 | M3.d and M4.d | lone via pads of 0.087 um² on the switch and gate risers and on the s lines' stacks | pads 0.5 um long along the track |
-| Slt.c.M2 | the ground plane had parts wider than 30 um beside the buses | 0.4 um slits at every second column and every 20 um over the buses |
+| Slt.c.M2 | the ground plane had parts wider than 30 um beside the buses | slits at every second column and every 20 um over the buses |
 | M2.a, M2.b and Metal2 off grid | plane vertices off the 5 nm grid, 0.3 um risers ending inside 0.29 um pads, and 0.2 um between neighbouring taps' planes | vertices snapped, those risers 0.29 um, each gnd column at its tap's left edge |
 | M2.b and M2.f under a row of taps | the taps of a row end at different depths, and the rail met only the deepest | every plane of a row runs down to that row's deepest edge |
 | LVS short of txp to txn | 1.2 um stubs of a top and a bottom pair at the same x overlapped | stubs to txn 0.75 um right of the pair and to txp 0.75 um left, in both rows |
@@ -740,6 +740,7 @@ The 500 ohm resistor now reaches the diode's drain bar on its own Metal4 column,
 | LVS short of sr to nr in every reference | the replica emitter's 2 by 2 Via2 array on the widened sr trunk reached down onto the mirror's 0.7 um drain bar | one row of two cuts in the upper part of the trunk, with the riser starting above the bar |
 | M3.d in the 6 mA reference | one-cut stacks on the copy's source and drain, sized for 0.21 mA, left Metal3 pads of 0.084 um² | at least two cuts there |
 | V2.b in every reference | the copy's first source strip got a Via2 cut of its own beside the two cuts of its Metal4 column | that strip keeps the column's cuts alone |
+| M2.f at the plane's slits, which the kit's deck does not report | 0.4 um slits between plane strips wider than 10 um over runs of 14 to 69 um; the deck measures Mn.f between separate shapes, and a slit is a notch of one shape, so only a space check that includes notches shows it | slits of 0.6 um, the Mn.f space |
 
 ## 22 Driver segments on and off
 
