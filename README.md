@@ -144,9 +144,9 @@ The CML swings pass their 15 % band by up to 2.4 % at the first two crossings, a
 
 ### 2.6 Drawn driver
 
-The line driver is drawn by `layout/tx_driver.py` in gdstk with the kit's npn13G2 cell and PCells (`make layout`, plot in `doc/tx_driver_layout.png`). It measures 573.0 um by 269.3 um, 154,320 um² of drawn area. The six taps sit in two rows of three around the txp and txn collector lines on TopMetal1, each with its 4 by 8 common-centroid array of tail units. Every tail unit carries its own share of its bit's switch, cut straight into a Metal2 ground plane that runs to a Metal2 rail under a TopMetal1 rail and a 28 um Metal5 strap, and the termination, decoupling and tail references sit at the ends, with the vcc port on a strap beside the termination (design notes, Sections 14 and 21). The plane's slits are 0.6 um, the Mn.f space beside a line wider than 10 um over a run of more than 10 um. The kit's deck measures Mn.f between separate shapes only, and a slit is a notch of one shape, so signoff's DRC does not check the slits against that rule. In the `.ci/run` of ea6f7e8, `signoff run signoff/tx_driver.toml` passed KLayout DRC, LVS by Magic and netgen, the extraction, its layout fault (one tail unit's emitter left open), the driver-alone swing and the current path rows, and ended in SIGNOFF PASS.
+The line driver is drawn by `layout/tx_driver.py` in gdstk with the kit's npn13G2 cell and PCells (`make layout`, plot in `doc/tx_driver_layout.png`). It measures 573.0 um by 269.3 um, 154,320 um² of drawn area. The six taps sit in two rows of three around the txp and txn collector lines on TopMetal1, each with its 4 by 8 common-centroid array of tail units. Every tail unit carries its own share of its bit's switch, cut straight into a Metal2 ground plane that runs to a Metal2 rail under a TopMetal1 rail and a 28 um Metal5 strap, and the termination, decoupling and tail references sit at the ends, with the vcc port on a strap beside the termination (design notes, Sections 14 and 21). The plane's slits are 0.6 um, the Mn.f space beside a line wider than 10 um over a run of more than 10 um. The kit's deck measures Mn.f between separate shapes only, and a slit is a notch of one shape, so signoff's DRC does not check the slits against that rule. In the fresh-clone `.ci/run` of 16151c1, `signoff run signoff/tx_driver.toml` passed KLayout DRC, LVS by Magic and netgen, the extraction, its layout fault (one tail unit's emitter left open), the driver-alone swing and the current path rows, and ended in SIGNOFF PASS.
 
-The layout script sizes every path from its current in one place, by the kit's current rules (technology LEF: 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 cut, 1, 2 and 15 mA/um of Metal1, Metal2 to Metal5 and TopMetal1) and by a drop of at most 4 mV from a tail unit to the gnd rail at the high-end resistances of the kit's Magic extraction rules. It writes each path class's figures, and the paths bench holds the largest of them with rows of the project's own.
+The layout script sizes every path from its current in one place, by the kit's current rules (technology LEF: 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 cut, 1, 2 and 15 mA/um of Metal1, Metal2 to Metal5 and TopMetal1) and by a drop of at most 4 mV from a tail unit to the gnd rail at the high-end resistances of the kit's Magic extraction rules. It writes each path class's figures, and the paths bench holds the largest of them with rows of the project's own. The table gives the figures of the paths and txdrv benches in the `.ci/run` of 16151c1.
 
 | figure | value | limit |
 |---|---|---|
