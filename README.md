@@ -229,7 +229,7 @@ SIGNOFF OPEN crossed (not signed off): 1 passed; open: spec; not applicable: log
 SIGNOFF PASS tx_driver: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-In that run the chain sense deck found its operating point at every corner, and the lane and model figures at slow equal the slow columns of sections 2.1 and 2.3. mux_margin (37.92 ps at fast) was the one glowtap row open, and the three glowtap faults were caught (`PASS faults 3 of 3 items passed`), dac_diode_units at 19.68 ps at fast among them.
+In that run the chain sense deck found its operating point at every corner, and the lane and model figures at slow equal the slow columns of sections 2.1 and 2.3. mux_margin (37.92 ps at fast) was the one glowtap row open, and the three glowtap faults were caught (`PASS faults 3 of 3 items passed`), dac_diode_units at 19.68 ps at fast among them. The fresh-clone `.ci/run` of 0e5c267 ended with the same three lines, with mux_margin at 37.94 ps at fast the one glowtap row open.
 
 `make datasheet` builds `doc/datasheet.md` and its plots (far-end eyes, bathtub, training trace) from the sign-off runs in `build/signoff/`. The committed datasheet is a draft (DATASHEET_DRAFT=1), built from the sign-off runs of the `.ci/run` of ea6f7e8 with the lane and model runs at slow of 7c74c4c. Seven locked figures are missing from it (lane_bits, lane_errors, lane_eye_height, lane_eye_width, model_agreement, bringup_time and dcc_range at typical, fast and cold), because that run's values table holds no row whose slow run gave no value, although the benches printed those figures at the other three corners and section 2 quotes them.
 
@@ -304,3 +304,5 @@ Every bench is budgeted from its own measured CPU time, and each bench's time-ou
 | crossed | launch | 4 | 43.7 to 47.4 | 3.0 |
 
 `glowtap.toml` took 174.5 CPU minutes and 31.2 minutes, its fault reruns included (573 s of the run). The three sign-off runs start together, and `crossed.toml` took 9.4 CPU minutes and 2.8 minutes, and `tx_driver.toml` 2.0 CPU minutes and 1.3 minutes. The whole `.ci/run` took 32.3 minutes against the 30 that CI aims at and 185.9 CPU minutes of sign-off against 180, which stands in `signoff/pending` (ci_budget). The lane's transient and the model bench, whose chain delay curve and chain sense decks take about half of each model run, cost most. On two cores the sign-off runs would take at least 93 minutes on this machine, an estimate and not a run, against CI's hard limit of 120. The run of ea6f7e8, on a machine that gave half the work per CPU second, took 71.9 minutes and 380.8 CPU minutes.
+
+The fresh-clone `.ci/run` of 0e5c267, whose drawn driver has the wider plane slits (section 2.6), took 38.9 minutes and 226.7 CPU minutes of sign-off (212.5 glowtap, 11.9 crossed, 2.3 tx_driver). Its lane runs took the same Newton iterations as those of b296abe within 0.1 %, in 3.51 to 4.90 CPU s a launched bit against 3.12 to 4.10, so the machine gave some 15 % less work per CPU second. At that run's CPU time two cores would take at least 113 minutes, an estimate and not a run.
